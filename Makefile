@@ -1,0 +1,48 @@
+# nectar-vernier: tests, benches and sign-off
+PYTHON ?= python3
+CORNER ?= tt
+export TMPDIR ?= /tmp
+
+.PHONY: setup test test-python test-rtl loop dco tdc rings signoff check plots clean
+
+setup:
+	bash .ci/install
+
+test: test-python test-rtl
+
+test-python:
+	$(PYTHON) -m pytest -q tests
+
+test-rtl:
+	bash tests/rtl/run.sh
+
+# closed loop on transistors at one corner, logic in d_cosim
+loop:
+	$(PYTHON) benches/loop_bench.py --corner $(CORNER)
+
+dco:
+	$(PYTHON) benches/dco_bench.py --corner $(CORNER)
+
+tdc:
+	$(PYTHON) benches/tdc_bench.py --corner $(CORNER)
+
+rings:
+	$(PYTHON) benches/tdc_rings.py --corner $(CORNER)
+
+# every configuration in signoff/, whole; the open rows are printed first
+signoff:
+	@echo "== signoff/pending"; cat signoff/pending
+	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+	  echo "== signoff run $$config"; signoff run $$config || exit 1; \
+	  $(PYTHON) benches/cpu_report.py $$config || exit 1; \
+	done
+
+# the README's test command
+check: test signoff
+
+plots:
+	$(PYTHON) benches/plot_dco_tuning.py
+	$(PYTHON) benches/plot_lock.py
+
+clean:
+	rm -rf build

@@ -1,0 +1,260 @@
+#!/usr/bin/env python3
+"""DCO bench: tuning range and band overlap on transistors."""
+
+import argparse
+import csv
+import os
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from nvpll import spice  # noqa: E402
+
+CELLS = ("coil", "dco_core", "dco_band_bank", "dco_fine_bank")
+WINDOW_GHZ = (3.90, 4.10)
+FINE_TOP = 127
+WORKERS = 4
+
+# Bands that start this far below the window are run at fine code 127 as well.
+NEAR_GHZ = 0.06
+
+# Trap at 5 ps is 50 steps a cycle at 4 GHz. It reads about 0.12 % low (5 MHz at
+# 4 GHz) against a 1 ps run, because trap lengthens the simulated period of a
+# resonator by a share that grows with the square of the step. The window also
+# reads up to 0.06 % below the frequency reached after 10 ns.
+STEP = "5p"
+MIN_SWING_V = 0.1
+STOP_NS = 5.5
+MEASURE_FROM_NS = 3.0
+
+# Inputs of the CML divide-by-2 and the output cml2cmos, per tank node, estimated
+DIVIDER_LOAD = "15f"
+BUFFER_LOAD = "10f"
+
+
+def deck_text(corner, points):
+    """One deck that runs every (band, fine) point in turn and writes its waveform."""
+    bits = []
+    for k in range(5, -1, -1):
+        bits.append(f"Vband{k} band{k}_drv 0 dc 0")
+        bits.append(f"Rband{k} band{k}_drv band{k} 1k")
+    for k in range(6, -1, -1):
+        bits.append(f"Vfine{k} fine{k}_drv 0 dc 0")
+        bits.append(f"Rfine{k} fine{k}_drv fine{k} 1k")
+
+    runs = []
+    for band, fine in points:
+        for k in range(6):
+            runs.append(f"alter vband{k} dc={corner.vdd * ((band >> k) & 1):g}")
+        for k in range(7):
+            runs.append(f"alter vfine{k} dc={corner.vdd * ((fine >> k) & 1):g}")
+        runs.append(f"tran {STEP} {STOP_NS}n {MEASURE_FROM_NS}n {STEP}")
+        runs.append("let vd = v(tp) - v(tn)")
+        runs.append("let vc = (v(tp) + v(tn)) / 2")
+        runs.append("let idd = -i(vdd)")
+        runs.append(f"wrdata {wave_name(band, fine)} vd vc idd")
+        runs.append("destroy all")
+
+    return "\n".join([
+        "* dco tuning points",
+        corner.header,
+        corner.cells(*CELLS),
+        f".include {spice.ROOT / 'circuits' / 'dco.spice'}",
+        "",
+        "Xdco tp tn band5 band4 band3 band2 band1 band0 fine6 fine5 fine4 fine3 fine2 fine1 fine0"
+        " ibias vdd 0 dco",
+        "Vdd vdd 0 {vdd}",
+        "Ibias vdd ibias 50u",
+        f"Cdiv1 tp 0 {DIVIDER_LOAD}",
+        f"Cdiv2 tn 0 {DIVIDER_LOAD}",
+        f"Cbuf1 tp 0 {BUFFER_LOAD}",
+        f"Cbuf2 tn 0 {BUFFER_LOAD}",
+        *bits,
+        "",
+        "* start-up kick",
+        "* A charge pulse across the tank starts the DCO from its own operating point. An initial",
+        "* condition with a large differential step would leave the band switch nodes off their",
+        "* bias, and they relax through the bias resistors over tens of ns.",
+        "Ikick tn tp pulse(0 2m 0 10p 10p 40p)",
+        ".options method=trap",
+        "",
+        ".control",
+        *runs,
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def wave_name(band, fine):
+    return f"wave_b{band:02d}_f{fine:03d}.data"
+
+
+def analyse(path, band, fine):
+    """Frequency from the rising zero crossings of v(tp)-v(tn), plus swing, common mode and supply current."""
+    data = spice.read_wrdata(path, ["vd", "vc", "idd"])
+    time = np.array(data["time"])
+    vd = np.array(data["vd"])
+    up = np.where((vd[:-1] < 0) & (vd[1:] >= 0))[0]
+    if len(up) < 6:
+        raise spice.SpiceError(f"band {band} fine {fine}: the DCO does not oscillate ({len(up)} crossings)")
+    crossings = time[up] - vd[up] * (time[up + 1] - time[up]) / (vd[up + 1] - vd[up])
+
+    # A dead core still rings down from the kick, so check that the swing holds up.
+    first = (time >= crossings[0]) & (time < crossings[2])
+    last = (time >= crossings[-3]) & (time <= crossings[-1])
+    swing_first = vd[first].max() - vd[first].min()
+    swing_last = vd[last].max() - vd[last].min()
+    if swing_last < MIN_SWING_V or swing_last < 0.9 * swing_first:
+        raise spice.SpiceError(f"band {band} fine {fine}: the DCO does not oscillate "
+                               f"(swing {swing_first:.3f} V falls to {swing_last:.3f} V)")
+
+    cycles = len(crossings) - 1
+    frequency = cycles / (crossings[-1] - crossings[0])
+    span = (time >= crossings[0]) & (time <= crossings[-1])
+    return {
+        "band": band,
+        "fine": fine,
+        "f_ghz": frequency * 1e-9,
+        "cycles": cycles,
+        "swing_diff_pp_v": float(vd[span].max() - vd[span].min()),
+        "common_mode_v": float(np.mean(np.array(data["vc"])[span])),
+        "idd_ma": float(np.mean(np.array(data["idd"])[span]) * 1e3),
+    }
+
+
+def run_points(corner, points, workdir, name, jobs=1):
+    """Run the points in up to `jobs` ngspice processes, each in its own folder."""
+    workdir = Path(workdir)
+    groups = [points[k::jobs] for k in range(jobs) if points[k::jobs]]
+
+    def one(index):
+        folder = workdir / f"{name}_{index}"
+        spice.run(deck_text(corner, groups[index]), folder, name)
+        return [analyse(folder / wave_name(b, f), b, f) for b, f in groups[index]]
+
+    results = {}
+    with ThreadPoolExecutor(max_workers=len(groups)) as pool:
+        for rows in pool.map(one, range(len(groups))):
+            for row in rows:
+                results[(row["band"], row["fine"])] = row
+    return results
+
+
+def measure_frequency(corner, band, fine, workdir):
+    """Frequency in Hz of the transistor DCO at one band and fine code."""
+    if isinstance(corner, str):
+        corner = spice.Corner(corner, workdir=workdir)
+    if not (0 <= band < 64 and 0 <= fine < 128):
+        raise ValueError(f"band {band} or fine {fine} out of range")
+    folder = Path(workdir) / f"dco_b{band:02d}_f{fine:03d}"
+    spice.run(deck_text(corner, [(band, fine)]), folder, "dco_point")
+    return analyse(folder / wave_name(band, fine), band, fine)["f_ghz"] * 1e9
+
+
+def meets_window(low, high):
+    return high >= WINDOW_GHZ[0] and low <= WINDOW_GHZ[1]
+
+
+# Every band is run at fine code 0, which also checks the band order. Fine code 127 is run
+# for every band that meets 3.90-4.10 GHz, for the band just below the lowest of them and
+# for band 63 (or for every band with --full). A set bit only removes capacitance from the
+# tank, so band 0 at fine code 0 is the lowest frequency of any code and band 63 at fine
+# code 127 the highest.
+def tuning(corner, workdir, full=False, jobs=WORKERS):
+    workdir = Path(workdir)
+    results = run_points(corner, [(band, 0) for band in range(64)], workdir, "fine0", jobs)
+
+    bottom = [results[(band, 0)]["f_ghz"] for band in range(64)]
+    for band in range(63):
+        if bottom[band + 1] <= bottom[band]:
+            raise spice.SpiceError(f"band {band + 1} runs at or below band {band} at fine code 0")
+
+    if full:
+        wanted = set(range(64))
+    else:
+        near = [band for band in range(64)
+                if WINDOW_GHZ[0] - NEAR_GHZ <= bottom[band] <= WINDOW_GHZ[1]]
+        if not near:
+            raise spice.SpiceError("no band starts near 3.90-4.10 GHz at fine code 0")
+        wanted = set(near) | {min(near) - 1, 63} - {-1}
+    results.update(run_points(corner, [(band, FINE_TOP) for band in sorted(wanted)], workdir, "fine127", jobs))
+
+    # Walk down until a band below the window is known to miss it.
+    while True:
+        top = {band: results[(band, FINE_TOP)]["f_ghz"] for band in range(64) if (band, FINE_TOP) in results}
+        meeting = [band for band in top if meets_window(bottom[band], top[band])]
+        if not meeting:
+            raise spice.SpiceError("no band meets 3.90-4.10 GHz")
+        lowest = min(meeting)
+        if lowest == 0 or lowest - 1 in top:
+            break
+        results.update(run_points(corner, [(lowest - 1, FINE_TOP)], workdir, f"fine127_{lowest - 1}", jobs))
+
+    overlaps = {}
+    for band in range(63):
+        if band in top and (band in meeting or band + 1 in meeting):
+            overlaps[band] = (top[band] - bottom[band + 1]) * 1e3
+
+    figures = {
+        "f_lowest_ghz": min(row["f_ghz"] for row in results.values()),
+        "f_highest_ghz": max(row["f_ghz"] for row in results.values()),
+        "band_overlap_mhz": min(overlaps.values()),
+        "f_top_ghz": max(row["f_ghz"] for row in results.values()),
+    }
+    write_table(workdir / "dco_bands.csv", results, bottom, top, overlaps, meeting)
+    return figures
+
+
+def write_table(path, results, bottom, top, overlaps, meeting):
+    with open(path, "w", newline="") as handle:
+        table = csv.writer(handle)
+        table.writerow(["band", "f_fine0_ghz", "f_fine127_ghz", "fine_span_mhz", "step_to_next_mhz",
+                        "overlap_with_next_mhz", "meets_window", "swing_diff_pp_v", "common_mode_v",
+                        "idd_ma"])
+        for band in range(64):
+            row = results[(band, 0)]
+            high = top.get(band)
+            table.writerow([
+                band,
+                f"{bottom[band]:.5f}",
+                f"{high:.5f}" if high else "",
+                f"{(high - bottom[band]) * 1e3:.2f}" if high else "",
+                f"{(bottom[band + 1] - bottom[band]) * 1e3:.2f}" if band < 63 else "",
+                f"{overlaps[band]:.2f}" if band in overlaps else "",
+                int(band in meeting),
+                f"{row['swing_diff_pp_v']:.3f}",
+                f"{row['common_mode_v']:.3f}",
+                f"{row['idd_ma']:.3f}",
+            ])
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--corner", help="tt, slow or fast, for a run by hand")
+    parser.add_argument("--workdir", help="run folder for a run by hand")
+    parser.add_argument("--full", action="store_true", help="run every band at both fine ends")
+    parser.add_argument("--jobs", type=int, default=WORKERS, choices=range(1, WORKERS + 1),
+                        help="ngspice processes at once (default 4)")
+    args = parser.parse_args()
+
+    try:
+        if args.corner is None and not os.environ.get("SIGNOFF_HEADER"):
+            parser.error("give --corner when not run by signoff")
+        if args.corner is not None and args.corner not in spice.corners():
+            parser.error(f"unknown corner '{args.corner}' (have {', '.join(spice.corners())})")
+        corner = spice.Corner(args.corner, workdir=args.workdir)
+        figures = tuning(corner, corner.workdir, full=args.full, jobs=args.jobs)
+    except (spice.SpiceError, OSError) as error:
+        print(f"dco_bench: {error}", file=sys.stderr)
+        sys.exit(1)
+
+    figures["cpu_s"] = spice.cpu_seconds()
+    spice.say(figures)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,193 @@
+"""ngspice runs for the benches: corner header, start-up file, one run, figures."""
+
+import math
+import os
+import re
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "pll.limits.toml"
+OSDI = ["psp103.osdi", "r3_cmc.osdi"]
+
+
+class SpiceError(RuntimeError):
+    pass
+
+
+def pdk_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SpiceError("PDK_ROOT is not set")
+    kit = Path(root) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+    if not kit.is_dir():
+        raise SpiceError(f"no ihp-sg13g2 ngspice models under {root}")
+    return kit
+
+
+def corners():
+    with open(LIMITS, "rb") as handle:
+        table = tomllib.load(handle)
+    return {corner["name"]: corner for corner in table["corner"]}
+
+
+def corner_header(name):
+    """Model lines for a corner, as signoff writes them, for runs by hand."""
+    table = corners()
+    if name not in table:
+        raise SpiceError(f"unknown corner '{name}' (have {', '.join(table)})")
+    corner = table[name]
+    models = pdk_root() / "models"
+    process = corner["process"]
+    res = corner.get("res", "typ")
+    cap = corner.get("cap", "typ")
+    hbt = corner.get("hbt", "typ")
+    lines = [
+        f"* {name}",
+        f".lib {models}/cornerMOSlv.lib mos_{process}",
+        f".lib {models}/cornerMOShv.lib mos_{process}",
+        f".lib {models}/cornerRES.lib res_{res}",
+        f".lib {models}/cornerCAP.lib cap_{cap}",
+        f".lib {models}/cornerHBT.lib hbt_{hbt}",
+        f".lib {models}/cornerDIO.lib dio_{process}",
+        f".temp {corner['temp']}",
+        f".param vdd={corner['vdd']}",
+    ]
+    for key, value in corner.get("params", {}).items():
+        lines.append(f".param {key}={value}")
+    return "\n".join(lines) + "\n"
+
+
+class Corner:
+    """The corner a bench runs at: from signoff's environment, or named by hand."""
+
+    def __init__(self, name=None, workdir=None):
+        if os.environ.get("SIGNOFF_HEADER") and name is None:
+            self.name = os.environ["SIGNOFF_CORNER"]
+            self.header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+            self.netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+            self.workdir = Path(os.environ["SIGNOFF_DIR"])
+            self.vdd = float(os.environ["SIGNOFF_VDD"])
+            self.temp = float(os.environ["SIGNOFF_TEMP"])
+            self.seed = os.environ.get("SIGNOFF_SEED") or None
+            self.by_signoff = True
+        else:
+            self.name = name or "tt"
+            self.header = corner_header(self.name)
+            self.netlist = ""
+            self.workdir = Path(workdir or ROOT / "build" / "runs" / self.name)
+            info = corners()[self.name]
+            self.vdd = float(info["vdd"])
+            self.temp = float(info["temp"])
+            self.seed = None
+            self.by_signoff = False
+        self.workdir.mkdir(parents=True, exist_ok=True)
+
+    def cells(self, *names):
+        """Subcircuit text for the named blocks: signoff's netlist, else circuits/."""
+        if self.by_signoff:
+            return self.netlist
+        return "\n".join((ROOT / "circuits" / f"{cell}.spice").read_text() for cell in names)
+
+
+def write_spiceinit(folder):
+    kit = pdk_root()
+    lines = ["set num_threads=1", "set ngbehavior=hsa"]
+    lines += [f"osdi '{kit / 'osdi' / name}'" for name in OSDI]
+    (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
+FATAL = re.compile(r"(^Error|error:|Fatal|fatal|Timestep too small|singular matrix|"
+                   r"could not find a valid modelname|simulation\(s\) aborted|"
+                   r"measure .* failed|no such vector)", re.IGNORECASE | re.MULTILINE)
+
+
+def run(deck_text, folder, name, timeout=3600, may_fail=()):
+    """Run one deck in batch mode; return (figures, log text, CPU seconds). Raise on any error."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    write_spiceinit(folder)
+    deck = folder / f"{name}.sp"
+    deck.write_text(deck_text)
+    log = folder / f"{name}.log"
+    try:
+        proc = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
+                              text=True, timeout=timeout)
+    except subprocess.TimeoutExpired as exc:
+        raise SpiceError(f"{name}: ngspice ran past {timeout} s") from exc
+    cpu = _child_cpu()
+    text = proc.stdout + proc.stderr
+    log.write_text(text)
+    if proc.returncode != 0:
+        raise SpiceError(f"{name}: ngspice exited {proc.returncode}; see {log}")
+    for match in FATAL.finditer(text):
+        line = text[text.rfind("\n", 0, match.start()) + 1: text.find("\n", match.end())]
+        if any(key in line for key in may_fail):
+            continue
+        raise SpiceError(f"{name}: {line.strip()}; see {log}")
+    figures = {}
+    for line in text.splitlines():
+        found = FIGURE.match(line)
+        if found:
+            figures[found.group(1).lower()] = float(found.group(2))
+    return figures, text, cpu
+
+
+_cpu_seen = [0.0]
+
+
+def _child_cpu():
+    usage = os.times()
+    total = usage.children_user + usage.children_system
+    step = total - _cpu_seen[0]
+    _cpu_seen[0] = total
+    return step
+
+
+def cpu_seconds():
+    """CPU time of this process and its finished children so far."""
+    usage = os.times()
+    return usage.user + usage.system + usage.children_user + usage.children_system
+
+
+def read_wrdata(path, columns):
+    """Read an ngspice wrdata file into a dict of lists, with or without wr_singlescale."""
+    path = Path(path)
+    if not path.is_file():
+        raise SpiceError(f"no waveform file {path}")
+    data = {name: [] for name in ["time"] + list(columns)}
+    width = None
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        fields = line.split()
+        if not fields:
+            continue
+        if width is None:
+            width = len(fields)
+            if width not in (len(columns) + 1, 2 * len(columns)):
+                raise SpiceError(f"{path}:{number}: {width} fields for {len(columns)} vectors")
+        if len(fields) != width:
+            raise SpiceError(f"{path}:{number}: {len(fields)} fields, expected {width}")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError as exc:
+            raise SpiceError(f"{path}:{number}: not a number") from exc
+        if not all(math.isfinite(value) for value in values):
+            raise SpiceError(f"{path}:{number}: not a finite number")
+        # one time column (wr_singlescale), or a time column before each vector
+        stride = 1 if width == len(columns) + 1 else 2
+        data["time"].append(values[0])
+        for index, name in enumerate(columns):
+            data[name].append(values[stride * index + 1])
+    if not data["time"]:
+        raise SpiceError(f"{path}: no samples")
+    return data
+
+
+def say(figures, stream=sys.stdout):
+    """Print figures as signoff reads them."""
+    for key, value in figures.items():
+        print(f"{key} = {value:.6g}", file=stream)
+    stream.flush()

@@ -1,0 +1,134 @@
+// Binary search of the DCO band, MSB first. Each trial bit is kept when the
+// phase error drifts later over the measured cycles, because a lagging divided
+// clock means the DCO is still too slow.
+module band_search
+  import pll_pkg::*;
+#(
+  parameter int unsigned SettleCycles = 2,
+  parameter int unsigned DriftCycles  = 8,
+  parameter int unsigned BitTimeout   = 32
+) (
+  input  logic                         clk,
+  input  logic                         rst_n,
+  input  logic                         start,
+  input  logic signed [ErrorWidth-1:0] error,
+  input  logic                         error_valid,
+  output logic [5:0]                   band,
+  output logic                         done
+);
+
+  typedef enum logic [1:0] {
+    Idle,
+    Settle,
+    Measure
+  } search_state_e;
+
+  search_state_e state_q, state_d;
+
+  logic [5:0]                   band_q, trial_bit_q;
+  logic [5:0]                   cycle_q;
+  logic [3:0]                   drifts_q;
+  logic                         have_last_q;
+  logic signed [ErrorWidth-1:0] last_error_q;
+  logic signed [20:0]           drift_q;
+  logic signed [ErrorWidth:0]   step_wrapped;
+  logic                         done_q;
+  logic signed [20:0]           drift_next, drift_final;
+  logic                         measured, decide, keep;
+
+  // Drift of one cycle, wrapped to one reference period
+  always_comb begin
+    step_wrapped = $signed({error[ErrorWidth-1], error}) - $signed({last_error_q[ErrorWidth-1], last_error_q});
+    if (step_wrapped >= (ErrorWidth+1)'(HalfRefPeriod)) begin
+      step_wrapped = step_wrapped - (ErrorWidth+1)'(RefPeriod);
+    end else if (step_wrapped < -(ErrorWidth+1)'(HalfRefPeriod)) begin
+      step_wrapped = step_wrapped + (ErrorWidth+1)'(RefPeriod);
+    end
+  end
+
+  assign drift_next  = drift_q + 21'(step_wrapped);
+  assign measured    = error_valid && have_last_q && drifts_q == 4'(DriftCycles - 1);
+  assign decide      = state_q == Measure && (measured || cycle_q == 6'(BitTimeout - 1));
+  assign drift_final = measured ? drift_next : drift_q;
+  assign keep        = drift_final > 0;
+
+  always_comb begin
+    state_d = state_q;
+    case (state_q)
+      Idle:    if (start) state_d = Settle;
+      Settle:  if (cycle_q == 6'(SettleCycles - 1)) state_d = Measure;
+      Measure: begin
+        if (decide && trial_bit_q[0]) begin
+          state_d = Idle;
+        end else if (decide) begin
+          state_d = Settle;
+        end
+      end
+      default: state_d = Idle;
+    endcase
+  end
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      state_q      <= Idle;
+      band_q       <= '0;
+      trial_bit_q  <= '0;
+      cycle_q      <= '0;
+      drifts_q     <= '0;
+      have_last_q  <= 1'b0;
+      last_error_q <= '0;
+      drift_q      <= '0;
+      done_q       <= 1'b0;
+    end else begin
+      state_q <= state_d;
+      done_q  <= 1'b0;
+      case (state_q)
+        Idle: begin
+          if (start) begin
+            band_q      <= 6'b100000;
+            trial_bit_q <= 6'b100000;
+            cycle_q     <= '0;
+          end
+        end
+
+        Settle: begin
+          cycle_q     <= cycle_q + 6'd1;
+          have_last_q <= 1'b0;
+          drifts_q    <= '0;
+          drift_q     <= '0;
+          if (cycle_q == 6'(SettleCycles - 1)) cycle_q <= '0;
+        end
+
+        Measure: begin
+          cycle_q <= cycle_q + 6'd1;
+          if (error_valid) begin
+            last_error_q <= error;
+            have_last_q  <= 1'b1;
+            if (have_last_q) begin
+              drift_q  <= drift_next;
+              drifts_q <= drifts_q + 4'd1;
+            end
+          end
+
+          // The trial bit stays when the divided clock keeps falling behind
+          if (decide) begin
+            cycle_q <= '0;
+            if (trial_bit_q[0]) begin
+              band_q <= keep ? band_q : band_q & ~trial_bit_q;
+              done_q <= 1'b1;
+            end else begin
+              band_q      <= (keep ? band_q : band_q & ~trial_bit_q) | (trial_bit_q >> 1);
+              trial_bit_q <= trial_bit_q >> 1;
+            end
+          end
+        end
+
+        default: ;
+      endcase
+    end
+  end
+
+  assign band = band_q;
+  assign done = done_q;
+
+endmodule

@@ -1,0 +1,119 @@
+// PI loop filter for the DCO fine bank, fed with the TDC counts. The error
+// times a gain is formed in one multiply-accumulate from the counts and the
+// gain-weighted terms of the error, which keeps the path from the captured
+// result to the fine code inside one cycle. The integrator holds codes with 12
+// fractional bits clamped to the fine range, and the fine code is the rounded
+// integrator plus (Kp + Ki) times the error, so a positive error (divided clock
+// late) raises the code and with it the frequency.
+module loop_filter
+  import pll_pkg::*;
+(
+  input  logic                          clk,
+  input  logic                          rst_n,
+  input  logic [6:0]                    coarse,
+  input  logic [3:0]                    fine_count,
+  input  logic                          falling,
+  input  logic                          saturated,
+  input  logic                          wrap,
+  input  logic [Terms-1:0][CoefWidth-1:0] fine_terms,
+  input  logic [Terms-1:0][CoefWidth-1:0] integral_terms,
+  input  logic                          error_valid,
+  input  logic                          run,
+  input  logic                          acquire,
+  input  logic                          freeze,
+  input  logic                          preset,
+  input  logic [6:0]                    preset_code,
+  output logic [6:0]                    fine,
+  output logic [18:0]                   integrator
+);
+
+  localparam int unsigned SumWidth   = 36;
+  localparam int signed   FracBits   = 12;
+  localparam int signed   IntegerMax = 127 << FracBits;
+  localparam int signed   HalfCode   = 1 << (FracBits - 1);
+
+  logic signed [SumWidth-1:0] fine_step, integral_step;
+  logic signed [SumWidth-1:0] integrator_sum, fine_sum, fine_rounded;
+  logic [18:0]                integrator_next;
+  logic [18:0]                integrator_q, integrator_d;
+  logic [6:0]                 fine_q, fine_d;
+
+  // Gain times error, from the counts
+  function automatic logic signed [SumWidth-1:0] weighted(
+      input logic [Terms-1:0][CoefWidth-1:0] terms,
+      input logic [6:0] coarse_count,
+      input logic [3:0] fine_steps,
+      input logic       half,
+      input logic       zone,
+      input logic       wrapped,
+      input logic       doubled);
+    logic signed [SumWidth-1:0] sum;
+    sum = $signed(SumWidth'(coarse_count) * SumWidth'(terms[TermCoarse]))
+        + $signed(SumWidth'(fine_steps) * SumWidth'(terms[TermFine]))
+        + $signed(half ? SumWidth'(terms[TermHalf]) : '0)
+        + $signed(zone ? SumWidth'(terms[TermZone]) : '0)
+        - $signed(SumWidth'(terms[TermOffset]))
+        - $signed(wrapped ? SumWidth'(terms[TermWrap]) : '0);
+    return doubled ? sum <<< 1 : sum;
+  endfunction
+
+  assign fine_step     = weighted(fine_terms, coarse, fine_count, falling, saturated, wrap, acquire);
+  assign integral_step = weighted(integral_terms, coarse, fine_count, falling, saturated, wrap, acquire);
+
+  // Integrator, clamped to the fine range
+  assign integrator_sum = $signed({17'd0, integrator_q}) + (freeze ? '0 : integral_step);
+
+  always_comb begin
+    if (integrator_sum < 0) begin
+      integrator_next = '0;
+    end else if (integrator_sum > SumWidth'(IntegerMax)) begin
+      integrator_next = 19'(IntegerMax);
+    end else begin
+      integrator_next = 19'(integrator_sum);
+    end
+  end
+
+  // Fine code
+  assign fine_sum     = run ? $signed({17'd0, integrator_q}) + fine_step : $signed({17'd0, integrator_q});
+  assign fine_rounded = (fine_sum + SumWidth'(HalfCode)) >>> FracBits;
+
+  always_comb begin
+    integrator_d = integrator_q;
+    fine_d       = fine_q;
+    if (preset) begin
+      integrator_d = {preset_code, 12'd0};
+      fine_d       = preset_code;
+    end else if (!run || error_valid) begin
+      if (run) begin
+        integrator_d = integrator_next;
+      end
+      if (fine_rounded < 0) begin
+        fine_d = '0;
+      end else if (fine_rounded > SumWidth'(127)) begin
+        fine_d = 7'd127;
+      end else begin
+        fine_d = 7'(fine_rounded);
+      end
+    end
+  end
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      integrator_q <= '0;
+      fine_q       <= '0;
+    end else begin
+      integrator_q <= integrator_d;
+      fine_q       <= fine_d;
+    end
+  end
+
+  assign fine       = fine_q;
+  assign integrator = integrator_q;
+
+`ifndef SYNTHESIS
+  always @(posedge clk) begin
+    assert (integrator_q <= 19'(IntegerMax)) else $error("integrator beyond the fine range");
+  end
+`endif
+
+endmodule

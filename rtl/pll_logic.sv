@@ -1,0 +1,431 @@
+// Digital core of the PLL, clocked by the divided DCO clock.
+module pll_logic
+  import pll_pkg::*;
+#(
+  parameter logic        BiasPdReset       = 1'b0,
+  parameter logic        WarmStartReset    = 1'b0,
+  parameter logic        OffsetManualReset = 1'b0,
+  parameter logic [5:0]  BandReset         = 6'd32,
+  parameter logic [6:0]  FineReset         = 7'd64,
+  parameter logic [14:0] EnSlowReset       = 15'h1CE7,
+  parameter logic [14:0] EnFastReset       = 15'h1CEF,
+  parameter logic [13:0] SlowPeriodReset   = 14'd3840,
+  parameter logic [9:0]  StepReset         = 10'd120,
+  parameter logic [9:0]  FineGainReset     = 10'd179,
+  parameter logic [15:0] OffsetReset       = 16'd4560,
+  parameter int unsigned BiasCycles        = 64,
+  parameter int unsigned AlignSkip         = 3,
+  parameter int unsigned KpTrack           = 8520,
+  parameter int unsigned KiTrack           = 216
+) (
+  input  logic        div_clk,
+  input  logic        rst_n,
+  input  logic        done,
+  input  logic [9:0]  coarse,
+  input  logic        slow_level,
+  input  logic [9:0]  fine_count,
+  input  logic        \edge ,
+  input  logic        sat,
+  input  logic        sclk,
+  input  logic        cs_n,
+  input  logic        sdi,
+  output logic [5:0]  band,
+  output logic [6:0]  fine,
+  output logic        swallow,
+  output logic [14:0] en_slow,
+  output logic [14:0] en_fast,
+  output logic        tdc_mode,
+  output logic        tdc_rearm,
+  output logic        bias_pd,
+  output logic        lock,
+  output logic        cal_fail,
+  output logic        sdo
+);
+
+  logic clk;
+  logic rst_sync_n;
+
+  // Reset, asserted asynchronously and released on div_clk
+  logic [1:0] reset_q;
+
+  always_ff @(posedge div_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      reset_q <= '0;
+    end else begin
+      reset_q <= {reset_q[0], 1'b1};
+    end
+  end
+
+  assign clk        = div_clk;
+  assign rst_sync_n = reset_q[1];
+
+  // Registers
+  logic                 warm_start, offset_manual;
+  logic [5:0]           band_stored;
+  logic [6:0]           fine_stored;
+  logic [14:0]          en_slow_stored, en_fast_stored;
+  logic [TimeWidth-1:0] slow_period_stored;
+  logic [StepWidth-1:0] step_stored;
+  logic [9:0]           fine_gain_stored;
+  logic [15:0]          offset_stored;
+
+  pll_state_e           state;
+  // The three lowest integrator bits are not read back
+  // verilator lint_off UNUSEDSIGNAL
+  logic [18:0]          integrator;
+  // verilator lint_on UNUSEDSIGNAL
+  logic signed [ErrorWidth-1:0] error;
+  logic [15:0]          offset;
+  logic [5:0]           band_used;
+  logic [14:0]          en_slow_used, en_fast_used;
+  logic [TimeWidth-1:0] slow_period_used;
+  logic [StepWidth-1:0] step_used;
+  logic [9:0]           fine_gain_used;
+
+  spi_regs #(
+    .BiasPdReset      (BiasPdReset),
+    .WarmStartReset   (WarmStartReset),
+    .OffsetManualReset(OffsetManualReset),
+    .BandReset        (BandReset),
+    .FineReset        (FineReset),
+    .EnSlowReset      (EnSlowReset),
+    .EnFastReset      (EnFastReset),
+    .SlowPeriodReset  (SlowPeriodReset),
+    .StepReset        (StepReset),
+    .FineGainReset    (FineGainReset),
+    .OffsetReset      (OffsetReset)
+  ) u_regs (
+    .rst_n           (rst_n),
+    .sclk            (sclk),
+    .cs_n            (cs_n),
+    .sdi             (sdi),
+    .sdo             (sdo),
+    .bias_pd         (bias_pd),
+    .warm_start      (warm_start),
+    .offset_manual   (offset_manual),
+    .band            (band_stored),
+    .fine            (fine_stored),
+    .en_slow         (en_slow_stored),
+    .en_fast         (en_fast_stored),
+    .slow_period     (slow_period_stored),
+    .step            (step_stored),
+    .fine_gain       (fine_gain_stored),
+    .offset          (offset_stored),
+    .lock            (lock),
+    .cal_fail        (cal_fail),
+    .state           (state),
+    .band_used       (band),
+    .fine_used       (fine),
+    .en_slow_used    (en_slow_used),
+    .en_fast_used    (en_fast_used),
+    .slow_period_used(slow_period_used),
+    .step_used       (step_used),
+    .offset_used     (offset),
+    .integrator_used (integrator[18:3]),
+    .error_used      (error[ErrorWidth-1:2])
+  );
+
+  // TDC result
+  logic [9:0] coarse_q, fine_count_q;
+  logic       rising_q, saturated_q, slow_level_q, result_valid;
+
+  tdc_capture u_capture (
+    .clk         (clk),
+    .rst_n       (rst_sync_n),
+    .done        (done),
+    .coarse      (coarse),
+    .fine_count  (fine_count),
+    .rising      (\edge ),
+    .saturated   (sat),
+    .slow_level  (slow_level),
+    .coarse_q    (coarse_q),
+    .fine_count_q(fine_count_q),
+    .rising_q    (rising_q),
+    .saturated_q (saturated_q),
+    .slow_level_q(slow_level_q),
+    .valid       (result_valid)
+  );
+
+  // Phase error
+  logic                         result_used;
+  logic [6:0]                   coarse_used;
+  logic [3:0]                   fine_used;
+  logic [3:0]                   near_count;
+  logic signed [ErrorWidth-1:0] error_now;
+  logic                         error_valid;
+
+  tdc_decode u_decode (
+    .coarse       (coarse_q),
+    .fine_count   (fine_count_q),
+    .rising       (rising_q),
+    .saturated    (saturated_q),
+    .slow_level   (slow_level_q),
+    .slow_period  (slow_period_used),
+    .step         (step_used),
+    .near_count   (near_count),
+    .offset_manual(offset_manual),
+    .offset_value (offset_stored),
+    .offset       (offset),
+    .coarse_used  (coarse_used),
+    .fine_used    (fine_used),
+    .error        (error_now)
+  );
+
+  assign result_used = result_valid && state != StCal;
+
+  // The error is registered for everything but the loop filter, which takes
+  // the counts directly to keep its two-cycle latency.
+  always_ff @(posedge clk or negedge rst_sync_n) begin
+    if (!rst_sync_n) begin
+      error       <= '0;
+      error_valid <= 1'b0;
+    end else begin
+      if (result_used) error <= error_now;
+      error_valid <= result_used;
+    end
+  end
+
+  // Reference loss
+  logic ref_lost;
+
+  ref_monitor u_ref_monitor (
+    .clk  (clk),
+    .rst_n(rst_sync_n),
+    .done (done),
+    .rearm(tdc_rearm),
+    .lost (ref_lost)
+  );
+
+  // Band search
+  logic       band_start, band_done;
+  logic [5:0] band_trial;
+
+  band_search u_band_search (
+    .clk        (clk),
+    .rst_n      (rst_sync_n),
+    .start      (band_start),
+    .error      (error),
+    .error_valid(error_valid),
+    .band       (band_trial),
+    .done       (band_done)
+  );
+
+  // Ring calibration
+  logic                 cal_start, cal_done, cal_mode, cal_rearm;
+  logic [14:0]          cal_en_slow, cal_en_fast, cal_slow_chosen, cal_fast_chosen;
+  logic [TimeWidth-1:0] cal_slow_period;
+  logic [StepWidth-1:0] cal_step;
+
+  ring_cal u_ring_cal (
+    .clk         (clk),
+    .rst_n       (rst_sync_n),
+    .start       (cal_start),
+    .slow_default(en_slow_used),
+    .fast_default(en_fast_used),
+    .result_valid(result_valid),
+    .slow_count  (coarse_q),
+    .fast_count  (fine_count_q),
+    .tdc_mode    (cal_mode),
+    .tdc_rearm   (cal_rearm),
+    .en_slow     (cal_en_slow),
+    .en_fast     (cal_en_fast),
+    .slow_chosen (cal_slow_chosen),
+    .fast_chosen (cal_fast_chosen),
+    .done        (cal_done),
+    .fail        (cal_fail),
+    .slow_period (cal_slow_period),
+    .step        (cal_step)
+  );
+
+  // Fine gain and frequency
+  logic       gain_start, gain_done, gain_code_load;
+  logic [6:0] gain_code;
+  logic [9:0] gain_found;
+
+  fine_gain_cal u_fine_gain (
+    .clk             (clk),
+    .rst_n           (rst_sync_n),
+    .start           (gain_start),
+    .error           (error),
+    .error_valid     (error_valid),
+    .fine_gain_stored(fine_gain_used),
+    .code_stored     (fine_stored),
+    .code_load       (gain_code_load),
+    .code            (gain_code),
+    .done            (gain_done),
+    .fine_gain       (gain_found)
+  );
+
+  // Loop gains and coefficients
+  logic        gains_start, gains_ready, gains_normalised, terms_ready;
+  logic [15:0] kp;
+  logic [11:0] ki;
+  logic [6:0]  wrap_count;
+  logic [Terms-1:0][CoefWidth-1:0] fine_terms, integral_terms;
+
+  gain_normalizer #(
+    .KpNominal      (KpTrack),
+    .KiNominal      (KiTrack),
+    .FineGainNominal(179)
+  ) u_gains (
+    .clk      (clk),
+    .rst_n    (rst_sync_n),
+    .start    (gains_start),
+    .fine_gain(fine_gain_used),
+    .ready    (gains_normalised),
+    .kp       (kp),
+    .ki       (ki)
+  );
+
+  loop_terms u_terms (
+    .clk           (clk),
+    .rst_n         (rst_sync_n),
+    .slow_period   (slow_period_used),
+    .step          (step_used),
+    .offset        (offset),
+    .kp            (kp),
+    .ki            (ki),
+    .ready         (terms_ready),
+    .near_count    (near_count),
+    .wrap_count    (wrap_count),
+    .fine_terms    (fine_terms),
+    .integral_terms(integral_terms)
+  );
+
+  assign gains_ready = gains_normalised && terms_ready;
+
+  // Sequencer
+  logic       integrator_preset, filter_run, filter_acquire, filter_freeze;
+  logic       seq_rearm;
+  logic [6:0] integrator_code;
+
+  pll_sequencer #(
+    .BiasCycles(BiasCycles),
+    .AlignSkip (AlignSkip)
+  ) u_sequencer (
+    .clk               (clk),
+    .rst_n             (rst_sync_n),
+    .warm_start        (warm_start),
+    .band_stored       (band_stored),
+    .fine_stored       (fine_stored),
+    .en_slow_stored    (en_slow_stored),
+    .en_fast_stored    (en_fast_stored),
+    .slow_period_stored(slow_period_stored),
+    .step_stored       (step_stored),
+    .fine_gain_stored  (fine_gain_stored),
+    .error             (error),
+    .error_valid       (error_valid),
+    .ref_lost          (ref_lost),
+    .band_start        (band_start),
+    .band_done         (band_done),
+    .band_found        (band_trial),
+    .cal_start         (cal_start),
+    .cal_done          (cal_done),
+    .en_slow_found     (cal_slow_chosen),
+    .en_fast_found     (cal_fast_chosen),
+    .slow_period_found (cal_slow_period),
+    .step_found        (cal_step),
+    .gain_start        (gain_start),
+    .gain_done         (gain_done),
+    .fine_gain_found   (gain_found),
+    .gains_start       (gains_start),
+    .gains_ready       (gains_ready),
+    .state             (state),
+    .band              (band_used),
+    .en_slow           (en_slow_used),
+    .en_fast           (en_fast_used),
+    .slow_period       (slow_period_used),
+    .step              (step_used),
+    .fine_gain         (fine_gain_used),
+    .integrator_preset (integrator_preset),
+    .integrator_code   (integrator_code),
+    .filter_run        (filter_run),
+    .filter_acquire    (filter_acquire),
+    .filter_freeze     (filter_freeze),
+    .swallow           (swallow),
+    .tdc_rearm         (seq_rearm)
+  );
+
+  // Loop filter
+  logic [6:0] filter_fine;
+
+  logic       falling, wrap, filter_preset;
+  logic [6:0] filter_preset_code;
+
+  assign falling            = !rising_q;
+  assign wrap               = coarse_used >= wrap_count;
+  assign filter_preset      = integrator_preset || gain_code_load;
+  assign filter_preset_code = gain_code_load ? gain_code : integrator_code;
+
+  loop_filter u_filter (
+    .clk           (clk),
+    .rst_n         (rst_sync_n),
+    .coarse        (coarse_used),
+    .fine_count    (fine_used),
+    .falling       (falling),
+    .saturated     (saturated_q),
+    .wrap          (wrap),
+    .fine_terms    (fine_terms),
+    .integral_terms(integral_terms),
+    .error_valid   (result_used),
+    .run           (filter_run),
+    .acquire       (filter_acquire),
+    .freeze        (filter_freeze),
+    .preset        (filter_preset),
+    .preset_code   (filter_preset_code),
+    .fine          (filter_fine),
+    .integrator    (integrator)
+  );
+
+
+  // Lock
+  logic lock_enable;
+
+  assign lock_enable = state == StTrack && !ref_lost;
+
+  lock_detect u_lock (
+    .clk        (clk),
+    .rst_n      (rst_sync_n),
+    .enable     (lock_enable),
+    .error      (error),
+    .error_valid(error_valid),
+    .lock       (lock)
+  );
+
+  // Outputs to the analog blocks
+  // The stored codes drive the DCO and rings while the bias settles.
+  always_comb begin
+    band    = band_used;
+    fine    = filter_fine;
+    en_slow = en_slow_used;
+    en_fast = en_fast_used;
+    case (state)
+      StBias: begin
+        band    = band_stored;
+        fine    = fine_stored;
+        en_slow = en_slow_stored;
+        en_fast = en_fast_stored;
+      end
+      StBand: band = band_trial;
+      StCal: begin
+        en_slow = cal_en_slow;
+        en_fast = cal_en_fast;
+      end
+      default: ;
+    endcase
+  end
+
+  assign tdc_mode  = state == StCal && cal_mode;
+  assign tdc_rearm = seq_rearm || (state == StCal && cal_rearm);
+
+`ifndef SYNTHESIS
+  // Conversion results stay inside the fine window
+  always @(posedge clk) begin
+    if (result_valid && state != StCal) begin
+      assert (fine_count_q <= 10'd12) else $error("fine count beyond the 12-count window");
+      assert (!saturated_q || fine_count_q == 10'd12) else $error("saturated result below 12 counts");
+    end
+  end
+`endif
+
+endmodule

@@ -1,0 +1,38 @@
+// Shared types and fixed-point constants of the PLL logic.
+package pll_pkg;
+
+  typedef enum logic [2:0] {
+    StBias  = 3'd0,
+    StBand  = 3'd1,
+    StCal   = 3'd2,
+    StGain  = 3'd3,
+    StAlign = 3'd4,
+    StAcq   = 3'd5,
+    StTrack = 3'd6,
+    StHold  = 3'd7
+  } pll_state_e;
+
+  // Times are in 1/16 ps
+  localparam int unsigned TimeWidth     = 14;
+  localparam int unsigned StepWidth     = 10;
+  localparam int unsigned ErrorWidth    = 18;
+  localparam int unsigned IntervalWidth = 21;
+
+  localparam int signed RefPeriod = 8000 * 16;
+
+  // Loop coefficients, each a gain times one term of the phase error, in 2^-12 code
+  localparam int unsigned CoefWidth = 26;
+  localparam int unsigned Terms     = 6;
+  localparam logic [2:0]  TermCoarse = 3'd0;
+  localparam logic [2:0]  TermFine   = 3'd1;
+  localparam logic [2:0]  TermHalf   = 3'd2;
+  localparam logic [2:0]  TermZone   = 3'd3;
+  localparam logic [2:0]  TermOffset = 3'd4;
+  localparam logic [2:0]  TermWrap   = 3'd5;
+  localparam int signed HalfRefPeriod = RefPeriod / 2;
+
+  function automatic logic [ErrorWidth-1:0] abs_error(input logic signed [ErrorWidth-1:0] value);
+    return value < 0 ? ErrorWidth'(-value) : ErrorWidth'(value);
+  endfunction
+
+endpackage

@@ -1,0 +1,254 @@
+// Start-up and loop sequencer. A cold start runs bias settling, band search,
+// ring calibration and the gain step before phase alignment, acquisition and
+// tracking, and a warm start loads band, enable sets, Ts, tres, fine gain and
+// integrator from the registers and goes from bias settling straight to
+// alignment. A lost reference parks the loop in HOLD with the fine code held at
+// the integrator, and alignment starts again when done returns.
+module pll_sequencer
+  import pll_pkg::*;
+#(
+  parameter int unsigned BiasCycles   = 64,
+  parameter int unsigned AlignSkip    = 3,
+  parameter int unsigned AlignWindow  = 250 * 16,
+  parameter int unsigned FineWindow   = 45 * 16,
+  parameter int unsigned FreezeCycles = 16,
+  parameter int unsigned SettleWindow = 40 * 16,
+  parameter int unsigned SettleCycles = 8
+) (
+  input  logic                         clk,
+  input  logic                         rst_n,
+
+  input  logic                         warm_start,
+  input  logic [5:0]                   band_stored,
+  input  logic [6:0]                   fine_stored,
+  input  logic [14:0]                  en_slow_stored,
+  input  logic [14:0]                  en_fast_stored,
+  input  logic [TimeWidth-1:0]         slow_period_stored,
+  input  logic [StepWidth-1:0]         step_stored,
+  input  logic [9:0]                   fine_gain_stored,
+
+  input  logic signed [ErrorWidth-1:0] error,
+  input  logic                         error_valid,
+  input  logic                         ref_lost,
+
+  output logic                         band_start,
+  input  logic                         band_done,
+  input  logic [5:0]                   band_found,
+
+  output logic                         cal_start,
+  input  logic                         cal_done,
+  input  logic [14:0]                  en_slow_found,
+  input  logic [14:0]                  en_fast_found,
+  input  logic [TimeWidth-1:0]         slow_period_found,
+  input  logic [StepWidth-1:0]         step_found,
+
+  output logic                         gain_start,
+  input  logic                         gain_done,
+  input  logic [9:0]                   fine_gain_found,
+
+  output logic                         gains_start,
+  input  logic                         gains_ready,
+
+  output pll_state_e                   state,
+  output logic [5:0]                   band,
+  output logic [14:0]                  en_slow,
+  output logic [14:0]                  en_fast,
+  output logic [TimeWidth-1:0]         slow_period,
+  output logic [StepWidth-1:0]         step,
+  output logic [9:0]                   fine_gain,
+  output logic                         integrator_preset,
+  output logic [6:0]                   integrator_code,
+  output logic                         filter_run,
+  output logic                         filter_acquire,
+  output logic                         filter_freeze,
+  output logic                         swallow,
+  output logic                         tdc_rearm
+);
+
+  localparam int unsigned RearmLead = 3;
+
+  pll_state_e state_q, state_d;
+
+  logic [6:0]                  bias_count_q;
+  logic [1:0]                  skip_q;
+  logic                        bias_first;
+  logic                        swallow_q;
+  logic [4:0]                  acq_cycles_q;
+  logic [3:0]                  settled_q;
+  logic [5:0]                  band_q;
+  logic [14:0]                 en_slow_q, en_fast_q;
+  logic [TimeWidth-1:0]        slow_period_q;
+  logic [StepWidth-1:0]        step_q;
+  logic [9:0]                  fine_gain_q;
+  logic [ErrorWidth-1:0]       magnitude;
+  logic                        bias_over, aligned, settled_now;
+  logic                        gains_start_q;
+
+  assign magnitude   = abs_error(error);
+  assign bias_over   = bias_count_q == 7'(BiasCycles - 1);
+  assign bias_first  = bias_count_q == '0;
+  assign aligned     = error_valid && magnitude <= ErrorWidth'(AlignWindow);
+  assign settled_now = error_valid && magnitude < ErrorWidth'(SettleWindow)
+                       && settled_q == 4'(SettleCycles - 1);
+
+  // Next state
+  always_comb begin
+    state_d = state_q;
+    case (state_q)
+      StBias: begin
+        if (bias_over && warm_start) begin
+          state_d = StAlign;
+        end else if (bias_over) begin
+          state_d = StBand;
+        end
+      end
+      StBand:  if (band_done) state_d = StCal;
+      StCal:   if (cal_done) state_d = StGain;
+      StGain:  if (gain_done) state_d = StAlign;
+      StAlign: begin
+        if (ref_lost) begin
+          state_d = StHold;
+        end else if (!swallow_q && skip_q == '0 && aligned && gains_ready) begin
+          state_d = StAcq;
+        end
+      end
+      StAcq: begin
+        if (ref_lost) begin
+          state_d = StHold;
+        end else if (settled_now) begin
+          state_d = StTrack;
+        end
+      end
+      StTrack: if (ref_lost) state_d = StHold;
+      StHold:  if (!ref_lost) state_d = StAlign;
+      default: state_d = StBias;
+    endcase
+  end
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      state_q       <= StBias;
+      bias_count_q  <= '0;
+      skip_q        <= '0;
+      swallow_q     <= 1'b0;
+      acq_cycles_q  <= '0;
+      settled_q     <= '0;
+      band_q        <= '0;
+      en_slow_q     <= '0;
+      en_fast_q     <= '0;
+      slow_period_q <= '0;
+      step_q        <= '0;
+      fine_gain_q   <= '0;
+      gains_start_q <= 1'b0;
+    end else begin
+      state_q       <= state_d;
+      swallow_q     <= 1'b0;
+      gains_start_q <= state_q == StGain && gain_done;
+
+      case (state_q)
+        // Stored set followed during bias
+        // The loop terms and gains are worked out from it while the bias
+        // settles, so a warm start finds them ready at alignment.
+        StBias: begin
+          bias_count_q  <= bias_count_q + 7'd1;
+          band_q        <= band_stored;
+          en_slow_q     <= en_slow_stored;
+          en_fast_q     <= en_fast_stored;
+          slow_period_q <= slow_period_stored;
+          step_q        <= step_stored;
+          fine_gain_q   <= fine_gain_stored;
+        end
+
+        StBand: if (band_done) band_q <= band_found;
+
+        StCal: begin
+          if (cal_done) begin
+            en_slow_q     <= en_slow_found;
+            en_fast_q     <= en_fast_found;
+            slow_period_q <= slow_period_found;
+            step_q        <= step_found;
+          end
+        end
+
+        StGain: if (gain_done) fine_gain_q <= fine_gain_found;
+
+        // One swallow, then the stale results are skipped
+        // Results are counted, not cycles, because a Stop ahead of Start makes
+        // the TDC miss every other Start. The skip covers the results of the
+        // Stops up to the one that opens the swallowed period (three with the
+        // two-cycle result latency).
+        StAlign: begin
+          if (skip_q != '0) begin
+            if (error_valid) skip_q <= skip_q - 2'd1;
+          end else if (error_valid && !aligned && !ref_lost) begin
+            swallow_q <= 1'b1;
+            skip_q    <= 2'(AlignSkip);
+          end
+          acq_cycles_q <= '0;
+          settled_q    <= '0;
+        end
+
+        StAcq: begin
+          if (error_valid) begin
+            if (acq_cycles_q != 5'(FreezeCycles)) acq_cycles_q <= acq_cycles_q + 5'd1;
+            settled_q <= magnitude < ErrorWidth'(SettleWindow) ? settled_q + 4'd1 : '0;
+          end
+        end
+
+        StHold: begin
+          skip_q <= '0;
+        end
+
+        default: ;
+      endcase
+    end
+  end
+
+  // Engine starts and the integrator preset
+  // After the gain step the scaling starts a cycle after the fine gain is
+  // loaded. During bias it starts on the stored gain, on the first cycle and
+  // again whenever the stored gain is rewritten.
+  assign band_start        = state_q == StBias && bias_over && !warm_start;
+  assign cal_start         = state_q == StBand && band_done;
+  assign gain_start        = state_q == StCal && cal_done;
+  assign gains_start       = gains_start_q
+                             || (state_q == StBias && (bias_first || fine_gain_q != fine_gain_stored));
+  assign integrator_preset = state_q == StBias && bias_over;
+  assign integrator_code   = fine_stored;
+
+  // Loop filter control
+  assign filter_run     = state_q == StAcq || state_q == StTrack;
+  assign filter_acquire = state_q == StAcq;
+  // The freeze decision comes from the registered error, one cycle older than
+  // the counts the filter integrates, because the filter takes the counts
+  // directly.
+  assign filter_freeze  = state_q == StAcq && acq_cycles_q != 5'(FreezeCycles)
+                          && magnitude > ErrorWidth'(FineWindow);
+
+  assign state       = state_q;
+  assign band        = band_q;
+  assign en_slow     = en_slow_q;
+  assign en_fast     = en_fast_q;
+  // Stored set passed straight through during bias
+  assign slow_period = state_q == StBias ? slow_period_stored : slow_period_q;
+  assign step        = state_q == StBias ? step_stored : step_q;
+  assign fine_gain   = state_q == StBias ? fine_gain_stored : fine_gain_q;
+  assign swallow     = swallow_q;
+  // The TDC is released a few cycles before the bias has settled so that the
+  // first result is through the capture and error registers when alignment
+  // starts. Those early results drive nothing but the error register.
+  assign tdc_rearm   = state_q == StBias
+                       && (bias_first || 8'(bias_count_q) + 8'(RearmLead) < 8'(BiasCycles));
+
+`ifndef SYNTHESIS
+  always @(posedge clk) begin
+    if (swallow_q) begin
+      assert (state_q == StAlign && skip_q == 2'(AlignSkip)) else $error("swallow outside alignment");
+    end
+    if (filter_run) begin
+      assert (gains_ready) else $error("loop filter running before the gains are set");
+    end
+  end
+`endif
+
+endmodule

@@ -1,0 +1,94 @@
+// Vernier TDC decode and phase error. The fast ring catches the last slow edge
+// before Stop, so the fine count adds to the coarse time, with half a slow period
+// added for a falling catch. The slow level is sampled with the coarse count, and
+// a level that disagrees with the caught edge means the count saw one rising edge
+// more or less than the detector. We drop one count for a falling catch with a
+// high level and a residue of Ts/4 or more (or a saturated one), and add one for a
+// rising catch with a low level, a residue under Ts/4 and a nonzero count, since a
+// zero count with a low level is only the ring at rest before its first edge. A
+// saturated result sits in the middle of its zone, so it keeps the sign of the
+// detector's first sample.
+module tdc_decode
+  import pll_pkg::*;
+(
+  input  logic [9:0]                     coarse,
+  input  logic [9:0]                     fine_count,
+  input  logic                           rising,
+  input  logic                           saturated,
+  input  logic                           slow_level,
+  input  logic [TimeWidth-1:0]           slow_period,
+  input  logic [StepWidth-1:0]           step,
+  input  logic [3:0]                     near_count,
+  input  logic                           offset_manual,
+  input  logic [15:0]                    offset_value,
+  output logic [15:0]                    offset,
+  output logic [6:0]                     coarse_used,
+  output logic [3:0]                     fine_used,
+  output logic signed [ErrorWidth-1:0]   error
+);
+
+  localparam int unsigned FineCap   = 12;
+  localparam int unsigned MaxCoarse = 63;
+
+  logic [5:0]                 coarse_sat;
+  logic [3:0]                 fine_sat;
+  logic [6:0]                 coarse_fixed;
+  logic [TimeWidth-1:0]       fine_time, quarter, zone_middle, residue;
+  logic                       near_caught;
+  logic [IntervalWidth-1:0]   coarse_time, interval;
+  logic signed [22:0]         difference, wrapped;
+
+  // Default lock point Ts + 5.5 tres
+  // The lock point sits half a step inside the Nf = 6 bin, so the error never
+  // decodes to zero in lock and the fine code dithers by one step instead of
+  // wandering across the whole bin.
+  assign offset = offset_manual ? offset_value
+                                : 16'(slow_period + ((11 * step) >> 1));
+
+  // Counts
+  assign coarse_sat = coarse > 10'(MaxCoarse) ? 6'(MaxCoarse) : coarse[5:0];
+  assign fine_sat   = (saturated || fine_count > 10'(FineCap)) ? 4'(FineCap) : fine_count[3:0];
+
+  // Residue after the caught edge
+  assign fine_time   = TimeWidth'(fine_sat * step);
+  assign quarter     = slow_period >> 2;
+  // near_count is the first count whose residue reaches Ts/4
+  assign near_caught = !saturated && fine_sat < near_count;
+  assign zone_middle = TimeWidth'(6 * step) + quarter;
+  assign residue     = saturated ? (zone_middle > fine_time ? zone_middle : fine_time)
+                                 : fine_time;
+
+  // Level check against the caught edge
+  always_comb begin
+    coarse_fixed = {1'b0, coarse_sat};
+    if (rising && !slow_level && near_caught && coarse_sat != '0) begin
+      coarse_fixed = coarse_fixed + 7'd1;
+    end else if (!rising && slow_level && !near_caught && coarse_sat != '0) begin
+      coarse_fixed = coarse_fixed - 7'd1;
+    end
+  end
+
+  assign coarse_used = coarse_fixed;
+  assign fine_used   = saturated ? '0 : fine_sat;
+  assign coarse_time = IntervalWidth'(coarse_fixed * slow_period);
+  assign interval    = coarse_time + IntervalWidth'(rising ? '0 : {1'b0, slow_period[TimeWidth-1:1]})
+                     + IntervalWidth'(residue);
+
+  // Error wrapped to one reference period
+  assign difference = $signed({2'b00, interval}) - $signed({7'd0, offset});
+
+  always_comb begin
+    wrapped = difference;
+    if (wrapped >= 23'(HalfRefPeriod)) begin
+      wrapped = wrapped - 23'(RefPeriod);
+    end else if (wrapped < -23'(HalfRefPeriod)) begin
+      wrapped = wrapped + 23'(RefPeriod);
+    end
+    if (wrapped >= 23'(HalfRefPeriod)) begin
+      wrapped = 23'(HalfRefPeriod - 1);
+    end
+  end
+
+  assign error = ErrorWidth'(wrapped);
+
+endmodule

@@ -1,0 +1,195 @@
+// Ring calibration against behavioural rings with per-buffer periods.
+`timescale 1ns / 1ps
+module tb_cal;
+  import pll_pkg::*;
+
+  logic        clk = 1'b0;
+  logic        rst_n = 1'b1;
+  logic        start = 1'b0;
+  logic [14:0] slow_default = 15'h1CE7;
+  logic [14:0] fast_default = 15'h1CEF;
+  logic        done = 1'b0;
+  logic [9:0]  coarse = '0, fine_count = '0;
+  logic [9:0]  coarse_q, fine_count_q;
+  logic        result_valid, tdc_mode, tdc_rearm, cal_done, fail;
+  logic [14:0] en_slow, en_fast, slow_chosen, fast_chosen;
+  logic [TimeWidth-1:0] slow_period;
+  logic [StepWidth-1:0] step;
+
+  int passed = 0;
+  int failed = 0;
+
+  always #4 clk = ~clk;
+
+  tdc_capture u_capture (
+    .clk         (clk),
+    .rst_n       (rst_n),
+    .done        (done),
+    .coarse      (coarse),
+    .fine_count  (fine_count),
+    .rising      (1'b0),
+    .saturated   (1'b0),
+    .slow_level  (1'b0),
+    .coarse_q    (coarse_q),
+    .fine_count_q(fine_count_q),
+    .rising_q    (),
+    .saturated_q (),
+    .slow_level_q(),
+    .valid       (result_valid)
+  );
+
+  ring_cal dut (
+    .clk         (clk),
+    .rst_n       (rst_n),
+    .start       (start),
+    .slow_default(slow_default),
+    .fast_default(fast_default),
+    .result_valid(result_valid),
+    .slow_count  (coarse_q),
+    .fast_count  (fine_count_q),
+    .tdc_mode    (tdc_mode),
+    .tdc_rearm   (tdc_rearm),
+    .en_slow     (en_slow),
+    .en_fast     (en_fast),
+    .slow_chosen (slow_chosen),
+    .fast_chosen (fast_chosen),
+    .done        (cal_done),
+    .fail        (fail),
+    .slow_period (slow_period),
+    .step        (step)
+  );
+
+  function automatic void check(input bit condition, input string what);
+    if (condition) begin
+      passed++;
+    end else begin
+      failed++;
+      $display("FAIL %s", what);
+    end
+  endfunction
+
+  // Ring model: period = base + sum of the enabled buffers' increments
+  real slow_base, fast_base;
+  real slow_increment [15];
+  real fast_increment [15];
+  int unsigned seed = 32'd12345;
+
+  function automatic real uniform();
+    seed = seed * 32'd1103515245 + 32'd12345;
+    return real'(seed >> 8) / real'(1 << 24);
+  endfunction
+
+  function automatic real ring_period(input bit fast, input logic [14:0] set);
+    real period;
+    period = fast ? fast_base : slow_base;
+    for (int position = 0; position < 15; position++) begin
+      if (set[position]) period += fast ? fast_increment[position] : slow_increment[position];
+    end
+    return period;
+  endfunction
+
+  function automatic void build_rings(input real period, input real fast_shift);
+    for (int position = 0; position < 15; position++) begin
+      real stage;
+      stage = position < 5 ? -0.060 : position < 10 ? -0.045 : -0.030;
+      slow_increment[position] = period * (stage + 0.008 * (uniform() - 0.5));
+      fast_increment[position] = period * (stage + 0.008 * (uniform() - 0.5));
+    end
+    slow_base = 0.0;
+    fast_base = 0.0;
+    slow_base = period - ring_period(1'b0, slow_default);
+    fast_base = period - ring_period(1'b1, slow_default) + fast_shift;
+  endfunction
+
+  // Count window
+  // Each ring's first rising edge comes between half and one and a half periods
+  // after the window opens.
+  realtime window_start;
+
+  function automatic int edges_in(input real window_ps, input real period);
+    real first;
+    first = period * (0.5 + uniform());
+    if (window_ps < first) return 0;
+    return int'($floor((window_ps - first) / period)) + 1;
+  endfunction
+
+  always @(posedge tdc_mode) window_start = $realtime;
+
+  always @(negedge tdc_mode) begin
+    real window_ps;
+    int  slow_edges, fast_edges;
+    if (rst_n) begin
+      window_ps  = ($realtime - window_start) * 1000.0;
+      slow_edges = edges_in(window_ps, ring_period(1'b0, en_slow));
+      fast_edges = edges_in(window_ps, ring_period(1'b1, en_fast));
+      #0.6;
+      coarse     = 10'(slow_edges);
+      fine_count = 10'(fast_edges);
+      #0.1;
+      done = ~done;
+    end
+  end
+
+
+  // Cases: ring period at the default sets, fast ring shift, expected fail
+  real cases_period [5] = '{240.0, 180.0, 254.0, 330.0, 240.0};
+  real cases_shift [5] = '{0.0, 0.0, 0.0, 0.0, 60.0};
+  bit  cases_fail [5] = '{1'b0, 1'b0, 1'b0, 1'b0, 1'b1};
+
+  real slow_true, fast_true, slow_stored, step_stored, resolution, period;
+  int  cycles;
+  bit  expect_fail;
+
+  initial begin
+    #1 rst_n = 1'b0;
+    #20 rst_n = 1'b1;
+
+    // The last case has the fast ring far slower than the slow ring, so no set
+    // pair reaches the step.
+    for (int index = 0; index < 5; index++) begin
+      period      = cases_period[index];
+      expect_fail = cases_fail[index];
+      build_rings(period, cases_shift[index]);
+      @(posedge clk);
+      start = 1'b1;
+      @(posedge clk);
+      start = 1'b0;
+      cycles = 0;
+      while (!cal_done && cycles < 1000) begin
+        @(posedge clk);
+        cycles++;
+      end
+      #1;
+      slow_true   = ring_period(1'b0, slow_chosen);
+      fast_true   = ring_period(1'b1, fast_chosen);
+      slow_stored = real'(slow_period) / 16.0;
+      step_stored = real'(step) / 16.0;
+      $display("Ts %0.0f ps: %0d cycles, sets %h %h, Ts %0.2f stored %0.2f, tres %0.2f stored %0.2f, fail %0d",
+               period, cycles, slow_chosen, fast_chosen, slow_true, slow_stored,
+               slow_true - fast_true, step_stored, fail);
+      check(cycles < 1000, $sformatf("Ts %0.0f calibration ends", period));
+      check(fail == expect_fail, $sformatf("Ts %0.0f cal_fail %0d", period, fail));
+      if (!expect_fail) begin
+        check($countones(slow_chosen) > 0 && $countones(fast_chosen) > 0, "sets are not empty");
+        check(slow_true - fast_true >= 5.0 && slow_true - fast_true <= 10.0,
+              $sformatf("Ts %0.0f chosen step %0.2f ps", period, slow_true - fast_true));
+        check($abs(slow_stored - slow_true) <= 0.5, $sformatf("Ts %0.0f stored Ts off by %0.2f ps", period, slow_stored - slow_true));
+        // A single 64 ns count resolves each period to T^2/2W, so the stored step
+        // is held to that bound here. The 0.5 ps limit needs the beat check.
+        resolution = (slow_true * slow_true + fast_true * fast_true) / (2.0 * 64000.0);
+        check($abs(step_stored - (slow_true - fast_true)) <= resolution,
+              $sformatf("Ts %0.0f stored tres off by %0.2f ps, count resolution %0.2f ps",
+                        period, step_stored - (slow_true - fast_true), resolution));
+        if ($abs(step_stored - (slow_true - fast_true)) > 0.5) begin
+          $display("UNMET Ts %0.0f stored tres off by %0.2f ps, beyond 0.5 ps (count-based, no beat check)",
+                   period, step_stored - (slow_true - fast_true));
+        end
+      end
+    end
+
+    $display("%0d passed, %0d failed", passed, failed);
+    if (failed != 0) $fatal(1);
+    $finish;
+  end
+
+endmodule

@@ -1,0 +1,237 @@
+// Decode known answers, slope, saturation sign and near-coincident edges.
+`timescale 1ns / 1ps
+module tb_decode;
+  import pll_pkg::*;
+
+  `include "tdc_model.svh"
+
+  logic [9:0]                   coarse, fine_count;
+  logic                         rising, saturated, slow_level;
+  logic [TimeWidth-1:0]         slow_period;
+  logic [StepWidth-1:0]         step;
+  logic                         offset_manual;
+  logic [15:0]                  offset_value, offset;
+  logic [3:0]                   near_count;
+  logic [6:0]                   coarse_used;
+  logic [3:0]                   fine_used;
+  logic signed [ErrorWidth-1:0] error;
+
+  int passed = 0;
+  int failed = 0;
+
+  tdc_decode dut (
+    .coarse       (coarse),
+    .fine_count   (fine_count),
+    .rising       (rising),
+    .saturated    (saturated),
+    .slow_level   (slow_level),
+    .slow_period  (slow_period),
+    .step         (step),
+    .near_count   (near_count),
+    .offset_manual(offset_manual),
+    .offset_value (offset_value),
+    .offset       (offset),
+    .coarse_used  (coarse_used),
+    .fine_used    (fine_used),
+    .error        (error)
+  );
+
+  // First count whose residue reaches Ts/4
+  always_comb begin
+    near_count = 4'd13;
+    for (int count = 12; count >= 0; count--) begin
+      if (count * int'(step) >= int'(slow_period >> 2)) near_count = 4'(count);
+    end
+  end
+
+  function automatic void check(input bit condition, input string what);
+    if (condition) begin
+      passed++;
+    end else begin
+      failed++;
+      $display("FAIL %s", what);
+    end
+  endfunction
+
+  function automatic real error_ps();
+    return real'(error) / 16.0;
+  endfunction
+
+  // Drive the decoder with the ideal TDC's result for a Stop at dt
+  function automatic tdc_result_t drive(input real dt, input real ts, input real tres, input real skew);
+    tdc_result_t converted;
+    converted   = tdc_convert(dt, ts, tres, skew);
+    slow_period = TimeWidth'(int'(ts * 16.0));
+    step        = StepWidth'(int'(tres * 16.0));
+    {coarse, fine_count, rising, saturated, slow_level} = converted;
+    return converted;
+  endfunction
+
+  // Error of a Stop at dt, in ps
+  `define MEASURE(dt, ts, tres, skew) begin result = drive(dt, ts, tres, skew); #1; decoded = error_ps(); end
+
+  real         decoded, lock_point, truth;
+  tdc_result_t result;
+
+  // Slope sweeps over two slow periods
+  real sweep_ts [5] = '{240.0, 180.0, 330.0, 254.0, 254.0};
+  real sweep_step [5] = '{7.5, 7.5, 7.5, 5.0, 10.0};
+  real sum_x, sum_y, sum_xx, sum_xy, slope, x, y, worst, ts, tres;
+  int  points;
+
+  initial begin
+    offset_manual = 1'b0;
+    offset_value  = '0;
+
+    // Known answers at tt
+    slow_period = 14'd3840;
+    step        = 10'd120;
+    coarse = 10'd1; fine_count = 10'd6; rising = 1'b1; saturated = 1'b0; slow_level = 1'b1;
+    #1;
+    check(offset == 16'd4500, "default offset is Ts + 5.5 tres");
+    check(error == 18'sd60, $sformatf("lock point error %0d", error));
+    fine_count = 10'd5; #1;
+    check(error == -18'sd60, $sformatf("one count early reads -tres/2, %0d", error));
+    fine_count = 10'd10; #1;
+    check(error == 18'sd540, "rising catch, 4 counts late");
+    coarse = 10'd0; fine_count = 10'd11; rising = 1'b0; slow_level = 1'b0; #1;
+    check(error == -18'sd1260, $sformatf("falling catch %0d", error));
+    offset_manual = 1'b1; offset_value = 16'd4000; coarse = 10'd1; fine_count = 10'd6;
+    rising = 1'b1; slow_level = 1'b1; #1;
+    check(error == 18'sd560, "programmed offset");
+    offset_manual = 1'b0;
+
+    // Lock point is Nc = 1, Nf = 6
+    `MEASURE(281.0, 240.0, 7.5, 0.0)
+    check(result.coarse == 1 && result.fine_count == 6 && result.rising && !result.saturated,
+          $sformatf("lock point counts %0d %0d", result.coarse, result.fine_count));
+    check($abs(decoded) < 7.5, $sformatf("lock point error %0.2f ps", decoded));
+
+    // Stop early and late, and Start and Stop swapped
+    `MEASURE(285.0 - 100.0, 240.0, 7.5, 0.0)
+    check(decoded >= -96.25 && decoded <= -88.75, $sformatf("Stop 100 ps early gives %0.1f ps", decoded));
+    `MEASURE(285.0 + 100.0, 240.0, 7.5, 0.0)
+    check(decoded >= 103.75 && decoded <= 111.25, $sformatf("Stop 100 ps late gives %0.1f ps", decoded));
+    `MEASURE(8000.0 - 500.0, 240.0, 7.5, 0.0)
+    check(decoded >= -781.25 && decoded <= -773.75, $sformatf("Stop 500 ps before Start gives %0.1f ps", decoded));
+    `MEASURE(3050.0, 240.0, 7.5, 0.0)
+    check(decoded >= 2768.75 && decoded <= 2776.25, $sformatf("Stop 3.05 ns after Start gives %0.1f ps", decoded));
+
+    // Slope and lock point over the corners
+    for (int corner = 0; corner < 5; corner++) begin
+      ts = sweep_ts[corner];
+      tres = sweep_step[corner];
+      sum_x = 0; sum_y = 0; sum_xx = 0; sum_xy = 0; points = 0; worst = 0;
+      lock_point = ts + 5.5 * tres;
+      for (real dt = ts - 20.0; dt < 3.0 * ts - 20.0; dt += 1.0) begin
+        `MEASURE(dt, ts, tres, 0.0)
+        truth = dt - lock_point;
+        if (!result.saturated) begin
+          x = truth;
+          y = decoded;
+          sum_x += x; sum_y += y; sum_xx += x * x; sum_xy += x * y;
+          points++;
+          if ($abs(y - x - tres / 2.0) > worst) worst = $abs(y - x - tres / 2.0);
+        end else begin
+          check((decoded > 0) == (truth > 0), $sformatf("Ts %0.1f dt %0.1f saturated sign", ts, dt));
+        end
+      end
+      slope = (points * sum_xy - sum_x * sum_y) / (points * sum_xx - sum_x * sum_x);
+      $display("Ts %0.1f ps tres %0.1f ps: slope %0.4f over %0d points, worst residue %0.2f ps",
+               ts, tres, slope, points, worst);
+      check(slope > 0.95 && slope < 1.05, $sformatf("Ts %0.1f slope %0.4f", ts, slope));
+      check(worst <= tres / 2.0 + 0.2, $sformatf("Ts %0.1f residue %0.2f ps", ts, worst));
+    end
+
+    // Saturated results on both sides
+    for (real excursion = 46.0; excursion < 76.0; excursion += 4.0) begin
+      `MEASURE(285.0 + excursion, 240.0, 7.5, 0.0)
+      check(result.saturated && result.rising && decoded >= 40.0,
+            $sformatf("late saturated at +%0.0f ps gives %0.1f ps", excursion, decoded));
+      `MEASURE(285.0 - excursion, 240.0, 7.5, 0.0)
+      check(result.saturated && !result.rising && decoded <= -40.0,
+            $sformatf("early saturated at -%0.0f ps gives %0.1f ps", excursion, decoded));
+    end
+    for (real excursion = 46.0; excursion < 120.0; excursion += 8.0) begin
+      `MEASURE(330.0 + 45.0 + excursion, 330.0, 7.5, 0.0)
+      check(decoded > 0.0, $sformatf("ss late %0.0f ps gives %0.1f ps", excursion, decoded));
+      `MEASURE(330.0 + 45.0 - excursion, 330.0, 7.5, 0.0)
+      check(decoded < 0.0, $sformatf("ss early %0.0f ps gives %0.1f ps", excursion, decoded));
+    end
+
+    // Near-coincident edges with the count off by one
+    for (int corner = 0; corner < 2; corner++) begin
+      real ts;
+      ts = corner == 0 ? 180.0 : 240.0;
+      lock_point = ts + 41.25;
+      for (int skew_index = 0; skew_index < 7; skew_index++) begin
+        real skew;
+        skew = skew_index == 0 ? -10.0 : skew_index == 6 ? 10.0 : -3.0 + 1.5 * real'(skew_index - 1);
+        for (real offset_from_edge = -4.0; offset_from_edge <= 4.0; offset_from_edge += 0.5) begin
+          // next rising edge after the lock point, then the falling edge before it
+          for (int edge_index = 0; edge_index < 3; edge_index++) begin
+            real dt;
+            dt = edge_index == 0 ? 2.0 * ts + offset_from_edge
+               : edge_index == 1 ? 1.5 * ts + offset_from_edge
+               : ts + offset_from_edge;
+            if (dt - skew < 0.0) continue;
+            `MEASURE(dt, ts, 7.5, skew)
+            truth = dt - lock_point;
+            if (!result.saturated) begin
+              check($abs(decoded - truth - 3.75) <= 4.0,
+                    $sformatf("Ts %0.0f dt %0.1f skew %0.1f Nc %0d level %0d edge %0d Nf %0d: %0.1f ps against %0.1f ps",
+                              ts, dt, skew, result.coarse, result.slow_level, result.rising,
+                              result.fine_count, decoded, truth));
+            end else begin
+              check((decoded > 0) == (truth > 0),
+                    $sformatf("Ts %0.0f dt %0.1f skew %0.1f saturated: %0.1f ps against %0.1f ps",
+                              ts, dt, skew, decoded, truth));
+            end
+          end
+        end
+      end
+    end
+
+    // Sign over a whole reference period, Stop before the first slow edge included
+    for (int corner = 0; corner < 3; corner++) begin
+      real ts, wrapped_truth;
+      int  wrong;
+      ts = corner == 0 ? 180.0 : corner == 1 ? 240.0 : 330.0;
+      lock_point = ts + 41.25;
+      wrong = 0;
+      for (real dt = 0.5; dt < 8000.0; dt += 2.0) begin
+        `MEASURE(dt, ts, 7.5, 0.0)
+        wrapped_truth = dt - lock_point;
+        if (wrapped_truth >= 4000.0) wrapped_truth -= 8000.0;
+        if ($abs(wrapped_truth) > 7.5 && $abs(wrapped_truth) < 3990.0 && (decoded > 0) != (wrapped_truth > 0)) begin
+          wrong++;
+          if (wrong < 4) $display("Ts %0.0f dt %0.1f: %0.1f ps against %0.1f ps", ts, dt, decoded, wrapped_truth);
+        end
+        if (!result.saturated && $abs(wrapped_truth) < 3990.0 && (decoded < wrapped_truth || decoded > wrapped_truth + 7.5)) begin
+          wrong++;
+          if (wrong < 4) $display("Ts %0.0f dt %0.1f: %0.1f ps against %0.1f ps", ts, dt, decoded, wrapped_truth);
+        end
+      end
+      check(wrong == 0, $sformatf("Ts %0.0f whole-period sweep, %0d wrong", ts, wrong));
+    end
+
+    // Level disagreeing with the caught edge, by hand
+    slow_period = 14'd2880;
+    step        = 10'd120;
+    coarse = 10'd1; fine_count = 10'd12; rising = 1'b0; saturated = 1'b0; slow_level = 1'b1; #1;
+    check(error == (18'sd1440 + 18'sd1440) - 18'sd3540, $sformatf("falling catch, next rising edge counted: %0d", error));
+    coarse = 10'd1; fine_count = 10'd2; rising = 1'b1; slow_level = 1'b0; #1;
+    check(error == (18'sd5760 + 18'sd240) - 18'sd3540, $sformatf("rising catch, caught edge missed: %0d", error));
+    coarse = 10'd0; #1;
+    check(error == 18'sd240 - 18'sd3540, $sformatf("ring at rest before its first edge: %0d", error));
+    coarse = 10'd1; fine_count = 10'd12; rising = 1'b1; saturated = 1'b1; slow_level = 1'b0; #1;
+    check(error > 0, "late saturated past the falling edge stays positive");
+    coarse = 10'd1; fine_count = 10'd2; rising = 1'b0; saturated = 1'b0; slow_level = 1'b1; #1;
+    check(error == (18'sd2880 + 18'sd1440 + 18'sd240) - 18'sd3540, "falling catch near its own edge keeps Nc");
+
+    $display("%0d passed, %0d failed", passed, failed);
+    if (failed != 0) $fatal(1);
+    $finish;
+  end
+
+endmodule

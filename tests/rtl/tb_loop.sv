@@ -1,0 +1,189 @@
+// Loop latency, gain normalisation and closed-loop acquisition from warm start.
+`timescale 1ns / 1ps
+module tb_loop;
+  import pll_pkg::*;
+
+  logic div_clk = 1'b0;
+  logic rst_n = 1'b1;
+
+  int passed = 0;
+  int failed = 0;
+
+  always #4 div_clk = ~div_clk;
+
+  // The open-loop instances program the offset onto a bin edge, so a Stop
+  // inside the Nf = 6 bin reads zero and the fine code stays put.
+  pll_harness #(.StepPs(7.5), .OffsetOnBin(1'b1))       nominal (.div_clk(div_clk), .rst_n(rst_n));
+  pll_harness #(.StepPs(15.0), .OffsetOnBin(1'b1))      coarse_step (.div_clk(div_clk), .rst_n(rst_n));
+  pll_harness #(.FineGainCode(10'd358), .DcoGainPs(1.4), .OffsetOnBin(1'b1))
+                                                        steep_dco (.div_clk(div_clk), .rst_n(rst_n));
+  pll_harness #(.FineStart(7'd64))                      closed (.div_clk(div_clk), .rst_n(rst_n));
+  pll_harness #(.FineStart(7'd100), .SlowPeriodPs(330.0), .StepPs(9.0)) closed_slow (.div_clk(div_clk), .rst_n(rst_n));
+
+
+  function automatic void check(input bit condition, input string what);
+    if (condition) begin
+      passed++;
+    end else begin
+      failed++;
+      $display("FAIL %s", what);
+    end
+  endfunction
+
+  // Wait for some div_clk edges, then sample just after the last one
+  `define WAIT_EDGES(count) begin repeat (count) @(posedge div_clk); #0.5; end
+
+  logic [6:0] fine_before [3];
+  logic [6:0] fine_after [3];
+  int         cycles;
+
+  // Reset falls after time zero so the serial-clocked registers see it
+  initial #1 rst_n = 1'b0;
+
+  // Warm start timing and alignment monitors
+  int  cycle_count = 0;
+  int  bias_end = -1;
+  int  acq_start = -1;
+  bit  ready_at_align = 1'b0;
+  bit  hold_seen = 1'b0;
+  int  swallows = 0;
+  int  swallows_inside = 0;
+  real phase;
+
+  always @(negedge div_clk) begin
+    cycle_count++;
+    if (bias_end < 0 && rst_n && nominal.dut.state == StAlign) begin
+      bias_end       = cycle_count;
+      ready_at_align = nominal.dut.gains_ready;
+    end
+    if (acq_start < 0 && nominal.dut.state == StAcq) acq_start = cycle_count;
+    if (closed.reference_on && (nominal.dut.state == StHold || closed.dut.state == StHold)) hold_seen = 1'b1;
+
+    // A swallow must never be decided on a phase that was already inside the
+    // window before it, so the phase of the previous cycle is checked.
+    if (closed.swallow) begin
+      swallows++;
+      if ($abs(phase) < 230.0) swallows_inside++;
+    end
+    phase = closed.dt - closed.lock_point();
+    if (phase >= 4000.0) phase -= 8000.0;
+  end
+
+  initial begin
+    // Open loop at the lock point
+    nominal.set_dt(nominal.lock_point() - 3.0);
+    coarse_step.set_dt(coarse_step.lock_point() - 3.0);
+    steep_dco.set_dt(steep_dco.lock_point() - 3.0);
+    closed.set_dt(3000.0);
+    closed.set_loop(1'b1, 71.3);
+    closed_slow.set_dt(6500.0);
+    closed_slow.set_loop(1'b1, 88.6);
+
+    `WAIT_EDGES(2)
+    rst_n = 1'b1;
+    `WAIT_EDGES(120)
+    check(nominal.dut.state == StTrack, $sformatf("open loop reaches tracking, state %0d", nominal.dut.state));
+    check(nominal.fine == 7'd64, $sformatf("fine holds at the preset, %0d", nominal.fine));
+    $display("warm start: alignment at cycle %0d, acquisition at cycle %0d", bias_end, acq_start);
+    check(ready_at_align, "loop terms and gains ready when bias ends");
+    check(acq_start >= 0 && acq_start - bias_end <= 2, "acquisition within two cycles of the end of bias");
+    check(!hold_seen, "no HOLD on a warm start");
+
+    // Latency: a Stop 30 ps late reaches fine exactly two edges later
+    // The Stop time is changed half a cycle ahead of the edge it applies to.
+    @(negedge div_clk);
+    nominal.set_dt(nominal.lock_point() + 30.0 - 3.0);
+    coarse_step.set_dt(coarse_step.lock_point() + 30.0 - 3.0);
+    steep_dco.set_dt(steep_dco.lock_point() + 30.0 - 3.0);
+    fine_before[0] = nominal.fine;
+    fine_before[1] = coarse_step.fine;
+    fine_before[2] = steep_dco.fine;
+    @(negedge div_clk);
+    nominal.set_dt(nominal.lock_point() - 3.0);
+    coarse_step.set_dt(coarse_step.lock_point() - 3.0);
+    steep_dco.set_dt(steep_dco.lock_point() - 3.0);
+    `WAIT_EDGES(1)
+    check(nominal.fine == fine_before[0], "fine unchanged one edge after the Stop");
+    `WAIT_EDGES(1)
+    fine_after[0] = nominal.fine;
+    fine_after[1] = coarse_step.fine;
+    fine_after[2] = steep_dco.fine;
+    $display("30 ps step: fine %0d -> %0d (7.5 ps step), %0d -> %0d (15 ps step), %0d -> %0d (double fine gain)",
+             fine_before[0], fine_after[0], fine_before[1], fine_after[1], fine_before[2], fine_after[2]);
+    check(fine_after[0] == fine_before[0] + 7'd4, "two edges after the Stop fine moves by 0.133 code/ps");
+    check(fine_after[1] == fine_after[0], "a 15 ps step gives the same codes per ps");
+    check(fine_after[2] == fine_before[2] + 7'd2, "twice the fine gain halves the codes per ps");
+    `WAIT_EDGES(1)
+    check(nominal.fine == fine_before[0], "fine returns after the single late Stop");
+
+    // Codes per count double with the step
+    @(negedge div_clk);
+    nominal.set_dt(nominal.lock_point() + 4.0 * 7.5 - 3.0);
+    coarse_step.set_dt(coarse_step.lock_point() + 4.0 * 15.0 - 3.0);
+    @(negedge div_clk);
+    nominal.set_dt(nominal.lock_point() - 3.0);
+    coarse_step.set_dt(coarse_step.lock_point() - 3.0);
+    `WAIT_EDGES(2)
+    check(nominal.fine != 7'd64 && coarse_step.fine - 7'd64 == 2 * (nominal.fine - 7'd64),
+          $sformatf("four counts give %0d codes at 7.5 ps and %0d at 15 ps",
+                    nominal.fine - 7'd64, coarse_step.fine - 7'd64));
+
+    // Lock is lost after four cycles beyond 40 ps, not three
+    `WAIT_EDGES(20)
+    check(nominal.lock, "open loop at the lock point holds lock");
+    @(negedge div_clk);
+    nominal.set_dt(nominal.lock_point() + 60.0 - 3.0);
+    `WAIT_EDGES(6)
+    check(nominal.lock, "lock holds after three errors beyond 40 ps");
+    `WAIT_EDGES(1)
+    check(!nominal.lock, "lock drops after four errors beyond 40 ps");
+    nominal.set_dt(nominal.lock_point() - 3.0);
+
+    // Closed loop from a 3 ns phase error and a 41 code frequency error
+    cycles = 0;
+    while (!closed.lock && cycles < 400) begin
+      @(posedge div_clk);
+      cycles++;
+    end
+    $display("closed loop: lock after %0d cycles, fine %0d, dt %0.1f ps against %0.1f ps",
+             cycles, closed.fine, closed.dt, closed.lock_point());
+    check(closed.lock, "closed loop locks from 3 ns and 7 codes");
+    $display("closed loop: %0d swallows, %0d inside the window", swallows, swallows_inside);
+    check(swallows > 0 && swallows_inside == 0, "no second swallow on a stale error");
+    check($abs(closed.dt - closed.lock_point()) < 20.0, "locked phase within 20 ps");
+
+    cycles = 0;
+    while (!closed_slow.lock && cycles < 400) begin
+      @(posedge div_clk);
+      cycles++;
+    end
+    $display("closed loop, Ts 330 ps: lock %0d, fine %0d, dt %0.1f ps against %0.1f ps",
+             closed_slow.lock, closed_slow.fine, closed_slow.dt, closed_slow.lock_point());
+    check(closed_slow.lock, "closed loop locks with Ts 330 ps from 6.1 ns and 11 codes");
+
+    // Reference loss and relock
+    closed.reference_on = 1'b0;
+    `WAIT_EDGES(8)
+    check(closed.dut.state == StHold && !closed.lock, "lost reference parks the loop in HOLD");
+    closed.reference_on = 1'b1;
+    cycles = 0;
+    while (!closed.lock && cycles < 200) begin
+      @(posedge div_clk);
+      cycles++;
+    end
+    $display("relock after %0d cycles", cycles);
+    check(closed.lock, "loop relocks when the reference returns");
+
+    $display("%0d passed, %0d failed", passed, failed);
+    if (failed != 0) $fatal(1);
+    $finish;
+  end
+
+  initial begin
+    #20000;
+    $display("FAIL timeout");
+    $display("%0d passed, %0d failed", passed, failed + 1);
+    $fatal(1);
+  end
+
+endmodule

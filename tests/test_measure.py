@@ -1,0 +1,174 @@
+"""Known-answer tests of the measurements the benches make."""
+
+import math
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from nvpll import edges, lockcheck, power, spice  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+PS = 1e-12
+
+
+def ramp_clock(first, period, count, rise=40e-12, step=5e-12, vdd=1.2):
+    """Sampled clock, half high, with rising vdd/2 crossings at first + k * period."""
+    time, values = [], []
+    moment = 0.0
+    while moment <= first + period * count - period / 4:
+        phase = (moment - first + period / 4) % period - period / 4
+        if phase < period / 4:
+            level = vdd * min(1.0, max(0.0, 0.5 + phase / rise))
+        else:
+            level = vdd * min(1.0, max(0.0, 0.5 - (phase - period / 2) / rise))
+        time.append(moment)
+        values.append(level)
+        moment += step
+    return time, values
+
+
+# edge times
+
+def test_crossings_of_a_known_clock():
+    time, values = ramp_clock(1e-9, 8e-9, 4)
+    found = edges.crossings(time, values, 0.6)
+    assert len(found) == 4
+    for index, moment in enumerate(found):
+        assert moment == pytest.approx(1e-9 + index * 8e-9, abs=0.01 * PS)
+
+
+def test_falling_crossings_are_not_rising_ones():
+    time = [0.0, 1.0, 2.0, 3.0]
+    values = [0.0, 1.2, 0.0, 1.2]
+    assert edges.crossings(time, values, 0.6, rising=True) == pytest.approx([0.5, 2.5])
+    assert edges.crossings(time, values, 0.6, rising=False) == pytest.approx([1.5])
+
+
+def test_phase_error_known_answer():
+    starts = [1e-9 + 8e-9 * k for k in range(5)]
+    stops = [start + 300 * PS for start in starts]
+    result = edges.phase_errors(starts, stops, 285 * PS)
+    assert len(result) == 5
+    for (_, error) in result:
+        assert error == pytest.approx(15 * PS, abs=1e-6 * PS)
+
+
+def test_phase_error_catches_a_factor_of_two_and_a_sign():
+    starts = [0.0, 8e-9]
+    stops = [320 * PS, 8e-9 + 250 * PS]
+    result = [error for _, error in edges.phase_errors(starts, stops, 285 * PS)]
+    assert result == pytest.approx([35 * PS, -35 * PS], abs=1e-6 * PS)
+
+
+def test_start_and_stop_swapped_give_another_answer():
+    starts = [1e-9 + 8e-9 * k for k in range(4)]
+    stops = [start + 300 * PS for start in starts]
+    right = edges.phase_errors(starts, stops, 285 * PS)
+    swapped = edges.phase_errors(stops, starts, 285 * PS)
+    assert len(swapped) == 3
+    for _, error in swapped:
+        assert error == pytest.approx(8e-9 - 300 * PS - 285 * PS, abs=1e-6 * PS)
+    assert all(abs(a[1] - b[1]) > 1e-9 for a, b in zip(right, swapped))
+
+
+def test_wrap_folds_to_half_a_period():
+    starts = [0.0]
+    stops = [7.9e-9]
+    (_, error), = edges.phase_errors(starts, stops, 285 * PS, wrap=8e-9)
+    assert error == pytest.approx(7.9e-9 - 285 * PS - 8e-9)
+
+
+def test_phase_error_from_a_waveform_file():
+    data = spice.read_wrdata(CASES / "start_stop_300ps.wrdata", ["start", "stop"])
+    starts = edges.crossings(data["time"], data["start"], 0.6)
+    stops = edges.crossings(data["time"], data["stop"], 0.6)
+    result = edges.phase_errors(starts, stops, 285 * PS)
+    assert [round(start * 1e9) for start, _ in result] == [1, 9, 17, 25, 33]
+    for _, error in result:
+        assert error == pytest.approx(15 * PS, abs=0.01 * PS)
+
+
+@pytest.mark.parametrize("name", ["start_stop_garbled.wrdata", "start_stop_short_row.wrdata",
+                                  "no_such_file.wrdata"])
+def test_bad_waveform_files_fail(name):
+    with pytest.raises(spice.SpiceError):
+        spice.read_wrdata(CASES / name, ["start", "stop"])
+
+
+def test_edges_reject_bad_input():
+    with pytest.raises(edges.EdgeError):
+        edges.crossings([0.0, 1.0], [0.0], 0.5)
+    with pytest.raises(edges.EdgeError):
+        edges.crossings([0.0, 0.0, 1.0], [0.0, 1.0, 0.0], 0.5)
+    with pytest.raises(edges.EdgeError):
+        edges.crossings([0.0, 1.0], [0.0, math.nan], 0.5)
+    with pytest.raises(edges.EdgeError):
+        edges.phase_errors([], [1.0], 0.0)
+    with pytest.raises(edges.EdgeError):
+        edges.phase_errors([2.0, 1.0], [3.0], 0.0)
+
+
+# lock criterion
+
+def test_worst_error_picks_the_largest_magnitude_in_both_orders():
+    errors = [(k, value) for k, value in enumerate([3.0, -19.0, 12.0, 25.0])]
+    assert lockcheck.worst_error(errors, 0, 3) == 19.0
+    reversed_errors = [(k, value) for k, value in enumerate([12.0, -19.0, 3.0, 25.0])]
+    assert lockcheck.worst_error(reversed_errors, 0, 3) == 19.0
+    assert lockcheck.worst_error(errors, 1, 3) == 25.0
+
+
+def test_worst_error_window_must_lie_in_the_run():
+    errors = [(0, 1.0), (1, 2.0)]
+    with pytest.raises(lockcheck.LockError):
+        lockcheck.worst_error(errors, 1, 2)
+    with pytest.raises(lockcheck.LockError):
+        lockcheck.worst_error(errors, 0, 0)
+
+
+def test_first_locked_needs_the_whole_hold():
+    values = [50, 30, 10, 5, -5, 25, 10, 5, 3, -2]
+    errors = list(enumerate(values))
+    assert lockcheck.first_locked(errors, 20, 3) == 2
+    assert lockcheck.first_locked(errors, 20, 4) == 6
+    assert lockcheck.first_locked(errors, 20, 5) is None
+
+
+def test_corrections_must_oppose_the_error():
+    assert lockcheck.corrections_agree([10.0, -10.0, 1.0], [2, -1, -1], deadband=7.5)
+    assert not lockcheck.corrections_agree([10.0, -10.0], [2, 1], deadband=7.5)
+    assert not lockcheck.corrections_agree([-10.0, 10.0], [1, 2], deadband=7.5)
+    with pytest.raises(lockcheck.LockError):
+        lockcheck.corrections_agree([1.0], [], deadband=1.0)
+
+
+# power from supply currents
+
+def test_power_of_a_constant_current():
+    time = [0.0, 1e-9, 2e-9]
+    assert power.average_power(time, [1.2] * 3, [-10e-3] * 3, 0.0, 2e-9) == pytest.approx(12e-3)
+
+
+def test_power_of_a_square_current_over_a_part_window():
+    time = [0.0, 1e-9, 1e-9 + 1e-15, 2e-9]
+    amps = [-10e-3, -10e-3, -30e-3, -30e-3]
+    mean = power.average_power(time, [1.2] * 4, amps, 0.5e-9, 2e-9)
+    assert mean == pytest.approx(1.2 * (10e-3 * 0.5 + 30e-3 * 1.0) / 1.5, rel=1e-4)
+
+
+def test_power_sign_follows_the_source_convention():
+    time = [0.0, 1e-9]
+    assert power.average_power(time, [1.2, 1.2], [5e-3, 5e-3], 0.0, 1e-9) < 0
+
+
+def test_power_rejects_a_window_outside_the_run():
+    with pytest.raises(power.PowerError):
+        power.average_power([0.0, 1e-9], [1.2, 1.2], [0.0, 0.0], 0.0, 2e-9)
+    with pytest.raises(power.PowerError):
+        power.average_power([0.0, 1e-9], [1.2, 1.2], [0.0], 0.0, 1e-9)
+    with pytest.raises(power.PowerError):
+        power.average_power([0.0, 1e-9], [1.2, 1.2], [0.0, 0.0], 1e-9, 0.0)
