@@ -3,7 +3,7 @@ PYTHON ?= python3
 CORNER ?= tt
 export TMPDIR ?= /tmp
 
-.PHONY: setup test test-python test-rtl loop dco tdc rings signoff check plots clean
+.PHONY: setup test test-python test-rtl loop loop-hybrid dco tdc rings divider signoff check plots clean
 
 setup:
 	bash .ci/install
@@ -20,14 +20,21 @@ test-rtl:
 loop:
 	$(PYTHON) benches/loop_bench.py --corner $(CORNER)
 
+# the same loop with a behavioural TDC in place of the transistor one, a swap stage
+loop-hybrid:
+	$(PYTHON) benches/loop_bench.py --corner $(CORNER) --tdc behavioural --workdir build/runs/loop_hybrid/$(CORNER)
+
 dco:
-	$(PYTHON) benches/dco_bench.py --corner $(CORNER)
+	$(PYTHON) benches/dco_bench.py --corner $(CORNER) --workdir build/runs/dco/$(CORNER)
 
 tdc:
 	$(PYTHON) benches/tdc_bench.py --corner $(CORNER)
 
 rings:
 	$(PYTHON) benches/tdc_rings.py --corner $(CORNER)
+
+divider:
+	$(PYTHON) benches/divider_check.py --corner $(CORNER)
 
 # every configuration in signoff/, whole; the open rows are printed first
 signoff:
@@ -41,8 +48,9 @@ signoff:
 check: test signoff
 
 plots:
-	$(PYTHON) benches/plot_dco_tuning.py
-	$(PYTHON) benches/plot_lock.py
+	$(PYTHON) benches/dco_bench.py --corner tt --full --workdir build/runs/dco_full/tt
+	$(PYTHON) benches/plot_dco_tuning.py build/runs/dco_full/tt/dco_bands.csv
+	$(PYTHON) benches/plot_lock.py build/runs/loop_hybrid/tt/loop_log.json
 
 clean:
 	rm -rf build

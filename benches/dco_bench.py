@@ -30,9 +30,10 @@ MIN_SWING_V = 0.1
 STOP_NS = 5.5
 MEASURE_FROM_NS = 3.0
 
-# Inputs of the CML divide-by-2 and the output cml2cmos, per tank node, estimated
-DIVIDER_LOAD = "15f"
-BUFFER_LOAD = "10f"
+# Inputs of the CML divide-by-2 and the output cml2cmos, per tank node, from a small-signal
+# run of those blocks at 4 GHz
+DIVIDER_LOAD = "60f"
+BUFFER_LOAD = "19f"
 
 
 def deck_text(corner, points):

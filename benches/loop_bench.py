@@ -34,7 +34,17 @@ AFTER_STEP_CYCLES = 24
 TRACK_CHECK_CYCLES = 10
 LOCK_LIMIT = 20e-12
 BIAS_CYCLES = 4
+# The DCO's frequency creeps up by about 1.5e-3 over its first 30 ns while the bias nodes of the
+# tail mirror and the band switches settle, so presets are read after that and the reset is
+# released once it is over.
+RELEASE = 32e-9
+SWITCH = 32e-9
+OPEN_STOP = 42e-9
 CODE_SPAN = 32          # fine codes between the two preset runs
+FINE_GAIN_GUESS = 0.35e6
+BAND_STEP_GUESS = 15e6
+BAND_TRIES = 3
+MAY_FAIL = ("time reversal",)   # Icarus behind d_cosim, behavioural TDC only
 LATENCY = 2             # reference cycles from a Start to the fine code it moves
 DEADBAND = 8e-12        # an error under one code of proportional correction may round to none
 
@@ -98,7 +108,48 @@ def reference(edges_at, vdd, stop):
     return f"Vref ref_drv 0 pwl({' '.join(points)})\nRref ref_drv ref 50"
 
 
-def deck(corner, title, drive, ref_edges, stop, saves, digital=""):
+def analog_blocks(vdd, tdc_image=None):
+    """The PLL's analog blocks: pll_analog, or every block but the TDC beside a behavioural TDC."""
+    if tdc_image is None:
+        return f"X1 {' '.join(PORTS)} pll_analog"
+    dco = " ".join(["x1.tp", "x1.tn"] + bus("band", 6) + bus("fine", 7))
+    tdc_in = ["ref", "div_clk", "tdc_mode", "tdc_rearm"]
+    tdc_out = bus("coarse", 10) + ["slow_level"] + bus("fine_count", 10) + ["edge", "sat", "done"]
+    lines = [
+        "Xbias bias_pd ibias_dco ibias_div ibias_buf vdd 0 bias",
+        f"Xdco {dco} ibias_dco vdd 0 dco",
+        "Xdiv2 x1.tp x1.tn d2p d2n ibias_div vdd 0 div2_cml",
+        "Xbuf2g d2p d2n clk2g clk2gb vdd 0 cml2cmos",
+        "Xdiv16 clk2g swallow div_clk vdd 0 div16_tspc",
+        "Xbufout x1.tp x1.tn clk_out clk_outb vdd 0 cml2cmos",
+        "Cw_clk2g clk2g 0 8f",
+        "Cw_div div_clk 0 25f",
+        "* behavioural TDC, a stand-in while the transistor TDC is not in the loop",
+        f'.model nv_tdc d_cosim simulation="ivlng" sim_args=["{tdc_image}"] delay=1e-12 irreversible=2',
+    ]
+    lines += bridges.model_lines(vdd, prefix="nt")
+    lines += [
+        bridges.sense("tdc_in", tdc_in, [f"dt_{node}" for node in tdc_in], prefix="nt"),
+        f"atdc {bridges.vector([f'dt_{node}' for node in tdc_in])}\n"
+        f"+ {bridges.vector([f'dt_{node}' for node in tdc_out])} nv_tdc",
+    ]
+    lines += bridges.drive("tdc_out", [f"dt_{node}" for node in tdc_out], tdc_out, prefix="nt")
+    return "\n".join(lines)
+
+
+def build_tdc_model(folder, ts_ps, tres_ps):
+    folder.mkdir(parents=True, exist_ok=True)
+    image = folder / "tdc_beh_top.vvp"
+    sources = [ROOT / "benches" / "behavioural" / name for name in ("tdc_beh.v", "tdc_beh_top.v")]
+    command = ["iverilog", "-g2012", "-s", "tdc_beh_top", "-o", str(image),
+               f"-Ptdc_beh_top.SLOW_PERIOD={ts_ps}", f"-Ptdc_beh_top.FINE_STEP={tres_ps}"]
+    result = subprocess.run(command + [str(path) for path in sources], capture_output=True, text=True)
+    if result.returncode != 0:
+        raise BenchError(f"iverilog failed on the behavioural TDC: {result.stderr.strip()}")
+    return image
+
+
+def deck(corner, title, drive, ref_edges, stop, saves, digital="", tdc_image=None):
     includes = "\n".join(f".include {ROOT / 'circuits' / f'{name}.spice'}" for name in LEVELS)
     return f"""{title}
 {corner.header}
@@ -117,7 +168,7 @@ Cdd vdd 0 20p
 {drive}
 
 * the PLL's analog blocks, loaded by the output pad
-X1 {' '.join(PORTS)} pll_analog
+{analog_blocks(corner.vdd, tdc_image)}
 Cout clk_out 0 100f
 Coutb clk_outb 0 100f
 
@@ -136,15 +187,14 @@ wrdata waves.dat {' '.join(saves)}
 """
 
 
-def open_loop(corner, workdir, band, codes, en_slow, en_fast):
-    """In-place DCO frequency at two fine codes, and the divided clock's first edges at the first."""
-    switch = 20e-9
-    stop = switch + 10e-9
-    ref_edges = [6e-9 + k * REF_PERIOD for k in range(4)]
-    drive = held_codes(corner, band, [(0.0, codes[0]), (switch, codes[1])], en_slow, en_fast)
+def open_loop(corner, workdir, band, codes, en_slow, en_fast, tdc_image=None):
+    """In-place DCO frequency at two fine codes, each read once the start-up creep has settled."""
+    ref_edges = [6e-9 + k * REF_PERIOD for k in range(6)]
+    drive = held_codes(corner, band, [(0.0, codes[0]), (SWITCH, codes[1])], en_slow, en_fast)
     saves = ["v(x1.tp)", "v(x1.tn)", "v(div_clk)", "v(ref)"]
-    text = deck(corner, "nectar-vernier open loop, preset codes", drive, ref_edges, stop, saves)
-    spice.run(text, workdir, "open_loop", timeout=3600)
+    text = deck(corner, "nectar-vernier open loop, preset codes", drive, ref_edges, OPEN_STOP, saves,
+                tdc_image=tdc_image)
+    spice.run(text, workdir, "open_loop", timeout=3600, may_fail=MAY_FAIL if tdc_image else ())
     data = spice.read_wrdata(Path(workdir) / "waves.dat", ["tp", "tn", "div", "ref"])
     difference = [p - n for p, n in zip(data["tp"], data["tn"])]
     zero = edges.crossings(data["time"], difference, 0.0)
@@ -156,8 +206,8 @@ def open_loop(corner, workdir, band, codes, en_slow, en_fast):
                              f"{end * 1e9:.1f} ns")
         return (len(inside) - 1) / (inside[-1] - inside[0])
 
-    first = frequency(switch - REF_PERIOD, switch)
-    second = frequency(stop - REF_PERIOD, stop)
+    first = frequency(SWITCH - REF_PERIOD, SWITCH)
+    second = frequency(OPEN_STOP - REF_PERIOD, OPEN_STOP)
     stops = edges.crossings(data["time"], data["div"], corner.vdd / 2)
     return first, second, stops
 
@@ -189,6 +239,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", help="corner name when run by hand (tt, slow, fast)")
     parser.add_argument("--workdir", help="run folder (default build/runs/loop/CORNER)")
+    parser.add_argument("--tdc", choices=("transistors", "behavioural"), default="transistors",
+                        help="behavioural puts a stand-in TDC in the loop (a swap stage, never signed off)")
     args = parser.parse_args(argv)
 
     try:
@@ -199,7 +251,7 @@ def main(argv=None):
         if corner.name != "tt":
             raise BenchError(f"the closed loop on transistors is built for tt only; "
                              f"corner '{corner.name}' is not run yet")
-        figures = run(corner)
+        figures = run(corner, behavioural_tdc=args.tdc == "behavioural")
     except (BenchError, spice.SpiceError, tdc_rings.BenchError, bridges.BridgeError,
             edges.EdgeError, lockcheck.LockError, power.PowerError, vcd.VcdError) as exc:
         print(f"loop_bench: {exc}", file=sys.stderr)
@@ -209,48 +261,44 @@ def main(argv=None):
     return 0
 
 
-def run(corner):
+def run(corner, behavioural_tdc=False):
     workdir = Path(corner.workdir)
-    log = {}
+    log = {"tdc": "behavioural" if behavioural_tdc else "transistors"}
 
     # ring sets and calibrated step
-    rings = measure_ring_sets(corner, workdir)
+    if behavioural_tdc:
+        rings = {"ts_ps": 240.0, "tres_ps": 7.5, "en_slow_word": tdc_rings.DEFAULT_WORD,
+                 "en_fast_word": tdc_rings.DEFAULT_WORD}
+        tdc_image = build_tdc_model(workdir / "tdc_model", 240.0, 7.5)
+    else:
+        rings = measure_ring_sets(corner, workdir)
+        tdc_image = None
     ts_ps, tres_ps = rings["ts_ps"], rings["tres_ps"]
     log["rings"] = rings
 
-    # band and fine presets: the DCO alone, then in place
+    # band and fine presets: the DCO alone, then in place, moving the band until the fine
+    # code for 4.0 GHz lies well inside the fine range
     band, f_mid = choose_band(corner, workdir / "dco")
-    slope_guess = 0.35e6
-    code_a = min(max(round(64 + (TARGET_HZ - f_mid) / slope_guess), 16), 111)
-    code_b = code_a + CODE_SPAN if code_a < 64 else code_a - CODE_SPAN
-    f_a, f_b, open_stops = open_loop(corner, workdir / "open_loop", band, (code_a, code_b),
-                                     rings["en_slow_word"], rings["en_fast_word"])
-    slope = (f_b - f_a) / (code_b - code_a)
-    if slope <= 0:
-        raise BenchError(f"fine gain {slope / 1e6:.3f} MHz per code is not positive")
-    preset = code_a + (TARGET_HZ - f_a) / slope
-    if not 2 <= preset <= 125:
-        raise BenchError(f"band {band} needs fine code {preset:.1f}, outside the fine range")
+    code_a = min(max(round(64 + (TARGET_HZ - f_mid) / FINE_GAIN_GUESS), 16), 111)
+    for attempt in range(BAND_TRIES):
+        code_b = code_a + CODE_SPAN if code_a < 64 else code_a - CODE_SPAN
+        f_a, f_b, _ = open_loop(corner, workdir / f"open_loop_{attempt}", band,
+                                         (code_a, code_b), rings["en_slow_word"],
+                                         rings["en_fast_word"], tdc_image)
+        slope = (f_b - f_a) / (code_b - code_a)
+        if slope <= 0:
+            raise BenchError(f"fine gain {slope / 1e6:.3f} MHz per code is not positive")
+        preset = code_a + (TARGET_HZ - f_a) / slope
+        log.setdefault("open_loop", []).append(
+            {"band": band, "code_a": code_a, "f_a_hz": f_a, "code_b": code_b, "f_b_hz": f_b})
+        if 16 <= preset <= 111:
+            break
+        band = min(max(band + round((TARGET_HZ - f_a - slope * (64 - code_a)) / BAND_STEP_GUESS), 0), 63)
+        code_a = 64
+    else:
+        raise BenchError(f"no band put 4.0 GHz inside the fine range in {BAND_TRIES} tries")
     fine_code = round(preset)
-    log.update(band=band, code_a=code_a, f_a_hz=f_a, code_b=code_b, f_b_hz=f_b,
-               fine_gain_mhz=slope / 1e6, preset=preset)
-
-    # reference phase: the first Stops of the open loop, scaled to the preset frequency
-    lock_point = (sixteenth(ts_ps) + 6 * sixteenth(tres_ps)) / 16 * 1e-12
-    later = [stop for stop in open_stops if stop > 8e-9]
-    if len(later) < 2:
-        raise BenchError("the divided clock gave too few edges in the open-loop run")
-    scale = f_a / (f_a + slope * (fine_code - code_a))
-    anchor = later[1] * scale
-    first_ref = anchor - lock_point - START_ERROR
-    while first_ref - REF_PERIOD > 5e-9:
-        first_ref -= REF_PERIOD
-    first_index = round((anchor - lock_point - START_ERROR - first_ref) / REF_PERIOD)
-    step_index = first_index + SETTLE_CYCLES + HOLD_CYCLES
-    last_index = step_index + AFTER_STEP_CYCLES
-    ref_edges = [first_ref + k * REF_PERIOD + (REF_STEP if k >= step_index else 0.0)
-                 for k in range(last_index + 2)]
-    stop = ref_edges[last_index] + 4e-9
+    log.update(band=band, fine_gain_mhz=slope / 1e6, preset=preset)
 
     # logic with presets, built from source
     build = workdir / "logic"
@@ -261,16 +309,52 @@ def run(corner):
         f"FineGainReset=10'd{round(slope / TARGET_HZ * REF_PERIOD * 1e12 * 256)}",
         f"BiasCycles={BIAS_CYCLES}",
     ]
-    subprocess.run(["bash", str(ROOT / "cosim" / "build.sh"), str(build)] + presets,
-                   check=True, capture_output=True, text=True)
+    built = subprocess.run(["bash", str(ROOT / "cosim" / "build.sh"), str(build)] + presets,
+                           capture_output=True, text=True)
+    if built.returncode != 0:
+        raise BenchError(f"the logic did not build: {built.stderr.strip()}")
     logic = bridges.logic(build, corner.vdd)
-    inputs = ["V_rst rst_n 0 pwl(0 {vdd} 0.1n {vdd} 0.13n 0 3n 0 3.03n {vdd})".replace(
-        "{vdd}", f"{corner.vdd:g}"), "Vsclk sclk 0 0", "Vcsn cs_n 0 {vdd}", "Vsdi sdi 0 0"]
+    inputs = [f"Vrst rst_n 0 pwl(0 {corner.vdd:g} 0.1n {corner.vdd:g} 0.13n 0 "
+              f"{RELEASE * 1e9:g}n 0 {RELEASE * 1e9 + 0.03:g}n {corner.vdd:g})",
+              "Vsclk sclk 0 0", f"Vcsn cs_n 0 {corner.vdd:g}", "Vsdi sdi 0 0"]
+    drive = logic + "\n".join(inputs)
+
+    # The divider starts from whatever state the supply ramp leaves, so the reference is placed
+    # against the divided clock of this very deck: a first run up to the reset release, with no
+    # reference yet, gives the divided clock's edges, which the second run repeats exactly.
+    saves = ["v(ref)", "v(div_clk)", "v(x1.tp)", "v(x1.tn)"]
+    text = deck(corner, "nectar-vernier closed loop, start-up", drive, [], RELEASE, saves,
+                tdc_image=tdc_image)
+    spice.run(text, workdir / "start_up", "start_up", timeout=3600,
+              may_fail=MAY_FAIL if tdc_image else ())
+    data = spice.read_wrdata(workdir / "start_up" / "waves.dat", ["ref", "div", "tp", "tn"])
+    div_edges = edges.crossings(data["time"], data["div"], corner.vdd / 2)
+    zero = edges.crossings(data["time"], [p - n for p, n in zip(data["tp"], data["tn"])], 0.0)
+    tail = [moment for moment in zero if moment > RELEASE - REF_PERIOD]
+    if len(div_edges) < 2 or len(tail) < 10:
+        raise BenchError("the DCO and divider did not start before the reset release")
+    divided = DIVIDE * (tail[-1] - tail[0]) / (len(tail) - 1)
+    log.update(start_up_div_period_ns=divided * 1e9, start_up_edges_ns=[e * 1e9 for e in div_edges])
+
+    # reference: the first edge lands START_ERROR after the lock point
+    lock_point = (sixteenth(ts_ps) + 11 * sixteenth(tres_ps) // 2) / 16 * 1e-12
+    stop_edge = div_edges[-1]
+    while stop_edge - lock_point - START_ERROR < RELEASE + 2e-9:
+        stop_edge += divided
+    first_index = 0
+    first_ref = stop_edge - lock_point - START_ERROR
+    step_index = first_index + BIAS_CYCLES + SETTLE_CYCLES + HOLD_CYCLES
+    last_index = step_index + AFTER_STEP_CYCLES
+    ref_edges = [first_ref + k * REF_PERIOD + (REF_STEP if k >= step_index else 0.0)
+                 for k in range(last_index + 2)]
+    stop = ref_edges[last_index] + 4e-9
+
     saves = ["v(ref)", "v(div_clk)", "i(vdd)", "v(vdd)"]
     debug = "eprvcd " + " ".join(f"dl_{node}" for node in DEBUG_NODES) + " > logic.vcd"
-    text = deck(corner, "nectar-vernier closed loop on transistors", logic + "\n".join(inputs),
-                ref_edges, stop, saves, digital=debug)
-    spice.run(text, workdir / "closed_loop", "closed_loop", timeout=7200)
+    text = deck(corner, "nectar-vernier closed loop on transistors", drive,
+                ref_edges, stop, saves, digital=debug, tdc_image=tdc_image)
+    spice.run(text, workdir / "closed_loop", "closed_loop", timeout=7200,
+              may_fail=MAY_FAIL if tdc_image else ())
 
     # phase error per reference edge
     data = spice.read_wrdata(workdir / "closed_loop" / "waves.dat", ["ref", "div", "idd", "vdd"])
@@ -327,6 +411,8 @@ def run(corner):
     begin, end = ref_edges[step_index - HOLD_CYCLES], ref_edges[step_index]
     figures["power_mw"] = power.average_power(data["time"], data["vdd"], data["idd"], begin, end) * 1e3
     log["errors_ps"] = [(index, error * 1e12) for index, error in series]
+    log["step_index"] = step_index
+    log["source"] = "schematic" if log["tdc"] == "transistors" else "schematic, behavioural TDC"
     (workdir / "loop_log.json").write_text(json.dumps(log, indent=1))
     figures["cpu_s"] = spice.cpu_seconds()
     return figures

@@ -20,14 +20,19 @@ FIRST_START = 1e-9
 EDGE = 30e-12
 BRIDGE_OHMS = 1000
 LOAD = "5f"
-LOCK_FINE = 6
+LOCK_FINE = 5.5
+NEAR_SHARE = 0.25
 FINE_CAP = 12
 WINDOW = 4.5e-9
 RAMP = 0.2e-9
 
-# Enable words used until the ring bench exposes its chosen sets.
-DEFAULT_SLOW = 0x3DEF
-DEFAULT_FAST = 0x3DEF ^ (1 << 4)
+# Enable words at tt from the ring bench's set choice (Ts 262.0 ps, Tf 254.3 ps), used until
+# that bench exposes its chosen sets.
+DEFAULT_SLOW = 0x1DEF
+DEFAULT_FAST = 0x3DEE
+START_OHMS = 50
+# The divider's output pair delays Stop by about this much at tt, taken off the source times.
+STOP_DRIVER = 58e-12
 
 RESULTS = ["coarse", "fine", "slow_level", "edge", "sat", "done"]
 
@@ -69,6 +74,26 @@ def step_source(name, node, rises, high_time, vdd):
         points += [(rise, 0), (rise + EDGE, vdd), (rise + high_time, vdd), (rise + high_time + EDGE, 0)]
     return (f"V{name} {node}_src 0 PWL({pwl(points)})\n"
             f"R{name} {node}_src {node} {BRIDGE_OHMS}")
+
+
+def reference_source(rises, high_time, vdd):
+    """The reference input, 30 ps edges through 50 Ohm."""
+    points = [(0.0, 0)]
+    for rise in rises:
+        points += [(rise, 0), (rise + EDGE, vdd), (rise + high_time, vdd), (rise + high_time + EDGE, 0)]
+    return f"Vstart start_src 0 PWL({pwl(points)})\nRstart start_src start {START_OHMS}"
+
+
+def divider_source(rises, high_time, vdd):
+    """div_clk as the divider's output stage gives it, a CMOS inverter pair."""
+    points = [(0.0, 0)]
+    for rise in rises:
+        points += [(rise, 0), (rise + EDGE, vdd), (rise + high_time, vdd), (rise + high_time + EDGE, 0)]
+    return (f"Vstop stop_in 0 PWL({pwl(points)})\n"
+            "XSP1 stop_b stop_in vdd vdd sg13_lv_pmos w=0.6u l=0.13u\n"
+            "XSN1 stop_b stop_in vss vss sg13_lv_nmos w=0.3u l=0.13u\n"
+            "XSP2 stop stop_b vdd vdd sg13_lv_pmos w=1.2u l=0.13u\n"
+            "XSN2 stop stop_b vss vss sg13_lv_nmos w=0.6u l=0.13u")
 
 
 def tdc_instance():
@@ -151,56 +176,84 @@ def ring_periods(corner, words):
 
 
 def sweep_delays(ts, tres):
-    """Stop delays: steps of 2 tres through the lock window, one saturated case, and the
-    neighbouring fine windows half a period and a period away. A conversion costs about
-    30 CPU seconds, so the 1 ps sweep is left to longer runs."""
+    """Stop delays through the rising-catch window around the lock point, with one saturated
+    conversion on each side. A conversion costs about 25 CPU seconds, so the 1 ps sweep is left
+    to longer runs."""
     lock = ts + LOCK_FINE * tres
-    window = [lock + tres * step for step in (-4, -2, 0, 2, 4, 8)]
-    wide = [lock + ts * share for share in (-0.5, 0.5, 1.0)]
-    return lock, window + wide
+    steps = (-7, -4, -2.5, -1, 0, 1, 2.5, 4, 7.5)
+    return lock, [lock + tres * step for step in steps]
 
 
 def conversions(corner, words, delays):
     starts = [FIRST_START + CYCLE * index for index in range(len(delays))]
-    stops = [start + delay for start, delay in zip(starts, delays)]
+    stops = [start + delay - STOP_DRIVER for start, delay in zip(starts, delays)]
     rearm = step_source("rearm", "rearm", [0.3e-9], 0.4e-9, corner.vdd)
-    start = step_source("start", "start", starts, CYCLE / 2, corner.vdd)
-    stop = step_source("stop", "stop", stops, CYCLE / 2, corner.vdd)
+    start = reference_source(starts, CYCLE / 2, corner.vdd)
+    stop = divider_source(stops, CYCLE / 2, corner.vdd)
     mode = "Vmode mode 0 0"
     name = "tdc_sweep"
-    columns = ["coarse", "fine", "slow_level", "edge", "sat", "done", "slow"]
-    saves = ["coarse", "fine", "v(slow_level)", "v(edge)", "v(sat)", "v(done)", "v(xtdc.slow)"]
+    columns = ["coarse", "fine", "slow_level", "edge", "sat", "done", "slow", "fast", "start", "stop"]
+    saves = ["coarse", "fine", "v(slow_level)", "v(edge)", "v(sat)", "v(done)", "v(xtdc.slow)",
+             "v(xtdc.fast)", "v(start)", "v(stop)"]
     text = deck(corner, words, "tdc Start-Stop sweep", "\n".join([rearm, start, stop, mode]),
                 starts[-1] + CYCLE, (f"{name}.dat", saves))
     spice.run(text, corner.workdir, name)
     data = read(corner, name, columns)
+    time = data["time"]
     half = corner.vdd / 2
-    toggles = sorted(edges.crossings(data["time"], data["done"], half) +
-                     edges.crossings(data["time"], data["done"], half, rising=False))
+    toggles = sorted(edges.crossings(time, data["done"], half) +
+                     edges.crossings(time, data["done"], half, rising=False))
+    start_pins = edges.crossings(time, data["start"], half)
+    stop_pins = edges.crossings(time, data["stop"], half)
     results = []
-    for start, delay in zip(starts, delays):
-        after = [time for time in toggles if start < time < start + CYCLE]
+    for start in starts:
+        end = start + CYCLE
+        after = [moment for moment in toggles if start < moment < end]
         if len(after) != 1:
             raise BenchError(f"conversion at {start * 1e9:.1f} ns gave {len(after)} done toggles")
+        start_pin = [moment for moment in start_pins if start <= moment < end]
+        stop_pin = [moment for moment in stop_pins if start <= moment < end]
+        if len(start_pin) != 1 or len(stop_pin) != 1:
+            raise BenchError(f"conversion at {start * 1e9:.1f} ns has no single Start and Stop edge")
         sample = {}
         for offset in (60e-12, 160e-12):
-            index = np.searchsorted(data["time"], after[0] + offset)
+            index = np.searchsorted(time, after[0] + offset)
             sample[offset] = {key: data[key][index] for key in columns}
         early, late = sample[60e-12], sample[160e-12]
         for key in ("coarse", "fine"):
             if abs(early[key] - late[key]) > 0.2 or abs(late[key] - round(late[key])) > 0.2:
                 raise BenchError(f"{key} not settled after done at {start * 1e9:.1f} ns")
+        index = np.searchsorted(time, end - 0.3e-9)
+        if abs(data["coarse"][index]) > 0.2 or abs(data["fine"][index]) > 0.2:
+            raise BenchError(f"counts not cleared before the Start after {start * 1e9:.1f} ns")
         results.append({
-            "delay": delay,
-            "conversion": after[0] - start,
+            "delay": stop_pin[0] - start_pin[0],
+            "conversion": after[0] - start_pin[0],
             "coarse": int(round(late["coarse"])),
             "fine": int(round(late["fine"])),
             "slow_level": int(late["slow_level"] > half),
             "edge": int(late["edge"] > half),
             "sat": int(late["sat"] > half),
         })
-    steps = edge_steps(data["time"], data["slow"], corner.vdd)
-    return results, steps
+    ts = ring_period(time, data["slow"], half, starts)
+    tf = ring_period(time, data["fast"], half, starts)
+    steps = edge_steps(time, data["slow"], corner.vdd)
+    return results, ts, tf, steps
+
+
+def ring_period(time, signal, level, starts):
+    """Mean period over the runs of every conversion. The first edge and the last two of each
+    run are left out, since the ring starts from rest and its last cycle is cut by the stop."""
+    rises = edges.crossings(time, signal, level)
+    spans, counts = 0.0, 0
+    for start in starts:
+        run = [moment for moment in rises if start < moment < start + CYCLE][1:-2]
+        if len(run) >= 3:
+            spans += run[-1] - run[0]
+            counts += len(run) - 1
+    if counts == 0:
+        raise BenchError("the rings gave too few edges to measure their periods")
+    return spans / counts
 
 
 def edge_steps(time, signal, vdd):
@@ -211,50 +264,65 @@ def edge_steps(time, signal, vdd):
 
 
 def decode(result, ts, tres):
-    """Time from the counts, with the slow level correcting a near-coincident coarse edge.
-
-    The coarse count closes slightly after the fast ring's reference point, so a slow rising edge
-    in between is counted once too often. It shows as a falling caught edge with the slow level high."""
+    """Interval from the counts by the rule of rtl/tdc_decode.sv, in seconds."""
+    near_count = int(np.ceil(NEAR_SHARE * ts / tres - 1e-9))
+    rising = result["edge"] == 1
+    saturated = result["sat"] == 1 or result["fine"] >= FINE_CAP
+    fine = FINE_CAP if saturated else result["fine"]
+    near = not saturated and fine < near_count
     coarse = result["coarse"]
-    if result["slow_level"] and not result["edge"]:
+    if rising and not result["slow_level"] and near and coarse:
+        coarse += 1
+    elif not rising and result["slow_level"] and not near and coarse:
         coarse -= 1
-    return coarse * ts + result["fine"] * tres + (0 if result["edge"] else ts / 2)
+    residue = fine * tres
+    if saturated:
+        residue = max(6 * tres + ts / 4, residue)
+    return coarse * ts + (0 if rising else ts / 2) + residue
 
 
 def figures(results, ts, tres, lock):
-    valid = [item for item in results if not item["sat"]]
-    if len(valid) < 6:
+    valid = [item for item in results if not item["sat"] and item["fine"] < FINE_CAP]
+    if len(valid) < 5:
         raise BenchError(f"only {len(valid)} unsaturated conversions")
     applied = np.array([item["delay"] for item in valid])
     decoded = np.array([decode(item, ts, tres) for item in valid])
     slope = np.polyfit(applied, decoded, 1)[0]
+    if not 0.8 < slope < 1.2:
+        raise BenchError(f"decoded interval follows the applied one with slope {slope:.2f}")
 
-    window = [item for item in valid if abs(item["delay"] - lock) < 5.5 * tres and item["coarse"] == 1
-              and item["edge"] == 1]
-    if len(window) < 4:
-        raise BenchError("too few conversions in the lock window")
-    fit = np.polyfit([item["delay"] for item in window], [item["fine"] for item in window], 1)
+    fit = np.polyfit(applied, [item["fine"] for item in valid], 1)
+    if fit[0] <= 0:
+        raise BenchError("the fine code does not grow with the Stop delay")
     fine_step = 1 / fit[0]
 
-    # The trim is the mean decode error over the sweep, so what remains is the local error at lock.
+    # The trim removes the mean decode error over the sweep, so what remains is the local error at lock.
     error = decoded - applied
     trim = float(np.mean(error))
-    near = np.abs(applied - lock) <= tres
+    spread = float(np.max(np.abs(error - trim)))
+    if spread > 1.5 * tres:
+        raise BenchError(f"decode error strays {spread * 1e12:.1f} ps from its mean")
+    near = np.abs(applied - lock) <= 1.01 * tres
     offset = float(np.mean(error[near])) - trim
-    nearest = min(valid, key=lambda item: abs(item["delay"] - lock))
+    raw = float(np.mean(error[near]))
 
-    full = [item for item in results if item["sat"] and item["coarse"] == 1 and item["edge"] == 1
-            and item["delay"] > lock]
-    if not full:
+    high = [item for item in results if item["delay"] > lock + 6 * tres]
+    low = [item for item in results if item["delay"] < lock - 6 * tres]
+    for group, sign in ((high, 1), (low, 0)):
+        for item in group:
+            if not item["sat"] or item["edge"] != sign:
+                raise BenchError(f"Stop delay {item['delay'] * 1e12:.1f} ps gave sat {item['sat']} "
+                                 f"edge {item['edge']}, expected sat 1 edge {sign}")
+    if not high:
         raise BenchError("no saturated conversion just past the lock point")
-    conversion = min(full, key=lambda item: item["delay"])["conversion"]
+    conversion = min(high, key=lambda item: item["delay"])["conversion"]
     return {
         "fine_step_ps": fine_step * 1e12,
         "conversion_ns": conversion * 1e9,
         "offset_ps": offset * 1e12,
+        "lock_error_ps": raw * 1e12,
+        "error_spread_ps": spread * 1e12,
         "sweep_slope": slope,
-        "lock_fine_count": nearest["fine"],
-        "trim_ps": trim * 1e12,
     }
 
 
@@ -262,6 +330,7 @@ def main(argv):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", help="corner name from signoff/pll.limits.toml (tt, slow, fast)")
     parser.add_argument("--workdir", help="run folder (default build/runs/CORNER)")
+    parser.add_argument("--window", action="store_true", help="also run a calibration count window")
     args = parser.parse_args(argv)
     if args.corner is None and not os.environ.get("SIGNOFF_HEADER"):
         parser.error("--corner is required outside signoff")
@@ -280,25 +349,31 @@ def main(argv):
     begin = spice.cpu_seconds()
     try:
         words = calibrate(corner, ring_words(corner))
-        ts, tf, counts, slow_edges, fast_edges = ring_periods(corner, words)
+        lock, delays = sweep_delays(262.0e-12, 7.64e-12)
+        results, ts, tf, step = conversions(corner, words, delays)
         tres = ts - tf
         if not 0 < tres < ts / 8:
             raise BenchError(f"ring periods Ts {ts * 1e12:.1f} ps and Tf {tf * 1e12:.1f} ps give no usable step")
-        lock, delays = sweep_delays(ts, tres)
-        results, step = conversions(corner, words, delays)
+        lock = ts + LOCK_FINE * tres
+        print(f"corner {corner.name}: Ts {ts * 1e12:.2f} ps, Tf {tf * 1e12:.2f} ps, tres {tres * 1e12:.2f} ps, "
+              f"lock point {lock * 1e12:.1f} ps")
+        print("delay_ps coarse fine edge level sat decoded_ps error_ps conversion_ns")
+        for item in sorted(results, key=lambda entry: entry["delay"]):
+            decoded = decode(item, ts, tres)
+            print(f"{item['delay'] * 1e12:8.1f} {item['coarse']:6d} {item['fine']:4d} {item['edge']:4d} "
+                  f"{item['slow_level']:5d} {item['sat']:3d} {decoded * 1e12:10.1f} "
+                  f"{(decoded - item['delay']) * 1e12:8.1f} {item['conversion'] * 1e9:13.3f}")
+        print(f"largest step on a slow edge {step * 1e12:.2f} ps")
         found = figures(results, ts, tres, lock)
+        if args.window:
+            _, _, counts, slow_edges, fast_edges = ring_periods(corner, words)
+            print(f"window counts {counts[0]} slow, {counts[1]} fast ({slow_edges} and {fast_edges} edges seen)")
+            if abs(counts[0] - (slow_edges - 0)) > 1 or abs(counts[1] - fast_edges) > 1:
+                raise BenchError("calibration window counts do not match the ring edges")
     except (spice.SpiceError, edges.EdgeError, BenchError) as exc:
         print(f"tdc_bench: {exc}", file=sys.stderr)
         return 1
 
-    print(f"corner {corner.name}: Ts {ts * 1e12:.2f} ps, Tf {tf * 1e12:.2f} ps, tres {tres * 1e12:.2f} ps")
-    print(f"window counts {counts[0]} slow, {counts[1]} fine ({slow_edges} and {fast_edges} edges seen)")
-    print("delay_ps coarse fine edge level sat decoded_ps conversion_ns")
-    for item in sorted(results, key=lambda entry: entry["delay"]):
-        decoded = decode(item, ts, tres) * 1e12
-        print(f"{item['delay'] * 1e12:8.1f} {item['coarse']:6d} {item['fine']:4d} {item['edge']:4d} "
-              f"{item['slow_level']:5d} {item['sat']:3d} {decoded:10.1f} {item['conversion'] * 1e9:13.3f}")
-    print(f"largest step on a slow edge {step * 1e12:.2f} ps")
     found["cpu_s"] = spice.cpu_seconds() - begin
     spice.say(found)
     return 0

@@ -2,14 +2,23 @@
 .subckt tdc_ctrl start stop mode rearm slow fast detect fine3 fine0 run_slow run_fast arm
 + coarse_clk fine_clk clr slow_level sat done vdd vss
 
+* Start delay
+* Start passes two inverters ahead of its flop, because the slow ring otherwise starts about
+* 40 ps early against the fast ring and the lock point lands at the top of the fine window.
+* Both stages are skewed for the rising Start edge, which sets a shorter delay than a plain pair.
+XMPSD_1 start_b start vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+XMNSD_1 start_b start vss vss sg13_lv_nmos w=1.2u l=0.13u $ fast fall of start_b
+XMPSD_2 start_d start_b vdd vdd sg13_lv_pmos w=2.4u l=0.13u $ fast rise at the flop clock
+XMNSD_2 start_d start_b vss vss sg13_lv_nmos w=0.4u l=0.13u
+
 * Start flop
 * With D tied high the TSPC flop reduces to its precharge and output stages. A weak keeper
 * holds s_s while start is low, because the flop waits up to a whole reference cycle.
 XMPS_C s_c rst_hold vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ clear cuts precharge
-XMPS_3 s_b start s_c vdd sg13_lv_pmos w=0.3u l=0.13u
+XMPS_3 s_b start_d s_c vdd sg13_lv_pmos w=0.3u l=0.13u
 XMNS_C s_b rst_hold vss vss sg13_lv_nmos w=0.3u l=0.13u
 XMPS_4 s_s s_b vdd vdd sg13_lv_pmos w=0.4u l=0.13u
-XMNS_4 s_s start s_z vss sg13_lv_nmos w=0.5u l=0.13u $ same as Stop flop, matched start paths
+XMNS_4 s_s start_d s_z vss sg13_lv_nmos w=0.5u l=0.13u $ same as Stop flop, matched start paths
 XMNS_5 s_z s_b vss vss sg13_lv_nmos w=0.5u l=0.13u
 XMPS_Q run_s s_s vdd vdd sg13_lv_pmos w=0.8u l=0.13u $ Stop flop, ring and gate logic
 XMNS_Q run_s s_s vss vss sg13_lv_nmos w=0.4u l=0.13u
@@ -163,18 +172,15 @@ XMNA_1 arm_b run_p vss vss sg13_lv_nmos w=0.15u l=0.13u
 XMPA_2 arm arm_b vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ drives the detector reset
 XMNA_2 arm arm_b vss vss sg13_lv_nmos w=0.3u l=0.13u
 
-* ring output restoring
-* The ring outputs are low for only about a third of a period, and the counters precharge in that
-* phase. The first inverter has a raised threshold and the second a lowered one, which widens
-* that phase before the clock gates and keeps our load on the ring outputs small.
-XMPSR_1 slow_b slow vdd vdd sg13_lv_pmos w=1.2u l=0.13u $ raised threshold
-XMNSR_1 slow_b slow vss vss sg13_lv_nmos w=0.3u l=0.13u
-XMPSR_2 slow_r slow_b vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ low threshold, drives the gate
-XMNSR_2 slow_r slow_b vss vss sg13_lv_nmos w=1.0u l=0.13u
-XMPFR_1 fast_b fast vdd vdd sg13_lv_pmos w=1.2u l=0.13u
-XMNFR_1 fast_b fast vss vss sg13_lv_nmos w=0.3u l=0.13u
-XMPFR_2 fast_r fast_b vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-XMNFR_2 fast_r fast_b vss vss sg13_lv_nmos w=1.0u l=0.13u
+* ring output buffers
+XMPSR_1 slow_b slow vdd vdd sg13_lv_pmos w=0.8u l=0.13u $ balanced, keeps the ring duty
+XMNSR_1 slow_b slow vss vss sg13_lv_nmos w=0.4u l=0.13u
+XMPSR_2 slow_r slow_b vdd vdd sg13_lv_pmos w=1.6u l=0.13u $ drives the gate and level flop
+XMNSR_2 slow_r slow_b vss vss sg13_lv_nmos w=0.8u l=0.13u
+XMPFR_1 fast_b fast vdd vdd sg13_lv_pmos w=0.8u l=0.13u
+XMNFR_1 fast_b fast vss vss sg13_lv_nmos w=0.4u l=0.13u
+XMPFR_2 fast_r fast_b vdd vdd sg13_lv_pmos w=1.6u l=0.13u
+XMNFR_2 fast_r fast_b vss vss sg13_lv_nmos w=0.8u l=0.13u
 
 * coarse clock gate
 * The p-stage latch passes a closing enable only while the ring output is low, so a Stop during the

@@ -1,4 +1,4 @@
-* tdc_edge_det: clocked-inverter sampling latch on the fast clock, input buffers, set window from the buffered clock, set-only level-seen latches, first-level latch
+* tdc_edge_det: buffered inputs, TSPC sampler on the fast clock, valid delay, set-only level-seen latches, first-level latch
 .subckt tdc_edge_det slow fast arm detect edge vdd vss
 
 * input buffers
@@ -10,49 +10,70 @@ XIN2 sbuf slow vss vss sg13_lv_nmos w=1.2u l=0.13u
 Cw1 fb vss 1f $ ~8 um Metal2
 Cw2 sbuf vss 1f $ ~8 um Metal2
 
-* clock and set window
-* The sampling latch is transparent while fast is low and holds from its rising edge. The level latches
-* are set only while both fr and frd are high, which opens two stages after fr rises, once the held
-* sample has settled, and closes with fr, two stages before the buffered sample can move again.
-XCP1 fr fb vdd vdd sg13_lv_pmos w=2.4u l=0.13u $ latch and window clock
+* clocks
+XCP1 fr fb vdd vdd sg13_lv_pmos w=2.4u l=0.13u $ second clock phase
 XCN1 fr fb vss vss sg13_lv_nmos w=1.2u l=0.13u
-XCP3 frd1 fr vdd vdd sg13_lv_pmos w=1.0u l=0.13u $ window opening delay, ~45 ps
-XCN3 frd1 fr vss vss sg13_lv_nmos w=0.5u l=0.13u
-XCP4 frd frd1 vdd vdd sg13_lv_pmos w=2.4u l=0.13u
-XCN4 frd frd1 vss vss sg13_lv_nmos w=1.2u l=0.13u
 Cw3 fr vss 1f $ ~8 um Metal2
 
-* sampling latch
-XS1P s1p sbuf vdd vdd sg13_lv_pmos w=2.0u l=0.13u $ data at the rails, sized for equal setup on both edges
-XS2P sl fr s1p vdd sg13_lv_pmos w=2.0u l=0.13u
-XS2N sl fb s1n vss sg13_lv_nmos w=1.6u l=0.13u
-XS1N s1n sbuf vss vss sg13_lv_nmos w=1.6u l=0.13u
-XK1P slb sl vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ light, keeps sl fast
-XK1N slb sl vss vss sg13_lv_nmos w=0.3u l=0.13u
-XK2P k2p slb vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ clocked keeper, off while transparent
-XK3P sl fb k2p vdd sg13_lv_pmos w=0.6u l=0.13u
-XK3N sl fr k2n vss sg13_lv_nmos w=0.3u l=0.13u
-XK2N k2n slb vss vss sg13_lv_nmos w=0.3u l=0.13u
-XK4P sh slb vdd vdd sg13_lv_pmos w=1.2u l=0.13u $ high sample
-XK4N sh slb vss vss sg13_lv_nmos w=0.6u l=0.13u
-XK5P sn sh vdd vdd sg13_lv_pmos w=1.2u l=0.13u $ low sample
-XK5N sn sh vss vss sg13_lv_nmos w=0.6u l=0.13u
+* sampler
+* A TSPC flop on the rising fast edge with the buffered slow level as data, so the sample is taken
+* within about one gate delay of the fast edge. Its output mb is the slow level sampled and holds
+* while fast is low. Stage 2 is stronger than stage 3 so mb does not dip at the clock edge.
+XS1P s1p sbuf vdd vdd sg13_lv_pmos w=1.6u l=0.13u $ strong pull-up, short setup for a high level
+XS2P sa fr s1p vdd sg13_lv_pmos w=1.6u l=0.13u
+XS1N sa sbuf vss vss sg13_lv_nmos w=0.15u l=0.13u $ weak, holds sa while stage 2 evaluates
+XS3P sb fr vdd vdd sg13_lv_pmos w=0.4u l=0.13u $ precharge, light load on sb
+XS4N sb sa s4n vss sg13_lv_nmos w=2.0u l=0.13u $ b falls before mb can dip
+XS5N s4n fr vss vss sg13_lv_nmos w=2.0u l=0.13u
+XS6P mb sb vdd vdd sg13_lv_pmos w=0.8u l=0.13u $ drives two sample buffers
+XS7N mb fr s7n vss sg13_lv_nmos w=0.4u l=0.13u
+XS8N s7n sb vss vss sg13_lv_nmos w=0.4u l=0.13u
+
+* sample buffers
+XM6P ms mb vdd vdd sg13_lv_pmos w=1.2u l=0.13u $ low sample, buffered
+XM6N ms mb vss vss sg13_lv_nmos w=0.6u l=0.13u
+XM7P ml mb vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+XM7N ml mb vss vss sg13_lv_nmos w=0.3u l=0.13u
+XM8P mh ml vdd vdd sg13_lv_pmos w=1.2u l=0.13u $ high sample, buffered
+XM8N mh ml vss vss sg13_lv_nmos w=0.6u l=0.13u
+
+* first edge seen
+XU1P u1b arm vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ clear, beats the weak keeper
+XU2N u1b fr vss vss sg13_lv_nmos w=0.4u l=0.13u $ set stack, beats the weak keeper
+XU8P uk u1b vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+XU8N uk u1b vss vss sg13_lv_nmos w=0.3u l=0.13u
+XU9P u1b uk vdd vdd sg13_lv_pmos w=0.15u l=0.26u $ weak keepers
+XU9N u1b uk vss vss sg13_lv_nmos w=0.15u l=0.26u
+
+* first sample settled, after fast falls again
+XV1P u2b arm vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+XV2N u2b uk vn1 vss sg13_lv_nmos w=0.8u l=0.13u
+XV3N vn1 fb vss vss sg13_lv_nmos w=0.8u l=0.13u
+XV8P vk u2b vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+XV8N vk u2b vss vss sg13_lv_nmos w=0.3u l=0.13u
+XV9P u2b vk vdd vdd sg13_lv_pmos w=0.15u l=0.26u
+XV9N u2b vk vss vss sg13_lv_nmos w=0.15u l=0.26u
+* sample valid
+* The level latches may only be set once the first sample has reached mh and ms, which is after fast
+* has fallen again, because the slave holds no defined value before the first edge.
+XW1P ud1 vk vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ valid delay
+XW1N ud1 vk vss vss sg13_lv_nmos w=0.15u l=0.13u
+XW2P ud ud1 vdd vdd sg13_lv_pmos w=1.2u l=0.13u $ drives three set stacks
+XW2N ud ud1 vss vss sg13_lv_nmos w=0.6u l=0.13u
 
 * high level seen
-XH1P hib arm vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ clear, beats the weak keeper
-XH2N hib sh hn1 vss sg13_lv_nmos w=1.2u l=0.13u $ set stack, beats the weak keeper
-XH3N hn1 frd hn2 vss sg13_lv_nmos w=1.2u l=0.13u
-XH4N hn2 fr vss vss sg13_lv_nmos w=1.2u l=0.13u
+XH1P hib arm vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+XH2N hib mh hn1 vss sg13_lv_nmos w=0.8u l=0.13u
+XH3N hn1 ud vss vss sg13_lv_nmos w=0.8u l=0.13u
 XH8P hk hib vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 XH8N hk hib vss vss sg13_lv_nmos w=0.15u l=0.13u
-XH9P hib hk vdd vdd sg13_lv_pmos w=0.15u l=0.26u $ weak keepers
+XH9P hib hk vdd vdd sg13_lv_pmos w=0.15u l=0.26u
 XH9N hib hk vss vss sg13_lv_nmos w=0.15u l=0.26u
 
 * low level seen
 XL1P lob arm vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-XL2N lob sn ln1 vss sg13_lv_nmos w=1.2u l=0.13u
-XL3N ln1 frd ln2 vss sg13_lv_nmos w=1.2u l=0.13u
-XL4N ln2 fr vss vss sg13_lv_nmos w=1.2u l=0.13u
+XL2N lob ms ln1 vss sg13_lv_nmos w=0.8u l=0.13u
+XL3N ln1 ud vss vss sg13_lv_nmos w=0.8u l=0.13u
 XL8P lk lob vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 XL8N lk lob vss vss sg13_lv_nmos w=0.15u l=0.13u
 XL9P lob lk vdd vdd sg13_lv_pmos w=0.15u l=0.26u
@@ -60,10 +81,9 @@ XL9N lob lk vss vss sg13_lv_nmos w=0.15u l=0.26u
 
 * first level high, set only while no low level was seen
 XE1P firstb arm vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-XE2N firstb sh en1 vss sg13_lv_nmos w=1.6u l=0.13u
-XE3N en1 lob en2 vss sg13_lv_nmos w=1.6u l=0.13u
-XE4N en2 frd en3 vss sg13_lv_nmos w=1.6u l=0.13u
-XE5N en3 fr vss vss sg13_lv_nmos w=1.6u l=0.13u
+XE2N firstb mh en1 vss sg13_lv_nmos w=1.2u l=0.13u
+XE3N en1 lob en2 vss sg13_lv_nmos w=1.2u l=0.13u
+XE4N en2 ud vss vss sg13_lv_nmos w=1.2u l=0.13u
 XE8P ek firstb vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 XE8N ek firstb vss vss sg13_lv_nmos w=0.15u l=0.13u
 XE9P firstb ek vdd vdd sg13_lv_pmos w=0.15u l=0.26u

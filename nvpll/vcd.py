@@ -37,6 +37,9 @@ def read(path):
             index = end + 1
             continue
         if word.startswith("$"):
+            if word == "$dumpvars":
+                # initial values, before the first time mark
+                now = 0.0 if now is None else now
             if word in ("$dumpvars", "$end"):
                 index += 1
                 continue

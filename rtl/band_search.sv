@@ -1,6 +1,8 @@
 // Binary search of the DCO band, MSB first. Each trial bit is kept when the
 // phase error drifts later over the measured cycles, because a lagging divided
-// clock means the DCO is still too slow.
+// clock means the DCO is still too slow. The search ends on the last band it
+// tried, which can leave up to one band step of residue; comparing the last two
+// bands and keeping the nearer one is not built yet.
 module band_search
   import pll_pkg::*;
 #(

@@ -3,7 +3,10 @@
 // tracking, and a warm start loads band, enable sets, Ts, tres, fine gain and
 // integrator from the registers and goes from bias settling straight to
 // alignment. A lost reference parks the loop in HOLD with the fine code held at
-// the integrator, and alignment starts again when done returns.
+// the integrator, and alignment starts again when done returns. Three rules for
+// a reference that starts late or drops during start-up are not built yet: BIAS
+// should wait until done toggles regularly, a loss in BAND, CAL or GAIN should
+// restart BAND, and HOLD should return to ALIGN only once GAIN has completed.
 module pll_sequencer
   import pll_pkg::*;
 #(

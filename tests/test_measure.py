@@ -9,7 +9,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from nvpll import edges, lockcheck, power, spice  # noqa: E402
+from nvpll import edges, lockcheck, power, spice, vcd  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 PS = 1e-12
@@ -172,3 +172,32 @@ def test_power_rejects_a_window_outside_the_run():
         power.average_power([0.0, 1e-9], [1.2, 1.2], [0.0], 0.0, 1e-9)
     with pytest.raises(power.PowerError):
         power.average_power([0.0, 1e-9], [1.2, 1.2], [0.0, 0.0], 1e-9, 0.0)
+
+
+# logic values from the co-simulation's VCD
+
+def test_vcd_words_at_known_times():
+    signals = vcd.read(CASES / "logic_debug.vcd")
+    names = ["dl_fine2", "dl_fine1", "dl_fine0"]
+    assert vcd.word_at(signals, names, 0.5e-9) == 0b010
+    assert vcd.word_at(signals, names, 1.0e-9) == 0b011
+    assert vcd.word_at(signals, names, 2.0e-9) == 0b011
+    assert vcd.word_at(signals, names, 3.0e-9) == 0b101
+
+
+def test_vcd_unknown_bit_gives_no_word():
+    signals = vcd.read(CASES / "logic_debug.vcd")
+    assert vcd.word_at(signals, ["dl_state0"], 0.5e-9) is None
+    assert vcd.word_at(signals, ["dl_state0"], 1.5e-9) == 0
+
+
+def test_vcd_missing_node_and_file_fail(tmp_path):
+    signals = vcd.read(CASES / "logic_debug.vcd")
+    with pytest.raises(vcd.VcdError):
+        vcd.word_at(signals, ["dl_fine7"], 1e-9)
+    with pytest.raises(vcd.VcdError):
+        vcd.read(tmp_path / "absent.vcd")
+    garbled = tmp_path / "garbled.vcd"
+    garbled.write_text("$timescale 1 fs $end\n$var wire 1 ! a $end\n$enddefinitions $end\n#10\n7!\n")
+    with pytest.raises(vcd.VcdError):
+        vcd.read(garbled)

@@ -3,3 +3,148 @@
 Failures met while building the blocks and the loop, each with what showed it, the cause and the fix.
 Where a limit of the specification is involved, the note says which recorded attempt it was.
 
+## DCO
+
+**Tail current of 3.75 mA does not flow.** The first core (PMOS pair 48 um, NMOS pair 16 um, tail mirror 1:75) drew 1.76 mA at tt instead of 3.75 mA in a scratch transient of the DCO, and widening the PMOS pair to 96 and 200 um only brought it to 2.1 and 2.7 mA, with the tail at 0.07 to 0.14 V. With both lv thresholds near 0.45 V, the two pairs and the tail barely fit in 1.2 V, and once the swing reaches the supply its low peak squeezes the tail into triode. We set the mirror to 1:40 (2 mA), so the tail stays in saturation (0.22 V at its lowest at tt, band 36). The DCO now draws 1.84 to 1.98 mA at tt plus the 50 uA reference, 2.3 to 2.4 mW, inside the 4.5 mW budget.
+
+**Weak start at the slow corner.** With a 96 um PMOS and a 16 um NMOS pair, the first cut reached only 0.36 V differential peak-to-peak in band 0 and 0.7 V near 4 GHz at the slow corner (ss, 1.14 V, 125 C), at 0.7 to 0.9 mA (`benches/dco_bench.py --corner slow`). The stack has little overdrive at 1.14 V, and the NMOS pair turned out to set the small-signal gain. With 240 um PMOS and 32 um NMOS, band 0 still grew with a time constant of about 11 ns, a 320 um PMOS pair only brought that to about 7 ns, and a 64 um NMOS pair cut it to about 2 ns. The core now has 240 um PMOS and 64 um NMOS pairs, and the slow corner swings 0.78 V in band 0 and 1.36 to 1.53 V in the bands that meet 3.90 to 4.10 GHz. The added device capacitance was taken out of the fixed capacitor (16 um down to 12.4 um squares).
+
+**Tank swing above the dividers' stated input range.** At tt the tank swings 1.57 V (band 0) to 2.01 V (band 63) differential peak-to-peak, and 1.74 to 1.86 V in the bands that meet 3.90 to 4.10 GHz, around a common mode of 0.75 to 0.80 V. That is above the 1.2 V that the interface allows for the dividers and the output buffer. A complementary core at 1.2 V is supply-limited near 2 V peak-to-peak, so the swing cannot be trimmed much by current without losing the slow corner. The dividers must therefore take up to about 2.0 V differential (each node 0.25 to 1.25 V) or attenuate at their input.
+
+**Large initial kick detunes the band bank.** Starting the transient from `.ic` at plus and minus 0.45 V around the common mode left the switch nodes of the off band units near 1.02 V instead of their 1.2 V bias at band 63 (scratch transient of the DCO). The step couples through the unit capacitors, and the nodes relax through the 21 kOhm bias resistors over tens of ns, which moves their junction capacitance and the frequency with them. The bench now starts the DCO from its own operating point with a 50 ps, 2 mA charge pulse across the tank, which keeps those nodes at their bias (1.22 V measured).
+
+**Frequency reads low with trap.** At band 32, trap with a 5 ps step gave 3.9499 GHz against 3.9536 GHz at 2.5 ps and 3.9547 GHz at 1 ps (scratch transient of the DCO). Trap lengthens a resonator's simulated period by a share that grows with the square of the step, about 0.12 % at 50 steps a cycle, and the bench keeps 5 ps for CPU time, so its frequencies read about 5 MHz low at 4 GHz. The frequency also creeps up for about 10 ns after start-up along with the common mode, so the 3.0 to 5.5 ns window reads up to 2.6 MHz below the value at 13 ns (band 63). Both errors are far below the band margins and the 23 MHz smallest overlap.
+
+**Fine range short on the first try.** Fine units of 0.5 um by 0.13 um gave 20 MHz over the whole bank at 3.5 GHz, about 29 MHz at 4 GHz against the 45 MHz wanted. The MOS capacitor swings through its threshold over the cycle, so only part of its oxide capacitance changes with the code. Units of 0.85 um by 0.13 um give 44.5 MHz at 4 GHz (0.35 MHz a unit).
+
+## Dividers, output buffer and bias
+
+**Tail-biased CML latch did not divide at 1.2 V.** The first `div2_cml` had an NMOS tail under the clock, data and load stack, and with a tank-like source (0.6 V common mode, 0.8 Vpp differential, 4 GHz) both outputs sat still near 1.07 V in a scratch testbench of the divide-by-2 alone. The operating point showed the tail at 0.15 to 0.22 V and the clock pair in triode, because the lv NMOS needs about 0.6 V of gate drive at these densities and three stacked devices do not fit. We removed the tail and let the clock pairs mirror the ibias diode through their gate resistors, so the pairs themselves are the tails. The divider then divided from 3.5 to 5 GHz at 0.8 Vpp, drawing 3.4 mA.
+
+**Divide-by-2 was deaf to a 0.4 Vpp tank.** With 330 Ohm loads and 16 um latch pairs the divider still failed at 0.4 Vpp differential at tt (outputs balanced near 0.97 V), because the latch loop gain at rest was close to one. Raising the loads to 450 Ohm and widening the sense and latch pairs (24 um, 20 um) made the loop regenerative, and it now self-oscillates near 3.9 GHz output with no input. It divides 0.4 to 1.2 Vpp from 3.5 to 5 GHz at tt, at 3.0 to 3.9 mA depending on the swing.
+
+**Three-inverter driver too slow for 4 GHz.** The first `cml2cmos` (self-biased inverter, then 4/8 and 12/24 um inverters) gave sine-like outputs that never reached the rails into 100 fF in a scratch testbench at tt. Its duty cycle of 56 to 58 % swung to 35 % when one PMOS went from 8 to 12 um. Gate delays in this process are a large part of the 125 ps half period, so every stage must see a small fan-out. A chain at fan-out two (2/4, 4/8, 8/16, 16/32 um after the pre-amplifier) reached the rails with a 49.5 % duty cycle at tt, for 4.8 mW.
+
+**Output duty cycle left the window at the slow corner.** With one self-biased stage the output buffer gave 49.5 % at tt but 42.9 % at slow (`benches/divider_check.py --corner slow`), and resizing the drivers moved it between 43 % and 54 %, so it was not a sizing problem. The DC-coupled inverters do not reach the rails at 4 GHz on a slow die, so each one passes on its threshold offset. Making the second inverter AC-coupled and self-biased as well, and removing the cross-coupled pair that latched at small swings, gave 49.5 to 50.5 % at tt, slow and fast in the standalone bench.
+
+**Ripple delay ate the retiming margin in div16_tspc.** Retiming the fourth stage on the 2 GHz clock missed, because the four-stage ripple took 454 ps at tt against a 500 ps clock period, and the swallow window built from it was never sampled (a scratch testbench of the divider showed that swallow had no effect). Wider evaluate and output devices brought the ripple to 353 ps, still too long for the slow corner, so the output is now retimed on the first stage's 1 GHz output, a full nanosecond after the ripple. The divider then gave 8.000 ns periods and one 8.499 ns period for each div_clk cycle with swallow high.
+
+**Swallow missed at the slow corner.** The request window was first decoded from d5 directly, and at slow d5 settled 300 ps after a clk edge, so the window opened 50 ps before the sampling edge and the swallow was lost (`benches/divider_check.py --corner slow` gave 7.998 ns for the swallow period). Decoding the window from two flip-flops on clk behind d5 (e6 and e7) moves it onto clk edges with half a cycle of setup. The standalone bench then gave 8.5 ns at slow.
+
+**No DC operating point for the TSPC divider.** ngspice returned NaN on every node of `div16_tspc` at the operating point. The benches therefore start from rest with a 1 ns supply ramp and `uic`, which also exercises the bias start-up and the divider's start from an arbitrary state.
+
+**Bias start-up took 15 ns.** With a 1 uA start-up pull-up and a 380 fF capacitor on the divider's bias node, the first full divider check only had a 2 GHz clock after 17 ns. A 5 uA pull-up, a stronger start-up switch and a 150 fF capacitor brought the bias up within 4 ns and the divider running by 5 ns.
+
+**A symmetric divider never starts in simulation.** Started from rest with a perfectly symmetric source, `div2_cml` stayed balanced until numerical noise broke the tie at about 17 ns. The bench injects a 50 uA, 200 ps current kick into one divider output at 3 ns, which stands in for device noise.
+
+**Feedback chain does not run at 0.4 Vpp at the slow corner.** With the tank-like source at 0.4 Vpp differential at the slow corner (`benches/divider_check.py --corner slow --vpp 0.4`), div_clk showed only 3 rising edges after 20 ns and the 2 GHz clock was erratic. The divide-by-2 free-runs near 4 GHz while its bias node charges its 0.3 pF coupling capacitors (about 15 ns at slow), and after that it divides, but the 2 GHz clock still has stray edges. We suspect the 4 GHz feedthrough on the divider output at this small swing, but that is not confirmed. The same bench passes at 0.6 Vpp (slow) and at 0.4 Vpp (tt), and the standalone divide-by-2 divides 0.4 Vpp at slow with an ideal bias. Not fixed yet, so the DCO must deliver at least 0.6 Vpp differential at the slow corner until the divider gets more gain or a smaller coupling capacitor.
+
+## TDC rings and edge detector
+
+**Ring at twice minimum length ran at 680 ps.** The first ring, built with every device at 0.26 um, ran with a 680 ps period at tt in a scratch run of the ring alone, and a fanout-of-4 inverter on sg13_lv measures 45 to 56 ps. Three stages with five parallel tristate buffers each cannot reach 240 ps at that length, so every ring device now sits at minimum length and we accept the extra flicker noise. The enable devices were made six times wider than the input pair instead, because their gates are static and cost only junction capacitance. That brought the reset-default set to 241 ps.
+
+**The first osc edge came 1.7 periods after start.** With osc taken from stage 3 through an inverter, a NOR gate and two more inverters, the first rising edge came about 490 ps after start with Ts = 290 ps (scratch run of the ring alone). The slow sg13_lv gates add about 45 ps each. The output is now taken from n1 through one NAND3 (n1, a delayed copy of start, start) and one inverter, so the first rising edge comes 1.1 periods after start.
+
+**The first period was 30 ps short.** With q set by a latch at the first fall of n1, the first osc period came out 215 ps against 244 ps in steady state, so the detector's first sample was 30 ps off the ring's steady grid. A scratch run of the ring alone showed q still rising when n1 rose, and the NAND3 output started its first edge from the full rail, which it never reaches in steady state. q is now a four-inverter delay of start (about 100 ps, half way between the first fall and the first rise of n1), and the NAND3 pull-up is wider. The first period is now within 2.5 ps of the steady period.
+
+**Wire loads alone did not make the stages unequal.** With per-stage wire capacitors of 0.3, 1 and 2 fF, the stage-2 and stage-3 buffer increments came out equal within 0.1 ps (20.9 and 21.0 ps), because the buffers' own gate and junction loads dominate. The stages now differ in buffer width (0.4, 0.3 and 0.5 um NMOS input devices). That gives three distinct step sizes per ring, and a strong NAND2 start gate in stage 1 sets the one-buffer step there to about 7.3 ps.
+
+**Edge detector clock stuck high.** The first detector never clocked in a scratch run of the detector alone. A series PMOS in the clock gate had its source and bulk pins swapped (`ck det vdd ckp`), and the pin order was corrected.
+
+**Static flip-flops too slow for a 4.2 GHz clock.** The shift-register detector (sample flop, previous-sample flop, two valid flops) missed clock edges in a scratch run of the detector alone. Clock-to-output was 130 to 145 ps against a fast-high phase of about 115 ps, so the clocked keeper closed before the output had switched and pulled it back, and a NAND-based edge flop had the same problem. The detector was rebuilt around one sampler with set-only latches (level high seen, level low seen, first level high), so no flop has to feed another flop within one fast cycle.
+
+**Dynamic master disturbed by the slave.** With the master of the sampler left dynamic while the clock was high, its node rose from 0 to 0.45 V on every clock edge through the slave devices' gate capacitance. A weak clocked keeper was added and the data devices were moved to the rails.
+
+**Detector loaded the fast ring until it lost its swing.** With the sampler clocked straight from `fast`, the detector put about 12 um of gate on the ring output, and `fast` swung only from 0.27 to 1.22 V in a scratch run of `tdc_core` (Stop 290 ps after Start). Both inputs now pass one identical inverter inside the detector, so each ring sees about 3.6 um of gate. The ring's output stage was resized (2.0/1.0 um) with a stronger NAND3 pull-up.
+
+**Set window outside the hold phase.** A single sampling latch with a set window (fast high and a delayed copy of it) failed because the window opened 80 ps after the fast edge, after the latch's NMOS side had already reopened, so the level latches saw the live slow signal (scratch run of `tdc_core`). The hold phase of a latch clocked by one fast half-period is only about 55 ps wide once the two clock phases are skewed. This led to the master-slave sampler of the next note.
+
+**Master-slave sampler too slow.** With the slave fed through an extra inverter, the slave needed 80 ps to switch with ideal 30 ps edges (scratch run of the sampler alone), longer than the 75 ps between the two clock phases, and in `tdc_core` the catch landed 60 to 90 ps late. With the slave taking the master node directly, a scratch run of `tdc_core` at tt returned edge = 1 at Nf = 3 for the rising case (Stop 289.5 ps after Start) and edge = 0 at Nf = 7 for the falling case (411.6 ps), with 7.5 ps a count between 330 and 360 ps. The sampling instant still depended on the slow edge direction by about 30 ps (about 4 counts), because the master needs about 90 ps from a slow edge to its node while the slave gates load it. The present netlist replaces this sampler with a TSPC flop on the buffered fast edge, which has no recorded result yet, so the detector is not fixed yet.
+
+**Default set leaves the 180 to 330 ps window at both corners.** With the default set (0x3DEF), the ring runs at 174.6 ps at the fast corner and 345.6 ps at the slow corner (`benches/tdc_rings.py --corner fast` and `--corner slow`), a 1.98:1 spread against the 1.83:1 the window allows. The bench's set choice only looks for the step nearest 7.5 ps, so it returns 174.6 ps and 378.7 ps for Ts. The rings can reach the window, because all 15 buffers on gives about 300 ps at the slow corner and one stage-2 buffer off gives about 191 ps at the fast corner. The calibration has to change the enabled count when Ts is outside 180 to 330 ps, and the bench should do the same. Not fixed yet.
+
+## TDC counters and control
+
+**Ideal-clock unit test hid the ring at rest.** The first test of the control drove `slow` and `fast` from free-running pulse sources, and the fine counter counted while the TDC was idle (fine code 6.8 at 8 ns). The cause was the testbench, not the gate, because the fine clock gate stays open while idle and relies on the fast ring resting low. Later runs used the real `tdc_core`, and only those are used for the figures.
+
+**Gated counter clock lost the short low phase of the ring output.** With the `tdc_ring` output (about 157 ps high and 84 ps low at tt) the NAND and inverter gate gave a counter clock whose low phase did not reach 0.3 V, and the coarse counter read 8 for 18 slow edges (`tdc_periods` deck of `benches/tdc_bench.py`, first cut). The TSPC first stage precharges in that low phase. Two skewed restoring inverters on each ring output, a stronger gate and wider precharge devices in bit 0 brought the calibration window counts to 18 and 19 for 18 and 19 edges. The margin stays thin and depends on the ring's duty cycle, so the ring output should give about 50 % duty.
+
+**Coarse count closed one period early.** At the lock delay the coarse count was 0 instead of 1 (`tdc_sweep` deck of `benches/tdc_bench.py`). The rings give their first rising edge about 49 ps later than one period after their start input, and the slow edges reach the coarse gate about 100 ps late through the restoring inverters, while the close came straight from the Stop flop. A four-inverter delay (two of them at L = 0.3 um) now closes the coarse count after the fast ring's reference point, and the slow level is sampled by the same event, so the decode only corrects a falling caught edge with the slow level high (Nc - 1). The coarse count then read 1 at the lock delay.
+
+**TSPC D flops glitched at the clock edge.** The fine-cap flops set `sat` at a fine count of 3 in a debug deck of the TDC. With D low, stage 3 discharged s for a moment before the evaluated b had fallen, and the glitch passed through the next flop. Stage 2 of every D flop (Stop, cap, slow level) was made stronger than stage 3, which removed the false `sat`.
+
+**Fine cap was late because the counter ripple is slow.** The fine count passed 12 and reached 17 before `sat` closed the gate (debug deck of the TDC). A counter bit takes about 130 ps at tt, so bit 3 settles about 500 ps after the eighth edge, after the flop that should sample it. Decoding count 9 from bits 3 and 0 and shifting through two flops helped only partly, and sizing bits 1 to 3 like bit 0 made the ripple no faster (each bit then loaded the previous one's s node) and broke the count of the first ring pulse. Not fixed yet. A synchronous cap counter in the control (for example a six-flop Johnson counter on the gated fast clock) would remove the dependence on the ripple.
+
+**First ring pulse too short to count.** The rings' first output pulse is about 110 ps wide at the ring output and 55 to 70 ps after the restoring inverters, and the fine counter missed it in several debug decks of the TDC. Wider stage-3 NMOS in bit 0 counted it at one sizing, but it was lost again after the last restorer change. The restorer widens the low phase at the cost of the high phase, so both limits cannot be met with the present ring output. Not fixed yet.
+
+**Transient cost and time step.** The whole `tdc` (about 765 transistors) costs about 30 CPU seconds per 8 ns conversion with trap, `trtol=1` and a 10 ps maximum step, and about five times that with a 2 ps maximum step. The largest step on a slow-ring edge came out at 10 ps, so the 2 ps rule for ring edges is not met by the truncation-error control alone. A sweep of nine conversions fits the four-minute budget, while a 1 ps sweep over two slow periods (480 conversions) would take about four CPU hours.
+
+**Last bench run at tt fails.** `python3 benches/tdc_bench.py --corner tt` (342 CPU seconds) exits 1 with "conversion at 65.0 ns gave 0 done toggles". Before that, the calibration window counted 4 slow and 1 fast cycles for 18 edges each, and every conversion returned a coarse count of 0 and a fine count of 1, so no figure of that run can be trusted. The ring and detector netlists changed twice while the restoring inverters were being tuned, and the cut that had counted 18 and 19 cycles correctly was not run again against them. Not fixed yet. The counting chain must be made insensitive to the ring's duty cycle before the bench figures mean anything.
+
+## Logic
+
+**False lock from the ring's rest level.** In the warm-start loop testbench with Ts = 330 ps and tres = 9 ps (`tests/rtl/tb_loop.sv`), the loop settled with Stop about 50 ps after Start instead of 384 ps, with a decoded error near zero. The ring rests low until its first rising edge, so a Stop before that edge returns a low level together with a rising catch of the virtual edge at Start, and the level check took it for a missed edge and added a slow period. The Nc + 1 correction is now applied only when the raw count is above zero, and a whole-period sign sweep (dt from 0 to 8 ns at Ts = 180, 240 and 330 ps) was added to `tests/rtl/tb_decode.sv`. The loop then locks at the right point.
+
+**Saturated falling catch decoded with the wrong sign.** The decode slope sweep at Ts = 254 ps and tres = 5 ps showed positive errors for Stops 26 to 30 ps before the lock point (`tests/rtl/tb_decode.sv`). The near-edge test compared the 12-count residue (60 ps) against Ts/4 (63.5 ps), so a saturated falling catch with a high level was treated as near its own edge and kept a count that had already taken the next rising edge. A saturated result is now always treated as far from its caught edge, and all five corner sweeps give the right sign.
+
+**Loop gains scaled from a zero fine gain.** The first latency run gave 16 codes for a 30 ps step instead of 4 (`tests/rtl/tb_loop.sv`). The gain divider was started in the same cycle that loaded the stored fine gain, so it divided by the reset value 0 and the scale clamped at four times nominal. The start is now registered one cycle after the load, and the step gives 4 codes at nominal gain and 2 codes with twice the fine gain.
+
+**Lock detector never enabled in Icarus.** In `tests/rtl/tb_loop.sv` the loop tracked within 8 ps for hundreds of cycles but `lock` stayed low, and the detector's enable read 0 in TRACK. Icarus 13 evaluated the port expression `state == StTrack && !ref_lost` (an enum compare written in the port connection) as constant. The enable is now a named continuous assignment, and the loop locks after 67 cycles from a 3 ns, 7-code start.
+
+**Unknown sdo and an unreset frame counter.** The reset test (`tests/rtl/tb_reset.sv`) reported `sdo` unknown in reset and for every cycle after it. The frame logic was reset by `rst_n & ~cs_n`, which is low from time zero while the port idles, so a simulator never sees an edge and the flops stay unknown until the first frame ends. The frame start is now a toggle on the falling edge of `cs_n`, the frame flops reset on `rst_n` alone and `sdo` is held low while `cs_n` is high. The reset test passes with no unknown output.
+
+**Registers kept their unknown state when reset was held from time zero.** With `rst_n` low from time zero and `sclk` idle, the serial-clocked registers never saw a reset edge in Icarus and the warm-start bit read unknown. Every testbench now starts `rst_n` high and drops it after time zero. A co-simulation wrapper must do the same, because an asynchronous reset that is asserted from the first instant gives no event.
+
+**Stored tres misses 0.5 ps at Ts = 330 ps.** The calibration testbench (`tests/rtl/tb_cal.sv`) stores Ts within 0.15 ps at 180, 240, 254 and 330 ps, but tres is off by 1.08 ps at 330 ps against the 0.5 ps limit. A single 64 ns count resolves each ring's period only to T^2/2W (0.85 ps at 330 ps), and the step is the difference of two such periods. The beat measurement that would reach 0.5 ps needs a coincidence output from the TDC that does not exist yet, so the testbench holds the step to the count resolution and prints the unmet 0.5 ps case. Not fixed yet.
+
+**Gain step measured the old code.** In the cold-start testbench (`tests/rtl/tb_cold.sv`) the first fine gain measurement returned a preset of code 96 and 0.54 ps per code, against 87 and 0.70 ps in the model DCO. The code reaches the fine bank two edges after the measurement loads it (load pulse, then the filter register), so the first drift difference of each phase still belonged to the previous code. The settle time is now two cycles, and the measurement gives code 85 and 0.78 ps per code, which brings ACQ down from 500 ns to 120 ns and the cold lock from 3.79 us to 3.26 us.
+
+**Loop path far beyond one cycle.** A Yosys map of the first cut onto the kit's slow library (1.08 V, 125 C) with OpenSTA gave 13.0 ns through the decode and 12.6 ns through the loop filter (8.4 ns and 8.1 ns at the typical library) between one div_clk edge and the next, against the 6.4 ns cycle. The decode and the filter chained several multiplies, adds, rounding and clamping in the one cycle that the two-cycle latency allows. The filter now forms gain times error in one multiply-accumulate from coefficients that a background block computes one product a cycle, and the sequencer, band search, gain step and lock detector use a registered error. After OpenROAD buffering and sizing (no placement) the loop path is still about 13.7 ns at the slow library and 8.9 ns at the typical one (worst slack -7.3 ns and -2.45 ns). Not fixed yet, and the next step could be narrower coefficients with an 8 ns constraint on the loop path (it only runs at 125 MHz) or a fine register on the falling edge.
+
+**Serial testbench read the previous frame.** The first version of the serial testbench without timed subroutines returned each read one frame late. The testbench waited on a done flag that was still set from the previous frame, because the master process that clears it had not run yet in the same time step. The flag is now cleared before the frame request, and all seven register checks pass.
+
+**Loop terms ready long after a warm start.** In the behavioural loop (`benches/loop_beh.py`, BiasCycles 8) ALIGN held a +56 ps error for 13 cycles before ACQ, because the stored Ts and tres reached the sequencer only at the end of BIAS and `loop_terms` then needed a whole 16-cycle round. The sequencer now passes the stored set straight through during BIAS and starts the gain scaling on its first cycle, `loop_terms` forms three products a cycle and commits a round as soon as it is complete (three cycles), and the gain divider skips the five quotient bits that are always zero above the clamp (three cycles). With BiasCycles 4 in `tests/rtl/tb_loop.sv` the gains are ready on the first ALIGN cycle at nominal fine gain and ACQ follows one cycle later. A non-nominal stored gain changes Kp and costs one more round (four cycles).
+
+**Normalised gains one cycle behind the loop terms.** The first version of that check failed with `gains_ready` rising one cycle after BIAS, because `gain_normalizer` registered Kp and Ki a cycle after the quotient was final. The gains are now handed on in the cycle the divider reports valid, through one multiply from the quotient register, and the check passes.
+
+**Spurious HOLD at the end of BIAS.** The sequencer held `tdc_rearm` through BIAS, so no `done` toggled and `ref_monitor` reached its four quiet cycles at the end of BIAS. The monitor now clears its quiet count while the logic holds the re-arm, and the sequencer releases the re-arm three cycles before BIAS ends (the first cycle is always held), so the first error is already registered when ALIGN starts. The behavioural loop no longer passes through HOLD and swallows on the first ALIGN cycle, and `tests/rtl/tb_loop.sv` checks that no warm start visits HOLD.
+
+**Harness skipped one result too few after a swallow.** A new monitor in `tests/rtl/tb_loop.sv` that flags any swallow decided while the phase was already inside the window found one at -97 ps in the 3 ns closed-loop start, with the harness skip at two results. With the two-cycle result latency, the Stops up to the one that opens the swallowed period give three stale results, in the harness as in the behavioural TDC. The skip is now three valid results everywhere, and the monitor reports none.
+
+**Result counting costs two cycles when Stop comes before Start.** In the behavioural warm start (error -460 ps) the TDC returned a result only every other cycle, so just one stale result followed the swallow and waiting for three results delayed ACQ by two cycles (bench cycle 21). This is the price of counting results rather than cycles, and it only applies while Stop comes before Start.
+
+**Relock after a gap locks, but the judged value was fresh.** In the relock variant of the behavioural loop (reference gap, return at +263 ps) ALIGN went round the period and locked 840 ns after the return, where the earlier run did not lock in 360 cycles. The reading of -256 ps that the old sequencer swallowed on came two edges after the swallowed period, so it belonged to a Stop after the swallow and was the saturated reading of a phase near -249 ps. Result counting only avoided it by waiting for the next result. An ALIGN window slightly wider than half the swallow step (for example 270 ps) would remove the case at its cause, and it has not been widened yet.
+
+## Co-simulation
+
+**Outputs wider than 32 bits are lost in d_cosim.** A first wrapper with one 40-bit output vector never moved bit 39 in ngspice (scratch deck with a trivial wrapper). The vlnggen shim builds its bit masks as `1 << i` on a 32-bit int, so bits 32 and up read or write the wrong bit. The wrapper therefore keeps one 29-bit input vector and splits the 50 outputs into `out_control` (20 bits) and `out_enables` (30 bits), and `cosim/bridges.py` reads the order of the vectors from the build's `ports.txt` instead of assuming it.
+
+**vlnggen needs a `.v` file and plain options.** Given only `.sv` files, vlnggen named the library `.so` and its folder `_obj_dir`. A parameter list such as `+define+PRESETS=#(.A(5))` on its command line broke the unquoted shell command that vlnggen builds ("sh: Syntax error: "(" unexpected"). `cosim/build.sh` copies the wrapper to `pll_logic_cosim.v` and passes every other option through a Verilator `-f` file, including the reset presets as `PLL_LOGIC_PRESETS`. A preset build was checked by reading the constant back from the generated C++.
+
+**Two d_cosim instances crashed ngspice.** The behavioural loop with the logic (Verilator) and the stand-ins (Icarus) in one deck ended in a segmentation fault right after "Duplicate value 1 in cm_irreversible()". Each instance must have its own `irreversible` place, so the Icarus instance gets `irreversible=2`. With that the deck runs, and each instance alone was already fine.
+
+**An unsigned subtraction hung the Icarus model.** With the two instances running, ngspice sat at 100 % CPU with the vvp thread busy (seen under gdb). In the DCO model `band - 32` was evaluated unsigned, so band 0 at start-up gave an enormous rate and the edge loop toggled `div_clk` without end at one time point. The frequency is now computed in real arithmetic and unknown codes keep the old rate, and a scratch Verilog testbench with X and changing codes runs clean.
+
+**Icarus reports time reversals of a few ps.** The loop run stopped on "Error: time reversal (1.7e-07->1.699946e-07) in Icarus Shim VPI!", which `nvpll.spice.run` treats as fatal. ngspice had cut back a step that Icarus had already run through, and the reversal is 5.4 ps at most in every run so far. The reference and `div_clk` edges are made inside Icarus, so Start and Stop are exact and only code changes reach the models up to 5 ps late. The bench passes `may_fail=("time reversal",)` and prints the count and the largest reversal.
+
+**The divider model first lengthened the wrong period.** With an earlier cut of the logic (error registered, a skip of two cycles after a swallow) the loop stopped locking in `benches/loop_beh.py` (no lock in 150 cycles), because every swallow was followed by a second one decided on an error from before the first had taken effect. The model took `swallow` at the next rising edge of `div_clk`, so the cycle came out one period late, while `div16_tspc` takes the request after `div_clk` falls and lengthens the period in which `swallow` is high. The model now samples on the falling edge, and the loop locks with one swallow. The logic's skip count depends on this timing, so the interface must state that the div_clk period in which `swallow` is high is the one that lasts 8.5 ns.
+
+**adc_bridge timing is kept out of the measurement.** An adc_bridge reports a crossing at the first time point after it, so a Start or Stop through a bridge would carry up to a time step of error. The behavioural reference, DCO and TDC share one Icarus instance, where Start and Stop are exact, and the analog `ref` and `div_clk` come from dac_bridge ramps whose corners are breakpoints, so their crossings interpolate exactly. The logic still sees every input through an adc_bridge as it will in the transistor loop.
+
+**The behavioural loop locks at tt.** The RTL in Verilator, the behavioural DCO (4.0 GHz + (fine - 64) x 0.35 MHz) and the TDC (Ts 240 ps, tres 7.5 ps) start 498 ps early with the integrator 4 codes low (`benches/loop_beh.py`). One swallow in ALIGN, then ACQ and TRACK hold |error| < 20 ps for 16 cycles from cycle 39, and after the 20 ps reference step the error stays within 10.6 ps, so `lock_error_ps` = 10.5 over the last 16 cycles. Both runs together take 3 to 5 s of CPU after a 17 to 25 s Verilator build. A 400-cycle run settles at -1.7 ps, inside the [-7.5, 0) ps band where this TDC model reads Nf = 6.
+
+**Slow PI tail after a warm start with a frequency error.** With the integrator preset 4 codes (1.4 MHz) low, ACQ ends on 8 cycles within 40 ps while the integrator is still about 2 codes short (`benches/loop_beh.py`). The proportional term then holds the error at 6 to 17 ps for tens of cycles, and it decays with Kp/Ki, about 40 cycles. The lock criterion is met, with little margin. This follows from the gains, not from an RTL fault.
+
+**ALIGN takes three cycles a swallow.** A swallow moves the error by +500 ps only, so an error just above +250 ps needs 16 swallows to come round, about 48 cycles (384 ns), against the 0.12 us that the lock-time budget gives ALIGN. A start 0.5 ns early, as in `benches/loop_beh.py`, needs one swallow. Not fixed yet.
+
+**The port `edge` needs an escaped identifier.** `edge` is a Verilog keyword, so `pll_logic` declares `\edge `. The wrapper `cosim/pll_logic_cosim.sv` connects it as `.\edge (...)`, and any other testbench must do the same.
+
+## Closed loop
+
+**The transistor loop deck costs about 6 CPU seconds a nanosecond.** A 30 ns open-loop run of `pll_analog` at tt with about 950 transistors took 160 CPU s, and the tail of it ran at 5.8 s/ns with a 10 ps step and KLU. The same 10 ns start-up took 77 s with the default solver at 5 ps, 54 s at 10 ps and 43 s with KLU at 10 ps. PSP evaluation dominates, at about 55 ms a time point, so a loop of 50 reference cycles costs about 40 CPU minutes. The loop bench therefore uses KLU at 10 ps, keeps the warm start short (4 BIAS cycles) and runs a fixed schedule of 10 settling cycles, 16 held cycles and 24 cycles after the step.
+
+**Band preset missed by two bands.** The first loop run picked band 35 from the DCO alone and then found in place that 4.0 GHz needed fine code 223. The DCO bench loaded each tank node with 15 fF for the divide-by-2 and 10 fF for the output buffer, while a small-signal run of those blocks gave 60 fF and 19 fF, and the loop's 10 ps step reads the frequency lower than the bench's 5 ps. The DCO bench now uses the measured input capacitances, and the loop bench moves the band by the measured residue and repeats its in-place run, up to three times.
+
+**Reference placed 2 ns off the divided clock.** In the first hybrid run the first reference edge came 2.08 ns late instead of 70 ps, and ALIGN needed a dozen swallows that the run did not have time for. The divider's first edges came at 8.70 and 15.66 ns in the open-loop run but at 9.68 and 17.66 ns in the closed loop, because the divide-by-2 starts from whatever state the start-up leaves and the two decks differed before their first reference edge. The bench now runs the closed-loop deck itself up to the reset release with no reference, takes the divided clock's edges from it, and places the reference against them in a second run that is identical up to that point.
+
+**VCD reader took the initial values for an error.** The loop bench's reader stopped on "a value before the first time" in the co-simulation's VCD, because ngspice writes the initial values in a `$dumpvars` block before the first time mark. The reader now takes them at time zero, and a known-answer case in `tests/cases/logic_debug.vcd` covers it.
