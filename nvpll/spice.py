@@ -86,10 +86,19 @@ class Corner:
         self.workdir.mkdir(parents=True, exist_ok=True)
 
     def cells(self, *names):
-        """Subcircuit text for the named blocks: signoff's netlist, else circuits/."""
-        if self.by_signoff:
-            return self.netlist
-        return "\n".join((ROOT / "circuits" / f"{cell}.spice").read_text() for cell in names)
+        """Subcircuit text for the named blocks and levels.
+
+        Under signoff the leaves come from its netlist, and a level above them (tdc_core, tdc,
+        dco, pll_analog), which signoff does not list, from circuits/."""
+        if not self.by_signoff:
+            return "\n".join((ROOT / "circuits" / f"{cell}.spice").read_text() for cell in names)
+        given = set(re.findall(r"^\.subckt\s+(\S+)", self.netlist, re.IGNORECASE | re.MULTILINE))
+        levels = [name for name in names if name not in given]
+        for name in levels:
+            if not (ROOT / "circuits" / f"{name}.spice").is_file():
+                raise SpiceError(f"no block {name} in signoff's netlist or in circuits/")
+        return self.netlist + "\n" + "\n".join((ROOT / "circuits" / f"{name}.spice").read_text()
+                                                for name in levels)
 
 
 def write_spiceinit(folder):
