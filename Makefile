@@ -3,7 +3,7 @@ PYTHON ?= python3
 CORNER ?= tt
 export TMPDIR ?= /tmp
 
-.PHONY: setup test test-python test-rtl loop loop-hybrid dco tdc rings divider signoff check plots clean
+.PHONY: setup test test-python test-rtl loop loop-hybrid loop-beh dco tdc rings divider signoff check plots clean
 
 setup:
 	bash .ci/install
@@ -23,6 +23,10 @@ loop:
 # the same loop with a behavioural TDC in place of the transistor one, a swap stage
 loop-hybrid:
 	$(PYTHON) benches/loop_bench.py --corner $(CORNER) --tdc behavioural --workdir build/runs/loop_hybrid/$(CORNER)
+
+# the loop on behavioural DCO, dividers and TDC, with the real logic
+loop-beh:
+	$(PYTHON) benches/loop_beh.py --workdir build/runs/loop_beh
 
 dco:
 	$(PYTHON) benches/dco_bench.py --corner $(CORNER) --workdir build/runs/dco/$(CORNER)

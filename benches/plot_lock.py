@@ -37,8 +37,11 @@ def main(argv=None):
     axis.axvline(step, color="0.5", linestyle="--", linewidth=1, label="20 ps reference step")
     axis.set_xlabel("reference cycle")
     axis.set_ylabel("phase error (ps)")
-    axis.set_title(f"Closed loop at tt, TDC {log.get('tdc', 'transistors')}, {log.get('source', '')}",
-                   fontsize=9)
+    if log.get("tdc") == "behavioural":
+        title = "Closed loop at tt: DCO, dividers, bias on transistors, behavioural TDC (schematic)"
+    else:
+        title = "Closed loop at tt, every analog block on transistors (schematic)"
+    axis.set_title(title, fontsize=9)
     axis.legend(fontsize=8, loc="upper right")
     axis.grid(True, linewidth=0.3)
     figure.tight_layout()

@@ -320,7 +320,7 @@ def figures(results, ts, tres, lock):
         "fine_step_ps": fine_step * 1e12,
         "conversion_ns": conversion * 1e9,
         "offset_ps": offset * 1e12,
-        "lock_error_ps": raw * 1e12,
+        "raw_offset_ps": raw * 1e12,
         "error_spread_ps": spread * 1e12,
         "sweep_slope": slope,
     }

@@ -62,8 +62,8 @@ show the case is not built, and the case stands in ``signoff/pending``.
      - ALIGN swallows one 2 GHz cycle a reference cycle until the error is within +-250 ps, the
        integrator is preset and frozen outside the fine window, the error is wrapped to +-4 ns, and
        HOLD keeps only the rounded integrator.
-     - The closed-loop bench starts through ALIGN and ACQ on transistors at tt. Model lock over
-       start phases and relock over return phases: not covered yet.
+     - RTL test ``tb_loop`` (warm-start closed loops from 3 ns and 6.1 ns, relock after a lost
+       reference). Model lock over start phases and relock over return phases: not covered yet.
    * - DR-7
      - Nine-bit counters wrap over a 16-cycle window, and a 64 ns count resolves a step only to
        +-0.9 to +-3.3 ps.
@@ -96,15 +96,19 @@ show the case is not built, and the case stands in ``signoff/pending``.
      - major
      - Band search keeps the nearer of the last two bands, and the fine bank must cover that
        residue plus the drift over temperature and supply.
-     - Not covered yet (row that locks at one temperature and checks range at the other).
+     - The DCO alone at tt, band 36 and fine code 64 (``dco_bench.measure_frequency`` with the
+       temperature changed) ran at 3.952 GHz at -40 C, 3.977 GHz at 27 C and 3.991 GHz at 125 C,
+       so the drift is 39 MHz and upward, worse than the case assumed and close to the whole fine
+       bank (44.5 MHz). The case holds and stays open: the row that locks at one temperature and
+       checks the range at the other is not built yet.
    * - R2-2
      - With zero error in the middle of a TDC bin and an integer fine code, the locked phase
        wanders across the whole bin in a slow limit cycle of about 2 ps rms.
      - major
      - Zero error sits on a code boundary (the default offset is Ts + 5.5 tres), so the error is
        never read as zero and the code dithers by one step.
-     - Closed-loop bench at tt (phase error per cycle in lock). The quantised-model wander in the
-       jitter budget: not covered yet.
+     - RTL test ``tb_decode`` (the default offset, and one count early reads -tres/2). The
+       quantised-model wander in the jitter budget: not covered yet.
    * - R2-3
      - A reference that starts after reset leads the sequencer through band search without data
        or into HOLD before calibration, and nothing returns to BAND.

@@ -26,17 +26,43 @@ whose difference is nearest 7.5 ps.
 
 This is the first cut. Every block is a hand-written transistor subcircuit on the kit's sg13_lv devices,
 cap_cmim and rppd, and the logic is real SystemVerilog co-simulated with ngspice through `d_cosim` and
-Verilator. The loop has been closed at the typical corner on behavioural blocks and with the DCO,
-dividers, output buffer and bias on transistors. The transistor TDC does not convert correctly yet, so the
-closed loop on transistors alone, the model, the noise estimate, the logic bench, the flow and the TDC
-layout are still open. Every open item is listed in `signoff/pending`, which CI prints.
+Verilator. The DCO meets its range and overlap rows at all three corners, and the TDC converts at the
+typical corner. The loop locks at tt on behavioural blocks (`benches/loop_beh.py`). With the DCO,
+dividers, output buffer and bias on transistors and a behavioural TDC it acquires but does not yet hold
+20 ps within its fixed schedule, and the loop bench runs the same schedule with every block on
+transistors. The model, the noise estimate, the logic bench, the flow, the TDC at slow and fast and the
+TDC layout are still open. Every open item is listed in `signoff/pending`, which CI prints.
+
+![Lock transient at tt](doc/img/lock_tt.png)
+
+![DCO tuning at tt](doc/img/dco_tuning.png)
 
 ## Results
 
 Every figure names the run that made it and whether it comes from the model, the schematic or an extracted
 layout. No layout is drawn yet, so no figure comes from an extracted layout.
 
-RESULTS_TABLE
+| figure | value | limit | corner | source | run |
+|---|---|---|---|---|---|
+| lowest frequency the banks reach | 3.523 / 3.361 / 3.638 GHz | at most 3.90 GHz | tt / slow / fast | schematic | bench `dco` (`make dco CORNER=...`) |
+| highest frequency the banks reach | 4.453 / 4.376 / 4.510 GHz | at least 4.10 GHz | tt / slow / fast | schematic | bench `dco` |
+| smallest overlap of adjacent bands | 27.2 / 22.5 / 33.0 MHz | at least 1 MHz | tt / slow / fast | schematic | bench `dco` |
+| highest frequency of any code | 4.453 / 4.376 / 4.510 GHz | at most 5.0 GHz | tt / slow / fast | schematic | bench `dco` |
+| TDC fine step, Start-Stop sweep | 8.39 ps | 5 to 10 ps | tt | schematic | bench `tdc` (`make tdc`) |
+| TDC conversion, saturated window | 4.99 ns | at most 6 ns | tt | schematic | bench `tdc` |
+| TDC decoded interval less applied, at the lock point | +10.8 ps | (offset row: +-10 ps after trim) | tt | schematic | bench `tdc` |
+| TDC at slow, fast and the mismatch samples | does not convert yet | | slow / fast / tt mismatch | schematic | bench `tdc` |
+| ring periods Ts, Tf and step tres | 262.0, 254.3, 7.64 ps | tres 5 to 10 ps | tt | schematic | `make rings` |
+| divided clock period, and with a swallow | 8.000 ns, 8.500 ns | 8.0, 8.5 ns | tt / slow / fast | schematic | `make divider CORNER=...` |
+| output buffer duty cycle, 4 GHz into 100 fF | 50.2 / 51.1 / 50.3 % | 45 to 55 % | tt / slow / fast | schematic | `make divider` |
+| DCO core and its bias branch | 2.3 to 2.4 mW | | tt | schematic | bench `dco` |
+| divide-by-2, 2 GHz buffer, divide-by-16, bias, output buffer | 4.13, 2.62, 0.35, 0.26, 4.55 mW | | tt | schematic | `make divider` |
+| closed loop on behavioural blocks, error over the last 16 cycles | 12.8 ps | at most 20 ps | tt | behavioural DCO, dividers and TDC (not the fitted model) | `make loop-beh` |
+| closed loop, largest error over the 16 held cycles | 42.4 ps, not met | at most 20 ps | tt | schematic, behavioural TDC | `make loop-hybrid` |
+| closed loop, error at the first reference edge | 68.2 ps | at least 40 ps | tt | schematic, behavioural TDC | `make loop-hybrid` |
+| supply power without the TDC, in the held cycles | 15.6 mW | (power row: 42 mW with the TDC) | tt | schematic, behavioural TDC | `make loop-hybrid` |
+| closed loop with every analog block on transistors | see `signoff/pending` | at most 20 ps | tt | schematic | bench `loop` (`make loop`) |
+| RTL testbenches | 1815 checks, 0 failed, one listed miss | | | RTL | `make test-rtl` |
 
 ## Getting started
 

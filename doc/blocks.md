@@ -198,7 +198,7 @@ With the default enable word 0x3DEF the ring runs at 174.6 ps at the fast corner
 
 ### tdc_edge_det
 
-The edge detector buffers both ring outputs through one identical inverter each, so each ring sees a light load and the sample keeps its timing. A TSPC flop samples the buffered slow level on each rising fast edge. Set-only latches then record a high level seen, a low level seen and a first level high. `detect` is high once both levels have been seen, and `edge` is the first level (1 means the caught slow edge is rising). The level latches may only be set after the first sample has settled, which is after `fast` has fallen again. `arm` low clears every latch. The detector is not known to work yet, because this TSPC sampler has no recorded result.
+The edge detector buffers both ring outputs through one identical inverter each, so each ring sees a light load and the sample keeps its timing. A TSPC flop samples the buffered slow level on each rising fast edge. Set-only latches then record a high level seen, a low level seen and a first level high. `detect` is high once both levels have been seen, and `edge` is the first level (1 means the caught slow edge is rising). The level latches may only be set after the first sample has settled, which is after `fast` has fallen again. `arm` low clears every latch. In a standalone sweep at tt the sampler resolves a rising slow edge about 8 ps before the fast edge and a falling one about 12 ps after it, so the slow high phase looks about 130 ps wide, close to Ts/2.
 
 | port | direction | function |
 |---|---|---|
@@ -233,7 +233,7 @@ The core contains the slow and the fast `tdc_ring` with `tdc_edge_det` between t
 
 ### tdc_counter
 
-The counter is a ten-bit ripple of TSPC toggle stages. The third-stage node `s` of each bit holds the inverted count bit and clocks the next bit directly, so a bit toggles when the one below it falls. `clr` pulls the internal node `b` low while a series PMOS cuts the precharge path, so `s` rises with no contention. The counters and control do not work together yet, because the counting chain depends on the ring's duty cycle and the last `benches/tdc_bench.py` run at tt failed.
+The counter is a ten-bit ripple of TSPC toggle stages. The third-stage node `s` of each bit holds the inverted count bit and clocks the next bit directly, so a bit toggles when the one below it falls. `clr` pulls the internal node `b` low while a series PMOS cuts the precharge path, so `s` rises with no contention. The counters count every gated ring edge at tt since the ring outputs pass balanced buffers in the control (`benches/tdc_bench.py --corner tt`).
 
 | port | direction | function |
 |---|---|---|
@@ -252,7 +252,7 @@ The counter is a ten-bit ripple of TSPC toggle stages. The third-stage node `s` 
 
 ### tdc_ctrl
 
-The control is built from TSPC flops, latches and gates with inverter delay lines. A Start flop (D tied high, weak keeper, because it may wait a whole reference cycle) and a Stop flop that samples it start and stop the rings. A latch-based clock gate on each restored ring output forms `coarse_clk` and `fine_clk`, and it only passes a closing enable while the ring output is low, so a pulse in progress is finished. The coarse count closes four inverter delays after Stop, so it always closes late and never early, and the slow level is sampled by the same event. Count 9 is decoded from `fine3` and `fine0` and shifted through two flops on the fine clock, so the saturation flag closes the fine gate after 12 counts. When `detect` or `sat` ends the conversion, both rings stop, a delay line lets the counts settle, `done` toggles, and a second delay line clears the counters and flops for the next Start. `rearm` high forces that clear, and `mode` high opens a calibration window in which both rings run and both counters count. The control does not work yet. The fine cap comes late because the counter ripple is slow, the first ring pulse is too short to count, and the last `benches/tdc_bench.py` run at tt returned no `done` toggle.
+The control is built from TSPC flops, latches and gates with inverter delay lines. A Start flop (D tied high, weak keeper, because it may wait a whole reference cycle) and a Stop flop that samples it start and stop the rings. A latch-based clock gate on each restored ring output forms `coarse_clk` and `fine_clk`, and it only passes a closing enable while the ring output is low, so a pulse in progress is finished. The coarse count closes four inverter delays after Stop, so it always closes late and never early, and the slow level is sampled by the same event. Count 9 is decoded from `fine3` and `fine0` and shifted through two flops on the fine clock, so the saturation flag closes the fine gate after 12 counts. When `detect` or `sat` ends the conversion, both rings stop, a delay line lets the counts settle, `done` toggles, and a second delay line clears the counters and flops for the next Start. `rearm` high forces that clear, and `mode` high opens a calibration window in which both rings run and both counters count. Each ring output passes two balanced inverters (0.8/0.4 and 1.6/0.8 um) before the clock gates, and Start passes a skewed inverter pair (0.6/1.2 and 2.4/0.4 um) ahead of its flop to match the Stop path. At tt the control converts back to back every 8 ns (`benches/tdc_bench.py --corner tt`). The fine cap still closes a few counts late because the counter ripple is slow, which the logic reads as saturated.
 
 | port | direction | function |
 |---|---|---|
@@ -302,7 +302,7 @@ The TDC level contains `tdc_core`, two `tdc_counter` instances (coarse on `coars
 | done | out | toggles when a result is valid |
 | vdd, vss | supply | |
 
-Because the counters and control do not work yet, the TDC gives no trustworthy figure so far.
+At tt the TDC converts with a fine step of 8.4 ps, a saturated conversion ends 5.0 ns after Start, and the decoded interval sits 10.8 ps above the applied one at the lock point (`benches/tdc_bench.py --corner tt`, schematic). The slow and fast corners have not been brought up yet.
 
 ## pll_analog
 

@@ -79,7 +79,23 @@ Where a limit of the specification is involved, the note says which recorded att
 
 **Transient cost and time step.** The whole `tdc` (about 765 transistors) costs about 30 CPU seconds per 8 ns conversion with trap, `trtol=1` and a 10 ps maximum step, and about five times that with a 2 ps maximum step. The largest step on a slow-ring edge came out at 10 ps, so the 2 ps rule for ring edges is not met by the truncation-error control alone. A sweep of nine conversions fits the four-minute budget, while a 1 ps sweep over two slow periods (480 conversions) would take about four CPU hours.
 
-**Last bench run at tt fails.** `python3 benches/tdc_bench.py --corner tt` (342 CPU seconds) exits 1 with "conversion at 65.0 ns gave 0 done toggles". Before that, the calibration window counted 4 slow and 1 fast cycles for 18 edges each, and every conversion returned a coarse count of 0 and a fine count of 1, so no figure of that run can be trusted. The ring and detector netlists changed twice while the restoring inverters were being tuned, and the cut that had counted 18 and 19 cycles correctly was not run again against them. Not fixed yet. The counting chain must be made insensitive to the ring's duty cycle before the bench figures mean anything.
+**Last bench run at tt fails.** `python3 benches/tdc_bench.py --corner tt` (342 CPU seconds) exits 1 with "conversion at 65.0 ns gave 0 done toggles". Before that, the calibration window counted 4 slow and 1 fast cycles for 18 edges each, and every conversion returned a coarse count of 0 and a fine count of 1, so no figure of that run can be trusted. The ring and detector netlists changed twice while the restoring inverters were being tuned, and the cut that had counted 18 and 19 cycles correctly was not run again against them. Not fixed yet. The counting chain must be made insensitive to the ring's duty cycle before the bench figures mean anything. The three notes that follow found the causes, and the TDC converts at tt since.
+
+**Restoring inverters cut the ring pulse to nothing.** With the present ring output (about 110 ps high and 150 ps low at tt) the skewed restoring inverters in `tdc_ctrl` gave a 40 ps pulse of 0.99 V, and the coarse and fine clocks never passed 0.42 V, so neither counter counted. The restorers had been skewed for an earlier ring whose output was low for only a third of a period. They are now balanced inverters, and the counter clocks swing rail to rail with the ring's duty (a debug deck of the TDC). The TSPC counters then counted every gated edge, 1 coarse and 8 fine at the lock delay (a debug deck of the TDC), with no change to the counter.
+
+**Master-slave sampler never saw the slow ring high.** In a debug deck of the TDC the detector's master node reached only 0.96 V and moved once per conversion, so `detect` stayed low and every conversion ran to the fine cap. The master needs about 90 ps from a slow edge, longer than the part of the slow high phase it can see. It was replaced by one TSPC flop clocked by the buffered fast output with the buffered slow output as data, whose output feeds the existing level-seen latches. After that `detect` rose one gate delay after the catching fast edge and the conversion ended (a debug deck of the TDC).
+
+**TSPC sampler aperture hid half of the slow high phase.** A standalone sweep of the sampler (a scratch run) showed a high sample only when the slow rising edge came 20 to 60 ps before the fast edge, so a 110 ps high phase looked 45 ps wide and conversions near the top of the rising window were taken as falling catches (`benches/tdc_bench.py --corner tt`). The first stage's pull-up was too weak to set its node before the edge and its pull-down too strong to hold it after the edge, while the second stage was slow to evaluate. With a 1.6 um pull-up pair, a 0.15 um pull-down and a 2.0 um evaluate stack the window grew to 85 ps, with the rising edge resolved about 8 ps before the fast edge and the falling edge about 12 ps after it. The high phase then looks about 130 ps wide, close to Ts/2, which the decode assumes for a falling catch.
+
+**Start path reached the slow ring about 30 ps early.** Measured at the pins, the lock delay gave a fine count of 10 instead of 6 (`benches/tdc_bench.py --corner tt`). The Start flop drives the slow ring directly, while Stop passes the Stop flop's data stage and the fast ring gate. Two inverters now delay Start ahead of its flop. At a 0.3/0.15 um first stage they added about 53 ps (`benches/tdc_bench.py --corner tt`), so the pair was widened. Without the pair the lock delay gave a fine count of 12, at the top of the window (`benches/tdc_bench.py --corner tt`), and with a plain 0.6/0.3 and 1.2/0.6 um pair it gave about 4, with the lock point on the edge between a rising catch and a saturated falling one (`benches/tdc_bench.py --corner tt`). The pair delayed Start by 50 ps whatever its width, because each stage mostly drives its own junctions, and the sharper clock edge moved the flop as well. Both stages are now skewed for the rising Start edge to shorten the delay.
+
+**Fine count left at a mid level after a late catch.** In one conversion well past the rising window (Stop 353 ps after Start, `benches/tdc_bench.py --corner tt`) the fine code read 2.31 and drifted to 2.37 over 300 ps after `done`, so one counter output sat between the rails. We take it for a runt pulse on the fine clock when the gate closed, which left a TSPC bit0 node half charged. Not fixed yet. The bench flags it as an unsettled count.
+
+**Ring periods from a short run read the fine step low.** The bench first took Ts and Tf from every rising edge of each conversion's ring run and read tres between 6.9 and 7.8 ps in runs with the same rings (`benches/tdc_bench.py --corner tt`). The last cycle of each run is cut when the ring stops, and a fast run in a short conversion holds only four or five edges. The first edge and the last two of each run are now left out, which gives Ts 262.9 ps and Tf 255.3 ps (tres 7.63 ps) from `benches/tdc_bench.py --corner tt`, in line with the ring bench.
+
+**Sweep at tt after the fixes.** With balanced ring buffers, the TSPC sampler and the skewed Start pair, nine back-to-back conversions every 8 ns in one transient (`benches/tdc_bench.py --corner tt`, 237 CPU seconds) gave coarse 1 throughout, a rising catch with fine codes 5 to 11 for Stop 286 to 336 ps after Start, a rising saturation (edge 1) at 363 ps and a falling saturation (edge 0) at 252 and 275 ps. The decode error stayed within 3.8 ps of its mean, and the mean sat 10.8 ps above the applied interval at the lock point, which shows as a locked phase error of the same size, since the loop's phase error is measured against the lock point.
+
+**Stronger skew on the Start pair overshot.** With the first stage at 0.3/2.4 um and the second at 4.8/0.3 um the lock error rose to about 18 ps and the 363 ps case became a falling catch (`benches/tdc_bench.py --corner tt`), so the pair went back to 0.6/1.2 and 2.4/0.4 um. The remaining 10.8 ps is not fixed yet. A Start pair that tracks the Stop flop, rather than a skewed pair, would be the next step.
 
 ## Logic
 
@@ -148,3 +164,7 @@ Where a limit of the specification is involved, the note says which recorded att
 **Reference placed 2 ns off the divided clock.** In the first hybrid run the first reference edge came 2.08 ns late instead of 70 ps, and ALIGN needed a dozen swallows that the run did not have time for. The divider's first edges came at 8.70 and 15.66 ns in the open-loop run but at 9.68 and 17.66 ns in the closed loop, because the divide-by-2 starts from whatever state the start-up leaves and the two decks differed before their first reference edge. The bench now runs the closed-loop deck itself up to the reset release with no reference, takes the divided clock's edges from it, and places the reference against them in a second run that is identical up to that point.
 
 **VCD reader took the initial values for an error.** The loop bench's reader stopped on "a value before the first time" in the co-simulation's VCD, because ngspice writes the initial values in a `$dumpvars` block before the first time mark. The reader now takes them at time zero, and a known-answer case in `tests/cases/logic_debug.vcd` covers it.
+
+**Preset frequency read before the DCO had settled.** The second hybrid run (transistor DCO, dividers and bias with the behavioural TDC, `make loop-hybrid`) drifted from +66 ps to -105 ps at 12.5 ps a cycle before the filter acted, and then sat near -100 ps under the proportional term alone. The in-place run had read the frequency between 12 and 20 ns, while the DCO still crept up by about 1.5e-3 as the bias nodes of the tail mirror and band switches settled, so the integrator preset came out about 13 codes low. The in-place run now holds each code for 32 ns and reads the frequency over its last 8 ns, and the reset is released at 32 ns; the start-up run then read a divided period of 7.9994 ns at the preset code.
+
+**Loop does not settle within its schedule (first attempt at the tt lock row).** With the better preset the hybrid run (`make loop-hybrid`, 1306 CPU s) started at +68 ps, reached ACQ after 10 cycles and crossed zero at cycle 13, but overshot to -42 ps and was still at -25 ps after the 20 ps step and 24 more cycles, so `lock_error_ps` was 42.4 against 20. Two causes showed in the logic's debug output. The integrator had to move about 5 codes below its preset, because the DCO still crept up after the reset release, and at Ki that takes tens of cycles. And for 18 cycles the logic read -56 ps, the saturated falling-catch value, while the measured error moved from -42 to -28 ps: when Stop lies less than one step after a slow rising edge, the first fast edge already leads the next slow rising edge, the first sample reads low and the conversion saturates as a falling catch, and the lock point sits only 41 ps above that edge. The sign stays right, but the loop then moves at the pace of the integrator. Not fixed yet: the next attempts are a preset read after the creep has ended and a lock point further from the slow rising edge, both checked in the behavioural loop first.
