@@ -5,6 +5,7 @@ import os
 import re
 import subprocess
 import sys
+import time
 import tomllib
 from pathlib import Path
 
@@ -122,14 +123,14 @@ def run(deck_text, folder, name, timeout=3600, may_fail=()):
     deck = folder / f"{name}.sp"
     deck.write_text(deck_text)
     log = folder / f"{name}.log"
-    try:
-        proc = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
-                              text=True, timeout=timeout)
-    except subprocess.TimeoutExpired as exc:
-        raise SpiceError(f"{name}: ngspice ran past {timeout} s") from exc
+    with open(log, "w") as output:
+        proc = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=output,
+                                stderr=subprocess.STDOUT, text=True)
+        stalled = _watch(proc, timeout)
     cpu = _child_cpu()
-    text = proc.stdout + proc.stderr
-    log.write_text(text)
+    text = log.read_text(errors="replace")
+    if stalled:
+        raise SpiceError(f"{name}: {stalled}; see {log}")
     if proc.returncode != 0:
         raise SpiceError(f"{name}: ngspice exited {proc.returncode}; see {log}")
     for match in FATAL.finditer(text):
@@ -143,6 +144,41 @@ def run(deck_text, folder, name, timeout=3600, may_fail=()):
         if found:
             figures[found.group(1).lower()] = float(found.group(2))
     return figures, text, cpu
+
+
+# A failed assertion in the Verilator co-simulation can leave ngspice asleep on a lock for
+# good, so a run that uses no CPU for this long is stopped and reported.
+STALL_SECONDS = 120
+
+
+def _process_cpu(pid):
+    try:
+        fields = Path(f"/proc/{pid}/stat").read_text().rsplit(")", 1)[1].split()
+    except OSError:
+        return None
+    return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
+
+
+def _watch(proc, timeout):
+    """Wait for a run; return why it was stopped, or None when it ended by itself."""
+    began = time.monotonic()
+    last_cpu, last_change = -1.0, began
+    while proc.poll() is None:
+        time.sleep(2)
+        now = time.monotonic()
+        used = _process_cpu(proc.pid)
+        if used is not None and used > last_cpu:
+            last_cpu, last_change = used, now
+        reason = None
+        if now - began > timeout:
+            reason = f"ngspice ran past {timeout} s"
+        elif now - last_change > STALL_SECONDS:
+            reason = f"ngspice used no CPU for {STALL_SECONDS} s (a hung co-simulation)"
+        if reason:
+            proc.kill()
+            proc.wait()
+            return reason
+    return None
 
 
 _cpu_seen = [0.0]

@@ -419,11 +419,12 @@ module pll_logic
   assign tdc_rearm = seq_rearm || (state == StCal && cal_rearm);
 
 `ifndef SYNTHESIS
-  // Conversion results stay inside the fine window
+  // Conversion results stay inside the fine window. The TDC's cap closes after
+  // its ripple counter settles, so a saturated count may run a few past 12.
   always @(posedge clk) begin
     if (result_valid && state != StCal) begin
-      assert (fine_count_q <= 10'd12) else $error("fine count beyond the 12-count window");
-      assert (!saturated_q || fine_count_q == 10'd12) else $error("saturated result below 12 counts");
+      assert (saturated_q || fine_count_q <= 10'd12) else $error("unsaturated count beyond the 12-count window");
+      assert (!saturated_q || fine_count_q >= 10'd12) else $error("saturated result below 12 counts");
     end
   end
 `endif

@@ -201,3 +201,20 @@ def test_vcd_missing_node_and_file_fail(tmp_path):
     garbled.write_text("$timescale 1 fs $end\n$var wire 1 ! a $end\n$enddefinitions $end\n#10\n7!\n")
     with pytest.raises(vcd.VcdError):
         vcd.read(garbled)
+
+
+# ngspice runs
+
+def test_a_run_that_uses_no_cpu_is_stopped(monkeypatch):
+    import subprocess
+    monkeypatch.setattr(spice, "STALL_SECONDS", 3)
+    sleeper = subprocess.Popen(["sleep", "60"])
+    reason = spice._watch(sleeper, timeout=30)
+    assert reason is not None and "no CPU" in reason
+    assert sleeper.poll() is not None
+
+
+def test_a_run_that_ends_is_not_stopped():
+    import subprocess
+    quick = subprocess.Popen(["true"])
+    assert spice._watch(quick, timeout=30) is None
