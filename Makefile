@@ -22,7 +22,7 @@ loop:
 
 # the same loop with a behavioural TDC in place of the transistor one, a swap stage
 loop-hybrid:
-	$(PYTHON) benches/loop_bench.py --corner $(CORNER) --tdc behavioural --workdir build/runs/loop_hybrid/$(CORNER)
+	$(PYTHON) benches/loop_bench.py --corner $(CORNER) --tdc behavioural --settle-ns 80 --workdir build/runs/loop_hybrid/$(CORNER)
 
 # the loop on behavioural DCO, dividers and TDC, with the real logic
 loop-beh:

@@ -231,6 +231,15 @@ def choose_band(corner, workdir):
     return (low, below) if abs(below - TARGET_HZ) <= abs(above - TARGET_HZ) else (high, above)
 
 
+def settle_window(seconds):
+    """Set the start-up time: the in-place run and the reset release follow it."""
+    global RELEASE, SWITCH, OPEN_STOP
+    if not 24e-9 <= seconds <= 200e-9:
+        raise SystemExit(f"loop_bench: --settle-ns {seconds * 1e9:g} lies outside 24 to 200 ns")
+    RELEASE = SWITCH = seconds
+    OPEN_STOP = seconds + 10e-9
+
+
 def sixteenth(value_ps):
     return round(value_ps * 16)
 
@@ -239,9 +248,14 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", help="corner name when run by hand (tt, slow, fast)")
     parser.add_argument("--workdir", help="run folder (default build/runs/loop/CORNER)")
+    parser.add_argument("--settle-ns", type=float,
+                        help="time the DCO settles before its preset is read and the reset is "
+                             f"released (default {RELEASE * 1e9:g})")
     parser.add_argument("--tdc", choices=("transistors", "behavioural"), default="transistors",
                         help="behavioural puts a stand-in TDC in the loop (a swap stage, never signed off)")
     args = parser.parse_args(argv)
+    if args.settle_ns is not None:
+        settle_window(args.settle_ns * 1e-9)
 
     try:
         if args.corner is None and not spice.os.environ.get("SIGNOFF_HEADER"):

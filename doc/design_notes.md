@@ -168,3 +168,7 @@ Where a limit of the specification is involved, the note says which recorded att
 **Preset frequency read before the DCO had settled.** The second hybrid run (transistor DCO, dividers and bias with the behavioural TDC, `make loop-hybrid`) drifted from +66 ps to -105 ps at 12.5 ps a cycle before the filter acted, and then sat near -100 ps under the proportional term alone. The in-place run had read the frequency between 12 and 20 ns, while the DCO still crept up by about 1.5e-3 as the bias nodes of the tail mirror and band switches settled, so the integrator preset came out about 13 codes low. The in-place run now holds each code for 32 ns and reads the frequency over its last 8 ns, and the reset is released at 32 ns; the start-up run then read a divided period of 7.9994 ns at the preset code.
 
 **Loop does not settle within its schedule (first attempt at the tt lock row).** With the better preset the hybrid run (`make loop-hybrid`, 1306 CPU s) started at +68 ps, reached ACQ after 10 cycles and crossed zero at cycle 13, but overshot to -42 ps and was still at -25 ps after the 20 ps step and 24 more cycles, so `lock_error_ps` was 42.4 against 20. Two causes showed in the logic's debug output. The integrator had to move about 5 codes below its preset, because the DCO still crept up after the reset release, and at Ki that takes tens of cycles. And for 18 cycles the logic read -56 ps, the saturated falling-catch value, while the measured error moved from -42 to -28 ps: when Stop lies less than one step after a slow rising edge, the first fast edge already leads the next slow rising edge, the first sample reads low and the conversion saturates as a falling catch, and the lock point sits only 41 ps above that edge. The sign stays right, but the loop then moves at the pace of the integrator. Not fixed yet: the next attempts are a preset read after the creep has ended and a lock point further from the slow rising edge, both checked in the behavioural loop first.
+
+**Transistor loop hung on a logic assertion.** The first CI run of the loop bench on transistors stopped using CPU after 18 minutes and never ended. A debugger on ngspice showed Verilator inside an SV assertion's `$error`, waiting on its own context mutex, so a failed assertion in `d_cosim` hangs the simulator instead of stopping it. The assertion was the logic's check that a saturated conversion reads exactly 12 counts, while the transistor TDC lets a saturated count run a few past 12 because its cap closes after the ripple counter settles (the decode already treats any count of 12 or more as saturated). The check now asks for 12 or more with `sat`, and at most 12 without it, and the ngspice runner stops and reports any run that uses no CPU for two minutes, so a hang fails a bench in minutes rather than at CI's time limit.
+
+**Second attempt at the tt lock row: a longer settling time.** With the DCO given 80 ns to settle before its preset is read and the reset is released (`make loop-hybrid`, which passes `--settle-ns 80`, 1307 CPU s), the hybrid loop drifted only 0.6 ps a cycle before ACQ, settled from +70 ps within 14 cycles and held -8.7 to -12.0 ps over the 16 held cycles, so `lock_error_ps` was 14.3 against 20, with `tracking_ok` = 1 and 15.6 mW without the TDC. After the 20 ps step the error peaked at -34 ps and came back to -10 ps in 24 cycles. The same setting on transistors adds about 10 CPU minutes to a run of about 60, and that run has not been made yet, so the loop bench keeps its 32 ns default until it has.
