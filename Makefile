@@ -22,7 +22,7 @@ loop:
 
 # the same loop with a behavioural TDC in place of the transistor one, a swap stage
 loop-hybrid:
-	$(PYTHON) benches/loop_bench.py --corner $(CORNER) --tdc behavioural --settle-ns 80 --workdir build/runs/loop_hybrid/$(CORNER)
+	$(PYTHON) benches/loop_bench.py --corner $(CORNER) --tdc behavioural --workdir build/runs/loop_hybrid/$(CORNER)
 
 # the loop on behavioural DCO, dividers and TDC, with the real logic
 loop-beh:
@@ -54,7 +54,7 @@ check: test signoff
 plots:
 	$(PYTHON) benches/dco_bench.py --corner tt --full --workdir build/runs/dco_full/tt
 	$(PYTHON) benches/plot_dco_tuning.py build/runs/dco_full/tt/dco_bands.csv
-	$(PYTHON) benches/plot_lock.py build/runs/loop_hybrid/tt/loop_log.json
+	$(PYTHON) benches/plot_lock.py build/runs/loop/tt/loop_log.json
 
 clean:
 	rm -rf build

@@ -2,6 +2,7 @@
 """Closed loop on transistors with the logic in d_cosim: settle, hold, 20 ps reference step."""
 
 import argparse
+import concurrent.futures
 import json
 import subprocess
 import sys
@@ -34,12 +35,10 @@ AFTER_STEP_CYCLES = 24
 TRACK_CHECK_CYCLES = 10
 LOCK_LIMIT = 20e-12
 BIAS_CYCLES = 4
-# The DCO's frequency creeps up by about 1.5e-3 over its first 30 ns while the bias nodes of the
-# tail mirror and the band switches settle, so presets are read after that and the reset is
-# released once it is over.
-RELEASE = 32e-9
-SWITCH = 32e-9
-OPEN_STOP = 42e-9
+# The DCO's frequency creeps up by about 1.5e-3 over its first tens of ns while the bias nodes of
+# the tail mirror and the band switches settle. A preset read at 32 ns came out 13 to 34 codes
+# off, so presets are read after 80 ns and the reset is released then.
+RELEASE = 80e-9
 CODE_SPAN = 32          # fine codes between the two preset runs
 FINE_GAIN_GUESS = 0.35e6
 BAND_STEP_GUESS = 15e6
@@ -67,32 +66,6 @@ PORTS = (["ref", "bias_pd"] + bus("band", 6) + bus("fine", 7) + ["swallow"] + bu
 
 def word_bits(prefix, width, word):
     return {f"{prefix}{bit}": word >> bit & 1 for bit in range(width)}
-
-
-def held_codes(corner, band, fine_steps, en_slow, en_fast):
-    """Sources for the logic's outputs when the loop is open: code words through 1 kOhm.
-
-    fine_steps is a list of (time, code); each change takes 30 ps."""
-    lines = []
-    fixed = {"bias_pd": 0, "swallow": 0, "tdc_mode": 0, "tdc_rearm": 0}
-    fixed.update(word_bits("band", 6, band))
-    fixed.update(word_bits("en_slow", 15, en_slow))
-    fixed.update(word_bits("en_fast", 15, en_fast))
-    for node, level in fixed.items():
-        lines.append(f"V{node} {node}_drv 0 {level * corner.vdd:g}")
-        lines.append(f"R{node} {node}_drv {node} 1k")
-    for bit in range(7):
-        points = []
-        for index, (moment, code) in enumerate(fine_steps):
-            level = (code >> bit & 1) * corner.vdd
-            if index:
-                points.append(f"{moment * 1e12:.3f}p {points[-1].split()[1]}")
-                points.append(f"{moment * 1e12 + 30:.3f}p {level:g}")
-            else:
-                points.append(f"0 {level:g}")
-        lines.append(f"Vfine{bit} fine{bit}_drv 0 pwl({' '.join(points)})")
-        lines.append(f"Rfine{bit} fine{bit}_drv fine{bit} 1k")
-    return "\n".join(lines)
 
 
 def reference(edges_at, vdd, stop):
@@ -178,6 +151,9 @@ Ikick 0 x1.tp pulse(0 2m {KICK_AT * 1e9:g}n 10p 10p 50p 1)
 .options method=trap klu
 .control
 set wr_singlescale
+* ngspice drops the truncation tolerance to 1 in any deck with XSPICE devices, which doubled
+* the time points of this deck; the analog default of 7 keeps the 10 ps steps of the DCO
+set xtrtol=7
 save {' '.join(saves)}
 tran {STEP} {stop * 1e9:.3f}n uic
 wrdata waves.dat {' '.join(saves)}
@@ -187,29 +163,57 @@ wrdata waves.dat {' '.join(saves)}
 """
 
 
-def open_loop(corner, workdir, band, codes, en_slow, en_fast, tdc_image=None):
-    """In-place DCO frequency at two fine codes, each read once the start-up creep has settled."""
-    ref_edges = [6e-9 + k * REF_PERIOD for k in range(6)]
-    drive = held_codes(corner, band, [(0.0, codes[0]), (SWITCH, codes[1])], en_slow, en_fast)
-    saves = ["v(x1.tp)", "v(x1.tn)", "v(div_clk)", "v(ref)"]
-    text = deck(corner, "nectar-vernier open loop, preset codes", drive, ref_edges, OPEN_STOP, saves,
-                tdc_image=tdc_image)
-    spice.run(text, workdir, "open_loop", timeout=3600, may_fail=MAY_FAIL if tdc_image else ())
-    data = spice.read_wrdata(Path(workdir) / "waves.dat", ["tp", "tn", "div", "ref"])
-    difference = [p - n for p, n in zip(data["tp"], data["tn"])]
-    zero = edges.crossings(data["time"], difference, 0.0)
+def build_logic(corner, folder, band, fine_code, rings, slope):
+    """The logic with the run's presets, built from source; returns its d_cosim lines."""
+    presets = [
+        "WarmStartReset=1'b1", f"BandReset=6'd{band}", f"FineReset=7'd{fine_code}",
+        f"EnSlowReset=15'd{rings['en_slow_word']}", f"EnFastReset=15'd{rings['en_fast_word']}",
+        f"SlowPeriodReset=14'd{sixteenth(rings['ts_ps'])}", f"StepReset=10'd{sixteenth(rings['tres_ps'])}",
+        f"FineGainReset=10'd{round(slope / TARGET_HZ * REF_PERIOD * 1e12 * 256)}",
+        f"BiasCycles={BIAS_CYCLES}",
+    ]
+    built = subprocess.run(["bash", str(ROOT / "cosim" / "build.sh"), str(folder)] + presets,
+                           capture_output=True, text=True)
+    if built.returncode != 0:
+        raise BenchError(f"the logic did not build: {built.stderr.strip()}")
+    return bridges.logic(folder, corner.vdd)
 
-    def frequency(begin, end):
-        inside = [moment for moment in zero if begin <= moment <= end]
+
+def logic_inputs(corner, release=None):
+    """Reset, released at `release` or held for the whole run, and an idle serial port."""
+    reset = f"0 {corner.vdd:g} 0.1n {corner.vdd:g} 0.13n 0"
+    if release is not None:
+        reset += f" {release * 1e9:g}n 0 {release * 1e9 + 0.03:g}n {corner.vdd:g}"
+    return "\n".join([f"Vrst rst_n 0 pwl({reset})", "Vsclk sclk 0 0",
+                      f"Vcsn cs_n 0 {corner.vdd:g}", "Vsdi sdi 0 0"])
+
+
+def preset_runs(corner, workdir, band, codes, rings, tdc_image=None):
+    """The closed-loop deck up to the reset release, once for each of two fine codes.
+
+    The logic is held in reset, so it drives the band, the enable sets and one fine code, and
+    each run is the closed-loop deck itself up to the release but for that code. Each gives the
+    DCO frequency over the last reference period, read once the start-up creep has settled, and
+    the divided clock's edges. The two runs go side by side."""
+    def one(code):
+        folder = Path(workdir) / f"code_{code}"
+        drive = build_logic(corner, folder / "logic", band, code, rings, FINE_GAIN_GUESS) + logic_inputs(corner)
+        saves = ["v(x1.tp)", "v(x1.tn)", "v(div_clk)", "v(ref)"]
+        text = deck(corner, f"nectar-vernier preset run, band {band}, fine {code}", drive, [], RELEASE,
+                    saves, tdc_image=tdc_image)
+        spice.run(text, folder, "preset", timeout=3600, may_fail=MAY_FAIL if tdc_image else ())
+        data = spice.read_wrdata(folder / "waves.dat", ["tp", "tn", "div", "ref"])
+        zero = edges.crossings(data["time"], [p - n for p, n in zip(data["tp"], data["tn"])], 0.0)
+        inside = [moment for moment in zero if moment >= RELEASE - REF_PERIOD]
         if len(inside) < 10:
-            raise BenchError(f"the DCO gave {len(inside)} cycles between {begin * 1e9:.1f} and "
-                             f"{end * 1e9:.1f} ns")
-        return (len(inside) - 1) / (inside[-1] - inside[0])
+            raise BenchError(f"the DCO gave {len(inside)} cycles in the last reference period at fine {code}")
+        divided = edges.crossings(data["time"], data["div"], corner.vdd / 2)
+        if len(divided) < 2:
+            raise BenchError(f"the divided clock did not start before the reset release at fine {code}")
+        return (len(inside) - 1) / (inside[-1] - inside[0]), divided
 
-    first = frequency(SWITCH - REF_PERIOD, SWITCH)
-    second = frequency(OPEN_STOP - REF_PERIOD, OPEN_STOP)
-    stops = edges.crossings(data["time"], data["div"], corner.vdd / 2)
-    return first, second, stops
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        return list(pool.map(one, codes))
 
 
 def measure_ring_sets(corner, workdir):
@@ -233,11 +237,10 @@ def choose_band(corner, workdir):
 
 def settle_window(seconds):
     """Set the start-up time: the in-place run and the reset release follow it."""
-    global RELEASE, SWITCH, OPEN_STOP
+    global RELEASE
     if not 24e-9 <= seconds <= 200e-9:
         raise SystemExit(f"loop_bench: --settle-ns {seconds * 1e9:g} lies outside 24 to 200 ns")
-    RELEASE = SWITCH = seconds
-    OPEN_STOP = seconds + 10e-9
+    RELEASE = seconds
 
 
 def sixteenth(value_ps):
@@ -296,14 +299,13 @@ def run(corner, behavioural_tdc=False):
     code_a = min(max(round(64 + (TARGET_HZ - f_mid) / FINE_GAIN_GUESS), 16), 111)
     for attempt in range(BAND_TRIES):
         code_b = code_a + CODE_SPAN if code_a < 64 else code_a - CODE_SPAN
-        f_a, f_b, _ = open_loop(corner, workdir / f"open_loop_{attempt}", band,
-                                         (code_a, code_b), rings["en_slow_word"],
-                                         rings["en_fast_word"], tdc_image)
+        (f_a, edges_a), (f_b, edges_b) = preset_runs(corner, workdir / f"preset_{attempt}", band,
+                                                     (code_a, code_b), rings, tdc_image)
         slope = (f_b - f_a) / (code_b - code_a)
         if slope <= 0:
             raise BenchError(f"fine gain {slope / 1e6:.3f} MHz per code is not positive")
         preset = code_a + (TARGET_HZ - f_a) / slope
-        log.setdefault("open_loop", []).append(
+        log.setdefault("preset_runs", []).append(
             {"band": band, "code_a": code_a, "f_a_hz": f_a, "code_b": code_b, "f_b_hz": f_b})
         if 16 <= preset <= 111:
             break
@@ -314,45 +316,18 @@ def run(corner, behavioural_tdc=False):
     fine_code = round(preset)
     log.update(band=band, fine_gain_mhz=slope / 1e6, preset=preset)
 
-    # logic with presets, built from source
-    build = workdir / "logic"
-    presets = [
-        "WarmStartReset=1'b1", f"BandReset=6'd{band}", f"FineReset=7'd{fine_code}",
-        f"EnSlowReset=15'd{rings['en_slow_word']}", f"EnFastReset=15'd{rings['en_fast_word']}",
-        f"SlowPeriodReset=14'd{sixteenth(ts_ps)}", f"StepReset=10'd{sixteenth(tres_ps)}",
-        f"FineGainReset=10'd{round(slope / TARGET_HZ * REF_PERIOD * 1e12 * 256)}",
-        f"BiasCycles={BIAS_CYCLES}",
-    ]
-    built = subprocess.run(["bash", str(ROOT / "cosim" / "build.sh"), str(build)] + presets,
-                           capture_output=True, text=True)
-    if built.returncode != 0:
-        raise BenchError(f"the logic did not build: {built.stderr.strip()}")
-    logic = bridges.logic(build, corner.vdd)
-    inputs = [f"Vrst rst_n 0 pwl(0 {corner.vdd:g} 0.1n {corner.vdd:g} 0.13n 0 "
-              f"{RELEASE * 1e9:g}n 0 {RELEASE * 1e9 + 0.03:g}n {corner.vdd:g})",
-              "Vsclk sclk 0 0", f"Vcsn cs_n 0 {corner.vdd:g}", "Vsdi sdi 0 0"]
-    drive = logic + "\n".join(inputs)
-
     # The divider starts from whatever state the supply ramp leaves, so the reference is placed
-    # against the divided clock of this very deck: a first run up to the reset release, with no
-    # reference yet, gives the divided clock's edges, which the second run repeats exactly.
-    saves = ["v(ref)", "v(div_clk)", "v(x1.tp)", "v(x1.tn)"]
-    text = deck(corner, "nectar-vernier closed loop, start-up", drive, [], RELEASE, saves,
-                tdc_image=tdc_image)
-    spice.run(text, workdir / "start_up", "start_up", timeout=3600,
-              may_fail=MAY_FAIL if tdc_image else ())
-    data = spice.read_wrdata(workdir / "start_up" / "waves.dat", ["ref", "div", "tp", "tn"])
-    div_edges = edges.crossings(data["time"], data["div"], corner.vdd / 2)
-    zero = edges.crossings(data["time"], [p - n for p, n in zip(data["tp"], data["tn"])], 0.0)
-    tail = [moment for moment in zero if moment > RELEASE - REF_PERIOD]
-    if len(div_edges) < 2 or len(tail) < 10:
-        raise BenchError("the DCO and divider did not start before the reset release")
-    divided = DIVIDE * (tail[-1] - tail[0]) / (len(tail) - 1)
-    log.update(start_up_div_period_ns=divided * 1e9, start_up_edges_ns=[e * 1e9 for e in div_edges])
+    # against the divided clock of this very deck. Up to the release the closed-loop run is the
+    # preset runs' deck at another fine code, so its divided clock lies between theirs.
+    drive = build_logic(corner, workdir / "logic", band, fine_code, rings, slope) + logic_inputs(corner, RELEASE)
+    f_preset = f_a + slope * (fine_code - code_a)
+    divided = DIVIDE / f_preset
+    stop_edge = edges.edge_at_code(edges_a, edges_b, code_a, code_b, fine_code,
+                                   RELEASE - REF_PERIOD / 2, REF_PERIOD / 4)
+    log.update(preset_div_period_ns=divided * 1e9, preset_edge_ns=stop_edge * 1e9)
 
     # reference: the first edge lands START_ERROR after the lock point
     lock_point = (sixteenth(ts_ps) + 11 * sixteenth(tres_ps) // 2) / 16 * 1e-12
-    stop_edge = div_edges[-1]
     while stop_edge - lock_point - START_ERROR < RELEASE + 2e-9:
         stop_edge += divided
     first_index = 0

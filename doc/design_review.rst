@@ -60,8 +60,8 @@ show the case is not built, and the case stands in ``signoff/pending``.
        and a frozen proportional term drifts during a reference loss.
      - critical
      - ALIGN swallows one 2 GHz cycle a reference cycle until the error is within +-250 ps, the
-       integrator is preset and frozen outside the fine window, the error is wrapped to +-4 ns, and
-       HOLD keeps only the rounded integrator.
+       integrator is preset and moves by the error's sign alone outside the fine window, the
+       error is wrapped to +-4 ns, and HOLD keeps only the rounded integrator.
      - RTL test ``tb_loop`` (warm-start closed loops from 3 ns and 6.1 ns, relock after a lost
        reference). Model lock over start phases and relock over return phases: not covered yet.
    * - DR-7
@@ -89,6 +89,20 @@ show the case is not built, and the case stands in ``signoff/pending``.
      - minor
      - Text corrected.
      - None needed.
+   * - DR-14
+     - With the integrator frozen outside +-45 ps, acquisition's proportional term reaches at most
+       about 12 codes, so a preset further off never ends ACQ. GAIN readings in a saturated zone
+       leave presets 17 to 65 codes off. The first tt transistor loop in CI showed it: a preset
+       about 34 codes off (read while the DCO still crept), then 24 cycles near -145 ps.
+     - critical
+     - Outside the fine window the integrator moves by one Ki step of a six-count (45 ps at tt)
+       error with the error's sign. GAIN takes each drift between unsaturated readings at codes
+       either side of the band code. The loop bench takes its preset from the closed-loop deck
+       itself after 80 ns of settling.
+     - RTL test ``tb_loop`` (presets 34 and 60 codes off, both signs, started in the saturated
+       zone, lock within 400 cycles). The transistor loop at tt (bench ``loop``) now starts
+       within 1.3 codes, but does not lock yet for other causes (design notes). GAIN from
+       unsaturated readings and the model cases: not covered yet.
    * - R2-1
      - A sign-based band search can leave up to one band step, and the coil's loss drift over
        temperature adds about 12 MHz, so a loop locked at one temperature extreme can run out of
@@ -120,9 +134,10 @@ show the case is not built, and the case stands in ``signoff/pending``.
      - After a long loss the DCO can return 25 codes off, the settled phase sits outside the fine
        window, and a frozen integrator never pulls it in.
      - major
-     - The integrator is frozen for the first 16 ACQ cycles only.
-     - RTL test ``tb_loop``. Logic-bench case from HOLD with the DCO 25 codes off: not
-       covered yet.
+     - Outside the fine window the integrator moves by the sign of the error (see DR-14), so
+       it always pulls in. This replaced a first fix that froze it for the first 16 ACQ cycles.
+     - RTL test ``tb_loop`` (presets 34 and 60 codes off). Logic-bench case from HOLD with the
+       DCO 25 codes off: not covered yet.
    * - R2-5
      - At ss, saturated TDC results during the fine-gain measurement read the drift short and
        raise the loop gain by about half.

@@ -4,7 +4,8 @@
 // result to the fine code inside one cycle. The integrator holds codes with 12
 // fractional bits clamped to the fine range, and the fine code is the rounded
 // integrator plus (Kp + Ki) times the error, so a positive error (divided clock
-// late) raises the code and with it the frequency.
+// late) raises the code and with it the frequency. Outside the fine window the
+// integrator only takes the sign of the error, one Ki step of a 6 tres error.
 module loop_filter
   import pll_pkg::*;
 (
@@ -20,7 +21,7 @@ module loop_filter
   input  logic                          error_valid,
   input  logic                          run,
   input  logic                          acquire,
-  input  logic                          freeze,
+  input  logic                          sign_only,
   input  logic                          preset,
   input  logic [6:0]                    preset_code,
   output logic [6:0]                    fine,
@@ -32,7 +33,7 @@ module loop_filter
   localparam int signed   IntegerMax = 127 << FracBits;
   localparam int signed   HalfCode   = 1 << (FracBits - 1);
 
-  logic signed [SumWidth-1:0] fine_step, integral_step;
+  logic signed [SumWidth-1:0] fine_step, integral_step, sign_step, integral_used;
   logic signed [SumWidth-1:0] integrator_sum, fine_sum, fine_rounded;
   logic [18:0]                integrator_next;
   logic [18:0]                integrator_q, integrator_d;
@@ -60,8 +61,17 @@ module loop_filter
   assign fine_step     = weighted(fine_terms, coarse, fine_count, falling, saturated, wrap, acquire);
   assign integral_step = weighted(integral_terms, coarse, fine_count, falling, saturated, wrap, acquire);
 
+  // Sign step outside the fine window
+  // A saturated or far reading says little about the size of the error, so
+  // the integrator moves by a fixed step of the error's sign. The step is the
+  // Ki term of six fine counts (45 ps at tt), doubled with the gains in ACQ.
+  assign sign_step     = (($signed(SumWidth'(integral_terms[TermFine])) <<< 2)
+                         + ($signed(SumWidth'(integral_terms[TermFine])) <<< 1)) <<< acquire;
+  assign integral_used = !sign_only ? integral_step
+                       : integral_step < 0 ? -sign_step : sign_step;
+
   // Integrator, clamped to the fine range
-  assign integrator_sum = $signed({17'd0, integrator_q}) + (freeze ? '0 : integral_step);
+  assign integrator_sum = $signed({17'd0, integrator_q}) + integral_used;
 
   always_comb begin
     if (integrator_sum < 0) begin

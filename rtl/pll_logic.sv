@@ -295,7 +295,7 @@ module pll_logic
   assign gains_ready = gains_normalised && terms_ready;
 
   // Sequencer
-  logic       integrator_preset, filter_run, filter_acquire, filter_freeze;
+  logic       integrator_preset, filter_run, filter_acquire, filter_sign_only;
   logic       seq_rearm;
   logic [6:0] integrator_code;
 
@@ -341,7 +341,7 @@ module pll_logic
     .integrator_code   (integrator_code),
     .filter_run        (filter_run),
     .filter_acquire    (filter_acquire),
-    .filter_freeze     (filter_freeze),
+    .filter_sign_only  (filter_sign_only),
     .swallow           (swallow),
     .tdc_rearm         (seq_rearm)
   );
@@ -370,7 +370,7 @@ module pll_logic
     .error_valid   (result_used),
     .run           (filter_run),
     .acquire       (filter_acquire),
-    .freeze        (filter_freeze),
+    .sign_only     (filter_sign_only),
     .preset        (filter_preset),
     .preset_code   (filter_preset_code),
     .fine          (filter_fine),

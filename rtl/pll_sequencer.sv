@@ -14,7 +14,6 @@ module pll_sequencer
   parameter int unsigned AlignSkip    = 3,
   parameter int unsigned AlignWindow  = 250 * 16,
   parameter int unsigned FineWindow   = 45 * 16,
-  parameter int unsigned FreezeCycles = 16,
   parameter int unsigned SettleWindow = 40 * 16,
   parameter int unsigned SettleCycles = 8
 ) (
@@ -63,7 +62,7 @@ module pll_sequencer
   output logic [6:0]                   integrator_code,
   output logic                         filter_run,
   output logic                         filter_acquire,
-  output logic                         filter_freeze,
+  output logic                         filter_sign_only,
   output logic                         swallow,
   output logic                         tdc_rearm
 );
@@ -76,7 +75,6 @@ module pll_sequencer
   logic [1:0]                  skip_q;
   logic                        bias_first;
   logic                        swallow_q;
-  logic [4:0]                  acq_cycles_q;
   logic [3:0]                  settled_q;
   logic [5:0]                  band_q;
   logic [14:0]                 en_slow_q, en_fast_q;
@@ -134,7 +132,6 @@ module pll_sequencer
       bias_count_q  <= '0;
       skip_q        <= '0;
       swallow_q     <= 1'b0;
-      acq_cycles_q  <= '0;
       settled_q     <= '0;
       band_q        <= '0;
       en_slow_q     <= '0;
@@ -187,13 +184,11 @@ module pll_sequencer
             swallow_q <= 1'b1;
             skip_q    <= 2'(AlignSkip);
           end
-          acq_cycles_q <= '0;
           settled_q    <= '0;
         end
 
         StAcq: begin
           if (error_valid) begin
-            if (acq_cycles_q != 5'(FreezeCycles)) acq_cycles_q <= acq_cycles_q + 5'd1;
             settled_q <= magnitude < ErrorWidth'(SettleWindow) ? settled_q + 4'd1 : '0;
           end
         end
@@ -222,11 +217,10 @@ module pll_sequencer
   // Loop filter control
   assign filter_run     = state_q == StAcq || state_q == StTrack;
   assign filter_acquire = state_q == StAcq;
-  // The freeze decision comes from the registered error, one cycle older than
+  // The window decision comes from the registered error, one cycle older than
   // the counts the filter integrates, because the filter takes the counts
   // directly.
-  assign filter_freeze  = state_q == StAcq && acq_cycles_q != 5'(FreezeCycles)
-                          && magnitude > ErrorWidth'(FineWindow);
+  assign filter_sign_only = state_q == StAcq && magnitude > ErrorWidth'(FineWindow);
 
   assign state       = state_q;
   assign band        = band_q;

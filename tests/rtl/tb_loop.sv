@@ -20,6 +20,17 @@ module tb_loop;
   pll_harness #(.FineStart(7'd64))                      closed (.div_clk(div_clk), .rst_n(rst_n));
   pll_harness #(.FineStart(7'd100), .SlowPeriodPs(330.0), .StepPs(9.0)) closed_slow (.div_clk(div_clk), .rst_n(rst_n));
 
+  // Presets 34 and 60 codes off, both signs, started in the saturated zone
+  // The integrator takes only the error's sign until the phase is inside the
+  // fine window, so these pull in on the sign steps and the proportional term.
+  localparam int FarCases = 4;
+  real FarCodes [FarCases] = '{98.0, 30.0, 124.0, 4.0};
+  pll_harness #(.FineStart(7'd64)) far_0 (.div_clk(div_clk), .rst_n(rst_n));
+  pll_harness #(.FineStart(7'd64)) far_1 (.div_clk(div_clk), .rst_n(rst_n));
+  pll_harness #(.FineStart(7'd64)) far_2 (.div_clk(div_clk), .rst_n(rst_n));
+  pll_harness #(.FineStart(7'd64)) far_3 (.div_clk(div_clk), .rst_n(rst_n));
+  int far_lock [FarCases] = '{-1, -1, -1, -1};
+
 
   function automatic void check(input bit condition, input string what);
     if (condition) begin
@@ -67,6 +78,11 @@ module tb_loop;
     end
     phase = closed.dt - closed.lock_point();
     if (phase >= 4000.0) phase -= 8000.0;
+
+    if (far_lock[0] < 0 && far_0.lock) far_lock[0] = cycle_count;
+    if (far_lock[1] < 0 && far_1.lock) far_lock[1] = cycle_count;
+    if (far_lock[2] < 0 && far_2.lock) far_lock[2] = cycle_count;
+    if (far_lock[3] < 0 && far_3.lock) far_lock[3] = cycle_count;
   end
 
   initial begin
@@ -78,6 +94,14 @@ module tb_loop;
     closed.set_loop(1'b1, 71.3);
     closed_slow.set_dt(6500.0);
     closed_slow.set_loop(1'b1, 88.6);
+    far_0.set_dt(far_0.lock_point() + 60.0);
+    far_0.set_loop(1'b1, FarCodes[0]);
+    far_1.set_dt(far_1.lock_point() - 60.0);
+    far_1.set_loop(1'b1, FarCodes[1]);
+    far_2.set_dt(far_2.lock_point() + 60.0);
+    far_2.set_loop(1'b1, FarCodes[2]);
+    far_3.set_dt(far_3.lock_point() - 60.0);
+    far_3.set_loop(1'b1, FarCodes[3]);
 
     `WAIT_EDGES(2)
     rst_n = 1'b1;
@@ -160,6 +184,15 @@ module tb_loop;
     $display("closed loop, Ts 330 ps: lock %0d, fine %0d, dt %0.1f ps against %0.1f ps",
              closed_slow.lock, closed_slow.fine, closed_slow.dt, closed_slow.lock_point());
     check(closed_slow.lock, "closed loop locks with Ts 330 ps from 6.1 ns and 11 codes");
+
+    // Far presets, counted from the reset release
+    while (cycle_count < 400 && (far_lock[0] < 0 || far_lock[1] < 0 || far_lock[2] < 0 || far_lock[3] < 0))
+      @(posedge div_clk);
+    for (int index = 0; index < FarCases; index++) begin
+      $display("preset %0.0f codes off: lock at cycle %0d", FarCodes[index] - 64.0, far_lock[index]);
+      check(far_lock[index] > 0 && far_lock[index] < 400,
+            $sformatf("preset %0.0f codes off locks within 400 cycles", FarCodes[index] - 64.0));
+    end
 
     // Reference loss and relock
     closed.reference_on = 1'b0;

@@ -27,11 +27,13 @@ whose difference is nearest 7.5 ps.
 This is the first cut. Every block is a hand-written transistor subcircuit on the kit's sg13_lv devices,
 cap_cmim and rppd, and the logic is real SystemVerilog co-simulated with ngspice through `d_cosim` and
 Verilator. The DCO meets its range and overlap rows at all three corners, and the TDC converts at the
-typical corner. The loop locks at tt on behavioural blocks (`make loop-beh`), and with the DCO,
-dividers, output buffer and bias on transistors beside a behavioural TDC (`make loop-hybrid`, plotted
-below). The loop bench runs the same schedule with every analog block on transistors. The rows it
-judges are open until it holds lock, as `signoff/pending` says. The model, the noise estimate, the logic bench, the flow, the TDC at slow and fast and the
-TDC layout are still open. Every open item is listed in `signoff/pending`, which CI prints.
+typical corner. The loop locks at tt on behavioural blocks (`make loop-beh`). With every analog block on
+transistors (bench `loop`, plotted below) it pulls in from 68 ps but overshoots to -30 ps, and after the
+20 ps reference step a Stop near the slow ring's rising edge is decoded one slow period high and the loop
+runs away, so the tt lock row is still missed (29.6 ps against 20 ps). The design notes give the three
+recorded attempts and both causes. The model, the noise estimate, the logic bench, the flow, the TDC at
+slow and fast and the TDC layout are still open. Every open item is listed in `signoff/pending`, which CI
+prints.
 
 ![Lock transient at tt](doc/img/lock_tt.png)
 
@@ -57,13 +59,13 @@ layout. No layout is drawn yet, so no figure comes from an extracted layout.
 | output buffer duty cycle, 4 GHz into 100 fF | 50.2 / 51.1 / 50.3 % | 45 to 55 % | tt / slow / fast | schematic | `make divider` |
 | DCO core and its bias branch | 2.3 to 2.4 mW | | tt | schematic | bench `dco` |
 | divide-by-2, 2 GHz buffer, divide-by-16, bias, output buffer | 4.13, 2.62, 0.35, 0.26, 4.55 mW | | tt | schematic | `make divider` |
-| closed loop on behavioural blocks, error over the last 16 cycles | 12.8 ps | at most 20 ps | tt | behavioural DCO, dividers and TDC (not the fitted model) | `make loop-beh` |
-| closed loop, largest error over the 16 held cycles | 14.3 ps | at most 20 ps | tt | schematic, behavioural TDC | `make loop-hybrid` |
-| closed loop, error at the first reference edge | 69.8 ps | at least 40 ps | tt | schematic, behavioural TDC | `make loop-hybrid` |
-| closed loop, counts and corrections after the step | right (`tracking_ok` = 1) | 1 | tt | schematic, behavioural TDC | `make loop-hybrid` |
-| supply power without the TDC, in the held cycles | 15.6 mW | (power row: 42 mW with the TDC) | tt | schematic, behavioural TDC | `make loop-hybrid` |
-| closed loop with every analog block on transistors | see `signoff/pending` | at most 20 ps | tt | schematic | bench `loop` (`make loop`) |
-| RTL testbenches | 1815 checks, 0 failed, one listed miss | | | RTL | `make test-rtl` |
+| closed loop on behavioural blocks, error over the last 16 cycles | 5.8 ps | at most 20 ps | tt | behavioural DCO, dividers and TDC (not the fitted model) | `make loop-beh` |
+| closed loop, largest error over the 16 held cycles | 29.6 ps (missed) | at most 20 ps | tt | schematic | bench `loop` (`make loop`) |
+| closed loop, error at the first reference edge | 67.9 ps | at least 40 ps | tt | schematic | bench `loop` |
+| closed loop, counts and corrections after the step | wrong (`tracking_ok` = 0, +200 ps read for -41 ps) | 1 | tt | schematic | bench `loop` |
+| supply power of the analog blocks, in the held cycles | 16.2 mW | at most 42 mW | tt | schematic | bench `loop` |
+| closed loop with a behavioural TDC, largest error over the held cycles | 24.3 ps | (at most 20 ps on transistors) | tt | schematic, behavioural TDC | `make loop-hybrid` |
+| RTL testbenches | 1819 checks, 0 failed, one listed miss | | | RTL | `make test-rtl` |
 
 ## Getting started
 

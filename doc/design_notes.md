@@ -117,6 +117,8 @@ Where a limit of the specification is involved, the note says which recorded att
 
 **Loop path far beyond one cycle.** A Yosys map of the first cut onto the kit's slow library (1.08 V, 125 C) with OpenSTA gave 13.0 ns through the decode and 12.6 ns through the loop filter (8.4 ns and 8.1 ns at the typical library) between one div_clk edge and the next, against the 6.4 ns cycle. The decode and the filter chained several multiplies, adds, rounding and clamping in the one cycle that the two-cycle latency allows. The filter now forms gain times error in one multiply-accumulate from coefficients that a background block computes one product a cycle, and the sequencer, band search, gain step and lock detector use a registered error. After OpenROAD buffering and sizing (no placement) the loop path is still about 13.7 ns at the slow library and 8.9 ns at the typical one (worst slack -7.3 ns and -2.45 ns). Not fixed yet, and the next step could be narrower coefficients with an 8 ns constraint on the loop path (it only runs at 125 MHz) or a fine register on the falling edge.
 
+**Integrator frozen outside the fine window.** The first cut froze the integrator in ACQ while the error was outside +-45 ps, for the first 16 ACQ cycles only. Outside the window a reading is often saturated, and a saturated reading decodes to the middle of its zone whatever the true error, so it tells the sign and little else. The integrator now moves by one Ki step of a six-count error (45 ps at tt, doubled in ACQ) with the error's sign whenever the error is outside the window, with no cycle limit. In `tests/rtl/tb_loop.sv`, presets 34 and 60 codes off with both signs, started in the saturated zone, lock after 163, 163, 250 and 283 cycles. The 16-cycle freeze locked the same cases after 135 to 209 cycles in that testbench, so the sign step is slower there, but its step no longer depends on how a saturated reading happens to decode.
+
 **Serial testbench read the previous frame.** The first version of the serial testbench without timed subroutines returned each read one frame late. The testbench waited on a done flag that was still set from the previous frame, because the master process that clears it had not run yet in the same time step. The flag is now cleared before the frame request, and all seven register checks pass.
 
 **Loop terms ready long after a warm start.** In the behavioural loop (`benches/loop_beh.py`, BiasCycles 8) ALIGN held a +56 ps error for 13 cycles before ACQ, because the stored Ts and tres reached the sequencer only at the end of BIAS and `loop_terms` then needed a whole 16-cycle round. The sequencer now passes the stored set straight through during BIAS and starts the gain scaling on its first cycle, `loop_terms` forms three products a cycle and commits a round as soon as it is complete (three cycles), and the gain divider skips the five quotient bits that are always zero above the clamp (three cycles). With BiasCycles 4 in `tests/rtl/tb_loop.sv` the gains are ready on the first ALIGN cycle at nominal fine gain and ACQ follows one cycle later. A non-nominal stored gain changes Kp and costs one more round (four cycles).
@@ -172,3 +174,9 @@ Where a limit of the specification is involved, the note says which recorded att
 **Transistor loop hung on a logic assertion.** The first CI run of the loop bench on transistors stopped using CPU after 18 minutes and never ended. A debugger on ngspice showed Verilator inside an SV assertion's `$error`, waiting on its own context mutex, so a failed assertion in `d_cosim` hangs the simulator instead of stopping it. The assertion was the logic's check that a saturated conversion reads exactly 12 counts, while the transistor TDC lets a saturated count run a few past 12 because its cap closes after the ripple counter settles (the decode already treats any count of 12 or more as saturated). The check now asks for 12 or more with `sat`, and at most 12 without it, and the ngspice runner stops and reports any run that uses no CPU for two minutes, so a hang fails a bench in minutes rather than at CI's time limit.
 
 **Second attempt at the tt lock row: a longer settling time.** With the DCO given 80 ns to settle before its preset is read and the reset is released (`make loop-hybrid`, which passes `--settle-ns 80`, 1307 CPU s), the hybrid loop drifted only 0.6 ps a cycle before ACQ, settled from +70 ps within 14 cycles and held -8.7 to -12.0 ps over the 16 held cycles, so `lock_error_ps` was 14.3 against 20, with `tracking_ok` = 1 and 15.6 mW without the TDC. After the 20 ps step the error peaked at -34 ps and came back to -10 ps in 24 cycles. The same setting on transistors adds about 10 CPU minutes to a run of about 60, and that run has not been made yet, so the loop bench keeps its 32 ns default until it has.
+
+**The in-place preset came from a deck with other time steps.** With 80 ns of settling on transistors the old flow still preset fine code 56 at band 38, where the closed-loop deck needed about 24. At band 38 and fine 49 the in-place run read 3997.5 MHz and the closed-loop deck ran at 4008.8 MHz (`benches/loop_bench.py --settle-ns 80`, runs of the old and the new flow). The in-place run held its codes through sources and had no XSPICE device, so it ran with ngspice's default truncation tolerance and 10 ps steps, while the closed-loop deck, with the logic in d_cosim, ran with the tolerance of 1 that ngspice forces on XSPICE decks and about 5 ps steps, and trap reads a resonator's frequency lower the longer the step (next note). The 11.3 MHz difference is 32 codes, the size of the miss in the first CI run of the transistor loop. The fine code read 2 to 10 ns after a code switch also carried the fine bank's own settling (4009.1 MHz falling to 4008.6 MHz over 8 ns). The bench now takes its presets from the closed-loop deck itself. Two runs with the logic held in reset, one at each of two fine codes held from the start, go side by side up to the reset release, and each gives the frequency over the last reference period and the divided clock's edges. The closed-loop run at the preset code is the same deck up to the release but for the code, so its divided clock lies between the two runs' and the reference is placed by interpolating their edges (`nvpll.edges.edge_at_code`). This also drops the separate start-up run. The first run of this flow with the behavioural TDC (`make loop-hybrid`) started 69.0 ps from the lock point against the 70 ps aimed at.
+
+**XSPICE devices halved the loop deck's time step.** The closed-loop deck ran at 10 to 13 CPU seconds a nanosecond against 5.3 for the same transistors with the codes held by sources. Scratch runs of the first 16 ns of the deck showed 185 time points a nanosecond against 103, and one adc_bridge alone was enough to cause it, while the d_cosim and adc_bridge delays, an explicit `trtol=7` and an explicit maximum step changed nothing. ngspice lowers the truncation tolerance to 1 in any deck that holds an XSPICE device and ignores `.options trtol`, and only the control variable `xtrtol` sets it. The loop bench now sets `xtrtol=7`, the analog default, so the deck's steps return to the 10 ps maximum (25 a DCO cycle) that the bench was written for. The DCO then reads 3997.05 MHz at band 38 and fine 49 against 4008.82 MHz with the forced tolerance, 0.29 % lower, which the presets take along because they come from the same deck. With these steps the frequency also stops creeping after about 48 ns (3997.03 to 3997.07 MHz from 40 to 80 ns), where the finer steps still showed 0.5 MHz of creep. The TDC bench keeps its own `trtol=1`, so the TDC's rows still come from the finer steps.
+
+**Third attempt at the tt lock row: every block on transistors, presets from the same deck.** With the presets taken from the closed-loop deck, the sign step in ACQ and `xtrtol=7`, the transistor loop (`benches/loop_bench.py --corner tt`, 4049 CPU s) started 67.9 ps from the lock point with fine code 57 at band 38, drifted 0.9 ps a cycle through BIAS and ALIGN, crossed zero at cycle 15 and overshot to -29.6 ps at cycle 21. It came back to -0.9 ps at cycle 24 and was drifting down again at about 4 ps a cycle when the 20 ps step came, so `lock_error_ps` was 29.6 against 20 and the row is still missed. The same deck with the forced tolerance of 1 (8278 CPU s) gave 28.4 ps. It followed the same course, within 4 ps of the first run up to cycle 21 with the same overshoot to -28 ps, parted from it by up to 18 ps in cycles 22 to 29, and misread in the same way after the step, so the coarser steps do not change what fails. The 0.9 ps drift says that the DCO runs about 1.3 codes faster in the loop than in the preset runs, and ACQ, which pulls in from 60 ps with twice the gains, charges the integrator the wrong way while doing it, so the overshoot is the PI's answer to a phase and a frequency error of opposite signs. After the step a second failure took over. With the error near -41 ps, Stop lands within a step of the slow ring's rising edge at Ts, where the TDC saturated as a falling catch but counted that rising edge, and the logic read +200 ps instead of about -42 ps. The tracking check (`tracking_ok` = 0) caught the wrong sign, and the loop ran away to -165 ps. The level sampled with the coarse count should have marked the count as one too many, so the coarse close and the level sample do not see the ring's edge at the same instant. The behavioural TDC reads the same phase as a saturated falling catch with the right count (-56 ps), and the loop with it (`make loop-hybrid`, 856 CPU s) stayed between +9.9 and -24.3 ps over the held cycles, `lock_error_ps` 24.3. Both causes are open: the coarse-count and level timing in `tdc_ctrl`, and an ACQ that does not overshoot from a preset off by one or two codes (for example the integrator preset from the drift over the ALIGN cycles, as GAIN does on a cold start).
