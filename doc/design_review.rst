@@ -40,7 +40,9 @@ show the case is not built, and the case stands in ``signoff/pending``.
      - The slow ring's level at Stop is returned with the counts, and the decode corrects a
        count that disagrees with the polarity of the caught edge.
      - RTL test ``tb_decode`` (both near-coincident edges). TDC bench sweep at ff: not
-       covered yet.
+       covered yet. A sweep of the transistor TDC at tt found the rising-edge case failing: from
+       33 to at least 55 ps below the lock point the count and the level disagree in a way the
+       decode cannot correct (design notes), not fixed yet.
    * - DR-4
      - With a three-cycle latency and the first gains, the closed-loop bandwidth was 4.75 MHz, and
        the fine gain's spread alone used the whole +-30 % window.

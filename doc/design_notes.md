@@ -179,4 +179,4 @@ Where a limit of the specification is involved, the note says which recorded att
 
 **XSPICE devices halved the loop deck's time step.** The closed-loop deck ran at 10 to 13 CPU seconds a nanosecond against 5.3 for the same transistors with the codes held by sources. Scratch runs of the first 16 ns of the deck showed 185 time points a nanosecond against 103, and one adc_bridge alone was enough to cause it, while the d_cosim and adc_bridge delays, an explicit `trtol=7` and an explicit maximum step changed nothing. ngspice lowers the truncation tolerance to 1 in any deck that holds an XSPICE device and ignores `.options trtol`, and only the control variable `xtrtol` sets it. The loop bench now sets `xtrtol=7`, the analog default, so the deck's steps return to the 10 ps maximum (25 a DCO cycle) that the bench was written for. The DCO then reads 3997.05 MHz at band 38 and fine 49 against 4008.82 MHz with the forced tolerance, 0.29 % lower, which the presets take along because they come from the same deck. With these steps the frequency also stops creeping after about 48 ns (3997.03 to 3997.07 MHz from 40 to 80 ns), where the finer steps still showed 0.5 MHz of creep. The TDC bench keeps its own `trtol=1`, so the TDC's rows still come from the finer steps.
 
-**Third attempt at the tt lock row: every block on transistors, presets from the same deck.** With the presets taken from the closed-loop deck, the sign step in ACQ and `xtrtol=7`, the transistor loop (`benches/loop_bench.py --corner tt`, 4049 CPU s) started 67.9 ps from the lock point with fine code 57 at band 38, drifted 0.9 ps a cycle through BIAS and ALIGN, crossed zero at cycle 15 and overshot to -29.6 ps at cycle 21. It came back to -0.9 ps at cycle 24 and was drifting down again at about 4 ps a cycle when the 20 ps step came, so `lock_error_ps` was 29.6 against 20 and the row is still missed. The same deck with the forced tolerance of 1 (8278 CPU s) gave 28.4 ps. It followed the same course, within 4 ps of the first run up to cycle 21 with the same overshoot to -28 ps, parted from it by up to 18 ps in cycles 22 to 29, and misread in the same way after the step, so the coarser steps do not change what fails. The 0.9 ps drift says that the DCO runs about 1.3 codes faster in the loop than in the preset runs, and ACQ, which pulls in from 60 ps with twice the gains, charges the integrator the wrong way while doing it, so the overshoot is the PI's answer to a phase and a frequency error of opposite signs. After the step a second failure took over. With the error near -41 ps, Stop lands within a step of the slow ring's rising edge at Ts, where the TDC saturated as a falling catch but counted that rising edge, and the logic read +200 ps instead of about -42 ps. The tracking check (`tracking_ok` = 0) caught the wrong sign, and the loop ran away to -165 ps. The level sampled with the coarse count should have marked the count as one too many, so the coarse close and the level sample do not see the ring's edge at the same instant. The behavioural TDC reads the same phase as a saturated falling catch with the right count (-56 ps), and the loop with it (`make loop-hybrid`, 856 CPU s) stayed between +9.9 and -24.3 ps over the held cycles, `lock_error_ps` 24.3. Both causes are open: the coarse-count and level timing in `tdc_ctrl`, and an ACQ that does not overshoot from a preset off by one or two codes (for example the integrator preset from the drift over the ALIGN cycles, as GAIN does on a cold start).
+**Third attempt at the tt lock row: every block on transistors, presets from the same deck.** With the presets taken from the closed-loop deck, the sign step in ACQ and `xtrtol=7`, the transistor loop (`benches/loop_bench.py --corner tt`, 4049 CPU s) started 67.9 ps from the lock point with fine code 57 at band 38, drifted 0.9 ps a cycle through BIAS and ALIGN, crossed zero at cycle 15 and overshot to -29.6 ps at cycle 21. It came back to -0.9 ps at cycle 24 and was drifting down again at about 4 ps a cycle when the 20 ps step came, so `lock_error_ps` was 29.6 against 20 and the row is still missed. The same deck with the forced tolerance of 1 (8278 CPU s) gave 28.4 ps. It followed the same course, within 4 ps of the first run up to cycle 21 with the same overshoot to -28 ps, parted from it by up to 18 ps in cycles 22 to 29, and misread in the same way after the step, so the coarser steps do not change what fails. The 0.9 ps drift says that the DCO runs about 1.3 codes faster in the loop than in the preset runs, and ACQ, which pulls in from 60 ps with twice the gains, charges the integrator the wrong way while doing it, so the overshoot is the PI's answer to a phase and a frequency error of opposite signs. After the step a second failure took over. With the error near -41 ps, Stop lands within a step of the slow ring's rising edge at Ts, and the logic read +200 ps instead of about -42 ps, which decodes as a saturated falling catch with that rising edge counted (one coarse count, plus Ts/2, plus the zone's middle). The tracking check (`tracking_ok` = 0) caught the wrong sign, and the loop ran away to -165 ps. A scratch sweep of the TDC alone at tt (the conversions of `benches/tdc_bench.py` with Stop 250 to 286 ps after Start, Ts = 262.9 ps) confirmed it. From 250 to 272 ps every conversion returned coarse 1, slow level 0, edge 0 and `sat`, which the decode can only read as Ts + Ts/2 + the zone's middle. The coarse count already takes the rising edge at Ts when Stop comes 13 ps before it, while the level sample still reads low 9 ps after it, so the two see the ring's edge at least 22 ps apart, and the drop rule of the decode never fires in that band. It reaches from 33 ps below the lock point to at least 55 ps below (the sweep went no lower). The level reads high from 277 ps, and at 285.6 ps the conversion was a rising catch with coarse 1 and fine 5. Reading `tdc_ctrl` suggests why, though no run has checked it yet: the coarse clock gate lets a slow pulse that has begun finish after the close, while the level flop on the same close event needs a setup time, so a rising edge that arrives inside that window is counted but sampled low. The behavioural TDC reads the same phase as a saturated falling catch with the right count (-56 ps), and the loop with it (`make loop-hybrid`, 856 CPU s) stayed between +9.9 and -24.3 ps over the held cycles, `lock_error_ps` 24.3. Both causes are open: the level sample in `tdc_ctrl` must take the slow ring at the instant the coarse count closes, and an ACQ that does not overshoot from a preset off by one or two codes (for example the integrator preset from the drift over the ALIGN cycles, as GAIN does on a cold start).
