@@ -35,9 +35,9 @@ AFTER_STEP_CYCLES = 24
 TRACK_CHECK_CYCLES = 10
 LOCK_LIMIT = 20e-12
 BIAS_CYCLES = 4
-# The DCO's frequency creeps up by about 1.5e-3 over its first tens of ns while the bias nodes of
-# the tail mirror and the band switches settle. A preset read at 32 ns came out 13 to 34 codes
-# off, so presets are read after 80 ns and the reset is released then.
+# The DCO's frequency creeps up over its first tens of ns while the bias nodes of the tail mirror
+# and the band switches settle (flat within 0.05 MHz from 48 ns on at tt), so presets are read
+# at 80 ns and the reset is released then.
 RELEASE = 80e-9
 CODE_SPAN = 32          # fine codes between the two preset runs
 FINE_GAIN_GUESS = 0.35e6
@@ -62,10 +62,6 @@ def bus(name, width):
 PORTS = (["ref", "bias_pd"] + bus("band", 6) + bus("fine", 7) + ["swallow"] + bus("en_slow", 15)
          + bus("en_fast", 15) + ["tdc_mode", "tdc_rearm"] + bus("coarse", 10) + ["slow_level"]
          + bus("fine_count", 10) + ["edge", "sat", "done", "div_clk", "clk_out", "clk_outb", "vdd", "0"])
-
-
-def word_bits(prefix, width, word):
-    return {f"{prefix}{bit}": word >> bit & 1 for bit in range(width)}
 
 
 def reference(edges_at, vdd, stop):
@@ -236,7 +232,7 @@ def choose_band(corner, workdir):
 
 
 def settle_window(seconds):
-    """Set the start-up time: the in-place run and the reset release follow it."""
+    """Set the start-up time: the preset runs end and the reset is released there."""
     global RELEASE
     if not 24e-9 <= seconds <= 200e-9:
         raise SystemExit(f"loop_bench: --settle-ns {seconds * 1e9:g} lies outside 24 to 200 ns")
