@@ -20,7 +20,7 @@ BEHAVIOURAL = ROOT / "benches" / "behavioural"
 REF_PERIOD = 8e-9
 SLOW_PERIOD = 240e-12
 FINE_STEP = 7.5e-12
-LOCK_POINT = SLOW_PERIOD + 5.5 * FINE_STEP  # the logic's default offset
+LOCK_POINT = SLOW_PERIOD + 6.5 * FINE_STEP  # the logic's default offset
 LOCK_WINDOW = 20e-12
 HELD_CYCLES = 16
 STEP_CYCLES = 24
@@ -42,6 +42,7 @@ WARM_START = {
     "StepReset": "10'd120",
     "FineGainReset": "10'd179",
     "BiasCycles": "8",
+    "OffsetTrimReset": "16'sd0",   # the behavioural TDC has no static offset
 }
 
 

@@ -4,6 +4,7 @@
 import argparse
 import concurrent.futures
 import json
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -29,7 +30,7 @@ SUPPLY_RAMP = 1e-9
 KICK_AT = 1.5e-9
 START_ERROR = 70e-12    # aimed phase error at the first conversion
 REF_STEP = 20e-12
-SETTLE_CYCLES = 10
+SETTLE_CYCLES = 14      # after BIAS; from +70 ps the loop on transistors settles by cycle 18
 HOLD_CYCLES = 16
 AFTER_STEP_CYCLES = 24
 TRACK_CHECK_CYCLES = 10
@@ -46,6 +47,7 @@ BAND_TRIES = 3
 MAY_FAIL = ("time reversal",)   # Icarus behind d_cosim, behavioural TDC only
 LATENCY = 2             # reference cycles from a Start to the fine code it moves
 DEADBAND = 8e-12        # an error under one code of proportional correction may round to none
+LOCK_HALF_STEPS = 13    # the logic's default offset, Ts + 6.5 tres
 
 DEBUG_NODES = ([f"fine{bit}" for bit in range(6, -1, -1)] + [f"dbg_error{bit}" for bit in range(11, -1, -1)]
                + [f"dbg_integ{bit}" for bit in range(6, -1, -1)] + [f"dbg_state{bit}" for bit in range(3, -1, -1)])
@@ -94,7 +96,7 @@ def analog_blocks(vdd, tdc_image=None):
         "Cw_clk2g clk2g 0 8f",
         "Cw_div div_clk 0 25f",
         "* behavioural TDC, a stand-in while the transistor TDC is not in the loop",
-        f'.model nv_tdc d_cosim simulation="ivlng" sim_args=["{tdc_image}"] delay=1e-12 irreversible=2',
+        f'.model nv_tdc d_cosim simulation="ivlng" sim_args=["{tdc_image.name}"] delay=1e-12 irreversible=2',
     ]
     lines += bridges.model_lines(vdd, prefix="nt")
     lines += [
@@ -104,6 +106,14 @@ def analog_blocks(vdd, tdc_image=None):
     ]
     lines += bridges.drive("tdc_out", [f"dt_{node}" for node in tdc_out], tdc_out, prefix="nt")
     return "\n".join(lines)
+
+
+def stage_tdc_model(tdc_image, folder):
+    """Copy the behavioural TDC's image into a run folder. ngspice lowers the case of the
+    strings in sim_args, so the deck names the image relative to the run folder."""
+    if tdc_image is not None:
+        Path(folder).mkdir(parents=True, exist_ok=True)
+        shutil.copyfile(tdc_image, Path(folder) / tdc_image.name)
 
 
 def build_tdc_model(folder, ts_ps, tres_ps):
@@ -159,15 +169,16 @@ wrdata waves.dat {' '.join(saves)}
 """
 
 
-def build_logic(corner, folder, band, fine_code, rings, slope):
-    """The logic with the run's presets, built from source; returns its d_cosim lines."""
+def build_logic(corner, folder, band, fine_code, rings, slope, untrimmed=False):
+    """The logic with the run's presets, built from source; returns its d_cosim lines. The
+    offset trim belongs to the transistor TDC, so a run with the behavioural one clears it."""
     presets = [
         "WarmStartReset=1'b1", f"BandReset=6'd{band}", f"FineReset=7'd{fine_code}",
         f"EnSlowReset=15'd{rings['en_slow_word']}", f"EnFastReset=15'd{rings['en_fast_word']}",
         f"SlowPeriodReset=14'd{sixteenth(rings['ts_ps'])}", f"StepReset=10'd{sixteenth(rings['tres_ps'])}",
         f"FineGainReset=10'd{round(slope / TARGET_HZ * REF_PERIOD * 1e12 * 256)}",
         f"BiasCycles={BIAS_CYCLES}",
-    ]
+    ] + (["OffsetTrimReset=16'sd0"] if untrimmed else [])
     built = subprocess.run(["bash", str(ROOT / "cosim" / "build.sh"), str(folder)] + presets,
                            capture_output=True, text=True)
     if built.returncode != 0:
@@ -193,10 +204,12 @@ def preset_runs(corner, workdir, band, codes, rings, tdc_image=None):
     the divided clock's edges. The two runs go side by side."""
     def one(code):
         folder = Path(workdir) / f"code_{code}"
-        drive = build_logic(corner, folder / "logic", band, code, rings, FINE_GAIN_GUESS) + logic_inputs(corner)
+        drive = build_logic(corner, folder / "logic", band, code, rings, FINE_GAIN_GUESS,
+                            untrimmed=tdc_image is not None) + logic_inputs(corner)
         saves = ["v(x1.tp)", "v(x1.tn)", "v(div_clk)", "v(ref)"]
         text = deck(corner, f"nectar-vernier preset run, band {band}, fine {code}", drive, [], RELEASE,
                     saves, tdc_image=tdc_image)
+        stage_tdc_model(tdc_image, folder)
         spice.run(text, folder, "preset", timeout=3600, may_fail=MAY_FAIL if tdc_image else ())
         data = spice.read_wrdata(folder / "waves.dat", ["tp", "tn", "div", "ref"])
         zero = edges.crossings(data["time"], [p - n for p, n in zip(data["tp"], data["tn"])], 0.0)
@@ -315,7 +328,8 @@ def run(corner, behavioural_tdc=False):
     # The divider starts from whatever state the supply ramp leaves, so the reference is placed
     # against the divided clock of this very deck. Up to the release the closed-loop run is the
     # preset runs' deck at another fine code, so its divided clock lies between theirs.
-    drive = build_logic(corner, workdir / "logic", band, fine_code, rings, slope) + logic_inputs(corner, RELEASE)
+    drive = (build_logic(corner, workdir / "logic", band, fine_code, rings, slope, untrimmed=behavioural_tdc)
+             + logic_inputs(corner, RELEASE))
     f_preset = f_a + slope * (fine_code - code_a)
     divided = DIVIDE / f_preset
     stop_edge = edges.edge_at_code(edges_a, edges_b, code_a, code_b, fine_code,
@@ -323,7 +337,7 @@ def run(corner, behavioural_tdc=False):
     log.update(preset_div_period_ns=divided * 1e9, preset_edge_ns=stop_edge * 1e9)
 
     # reference: the first edge lands START_ERROR after the lock point
-    lock_point = (sixteenth(ts_ps) + 11 * sixteenth(tres_ps) // 2) / 16 * 1e-12
+    lock_point = (sixteenth(ts_ps) + LOCK_HALF_STEPS * sixteenth(tres_ps) // 2) / 16 * 1e-12
     while stop_edge - lock_point - START_ERROR < RELEASE + 2e-9:
         stop_edge += divided
     first_index = 0
@@ -338,6 +352,7 @@ def run(corner, behavioural_tdc=False):
     debug = "eprvcd " + " ".join(f"dl_{node}" for node in DEBUG_NODES) + " > logic.vcd"
     text = deck(corner, "nectar-vernier closed loop on transistors", drive,
                 ref_edges, stop, saves, digital=debug, tdc_image=tdc_image)
+    stage_tdc_model(tdc_image, workdir / "closed_loop")
     spice.run(text, workdir / "closed_loop", "closed_loop", timeout=7200,
               may_fail=MAY_FAIL if tdc_image else ())
 

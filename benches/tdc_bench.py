@@ -3,6 +3,7 @@
 
 import argparse
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -20,7 +21,7 @@ FIRST_START = 1e-9
 EDGE = 30e-12
 BRIDGE_OHMS = 1000
 LOAD = "5f"
-LOCK_FINE = 5.5
+LOCK_FINE = 6.5
 NEAR_SHARE = 0.25
 FINE_CAP = 12
 WINDOW = 4.5e-9
@@ -177,10 +178,11 @@ def ring_periods(corner, words):
 
 def sweep_delays(ts, tres):
     """Stop delays through the rising-catch window around the lock point, with one saturated
-    conversion on each side. A conversion costs about 25 CPU seconds, so the 1 ps sweep is left
-    to longer runs."""
+    conversion on each side. The rising catch gives counts 4 to 12 at tt, which the lock point
+    sits in the middle of once the offset is trimmed. A conversion costs about 25 CPU seconds, so the
+    1 ps sweep is left to longer runs."""
     lock = ts + LOCK_FINE * tres
-    steps = (-7, -4, -2.5, -1, 0, 1, 2.5, 4, 7.5)
+    steps = (-7, -3.5, -2, -1, 0, 1, 2, 3.5, 6.5)
     return lock, [lock + tres * step for step in steps]
 
 
@@ -281,6 +283,19 @@ def decode(result, ts, tres):
     return coarse * ts + (0 if rising else ts / 2) + residue
 
 
+def offset_trim(source=ROOT / "rtl" / "pll_logic.sv"):
+    """The reset value of the logic's offset trim, in seconds."""
+    try:
+        text = Path(source).read_text()
+    except OSError as exc:
+        raise BenchError(f"cannot read the offset trim: {exc}") from exc
+    found = re.search(r"OffsetTrimReset\s*=\s*(-?)\s*16'sd(\d+)", text)
+    if found is None:
+        raise BenchError(f"{source} gives no OffsetTrimReset of the form 16'sdN")
+    value = int(found.group(2)) * (-1 if found.group(1) else 1)
+    return value / 16 * 1e-12
+
+
 def figures(results, ts, tres, lock):
     valid = [item for item in results if not item["sat"] and item["fine"] < FINE_CAP]
     if len(valid) < 5:
@@ -296,15 +311,17 @@ def figures(results, ts, tres, lock):
         raise BenchError("the fine code does not grow with the Stop delay")
     fine_step = 1 / fit[0]
 
-    # The trim removes the mean decode error over the sweep, so what remains is the local error at lock.
     error = decoded - applied
-    trim = float(np.mean(error))
-    spread = float(np.max(np.abs(error - trim)))
+    spread = float(np.max(np.abs(error - np.mean(error))))
     if spread > 1.5 * tres:
         raise BenchError(f"decode error strays {spread * 1e12:.1f} ps from its mean")
+
+    # static offset at the lock point, less the logic's trim, which holds at every corner
     near = np.abs(applied - lock) <= 1.01 * tres
-    offset = float(np.mean(error[near])) - trim
+    if not near.any():
+        raise BenchError("no unsaturated conversion within a step of the lock point")
     raw = float(np.mean(error[near]))
+    offset = raw - offset_trim()
 
     high = [item for item in results if item["delay"] > lock + 6 * tres]
     low = [item for item in results if item["delay"] < lock - 6 * tres]

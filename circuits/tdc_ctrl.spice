@@ -1,4 +1,5 @@
-* tdc_ctrl: TSPC Start and Stop flops, latch-based ring clock gates, fine cap at 12, done toggle, self-timed re-arm
+* tdc_ctrl: TSPC Start and Stop flops, latch-based ring clock gates, set-only slow-level latch on the gated clock,
+* fine cap at 12, done toggle, self-timed re-arm
 .subckt tdc_ctrl start stop mode rearm slow fast detect fine3 fine0 run_slow run_fast arm
 + coarse_clk fine_clk clr slow_level sat done vdd vss
 
@@ -148,7 +149,8 @@ XMNE_5 finish end_b vss vss sg13_lv_nmos w=0.15u l=0.13u
 * The rings reach their first rising edge a little more than one period after start, and the
 * slow edges reach the coarse gate through the restoring inverters. The coarse count therefore
 * closes a few gate delays after Stop, so that it always closes late and never early. The slow
-* level is sampled by the same event, which lets the decode spot a rising edge in between.
+* level latch watches the gated clock from the same event, which lets the decode spot a rising
+* edge in between.
 XMPDC0 dc0 p_s vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 XMNDC0 dc0 p_s vss vss sg13_lv_nmos w=0.15u l=0.13u
 XMPDC1 dc1 dc0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
@@ -185,8 +187,8 @@ XMNFR_2 fast_r fast_b vss vss sg13_lv_nmos w=0.8u l=0.13u
 * coarse clock gate
 * The p-stage latch passes a closing enable only while the ring output is low, so a Stop during the
 * high phase lets the pulse finish. Opening happens with the ring at rest.
-XMPGS_1 gs_x1 count_c vdd vdd sg13_lv_pmos w=0.4u l=0.13u
-XMPGS_2 gs_x slow_r gs_x1 vdd sg13_lv_pmos w=0.4u l=0.13u
+XMPGS_1 gs_x1 count_c vdd vdd sg13_lv_pmos w=0.8u l=0.13u $ decides within a gate delay of the close
+XMPGS_2 gs_x slow_r gs_x1 vdd sg13_lv_pmos w=0.8u l=0.13u
 XMNGS_1 gs_x count_c vss vss sg13_lv_nmos w=0.2u l=0.13u
 XMPGS_I gs_xn gs_x vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 XMNGS_I gs_xn gs_x vss vss sg13_lv_nmos w=0.15u l=0.13u
@@ -210,21 +212,24 @@ XMNGF_3B gf_3_n gf_xn vss vss sg13_lv_nmos w=1.6u l=0.13u
 XMPGF_4 fine_clk gf_nd vdd vdd sg13_lv_pmos w=2.4u l=0.13u $ counter and three flops
 XMNGF_4 fine_clk gf_nd vss vss sg13_lv_nmos w=1.6u l=0.13u
 
-* slow level when the coarse count closes
-XMPL_1 l_x slow_r vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-XMPL_2 l_a count_c_b l_x vdd sg13_lv_pmos w=0.3u l=0.13u
-XMNL_1 l_a slow_r vss vss sg13_lv_nmos w=0.15u l=0.13u
-XMPL_3 l_b count_c_b vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-XMNL_2 l_b l_a l_y vss sg13_lv_nmos w=0.6u l=0.13u
-XMNL_3 l_y count_c_b vss vss sg13_lv_nmos w=0.6u l=0.13u
-XMPL_4 l_s l_b vdd vdd sg13_lv_pmos w=0.4u l=0.13u
-XMNL_4 l_s count_c_b l_z vss sg13_lv_nmos w=0.4u l=0.13u
-XMNL_5 l_z l_b vss vss sg13_lv_nmos w=0.4u l=0.13u
-XMPL_Q slow_level l_s vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-XMNL_Q slow_level l_s vss vss sg13_lv_nmos w=0.3u l=0.13u
+* slow level as the coarse count saw it
+* A set-only latch, cleared with the counters, records a coarse clock pulse while the count is
+* closing. The gate lets a pulse that has begun finish, and it can still pass an edge that
+* reaches it just after the close, so the level is taken from the gated clock itself rather
+* than sampled from the ring: it is high exactly when the count holds a rising edge that came at
+* or after the close. A flop sampling the ring at the close once read low while the gate let
+* such an edge through.
+XMPL_R lv_b clr_b vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ clear, beats the weak keeper
+XMNL_1 lv_b count_c_b l_n vss sg13_lv_nmos w=0.8u l=0.13u $ set stack, beats the weak keeper
+XMNL_2 l_n coarse_clk vss vss sg13_lv_nmos w=0.8u l=0.13u
+XMPL_Q slow_level lv_b vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ drives the port
+XMNL_Q slow_level lv_b vss vss sg13_lv_nmos w=0.3u l=0.13u
+XMPL_K lv_b slow_level vdd vdd sg13_lv_pmos w=0.15u l=0.5u $ weak keeper
+XMNL_K lv_b slow_level vss vss sg13_lv_nmos w=0.15u l=0.5u
 
 * done delay, rising edge only
-* The delay lets the fine count and the flags settle before done toggles.
+* The delay lets the fine count and the flags settle before done toggles. A count of 8 once
+* settled 160 ps after a four-stage delay, so the chain has six.
 XMPDA0 da0 finish vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 XMNDA0 da0 finish vss vss sg13_lv_nmos w=0.15u l=0.13u
 XMPDA1 da1 da0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
@@ -233,10 +238,14 @@ XMPDA2 da2 da1 vdd vdd sg13_lv_pmos w=0.3u l=0.5u $ long channel for delay
 XMNDA2 da2 da1 vss vss sg13_lv_nmos w=0.15u l=0.5u
 XMPDA3 da3 da2 vdd vdd sg13_lv_pmos w=0.3u l=0.5u
 XMNDA3 da3 da2 vss vss sg13_lv_nmos w=0.15u l=0.5u
+XMPDA4 da4 da3 vdd vdd sg13_lv_pmos w=0.3u l=0.5u $ count 8 ripples through four bits
+XMNDA4 da4 da3 vss vss sg13_lv_nmos w=0.15u l=0.5u
+XMPDA5 da5 da4 vdd vdd sg13_lv_pmos w=0.3u l=0.5u
+XMNDA5 da5 da4 vss vss sg13_lv_nmos w=0.15u l=0.5u
 XMPDA_NA dclk_b finish vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-XMPDA_NB dclk_b da3 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+XMPDA_NB dclk_b da5 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 XMNDA_NA dclk_b finish da_n_n vss sg13_lv_nmos w=0.3u l=0.13u
-XMNDA_NB da_n_n da3 vss vss sg13_lv_nmos w=0.3u l=0.13u
+XMNDA_NB da_n_n da5 vss vss sg13_lv_nmos w=0.3u l=0.13u
 XMPDA_O dclk dclk_b vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 XMNDA_O dclk dclk_b vss vss sg13_lv_nmos w=0.3u l=0.13u
 

@@ -23,8 +23,8 @@ show the case is not built, and the case stands in ``signoff/pending``.
        at Nf = 10, a result 150 ps off and a negative slope around the lock point.
      - critical
      - Decode ``Nc*Ts + Nf*tres`` for a rising catch and ``+ Ts/2`` for a falling one. Lock with
-       Stop six steps after a slow rising edge.
-     - RTL test ``tb_decode`` (slope +1 within 5 % over two slow periods, Nf = 6 at the lock
+       Stop 6.5 steps after a slow rising edge, with the TDC's static offset trimmed.
+     - RTL test ``tb_decode`` (slope +1 within 5 % over two slow periods, Nf = 7 at the lock
        delay, Start and Stop swapped). TDC bench Start-Stop sweep on transistors at tt.
    * - DR-2
      - With the fine window capped at 12 counts, errors just outside the window on either side both
@@ -40,9 +40,10 @@ show the case is not built, and the case stands in ``signoff/pending``.
      - The slow ring's level at Stop is returned with the counts, and the decode corrects a
        count that disagrees with the polarity of the caught edge.
      - RTL test ``tb_decode`` (both near-coincident edges). TDC bench sweep at ff: not
-       covered yet. A sweep of the transistor TDC at tt found the rising-edge case failing: from
-       33 to at least 55 ps below the lock point the count and the level disagree in a way the
-       decode cannot correct (design notes), not fixed yet.
+       covered yet. A sweep of the transistor TDC at tt found the rising-edge case failing, with
+       the count and the level disagreeing from 33 to at least 55 ps below the lock point. The
+       level is now taken from the gated coarse clock, and a 3 ps scratch sweep through that
+       edge at tt gives a consistent count and level (design notes).
    * - DR-4
      - With a three-cycle latency and the first gains, the closed-loop bandwidth was 4.75 MHz, and
        the fine gain's spread alone used the whole +-30 % window.
@@ -98,7 +99,8 @@ show the case is not built, and the case stands in ``signoff/pending``.
        about 34 codes off (read while the DCO still crept), then 24 cycles near -145 ps.
      - critical
      - Outside the fine window the integrator moves by one Ki step of a six-count (45 ps at tt)
-       error with the error's sign. GAIN takes each drift between unsaturated readings at codes
+       error with the error's sign, once the error has stayed outside for six results, so that a
+       phase error the proportional term pulls in does not wind the integrator up. GAIN takes each drift between unsaturated readings at codes
        either side of the band code. The loop bench takes its preset from the closed-loop deck
        itself after 80 ns of settling.
      - RTL test ``tb_loop`` (presets 34 and 60 codes off, both signs, started in the saturated
@@ -121,7 +123,7 @@ show the case is not built, and the case stands in ``signoff/pending``.
      - With zero error in the middle of a TDC bin and an integer fine code, the locked phase
        wanders across the whole bin in a slow limit cycle of about 2 ps rms.
      - major
-     - Zero error sits on a code boundary (the default offset is Ts + 5.5 tres), so the error is
+     - Zero error sits on a code boundary (the default offset is Ts + 6.5 tres), so the error is
        never read as zero and the code dithers by one step.
      - RTL test ``tb_decode`` (the default offset, and one count early reads -tres/2). The
        quantised-model wander in the jitter budget: not covered yet.

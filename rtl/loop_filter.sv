@@ -5,7 +5,8 @@
 // fractional bits clamped to the fine range, and the fine code is the rounded
 // integrator plus (Kp + Ki) times the error, so a positive error (divided clock
 // late) raises the code and with it the frequency. Outside the fine window the
-// integrator only takes the sign of the error, one Ki step of a 6 tres error.
+// integrator only takes the sign of the error, one Ki step of a 6 tres error,
+// once the error has stayed outside for six results.
 module loop_filter
   import pll_pkg::*;
 (
@@ -63,12 +64,33 @@ module loop_filter
 
   // Sign step outside the fine window
   // A saturated or far reading says little about the size of the error, so
-  // the integrator moves by a fixed step of the error's sign. The step is the
-  // Ki term of six fine counts (45 ps at tt), doubled with the gains in ACQ.
+  // the integrator moves by a fixed step of the error's sign, the Ki term of six
+  // fine counts (45 ps at tt), doubled with the gains in ACQ. A phase error with the frequency
+  // right is pulled inside the window by the proportional term within a few
+  // cycles, and integrating it then only winds the integrator up, which took
+  // tens of cycles to unwind. So the steps begin once the error has stayed
+  // outside the window for OutsideWait results, which only a frequency error
+  // does.
+  localparam int unsigned OutsideWait = 6;
+
+  logic [2:0] outside_q;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      outside_q <= '0;
+    end else if (preset || !sign_only) begin
+      outside_q <= '0;
+    end else if (run && error_valid && outside_q != 3'(OutsideWait)) begin
+      outside_q <= outside_q + 3'd1;
+    end
+  end
+
   assign sign_step     = (($signed(SumWidth'(integral_terms[TermFine])) <<< 2)
                          + ($signed(SumWidth'(integral_terms[TermFine])) <<< 1)) <<< acquire;
-  assign integral_used = !sign_only ? integral_step
-                       : integral_step < 0 ? -sign_step : sign_step;
+  assign integral_used = !sign_only                   ? integral_step
+                       : outside_q != 3'(OutsideWait) ? '0
+                       : integral_step < 0            ? -sign_step
+                                                      : sign_step;
 
   // Integrator, clamped to the fine range
   assign integrator_sum = $signed({17'd0, integrator_q}) + integral_used;

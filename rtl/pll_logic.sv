@@ -12,7 +12,8 @@ module pll_logic
   parameter logic [13:0] SlowPeriodReset   = 14'd3840,
   parameter logic [9:0]  StepReset         = 10'd120,
   parameter logic [9:0]  FineGainReset     = 10'd179,
-  parameter logic [15:0] OffsetReset       = 16'd4560,
+  parameter logic [15:0] OffsetReset       = 16'd4680,
+  parameter logic signed [15:0] OffsetTrimReset = 16'sd172,  // static offset of the TDC at tt, 10.75 ps
   parameter int unsigned BiasCycles        = 64,
   parameter int unsigned AlignSkip         = 3,
   parameter int unsigned KpTrack           = 8520,
@@ -68,6 +69,7 @@ module pll_logic
   logic [StepWidth-1:0] step_stored;
   logic [9:0]           fine_gain_stored;
   logic [15:0]          offset_stored;
+  logic signed [15:0]   offset_trim;
 
   pll_state_e           state;
   // The three lowest integrator bits are not read back
@@ -93,7 +95,8 @@ module pll_logic
     .SlowPeriodReset  (SlowPeriodReset),
     .StepReset        (StepReset),
     .FineGainReset    (FineGainReset),
-    .OffsetReset      (OffsetReset)
+    .OffsetReset      (OffsetReset),
+    .OffsetTrimReset  (OffsetTrimReset)
   ) u_regs (
     .rst_n           (rst_n),
     .sclk            (sclk),
@@ -111,6 +114,7 @@ module pll_logic
     .step            (step_stored),
     .fine_gain       (fine_gain_stored),
     .offset          (offset_stored),
+    .offset_trim     (offset_trim),
     .lock            (lock),
     .cal_fail        (cal_fail),
     .state           (state),
@@ -165,6 +169,7 @@ module pll_logic
     .near_count   (near_count),
     .offset_manual(offset_manual),
     .offset_value (offset_stored),
+    .offset_trim  (offset_trim),
     .offset       (offset),
     .coarse_used  (coarse_used),
     .fine_used    (fine_used),

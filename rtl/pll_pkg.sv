@@ -20,6 +20,9 @@ package pll_pkg;
 
   localparam int signed RefPeriod = 8000 * 16;
 
+  // Default lock point Ts + 6.5 tres, in half fine steps past Ts
+  localparam int unsigned LockHalfSteps = 13;
+
   // Loop coefficients, each a gain times one term of the phase error, in 2^-12 code
   localparam int unsigned CoefWidth = 26;
   localparam int unsigned Terms     = 6;

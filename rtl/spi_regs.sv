@@ -15,7 +15,8 @@ module spi_regs
   parameter logic [13:0] SlowPeriodReset   = 14'd3840,
   parameter logic [9:0]  StepReset         = 10'd120,
   parameter logic [9:0]  FineGainReset     = 10'd179,
-  parameter logic [15:0] OffsetReset       = 16'd4560
+  parameter logic [15:0] OffsetReset       = 16'd4680,
+  parameter logic signed [15:0] OffsetTrimReset = 16'sd172
 ) (
   input  logic                 rst_n,
   input  logic                 sclk,
@@ -34,6 +35,7 @@ module spi_regs
   output logic [StepWidth-1:0] step,
   output logic [9:0]           fine_gain,
   output logic [15:0]          offset,
+  output logic signed [15:0]   offset_trim,
 
   input  logic                 lock,
   input  logic                 cal_fail,
@@ -59,6 +61,7 @@ module spi_regs
   localparam logic [6:0] AddrStep       = 7'h06;
   localparam logic [6:0] AddrFineGain   = 7'h07;
   localparam logic [6:0] AddrOffset     = 7'h08;
+  localparam logic [6:0] AddrOffsetTrim = 7'h09;
   localparam logic [6:0] AddrStatus     = 7'h10;
   localparam logic [6:0] AddrCodes      = 7'h11;
   localparam logic [6:0] AddrEnSlowUsed = 7'h12;
@@ -86,6 +89,7 @@ module spi_regs
   logic [StepWidth-1:0] step_q;
   logic [9:0]  fine_gain_q;
   logic [15:0] offset_q;
+  logic signed [15:0] offset_trim_q;
 
   // Frame start
   // A falling cs_n toggles frame_q, and the first sclk edge that sees the toggle
@@ -134,6 +138,7 @@ module spi_regs
       step_q          <= StepReset;
       fine_gain_q     <= FineGainReset;
       offset_q        <= OffsetReset;
+      offset_trim_q   <= OffsetTrimReset;
     end else if (write && !cs_n) begin
       case (address)
         AddrControl:    {offset_manual_q, warm_start_q, bias_pd_q} <= word[2:0];
@@ -145,6 +150,7 @@ module spi_regs
         AddrStep:       step_q        <= word[StepWidth-1:0];
         AddrFineGain:   fine_gain_q   <= word[9:0];
         AddrOffset:     offset_q      <= word[15:0];
+        AddrOffsetTrim: offset_trim_q <= word[15:0];
         default: ;
       endcase
     end
@@ -164,6 +170,7 @@ module spi_regs
       AddrStep:       read_data = 16'(step_q);
       AddrFineGain:   read_data = 16'(fine_gain_q);
       AddrOffset:     read_data = offset_q;
+      AddrOffsetTrim: read_data = offset_trim_q;
       AddrStatus:     read_data = {9'd0, state, 2'd0, cal_fail, lock};
       AddrCodes:      read_data = {1'b0, fine_used, 2'd0, band_used};
       AddrEnSlowUsed: read_data = {1'b0, en_slow_used};
@@ -200,5 +207,6 @@ module spi_regs
   assign step          = step_q;
   assign fine_gain     = fine_gain_q;
   assign offset        = offset_q;
+  assign offset_trim   = offset_trim_q;
 
 endmodule

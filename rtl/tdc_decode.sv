@@ -21,6 +21,7 @@ module tdc_decode
   input  logic [3:0]                     near_count,
   input  logic                           offset_manual,
   input  logic [15:0]                    offset_value,
+  input  logic signed [15:0]             offset_trim,
   output logic [15:0]                    offset,
   output logic [6:0]                     coarse_used,
   output logic [3:0]                     fine_used,
@@ -37,13 +38,23 @@ module tdc_decode
   logic                       near_caught;
   logic [IntervalWidth-1:0]   coarse_time, interval;
   logic signed [22:0]         difference, wrapped;
+  logic [15:0]                lock_offset;
+  logic signed [17:0]         trimmed;
 
-  // Default lock point Ts + 5.5 tres
-  // The lock point sits half a step inside the Nf = 6 bin, so the error never
+  // Default lock point Ts + 6.5 tres, trimmed
+  // The lock point sits half a step inside the Nf = 7 bin, so the error never
   // decodes to zero in lock and the fine code dithers by one step instead of
-  // wandering across the whole bin.
+  // wandering across the whole bin. The trim takes out the TDC's static offset,
+  // about 1.4 steps at tt, which puts the lock in the middle of the 4 to 12
+  // counts that the transistor TDC's rising catch gives. A manual offset gets
+  // no trim. The sum stays below 2^16 for any Ts and tres the registers hold,
+  // so only the floor is clamped.
+  assign lock_offset = 16'(slow_period) + 16'((LockHalfSteps * step) >> 1);
+  assign trimmed     = $signed({2'b00, lock_offset}) + $signed({{2{offset_trim[15]}}, offset_trim});
+
   assign offset = offset_manual ? offset_value
-                                : 16'(slow_period + ((11 * step) >> 1));
+                : trimmed < 0   ? '0
+                                : 16'(trimmed);
 
   // Counts
   assign coarse_sat = coarse > 10'(MaxCoarse) ? 6'(MaxCoarse) : coarse[5:0];

@@ -248,3 +248,17 @@ def test_edge_at_code_rejects_unpaired_and_bad_runs():
         edges.edge_at_code([16e-9, 8e-9], [8e-9, 16e-9], 40, 72, 50, 8e-9, 1e-9)
     with pytest.raises(edges.EdgeError):
         edges.edge_at_code([0.5e-9, 8e-9, 16e-9], [8e-9, 16e-9], 40, 72, 50, 16e-9, 1e-9)
+
+
+def test_offset_trim_read_from_the_logic(tmp_path):
+    sys.path.insert(0, str(ROOT / "benches"))
+    import tdc_bench
+    assert tdc_bench.offset_trim() == pytest.approx(10.75 * PS)
+    source = tmp_path / "logic.sv"
+    source.write_text("  parameter logic signed [15:0] OffsetTrimReset = -16'sd37,\n")
+    assert tdc_bench.offset_trim(source) == pytest.approx(-2.3125 * PS)
+    source.write_text("  parameter logic signed [15:0] OffsetTrim = 16'sd37,\n")
+    with pytest.raises(tdc_bench.BenchError, match="no OffsetTrimReset"):
+        tdc_bench.offset_trim(source)
+    with pytest.raises(tdc_bench.BenchError, match="cannot read"):
+        tdc_bench.offset_trim(tmp_path / "missing.sv")

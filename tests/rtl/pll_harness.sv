@@ -29,7 +29,8 @@ module pll_harness #(
     .StepReset      (10'($rtoi(StepPs * 16.0))),
     .FineGainReset  (FineGainCode),
     .OffsetManualReset(OffsetOnBin),
-    .OffsetReset    (16'($rtoi((SlowPeriodPs + 6.0 * StepPs) * 16.0))),
+    .OffsetReset    (16'($rtoi((SlowPeriodPs + 7.0 * StepPs) * 16.0))),
+    .OffsetTrimReset(16'sd0),
     .BiasCycles     (4),
     .AlignSkip      (AlignSkip)
   ) dut (
@@ -76,7 +77,7 @@ module pll_harness #(
   endfunction
 
   function automatic real lock_point();
-    return OffsetOnBin ? SlowPeriodPs + 6.0 * StepPs : SlowPeriodPs + 5.5 * StepPs;
+    return OffsetOnBin ? SlowPeriodPs + 7.0 * StepPs : SlowPeriodPs + 6.5 * StepPs;
   endfunction
 
   initial begin

@@ -19,8 +19,10 @@ module tb_cold;
   int passed = 0;
   int failed = 0;
 
+  // the ideal TDC model has no static offset to trim
   pll_logic #(
-    .BiasCycles(8)
+    .BiasCycles     (8),
+    .OffsetTrimReset(16'sd0)
   ) dut (
     .div_clk   (div_clk),
     .rst_n     (rst_n),

@@ -11,6 +11,7 @@ module tb_decode;
   logic [StepWidth-1:0]         step;
   logic                         offset_manual;
   logic [15:0]                  offset_value, offset;
+  logic signed [15:0]           offset_trim;
   logic [3:0]                   near_count;
   logic [6:0]                   coarse_used;
   logic [3:0]                   fine_used;
@@ -30,6 +31,7 @@ module tb_decode;
     .near_count   (near_count),
     .offset_manual(offset_manual),
     .offset_value (offset_value),
+    .offset_trim  (offset_trim),
     .offset       (offset),
     .coarse_used  (coarse_used),
     .fine_used    (fine_used),
@@ -82,47 +84,67 @@ module tb_decode;
   initial begin
     offset_manual = 1'b0;
     offset_value  = '0;
+    offset_trim   = '0;
 
     // Known answers at tt
     slow_period = 14'd3840;
     step        = 10'd120;
-    coarse = 10'd1; fine_count = 10'd6; rising = 1'b1; saturated = 1'b0; slow_level = 1'b1;
+    coarse = 10'd1; fine_count = 10'd7; rising = 1'b1; saturated = 1'b0; slow_level = 1'b1;
     #1;
-    check(offset == 16'd4500, "default offset is Ts + 5.5 tres");
+    check(offset == 16'd4620, $sformatf("default offset is Ts + 6.5 tres, %0d", offset));
     check(error == 18'sd60, $sformatf("lock point error %0d", error));
-    fine_count = 10'd5; #1;
+    fine_count = 10'd6; #1;
     check(error == -18'sd60, $sformatf("one count early reads -tres/2, %0d", error));
-    fine_count = 10'd10; #1;
-    check(error == 18'sd540, "rising catch, 4 counts late");
+    fine_count = 10'd12; #1;
+    check(error == 18'sd660, "rising catch, 5 counts late");
     coarse = 10'd0; fine_count = 10'd11; rising = 1'b0; slow_level = 1'b0; #1;
-    check(error == -18'sd1260, $sformatf("falling catch %0d", error));
+    check(error == -18'sd1380, $sformatf("falling catch %0d", error));
     offset_manual = 1'b1; offset_value = 16'd4000; coarse = 10'd1; fine_count = 10'd6;
     rising = 1'b1; slow_level = 1'b1; #1;
     check(error == 18'sd560, "programmed offset");
     offset_manual = 1'b0;
 
-    // Lock point is Nc = 1, Nf = 6
-    `MEASURE(281.0, 240.0, 7.5, 0.0)
-    check(result.coarse == 1 && result.fine_count == 6 && result.rising && !result.saturated,
+    // Offset trim
+    offset_trim = 16'sd160; #1;
+    check(offset == 16'd4780, $sformatf("10 ps trim gives offset %0d", offset));
+    check(error == 18'sd4560 - 18'sd4780, $sformatf("trimmed offset reaches the error, %0d", error));
+    offset_trim = -16'sd37; #1;
+    check(offset == 16'd4583, $sformatf("-2.3125 ps trim gives offset %0d", offset));
+    offset_manual = 1'b1; #1;
+    check(offset == 16'd4000 && error == 18'sd560, $sformatf("trim leaves a manual offset alone, %0d", offset));
+    offset_manual = 1'b0;
+    offset_trim = -16'sd4620; #1;
+    check(offset == 16'd0, $sformatf("trim down to zero gives %0d", offset));
+    offset_trim = -16'sd4621; #1;
+    check(offset == 16'd0, $sformatf("trim past zero clamps, %0d", offset));
+    offset_trim = -16'sd32768; #1;
+    check(offset == 16'd0, $sformatf("most negative trim clamps, %0d", offset));
+    slow_period = 14'h3FFF; step = 10'h3FF; offset_trim = 16'sd32767; #1;
+    check(offset == 16'd55799, $sformatf("largest Ts, tres and trim give %0d", offset));
+    slow_period = 14'd3840; step = 10'd120; offset_trim = '0;
+
+    // Lock point is Nc = 1, Nf = 7
+    `MEASURE(288.5, 240.0, 7.5, 0.0)
+    check(result.coarse == 1 && result.fine_count == 7 && result.rising && !result.saturated,
           $sformatf("lock point counts %0d %0d", result.coarse, result.fine_count));
     check($abs(decoded) < 7.5, $sformatf("lock point error %0.2f ps", decoded));
 
     // Stop early and late, and Start and Stop swapped
-    `MEASURE(285.0 - 100.0, 240.0, 7.5, 0.0)
-    check(decoded >= -96.25 && decoded <= -88.75, $sformatf("Stop 100 ps early gives %0.1f ps", decoded));
-    `MEASURE(285.0 + 100.0, 240.0, 7.5, 0.0)
-    check(decoded >= 103.75 && decoded <= 111.25, $sformatf("Stop 100 ps late gives %0.1f ps", decoded));
+    `MEASURE(300.0 - 100.0, 240.0, 7.5, 0.0)
+    check(decoded >= -88.75 && decoded <= -81.25, $sformatf("Stop 100 ps early gives %0.1f ps", decoded));
+    `MEASURE(300.0 + 100.0, 240.0, 7.5, 0.0)
+    check(decoded >= 111.25 && decoded <= 118.75, $sformatf("Stop 100 ps late gives %0.1f ps", decoded));
     `MEASURE(8000.0 - 500.0, 240.0, 7.5, 0.0)
-    check(decoded >= -781.25 && decoded <= -773.75, $sformatf("Stop 500 ps before Start gives %0.1f ps", decoded));
+    check(decoded >= -788.75 && decoded <= -781.25, $sformatf("Stop 500 ps before Start gives %0.1f ps", decoded));
     `MEASURE(3050.0, 240.0, 7.5, 0.0)
-    check(decoded >= 2768.75 && decoded <= 2776.25, $sformatf("Stop 3.05 ns after Start gives %0.1f ps", decoded));
+    check(decoded >= 2761.25 && decoded <= 2768.75, $sformatf("Stop 3.05 ns after Start gives %0.1f ps", decoded));
 
     // Slope and lock point over the corners
     for (int corner = 0; corner < 5; corner++) begin
       ts = sweep_ts[corner];
       tres = sweep_step[corner];
       sum_x = 0; sum_y = 0; sum_xx = 0; sum_xy = 0; points = 0; worst = 0;
-      lock_point = ts + 5.5 * tres;
+      lock_point = ts + 6.5 * tres;
       for (real dt = ts - 20.0; dt < 3.0 * ts - 20.0; dt += 1.0) begin
         `MEASURE(dt, ts, tres, 0.0)
         truth = dt - lock_point;
@@ -144,26 +166,29 @@ module tb_decode;
     end
 
     // Saturated results on both sides
-    for (real excursion = 46.0; excursion < 76.0; excursion += 4.0) begin
-      `MEASURE(285.0 + excursion, 240.0, 7.5, 0.0)
+    // A rising catch saturates from Ts + 12 tres to 1.5 Ts and a falling catch
+    // over the last Ts/2 - 12 tres before Ts. The two zones are not symmetric
+    // about the lock point, so each sweep runs through its zone.
+    for (real depth = 1.0; depth < 30.0; depth += 4.0) begin
+      `MEASURE(240.0 + 90.0 + depth, 240.0, 7.5, 0.0)
       check(result.saturated && result.rising && decoded >= 40.0,
-            $sformatf("late saturated at +%0.0f ps gives %0.1f ps", excursion, decoded));
-      `MEASURE(285.0 - excursion, 240.0, 7.5, 0.0)
+            $sformatf("late saturated, Stop at %0.0f ps, gives %0.1f ps", 330.0 + depth, decoded));
+      `MEASURE(240.0 - depth, 240.0, 7.5, 0.0)
       check(result.saturated && !result.rising && decoded <= -40.0,
-            $sformatf("early saturated at -%0.0f ps gives %0.1f ps", excursion, decoded));
+            $sformatf("early saturated, Stop at %0.0f ps, gives %0.1f ps", 240.0 - depth, decoded));
     end
-    for (real excursion = 46.0; excursion < 120.0; excursion += 8.0) begin
-      `MEASURE(330.0 + 45.0 + excursion, 330.0, 7.5, 0.0)
-      check(decoded > 0.0, $sformatf("ss late %0.0f ps gives %0.1f ps", excursion, decoded));
-      `MEASURE(330.0 + 45.0 - excursion, 330.0, 7.5, 0.0)
-      check(decoded < 0.0, $sformatf("ss early %0.0f ps gives %0.1f ps", excursion, decoded));
+    for (real depth = 1.0; depth < 75.0; depth += 8.0) begin
+      `MEASURE(330.0 + 90.0 + depth, 330.0, 7.5, 0.0)
+      check(result.saturated && decoded > 0.0, $sformatf("ss late, Stop at %0.0f ps, gives %0.1f ps", 420.0 + depth, decoded));
+      `MEASURE(330.0 - depth, 330.0, 7.5, 0.0)
+      check(result.saturated && decoded < 0.0, $sformatf("ss early, Stop at %0.0f ps, gives %0.1f ps", 330.0 - depth, decoded));
     end
 
     // Near-coincident edges with the count off by one
     for (int corner = 0; corner < 2; corner++) begin
       real ts;
       ts = corner == 0 ? 180.0 : 240.0;
-      lock_point = ts + 41.25;
+      lock_point = ts + 48.75;
       for (int skew_index = 0; skew_index < 7; skew_index++) begin
         real skew;
         skew = skew_index == 0 ? -10.0 : skew_index == 6 ? 10.0 : -3.0 + 1.5 * real'(skew_index - 1);
@@ -197,7 +222,7 @@ module tb_decode;
       real ts, wrapped_truth;
       int  wrong;
       ts = corner == 0 ? 180.0 : corner == 1 ? 240.0 : 330.0;
-      lock_point = ts + 41.25;
+      lock_point = ts + 48.75;
       wrong = 0;
       for (real dt = 0.5; dt < 8000.0; dt += 2.0) begin
         `MEASURE(dt, ts, 7.5, 0.0)
@@ -219,15 +244,15 @@ module tb_decode;
     slow_period = 14'd2880;
     step        = 10'd120;
     coarse = 10'd1; fine_count = 10'd12; rising = 1'b0; saturated = 1'b0; slow_level = 1'b1; #1;
-    check(error == (18'sd1440 + 18'sd1440) - 18'sd3540, $sformatf("falling catch, next rising edge counted: %0d", error));
+    check(error == (18'sd1440 + 18'sd1440) - 18'sd3660, $sformatf("falling catch, next rising edge counted: %0d", error));
     coarse = 10'd1; fine_count = 10'd2; rising = 1'b1; slow_level = 1'b0; #1;
-    check(error == (18'sd5760 + 18'sd240) - 18'sd3540, $sformatf("rising catch, caught edge missed: %0d", error));
+    check(error == (18'sd5760 + 18'sd240) - 18'sd3660, $sformatf("rising catch, caught edge missed: %0d", error));
     coarse = 10'd0; #1;
-    check(error == 18'sd240 - 18'sd3540, $sformatf("ring at rest before its first edge: %0d", error));
+    check(error == 18'sd240 - 18'sd3660, $sformatf("ring at rest before its first edge: %0d", error));
     coarse = 10'd1; fine_count = 10'd12; rising = 1'b1; saturated = 1'b1; slow_level = 1'b0; #1;
     check(error > 0, "late saturated past the falling edge stays positive");
     coarse = 10'd1; fine_count = 10'd2; rising = 1'b0; saturated = 1'b0; slow_level = 1'b1; #1;
-    check(error == (18'sd2880 + 18'sd1440 + 18'sd240) - 18'sd3540, "falling catch near its own edge keeps Nc");
+    check(error == (18'sd2880 + 18'sd1440 + 18'sd240) - 18'sd3660, "falling catch near its own edge keeps Nc");
 
     $display("%0d passed, %0d failed", passed, failed);
     if (failed != 0) $fatal(1);

@@ -84,7 +84,7 @@ module tb_regs;
     #1; \
   end
 
-  logic [15:0] value;
+  logic [15:0] value, offset_at_reset;
   pll_state_e  state_seen;
 
   initial begin
@@ -99,6 +99,20 @@ module tb_regs;
     `FRAME(1'b1, 7'h08, 16'hBEEF)
     `FRAME(1'b0, 7'h08, '0)
     check(value == 16'hBEEF, $sformatf("offset written and read back %h", value));
+
+    // Offset trim, signed
+    `FRAME(1'b0, 7'h09, '0)
+    check(value == 16'd172, $sformatf("offset trim reset value reads %h", value));
+    `FRAME(1'b0, 7'h16, '0)
+    offset_at_reset = value;
+    `FRAME(1'b1, 7'h09, 16'hFF60)
+    `FRAME(1'b0, 7'h09, '0)
+    check(value == 16'hFF60, $sformatf("offset trim written and read back %h", value));
+    `FRAME(1'b0, 7'h16, '0)
+    check(value == offset_at_reset - 16'd332,
+          $sformatf("offset in use moves from %0d to %0d as the trim goes from +10.75 to -10 ps",
+                    offset_at_reset, value));
+    check(dut.u_terms.offset_q == value, "loop terms take the trimmed offset");
     state_seen = dut.state;
     `FRAME(1'b0, 7'h10, '0)
     check(value[6:4] == 3'(state_seen) || value[6:4] == 3'(dut.state),

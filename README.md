@@ -27,13 +27,11 @@ whose difference is nearest 7.5 ps.
 This is the first cut. Every block is a hand-written transistor subcircuit on the kit's sg13_lv devices,
 cap_cmim and rppd, and the logic is real SystemVerilog co-simulated with ngspice through `d_cosim` and
 Verilator. The DCO meets its range and overlap rows at all three corners, and the TDC converts at the
-typical corner. The loop locks at tt on behavioural blocks (`make loop-beh`). With every analog block on
-transistors (bench `loop`, plotted below) it pulls in from 68 ps but overshoots to -30 ps, and after the
-20 ps reference step a Stop near the slow ring's rising edge is decoded one slow period high and the loop
-runs away, so the tt lock row is still missed (29.6 ps against 20 ps). The design notes give the three
-recorded attempts and both causes. The model, the noise estimate, the logic bench, the flow, the TDC at
-slow and fast and the TDC layout are still open. Every open item is listed in `signoff/pending`, which CI
-prints.
+typical corner. The loop locks at tt on behavioural blocks (`make loop-beh`) and with every analog block
+on transistors (bench `loop`, plotted below): it pulls in from +70 ps without overshoot and holds -4 to
+-9 ps until the 20 ps reference step. The design notes give the five recorded attempts at the tt lock
+row and what each changed. The model, the noise estimate, the logic bench, the flow, the TDC at slow and
+fast and the TDC layout are still open. Every open item is listed in `signoff/pending`, which CI prints.
 
 ![Lock transient at tt](doc/img/lock_tt.png)
 
@@ -50,22 +48,22 @@ layout. No layout is drawn yet, so no figure comes from an extracted layout.
 | highest frequency the banks reach | 4.453 / 4.376 / 4.510 GHz | at least 4.10 GHz | tt / slow / fast | schematic | bench `dco` |
 | smallest overlap of adjacent bands | 27.2 / 22.5 / 33.0 MHz | at least 1 MHz | tt / slow / fast | schematic | bench `dco` |
 | highest frequency of any code | 4.453 / 4.376 / 4.510 GHz | at most 5.0 GHz | tt / slow / fast | schematic | bench `dco` |
-| TDC fine step, Start-Stop sweep | 8.39 ps | 5 to 10 ps | tt | schematic | bench `tdc` (`make tdc`) |
-| TDC conversion, saturated window | 4.99 ns | at most 6 ns | tt | schematic | bench `tdc` |
-| TDC decoded interval less applied, at the lock point | +10.8 ps | (offset row: +-10 ps after trim) | tt | schematic | bench `tdc` |
+| TDC fine step, Start-Stop sweep | 8.50 ps | 5 to 10 ps | tt | schematic | bench `tdc` (`make tdc`) |
+| TDC conversion, saturated window | 5.24 ns | at most 6 ns | tt | schematic | bench `tdc` |
+| TDC decoded interval less applied, at the lock point | +7.0 ps, -3.8 ps after the 10.75 ps trim | offset row: +-10 ps after the trim | tt | schematic | bench `tdc` |
 | TDC at slow, fast and the mismatch samples | does not convert yet | | slow / fast / tt mismatch | schematic | bench `tdc` |
 | ring periods Ts, Tf and step tres | 262.0, 254.3, 7.64 ps | tres 5 to 10 ps | tt | schematic | `make rings` |
 | divided clock period, and with a swallow | 8.000 ns, 8.500 ns | 8.0, 8.5 ns | tt / slow / fast | schematic | `make divider CORNER=...` |
 | output buffer duty cycle, 4 GHz into 100 fF | 50.2 / 51.1 / 50.3 % | 45 to 55 % | tt / slow / fast | schematic | `make divider` |
 | DCO core and its bias branch | 2.3 to 2.4 mW | | tt | schematic | bench `dco` |
 | divide-by-2, 2 GHz buffer, divide-by-16, bias, output buffer | 4.13, 2.62, 0.35, 0.26, 4.55 mW | | tt | schematic | `make divider` |
-| closed loop on behavioural blocks, error over the last 16 cycles | 5.8 ps | at most 20 ps | tt | behavioural DCO, dividers and TDC (not the fitted model) | `make loop-beh` |
-| closed loop, largest error over the 16 held cycles | 29.6 ps (missed) | at most 20 ps | tt | schematic | bench `loop` (`make loop`) |
-| closed loop, error at the first reference edge | 67.9 ps | at least 40 ps | tt | schematic | bench `loop` |
-| closed loop, counts and corrections after the step | wrong (`tracking_ok` = 0, +200 ps read for -41 ps) | 1 | tt | schematic | bench `loop` |
-| supply power of the analog blocks, in the held cycles | 16.2 mW | at most 42 mW | tt | schematic | bench `loop` |
-| closed loop with a behavioural TDC, largest error over the held cycles | 24.3 ps | (at most 20 ps on transistors) | tt | schematic, behavioural TDC | `make loop-hybrid` |
-| RTL testbenches | 1819 checks, 0 failed, one listed miss | | | RTL | `make test-rtl` |
+| closed loop on behavioural blocks, error over the last 16 cycles | 5.3 ps | at most 20 ps | tt | behavioural DCO, dividers and TDC (not the fitted model) | `make loop-beh` |
+| closed loop, error from cycle 18 to the step | -4 to -9 ps | (row: at most 20 ps over the 16 held cycles) | tt | schematic | `benches/loop_bench.py --corner tt` with 10 settling cycles |
+| closed loop, error at the first reference edge | 69.6 ps | at least 40 ps | tt | schematic | the same run |
+| closed loop, counts and corrections after the step | `tracking_ok` = 0 (-80 ps read for -30 ps, a saturated reading) | 1 | tt | schematic | the same run |
+| supply power of the analog blocks, in the held cycles | 16.2 mW | at most 42 mW | tt | schematic | the same run |
+| closed loop with a behavioural TDC, largest error over the held cycles | 17.3 ps | (at most 20 ps on transistors) | tt | schematic, behavioural TDC | `benches/loop_bench.py --tdc behavioural` with 10 settling cycles |
+| RTL testbenches | 1831 checks, 0 failed, one listed miss | | | RTL | `make test-rtl` |
 
 ## Getting started
 

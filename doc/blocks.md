@@ -252,7 +252,7 @@ The counter is a ten-bit ripple of TSPC toggle stages. The third-stage node `s` 
 
 ### tdc_ctrl
 
-The control is built from TSPC flops, latches and gates with inverter delay lines. A Start flop (D tied high, weak keeper, because it may wait a whole reference cycle) and a Stop flop that samples it start and stop the rings. A latch-based clock gate on each restored ring output forms `coarse_clk` and `fine_clk`, and it only passes a closing enable while the ring output is low, so a pulse in progress is finished. The coarse count closes four inverter delays after Stop, so it always closes late and never early, and the slow level is sampled by the same event. Count 9 is decoded from `fine3` and `fine0` and shifted through two flops on the fine clock, so the saturation flag closes the fine gate after 12 counts. When `detect` or `sat` ends the conversion, both rings stop, a delay line lets the counts settle, `done` toggles, and a second delay line clears the counters and flops for the next Start. `rearm` high forces that clear, and `mode` high opens a calibration window in which both rings run and both counters count. Each ring output passes two balanced inverters (0.8/0.4 and 1.6/0.8 um) before the clock gates, and Start passes a skewed inverter pair (0.6/1.2 and 2.4/0.4 um) ahead of its flop to match the Stop path. At tt the control converts back to back every 8 ns (`benches/tdc_bench.py --corner tt`). The fine cap still closes a few counts late because the counter ripple is slow, which the logic reads as saturated.
+The control is built from TSPC flops, latches and gates with inverter delay lines. A Start flop (D tied high, weak keeper, because it may wait a whole reference cycle) and a Stop flop that samples it start and stop the rings. A latch-based clock gate on each restored ring output forms `coarse_clk` and `fine_clk`, and it only passes a closing enable while the ring output is low, so a pulse in progress is finished. The coarse count closes four inverter delays after Stop, so it always closes late and never early. A set-only latch, cleared with the counters, records a `coarse_clk` pulse while the close is requested, so `slow_level` says whether the count holds a rising edge from the close on, exactly as the gate decided. Count 9 is decoded from `fine3` and `fine0` and shifted through two flops on the fine clock, so the saturation flag closes the fine gate after 12 counts. When `detect` or `sat` ends the conversion, both rings stop, a six-stage delay line lets the counts settle, `done` toggles, and a second delay line clears the counters and flops for the next Start. `rearm` high forces that clear, and `mode` high opens a calibration window in which both rings run and both counters count. Each ring output passes two balanced inverters (0.8/0.4 and 1.6/0.8 um) before the clock gates, and Start passes a skewed inverter pair (0.6/1.2 and 2.4/0.4 um) ahead of its flop to match the Stop path. At tt the control converts back to back every 8 ns (`benches/tdc_bench.py --corner tt`). The fine cap still closes a few counts late because the counter ripple is slow, which the logic reads as saturated.
 
 | port | direction | function |
 |---|---|---|
@@ -267,7 +267,7 @@ The control is built from TSPC flops, latches and gates with inverter delay line
 | arm | out | detector arm |
 | coarse_clk, fine_clk | out | gated counter clocks |
 | clr | out | counter clear |
-| slow_level | out | slow ring level when the coarse count closes |
+| slow_level | out | a coarse clock pulse passed at or after the close of the coarse count |
 | sat | out | fine count reached 12 |
 | done | out | toggles once the outputs have settled |
 | vdd, vss | supply | |
@@ -295,14 +295,14 @@ The TDC level contains `tdc_core`, two `tdc_counter` instances (coarse on `coars
 | mode | in | high for the calibration count window |
 | rearm | in | high forces and holds the re-arm |
 | coarse9 ... coarse0 | out | slow cycles counted |
-| slow_level | out | slow ring level when the coarse count closed |
+| slow_level | out | a coarse clock pulse passed at or after the close of the coarse count |
 | fine9 ... fine0 | out | fast cycles counted |
 | edge | out | 1 when the caught slow edge is rising |
 | sat | out | fine count reached 12 |
 | done | out | toggles when a result is valid |
 | vdd, vss | supply | |
 
-At tt the TDC converts with a fine step of 8.4 ps, a saturated conversion ends 5.0 ns after Start, and the decoded interval sits 10.8 ps above the applied one at the lock point (`benches/tdc_bench.py --corner tt`, schematic). The slow and fast corners have not been brought up yet.
+At tt the TDC converts with a fine step of 8.5 ps and a saturated conversion ends 5.2 ns after Start (`benches/tdc_bench.py --corner tt`, schematic). A rising catch reads fine counts 4 to 12, because `detect` comes about 380 ps after the catching fast edge and further fast edges pass the gate, and the decoded interval sits about 10.7 ps above the applied one across those counts (a 3 ps scratch sweep at tt). The logic's offset trim of 10.75 ps takes that out, and the lock point Ts + 6.5 tres then sits near count 8, the middle of the counts a rising catch gives. The slow and fast corners have not been brought up yet.
 
 ## pll_analog
 

@@ -97,6 +97,12 @@ Where a limit of the specification is involved, the note says which recorded att
 
 **Stronger skew on the Start pair overshot.** With the first stage at 0.3/2.4 um and the second at 4.8/0.3 um the lock error rose to about 18 ps and the 363 ps case became a falling catch (`benches/tdc_bench.py --corner tt`), so the pair went back to 0.6/1.2 and 2.4/0.4 um. The remaining 10.8 ps is not fixed yet. A Start pair that tracks the Stop flop, rather than a skewed pair, would be the next step.
 
+**Slow level read apart from the coarse gate's decision.** After the third attempt at the tt lock row, a Stop near the slow ring's rising edge came back as coarse 1, slow level 0 and a saturated falling catch, which decodes one slow period high. A probe of `tdc_ctrl` in one conversion (Stop 267 ps after Start, a scratch run) showed why. The close request (`count_c_b`) rose 46 ps before `slow_r` did, but the gate's p-latch, two 0.4 um PMOS in series, had not pulled its node up by then, and once `slow_r` was high the latch could no longer close, so the pulse passed and was counted. The level flop sampled `slow_r` at the request and read low. Any flop that samples the ring apart from the gate has such a window, so the flop is gone. A set-only latch, cleared with the counters, now records a coarse clock pulse while the close is requested, so the level says exactly whether the count holds a rising edge from the close on, and the latch's PMOS are twice as wide so the gate decides within a gate delay. A scratch sweep (the conversions of `benches/tdc_bench.py` at tt, Stop 247.6 to 280.6 ps in 3 ps steps) then gave coarse 1, level 1 and a saturated falling catch throughout, which decodes to 243 ps, on the right side of the lock point.
+
+**The rising catch starts at a fine count of 4.** The same sweep gave its first rising catch at 283.6 ps with a fine count of 4, and no conversion read 0 to 3. The first sample must read high for the detector to take a rising catch, and `detect` comes about 380 ps after the catching fast edge, longer than Tf, so further fast edges pass the fine gate after the catch. At tt the decoded interval sits 10.7 ps above the applied one at every count from 5 to 11 (scratch sweep), which is this lead less the skew of the ring starts. The falling catch carries the same lead (Stop 378 ps gave a falling catch with fine 4, decoding 46.7 ps high, still of the right sign). With the lock point at Ts + 5.5 tres and no trim, the loop locked at count 5 to 6, one or two steps above the saturated falling zone, and every excursion of more than about 15 ps below lock read as -62 ps, which gave ACQ its overshoot in the third attempt (-62 ps read three times in a row at cycles 18 to 20 while the error was -12 to -25 ps). The offset is now trimmed with the logic's offset register (10.75 ps at tt, see the logic notes) and the lock point moved to Ts + 6.5 tres, so the residue sits at a count of about 7.9, in the middle of the 4 to 12 that the rising catch gives, with about 29 ps of linear reading on each side. The lead itself is not fixed. A detector that settles within one fast period would give back the counts below 4.
+
+**`done` came before a count of 8 had settled.** With the lock point moved, the tt bench put a conversion at a fine count of 8 and stopped on "fine not settled after done" (`benches/tdc_bench.py --corner tt`). The count went from 5.65 at `done` to 7.99 160 ps later, because 7 to 8 ripples through four TSPC bits. Two more long-channel stages in the done delay fixed it in a scratch rerun of the counts 5, 7, 8 and 9. The conversion takes about 150 ps longer.
+
 ## Logic
 
 **False lock from the ring's rest level.** In the warm-start loop testbench with Ts = 330 ps and tres = 9 ps (`tests/rtl/tb_loop.sv`), the loop settled with Stop about 50 ps after Start instead of 384 ps, with a decoded error near zero. The ring rests low until its first rising edge, so a Stop before that edge returns a low level together with a rising catch of the virtual edge at Start, and the level check took it for a missed edge and added a slow period. The Nc + 1 correction is now applied only when the raw count is above zero, and a whole-period sign sweep (dt from 0 to 8 ns at Ts = 180, 240 and 330 ps) was added to `tests/rtl/tb_decode.sv`. The loop then locks at the right point.
@@ -133,6 +139,10 @@ Where a limit of the specification is involved, the note says which recorded att
 
 **Relock after a gap locks, but the judged value was fresh.** In the relock variant of the behavioural loop (reference gap, return at +263 ps) ALIGN went round the period and locked 840 ns after the return, where the earlier run did not lock in 360 cycles. The reading of -256 ps that the old sequencer swallowed on came two edges after the swallowed period, so it belonged to a Stop after the swallow and was the saturated reading of a phase near -249 ps. Result counting only avoided it by waiting for the next result. An ALIGN window slightly wider than half the swallow step (for example 270 ps) would remove the case at its cause, and it has not been widened yet.
 
+**The offset register gets a trim.** The transistor TDC decodes about 10.7 ps above the applied interval at tt (previous note in the TDC section), and the loop locks where the decoded interval meets the offset, so the whole offset showed as a locked phase error. A signed trim register (address 0x09, 1/16 ps) is now added to the default offset Ts + 6.5 tres. Its reset value is 172 (10.75 ps), the static offset at the lock point that the tdc bench at tt read on the first cut, as a production test at one corner would, and it is kept at every corner. The bench prints the residual against it (-3.8 ps in `benches/tdc_bench.py --corner tt`, where the two conversions nearest the lock point fell either side of a count). A manual offset takes no trim. The behavioural loops and the RTL testbenches clear it, because their TDC models have no static offset. A trim that is not a whole number of steps moves zero error off the middle of the raw count's bin (at tt the two readings either side of lock are -6.9 and +0.7 ps), so the dither about the lock point is no longer symmetric, and the quantised wander that the jitter budget needs (listed) must take the trim into account.
+
+**Sign steps wound the integrator up on a phase step.** With the TDC reading linearly on both sides of lock, the fourth attempt at the tt lock row (notes under Closed loop) pulled in from +70 ps without overshoot but then sat at -15 to -22 ps, with the integrator 2 codes above the code that matched the reference. About 1.2 codes came from five sign steps taken while the reading was saturated and the proportional term was already pulling the phase in, and about 0.5 codes from the linear ACQ cycles. At Ki that excess takes some 50 cycles to unwind. A scratch Icarus testbench around `tests/rtl/pll_harness.sv` (ideal TDC with Ts 262.9 ps and tres 7.64 ps, DCO 0.69 ps a code a cycle, preset 0.43 codes fast, start +70 ps) showed the same course, with the largest error 16.3 ps over the 16 cycles that the loop bench holds. Halving the sign step gave 12.8 ps but left the 60-code presets of `tests/rtl/tb_loop.sv` unlocked after 400 cycles. Taking no integral step on linear readings in ACQ as well gave 12.1 ps, but ACQ would then no longer be a PI with twice the tracking gains. What was kept is a wait: the sign steps begin once the error has stayed outside the fine window for six results, which a phase error with the right frequency does not, because the proportional term brings it in within a few cycles. The scratch testbench then gave 7.7, 8.0, 10.4 and 12.3 ps for starts of +70, +50, +100 and +45 ps, and 6.0, 6.1 and 3.6 ps for -70, -50 and -150 ps, and the far presets of `tb_loop` lock in 169, 171, 254 and 278 cycles (162 to 272 before). The rest of the tail (12.3 ps from +45 ps) is the integration of the linear ACQ readings themselves, which a PI with these gains cannot avoid.
+
 ## Co-simulation
 
 **Outputs wider than 32 bits are lost in d_cosim.** A first wrapper with one 40-bit output vector never moved bit 39 in ngspice (scratch deck with a trivial wrapper). The vlnggen shim builds its bit masks as `1 << i` on a 32-bit int, so bits 32 and up read or write the wrong bit. The wrapper therefore keeps one 29-bit input vector and splits the 50 outputs into `out_control` (20 bits) and `out_enables` (30 bits), and `cosim/bridges.py` reads the order of the vectors from the build's `ports.txt` instead of assuming it.
@@ -157,6 +167,8 @@ Where a limit of the specification is involved, the note says which recorded att
 
 **The port `edge` needs an escaped identifier.** `edge` is a Verilog keyword, so `pll_logic` declares `\edge `. The wrapper `cosim/pll_logic_cosim.sv` connects it as `.\edge (...)`, and any other testbench must do the same.
 
+**ngspice lowered the case of the behavioural TDC's path.** A hybrid run from a folder with a capital letter in its path stopped at once with "tdc_beh_top.vvp: Unable to open input file", under a lower-case copy of the path, and the runner then reported the co-simulation as hung. ngspice lowers the case of the strings in a `.model` line's `sim_args`, though not of the quoted library path of the logic's `d_cosim`. The loop bench now copies the image into each run folder and names it there, and a hybrid run from a folder named with capitals gave the same figures as one from a lower-case folder (`benches/loop_bench.py --tdc behavioural`).
+
 ## Closed loop
 
 **The transistor loop deck costs about 6 CPU seconds a nanosecond.** A 30 ns open-loop run of `pll_analog` at tt with about 950 transistors took 160 CPU s, and the tail of it ran at 5.8 s/ns with a 10 ps step and KLU. The same 10 ns start-up took 77 s with the default solver at 5 ps, 54 s at 10 ps and 43 s with KLU at 10 ps. PSP evaluation dominates, at about 55 ms a time point, so a loop of 50 reference cycles costs about 40 CPU minutes. The loop bench therefore uses KLU at 10 ps, keeps the warm start short (4 BIAS cycles) and runs a fixed schedule of 10 settling cycles, 16 held cycles and 24 cycles after the step.
@@ -180,3 +192,7 @@ Where a limit of the specification is involved, the note says which recorded att
 **XSPICE devices halved the loop deck's time step.** The closed-loop deck ran at 10 to 13 CPU seconds a nanosecond against 5.3 for the same transistors with the codes held by sources. Scratch runs of the first 16 ns of the deck showed 185 time points a nanosecond against 103, and one adc_bridge alone was enough to cause it, while the d_cosim and adc_bridge delays, an explicit `trtol=7` and an explicit maximum step changed nothing. ngspice lowers the truncation tolerance to 1 in any deck that holds an XSPICE device and ignores `.options trtol`, and only the control variable `xtrtol` sets it. The loop bench now sets `xtrtol=7`, the analog default, so the deck's steps return to the 10 ps maximum (25 a DCO cycle) that the bench was written for. The DCO then reads 3997.05 MHz at band 38 and fine 49 against 4008.82 MHz with the forced tolerance, 0.29 % lower, which the presets take along because they come from the same deck. With these steps the frequency also stops creeping after about 48 ns (3997.03 to 3997.07 MHz from 40 to 80 ns), where the finer steps still showed 0.5 MHz of creep. The TDC bench keeps its own `trtol=1`, so the TDC's rows still come from the finer steps.
 
 **Third attempt at the tt lock row: every block on transistors, presets from the same deck.** With the presets taken from the closed-loop deck, the sign step in ACQ and `xtrtol=7`, the transistor loop (`benches/loop_bench.py --corner tt`, 4049 CPU s) started 67.9 ps from the lock point with fine code 57 at band 38, drifted 0.9 ps a cycle through BIAS and ALIGN, crossed zero at cycle 15 and overshot to -29.6 ps at cycle 21. It came back to -0.9 ps at cycle 24 and was drifting down again at about 4 ps a cycle when the 20 ps step came, so `lock_error_ps` was 29.6 against 20 and the row is still missed. The same deck with the forced tolerance of 1 (8278 CPU s) gave 28.4 ps. It followed the same course, within 4 ps of the first run up to cycle 21 with the same overshoot to -28 ps, parted from it by up to 18 ps in cycles 22 to 29, and misread in the same way after the step, so the coarser steps do not change what fails. The 0.9 ps drift says that the DCO runs about 1.3 codes faster in the loop than in the preset runs, and ACQ, which pulls in from 60 ps with twice the gains, charges the integrator the wrong way while doing it, so the overshoot is the PI's answer to a phase and a frequency error of opposite signs. After the step a second failure took over. With the error near -41 ps, Stop lands within a step of the slow ring's rising edge at Ts, and the logic read +200 ps instead of about -42 ps, which decodes as a saturated falling catch with that rising edge counted (one coarse count, plus Ts/2, plus the zone's middle). The tracking check (`tracking_ok` = 0) caught the wrong sign, and the loop ran away to -165 ps. A scratch sweep of the TDC alone at tt (the conversions of `benches/tdc_bench.py` with Stop 250 to 286 ps after Start, Ts = 262.9 ps) confirmed it. From 250 to 272 ps every conversion returned coarse 1, slow level 0, edge 0 and `sat`, which the decode can only read as Ts + Ts/2 + the zone's middle. The coarse count already takes the rising edge at Ts when Stop comes 13 ps before it, while the level sample still reads low 9 ps after it, so the two see the ring's edge at least 22 ps apart, and the drop rule of the decode never fires in that band. It reaches from 33 ps below the lock point to at least 55 ps below (the sweep went no lower). The level reads high from 277 ps, and at 285.6 ps the conversion was a rising catch with coarse 1 and fine 5. Reading `tdc_ctrl` suggests why, though no run has checked it yet: the coarse clock gate lets a slow pulse that has begun finish after the close, while the level flop on the same close event needs a setup time, so a rising edge that arrives inside that window is counted but sampled low. The behavioural TDC reads the same phase as a saturated falling catch with the right count (-56 ps), and the loop with it (`make loop-hybrid`, 856 CPU s) stayed between +9.9 and -24.3 ps over the held cycles, `lock_error_ps` 24.3. Both causes are open: the level sample in `tdc_ctrl` must take the slow ring at the instant the coarse count closes, and an ACQ that does not overshoot from a preset off by one or two codes (for example the integrator preset from the drift over the ALIGN cycles, as GAIN does on a cold start).
+
+**Fourth attempt at the tt lock row: the TDC's level and offset mended.** With the level latch, the offset trim and the lock point at Ts + 6.5 tres (notes under TDC counters and control), the transistor loop (`benches/loop_bench.py --corner tt`, 4272 CPU s, a run of the work tree before the done delay was lengthened) started at +70.0 ps, pulled in with no reading of the saturated falling zone and no overshoot past -22 ps, and read the 20 ps step without a wrong sign. But it settled at -15 to -22 ps, so `lock_error_ps` was 22.1 against 20, still missed. A run with the lock point left at Ts + 5.5 tres and the same trim gave 21.6 ps (4201 CPU s). `tracking_ok` was 0 in both, because the saturated readings of -80 and -72 ps in the first cycles after the step lie further than a step from the measured -43 and -39 ps. The tail came from the integrator, which ACQ had wound 2 codes up (note on sign steps under Logic).
+
+**Fifth attempt at the tt lock row: the hold began before the pull-in ended.** With the sign steps waiting six results (note under Logic), the transistor loop (`benches/loop_bench.py --corner tt`, 4436 CPU s, the work tree of this cut with 10 settling cycles) pulled in from +69.6 ps with no overshoot and held -4 to -9 ps from cycle 18 to the step at cycle 30, with the integrator within a code of its preset and the logic's readings alternating between -7 and +1 ps. `lock_error_ps` still came out 28.6, because the 16 held cycles began at cycle 14, when the error was 29 ps and still falling, so the figure measured the pull-in and not the lock. Without the sign steps the integrator no longer speeds the pull-in, and the proportional term alone takes until cycle 18. The bench now waits 14 cycles after BIAS instead of 10, so the held cycles run from 18 to 33. Up to the old step at cycle 30 that run is the same transient, because the reference is the same up to there, and CPU time grows by about 5 minutes. After the step the error went to -30 ps, just past the linear reading, and the first reading was the saturated -80 ps, so `tracking_ok` stays 0.
