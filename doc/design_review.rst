@@ -104,9 +104,9 @@ show the case is not built, and the case stands in ``signoff/pending``.
        either side of the band code. The loop bench takes its preset from the closed-loop deck
        itself after 80 ns of settling.
      - RTL test ``tb_loop`` (presets 34 and 60 codes off, both signs, started in the saturated
-       zone, lock within 400 cycles). The transistor loop at tt (bench ``loop``) now starts
-       within 1.3 codes, but does not lock yet for other causes (design notes). GAIN from
-       unsaturated readings and the model cases: not covered yet.
+       zone, lock within 400 cycles). The transistor loop at tt (bench ``loop``) starts within
+       1.3 codes and locks (9.07 ps over the held cycles in CI). GAIN from unsaturated readings
+       and the model cases: not covered yet.
    * - R2-1
      - A sign-based band search can leave up to one band step, and the coil's loss drift over
        temperature adds about 12 MHz, so a loop locked at one temperature extreme can run out of

@@ -28,9 +28,9 @@ This is the first cut. Every block is a hand-written transistor subcircuit on th
 cap_cmim and rppd, and the logic is real SystemVerilog co-simulated with ngspice through `d_cosim` and
 Verilator. The DCO meets its range and overlap rows at all three corners, and the TDC converts at the
 typical corner. The loop locks at tt on behavioural blocks (`make loop-beh`) and with every analog block
-on transistors (bench `loop`, plotted below): it pulls in from +70 ps without overshoot and holds -4 to
--9 ps until the 20 ps reference step. The design notes give the five recorded attempts at the tt lock
-row and what each changed. The model, the noise estimate, the logic bench, the flow, the TDC at slow and
+on transistors (bench `loop`, plotted below): it pulls in from +70 ps without overshoot, holds -8 to
+-9 ps, and returns from the 20 ps reference step, so the tt lock row is met (9.07 ps against 20 ps). The
+design notes give the five recorded attempts at that row and what each changed. The model, the noise estimate, the logic bench, the flow, the TDC at slow and
 fast and the TDC layout are still open. Every open item is listed in `signoff/pending`, which CI prints.
 
 ![Lock transient at tt](doc/img/lock_tt.png)
@@ -58,10 +58,10 @@ layout. No layout is drawn yet, so no figure comes from an extracted layout.
 | DCO core and its bias branch | 2.3 to 2.4 mW | | tt | schematic | bench `dco` |
 | divide-by-2, 2 GHz buffer, divide-by-16, bias, output buffer | 4.13, 2.62, 0.35, 0.26, 4.55 mW | | tt | schematic | `make divider` |
 | closed loop on behavioural blocks, error over the last 16 cycles | 5.3 ps | at most 20 ps | tt | behavioural DCO, dividers and TDC (not the fitted model) | `make loop-beh` |
-| closed loop, error from cycle 18 to the step | -4 to -9 ps | (row: at most 20 ps over the 16 held cycles) | tt | schematic | `benches/loop_bench.py --corner tt` with 10 settling cycles |
-| closed loop, error at the first reference edge | 69.6 ps | at least 40 ps | tt | schematic | the same run |
-| closed loop, counts and corrections after the step | `tracking_ok` = 0 (-80 ps read for -30 ps, a saturated reading) | 1 | tt | schematic | the same run |
-| supply power of the analog blocks, in the held cycles | 16.2 mW | at most 42 mW | tt | schematic | the same run |
+| closed loop, largest error over the 16 held cycles | 9.07 ps | at most 20 ps | tt | schematic | bench `loop` (`make loop`), 3941 CPU s in CI |
+| closed loop, error at the first reference edge | 69.6 ps | at least 40 ps | tt | schematic | bench `loop` |
+| closed loop, counts and corrections after the step | `tracking_ok` = 1 | 1 | tt | schematic | bench `loop` |
+| supply power of the analog blocks, in the held cycles | 16.2 mW | at most 42 mW | tt | schematic | bench `loop` |
 | closed loop with a behavioural TDC, largest error over the held cycles | 17.3 ps | (at most 20 ps on transistors) | tt | schematic, behavioural TDC | `benches/loop_bench.py --tdc behavioural` with 10 settling cycles |
 | RTL testbenches | 1831 checks, 0 failed, one listed miss | | | RTL | `make test-rtl` |
 

@@ -195,4 +195,4 @@ Where a limit of the specification is involved, the note says which recorded att
 
 **Fourth attempt at the tt lock row: the TDC's level and offset mended.** With the level latch, the offset trim and the lock point at Ts + 6.5 tres (notes under TDC counters and control), the transistor loop (`benches/loop_bench.py --corner tt`, 4272 CPU s, a run of the work tree before the done delay was lengthened) started at +70.0 ps, pulled in with no reading of the saturated falling zone and no overshoot past -22 ps, and read the 20 ps step without a wrong sign. But it settled at -15 to -22 ps, so `lock_error_ps` was 22.1 against 20, still missed. A run with the lock point left at Ts + 5.5 tres and the same trim gave 21.6 ps (4201 CPU s). `tracking_ok` was 0 in both, because the saturated readings of -80 and -72 ps in the first cycles after the step lie further than a step from the measured -43 and -39 ps. The tail came from the integrator, which ACQ had wound 2 codes up (note on sign steps under Logic).
 
-**Fifth attempt at the tt lock row: the hold began before the pull-in ended.** With the sign steps waiting six results (note under Logic), the transistor loop (`benches/loop_bench.py --corner tt`, 4436 CPU s, the work tree of this cut with 10 settling cycles) pulled in from +69.6 ps with no overshoot and held -4 to -9 ps from cycle 18 to the step at cycle 30, with the integrator within a code of its preset and the logic's readings alternating between -7 and +1 ps. `lock_error_ps` still came out 28.6, because the 16 held cycles began at cycle 14, when the error was 29 ps and still falling, so the figure measured the pull-in and not the lock. Without the sign steps the integrator no longer speeds the pull-in, and the proportional term alone takes until cycle 18. The bench now waits 14 cycles after BIAS instead of 10, so the held cycles run from 18 to 33. Up to the old step at cycle 30 that run is the same transient, because the reference is the same up to there, and CPU time grows by about 5 minutes. After the step the error went to -30 ps, just past the linear reading, and the first reading was the saturated -80 ps, so `tracking_ok` stays 0.
+**Fifth attempt at the tt lock row: the hold began before the pull-in ended.** With the sign steps waiting six results (note under Logic), the transistor loop (`benches/loop_bench.py --corner tt`, 4436 CPU s, the work tree of this cut with 10 settling cycles) pulled in from +69.6 ps with no overshoot and held -4 to -9 ps from cycle 18 to the step at cycle 30, with the integrator within a code of its preset and the logic's readings alternating between -7 and +1 ps. `lock_error_ps` still came out 28.6, because the 16 held cycles began at cycle 14, when the error was 29 ps and still falling, so the figure measured the pull-in and not the lock. Without the sign steps the integrator no longer speeds the pull-in, and the proportional term alone takes until cycle 18. The bench now waits 14 cycles after BIAS instead of 10, so the held cycles run from 18 to 33. Up to the old step at cycle 30 that run is the same transient, because the reference is the same up to there, and CPU time grows by about 5 minutes. After the step of that run the error went to -30 ps, just past the linear reading, and the first reading was the saturated -80 ps, so `tracking_ok` was 0. The clean-clone CI run of this cut (bench `loop` at tt under `signoff run`, 3941 CPU s) followed the same course to cycle 29, held -8 to -9 ps over cycles 18 to 33, and met the row with `lock_error_ps` 9.07 ps. Its step took the error from -8 to -28 ps, which the logic read as -22 ps, inside the linear reading, and the loop came back to -7 ps in 20 cycles, with `tracking_ok` 1, 69.6 ps at the first edge and 16.2 mW.
