@@ -178,9 +178,9 @@ def ring_periods(corner, words):
 
 def sweep_delays(ts, tres):
     """Stop delays through the rising-catch window around the lock point, with one saturated
-    conversion on each side. The rising catch gives counts 4 to 12 at tt, which the lock point
-    sits in the middle of once the offset is trimmed. A conversion costs about 25 CPU seconds, so the
-    1 ps sweep is left to longer runs."""
+    conversion on each side. The rising catch gives counts 4 to 12 at tt, and with the offset
+    trimmed the lock point sits in the middle of them. A conversion costs about 25 CPU seconds,
+    so the 1 ps sweep is left to longer runs."""
     lock = ts + LOCK_FINE * tres
     steps = (-7, -3.5, -2, -1, 0, 1, 2, 3.5, 6.5)
     return lock, [lock + tres * step for step in steps]

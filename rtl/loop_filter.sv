@@ -64,13 +64,13 @@ module loop_filter
 
   // Sign step outside the fine window
   // A saturated or far reading says little about the size of the error, so
-  // the integrator moves by a fixed step of the error's sign, the Ki term of six
-  // fine counts (45 ps at tt), doubled with the gains in ACQ. A phase error with the frequency
-  // right is pulled inside the window by the proportional term within a few
-  // cycles, and integrating it then only winds the integrator up, which took
-  // tens of cycles to unwind. So the steps begin once the error has stayed
-  // outside the window for OutsideWait results, which only a frequency error
-  // does.
+  // the integrator moves by a fixed step of the error's sign, the Ki term of
+  // six fine counts (45 ps at tt), doubled with the gains in ACQ. A phase error
+  // with the frequency right is pulled inside the window by the proportional
+  // term within a few cycles, and integrating it meanwhile only winds the
+  // integrator up, which took tens of cycles to unwind. So the steps begin once
+  // the error has stayed outside the window for OutsideWait results, which only
+  // a frequency error does.
   localparam int unsigned OutsideWait = 6;
 
   logic [2:0] outside_q;
