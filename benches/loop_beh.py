@@ -77,7 +77,8 @@ def deck(corner, logic_dir, image, stop_time, reset_release, data_file):
         "",
         bridges.logic(logic_dir, vdd),
         "* reference, DCO with dividers, and TDC",
-        f'.model nv_beh d_cosim simulation="ivlng" sim_args=["{image}"] delay=1e-12 irreversible=2',
+        # ngspice lowers the case of sim_args, so the image is named relative to the run folder
+        f'.model nv_beh d_cosim simulation="ivlng" sim_args=["{image.name}"] delay=1e-12 irreversible=2',
         bridges.sense("beh_in", beh_in, [f"db_{node}" for node in beh_in]),
         f"abeh {bridges.vector([f'db_{node}' for node in beh_in])}\n"
         f"+ {bridges.vector([f'db_{node}' for node in beh_out])} nv_beh",
