@@ -5,6 +5,8 @@
 // multiplied a cycle into shadow registers, and a round is committed together
 // with the near and wrap counts as soon as it is complete, three cycles after the
 // inputs settle, so a warm start finds the set ready when the bias has settled.
+// The terms hold the tracking gains and ACQ doubles the filter's sum instead, so
+// the gear shift changes no entry and the filter never adds two builds.
 module loop_terms
   import pll_pkg::*;
 (
@@ -16,6 +18,7 @@ module loop_terms
   input  logic [15:0]          kp,
   input  logic [11:0]          ki,
   output logic                 ready,
+  output logic                 built,
   output logic [3:0]           near_count,
   output logic [6:0]           wrap_count,
   output logic [Terms-1:0][CoefWidth-1:0] fine_terms,
@@ -37,7 +40,7 @@ module loop_terms
   logic [15:0]                offset_q;
   logic [15:0]                kp_q;
   logic [11:0]                ki_q;
-  logic                       changed, ready_q, complete;
+  logic                       changed, ready_q, built_q, complete;
 
   logic [Terms-1:0][CoefWidth-1:0] fine_shadow_q, integral_shadow_q;
   logic [Terms-1:0][CoefWidth-1:0] fine_terms_q, integral_terms_q;
@@ -122,6 +125,7 @@ module loop_terms
       kp_q          <= '0;
       ki_q          <= '0;
       ready_q       <= 1'b0;
+      built_q       <= 1'b0;
       near_q        <= 4'd8;
       near_shadow_q <= '0;
       wrap_q        <= 7'd34;
@@ -146,6 +150,7 @@ module loop_terms
       ready_q       <= 1'b0;
     end else if (complete) begin
       ready_q          <= 1'b1;
+      built_q          <= 1'b1;
       near_q           <= near_shadow_q;
       wrap_q           <= wrap_shadow_q;
       fine_terms_q     <= fine_shadow_q;
@@ -183,7 +188,9 @@ module loop_terms
     end
   end
 
+  // A rebuild leaves the committed set in use until the new one replaces it
   assign ready          = ready_q && !changed;
+  assign built          = built_q;
   assign near_count     = near_q;
   assign wrap_count     = wrap_q;
   assign fine_terms     = fine_terms_q;

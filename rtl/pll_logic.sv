@@ -262,7 +262,7 @@ module pll_logic
   );
 
   // Loop gains and coefficients
-  logic        gains_start, gains_ready, gains_normalised, terms_ready;
+  logic        gains_start, gains_ready, gains_normalised, terms_ready, terms_built;
   logic [15:0] kp;
   logic [11:0] ki;
   logic [6:0]  wrap_count;
@@ -291,6 +291,7 @@ module pll_logic
     .kp            (kp),
     .ki            (ki),
     .ready         (terms_ready),
+    .built         (terms_built),
     .near_count    (near_count),
     .wrap_count    (wrap_count),
     .fine_terms    (fine_terms),
@@ -430,6 +431,10 @@ module pll_logic
     if (result_valid && state != StCal) begin
       assert (saturated_q || fine_count_q <= 10'd12) else $error("unsaturated count beyond the 12-count window");
       assert (!saturated_q || fine_count_q >= 10'd12) else $error("saturated result below 12 counts");
+    end
+    // A rebuild during TRACK (a new offset) keeps the committed terms in use
+    if (filter_run) begin
+      assert (terms_built) else $error("loop filter running before the first set of terms");
     end
   end
 `endif

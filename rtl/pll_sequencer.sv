@@ -242,9 +242,6 @@ module pll_sequencer
     if (swallow_q) begin
       assert (state_q == StAlign && skip_q == 2'(AlignSkip)) else $error("swallow outside alignment");
     end
-    if (filter_run) begin
-      assert (gains_ready) else $error("loop filter running before the gains are set");
-    end
   end
 `endif
 

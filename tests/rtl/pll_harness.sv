@@ -22,6 +22,9 @@ module pll_harness #(
   logic        swallow, tdc_mode, tdc_rearm, bias_pd, lock, cal_fail, sdo;
   logic [14:0] en_slow, en_fast;
 
+  // Serial port, driven by the testbench through the hierarchy
+  logic        sclk = 1'b0, cs_n = 1'b1, sdi = 1'b0;
+
   pll_logic #(
     .WarmStartReset (1'b1),
     .FineReset      (FineStart),
@@ -42,9 +45,9 @@ module pll_harness #(
     .fine_count(fine_count),
     .\edge     (rising),
     .sat       (saturated),
-    .sclk      (1'b0),
-    .cs_n      (1'b1),
-    .sdi       (1'b0),
+    .sclk      (sclk),
+    .cs_n      (cs_n),
+    .sdi       (sdi),
     .band      (band),
     .fine      (fine),
     .swallow   (swallow),
@@ -75,6 +78,20 @@ module pll_harness #(
     closed_loop   = closed;
     matching_code = code;
   endfunction
+
+  // One 24-bit write frame at 20 MHz
+  task automatic write_register(input logic [6:0] address, input logic [15:0] data);
+    logic [23:0] word;
+    word = {1'b1, address, data};
+    cs_n = 1'b0;
+    #25;
+    for (int index = 23; index >= 0; index--) begin
+      sdi = word[index];
+      #25 sclk = 1'b1;
+      #25 sclk = 1'b0;
+    end
+    #25 cs_n = 1'b1;
+  endtask
 
   function automatic real lock_point();
     return OffsetOnBin ? SlowPeriodPs + 7.0 * StepPs : SlowPeriodPs + 6.5 * StepPs;

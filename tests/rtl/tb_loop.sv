@@ -31,6 +31,17 @@ module tb_loop;
   pll_harness #(.FineStart(7'd64)) far_3 (.div_clk(div_clk), .rst_n(rst_n));
   int far_lock [FarCases] = '{-1, -1, -1, -1};
 
+  // Gear shift and a rebuild of the loop terms during TRACK, phase checked every cycle
+  pll_harness #(.FineStart(7'd64)) rebuild (.div_clk(div_clk), .rst_n(rst_n));
+  real rebuild_trim_ps = 0.0;
+  real rebuild_phase;
+  real rebuild_worst = 0.0;
+  int  rebuild_track_cycles = 0;
+  int  rebuild_commits = 0;
+  int  rebuild_partial = 0;
+  bit  rebuild_commit_now = 1'b0;
+  logic [Terms-1:0][CoefWidth-1:0] rebuild_terms_before;
+
 
   function automatic void check(input bit condition, input string what);
     if (condition) begin
@@ -79,10 +90,26 @@ module tb_loop;
     phase = closed.dt - closed.lock_point();
     if (phase >= 4000.0) phase -= 8000.0;
 
+    // The terms in use change only when a complete set is committed
+    if (rebuild.dut.u_terms.fine_terms != rebuild_terms_before) begin
+      if (rebuild_commit_now) rebuild_commits++;
+      else rebuild_partial++;
+    end
+    rebuild_phase = rebuild.dt - rebuild.lock_point() - rebuild_trim_ps;
+    if (rebuild.dut.state == StTrack) begin
+      rebuild_track_cycles++;
+      if ($abs(rebuild_phase) > rebuild_worst) rebuild_worst = $abs(rebuild_phase);
+    end
+
     if (far_lock[0] < 0 && far_0.lock) far_lock[0] = cycle_count;
     if (far_lock[1] < 0 && far_1.lock) far_lock[1] = cycle_count;
     if (far_lock[2] < 0 && far_2.lock) far_lock[2] = cycle_count;
     if (far_lock[3] < 0 && far_3.lock) far_lock[3] = cycle_count;
+  end
+
+  always @(posedge div_clk) begin
+    rebuild_commit_now   = rebuild.dut.u_terms.complete && !rebuild.dut.u_terms.changed;
+    rebuild_terms_before = rebuild.dut.u_terms.fine_terms;
   end
 
   initial begin
@@ -102,6 +129,8 @@ module tb_loop;
     far_2.set_loop(1'b1, FarCodes[2]);
     far_3.set_dt(far_3.lock_point() - 60.0);
     far_3.set_loop(1'b1, FarCodes[3]);
+    rebuild.set_dt(rebuild.lock_point() + 120.0);
+    rebuild.set_loop(1'b1, 66.0);
 
     `WAIT_EDGES(2)
     rst_n = 1'b1;
@@ -184,6 +213,20 @@ module tb_loop;
     $display("closed loop, Ts 330 ps: lock %0d, fine %0d, dt %0.1f ps against %0.1f ps",
              closed_slow.lock, closed_slow.fine, closed_slow.dt, closed_slow.lock_point());
     check(closed_slow.lock, "closed loop locks with Ts 330 ps from 6.1 ns and 11 codes");
+
+    // Rebuild during TRACK: a 3 ps trim moves the lock point
+    while (!rebuild.lock && cycle_count < 400) @(posedge div_clk);
+    check(rebuild.lock, "rebuild case locks from +120 ps and 2 codes");
+    check(rebuild_worst < 30.0, $sformatf("phase within 30 ps from the gear shift on, worst %0.1f ps", rebuild_worst));
+    rebuild_worst = 0.0;
+    rebuild.write_register(7'h09, 16'd48);
+    rebuild_trim_ps = 3.0;
+    `WAIT_EDGES(40)
+    $display("rebuild during TRACK: %0d commits, %0d partial changes, worst phase %0.1f ps, lock %0d",
+             rebuild_commits, rebuild_partial, rebuild_worst, rebuild.lock);
+    check(rebuild.dut.u_terms.offset_q == rebuild.dut.offset, "loop terms rebuilt on the trimmed offset");
+    check(rebuild_commits >= 2 && rebuild_partial == 0, "terms in use change only by whole committed sets");
+    check(rebuild_worst < 20.0 && rebuild.lock, "lock holds through the rebuild, phase within 20 ps every cycle");
 
     // Far presets, counted from the reset release
     while (cycle_count < 400 && (far_lock[0] < 0 || far_lock[1] < 0 || far_lock[2] < 0 || far_lock[3] < 0))
