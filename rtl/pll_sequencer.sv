@@ -2,8 +2,9 @@
 // ring calibration and the gain step before phase alignment, acquisition and
 // tracking, and a warm start loads band, enable sets, Ts, tres, fine gain and
 // integrator from the registers and goes from bias settling straight to
-// alignment. A lost reference parks the loop in HOLD with the fine code held at
-// the integrator, and alignment starts again when done returns. Three rules for
+// alignment. Alignment issues every swallow that one reading calls for on
+// consecutive cycles. A lost reference parks the loop in HOLD with the fine code
+// held at the integrator, and alignment starts again when done returns. Three rules for
 // a reference that starts late or drops during start-up are not built yet: BIAS
 // should wait until done toggles regularly, a loss in BAND, CAL or GAIN should
 // restart BAND, and HOLD should return to ALIGN only once GAIN has completed.
@@ -12,7 +13,7 @@ module pll_sequencer
 #(
   parameter int unsigned BiasCycles   = 64,
   parameter int unsigned AlignSkip    = 3,
-  parameter int unsigned AlignWindow  = 250 * 16,
+  parameter int unsigned AlignWindow  = 270 * 16,
   parameter int unsigned FineWindow   = 45 * 16,
   parameter int unsigned SettleWindow = 40 * 16,
   parameter int unsigned SettleCycles = 8
@@ -73,6 +74,8 @@ module pll_sequencer
 
   logic [6:0]                  bias_count_q;
   logic [1:0]                  skip_q;
+  logic [3:0]                  swallows_left_q;
+  logic [3:0]                  swallows_needed;
   logic                        bias_first;
   logic                        swallow_q;
   logic [3:0]                  settled_q;
@@ -92,6 +95,26 @@ module pll_sequencer
   assign settled_now = error_valid && magnitude < ErrorWidth'(SettleWindow)
                        && settled_q == 4'(SettleCycles - 1);
 
+  // Swallows that bring one reading inside the window
+  // Each swallow adds 500 ps to the error, so the count is the least n with
+  // error + n * 500 ps inside +-AlignWindow, modulo the 16 swallows of a
+  // reference period. The window is wider than half a swallow, so a reading
+  // near its edge never calls for one swallow too many.
+  localparam int signed SwallowStep = 500 * 16;
+  localparam int signed AlignBias   = 9 * SwallowStep;
+
+  logic signed [ErrorWidth+1:0] swallow_distance;
+
+  assign swallow_distance = (ErrorWidth+2)'(AlignBias) - (ErrorWidth+2)'(AlignWindow)
+                            - {{2{error[ErrorWidth-1]}}, error};
+
+  always_comb begin
+    swallows_needed = '0;
+    for (int count = 0; count <= 16; count++) begin
+      if (swallow_distance > (ErrorWidth+2)'(count * SwallowStep)) swallows_needed = 4'(count + 8);
+    end
+  end
+
   // Next state
   always_comb begin
     state_d = state_q;
@@ -109,7 +132,7 @@ module pll_sequencer
       StAlign: begin
         if (ref_lost) begin
           state_d = StHold;
-        end else if (!swallow_q && skip_q == '0 && aligned && gains_ready) begin
+        end else if (!swallow_q && swallows_left_q == '0 && skip_q == '0 && aligned && gains_ready) begin
           state_d = StAcq;
         end
       end
@@ -131,6 +154,7 @@ module pll_sequencer
       state_q       <= StBias;
       bias_count_q  <= '0;
       skip_q        <= '0;
+      swallows_left_q <= '0;
       swallow_q     <= 1'b0;
       settled_q     <= '0;
       band_q        <= '0;
@@ -172,17 +196,24 @@ module pll_sequencer
 
         StGain: if (gain_done) fine_gain_q <= fine_gain_found;
 
-        // One swallow, then the stale results are skipped
+        // Every swallow of one reading on consecutive cycles, then the stale
+        // results are skipped
         // Results are counted, not cycles, because a Stop ahead of Start makes
         // the TDC miss every other Start. The skip covers the results of the
-        // Stops up to the one that opens the swallowed period (three with the
-        // two-cycle result latency).
+        // Stops up to the one that opens the last swallowed period (three with
+        // the two-cycle result latency), and results during the swallows are
+        // all stale.
         StAlign: begin
-          if (skip_q != '0) begin
+          if (swallows_left_q != '0) begin
+            swallow_q       <= 1'b1;
+            swallows_left_q <= swallows_left_q - 4'd1;
+            skip_q          <= 2'(AlignSkip);
+          end else if (skip_q != '0) begin
             if (error_valid) skip_q <= skip_q - 2'd1;
           end else if (error_valid && !aligned && !ref_lost) begin
-            swallow_q <= 1'b1;
-            skip_q    <= 2'(AlignSkip);
+            swallow_q       <= 1'b1;
+            swallows_left_q <= swallows_needed - 4'd1;
+            skip_q          <= 2'(AlignSkip);
           end
           settled_q    <= '0;
         end
@@ -194,7 +225,8 @@ module pll_sequencer
         end
 
         StHold: begin
-          skip_q <= '0;
+          skip_q          <= '0;
+          swallows_left_q <= '0;
         end
 
         default: ;

@@ -31,6 +31,14 @@ module tb_loop;
   pll_harness #(.FineStart(7'd64)) far_3 (.div_clk(div_clk), .rst_n(rst_n));
   int far_lock [FarCases] = '{-1, -1, -1, -1};
 
+  // ALIGN from just outside its window, the longest case: 15 swallows
+  pll_harness #(.FineStart(7'd64)) align_far (.div_clk(div_clk), .rst_n(rst_n));
+  int align_far_start = -1;
+  int align_far_end = -1;
+  int align_far_swallows = 0;
+  int align_far_runs = 0;
+  bit align_far_last = 1'b0;
+
   // Gear shift and a rebuild of the loop terms during TRACK, phase checked every cycle
   pll_harness #(.FineStart(7'd64)) rebuild (.div_clk(div_clk), .rst_n(rst_n));
   real rebuild_trim_ps = 0.0;
@@ -90,6 +98,12 @@ module tb_loop;
     phase = closed.dt - closed.lock_point();
     if (phase >= 4000.0) phase -= 8000.0;
 
+    if (align_far_start < 0 && rst_n && align_far.dut.state == StAlign) align_far_start = cycle_count;
+    if (align_far_end < 0 && align_far.dut.state == StAcq) align_far_end = cycle_count;
+    if (align_far.swallow) align_far_swallows++;
+    if (align_far.swallow && !align_far_last) align_far_runs++;
+    align_far_last = align_far.swallow;
+
     // The terms in use change only when a complete set is committed
     if (rebuild.dut.u_terms.fine_terms != rebuild_terms_before) begin
       if (rebuild_commit_now) rebuild_commits++;
@@ -129,6 +143,8 @@ module tb_loop;
     far_2.set_loop(1'b1, FarCodes[2]);
     far_3.set_dt(far_3.lock_point() - 60.0);
     far_3.set_loop(1'b1, FarCodes[3]);
+    align_far.set_dt(align_far.lock_point() + 300.0);
+    align_far.set_loop(1'b1, 64.0);
     rebuild.set_dt(rebuild.lock_point() + 120.0);
     rebuild.set_loop(1'b1, 66.0);
 
@@ -213,6 +229,11 @@ module tb_loop;
     $display("closed loop, Ts 330 ps: lock %0d, fine %0d, dt %0.1f ps against %0.1f ps",
              closed_slow.lock, closed_slow.fine, closed_slow.dt, closed_slow.lock_point());
     check(closed_slow.lock, "closed loop locks with Ts 330 ps from 6.1 ns and 11 codes");
+
+    $display("ALIGN from +300 ps: %0d swallows in %0d run, %0d cycles", align_far_swallows, align_far_runs,
+             align_far_end - align_far_start);
+    check(align_far_swallows == 15 && align_far_runs == 1, "all 15 swallows of one reading on consecutive cycles");
+    check(align_far_end > align_far_start && align_far_end - align_far_start <= 20, "ALIGN from +300 ps within 20 cycles");
 
     // Rebuild during TRACK: a 3 ps trim moves the lock point
     while (!rebuild.lock && cycle_count < 400) @(posedge div_clk);
