@@ -1,8 +1,8 @@
 // Binary search of the DCO band, MSB first. Each trial bit is kept when the
 // phase error drifts later over the measured cycles, because a lagging divided
-// clock means the DCO is still too slow. The search ends on the last band it
-// tried, which can leave up to one band step of residue; comparing the last two
-// bands and keeping the nearer one is not built yet.
+// clock means the DCO is still too slow. The search then measures the one band
+// of the final neighbouring pair that it has not tried and ends on whichever of
+// the two drifts less, so the residue is at most about half a band step.
 module band_search
   import pll_pkg::*;
 #(
@@ -13,6 +13,7 @@ module band_search
   input  logic                         clk,
   input  logic                         rst_n,
   input  logic                         start,
+  input  logic                         abort,
   input  logic signed [ErrorWidth-1:0] error,
   input  logic                         error_valid,
   output logic [5:0]                   band,
@@ -37,6 +38,10 @@ module band_search
   logic                         done_q;
   logic signed [20:0]           drift_next, drift_final;
   logic                         measured, decide, keep;
+  logic                         compare_q;
+  logic [5:0]                   pair_band_q;
+  logic signed [20:0]           pair_drift_q;
+  logic [20:0]                  drift_magnitude, pair_magnitude;
 
   // Drift of one cycle, wrapped to one reference period
   always_comb begin
@@ -54,13 +59,16 @@ module band_search
   assign drift_final = measured ? drift_next : drift_q;
   assign keep        = drift_final > 0;
 
+  assign drift_magnitude = drift_final < 0 ? 21'(-drift_final) : 21'(drift_final);
+  assign pair_magnitude  = pair_drift_q < 0 ? 21'(-pair_drift_q) : 21'(pair_drift_q);
+
   always_comb begin
     state_d = state_q;
     case (state_q)
       Idle:    if (start) state_d = Settle;
       Settle:  if (cycle_q == 6'(SettleCycles - 1)) state_d = Measure;
       Measure: begin
-        if (decide && trial_bit_q[0]) begin
+        if (decide && (compare_q || (trial_bit_q[0] && keep && band_q == 6'd63))) begin
           state_d = Idle;
         end else if (decide) begin
           state_d = Settle;
@@ -81,6 +89,14 @@ module band_search
       last_error_q <= '0;
       drift_q      <= '0;
       done_q       <= 1'b0;
+      compare_q    <= 1'b0;
+      pair_band_q  <= '0;
+      pair_drift_q <= '0;
+    end else if (abort) begin
+      state_q   <= Idle;
+      cycle_q   <= '0;
+      compare_q <= 1'b0;
+      done_q    <= 1'b0;
     end else begin
       state_q <= state_d;
       done_q  <= 1'b0;
@@ -90,6 +106,7 @@ module band_search
             band_q      <= 6'b100000;
             trial_bit_q <= 6'b100000;
             cycle_q     <= '0;
+            compare_q   <= 1'b0;
           end
         end
 
@@ -113,11 +130,22 @@ module band_search
           end
 
           // The trial bit stays when the divided clock keeps falling behind
+          // After the last bit the other band of the final pair is measured: the
+          // one above a kept band, or the one below a dropped trial.
           if (decide) begin
             cycle_q <= '0;
-            if (trial_bit_q[0]) begin
-              band_q <= keep ? band_q : band_q & ~trial_bit_q;
+            if (compare_q) begin
+              band_q <= drift_magnitude < pair_magnitude ? band_q : pair_band_q;
               done_q <= 1'b1;
+            end else if (trial_bit_q[0]) begin
+              pair_band_q  <= band_q;
+              pair_drift_q <= drift_final;
+              compare_q    <= 1'b1;
+              if (keep && band_q == 6'd63) begin
+                done_q <= 1'b1;
+              end else begin
+                band_q <= keep ? band_q + 6'd1 : band_q - 6'd1;
+              end
             end else begin
               band_q      <= (keep ? band_q : band_q & ~trial_bit_q) | (trial_bit_q >> 1);
               trial_bit_q <= trial_bit_q >> 1;

@@ -1,22 +1,25 @@
-// DCO fine gain and frequency from the phase drift at two fine codes. The
-// summed, wrapped drift over a few cycles is taken at a low and a high code, the
-// difference gives the gain in ps per code per cycle, and the code where the
-// drift would vanish becomes the integrator preset. A drift that does not fall
-// as the code rises keeps the stored gain and code.
+// DCO fine gain and frequency from the phase drift at two fine codes, 32 codes
+// either side of the code that band search ran at. Each drift is taken between
+// the first and the last unsaturated reading of a 16-cycle window and scaled to
+// the whole window, because a saturated reading only gives the middle of its
+// zone. The difference of the two drifts gives the gain in ps per code per
+// cycle, and the code where the drift would vanish becomes the integrator
+// preset. A window with too few cycles between unsaturated readings, or a
+// drift that does not fall as the code rises, keeps the stored gain and code.
 module fine_gain_cal
   import pll_pkg::*;
 #(
   parameter int unsigned SettleCycles = 3,
-  parameter int unsigned DriftCycles  = 8,
-  parameter int unsigned Timeout      = 32,
-  parameter logic [6:0]  LowCode      = 7'd32,
-  parameter logic [6:0]  HighCode     = 7'd96
+  parameter int unsigned WindowCycles = 16,
+  parameter int unsigned MinSpan      = 4
 ) (
   input  logic                         clk,
   input  logic                         rst_n,
   input  logic                         start,
+  input  logic                         abort,
   input  logic signed [ErrorWidth-1:0] error,
   input  logic                         error_valid,
+  input  logic                         error_saturated,
   input  logic [9:0]                   fine_gain_stored,
   input  logic [6:0]                   code_stored,
   output logic                         code_load,
@@ -35,24 +38,29 @@ module fine_gain_cal
     Finish
   } gain_state_e;
 
-  // Drift sums over DriftCycles differences, in 1/16 ps
+  // Drifts in 1/16 ps, scaled to WindowCycles cycles
   localparam int unsigned DriftWidth = 23;
-  localparam int unsigned CodeSpan   = int'(HighCode) - int'(LowCode);
+  localparam int unsigned CodeSpan   = 64;
+  localparam int unsigned HalfSpan   = CodeSpan / 2;
+  localparam int unsigned RecipBits  = 12;
 
   gain_state_e state_q, state_d;
 
   logic                         high_q;
-  logic [5:0]                   cycle_q;
-  logic [3:0]                   drifts_q;
-  logic                         have_last_q;
+  logic [4:0]                   cycle_q;
+  logic                         have_first_q;
+  logic [4:0]                   first_cycle_q, last_cycle_q;
   logic signed [ErrorWidth-1:0] last_error_q;
   logic signed [DriftWidth-1:0] drift_q, low_drift_q;
   logic signed [ErrorWidth:0]   step_wrapped;
-  logic signed [DriftWidth-1:0] drift_next, span;
-  logic                         measured, timed_out, usable_q;
+  logic                         reading, window_end, usable_q;
   logic                         code_load_q, divide_start_q;
-  logic [6:0]                   code_q;
+  logic [6:0]                   code_q, low_code_q, low_code_start;
   logic [9:0]                   fine_gain_q;
+
+  logic signed [DriftWidth-1:0] drift_next, drift_scaled, span;
+  logic [4:0]                   last_cycle_next, cycles_between;
+  logic                         usable_now;
 
   logic                         divider_valid, divider_busy;
   logic [27:0]                  quotient;
@@ -61,6 +69,12 @@ module fine_gain_cal
   logic signed [9:0]            code_offset;
   logic signed [9:0]            code_zero;
 
+  // Low code half a span below the band search's code, kept inside the bank
+  assign low_code_start = code_stored < 7'(HalfSpan)       ? 7'd0
+                        : code_stored > 7'(127 - HalfSpan) ? 7'(127 - CodeSpan)
+                        : code_stored - 7'(HalfSpan);
+
+  // Drift since the last unsaturated reading, wrapped to one reference period
   always_comb begin
     step_wrapped = $signed({error[ErrorWidth-1], error}) - $signed({last_error_q[ErrorWidth-1], last_error_q});
     if (step_wrapped >= (ErrorWidth+1)'(HalfRefPeriod)) begin
@@ -70,11 +84,31 @@ module fine_gain_cal
     end
   end
 
-  assign drift_next = drift_q + DriftWidth'(step_wrapped);
-  assign measured   = error_valid && have_last_q && drifts_q == 4'(DriftCycles - 1);
-  assign timed_out  = cycle_q == 6'(Timeout - 1);
+  assign reading         = state_q == Measure && error_valid && !error_saturated;
+  assign window_end      = state_q == Measure && cycle_q == 5'(WindowCycles - 1);
+  assign drift_next      = reading && have_first_q ? drift_q + DriftWidth'(step_wrapped) : drift_q;
+  assign last_cycle_next = reading ? cycle_q : last_cycle_q;
+  assign cycles_between  = reading && !have_first_q ? '0 : last_cycle_next - first_cycle_q;
+  assign usable_now      = (have_first_q || reading) && cycles_between >= 5'(MinSpan);
 
-  // Code where the drift vanishes, LowCode + span of codes * low drift / drift span
+  // Drift scaled to the whole window, WindowCycles / cycles_between from a table
+  logic [RecipBits+2:0]                   reciprocal;
+  logic signed [DriftWidth+RecipBits+3:0] drift_product;
+
+  always_comb begin
+    reciprocal = '0;
+    for (int cycles = MinSpan; cycles < WindowCycles; cycles++) begin
+      if (cycles_between == 5'(cycles)) begin
+        reciprocal = (RecipBits+3)'(((WindowCycles << RecipBits) + cycles / 2) / cycles);
+      end
+    end
+  end
+
+  assign drift_product = $signed({{(RecipBits+4){drift_next[DriftWidth-1]}}, drift_next})
+                       * $signed({1'b0, reciprocal});
+  assign drift_scaled  = DriftWidth'((drift_product + (DriftWidth+RecipBits+4)'(1 << (RecipBits - 1))) >>> RecipBits);
+
+  // Code where the drift vanishes, the low code + span of codes * low drift / drift span
   assign span          = low_drift_q - drift_q;
   assign low_magnitude = low_drift_q < 0 ? -low_drift_q : low_drift_q;
   assign numerator     = 28'(CodeSpan) * 28'(low_magnitude) + 28'(span >>> 1);
@@ -95,18 +129,18 @@ module fine_gain_cal
   );
 
   assign code_offset = quotient > 28'd200 ? 10'sd200 : $signed({2'b00, quotient[7:0]});
-  assign code_zero   = low_drift_q < 0 ? $signed({3'd0, LowCode}) - code_offset
-                                       : $signed({3'd0, LowCode}) + code_offset;
+  assign code_zero   = low_drift_q < 0 ? $signed({3'd0, low_code_q}) - code_offset
+                                       : $signed({3'd0, low_code_q}) + code_offset;
 
   always_comb begin
     state_d = state_q;
     case (state_q)
       Idle:    if (start) state_d = Settle;
-      Settle:  if (cycle_q == 6'(SettleCycles - 1)) state_d = Measure;
+      Settle:  if (cycle_q == 5'(SettleCycles - 1)) state_d = Measure;
       Measure: begin
-        if ((measured || timed_out) && high_q) begin
+        if (window_end && high_q) begin
           state_d = Divide;
-        end else if (measured || timed_out) begin
+        end else if (window_end) begin
           state_d = Settle;
         end
       end
@@ -118,70 +152,80 @@ module fine_gain_cal
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      state_q      <= Idle;
-      high_q       <= 1'b0;
-      cycle_q      <= '0;
-      drifts_q     <= '0;
-      have_last_q  <= 1'b0;
-      last_error_q <= '0;
-      drift_q      <= '0;
-      low_drift_q  <= '0;
-      usable_q     <= 1'b0;
-      code_load_q  <= 1'b0;
+      state_q        <= Idle;
+      high_q         <= 1'b0;
+      cycle_q        <= '0;
+      have_first_q   <= 1'b0;
+      first_cycle_q  <= '0;
+      last_cycle_q   <= '0;
+      last_error_q   <= '0;
+      drift_q        <= '0;
+      low_drift_q    <= '0;
+      usable_q       <= 1'b0;
+      code_load_q    <= 1'b0;
       divide_start_q <= 1'b0;
-      code_q       <= '0;
-      fine_gain_q  <= '0;
+      code_q         <= '0;
+      low_code_q     <= '0;
+      fine_gain_q    <= '0;
+    end else if (abort) begin
+      state_q        <= Idle;
+      cycle_q        <= '0;
+      code_load_q    <= 1'b0;
+      divide_start_q <= 1'b0;
     end else begin
       state_q        <= state_d;
       code_load_q    <= 1'b0;
-      divide_start_q <= state_q == Measure && high_q && (measured || timed_out);
+      divide_start_q <= window_end && high_q;
       case (state_q)
         Idle: begin
           cycle_q <= '0;
           if (start) begin
             high_q      <= 1'b0;
             usable_q    <= 1'b1;
-            code_q      <= LowCode;
+            low_code_q  <= low_code_start;
+            code_q      <= low_code_start;
             code_load_q <= 1'b1;
           end
         end
 
         Settle: begin
-          cycle_q     <= cycle_q + 6'd1;
-          have_last_q <= 1'b0;
-          drifts_q    <= '0;
-          drift_q     <= '0;
-          if (cycle_q == 6'(SettleCycles - 1)) cycle_q <= '0;
+          cycle_q      <= cycle_q + 5'd1;
+          have_first_q <= 1'b0;
+          drift_q      <= '0;
+          if (cycle_q == 5'(SettleCycles - 1)) cycle_q <= '0;
         end
 
+        // Readings inside the window, saturated ones skipped
         Measure: begin
-          cycle_q <= cycle_q + 6'd1;
-          if (error_valid) begin
+          cycle_q <= cycle_q + 5'd1;
+          if (reading) begin
             last_error_q <= error;
-            have_last_q  <= 1'b1;
-            if (have_last_q) begin
-              drift_q  <= drift_next;
-              drifts_q <= drifts_q + 4'd1;
+            last_cycle_q <= cycle_q;
+            if (!have_first_q) begin
+              have_first_q  <= 1'b1;
+              first_cycle_q <= cycle_q;
             end
           end
-          if (measured || timed_out) begin
+          drift_q <= drift_next;
+          if (window_end) begin
             cycle_q <= '0;
-            if (timed_out && !measured) usable_q <= 1'b0;
+            drift_q <= drift_scaled;
+            if (!usable_now) usable_q <= 1'b0;
             if (!high_q) begin
-              low_drift_q <= measured ? drift_next : drift_q;
+              low_drift_q <= drift_scaled;
               high_q      <= 1'b1;
-              code_q      <= HighCode;
+              code_q      <= low_code_q + 7'(CodeSpan);
               code_load_q <= 1'b1;
             end
           end
         end
 
-        // Gain in 1/256 ps per code per cycle is span / (16 * DriftCycles * CodeSpan / 256)
+        // Gain in 1/256 ps per code per cycle is span / (16 * WindowCycles * CodeSpan / 256)
         Divide: begin
           if (divider_valid) begin
             code_load_q <= 1'b1;
-            if (usable_q && span > DriftWidth'(CodeSpan * DriftCycles / 16)) begin
-              fine_gain_q <= (span >>> 5) > 1023 ? 10'd1023 : 10'(span >>> 5);
+            if (usable_q && span > DriftWidth'(CodeSpan * WindowCycles / 16)) begin
+              fine_gain_q <= (span >>> 6) > 1023 ? 10'd1023 : 10'(span >>> 6);
               code_q      <= code_zero < 0 ? 7'd0 : code_zero > 127 ? 7'd127 : 7'(code_zero);
             end else begin
               fine_gain_q <= fine_gain_stored;
@@ -205,8 +249,8 @@ module fine_gain_cal
     if (divide_start_q) assert (!divider_busy) else $error("gain division restarted while busy");
   end
 
-  initial assert (DriftCycles * CodeSpan * 16 == 8192)
-    else $fatal(1, "the gain scaling assumes 8 cycles and 64 codes");
+  initial assert (WindowCycles * CodeSpan == 1024)
+    else $fatal(1, "the gain scaling assumes 16 cycles and 64 codes");
 `endif
 
 endmodule

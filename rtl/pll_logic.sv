@@ -156,7 +156,7 @@ module pll_logic
   logic [3:0]                   fine_used;
   logic [3:0]                   near_count;
   logic signed [ErrorWidth-1:0] error_now;
-  logic                         error_valid;
+  logic                         error_valid, error_saturated;
 
   tdc_decode u_decode (
     .coarse       (coarse_q),
@@ -182,33 +182,42 @@ module pll_logic
   // the counts directly to keep its two-cycle latency.
   always_ff @(posedge clk or negedge rst_sync_n) begin
     if (!rst_sync_n) begin
-      error       <= '0;
-      error_valid <= 1'b0;
+      error           <= '0;
+      error_saturated <= 1'b0;
+      error_valid     <= 1'b0;
     end else begin
-      if (result_used) error <= error_now;
+      if (result_used) begin
+        error           <= error_now;
+        error_saturated <= saturated_q;
+      end
       error_valid <= result_used;
     end
   end
 
   // Reference loss
-  logic ref_lost;
+  // In CAL the TDC counts the rings and takes no reference edge, so the monitor
+  // starts counting quiet cycles again when GAIN begins.
+  logic ref_lost, monitor_hold;
+
+  assign monitor_hold = tdc_rearm || state == StCal;
 
   ref_monitor u_ref_monitor (
     .clk  (clk),
     .rst_n(rst_sync_n),
     .done (done),
-    .rearm(tdc_rearm),
+    .rearm(monitor_hold),
     .lost (ref_lost)
   );
 
   // Band search
-  logic       band_start, band_done;
+  logic       band_start, band_abort, band_done;
   logic [5:0] band_trial;
 
   band_search u_band_search (
     .clk        (clk),
     .rst_n      (rst_sync_n),
     .start      (band_start),
+    .abort      (band_abort),
     .error      (error),
     .error_valid(error_valid),
     .band       (band_trial),
@@ -243,7 +252,7 @@ module pll_logic
   );
 
   // Fine gain and frequency
-  logic       gain_start, gain_done, gain_code_load;
+  logic       gain_start, gain_abort, gain_done, gain_code_load;
   logic [6:0] gain_code;
   logic [9:0] gain_found;
 
@@ -251,8 +260,10 @@ module pll_logic
     .clk             (clk),
     .rst_n           (rst_sync_n),
     .start           (gain_start),
+    .abort           (gain_abort),
     .error           (error),
     .error_valid     (error_valid),
+    .error_saturated (error_saturated),
     .fine_gain_stored(fine_gain_used),
     .code_stored     (fine_stored),
     .code_load       (gain_code_load),
@@ -324,6 +335,7 @@ module pll_logic
     .ref_lost          (ref_lost),
     .band_start        (band_start),
     .band_done         (band_done),
+    .band_abort        (band_abort),
     .band_found        (band_trial),
     .cal_start         (cal_start),
     .cal_done          (cal_done),
@@ -333,6 +345,7 @@ module pll_logic
     .step_found        (cal_step),
     .gain_start        (gain_start),
     .gain_done         (gain_done),
+    .gain_abort        (gain_abort),
     .fine_gain_found   (gain_found),
     .gains_start       (gains_start),
     .gains_ready       (gains_ready),

@@ -3,11 +3,11 @@
 // tracking, and a warm start loads band, enable sets, Ts, tres, fine gain and
 // integrator from the registers and goes from bias settling straight to
 // alignment. Alignment issues every swallow that one reading calls for on
-// consecutive cycles. A lost reference parks the loop in HOLD with the fine code
-// held at the integrator, and alignment starts again when done returns. Three rules for
-// a reference that starts late or drops during start-up are not built yet: BIAS
-// should wait until done toggles regularly, a loss in BAND, CAL or GAIN should
-// restart BAND, and HOLD should return to ALIGN only once GAIN has completed.
+// consecutive cycles. A cold start leaves BIAS only once done toggles regularly,
+// and a reference lost during BAND or GAIN (or found missing when CAL hands over
+// to GAIN) starts the band search again. A lost reference after GAIN parks the
+// loop in HOLD with the fine code held at the integrator, and alignment starts
+// again when done returns.
 module pll_sequencer
   import pll_pkg::*;
 #(
@@ -36,6 +36,7 @@ module pll_sequencer
 
   output logic                         band_start,
   input  logic                         band_done,
+  output logic                         band_abort,
   input  logic [5:0]                   band_found,
 
   output logic                         cal_start,
@@ -47,6 +48,7 @@ module pll_sequencer
 
   output logic                         gain_start,
   input  logic                         gain_done,
+  output logic                         gain_abort,
   input  logic [9:0]                   fine_gain_found,
 
   output logic                         gains_start,
@@ -68,7 +70,8 @@ module pll_sequencer
   output logic                         tdc_rearm
 );
 
-  localparam int unsigned RearmLead = 3;
+  localparam int unsigned RearmLead      = 3;
+  localparam int unsigned RegularResults = 4;
 
   pll_state_e state_q, state_d;
 
@@ -87,10 +90,18 @@ module pll_sequencer
   logic [ErrorWidth-1:0]       magnitude;
   logic                        bias_over, aligned, settled_now;
   logic                        gains_start_q;
+  logic                        band_running_q, gain_complete_q;
+  logic [2:0]                  results_q;
+  logic                        regular;
 
   assign magnitude   = abs_error(error);
   assign bias_over   = bias_count_q == 7'(BiasCycles - 1);
   assign bias_first  = bias_count_q == '0;
+
+  // done toggling regularly, counted from the release of the re-arm
+  // A warm start needs no results to leave BIAS, because ALIGN itself goes to
+  // HOLD while the reference is missing.
+  assign regular = warm_start || results_q == 3'(RegularResults);
   assign aligned     = error_valid && magnitude <= ErrorWidth'(AlignWindow);
   assign settled_now = error_valid && magnitude < ErrorWidth'(SettleWindow)
                        && settled_q == 4'(SettleCycles - 1);
@@ -120,15 +131,21 @@ module pll_sequencer
     state_d = state_q;
     case (state_q)
       StBias: begin
-        if (bias_over && warm_start) begin
+        if (bias_over && regular && warm_start) begin
           state_d = StAlign;
-        end else if (bias_over) begin
+        end else if (bias_over && regular) begin
           state_d = StBand;
         end
       end
-      StBand:  if (band_done) state_d = StCal;
+      StBand:  if (band_done && !ref_lost) state_d = StCal;
       StCal:   if (cal_done) state_d = StGain;
-      StGain:  if (gain_done) state_d = StAlign;
+      StGain: begin
+        if (ref_lost) begin
+          state_d = StBand;
+        end else if (gain_done) begin
+          state_d = StAlign;
+        end
+      end
       StAlign: begin
         if (ref_lost) begin
           state_d = StHold;
@@ -164,6 +181,9 @@ module pll_sequencer
       step_q        <= '0;
       fine_gain_q   <= '0;
       gains_start_q <= 1'b0;
+      band_running_q  <= 1'b0;
+      gain_complete_q <= 1'b0;
+      results_q       <= '0;
     end else begin
       state_q       <= state_d;
       swallow_q     <= 1'b0;
@@ -174,7 +194,13 @@ module pll_sequencer
         // The loop terms and gains are worked out from it while the bias
         // settles, so a warm start finds them ready at alignment.
         StBias: begin
-          bias_count_q  <= bias_count_q + 7'd1;
+          if (!bias_over) bias_count_q <= bias_count_q + 7'd1;
+          if (tdc_rearm || ref_lost) begin
+            results_q <= '0;
+          end else if (error_valid && results_q != 3'(RegularResults)) begin
+            results_q <= results_q + 3'd1;
+          end
+          gain_complete_q <= warm_start;
           band_q        <= band_stored;
           en_slow_q     <= en_slow_stored;
           en_fast_q     <= en_fast_stored;
@@ -183,7 +209,16 @@ module pll_sequencer
           fine_gain_q   <= fine_gain_stored;
         end
 
-        StBand: if (band_done) band_q <= band_found;
+        // The search waits while the reference is missing and starts again from
+        // the top when it returns
+        StBand: begin
+          if (ref_lost) begin
+            band_running_q <= 1'b0;
+          end else if (band_start) begin
+            band_running_q <= 1'b1;
+          end
+          if (band_done) band_q <= band_found;
+        end
 
         StCal: begin
           if (cal_done) begin
@@ -194,7 +229,13 @@ module pll_sequencer
           end
         end
 
-        StGain: if (gain_done) fine_gain_q <= fine_gain_found;
+        StGain: begin
+          if (gain_done) begin
+            fine_gain_q     <= fine_gain_found;
+            gain_complete_q <= 1'b1;
+          end
+          band_running_q <= 1'b0;
+        end
 
         // Every swallow of one reading on consecutive cycles, then the stale
         // results are skipped
@@ -238,12 +279,14 @@ module pll_sequencer
   // After the gain step the scaling starts a cycle after the fine gain is
   // loaded. During bias it starts on the stored gain, on the first cycle and
   // again whenever the stored gain is rewritten.
-  assign band_start        = state_q == StBias && bias_over && !warm_start;
-  assign cal_start         = state_q == StBand && band_done;
+  assign band_start        = state_q == StBand && !band_running_q && !ref_lost;
+  assign band_abort        = state_q == StBand && ref_lost;
+  assign gain_abort        = state_q == StGain && ref_lost;
+  assign cal_start         = state_q == StBand && state_d == StCal;
   assign gain_start        = state_q == StCal && cal_done;
   assign gains_start       = gains_start_q
                              || (state_q == StBias && (bias_first || fine_gain_q != fine_gain_stored));
-  assign integrator_preset = state_q == StBias && bias_over;
+  assign integrator_preset = state_q == StBias && state_d != StBias;
   assign integrator_code   = fine_stored;
 
   // Loop filter control
@@ -271,6 +314,10 @@ module pll_sequencer
 
 `ifndef SYNTHESIS
   always @(posedge clk) begin
+    // HOLD is entered only from ALIGN, ACQ and TRACK, all after GAIN
+    if (state_q == StHold) begin
+      assert (gain_complete_q) else $error("HOLD before the gain step has completed");
+    end
     if (swallow_q) begin
       assert (state_q == StAlign && skip_q == 2'(AlignSkip)) else $error("swallow outside alignment");
     end

@@ -92,7 +92,8 @@ module tb_cold;
 
   // DCO and divide-by-32
   // A band step is 15 MHz and a fine code 0.35 MHz, and 4.0 GHz lies between
-  // bands 29 and 30. A swallow lengthens the period in which it is high by 500 ps.
+  // bands 29 (8 MHz low) and 30 (7 MHz high), so the search must end on 30 with a
+  // matching code of 44. A swallow lengthens the period in which it is high by 500 ps.
   function automatic real dco_mhz();
     return 3557.0 + 15.0 * real'(band) + 0.35 * (real'(fine) - 64.0);
   endfunction
@@ -195,11 +196,11 @@ module tb_cold;
              lock_time / 1000.0, band, fine, dco_mhz(),
              real'(dut.slow_period_used) / 16.0, real'(dut.step_used) / 16.0, cal_fail);
     check(lock === 1'b1, "cold start reaches lock");
-    check(band == 6'd29, $sformatf("band search ends on band 29, got %0d", band));
+    check(band == 6'd30, $sformatf("band search ends on the nearer band 30, got %0d", band));
     check(!cal_fail, "calibration passes");
     $display("measured fine gain %0.3f ps per code, integrator preset %0d", real'(dut.fine_gain_used) / 256.0, dut.u_fine_gain.code);
     check($abs(real'(dut.fine_gain_used) / 256.0 - 0.7) < 0.14, "fine gain measured within 20 %");
-    check(dut.u_fine_gain.code >= 7'd83 && dut.u_fine_gain.code <= 7'd91, "integrator preset within 4 codes of the matching code");
+    check(dut.u_fine_gain.code >= 7'd40 && dut.u_fine_gain.code <= 7'd48, "integrator preset within 4 codes of the matching code");
     repeat (16) @(posedge div_clk);
     #1;
     $display("phase error %0.1f ps, 16 cycles after lock", phase_error);
