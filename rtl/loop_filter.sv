@@ -144,7 +144,9 @@ module loop_filter
 
 `ifndef SYNTHESIS
   always @(posedge clk) begin
-    assert (integrator_q <= 19'(IntegerMax)) else $error("integrator beyond the fine range");
+    if (rst_n === 1'b1) begin
+      assert (integrator_q <= 19'(IntegerMax)) else $error("integrator beyond the fine range");
+    end
   end
 `endif
 

@@ -286,7 +286,9 @@ module pll_sequencer
   assign gain_start        = state_q == StCal && cal_done;
   assign gains_start       = gains_start_q
                              || (state_q == StBias && (bias_first || fine_gain_q != fine_gain_stored));
-  assign integrator_preset = state_q == StBias && state_d != StBias;
+  // The band search always runs at the stored fine code, also after a restart from GAIN
+  assign integrator_preset = (state_q == StBias && state_d != StBias)
+                             || (state_q == StGain && state_d == StBand);
   assign integrator_code   = fine_stored;
 
   // Loop filter control
