@@ -144,7 +144,8 @@ module loop_filter
 
 `ifndef SYNTHESIS
   always @(posedge clk) begin
-    if (rst_n === 1'b1) begin
+    // the integrator is unknown until the first reset
+    if (!$isunknown(integrator_q)) begin
       assert (integrator_q <= 19'(IntegerMax)) else $error("integrator beyond the fine range");
     end
   end
