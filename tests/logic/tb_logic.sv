@@ -1,0 +1,426 @@
+// Self-checking logic bench: the real logic inside the real-number model, one case a run.
+`timescale 1ns / 1fs
+module tb_logic
+  import pll_pkg::*;
+#(
+  parameter bit WarmStart = 1'b0
+);
+
+  localparam real RefPeriodNs = 8.0;
+  localparam int  LockCycles  = 16;
+
+  logic ref_clk = 1'b0;
+  logic rst_n   = 1'b1;
+  logic sclk    = 1'b0;
+  logic cs_n    = 1'b1;
+  logic sdi     = 1'b0;
+  logic sdo, div_clk, lock, cal_fail;
+  logic [5:0] band;
+  logic [6:0] fine;
+
+  pll_model #(
+    .WarmStartReset(WarmStart)
+  ) model (
+    .ref_clk (ref_clk),
+    .rst_n   (rst_n),
+    .sclk    (sclk),
+    .cs_n    (cs_n),
+    .sdi     (sdi),
+    .sdo     (sdo),
+    .div_clk (div_clk),
+    .band    (band),
+    .fine    (fine),
+    .lock    (lock),
+    .cal_fail(cal_fail)
+  );
+
+  // Checks
+  string case_name;
+  int    checks = 0;
+  int    failures = 0;
+
+  function automatic void check(input bit condition, input string what);
+    checks++;
+    if (condition) begin
+      $display("check pass %s", what);
+    end else begin
+      failures++;
+      $display("check fail %s", what);
+    end
+  endfunction
+
+  function automatic void note(input string what);
+    $display("note %s", what);
+  endfunction
+
+  // Reference
+  // Edges fall on a grid of 8 ns from ref_start_ns, moved by ref_shift_ns. While
+  // ref_on is low no edge is made, and the grid runs on underneath.
+  real ref_start_ns = 40.0;
+  real ref_shift_ns = 0.0;
+  bit  ref_on = 1'b1;
+
+  initial begin
+    real next_ns;
+    next_ns = ref_start_ns;
+    forever begin
+      #(next_ns + ref_shift_ns - $realtime);
+      if (ref_on) begin
+        ref_clk = 1'b1;
+      end
+      #(RefPeriodNs / 2.0);
+      ref_clk = 1'b0;
+      next_ns += RefPeriodNs;
+      while (next_ns + ref_shift_ns <= $realtime) next_ns += RefPeriodNs;
+    end
+  end
+
+  // Serial port, 24-bit frames at 20 MHz
+  logic [15:0] read_value;
+
+  task automatic frame(input bit write, input logic [6:0] address, input logic [15:0] data);
+    logic [23:0] word;
+    word = {write, address, data};
+    read_value = '0;
+    cs_n = 1'b0;
+    #25;
+    for (int index = 23; index >= 0; index--) begin
+      sdi = word[index];
+      #25 sclk = 1'b1;
+      if (index < 16) read_value[index] = sdo;
+      #25 sclk = 1'b0;
+    end
+    #25 cs_n = 1'b1;
+    #50;
+  endtask
+
+  // Observation, one div_clk edge at a time
+  // The model works out the phase error at every div_clk edge that follows a
+  // reference edge, and it is read just after that edge.
+  int         cycle = 0;
+  real        phase_ps = 0.0;
+  pll_state_e state_seen = StBias;
+  bit         gain_seen = 1'b0;
+  bit         hold_before_gain = 1'b0;
+  int         band_searches = 0;
+  int         unknown_outputs = 0;
+
+  always @(posedge div_clk) begin
+    #0.01;
+    cycle++;
+    phase_ps    = model.phase_error_ps;
+    if (rst_n === 1'b1 && model.dut.rst_sync_n === 1'b1
+        && (^{band, fine, lock, cal_fail, model.swallow, model.en_slow, model.en_fast,
+              model.tdc_mode, model.tdc_rearm, model.bias_pd}) === 1'bx) begin
+      unknown_outputs++;
+    end
+    if (model.dut.state != state_seen) begin
+      note($sformatf("%0.1f ns state %s to %s, band %0d, fine %0d", $realtime, state_text(state_seen),
+                     state_text(model.dut.state), band, fine));
+
+      if (model.dut.state == StAlign) gain_seen = 1'b1;
+      if (model.dut.state == StHold && !gain_seen) hold_before_gain = 1'b1;
+      state_seen = model.dut.state;
+    end
+    if (model.dut.band_start) band_searches++;
+  end
+
+  function automatic string state_text(input pll_state_e value);
+    return value.name();
+  endfunction
+
+  // Waits, all counted in div_clk edges or reference periods
+  task automatic wait_cycles(input int count);
+    repeat (count) @(posedge div_clk);
+    #0.02;
+  endtask
+
+  task automatic wait_state(input pll_state_e wanted, input int limit, output bit reached);
+    int waited;
+    waited = 0;
+    while (model.dut.state != wanted && waited < limit) begin
+      @(posedge div_clk);
+      waited++;
+    end
+    #0.02;
+    reached = model.dut.state == wanted;
+  endtask
+
+  task automatic wait_lock(input int limit, output int waited);
+    waited = 0;
+    while (lock !== 1'b1 && waited < limit) begin
+      @(posedge div_clk);
+      waited++;
+    end
+    #0.02;
+  endtask
+
+  // Largest phase error over the next count edges
+  task automatic worst_phase(input int count, input real centre_ps, output real worst_ps);
+    worst_ps = 0.0;
+    repeat (count) begin
+      @(posedge div_clk);
+      #0.02;
+      if ($abs(phase_ps - centre_ps) > worst_ps) worst_ps = $abs(phase_ps - centre_ps);
+    end
+  endtask
+
+  // Cycles until the last of 16 in a row within 20 ps, limit + 1 if none
+  task automatic settle_within(input int limit, output int waited);
+    int run_length;
+    run_length = 0;
+    waited = 0;
+    while (run_length < LockCycles && waited <= limit) begin
+      wait_cycles(1);
+      waited++;
+      run_length = $abs(phase_ps) < 20.0 ? run_length + 1 : 0;
+    end
+  endtask
+
+  task automatic reference_gap(input real gap_ns, input real shift_ns);
+    ref_on = 1'b0;
+    #(gap_ns);
+    ref_shift_ns += shift_ns;
+    ref_on = 1'b1;
+  endtask
+
+  // First lock after reset, shared by most cases
+  task automatic first_lock(output bit locked);
+    int waited;
+    wait_lock(1000, waited);
+    locked = lock === 1'b1;
+    check(locked, $sformatf("%s start locks, %0.2f us after reset, band %0d, fine %0d",
+                            WarmStart ? "warm" : "cold", $realtime / 1000.0, band, fine));
+  endtask
+
+  // Cases
+  task automatic case_cold_start();
+    bit  locked;
+    real worst_ps;
+    first_lock(locked);
+    check(!cal_fail, "calibration passes");
+    check(band_searches == 1, $sformatf("one band search, %0d seen", band_searches));
+    check($realtime < 3600.0, $sformatf("lock within 3.6 us of reset (BIAS included), at %0.2f us", $realtime / 1000.0));
+    worst_phase(LockCycles, 0.0, worst_ps);
+    check(worst_ps < 20.0 && lock, $sformatf("phase within 20 ps for 16 cycles after lock, worst %0.1f ps", worst_ps));
+  endtask
+
+  // Rings whose ranges cannot meet: the enabled count changes once, then
+  // cal_fail rises and the closest pair is kept
+  task automatic case_cal_fail();
+    bit reached;
+    wait_state(StGain, 1000, reached);
+    check(reached, "sequencer leaves CAL for GAIN after a failed calibration");
+    check(cal_fail === 1'b1, "cal_fail raised");
+    check(model.dut.u_ring_cal.attempt_q === 1'b1, "the enabled count was changed once before failing");
+    check(model.en_slow == model.dut.u_ring_cal.slow_chosen && model.en_fast == model.dut.u_ring_cal.fast_chosen,
+          $sformatf("closest sets kept, slow %h fast %h", model.en_slow, model.en_fast));
+    wait_cycles(200);
+    check(cal_fail === 1'b1, "cal_fail stays raised");
+  endtask
+
+  // Reference lost for 2 us after lock and back at a phase shift
+  task automatic case_reference_loss(input real shift_ns);
+    bit  locked, reached;
+    int  waited, bands;
+    real worst_ps;
+    first_lock(locked);
+    wait_cycles(LockCycles);
+    bands = band_searches;
+    ref_on = 1'b0;
+    wait_state(StHold, 8, reached);
+    check(reached && !lock, "lost reference parks the loop in HOLD and drops lock");
+    #(2000.0 - 8.0 * 8.0);
+    ref_shift_ns += shift_ns;
+    ref_on = 1'b1;
+    wait_lock(100, waited);
+    check(lock === 1'b1 && waited * 8 <= 800,
+          $sformatf("relock %0d cycles after the return at %+0.1f ns", waited, shift_ns));
+    check(band_searches == bands, "relock keeps the band and the calibration");
+    worst_phase(LockCycles, 0.0, worst_ps);
+    check(worst_ps < 20.0, $sformatf("phase within 20 ps after relock, worst %0.1f ps", worst_ps));
+  endtask
+
+  // The DCO drifts 25 codes while the reference is away
+  task automatic case_hold_drift(input int codes);
+    bit  locked, reached;
+    int  waited;
+    real worst_ps;
+    logic [6:0] held;
+    first_lock(locked);
+    wait_cycles(LockCycles);
+    ref_on = 1'b0;
+    wait_state(StHold, 8, reached);
+    held = fine;
+    model.dco_x0 = model.dco_x0 + real'(codes) * model.dco_fine_bit[0];
+    #(2000.0);
+    ref_on = 1'b1;
+    wait_lock(400, waited);
+    check(lock === 1'b1, $sformatf("relock %0d cycles after a return with the DCO %0d codes off", waited, codes));
+    check($abs(int'(fine) - int'(held) - codes) <= 4,
+          $sformatf("fine code moves from %0d to %0d", held, fine));
+    worst_phase(LockCycles, 0.0, worst_ps);
+    check(worst_ps < 20.0, $sformatf("phase within 20 ps after relock, worst %0.1f ps", worst_ps));
+  endtask
+
+  // The reference starts long after reset
+  task automatic case_late_reference();
+    bit locked;
+    int waited;
+    wait_cycles(400);
+    check(model.dut.state == StBias, $sformatf("BIAS waits for the reference, state %s", state_text(model.dut.state)));
+    check(band_searches == 0, "no band search before the reference");
+    ref_on = 1'b1;
+    wait_lock(1000, waited);
+    check(lock === 1'b1, $sformatf("locks %0d cycles after the reference starts", waited));
+    check(band_searches == 1, $sformatf("one band search, %0d seen", band_searches));
+  endtask
+
+  // A loss during BAND, CAL or GAIN starts the band search again
+  task automatic case_start_up_loss(input pll_state_e during, input int into_cycles, input real gap_ns);
+    bit reached;
+    int waited;
+    wait_state(during, 1000, reached);
+    wait_cycles(into_cycles);
+    check(reached && model.dut.state == during, $sformatf("reference dropped during %s", state_text(during)));
+    reference_gap(gap_ns, 0.0);
+    wait_lock(1200, waited);
+    check(band_searches == 2, $sformatf("band search started again, %0d searches", band_searches));
+    check(!hold_before_gain, "no HOLD before the gain step");
+    check(lock === 1'b1, $sformatf("locks %0d cycles after the return", waited));
+  endtask
+
+  // Bias powered down and up through the serial port, with div_clk stopped
+  task automatic case_bias_power_down();
+    bit      locked;
+    int      edges_before, waited;
+    realtime last_edge;
+    first_lock(locked);
+    frame(1'b1, 7'h00, 16'h0001);
+    check(model.bias_pd === 1'b1, "bias_pd set through the port");
+    #(100.0);
+    edges_before = cycle;
+    #(500.0);
+    check(cycle == edges_before, $sformatf("div_clk stopped, %0d edges in 500 ns", cycle - edges_before));
+    frame(1'b0, 7'h00, 16'h0000);
+    check(read_value == 16'h0001, $sformatf("control reads %h with div_clk stopped", read_value));
+    frame(1'b1, 7'h08, 16'h1234);
+    frame(1'b0, 7'h08, 16'h0000);
+    check(read_value == 16'h1234, $sformatf("offset register written and read back with div_clk stopped, %h", read_value));
+    frame(1'b1, 7'h00, 16'h0000);
+    check(model.bias_pd === 1'b0, "bias powered up through the port");
+    #(200.0);
+    check(cycle > edges_before + 10, "div_clk runs again");
+    wait_lock(400, waited);
+    check(lock === 1'b1, $sformatf("relocks %0d cycles after the bias comes back, state %s",
+                                   waited, state_text(model.dut.state)));
+  endtask
+
+  // A reference step past the fine window on either side: a saturated reading
+  // must still move the code the right way, and the loop must come back
+  task automatic case_saturated(input real step_ps);
+    bit   locked, saturated, right, wrong;
+    int   waited;
+    logic [6:0] start_code;
+    first_lock(locked);
+    wait_cycles(LockCycles);
+    start_code = fine;
+    // a later reference shortens Stop minus Start, so the error goes negative
+    ref_shift_ns += step_ps / 1000.0;
+    saturated = 1'b0;
+    right = 1'b0;
+    wrong = 1'b0;
+    repeat (5) begin
+      wait_cycles(1);
+      if (model.dut.error_valid && model.dut.error_saturated) saturated = 1'b1;
+      if (step_ps > 0.0 ? fine < start_code : fine > start_code) right = 1'b1;
+      if (step_ps > 0.0 ? fine > start_code + 7'd1 : fine + 7'd1 < start_code) wrong = 1'b1;
+    end
+    check(saturated, $sformatf("a reading after the %+0.0f ps step is saturated", step_ps));
+    check(right && !wrong, $sformatf("fine code moves only the right way after a %+0.0f ps step, from %0d", step_ps, start_code));
+    settle_within(200, waited);
+    check(waited <= 200, $sformatf("back to 16 cycles within 20 ps, %0d cycles after the step", waited));
+  endtask
+
+  // Through the gear shift and a rebuild of the loop terms during TRACK, with
+  // the phase checked every cycle
+  task automatic case_gear_rebuild();
+    bit  reached, commit;
+    int  waited, partial, commits;
+    real worst_ps;
+    logic [Terms-1:0][CoefWidth-1:0] terms;
+    wait_state(StAcq, 1000, reached);
+    wait_state(StTrack, 200, reached);
+    check(reached, "ACQ hands over to TRACK");
+    worst_phase(LockCycles, 0.0, worst_ps);
+    check(worst_ps < 40.0, $sformatf("phase within 40 ps through the gear shift, worst %0.1f ps", worst_ps));
+    wait_lock(200, waited);
+    check(lock === 1'b1, "locks in TRACK");
+
+    // a 3 ps trim moves the lock point and rebuilds every term
+    // the terms in use may change only on the edge that commits a whole set
+    partial  = 0;
+    commits  = 0;
+    worst_ps = 0.0;
+    fork
+      frame(1'b1, 7'h09, 16'd48);
+      repeat (200) begin
+        terms = model.dut.u_terms.fine_terms;
+        @(posedge div_clk);
+        commit = model.dut.u_terms.complete && !model.dut.u_terms.changed;
+        #0.02;
+        if (model.dut.u_terms.fine_terms != terms) begin
+          if (commit) commits++;
+          else partial++;
+        end
+      end
+    join
+    check(model.dut.u_terms.offset_q == model.dut.offset, "terms rebuilt on the trimmed offset");
+    check(commits > 0 && partial == 0, $sformatf("terms replaced whole, %0d commits, %0d partial changes", commits, partial));
+    worst_phase(64, 3.0, worst_ps);
+    check(worst_ps < 20.0 && lock === 1'b1,
+          $sformatf("lock holds and the phase stays within 20 ps of the new lock point, worst %0.1f ps", worst_ps));
+  endtask
+
+  initial begin
+    if (!$value$plusargs("case=%s", case_name)) $fatal(1, "tb_logic: no +case=NAME");
+    if (case_name == "late_reference") ref_on = 1'b0;
+
+    #1 rst_n = 1'b0;
+    #20 rst_n = 1'b1;
+
+    if (case_name == "cold_start") case_cold_start();
+    else if (case_name == "cal_fail") case_cal_fail();
+    else if (case_name == "loss_0") case_reference_loss(0.0);
+    else if (case_name == "loss_plus_0p5") case_reference_loss(0.5);
+    else if (case_name == "loss_minus_0p5") case_reference_loss(-0.5);
+    else if (case_name == "loss_plus_2") case_reference_loss(2.0);
+    else if (case_name == "loss_minus_2") case_reference_loss(-2.0);
+    else if (case_name == "loss_plus_3p9") case_reference_loss(3.9);
+    else if (case_name == "loss_minus_3p9") case_reference_loss(-3.9);
+    else if (case_name == "hold_drift_plus_25") case_hold_drift(25);
+    else if (case_name == "hold_drift_minus_25") case_hold_drift(-25);
+    else if (case_name == "late_reference") case_late_reference();
+    else if (case_name == "loss_in_band") case_start_up_loss(StBand, 20, 300.0);
+    else if (case_name == "loss_into_gain") case_start_up_loss(StCal, 120, 1600.0);
+    else if (case_name == "loss_in_gain") case_start_up_loss(StGain, 10, 300.0);
+    else if (case_name == "bias_power_down") case_bias_power_down();
+    else if (case_name == "saturated_late") case_saturated(-60.0);
+    else if (case_name == "saturated_early") case_saturated(60.0);
+    else if (case_name == "gear_rebuild") case_gear_rebuild();
+    else $fatal(1, "tb_logic: unknown case %s", case_name);
+
+    check(unknown_outputs == 0, $sformatf("no unknown output after reset, %0d seen", unknown_outputs));
+    check(!hold_before_gain, "HOLD only after the gain step");
+    $display("case %s checks %0d failures %0d", case_name, checks, failures);
+    $finish;
+  end
+
+  // Runaway guard, in reference periods
+  initial begin
+    repeat (5000) #(RefPeriodNs);
+    $display("check fail case did not finish within 40 us");
+    $finish;
+  end
+
+endmodule
