@@ -186,9 +186,11 @@ module pll_logic
       error_saturated <= 1'b0;
       error_valid     <= 1'b0;
     end else begin
+      // A count past the cap without sat cannot come from a conversion (it is a
+      // late calibration count), so it is flagged like a saturated reading.
       if (result_used) begin
         error           <= error_now;
-        error_saturated <= saturated_q;
+        error_saturated <= saturated_q || fine_count_q > 10'd12;
       end
       error_valid <= result_used;
     end
