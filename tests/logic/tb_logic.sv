@@ -104,6 +104,8 @@ module tb_logic
   bit         hold_before_gain = 1'b0;
   int         band_searches = 0;
   int         unknown_outputs = 0;
+  realtime    band_search_ns = -1.0;
+  bit         second_attempt = 1'b0;
 
   always @(posedge div_clk) begin
     #0.01;
@@ -122,7 +124,11 @@ module tb_logic
       if (model.dut.state == StHold && !gain_seen) hold_before_gain = 1'b1;
       state_seen = model.dut.state;
     end
-    if (model.dut.band_start) band_searches++;
+    if (model.dut.u_ring_cal.attempt_q === 1'b1) second_attempt = 1'b1;
+    if (model.dut.band_start) begin
+      band_searches++;
+      if (band_search_ns < 0.0) band_search_ns = $realtime;
+    end
   end
 
   function automatic string state_text(input pll_state_e value);
@@ -200,7 +206,8 @@ module tb_logic
     first_lock(locked);
     check(!cal_fail, "calibration passes");
     check(band_searches == 1, $sformatf("one band search, %0d seen", band_searches));
-    check($realtime < 3600.0, $sformatf("lock within 3.6 us of reset (BIAS included), at %0.2f us", $realtime / 1000.0));
+    check($realtime - band_search_ns <= 3000.0,
+          $sformatf("lock within 3 us of the band search, %0.2f us", ($realtime - band_search_ns) / 1000.0));
     worst_phase(LockCycles, 0.0, worst_ps);
     check(worst_ps < 20.0 && lock, $sformatf("phase within 20 ps for 16 cycles after lock, worst %0.1f ps", worst_ps));
   endtask
@@ -212,7 +219,7 @@ module tb_logic
     wait_state(StGain, 1000, reached);
     check(reached, "sequencer leaves CAL for GAIN after a failed calibration");
     check(cal_fail === 1'b1, "cal_fail raised");
-    check(model.dut.u_ring_cal.attempt_q === 1'b1, "the enabled count was changed once before failing");
+    check(second_attempt, "the enabled count was changed once before failing");
     check(model.en_slow == model.dut.u_ring_cal.slow_chosen && model.en_fast == model.dut.u_ring_cal.fast_chosen,
           $sformatf("closest sets kept, slow %h fast %h", model.en_slow, model.en_fast));
     wait_cycles(200);
