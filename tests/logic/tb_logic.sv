@@ -65,9 +65,7 @@ module tb_logic
     next_ns = ref_start_ns;
     forever begin
       #(next_ns + ref_shift_ns - $realtime);
-      if (ref_on) begin
-        ref_clk = 1'b1;
-      end
+      if (ref_on) ref_clk = 1'b1;
       #(RefPeriodNs / 2.0);
       ref_clk = 1'b0;
       next_ns += RefPeriodNs;
@@ -110,7 +108,7 @@ module tb_logic
   always @(posedge div_clk) begin
     #0.01;
     cycle++;
-    phase_ps    = model.phase_error_ps;
+    phase_ps = model.phase_error_ps;
     if (rst_n === 1'b1 && model.dut.rst_sync_n === 1'b1
         && (^{band, fine, lock, cal_fail, model.swallow, model.en_slow, model.en_fast,
               model.tdc_mode, model.tdc_rearm, model.bias_pd}) === 1'bx) begin
@@ -119,7 +117,6 @@ module tb_logic
     if (model.dut.state != state_seen) begin
       note($sformatf("%0.1f ns state %s to %s, band %0d, fine %0d", $realtime, state_text(state_seen),
                      state_text(model.dut.state), band, fine));
-
       if (model.dut.state == StAlign) gain_seen = 1'b1;
       if (model.dut.state == StHold && !gain_seen) hold_before_gain = 1'b1;
       state_seen = model.dut.state;
@@ -299,9 +296,8 @@ module tb_logic
 
   // Bias powered down and up through the serial port, with div_clk stopped
   task automatic case_bias_power_down();
-    bit      locked;
-    int      edges_before, waited;
-    realtime last_edge;
+    bit locked;
+    int edges_before, waited;
     first_lock(locked);
     frame(1'b1, 7'h00, 16'h0001);
     check(model.bias_pd === 1'b1, "bias_pd set through the port");
