@@ -245,13 +245,15 @@ module pll_sequencer
         // the two-cycle result latency), and results during the swallows are
         // all stale.
         StAlign: begin
-          if (swallows_left_q != '0) begin
+          if (ref_lost) begin
+            swallows_left_q <= '0;
+          end else if (swallows_left_q != '0) begin
             swallow_q       <= 1'b1;
             swallows_left_q <= swallows_left_q - 4'd1;
             skip_q          <= 2'(AlignSkip);
           end else if (skip_q != '0) begin
             if (error_valid) skip_q <= skip_q - 2'd1;
-          end else if (error_valid && !aligned && !ref_lost) begin
+          end else if (error_valid && !aligned) begin
             swallow_q       <= 1'b1;
             swallows_left_q <= swallows_needed - 4'd1;
             skip_q          <= 2'(AlignSkip);

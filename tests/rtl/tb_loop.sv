@@ -39,6 +39,11 @@ module tb_loop;
   int align_far_runs = 0;
   bit align_far_last = 1'b0;
 
+  // The reference lost in the middle of a run of swallows
+  pll_harness #(.FineStart(7'd64)) align_lost (.div_clk(div_clk), .rst_n(rst_n));
+  int align_lost_swallows = 0;
+  int align_lost_in_hold = 0;
+
   // Gear shift and a rebuild of the loop terms during TRACK, phase checked every cycle
   pll_harness #(.FineStart(7'd64)) rebuild (.div_clk(div_clk), .rst_n(rst_n));
   real rebuild_trim_ps = 0.0;
@@ -104,6 +109,12 @@ module tb_loop;
     if (align_far.swallow && !align_far_last) align_far_runs++;
     align_far_last = align_far.swallow;
 
+    if (align_lost.swallow) begin
+      align_lost_swallows++;
+      if (align_lost_swallows == 5) align_lost.reference_on = 1'b0;
+      if (align_lost.dut.state != StAlign) align_lost_in_hold++;
+    end
+
     // The terms in use change only when a complete set is committed
     if (rebuild.dut.u_terms.fine_terms != rebuild_terms_before) begin
       if (rebuild_commit_now) rebuild_commits++;
@@ -144,6 +155,8 @@ module tb_loop;
     far_3.set_dt(far_3.lock_point() - 60.0);
     far_3.set_loop(1'b1, FarCodes[3]);
     align_far.set_dt(align_far.lock_point() + 300.0);
+    align_lost.set_dt(align_lost.lock_point() + 300.0);
+    align_lost.set_loop(1'b1, 64.0);
     align_far.set_loop(1'b1, 64.0);
     rebuild.set_dt(rebuild.lock_point() + 120.0);
     rebuild.set_loop(1'b1, 66.0);
@@ -234,6 +247,17 @@ module tb_loop;
              align_far_end - align_far_start);
     check(align_far_swallows == 15 && align_far_runs == 1, "all 15 swallows of one reading on consecutive cycles");
     check(align_far_end > align_far_start && align_far_end - align_far_start <= 20, "ALIGN from +300 ps within 20 cycles");
+
+    `WAIT_EDGES(10)
+    check(align_lost.dut.state == StHold && align_lost_in_hold == 0 && align_lost_swallows < 15,
+          $sformatf("swallows stop when the reference is lost, %0d issued", align_lost_swallows));
+    align_lost.reference_on = 1'b1;
+    cycles = 0;
+    while (!align_lost.lock && cycles < 300) begin
+      @(posedge div_clk);
+      cycles++;
+    end
+    check(align_lost.lock, $sformatf("relock after a loss during ALIGN, %0d cycles", cycles));
 
     // Rebuild during TRACK: a 3 ps trim moves the lock point
     while (!rebuild.lock && cycle_count < 400) @(posedge div_clk);
