@@ -1,14 +1,14 @@
 // Binary search of the DCO band, MSB first. Each trial bit is kept when the
-// phase error drifts later over the measured cycles, because a lagging divided
-// clock means the DCO is still too slow. The search then measures the one band
-// of the final neighbouring pair that it has not tried and ends on whichever of
-// the two drifts less, so the residue is at most about half a band step.
+// phase error drifts later over a window of DriftCycles cycles, because a
+// lagging divided clock means the DCO is still too slow. The search then
+// measures the one band of the final neighbouring pair that it has not tried and
+// ends on whichever of the two drifts less a cycle, so the residue is at most
+// about half a band step.
 module band_search
   import pll_pkg::*;
 #(
   parameter int unsigned SettleCycles = 2,
-  parameter int unsigned DriftCycles  = 8,
-  parameter int unsigned BitTimeout   = 32
+  parameter int unsigned DriftCycles  = 8
 ) (
   input  logic                         clk,
   input  logic                         rst_n,
@@ -30,17 +30,18 @@ module band_search
 
   logic [5:0]                   band_q, trial_bit_q;
   logic [5:0]                   cycle_q;
-  logic [3:0]                   drifts_q;
   logic                         have_last_q;
+  logic [3:0]                   first_cycle_q, last_cycle_q, span;
   logic signed [ErrorWidth-1:0] last_error_q;
   logic signed [20:0]           drift_q;
   logic signed [ErrorWidth:0]   step_wrapped;
   logic                         done_q;
   logic signed [20:0]           drift_next, drift_final;
-  logic                         measured, decide, keep;
+  logic                         reading, decide, keep, nearer;
   logic                         compare_q;
   logic [5:0]                   pair_band_q;
   logic signed [20:0]           pair_drift_q;
+  logic [3:0]                   pair_span_q;
   logic [20:0]                  drift_magnitude, pair_magnitude;
 
   // Drift of one cycle, wrapped to one reference period
@@ -53,14 +54,19 @@ module band_search
     end
   end
 
-  assign drift_next  = drift_q + 21'(step_wrapped);
-  assign measured    = error_valid && have_last_q && drifts_q == 4'(DriftCycles - 1);
-  assign decide      = state_q == Measure && (measured || cycle_q == 6'(BitTimeout - 1));
-  assign drift_final = measured ? drift_next : drift_q;
+  // A Stop ahead of Start gives a result only every other cycle, so the window
+  // is counted in cycles and the drift is summed over the readings inside it.
+  assign reading     = state_q == Measure && error_valid;
+  assign drift_next  = reading && have_last_q ? drift_q + 21'(step_wrapped) : drift_q;
+  assign decide      = state_q == Measure && cycle_q == 6'(DriftCycles);
+  assign drift_final = drift_next;
   assign keep        = drift_final > 0;
+  assign span        = (reading ? 4'(cycle_q) : last_cycle_q) - first_cycle_q;
 
+  // Nearer band of the pair: the smaller drift a cycle, compared crosswise
   assign drift_magnitude = drift_final < 0 ? 21'(-drift_final) : 21'(drift_final);
   assign pair_magnitude  = pair_drift_q < 0 ? 21'(-pair_drift_q) : 21'(pair_drift_q);
+  assign nearer          = 25'(drift_magnitude) * 25'(pair_span_q) < 25'(pair_magnitude) * 25'(span);
 
   always_comb begin
     state_d = state_q;
@@ -84,14 +90,16 @@ module band_search
       band_q       <= '0;
       trial_bit_q  <= '0;
       cycle_q      <= '0;
-      drifts_q     <= '0;
       have_last_q  <= 1'b0;
+      first_cycle_q <= '0;
+      last_cycle_q  <= '0;
       last_error_q <= '0;
       drift_q      <= '0;
       done_q       <= 1'b0;
       compare_q    <= 1'b0;
       pair_band_q  <= '0;
       pair_drift_q <= '0;
+      pair_span_q  <= '0;
     end else if (abort) begin
       state_q   <= Idle;
       cycle_q   <= '0;
@@ -113,20 +121,18 @@ module band_search
         Settle: begin
           cycle_q     <= cycle_q + 6'd1;
           have_last_q <= 1'b0;
-          drifts_q    <= '0;
           drift_q     <= '0;
           if (cycle_q == 6'(SettleCycles - 1)) cycle_q <= '0;
         end
 
         Measure: begin
           cycle_q <= cycle_q + 6'd1;
-          if (error_valid) begin
+          drift_q <= drift_next;
+          if (reading) begin
             last_error_q <= error;
+            last_cycle_q <= 4'(cycle_q);
             have_last_q  <= 1'b1;
-            if (have_last_q) begin
-              drift_q  <= drift_next;
-              drifts_q <= drifts_q + 4'd1;
-            end
+            if (!have_last_q) first_cycle_q <= 4'(cycle_q);
           end
 
           // The trial bit stays when the divided clock keeps falling behind
@@ -135,11 +141,12 @@ module band_search
           if (decide) begin
             cycle_q <= '0;
             if (compare_q) begin
-              band_q <= drift_magnitude < pair_magnitude ? band_q : pair_band_q;
+              band_q <= nearer ? band_q : pair_band_q;
               done_q <= 1'b1;
             end else if (trial_bit_q[0]) begin
               pair_band_q  <= band_q;
               pair_drift_q <= drift_final;
+              pair_span_q  <= span;
               compare_q    <= 1'b1;
               if (keep && band_q == 6'd63) begin
                 done_q <= 1'b1;
