@@ -97,14 +97,14 @@ module pll_sequencer
   assign magnitude   = abs_error(error);
   assign bias_over   = bias_count_q == 7'(BiasCycles - 1);
   assign bias_first  = bias_count_q == '0;
+  assign aligned     = error_valid && magnitude <= ErrorWidth'(AlignWindow);
+  assign settled_now = error_valid && magnitude < ErrorWidth'(SettleWindow)
+                       && settled_q == 4'(SettleCycles - 1);
 
   // done toggling regularly, counted from the release of the re-arm
   // A warm start needs no results to leave BIAS, because ALIGN itself goes to
   // HOLD while the reference is missing.
   assign regular = warm_start || results_q == 3'(RegularResults);
-  assign aligned     = error_valid && magnitude <= ErrorWidth'(AlignWindow);
-  assign settled_now = error_valid && magnitude < ErrorWidth'(SettleWindow)
-                       && settled_q == 4'(SettleCycles - 1);
 
   // Swallows that bring one reading inside the window
   // Each swallow adds 500 ps to the error, so the count is the least n with
@@ -170,9 +170,9 @@ module pll_sequencer
     if (!rst_n) begin
       state_q       <= StBias;
       bias_count_q  <= '0;
-      skip_q        <= '0;
+      skip_q          <= '0;
       swallows_left_q <= '0;
-      swallow_q     <= 1'b0;
+      swallow_q       <= 1'b0;
       settled_q     <= '0;
       band_q        <= '0;
       en_slow_q     <= '0;
