@@ -113,10 +113,17 @@ module fine_gain_cal
   assign low_magnitude = low_drift_q < 0 ? -low_drift_q : low_drift_q;
   assign numerator     = 28'(CodeSpan) * 28'(low_magnitude) + 28'(span >>> 1);
 
+  // Only the low eight quotient bits are worked out, and a quotient of 256 or
+  // more is found by one compare and clamped, which saves ten cycles of GAIN.
+  logic offset_over;
+
+  assign offset_over = 36'(numerator) >= (36'(span[DriftWidth-1:0]) << 8);
+
   seq_divider #(
     .DividendWidth(28),
     .DivisorWidth (DriftWidth),
-    .Steps        (2)
+    .Steps        (2),
+    .LeadingZeros (20)
   ) u_divider (
     .clk     (clk),
     .rst_n   (rst_n),
@@ -128,7 +135,7 @@ module fine_gain_cal
     .quotient(quotient)
   );
 
-  assign code_offset = quotient > 28'd200 ? 10'sd200 : $signed({2'b00, quotient[7:0]});
+  assign code_offset = offset_over || quotient > 28'd200 ? 10'sd200 : $signed({2'b00, quotient[7:0]});
   assign code_zero   = low_drift_q < 0 ? $signed({3'd0, low_code_q}) - code_offset
                                        : $signed({3'd0, low_code_q}) + code_offset;
 
