@@ -1,0 +1,87 @@
+// Model testbench: reference edges from a plan file, reset, summary at the end.
+`timescale 1ns / 1fs
+module tb_model;
+
+  localparam real RefPeriodNs = 8.0;
+
+  logic ref_clk = 1'b0;
+  logic rst_n   = 1'b1;
+  logic div_clk, sdo, lock, cal_fail;
+  logic [5:0] band;
+  logic [6:0] fine;
+
+  pll_model model (
+    .ref_clk (ref_clk),
+    .rst_n   (rst_n),
+    .sclk    (1'b0),
+    .cs_n    (1'b1),
+    .sdi     (1'b0),
+    .sdo     (sdo),
+    .div_clk (div_clk),
+    .band    (band),
+    .fine    (fine),
+    .lock    (lock),
+    .cal_fail(cal_fail)
+  );
+
+  initial begin
+    #1 rst_n = 1'b0;
+    #20 rst_n = 1'b1;
+  end
+
+  // Reference plan
+  // idle NS        no edge for NS, later edges move by NS
+  // run N          N edges a reference period apart
+  // step PS        move every later edge by PS
+  // mod P A N      N edges, each moved by A sin(2 pi k / P) ps more
+  // mark LABEL     print the time under LABEL
+  // end            stop the run
+  realtime next_edge = 0.0;
+  real     offset_ns = 0.0;
+
+  task automatic edge_at(input real extra_ns);
+    #(next_edge + offset_ns + extra_ns - $realtime);
+    ref_clk = 1'b1;
+    #(RefPeriodNs / 2.0);
+    ref_clk = 1'b0;
+    next_edge += RefPeriodNs;
+  endtask
+
+  initial begin
+    string plan_path, word, label;
+    int    plan, fields, count, period;
+    real   value, amplitude;
+    if (!$value$plusargs("ref_plan=%s", plan_path)) $fatal(1, "tb_model: no +ref_plan=FILE");
+    plan = $fopen(plan_path, "r");
+    if (plan == 0) $fatal(1, "tb_model: cannot open %s", plan_path);
+    forever begin
+      fields = $fscanf(plan, "%s", word);
+      if (fields != 1 || word == "end") break;
+      if (word == "idle") begin
+        if ($fscanf(plan, "%f", value) != 1) $fatal(1, "tb_model: idle needs a time");
+        next_edge += value;
+      end else if (word == "run") begin
+        if ($fscanf(plan, "%d", count) != 1) $fatal(1, "tb_model: run needs a count");
+        repeat (count) edge_at(0.0);
+      end else if (word == "step") begin
+        if ($fscanf(plan, "%f", value) != 1) $fatal(1, "tb_model: step needs a size");
+        offset_ns += value / 1000.0;
+      end else if (word == "mod") begin
+        if ($fscanf(plan, "%d %f %d", period, amplitude, count) != 3) $fatal(1, "tb_model: mod needs P A N");
+        for (int k = 0; k < count; k++) edge_at(amplitude / 1000.0 * $sin(2.0 * 3.141592653589793 * k / period));
+      end else if (word == "mark") begin
+        if ($fscanf(plan, "%s", label) != 1) $fatal(1, "tb_model: mark needs a label");
+        $display("mark %s %0.6f", label, next_edge + offset_ns);
+      end else begin
+        $fatal(1, "tb_model: unknown plan word '%s'", word);
+      end
+    end
+    // The loop gains and calibration are read inside the logic, for the bench's loop figures.
+    $display("logic kp %0d ki %0d fine_gain %0d slow_period %0d step %0d state %0d lock %0d cal_fail %0d ts_ps %0.3f tf_ps %0.3f",
+             model.dut.kp, model.dut.ki, model.dut.fine_gain_used, model.dut.slow_period_used,
+             model.dut.step_used, model.dut.state, lock, cal_fail, 1000.0 * model.ts_ns, 1000.0 * model.tf_ns);
+    $display("end %0.6f", $realtime);
+    $finish;
+  end
+
+endmodule
