@@ -1,0 +1,866 @@
+#!/usr/bin/env python3
+"""Model bench: block fits at the corner, the real-number model around the logic, loop figures."""
+
+import argparse
+import cmath
+import math
+import os
+import shutil
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+from nvpll import edges, spice  # noqa: E402
+
+JOBS = 2
+REF_PERIOD_NS = 8.0
+MODULUS = 32
+TARGET_GHZ = 4.0
+FINE_TOP = 127
+FINE_BITS = 7
+BAND_BITS = 6
+
+# Loop figures
+LOCK_PS = 20.0
+HOLD_CYCLES = 16
+LATENCY_CYCLES = 2
+KP_UNIT = 2.0 ** -16
+START_PHASES = 8
+LOSS_NS = 2000.0
+MOD_AMPLITUDE_PS = 20.0
+MOD_PERIODS = (160, 96, 64, 52, 46, 42, 38, 34, 30, 26, 22, 18)
+MOD_SETTLE = 2
+MOD_MEASURE = 4
+ACQUISITION_PS = (50, -50, 100, -100, 150, -150)
+SPUR_CYCLES = 512
+
+
+class ModelError(RuntimeError):
+    pass
+
+
+# ---------------------------------------------------------------- fit file
+
+def write_fit(path, figures):
+    with open(path, "w") as handle:
+        for key, value in figures.items():
+            if not math.isfinite(value):
+                raise ModelError(f"fit figure {key} is not finite")
+            handle.write(f"{key} {value:.10g}\n")
+
+
+def read_fit(path):
+    path = Path(path)
+    if not path.is_file():
+        raise ModelError(f"no fit file {path}")
+    figures = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != 2:
+            raise ModelError(f"{path}:{number}: expected 'key value'")
+        try:
+            figures[fields[0]] = float(fields[1])
+        except ValueError as exc:
+            raise ModelError(f"{path}:{number}: '{fields[1]}' is not a number") from exc
+    return figures
+
+
+# ---------------------------------------------------------------- DCO
+
+def dco_points(corner, points, workdir, name):
+    """Frequencies in GHz of the transistor DCO at (band, fine) points, two processes."""
+    import dco_bench
+    found = dco_bench.run_points(corner, sorted(set(points)), workdir, name, jobs=JOBS)
+    return {point: row["f_ghz"] for point, row in found.items()}
+
+
+def band_estimate(f_low, f_high, target=TARGET_GHZ):
+    """Band whose 1/f^2 lies nearest the target's on the line through bands 0 and 63."""
+    x_low, x_high, x_target = f_low ** -2, f_high ** -2, target ** -2
+    if not x_high < x_target < x_low:
+        raise ModelError(f"{target} GHz lies outside bands 0 to 63 ({f_low:.3f} to {f_high:.3f} GHz at fine 64)")
+    return min(63, max(0, round(63 * (x_low - x_target) / (x_low - x_high))))
+
+
+def fit_dco(measured, base_band):
+    """Bit weights of 1/f^2 (ns^2) from single-bit toggles around (base_band, 0).
+
+    A set bit removes tank capacitance, so each weight is the drop of 1/f^2 that the bit gives."""
+    base = measured[(base_band, 0)] ** -2
+    fit = {}
+    band_weights = []
+    for bit in range(BAND_BITS):
+        other = base_band ^ (1 << bit)
+        drop = base - measured[(other, 0)] ** -2
+        band_weights.append(drop if not base_band >> bit & 1 else -drop)
+    fine_weights = [base - measured[(base_band, 1 << bit)] ** -2 for bit in range(FINE_BITS)]
+    fit["dco_x0"] = base + sum(weight for bit, weight in enumerate(band_weights) if base_band >> bit & 1)
+    for bit, weight in enumerate(band_weights):
+        fit[f"dco_band_bit{bit}"] = weight
+    for bit, weight in enumerate(fine_weights):
+        fit[f"dco_fine_bit{bit}"] = weight
+    for key, value in fit.items():
+        if key != "dco_x0" and value <= 0:
+            raise ModelError(f"{key} = {value:.4g}: that bit does not raise the frequency")
+    return fit
+
+
+def dco_model_ghz(fit, band, fine):
+    x = fit["dco_x0"]
+    x -= sum(fit[f"dco_band_bit{bit}"] for bit in range(BAND_BITS) if band >> bit & 1)
+    x -= sum(fit[f"dco_fine_bit{bit}"] for bit in range(FINE_BITS) if fine >> bit & 1)
+    return x ** -0.5
+
+
+def measure_dco(corner, workdir, log):
+    ends = dco_points(corner, [(0, 64), (63, 64)], workdir, "dco_ends")
+    base_band = band_estimate(ends[(0, 64)], ends[(63, 64)])
+    points = [(base_band, 0)]
+    points += [(base_band ^ (1 << bit), 0) for bit in range(BAND_BITS)]
+    points += [(base_band, 1 << bit) for bit in range(FINE_BITS)]
+    checks = [(base_band, 64), (base_band, FINE_TOP)]
+    checks += [(band, 64) for band in (base_band - 1, base_band + 1) if 0 <= band <= 63]
+    measured = dict(ends)
+    measured.update(dco_points(corner, points + checks, workdir, "dco_bits"))
+    fit = fit_dco(measured, base_band)
+
+    log(f"DCO: bit toggles around band {base_band}, fine 0, and checks at bands 0, "
+        f"{base_band - 1} to {base_band + 1} and 63 (transistors, dco_bench deck)")
+    for point in [(0, 64), (63, 64)] + checks:
+        model = dco_model_ghz(fit, *point)
+        log(f"  band {point[0]:2d} fine {point[1]:3d}: measured {measured[point]:.5f} GHz, "
+            f"model {model:.5f} GHz, {1e3 * (model - measured[point]):+.2f} MHz")
+    steps = [1e3 * (dco_model_ghz(fit, base_band, 1 << bit) - measured[(base_band, 0)]) for bit in range(FINE_BITS)]
+    log("  fine bit steps at band %d: %s MHz" % (base_band, ", ".join(f"{step:.3f}" for step in steps)))
+    for band in range(max(0, base_band - 3), min(63, base_band + 3) + 1):
+        low, high = dco_model_ghz(fit, band, 0), dco_model_ghz(fit, band, FINE_TOP)
+        log(f"  band {band:2d}: {low:.4f} to {high:.4f} GHz, fine gain {1e3 * (high - low) / FINE_TOP:.3f} MHz a code")
+    return fit, base_band
+
+
+# ---------------------------------------------------------------- rings
+
+def ring_word(counts):
+    """Enable word with the given number of buffers on in stages 1 to 3, lowest positions first."""
+    word = 0
+    for stage, count in enumerate(counts):
+        if not 1 <= count <= 5:
+            raise ModelError(f"stage {stage + 1} cannot have {count} buffers enabled")
+        word |= ((1 << count) - 1) << (5 * stage)
+    return word
+
+
+# Three buffers a stage at the upper positions, against (3, 3, 3) at the lower ones. The
+# buffers of a stage are the same devices, so the period must not move.
+HIGH_POSITIONS = 0b111001110011100
+POSITION_TOLERANCE_PS = 0.5
+
+
+def fit_rings(periods):
+    """Stage delays in ps, each a function of its enabled count, from periods keyed by counts.
+
+    The period is the sum of the three stage delays. Each stage's table comes from the sets
+    that change only that stage's count from (3, 3, 3), so the tables add up exactly there."""
+    middle = periods[(3, 3, 3)]
+    fit = {}
+    for stage in range(3):
+        for count in range(1, 6):
+            counts = [3, 3, 3]
+            counts[stage] = count
+            delay = middle / 3 + periods[tuple(counts)] - middle
+            for ring in ("slow", "fast"):
+                fit[f"{ring}_stage{stage + 1}_on{count}"] = delay
+    for position in range(15):
+        for ring in ("slow", "fast"):
+            fit[f"{ring}_buffer{position}_ps"] = 0.0
+    return fit
+
+
+def ring_model_ps(fit, counts, ring="slow"):
+    word = ring_word(counts)
+    own = sum(fit[f"{ring}_buffer{position}_ps"] for position in range(15) if word >> position & 1)
+    return own + sum(fit[f"{ring}_stage{stage + 1}_on{count}"] for stage, count in enumerate(counts))
+
+
+def measure_rings(corner, workdir, log):
+    import tdc_rings
+    sets = {(3, 3, 3)}
+    for stage in range(3):
+        for count in (1, 2, 4, 5):
+            counts = [3, 3, 3]
+            counts[stage] = count
+            sets.add(tuple(counts))
+    checks = [(2, 2, 2), (4, 4, 4), (5, 5, 5)]
+    order = sorted(sets) + checks
+    words = [ring_word(counts) for counts in order] + [HIGH_POSITIONS]
+    with ThreadPoolExecutor(max_workers=JOBS) as pool:
+        found = list(pool.map(lambda word: tdc_rings.ring_period(corner, word, workdir), words))
+    periods = {counts: period * 1e12 for counts, period in zip(order, found)}
+    fit = fit_rings(periods)
+    moved = found[-1] * 1e12 - periods[(3, 3, 3)]
+    if abs(moved) > POSITION_TOLERANCE_PS:
+        raise ModelError(f"three buffers a stage at the upper positions run {moved:+.2f} ps from the lower "
+                         "ones, so a table by count alone does not hold")
+    log("rings: every stage at 1 to 5 buffers with the others at 3, checks at (2,2,2), (4,4,4), (5,5,5) "
+        "(transistors, tdc_rings deck); both rings are the same subcircuit, so one table serves both")
+    log(f"  (3,3,3) on the upper positions runs {moved:+.3f} ps from the lower ones, so the buffer terms are 0")
+    for stage in range(3):
+        log(f"  stage {stage + 1} delay, 1 to 5 buffers: "
+            + ", ".join(f"{fit[f'slow_stage{stage + 1}_on{count}']:.2f}" for count in range(1, 6)) + " ps")
+    for counts in checks:
+        log(f"  {counts}: measured {periods[counts]:.2f} ps, model {ring_model_ps(fit, counts):.2f} ps")
+    return fit, periods
+
+
+# ---------------------------------------------------------------- divider
+
+def divider_figures(div_period_ns, swallow_period_ns, clk_to_div_ps, first_clock_ns, tank_ghz):
+    """Modulus, swallowed cycles and the delay from the tank edge to div_clk, in ps.
+
+    The delay is counted from the last tank rising crossing before the 2 GHz edge that
+    div_clk follows, so it can miss whole DCO cycles of the divide-by-2's own delay."""
+    modulus = div_period_ns * tank_ghz
+    swallowed = (swallow_period_ns - div_period_ns) * tank_ghz
+    if abs(modulus - MODULUS) > 0.05:
+        raise ModelError(f"divider period {div_period_ns:.4f} ns is {modulus:.2f} tank cycles, not {MODULUS}")
+    if abs(swallowed - 2) > 0.05:
+        raise ModelError(f"a swallow adds {swallowed:.2f} tank cycles, not 2")
+    tank_ns = 1.0 / tank_ghz
+    return clk_to_div_ps + 1e3 * (first_clock_ns % tank_ns)
+
+
+def measure_divider(corner, workdir, log):
+    import divider_check
+    args = argparse.Namespace(frequency=TARGET_GHZ * 1e9, vcm=0.6, vpp=0.8)
+    folder = Path(workdir) / "divider"
+    spice.run(divider_check.deck(corner, args), folder, "divider_check")
+    data = spice.read_wrdata(folder / "divider_check.txt", divider_check.COLUMNS)
+    found = divider_check.figures(corner, data)
+    half = corner.vdd / 2
+    rises = [edge for edge in edges.crossings(data["time"], data["div_clk"], half) if edge > divider_check.SETTLE]
+    clocks = [edge for edge in edges.crossings(data["time"], data["clk2g"], half) if edge < rises[0]]
+    delay = divider_figures(found["div_period_ns"], found["swallow_period_ns"], found["clk_to_div_ps"],
+                            clocks[-1] * 1e9, TARGET_GHZ)
+    log(f"divider: period {found['div_period_ns']:.4f} ns, with a swallow {found['swallow_period_ns']:.4f} ns, "
+        f"2 GHz clock to div_clk {found['clk_to_div_ps']:.1f} ps, tank to div_clk {delay:.1f} ps "
+        "(transistors, divider_check deck, 4 GHz tank source)")
+    return {"divider_delay_ps": delay}
+
+
+# ---------------------------------------------------------------- TDC timing
+
+TDC_CELLS = ("tdc_ring", "tdc_edge_det", "tdc_counter", "tdc_ctrl", "tdc_core", "tdc")
+TDC_START_NS = 1.0
+TDC_EDGE_PS = 30
+# The Stop driver's two inverters delay Stop by about this much at tt; the source leads by it
+# so that the conversion lands near the lock point. The delay itself is measured at the pin.
+STOP_DRIVER_NS = 0.058
+
+
+def choose_sets(ring_fit, target_ps=7.5, centre_ps=240.0):
+    """Slow counts with Ts in 180 to 330 ps, and the fast ring one buffer more in one stage,
+    with the step nearest the target."""
+    best = None
+    for slow in [(a, b, c) for a in range(1, 6) for b in range(1, 6) for c in range(1, 6)]:
+        ts = ring_model_ps(ring_fit, slow, "slow")
+        if not 180 <= ts <= 330:
+            continue
+        for stage in range(3):
+            if slow[stage] == 5:
+                continue
+            fast = tuple(count + (index == stage) for index, count in enumerate(slow))
+            step = ts - ring_model_ps(ring_fit, fast, "fast")
+            key = (round(abs(step - target_ps), 2), abs(ts - centre_ps))
+            if step > 0 and (best is None or key < best[0]):
+                best = (key, slow, fast)
+    if best is None:
+        raise ModelError("no enabled counts put the slow ring within 180 to 330 ps")
+    return best[1], best[2]
+
+
+def tdc_deck(corner, slow_word, fast_word, stop_ns, end_ns):
+    vdd = corner.vdd
+    edge = TDC_EDGE_PS * 1e-3
+
+    def pulse(rise, width):
+        return f"0 0 {rise}n 0 {rise + edge}n {vdd} {rise + width}n {vdd} {rise + width + edge}n 0"
+
+    enables = []
+    for prefix, word in (("en_slow", slow_word), ("en_fast", fast_word)):
+        enables += [f"V{prefix}{bit} {prefix}{bit} 0 {vdd * (word >> bit & 1):g}" for bit in range(15)]
+    slow = " ".join(f"en_slow{bit}" for bit in range(14, -1, -1))
+    fast = " ".join(f"en_fast{bit}" for bit in range(14, -1, -1))
+    coarse = " ".join(f"coarse{bit}" for bit in range(9, -1, -1))
+    fine = " ".join(f"fine{bit}" for bit in range(9, -1, -1))
+    loads = [f"C{name}{bit} {name}{bit} 0 5f" for name in ("coarse", "fine") for bit in range(10)]
+    fine_code = "+".join(f"v(fine{bit})*{2 ** bit}" for bit in range(10))
+    return "\n".join([
+        "* tdc conversion timing, one conversion at the lock point",
+        corner.header,
+        corner.cells(*TDC_CELLS),
+        "* power-up ramp; the latches have no unique operating point",
+        f"Vdd vdd 0 PWL(0 0 0.2n {vdd})",
+        *enables,
+        "* re-arm pulse from a 1 kOhm logic driver, reference through 50 Ohm, Stop from an inverter pair",
+        f"Vrearm rearm_src 0 PWL({pulse(0.3, 0.4)})",
+        "Rrearm rearm_src rearm 1k",
+        "Vmode mode 0 0",
+        f"Vstart start_src 0 PWL({pulse(TDC_START_NS, 4.0)})",
+        "Rstart start_src start 50",
+        f"Vstop stop_in 0 PWL({pulse(stop_ns, 4.0)})",
+        "XSP1 stop_b stop_in vdd vdd sg13_lv_pmos w=0.6u l=0.13u",
+        "XSN1 stop_b stop_in 0 0 sg13_lv_nmos w=0.3u l=0.13u",
+        "XSP2 stop stop_b vdd vdd sg13_lv_pmos w=1.2u l=0.13u",
+        "XSN2 stop stop_b 0 0 sg13_lv_nmos w=0.6u l=0.13u",
+        f"Xtdc start stop {slow}\n+ {fast}\n+ mode rearm {coarse} slow_level\n+ {fine} edge sat done vdd 0 tdc",
+        *loads,
+        "Cslow_level slow_level 0 5f",
+        "Cedge edge 0 5f",
+        "Csat sat 0 5f",
+        "Cdone done 0 5f",
+        ".options method=trap trtol=1",
+        f".tran 1p {end_ns}n 0 10p uic",
+        ".control",
+        "run",
+        f"let fine = ({fine_code})/{vdd}",
+        "wrdata tdc_timing.dat v(start) v(stop) v(done) v(xtdc.clr) fine v(xtdc.fast)",
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def tdc_timing_figures(data, vdd, tf_ps):
+    """Done delay after the last counted fast period, and the clear after done, in ps."""
+    half = vdd / 2
+    time = data["time"]
+    start = edges.crossings(time, data["start"], half)
+    stop = edges.crossings(time, data["stop"], half)
+    if not start or not stop:
+        raise ModelError("the TDC deck shows no Start or no Stop edge")
+    toggles = sorted(edge for edge in edges.crossings(time, data["done"], half)
+                     + edges.crossings(time, data["done"], half, rising=False) if edge > stop[0])
+    if not toggles:
+        raise ModelError("done did not toggle after Stop")
+    done = toggles[0]
+    index = int(np.searchsorted(time, done + 160e-12))
+    if index >= len(time):
+        raise ModelError("the TDC deck ends before the count could be read")
+    fine = data["fine"][index]
+    if abs(fine - round(fine)) > 0.2:
+        raise ModelError(f"fine count {fine:.2f} not settled after done")
+    clears = [edge for edge in edges.crossings(time, data["clr"], half, rising=False) if edge > done]
+    if not clears:
+        raise ModelError("the counters were not released after done")
+    done_delay = (done - stop[0]) * 1e12 - round(fine) * tf_ps
+    if done_delay <= 0:
+        raise ModelError(f"done came {done_delay:.1f} ps before the last counted fast period ended")
+    return {
+        "tdc_done_delay_ps": done_delay,
+        "tdc_clear_delay_ps": (clears[0] - done) * 1e12,
+        "conversion_ns": (done - start[0]) * 1e9,
+        "fine_count": int(round(fine)),
+    }
+
+
+def measure_tdc_timing(corner, workdir, ring_fit, log):
+    slow, fast = choose_sets(ring_fit)
+    ts = ring_model_ps(ring_fit, slow, "slow")
+    tf = ring_model_ps(ring_fit, fast, "fast")
+    stop_ns = TDC_START_NS + (ts + 6.5 * (ts - tf)) * 1e-3 - STOP_DRIVER_NS
+    folder = Path(workdir) / "tdc_timing"
+    spice.run(tdc_deck(corner, ring_word(slow), ring_word(fast), stop_ns, stop_ns + 8.0), folder, "tdc_timing")
+    data = spice.read_wrdata(folder / "tdc_timing.dat", ["start", "stop", "done", "clr", "fine", "fast"])
+    data = {key: np.array(value) for key, value in data.items()}
+    found = tdc_timing_figures(data, corner.vdd, tf)
+    log(f"TDC: sets {slow} and {fast} (Ts {ts:.1f} ps, tres {ts - tf:.2f} ps), Stop at Ts + 6.5 tres: "
+        f"fine count {found['fine_count']}, conversion {found['conversion_ns']:.3f} ns, done "
+        f"{found['tdc_done_delay_ps']:.0f} ps after the last counted fast period, counters released "
+        f"{found['tdc_clear_delay_ps']:.0f} ps after done (transistors, tdc level)")
+    return {key: found[key] for key in ("tdc_done_delay_ps", "tdc_clear_delay_ps")}
+
+
+# ---------------------------------------------------------------- model record
+
+RECORD_FIELDS = ("time_ns", "ref", "ref_ns", "dt_ps", "error_ps", "state", "band", "fine",
+                 "swallow", "lock", "cal_fail", "dco_ghz")
+STATE_BIAS, STATE_BAND = 0, 1
+
+
+def read_record(path):
+    """The model's record, one row a div_clk edge, as arrays by field."""
+    path = Path(path)
+    if not path.is_file():
+        raise ModelError(f"no model record {path}")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        fields = line.split()
+        if len(fields) != len(RECORD_FIELDS):
+            raise ModelError(f"{path}:{number}: {len(fields)} fields, expected {len(RECORD_FIELDS)}")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError as exc:
+            raise ModelError(f"{path}:{number}: not a number") from exc
+        if not all(math.isfinite(value) for value in values):
+            raise ModelError(f"{path}:{number}: not a finite number")
+        rows.append(values)
+    if not rows:
+        raise ModelError(f"{path}: no rows")
+    table = np.array(rows)
+    if np.any(np.diff(table[:, 0]) <= 0):
+        raise ModelError(f"{path}: times do not increase")
+    return {name: table[:, index] for index, name in enumerate(RECORD_FIELDS)}
+
+
+def reference_rows(record, start_ns, end_ns):
+    """Indices of the rows that close a reference cycle between start_ns and end_ns."""
+    time = record["time_ns"]
+    return np.nonzero((record["ref"] > 0.5) & (time >= start_ns) & (time < end_ns))[0]
+
+
+def settle_time_ns(time_ns, error_ps, start_ns, threshold_ps=LOCK_PS, hold=HOLD_CYCLES):
+    """Time from start_ns to the end of the first run of `hold` cycles within the threshold
+    after which the error never leaves it again; None when the record ends without one."""
+    time_ns = np.asarray(time_ns, dtype=float)
+    error_ps = np.asarray(error_ps, dtype=float)
+    if time_ns.shape != error_ps.shape or time_ns.ndim != 1:
+        raise ModelError("times and errors must be equal one-dimensional records")
+    if not np.all(np.isfinite(error_ps)) or not np.all(np.isfinite(time_ns)):
+        raise ModelError("the error record holds a value that is not a number")
+    outside = np.nonzero(np.abs(error_ps) >= threshold_ps)[0]
+    first = outside[-1] + 1 if len(outside) else 0
+    if len(error_ps) - first < hold:
+        return None
+    return time_ns[first + hold - 1] - start_ns
+
+
+def band_search_start(record):
+    """Time of the div_clk edge at which the logic leaves BIAS for the band search."""
+    state = record["state"]
+    entered = np.nonzero(state == STATE_BAND)[0]
+    if not len(entered) or entered[0] == 0:
+        raise ModelError("the record never shows the band search starting")
+    if state[entered[0] - 1] != STATE_BIAS:
+        raise ModelError("the band search does not follow BIAS")
+    return record["time_ns"][entered[0] - 1]
+
+
+def worst(values):
+    """The largest of the values; every one must be a number."""
+    values = list(values)
+    if not values:
+        raise ModelError("no values to take the worst of")
+    for value in values:
+        if value is None or not math.isfinite(value):
+            raise ModelError("a case gave no figure")
+    return max(values)
+
+
+# ---------------------------------------------------------------- loop response
+
+def transfer(reference_ps, output_ps, period_cycles):
+    """Complex gain from reference to output phase at one cycle in period_cycles, by correlation
+    over whole periods."""
+    reference_ps = np.asarray(reference_ps, dtype=float)
+    output_ps = np.asarray(output_ps, dtype=float)
+    if reference_ps.shape != output_ps.shape:
+        raise ModelError("reference and output records differ in length")
+    whole = len(reference_ps) // period_cycles * period_cycles
+    if whole < period_cycles:
+        raise ModelError(f"fewer than {period_cycles} cycles for one modulation period")
+    phase = np.exp(-2j * math.pi * np.arange(whole) / period_cycles)
+    into = np.sum((reference_ps[:whole] - reference_ps[:whole].mean()) * phase)
+    out = np.sum((output_ps[:whole] - output_ps[:whole].mean()) * phase)
+    if abs(into) == 0:
+        raise ModelError("the reference carries no modulation at that frequency")
+    return out / into
+
+
+def bandwidth_mhz(frequencies_mhz, gains):
+    """-3 dB frequency of a closed-loop magnitude response: the first fall through -3 dB above
+    the peak, interpolated in dB against log frequency."""
+    order = np.argsort(frequencies_mhz)
+    frequency = np.asarray(frequencies_mhz, dtype=float)[order]
+    level = 20 * np.log10(np.abs(np.asarray(gains, dtype=complex)[order]))
+    if len(frequency) < 2 or np.any(np.diff(frequency) <= 0):
+        raise ModelError("the response needs two or more distinct frequencies")
+    if not np.all(np.isfinite(level)):
+        raise ModelError("the response holds a gain that is not a number")
+    peak = int(np.argmax(level))
+    below = np.nonzero(level[peak:] < -3.0)[0]
+    if level[0] < -3.0:
+        raise ModelError(f"the response is already below -3 dB at {frequency[0]:.3g} MHz")
+    if not len(below):
+        raise ModelError(f"the response does not fall below -3 dB by {frequency[-1]:.3g} MHz")
+    upper = peak + below[0]
+    lower = upper - 1
+    share = (level[lower] + 3.0) / (level[lower] - level[upper])
+    return math.exp(math.log(frequency[lower]) + share * (math.log(frequency[upper]) - math.log(frequency[lower])))
+
+
+def open_loop(omega, kp, ki, kd, latency=LATENCY_CYCLES):
+    """Open-loop gain at omega (radians a reference cycle): a PI filter in codes per ps, the
+    DCO's kd ps a code a cycle integrated into phase, and `latency` cycles of delay."""
+    z = np.exp(1j * np.asarray(omega, dtype=float))
+    return kd * (kp + ki / (1 - 1 / z)) * z ** (-latency) / (z - 1)
+
+
+def phase_margin_deg(kp, ki, kd, latency=LATENCY_CYCLES):
+    """Phase margin and crossover (MHz) of the discrete-time loop."""
+    if kp < 0 or ki < 0 or kd <= 0:
+        raise ModelError("loop gains must be positive")
+    omega = np.linspace(1e-5, math.pi, 200001)
+    magnitude = np.abs(open_loop(omega, kp, ki, kd, latency))
+    crossing = np.nonzero((magnitude[:-1] >= 1) & (magnitude[1:] < 1))[0]
+    if not len(crossing):
+        raise ModelError("the open loop never crosses unity gain")
+    low, high = omega[crossing[0]], omega[crossing[0] + 1]
+    for _ in range(60):
+        middle = (low + high) / 2
+        if abs(open_loop(middle, kp, ki, kd, latency)) >= 1:
+            low = middle
+        else:
+            high = middle
+    angle = math.degrees(cmath.phase(open_loop(low, kp, ki, kd, latency)))
+    margin = (180 + angle) % 360
+    return margin, low / (2 * math.pi * REF_PERIOD_NS * 1e-3)
+
+
+def loop_bandwidth_mhz(kp, ki, kd, latency=LATENCY_CYCLES):
+    """Closed-loop -3 dB frequency of the same discrete-time loop."""
+    omega = np.linspace(1e-4, math.pi, 100000)
+    gain = open_loop(omega, kp, ki, kd, latency)
+    return bandwidth_mhz(omega / (2 * math.pi * REF_PERIOD_NS * 1e-3), gain / (1 + gain))
+
+
+def loop_poles(kp, ki, kd, latency=LATENCY_CYCLES):
+    """Largest closed-loop pole magnitude: roots of (z-1)^2 z^d + kd (kp (z-1) + ki z)."""
+    left = np.polymul([1.0, -2.0, 1.0], [1.0] + [0.0] * latency)
+    right = kd * np.array([kp + ki, -kp])
+    left[-2:] += right
+    return max(abs(np.roots(left)))
+
+
+# ---------------------------------------------------------------- spur
+
+def flat_top(count):
+    k = 2 * math.pi * np.arange(count) / (count - 1)
+    return (0.21557895 - 0.41663158 * np.cos(k) + 0.277263158 * np.cos(2 * k)
+            - 0.083578947 * np.cos(3 * k) + 0.006947368 * np.cos(4 * k))
+
+
+def spur_dbc(output_ps, carrier_ghz):
+    """Largest phase-modulation line of the output, in dBc, and its offset in MHz, from its time
+    displacement once a reference cycle. Mean and drift are removed first."""
+    output_ps = np.asarray(output_ps, dtype=float)
+    if len(output_ps) < 64:
+        raise ModelError("the spur needs 64 or more cycles")
+    if not np.all(np.isfinite(output_ps)) or not carrier_ghz > 0:
+        raise ModelError("the spur needs a finite record and a positive carrier")
+    index = np.arange(len(output_ps))
+    residue = output_ps - np.polyval(np.polyfit(index, output_ps, 1), index)
+    window = flat_top(len(residue))
+    spectrum = np.abs(np.fft.rfft(residue * window)) * 2 / window.sum()
+    spectrum[:3] = 0
+    line = int(np.argmax(spectrum))
+    radians = 2 * math.pi * carrier_ghz * spectrum[line] * 1e-3
+    if radians == 0:
+        raise ModelError("the output carries no modulation to measure")
+    offset = line / len(residue) * 1e3 / REF_PERIOD_NS
+    return 20 * math.log10(radians / 2), offset
+
+
+# ---------------------------------------------------------------- model runs
+
+def compile_model(workdir):
+    sources = [ROOT / "rtl" / "pll_pkg.sv"]
+    sources += sorted(path for path in (ROOT / "rtl").glob("*.sv") if path.name != "pll_pkg.sv")
+    sources += [ROOT / "model" / "pll_model.sv", ROOT / "model" / "tb_model.sv"]
+    image = Path(workdir).resolve() / "model.vvp"
+    result = subprocess.run(["iverilog", "-g2012", "-s", "tb_model", "-o", str(image)] + [str(path) for path in sources],
+                            capture_output=True, text=True)
+    if result.returncode != 0:
+        raise ModelError("the model does not compile:\n" + result.stderr)
+    return image
+
+
+def phases(count, span_ns=REF_PERIOD_NS):
+    """Start or return phases spread across one reference period."""
+    return [span_ns * (index + 0.37) / count for index in range(count)]
+
+
+def plan_text(start_ns, return_ns):
+    lines = [f"idle {start_ns:.6f}", "mark start", "run 1000", "mark loss",
+             f"idle {LOSS_NS + return_ns:.6f}", "mark return", "run 375", "mark quiet", f"run {SPUR_CYCLES}"]
+    for period in MOD_PERIODS:
+        lines += [f"mark mod_{period}", f"mod {period} {MOD_AMPLITUDE_PS} {(MOD_SETTLE + MOD_MEASURE) * period}"]
+    for error in ACQUISITION_PS:
+        lines += [f"mark acquire_{error}", f"step {-error}", "run 250"]
+    lines += ["mark finish", "end"]
+    return "\n".join(lines) + "\n"
+
+
+def run_model(image, folder, fit_path, plan, extra=()):
+    """One model run; returns the record, the marks and the logic's figures at the end."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "plan.txt").write_text(plan)
+    command = ["vvp", "-n", str(image), f"+model_fit={Path(fit_path).resolve()}", "+ref_plan=plan.txt",
+               "+model_record=record.txt", *extra]
+    result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
+    (folder / "model.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise ModelError(f"model run in {folder} exited {result.returncode}")
+    messages = [line for line in result.stdout.splitlines() if line.startswith(("ERROR", "FATAL", "WARNING"))]
+    marks, logic = {}, None
+    for line in result.stdout.splitlines():
+        fields = line.split()
+        if fields[:1] == ["mark"] and len(fields) == 3:
+            marks[fields[1]] = float(fields[2])
+        elif fields[:1] == ["logic"]:
+            logic = {fields[index]: fields[index + 1] for index in range(1, len(fields) - 1, 2)}
+    if "finish" not in marks or logic is None:
+        raise ModelError(f"model run in {folder} stopped before the end of its plan")
+    return read_record(folder / "record.txt"), marks, logic, messages
+
+
+def case_figures(record, marks, logic, carrier_ghz):
+    """Lock, relock, response, spur and acquisition of one run. A part that cannot be measured
+    is left out and its reason kept under "problems"."""
+    found = {"problems": [], "response": [], "acquisition": {}}
+    found["kp"] = int(logic["kp"]) * KP_UNIT
+    found["ki"] = int(logic["ki"]) * KP_UNIT
+    found["fine_gain_logic"] = int(logic["fine_gain"]) / 256
+    found["step_logic_ps"] = int(logic["step"]) / 16
+    found["band"] = int(record["band"][-1])
+    found["cal_fail"] = int(logic["cal_fail"])
+    first_mod = marks["mod_%d" % MOD_PERIODS[0]]
+
+    start = band_search_start(record)
+    rows = reference_rows(record, start, marks["loss"])
+    found["lock_ns"] = settle_time_ns(record["time_ns"][rows], record["error_ps"][rows], start)
+    rows = reference_rows(record, marks["return"], first_mod)
+    found["relock_ns"] = settle_time_ns(record["time_ns"][rows], record["error_ps"][rows], marks["return"])
+
+    rows = reference_rows(record, marks["quiet"], first_mod)
+    found["quiet_error_ps"] = float(np.max(np.abs(record["error_ps"][rows])))
+    if found["quiet_error_ps"] < 2 * LOCK_PS:
+        found["spur"] = spur_dbc(record["dt_ps"][rows], carrier_ghz)
+    else:
+        found["problems"].append(f"not locked before the spur record ({found['quiet_error_ps']:.0f} ps)")
+
+    try:
+        ends = [marks[f"mod_{period}"] for period in MOD_PERIODS[1:]] + [marks[f"acquire_{ACQUISITION_PS[0]}"]]
+        for period, end in zip(MOD_PERIODS, ends):
+            begin = marks[f"mod_{period}"]
+            rows = reference_rows(record, begin, end)
+            if len(rows) != (MOD_SETTLE + MOD_MEASURE) * period:
+                raise ModelError(f"modulation at {period} cycles has {len(rows)} reference cycles")
+            reference = 1e3 * (record["ref_ns"][rows] - begin - REF_PERIOD_NS * np.arange(len(rows)))
+            output = reference + record["dt_ps"][rows]
+            kept = slice(MOD_SETTLE * period, None)
+            found["response"].append(transfer(reference[kept], output[kept], period))
+        frequencies = [1e3 / (REF_PERIOD_NS * period) for period in MOD_PERIODS]
+        found["bandwidth_mhz"] = bandwidth_mhz(frequencies, found["response"])
+    except ModelError as exc:
+        found["problems"].append(f"response: {exc}")
+
+    names = [f"acquire_{error}" for error in ACQUISITION_PS] + ["finish"]
+    for error, begin, end in zip(ACQUISITION_PS, names, names[1:]):
+        rows = reference_rows(record, marks[begin], marks[end])
+        errors = record["error_ps"][rows]
+        found["acquisition"][error] = (settle_time_ns(record["time_ns"][rows], errors, marks[begin]),
+                                       float(errors[np.argmax(np.abs(errors))]))
+    return found
+
+
+# ---------------------------------------------------------------- bench
+
+def farthest_from(values, centre):
+    """The value farthest from centre in ratio, for a figure with a window on both sides."""
+    values = list(values)
+    if not values:
+        raise ModelError("no values to pick from")
+    return max(values, key=lambda value: abs(math.log(value / centre)))
+
+
+def fine_gain_ps(fit, band):
+    """DCO fine gain as the loop sees it: divided-clock period change a code, in ps."""
+    low, high = dco_model_ghz(fit, band, 0), dco_model_ghz(fit, band, FINE_TOP)
+    return 1e3 * MODULUS * (1 / low - 1 / high) / FINE_TOP
+
+
+def run_cases(image, workdir, fit_path, scale, log):
+    cases = list(enumerate(zip(phases(START_PHASES), phases(START_PHASES))))
+    extra = [f"+fine_gain_scale={scale}"] if scale != 1.0 else []
+
+    def one(case):
+        index, (start, back) = case
+        folder = Path(workdir) / f"model_gain{scale:g}_phase{index}"
+        record, marks, logic, messages = run_model(image, folder, fit_path, plan_text(start, back), extra)
+        found = case_figures(record, marks, logic, TARGET_GHZ)
+        found["messages"] = messages
+        found["start_ns"], found["return_ns"] = start, back
+        found["ts_ps"], found["tf_ps"] = float(logic["ts_ps"]), float(logic["tf_ps"])
+        return found
+
+    with ThreadPoolExecutor(max_workers=JOBS) as pool:
+        return list(pool.map(one, cases))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", help="tt, slow or fast; signoff's corner when omitted")
+    parser.add_argument("--workdir", help="run folder (default: the corner's)")
+    parser.add_argument("--fit", help="by hand only: take the block fits from this file instead of simulating them")
+    args = parser.parse_args(argv)
+    lines = []
+
+    def log(text):
+        lines.append(text)
+        print(text, flush=True)
+
+    try:
+        if args.corner is None and not os.environ.get("SIGNOFF_HEADER"):
+            parser.error("give --corner when not run by signoff")
+        if args.corner is not None and args.corner not in spice.corners():
+            parser.error(f"unknown corner '{args.corner}' (have {', '.join(spice.corners())})")
+        corner = spice.Corner(args.corner, workdir=args.workdir)
+        workdir = Path(args.workdir or corner.workdir)
+        workdir.mkdir(parents=True, exist_ok=True)
+        log(f"model bench at {corner.name}, {corner.vdd:g} V, {corner.temp:g} C")
+
+        # Block fits
+        if args.fit:
+            if corner.by_signoff:
+                parser.error("--fit is for runs by hand; under signoff every fit comes from the corner's own runs")
+            fit = read_fit(args.fit)
+            log(f"fit read from {args.fit}, not simulated in this run")
+        else:
+            fit, _ = measure_dco(corner, workdir, log)
+            ring_fit, _ = measure_rings(corner, workdir, log)
+            fit.update(ring_fit)
+            fit.update(measure_tdc_timing(corner, workdir, ring_fit, log))
+            fit.update(measure_divider(corner, workdir, log))
+        fit_path = workdir / "model_fit.txt"
+        write_fit(fit_path, fit)
+        log(f"fit written to {fit_path}, CPU so far {spice.cpu_seconds():.0f} s")
+
+        # Model runs
+        image = compile_model(workdir)
+        results = {scale: run_cases(image, workdir, fit_path, scale, log) for scale in (1.0, 1.2, 0.8)}
+        nominal = results[1.0]
+        for scale, cases in results.items():
+            for index, case in enumerate(cases):
+                for message in case["messages"][:5]:
+                    log(f"  model, fine gain x{scale:g}, phase {index}: {message}")
+
+        log("lock from band search and relock after a 2 us loss, |error| < 20 ps held 16 cycles (model):")
+        for index, case in enumerate(nominal):
+            lock = "none" if case["lock_ns"] is None else f"{case['lock_ns'] / 1e3:.3f} us"
+            relock = "none" if case["relock_ns"] is None else f"{case['relock_ns']:.0f} ns"
+            log(f"  phase {index}: start {case['start_ns']:.2f} ns, lock {lock}, band {case['band']}, "
+                f"cal_fail {case['cal_fail']}, Ts {case['ts_ps']:.2f} ps, tres {case['ts_ps'] - case['tf_ps']:.2f} ps "
+                f"(logic {case['step_logic_ps']:.2f}), fine gain {case['fine_gain_logic']:.3f} ps a code "
+                f"(model {fine_gain_ps(fit, case['band']):.3f}); return +{case['return_ns']:.2f} ns, relock {relock}")
+        log("acquisition from a reference step in lock, time to 16 held cycles and largest error (model):")
+        for error in ACQUISITION_PS:
+            times = [case["acquisition"][error][0] for case in nominal]
+            peaks = [case["acquisition"][error][1] for case in nominal]
+            shown = ", ".join("none" if time is None else f"{time:.0f}" for time in times)
+            log(f"  {error:+d} ps: {shown} ns, largest error {min(peaks):+.1f} to {max(peaks):+.1f} ps")
+
+        margins = []
+        for index, case in enumerate(nominal):
+            for problem in case["problems"]:
+                log(f"  phase {index}: {problem}")
+            kd = fine_gain_ps(fit, case["band"])
+            tdc_gain = case["step_logic_ps"] / (case["ts_ps"] - case["tf_ps"])
+            kp, ki = case["kp"] * tdc_gain, case["ki"] * tdc_gain
+            case["loop"] = (kp, ki, kd)
+            try:
+                margin, crossover = phase_margin_deg(kp, ki, kd)
+                predicted = loop_bandwidth_mhz(kp, ki, kd)
+            except ModelError as exc:
+                case["problems"].append(f"discrete loop: {exc}")
+                log(f"  phase {index}: Kp {kp:.4f}, Ki {ki:.5f} code/ps, Kd {kd:.3f} ps a code: {exc}")
+                continue
+            margins.append(margin)
+            response = ", ".join(f"{20 * math.log10(abs(gain)):+.2f}" for gain in case["response"])
+            measured = f"{case['bandwidth_mhz']:.2f}" if "bandwidth_mhz" in case else "none"
+            log(f"  phase {index}: Kp {kp:.4f}, Ki {ki:.5f} code/ps, Kd {kd:.3f} ps a code, crossover "
+                f"{crossover:.2f} MHz, margin {margin:.1f} deg, -3 dB {measured} MHz "
+                f"(discrete loop {predicted:.2f}); response {response} dB")
+        frequencies = ", ".join(f"{1e3 / (REF_PERIOD_NS * period):.2f}" for period in MOD_PERIODS)
+        log(f"  response frequencies {frequencies} MHz, {MOD_AMPLITUDE_PS:g} ps modulation")
+
+        kp, ki, kd = nominal[0]["loop"]
+        log("pole check, largest closed-loop pole magnitude (discrete loop, latency 2 cycles, gains of phase 0):")
+        for name, factor in (("tracking", 1), ("acquisition", 2)):
+            shown = ", ".join(f"{loop_poles(factor * kp, factor * ki, kd * error):.4f}" for error in (0.8, 1.0, 1.2))
+            log(f"  {name}: {shown} with the DCO gain x0.8, x1, x1.2")
+        for scale in (1.2, 0.8):
+            widths = [found["bandwidth_mhz"] for found in results[scale] if "bandwidth_mhz" in found]
+            shown = f"{min(widths):.2f} to {max(widths):.2f} MHz" if widths else "not measured"
+            try:
+                uncalibrated = f"{loop_bandwidth_mhz(kp, ki, kd * scale):.2f} MHz"
+            except ModelError as exc:
+                uncalibrated = str(exc)
+            log(f"fine gain forced x{scale:g}, recalibrated by GAIN: -3 dB {shown} over "
+                f"{len(widths)} phases (model); with phase 0's gains left as they were, the discrete loop gives {uncalibrated}")
+        spurs = [found["spur"] for found in nominal if "spur" in found]
+        log("largest output spur in 512 locked cycles, bench-fitted code steps (model): "
+            + ", ".join(f"{level:.1f} dBc at {offset:.2f} MHz" for level, offset in spurs))
+
+        figures = {}
+        failed = []
+        locks = [found["lock_ns"] for found in nominal]
+        relocks = [found["relock_ns"] for found in nominal]
+        widths = [found["bandwidth_mhz"] for found in nominal if "bandwidth_mhz" in found]
+        if None in locks:
+            failed.append(f"lock_us: {locks.count(None)} of {len(locks)} start phases never held lock")
+        else:
+            figures["lock_us"] = worst(locks) / 1e3
+        if None in relocks:
+            failed.append(f"relock_ns: {relocks.count(None)} of {len(relocks)} return phases never held lock")
+        else:
+            figures["relock_ns"] = worst(relocks)
+        if len(widths) < len(nominal):
+            failed.append(f"bandwidth_mhz: measured in {len(widths)} of {len(nominal)} phases")
+        else:
+            figures["bandwidth_mhz"] = farthest_from(widths, 3.0)
+        if len(margins) < len(nominal):
+            failed.append(f"phase_margin_deg: computed for {len(margins)} of {len(nominal)} phases")
+        else:
+            figures["phase_margin_deg"] = min(margins)
+        if len(spurs) < len(nominal):
+            failed.append(f"spur_dbc: measured in {len(spurs)} of {len(nominal)} phases")
+        else:
+            figures["spur_dbc"] = worst(level for level, _ in spurs)
+        messages = sum(len(found["messages"]) for cases in results.values() for found in cases)
+        if messages:
+            failed.append(f"{messages} assertion messages in the model runs")
+        figures["cpu_s"] = spice.cpu_seconds()
+    except (ModelError, spice.SpiceError, edges.EdgeError, OSError) as exc:
+        print(f"model_bench: {exc}", file=sys.stderr)
+        return 1
+    finally:
+        if lines and "workdir" in locals():
+            (workdir / "model_bench.log").write_text("\n".join(lines) + "\n")
+    spice.say(figures)
+    for reason in failed:
+        print(f"model_bench: {reason}", file=sys.stderr)
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

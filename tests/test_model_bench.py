@@ -1,0 +1,306 @@
+"""Known-answer tests of the model bench's measurements."""
+
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+import model_bench as bench  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+CYCLE_MHZ = 1e3 / bench.REF_PERIOD_NS
+
+
+# lock and relock time
+
+def error_record(settle_at, count=80, start=0.0, late_blip=None):
+    time = start + bench.REF_PERIOD_NS * (np.arange(count) + 1)
+    error = np.where(np.arange(count) < settle_at, 60.0, 5.0)
+    if late_blip is not None:
+        error[late_blip] = -25.0
+    return time, error
+
+
+def test_settle_time_known_answer():
+    time, error = error_record(settle_at=30)
+    # 16 held cycles are rows 30 to 45, and row 45 closes at 46 cycles
+    assert bench.settle_time_ns(time, error, 0.0) == pytest.approx(46 * bench.REF_PERIOD_NS)
+
+
+def test_settle_time_counts_from_the_start_given():
+    time, error = error_record(settle_at=30, start=100.0)
+    assert bench.settle_time_ns(time, error, 100.0) == pytest.approx(46 * bench.REF_PERIOD_NS)
+
+
+def test_settle_time_starts_over_after_a_late_excursion():
+    time, error = error_record(settle_at=30, late_blip=50)
+    assert bench.settle_time_ns(time, error, 0.0) == pytest.approx(67 * bench.REF_PERIOD_NS)
+
+
+def test_settle_time_sees_a_negative_error_outside():
+    time = bench.REF_PERIOD_NS * (np.arange(40) + 1)
+    error = np.full(40, -19.0)
+    error[10] = -20.0
+    assert bench.settle_time_ns(time, error, 0.0) == pytest.approx(27 * bench.REF_PERIOD_NS)
+
+
+def test_settle_time_needs_sixteen_held_cycles():
+    time, error = error_record(settle_at=70)
+    assert bench.settle_time_ns(time, error, 0.0) is None
+
+
+def test_settle_time_rejects_a_garbled_record():
+    time, error = error_record(settle_at=10)
+    error[5] = float("nan")
+    with pytest.raises(bench.ModelError):
+        bench.settle_time_ns(time, error, 0.0)
+    with pytest.raises(bench.ModelError):
+        bench.settle_time_ns(time[:-1], error, 0.0)
+
+
+def test_worst_in_both_orders():
+    assert bench.worst([2.1, 2.9]) == 2.9
+    assert bench.worst([2.9, 2.1]) == 2.9
+
+
+def test_worst_refuses_a_missing_case():
+    with pytest.raises(bench.ModelError):
+        bench.worst([2.1, None])
+    with pytest.raises(bench.ModelError):
+        bench.worst([])
+
+
+def test_farthest_from_the_centre_in_both_orders():
+    assert bench.farthest_from([2.4, 3.5], 3.0) == 2.4
+    assert bench.farthest_from([3.5, 2.4], 3.0) == 2.4
+    assert bench.farthest_from([3.9, 2.9], 3.0) == 3.9
+
+
+# model record
+
+def test_record_reads_by_field():
+    record = bench.read_record(CASES / "model_record_short.txt")
+    assert list(record["band"]) == [32, 32, 32, 16]
+    assert record["error_ps"][3] == pytest.approx(5.0)
+    rows = bench.reference_rows(record, 10.0, 40.0)
+    assert list(rows) == [1, 3]
+
+
+def test_band_search_start_is_the_edge_that_leaves_bias():
+    record = bench.read_record(CASES / "model_record_short.txt")
+    assert bench.band_search_start(record) == pytest.approx(8.0)
+
+
+@pytest.mark.parametrize("name", ["model_record_garbled.txt", "model_record_short_row.txt", "no_such_record.txt"])
+def test_record_refuses_bad_input(name):
+    with pytest.raises(bench.ModelError):
+        bench.read_record(CASES / name)
+
+
+def test_fit_round_trip_and_garbled_fit(tmp_path):
+    path = tmp_path / "fit.txt"
+    bench.write_fit(path, {"dco_x0": 0.0625, "divider_delay_ps": 612.5})
+    assert bench.read_fit(path) == {"dco_x0": 0.0625, "divider_delay_ps": 612.5}
+    with pytest.raises(bench.ModelError):
+        bench.read_fit(CASES / "model_fit_garbled.txt")
+    with pytest.raises(bench.ModelError):
+        bench.read_fit(tmp_path / "missing.txt")
+    with pytest.raises(bench.ModelError):
+        bench.write_fit(path, {"dco_x0": float("nan")})
+
+
+# closed-loop response and bandwidth
+
+def first_order(frequency_mhz, corner_mhz):
+    return 1 / (1 + 1j * np.asarray(frequency_mhz) / corner_mhz)
+
+
+def test_transfer_of_a_known_gain_and_delay():
+    period = 40
+    k = np.arange(6 * period)
+    reference = 20 * np.sin(2 * math.pi * k / period)
+    output = 0.5 * 20 * np.sin(2 * math.pi * (k - 5) / period) + 3.0
+    gain = bench.transfer(reference, output, period)
+    assert abs(gain) == pytest.approx(0.5, rel=1e-9)
+    assert math.degrees(np.angle(gain)) == pytest.approx(-45.0, abs=1e-6)
+
+
+def test_transfer_refuses_unequal_or_short_records():
+    with pytest.raises(bench.ModelError):
+        bench.transfer(np.ones(80), np.ones(79), 40)
+    with pytest.raises(bench.ModelError):
+        bench.transfer(np.ones(30), np.ones(30), 40)
+
+
+def test_bandwidth_of_a_first_order_response():
+    frequency = [CYCLE_MHZ / period for period in bench.MOD_PERIODS]
+    found = bench.bandwidth_mhz(frequency, first_order(frequency, 3.0))
+    assert found == pytest.approx(3.0, rel=0.02)
+    found = bench.bandwidth_mhz(frequency, first_order(frequency, 1.5))
+    assert found == pytest.approx(1.5, rel=0.03)
+
+
+def test_bandwidth_in_either_order_of_points():
+    frequency = [CYCLE_MHZ / period for period in bench.MOD_PERIODS]
+    gains = first_order(frequency, 3.0)
+    assert bench.bandwidth_mhz(frequency[::-1], gains[::-1]) == pytest.approx(bench.bandwidth_mhz(frequency, gains))
+
+
+def test_bandwidth_past_the_peak():
+    frequency = np.linspace(0.5, 8.0, 16)
+    peaked = np.where(frequency < 2.0, 1.0, 1.4 * (4.0 / frequency) ** 2)
+    level = 20 * np.log10(peaked)
+    assert level.max() > 0
+    found = bench.bandwidth_mhz(frequency, peaked)
+    assert 4.0 < found < 8.0
+    assert 20 * math.log10(1.4 * (4.0 / found) ** 2) == pytest.approx(-3.0, abs=0.3)
+
+
+def test_bandwidth_refuses_what_it_cannot_measure():
+    frequency = [1.0, 2.0, 3.0]
+    with pytest.raises(bench.ModelError):
+        bench.bandwidth_mhz(frequency, [1.0, 0.95, 0.9])
+    with pytest.raises(bench.ModelError):
+        bench.bandwidth_mhz(frequency, [0.5, 0.4, 0.3])
+    with pytest.raises(bench.ModelError):
+        bench.bandwidth_mhz(frequency, [1.0, float("nan"), 0.3])
+
+
+# discrete loop
+
+def test_phase_margin_of_a_known_loop():
+    # kd kp / (z - 1) with kd kp = 0.5 crosses where 2 sin(w/2) = 0.5, margin 90 - w/2
+    margin, crossover = bench.phase_margin_deg(0.5, 0.0, 1.0, latency=0)
+    omega = 2 * math.asin(0.25)
+    assert margin == pytest.approx(90 - math.degrees(omega) / 2, abs=0.01)
+    assert crossover == pytest.approx(omega / (2 * math.pi) * CYCLE_MHZ, rel=1e-4)
+
+
+def test_phase_margin_falls_with_latency_and_gain():
+    base, _ = bench.phase_margin_deg(0.13, 0.0033, 0.7)
+    assert base == pytest.approx(61.6, abs=0.3)
+    slower, _ = bench.phase_margin_deg(0.13, 0.0033, 0.7, latency=3)
+    assert slower < base - 4
+    doubled, _ = bench.phase_margin_deg(0.26, 0.0066, 0.7)
+    assert doubled < base
+
+
+def test_loop_bandwidth_of_the_planned_gains():
+    assert bench.loop_bandwidth_mhz(0.13, 0.0033, 0.7) == pytest.approx(3.06, abs=0.03)
+
+
+def test_poles_of_a_stable_and_an_unstable_loop():
+    assert bench.loop_poles(0.13, 0.0033, 0.7) < 1
+    # with no latency the poles are the roots of z^2 - (2 - kp - ki) z + 1 - kp, for kd = 1
+    assert bench.loop_poles(0.5, 0.25, 1.0, latency=0) == pytest.approx(math.sqrt(0.5))
+    assert bench.loop_poles(2.5, 0.25, 1.0, latency=0) > 1
+
+
+def test_phase_margin_refuses_a_wrong_sign():
+    with pytest.raises(bench.ModelError):
+        bench.phase_margin_deg(0.13, 0.0033, -0.7)
+
+
+# spur
+
+def test_spur_of_a_known_modulation():
+    cycles = 512
+    period = 7.3
+    amplitude_ps = 0.5
+    output = amplitude_ps * np.sin(2 * math.pi * np.arange(cycles) / period) + 0.01 * np.arange(cycles)
+    level, offset = bench.spur_dbc(output, 4.0)
+    expected = 20 * math.log10(2 * math.pi * 4.0 * amplitude_ps * 1e-3 / 2)
+    assert level == pytest.approx(expected, abs=0.1)
+    assert offset == pytest.approx(CYCLE_MHZ / period, rel=0.01)
+    doubled, _ = bench.spur_dbc(2 * output, 4.0)
+    assert doubled - level == pytest.approx(6.02, abs=0.05)
+
+
+def test_spur_picks_the_larger_of_two_lines():
+    k = np.arange(512)
+    low = 0.2 * np.sin(2 * math.pi * k / 5.0) + 0.6 * np.sin(2 * math.pi * k / 23.0)
+    high = 0.6 * np.sin(2 * math.pi * k / 5.0) + 0.2 * np.sin(2 * math.pi * k / 23.0)
+    assert bench.spur_dbc(low, 4.0)[1] == pytest.approx(CYCLE_MHZ / 23.0, rel=0.02)
+    assert bench.spur_dbc(high, 4.0)[1] == pytest.approx(CYCLE_MHZ / 5.0, rel=0.02)
+    assert bench.spur_dbc(low, 4.0)[0] == pytest.approx(bench.spur_dbc(high, 4.0)[0], abs=0.1)
+
+
+def test_spur_refuses_short_or_garbled_records():
+    with pytest.raises(bench.ModelError):
+        bench.spur_dbc(np.zeros(32), 4.0)
+    record = np.sin(np.arange(128))
+    record[3] = float("inf")
+    with pytest.raises(bench.ModelError):
+        bench.spur_dbc(record, 4.0)
+
+
+# block fits
+
+def test_dco_fit_reproduces_its_points():
+    weights_band = [4.7e-4 * 2 ** bit for bit in range(6)]
+    weights_fine = [1.1e-5 * 2 ** bit * (1.02 if bit == 6 else 1.0) for bit in range(7)]
+    x0 = 0.0815
+
+    def frequency(band, fine):
+        x = x0 - sum(w for bit, w in enumerate(weights_band) if band >> bit & 1)
+        x -= sum(w for bit, w in enumerate(weights_fine) if fine >> bit & 1)
+        return x ** -0.5
+
+    base = 38
+    points = [(base, 0)] + [(base ^ (1 << bit), 0) for bit in range(6)] + [(base, 1 << bit) for bit in range(7)]
+    fit = bench.fit_dco({point: frequency(*point) for point in points}, base)
+    for band, fine in [(0, 0), (63, 127), (37, 64), (38, 63), (39, 5)]:
+        assert bench.dco_model_ghz(fit, band, fine) == pytest.approx(frequency(band, fine), rel=1e-12)
+
+
+def test_dco_fit_refuses_a_bit_that_lowers_the_frequency():
+    measured = {(38, 0): 4.0}
+    measured.update({(38 ^ (1 << bit), 0): 4.0 + (0.015 if not 38 >> bit & 1 else -0.015) * 2 ** bit
+                     for bit in range(6)})
+    measured.update({(38, 1 << bit): 4.0 + 0.00035 * 2 ** bit for bit in range(7)})
+    measured[(38, 4)] = 3.999
+    with pytest.raises(bench.ModelError):
+        bench.fit_dco(measured, 38)
+
+
+def test_band_estimate_and_its_range():
+    assert bench.band_estimate(3.5, 4.5, target=4.0) in range(30, 40)
+    with pytest.raises(bench.ModelError):
+        bench.band_estimate(3.5, 3.9, target=4.0)
+
+
+def test_ring_fit_adds_stage_delays():
+    def period(counts):
+        return sum(30.0 + 60.0 / count for count in counts)
+
+    table = {(3, 3, 3): period((3, 3, 3))}
+    for stage in range(3):
+        for count in (1, 2, 4, 5):
+            counts = [3, 3, 3]
+            counts[stage] = count
+            table[tuple(counts)] = period(counts)
+    fit = bench.fit_rings(table)
+    for counts in [(1, 5, 2), (4, 4, 4), (5, 5, 5)]:
+        assert bench.ring_model_ps(fit, counts, "slow") == pytest.approx(period(counts))
+        assert bench.ring_model_ps(fit, counts, "fast") == pytest.approx(period(counts))
+
+
+def test_ring_word_and_its_limits():
+    assert bench.ring_word((3, 3, 3)) == 0x1CE7
+    assert bench.ring_word((4, 3, 3)) == 0x1CEF
+    with pytest.raises(bench.ModelError):
+        bench.ring_word((0, 3, 3))
+
+
+def test_divider_delay_and_structure():
+    delay = bench.divider_figures(8.0, 8.5, 339.0, 21.1, 4.0)
+    assert delay == pytest.approx(339.0 + 100.0)
+    with pytest.raises(bench.ModelError):
+        bench.divider_figures(4.0, 4.5, 339.0, 21.1, 4.0)
+    with pytest.raises(bench.ModelError):
+        bench.divider_figures(8.0, 8.25, 339.0, 21.1, 4.0)
