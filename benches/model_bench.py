@@ -165,11 +165,14 @@ HIGH_POSITIONS = 0b111001110011100
 POSITION_TOLERANCE_PS = 0.5
 
 
-def fit_rings(periods):
-    """Stage delays in ps, each a function of its enabled count, from periods keyed by counts.
+def fit_rings(periods, checks=()):
+    """Stage delays in ps, each a function of its enabled count, and the coupling of
+    neighbouring stages, from periods keyed by counts.
 
-    The period is the sum of the three stage delays. Each stage's table comes from the sets
-    that change only that stage's count from (3, 3, 3), so the tables add up exactly there."""
+    The period is the sum of the three stage delays plus coupling times the sum of the products
+    of neighbouring stages' shifts from three buffers. Each stage's table comes from the sets
+    that change only that stage's count from (3, 3, 3), which the coupling leaves alone, and the
+    coupling is a least-squares fit through the check sets."""
     middle = periods[(3, 3, 3)]
     fit = {}
     for stage in range(3):
@@ -182,13 +185,30 @@ def fit_rings(periods):
     for position in range(15):
         for ring in ("slow", "fast"):
             fit[f"{ring}_buffer{position}_ps"] = 0.0
+    for ring in ("slow", "fast"):
+        fit[f"{ring}_stage_coupling"] = 0.0
+    products, misses = [], []
+    for counts in checks:
+        products.append(stage_products(fit, counts))
+        misses.append(periods[counts] - ring_model_ps(fit, counts))
+    if products:
+        coupling = float(np.dot(products, misses) / np.dot(products, products))
+        for ring in ("slow", "fast"):
+            fit[f"{ring}_stage_coupling"] = coupling
     return fit
+
+
+def stage_products(fit, counts, ring="slow"):
+    shift = [fit[f"{ring}_stage{stage + 1}_on{count}"] - fit[f"{ring}_stage{stage + 1}_on3"]
+             for stage, count in enumerate(counts)]
+    return shift[0] * shift[1] + shift[1] * shift[2] + shift[2] * shift[0]
 
 
 def ring_model_ps(fit, counts, ring="slow"):
     word = ring_word(counts)
     own = sum(fit[f"{ring}_buffer{position}_ps"] for position in range(15) if word >> position & 1)
-    return own + sum(fit[f"{ring}_stage{stage + 1}_on{count}"] for stage, count in enumerate(counts))
+    stages = sum(fit[f"{ring}_stage{stage + 1}_on{count}"] for stage, count in enumerate(counts))
+    return own + stages + fit[f"{ring}_stage_coupling"] * stage_products(fit, counts, ring)
 
 
 def measure_rings(corner, workdir, log):
@@ -199,24 +219,27 @@ def measure_rings(corner, workdir, log):
             counts = [3, 3, 3]
             counts[stage] = count
             sets.add(tuple(counts))
-    checks = [(2, 2, 2), (4, 4, 4), (5, 5, 5)]
-    order = sorted(sets) + checks
+    coupled = [(2, 2, 2), (4, 4, 4), (5, 5, 5)]
+    checks = [(1, 5, 2), (5, 2, 4)]
+    order = sorted(sets) + coupled + checks
     words = [ring_word(counts) for counts in order] + [HIGH_POSITIONS]
     with ThreadPoolExecutor(max_workers=JOBS) as pool:
         found = list(pool.map(lambda word: tdc_rings.ring_period(corner, word, workdir), words))
     periods = {counts: period * 1e12 for counts, period in zip(order, found)}
-    fit = fit_rings(periods)
+    fit = fit_rings(periods, coupled)
     moved = found[-1] * 1e12 - periods[(3, 3, 3)]
     if abs(moved) > POSITION_TOLERANCE_PS:
         raise ModelError(f"three buffers a stage at the upper positions run {moved:+.2f} ps from the lower "
                          "ones, so a table by count alone does not hold")
-    log("rings: every stage at 1 to 5 buffers with the others at 3, checks at (2,2,2), (4,4,4), (5,5,5) "
-        "(transistors, tdc_rings deck); both rings are the same subcircuit, so one table serves both")
+    log("rings: every stage at 1 to 5 buffers with the others at 3, the coupling from (2,2,2), (4,4,4), "
+        "(5,5,5), checks at (1,5,2) and (5,2,4) (transistors, tdc_rings deck); both rings are the same "
+        "subcircuit, so one table serves both")
     log(f"  (3,3,3) on the upper positions runs {moved:+.3f} ps from the lower ones, so the buffer terms are 0")
     for stage in range(3):
         log(f"  stage {stage + 1} delay, 1 to 5 buffers: "
             + ", ".join(f"{fit[f'slow_stage{stage + 1}_on{count}']:.2f}" for count in range(1, 6)) + " ps")
-    for counts in checks:
+    log(f"  coupling {fit['slow_stage_coupling']:.3e} per ps")
+    for counts in coupled + checks:
         log(f"  {counts}: measured {periods[counts]:.2f} ps, model {ring_model_ps(fit, counts):.2f} ps")
     return fit, periods
 
@@ -490,7 +513,8 @@ def bandwidth_mhz(frequencies_mhz, gains):
     the peak, interpolated in dB against log frequency."""
     order = np.argsort(frequencies_mhz)
     frequency = np.asarray(frequencies_mhz, dtype=float)[order]
-    level = 20 * np.log10(np.abs(np.asarray(gains, dtype=complex)[order]))
+    with np.errstate(divide="ignore"):
+        level = 20 * np.log10(np.abs(np.asarray(gains, dtype=complex)[order]))
     if len(frequency) < 2 or np.any(np.diff(frequency) <= 0):
         raise ModelError("the response needs two or more distinct frequencies")
     if not np.all(np.isfinite(level)):

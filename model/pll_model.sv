@@ -40,6 +40,7 @@ module pll_model
   real fast_stage [3][5];
   real slow_buffer [15];
   real fast_buffer [15];
+  real slow_coupling, fast_coupling;
   real divider_delay_ns;
   real done_delay_ns;
   real clear_delay_ns;
@@ -85,6 +86,8 @@ module pll_model
       slow_buffer[position] = fit_value($sformatf("slow_buffer%0d_ps", position));
       fast_buffer[position] = fit_value($sformatf("fast_buffer%0d_ps", position));
     end
+    slow_coupling    = fit_value("slow_stage_coupling");
+    fast_coupling    = fit_value("fast_stage_coupling");
     divider_delay_ns = fit_value("divider_delay_ps") / 1000.0;
     done_delay_ns    = fit_value("tdc_done_delay_ps") / 1000.0;
     clear_delay_ns   = fit_value("tdc_clear_delay_ps") / 1000.0;
@@ -190,12 +193,16 @@ module pll_model
   end
 
   // TDC rings
-  // A stage's delay depends on how many of its buffers are enabled, and each
+  // A stage's delay depends on how many of its buffers are enabled. A slow stage
+  // also slows the next one through its edge, which the coupling term adds for
+  // each pair of neighbouring stages, counted from three buffers a stage. Each
   // enabled buffer may add its own small term (mismatch, or a case of a bench).
   function automatic real ring_period_ns(input logic fast_ring, input logic [14:0] enables);
-    real period;
+    real period, coupling;
+    real shift [3];
     int  enabled;
-    period = 0.0;
+    period   = 0.0;
+    coupling = fast_ring ? fast_coupling : slow_coupling;
     for (int stage = 0; stage < 3; stage++) begin
       enabled = 0;
       for (int position = 5 * stage; position < 5 * stage + 5; position++) begin
@@ -205,8 +212,12 @@ module pll_model
         end
       end
       assert (enabled > 0) else $error("ring stage %0d has no buffer enabled (%h)", stage + 1, enables);
-      if (enabled > 0) period += fast_ring ? fast_stage[stage][enabled-1] : slow_stage[stage][enabled-1];
+      if (enabled == 0) enabled = 1;
+      shift[stage] = fast_ring ? fast_stage[stage][enabled-1] - fast_stage[stage][2]
+                               : slow_stage[stage][enabled-1] - slow_stage[stage][2];
+      period += fast_ring ? fast_stage[stage][enabled-1] : slow_stage[stage][enabled-1];
     end
+    period += coupling * (shift[0] * shift[1] + shift[1] * shift[2] + shift[2] * shift[0]);
     return period / 1000.0;
   endfunction
 
@@ -279,23 +290,28 @@ module pll_model
     end
   endtask
 
+  // The Stop decision waits 1 ps past the edge, so a window that opens at
+  // this same edge takes the rings instead of a conversion.
   always @(posedge div_clk) begin
     logic [9:0] coarse_next, fine_next;
     logic       rising_next, saturated_next, level_next;
     real        dt_ns, finish_ns;
+    realtime    stop_time;
     if (converting) begin
       assert ($realtime >= done_due) else
         $error("conversion not done %0.3f ns before the div_clk edge that takes it", done_due - $realtime);
     end
+    stop_time = $realtime;
+    #0.001;
     if (armed && !tdc_mode) begin
       armed      = 1'b0;
       converting = 1'b1;
       ts_ns = ring_period_ns(1'b0, en_slow);
       tf_ns = ring_period_ns(1'b1, en_fast);
       assert (tf_ns < ts_ns) else $error("fast ring %0.2f ps is not faster than slow ring %0.2f ps", tf_ns * 1000.0, ts_ns * 1000.0);
-      dt_ns = $realtime - start_time;
+      dt_ns = stop_time - start_time;
       convert(dt_ns, coarse_next, fine_next, rising_next, saturated_next, level_next);
-      finish_ns     = $realtime + fine_next * tf_ns + done_delay_ns;
+      finish_ns     = stop_time + fine_next * tf_ns + done_delay_ns;
       conversion_ns = finish_ns - start_time;
       done_due      = finish_ns;
       idle_from     = finish_ns + clear_delay_ns;

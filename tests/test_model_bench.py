@@ -274,9 +274,14 @@ def test_band_estimate_and_its_range():
         bench.band_estimate(3.5, 3.9, target=4.0)
 
 
-def test_ring_fit_adds_stage_delays():
+def ring_table(coupling):
+    def delay(count):
+        return 30.0 + 60.0 / count
+
     def period(counts):
-        return sum(30.0 + 60.0 / count for count in counts)
+        shift = [delay(count) - delay(3) for count in counts]
+        pairs = shift[0] * shift[1] + shift[1] * shift[2] + shift[2] * shift[0]
+        return sum(delay(count) for count in counts) + coupling * pairs
 
     table = {(3, 3, 3): period((3, 3, 3))}
     for stage in range(3):
@@ -284,10 +289,26 @@ def test_ring_fit_adds_stage_delays():
             counts = [3, 3, 3]
             counts[stage] = count
             table[tuple(counts)] = period(counts)
+    for counts in [(2, 2, 2), (5, 5, 5)]:
+        table[counts] = period(counts)
+    return table, period
+
+
+def test_ring_fit_adds_stage_delays():
+    table, period = ring_table(0.0)
     fit = bench.fit_rings(table)
     for counts in [(1, 5, 2), (4, 4, 4), (5, 5, 5)]:
         assert bench.ring_model_ps(fit, counts, "slow") == pytest.approx(period(counts))
         assert bench.ring_model_ps(fit, counts, "fast") == pytest.approx(period(counts))
+
+
+def test_ring_fit_finds_the_stage_coupling():
+    table, period = ring_table(2e-3)
+    fit = bench.fit_rings(table, [(2, 2, 2), (5, 5, 5)])
+    assert fit["slow_stage_coupling"] == pytest.approx(2e-3)
+    assert bench.ring_model_ps(fit, (1, 5, 2)) == pytest.approx(period((1, 5, 2)))
+    plain = bench.fit_rings(table)
+    assert abs(bench.ring_model_ps(plain, (1, 5, 5)) - period((1, 5, 5))) > 1.0
 
 
 def test_ring_word_and_its_limits():
