@@ -211,8 +211,42 @@ def ring_model_ps(fit, counts, ring="slow"):
     return own + stages + fit[f"{ring}_stage_coupling"] * stage_products(fit, counts, ring)
 
 
+RING_STOP_NS = 7.0
+RING_LOAD = "15f"
+
+
+def ring_deck(corner, word):
+    """One free-running tdc_ring, started from rest, long enough for a single buffer a stage at
+    the slow corner."""
+    enables = " ".join("vdd" if word >> bit & 1 else "0" for bit in range(14, -1, -1))
+    return "\n".join([
+        f"* tdc_ring period, enables {word:#06x}",
+        corner.header,
+        corner.cells("tdc_ring"),
+        "Vdd vdd 0 {vdd}",
+        "Vstart start 0 PWL(0 0 100p 0 130p {vdd})",
+        f"XRING start {enables} osc vdd 0 tdc_ring",
+        f"Cload osc 0 {RING_LOAD} $ detector input, control and counter gates, about 20 um of Metal2",
+        ".option method=trap",
+        f".tran 2p {RING_STOP_NS}n 0 2p",
+        ".meas tran edge_a when v(osc)={vdd/2} rise=2",
+        ".meas tran edge_b when v(osc)={vdd/2} rise=6",
+        ".end",
+        "",
+    ])
+
+
+def ring_period_ps(corner, word, workdir):
+    figures, _, _ = spice.run(ring_deck(corner, word), Path(workdir) / f"ring_{word:04x}", "ring")
+    if "edge_a" not in figures or "edge_b" not in figures:
+        raise ModelError(f"ring {word:#06x}: no edge times in the log")
+    period = (figures["edge_b"] - figures["edge_a"]) / 4 * 1e12
+    if not 50 < period < 1500:
+        raise ModelError(f"ring {word:#06x}: {period:.1f} ps is not a ring period")
+    return period
+
+
 def measure_rings(corner, workdir, log):
-    import tdc_rings
     sets = {(3, 3, 3)}
     for stage in range(3):
         for count in (1, 2, 4, 5):
@@ -224,15 +258,15 @@ def measure_rings(corner, workdir, log):
     order = sorted(sets) + coupled + checks
     words = [ring_word(counts) for counts in order] + [HIGH_POSITIONS]
     with ThreadPoolExecutor(max_workers=JOBS) as pool:
-        found = list(pool.map(lambda word: tdc_rings.ring_period(corner, word, workdir), words))
-    periods = {counts: period * 1e12 for counts, period in zip(order, found)}
+        found = list(pool.map(lambda word: ring_period_ps(corner, word, workdir), words))
+    periods = dict(zip(order, found))
     fit = fit_rings(periods, coupled)
-    moved = found[-1] * 1e12 - periods[(3, 3, 3)]
+    moved = found[-1] - periods[(3, 3, 3)]
     if abs(moved) > POSITION_TOLERANCE_PS:
         raise ModelError(f"three buffers a stage at the upper positions run {moved:+.2f} ps from the lower "
                          "ones, so a table by count alone does not hold")
     log("rings: every stage at 1 to 5 buffers with the others at 3, the coupling from (2,2,2), (4,4,4), "
-        "(5,5,5), checks at (1,5,2) and (5,2,4) (transistors, tdc_rings deck); both rings are the same "
+        "(5,5,5), checks at (1,5,2) and (5,2,4) (transistors, one ring with 15 fF on its output); both rings are the same "
         "subcircuit, so one table serves both")
     log(f"  (3,3,3) on the upper positions runs {moved:+.3f} ps from the lower ones, so the buffer terms are 0")
     for stage in range(3):
@@ -622,8 +656,13 @@ def phases(count, span_ns=REF_PERIOD_NS):
     return [span_ns * (index + 0.37) / count for index in range(count)]
 
 
-def plan_text(start_ns, return_ns):
-    lines = [f"idle {start_ns:.6f}", "mark start", "run 1000", "mark loss",
+def plan_text(start_ns, return_ns, registers=None):
+    """Reference plan of one case. With registers (address, value) the run is a warm start
+    that writes them with the DCO stopped, then starts it."""
+    lines = []
+    if registers:
+        lines += ["spi 0 1"] + [f"spi {address} {value}" for address, value in registers] + ["spi 0 2"]
+    lines += [f"idle {start_ns:.6f}", "mark start", "run 1000", "mark loss",
              f"idle {LOSS_NS + return_ns:.6f}", "mark return", "run 375", "mark quiet", f"run {SPUR_CYCLES}"]
     for period in MOD_PERIODS:
         lines += [f"mark mod_{period}", f"mod {period} {MOD_AMPLITUDE_PS} {(MOD_SETTLE + MOD_MEASURE) * period}"]
@@ -657,7 +696,7 @@ def run_model(image, folder, fit_path, plan, extra=()):
     return read_record(folder / "record.txt"), marks, logic, messages
 
 
-def case_figures(record, marks, logic, carrier_ghz):
+def case_figures(record, marks, logic, carrier_ghz, cold=True):
     """Lock, relock, response, spur and acquisition of one run. A part that cannot be measured
     is left out and its reason kept under "problems"."""
     found = {"problems": [], "response": [], "acquisition": {}}
@@ -669,7 +708,7 @@ def case_figures(record, marks, logic, carrier_ghz):
     found["cal_fail"] = int(logic["cal_fail"])
     first_mod = marks["mod_%d" % MOD_PERIODS[0]]
 
-    start = band_search_start(record)
+    start = band_search_start(record) if cold else marks["start"]
     rows = reference_rows(record, start, marks["loss"])
     found["lock_ns"] = settle_time_ns(record["time_ns"][rows], record["error_ps"][rows], start)
     rows = reference_rows(record, marks["return"], first_mod)
@@ -723,15 +762,33 @@ def fine_gain_ps(fit, band):
     return 1e3 * MODULUS * (1 / low - 1 / high) / FINE_TOP
 
 
-def run_cases(image, workdir, fit_path, scale, log):
+def warm_registers(fit):
+    """Register writes that stand in for band search, calibration and GAIN: the band and code
+    nearest 4 GHz, the bench's own ring sets, and their Ts, tres and fine gain from the fit."""
+    best = None
+    for band in range(64):
+        for fine in range(FINE_TOP + 1):
+            key = (round(abs(dco_model_ghz(fit, band, fine) - TARGET_GHZ), 4), abs(fine - 64))
+            if best is None or key < best[0]:
+                best = (key, band, fine)
+    _, band, fine = best
+    slow, fast = choose_sets(fit)
+    ts = ring_model_ps(fit, slow, "slow")
+    tres = ts - ring_model_ps(fit, fast, "fast")
+    return [(1, band), (2, fine), (3, ring_word(slow)), (4, ring_word(fast)), (5, round(16 * ts)),
+            (6, round(16 * tres)), (7, round(256 * fine_gain_ps(fit, band)))]
+
+
+def run_cases(image, workdir, fit_path, scale, log, registers=None):
     cases = list(enumerate(zip(phases(START_PHASES), phases(START_PHASES))))
     extra = [f"+fine_gain_scale={scale}"] if scale != 1.0 else []
+    name = "warm" if registers else f"gain{scale:g}"
 
     def one(case):
         index, (start, back) = case
-        folder = Path(workdir) / f"model_gain{scale:g}_phase{index}"
-        record, marks, logic, messages = run_model(image, folder, fit_path, plan_text(start, back), extra)
-        found = case_figures(record, marks, logic, TARGET_GHZ)
+        folder = Path(workdir) / f"model_{name}_phase{index}"
+        record, marks, logic, messages = run_model(image, folder, fit_path, plan_text(start, back, registers), extra)
+        found = case_figures(record, marks, logic, TARGET_GHZ, cold=not registers)
         found["messages"] = messages
         found["start_ns"], found["return_ns"] = start, back
         found["ts_ps"], found["tf_ps"] = float(logic["ts_ps"]), float(logic["tf_ps"])
@@ -739,6 +796,93 @@ def run_cases(image, workdir, fit_path, scale, log):
 
     with ThreadPoolExecutor(max_workers=JOBS) as pool:
         return list(pool.map(one, cases))
+
+
+def report(cases, fit, log, lock_from):
+    """Log one set of cases phase by phase; return the figures each phase gave."""
+    log(f"lock from {lock_from} and relock after a 2 us loss, |error| < 20 ps held 16 cycles (model):")
+    for index, case in enumerate(cases):
+        lock = "none" if case["lock_ns"] is None else f"{case['lock_ns'] / 1e3:.3f} us"
+        relock = "none" if case["relock_ns"] is None else f"{case['relock_ns']:.0f} ns"
+        log(f"  phase {index}: start {case['start_ns']:.2f} ns, lock {lock}, band {case['band']}, "
+            f"cal_fail {case['cal_fail']}, Ts {case['ts_ps']:.2f} ps, tres {case['ts_ps'] - case['tf_ps']:.2f} ps "
+            f"(logic {case['step_logic_ps']:.2f}), fine gain {case['fine_gain_logic']:.3f} ps a code "
+            f"(model {fine_gain_ps(fit, case['band']):.3f}); return +{case['return_ns']:.2f} ns, relock {relock}")
+    log("acquisition from a reference step in lock, time to 16 held cycles and largest error (model):")
+    for error in ACQUISITION_PS:
+        times = [case["acquisition"][error][0] for case in cases]
+        peaks = [case["acquisition"][error][1] for case in cases]
+        shown = ", ".join("none" if time is None else f"{time:.0f}" for time in times)
+        log(f"  {error:+d} ps: {shown} ns, largest error {min(peaks):+.1f} to {max(peaks):+.1f} ps")
+
+    margins = []
+    log("loop per phase: gains at the calibrated TDC gain, discrete loop with 2 cycles of latency, "
+        "and the model's closed-loop response (model):")
+    for index, case in enumerate(cases):
+        for problem in case["problems"]:
+            log(f"  phase {index}: {problem}")
+        kd = fine_gain_ps(fit, case["band"])
+        tres = case["ts_ps"] - case["tf_ps"]
+        tdc_gain = case["step_logic_ps"] / tres if tres > 0 else 0.0
+        kp, ki = case["kp"] * tdc_gain, case["ki"] * tdc_gain
+        case["loop"] = (kp, ki, kd)
+        try:
+            margin, crossover = phase_margin_deg(kp, ki, kd)
+            predicted = loop_bandwidth_mhz(kp, ki, kd)
+        except ModelError as exc:
+            case["problems"].append(f"discrete loop: {exc}")
+            log(f"  phase {index}: Kp {kp:.4f}, Ki {ki:.5f} code/ps, Kd {kd:.3f} ps a code: {exc}")
+            continue
+        margins.append(margin)
+        response = ", ".join(f"{20 * math.log10(abs(gain)):+.2f}" if gain else "none" for gain in case["response"])
+        measured = f"{case['bandwidth_mhz']:.2f}" if "bandwidth_mhz" in case else "none"
+        log(f"  phase {index}: Kp {kp:.4f}, Ki {ki:.5f} code/ps, Kd {kd:.3f} ps a code, crossover "
+            f"{crossover:.2f} MHz, margin {margin:.1f} deg, -3 dB {measured} MHz "
+            f"(discrete loop {predicted:.2f}); response {response} dB")
+    frequencies = ", ".join(f"{1e3 / (REF_PERIOD_NS * period):.2f}" for period in MOD_PERIODS)
+    log(f"  response frequencies {frequencies} MHz, {MOD_AMPLITUDE_PS:g} ps modulation")
+
+    kp, ki, kd = cases[0]["loop"]
+    log("pole check, largest closed-loop pole magnitude (discrete loop, latency 2 cycles, gains of phase 0):")
+    for name, factor in (("tracking", 1), ("acquisition", 2)):
+        shown = ", ".join(f"{loop_poles(factor * kp, factor * ki, kd * error):.4f}" for error in (0.8, 1.0, 1.2))
+        log(f"  {name}: {shown} with the DCO gain x0.8, x1, x1.2")
+    spurs = [case["spur"] for case in cases if "spur" in case]
+    log("largest output spur in 512 locked cycles, bench-fitted code steps (model): "
+        + (", ".join(f"{level:.1f} dBc at {offset:.2f} MHz" for level, offset in spurs) or "none"))
+    return {
+        "locks": [case["lock_ns"] for case in cases],
+        "relocks": [case["relock_ns"] for case in cases],
+        "widths": [case["bandwidth_mhz"] for case in cases if "bandwidth_mhz" in case],
+        "margins": margins,
+        "spurs": [level for level, _ in spurs],
+    }
+
+
+def row_figures(found, count):
+    """The rows' figures from the cold cases, and a reason for each that cannot be given."""
+    figures, failed = {}, []
+    if None in found["locks"]:
+        failed.append(f"lock_us: {found['locks'].count(None)} of {count} start phases never held lock")
+    else:
+        figures["lock_us"] = worst(found["locks"]) / 1e3
+    if None in found["relocks"]:
+        failed.append(f"relock_ns: {found['relocks'].count(None)} of {count} return phases never held lock")
+    else:
+        figures["relock_ns"] = worst(found["relocks"])
+    if len(found["widths"]) < count:
+        failed.append(f"bandwidth_mhz: measured in {len(found['widths'])} of {count} phases")
+    else:
+        figures["bandwidth_mhz"] = farthest_from(found["widths"], 3.0)
+    if len(found["margins"]) < count:
+        failed.append(f"phase_margin_deg: computed for {len(found['margins'])} of {count} phases")
+    else:
+        figures["phase_margin_deg"] = min(found["margins"])
+    if len(found["spurs"]) < count:
+        failed.append(f"spur_dbc: measured in {len(found['spurs'])} of {count} phases")
+    else:
+        figures["spur_dbc"] = worst(found["spurs"])
+    return figures, failed
 
 
 def main(argv=None):
@@ -779,100 +923,40 @@ def main(argv=None):
         write_fit(fit_path, fit)
         log(f"fit written to {fit_path}, CPU so far {spice.cpu_seconds():.0f} s")
 
-        # Model runs
+        # Cold starts, the rows' cases
         image = compile_model(workdir)
         results = {scale: run_cases(image, workdir, fit_path, scale, log) for scale in (1.0, 1.2, 0.8)}
-        nominal = results[1.0]
         for scale, cases in results.items():
             for index, case in enumerate(cases):
                 for message in case["messages"][:5]:
                     log(f"  model, fine gain x{scale:g}, phase {index}: {message}")
-
-        log("lock from band search and relock after a 2 us loss, |error| < 20 ps held 16 cycles (model):")
-        for index, case in enumerate(nominal):
-            lock = "none" if case["lock_ns"] is None else f"{case['lock_ns'] / 1e3:.3f} us"
-            relock = "none" if case["relock_ns"] is None else f"{case['relock_ns']:.0f} ns"
-            log(f"  phase {index}: start {case['start_ns']:.2f} ns, lock {lock}, band {case['band']}, "
-                f"cal_fail {case['cal_fail']}, Ts {case['ts_ps']:.2f} ps, tres {case['ts_ps'] - case['tf_ps']:.2f} ps "
-                f"(logic {case['step_logic_ps']:.2f}), fine gain {case['fine_gain_logic']:.3f} ps a code "
-                f"(model {fine_gain_ps(fit, case['band']):.3f}); return +{case['return_ns']:.2f} ns, relock {relock}")
-        log("acquisition from a reference step in lock, time to 16 held cycles and largest error (model):")
-        for error in ACQUISITION_PS:
-            times = [case["acquisition"][error][0] for case in nominal]
-            peaks = [case["acquisition"][error][1] for case in nominal]
-            shown = ", ".join("none" if time is None else f"{time:.0f}" for time in times)
-            log(f"  {error:+d} ps: {shown} ns, largest error {min(peaks):+.1f} to {max(peaks):+.1f} ps")
-
-        margins = []
-        for index, case in enumerate(nominal):
-            for problem in case["problems"]:
-                log(f"  phase {index}: {problem}")
-            kd = fine_gain_ps(fit, case["band"])
-            tdc_gain = case["step_logic_ps"] / (case["ts_ps"] - case["tf_ps"])
-            kp, ki = case["kp"] * tdc_gain, case["ki"] * tdc_gain
-            case["loop"] = (kp, ki, kd)
-            try:
-                margin, crossover = phase_margin_deg(kp, ki, kd)
-                predicted = loop_bandwidth_mhz(kp, ki, kd)
-            except ModelError as exc:
-                case["problems"].append(f"discrete loop: {exc}")
-                log(f"  phase {index}: Kp {kp:.4f}, Ki {ki:.5f} code/ps, Kd {kd:.3f} ps a code: {exc}")
-                continue
-            margins.append(margin)
-            response = ", ".join(f"{20 * math.log10(abs(gain)):+.2f}" for gain in case["response"])
-            measured = f"{case['bandwidth_mhz']:.2f}" if "bandwidth_mhz" in case else "none"
-            log(f"  phase {index}: Kp {kp:.4f}, Ki {ki:.5f} code/ps, Kd {kd:.3f} ps a code, crossover "
-                f"{crossover:.2f} MHz, margin {margin:.1f} deg, -3 dB {measured} MHz "
-                f"(discrete loop {predicted:.2f}); response {response} dB")
-        frequencies = ", ".join(f"{1e3 / (REF_PERIOD_NS * period):.2f}" for period in MOD_PERIODS)
-        log(f"  response frequencies {frequencies} MHz, {MOD_AMPLITUDE_PS:g} ps modulation")
-
-        kp, ki, kd = nominal[0]["loop"]
-        log("pole check, largest closed-loop pole magnitude (discrete loop, latency 2 cycles, gains of phase 0):")
-        for name, factor in (("tracking", 1), ("acquisition", 2)):
-            shown = ", ".join(f"{loop_poles(factor * kp, factor * ki, kd * error):.4f}" for error in (0.8, 1.0, 1.2))
-            log(f"  {name}: {shown} with the DCO gain x0.8, x1, x1.2")
+        log("== cold start through band search, calibration and GAIN, the rows' cases")
+        found = report(results[1.0], fit, log, "band search")
+        kp, ki, kd = results[1.0][0]["loop"]
         for scale in (1.2, 0.8):
-            widths = [found["bandwidth_mhz"] for found in results[scale] if "bandwidth_mhz" in found]
+            widths = [case["bandwidth_mhz"] for case in results[scale] if "bandwidth_mhz" in case]
             shown = f"{min(widths):.2f} to {max(widths):.2f} MHz" if widths else "not measured"
             try:
-                uncalibrated = f"{loop_bandwidth_mhz(kp, ki, kd * scale):.2f} MHz"
+                kept = f"{loop_bandwidth_mhz(kp, ki, kd * scale):.2f} MHz"
             except ModelError as exc:
-                uncalibrated = str(exc)
-            log(f"fine gain forced x{scale:g}, recalibrated by GAIN: -3 dB {shown} over "
-                f"{len(widths)} phases (model); with phase 0's gains left as they were, the discrete loop gives {uncalibrated}")
-        spurs = [found["spur"] for found in nominal if "spur" in found]
-        log("largest output spur in 512 locked cycles, bench-fitted code steps (model): "
-            + ", ".join(f"{level:.1f} dBc at {offset:.2f} MHz" for level, offset in spurs))
-
-        figures = {}
-        failed = []
-        locks = [found["lock_ns"] for found in nominal]
-        relocks = [found["relock_ns"] for found in nominal]
-        widths = [found["bandwidth_mhz"] for found in nominal if "bandwidth_mhz" in found]
-        if None in locks:
-            failed.append(f"lock_us: {locks.count(None)} of {len(locks)} start phases never held lock")
-        else:
-            figures["lock_us"] = worst(locks) / 1e3
-        if None in relocks:
-            failed.append(f"relock_ns: {relocks.count(None)} of {len(relocks)} return phases never held lock")
-        else:
-            figures["relock_ns"] = worst(relocks)
-        if len(widths) < len(nominal):
-            failed.append(f"bandwidth_mhz: measured in {len(widths)} of {len(nominal)} phases")
-        else:
-            figures["bandwidth_mhz"] = farthest_from(widths, 3.0)
-        if len(margins) < len(nominal):
-            failed.append(f"phase_margin_deg: computed for {len(margins)} of {len(nominal)} phases")
-        else:
-            figures["phase_margin_deg"] = min(margins)
-        if len(spurs) < len(nominal):
-            failed.append(f"spur_dbc: measured in {len(spurs)} of {len(nominal)} phases")
-        else:
-            figures["spur_dbc"] = worst(level for level, _ in spurs)
-        messages = sum(len(found["messages"]) for cases in results.values() for found in cases)
+                kept = str(exc)
+            log(f"fine gain forced x{scale:g} and measured by GAIN: -3 dB {shown} over {len(widths)} phases "
+                f"(model); with phase 0's gains kept, the discrete loop gives {kept}")
+        figures, failed = row_figures(found, len(results[1.0]))
+        messages = sum(len(case["messages"]) for cases in results.values() for case in cases)
         if messages:
             failed.append(f"{messages} assertion messages in the model runs")
+
+        # Warm starts, for the loop alone
+        registers = warm_registers(fit)
+        log("== warm start with band, code, ring sets, Ts, tres and fine gain written from the fit "
+            f"(registers {registers}); this bypasses band search, calibration and GAIN, so none of "
+            "its figures is a row's figure")
+        warm = run_cases(image, workdir, fit_path, 1.0, log, registers)
+        for index, case in enumerate(warm):
+            for message in case["messages"][:5]:
+                log(f"  model, warm, phase {index}: {message}")
+        report(warm, fit, log, "the warm start")
         figures["cpu_s"] = spice.cpu_seconds()
     except (ModelError, spice.SpiceError, edges.EdgeError, OSError) as exc:
         print(f"model_bench: {exc}", file=sys.stderr)

@@ -6,6 +6,9 @@ module tb_model;
 
   logic ref_clk = 1'b0;
   logic rst_n   = 1'b1;
+  logic sclk    = 1'b0;
+  logic cs_n    = 1'b1;
+  logic sdi     = 1'b0;
   logic div_clk, sdo, lock, cal_fail;
   logic [5:0] band;
   logic [6:0] fine;
@@ -13,9 +16,9 @@ module tb_model;
   pll_model model (
     .ref_clk (ref_clk),
     .rst_n   (rst_n),
-    .sclk    (1'b0),
-    .cs_n    (1'b1),
-    .sdi     (1'b0),
+    .sclk    (sclk),
+    .cs_n    (cs_n),
+    .sdi     (sdi),
     .sdo     (sdo),
     .div_clk (div_clk),
     .band    (band),
@@ -34,10 +37,27 @@ module tb_model;
   // run N          N edges a reference period apart
   // step PS        move every later edge by PS
   // mod P A N      N edges, each moved by A sin(2 pi k / P) ps more
+  // spi ADDR DATA  one register write at 50 MHz, decimal address and data
   // mark LABEL     print the time under LABEL
   // end            stop the run
   realtime next_edge = 0.0;
   real     offset_ns = 0.0;
+
+  task automatic spi_write(input int address, input int data);
+    logic [23:0] frame;
+    frame = {1'b1, 7'(address), 16'(data)};
+    // writes wait for the end of the reset pulse above
+    if ($realtime < 30.0) #(30.0 - $realtime);
+    cs_n = 1'b0;
+    #10;
+    for (int position = 23; position >= 0; position--) begin
+      sdi = frame[position];
+      #10 sclk = 1'b1;
+      #10 sclk = 1'b0;
+    end
+    #10 cs_n = 1'b1;
+    #10;
+  endtask
 
   task automatic edge_at(input real extra_ns);
     #(next_edge + offset_ns + extra_ns - $realtime);
@@ -69,6 +89,10 @@ module tb_model;
       end else if (word == "mod") begin
         if ($fscanf(plan, "%d %f %d", period, amplitude, count) != 3) $fatal(1, "tb_model: mod needs P A N");
         for (int k = 0; k < count; k++) edge_at(amplitude / 1000.0 * $sin(2.0 * 3.141592653589793 * k / period));
+      end else if (word == "spi") begin
+        if ($fscanf(plan, "%d %d", count, period) != 2) $fatal(1, "tb_model: spi needs an address and data");
+        spi_write(count, period);
+        next_edge = $realtime;
       end else if (word == "mark") begin
         if ($fscanf(plan, "%s", label) != 1) $fatal(1, "tb_model: mark needs a label");
         $display("mark %s %0.6f", label, next_edge + offset_ns);
