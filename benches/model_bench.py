@@ -324,8 +324,8 @@ STOP_DRIVER_NS = 0.058
 
 
 def choose_sets(ring_fit, target_ps=7.5, centre_ps=240.0):
-    """Slow counts with Ts in 180 to 330 ps, and the fast ring one buffer more in one stage,
-    with the step nearest the target."""
+    """Slow counts with Ts in 180 to 330 ps and the fast ring one buffer more in one stage: the
+    step nearest the target in 0.5 ps bins, then Ts nearest the centre."""
     best = None
     for slow in [(a, b, c) for a in range(1, 6) for b in range(1, 6) for c in range(1, 6)]:
         ts = ring_model_ps(ring_fit, slow, "slow")
@@ -336,7 +336,7 @@ def choose_sets(ring_fit, target_ps=7.5, centre_ps=240.0):
                 continue
             fast = tuple(count + (index == stage) for index, count in enumerate(slow))
             step = ts - ring_model_ps(ring_fit, fast, "fast")
-            key = (round(abs(step - target_ps), 2), abs(ts - centre_ps))
+            key = (round(abs(step - target_ps) / 0.5), abs(ts - centre_ps))
             if step > 0 and (best is None or key < best[0]):
                 best = (key, slow, fast)
     if best is None:
@@ -389,7 +389,7 @@ def tdc_deck(corner, slow_word, fast_word, stop_ns, end_ns):
         ".control",
         "run",
         f"let fine = ({fine_code})/{vdd}",
-        "wrdata tdc_timing.dat v(start) v(stop) v(done) v(xtdc.clr) fine v(xtdc.fast)",
+        "wrdata tdc_timing.dat v(start) v(stop) v(done) v(xtdc.clr) fine v(sat)",
         ".endc",
         ".end",
         "",
@@ -397,7 +397,8 @@ def tdc_deck(corner, slow_word, fast_word, stop_ns, end_ns):
 
 
 def tdc_timing_figures(data, vdd, tf_ps):
-    """Done delay after the last counted fast period, and the clear after done, in ps."""
+    """Done delay after the last fast period the model counts (12 at most), and the clear after
+    done, in ps."""
     half = vdd / 2
     time = data["time"]
     start = edges.crossings(time, data["start"], half)
@@ -418,7 +419,7 @@ def tdc_timing_figures(data, vdd, tf_ps):
     clears = [edge for edge in edges.crossings(time, data["clr"], half, rising=False) if edge > done]
     if not clears:
         raise ModelError("the counters were not released after done")
-    done_delay = (done - stop[0]) * 1e12 - round(fine) * tf_ps
+    done_delay = (done - stop[0]) * 1e12 - min(round(fine), 12) * tf_ps
     if done_delay <= 0:
         raise ModelError(f"done came {done_delay:.1f} ps before the last counted fast period ended")
     return {
@@ -426,23 +427,29 @@ def tdc_timing_figures(data, vdd, tf_ps):
         "tdc_clear_delay_ps": (clears[0] - done) * 1e12,
         "conversion_ns": (done - start[0]) * 1e9,
         "fine_count": int(round(fine)),
+        "saturated": bool(data["sat"][index] > half),
     }
 
 
 def measure_tdc_timing(corner, workdir, ring_fit, log):
+    """One conversion aimed at the middle of the saturated zone after a slow rising edge, where
+    all twelve fast samples see the slow ring high, so the conversion runs its whole window."""
     slow, fast = choose_sets(ring_fit)
     ts = ring_model_ps(ring_fit, slow, "slow")
     tf = ring_model_ps(ring_fit, fast, "fast")
-    stop_ns = TDC_START_NS + (ts + 6.5 * (ts - tf)) * 1e-3 - STOP_DRIVER_NS
+    tres = ts - tf
+    stop_ns = TDC_START_NS + (ts + (ts / 2 + 13 * tres) / 2) * 1e-3 - STOP_DRIVER_NS
     folder = Path(workdir) / "tdc_timing"
     spice.run(tdc_deck(corner, ring_word(slow), ring_word(fast), stop_ns, stop_ns + 8.0), folder, "tdc_timing")
-    data = spice.read_wrdata(folder / "tdc_timing.dat", ["start", "stop", "done", "clr", "fine", "fast"])
+    data = spice.read_wrdata(folder / "tdc_timing.dat", ["start", "stop", "done", "clr", "fine", "sat"])
     data = {key: np.array(value) for key, value in data.items()}
     found = tdc_timing_figures(data, corner.vdd, tf)
-    log(f"TDC: sets {slow} and {fast} (Ts {ts:.1f} ps, tres {ts - tf:.2f} ps), Stop at Ts + 6.5 tres: "
-        f"fine count {found['fine_count']}, conversion {found['conversion_ns']:.3f} ns, done "
-        f"{found['tdc_done_delay_ps']:.0f} ps after the last counted fast period, counters released "
+    log(f"TDC: sets {slow} and {fast} (Ts {ts:.1f} ps, tres {tres:.2f} ps), Stop in the saturated zone: "
+        f"fine count {found['fine_count']}, sat {int(found['saturated'])}, conversion {found['conversion_ns']:.3f} ns, "
+        f"done {found['tdc_done_delay_ps']:.0f} ps after the twelfth fast period or the catch, counters released "
         f"{found['tdc_clear_delay_ps']:.0f} ps after done (transistors, tdc level)")
+    if not found["saturated"]:
+        log("  the conversion did not saturate, so the done delay is the one after a catch")
     return {key: found[key] for key in ("tdc_done_delay_ps", "tdc_clear_delay_ps")}
 
 
@@ -792,6 +799,7 @@ def run_cases(image, workdir, fit_path, scale, log, registers=None):
         found["messages"] = messages
         found["start_ns"], found["return_ns"] = start, back
         found["ts_ps"], found["tf_ps"] = float(logic["ts_ps"]), float(logic["tf_ps"])
+        found["sets"] = (int(logic["en_slow"]), int(logic["en_fast"]))
         return found
 
     with ThreadPoolExecutor(max_workers=JOBS) as pool:
@@ -805,7 +813,8 @@ def report(cases, fit, log, lock_from):
         lock = "none" if case["lock_ns"] is None else f"{case['lock_ns'] / 1e3:.3f} us"
         relock = "none" if case["relock_ns"] is None else f"{case['relock_ns']:.0f} ns"
         log(f"  phase {index}: start {case['start_ns']:.2f} ns, lock {lock}, band {case['band']}, "
-            f"cal_fail {case['cal_fail']}, Ts {case['ts_ps']:.2f} ps, tres {case['ts_ps'] - case['tf_ps']:.2f} ps "
+            f"cal_fail {case['cal_fail']}, sets {case['sets'][0]:#06x} {case['sets'][1]:#06x}, "
+            f"Ts {case['ts_ps']:.2f} ps, tres {case['ts_ps'] - case['tf_ps']:.2f} ps "
             f"(logic {case['step_logic_ps']:.2f}), fine gain {case['fine_gain_logic']:.3f} ps a code "
             f"(model {fine_gain_ps(fit, case['band']):.3f}); return +{case['return_ns']:.2f} ns, relock {relock}")
     log("acquisition from a reference step in lock, time to 16 held cycles and largest error (model):")

@@ -325,3 +325,46 @@ def test_divider_delay_and_structure():
         bench.divider_figures(4.0, 4.5, 339.0, 21.1, 4.0)
     with pytest.raises(bench.ModelError):
         bench.divider_figures(8.0, 8.25, 339.0, 21.1, 4.0)
+
+
+# TDC timing
+
+def tdc_waves(done_at=5.0e-9, fine=14, sat=1.0, clear_at=6.5e-9):
+    time = np.arange(0, 12e-9, 5e-12)
+
+    def step(at, level=1.2):
+        return np.where(time >= at, level, 0.0)
+
+    return {
+        "time": time,
+        "start": step(1.0e-9),
+        "stop": step(1.3e-9),
+        "done": step(done_at) if done_at else np.zeros_like(time),
+        "clr": step(done_at + 0.3e-9) - step(clear_at) if done_at else np.zeros_like(time),
+        "fine": np.where(time >= 2e-9, float(fine), 0.0),
+        "sat": step(4e-9, sat),
+    }
+
+
+def test_tdc_timing_known_answer():
+    found = bench.tdc_timing_figures(tdc_waves(), 1.2, 250.0)
+    # done 3.7 ns after Stop, the model counts 12 fast periods of 250 ps
+    assert found["tdc_done_delay_ps"] == pytest.approx(3700 - 12 * 250, abs=6)
+    assert found["tdc_clear_delay_ps"] == pytest.approx(1500, abs=6)
+    assert found["conversion_ns"] == pytest.approx(4.0, abs=0.006)
+    assert found["saturated"]
+
+
+def test_tdc_timing_after_a_catch():
+    found = bench.tdc_timing_figures(tdc_waves(fine=6, sat=0.0), 1.2, 250.0)
+    assert found["tdc_done_delay_ps"] == pytest.approx(3700 - 6 * 250, abs=6)
+    assert not found["saturated"]
+
+
+def test_tdc_timing_refuses_a_missing_done_or_clear():
+    with pytest.raises(bench.ModelError):
+        bench.tdc_timing_figures(tdc_waves(done_at=None), 1.2, 250.0)
+    with pytest.raises(bench.ModelError):
+        bench.tdc_timing_figures(tdc_waves(clear_at=20e-9), 1.2, 250.0)
+    with pytest.raises(bench.ModelError):
+        bench.tdc_timing_figures(tdc_waves(done_at=2.5e-9), 1.2, 250.0)
