@@ -432,24 +432,24 @@ def tdc_timing_figures(data, vdd, tf_ps):
 
 
 def measure_tdc_timing(corner, workdir, ring_fit, log):
-    """One conversion aimed at the middle of the saturated zone after a slow rising edge, where
-    all twelve fast samples see the slow ring high, so the conversion runs its whole window."""
-    slow, fast = choose_sets(ring_fit)
+    """One conversion that runs the whole 12-count window: both rings get the same set, so the
+    fast ring never gains on the slow one, and Stop falls a quarter period after a slow rising
+    edge, far from either edge."""
+    slow, _ = choose_sets(ring_fit)
     ts = ring_model_ps(ring_fit, slow, "slow")
-    tf = ring_model_ps(ring_fit, fast, "fast")
-    tres = ts - tf
-    stop_ns = TDC_START_NS + (ts + (ts / 2 + 13 * tres) / 2) * 1e-3 - STOP_DRIVER_NS
+    stop_ns = TDC_START_NS + 1.25 * ts * 1e-3 - STOP_DRIVER_NS
     folder = Path(workdir) / "tdc_timing"
-    spice.run(tdc_deck(corner, ring_word(slow), ring_word(fast), stop_ns, stop_ns + 8.0), folder, "tdc_timing")
+    word = ring_word(slow)
+    spice.run(tdc_deck(corner, word, word, stop_ns, stop_ns + 8.0), folder, "tdc_timing")
     data = spice.read_wrdata(folder / "tdc_timing.dat", ["start", "stop", "done", "clr", "fine", "sat"])
     data = {key: np.array(value) for key, value in data.items()}
-    found = tdc_timing_figures(data, corner.vdd, tf)
-    log(f"TDC: sets {slow} and {fast} (Ts {ts:.1f} ps, tres {tres:.2f} ps), Stop in the saturated zone: "
+    found = tdc_timing_figures(data, corner.vdd, ts)
+    log(f"TDC: both rings at {slow} (Ts {ts:.1f} ps), Stop a quarter period after a slow rising edge: "
         f"fine count {found['fine_count']}, sat {int(found['saturated'])}, conversion {found['conversion_ns']:.3f} ns, "
-        f"done {found['tdc_done_delay_ps']:.0f} ps after the twelfth fast period or the catch, counters released "
+        f"done {found['tdc_done_delay_ps']:.0f} ps after the twelfth fast period, counters released "
         f"{found['tdc_clear_delay_ps']:.0f} ps after done (transistors, tdc level)")
     if not found["saturated"]:
-        log("  the conversion did not saturate, so the done delay is the one after a catch")
+        raise ModelError(f"the full-window conversion did not saturate (fine count {found['fine_count']})")
     return {key: found[key] for key in ("tdc_done_delay_ps", "tdc_clear_delay_ps")}
 
 

@@ -171,7 +171,10 @@ module pll_model
     #0.001;
     forever begin
       wait (bias_pd === 1'b0);
+      // The DCO starts 1 ns after the bias comes up, which also keeps the first
+      // div_clk edge away from the reset edge that powered it.
       if (!dco_running) begin
+        #1;
         dco_running = 1'b1;
         dco_now_ghz = dco_ghz(band, fine);
       end

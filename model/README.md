@@ -1,0 +1,72 @@
+# Real-number model
+
+`pll_model.sv` wraps the real logic (`rtl/pll_logic.sv`) in real-number models of the DCO, the
+feedback divider and the cyclic Vernier TDC. It advances from one `div_clk` edge to the next, so a
+60 us run of the loop takes a few CPU seconds in Icarus. `tb_model.sv` drives it from a reference
+plan and is the top that the model bench (`benches/model_bench.py`, bench `model` in
+`signoff/pll.toml`) compiles. Every figure of the model comes from a fit file that the bench
+writes at the corner it runs, from transistor runs of the blocks at that corner.
+
+## Equations
+
+The DCO capacitance is linear in the code bits, so we model 1/f^2 rather than f. With x0 the
+value at band 0 and fine 0, and b_k and f_k the drop that each set bit gives,
+
+    1/f^2 = x0 - sum(b_k * band[k]) - sum(f_k * fine[k])        (f in GHz)
+
+Each `div_clk` period is worked out at its rising edge from the codes before (f_old) and after
+(f_new) the logic's update. The divided clock follows its DCO edge by the divider delay D, so
+the first D of the new period still runs at the old frequency:
+
+    T = D + (N - D * f_old) / f_new        N = 32, or 34 when swallow is high
+
+A ring period is the sum of three stage delays, each looked up by the number of buffers
+enabled in that stage, plus a coupling term for neighbouring stages and a term for each enabled
+buffer:
+
+    T = d1(n1) + d2(n2) + d3(n3) + c * (s1 s2 + s2 s3 + s3 s1) + sum(e_i * en[i])
+
+with s_k = d_k(n_k) - d_k(3). The transistor rings need all of it. At tt the second to fifth
+buffer of stage 2 shorten the period by 105, 43, 25 and 16 ps, and c is about 1.7e-3 per ps
+(`signoff sim signoff/pll.toml model --corner tt`, schematic). The buffers of one stage are the
+same devices, so the bench writes e_i = 0 after checking that moving a stage's buffers to other
+positions leaves the period unchanged.
+
+The TDC converts as `tests/rtl/tdc_model.svh` does, with Ts and Tf from the enabled sets. The slow
+ring rises at k Ts after Start, the fast ring samples it at Stop + m Tf, the fine count is capped
+at 12 with `sat`, and the result lands, and `done` toggles, at Stop + Nf Tf plus the done delay.
+A calibration window counts floor(window / T) edges of each ring. The model's TDC has no static
+offset, so the model runs the logic with its offset trim at zero, and the phase error it reports
+is the Stop-minus-Start time less Ts + 6.5 tres of the enabled sets, wrapped to +-4 ns.
+
+## Fit file
+
+One `key value` pair a line. A missing file or key stops the run at time zero.
+
+| key | unit | meaning |
+|---|---|---|
+| `dco_x0` | ns^2 | 1/f^2 at band 0, fine 0 |
+| `dco_band_bit0` to `dco_band_bit5` | ns^2 | b_k |
+| `dco_fine_bit0` to `dco_fine_bit6` | ns^2 | f_k |
+| `slow_stage1_on1` to `slow_stage3_on5`, `fast_...` | ps | d_k(n) of each ring |
+| `slow_stage_coupling`, `fast_stage_coupling` | 1/ps | c |
+| `slow_buffer0_ps` to `slow_buffer14_ps`, `fast_...` | ps | e_i |
+| `divider_delay_ps` | ps | D |
+| `tdc_done_delay_ps` | ps | after the twelfth fast period of a full-window conversion to `done` |
+| `tdc_clear_delay_ps` | ps | after `done` until the next Start is taken |
+
+## Assertions
+
+The model stops at time zero on a bad fit, and reports, as `$error`, an unknown logic output after
+reset, a ring stage with no buffer enabled, a fast ring that is not faster than the slow one at a
+conversion, a `div_clk` period outside the fitted band, a conversion whose `done` comes after the
+`div_clk` edge that takes it, and a calibration window that overflows the 10-bit counters. The
+model bench counts every such line and fails when there is one.
+
+## Reference plan
+
+`tb_model.sv` reads the words `idle NS`, `run N`, `step PS`, `mod P A N` (N edges moved by
+A sin(2 pi k / P) ps), `spi ADDR DATA` (one register write), `mark LABEL` and `end`, and prints
+the logic's gains and calibration at the end. The model writes one record line for each `div_clk`
+edge with `+model_record=FILE`: time, whether a reference edge came, its time, Stop minus Start,
+phase error, state, band, fine, swallow, lock, `cal_fail` and the DCO frequency.
