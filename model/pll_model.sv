@@ -48,20 +48,24 @@ module pll_model
 
   string fit_path;
 
+  // A line is exactly a key and a number; anything else stops the run.
   function automatic real fit_value(input string key);
     int    handle;
-    int    fields;
-    string name;
+    string line, name, text, rest, extra;
     real   value;
     handle = $fopen(fit_path, "r");
     if (handle == 0) $fatal(1, "pll_model: cannot open fit file %s", fit_path);
-    while (!$feof(handle)) begin
-      fields = $fscanf(handle, "%s %f\n", name, value);
-      if (fields == 2 && name == key) begin
+    while ($fgets(line, handle) > 0) begin
+      name = "";
+      if ($sscanf(line, "%s %s %s", name, text, extra) != 2) begin
+        if (name != "") $fatal(1, "pll_model: %s: '%s' is not a key and a value", fit_path, name);
+        continue;
+      end
+      if (name == key) begin
+        if ($sscanf(text, "%f%s", value, rest) != 1) $fatal(1, "pll_model: %s: %s = '%s' is not a number", fit_path, key, text);
         $fclose(handle);
         return value;
       end
-      if (fields == 1) $fatal(1, "pll_model: %s: key %s has no value", fit_path, name);
     end
     $fclose(handle);
     $fatal(1, "pll_model: %s has no key %s", fit_path, key);

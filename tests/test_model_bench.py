@@ -368,3 +368,50 @@ def test_tdc_timing_refuses_a_missing_done_or_clear():
         bench.tdc_timing_figures(tdc_waves(clear_at=20e-9), 1.2, 250.0)
     with pytest.raises(bench.ModelError):
         bench.tdc_timing_figures(tdc_waves(done_at=2.5e-9), 1.2, 250.0)
+
+
+# the model itself
+
+def flat_fit(frequency_ghz=4.0):
+    """Every code at one frequency; every stage 100 - 5 n ps, so Ts 255 ps and Tf 250 ps at the
+    logic's reset sets (three buffers a stage, one more in stage 1 of the fast ring)."""
+    fit = {"dco_x0": frequency_ghz ** -2}
+    fit.update({f"dco_band_bit{bit}": 0.0 for bit in range(6)})
+    fit.update({f"dco_fine_bit{bit}": 0.0 for bit in range(7)})
+    for ring in ("slow", "fast"):
+        for stage in range(1, 4):
+            for count in range(1, 6):
+                fit[f"{ring}_stage{stage}_on{count}"] = 100.0 - 5.0 * count
+        fit.update({f"{ring}_buffer{position}_ps": 0.0 for position in range(15)})
+        fit[f"{ring}_stage_coupling"] = 0.0
+    fit.update({"divider_delay_ps": 400.0, "tdc_done_delay_ps": 1500.0, "tdc_clear_delay_ps": 1000.0})
+    return fit
+
+
+@pytest.fixture(scope="module")
+def model_image(tmp_path_factory):
+    return bench.compile_model(tmp_path_factory.mktemp("model"))
+
+
+def test_model_known_periods_and_error(model_image, tmp_path):
+    bench.write_fit(tmp_path / "fit.txt", flat_fit(4.0))
+    record, marks, logic, messages = bench.run_model(model_image, tmp_path, tmp_path / "fit.txt",
+                                                    "idle 1.7\nrun 40\nmark finish\nend\n")
+    assert messages == []
+    rows = bench.reference_rows(record, 0.0, 300.0)
+    periods = np.diff(record["time_ns"][rows])
+    assert periods == pytest.approx(8.0, abs=1e-6)
+    # error = Stop minus Start less Ts + 6.5 tres = 255 + 32.5 ps
+    assert record["error_ps"][rows] == pytest.approx(record["dt_ps"][rows] - 287.5, abs=1e-3)
+    assert record["dco_ghz"][rows] == pytest.approx(4.0)
+
+
+def test_model_refuses_a_missing_or_garbled_fit(model_image, tmp_path):
+    fit = flat_fit()
+    del fit["divider_delay_ps"]
+    bench.write_fit(tmp_path / "fit.txt", fit)
+    with pytest.raises(bench.ModelError):
+        bench.run_model(model_image, tmp_path, tmp_path / "fit.txt", "idle 1.7\nrun 4\nmark finish\nend\n")
+    (tmp_path / "garbled.txt").write_text((tmp_path / "fit.txt").read_text() + "divider_delay_ps 4O0\n")
+    with pytest.raises(bench.ModelError):
+        bench.run_model(model_image, tmp_path, tmp_path / "garbled.txt", "idle 1.7\nrun 4\nmark finish\nend\n")
