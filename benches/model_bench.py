@@ -446,10 +446,13 @@ def measure_tdc_timing(corner, workdir, ring_fit, log):
     found = tdc_timing_figures(data, corner.vdd, ts)
     log(f"TDC: both rings at {slow} (Ts {ts:.1f} ps), Stop a quarter period after a slow rising edge: "
         f"fine count {found['fine_count']}, sat {int(found['saturated'])}, conversion {found['conversion_ns']:.3f} ns, "
-        f"done {found['tdc_done_delay_ps']:.0f} ps after the twelfth fast period, counters released "
-        f"{found['tdc_clear_delay_ps']:.0f} ps after done (transistors, tdc level)")
+        f"done {found['tdc_done_delay_ps']:.0f} ps after the last fast period counted (12 at most), counters "
+        f"released {found['tdc_clear_delay_ps']:.0f} ps after done (transistors, tdc level)")
     if not found["saturated"]:
         raise ModelError(f"the full-window conversion did not saturate (fine count {found['fine_count']})")
+    if found["fine_count"] < 12:
+        log(f"  the TDC raised sat after {found['fine_count']} fast periods, so this done delay comes from a "
+            "conversion that ended early, not from a full window")
     return {key: found[key] for key in ("tdc_done_delay_ps", "tdc_clear_delay_ps")}
 
 
