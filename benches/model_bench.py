@@ -5,7 +5,6 @@ import argparse
 import cmath
 import math
 import os
-import shutil
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
