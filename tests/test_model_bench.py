@@ -415,3 +415,30 @@ def test_model_refuses_a_missing_or_garbled_fit(model_image, tmp_path):
     (tmp_path / "garbled.txt").write_text((tmp_path / "fit.txt").read_text() + "divider_delay_ps 4O0\n")
     with pytest.raises(bench.ModelError):
         bench.run_model(model_image, tmp_path, tmp_path / "garbled.txt", "idle 1.7\nrun 4\nmark finish\nend\n")
+
+
+# set choice and warm-start registers
+
+def test_choose_sets_nearest_step_then_nearest_centre():
+    fit = flat_fit()
+    # stage 1 loses 7.6 ps a buffer, stage 2 20 ps and stage 3 12 ps
+    for ring in ("slow", "fast"):
+        for count in range(1, 6):
+            fit[f"{ring}_stage1_on{count}"] = 100.0 - 7.6 * count
+            fit[f"{ring}_stage2_on{count}"] = 120.0 - 20.0 * count
+            fit[f"{ring}_stage3_on{count}"] = 110.0 - 12.0 * count
+    slow, fast = bench.choose_sets(fit)
+    assert fast == (slow[0] + 1, slow[1], slow[2])
+    assert bench.ring_model_ps(fit, slow) == pytest.approx(240.0, abs=10.0)
+    with pytest.raises(bench.ModelError):
+        bench.choose_sets({**fit, **{key: 500.0 for key in fit if "_stage" in key and "_on" in key}})
+
+
+def test_warm_registers_pick_the_code_nearest_the_target():
+    fit = flat_fit()
+    fit["dco_x0"] = 3.9 ** -2
+    fit.update({f"dco_fine_bit{bit}": 2 ** bit * 4e-5 for bit in range(7)})
+    registers = dict(bench.warm_registers(fit))
+    found = bench.dco_model_ghz(fit, registers[1], registers[2])
+    assert found == pytest.approx(bench.TARGET_GHZ, abs=0.002)
+    assert registers[5] == round(16 * bench.ring_model_ps(fit, bench.choose_sets(fit)[0]))
