@@ -7,3 +7,7 @@ by hand in the form ngspice's `eprvcd` gives, with an unknown bit at the start.
 `logic_model.fit` and `logic_model_cal_fail.fit` are the real-number model's parameters for the logic
 bench, written by hand with nominal figures (the second with rings whose ranges never meet), and the
 `logic_*.log` files are hand-written testbench outputs for the known-answer tests of that bench's reader.
+
+The `model_*` files are written by hand for the model bench's tests: a short model record with a
+reference cycle missing, the same record with a letter in a number and with a short row, and a
+fit file with a line of three fields.
