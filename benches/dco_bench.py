@@ -4,6 +4,7 @@
 import argparse
 import csv
 import os
+import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -30,13 +31,113 @@ MIN_SWING_V = 0.1
 STOP_NS = 5.5
 MEASURE_FROM_NS = 3.0
 
+# Operating limit of the thin-oxide devices (sg13_lv), SG13G2 Process Specification, sections
+# 2.1 and 2.2: VGS up to 1.65 V at 125 C. We hold every pair of terminals to it, since the oxide
+# and the junctions see a drain-to-gate or drain-to-bulk voltage just as they see VGS.
+LV_LIMIT_V = 1.65
+MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
+TOP_PORTS = ["tp", "tn"] + [f"band{k}" for k in range(5, -1, -1)] + [f"fine{k}" for k in range(6, -1, -1)] \
+    + ["ibias", "vdd", "0"]
+
 # Inputs of the CML divide-by-2 and the output cml2cmos, per tank node, from a small-signal
 # run of those blocks at 4 GHz
 DIVIDER_LOAD = "60f"
 BUFFER_LOAD = "19f"
 
 
-def deck_text(corner, points):
+def subcircuits(text):
+    """Subcircuit definitions of a netlist: name -> (ports, device and instance lines)."""
+    found, current = {}, None
+    lines = []
+    for line in text.splitlines():
+        line = line.split("$")[0].strip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line and not line.startswith("*"):
+            lines.append(line)
+    for line in lines:
+        words = line.split()
+        key = words[0].lower()
+        if key == ".subckt":
+            if current is not None:
+                raise spice.SpiceError(f"subcircuit {current} is not closed before .subckt {words[1]}")
+            current = words[1].lower()
+            found[current] = ([word.lower() for word in words[2:] if "=" not in word], [])
+        elif key == ".ends":
+            current = None
+        elif current is not None:
+            found[current][1].append(words)
+    return found
+
+
+def mos_terminals(text, cell, ports):
+    """Every kit MOS device below one instance of `cell`, as (path, [d, g, s, b]) in the
+    node names ngspice gives at the top, with the instance's ports connected to `ports`."""
+    table = subcircuits(text)
+    devices = []
+
+    def walk(name, path, connected):
+        if name not in table:
+            raise spice.SpiceError(f"no subcircuit {name} in the DCO's netlist")
+        formal, body = table[name]
+        if len(formal) != len(connected):
+            raise spice.SpiceError(f"{name} has {len(formal)} ports, connected to {len(connected)} nodes")
+        mapping = dict(zip(formal, connected))
+
+        def node(local):
+            local = local.lower()
+            if local in mapping:
+                return mapping[local]
+            return "0" if local in ("0", "gnd") else f"{path}.{local}"
+
+        for words in body:
+            if not words[0].lower().startswith("x"):
+                continue
+            nodes = [word for word in words[1:] if "=" not in word]
+            model = nodes[-1].lower()
+            instance = f"{path}.{words[0].lower()}"
+            if model in MOS_MODELS:
+                if len(nodes) != 5:
+                    raise spice.SpiceError(f"{instance}: a MOS device needs four nodes")
+                devices.append((instance, [node(word) for word in nodes[:4]]))
+            elif model in table:
+                walk(model, instance, [node(word) for word in nodes[:-1]])
+
+    walk(cell.lower(), "xdco", [port.lower() for port in ports])
+    if not devices:
+        raise spice.SpiceError(f"no {' or '.join(MOS_MODELS)} device below {cell}")
+    return devices
+
+
+def device_stress(waves, devices):
+    """Largest voltage between any two terminals of any device over the samples given.
+
+    `waves` maps a node name to its samples ("0" may be left out). Returns (volts, device)."""
+    worst, where = None, None
+    for path, nodes in devices:
+        columns = []
+        for name in nodes:
+            if name == "0":
+                columns.append(None)
+            elif name in waves:
+                columns.append(np.asarray(waves[name], dtype=float))
+            else:
+                raise spice.SpiceError(f"{path}: no waveform for node {name}")
+        length = max(len(column) for column in columns if column is not None)
+        stack = np.vstack([np.zeros(length) if column is None else column for column in columns])
+        if not np.all(np.isfinite(stack)):
+            raise spice.SpiceError(f"{path}: a terminal voltage is not a number")
+        spread = float((stack.max(axis=0) - stack.min(axis=0)).max())
+        if worst is None or spread > worst:
+            worst, where = spread, path
+    return worst, where
+
+
+def stress_nodes(devices):
+    return sorted({name for _, nodes in devices for name in nodes if name != "0"})
+
+
+def deck_text(corner, points, nodes=()):
     """One deck that runs every (band, fine) point in turn and writes its waveform."""
     bits = []
     for k in range(5, -1, -1):
@@ -57,6 +158,8 @@ def deck_text(corner, points):
         runs.append("let vc = (v(tp) + v(tn)) / 2")
         runs.append("let idd = -i(vdd)")
         runs.append(f"wrdata {wave_name(band, fine)} vd vc idd")
+        if nodes:
+            runs.append(f"wrdata {stress_name(band, fine)} {' '.join(f'v({name})' for name in nodes)}")
         runs.append("destroy all")
 
     return "\n".join([
@@ -65,8 +168,7 @@ def deck_text(corner, points):
         corner.cells(*CELLS),
         f".include {spice.ROOT / 'circuits' / 'dco.spice'}",
         "",
-        "Xdco tp tn band5 band4 band3 band2 band1 band0 fine6 fine5 fine4 fine3 fine2 fine1 fine0"
-        " ibias vdd 0 dco",
+        f"Xdco {' '.join(TOP_PORTS)} dco",
         "Vdd vdd 0 {vdd}",
         "Ibias vdd ibias 50u",
         f"Cdiv1 tp 0 {DIVIDER_LOAD}",
@@ -92,6 +194,10 @@ def deck_text(corner, points):
 
 def wave_name(band, fine):
     return f"wave_b{band:02d}_f{fine:03d}.data"
+
+
+def stress_name(band, fine):
+    return f"nodes_b{band:02d}_f{fine:03d}.data"
 
 
 def analyse(path, band, fine):
@@ -127,15 +233,24 @@ def analyse(path, band, fine):
     }
 
 
-def run_points(corner, points, workdir, name, jobs=1):
-    """Run the points in up to `jobs` ngspice processes, each in its own folder."""
+def run_points(corner, points, workdir, name, jobs=1, devices=None):
+    """Run the points in up to `jobs` ngspice processes, each in its own folder. With
+    `devices`, each point also gets the largest terminal-to-terminal voltage of any of them."""
     workdir = Path(workdir)
     groups = [points[k::jobs] for k in range(jobs) if points[k::jobs]]
+    nodes = stress_nodes(devices) if devices else []
 
     def one(index):
         folder = workdir / f"{name}_{index}"
-        spice.run(deck_text(corner, groups[index]), folder, name)
-        return [analyse(folder / wave_name(b, f), b, f) for b, f in groups[index]]
+        spice.run(deck_text(corner, groups[index], nodes), folder, name)
+        rows = []
+        for band, fine in groups[index]:
+            row = analyse(folder / wave_name(band, fine), band, fine)
+            if devices:
+                waves = spice.read_wrdata(folder / stress_name(band, fine), nodes)
+                row["stress_v"], row["stress_device"] = device_stress(waves, devices)
+            rows.append(row)
+        return rows
 
     results = {}
     with ThreadPoolExecutor(max_workers=len(groups)) as pool:
@@ -167,7 +282,9 @@ def meets_window(low, high):
 # code 127 the highest.
 def tuning(corner, workdir, full=False, jobs=WORKERS):
     workdir = Path(workdir)
-    results = run_points(corner, [(band, 0) for band in range(64)], workdir, "fine0", jobs)
+    devices = mos_terminals(corner.cells(*CELLS) + "\n" + (spice.ROOT / "circuits" / "dco.spice").read_text(),
+                            "dco", TOP_PORTS)
+    results = run_points(corner, [(band, 0) for band in range(64)], workdir, "fine0", jobs, devices)
 
     bottom = [results[(band, 0)]["f_ghz"] for band in range(64)]
     for band in range(63):
@@ -182,7 +299,8 @@ def tuning(corner, workdir, full=False, jobs=WORKERS):
         if not near:
             raise spice.SpiceError("no band starts near 3.90-4.10 GHz at fine code 0")
         wanted = set(near) | {min(near) - 1, 63} - {-1}
-    results.update(run_points(corner, [(band, FINE_TOP) for band in sorted(wanted)], workdir, "fine127", jobs))
+    results.update(run_points(corner, [(band, FINE_TOP) for band in sorted(wanted)], workdir, "fine127", jobs,
+                              devices))
 
     # Walk down until a band below the window is known to miss it.
     while True:
@@ -193,7 +311,8 @@ def tuning(corner, workdir, full=False, jobs=WORKERS):
         lowest = min(meeting)
         if lowest == 0 or lowest - 1 in top:
             break
-        results.update(run_points(corner, [(lowest - 1, FINE_TOP)], workdir, f"fine127_{lowest - 1}", jobs))
+        results.update(run_points(corner, [(lowest - 1, FINE_TOP)], workdir, f"fine127_{lowest - 1}", jobs,
+                                  devices))
 
     overlaps = {}
     for band in range(63):
@@ -206,6 +325,11 @@ def tuning(corner, workdir, full=False, jobs=WORKERS):
         "band_overlap_mhz": min(overlaps.values()),
         "f_top_ghz": max(row["f_ghz"] for row in results.values()),
     }
+    worst = max(results.values(), key=lambda row: row["stress_v"])
+    figures["device_v_max"] = worst["stress_v"]
+    figures["device_v_margin"] = LV_LIMIT_V - worst["stress_v"]
+    print(f"dco_bench: largest terminal voltage {worst['stress_v']:.3f} V on {worst['stress_device']} "
+          f"at band {worst['band']} fine {worst['fine']}, against {LV_LIMIT_V} V", file=sys.stderr)
     write_table(workdir / "dco_bands.csv", results, bottom, top, overlaps, meeting)
     return figures
 
@@ -215,7 +339,7 @@ def write_table(path, results, bottom, top, overlaps, meeting):
         table = csv.writer(handle)
         table.writerow(["band", "f_fine0_ghz", "f_fine127_ghz", "fine_span_mhz", "step_to_next_mhz",
                         "overlap_with_next_mhz", "meets_window", "swing_diff_pp_v", "common_mode_v",
-                        "idd_ma"])
+                        "idd_ma", "device_v_max_fine0", "device_v_max_fine127"])
         for band in range(64):
             row = results[(band, 0)]
             high = top.get(band)
@@ -230,6 +354,8 @@ def write_table(path, results, bottom, top, overlaps, meeting):
                 f"{row['swing_diff_pp_v']:.3f}",
                 f"{row['common_mode_v']:.3f}",
                 f"{row['idd_ma']:.3f}",
+                f"{row['stress_v']:.3f}",
+                f"{results[(band, FINE_TOP)]['stress_v']:.3f}" if high else "",
             ])
 
 
