@@ -3,7 +3,7 @@ PYTHON ?= python3
 CORNER ?= tt
 export TMPDIR ?= /tmp
 
-.PHONY: setup test test-python test-rtl loop loop-hybrid loop-beh dco tdc rings divider signoff check plots clean
+.PHONY: setup test test-python test-rtl loop loop-hybrid loop-beh dco tdc rings divider divider-sensitivity signoff check plots clean
 
 setup:
 	bash .ci/install
@@ -39,6 +39,17 @@ rings:
 
 divider:
 	$(PYTHON) benches/divider_check.py --corner $(CORNER)
+
+# divide-by-2 sensitivity from 3 to 5 GHz against the DCO swing, at the three corners
+SENSITIVITY_RUNS = build/runs/divider_sensitivity
+divider-sensitivity:
+	@for corner in tt slow fast; do \
+	  $(PYTHON) benches/dco_bench.py --corner $$corner --jobs 2 --workdir $(SENSITIVITY_RUNS)/dco_$$corner || exit 1; \
+	  $(PYTHON) benches/divider_sensitivity.py --corner $$corner --workdir $(SENSITIVITY_RUNS)/$$corner \
+	    --dco-table $(SENSITIVITY_RUNS)/dco_$$corner/dco_bands.csv || exit 1; \
+	done
+	$(PYTHON) benches/plot_divider_sensitivity.py \
+	  $(foreach corner,tt slow fast,--corner $(corner) $(SENSITIVITY_RUNS)/$(corner)/sensitivity.csv $(SENSITIVITY_RUNS)/dco_$(corner)/dco_bands.csv)
 
 # every configuration in signoff/, whole; the open rows are printed first
 signoff:

@@ -339,7 +339,7 @@ def write_table(path, results, bottom, top, overlaps, meeting):
         table = csv.writer(handle)
         table.writerow(["band", "f_fine0_ghz", "f_fine127_ghz", "fine_span_mhz", "step_to_next_mhz",
                         "overlap_with_next_mhz", "meets_window", "swing_diff_pp_v", "common_mode_v",
-                        "idd_ma", "device_v_max_fine0", "device_v_max_fine127"])
+                        "idd_ma", "swing_fine127_v", "device_v_max_fine0", "device_v_max_fine127"])
         for band in range(64):
             row = results[(band, 0)]
             high = top.get(band)
@@ -354,6 +354,7 @@ def write_table(path, results, bottom, top, overlaps, meeting):
                 f"{row['swing_diff_pp_v']:.3f}",
                 f"{row['common_mode_v']:.3f}",
                 f"{row['idd_ma']:.3f}",
+                f"{results[(band, FINE_TOP)]['swing_diff_pp_v']:.3f}" if high else "",
                 f"{row['stress_v']:.3f}",
                 f"{results[(band, FINE_TOP)]['stress_v']:.3f}" if high else "",
             ])

@@ -1,5 +1,7 @@
 #!/usr/bin/env python3
-"""Closed loop on transistors with the logic in d_cosim: settle, hold, 20 ps reference step."""
+"""Closed loop on transistors with the logic in d_cosim: settle, hold, 20 ps reference step.
+At slow and fast, a settling run with a behavioural DCO and dividers and a ten-cycle tracking
+run on transistors take its place."""
 
 import argparse
 import concurrent.futures
@@ -7,6 +9,7 @@ import json
 import shutil
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -16,6 +19,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 from cosim import bridges  # noqa: E402
 from nvpll import edges, lockcheck, power, spice, vcd  # noqa: E402
 import dco_bench  # noqa: E402
+import divider_check  # noqa: E402
 import tdc_rings  # noqa: E402
 
 LEAVES = ("coil", "dco_core", "dco_band_bank", "dco_fine_bank", "div2_cml", "cml2cmos",
@@ -265,6 +269,10 @@ def main(argv=None):
                              f"released (default {RELEASE * 1e9:g})")
     parser.add_argument("--tdc", choices=("transistors", "behavioural"), default="transistors",
                         help="behavioural puts a stand-in TDC in the loop (a swap stage, never signed off)")
+    parser.add_argument("--form", choices=("whole", "two-run"),
+                        help="whole transistor loop (default at tt) or the two-run form (default elsewhere)")
+    parser.add_argument("--jobs", type=int, choices=(1, 2), default=2,
+                        help="ngspice processes at once in the two-run form (default 2)")
     args = parser.parse_args(argv)
     if args.settle_ns is not None:
         settle_window(args.settle_ns * 1e-9)
@@ -274,10 +282,11 @@ def main(argv=None):
             raise BenchError("give --corner, or run under signoff")
         corner = spice.Corner(args.corner, workdir=args.workdir
                               or ROOT / "build" / "runs" / "loop" / (args.corner or "tt"))
-        if corner.name != "tt":
-            raise BenchError(f"the closed loop on transistors is built for tt only; "
-                             f"corner '{corner.name}' is not run yet")
-        figures = run(corner, behavioural_tdc=args.tdc == "behavioural")
+        form = args.form or ("whole" if corner.name == "tt" else "two-run")
+        if form == "whole":
+            figures = run(corner, behavioural_tdc=args.tdc == "behavioural")
+        else:
+            figures = run_two(corner, behavioural_tdc=args.tdc == "behavioural", jobs=args.jobs)
     except (BenchError, spice.SpiceError, tdc_rings.BenchError, bridges.BridgeError,
             edges.EdgeError, lockcheck.LockError, power.PowerError, vcd.VcdError) as exc:
         print(f"loop_bench: {exc}", file=sys.stderr)
@@ -420,3 +429,345 @@ def run(corner, behavioural_tdc=False):
 
 if __name__ == "__main__":
     sys.exit(main())
+
+
+# Two-run form at slow and fast
+
+TDC_LEAVES = ("tdc_ring", "tdc_edge_det", "tdc_counter", "tdc_ctrl")
+TDC_LEVELS = ("tdc_core", "tdc")
+TDC_PORTS = (["ref", "div_clk"] + bus("en_slow", 15) + bus("en_fast", 15) + ["tdc_mode", "tdc_rearm"]
+             + bus("coarse", 10) + ["slow_level"] + bus("fine_count", 10) + ["edge", "sat", "done", "vdd", "0"])
+MODEL_INPUTS = bus("band", 6) + bus("fine", 7) + ["swallow", "bias_pd"]
+TDC_RESULTS = bus("coarse", 10) + ["slow_level"] + bus("fine_count", 10) + ["edge", "sat", "done"]
+FIT_CODES = (32, 96)
+SETTLE_RELEASE = 16e-9      # the behavioural DCO has no start-up creep
+TRACK_START_ERROR = 15e-12  # inside the lock window, above the deadband, so every sign counts
+TRACK_RELEASE = 48e-9       # the creep is within 0.05 MHz from 48 ns at tt
+
+
+def fit_blocks(corner, workdir, jobs):
+    """Band, fine gain and divider of this corner, from the DCO and divider benches."""
+    band, _ = choose_band(corner, workdir / "dco")
+    points = dco_bench.run_points(corner, [(band, code) for code in FIT_CODES], workdir / "dco_fit", "fit",
+                                  jobs=jobs)
+    low, high = (points[(band, code)] for code in FIT_CODES)
+    slope = (high["f_ghz"] - low["f_ghz"]) * 1e9 / (FIT_CODES[1] - FIT_CODES[0])
+    if slope <= 0:
+        raise BenchError(f"fine gain {slope / 1e6:.3f} MHz per code is not positive")
+    center = low["f_ghz"] * 1e9 + slope * (64 - FIT_CODES[0])
+    preset = round(64 + (TARGET_HZ - center) / slope)
+    if not 16 <= preset <= 111:
+        raise BenchError(f"band {band} puts 4.0 GHz at fine code {preset}, outside 16 to 111")
+    swing = min(low["swing_diff_pp_v"], high["swing_diff_pp_v"])
+    vcm = (low["common_mode_v"] + high["common_mode_v"]) / 2
+    divider = fit_divider(corner, workdir / "divider", center, swing, vcm)
+    return {"band": band, "center_hz": center, "fine_gain_hz": slope, "preset": preset,
+            "swing_v": swing, "common_mode_v": vcm, **divider}
+
+
+def fit_divider(corner, folder, frequency, vpp, vcm):
+    """Divide ratio and swallow step of the feedback divider on transistors at this corner,
+    driven at the DCO's own frequency and swing."""
+    settings = argparse.Namespace(frequency=frequency, vcm=min(max(vcm, 0.2), 1.1), vpp=min(vpp, 2.0))
+    spice.run(divider_check.deck(corner, settings), folder, "divider_check")
+    data = spice.read_wrdata(Path(folder) / "divider_check.txt", divider_check.COLUMNS)
+    found = divider_check.figures(corner, data)
+    ratio = found["div_period_ns"] * 1e-9 * frequency
+    if abs(ratio - DIVIDE) > 0.05:
+        raise BenchError(f"the divider divides by {ratio:.3f} at {frequency / 1e9:.4f} GHz, not {DIVIDE}")
+    swallow = (found["swallow_period_ns"] - found["div_period_ns"]) * 1e-9 * frequency / 2
+    if not 0.9 <= swallow <= 1.1:
+        raise BenchError(f"a swallow removes {swallow:.3f} cycles of the 2 GHz clock, not one")
+    return {"divide_ratio": ratio, "swallow_cycles": swallow, "clk_to_div_ps": found["clk_to_div_ps"]}
+
+
+def build_model(folder, top, settings, sources):
+    folder.mkdir(parents=True, exist_ok=True)
+    image = folder / f"{top}.vvp"
+    command = ["iverilog", "-g2012", "-s", top, "-o", str(image)]
+    command += [f"-P{top}.{name}={value}" for name, value in settings.items()]
+    command += [str(ROOT / "benches" / "behavioural" / name) for name in sources]
+    result = subprocess.run(command, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise BenchError(f"iverilog failed on {top}: {result.stderr.strip()}")
+    return image
+
+
+def divided_clock_buffer():
+    """The divide-by-16's output buffer behind the behavioural divider, kit devices."""
+    return "\n".join([
+        "Rdiv_drv div_beh_drv div_beh 1k",
+        "XNdb div_bufb div_beh 0 0 sg13_lv_nmos w=1.5u l=0.13u",
+        "XPdb div_bufb div_beh vdd vdd sg13_lv_pmos w=3u l=0.13u",
+        "XNdo div_clk div_bufb 0 0 sg13_lv_nmos w=3u l=0.13u",
+        "XPdo div_clk div_bufb vdd vdd sg13_lv_pmos w=6u l=0.13u",
+        "Cw_div div_clk 0 25f",
+        "Cw_ref ref 0 10f",
+    ])
+
+
+def buffer_delay(corner, folder, tdc_on_transistors):
+    """Delay from a behavioural divided-clock edge to div_clk at vdd/2, through the driver, the
+    buffer and the TDC's Stop input, so that the settling run can place its reference."""
+    vdd = corner.vdd
+    load = ""
+    if tdc_on_transistors:
+        includes = "\n".join(f".include {ROOT / 'circuits' / f'{name}.spice'}" for name in TDC_LEVELS)
+        enables = " ".join(["0"] * 30)
+        load = (f"{corner.cells(*TDC_LEAVES)}\n{includes}\n"
+                f"Xtdc 0 div_clk {enables} 0 rearm_hi {' '.join(f'n_{node}' for node in TDC_RESULTS)} vdd 0 tdc\n"
+                f"Vrearm rearm_hi 0 {vdd:g}")
+    text = f"""nectar-vernier divided-clock buffer delay
+{corner.header}
+{load}
+Vdd vdd 0 {vdd:g}
+Vedge div_beh_drv 0 pwl(0 0 2n 0 2.03n {vdd:g} 4n {vdd:g} 4.03n 0)
+{divided_clock_buffer().replace("Cw_ref ref 0 10f", "")}
+.options method=trap
+.control
+tran 1p 6n
+wrdata buffer.dat v(div_clk)
+.endc
+.end
+"""
+    spice.run(text, folder, "buffer")
+    data = spice.read_wrdata(Path(folder) / "buffer.dat", ["div"])
+    rises = edges.crossings(data["time"], data["div"], vdd / 2)
+    if len(rises) != 1:
+        raise BenchError(f"the divided-clock buffer gave {len(rises)} rising edges for one")
+    return rises[0] - 2.015e-9
+
+
+def settle_blocks(corner, image, tdc_on_transistors):
+    """Behavioural DCO and dividers beside the transistor TDC, or all three behavioural."""
+    lines = [f'.model nv_model d_cosim simulation="ivlng" sim_args=["{image.name}"] delay=1e-12 irreversible=2']
+    lines += bridges.model_lines(corner.vdd, prefix="nm")
+    if tdc_on_transistors:
+        lines.append(f"Xtdc {' '.join(TDC_PORTS)} tdc")
+        inputs = MODEL_INPUTS
+        outputs = ["dm_div"]
+    else:
+        inputs = ["ref", "div_clk"] + MODEL_INPUTS + ["tdc_mode", "tdc_rearm"]
+        outputs = ["dm_div"] + [f"dm_{node}" for node in TDC_RESULTS]
+        lines += bridges.drive("tdc_out", outputs[1:], TDC_RESULTS, prefix="nm")
+    lines.append(bridges.sense("model_in", inputs, [f"dm_{node}" for node in inputs], prefix="nm"))
+    lines.append(f"amodel {bridges.vector([f'dm_{node}' for node in inputs])}\n"
+                 f"+ {bridges.vector(outputs)} nv_model")
+    lines.append("adiv [dm_div] [div_beh_drv] nm_drive")
+    lines.append(divided_clock_buffer())
+    return "\n".join(lines)
+
+
+def settle_deck(corner, drive, ref_edges, stop, saves, blocks, digital, tdc_on_transistors):
+    cells = corner.cells(*TDC_LEAVES) if tdc_on_transistors else ""
+    includes = "\n".join(f".include {ROOT / 'circuits' / f'{name}.spice'}" for name in TDC_LEVELS) \
+        if tdc_on_transistors else ""
+    return f"""nectar-vernier settling run, behavioural DCO and dividers
+{corner.header}
+{cells}
+{includes}
+
+* supply
+Vdd vdd_src 0 pwl(0 0 {SUPPLY_RAMP * 1e9:g}n {{vdd}})
+Rdd vdd_src vdd 0.05
+Cdd vdd 0 20p
+
+* reference
+{reference(ref_edges, corner.vdd, stop)}
+
+* codes
+{drive}
+
+* behavioural DCO and dividers, TDC
+{blocks}
+
+.options method=trap klu
+.control
+set wr_singlescale
+set xtrtol=7
+save {' '.join(saves)}
+tran {STEP} {stop * 1e9:.3f}n uic
+wrdata waves.dat {' '.join(saves)}
+{digital}
+.endc
+.end
+"""
+
+
+def reference_after(stop_edge, divided, release, start_error, lock_point):
+    """First reference edge, placed so that the Stop it pairs with lies start_error after the
+    lock point, at least 2 ns after the reset release."""
+    while stop_edge - lock_point - start_error < release + 2e-9:
+        stop_edge += divided
+    return stop_edge - lock_point - start_error
+
+
+def settling_run(corner, workdir, rings, fit, tdc_on_transistors):
+    """Behavioural DCO and dividers fitted at this corner, the TDC, the logic: settle and hold."""
+    ts_ps, tres_ps = rings["ts_ps"], rings["tres_ps"]
+    folder = workdir / "settle"
+    first_edge = SETTLE_RELEASE / 2
+    settings = {
+        "CENTER_MHZ": fit["center_hz"] / 1e6, "CENTER_BAND": fit["band"],
+        "FINE_STEP_MHZ": fit["fine_gain_hz"] / 1e6, "FIRST_EDGE_PS": first_edge * 1e12,
+        "FIRST_FINE": fit["preset"], "SWALLOW_CYCLES": fit["swallow_cycles"],
+        "CODES_FROM_PS": SETTLE_RELEASE / 2 * 1e12,
+    }
+    if tdc_on_transistors:
+        image = build_model(folder, "dco_div_beh_top", settings, ("dco_div_beh.v", "dco_div_beh_top.v"))
+    else:
+        settings.update(SLOW_PERIOD=ts_ps, FINE_STEP=tres_ps)
+        image = build_model(folder, "settle_beh_top", settings,
+                            ("dco_div_beh.v", "tdc_beh.v", "settle_beh_top.v"))
+    drive = (build_logic(corner, folder / "logic", fit["band"], fit["preset"], rings, fit["fine_gain_hz"],
+                         untrimmed=not tdc_on_transistors)
+             + logic_inputs(corner, SETTLE_RELEASE))
+
+    divided = DIVIDE / (fit["center_hz"] + fit["fine_gain_hz"] * (fit["preset"] - 64))
+    lock_point = (sixteenth(ts_ps) + LOCK_HALF_STEPS * sixteenth(tres_ps) // 2) / 16 * 1e-12
+    delay = buffer_delay(corner, folder / "buffer", tdc_on_transistors)
+    first_ref = reference_after(first_edge + delay, divided, SETTLE_RELEASE, START_ERROR, lock_point)
+    last_index = BIAS_CYCLES + SETTLE_CYCLES + HOLD_CYCLES
+    ref_edges = [first_ref + k * REF_PERIOD for k in range(last_index + 2)]
+    stop = ref_edges[last_index] + 4e-9
+
+    saves = ["v(ref)", "v(div_clk)"]
+    text = settle_deck(corner, drive, ref_edges, stop, saves, settle_blocks(corner, image, tdc_on_transistors),
+                       "", tdc_on_transistors)
+    spice.run(text, folder, "settle", timeout=5400, may_fail=MAY_FAIL)
+
+    data = spice.read_wrdata(folder / "waves.dat", ["ref", "div"])
+    starts = edges.crossings(data["time"], data["ref"], corner.vdd / 2)
+    stops = edges.crossings(data["time"], data["div"], corner.vdd / 2)
+    errors = edges.phase_errors(starts, stops, lock_point, wrap=REF_PERIOD)
+    by_start = {round(start / REF_PERIOD): error for start, error in errors}
+    series = []
+    for index in range(last_index):
+        error = by_start.get(round(ref_edges[index] / REF_PERIOD))
+        if error is None:
+            raise BenchError(f"settling run: no Stop was found for reference edge {index}")
+        series.append((index, error))
+    settled = lockcheck.first_locked(series, LOCK_LIMIT, HOLD_CYCLES)
+    return {
+        "lock_error_ps": lockcheck.worst_error(series, len(series) - HOLD_CYCLES, HOLD_CYCLES) * 1e12,
+        "start_error_ps": abs(series[0][1]) * 1e12,
+        "settle_cycles": settled if settled is not None else -1,
+        "buffer_delay_ps": delay * 1e12,
+    }, [(index, error * 1e12) for index, error in series]
+
+
+def tracking_presets(corner, workdir, rings, fit, tdc_image, jobs):
+    """The tracking run's deck up to its release at two fine codes, side by side with two jobs."""
+    global RELEASE
+    RELEASE = TRACK_RELEASE
+    code_a = fit["preset"]
+    code_b = code_a + CODE_SPAN if code_a < 64 else code_a - CODE_SPAN
+    if jobs > 1:
+        (f_a, edges_a), (f_b, edges_b) = preset_runs(corner, workdir / "presets", fit["band"], (code_a, code_b),
+                                                     rings, tdc_image)
+    else:
+        [(f_a, edges_a)] = preset_runs(corner, workdir / "presets", fit["band"], (code_a,), rings, tdc_image)
+        [(f_b, edges_b)] = preset_runs(corner, workdir / "presets", fit["band"], (code_b,), rings, tdc_image)
+    return code_a, code_b, f_a, f_b, edges_a, edges_b
+
+
+def tracking_run(corner, workdir, rings, fit, tdc_image, presets):
+    """Transistors alone, started in lock: ten cycles of counts and correction signs."""
+    ts_ps, tres_ps = rings["ts_ps"], rings["tres_ps"]
+    band = fit["band"]
+    code_a, code_b, f_a, f_b, edges_a, edges_b = presets
+    slope = (f_b - f_a) / (code_b - code_a)
+    if slope <= 0:
+        raise BenchError(f"fine gain in place {slope / 1e6:.3f} MHz per code is not positive")
+    fine_code = round(code_a + (TARGET_HZ - f_a) / slope)
+    if not 0 <= fine_code <= 127:
+        raise BenchError(f"4.0 GHz needs fine code {fine_code} in place at band {band}")
+    folder = workdir / "track"
+    drive = (build_logic(corner, folder / "logic", band, fine_code, rings, slope, untrimmed=tdc_image is not None)
+             + logic_inputs(corner, RELEASE))
+    divided = DIVIDE / (f_a + slope * (fine_code - code_a))
+    stop_edge = edges.edge_at_code(edges_a, edges_b, code_a, code_b, fine_code,
+                                   RELEASE - REF_PERIOD / 2, REF_PERIOD / 4)
+    lock_point = (sixteenth(ts_ps) + LOCK_HALF_STEPS * sixteenth(tres_ps) // 2) / 16 * 1e-12
+    first_ref = reference_after(stop_edge, divided, RELEASE, TRACK_START_ERROR, lock_point)
+    check_from = BIAS_CYCLES
+    last_index = check_from + TRACK_CHECK_CYCLES + LATENCY + 1
+    ref_edges = [first_ref + k * REF_PERIOD for k in range(last_index + 2)]
+    stop = ref_edges[last_index] + 4e-9
+
+    saves = ["v(ref)", "v(div_clk)", "i(vdd)", "v(vdd)"]
+    debug = "eprvcd " + " ".join(f"dl_{node}" for node in DEBUG_NODES) + " > logic.vcd"
+    text = deck(corner, "nectar-vernier tracking run on transistors", drive, ref_edges, stop, saves,
+                digital=debug, tdc_image=tdc_image)
+    stage_tdc_model(tdc_image, folder)
+    spice.run(text, folder, "track", timeout=5400, may_fail=MAY_FAIL if tdc_image else ())
+
+    data = spice.read_wrdata(folder / "waves.dat", ["ref", "div", "idd", "vdd"])
+    starts = edges.crossings(data["time"], data["ref"], corner.vdd / 2)
+    stops = edges.crossings(data["time"], data["div"], corner.vdd / 2)
+    errors = edges.phase_errors(starts, stops, lock_point, wrap=REF_PERIOD)
+    by_start = {round(start / REF_PERIOD): error for start, error in errors}
+    signals = vcd.read(folder / "logic.vcd")
+    measured, logic_errors, corrections, rows = [], [], [], []
+    for index in range(check_from, check_from + TRACK_CHECK_CYCLES):
+        key = round(ref_edges[index] / REF_PERIOD)
+        later = [moment for moment in stops if moment >= ref_edges[index]]
+        if key not in by_start or len(later) <= LATENCY:
+            raise BenchError(f"tracking run: no Stop {LATENCY} cycles after reference edge {index}")
+        moment = later[LATENCY] + 1e-9
+        error_word = vcd.word_at(signals, [f"dl_dbg_error{bit}" for bit in range(11, -1, -1)], moment)
+        integ = vcd.word_at(signals, [f"dl_dbg_integ{bit}" for bit in range(6, -1, -1)], moment)
+        fine = vcd.word_at(signals, [f"dl_fine{bit}" for bit in range(6, -1, -1)], moment)
+        if None in (error_word, integ, fine):
+            raise BenchError(f"tracking run: the logic's outputs are unknown after reference edge {index}")
+        logic_error = (error_word - 4096 if error_word >= 2048 else error_word) * 1e-12
+        measured.append(by_start[key])
+        logic_errors.append(logic_error)
+        corrections.append(fine - integ)
+        rows.append((index, by_start[key] * 1e12, logic_error * 1e12, fine, integ))
+    differences = sorted(logic - real for logic, real in zip(logic_errors, measured))
+    offset = differences[len(differences) // 2]
+    counts_right = all(abs(logic - real - offset) <= tres_ps * 1e-12 + 1e-12
+                       for logic, real in zip(logic_errors, measured))
+    signs_right = lockcheck.corrections_agree(logic_errors, corrections, DEADBAND)
+    first = by_start.get(round(ref_edges[0] / REF_PERIOD))
+    if first is None:
+        raise BenchError("tracking run: no Stop for the first reference edge")
+    return {"tracking_ok": 1 if counts_right and signs_right else 0, "tdc_offset_ps": offset * 1e12,
+            "track_start_error_ps": first * 1e12}, rows, {"f_a_hz": f_a, "f_b_hz": f_b, "fine_code": fine_code}
+
+
+def run_two(corner, behavioural_tdc=False, jobs=2):
+    """Settling run with behavioural DCO and dividers fitted here, and the ten-cycle tracking run
+    on transistors, side by side with two jobs."""
+    began = time.time()
+    workdir = Path(corner.workdir)
+    log = {"form": "two-run", "tdc": "behavioural" if behavioural_tdc else "transistors"}
+    rings = tdc_rings.characterise(corner, workdir / "rings", jobs=jobs)
+    log["rings"] = rings
+    fit = fit_blocks(corner, workdir, jobs)
+    log["fit"] = fit
+    tdc_image = None
+    if behavioural_tdc:
+        tdc_image = build_tdc_model(workdir / "tdc_model", rings["ts_ps"], rings["tres_ps"])
+    presets = tracking_presets(corner, workdir, rings, fit, tdc_image, jobs)
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
+        settling = pool.submit(settling_run, corner, workdir, rings, fit, not behavioural_tdc)
+        tracking = pool.submit(tracking_run, corner, workdir, rings, fit, tdc_image, presets)
+        settle_figures, settle_series = settling.result()
+        track_figures, track_rows, track_presets = tracking.result()
+
+    figures = {**settle_figures, **track_figures}
+    log.update(settle_errors_ps=settle_series, tracking=track_rows, tracking_presets=track_presets,
+               source={"lock_error_ps": "settling run (behavioural DCO and dividers fitted at this corner, "
+                                        + ("transistor TDC" if not behavioural_tdc else "behavioural TDC") + ")",
+                       "start_error_ps": "settling run",
+                       "tracking_ok": "tracking run (" + ("transistors alone" if not behavioural_tdc
+                                                          else "transistors, behavioural TDC") + ")"})
+    (workdir / "loop_log.json").write_text(json.dumps(log, indent=1))
+    for name, source in log["source"].items():
+        print(f"loop_bench: {name} from the {source}", file=sys.stderr)
+    figures["cpu_s"] = spice.cpu_seconds()
+    figures["wall_s"] = time.time() - began
+    return figures

@@ -6,7 +6,10 @@ module dco_div_beh #(
   parameter integer CENTER_BAND = 32,
   parameter real BAND_STEP_MHZ = 15.0,
   parameter real FINE_STEP_MHZ = 0.35,
-  parameter real FIRST_EDGE_PS = 1000.0
+  parameter real FIRST_EDGE_PS = 1000.0,
+  parameter integer FIRST_FINE = 64,
+  parameter real SWALLOW_CYCLES = 1.0,
+  parameter real CODES_FROM_PS = 0.0
 ) (
   input wire [5:0] band,
   input wire [6:0] fine,
@@ -37,13 +40,14 @@ module dco_div_beh #(
     div_clk = 1'b0;
     phase = 0.0;
     phase_time = 0.0;
-    rate = input_rate(CENTER_BAND, 7'd64, 1'b0);
+    rate = input_rate(CENTER_BAND, FIRST_FINE[6:0], 1'b0);
     next_toggle = rate * FIRST_EDGE_PS;
   end
 
-  // Retune at every code change. Unknown codes at start-up keep the old rate.
+  // Retune at every code change. Unknown codes at start-up keep the old rate, and so do codes
+  // before CODES_FROM_PS, while the logic's outputs come up.
   always @(band or fine or power_down)
-    if (^{band, fine, power_down} !== 1'bx) begin
+    if (^{band, fine, power_down} !== 1'bx && $realtime >= CODES_FROM_PS) begin
       phase = phase + rate * ($realtime - phase_time);
       phase_time = $realtime;
       rate = input_rate(band, fine, power_down);
@@ -59,7 +63,7 @@ module dco_div_beh #(
       phase_time = $realtime;
       if (div_clk) begin
         div_clk = 1'b0;
-        next_toggle = next_toggle + 8.0 + (swallow ? 1.0 : 0.0);
+        next_toggle = next_toggle + 8.0 + (swallow ? SWALLOW_CYCLES : 0.0);
       end else begin
         div_clk = 1'b1;
         next_toggle = next_toggle + 8.0;
