@@ -6,3 +6,7 @@ by hand in the form ngspice's `eprvcd` gives, with an unknown bit at the start.
 
 `stress_netlist.spice` is a two-level netlist written for the DCO bench's walk of the MOS devices and
 their terminal nodes.
+
+`divider_sensitivity.csv` and `dco_bands_short.csv` are written by hand in the form of the divide-by-2
+sensitivity table and the DCO bench's band table, with round numbers whose swing ratios are worked out
+in the tests.
