@@ -443,6 +443,8 @@ FIT_CODES = (32, 96)
 SETTLE_RELEASE = 16e-9      # the behavioural DCO has no start-up creep
 TRACK_START_ERROR = 15e-12  # inside the lock window, above the deadband, so every sign counts
 TRACK_RELEASE = 48e-9       # the creep is within 0.05 MHz from 48 ns at tt
+ALIGN_CYCLES = 4            # a warm start in the window spends one or two cycles in ALIGN
+FILTER_STATES = (5, 6)      # ACQ and TRACK in pll_pkg
 
 
 def fit_blocks(corner, workdir, jobs):
@@ -690,8 +692,7 @@ def tracking_run(corner, workdir, rings, fit, tdc_image, presets):
                                    RELEASE - REF_PERIOD / 2, REF_PERIOD / 4)
     lock_point = (sixteenth(ts_ps) + LOCK_HALF_STEPS * sixteenth(tres_ps) // 2) / 16 * 1e-12
     first_ref = reference_after(stop_edge, divided, RELEASE, TRACK_START_ERROR, lock_point)
-    check_from = BIAS_CYCLES
-    last_index = check_from + TRACK_CHECK_CYCLES + LATENCY + 1
+    last_index = BIAS_CYCLES + ALIGN_CYCLES + TRACK_CHECK_CYCLES + LATENCY + 1
     ref_edges = [first_ref + k * REF_PERIOD for k in range(last_index + 2)]
     stop = ref_edges[last_index] + 4e-9
 
@@ -708,13 +709,27 @@ def tracking_run(corner, workdir, rings, fit, tdc_image, presets):
     errors = edges.phase_errors(starts, stops, lock_point, wrap=REF_PERIOD)
     by_start = {round(start / REF_PERIOD): error for start, error in errors}
     signals = vcd.read(folder / "logic.vcd")
+
+    def judged_at(index):
+        later = [moment for moment in stops if moment >= ref_edges[index]]
+        if round(ref_edges[index] / REF_PERIOD) not in by_start or len(later) <= LATENCY:
+            raise BenchError(f"tracking run: no Stop {LATENCY} cycles after reference edge {index}")
+        return later[LATENCY] + 1e-9
+
+    # The check starts with the first result the loop filter acts on, in ACQ or TRACK.
+    check_from = None
+    for index in range(BIAS_CYCLES, BIAS_CYCLES + ALIGN_CYCLES + 1):
+        state = vcd.word_at(signals, [f"dl_dbg_state{bit}" for bit in range(3, -1, -1)], judged_at(index))
+        if state in FILTER_STATES:
+            check_from = index
+            break
+    if check_from is None:
+        raise BenchError(f"tracking run: the logic did not reach ACQ within {ALIGN_CYCLES} cycles of BIAS")
+
     measured, logic_errors, corrections, rows = [], [], [], []
     for index in range(check_from, check_from + TRACK_CHECK_CYCLES):
         key = round(ref_edges[index] / REF_PERIOD)
-        later = [moment for moment in stops if moment >= ref_edges[index]]
-        if key not in by_start or len(later) <= LATENCY:
-            raise BenchError(f"tracking run: no Stop {LATENCY} cycles after reference edge {index}")
-        moment = later[LATENCY] + 1e-9
+        moment = judged_at(index)
         error_word = vcd.word_at(signals, [f"dl_dbg_error{bit}" for bit in range(11, -1, -1)], moment)
         integ = vcd.word_at(signals, [f"dl_dbg_integ{bit}" for bit in range(6, -1, -1)], moment)
         fine = vcd.word_at(signals, [f"dl_fine{bit}" for bit in range(6, -1, -1)], moment)
