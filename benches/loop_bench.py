@@ -427,9 +427,6 @@ def run(corner, behavioural_tdc=False):
     return figures
 
 
-if __name__ == "__main__":
-    sys.exit(main())
-
 
 # Two-run form at slow and fast
 
@@ -786,3 +783,7 @@ def run_two(corner, behavioural_tdc=False, jobs=2):
     figures["cpu_s"] = spice.cpu_seconds()
     figures["wall_s"] = time.time() - began
     return figures
+
+
+if __name__ == "__main__":
+    sys.exit(main())
