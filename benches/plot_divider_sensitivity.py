@@ -46,7 +46,7 @@ def main():
     args = parser.parse_args()
 
     try:
-        figure, axes = plt.subplots(figsize=(7, 4.5))
+        figure, axes = plt.subplots(figsize=(9.5, 4.5))
         for name, curve_path, dco_path in args.corner:
             colour = COLOURS.get(name, "black")
             curve = sensitivity.read_curve(curve_path)
@@ -63,10 +63,10 @@ def main():
 
     axes.set_xlabel("input frequency (GHz)")
     axes.set_ylabel("differential input, peak-to-peak (V)")
-    axes.set_title("CML divide-by-2 sensitivity and DCO swing, schematic")
+    axes.set_title("CML divide-by-2 sensitivity and DCO swing, schematic (make divider-sensitivity)", fontsize=10)
     axes.set_ylim(bottom=0)
     axes.grid(True, alpha=0.3)
-    axes.legend(fontsize=7, loc="upper left")
+    axes.legend(fontsize=7, loc="upper left", bbox_to_anchor=(1.02, 1.0))
     figure.tight_layout()
     figure.savefig(args.out, dpi=110)
     print(f"plot_divider_sensitivity: wrote {args.out}")
