@@ -684,9 +684,11 @@ def tracking_run(corner, workdir, rings, fit, tdc_image, presets):
     folder = workdir / "track"
     drive = (build_logic(corner, folder / "logic", band, fine_code, rings, slope, untrimmed=tdc_image is not None)
              + logic_inputs(corner, RELEASE))
-    divided = DIVIDE / (f_a + slope * (fine_code - code_a))
-    stop_edge = edges.edge_at_code(edges_a, edges_b, code_a, code_b, fine_code,
-                                   RELEASE - REF_PERIOD / 2, REF_PERIOD / 4)
+    # At fast the divide-by-16 wakes in different states in the two preset runs, so their edges
+    # do not pair. A third run at the chosen code gives the edges of the tracking run itself.
+    [(f_code, edges_code)] = preset_runs(corner, workdir / "presets", band, (fine_code,), rings, tdc_image)
+    divided = DIVIDE / f_code
+    stop_edge = min(edges_code, key=lambda moment: abs(moment - (RELEASE - REF_PERIOD / 2)))
     lock_point = (sixteenth(ts_ps) + LOCK_HALF_STEPS * sixteenth(tres_ps) // 2) / 16 * 1e-12
     first_ref = reference_after(stop_edge, divided, RELEASE, TRACK_START_ERROR, lock_point)
     last_index = BIAS_CYCLES + ALIGN_CYCLES + TRACK_CHECK_CYCLES + LATENCY + 1
@@ -746,7 +748,8 @@ def tracking_run(corner, workdir, rings, fit, tdc_image, presets):
     if first is None:
         raise BenchError("tracking run: no Stop for the first reference edge")
     return {"tracking_ok": 1 if counts_right and signs_right else 0, "tdc_offset_ps": offset * 1e12,
-            "track_start_error_ps": first * 1e12}, rows, {"f_a_hz": f_a, "f_b_hz": f_b, "fine_code": fine_code}
+            "track_start_error_ps": first * 1e12}, rows, {"f_a_hz": f_a, "f_b_hz": f_b, "fine_code": fine_code,
+                                                          "f_code_hz": f_code}
 
 
 def run_two(corner, behavioural_tdc=False, jobs=2):
