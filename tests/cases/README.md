@@ -11,3 +11,10 @@ bench, written by hand with nominal figures (the second with rings whose ranges 
 The `model_*` files are written by hand for the model bench's tests: a short model record with a
 reference cycle missing, the same record with a letter in a number and with a short row, and a
 fit file with a line of three fields.
+
+`stress_netlist.spice` is a two-level netlist written for the DCO bench's walk of the MOS devices and
+their terminal nodes.
+
+`divider_sensitivity.csv` and `dco_bands_short.csv` are written by hand in the form of the divide-by-2
+sensitivity table and the DCO bench's band table, with round numbers whose swing ratios are worked out
+in the tests.
