@@ -1,6 +1,8 @@
-// Ring calibration. Both rings are counted over 8-cycle windows, first with the
-// default enable sets and then with one buffer toggled in both rings per window,
-// and each buffer's period increment is sorted into place as its division ends.
+// Ring calibration. Both rings are counted over 8-cycle windows. The first windows
+// set the enabled count, switching one buffer on or off in both rings at a time
+// until the slow ring runs as near the target period as the count allows. Then
+// one buffer is toggled in both rings per window around that base, and each
+// buffer's period increment is sorted into place as its division ends.
 // A two-pointer walk over sets of consecutive sorted buffers picks the slow and
 // fast sets whose predicted difference lies nearest the target step, the enabled
 // counts change once when no pair comes within the tolerance, and a second miss
@@ -13,7 +15,10 @@ module ring_cal
 #(
   parameter int unsigned WindowCycles  = 8,
   parameter int unsigned TargetStep    = 120,
-  parameter int unsigned StepTolerance = 40
+  parameter int unsigned StepTolerance = 40,
+  parameter int unsigned TargetPeriod  = 3840,
+  parameter int unsigned MinEnabled    = 6,
+  parameter int unsigned MaxEnabled    = 14
 ) (
   input  logic                   clk,
   input  logic                   rst_n,
@@ -47,6 +52,8 @@ module ring_cal
     Idle,
     Rearm,
     Count,
+    SizeWait,
+    SizeStep,
     Gap,
     Drain,
     Sum,
@@ -62,6 +69,7 @@ module ring_cal
   logic [4:0]  window_q;
   logic [3:0]  cycle_q;
   logic        final_q;
+  logic        sizing_q;
 
   // Outstanding window result
   logic        expect_q, pending_q;
@@ -69,7 +77,7 @@ module ring_cal
   logic [4:0]  expect_window_q;
   logic        result_taken;
 
-  logic [14:0] slow_set_q, fast_set_q;
+  logic [14:0] slow_base_q, fast_base_q;
   logic [14:0] slow_chosen_q, fast_chosen_q;
 
   logic signed [IncrementWidth-1:0] slow_increment_q [Buffers];
@@ -155,8 +163,8 @@ module ring_cal
 
   logic signed [IncrementWidth-1:0] slow_new, fast_new;
 
-  assign slow_new = increment(slow_measured, slow_base_period_q, slow_set_q[toggled]);
-  assign fast_new = increment(fast_measured, fast_base_period_q, fast_set_q[toggled]);
+  assign slow_new = increment(slow_measured, slow_base_period_q, slow_base_q[toggled]);
+  assign fast_new = increment(fast_measured, fast_base_period_q, fast_base_q[toggled]);
 
   // Insertion into the sorted increments
   // The first toggled entries are sorted, and entries above the new value move up
@@ -197,14 +205,63 @@ module ring_cal
     if (final_q) begin
       en_slow = slow_chosen_q;
       en_fast = fast_chosen_q;
-    end else if (window_q == 5'd0) begin
-      en_slow = slow_default;
-      en_fast = fast_default;
+    end else if (sizing_q || window_q == 5'd0) begin
+      en_slow = slow_base_q;
+      en_fast = fast_base_q;
     end else begin
-      en_slow = slow_default ^ (15'd1 << (window_q - 5'd1));
-      en_fast = fast_default ^ (15'd1 << (window_q - 5'd1));
+      en_slow = slow_base_q ^ (15'd1 << (window_q - 5'd1));
+      en_fast = fast_base_q ^ (15'd1 << (window_q - 5'd1));
     end
   end
+
+  // Enabled count
+  // Buffers go off in the order below and come back on in the reverse order, so
+  // the three stages lose and regain buffers in turn. The search stops where the
+  // slow period crosses the target and keeps the nearer of the last two sets.
+  function automatic logic [3:0] size_position(input int index);
+    return 4'((index % 3) * 5 + index / 3);
+  endfunction
+
+  logic [TimeWidth-1:0] size_period_q, size_previous_q;
+  logic [14:0]          slow_previous_q, fast_previous_q;
+  logic                 size_moved_q, size_adding_q;
+  logic [3:0]           off_position, on_position;
+  logic                 off_found, on_found;
+  logic [3:0]           slow_enabled, fast_enabled;
+  logic                 too_slow, size_crossed, previous_nearer, can_add, can_remove;
+  logic [TimeWidth-1:0] size_distance, previous_distance;
+
+  always_comb begin
+    off_found    = 1'b0;
+    on_found     = 1'b0;
+    off_position = '0;
+    on_position  = '0;
+    for (int index = Buffers - 1; index >= 0; index--) begin
+      if (slow_base_q[size_position(index)]) begin
+        off_found    = 1'b1;
+        off_position = size_position(index);
+      end
+    end
+    for (int index = 0; index < Buffers; index++) begin
+      if (!slow_base_q[size_position(index)]) begin
+        on_found    = 1'b1;
+        on_position = size_position(index);
+      end
+    end
+  end
+
+  assign slow_enabled      = 4'($countones(slow_base_q));
+  assign fast_enabled      = 4'($countones(fast_base_q));
+  assign too_slow          = size_period_q > TimeWidth'(TargetPeriod);
+  assign size_distance     = too_slow ? size_period_q - TimeWidth'(TargetPeriod)
+                                      : TimeWidth'(TargetPeriod) - size_period_q;
+  assign previous_distance = size_previous_q > TimeWidth'(TargetPeriod)
+                           ? size_previous_q - TimeWidth'(TargetPeriod)
+                           : TimeWidth'(TargetPeriod) - size_previous_q;
+  assign size_crossed      = size_moved_q && too_slow != size_adding_q;
+  assign previous_nearer   = previous_distance < size_distance;
+  assign can_add           = on_found && slow_enabled < 4'(MaxEnabled) && fast_enabled < 4'(MaxEnabled);
+  assign can_remove        = off_found && slow_enabled > 4'(MinEnabled) && fast_enabled > 4'(MinEnabled);
 
   assign tdc_mode     = state_q == Count;
   assign tdc_rearm    = state_q == Rearm;
@@ -275,12 +332,16 @@ module ring_cal
       Rearm:  state_d = Count;
       Count:  if (cycle_q == 4'(WindowCycles - 1)) state_d = Gap;
       Gap: begin
-        if (final_q || window_q == 5'd15) begin
+        if (sizing_q) begin
+          state_d = SizeWait;
+        end else if (final_q || window_q == 5'd15) begin
           state_d = Drain;
         end else begin
           state_d = Count;
         end
       end
+      SizeWait: if (drained) state_d = SizeStep;
+      SizeStep: state_d = Count;
       Drain: begin
         if (drained && final_q) begin
           state_d = Beat;
@@ -314,6 +375,13 @@ module ring_cal
       window_q           <= '0;
       cycle_q            <= '0;
       final_q            <= 1'b0;
+      sizing_q           <= 1'b0;
+      size_moved_q       <= 1'b0;
+      size_adding_q      <= 1'b0;
+      size_period_q      <= '0;
+      size_previous_q    <= '0;
+      slow_previous_q    <= '0;
+      fast_previous_q    <= '0;
       expect_q           <= 1'b0;
       pending_q          <= 1'b0;
       expect_age_q       <= '0;
@@ -321,8 +389,8 @@ module ring_cal
       divide_window_q    <= '0;
       slow_chosen_q      <= '0;
       fast_chosen_q      <= '0;
-      slow_set_q         <= '0;
-      fast_set_q         <= '0;
+      slow_base_q         <= '0;
+      fast_base_q         <= '0;
       slow_base_period_q <= '0;
       fast_base_period_q <= '0;
       slow_origin_q      <= '0;
@@ -360,11 +428,11 @@ module ring_cal
           attempt_q <= 1'b0;
           timeout_q <= 1'b0;
           if (start) begin
-            fail_q           <= 1'b0;
-            slow_set_q       <= slow_default;
-            fast_set_q       <= fast_default;
-            slow_count_set_q <= 4'($countones(slow_default));
-            fast_count_set_q <= 4'($countones(fast_default));
+            fail_q       <= 1'b0;
+            slow_base_q  <= slow_default;
+            fast_base_q  <= fast_default;
+            sizing_q     <= 1'b1;
+            size_moved_q <= 1'b0;
           end
         end
 
@@ -374,12 +442,41 @@ module ring_cal
         end
 
         Gap: begin
-          expect_window_q <= final_q ? 5'd16 : window_q;
-          if (!final_q && window_q != 5'd15) window_q <= window_q + 5'd1;
+          expect_window_q <= final_q ? 5'd16 : sizing_q ? 5'd17 : window_q;
+          if (!final_q && !sizing_q && window_q != 5'd15) window_q <= window_q + 5'd1;
+        end
+
+        SizeStep: begin
+          if (size_crossed || size_distance == '0) begin
+            if (size_crossed && previous_nearer) begin
+              slow_base_q <= slow_previous_q;
+              fast_base_q <= fast_previous_q;
+            end
+            sizing_q <= 1'b0;
+          end else if (too_slow ? can_add : can_remove) begin
+            slow_previous_q <= slow_base_q;
+            fast_previous_q <= fast_base_q;
+            size_previous_q <= size_period_q;
+            size_moved_q    <= 1'b1;
+            size_adding_q   <= too_slow;
+            if (too_slow) begin
+              slow_base_q[on_position] <= 1'b1;
+              fast_base_q[on_position] <= 1'b1;
+            end else begin
+              slow_base_q[off_position] <= 1'b0;
+              fast_base_q[off_position] <= 1'b0;
+            end
+          end else begin
+            sizing_q <= 1'b0;
+          end
         end
 
         Drain: begin
           cycle_q    <= '0;
+          if (!final_q) begin
+            slow_count_set_q <= 4'($countones(slow_base_q));
+            fast_count_set_q <= 4'($countones(fast_base_q));
+          end
           slow_sum_q <= slow_origin_q;
           fast_sum_q <= fast_origin_q;
         end
@@ -466,7 +563,9 @@ module ring_cal
 
       // Periods, sorted into place as they arrive
       if (slow_divider_valid) begin
-        if (divide_window_q == 5'd16) begin
+        if (divide_window_q == 5'd17) begin
+          size_period_q <= slow_measured;
+        end else if (divide_window_q == 5'd16) begin
           slow_period_q <= slow_measured;
           step_q <= slow_measured > fast_measured ? StepWidth'(slow_measured - fast_measured) : '0;
         end else if (divide_window_q == 5'd0) begin
@@ -491,8 +590,8 @@ module ring_cal
               fast_index_q[position]     <= toggled;
             end
           end
-          if (slow_set_q[toggled]) slow_origin_q <= slow_origin_q - SumWidth'(slow_new);
-          if (fast_set_q[toggled]) fast_origin_q <= fast_origin_q - SumWidth'(fast_new);
+          if (slow_base_q[toggled]) slow_origin_q <= slow_origin_q - SumWidth'(slow_new);
+          if (fast_base_q[toggled]) fast_origin_q <= fast_origin_q - SumWidth'(fast_new);
         end
       end
     end
