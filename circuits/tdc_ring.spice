@@ -3,10 +3,10 @@
 
 * start gate
 * While start is low the footer opens every stage-1 pull-down, so the NAND alone holds n1 high.
-XS1P n1 start vdd vdd sg13_lv_pmos w=1.25u l=0.13u $ strong, sets the stage-1 buffer step near 7.5 ps
-XS2P n1 n3 vdd vdd sg13_lv_pmos w=1.25u l=0.13u
-XS1N n1 n3 sn vss sg13_lv_nmos w=0.95u l=0.13u
-XS2N sn start vss vss sg13_lv_nmos w=0.95u l=0.13u
+XS1P n1 start vdd vdd sg13_lv_pmos w=3.1u l=0.13u $ strong, keeps the stage-1 buffer step near 6 ps
+XS2P n1 n3 vdd vdd sg13_lv_pmos w=3.1u l=0.13u
+XS1N n1 n3 sn vss sg13_lv_nmos w=2.4u l=0.13u
+XS2N sn start vss vss sg13_lv_nmos w=2.4u l=0.13u
 XS3N foot start vss vss sg13_lv_nmos w=12u l=0.13u $ carries five stage-1 pull-downs, as wide as their enables
 
 * Every ring device is at minimum length. At twice the length the ring ran near 700 ps, and a
@@ -127,12 +127,12 @@ XD3P d3 d2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 XD3N d3 d2 vss vss sg13_lv_nmos w=0.15u l=0.13u
 XD4P q d3 vdd vdd sg13_lv_pmos w=1.2u l=0.13u
 XD4N q d3 vss vss sg13_lv_nmos w=0.6u l=0.13u
-XN1P y n1 vdd vdd sg13_lv_pmos w=1.12u l=0.13u $ small, it loads n1
+XN1P y n1 vdd vdd sg13_lv_pmos w=1.1u l=0.13u $ small on n1
 XN2P y q vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 XN3P y start vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-XN1N y n1 ya vss sg13_lv_nmos w=0.98u l=0.13u $ three in series, n1 at the output for speed
-XN2N ya q yb vss sg13_lv_nmos w=1.4u l=0.13u
-XN3N yb start vss vss sg13_lv_nmos w=1.4u l=0.13u
+XN1N y n1 ya vss sg13_lv_nmos w=1.0u l=0.13u $ three in series, n1 at the output for speed and small on n1
+XN2N ya q yb vss sg13_lv_nmos w=2.0u l=0.13u $ wide, keeps osc near 50 % high
+XN3N yb start vss vss sg13_lv_nmos w=2.0u l=0.13u
 XB1P osc y vdd vdd sg13_lv_pmos w=2.0u l=0.13u $ drives counters, control and detector, ~15 fF
 XB1N osc y vss vss sg13_lv_nmos w=1.0u l=0.13u
 .ends tdc_ring
