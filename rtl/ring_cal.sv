@@ -1,15 +1,15 @@
 // Ring calibration. Both rings are counted over 8-cycle windows. The first windows
 // set the enabled count, switching one buffer on or off in both rings at a time
 // until the slow ring runs as near the target period as the count allows. Then
-// one buffer is toggled in both rings per window around that base, and each
-// buffer's period increment is sorted into place as its division ends.
-// A two-pointer walk over sets of consecutive sorted buffers picks the slow and
-// fast sets whose predicted difference lies nearest the target step, the enabled
-// counts change once when no pair comes within the tolerance, and a second miss
-// raises fail with the closest pair kept. The chosen sets are counted once more
-// for Ts and tres, and the beat check state takes its result from a fixed
-// internal source that returns the count-based step unchanged, because the TDC
-// has no coincidence output yet.
+// 15 windows each toggle one buffer in both rings around that base, so every
+// ring has 16 measured candidate sets, and a search over all pairs picks the
+// slow and fast sets whose measured difference lies nearest the target step,
+// skipping any set that leaves a stage without a buffer. When no pair comes
+// within the tolerance, the enabled counts move once in opposite directions and
+// the toggle windows run again; a second miss raises fail with the closest pair
+// kept. The chosen sets are counted once more for Ts and tres, and the beat
+// check state takes its result from a fixed internal source that returns the
+// count-based step unchanged, because the TDC has no coincidence output yet.
 module ring_cal
   import pll_pkg::*;
 #(
@@ -44,20 +44,21 @@ module ring_cal
   localparam int unsigned DoubleWindow = 2 * WindowCycles * 8000 * 16;
   localparam int unsigned DividendWidth = 21;
   localparam int unsigned Buffers = 15;
-  localparam int unsigned IncrementWidth = 12;
-  localparam int unsigned SumWidth = 17;
+  localparam int unsigned Candidates = Buffers + 1;
+  localparam int unsigned MissWidth = TimeWidth + 2;
   localparam logic [TimeWidth-1:0] PeriodMax = '1;
+  localparam logic [4:0] FinalWindow = 5'd16;
+  localparam logic [4:0] SizeWindow = 5'd17;
 
   typedef enum logic [3:0] {
     Idle,
     Rearm,
     Count,
+    Gap,
     SizeWait,
     SizeStep,
-    Gap,
     Drain,
-    Sum,
-    Walk,
+    Search,
     Check,
     Build,
     Beat,
@@ -79,23 +80,13 @@ module ring_cal
 
   logic [14:0] slow_base_q, fast_base_q;
   logic [14:0] slow_chosen_q, fast_chosen_q;
+  logic [TimeWidth-1:0] slow_candidate_q [Candidates];
+  logic [TimeWidth-1:0] fast_candidate_q [Candidates];
+  logic        attempt_q;
+  logic        fail_q, timeout_q;
 
-  logic signed [IncrementWidth-1:0] slow_increment_q [Buffers];
-  logic signed [IncrementWidth-1:0] fast_increment_q [Buffers];
-  logic [3:0]                       slow_index_q [Buffers];
-  logic [3:0]                       fast_index_q [Buffers];
-
-  logic [TimeWidth-1:0]        slow_base_period_q, fast_base_period_q;
-  logic signed [SumWidth-1:0]  slow_origin_q, fast_origin_q;
-  logic signed [SumWidth-1:0]  slow_sum_q, fast_sum_q;
-  logic [3:0]                  slow_count_set_q, fast_count_set_q;
-  logic [3:0]                  slow_start_q, fast_start_q;
-  logic                        attempt_q;
-  logic                        fail_q, timeout_q;
-
-  logic signed [SumWidth-1:0]  best_miss_q;
-  logic [3:0]                  best_slow_start_q, best_fast_start_q;
-  logic [3:0]                  best_slow_count_q, best_fast_count_q;
+  logic signed [MissWidth-1:0] best_miss_q;
+  logic [3:0]                  best_slow_q, best_fast_q;
 
   logic [TimeWidth-1:0]        slow_period_q;
   logic [StepWidth-1:0]        step_q;
@@ -107,7 +98,6 @@ module ring_cal
   logic                     slow_divider_busy, fast_divider_busy;
   logic [DividendWidth-1:0] slow_quotient, fast_quotient;
   logic [TimeWidth-1:0]     slow_measured, fast_measured;
-  logic [3:0]               toggled;
 
   seq_divider #(
     .DividendWidth(DividendWidth),
@@ -141,114 +131,46 @@ module ring_cal
 
   assign slow_measured = slow_quotient > DividendWidth'(PeriodMax) ? PeriodMax : slow_quotient[TimeWidth-1:0];
   assign fast_measured = fast_quotient > DividendWidth'(PeriodMax) ? PeriodMax : fast_quotient[TimeWidth-1:0];
-  assign toggled       = 4'(divide_window_q - 5'd1);
 
-  // Increment of enabling a buffer, from its toggle window
-  function automatic logic signed [IncrementWidth-1:0] increment(
-      input logic [TimeWidth-1:0] measured,
-      input logic [TimeWidth-1:0] base,
-      input logic                 was_enabled);
-    logic signed [TimeWidth:0] difference;
-    difference = $signed({1'b0, measured}) - $signed({1'b0, base});
-    if (was_enabled) begin
-      difference = -difference;
-    end
-    if (difference > (TimeWidth+1)'(2 ** (IncrementWidth - 1) - 1)) begin
-      return IncrementWidth'(2 ** (IncrementWidth - 1) - 1);
-    end else if (difference < -(TimeWidth+1)'(2 ** (IncrementWidth - 1))) begin
-      return IncrementWidth'(-(2 ** (IncrementWidth - 1)));
-    end
-    return IncrementWidth'(difference);
+  // Candidate sets
+  // Candidate 0 is the base and candidate k the base with buffer k-1 toggled.
+  function automatic logic [14:0] candidate(input logic [14:0] base, input logic [3:0] index);
+    return index == 4'd0 ? base : base ^ (15'd1 << (index - 4'd1));
   endfunction
 
-  logic signed [IncrementWidth-1:0] slow_new, fast_new;
-
-  assign slow_new = increment(slow_measured, slow_base_period_q, slow_base_q[toggled]);
-  assign fast_new = increment(fast_measured, fast_base_period_q, fast_base_q[toggled]);
-
-  // Insertion into the sorted increments
-  // The first toggled entries are sorted, and entries above the new value move up
-  // by one so that it lands in order.
-  logic [Buffers-1:0] slow_above, fast_above, slow_shift, fast_shift, slow_place, fast_place;
-
-  always_comb begin
-    for (int position = 0; position < Buffers; position++) begin
-      slow_above[position] = position < int'(toggled) && slow_increment_q[position] > slow_new;
-      fast_above[position] = position < int'(toggled) && fast_increment_q[position] > fast_new;
-    end
-    for (int position = 0; position < Buffers; position++) begin
-      slow_shift[position] = position > 0 && slow_above[(position + Buffers - 1) % Buffers];
-      fast_shift[position] = position > 0 && fast_above[(position + Buffers - 1) % Buffers];
-      slow_place[position] = slow_above[position] || position == int'(toggled);
-      fast_place[position] = fast_above[position] || position == int'(toggled);
-    end
-  end
-
-  // Sets made of consecutive sorted buffers
-  logic [14:0] slow_best_set, fast_best_set;
-
-  always_comb begin
-    slow_best_set = '0;
-    fast_best_set = '0;
-    for (int position = 0; position < Buffers; position++) begin
-      if (position >= int'(best_slow_start_q) && position < int'(best_slow_start_q) + int'(best_slow_count_q)) begin
-        slow_best_set[slow_index_q[position]] = 1'b1;
-      end
-      if (position >= int'(best_fast_start_q) && position < int'(best_fast_start_q) + int'(best_fast_count_q)) begin
-        fast_best_set[fast_index_q[position]] = 1'b1;
-      end
-    end
-  end
-
-  // Window schedule
-  always_comb begin
-    if (final_q) begin
-      en_slow = slow_chosen_q;
-      en_fast = fast_chosen_q;
-    end else if (sizing_q || window_q == 5'd0) begin
-      en_slow = slow_base_q;
-      en_fast = fast_base_q;
-    end else begin
-      en_slow = slow_base_q ^ (15'd1 << (window_q - 5'd1));
-      en_fast = fast_base_q ^ (15'd1 << (window_q - 5'd1));
-    end
-  end
+  function automatic logic complete(input logic [14:0] set);
+    return |set[4:0] && |set[9:5] && |set[14:10];
+  endfunction
 
   // Enabled count
   // Buffers go off in the order below and come back on in the reverse order, so
-  // the three stages lose and regain buffers in turn. The search stops where the
-  // slow period crosses the target and keeps the nearer of the last two sets.
+  // the three stages lose and regain buffers in turn.
   function automatic logic [3:0] size_position(input int index);
     return 4'((index % 3) * 5 + index / 3);
   endfunction
 
+  function automatic logic [14:0] one_off(input logic [14:0] set);
+    for (int index = 0; index < Buffers; index++) begin
+      if (set[size_position(index)]) return set & ~(15'd1 << size_position(index));
+    end
+    return set;
+  endfunction
+
+  function automatic logic [14:0] one_on(input logic [14:0] set);
+    for (int index = Buffers - 1; index >= 0; index--) begin
+      if (!set[size_position(index)]) return set | (15'd1 << size_position(index));
+    end
+    return set;
+  endfunction
+
+  // The search stops where the slow period crosses the target and keeps the
+  // nearer of the last two sets.
   logic [TimeWidth-1:0] size_period_q, size_previous_q;
   logic [14:0]          slow_previous_q, fast_previous_q;
   logic                 size_moved_q, size_adding_q;
-  logic [3:0]           off_position, on_position;
-  logic                 off_found, on_found;
   logic [3:0]           slow_enabled, fast_enabled;
   logic                 too_slow, size_crossed, previous_nearer, can_add, can_remove;
   logic [TimeWidth-1:0] size_distance, previous_distance;
-
-  always_comb begin
-    off_found    = 1'b0;
-    on_found     = 1'b0;
-    off_position = '0;
-    on_position  = '0;
-    for (int index = Buffers - 1; index >= 0; index--) begin
-      if (slow_base_q[size_position(index)]) begin
-        off_found    = 1'b1;
-        off_position = size_position(index);
-      end
-    end
-    for (int index = 0; index < Buffers; index++) begin
-      if (!slow_base_q[size_position(index)]) begin
-        on_found    = 1'b1;
-        on_position = size_position(index);
-      end
-    end
-  end
 
   assign slow_enabled      = 4'($countones(slow_base_q));
   assign fast_enabled      = 4'($countones(fast_base_q));
@@ -260,56 +182,56 @@ module ring_cal
                            : TimeWidth'(TargetPeriod) - size_previous_q;
   assign size_crossed      = size_moved_q && too_slow != size_adding_q;
   assign previous_nearer   = previous_distance < size_distance;
-  assign can_add           = on_found && slow_enabled < 4'(MaxEnabled) && fast_enabled < 4'(MaxEnabled);
-  assign can_remove        = off_found && slow_enabled > 4'(MinEnabled) && fast_enabled > 4'(MinEnabled);
+  assign can_add           = slow_enabled < 4'(MaxEnabled) && fast_enabled < 4'(MaxEnabled)
+                          && one_on(slow_base_q) != slow_base_q;
+  assign can_remove        = slow_enabled > 4'(MinEnabled) && fast_enabled > 4'(MinEnabled);
+
+  // Pair search
+  // One slow candidate a cycle against all 16 fast candidates at once.
+  logic signed [MissWidth-1:0] row_miss [Candidates];
+  logic signed [MissWidth-1:0] row_best_miss;
+  logic [3:0]                  row_best_fast;
+  logic                        row_found;
+
+  function automatic logic signed [MissWidth-1:0] magnitude(input logic signed [MissWidth-1:0] value);
+    return value < 0 ? -value : value;
+  endfunction
+
+  always_comb begin
+    row_found     = 1'b0;
+    row_best_miss = '0;
+    row_best_fast = '0;
+    for (int index = 0; index < Candidates; index++) begin
+      row_miss[index] = $signed({2'b00, slow_candidate_q[cycle_q]}) - $signed({2'b00, fast_candidate_q[index]})
+                      - MissWidth'(TargetStep);
+      if (complete(candidate(fast_base_q, 4'(index)))
+          && (!row_found || magnitude(row_miss[index]) < magnitude(row_best_miss))) begin
+        row_found     = 1'b1;
+        row_best_miss = row_miss[index];
+        row_best_fast = 4'(index);
+      end
+    end
+    if (!complete(candidate(slow_base_q, cycle_q))) row_found = 1'b0;
+  end
+
+  // Window schedule
+  always_comb begin
+    if (final_q) begin
+      en_slow = slow_chosen_q;
+      en_fast = fast_chosen_q;
+    end else if (sizing_q) begin
+      en_slow = slow_base_q;
+      en_fast = fast_base_q;
+    end else begin
+      en_slow = candidate(slow_base_q, 4'(window_q));
+      en_fast = candidate(fast_base_q, 4'(window_q));
+    end
+  end
 
   assign tdc_mode     = state_q == Count;
   assign tdc_rearm    = state_q == Rearm;
   assign result_taken = expect_q && (result_valid || expect_age_q == 2'd3);
   assign divide_start = result_taken;
-
-  // Walk over the sorted sets
-  logic signed [SumWidth-1:0] miss, miss_magnitude, best_magnitude;
-  logic                       slow_can_move, fast_can_move;
-  logic signed [SumWidth-1:0] slow_move, fast_move;
-  logic [3:0]                 slow_leading, fast_leading;
-  logic [3:0]                 count_max;
-
-  assign miss           = slow_sum_q - fast_sum_q - SumWidth'(TargetStep);
-  assign miss_magnitude = miss < 0 ? -miss : miss;
-  assign best_magnitude = best_miss_q < 0 ? -best_miss_q : best_miss_q;
-  assign slow_can_move  = 5'(slow_start_q) + 5'(slow_count_set_q) < 5'(Buffers);
-  assign fast_can_move  = 5'(fast_start_q) + 5'(fast_count_set_q) < 5'(Buffers);
-  assign slow_leading   = slow_can_move ? 4'(slow_start_q + slow_count_set_q) : slow_start_q;
-  assign fast_leading   = fast_can_move ? 4'(fast_start_q + fast_count_set_q) : fast_start_q;
-  assign slow_move = SumWidth'(slow_increment_q[slow_leading]) - SumWidth'(slow_increment_q[slow_start_q]);
-  assign fast_move = SumWidth'(fast_increment_q[fast_leading]) - SumWidth'(fast_increment_q[fast_start_q]);
-  assign count_max = slow_count_set_q > fast_count_set_q ? slow_count_set_q : fast_count_set_q;
-
-  // Enabled count change after a miss
-  // A ring that must get slower loses a buffer when buffers speed it up, which
-  // holds when the extrapolated period with no buffer exceeds the default one.
-  logic       slow_slower, slow_speeds_up, fast_speeds_up;
-  logic [3:0] slow_count_next, fast_count_next;
-
-  assign slow_slower    = best_miss_q < 0;
-  assign slow_speeds_up = slow_origin_q > $signed({3'd0, slow_base_period_q});
-  assign fast_speeds_up = fast_origin_q > $signed({3'd0, fast_base_period_q});
-
-  always_comb begin
-    slow_count_next = slow_count_set_q;
-    fast_count_next = fast_count_set_q;
-    if (slow_slower == slow_speeds_up) begin
-      if (slow_count_set_q > 4'd1) slow_count_next = slow_count_set_q - 4'd1;
-    end else begin
-      if (slow_count_set_q < 4'd14) slow_count_next = slow_count_set_q + 4'd1;
-    end
-    if (!slow_slower == fast_speeds_up) begin
-      if (fast_count_set_q > 4'd1) fast_count_next = fast_count_set_q - 4'd1;
-    end else begin
-      if (fast_count_set_q < 4'd14) fast_count_next = fast_count_set_q + 4'd1;
-    end
-  end
 
   // Beat check source
   // The TDC cannot report ring coincidences yet, so this source hands back the
@@ -321,9 +243,10 @@ module ring_cal
   assign beat_step  = step_q;
 
   // Sequence
-  logic drained;
+  logic drained, best_near;
 
-  assign drained = !expect_q && !pending_q;
+  assign drained   = !expect_q && !pending_q;
+  assign best_near = magnitude(best_miss_q) <= MissWidth'(StepTolerance);
 
   always_comb begin
     state_d = state_q;
@@ -346,20 +269,15 @@ module ring_cal
         if (drained && final_q) begin
           state_d = Beat;
         end else if (drained) begin
-          state_d = Sum;
+          state_d = Search;
         end
       end
-      Sum:    if (5'(cycle_q) + 5'd1 >= 5'(count_max)) state_d = Walk;
-      Walk: begin
-        if (miss == 0 || (miss < 0 && !slow_can_move) || (miss > 0 && !fast_can_move)) begin
-          state_d = Check;
-        end
-      end
+      Search: if (cycle_q == 4'(Candidates - 1)) state_d = Check;
       Check: begin
-        if (best_magnitude <= SumWidth'(StepTolerance) || attempt_q) begin
+        if (best_near || attempt_q) begin
           state_d = Build;
         end else begin
-          state_d = Sum;
+          state_d = Count;
         end
       end
       Build:  state_d = Count;
@@ -371,51 +289,37 @@ module ring_cal
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      state_q            <= Idle;
-      window_q           <= '0;
-      cycle_q            <= '0;
-      final_q            <= 1'b0;
-      sizing_q           <= 1'b0;
-      size_moved_q       <= 1'b0;
-      size_adding_q      <= 1'b0;
-      size_period_q      <= '0;
-      size_previous_q    <= '0;
-      slow_previous_q    <= '0;
-      fast_previous_q    <= '0;
-      expect_q           <= 1'b0;
-      pending_q          <= 1'b0;
-      expect_age_q       <= '0;
-      expect_window_q    <= '0;
-      divide_window_q    <= '0;
-      slow_chosen_q      <= '0;
-      fast_chosen_q      <= '0;
-      slow_base_q         <= '0;
-      fast_base_q         <= '0;
-      slow_base_period_q <= '0;
-      fast_base_period_q <= '0;
-      slow_origin_q      <= '0;
-      fast_origin_q      <= '0;
-      slow_sum_q         <= '0;
-      fast_sum_q         <= '0;
-      slow_count_set_q   <= '0;
-      fast_count_set_q   <= '0;
-      slow_start_q       <= '0;
-      fast_start_q       <= '0;
-      attempt_q          <= 1'b0;
-      fail_q             <= 1'b0;
-      timeout_q          <= 1'b0;
-      best_miss_q        <= '0;
-      best_slow_start_q  <= '0;
-      best_fast_start_q  <= '0;
-      best_slow_count_q  <= '0;
-      best_fast_count_q  <= '0;
-      slow_period_q      <= '0;
-      step_q             <= '0;
-      for (int position = 0; position < Buffers; position++) begin
-        slow_increment_q[position] <= '0;
-        fast_increment_q[position] <= '0;
-        slow_index_q[position]     <= '0;
-        fast_index_q[position]     <= '0;
+      state_q         <= Idle;
+      window_q        <= '0;
+      cycle_q         <= '0;
+      final_q         <= 1'b0;
+      sizing_q        <= 1'b0;
+      size_moved_q    <= 1'b0;
+      size_adding_q   <= 1'b0;
+      size_period_q   <= '0;
+      size_previous_q <= '0;
+      slow_previous_q <= '0;
+      fast_previous_q <= '0;
+      expect_q        <= 1'b0;
+      pending_q       <= 1'b0;
+      expect_age_q    <= '0;
+      expect_window_q <= '0;
+      divide_window_q <= '0;
+      slow_chosen_q   <= '0;
+      fast_chosen_q   <= '0;
+      slow_base_q     <= '0;
+      fast_base_q     <= '0;
+      attempt_q       <= 1'b0;
+      fail_q          <= 1'b0;
+      timeout_q       <= 1'b0;
+      best_miss_q     <= '0;
+      best_slow_q     <= '0;
+      best_fast_q     <= '0;
+      slow_period_q   <= '0;
+      step_q          <= '0;
+      for (int index = 0; index < Candidates; index++) begin
+        slow_candidate_q[index] <= '0;
+        fast_candidate_q[index] <= '0;
       end
     end else begin
       state_q <= state_d;
@@ -442,7 +346,7 @@ module ring_cal
         end
 
         Gap: begin
-          expect_window_q <= final_q ? 5'd16 : sizing_q ? 5'd17 : window_q;
+          expect_window_q <= final_q ? FinalWindow : sizing_q ? SizeWindow : window_q;
           if (!final_q && !sizing_q && window_q != 5'd15) window_q <= window_q + 5'd1;
         end
 
@@ -459,12 +363,13 @@ module ring_cal
             size_previous_q <= size_period_q;
             size_moved_q    <= 1'b1;
             size_adding_q   <= too_slow;
+            // Both rings switch the same position.
             if (too_slow) begin
-              slow_base_q[on_position] <= 1'b1;
-              fast_base_q[on_position] <= 1'b1;
+              slow_base_q <= one_on(slow_base_q);
+              fast_base_q <= fast_base_q | (one_on(slow_base_q) ^ slow_base_q);
             end else begin
-              slow_base_q[off_position] <= 1'b0;
-              fast_base_q[off_position] <= 1'b0;
+              slow_base_q <= one_off(slow_base_q);
+              fast_base_q <= fast_base_q & ~(one_off(slow_base_q) ^ slow_base_q);
             end
           end else begin
             sizing_q <= 1'b0;
@@ -472,62 +377,43 @@ module ring_cal
         end
 
         Drain: begin
-          cycle_q    <= '0;
-          if (!final_q) begin
-            slow_count_set_q <= 4'($countones(slow_base_q));
-            fast_count_set_q <= 4'($countones(fast_base_q));
-          end
-          slow_sum_q <= slow_origin_q;
-          fast_sum_q <= fast_origin_q;
+          cycle_q     <= '0;
+          best_miss_q <= {1'b0, {(MissWidth - 1){1'b1}}};
         end
 
-        Sum: begin
+        Search: begin
           cycle_q <= cycle_q + 4'd1;
-          if (cycle_q < slow_count_set_q) begin
-            slow_sum_q <= slow_sum_q + SumWidth'(slow_increment_q[cycle_q]);
-          end
-          if (cycle_q < fast_count_set_q) begin
-            fast_sum_q <= fast_sum_q + SumWidth'(fast_increment_q[cycle_q]);
-          end
-          slow_start_q <= '0;
-          fast_start_q <= '0;
-        end
-
-        Walk: begin
-          if ((!attempt_q && slow_start_q == 0 && fast_start_q == 0) || miss_magnitude < best_magnitude) begin
-            best_miss_q       <= miss;
-            best_slow_start_q <= slow_start_q;
-            best_fast_start_q <= fast_start_q;
-            best_slow_count_q <= slow_count_set_q;
-            best_fast_count_q <= fast_count_set_q;
-          end
-          if (miss < 0 && slow_can_move) begin
-            slow_sum_q   <= slow_sum_q + slow_move;
-            slow_start_q <= slow_start_q + 4'd1;
-          end else if (miss > 0 && fast_can_move) begin
-            fast_sum_q   <= fast_sum_q + fast_move;
-            fast_start_q <= fast_start_q + 4'd1;
+          if (row_found && magnitude(row_best_miss) < magnitude(best_miss_q)) begin
+            best_miss_q <= row_best_miss;
+            best_slow_q <= cycle_q;
+            best_fast_q <= row_best_fast;
           end
         end
 
         Check: begin
-          cycle_q <= '0;
-          if (best_magnitude > SumWidth'(StepTolerance)) begin
+          cycle_q  <= '0;
+          window_q <= '0;
+          if (!best_near) begin
             if (attempt_q) begin
               fail_q <= 1'b1;
             end else begin
-              attempt_q        <= 1'b1;
-              slow_count_set_q <= slow_count_next;
-              fast_count_set_q <= fast_count_next;
-              slow_sum_q       <= slow_origin_q;
-              fast_sum_q       <= fast_origin_q;
+              // A step too small makes the slow ring slower and the fast ring
+              // faster, a step too large the other way round.
+              attempt_q <= 1'b1;
+              if (best_miss_q < 0) begin
+                if ($countones(slow_base_q) > MinEnabled) slow_base_q <= one_off(slow_base_q);
+                if ($countones(fast_base_q) < MaxEnabled) fast_base_q <= one_on(fast_base_q);
+              end else begin
+                if ($countones(slow_base_q) < MaxEnabled) slow_base_q <= one_on(slow_base_q);
+                if ($countones(fast_base_q) > MinEnabled) fast_base_q <= one_off(fast_base_q);
+              end
             end
           end
         end
 
         Build: begin
-          slow_chosen_q <= slow_best_set;
-          fast_chosen_q <= fast_best_set;
+          slow_chosen_q <= candidate(slow_base_q, best_slow_q);
+          fast_chosen_q <= candidate(fast_base_q, best_fast_q);
           final_q       <= 1'b1;
           cycle_q       <= '0;
         end
@@ -561,37 +447,16 @@ module ring_cal
         pending_q <= 1'b0;
       end
 
-      // Periods, sorted into place as they arrive
+      // Periods as they arrive
       if (slow_divider_valid) begin
-        if (divide_window_q == 5'd17) begin
+        if (divide_window_q == SizeWindow) begin
           size_period_q <= slow_measured;
-        end else if (divide_window_q == 5'd16) begin
+        end else if (divide_window_q == FinalWindow) begin
           slow_period_q <= slow_measured;
           step_q <= slow_measured > fast_measured ? StepWidth'(slow_measured - fast_measured) : '0;
-        end else if (divide_window_q == 5'd0) begin
-          slow_base_period_q <= slow_measured;
-          fast_base_period_q <= fast_measured;
-          slow_origin_q      <= SumWidth'(slow_measured);
-          fast_origin_q      <= SumWidth'(fast_measured);
         end else begin
-          for (int position = 0; position < Buffers; position++) begin
-            if (slow_shift[position]) begin
-              slow_increment_q[position] <= slow_increment_q[(position + Buffers - 1) % Buffers];
-              slow_index_q[position]     <= slow_index_q[(position + Buffers - 1) % Buffers];
-            end else if (slow_place[position]) begin
-              slow_increment_q[position] <= slow_new;
-              slow_index_q[position]     <= toggled;
-            end
-            if (fast_shift[position]) begin
-              fast_increment_q[position] <= fast_increment_q[(position + Buffers - 1) % Buffers];
-              fast_index_q[position]     <= fast_index_q[(position + Buffers - 1) % Buffers];
-            end else if (fast_place[position]) begin
-              fast_increment_q[position] <= fast_new;
-              fast_index_q[position]     <= toggled;
-            end
-          end
-          if (slow_base_q[toggled]) slow_origin_q <= slow_origin_q - SumWidth'(slow_new);
-          if (fast_base_q[toggled]) fast_origin_q <= fast_origin_q - SumWidth'(fast_new);
+          slow_candidate_q[divide_window_q[3:0]] <= slow_measured;
+          fast_candidate_q[divide_window_q[3:0]] <= fast_measured;
         end
       end
     end
@@ -619,6 +484,9 @@ module ring_cal
     end
     if (state_q == Count && cycle_q == '0) begin
       assert (!expect_q || expect_age_q < 2'd3) else $error("window result overdue");
+    end
+    if (state_q == Build) begin
+      assert (best_near || attempt_q) else $error("built a pair outside the tolerance on the first try");
     end
   end
 `endif

@@ -139,7 +139,7 @@ module tb_cal;
   real cases_shift [Cases] = '{0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 200.0};
   bit  cases_fail [Cases] = '{1'b0, 1'b0, 1'b0, 1'b0, 1'b0, 1'b0, 1'b1};
 
-  real slow_true, fast_true, slow_stored, step_stored, resolution, period;
+  real slow_true, fast_true, slow_stored, step_stored, resolution, period, base_true;
   int  cycles;
   bit  expect_fail;
 
@@ -178,24 +178,19 @@ module tb_cal;
               $sformatf("Ts %0.0f at most 14 buffers enabled", period));
         check(slow_true >= 180.0 && slow_true <= 330.0,
               $sformatf("Ts %0.0f chosen slow period %0.2f ps within 180 to 330 ps", period, slow_true));
-        check($abs(slow_true - 240.0) < $abs(period - 240.0) + 0.06 * period,
-              $sformatf("Ts %0.0f chosen slow period %0.2f ps moved toward 240 ps", period, slow_true));
-        // The sets are chosen from count-based increments, each good to about
-        // T^2/W, so a chosen step outside 5 to 10 ps is a listed miss until the
-        // beat check measures the step.
-        if (index == 3) begin
-          if (slow_true - fast_true < 5.0 || slow_true - fast_true > 10.0) begin
-            $display("UNMET Ts %0.0f chosen step %0.2f ps outside 5 to 10 ps (count-based choice)",
-                     period, slow_true - fast_true);
-          end
-        end else begin
-          check(slow_true - fast_true >= 5.0 && slow_true - fast_true <= 10.0,
-                $sformatf("Ts %0.0f chosen step %0.2f ps", period, slow_true - fast_true));
-        end
+        // The count search stops within a buffer's step of 240 ps unless it
+        // reached 6 or 14 enabled buffers in either ring.
+        base_true = ring_period(1'b0, dut.slow_base_q);
+        check($abs(base_true - 240.0) <= 0.065 * base_true || $countones(dut.slow_base_q) == 6
+              || $countones(dut.slow_base_q) == 14 || $countones(dut.fast_base_q) == 14,
+              $sformatf("Ts %0.0f base slow period %0.2f ps with %0d buffers", period, base_true,
+                        $countones(dut.slow_base_q)));
+        check(slow_true - fast_true >= 5.0 && slow_true - fast_true <= 10.0,
+              $sformatf("Ts %0.0f chosen step %0.2f ps", period, slow_true - fast_true));
         // A single 64 ns count resolves each period to T^2/2W, and the divider
-        // rounds to 1/32 ps, so the stored values are held to that bound here.
+        // truncates to 1/16 ps, so the stored values are held to that bound here.
         // The 0.5 ps limit needs the beat check.
-        resolution = slow_true * slow_true / (2.0 * 64000.0) + 1.0 / 32.0;
+        resolution = slow_true * slow_true / (2.0 * 64000.0) + 1.0 / 16.0;
         check($abs(slow_stored - slow_true) <= resolution,
               $sformatf("Ts %0.0f stored Ts off by %0.2f ps, count resolution %0.2f ps",
                         period, slow_stored - slow_true, resolution));
@@ -203,7 +198,7 @@ module tb_cal;
           $display("UNMET Ts %0.0f stored Ts off by %0.2f ps, beyond 0.5 ps (count-based, no beat check)",
                    period, slow_stored - slow_true);
         end
-        resolution = (slow_true * slow_true + fast_true * fast_true) / (2.0 * 64000.0) + 1.0 / 16.0;
+        resolution = (slow_true * slow_true + fast_true * fast_true) / (2.0 * 64000.0) + 1.0 / 8.0;
         check($abs(step_stored - (slow_true - fast_true)) <= resolution,
               $sformatf("Ts %0.0f stored tres off by %0.2f ps, count resolution %0.2f ps",
                         period, step_stored - (slow_true - fast_true), resolution));
