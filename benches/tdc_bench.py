@@ -4,7 +4,9 @@
 import argparse
 import os
 import re
+import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -27,36 +29,23 @@ FINE_CAP = 12
 WINDOW = 4.5e-9
 RAMP = 0.2e-9
 
-# Enable words at tt from the ring bench's set choice (Ts 262.0 ps, Tf 254.3 ps), used until
-# that bench exposes its chosen sets.
-DEFAULT_SLOW = 0x1DEF
-DEFAULT_FAST = 0x3DEE
 START_OHMS = 50
-# The divider's output pair delays Stop by about this much at tt, taken off the source times.
-STOP_DRIVER = 58e-12
+CAL_WINDOW = 64e-9
+FIRST_SEGMENT = 2.8e-9
+WINDOW_TAIL = 2.0e-9
+SEGMENT = 2.0e-9
+SEGMENT_SETTLE = 0.4e-9
+BATCH = 6
+MAX_JOBS = 3
+MAX_ROUNDS = 24
+REPLAY = ROOT / "benches" / "cal_replay.sv"
+LOGIC = ROOT / "rtl" / "pll_logic.sv"
 
 RESULTS = ["coarse", "fine", "slow_level", "edge", "sat", "done"]
 
 
 class BenchError(RuntimeError):
     pass
-
-
-def ring_words(corner):
-    """Slow and fast enable words, bit 14 first, from the ring bench where it offers them."""
-    try:
-        import tdc_rings
-    except ImportError:
-        return DEFAULT_SLOW, DEFAULT_FAST
-    pick = getattr(tdc_rings, "chosen_words", None)
-    if pick is None:
-        return DEFAULT_SLOW, DEFAULT_FAST
-    return pick(corner)
-
-
-def calibrate(corner, words):
-    """Enable words after calibration. The logic's own selection belongs here."""
-    return words
 
 
 def word_sources(prefix, word):
@@ -111,17 +100,20 @@ def code(prefix, vdd):
 
 
 def deck(corner, words, title, sources, stop_time, saves):
+    """A transient of the whole TDC. With words None the sources must drive the enables."""
     loads = "\n".join(f"C{name}{bit} {name}{bit} 0 {LOAD}" for name in ("coarse", "fine") for bit in range(10))
     return f"""{title}
 {corner.header}
 {corner.cells(*CELLS)}
+* The TDC comes first in every deck, so a mismatch sample draws the same devices in each of them.
+{tdc_instance()}
+
 * power-up ramp, the operating point of the latches and rings is not unique
 Vdd vdd 0 PWL(0 0 {RAMP} {{vdd}})
 Vss vss 0 0
-{word_sources("en_slow", words[0])}
-{word_sources("en_fast", words[1])}
+{"" if words is None else word_sources("en_slow", words[0])}
+{"" if words is None else word_sources("en_fast", words[1])}
 {sources}
-{tdc_instance()}
 {loads}
 Cslow_level slow_level 0 {LOAD}
 Cedge edge 0 {LOAD}
@@ -147,33 +139,222 @@ def read(corner, name, columns):
     return {key: np.array(value) for key, value in data.items()}
 
 
-def ring_periods(corner, words):
-    """Ts and Tf from a calibration window, both rings running together."""
+def enable_steps(prefix, words, begins, vdd):
+    """Enable sources that step through the given words, each from its begin time on."""
+    lines = []
+    for bit in range(14, -1, -1):
+        levels = [(word >> bit) & 1 for word in words]
+        points = [(0.0, levels[0] * vdd)]
+        for begin, before, after in zip(begins[1:], levels, levels[1:]):
+            points += [(begin - EDGE, before * vdd), (begin, after * vdd)]
+        lines.append(f"V{prefix}{bit} {prefix}{bit} 0 PWL({pwl(points)})")
+    return "\n".join(lines)
+
+
+def window_batch(corner, pairs, name):
+    """Both rings run free in calibration mode while the enable words step through the pairs.
+
+    Returns, for each pair, each ring's period and the latency its first rising edge would have
+    after mode rises. With one pair the counters must agree with the ring edges. With more, the
+    counts are not checked, because an enable that switches while the ring runs can leave a runt
+    edge (the logic changes the words between windows) and a running ripple counter never reads
+    settled. Every calibration starts with single windows, so the counting chain is checked at
+    every corner and sample."""
+    folder = Path(corner.workdir) / "windows" / name
+    begins = [FIRST_START] + [FIRST_START + FIRST_SEGMENT + SEGMENT * index for index in range(len(pairs) - 1)]
+    ends = begins[1:] + [begins[-1] + (SEGMENT if len(pairs) > 1 else FIRST_SEGMENT)]
+    close = ends[-1]
     rearm = step_source("rearm", "rearm", [0.3e-9], 0.4e-9, corner.vdd)
-    mode = step_source("mode", "mode", [FIRST_START], WINDOW, corner.vdd)
-    idle = f"Vstart start 0 0\nVstop stop 0 0"
-    name = "tdc_periods"
-    columns = ["coarse", "fine", "done", "slow", "fast"]
-    text = deck(corner, words, "tdc calibration window", "\n".join([rearm, mode, idle]),
-                FIRST_START + WINDOW + 2.5e-9,
-                (f"{name}.dat", ["coarse", "fine", "v(done)", "v(xtdc.slow)", "v(xtdc.fast)"]))
-    spice.run(text, corner.workdir, name)
-    data = read(corner, name, columns)
+    mode = step_source("mode", "mode", [FIRST_START], close - FIRST_START, corner.vdd)
+    idle = "Vstart start 0 0\nVstop stop 0 0"
+    enables = "\n".join([enable_steps("en_slow", [pair[0] for pair in pairs], begins, corner.vdd),
+                         enable_steps("en_fast", [pair[1] for pair in pairs], begins, corner.vdd)])
+    saves = ["coarse", "fine", "v(done)", "v(mode)", "v(xtdc.slow)", "v(xtdc.fast)"]
+    text = deck(corner, None, "tdc calibration windows", "\n".join([rearm, mode, idle, enables]),
+                close + WINDOW_TAIL, ("window.dat", saves))
+    spice.run(text, folder, "window")
+    data = spice.read_wrdata(folder / "window.dat", ["coarse", "fine", "done", "mode", "slow", "fast"])
+    data = {key: np.array(value) for key, value in data.items()}
+    time = data["time"]
     half = corner.vdd / 2
-    slow = edges.crossings(data["time"], data["slow"], half)
-    fast = edges.crossings(data["time"], data["fast"], half)
-    if len(slow) < 8 or len(fast) < 8:
-        raise BenchError(f"rings gave {len(slow)} slow and {len(fast)} fast edges in the window")
-    ts = (slow[-1] - slow[1]) / (len(slow) - 2)
-    tf = (fast[-1] - fast[1]) / (len(fast) - 2)
-    done = edges.crossings(data["time"], data["done"], half) + \
-        edges.crossings(data["time"], data["done"], half, rising=False)
-    after = [time for time in done if time > FIRST_START + WINDOW]
+    opened = edges.crossings(time, data["mode"], half)
+    closed = edges.crossings(time, data["mode"], half, rising=False)
+    if len(opened) != 1 or len(closed) != 1:
+        raise BenchError(f"windows {name}: mode did not pulse once")
+    results = [{} for _ in pairs]
+    seen = {}
+    for ring in ("slow", "fast"):
+        rises = [moment for moment in edges.crossings(time, data[ring], half) if opened[0] < moment < closed[0]]
+        seen[ring] = len(rises)
+        if not rises:
+            raise BenchError(f"windows {name}: the {ring} ring did not start")
+        for index, (begin, end) in enumerate(zip(begins, ends)):
+            first = rises[0] if index == 0 else begin + SEGMENT_SETTLE
+            inside = [moment for moment in rises if first < moment < end]
+            if len(inside) < 4:
+                raise BenchError(f"windows {name}: the {ring} ring gave {len(inside)} edges for "
+                                 f"{pairs[index][0]:#06x} {pairs[index][1]:#06x}")
+            results[index][ring] = {"period": (inside[-1] - inside[0]) / (len(inside) - 1)}
+        # The first edge comes a fixed path plus one period after mode, so the latency of a later
+        # set follows from its period.
+        latency = rises[0] - opened[0]
+        for result in results:
+            result[ring]["latency"] = latency - results[0][ring]["period"] + result[ring]["period"]
+    if len(pairs) > 1:
+        return results
+    toggles = edges.crossings(time, data["done"], half) + edges.crossings(time, data["done"], half, rising=False)
+    after = [moment for moment in toggles if moment > closed[0]]
     if not after:
-        raise BenchError("done did not toggle after the calibration window")
-    index = np.searchsorted(data["time"], min(after) + 100e-12)
-    counts = int(round(data["coarse"][index])), int(round(data["fine"][index]))
-    return ts, tf, counts, len(slow), len(fast)
+        raise BenchError(f"windows {name}: done did not toggle after the window")
+    index = np.searchsorted(time, min(after) + 100e-12)
+    for ring, key in (("slow", "coarse"), ("fast", "fine")):
+        kept = data[key][index]
+        if abs(kept - seen[ring]) > 1.2 or abs(kept - round(kept)) > 0.2:
+            raise BenchError(f"windows {name}: the {key} counter kept {kept:.2f} for {seen[ring]} {ring} edges")
+    return results
+
+
+def window_counts(found, window=CAL_WINDOW):
+    """Rising edges that a window of the logic's length counts, from the period and first edge."""
+    counts = []
+    for ring in ("slow", "fast"):
+        period, latency = found[ring]["period"], found[ring]["latency"]
+        if not 0 < period < 1e-9 or latency < 0:
+            raise BenchError(f"{ring} ring period {period * 1e12:.1f} ps or latency "
+                             f"{latency * 1e12:.1f} ps is not a ring's")
+        count = int(np.floor((window - latency) / period)) + 1
+        if not 0 < count < 1023:
+            raise BenchError(f"{ring} ring gives {count} counts in a window, outside the 10-bit counter")
+        counts.append(count)
+    return counts
+
+
+def logic_defaults(source=LOGIC):
+    """The reset enable words of the logic."""
+    try:
+        text = Path(source).read_text()
+    except OSError as exc:
+        raise BenchError(f"cannot read the ring defaults: {exc}") from exc
+    words = []
+    for name in ("EnSlowReset", "EnFastReset"):
+        found = re.search(rf"{name}\s*=\s*15'h([0-9A-Fa-f]+)", text)
+        if found is None:
+            raise BenchError(f"{source} gives no {name} of the form 15'hN")
+        words.append(int(found.group(1), 16))
+    return tuple(words)
+
+
+def build_replay(folder):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    package = ROOT / "rtl" / "pll_pkg.sv"
+    sources = [package] + sorted(path for path in (ROOT / "rtl").glob("*.sv") if path != package) + [REPLAY]
+    image = folder / "cal_replay.vvp"
+    made = subprocess.run(["iverilog", "-g2012", "-s", "cal_replay", "-o", str(image)] + [str(path) for path in sources],
+                          capture_output=True, text=True)
+    if made.returncode != 0:
+        raise BenchError(f"iverilog could not build the calibration replay: {made.stderr.strip()[:400]}")
+    return image
+
+
+REPLAY_LINE = {
+    "need": re.compile(r"^need ([0-9a-f]{4}) ([0-9a-f]{4}) (count|toggles|chosen)(?: of ([0-9a-f]{4}) ([0-9a-f]{4}))?$"),
+    "chosen": re.compile(r"^chosen ([0-9a-f]{4}) ([0-9a-f]{4})$"),
+    "stored": re.compile(r"^stored (\d+) (\d+)$"),
+    "fail": re.compile(r"^fail ([01])$"),
+    "windows": re.compile(r"^windows (\d+) cycles (\d+)$"),
+}
+
+
+def parse_replay(text):
+    """The replay's answer: the pair it needs next, or the calibration it ended with."""
+    found = {}
+    for line in text.splitlines():
+        line = line.strip()
+        if line.startswith("ERROR"):
+            raise BenchError(f"calibration replay: {line}")
+        for key, pattern in REPLAY_LINE.items():
+            match = pattern.match(line)
+            if match:
+                found[key] = match.groups()
+    if "need" in found:
+        slow, fast, phase, base_slow, base_fast = found["need"]
+        answer = {"need": (int(slow, 16), int(fast, 16)), "phase": phase}
+        if phase == "toggles":
+            if base_slow is None:
+                raise BenchError("calibration replay named no base for its toggle windows")
+            answer["base"] = (int(base_slow, 16), int(base_fast, 16))
+        return answer
+    missing = [key for key in ("chosen", "stored", "fail", "windows") if key not in found]
+    if missing:
+        raise BenchError(f"calibration replay gave no {', '.join(missing)} line")
+    return {
+        "words": (int(found["chosen"][0], 16), int(found["chosen"][1], 16)),
+        "ts_stored": int(found["stored"][0]) / 16 * 1e-12,
+        "tres_stored": int(found["stored"][1]) / 16 * 1e-12,
+        "fail": found["fail"][0] == "1",
+        "windows": int(found["windows"][0]),
+    }
+
+
+def replay(image, table, defaults, folder):
+    path = Path(folder) / "window_counts.txt"
+    path.write_text("".join(f"{slow:04x} {fast:04x} {counts[0]} {counts[1]}\n"
+                            for (slow, fast), counts in sorted(table.items())))
+    ran = subprocess.run(["vvp", "-n", str(image), f"+table={path}", f"+slow_default={defaults[0]:04x}",
+                          f"+fast_default={defaults[1]:04x}"], capture_output=True, text=True, cwd=folder)
+    if ran.returncode != 0:
+        raise BenchError(f"calibration replay exited {ran.returncode}: {ran.stdout.strip()[-400:]}")
+    return parse_replay(ran.stdout)
+
+
+def toggles(words):
+    return [(words[0] ^ 1 << bit, words[1] ^ 1 << bit) for bit in range(15)]
+
+
+def calibrate(corner, jobs=MAX_JOBS):
+    """The logic's calibration on window counts from the transistor rings at this corner.
+
+    The replay asks for one pair of words at a time. While it sets the enabled count, and for
+    the chosen pair, only that pair is run. The base of the increment windows is run with its
+    15 toggles, which the replay asks for next."""
+    folder = (Path(corner.workdir) / "calibration").resolve()
+    image = build_replay(folder)
+    defaults = logic_defaults()
+    table, runs = {}, {}
+    for _ in range(MAX_ROUNDS):
+        answer = replay(image, table, defaults, folder)
+        if "need" not in answer:
+            break
+        batch = [answer["need"]]
+        if answer["phase"] == "toggles":
+            batch += [pair for pair in [answer["base"]] + toggles(answer["base"])
+                      if pair not in table and pair not in batch]
+        for pair in batch:
+            if any(not pair[ring] >> (5 * stage) & 0b11111 for ring in (0, 1) for stage in range(3)):
+                raise BenchError(f"calibration asked for {pair[0]:#06x} {pair[1]:#06x}, "
+                                 "which leaves a stage without a buffer")
+        parts = max(1, min(jobs, MAX_JOBS, -(-len(batch) // BATCH)))
+        groups = [batch[index::parts] for index in range(parts)]
+        names = [f"{len(runs) + index:03d}_{group[0][0]:04x}_{group[0][1]:04x}" for index, group in enumerate(groups)]
+        with ThreadPoolExecutor(max_workers=parts) as pool:
+            for group, found in zip(groups, pool.map(lambda job: window_batch(corner, *job), zip(groups, names))):
+                for pair, result in zip(group, found):
+                    runs[pair] = result
+                    table[pair] = window_counts(result)
+                    print(f"window {pair[0]:04x} {pair[1]:04x}: Ts {result['slow']['period'] * 1e12:.2f} ps, "
+                          f"Tf {result['fast']['period'] * 1e12:.2f} ps, counts {table[pair][0]} {table[pair][1]}")
+    else:
+        raise BenchError(f"calibration did not end within {MAX_ROUNDS} rounds of window runs")
+    if answer["fail"]:
+        raise BenchError(f"calibration raised cal_fail with words {answer['words'][0]:#06x} {answer['words'][1]:#06x}")
+    chosen = runs.get(answer["words"])
+    if chosen is None:
+        raise BenchError("the chosen words were never counted")
+    answer["ts_window"] = chosen["slow"]["period"]
+    answer["tf_window"] = chosen["fast"]["period"]
+    answer["window_runs"] = len(runs)
+    return answer
 
 
 def sweep_delays(ts, tres):
@@ -186,9 +367,38 @@ def sweep_delays(ts, tres):
     return lock, [lock + tres * step for step in steps]
 
 
-def conversions(corner, words, delays):
+def pin_lags(corner, words, delay=300e-12):
+    """Delays from the Start and Stop sources to the TDC's pins in one conversion at this corner."""
+    name = "tdc_pins"
+    rearm = step_source("rearm", "rearm", [0.3e-9], 0.4e-9, corner.vdd)
+    start = reference_source([FIRST_START], CYCLE / 2, corner.vdd)
+    stop = divider_source([FIRST_START + delay], CYCLE / 2, corner.vdd)
+    text = deck(corner, words, "tdc Start and Stop pins", "\n".join([rearm, start, stop, "Vmode mode 0 0"]),
+                FIRST_START + delay + 0.5e-9, (f"{name}.dat", ["v(start)", "v(stop)"]))
+    spice.run(text, corner.workdir, name)
+    data = read(corner, name, ["start", "stop"])
+    half = corner.vdd / 2
+    lags = []
+    for key, source in (("start", FIRST_START), ("stop", FIRST_START + delay)):
+        rises = edges.crossings(data["time"], data[key], half)
+        if len(rises) != 1:
+            raise BenchError(f"the {key} pin rose {len(rises)} times in the pin run")
+        lags.append(rises[0] - (source + EDGE / 2))
+    return lags
+
+
+SETTLE_AFTER_DONE = 200e-12
+RAIL_SHARE = 0.1
+
+
+def unsettled(sample, vdd):
+    """TDC outputs further than a tenth of the supply from either rail."""
+    return [key for key, value in sample.items() if RAIL_SHARE * vdd < value < (1 - RAIL_SHARE) * vdd]
+
+
+def conversions(corner, words, delays, lags):
     starts = [FIRST_START + CYCLE * index for index in range(len(delays))]
-    stops = [start + delay - STOP_DRIVER for start, delay in zip(starts, delays)]
+    stops = [start + delay - (lags[1] - lags[0]) for start, delay in zip(starts, delays)]
     rearm = step_source("rearm", "rearm", [0.3e-9], 0.4e-9, corner.vdd)
     start = reference_source(starts, CYCLE / 2, corner.vdd)
     stop = divider_source(stops, CYCLE / 2, corner.vdd)
@@ -197,6 +407,10 @@ def conversions(corner, words, delays):
     columns = ["coarse", "fine", "slow_level", "edge", "sat", "done", "slow", "fast", "start", "stop"]
     saves = ["coarse", "fine", "v(slow_level)", "v(edge)", "v(sat)", "v(done)", "v(xtdc.slow)",
              "v(xtdc.fast)", "v(start)", "v(stop)"]
+    bits = [f"{name}{bit}" for name in ("coarse", "fine") for bit in range(10)]
+    columns += bits + ["run_slow", "run_fast", "fine_clk"]
+    saves += [f"v({bit})" for bit in bits] + ["v(xtdc.run_slow)", "v(xtdc.run_fast)", "v(xtdc.fine_clk)"]
+    outputs = bits + ["slow_level", "edge", "sat"]
     text = deck(corner, words, "tdc Start-Stop sweep", "\n".join([rearm, start, stop, mode]),
                 starts[-1] + CYCLE, (f"{name}.dat", saves))
     spice.run(text, corner.workdir, name)
@@ -207,6 +421,7 @@ def conversions(corner, words, delays):
                      edges.crossings(time, data["done"], half, rising=False))
     start_pins = edges.crossings(time, data["start"], half)
     stop_pins = edges.crossings(time, data["stop"], half)
+    marks = {key: edges.crossings(time, data[key], half) for key in ("run_slow", "run_fast", "fine_clk", "sat")}
     results = []
     for start in starts:
         end = start + CYCLE
@@ -225,10 +440,26 @@ def conversions(corner, words, delays):
         for key in ("coarse", "fine"):
             if abs(early[key] - late[key]) > 0.2 or abs(late[key] - round(late[key])) > 0.2:
                 raise BenchError(f"{key} not settled after done at {start * 1e9:.1f} ns")
+        index = np.searchsorted(time, after[0] + SETTLE_AFTER_DONE)
+        between = unsettled({key: data[key][index] for key in outputs}, corner.vdd)
+        if between:
+            raise BenchError(f"{', '.join(between)} between the rails {SETTLE_AFTER_DONE * 1e12:.0f} ps "
+                             f"after done at {start * 1e9:.1f} ns")
         index = np.searchsorted(time, end - 0.3e-9)
         if abs(data["coarse"][index]) > 0.2 or abs(data["fine"][index]) > 0.2:
             raise BenchError(f"counts not cleared before the Start after {start * 1e9:.1f} ns")
+        inside = {key: [moment for moment in found if start <= moment < after[0]] for key, found in marks.items()}
+        split = {}
+        if inside["run_slow"] and inside["run_fast"]:
+            split["start_path"] = inside["run_slow"][0] - start_pin[0]
+            split["stop_path"] = inside["run_fast"][0] - stop_pin[0]
+        if len(inside["fine_clk"]) >= FINE_CAP and inside["run_fast"]:
+            split["twelve_edges"] = inside["fine_clk"][FINE_CAP - 1] - inside["run_fast"][0]
+            if inside["sat"]:
+                split["cap"] = inside["sat"][0] - inside["fine_clk"][FINE_CAP - 1]
+                split["done"] = after[0] - inside["sat"][0]
         results.append({
+            "split": split,
             "delay": stop_pin[0] - start_pin[0],
             "conversion": after[0] - start_pin[0],
             "coarse": int(round(late["coarse"])),
@@ -332,7 +563,8 @@ def figures(results, ts, tres, lock):
                                  f"edge {item['edge']}, expected sat 1 edge {sign}")
     if not high:
         raise BenchError("no saturated conversion just past the lock point")
-    conversion = min(high, key=lambda item: item["delay"])["conversion"]
+    slowest = min(high, key=lambda item: item["delay"])
+    conversion = slowest["conversion"]
     return {
         "fine_step_ps": fine_step * 1e12,
         "conversion_ns": conversion * 1e9,
@@ -340,15 +572,18 @@ def figures(results, ts, tres, lock):
         "raw_offset_ps": raw * 1e12,
         "error_spread_ps": spread * 1e12,
         "sweep_slope": slope,
-    }
+    }, slowest
 
 
 def main(argv):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", help="corner name from signoff/pll.limits.toml (tt, slow, fast)")
     parser.add_argument("--workdir", help="run folder (default build/runs/CORNER)")
-    parser.add_argument("--window", action="store_true", help="also run a calibration count window")
+    parser.add_argument("--jobs", type=int, default=int(os.environ.get("TDC_BENCH_JOBS", MAX_JOBS)),
+                        help=f"parallel window runs, 1 to {MAX_JOBS} (default TDC_BENCH_JOBS or {MAX_JOBS})")
     args = parser.parse_args(argv)
+    if not 1 <= args.jobs <= MAX_JOBS:
+        parser.error(f"--jobs must be 1 to {MAX_JOBS}")
     if args.corner is None and not os.environ.get("SIGNOFF_HEADER"):
         parser.error("--corner is required outside signoff")
     try:
@@ -365,9 +600,17 @@ def main(argv):
 
     begin = spice.cpu_seconds()
     try:
-        words = calibrate(corner, ring_words(corner))
-        lock, delays = sweep_delays(262.0e-12, 7.64e-12)
-        results, ts, tf, step = conversions(corner, words, delays)
+        cal = calibrate(corner, args.jobs)
+        words = cal["words"]
+        print(f"calibration: words {words[0]:#06x} {words[1]:#06x} ({bin(words[0]).count('1')} and "
+              f"{bin(words[1]).count('1')} enabled), window Ts {cal['ts_window'] * 1e12:.2f} ps, "
+              f"Tf {cal['tf_window'] * 1e12:.2f} ps, step {(cal['ts_window'] - cal['tf_window']) * 1e12:.2f} ps; "
+              f"logic stored Ts {cal['ts_stored'] * 1e12:.2f} ps, tres {cal['tres_stored'] * 1e12:.2f} ps; "
+              f"{cal['windows']} windows, {cal['window_runs']} window runs")
+        lags = pin_lags(corner, words)
+        print(f"source to pin: Start {lags[0] * 1e12:.1f} ps, Stop {lags[1] * 1e12:.1f} ps")
+        lock, delays = sweep_delays(cal["ts_window"], cal["ts_window"] - cal["tf_window"])
+        results, ts, tf, step = conversions(corner, words, delays, lags)
         tres = ts - tf
         if not 0 < tres < ts / 8:
             raise BenchError(f"ring periods Ts {ts * 1e12:.1f} ps and Tf {tf * 1e12:.1f} ps give no usable step")
@@ -381,12 +624,16 @@ def main(argv):
                   f"{item['slow_level']:5d} {item['sat']:3d} {decoded * 1e12:10.1f} "
                   f"{(decoded - item['delay']) * 1e12:8.1f} {item['conversion'] * 1e9:13.3f}")
         print(f"largest step on a slow edge {step * 1e12:.2f} ps")
-        found = figures(results, ts, tres, lock)
-        if args.window:
-            _, _, counts, slow_edges, fast_edges = ring_periods(corner, words)
-            print(f"window counts {counts[0]} slow, {counts[1]} fast ({slow_edges} and {fast_edges} edges seen)")
-            if abs(counts[0] - (slow_edges - 0)) > 1 or abs(counts[1] - fast_edges) > 1:
-                raise BenchError("calibration window counts do not match the ring edges")
+        found, slowest = figures(results, ts, tres, lock)
+        split = slowest["split"]
+        labels = (("start_path", "Start pin to slow ring start"), ("stop_path", "Stop pin to fast ring start"),
+                  ("twelve_edges", "fast ring start to the twelfth fine clock edge"),
+                  ("cap", "twelfth edge to sat"), ("done", "sat to done"))
+        print(f"conversion of {slowest['conversion'] * 1e9:.3f} ns at Stop {slowest['delay'] * 1e12:.1f} ps: " +
+              ", ".join(f"{text} {split[key] * 1e12:.0f} ps" if key in split else f"{text} not seen"
+                        for key, text in labels))
+        print(f"offset at the lock point {found['raw_offset_ps']:.2f} ps, trim {offset_trim() * 1e12:.2f} ps, "
+              f"residual {found['offset_ps']:.2f} ps")
     except (spice.SpiceError, edges.EdgeError, BenchError) as exc:
         print(f"tdc_bench: {exc}", file=sys.stderr)
         return 1
