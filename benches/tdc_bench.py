@@ -31,10 +31,9 @@ RAMP = 0.2e-9
 
 START_OHMS = 50
 CAL_WINDOW = 64e-9
-FIRST_SEGMENT = 2.8e-9
-WINDOW_TAIL = 2.0e-9
-SEGMENT = 2.0e-9
-SEGMENT_SETTLE = 0.4e-9
+SEGMENT = 3.4e-9
+SEGMENT_GAP = 2.0e-9
+SKIPPED_EDGES = 3
 BATCH = 6
 MAX_JOBS = 3
 MAX_ROUNDS = 24
@@ -139,39 +138,37 @@ def read(corner, name, columns):
     return {key: np.array(value) for key, value in data.items()}
 
 
-def enable_steps(prefix, words, begins, vdd):
-    """Enable sources that step through the given words, each from its begin time on."""
+def enable_steps(prefix, words, changes, vdd):
+    """Enable sources that hold the first word and switch to the next one at each change time."""
     lines = []
     for bit in range(14, -1, -1):
         levels = [(word >> bit) & 1 for word in words]
         points = [(0.0, levels[0] * vdd)]
-        for begin, before, after in zip(begins[1:], levels, levels[1:]):
-            points += [(begin - EDGE, before * vdd), (begin, after * vdd)]
+        for change, before, after in zip(changes, levels, levels[1:]):
+            points += [(change - EDGE, before * vdd), (change, after * vdd)]
         lines.append(f"V{prefix}{bit} {prefix}{bit} 0 PWL({pwl(points)})")
     return "\n".join(lines)
 
 
 def window_batch(corner, pairs, name):
-    """Both rings run free in calibration mode while the enable words step through the pairs.
+    """Calibration windows for the pairs, one after another in one transient, as the logic runs
+    them: mode pulses once a pair, and the words change between pulses while the rings rest.
 
-    Returns, for each pair, each ring's period and the latency its first rising edge would have
-    after mode rises. With one pair the counters must agree with the ring edges. With more, the
-    counts are not checked, because an enable that switches while the ring runs can leave a runt
-    edge (the logic changes the words between windows) and a running ripple counter never reads
-    settled. Every calibration starts with single windows, so the counting chain is checked at
-    every corner and sample."""
+    Returns, for each pair, each ring's period, from the edges after the first few of its window,
+    and the latency of its first rising edge after mode rises. The counters must hold every
+    window's edges when done toggles."""
     folder = Path(corner.workdir) / "windows" / name
-    begins = [FIRST_START] + [FIRST_START + FIRST_SEGMENT + SEGMENT * index for index in range(len(pairs) - 1)]
-    ends = begins[1:] + [begins[-1] + (SEGMENT if len(pairs) > 1 else FIRST_SEGMENT)]
-    close = ends[-1]
+    begins = [FIRST_START + (SEGMENT + SEGMENT_GAP) * index for index in range(len(pairs))]
+    ends = [begin + SEGMENT for begin in begins]
+    changes = [begin - SEGMENT_GAP / 2 for begin in begins[1:]]
     rearm = step_source("rearm", "rearm", [0.3e-9], 0.4e-9, corner.vdd)
-    mode = step_source("mode", "mode", [FIRST_START], close - FIRST_START, corner.vdd)
+    mode = step_source("mode", "mode", begins, SEGMENT, corner.vdd)
     idle = "Vstart start 0 0\nVstop stop 0 0"
-    enables = "\n".join([enable_steps("en_slow", [pair[0] for pair in pairs], begins, corner.vdd),
-                         enable_steps("en_fast", [pair[1] for pair in pairs], begins, corner.vdd)])
+    enables = "\n".join([enable_steps("en_slow", [pair[0] for pair in pairs], changes, corner.vdd),
+                         enable_steps("en_fast", [pair[1] for pair in pairs], changes, corner.vdd)])
     saves = ["coarse", "fine", "v(done)", "v(mode)", "v(xtdc.slow)", "v(xtdc.fast)"]
     text = deck(corner, None, "tdc calibration windows", "\n".join([rearm, mode, idle, enables]),
-                close + WINDOW_TAIL, ("window.dat", saves))
+                ends[-1] + SEGMENT_GAP, ("window.dat", saves))
     spice.run(text, folder, "window")
     data = spice.read_wrdata(folder / "window.dat", ["coarse", "fine", "done", "mode", "slow", "fast"])
     data = {key: np.array(value) for key, value in data.items()}
@@ -179,38 +176,30 @@ def window_batch(corner, pairs, name):
     half = corner.vdd / 2
     opened = edges.crossings(time, data["mode"], half)
     closed = edges.crossings(time, data["mode"], half, rising=False)
-    if len(opened) != 1 or len(closed) != 1:
-        raise BenchError(f"windows {name}: mode did not pulse once")
-    results = [{} for _ in pairs]
-    seen = {}
-    for ring in ("slow", "fast"):
-        rises = [moment for moment in edges.crossings(time, data[ring], half) if opened[0] < moment < closed[0]]
-        seen[ring] = len(rises)
-        if not rises:
-            raise BenchError(f"windows {name}: the {ring} ring did not start")
-        for index, (begin, end) in enumerate(zip(begins, ends)):
-            first = rises[0] if index == 0 else begin + SEGMENT_SETTLE
-            inside = [moment for moment in rises if first < moment < end]
-            if len(inside) < 4:
-                raise BenchError(f"windows {name}: the {ring} ring gave {len(inside)} edges for "
-                                 f"{pairs[index][0]:#06x} {pairs[index][1]:#06x}")
-            results[index][ring] = {"period": (inside[-1] - inside[0]) / (len(inside) - 1)}
-        # The first edge comes a fixed path plus one period after mode, so the latency of a later
-        # set follows from its period.
-        latency = rises[0] - opened[0]
-        for result in results:
-            result[ring]["latency"] = latency - results[0][ring]["period"] + result[ring]["period"]
-    if len(pairs) > 1:
-        return results
-    toggles = edges.crossings(time, data["done"], half) + edges.crossings(time, data["done"], half, rising=False)
-    after = [moment for moment in toggles if moment > closed[0]]
-    if not after:
-        raise BenchError(f"windows {name}: done did not toggle after the window")
-    index = np.searchsorted(time, min(after) + 100e-12)
-    for ring, key in (("slow", "coarse"), ("fast", "fine")):
-        kept = data[key][index]
-        if abs(kept - seen[ring]) > 1.2 or abs(kept - round(kept)) > 0.2:
-            raise BenchError(f"windows {name}: the {key} counter kept {kept:.2f} for {seen[ring]} {ring} edges")
+    if len(opened) != len(pairs) or len(closed) != len(pairs):
+        raise BenchError(f"windows {name}: mode pulsed {len(opened)} times for {len(pairs)} pairs")
+    toggles = sorted(edges.crossings(time, data["done"], half) +
+                     edges.crossings(time, data["done"], half, rising=False))
+    results = []
+    for index, pair in enumerate(pairs):
+        label = f"windows {name}, {pair[0]:#06x} {pair[1]:#06x}"
+        found = {}
+        done = [moment for moment in toggles if closed[index] < moment < closed[index] + SEGMENT_GAP]
+        if len(done) != 1:
+            raise BenchError(f"{label}: done toggled {len(done)} times after the window")
+        sample = np.searchsorted(time, done[0] + 100e-12)
+        for ring, key in (("slow", "coarse"), ("fast", "fine")):
+            rises = [moment for moment in edges.crossings(time, data[ring], half)
+                     if opened[index] < moment < closed[index]]
+            steady = rises[SKIPPED_EDGES:]
+            if len(steady) < 4:
+                raise BenchError(f"{label}: the {ring} ring gave {len(rises)} edges in the window")
+            kept = data[key][sample]
+            if abs(kept - len(rises)) > 1.2 or abs(kept - round(kept)) > 0.2:
+                raise BenchError(f"{label}: the {key} counter kept {kept:.2f} for {len(rises)} {ring} edges")
+            found[ring] = {"period": (steady[-1] - steady[0]) / (len(steady) - 1),
+                           "latency": rises[0] - opened[index]}
+        results.append(found)
     return results
 
 
@@ -556,11 +545,13 @@ def figures(results, ts, tres, lock):
 
     high = [item for item in results if item["delay"] > lock + 6 * tres]
     low = [item for item in results if item["delay"] < lock - 6 * tres]
+    # Saturated as the decode reads it, sat or a count of 12 or more, since the cap can let the
+    # count run a little past 12.
     for group, sign in ((high, 1), (low, 0)):
         for item in group:
-            if not item["sat"] or item["edge"] != sign:
-                raise BenchError(f"Stop delay {item['delay'] * 1e12:.1f} ps gave sat {item['sat']} "
-                                 f"edge {item['edge']}, expected sat 1 edge {sign}")
+            if not (item["sat"] or item["fine"] >= FINE_CAP) or item["edge"] != sign:
+                raise BenchError(f"Stop delay {item['delay'] * 1e12:.1f} ps gave sat {item['sat']} fine "
+                                 f"{item['fine']} edge {item['edge']}, expected a saturated count with edge {sign}")
     if not high:
         raise BenchError("no saturated conversion just past the lock point")
     slowest = min(high, key=lambda item: item["delay"])

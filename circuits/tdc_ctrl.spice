@@ -109,11 +109,36 @@ XMNC_7 c_z c_b vss vss sg13_lv_nmos w=0.4u l=0.13u
 XMPC_Q sat c_s vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ drives the port
 XMNC_Q sat c_s vss vss sg13_lv_nmos w=0.3u l=0.13u
 
+* calibration window end
+* The clock gates close when a window ends, and the rings run on for a few hundred ps behind a
+* delayed copy of mode, so no ring stops inside a counted pulse. A ring cut short in its high
+* phase left a fine counter bit between the rails after a window at the slow corner.
+XMPMD1 md1 mode vdd vdd sg13_lv_pmos w=0.3u l=0.5u $ long channel for delay
+XMNMD1 md1 mode vss vss sg13_lv_nmos w=0.15u l=0.5u
+XMPMD2 md2 md1 vdd vdd sg13_lv_pmos w=0.3u l=0.5u
+XMNMD2 md2 md1 vss vss sg13_lv_nmos w=0.15u l=0.5u
+XMPMD3 md3 md2 vdd vdd sg13_lv_pmos w=0.3u l=0.5u
+XMNMD3 md3 md2 vss vss sg13_lv_nmos w=0.15u l=0.5u
+XMPMD4 md4 md3 vdd vdd sg13_lv_pmos w=0.3u l=0.5u
+XMNMD4 md4 md3 vss vss sg13_lv_nmos w=0.15u l=0.5u
+XMPMD5 md5 md4 vdd vdd sg13_lv_pmos w=0.3u l=0.5u
+XMNMD5 md5 md4 vss vss sg13_lv_nmos w=0.15u l=0.5u
+XMPMD6 md6 md5 vdd vdd sg13_lv_pmos w=0.3u l=0.5u
+XMNMD6 md6 md5 vss vss sg13_lv_nmos w=0.15u l=0.5u
+XMPMD_A m_d_p mode vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ mode or its delayed copy, falls late
+XMPMD_B mode_d_b md6 m_d_p vdd sg13_lv_pmos w=0.6u l=0.13u
+XMNMD_A mode_d_b mode vss vss sg13_lv_nmos w=0.3u l=0.13u
+XMNMD_B mode_d_b md6 vss vss sg13_lv_nmos w=0.3u l=0.13u
+XMPMD_O mode_d mode_d_b vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+XMNMD_O mode_d mode_d_b vss vss sg13_lv_nmos w=0.3u l=0.13u
+
 * conversion end and ring run
-XMPE_1A e_1_p detect vdd vdd sg13_lv_pmos w=0.8u l=0.13u $ high while converting, closes the fine gate
-XMPE_1B go sat e_1_p vdd sg13_lv_pmos w=0.8u l=0.13u
+XMPE_1A e_1_p detect vdd vdd sg13_lv_pmos w=1.2u l=0.13u $ high while converting, closes the fine gate
+XMPE_1B e_1_q sat e_1_p vdd sg13_lv_pmos w=1.2u l=0.13u
+XMPE_1C go cal_end e_1_q vdd sg13_lv_pmos w=1.2u l=0.13u $ and at the end of a window
 XMNE_1A go detect vss vss sg13_lv_nmos w=0.3u l=0.13u
 XMNE_1B go sat vss vss sg13_lv_nmos w=0.3u l=0.13u
+XMNE_1C go cal_end vss vss sg13_lv_nmos w=0.3u l=0.13u
 XMPE_2 stopped go vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 XMNE_2 stopped go vss vss sg13_lv_nmos w=0.15u l=0.13u
 XMPE_3A slow_go run_p vdd vdd sg13_lv_pmos w=0.3u l=0.13u
@@ -122,20 +147,20 @@ XMNE_3A slow_go run_p e_3_n vss sg13_lv_nmos w=0.3u l=0.13u
 XMNE_3B e_3_n stopped vss vss sg13_lv_nmos w=0.3u l=0.13u
 XMPR_SA r_s_p run_s vdd vdd sg13_lv_pmos w=0.8u l=0.13u $ fast start path
 XMPR_SB r_s_p slow_go vdd vdd sg13_lv_pmos w=0.8u l=0.13u
-XMPR_SC run_s_b mode r_s_p vdd sg13_lv_pmos w=0.8u l=0.13u
+XMPR_SC run_s_b mode_d r_s_p vdd sg13_lv_pmos w=0.8u l=0.13u
 XMNR_SA run_s_b run_s r_s_n vss sg13_lv_nmos w=0.6u l=0.13u
 XMNR_SB r_s_n slow_go vss vss sg13_lv_nmos w=0.6u l=0.13u
-XMNR_SC run_s_b mode vss vss sg13_lv_nmos w=0.15u l=0.13u
-XMPR_SO run_slow run_s_b vdd vdd sg13_lv_pmos w=1.2u l=0.13u $ ring start gate and footer
-XMNR_SO run_slow run_s_b vss vss sg13_lv_nmos w=0.6u l=0.13u
+XMNR_SC run_s_b mode_d vss vss sg13_lv_nmos w=0.15u l=0.13u
+XMPR_SO run_slow run_s_b vdd vdd sg13_lv_pmos w=4.8u l=0.13u $ ring start gate, footer and delay, ~18 um of gate
+XMNR_SO run_slow run_s_b vss vss sg13_lv_nmos w=2.4u l=0.13u
 XMPR_FA r_f_p run_p vdd vdd sg13_lv_pmos w=0.8u l=0.13u
 XMPR_FB r_f_p go vdd vdd sg13_lv_pmos w=0.8u l=0.13u
-XMPR_FC run_f_b mode r_f_p vdd sg13_lv_pmos w=0.8u l=0.13u
+XMPR_FC run_f_b mode_d r_f_p vdd sg13_lv_pmos w=0.8u l=0.13u
 XMNR_FA run_f_b run_p r_f_n vss sg13_lv_nmos w=0.6u l=0.13u
 XMNR_FB r_f_n go vss vss sg13_lv_nmos w=0.6u l=0.13u
-XMNR_FC run_f_b mode vss vss sg13_lv_nmos w=0.15u l=0.13u
-XMPR_FO run_fast run_f_b vdd vdd sg13_lv_pmos w=1.2u l=0.13u $ same as slow, matched
-XMNR_FO run_fast run_f_b vss vss sg13_lv_nmos w=0.6u l=0.13u
+XMNR_FC run_f_b mode_d vss vss sg13_lv_nmos w=0.15u l=0.13u
+XMPR_FO run_fast run_f_b vdd vdd sg13_lv_pmos w=4.8u l=0.13u $ same as slow, matched
+XMNR_FO run_fast run_f_b vss vss sg13_lv_nmos w=2.4u l=0.13u
 XMPE_4A e_4_p run_p vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 XMPE_4B e_4_p stopped vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 XMPE_4C end_b cal_end e_4_p vdd sg13_lv_pmos w=0.6u l=0.13u
@@ -159,13 +184,17 @@ XMPDC2 dc2 dc1 vdd vdd sg13_lv_pmos w=0.3u l=0.3u $ long channel for delay
 XMNDC2 dc2 dc1 vss vss sg13_lv_nmos w=0.15u l=0.3u
 XMPDC3 dc3 dc2 vdd vdd sg13_lv_pmos w=0.3u l=0.3u
 XMNDC3 dc3 dc2 vss vss sg13_lv_nmos w=0.15u l=0.3u
+XMPDC4 dc4 dc3 vdd vdd sg13_lv_pmos w=0.3u l=0.3u $ two more since the rings start faster
+XMNDC4 dc4 dc3 vss vss sg13_lv_nmos w=0.15u l=0.3u
+XMPDC5 dc5 dc4 vdd vdd sg13_lv_pmos w=0.3u l=0.3u
+XMNDC5 dc5 dc4 vss vss sg13_lv_nmos w=0.15u l=0.3u
 
 * coarse count enable and edge detector arm
 XMPG_CA g_c_p run_s vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-XMPG_CB g_c_p dc3 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+XMPG_CB g_c_p dc5 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 XMPG_CC count_c_b mode g_c_p vdd sg13_lv_pmos w=0.6u l=0.13u
 XMNG_CA count_c_b run_s g_c_n vss sg13_lv_nmos w=0.3u l=0.13u
-XMNG_CB g_c_n dc3 vss vss sg13_lv_nmos w=0.3u l=0.13u
+XMNG_CB g_c_n dc5 vss vss sg13_lv_nmos w=0.3u l=0.13u
 XMNG_CC count_c_b mode vss vss sg13_lv_nmos w=0.15u l=0.13u
 XMPG_CO count_c count_c_b vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 XMNG_CO count_c count_c_b vss vss sg13_lv_nmos w=0.15u l=0.13u

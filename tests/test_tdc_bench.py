@@ -113,7 +113,7 @@ def test_unsettled_outputs():
 # enable words stepping through a batch
 
 def test_enable_steps_follow_the_words():
-    text = tdc_bench.enable_steps("en", [0b101, 0b011], [1e-9, 3e-9], 1.2)
+    text = tdc_bench.enable_steps("en", [0b101, 0b011], [3e-9], 1.2)
     lines = {line.split()[0]: line for line in text.splitlines()}
     assert len(lines) == 15
     assert lines["Ven2"].endswith("PWL(0.000000e+00 1.2 2.970000e-09 1.2 3.000000e-09 0.0)")
