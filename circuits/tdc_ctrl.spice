@@ -238,8 +238,8 @@ XMPGF_3A gf_nd fast_r vdd vdd sg13_lv_pmos w=1.6u l=0.13u
 XMPGF_3B gf_nd gf_xn vdd vdd sg13_lv_pmos w=1.6u l=0.13u
 XMNGF_3A gf_nd fast_r gf_3_n vss sg13_lv_nmos w=1.6u l=0.13u
 XMNGF_3B gf_3_n gf_xn vss vss sg13_lv_nmos w=1.6u l=0.13u
-XMPGF_4 fine_clk gf_nd vdd vdd sg13_lv_pmos w=2.4u l=0.13u $ counter and three flops
-XMNGF_4 fine_clk gf_nd vss vss sg13_lv_nmos w=1.6u l=0.13u
+XMPGF_4 fine_clk gf_nd vdd vdd sg13_lv_pmos w=4.0u l=0.13u $ counter and three flops, full swing at 270 ps
+XMNGF_4 fine_clk gf_nd vss vss sg13_lv_nmos w=2.6u l=0.13u
 
 * slow level as the coarse count saw it
 * A set-only latch, cleared with the counters, records a coarse clock pulse while the count is
