@@ -444,6 +444,7 @@ def conversions(corner, words, delays, lags):
             split["stop_path"] = inside["run_fast"][0] - stop_pin[0]
         if len(inside["fine_clk"]) >= FINE_CAP and inside["run_fast"]:
             split["twelve_edges"] = inside["fine_clk"][FINE_CAP - 1] - inside["run_fast"][0]
+            split["after_twelfth"] = after[0] - inside["fine_clk"][FINE_CAP - 1]
             if inside["sat"]:
                 split["cap"] = inside["sat"][0] - inside["fine_clk"][FINE_CAP - 1]
                 split["done"] = after[0] - inside["sat"][0]
@@ -619,6 +620,7 @@ def main(argv):
         split = slowest["split"]
         labels = (("start_path", "Start pin to slow ring start"), ("stop_path", "Stop pin to fast ring start"),
                   ("twelve_edges", "fast ring start to the twelfth fine clock edge"),
+                  ("after_twelfth", "twelfth edge to done"),
                   ("cap", "twelfth edge to sat"), ("done", "sat to done"))
         print(f"conversion of {slowest['conversion'] * 1e9:.3f} ns at Stop {slowest['delay'] * 1e12:.1f} ps: " +
               ", ".join(f"{text} {split[key] * 1e12:.0f} ps" if key in split else f"{text} not seen"
