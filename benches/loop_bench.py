@@ -5,6 +5,7 @@ run on transistors take its place."""
 
 import argparse
 import concurrent.futures
+import copy
 import json
 import shutil
 import subprocess
@@ -20,6 +21,7 @@ from cosim import bridges  # noqa: E402
 from nvpll import edges, lockcheck, power, spice, vcd  # noqa: E402
 import dco_bench  # noqa: E402
 import divider_check  # noqa: E402
+import tdc_bench  # noqa: E402
 import tdc_rings  # noqa: E402
 
 LEAVES = ("coil", "dco_core", "dco_band_bank", "dco_fine_bank", "div2_cml", "cml2cmos",
@@ -229,9 +231,22 @@ def preset_runs(corner, workdir, band, codes, rings, tdc_image=None):
         return list(pool.map(one, codes))
 
 
-def measure_ring_sets(corner, workdir):
-    result = tdc_rings.characterise(corner, Path(workdir) / "rings", jobs=1)
-    return result
+def measure_ring_sets(corner, workdir, jobs=2):
+    """Ring words and the stored Ts and tres that the logic's own calibration leaves, from
+    calibration windows of the transistor TDC at this corner."""
+    windows = copy.copy(corner)
+    windows.workdir = Path(workdir) / "calibration"
+    windows.workdir.mkdir(parents=True, exist_ok=True)
+    answer = tdc_bench.calibrate(windows, jobs)
+    return {
+        "en_slow_word": answer["words"][0],
+        "en_fast_word": answer["words"][1],
+        "ts_ps": answer["ts_stored"] * 1e12,
+        "tres_ps": answer["tres_stored"] * 1e12,
+        "ts_window_ps": answer["ts_window"] * 1e12,
+        "tf_window_ps": answer["tf_window"] * 1e12,
+        "window_runs": answer["window_runs"],
+    }
 
 
 def choose_band(corner, workdir):
@@ -287,8 +302,9 @@ def main(argv=None):
             figures = run(corner, behavioural_tdc=args.tdc == "behavioural")
         else:
             figures = run_two(corner, behavioural_tdc=args.tdc == "behavioural", jobs=args.jobs)
-    except (BenchError, spice.SpiceError, tdc_rings.BenchError, bridges.BridgeError,
-            edges.EdgeError, lockcheck.LockError, power.PowerError, vcd.VcdError) as exc:
+    except (BenchError, spice.SpiceError, tdc_rings.BenchError, tdc_bench.BenchError,
+            bridges.BridgeError, edges.EdgeError, lockcheck.LockError, power.PowerError,
+            vcd.VcdError) as exc:
         print(f"loop_bench: {exc}", file=sys.stderr)
         print(f"cpu_s = {spice.cpu_seconds():.1f}")
         return 1
@@ -758,7 +774,7 @@ def run_two(corner, behavioural_tdc=False, jobs=2):
     began = time.time()
     workdir = Path(corner.workdir)
     log = {"form": "two-run", "tdc": "behavioural" if behavioural_tdc else "transistors"}
-    rings = tdc_rings.characterise(corner, workdir / "rings", jobs=jobs)
+    rings = measure_ring_sets(corner, workdir, jobs)
     log["rings"] = rings
     fit = fit_blocks(corner, workdir, jobs)
     log["fit"] = fit
