@@ -3,7 +3,7 @@ PYTHON ?= python3
 CORNER ?= tt
 export TMPDIR ?= /tmp
 
-.PHONY: setup test test-python test-rtl loop loop-hybrid loop-beh dco tdc rings divider divider-sensitivity signoff check plots clean
+.PHONY: setup test test-python test-rtl loop loop-hybrid loop-beh dco tdc rings divider divider-sensitivity model logic signoff check plots clean
 
 setup:
 	bash .ci/install
@@ -42,6 +42,13 @@ divider:
 
 # divide-by-2 sensitivity from 3 to 5 GHz against the DCO swing, at the three corners
 SENSITIVITY_RUNS = build/runs/divider_sensitivity
+# the real-number model fitted at one corner, and the logic's self-checking bench around it
+model:
+	$(PYTHON) benches/model_bench.py --corner $(CORNER) --workdir build/runs/model/$(CORNER)
+
+logic:
+	$(PYTHON) benches/logic_bench.py --workdir build/runs/logic
+
 divider-sensitivity:
 	@for corner in tt slow fast; do \
 	  $(PYTHON) benches/dco_bench.py --corner $$corner --jobs 2 --workdir $(SENSITIVITY_RUNS)/dco_$$corner || exit 1; \

@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before any design work by reviewers who had no part in it. They worked
 concrete cases through the plan by reading and arithmetic, and each finding below came with its
 failing case. A second reading of the plan and the specification added the cases R2-1 to R2-5,
-also found by reading alone. The table gives each case, how serious it is, what we changed, and
+also found by reading alone. The cases F-1 to F-8 came from runs of the first cut rather than
+from reading, and are kept in the same table. The table gives each case, how serious it is, what we changed, and
 the test or run that covers it today. "Not covered yet" means exactly that: the part that would
 show the case is not built, and the case stands in ``signoff/pending``.
 
@@ -31,8 +32,10 @@ show the case is not built, and the case stands in ``signoff/pending``.
        read as a saturated count, so one side is pushed the wrong way.
      - critical
      - A saturated result keeps the detector's first sample, which gives its sign.
-     - RTL test ``tb_decode`` (saturated results on both sides). Model acquisition from
-       +-50, +-100 and +-150 ps: not covered yet.
+     - RTL test ``tb_decode`` (saturated results on both sides). Logic-bench cases
+       ``saturated_late`` and ``saturated_early`` (reference steps of -60 and +60 ps after lock,
+       back within 20 ps for 16 cycles after 22 and 20 cycles). The model bench's log shows
+       acquisition from +-50, +-100 and +-150 ps at every corner.
    * - DR-3
      - At ff the lock point lies 45 ps from the next slow falling edge, so a coarse count decided
        on a near-coincident edge can be one off, which costs a whole slow period.
@@ -50,14 +53,16 @@ show the case is not built, and the case stands in ``signoff/pending``.
      - critical
      - Two-cycle latency, Kp 0.13 and Ki 0.0033 code/ps, gains normalised to the calibrated tres
        and the measured fine gain.
-     - RTL test ``tb_loop`` (latency exactly two cycles, gains scale with tres). Model
-       bandwidth at every corner with the fine gain forced to +-20 %: not covered yet.
+     - RTL test ``tb_loop`` (latency exactly two cycles, gains scale with tres). Bench
+       ``model``: bandwidth from the model's response to a 20 ps phase modulation of the
+       reference, worst of 8 start phases, and again with the fine gain forced 20 % high and low.
    * - DR-5
      - A fourfold acquisition gear has a closed-loop pole outside the unit circle with the loop's
        latency, so acquisition never settles.
      - critical
      - One acquisition gear at twice the tracking gains.
-     - Not covered yet (model pole check and model acquisition run).
+     - Bench ``model`` log: the largest closed-loop pole of both gears with the DCO gain at 0.8,
+       1 and 1.2 times its fit, at every corner.
    * - DR-6
      - Pull-in from an arbitrary phase is limited by the fine bank's slew and takes microseconds,
        and a frozen proportional term drifts during a reference loss.
@@ -66,16 +71,20 @@ show the case is not built, and the case stands in ``signoff/pending``.
        integrator is preset and moves by the error's sign alone outside the fine window, the
        error is wrapped to +-4 ns, and HOLD keeps only the rounded integrator.
      - RTL test ``tb_loop`` (warm-start closed loops from 3 ns and 6.1 ns, relock after a lost
-       reference). Model lock over start phases and relock over return phases: not covered yet.
+       reference, and a start at +300 ps that takes 15 swallows on consecutive cycles and reaches
+       ACQ after 19 cycles, with the window now +-270 ps). Logic-bench relock cases with the
+       reference back after 2 us at 0, +-0.5, +-2 and +-3.9 ns (320 to 480 ns). Bench ``model``:
+       lock over 8 start phases and relock over 8 return phases at every corner.
    * - DR-7
      - Nine-bit counters wrap over a 16-cycle window, and a 64 ns count resolves a step only to
        +-0.9 to +-3.3 ps.
      - major
      - Ten-bit counters with every window below 1024, and the chosen step checked against the
        rings' beat.
-     - RTL test ``tb_cal`` (ring periods of 180, 240, 254 and 330 ps, stored Ts and tres within
-       0.5 ps, and a case whose ranges do not overlap). The beat check on transistors: not covered
-       yet.
+     - RTL test ``tb_cal`` (ring periods of 180, 240, 254 and 330 ps and the old default sets at
+       174.6 and 345.6 ps, stored Ts and tres held to the count resolution, with five cases 0.54 to
+       0.80 ps off printed as misses of 0.5 ps, and a case whose ranges do not overlap). Logic-bench
+       case ``cal_fail``. The beat check on transistors: not covered yet.
    * - DR-8
      - Running fits, model and a long transistor loop in series overran CI's time.
      - major
@@ -86,12 +95,41 @@ show the case is not built, and the case stands in ``signoff/pending``.
        it, so only a reset could recover.
      - minor
      - The register block runs on its serial clock.
-     - Not covered yet (logic bench case).
+     - Logic-bench case ``bias_power_down``: registers written and read with ``div_clk``
+       stopped, and relock 61 cycles after power-up.
    * - DR-10
      - The plan's band margin and DCO core current disagreed with its own tables.
      - minor
      - Text corrected.
      - None needed.
+   * - DR-11
+     - A 255-unit fine bank of 0.35 MHz gives +-44.6 MHz. Locked at -40 C with the band residue on
+       the drift's side, warming to 125 C needs 39 MHz plus up to a band step, so the fine code
+       clamps and lock is lost for good, because TRACK never changes band.
+     - critical
+     - Fine units of about 0.45 MHz over 8 bits (about 115 MHz), and band search ending on the
+       nearer of two neighbouring bands.
+     - Band search keeps the nearer band (``tb_cold``). The fine bank is still 7 bits of about
+       0.35 MHz, and the model case that locks at one temperature end and ramps to the other is
+       not built yet.
+   * - DR-12
+     - At ss the default set runs at 345.6 ps and all 15 buffers give 300 ps, so a count rule
+       aiming at 240 ps enables every buffer and the rings can only match or differ by a whole
+       buffer. No step in 5 to 10 ps.
+     - critical
+     - Stronger ring buffers, and a count search that stops at 14 of 15.
+     - The enable devices are four times wider and all 15 buffers give about 260 to 270 ps at
+       slow, still short of 240 ps. The count search stops at 14 of 15 and the tdc bench at slow
+       calibrates to 6.06 ps in its window (words 0x7ef6 and 0x7efe, Ts 297 ps), but its sweep
+       converts nothing yet (listed).
+   * - DR-13
+     - The row is the coarse count plus the whole 12-count window: 4.8 ns at tt and 6.4 to 6.5 ns
+       at ss with the rings at 300 ps, before extraction.
+     - major
+     - Rings near 240 ps at ss and at most about 1.2 ns from the twelfth fast edge to ``done``,
+       with 0.5 ns kept for extraction.
+     - The tdc bench prints the split. At tt a saturated window takes 4.76 ns, 1.18 ns of it after
+       the twelfth fine clock edge. The slow corner converts nothing yet (listed).
    * - DR-14
      - With the integrator frozen outside +-45 ps, acquisition's proportional term reaches at most
        about 12 codes, so a preset further off never ends ACQ. GAIN readings in a saturated zone
@@ -100,24 +138,36 @@ show the case is not built, and the case stands in ``signoff/pending``.
      - critical
      - Outside the fine window the integrator moves by one Ki step of a six-count (45 ps at tt)
        error with the error's sign, once the error has stayed outside for six results, so that a
-       phase error the proportional term pulls in does not wind the integrator up. GAIN takes each drift between unsaturated readings at codes
-       either side of the band code. The loop bench takes its preset from the closed-loop deck
-       itself after 80 ns of settling.
+       phase error the proportional term pulls in does not wind the integrator up. GAIN takes each drift between the first and last unsaturated
+       readings of a 16-cycle window at codes 32 either side of the stored code, scaled by the
+       cycles between them. The loop bench takes its preset from the closed-loop deck itself after
+       80 ns of settling.
      - RTL test ``tb_loop`` (presets 34 and 60 codes off, both signs, started in the saturated
        zone, lock within 400 cycles). The transistor loop at tt (bench ``loop``) starts within
-       1.3 codes and locks (9.07 ps over the held cycles in CI). GAIN from unsaturated readings
-       and the model cases: not covered yet.
+       1.3 codes and locks (9.07 ps over the held cycles in CI). GAIN from unsaturated readings:
+       ``tb_cold`` (preset 44 against a matching 44) and the logic bench's cold start. Model cases
+       with presets 15 and 60 codes off: not covered yet.
+   * - DR-15
+     - Product tables rebuilt one entry a cycle at the gear shift put the proportional term 31 to
+       37 codes off and trip loss of lock.
+     - major
+     - Tables at tracking gain, acquisition's factor of two as a shift after the look-up, and a
+       rebuild that fills a second copy and replaces the first in one cycle.
+     - RTL test ``tb_loop`` and logic-bench case ``gear_rebuild``: a trim written in TRACK changes
+       the terms in use in one committed step, with the phase checked every cycle (within 5.1 ps
+       of the new lock point on the model).
    * - R2-1
      - A sign-based band search can leave up to one band step, and the coil's loss drift over
        temperature adds about 12 MHz, so a loop locked at one temperature extreme can run out of
        fine range at the other. TRACK never revisits the band.
      - major
-     - Band search keeps the nearer of the last two bands, and the fine bank must cover that
-       residue plus the drift over temperature and supply.
+     - Band search keeps the nearer band of its final neighbouring pair, and the fine bank must
+       cover that residue plus the drift over temperature and supply.
      - The DCO alone at tt, band 36 and fine code 64 (``dco_bench.measure_frequency`` with the
        temperature changed) ran at 3.952 GHz at -40 C, 3.977 GHz at 27 C and 3.991 GHz at 125 C,
        so the drift is 39 MHz and upward, worse than the case assumed and close to the whole fine
-       bank (44.5 MHz). The case holds and stays open: the row that locks at one temperature and
+       bank (44.5 MHz). ``tb_cold`` shows the nearer band kept (band 30, 7 MHz from 4.0 GHz,
+       against band 29, 8 MHz away). The case holds and stays open: the row that locks at one temperature and
        checks the range at the other is not built yet.
    * - R2-2
      - With zero error in the middle of a TDC bin and an integer fine code, the locked phase
@@ -133,19 +183,83 @@ show the case is not built, and the case stands in ``signoff/pending``.
      - major
      - BIAS waits until ``done`` toggles regularly, a reference loss in BAND, CAL or GAIN restarts
        BAND, and HOLD returns to ALIGN only after GAIN has completed.
-     - Not covered yet (logic bench cases).
+     - Logic-bench cases ``late_reference``, ``loss_in_band``, ``loss_into_gain`` and
+       ``loss_in_gain``: BIAS waits 400 cycles for a late reference, each loss starts a second band
+       search with no HOLD before GAIN, and every case locks.
    * - R2-4
      - After a long loss the DCO can return 25 codes off, the settled phase sits outside the fine
        window, and a frozen integrator never pulls it in.
      - major
      - Outside the fine window the integrator moves by the sign of the error (see DR-14), so
        it always pulls in. This replaced a first fix that froze it for the first 16 ACQ cycles.
-     - RTL test ``tb_loop`` (presets 34 and 60 codes off). Logic-bench case from HOLD with the
-       DCO 25 codes off: not covered yet.
+     - RTL test ``tb_loop`` (presets 34 and 60 codes off). Logic-bench cases
+       ``hold_drift_plus_25`` and ``hold_drift_minus_25`` relock after 172 and 157 cycles.
    * - R2-5
      - At ss, saturated TDC results during the fine-gain measurement read the drift short and
        raise the loop gain by about half.
      - major
-     - Measure each drift over 32 cycles, and report bandwidth and phase margin as the worst over
-       the starting phases of GAIN.
-     - Not covered yet (GAIN and the model bench).
+     - Take each drift between unsaturated readings only (see DR-14), and report bandwidth and
+       phase margin as the worst over the start phases of GAIN.
+     - Bench ``model``: bandwidth and phase margin worst over 8 cold start phases at every corner.
+   * - F-1
+     - The tdc bench kept the tt enable words at every corner, so its fine step at slow, fast and
+       the mismatch samples did not come from a calibration.
+     - critical
+     - The bench runs calibration windows of the transistor TDC at the corner and sample, and the
+       logic's own ``ring_cal`` in Icarus on their counts, and converts with the words it keeps.
+       The loop bench takes its ring words from the same calibration.
+     - Bench ``tdc``: words 0x5ce7 and 0x5cff at tt (7.76 ps), 0x7ef6 and 0x7efe at slow (6.06 ps
+       in its window). At fast a window leaves a fine counter bit between the rails (listed).
+   * - F-2
+     - Calibration took sets of consecutive sorted buffers. On the transistor rings the increments
+       group by stage, so a short set left a stage empty (0x7fe0 at tt) and the ring stopped.
+     - critical
+     - Calibration keeps the base and its 15 single toggles of each ring as measured candidates
+       and searches all pairs, skipping a set with an empty stage.
+     - RTL test ``tb_cal`` (six calibrating cases choose 7.04 to 7.95 ps). Logic-bench case
+       ``cal_fail`` keeps a closest pair with every stage enabled.
+   * - F-3
+     - The tdc bench subtracted a trim computed from its own sweep, so the offset row could not
+       fail.
+     - major
+     - The trim is one value found from the tt bench and stored as the reset value of the offset
+       trim register (4.375 ps), and the bench reads it from the logic and holds it at every
+       corner and sample.
+     - Bench ``tdc`` prints the raw offset and the residual. The cause of the raw offset is not
+       reduced (listed).
+   * - F-4
+     - The tdc bench subtracted a tt driver delay (58 ps) from the Stop time at every corner.
+     - major
+     - Start and Stop are measured where they reach the TDC's pins.
+     - Bench ``tdc`` (``tdc_pins`` deck at every corner).
+   * - F-5
+     - The fine count ran past 12 before the cap closed, and a late catch left a counter bit
+       between the rails after ``done``.
+     - major
+     - The bench exits non-zero when any TDC output lies more than 10 % of the supply from a rail
+       200 ps after ``done``. A synchronous cap at exactly 12 is not built (a Johnson counter from
+       the control's flops missed edges).
+     - Bench ``tdc`` at every corner. The overrun and the mid-rail bit after a calibration window
+       at fast are listed.
+   * - F-6
+     - An off band switch sees about 1.65 V from drain to gate at tt.
+     - major
+     - The dco bench prints the largest voltage between any two terminals of any DCO device. A
+       bias of the off plates from a divided rail at 0.8 vdd brought it under the kit's 1.65 V but
+       settled so slowly that the tt loop missed, so it was taken back.
+     - Bench ``dco`` (``device_v_max``): 1.649, 1.550 and 1.726 V at tt, slow and fast. Open
+       (listed).
+   * - F-7
+     - The CML divide-by-2 self-oscillates, and the feedback chain failed with a 0.4 Vpp tank at
+       slow.
+     - major
+     - The divider's sensitivity curve is plotted at the three corners against the DCO swing.
+     - ``make divider-sensitivity``: 0.336, 0.400 and 0.336 V least input at 4 GHz, and the DCO
+       swing is at least 3.27 times the curve (slow) against the 2 required.
+   * - F-8
+     - The loop path took 13.7 ns at the kit's slow library against a 6.4 ns cycle.
+     - major
+     - Products computed in the background and a look-up in the loop path.
+     - A scratch Yosys and OpenSTA run gives 16.3 ns at the slow library and 6.96 ns at the fast
+       one. The look-ups save only about 2 ns, and the integrator's sign and clamp chain must
+       leave the loop path. Open (listed).

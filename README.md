@@ -24,14 +24,19 @@ whose difference is nearest 7.5 ps.
 
 ## Status
 
-This is the first cut. Every block is a hand-written transistor subcircuit on the kit's sg13_lv devices,
-cap_cmim and rppd, and the logic is real SystemVerilog co-simulated with ngspice through `d_cosim` and
-Verilator. The DCO meets its range and overlap rows at all three corners, and the TDC converts at the
-typical corner. The loop locks at tt on behavioural blocks (`make loop-beh`) and with every analog block
+This is the first cut with its first round of repairs. Every block is a hand-written transistor subcircuit
+on the kit's sg13_lv devices, cap_cmim and rppd, and the logic is real SystemVerilog co-simulated with
+ngspice through `d_cosim` and Verilator. The DCO meets its range and overlap rows at all three corners. The
+TDC calibrates itself on the transistor rings with the logic's own calibration and converts at the typical
+corner, but not yet at slow and fast. A real-number model of the DCO, dividers and TDC around the real
+logic (`model/`) is fitted at each corner by the `model` bench, and the logic has a self-checking bench
+around it (`logic`). The loop locks at tt on behavioural blocks (`make loop-beh`) and with every analog block
 on transistors (bench `loop`, plotted below): it pulls in from +70 ps without overshoot, holds -8 to
 -9 ps, and returns from the 20 ps reference step, so the tt lock row is met (9.07 ps against 20 ps). The
-design notes give the five recorded attempts at that row and what each changed. The model, the noise estimate, the logic bench, the flow, the TDC at slow and
-fast and the TDC layout are still open. Every open item is listed in `signoff/pending`, which CI prints.
+design notes give the five recorded attempts at that row and what each changed. The model meets
+relock, bandwidth and phase margin at tt but not yet lock time (3.21 us against 3 us), and gives no
+figures at slow and fast yet. The noise estimate, the flow, the TDC at slow and fast, the 8-bit fine bank
+and the TDC layout are still open. Every open item is listed in `signoff/pending`, which CI prints.
 
 ![Lock transient at tt](doc/img/lock_tt.png)
 
@@ -48,22 +53,30 @@ layout. No layout is drawn yet, so no figure comes from an extracted layout.
 | highest frequency the banks reach | 4.453 / 4.376 / 4.510 GHz | at least 4.10 GHz | tt / slow / fast | schematic | bench `dco` |
 | smallest overlap of adjacent bands | 27.2 / 22.5 / 33.0 MHz | at least 1 MHz | tt / slow / fast | schematic | bench `dco` |
 | highest frequency of any code | 4.453 / 4.376 / 4.510 GHz | at most 5.0 GHz | tt / slow / fast | schematic | bench `dco` |
-| TDC fine step, Start-Stop sweep | 8.50 ps | 5 to 10 ps | tt | schematic | bench `tdc` (`make tdc`) |
-| TDC conversion, saturated window | 5.24 ns | at most 6 ns | tt | schematic | bench `tdc` |
-| TDC decoded interval less applied, at the lock point | +7.0 ps, -3.8 ps after the 10.75 ps trim | offset row: +-10 ps after the trim | tt | schematic | bench `tdc` |
-| TDC at slow, fast and the mismatch samples | does not convert yet | | slow / fast / tt mismatch | schematic | bench `tdc` |
-| ring periods Ts, Tf and step tres | 262.0, 254.3, 7.64 ps | tres 5 to 10 ps | tt | schematic | `make rings` |
+| largest voltage between two terminals of a DCO device | 1.649 / 1.550 / 1.726 V | kit: 1.65 V | tt / slow / fast | schematic | bench `dco` (`device_v_max`) |
+| divide-by-2 least input at 4 GHz, and DCO swing over that curve | 0.336 / 0.400 / 0.336 V, at least 5.07 / 3.27 / 5.77 times | swing at least 2 times | tt / slow / fast | schematic | `make divider-sensitivity` |
+| TDC calibration, words and step in the chosen window | 0x5ce7 / 0x5cff, Ts 239.3 ps, 7.76 ps | | tt | schematic | bench `tdc` (`make tdc`) |
+| TDC fine step, Start-Stop sweep with the calibrated words | 7.76 ps | 5 to 10 ps | tt | schematic | bench `tdc` |
+| TDC conversion, saturated window | 4.76 ns, 1.18 ns of it after the twelfth fine clock edge | at most 6 ns | tt | schematic | bench `tdc` |
+| TDC decoded interval less applied, at the lock point | +4.13 ps raw, so -0.25 ps after the 4.375 ps trim | offset row: +-10 ps after the trim | tt | schematic | bench `tdc` |
+| TDC at slow, fast and the mismatch samples | calibrates at slow (6.06 ps in its window) but converts nothing; stops in calibration at fast; samples 1 and 2 fail | | slow / fast / tt mismatch | schematic | bench `tdc` |
+| model: lock from band search, worst of 8 start phases | 3.21 us | at most 3 us | tt | model | bench `model` (`make model`) |
+| model: relock after a 2 us loss, worst of 8 return phases | 376 ns | at most 800 ns | tt | model | bench `model` |
+| model: bandwidth and phase margin at the calibrated TDC gain | 2.85 MHz, 61.6 deg | 2.1 to 3.9 MHz, at least 50 deg | tt | model | bench `model` |
+| model: reference spur | -34.1 dBc | stretch: at most -45 dBc | tt | model | bench `model` |
+| model at slow and fast | no figures: the block fits stop on the TDC at slow, and two of eight phases never lock at fast | | slow / fast | model | bench `model` |
+| logic bench: failed checks, cases, unknown outputs after reset | 1, 19, 0 | 0, at least 6, 0 | | model and RTL | bench `logic` (`make logic`) |
 | divided clock period, and with a swallow | 8.000 ns, 8.500 ns | 8.0, 8.5 ns | tt / slow / fast | schematic | `make divider CORNER=...` |
 | output buffer duty cycle, 4 GHz into 100 fF | 50.2 / 51.1 / 50.3 % | 45 to 55 % | tt / slow / fast | schematic | `make divider` |
 | DCO core and its bias branch | 2.3 to 2.4 mW | | tt | schematic | bench `dco` |
 | divide-by-2, 2 GHz buffer, divide-by-16, bias, output buffer | 4.13, 2.62, 0.35, 0.26, 4.55 mW | | tt | schematic | `make divider` |
-| closed loop on behavioural blocks, error over the last 16 cycles | 5.3 ps | at most 20 ps | tt | behavioural DCO, dividers and TDC (not the fitted model) | `make loop-beh` |
+| closed loop on behavioural blocks, error over the last 16 cycles | 13.0 ps | at most 20 ps | tt | behavioural DCO, dividers and TDC (not the fitted model) | `make loop-beh` |
 | closed loop, largest error over the 16 held cycles | 9.07 ps | at most 20 ps | tt | schematic | bench `loop` (`make loop`), 3941 CPU s in CI |
 | closed loop, error at the first reference edge | 69.6 ps | at least 40 ps | tt | schematic | bench `loop` |
 | closed loop, counts and corrections after the step | `tracking_ok` = 1 | 1 | tt | schematic | bench `loop` |
 | supply power of the analog blocks, in the held cycles | 16.2 mW | at most 42 mW | tt | schematic | bench `loop` |
 | closed loop with a behavioural TDC, largest error over the held cycles | 17.3 ps | (at most 20 ps on transistors) | tt | schematic, behavioural TDC | `benches/loop_bench.py --tdc behavioural` with 10 settling cycles |
-| RTL testbenches | 1831 checks, 0 failed, one listed miss | | | RTL | `make test-rtl` |
+| RTL testbenches | 1870 checks, 0 failed, five listed misses in `tb_cal` | | | RTL | `make test-rtl` |
 
 ## Getting started
 
@@ -91,9 +104,10 @@ at one corner runs with `signoff sim signoff/pll.toml BENCH --corner tt`.
 |---|---|
 | `circuits/` | one SPICE subcircuit a block, and the levels above them (`tdc_core`, `tdc`, `dco`, `pll_analog`) |
 | `rtl/` | the logic, synthesisable SystemVerilog |
+| `model/` | the real-number model of DCO, dividers and TDC around the logic |
 | `cosim/` | the Verilator wrapper and bridge generator for `d_cosim` |
 | `benches/` | the DCO, TDC and closed-loop benches, block checks, plots |
 | `nvpll/` | the measurement code the benches share (edges, phase error, power, lock criterion, ngspice runs) |
-| `tests/` | known-answer tests of the measurements, RTL testbenches, test cases |
+| `tests/` | known-answer tests of the measurements, RTL testbenches, the logic bench's testbench, test cases |
 | `signoff/` | the sign-off configuration, the specification's rows and the pending list |
 | `doc/` | design notes, block descriptions, the design review table, plots |

@@ -302,7 +302,7 @@ The TDC level contains `tdc_core`, two `tdc_counter` instances (coarse on `coars
 | done | out | toggles when a result is valid |
 | vdd, vss | supply | |
 
-At tt the TDC converts with a fine step of 8.5 ps and a saturated conversion ends 5.2 ns after Start (`benches/tdc_bench.py --corner tt`, schematic). A rising catch reads fine counts 4 to 12, because `detect` comes about 380 ps after the catching fast edge and further fast edges pass the gate, and the decoded interval sits about 10.7 ps above the applied one across those counts (a 3 ps scratch sweep at tt). The logic's offset trim of 10.75 ps takes that out, and the lock point Ts + 6.5 tres then sits near count 8, the middle of the counts a rising catch gives. The slow and fast corners have not been brought up yet.
+At tt the logic's calibration, run on window counts of the transistor rings, keeps the words 0x5ce7 and 0x5cff (10 and 12 buffers, Ts 239.3 ps, Tf 231.5 ps), and the TDC converts with a fine step of 7.76 ps and a saturated conversion that ends 4.76 ns after Start (`signoff sim signoff/pll.toml tdc --corner tt`, schematic). A rising catch still starts at a fine count of 3 or 4, because `detect` comes later than one fast period after the catching edge, and the decoded interval sits about 4.1 to 4.4 ps above the applied one, which the logic's offset trim of 4.375 ps takes out. At slow the TDC calibrates but converts nothing, because the Start flop sets after an early Stop, and at fast a calibration window leaves a fine counter bit between the rails (both listed).
 
 ## pll_analog
 

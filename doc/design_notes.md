@@ -17,6 +17,33 @@ Where a limit of the specification is involved, the note says which recorded att
 
 **Fine range short on the first try.** Fine units of 0.5 um by 0.13 um gave 20 MHz over the whole bank at 3.5 GHz, about 29 MHz at 4 GHz against the 45 MHz wanted. The MOS capacitor swings through its threshold over the cycle, so only part of its oxide capacitance changes with the code. Units of 0.85 um by 0.13 um give 44.5 MHz at 4 GHz (0.35 MHz a unit).
 
+**Off band switch over the oxide limit at the fast corner.** The DCO bench now prints the largest
+voltage between any two terminals of any DCO device over its measured window (`device_v_max`, with
+the device and code on stderr). With the off plates biased at vdd through the band bits, it read
+1.649 V at tt, 1.550 V at slow and 1.726 V at fast, every time on an off band switch at band 63,
+fine 127 (`benches/dco_bench.py --corner tt|slow|fast --jobs 2`, run folders
+build/runs/dco_stress/CORNER, schematic). The SG13G2 Process Specification (sections 2.1 and 2.2)
+allows VGS up to 1.65 V at 125 C on the thin-oxide devices, and we hold drain-to-gate and
+drain-to-bulk to the same figure, so tt sits on the limit and fast is 76 mV over it. Not fixed yet.
+
+**Divided rail for the off plates made the tank creep.** As a first attempt each bit biased its off
+plates from `voff`, a rail at 0.8 vdd (rppd divider of 48 and 190 kOhm with 600 fF, about 5 uA),
+through a small inverter on the switch gate. The DCO bench then read 1.409 V at tt, 1.322 V at slow
+and 1.470 V at fast, and the bands moved by 2 to 4 MHz with overlaps of 27.5 MHz (tt) and 33.0 MHz
+(fast) (build/runs/dco_voff/CORNER). The tt closed loop on transistors, however, missed its row:
+`lock_error_ps` 37.4, `tracking_ok` 0, `end_error_ps` 42.4, 16.2 mW, 4067 CPU s
+(`benches/loop_bench.py --corner tt`, run folder build/runs/loop_voff/tt). It pulled in from
++69.1 ps but overshot to -37 ps and then drifted by about -3 ps a cycle between -11 and -37 ps, where
+the logic read the saturated -80 ps. The DCO bench starts from the operating point and never sees
+this, but the loop deck starts from rest, and the rail's 38 kOhm source had to charge 600 fF and the
+off plates' junctions through the 21 kOhm bias resistors. A scratch transient of the DCO alone from
+rest (band 38, fine 78, tt) gave a creep from 80 to 120 ns of 0.96 MHz with that rail, 0.33 MHz with
+a ten times stiffer divider (4.7 and 19 kOhm, 50 uA) and 0.074 MHz with the plates on the band bits
+(build/scratch/creep). Since the tt loop could not be rerun in time, the band bank is back to the
+plates on the band bits, which is the netlist of the 9.07 ps run. A bias for the off plates below
+vdd must settle as fast as the band bits do, for example a low-impedance rail from a source
+follower, or the tt lock must be shown again.
+
 ## Dividers, output buffer and bias
 
 **Tail-biased CML latch did not divide at 1.2 V.** The first `div2_cml` had an NMOS tail under the clock, data and load stack, and with a tank-like source (0.6 V common mode, 0.8 Vpp differential, 4 GHz) both outputs sat still near 1.07 V in a scratch testbench of the divide-by-2 alone. The operating point showed the tail at 0.15 to 0.22 V and the clock pair in triode, because the lv NMOS needs about 0.6 V of gate drive at these densities and three stacked devices do not fit. We removed the tail and let the clock pairs mirror the ibias diode through their gate resistors, so the pairs themselves are the tails. The divider then divided from 3.5 to 5 GHz at 0.8 Vpp, drawing 3.4 mA.
@@ -38,6 +65,24 @@ Where a limit of the specification is involved, the note says which recorded att
 **A symmetric divider never starts in simulation.** Started from rest with a perfectly symmetric source, `div2_cml` stayed balanced until numerical noise broke the tie at about 17 ns. The bench injects a 50 uA, 200 ps current kick into one divider output at 3 ns, which stands in for device noise.
 
 **Feedback chain does not run at 0.4 Vpp at the slow corner.** With the tank-like source at 0.4 Vpp differential at the slow corner (`benches/divider_check.py --corner slow --vpp 0.4`), div_clk showed only 3 rising edges after 20 ns and the 2 GHz clock was erratic. The divide-by-2 free-runs near 4 GHz while its bias node charges its 0.3 pF coupling capacitors (about 15 ns at slow), and after that it divides, but the 2 GHz clock still has stray edges. We suspect the 4 GHz feedthrough on the divider output at this small swing, but that is not confirmed. The same bench passes at 0.6 Vpp (slow) and at 0.4 Vpp (tt), and the standalone divide-by-2 divides 0.4 Vpp at slow with an ideal bias. Not fixed yet, so the DCO must deliver at least 0.6 Vpp differential at the slow corner until the divider gets more gain or a smaller coupling capacitor.
+
+**Divide-by-2 sensitivity against the DCO swing.** `benches/divider_sensitivity.py` finds the least
+differential input that the divide-by-2 divides, by five geometric bisection steps between 0.1 and
+1.6 V (9 % apart at the end) at 3, 3.5, 4, 4.5 and 5 GHz, with the real bias block and the first `cml2cmos` behind it. A
+point divides when both the divider output and the 2 GHz CMOS clock run at exactly half the input
+from 20 to 30 ns, every period within 2 %. The divide-by-16 is replaced by kit devices of its total
+clock gate width (11 um NMOS, 10.5 um PMOS) to keep each point near 14 CPU s. The least input at
+4 GHz came out 0.336 V at tt, 0.400 V at slow and 0.336 V at fast (0.26 to 0.52 V over 3 to 5 GHz),
+and the smallest DCO swing in the bands that meet 3.90 to 4.10 GHz, at either end of the fine range,
+was 5.07 (tt), 3.28 (slow) and 5.77 (fast) times that curve, against the factor of 2 required,
+each time at fine code 0 of the lowest band that meets the window (schematic; the steps of
+`make divider-sensitivity` run by hand with `--jobs 1`, run folders
+build/runs/divider_sensitivity/CORNER and dco_CORNER; plot doc/img/divider_sensitivity.png). The
+divider runs do not depend on the band bank, and the DCO tables are those of the band bank in use. No
+change to the divider was needed. The slow-corner failure of the feedback chain at 0.4 Vpp recorded
+above was with a 0.6 V common mode and the whole chain with swallow in `benches/divider_check.py`,
+which this bench does not repeat, so that note stays open. At slow the DCO gives at least 1.37 V,
+well above the 0.6 V that note asks for.
 
 ## TDC rings and edge detector
 
@@ -62,6 +107,16 @@ Where a limit of the specification is involved, the note says which recorded att
 **Master-slave sampler too slow.** With the slave fed through an extra inverter, the slave needed 80 ps to switch with ideal 30 ps edges (scratch run of the sampler alone), longer than the 75 ps between the two clock phases, and in `tdc_core` the catch landed 60 to 90 ps late. With the slave taking the master node directly, a scratch run of `tdc_core` at tt returned edge = 1 at Nf = 3 for the rising case (Stop 289.5 ps after Start) and edge = 0 at Nf = 7 for the falling case (411.6 ps), with 7.5 ps a count between 330 and 360 ps. The sampling instant still depended on the slow edge direction by about 30 ps (about 4 counts), because the master needs about 90 ps from a slow edge to its node while the slave gates load it. The present netlist replaces this sampler with a TSPC flop on the buffered fast edge, which has no recorded result yet, so the detector is not fixed yet.
 
 **Default set leaves the 180 to 330 ps window at both corners.** With the default set (0x3DEF), the ring runs at 174.6 ps at the fast corner and 345.6 ps at the slow corner (`benches/tdc_rings.py --corner fast` and `--corner slow`), a 1.98:1 spread against the 1.83:1 the window allows. The bench's set choice only looks for the step nearest 7.5 ps, so it returns 174.6 ps and 378.7 ps for Ts. The rings can reach the window, because all 15 buffers on gives about 300 ps at the slow corner and one stage-2 buffer off gives about 191 ps at the fast corner. The calibration has to change the enabled count when Ts is outside 180 to 330 ps, and the bench should do the same. Not fixed yet.
+
+**Wider ring buffers hardly sped the ring up.** All 15 buffers gave 298.7 ps at the slow corner, and 240 ps with 13 or 14 enabled needs about 1.35 times the drive. Scaling every tristate device by 1.6 gave only 286.9 ps (scratch runs of `tdc_rings.ring_run` at slow), because the ring is self-loaded and each buffer's own gate and junction capacitance grows with it. The series enable devices were the lever. At four times their width (24 times the input device), with the stage-1 footer four times wider and the stage-2 pair widened to 0.5/0.35 um, all 15 buffers give 259.8 ps and 14 give 268.4 ps at slow. Smaller output-gate devices on n1 gained another 3 %, but they shortened the ring's high phase until the fine counter stopped at a count of 1 in a calibration window, so the output NAND keeps its width and its series NMOS are wider (2.4 um) to give back the high phase. The rings therefore reach 240 ps at slow only with more buffers than the ring has, and the count search stops at 14 of 15 with Ts near 270 ps, inside 180 to 330 ps. At fast, 6 enabled give 230.5 ps and 9 give 176.9 ps.
+
+**Counters lose the ring's edges below about 220 ps at tt.** In calibration windows at tt the fine counter kept 1 for 12 fast edges at Tf about 225 ps and 6 for 14 edges at about 185 ps, and the coarse counter kept 0 for 14 slow edges at 183 ps (window runs of `benches/tdc_bench.py` at tt). The gated counter clock's high phase is the ring's low phase less the skew of the restoring inverters and the gate, and at these periods it no longer reaches the rail. The count search keeps the rings near 240 ps, so the windows it asks for stay above this, but the counters set a floor on Ts that the 180 ps end of the range sits below at tt.
+
+**Calibration now sets the enabled count first.** `rtl/ring_cal.sv` counts the reset-default sets once and then switches one buffer on (slow ring above 240 ps) or off (below) in both rings together, one window at a time, in the order 0, 5, 10, 1, 6, 11, ... (off) and its reverse (on), so the three stages lose and regain buffers in turn. It stops where the slow period crosses 240 ps and keeps the nearer of the last two sets, or at 14 enabled, or at 6 enabled (two a stage). The increment windows then toggle one buffer at a time around that base. `tests/rtl/tb_cal.sv` has two new cases, the default sets at 174.6 and 345.6 ps (the fast and slow defaults of the first cut), and every case now checks that the chosen slow period lies within 180 to 330 ps with at most 14 buffers enabled. With a floor of 3 enabled the 180 ps case went down to 3 and 4 buffers, so the floor is 6 (two a stage).
+
+**Consecutive sorted sets left a stage empty.** On the transistor rings at tt the first bench run with the count search (`build/runs/tdc/tt4`) chose the slow word 0x7fe0, which has no buffer in stage 1, and a ring with an empty stage does not oscillate. The increments group by stage (at tt around base 0x5ce7, removing a buffer gave +5.7, +33 and +12.2 ps in stages 1 to 3), so a window of consecutive sorted buffers shorter than 11 never covers all three stages, and the same testbench cases had chosen such sets before (0x0007, 0x03e4) without the ring model noticing. The additive prediction was also poor far from the base, because a ring's increments are not additive (at tt 0x7fa1 and 0x7fc9 were predicted at 7.5 ps, stored 8.38 ps and measured 7.84 ps, `build/runs/tdc/tt3`). `rtl/ring_cal.sv` now keeps every window's measured periods as 16 candidates per ring (the base and its 15 single toggles) and searches all 256 pairs, one slow candidate a cycle against the 16 fast ones, skipping any set with an empty stage. A pair outside the tolerance moves the two bases one buffer apart (slow ring slower and fast ring faster when the step is too small) and the toggle windows run once more, and a second miss raises `cal_fail`. All six calibrating cases of `tests/rtl/tb_cal.sv` now choose steps of 7.04 to 7.95 ps, and the former listed miss at 330 ps (4.84 ps) is gone. The testbench also checks that the count search ends within a buffer's step of 240 ps or at 6 or 14 buffers, and holds the stored values to the count resolution T^2/2W plus the divider's 1/16 ps truncation, printing UNMET beyond 0.5 ps (five cases, 0.54 to 0.80 ps).
+
+**The tdc bench calibrates with the logic's own selection.** The bench measures both rings in calibration mode in the whole `tdc` deck at the corner and sample it is given, turns each pair's periods and first-edge latency into the counts of a 64 ns window, and runs `rtl/ring_cal.sv` on those counts in Icarus (`benches/cal_replay.sv`). The replay stops whenever a window needs a pair that has not been simulated, the bench simulates it (and, for the base of the increment windows, all 15 toggles with it) and the replay starts again, until calibration ends. The TDC is the first instance in every deck, so a mismatch sample draws the same devices in the calibration windows and in the conversions. The reset-default words come from `rtl/pll_logic.sv` (0x1CE7 and 0x1CEF). The sweep is then placed around Ts + 6.5 tres of the chosen sets, and the fine-step row is judged on those sets. Single windows check the counters against the ring edges. Windows batched in one transient switch the words while the rings run, which the logic never does, so their counts are not checked.
 
 ## TDC counters and control
 
@@ -103,6 +158,29 @@ Where a limit of the specification is involved, the note says which recorded att
 
 **`done` came before a count of 8 had settled.** With the lock point moved, the tt bench put a conversion at a fine count of 8 and stopped on "fine not settled after done" (`benches/tdc_bench.py --corner tt`). The count went from 5.65 at `done` to 7.99 160 ps later, because 7 to 8 ripples through four TSPC bits. Two more long-channel stages in the done delay fixed it in a scratch rerun of the counts 5, 7, 8 and 9. The conversion takes about 150 ps longer.
 
+**Synchronous fine cap did not count every edge.** A six-flop Johnson counter on the gated fast clock, built from the control's TSPC D flop (the `near` flop's sizes) and decoded at state 000001 into the sticky cap flop, was tried in place of the count-9 decode and its two flops, with the fine clock driver widened to 4.0/2.6 um for the added load. In the tt sweep (`benches/tdc_bench.py --corner tt`, run folder `build/runs/tdc/tt3`) a saturated conversion still read a fine count of 17 with `sat`, and a debug transient of that conversion showed the Johnson flops stepping on some fine clock edges and not on others (18 edges gave one and a half turns of the counter). Each flop's D comes from the previous flop's output within about 100 ps of the edge, and the TSPC first stage, which samples D in the short low phase, does not settle in time. The change was taken back, so the fine cap still runs past 12 (pending `tdc_fine_cap_overrun`). A Johnson counter needs flops with a hold margin made for it, which no run has tried yet.
+
+**A heavier ring start input moved the coarse count.** With the ring's start gate 2.5 times stronger and its stage-1 footer four times wider, `start` carries about 18 um of gate, and the 1.2/0.6 um driver of `run_slow` and `run_fast` gave slow start edges. The tt sweep (`build/runs/tdc/tt3`) then read coarse 0 up to a Stop 290 ps after Start (Ts 224 ps), because the first slow edge reached the coarse gate 308 ps after `run_slow` rose while the close delay was set for the old ring. Both ring drivers are now 4.8/2.4 um.
+
+**The coarse count missed the first slow edge after the ring change.** With the stronger ring drivers the tt sweep (`build/runs/tdc/tt5`) still read coarse 0 for a Stop 262 ps after Start and coarse 1 from 274 ps (Ts 239 ps), so a rising catch with fine 4 decoded 231 ps low. Two more long-channel inverters in the coarse close delay (six in all) moved the close about 50 ps later, and the tt sweep (`build/runs/tdc/tt6`) then read coarse 1 through the whole rising-catch window (274 to 340 ps) with the decode within 3.7 ps of its mean.
+
+**Windows with the words switched while the rings ran read low.** Batching several calibration windows in one transient with the enable words switched under running rings gave periods up to 4 ps below a window run from rest for sets with the same stage counts (slow corner, 0x6ef7 at 301.5 ps against 0x5ef7 at 305.8 ps, `build/runs/tdc/slow2`), and a single window's first two periods are 4 to 13 ps short. The slow calibration of that run chose a pair it predicted at 7.2 ps from counts that measured 4.85 ps in its own window. The bench now runs every window as the logic does, with mode pulsing once a pair and the words changing while the rings rest, takes the period after the first three edges, and checks each window's counts at its done toggle.
+
+**The fine counter lost edges of the fastest candidate at slow.** With the windows run from rest, the slow calibration's toggle window 0x7ff7 and 0x7fff (all 15 fast buffers, Tf about 270 ps) kept 8 fine counts for 10 fast edges (`build/runs/tdc/slow4`). The fine clock carries the counter's first stage and three cap flops from a 2.4/1.6 um driver, and its pulses no longer reached the rail at that rate on a slow die, while the coarse clock, with less load, counted the slow ring of the same window. A 4.0/2.6 um driver kept all edges of that window (a scratch window run at slow, 275.3 and 270.7 ps).
+
+**Calibration window ended inside a ring pulse.** At the slow corner the first calibration window left the fine count at 7.50 (a bit between the rails) for 7 fast edges (`benches/tdc_bench.py --corner slow`, `build/runs/tdc/slow1`). When mode fell, the rings stopped at once through `run_fast`, and the ring's output gate cut a high pulse short, while the fine clock gate, which only closes on `go`, was still open. The fine gate now also closes on `cal_end` (a third input of the `go` NOR), the coarse gate already closes on mode, and the rings stop on a copy of mode whose fall is delayed by six long-channel inverters, so both gates have closed in a low phase before the rings stop.
+
+**No conversion at the lock point at slow: Stop comes before the Start flop is set.** With calibration at slow choosing 0x7ef6 and 0x7efe (window Ts 297.33 ps, Tf 291.27 ps, step 6.06 ps, logic stored 299.75 and 6.88 ps), the first sweep conversion (Stop 293 ps after Start at the pins, the low saturated case) gave no done toggle (`benches/tdc_bench.py --corner slow`, `build/runs/tdc/slow5`). `run_slow` rose 601 ps after the Start pin, against 290 ps at tt, and `run_fast` did not rise at all in that cycle, because the Stop flop samples the Start flop's output `run_s` on the Stop edge and `run_s` was still low. The slow ring then ran on until a later Stop, so the following conversions were lost as well. The same symptom ("0 done toggles") was the slow-corner failure before this work. The Start path (skewed Start pair, TSPC Start flop, run gate, ring driver) must be about 300 ps faster at slow, or the lock point must move past Ts + 6.5 tres by that much. A scratch conversion at slow (Stop 293 ps after Start) split the Start path as 41 ps to `start_d`, 133 ps to the fall of the Start flop's node `s_s`, 153 ps to `run_s` and 274 ps more to `run_slow`, so `run_s` rose 327 ps after the Start pin, 35 ps after Stop. Widening the Start and Stop flops' output inverters (2.4/1.2 um) and the run gates made `run_s` later still (472 ps), because the flop's third stage then drove three times the gate, and widening that stage as well (1.5 um series NMOS, 1.2 um PMOS) stopped the Start flop from setting at all in the same scratch run. Both were taken back. Not fixed yet, so the slow corner gives no fine step from the sweep and no conversion time.
+
+**A calibration window at fast still left a fine bit between the rails.** At the fast corner the count search went from 0x1ce7 (182.9 ps) down to the floor of 6 buffers, 0x18c6 and 0x18ce (235.5 and 230.8 ps), and in the toggle windows the pair 0x19c6 and 0x19ce left the fine count at 14.50 for 15 fast edges at done (`benches/tdc_bench.py --corner fast --jobs 1`, `build/runs/tdc/fast5`). The delayed ring stop that cured the same fault at slow is six long-channel inverters. A copy of the tree with twelve (`build/runs/tdc/fast6`, run from a scratch copy, not committed) left 14.60 for 15 edges in the same window, so the ring stop is not the cause at fast, and no run has found the cause yet. Not fixed, so the fast corner gives no figures.
+
+**Attempts at the TDC rows at slow, fast and the mismatch samples.**
+
+- `fine_step` at slow. Attempt 1 (`build/runs/tdc/slow2`): calibration from windows whose words switched under running rings chose 0x5ef7 and 0x3eff, 4.85 ps measured in its own window, and the sweep lost its conversions (no done toggle). Attempt 2 (`build/runs/tdc/slow5`): windows from rest chose 0x7ef6 and 0x7efe at 6.06 ps in the window (inside 5 to 10 ps), but the sweep again lost its conversions because Stop reaches the Stop flop before `run_s` is set. Attempt 3 (scratch conversions at slow): wider Start and Stop flop outputs and run gates made `run_s` later, and a wider flop third stage stopped the Start flop, both taken back. Best figure: 6.06 ps from the calibration window, none from the sweep.
+- `fine_step` at fast. Attempt 1 (`build/runs/tdc/fast5`) and attempt 2 with a twice longer ring-stop delay (`build/runs/tdc/fast6`), both stopped by a fine counter bit at mid level after the window of 0x19c6 and 0x19ce. No figure.
+- `conversion` at slow. Attempts as for the slow fine step; no figure. From the tt split (4.76 ns, of which 1.18 ns after the twelfth edge) scaled by the slow ring (Tf 291 ps against 231 ps, 12 periods add about 0.7 ns) and slower gates, the slow conversion would be near 6 ns before extraction.
+- `fine_step_mismatch`: tt sample 1 calibrated at 7.74 ps in its window, and its sweep failed on a falling catch at lock + 6.5 tres that decodes 34 ps high (the lead of `tdc_fine_lead`). In that sample the rising-catch zone ends about one step earlier than at nominal tt, so the bench's point above the zone lands on the falling edge instead of in the saturated rising zone. Sample 2 stopped in calibration: its toggle window 0x7ce7 and 0x7cef (a stage-3 buffer added, the fast ring near 224 ps) kept 3 fine counts for 13 fast edges, the counter speed limit of `tdc_counter_speed` reached at tt by mismatch (`build/signoff/pll.sim.tdc/spec/tdc/tt_sample_2`). The run was stopped there, and samples 3 to 8 were not run.
+
 ## Logic
 
 **False lock from the ring's rest level.** In the warm-start loop testbench with Ts = 330 ps and tres = 9 ps (`tests/rtl/tb_loop.sv`), the loop settled with Stop about 50 ps after Start instead of 384 ps, with a decoded error near zero. The ring rests low until its first rising edge, so a Stop before that edge returns a low level together with a rising catch of the virtual edge at Start, and the level check took it for a missed edge and added a slow period. The Nc + 1 correction is now applied only when the raw count is above zero, and a whole-period sign sweep (dt from 0 to 8 ns at Ts = 180, 240 and 330 ps) was added to `tests/rtl/tb_decode.sv`. The loop then locks at the right point.
@@ -139,9 +217,78 @@ Where a limit of the specification is involved, the note says which recorded att
 
 **Relock after a gap locks, but the judged value was fresh.** In the relock variant of the behavioural loop (reference gap, return at +263 ps) ALIGN went round the period and locked 840 ns after the return, where the earlier run did not lock in 360 cycles. The reading of -256 ps that the old sequencer swallowed on came two edges after the swallowed period, so it belonged to a Stop after the swallow and was the saturated reading of a phase near -249 ps. Result counting only avoided it by waiting for the next result. An ALIGN window slightly wider than half the swallow step (for example 270 ps) would remove the case at its cause, and it has not been widened yet.
 
-**The offset register gets a trim.** The transistor TDC decodes about 10.7 ps above the applied interval at tt (previous note in the TDC section), and the loop locks where the decoded interval meets the offset, so the whole offset showed as a locked phase error. A signed trim register (address 0x09, 1/16 ps) is now added to the default offset Ts + 6.5 tres. Its reset value is 172 (10.75 ps), the static offset at the lock point that the tdc bench at tt read on the first cut, as a production test at one corner would, and it is kept at every corner. The bench prints the residual against it (-3.8 ps in `benches/tdc_bench.py --corner tt`, where the two conversions nearest the lock point fell either side of a count). A manual offset takes no trim. The behavioural loops and the RTL testbenches clear it, because their TDC models have no static offset. A trim that is not a whole number of steps moves zero error off the middle of the raw count's bin (at tt the two readings either side of lock are -6.9 and +0.7 ps), so the dither about the lock point is no longer symmetric, and the quantised wander that the jitter budget needs (listed) must take the trim into account.
+**The offset register gets a trim.** The transistor TDC decodes about 10.7 ps above the applied interval at tt (previous note in the TDC section), and the loop locks where the decoded interval meets the offset, so the whole offset showed as a locked phase error. A signed trim register (address 0x09, 1/16 ps) is now added to the default offset Ts + 6.5 tres. Its reset value is 172 (10.75 ps), the static offset at the lock point that the tdc bench at tt read on the first cut, as a production test at one corner would, and it is kept at every corner. The bench prints the residual against it (-3.8 ps in `benches/tdc_bench.py --corner tt`, where the two conversions nearest the lock point fell either side of a count). A manual offset takes no trim. The behavioural loops and the RTL testbenches clear it, because their TDC models have no static offset. A trim that is not a whole number of steps moves zero error off the middle of the raw count's bin (at tt the two readings either side of lock are -6.9 and +0.7 ps), so the dither about the lock point is no longer symmetric, and the quantised wander that the jitter budget needs (listed) must take the trim into account. With the stronger rings of the next round (TDC notes) the raw offset at the lock point came out 4.13 to 4.38 ps at tt (`signoff sim signoff/pll.toml tdc --corner tt` and `benches/tdc_bench.py --corner tt`), so the reset value is now 70 (4.375 ps).
 
 **Sign steps wound the integrator up on a phase step.** With the TDC reading linearly on both sides of lock, the fourth attempt at the tt lock row (notes under Closed loop) pulled in from +70 ps without overshoot but then sat at -15 to -22 ps, with the integrator 2 codes above the code that matched the reference. About 1.2 codes came from five sign steps taken while the reading was saturated and the proportional term was already pulling the phase in, and about 0.5 codes from the linear ACQ cycles. At Ki that excess takes some 50 cycles to unwind. A scratch Icarus testbench around `tests/rtl/pll_harness.sv` (ideal TDC with Ts 262.9 ps and tres 7.64 ps, DCO 0.69 ps a code a cycle, preset 0.43 codes fast, start +70 ps) showed the same course, with the largest error 16.3 ps over the 16 cycles that the loop bench holds. Halving the sign step gave 12.8 ps but left the 60-code presets of `tests/rtl/tb_loop.sv` unlocked after 400 cycles. Taking no integral step on linear readings in ACQ as well gave 12.1 ps, but ACQ would then no longer be a PI with twice the tracking gains. What was kept is a wait: the sign steps begin once the error has stayed outside the fine window for six results, which a phase error with the right frequency does not, because the proportional term brings it in within a few cycles. The scratch testbench then gave 7.7, 8.0, 10.4 and 12.3 ps for starts of +70, +50, +100 and +45 ps, and 6.0, 6.1 and 3.6 ps for -70, -50 and -150 ps, and the far presets of `tb_loop` lock in 169, 171, 254 and 278 cycles (162 to 272 before). The rest of the tail (12.3 ps from +45 ps) is the integration of the linear ACQ readings themselves, which a PI with these gains cannot avoid.
+
+**ALIGN now takes all its swallows from one reading.** ALIGN used to swallow once and wait three results,
+so an error just above +250 ps needed 16 rounds, about 48 cycles. It now works out from one reading the
+least number of 500 ps swallows that brings the error inside +-270 ps (modulo the 16 swallows of a
+reference period), issues them on consecutive cycles and then skips the three stale results. A window
+wider than half a swallow step leaves no reading near the edge that calls for one swallow too many (the
+relock case of the earlier note). In `tests/rtl/tb_loop.sv` a start at +300 ps took 15 swallows in one run
+and 19 cycles from ALIGN to ACQ, and the 3 ns closed-loop start needed 10 swallows with none decided inside
+the window.
+
+**Band search ended a band step away.** The search used to end on the last band it tried. It now measures
+the band of the final neighbouring pair that it has not tried and keeps the one whose drift is smaller. In
+`tests/rtl/tb_cold.sv`, where 4.0 GHz lies 8 MHz above band 29 and 7 MHz below band 30, the search now ends
+on band 30 (29 before), with the integrator preset at 44 against a matching code of 44, and the cold start
+locks at 3.24 us (3.26 us before).
+
+**GAIN from unsaturated readings, first try fell back to the stored gain.** GAIN now takes each drift
+between the first and the last unsaturated reading of a 16-cycle window, at codes 32 either side of the
+stored code, and scales it to the whole window with a table of 16/n. The first version asked for at least
+8 cycles between the two readings. In `tb_cold` the TDC returned a result only every other cycle (Stop
+before Start, error near -2.1 ns) and the low code's readings were saturated for the first 7 cycles, so the
+span was 6 cycles and GAIN kept the stored gain and code 64 (matching code 44). With a minimum of 4 cycles
+the same run measured 0.688 ps per code and preset code 44.
+
+**Rules for a reference that starts late or drops during start-up.** A cold start now leaves BIAS only
+after four results with no loss, a loss in BAND waits and then starts the search again from the top, and a
+loss in GAIN goes back to BAND. In CAL the TDC counts the rings and takes no reference edge, so a loss there
+is found when GAIN starts: the reference monitor starts its quiet count again at that point, because the
+calibration windows would otherwise read as a loss. HOLD is entered only from ALIGN, ACQ and TRACK, which
+an assertion checks. A warm start keeps its old BIAS exit, since ALIGN already goes to HOLD while the
+reference is missing. In the logic bench the late reference kept BIAS waiting for 400 cycles, and a loss in
+BAND, in GAIN and across the end of CAL each started a second band search with no HOLD before GAIN.
+
+**A band search restarted from GAIN ran at GAIN's low code.** In the first run of the logic bench case
+`loss_into_gain` the restarted search ended on band 33 instead of 32, because the fine bank still held
+GAIN's low code (32) while the search ran. The integrator is now preset to the stored code on the way back
+to BAND as well as at the end of BIAS, and the case then found band 32 again.
+
+**A rebuild of the loop terms in TRACK tripped the filter's check.** The terms already sat in a shadow
+copy and were committed whole, and ACQ already doubled the filter's sum, so the gear shift changed no
+entry. But the filter's assertion asked for `gains_ready`, which falls while a new offset is being built.
+The check now asks for the first complete set. In `tb_loop` and in the logic bench (`gear_rebuild`), a 3 ps
+trim written in TRACK changed the terms in use in exactly one committed step, lock held, and the phase
+stayed within 6.9 ps (harness) and 5.1 ps (model) of the new lock point.
+
+**A lost reference in the middle of a run of swallows.** Reading the new ALIGN showed that a loss
+during a run let the remaining swallows go on for one cycle into HOLD, which the sequencer's assertion
+("swallow outside alignment") forbids. A `tb_loop` case that drops the reference after the fifth of 15
+swallows failed with 13 swallows issued and the assertion firing. ALIGN now clears the run as soon as the
+reference is lost, and the case stops the run and relocks once the reference returns.
+
+**Integrator check read the reset.** Guarding the integrator's range assertion with `rst_n` made
+Verilator's lint report the reset as used both synchronously and asynchronously. It now skips an unknown
+integrator instead. In the model bench the same assertion had fired once at 1 ns, before the first reset.
+
+**Band search counted results, not cycles, and overran its budget.** With the search on the model (the
+logic bench's cold start), bands whose phase put Stop ahead of Start gave a result only every other cycle,
+so eight drifts took about 18 cycles and the search 860 ns against 0.5 us, and the cold start locked
+3.26 us after the search began. Each trial now sums the drift of the readings inside a window of 8 cycles,
+and the final pair is compared by drift a cycle. The search then took 622 ns, including the extra
+measurement of the final pair, and the cold start locked 2.96 us after the search began (limit 3 us, with
+little margin; CAL took 1.58 us of it). GAIN then took 440 ns against 0.3 us, 112 ns of it in the
+division for the preset, which worked out 28 quotient bits where at most 8 are used. It now works out the
+low eight and clamps a larger offset by one compare, GAIN takes 360 ns, and the cold start on the model
+locks 2.90 us after the band search began (`tb_cold`: 3.07 us from reset, preset 44 against 44).
+
+**Loop path still 2.5 cycles long at the slow library.** With the terms as precomputed products, a Yosys map of `rtl/` (read_slang, flattened, abc on the kit's slow library at 1.08 V and 125 C) followed by OpenROAD buffering and sizing with Metal2 wire loads and no placement gave 16.3 ns from `u_capture.result_q` to `u_filter.integrator_q` against 6.4 ns (slack -10.15 ns), and 6.96 ns at the fast library (slack -0.65 ns, worst of all paths -1.08 ns). These were scratch scripts, not the stock flow. Replacing both multiplies of the filter with small look-ups (a timing experiment with wrong arithmetic) saved only about 2 ns, because the rest of the path is the decode (level check, near count, wrap compare), the six-term sum, the sign step chosen from that sum's sign, the integrator add and its clamp, all in series. A split that keeps the two-cycle latency would apply each integral step one cycle later and add the registered step into the fine code's sum, which takes the sign and clamp chain off the loop path. That changes the loop and needs its own review, so it is not built, and the loop path stays open (listed). GAIN's drift scaling and the new ALIGN and band comparisons grew the cell area by 8.4 %.
+
+**The behavioural loop's figure was misquoted.** `make loop-beh` gives 13.0 ps over the held cycles (19.1 ps at the largest held error after the step, 42 settling cycles) on the code of the last landing and on the present logic alike, and the two cycle tables are the same line for line. The 5.3 ps quoted before came from an earlier run and is withdrawn. The run had also stopped at once with "no Start edge" from a folder whose path holds a capital letter, because ngspice lowers the case of `sim_args`, and the bench now names the Icarus image relative to the run folder.
 
 ## Co-simulation
 
@@ -196,3 +343,135 @@ Where a limit of the specification is involved, the note says which recorded att
 **Fourth attempt at the tt lock row: the TDC's level and offset mended.** With the level latch, the offset trim and the lock point at Ts + 6.5 tres (notes under TDC counters and control), the transistor loop (`benches/loop_bench.py --corner tt`, 4272 CPU s, a run of the work tree before the done delay was lengthened) started at +70.0 ps, pulled in with no reading of the saturated falling zone and no overshoot past -22 ps, and read the 20 ps step without a wrong sign. But it settled at -15 to -22 ps, so `lock_error_ps` was 22.1 against 20, still missed. A run with the lock point left at Ts + 5.5 tres and the same trim gave 21.6 ps (4201 CPU s). `tracking_ok` was 0 in both, because the saturated readings of -80 and -72 ps in the first cycles after the step lie further than a step from the measured -43 and -39 ps. The tail came from the integrator, which ACQ had wound 2 codes up (note on sign steps under Logic).
 
 **Fifth attempt at the tt lock row: the hold began before the pull-in ended.** With the sign steps waiting six results (note under Logic), the transistor loop (`benches/loop_bench.py --corner tt`, 4436 CPU s, the work tree of this cut with 10 settling cycles) pulled in from +69.6 ps with no overshoot and held -4 to -9 ps from cycle 18 to the step at cycle 30, with the integrator within a code of its preset and the logic's readings alternating between -7 and +1 ps. `lock_error_ps` still came out 28.6, because the 16 held cycles began at cycle 14, when the error was 29 ps and still falling, so the figure measured the pull-in and not the lock. Without the sign steps the integrator no longer speeds the pull-in, and the proportional term alone takes until cycle 18. The bench now waits 14 cycles after BIAS instead of 10, so the held cycles run from 18 to 33. Up to the old step at cycle 30 that run is the same transient, because the reference is the same up to there, and CPU time grows by about 5 minutes. After the step of that run the error went to -30 ps, just past the linear reading, and the first reading was the saturated -80 ps, so `tracking_ok` was 0. The clean-clone CI run of this cut (bench `loop` at tt under `signoff run`, 3941 CPU s) followed the same course to cycle 29, held -8 to -9 ps over cycles 18 to 33, and met the row with `lock_error_ps` 9.07 ps. Its step took the error from -8 to -28 ps, which the logic read as -22 ps, inside the linear reading, and the loop came back to -7 ps in 20 cycles, with `tracking_ok` 1, 69.6 ps at the first edge and 16.2 mW.
+
+**Two-run form at slow and fast.** `benches/loop_bench.py` now runs the two-run form at any corner
+other than tt (`--form two-run` forces it at tt, `--jobs 1` keeps it to one ngspice process). It
+measures at the corner itself, with nothing carried from tt: the ring sets (`tdc_rings`), the band
+whose fine code 64 lies nearest 4.0 GHz and the fine gain from fine codes 32 and 96 of the DCO alone,
+and the feedback divider (`benches/divider_check.py` driven at the fitted frequency, the DCO's own
+swing and common mode), which gives the divide ratio and the swallow step. The settling run puts the
+behavioural DCO and dividers (`dco_div_beh`, centre frequency, fine gain, preset code and swallow
+step from those fits) beside the transistor TDC and the logic in d_cosim. The divided clock leaves
+the model through a driver and the divide-by-16's output buffer of kit devices, whose delay into the
+TDC's Stop input is measured in a short deck first, so the reference lands +70 ps from the lock
+point. It runs BIAS, 14 settling cycles and 16 held cycles and gives `lock_error_ps` (the last 16
+cycles), `start_error_ps` and `settle_cycles`. The tracking run is the whole transistor deck started
+in lock (+15 ps, inside the lock window and above the deadband): two preset runs at the fitted code
+and 32 codes away give the fine code and the divided clock's edges in place, and from the first
+cycle in ACQ or TRACK ten cycles are checked for counts within one step of the measured interval
+and corrections of the error's sign (`tracking_ok`). Both runs go side by side. Each figure's run is
+printed on stderr and written to loop_log.json. With `--tdc behavioural` both runs use the
+behavioural TDC with the corner's measured Ts and tres, a stand-in that is never signed off.
+
+**Two-run form: first runs at slow and fast.** At slow the transistor TDC does not convert yet, so
+the form was run with `--tdc behavioural --jobs 1` (build/runs/loop_two/slow_beh, 506 CPU s, 9 min).
+The fits at slow gave band 45, 4008.2 MHz at fine 64, 0.331 MHz a code, preset 39, a divide ratio of
+31.9995 and a swallow of 1.0001 cycles of the 2 GHz clock at the DCO's 1.46 V swing, and the rings
+Ts 378.7 ps and tres 8.18 ps. The settling run (behavioural DCO, dividers and TDC, the logic in
+d_cosim) started at +85.7 ps, pulled in from cycle 11, undershot to -12.9 ps and held within 13 ps,
+so `lock_error_ps` read 12.9 with `settle_cycles` 14. The tracking run (transistor DCO and
+dividers, behavioural TDC) gave `tracking_ok` 0: every correction had the error's sign, but the
+logic read -4 or -20 ps while the measured error went from -11.5 to -19.6 ps, which is more than one
+step from the measured interval. The behavioural TDC takes Start and Stop through adc_bridges, which
+place an edge only to within a time step (10 ps here), so its counts cannot be held to one step.
+This is a limit of the stand-in, and the row needs the transistor TDC at slow.
+
+At fast, with the transistor TDC (`benches/loop_bench.py --corner fast --jobs 1`,
+build/runs/loop_two/fast, 1140 CPU s before it stopped), the fits and the preset runs went through
+and the settling run stopped at 56 ns of simulated time (five reference cycles after the release)
+with "ngspice used no CPU for 120 s (a hung co-simulation)". The log shows no assertion message.
+That run has the Icarus model of the DCO and dividers and the Verilator logic in one deck with the
+transistor TDC. Not fixed yet. The fits at fast gave band 31, 4001.5 MHz at fine 64 (DCO alone),
+0.382 MHz a code, preset 60, a divide ratio of 32.0003 and a swallow of 0.9999 cycles at a 2.04 V
+swing, and the rings Ts 174.6 ps (below the 180 to 330 ps window) and tres 7.93 ps.
+
+The same settling run with the transistor TDC at tt, started by hand with the tt ring sets of the
+whole-loop run and a DCO model of 3992.5 MHz at fine 64 and 0.352 MHz a code (not from the bench's
+own fits), did not hang: it started at +85.6 ps, pulled in from cycle 11 and held within 1.8 ps from
+cycle 14 on (`lock_error_ps` 1.80, `settle_cycles` 14, build/runs/settle_tt_transistors, about
+17 minutes). So the mechanics of the settling run work with a TDC that converts, and the hang at fast
+lies with the TDC or the logic at fast rather than with the bridges. The whole two-run form has not
+been run at tt.
+
+**Preset edges did not pair at fast.** The tracking run first placed its reference by interpolating
+the divided clock's edges between the preset runs at fine 60 and 92, as the tt loop does. At fast
+the two runs' edges near 44 ns lay 4.63 ns apart (`edges.edge_at_code` refused them), because the
+divide-by-16 woke in a different state in each run. The in-place frequencies were 4008.4 and
+4021.0 MHz, 7 MHz above the DCO alone, so the tracking code moved to 39. A third preset run at the
+chosen code now gives the tracking run's own edges. With it (fine 39, a scratch driver that reused
+the fast fits and preset runs, build/runs/loop_two/fast/track), the tracking run on transistors alone
+also stopped with a hung co-simulation, at 94.9 ns, about six reference cycles after its 48 ns
+release. That deck has no Icarus model at all, only the Verilator logic beside the transistor
+blocks, so both fast hangs come from the logic in d_cosim fed by the transistor TDC at fast. A failed
+assertion in the logic is the likely cause (the rings run at Ts 174.6 ps there, outside the window
+the logic is built for), but ngspice's log does not show the message. Not fixed yet. Rerunning the
+logic's own testbench with the fast ring figures, or the co-simulation with assertions reporting to
+a file, is the next step.
+
+
+**The loop bench's ring words came from a search the logic never makes.** The loop bench chose its ring words with `tdc_rings.choose_sets`, single toggles around 0x3def, while the logic calibrates with the count search and the search over measured sets. With the stronger rings that choice gave 0x3dff and 0x3de7 at tt (Ts 219.6 ps and Tf 211.6 ps in the bench's own ring runs), below the 220 ps at which the counters start to lose edges (TDC notes). The bench now runs the calibration windows of the transistor TDC at the corner and the logic's `ring_cal` on their counts, exactly as the tdc bench does, and warm-starts the logic with the words and the stored Ts and tres that calibration leaves (0x5ce7 and 0x5cff at tt, stored 240.12 and 7.88 ps). The first tt run of a tree with the stronger rings and the old choice was stopped at 130 ns of its closed loop to free the machine, so it gave no figure.
+
+## Model
+
+The first model runs below used the logic before the changes to ALIGN, band search and GAIN recorded under Logic, and the ring calibration before the count search and the search over measured sets recorded under TDC rings.
+
+**Ring calibration leaves a ring stage empty on the fitted rings.** With ring tables fitted to
+the transistor rings, the model at tt (`signoff sim signoff/pll.toml model --corner tt`) ended
+calibration with `cal_fail` in all eight start phases and kept the sets 0x3FE0 and 0x7FC1, which
+leave stage 1 of the slow ring without a buffer, so the real ring would not run, the step came
+out 0 and no phase locked. At fast every phase raised `cal_fail` and kept 0x730F and 0x731F
+(6.15 ps), and at slow calibration passed with the same sets, whose slow ring runs at 465 ps,
+outside the 180 to 330 ps window, so a saturated conversion ends after the next div_clk edge
+(3221 model assertions). Calibration sums per-position increments measured around the default
+sets and takes sets of consecutive sorted buffers, but the transistor rings are far from
+additive. At tt the second to fifth buffer of stage 2 shorten the period by 105, 43, 25 and
+16 ps, neighbouring stages couple (1.7e-3 per ps), and the five buffers of a stage are the same
+devices, so the sort has ties and nothing keeps a buffer in every stage. The RTL testbenches use
+additive rings with no stages, which hides this. Not fixed, because the fix is in the logic:
+calibration must keep at least one buffer a stage and choose only among sets it has measured
+or can predict from single toggles (for example the default set and the default with one
+position toggled in each ring, as `benches/tdc_rings.py` does).
+
+**GAIN reads twice the fine gain when the TDC converts every other cycle.** In the cold runs the
+logic's fine gain came out 1.36 to 1.53 ps a code in six of eight phases at fast against 0.76
+in the fit, and 0.71 and 0.81 in the other two, and 1.13 to 1.90 at slow against 0.66. The
+normalised gains are then half what they should be, and the bandwidth falls to 1.5 MHz at fast
+and 1.0 MHz at slow. A count of the logic's results in the GAIN state (fast, phase 0) showed 28
+results in 58 cycles, against 40 in 41 in phase 4, which read the gain right. When Stop lands
+more than about 2.8 ns after the reference edge, the conversion (up to 12 Tf plus 1.36 ns) and
+the clear (1.06 ns) are not over when the next reference edge comes, so that edge is lost and the
+TDC converts every other cycle, while GAIN takes the drift between results as the drift of one
+cycle. The done and clear delays come from the transistor TDC at each corner. Not fixed (logic):
+GAIN, and the band search, which sums drift the same way, must divide by the cycles between
+results.
+
+**Relock takes up to 1.2 us because ALIGN swallows once every four cycles.** With the loop
+calibrated (warm starts), relock after the 2 us loss grows by about 128 ns for every ns of return
+phase, to 1024 ns (tt), 1208 ns (slow) and 976 ns (fast) against 800 ns. A record at tt (return
++7.37 ns) shows ALIGN issuing one 500 ps swallow every four cycles, from +640 ps through the
+wrap to +145 ps, 15 swallows in 480 ns. The plan's ALIGN issues every swallow from one reading on
+consecutive cycles, about 15 cycles here, which the logic does not do yet. Because a swallow
+only delays div_clk, an error just above the window needs almost a whole period of swallows.
+Not fixed (logic).
+
+**The tracking loop hunts over three codes.** Locked (warm, tt) the fine code cycles 47, 48, 49
+with a period of about 20 reference cycles and the error moves between -1.4 and -5.4 ps. With
+the bench-fitted code steps that is a line of -31 to -32 dBc near 5 MHz. The cold runs give
+-37.9 dBc (slow) and -38.2 dBc (fast), and the warm ones -30.5 to -43.0 dBc, against the
+-45 dBc stretch limit. Not fixed.
+
+**Counts read from the wrong conversion in the first model runs.** The first model runs failed
+calibration with window counts of 4 and 6, which were conversion results. The model changed the
+counts and toggled done in the same time step, so the logic's result register, loaded on the
+done edges, could take the old counts, and a conversion that a window cancelled left the TDC
+marked busy for good. The model now changes the counts 10 ps before done, cancels a conversion
+when a window opens or re-arm rises, and decides a Stop 1 ps after the edge, so a window that
+opens at that edge takes the rings. A logic assertion (`integrator beyond the fine range`) that
+fired once a run came from the model's first div_clk edge falling on the reset edge, and the
+model's DCO now starts 1 ns after the bias comes up.
+
+**The transistor TDC raised sat after one count at slow.** The bench's full-window conversion
+(both rings at the same set, Stop a quarter period after a slow rising edge) saturated at 14
+counts at tt and fast, but at slow it returned fine count 1 with `sat` high and `done` 4.1 ns
+after Stop. The model's done delay at slow (3777 ps) therefore comes from a conversion that ended
+early, and the bench says so in its log. The TDC at slow is already listed as not converting.
