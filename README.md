@@ -30,9 +30,12 @@ ngspice through `d_cosim` and Verilator. The DCO meets its range and overlap row
 TDC calibrates itself on the transistor rings with the logic's own calibration and converts at the typical
 corner, but not yet at slow and fast. A real-number model of the DCO, dividers and TDC around the real
 logic (`model/`) is fitted at each corner by the `model` bench, and the logic has a self-checking bench
-around it (`logic`). The loop locks at tt on behavioural blocks (`make loop-beh`) and with every analog block
-on transistors (bench `loop`, plotted below): it pulls in from +70 ps without overshoot, holds -8 to
--9 ps, and returns from the 20 ps reference step, so the tt lock row is met (9.07 ps against 20 ps). The
+around it (`logic`). The loop locks at tt on behavioural blocks (`make loop-beh`). With every analog block on transistors
+the previous cut locked at tt (bench `loop`, plotted below): it pulled in from +70 ps without overshoot,
+held -8 to -9 ps, and returned from the 20 ps reference step (9.07 ps against 20 ps). On the present
+tree, with the stronger TDC rings, the calibrated ring words and the new start-up logic, that run stopped
+at 180.7 ns of its closed loop on a hung co-simulation in a clean-clone CI run, so the tt lock row is not
+met by this tree and CI fails on it (design notes, Closed loop). The
 design notes give the five recorded attempts at that row and what each changed. The model meets
 relock, bandwidth and phase margin at tt but not yet lock time (3.21 us against 3 us), and gives no
 figures at slow and fast yet. The noise estimate, the flow, the TDC at slow and fast, the 8-bit fine bank
@@ -58,8 +61,9 @@ layout. No layout is drawn yet, so no figure comes from an extracted layout.
 | TDC calibration, words and step in the chosen window | 0x5ce7 / 0x5cff, Ts 239.3 ps, 7.76 ps | | tt | schematic | bench `tdc` (`make tdc`) |
 | TDC fine step, Start-Stop sweep with the calibrated words | 7.76 ps | 5 to 10 ps | tt | schematic | bench `tdc` |
 | TDC conversion, saturated window | 4.76 ns, 1.18 ns of it after the twelfth fine clock edge | at most 6 ns | tt | schematic | bench `tdc` |
-| TDC decoded interval less applied, at the lock point | +4.13 ps raw, so -0.25 ps after the 4.375 ps trim | offset row: +-10 ps after the trim | tt | schematic | bench `tdc` |
-| TDC at slow, fast and the mismatch samples | calibrates at slow (6.06 ps in its window) but converts nothing; stops in calibration at fast; samples 1 and 2 fail | | slow / fast / tt mismatch | schematic | bench `tdc` |
+| TDC decoded interval less applied, at the lock point | +4.13 ps raw, -0.24 ps after the 4.375 ps trim | offset row: +-10 ps after the trim | tt | schematic | bench `tdc` |
+| TDC at slow and fast | calibrates at slow but converts nothing; stops in calibration at fast | | slow / fast | schematic | bench `tdc` |
+| TDC fine step in the mismatch samples | 7.81, 7.73 and 7.61 ps in samples 4, 6 and 8; samples 1, 2, 3, 5 and 7 fail | 5 to 10 ps in every sample | tt, 8 samples | schematic | bench `tdc` in CI |
 | model: lock from band search, worst of 8 start phases | 3.21 us | at most 3 us | tt | model | bench `model` (`make model`) |
 | model: relock after a 2 us loss, worst of 8 return phases | 376 ns | at most 800 ns | tt | model | bench `model` |
 | model: bandwidth and phase margin at the calibrated TDC gain | 2.85 MHz, 61.6 deg | 2.1 to 3.9 MHz, at least 50 deg | tt | model | bench `model` |
@@ -71,10 +75,10 @@ layout. No layout is drawn yet, so no figure comes from an extracted layout.
 | DCO core and its bias branch | 2.3 to 2.4 mW | | tt | schematic | bench `dco` |
 | divide-by-2, 2 GHz buffer, divide-by-16, bias, output buffer | 4.13, 2.62, 0.35, 0.26, 4.55 mW | | tt | schematic | `make divider` |
 | closed loop on behavioural blocks, error over the last 16 cycles | 13.0 ps | at most 20 ps | tt | behavioural DCO, dividers and TDC (not the fitted model) | `make loop-beh` |
-| closed loop, largest error over the 16 held cycles | 9.07 ps | at most 20 ps | tt | schematic | bench `loop` (`make loop`), 3941 CPU s in CI |
-| closed loop, error at the first reference edge | 69.6 ps | at least 40 ps | tt | schematic | bench `loop` |
-| closed loop, counts and corrections after the step | `tracking_ok` = 1 | 1 | tt | schematic | bench `loop` |
-| supply power of the analog blocks, in the held cycles | 16.2 mW | at most 42 mW | tt | schematic | bench `loop` |
+| closed loop, largest error over the 16 held cycles | 9.07 ps on the previous cut; no figure on this tree (hung at 180.7 ns) | at most 20 ps | tt | schematic | bench `loop` (`make loop`), 3941 CPU s in the previous cut's CI run |
+| closed loop, error at the first reference edge, previous cut | 69.6 ps | at least 40 ps | tt | schematic | bench `loop` |
+| closed loop, counts and corrections after the step, previous cut | `tracking_ok` = 1 | 1 | tt | schematic | bench `loop` |
+| supply power of the analog blocks, in the held cycles, previous cut | 16.2 mW | at most 42 mW | tt | schematic | bench `loop` |
 | closed loop with a behavioural TDC, largest error over the held cycles | 17.3 ps | (at most 20 ps on transistors) | tt | schematic, behavioural TDC | `benches/loop_bench.py --tdc behavioural` with 10 settling cycles |
 | RTL testbenches | 1870 checks, 0 failed, five listed misses in `tb_cal` | | | RTL | `make test-rtl` |
 
