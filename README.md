@@ -34,8 +34,9 @@ around it (`logic`). The loop locks at tt on behavioural blocks (`make loop-beh`
 the previous cut locked at tt (bench `loop`, plotted below): it pulled in from +70 ps without overshoot,
 held -8 to -9 ps, and returned from the 20 ps reference step (9.07 ps against 20 ps). On the present
 tree, with the stronger TDC rings, the calibrated ring words and the new start-up logic, that run stopped
-at 180.7 ns of its closed loop on a hung co-simulation in a clean-clone CI run, so the tt lock row is not
-met by this tree and CI fails on it (design notes, Closed loop). The
+at 180.7 ns of its closed loop in a clean-clone CI run, when the TDC returned a fine count above 12
+without `sat` and a logic assertion stopped the co-simulation. The tt lock row is therefore not met by
+this tree and CI fails on it (design notes, Closed loop). The
 design notes give the five recorded attempts at that row and what each changed. The model meets
 relock, bandwidth and phase margin at tt but not yet lock time (3.21 us against 3 us), and gives no
 figures at slow and fast yet. The noise estimate, the flow, the TDC at slow and fast, the 8-bit fine bank

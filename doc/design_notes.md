@@ -411,7 +411,7 @@ a file, is the next step.
 
 **The loop bench's ring words came from a search the logic never makes.** The loop bench chose its ring words with `tdc_rings.choose_sets`, single toggles around 0x3def, while the logic calibrates with the count search and the search over measured sets. With the stronger rings that choice gave 0x3dff and 0x3de7 at tt (Ts 219.6 ps and Tf 211.6 ps in the bench's own ring runs), below the 220 ps at which the counters start to lose edges (TDC notes). The bench now runs the calibration windows of the transistor TDC at the corner and the logic's `ring_cal` on their counts, exactly as the tdc bench does, and warm-starts the logic with the words and the stored Ts and tres that calibration leaves (0x5ce7 and 0x5cff at tt, stored 240.12 and 7.88 ps). The first tt run of a tree with the stronger rings and the old choice was stopped at 130 ns of its closed loop to free the machine, so it gave no figure.
 
-**The tt loop hung after this round of repairs.** A clean-clone CI run of the tree with the stronger TDC rings, the calibrated ring words in the loop bench, the trim of 4.375 ps and the new start-up logic (`.ci/run`, 57 min wall, exit 2) stopped the tt closed loop at 180.7 ns with "ngspice used no CPU for 120 s (a hung co-simulation)", after 2598 CPU s in all. The calibration in the bench kept 0x5ce7 and 0x5cff (stored Ts 240.12 ps, tres 7.88 ps), as the tdc bench does. The ngspice log holds no message from the logic. The fast co-simulation hangs of the two-run form (above) look the same, and a logic assertion that stops the Verilator model is the likely cause, since the present logic carries new ones (HOLD before GAIN, filter running before the first set of terms). The rows `loop_lock_typical` and `power`, met by the previous cut, therefore give no value on this tree, and CI fails. In the same run the two-run form at slow gave a start error of 86.1 ps but no lock (`lock_error_ps` 1411.9, the settling run on the transistor TDC, which converts nothing at slow) and `tracking_ok` 0, and at fast it stopped in the calibration windows on a fine counter bit between the rails. Not fixed yet. The next step is the same closed-loop deck run with unbuffered output up to 195 ns, to read the message the logic gives.
+**The tt loop hung after this round of repairs.** A clean-clone CI run of the tree with the stronger TDC rings, the calibrated ring words in the loop bench, the trim of 4.375 ps and the new start-up logic (`.ci/run`, 57 min wall, exit 2) stopped the tt closed loop at 180.7 ns with "ngspice used no CPU for 120 s (a hung co-simulation)", after 2598 CPU s in all. The calibration in the bench kept 0x5ce7 and 0x5cff (stored Ts 240.12 ps, tres 7.88 ps), as the tdc bench does. The ngspice log holds no message from the logic. The fast co-simulation hangs of the two-run form (above) look the same, and a logic assertion that stops the Verilator model is the likely cause, since the present logic carries new ones (HOLD before GAIN, filter running before the first set of terms). The rows `loop_lock_typical` and `power`, met by the previous cut, therefore give no value on this tree, and CI fails. In the same run the two-run form at slow gave a start error of 86.1 ps but no lock (`lock_error_ps` 1411.9, the settling run on the transistor TDC, which converts nothing at slow) and `tracking_ok` 0, and at fast it stopped in the calibration windows on a fine counter bit between the rails. The same closed-loop deck, run again by hand with unbuffered output up to 195 ns, stopped at the same 180.69 ns and printed the message that the CI log had lost: `pll_logic.sv:447: Assertion failed ... unsaturated count beyond the 12-count window`. The transistor TDC returned a fine count above 12 without `sat`. The tdc bench at tt had already shown such a conversion (a saturated window that ended on `detect` at a count of 13 with `sat` low), because a catch near the twelfth fast edge ends the conversion through the detector, whose output comes about 380 ps after the catching edge, before the count-9 decode and its two flops have set `sat`. The logic reads such a count as saturated (it cannot come from an unsaturated catch), but its assertion stops the Verilator model, and with it the co-simulation. Not fixed yet. The fix belongs in the TDC, a fine cap that closes at exactly 12 on the gated fast clock (listed as `tdc_fine_cap_overrun`), so that every count above 12 carries `sat`.
 
 ## Model
 
