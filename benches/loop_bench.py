@@ -312,6 +312,30 @@ def main(argv=None):
     return 0
 
 
+def tracking_check(signals, cycles, tres_ps):
+    """Counts within one step of the measured interval, less the median offset, and every
+    correction of the error's sign. cycles holds (reference index, measured error, moment at
+    which the logic's result for it is read)."""
+    measured, logic_errors, corrections, rows = [], [], [], []
+    for index, real, moment in cycles:
+        error_word = vcd.word_at(signals, [f"dl_dbg_error{bit}" for bit in range(11, -1, -1)], moment)
+        integ = vcd.word_at(signals, [f"dl_dbg_integ{bit}" for bit in range(6, -1, -1)], moment)
+        fine = vcd.word_at(signals, [f"dl_fine{bit}" for bit in range(6, -1, -1)], moment)
+        if None in (error_word, integ, fine):
+            raise BenchError(f"the logic's outputs are unknown after reference edge {index}")
+        logic_error = (error_word - 4096 if error_word >= 2048 else error_word) * 1e-12
+        measured.append(real)
+        logic_errors.append(logic_error)
+        corrections.append(fine - integ)
+        rows.append((index, real * 1e12, logic_error * 1e12, fine, integ))
+    differences = sorted(logic - real for logic, real in zip(logic_errors, measured))
+    offset = differences[len(differences) // 2]
+    counts_right = all(abs(logic - real - offset) <= tres_ps * 1e-12 + 1e-12
+                       for logic, real in zip(logic_errors, measured))
+    signs_right = lockcheck.corrections_agree(logic_errors, corrections, DEADBAND)
+    return counts_right and signs_right, offset, rows
+
+
 def run(corner, behavioural_tdc=False):
     workdir = Path(corner.workdir)
     log = {"tdc": "behavioural" if behavioural_tdc else "transistors"}
@@ -406,29 +430,15 @@ def run(corner, behavioural_tdc=False):
     signals = vcd.read(workdir / "closed_loop" / "logic.vcd")
     stops_after = {round(start / REF_PERIOD): [stop for stop in stops if stop >= start]
                    for start, _ in errors}
-    measured, logic_errors, corrections, rows = [], [], [], []
+    cycles = []
     for index in range(step_index, step_index + TRACK_CHECK_CYCLES):
         key = round(ref_edges[index] / REF_PERIOD)
         later = stops_after.get(key, [])
         if len(later) <= LATENCY:
             raise BenchError(f"no divided-clock edge {LATENCY} cycles after reference edge {index}")
-        moment = later[LATENCY] + 1e-9
-        error_word = vcd.word_at(signals, [f"dl_dbg_error{bit}" for bit in range(11, -1, -1)], moment)
-        integ = vcd.word_at(signals, [f"dl_dbg_integ{bit}" for bit in range(6, -1, -1)], moment)
-        fine = vcd.word_at(signals, [f"dl_fine{bit}" for bit in range(6, -1, -1)], moment)
-        if None in (error_word, integ, fine):
-            raise BenchError(f"the logic's outputs are unknown after reference edge {index}")
-        logic_error = (error_word - 4096 if error_word >= 2048 else error_word) * 1e-12
-        measured.append(by_start[key])
-        logic_errors.append(logic_error)
-        corrections.append(fine - integ)
-        rows.append((index, by_start[key] * 1e12, logic_error * 1e12, fine, integ))
-    differences = sorted(logic - real for logic, real in zip(logic_errors, measured))
-    offset = differences[len(differences) // 2]
-    counts_right = all(abs(logic - real - offset) <= tres_ps * 1e-12 + 1e-12
-                       for logic, real in zip(logic_errors, measured))
-    signs_right = lockcheck.corrections_agree(logic_errors, corrections, DEADBAND)
-    figures["tracking_ok"] = 1 if counts_right and signs_right else 0
+        cycles.append((index, by_start[key], later[LATENCY] + 1e-9))
+    tracking_ok, offset, rows = tracking_check(signals, cycles, tres_ps)
+    figures["tracking_ok"] = 1 if tracking_ok else 0
     figures["tdc_offset_ps"] = offset * 1e12
     log["tracking"] = rows
 
@@ -741,29 +751,18 @@ def tracking_run(corner, workdir, rings, fit, tdc_image, presets):
     if check_from is None:
         raise BenchError(f"tracking run: the logic did not reach ACQ within {ALIGN_CYCLES} cycles of BIAS")
 
-    measured, logic_errors, corrections, rows = [], [], [], []
+    cycles = []
     for index in range(check_from, check_from + TRACK_CHECK_CYCLES):
-        key = round(ref_edges[index] / REF_PERIOD)
         moment = judged_at(index)
-        error_word = vcd.word_at(signals, [f"dl_dbg_error{bit}" for bit in range(11, -1, -1)], moment)
-        integ = vcd.word_at(signals, [f"dl_dbg_integ{bit}" for bit in range(6, -1, -1)], moment)
-        fine = vcd.word_at(signals, [f"dl_fine{bit}" for bit in range(6, -1, -1)], moment)
-        if None in (error_word, integ, fine):
-            raise BenchError(f"tracking run: the logic's outputs are unknown after reference edge {index}")
-        logic_error = (error_word - 4096 if error_word >= 2048 else error_word) * 1e-12
-        measured.append(by_start[key])
-        logic_errors.append(logic_error)
-        corrections.append(fine - integ)
-        rows.append((index, by_start[key] * 1e12, logic_error * 1e12, fine, integ))
-    differences = sorted(logic - real for logic, real in zip(logic_errors, measured))
-    offset = differences[len(differences) // 2]
-    counts_right = all(abs(logic - real - offset) <= tres_ps * 1e-12 + 1e-12
-                       for logic, real in zip(logic_errors, measured))
-    signs_right = lockcheck.corrections_agree(logic_errors, corrections, DEADBAND)
+        cycles.append((index, by_start[round(ref_edges[index] / REF_PERIOD)], moment))
+    try:
+        tracking_ok, offset, rows = tracking_check(signals, cycles, tres_ps)
+    except BenchError as exc:
+        raise BenchError(f"tracking run: {exc}") from exc
     first = by_start.get(round(ref_edges[0] / REF_PERIOD))
     if first is None:
         raise BenchError("tracking run: no Stop for the first reference edge")
-    return {"tracking_ok": 1 if counts_right and signs_right else 0, "tdc_offset_ps": offset * 1e12,
+    return {"tracking_ok": 1 if tracking_ok else 0, "tdc_offset_ps": offset * 1e12,
             "track_start_error_ps": first * 1e12}, rows, {"f_a_hz": f_a, "f_b_hz": f_b, "fine_code": fine_code,
                                                           "f_code_hz": f_code}
 
