@@ -10,7 +10,7 @@ Xcore run_slow run_fast en_slow14 en_slow13 en_slow12 en_slow11 en_slow10 en_slo
 Xcoarse coarse_clk clr coarse9 coarse8 coarse7 coarse6 coarse5 coarse4 coarse3 coarse2 coarse1 coarse0 vdd vss tdc_counter
 Xfine fine_clk clr fine9 fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 vdd vss tdc_counter
 
-Xctrl start stop mode rearm slow fast detect fine3 fine0 run_slow run_fast arm
+Xctrl start stop mode rearm slow fast detect run_slow run_fast arm
 + coarse_clk fine_clk clr slow_level sat done vdd vss tdc_ctrl
 
 * wire load, estimated

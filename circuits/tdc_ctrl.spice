@@ -1,6 +1,6 @@
 * tdc_ctrl: TSPC Start and Stop flops, latch-based ring clock gates, set-only slow-level latch on the gated clock,
 * fine cap at 12, done toggle, self-timed re-arm
-.subckt tdc_ctrl start stop mode rearm slow fast detect fine3 fine0 run_slow run_fast arm
+.subckt tdc_ctrl start stop mode rearm slow fast detect run_slow run_fast arm
 + coarse_clk fine_clk clr slow_level sat done vdd vss
 
 * Start delay
@@ -58,54 +58,185 @@ XMNW_3A cal_end win_b vss vss sg13_lv_nmos w=0.15u l=0.13u
 XMNW_3B cal_end mode vss vss sg13_lv_nmos w=0.15u l=0.13u
 
 * fine cap at 12
-* Count 9 is decoded from bits 3 and 0 and shifted through two flops on the gated fast edges, so
-* the flag registered on the 12th edge has a whole fast period to close the gate before the 13th.
-* Bit 3 must settle within two fast periods of the eighth edge for this to hold.
-XMPC_1A pre_b fine3 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-XMPC_1B pre_b fine0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-XMNC_1A pre_b fine3 c_1_n vss sg13_lv_nmos w=0.6u l=0.13u
-XMNC_1B c_1_n fine0 vss vss sg13_lv_nmos w=0.6u l=0.13u
-XMPC_2 pre pre_b vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-XMNC_2 pre pre_b vss vss sg13_lv_nmos w=0.3u l=0.13u
-XMPN_1 n_x pre vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-XMPN_2 n_a fine_clk n_x vdd sg13_lv_pmos w=0.3u l=0.13u
-XMNN_1 n_a pre vss vss sg13_lv_nmos w=0.15u l=0.13u
-XMPN_C n_c rst_hold vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-XMPN_3 n_b fine_clk n_c vdd sg13_lv_pmos w=0.3u l=0.13u
-XMNN_2 n_b n_a n_y vss sg13_lv_nmos w=0.8u l=0.13u $ b falls before s can droop
-XMNN_3 n_y fine_clk vss vss sg13_lv_nmos w=0.8u l=0.13u
-XMNN_C n_b rst_hold vss vss sg13_lv_nmos w=0.3u l=0.13u
-XMPN_4 n_s n_b vdd vdd sg13_lv_pmos w=0.4u l=0.13u
-XMNN_4 n_s fine_clk n_z vss sg13_lv_nmos w=0.4u l=0.13u
-XMNN_5 n_z n_b vss vss sg13_lv_nmos w=0.4u l=0.13u
-XMPN_Q near n_s vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-XMNN_Q near n_s vss vss sg13_lv_nmos w=0.3u l=0.13u
-XMPM_1 m_x near vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-XMPM_2 m_a fine_clk m_x vdd sg13_lv_pmos w=0.3u l=0.13u
-XMNM_1 m_a near vss vss sg13_lv_nmos w=0.15u l=0.13u
-XMPM_C m_c rst_hold vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-XMPM_3 m_b fine_clk m_c vdd sg13_lv_pmos w=0.3u l=0.13u
-XMNM_2 m_b m_a m_y vss sg13_lv_nmos w=0.8u l=0.13u
-XMNM_3 m_y fine_clk vss vss sg13_lv_nmos w=0.8u l=0.13u
-XMNM_C m_b rst_hold vss vss sg13_lv_nmos w=0.3u l=0.13u
-XMPM_4 m_s m_b vdd vdd sg13_lv_pmos w=0.4u l=0.13u
-XMNM_4 m_s fine_clk m_z vss sg13_lv_nmos w=0.4u l=0.13u
-XMNM_5 m_z m_b vss vss sg13_lv_nmos w=0.4u l=0.13u
-XMPC_3A cnt11 m_s vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ sticky once set
+* A thermometer of eleven set-only TSPC flops counts the fast ring's edges apart from the
+* ripple counter, whose upper bits settle two fast periods late. The ring starts from rest and
+* the gate stays open until a catch or the cap closes it, so the k-th ring edge is the k-th
+* fine count while the count runs. The sat flop takes the eleventh flop on the 12th gated
+* edge, and the close flop takes it on the 12th ring edge and shuts the gate. Each
+* flop's D only rises during a conversion, through the unclocked NMOS of its first stage, so
+* the short low phase of the clock bounds only the precharge of b, which has one PMOS to
+* itself. Clear pulls s high while the rings rest and the clock is low, so no clear device
+* sits in a clocked path. The next flop's D rises about 70 ps after the edge (third stage
+* and output inverter), after its own second stage has evaluated, which is the hold margin.
+* The lines repeat per flop.
+XMPT1_1 t1_x clr_s_b vdd vdd sg13_lv_pmos w=0.22u l=0.13u $ D pull-up acts only at rest, least size
+XMPT1_2 t1_a th_clk t1_x vdd sg13_lv_pmos w=0.22u l=0.13u
+XMNT1_1 t1_a clr_s_b vss vss sg13_lv_nmos w=0.3u l=0.13u $ the setting path, unclocked; D low while cleared
+XMPT1_3 t1_b th_clk vdd vdd sg13_lv_pmos w=0.4u l=0.13u $ full precharge in a 100 ps low phase
+XMNT1_2 t1_b t1_a t1_y vss sg13_lv_nmos w=0.6u l=0.13u $ b falls before s can droop
+XMNT1_3 t1_y th_clk vss vss sg13_lv_nmos w=0.6u l=0.13u
+XMPT1_4 t1_s t1_b vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+XMNT1_4 t1_s th_clk t1_z vss sg13_lv_nmos w=0.3u l=0.13u $ small, the least clock load
+XMNT1_5 t1_z t1_b vss vss sg13_lv_nmos w=0.3u l=0.13u
+XMPT1_R t1_s clr_s_b vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ clear
+XMPT1_Q t1 t1_s vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ one flop's D
+XMNT1_Q t1 t1_s vss vss sg13_lv_nmos w=0.15u l=0.13u
+XMPT2_1 t2_x t1 vdd vdd sg13_lv_pmos w=0.22u l=0.13u
+XMPT2_2 t2_a th_clk t2_x vdd sg13_lv_pmos w=0.22u l=0.13u
+XMNT2_1 t2_a t1 vss vss sg13_lv_nmos w=0.3u l=0.13u
+XMPT2_3 t2_b th_clk vdd vdd sg13_lv_pmos w=0.4u l=0.13u
+XMNT2_2 t2_b t2_a t2_y vss sg13_lv_nmos w=0.6u l=0.13u
+XMNT2_3 t2_y th_clk vss vss sg13_lv_nmos w=0.6u l=0.13u
+XMPT2_4 t2_s t2_b vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+XMNT2_4 t2_s th_clk t2_z vss sg13_lv_nmos w=0.3u l=0.13u
+XMNT2_5 t2_z t2_b vss vss sg13_lv_nmos w=0.3u l=0.13u
+XMPT2_R t2_s clr_s_b vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+XMPT2_Q t2 t2_s vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+XMNT2_Q t2 t2_s vss vss sg13_lv_nmos w=0.15u l=0.13u
+XMPT3_1 t3_x t2 vdd vdd sg13_lv_pmos w=0.22u l=0.13u
+XMPT3_2 t3_a th_clk t3_x vdd sg13_lv_pmos w=0.22u l=0.13u
+XMNT3_1 t3_a t2 vss vss sg13_lv_nmos w=0.3u l=0.13u
+XMPT3_3 t3_b th_clk vdd vdd sg13_lv_pmos w=0.4u l=0.13u
+XMNT3_2 t3_b t3_a t3_y vss sg13_lv_nmos w=0.6u l=0.13u
+XMNT3_3 t3_y th_clk vss vss sg13_lv_nmos w=0.6u l=0.13u
+XMPT3_4 t3_s t3_b vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+XMNT3_4 t3_s th_clk t3_z vss sg13_lv_nmos w=0.3u l=0.13u
+XMNT3_5 t3_z t3_b vss vss sg13_lv_nmos w=0.3u l=0.13u
+XMPT3_R t3_s clr_s_b vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+XMPT3_Q t3 t3_s vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+XMNT3_Q t3 t3_s vss vss sg13_lv_nmos w=0.15u l=0.13u
+XMPT4_1 t4_x t3 vdd vdd sg13_lv_pmos w=0.22u l=0.13u
+XMPT4_2 t4_a th_clk t4_x vdd sg13_lv_pmos w=0.22u l=0.13u
+XMNT4_1 t4_a t3 vss vss sg13_lv_nmos w=0.3u l=0.13u
+XMPT4_3 t4_b th_clk vdd vdd sg13_lv_pmos w=0.4u l=0.13u
+XMNT4_2 t4_b t4_a t4_y vss sg13_lv_nmos w=0.6u l=0.13u
+XMNT4_3 t4_y th_clk vss vss sg13_lv_nmos w=0.6u l=0.13u
+XMPT4_4 t4_s t4_b vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+XMNT4_4 t4_s th_clk t4_z vss sg13_lv_nmos w=0.3u l=0.13u
+XMNT4_5 t4_z t4_b vss vss sg13_lv_nmos w=0.3u l=0.13u
+XMPT4_R t4_s clr_s_b vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+XMPT4_Q t4 t4_s vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+XMNT4_Q t4 t4_s vss vss sg13_lv_nmos w=0.15u l=0.13u
+XMPT5_1 t5_x t4 vdd vdd sg13_lv_pmos w=0.22u l=0.13u
+XMPT5_2 t5_a th_clk t5_x vdd sg13_lv_pmos w=0.22u l=0.13u
+XMNT5_1 t5_a t4 vss vss sg13_lv_nmos w=0.3u l=0.13u
+XMPT5_3 t5_b th_clk vdd vdd sg13_lv_pmos w=0.4u l=0.13u
+XMNT5_2 t5_b t5_a t5_y vss sg13_lv_nmos w=0.6u l=0.13u
+XMNT5_3 t5_y th_clk vss vss sg13_lv_nmos w=0.6u l=0.13u
+XMPT5_4 t5_s t5_b vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+XMNT5_4 t5_s th_clk t5_z vss sg13_lv_nmos w=0.3u l=0.13u
+XMNT5_5 t5_z t5_b vss vss sg13_lv_nmos w=0.3u l=0.13u
+XMPT5_R t5_s clr_s_b vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+XMPT5_Q t5 t5_s vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+XMNT5_Q t5 t5_s vss vss sg13_lv_nmos w=0.15u l=0.13u
+XMPT6_1 t6_x t5 vdd vdd sg13_lv_pmos w=0.22u l=0.13u
+XMPT6_2 t6_a th_clk t6_x vdd sg13_lv_pmos w=0.22u l=0.13u
+XMNT6_1 t6_a t5 vss vss sg13_lv_nmos w=0.3u l=0.13u
+XMPT6_3 t6_b th_clk vdd vdd sg13_lv_pmos w=0.4u l=0.13u
+XMNT6_2 t6_b t6_a t6_y vss sg13_lv_nmos w=0.6u l=0.13u
+XMNT6_3 t6_y th_clk vss vss sg13_lv_nmos w=0.6u l=0.13u
+XMPT6_4 t6_s t6_b vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+XMNT6_4 t6_s th_clk t6_z vss sg13_lv_nmos w=0.3u l=0.13u
+XMNT6_5 t6_z t6_b vss vss sg13_lv_nmos w=0.3u l=0.13u
+XMPT6_R t6_s clr_s_b vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+XMPT6_Q t6 t6_s vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+XMNT6_Q t6 t6_s vss vss sg13_lv_nmos w=0.15u l=0.13u
+XMPT7_1 t7_x t6 vdd vdd sg13_lv_pmos w=0.22u l=0.13u
+XMPT7_2 t7_a th_clk t7_x vdd sg13_lv_pmos w=0.22u l=0.13u
+XMNT7_1 t7_a t6 vss vss sg13_lv_nmos w=0.3u l=0.13u
+XMPT7_3 t7_b th_clk vdd vdd sg13_lv_pmos w=0.4u l=0.13u
+XMNT7_2 t7_b t7_a t7_y vss sg13_lv_nmos w=0.6u l=0.13u
+XMNT7_3 t7_y th_clk vss vss sg13_lv_nmos w=0.6u l=0.13u
+XMPT7_4 t7_s t7_b vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+XMNT7_4 t7_s th_clk t7_z vss sg13_lv_nmos w=0.3u l=0.13u
+XMNT7_5 t7_z t7_b vss vss sg13_lv_nmos w=0.3u l=0.13u
+XMPT7_R t7_s clr_s_b vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+XMPT7_Q t7 t7_s vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+XMNT7_Q t7 t7_s vss vss sg13_lv_nmos w=0.15u l=0.13u
+XMPT8_1 t8_x t7 vdd vdd sg13_lv_pmos w=0.22u l=0.13u
+XMPT8_2 t8_a th_clk t8_x vdd sg13_lv_pmos w=0.22u l=0.13u
+XMNT8_1 t8_a t7 vss vss sg13_lv_nmos w=0.3u l=0.13u
+XMPT8_3 t8_b th_clk vdd vdd sg13_lv_pmos w=0.4u l=0.13u
+XMNT8_2 t8_b t8_a t8_y vss sg13_lv_nmos w=0.6u l=0.13u
+XMNT8_3 t8_y th_clk vss vss sg13_lv_nmos w=0.6u l=0.13u
+XMPT8_4 t8_s t8_b vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+XMNT8_4 t8_s th_clk t8_z vss sg13_lv_nmos w=0.3u l=0.13u
+XMNT8_5 t8_z t8_b vss vss sg13_lv_nmos w=0.3u l=0.13u
+XMPT8_R t8_s clr_s_b vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+XMPT8_Q t8 t8_s vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+XMNT8_Q t8 t8_s vss vss sg13_lv_nmos w=0.15u l=0.13u
+XMPT9_1 t9_x t8 vdd vdd sg13_lv_pmos w=0.22u l=0.13u
+XMPT9_2 t9_a th_clk t9_x vdd sg13_lv_pmos w=0.22u l=0.13u
+XMNT9_1 t9_a t8 vss vss sg13_lv_nmos w=0.3u l=0.13u
+XMPT9_3 t9_b th_clk vdd vdd sg13_lv_pmos w=0.4u l=0.13u
+XMNT9_2 t9_b t9_a t9_y vss sg13_lv_nmos w=0.6u l=0.13u
+XMNT9_3 t9_y th_clk vss vss sg13_lv_nmos w=0.6u l=0.13u
+XMPT9_4 t9_s t9_b vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+XMNT9_4 t9_s th_clk t9_z vss sg13_lv_nmos w=0.3u l=0.13u
+XMNT9_5 t9_z t9_b vss vss sg13_lv_nmos w=0.3u l=0.13u
+XMPT9_R t9_s clr_s_b vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+XMPT9_Q t9 t9_s vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+XMNT9_Q t9 t9_s vss vss sg13_lv_nmos w=0.15u l=0.13u
+XMPT10_1 t10_x t9 vdd vdd sg13_lv_pmos w=0.22u l=0.13u
+XMPT10_2 t10_a th_clk t10_x vdd sg13_lv_pmos w=0.22u l=0.13u
+XMNT10_1 t10_a t9 vss vss sg13_lv_nmos w=0.3u l=0.13u
+XMPT10_3 t10_b th_clk vdd vdd sg13_lv_pmos w=0.4u l=0.13u
+XMNT10_2 t10_b t10_a t10_y vss sg13_lv_nmos w=0.6u l=0.13u
+XMNT10_3 t10_y th_clk vss vss sg13_lv_nmos w=0.6u l=0.13u
+XMPT10_4 t10_s t10_b vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+XMNT10_4 t10_s th_clk t10_z vss sg13_lv_nmos w=0.3u l=0.13u
+XMNT10_5 t10_z t10_b vss vss sg13_lv_nmos w=0.3u l=0.13u
+XMPT10_R t10_s clr_s_b vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+XMPT10_Q t10 t10_s vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+XMNT10_Q t10 t10_s vss vss sg13_lv_nmos w=0.15u l=0.13u
+XMPT11_1 t11_x t10 vdd vdd sg13_lv_pmos w=0.22u l=0.13u
+XMPT11_2 t11_a th_clk t11_x vdd sg13_lv_pmos w=0.22u l=0.13u
+XMNT11_1 t11_a t10 vss vss sg13_lv_nmos w=0.3u l=0.13u
+XMPT11_3 t11_b th_clk vdd vdd sg13_lv_pmos w=0.4u l=0.13u
+XMNT11_2 t11_b t11_a t11_y vss sg13_lv_nmos w=0.6u l=0.13u
+XMNT11_3 t11_y th_clk vss vss sg13_lv_nmos w=0.6u l=0.13u
+XMPT11_4 t11_s t11_b vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+XMNT11_4 t11_s th_clk t11_z vss sg13_lv_nmos w=0.3u l=0.13u
+XMNT11_5 t11_z t11_b vss vss sg13_lv_nmos w=0.3u l=0.13u
+XMPT11_R t11_s clr_s_b vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+XMPT11_Q t11 t11_s vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+XMNT11_Q t11 t11_s vss vss sg13_lv_nmos w=0.15u l=0.13u
+* close flop on the ring's own edges
+* The gated clock lags the ring buffer by about 90 ps at tt, so the sat flop's output comes
+* too late in the fast period to close the gate before the 13th edge. This flop takes the
+* eleventh thermometer flop on the ring buffer's 12th edge, the same edge about 90 ps sooner,
+* and only closes the gate. sat stays with the flop on the gated clock, so a gate that detect
+* has closed after 11 edges, while the ring runs on, never reads as saturated.
+XMPH_1 h_x t11 vdd vdd sg13_lv_pmos w=0.22u l=0.13u
+XMPH_2 h_a fast_r h_x vdd sg13_lv_pmos w=0.22u l=0.13u
+XMNH_1 h_a t11 vss vss sg13_lv_nmos w=0.3u l=0.13u
+XMPH_3 h_b fast_r vdd vdd sg13_lv_pmos w=0.4u l=0.13u
+XMNH_5 h_b h_a h_y vss sg13_lv_nmos w=0.8u l=0.13u $ b falls before s can droop
+XMNH_6 h_y fast_r vss vss sg13_lv_nmos w=0.8u l=0.13u
+XMPH_4 h_s h_b vdd vdd sg13_lv_pmos w=0.4u l=0.13u
+XMNH_7 h_s fast_r h_z vss sg13_lv_nmos w=0.3u l=0.13u $ drives the gate latch
+XMNH_8 h_z h_b vss vss sg13_lv_nmos w=0.3u l=0.13u
+XMPH_R h_s clr_s_b vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ clear
+XMPT_B1 th_b fast_r vdd vdd sg13_lv_pmos w=2.4u l=0.13u $ thermometer clock, full swing at slow
+XMNT_B1 th_b fast_r vss vss sg13_lv_nmos w=1.2u l=0.13u
+XMPT_B2 th_clk th_b vdd vdd sg13_lv_pmos w=4.0u l=0.13u $ eleven flops, about 16 um of gate
+XMNT_B2 th_clk th_b vss vss sg13_lv_nmos w=2.0u l=0.13u
+XMPT_CB clr_s_b rst_hold vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ thirteen clear gates
+XMNT_CB clr_s_b rst_hold vss vss sg13_lv_nmos w=0.3u l=0.13u
+XMPC_3A cnt11 t11_s vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ sticky once set
 XMPC_3B cnt11 c_s vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-XMNC_3A cnt11 m_s c_3_n vss sg13_lv_nmos w=0.3u l=0.13u
+XMNC_3A cnt11 t11_s c_3_n vss sg13_lv_nmos w=0.3u l=0.13u
 XMNC_3B c_3_n c_s vss vss sg13_lv_nmos w=0.3u l=0.13u
 XMPC_3 c_x cnt11 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 XMPC_4 c_a fine_clk c_x vdd sg13_lv_pmos w=0.3u l=0.13u
 XMNC_3 c_a cnt11 vss vss sg13_lv_nmos w=0.15u l=0.13u
-XMPC_C c_c rst_hold vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-XMPC_5 c_b fine_clk c_c vdd sg13_lv_pmos w=0.3u l=0.13u
+XMPC_5 c_b fine_clk vdd vdd sg13_lv_pmos w=0.4u l=0.13u $ precharge as in the thermometer
 XMNC_4 c_b c_a c_y vss sg13_lv_nmos w=0.6u l=0.13u
 XMNC_5 c_y fine_clk vss vss sg13_lv_nmos w=0.6u l=0.13u
-XMNC_C c_b rst_hold vss vss sg13_lv_nmos w=0.3u l=0.13u
 XMPC_6 c_s c_b vdd vdd sg13_lv_pmos w=0.4u l=0.13u
 XMNC_6 c_s fine_clk c_z vss sg13_lv_nmos w=0.4u l=0.13u
 XMNC_7 c_z c_b vss vss sg13_lv_nmos w=0.4u l=0.13u
+XMPC_R c_s clr_s_b vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ clear
 XMPC_Q sat c_s vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ drives the port
 XMNC_Q sat c_s vss vss sg13_lv_nmos w=0.3u l=0.13u
 
@@ -210,8 +341,8 @@ XMPSR_2 slow_r slow_b vdd vdd sg13_lv_pmos w=1.6u l=0.13u $ drives the gate and 
 XMNSR_2 slow_r slow_b vss vss sg13_lv_nmos w=0.8u l=0.13u
 XMPFR_1 fast_b fast vdd vdd sg13_lv_pmos w=0.8u l=0.13u
 XMNFR_1 fast_b fast vss vss sg13_lv_nmos w=0.4u l=0.13u
-XMPFR_2 fast_r fast_b vdd vdd sg13_lv_pmos w=1.6u l=0.13u
-XMNFR_2 fast_r fast_b vss vss sg13_lv_nmos w=0.8u l=0.13u
+XMPFR_2 fast_r fast_b vdd vdd sg13_lv_pmos w=2.4u l=0.13u $ gate, thermometer clock and close flop
+XMNFR_2 fast_r fast_b vss vss sg13_lv_nmos w=1.2u l=0.13u
 
 * coarse clock gate
 * The p-stage latch passes a closing enable only while the ring output is low, so a Stop during the
@@ -229,16 +360,20 @@ XMPGS_4 coarse_clk gs_nd vdd vdd sg13_lv_pmos w=2.4u l=0.13u $ balanced, counter
 XMNGS_4 coarse_clk gs_nd vss vss sg13_lv_nmos w=1.6u l=0.13u
 
 * fine clock gate
+* The close flop's s closes the gate directly, sooner than sat through go, so the 13th edge is
+* held back within the low phase after the 12th.
 XMPGF_1 gf_x1 go vdd vdd sg13_lv_pmos w=0.4u l=0.13u
+XMPGF_1C gf_x1 h_s vdd vdd sg13_lv_pmos w=0.4u l=0.13u $ cap at 12
 XMPGF_2 gf_x fast_r gf_x1 vdd sg13_lv_pmos w=0.4u l=0.13u
-XMNGF_1 gf_x go vss vss sg13_lv_nmos w=0.2u l=0.13u
+XMNGF_1 gf_x go gf_1_n vss sg13_lv_nmos w=0.3u l=0.13u $ opens only with go and no cap
+XMNGF_1C gf_1_n h_s vss vss sg13_lv_nmos w=0.3u l=0.13u
 XMPGF_I gf_xn gf_x vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 XMNGF_I gf_xn gf_x vss vss sg13_lv_nmos w=0.15u l=0.13u
 XMPGF_3A gf_nd fast_r vdd vdd sg13_lv_pmos w=1.6u l=0.13u
 XMPGF_3B gf_nd gf_xn vdd vdd sg13_lv_pmos w=1.6u l=0.13u
 XMNGF_3A gf_nd fast_r gf_3_n vss sg13_lv_nmos w=1.6u l=0.13u
 XMNGF_3B gf_3_n gf_xn vss vss sg13_lv_nmos w=1.6u l=0.13u
-XMPGF_4 fine_clk gf_nd vdd vdd sg13_lv_pmos w=4.0u l=0.13u $ counter and three flops, full swing at 270 ps
+XMPGF_4 fine_clk gf_nd vdd vdd sg13_lv_pmos w=4.0u l=0.13u $ counter and the sat flop, full swing at 270 ps
 XMNGF_4 fine_clk gf_nd vss vss sg13_lv_nmos w=2.6u l=0.13u
 
 * slow level as the coarse count saw it
