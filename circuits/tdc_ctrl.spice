@@ -217,10 +217,14 @@ XMPH_4 h_s h_b vdd vdd sg13_lv_pmos w=0.4u l=0.13u
 XMNH_7 h_s fast_r h_z vss sg13_lv_nmos w=0.3u l=0.13u $ drives the gate latch
 XMNH_8 h_z h_b vss vss sg13_lv_nmos w=0.3u l=0.13u
 XMPH_R h_s clr_s_b vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ clear
-XMPT_B1 th_b fast_r vdd vdd sg13_lv_pmos w=2.4u l=0.13u $ thermometer clock, full swing at slow
-XMNT_B1 th_b fast_r vss vss sg13_lv_nmos w=1.2u l=0.13u
-XMPT_B2 th_clk th_b vdd vdd sg13_lv_pmos w=4.0u l=0.13u $ eleven flops, about 16 um of gate
-XMNT_B2 th_clk th_b vss vss sg13_lv_nmos w=2.0u l=0.13u
+XMPT_B1 th_1 fast vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ thermometer clock from the ring, tapered
+XMNT_B1 th_1 fast vss vss sg13_lv_nmos w=0.3u l=0.13u
+XMPT_B2 th_2 th_1 vdd vdd sg13_lv_pmos w=1.2u l=0.13u
+XMNT_B2 th_2 th_1 vss vss sg13_lv_nmos w=0.6u l=0.13u
+XMPT_B3 th_3 th_2 vdd vdd sg13_lv_pmos w=2.4u l=0.13u
+XMNT_B3 th_3 th_2 vss vss sg13_lv_nmos w=1.2u l=0.13u
+XMPT_B4 th_clk th_3 vdd vdd sg13_lv_pmos w=4.0u l=0.13u $ eleven flops, about 16 um of gate
+XMNT_B4 th_clk th_3 vss vss sg13_lv_nmos w=2.0u l=0.13u
 XMPT_CB clr_s_b rst_hold vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ thirteen clear gates
 XMNT_CB clr_s_b rst_hold vss vss sg13_lv_nmos w=0.3u l=0.13u
 XMPC_3A cnt11 t11_s vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ sticky once set
@@ -335,14 +339,16 @@ XMPA_2 arm arm_b vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ drives the detector reset
 XMNA_2 arm arm_b vss vss sg13_lv_nmos w=0.3u l=0.13u
 
 * ring output buffers
+XMPSR_D slow_d slow vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ matches the thermometer clock's load on the fast ring
+XMNSR_D slow_d slow vss vss sg13_lv_nmos w=0.3u l=0.13u
 XMPSR_1 slow_b slow vdd vdd sg13_lv_pmos w=0.8u l=0.13u $ balanced, keeps the ring duty
 XMNSR_1 slow_b slow vss vss sg13_lv_nmos w=0.4u l=0.13u
 XMPSR_2 slow_r slow_b vdd vdd sg13_lv_pmos w=1.6u l=0.13u $ drives the gate and level flop
 XMNSR_2 slow_r slow_b vss vss sg13_lv_nmos w=0.8u l=0.13u
 XMPFR_1 fast_b fast vdd vdd sg13_lv_pmos w=0.8u l=0.13u
 XMNFR_1 fast_b fast vss vss sg13_lv_nmos w=0.4u l=0.13u
-XMPFR_2 fast_r fast_b vdd vdd sg13_lv_pmos w=2.4u l=0.13u $ gate, thermometer clock and close flop
-XMNFR_2 fast_r fast_b vss vss sg13_lv_nmos w=1.2u l=0.13u
+XMPFR_2 fast_r fast_b vdd vdd sg13_lv_pmos w=1.6u l=0.13u
+XMNFR_2 fast_r fast_b vss vss sg13_lv_nmos w=0.8u l=0.13u
 
 * coarse clock gate
 * The p-stage latch passes a closing enable only while the ring output is low, so a Stop during the

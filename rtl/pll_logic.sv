@@ -13,7 +13,7 @@ module pll_logic
   parameter logic [9:0]  StepReset         = 10'd120,
   parameter logic [9:0]  FineGainReset     = 10'd179,
   parameter logic [15:0] OffsetReset       = 16'd4680,
-  parameter logic signed [15:0] OffsetTrimReset = 16'sd70,  // static offset of the TDC at tt, 4.375 ps
+  parameter logic signed [15:0] OffsetTrimReset = -16'sd52,  // static offset of the TDC at tt, -3.25 ps
   parameter int unsigned BiasCycles        = 64,
   parameter int unsigned AlignSkip         = 3,
   parameter int unsigned KpTrack           = 8520,
@@ -440,8 +440,8 @@ module pll_logic
   assign tdc_rearm = seq_rearm || (state == StCal && cal_rearm);
 
 `ifndef SYNTHESIS
-  // Conversion results stay inside the fine window. The TDC's cap closes after
-  // its ripple counter settles, so a saturated count may run a few past 12.
+  // Conversion results stay inside the fine window, and the TDC's cap stops a
+  // saturated count at 12.
   always @(posedge clk) begin
     if (result_valid && state != StCal) begin
       assert (saturated_q || fine_count_q <= 10'd12) else $error("unsaturated count beyond the 12-count window");

@@ -253,7 +253,7 @@ def test_edge_at_code_rejects_unpaired_and_bad_runs():
 def test_offset_trim_read_from_the_logic(tmp_path):
     sys.path.insert(0, str(ROOT / "benches"))
     import tdc_bench
-    assert tdc_bench.offset_trim() == pytest.approx(4.375 * PS)
+    assert tdc_bench.offset_trim() == pytest.approx(-3.25 * PS)
     source = tmp_path / "logic.sv"
     source.write_text("  parameter logic signed [15:0] OffsetTrimReset = -16'sd37,\n")
     assert tdc_bench.offset_trim(source) == pytest.approx(-2.3125 * PS)

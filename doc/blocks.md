@@ -252,7 +252,7 @@ The counter is a ten-bit ripple of TSPC toggle stages. The third-stage node `s` 
 
 ### tdc_ctrl
 
-The control is built from TSPC flops, latches and gates with inverter delay lines. A Start flop (D tied high, weak keeper, because it may wait a whole reference cycle) and a Stop flop that samples it start and stop the rings. A latch-based clock gate on each restored ring output forms `coarse_clk` and `fine_clk`, and it only passes a closing enable while the ring output is low, so a pulse in progress is finished. The coarse count closes four inverter delays after Stop, so it always closes late and never early. A set-only latch, cleared with the counters, records a `coarse_clk` pulse while the close is requested, so `slow_level` says whether the count holds a rising edge from the close on, exactly as the gate decided. Count 9 is decoded from `fine3` and `fine0` and shifted through two flops on the fine clock, so the saturation flag closes the fine gate after 12 counts. When `detect` or `sat` ends the conversion, both rings stop, a six-stage delay line lets the counts settle, `done` toggles, and a second delay line clears the counters and flops for the next Start. `rearm` high forces that clear, and `mode` high opens a calibration window in which both rings run and both counters count. Each ring output passes two balanced inverters (0.8/0.4 and 1.6/0.8 um) before the clock gates, and Start passes a skewed inverter pair (0.6/1.2 and 2.4/0.4 um) ahead of its flop to match the Stop path. At tt the control converts back to back every 8 ns (`benches/tdc_bench.py --corner tt`). The fine cap still closes a few counts late because the counter ripple is slow, which the logic reads as saturated.
+The control is built from TSPC flops, latches and gates with inverter delay lines. A Start flop (D tied high, weak keeper, because it may wait a whole reference cycle) and a Stop flop that samples it start and stop the rings. A latch-based clock gate on each restored ring output forms `coarse_clk` and `fine_clk`, and it only passes a closing enable while the ring output is low, so a pulse in progress is finished. The coarse count closes four inverter delays after Stop, so it always closes late and never early. A set-only latch, cleared with the counters, records a `coarse_clk` pulse while the close is requested, so `slow_level` says whether the count holds a rising edge from the close on, exactly as the gate decided. The fine cap is a thermometer of eleven set-only TSPC flops on a clock taken from the fast ring through its own tapered buffer. The `sat` flop takes the eleventh on the 12th gated fine clock edge, and a close flop takes it on the ring buffer's 12th edge, about 90 ps sooner than the gated clock, and shuts the fine gate before the 13th edge. A count above 12 therefore cannot occur, and `sat` is high exactly when the 12th edge was counted. The ripple counter is not decoded, because its upper bits settle about two fast periods after the edge. When `detect` or `sat` ends the conversion, both rings stop, a six-stage delay line lets the counts settle, `done` toggles, and a second delay line clears the counters and flops for the next Start. `rearm` high forces that clear, and `mode` high opens a calibration window in which both rings run and both counters count. Each ring output passes two balanced inverters (0.8/0.4 and 1.6/0.8 um) before the clock gates, and Start passes a skewed inverter pair (0.6/1.2 and 2.4/0.4 um) ahead of its flop to match the Stop path. At tt the control converts back to back every 8 ns (`benches/tdc_bench.py --corner tt`).
 
 | port | direction | function |
 |---|---|---|
@@ -262,13 +262,12 @@ The control is built from TSPC flops, latches and gates with inverter delay line
 | rearm | in | high forces and holds the clear |
 | slow, fast | in | ring outputs |
 | detect | in | detector output |
-| fine3, fine0 | in | fine counter bits for the cap at 12 |
 | run_slow, run_fast | out | ring starts |
 | arm | out | detector arm |
 | coarse_clk, fine_clk | out | gated counter clocks |
 | clr | out | counter clear |
 | slow_level | out | a coarse clock pulse passed at or after the close of the coarse count |
-| sat | out | fine count reached 12 |
+| sat | out | the 12th fine clock edge was counted |
 | done | out | toggles once the outputs have settled |
 | vdd, vss | supply | |
 
@@ -279,12 +278,14 @@ The control is built from TSPC flops, latches and gates with inverter delay line
 | coarse close delay | four inverters, two at 0.3 um length | delay past the fast ring's reference point |
 | done and re-arm delays | four inverters each, long devices at 0.5 um | let the counts and flags settle before `done`, then wait before the clear |
 | ring output buffers | 0.8/0.4 um, then 1.6/0.8 um | balanced, to keep the ring duty cycle |
-| gated clock drivers | 2.4/1.6 um | drive the counter first stage and three flops |
+| thermometer clock | 0.6/0.3 to 4.0/2.0 um, four stages from the fast ring | eleven flops, about 16 um of gate, kept off the gate and the counter; a 0.6/0.3 um dummy on the slow ring matches its load |
+| thermometer flops | 0.3 um unclocked NMOS sets the first stage, 0.4 um precharge PMOS | D only rises during a conversion, so the set path needs no clock phase |
+| fine clock driver | 4.0/2.6 um | counter first stage and the `sat` flop, full swing at 270 ps |
 | clear driver | 1.2/0.6 um | twenty counter bits |
 
 ### tdc
 
-The TDC level contains `tdc_core`, two `tdc_counter` instances (coarse on `coarse_clk`, fine on `fine_clk`, both cleared by `clr`) and `tdc_ctrl`. The control feeds `run_slow` and `run_fast` to the ring starts and `arm` to the detector, and reads `fine3` and `fine0` for the fine cap. `edge` comes straight from the detector.
+The TDC level contains `tdc_core`, two `tdc_counter` instances (coarse on `coarse_clk`, fine on `fine_clk`, both cleared by `clr`) and `tdc_ctrl`. The control feeds `run_slow` and `run_fast` to the ring starts and `arm` to the detector. `edge` comes straight from the detector.
 
 | port | direction | function |
 |---|---|---|
@@ -298,7 +299,7 @@ The TDC level contains `tdc_core`, two `tdc_counter` instances (coarse on `coars
 | slow_level | out | a coarse clock pulse passed at or after the close of the coarse count |
 | fine9 ... fine0 | out | fast cycles counted |
 | edge | out | 1 when the caught slow edge is rising |
-| sat | out | fine count reached 12 |
+| sat | out | the 12th fine clock edge was counted |
 | done | out | toggles when a result is valid |
 | vdd, vss | supply | |
 

@@ -160,6 +160,8 @@ well above the 0.6 V that note asks for.
 
 **Synchronous fine cap did not count every edge.** A six-flop Johnson counter on the gated fast clock, built from the control's TSPC D flop (the `near` flop's sizes) and decoded at state 000001 into the sticky cap flop, was tried in place of the count-9 decode and its two flops, with the fine clock driver widened to 4.0/2.6 um for the added load. In the tt sweep (`benches/tdc_bench.py --corner tt`, run folder `build/runs/tdc/tt3`) a saturated conversion still read a fine count of 17 with `sat`, and a debug transient of that conversion showed the Johnson flops stepping on some fine clock edges and not on others (18 edges gave one and a half turns of the counter). Each flop's D comes from the previous flop's output within about 100 ps of the edge, and the TSPC first stage, which samples D in the short low phase, does not settle in time. The change was taken back, so the fine cap still runs past 12 (pending `tdc_fine_cap_overrun`). A Johnson counter needs flops with a hold margin made for it, which no run has tried yet.
 
+**Fine cap from a thermometer on the ring's own clock.** The count-9 decode could not close the cap at 12, because counter bit 3 settles about 500 ps after the eighth edge at tt, two fast periods late, and a scratch harness of `tdc_ctrl` and the fine counter with ideal ring and `detect` sources (Tf 231 ps at tt, `detect` swept from the 9th to the 13th edge in quarter periods) read 13 without `sat` for catches near the 12th edge and 15 when saturated, as the tt loop had. The cap is now counted apart from the ripple counter, and six attempts in that harness led there. (1) Eleven set-only TSPC flops on the gated fine clock, with the clear PMOS in series with the precharge, fell behind the count: the precharge reached only 0.72 V in the 100 ps low phase and a count of 18 passed. (2) With the clear moved to a PMOS on the third-stage node and the precharge on its own, `sat` came with the 12th edge, but the gate closed through `sat` and `go` too late for the 13th. (3) Taking the `sat` flop's node straight into the gate latch still read 13, because the gated clock lags the ring buffer by about 90 ps and the node fell after the buffer's low phase had begun. (4) A close flop on the ring buffer itself, with the thermometer on a clock from the buffer through one small inverter pair, set every thermometer flop at once at slow (sat at 6), because that clock swung only 0.57 to 0.76 V. (5) With that clock chain and the ring buffer widened the harness passed at all three corners, but in the tdc bench the first ring buffer no longer swung rail to rail under the wider second one, and a calibration window kept 11 for 13 fast edges (`benches/tdc_bench.py --corner tt`). (6) The thermometer clock now comes from the fast ring through its own four-stage tapered chain, a dummy inverter on the slow ring matches the load it adds, and the ring buffers are back at their old sizes. In the harness the count never passed 12 at tt (231 ps), fast (180 ps) or slow (300 ps), `sat` came exactly with a count of 12, and the gate closed before the 13th edge. In the tdc bench at tt (`benches/tdc_bench.py --corner tt`, run folder `build/runs/tdc/tt_cap`, 1035 CPU s, schematic) calibration kept the same words and the same stored Ts and tres, `sat` rose 109 ps after the 12th fine clock edge, every saturated conversion read 12 with `sat`, and the twelfth edge to `done` fell from 1.18 to 0.94 ns. Every rising catch now reads one count lower at the same Stop (fine 4 at 274.1 ps, against 5 at 274.2 ps before), because the gate closes one fast period sooner after `detect`, so the raw offset at the lock point moved from +4.13 to -3.28 ps. The offset trim was found again from this run, as the first one was, and its reset value is now -52 (-3.25 ps).
+
 **A heavier ring start input moved the coarse count.** With the ring's start gate 2.5 times stronger and its stage-1 footer four times wider, `start` carries about 18 um of gate, and the 1.2/0.6 um driver of `run_slow` and `run_fast` gave slow start edges. The tt sweep (`build/runs/tdc/tt3`) then read coarse 0 up to a Stop 290 ps after Start (Ts 224 ps), because the first slow edge reached the coarse gate 308 ps after `run_slow` rose while the close delay was set for the old ring. Both ring drivers are now 4.8/2.4 um.
 
 **The coarse count missed the first slow edge after the ring change.** With the stronger ring drivers the tt sweep (`build/runs/tdc/tt5`) still read coarse 0 for a Stop 262 ps after Start and coarse 1 from 274 ps (Ts 239 ps), so a rising catch with fine 4 decoded 231 ps low. Two more long-channel inverters in the coarse close delay (six in all) moved the close about 50 ps later, and the tt sweep (`build/runs/tdc/tt6`) then read coarse 1 through the whole rising-catch window (274 to 340 ps) with the decode within 3.7 ps of its mean.
@@ -217,7 +219,7 @@ well above the 0.6 V that note asks for.
 
 **Relock after a gap locks, but the judged value was fresh.** In the relock variant of the behavioural loop (reference gap, return at +263 ps) ALIGN went round the period and locked 840 ns after the return, where the earlier run did not lock in 360 cycles. The reading of -256 ps that the old sequencer swallowed on came two edges after the swallowed period, so it belonged to a Stop after the swallow and was the saturated reading of a phase near -249 ps. Result counting only avoided it by waiting for the next result. An ALIGN window slightly wider than half the swallow step (for example 270 ps) would remove the case at its cause, and it has not been widened yet.
 
-**The offset register gets a trim.** The transistor TDC decodes about 10.7 ps above the applied interval at tt (previous note in the TDC section), and the loop locks where the decoded interval meets the offset, so the whole offset showed as a locked phase error. A signed trim register (address 0x09, 1/16 ps) is now added to the default offset Ts + 6.5 tres. Its reset value is 172 (10.75 ps), the static offset at the lock point that the tdc bench at tt read on the first cut, as a production test at one corner would, and it is kept at every corner. The bench prints the residual against it (-3.8 ps in `benches/tdc_bench.py --corner tt`, where the two conversions nearest the lock point fell either side of a count). A manual offset takes no trim. The behavioural loops and the RTL testbenches clear it, because their TDC models have no static offset. A trim that is not a whole number of steps moves zero error off the middle of the raw count's bin (at tt the two readings either side of lock are -6.9 and +0.7 ps), so the dither about the lock point is no longer symmetric, and the quantised wander that the jitter budget needs (listed) must take the trim into account. With the stronger rings of the next round (TDC notes) the raw offset at the lock point came out 4.13 to 4.38 ps at tt (`signoff sim signoff/pll.toml tdc --corner tt` and `benches/tdc_bench.py --corner tt`), so the reset value is now 70 (4.375 ps).
+**The offset register gets a trim.** The transistor TDC decodes about 10.7 ps above the applied interval at tt (previous note in the TDC section), and the loop locks where the decoded interval meets the offset, so the whole offset showed as a locked phase error. A signed trim register (address 0x09, 1/16 ps) is now added to the default offset Ts + 6.5 tres. Its reset value is 172 (10.75 ps), the static offset at the lock point that the tdc bench at tt read on the first cut, as a production test at one corner would, and it is kept at every corner. The bench prints the residual against it (-3.8 ps in `benches/tdc_bench.py --corner tt`, where the two conversions nearest the lock point fell either side of a count). A manual offset takes no trim. The behavioural loops and the RTL testbenches clear it, because their TDC models have no static offset. A trim that is not a whole number of steps moves zero error off the middle of the raw count's bin (at tt the two readings either side of lock are -6.9 and +0.7 ps), so the dither about the lock point is no longer symmetric, and the quantised wander that the jitter budget needs (listed) must take the trim into account. With the stronger rings of the next round (TDC notes) the raw offset at the lock point came out 4.13 to 4.38 ps at tt (`signoff sim signoff/pll.toml tdc --corner tt` and `benches/tdc_bench.py --corner tt`), so the reset value became 70 (4.375 ps). The thermometer fine cap closes the fine gate one fast period sooner after `detect`, the raw offset at tt came out -3.28 ps (`benches/tdc_bench.py --corner tt`), and the reset value is now -52 (-3.25 ps).
 
 **Sign steps wound the integrator up on a phase step.** With the TDC reading linearly on both sides of lock, the fourth attempt at the tt lock row (notes under Closed loop) pulled in from +70 ps without overshoot but then sat at -15 to -22 ps, with the integrator 2 codes above the code that matched the reference. About 1.2 codes came from five sign steps taken while the reading was saturated and the proportional term was already pulling the phase in, and about 0.5 codes from the linear ACQ cycles. At Ki that excess takes some 50 cycles to unwind. A scratch Icarus testbench around `tests/rtl/pll_harness.sv` (ideal TDC with Ts 262.9 ps and tres 7.64 ps, DCO 0.69 ps a code a cycle, preset 0.43 codes fast, start +70 ps) showed the same course, with the largest error 16.3 ps over the 16 cycles that the loop bench holds. Halving the sign step gave 12.8 ps but left the 60-code presets of `tests/rtl/tb_loop.sv` unlocked after 400 cycles. Taking no integral step on linear readings in ACQ as well gave 12.1 ps, but ACQ would then no longer be a PI with twice the tracking gains. What was kept is a wait: the sign steps begin once the error has stayed outside the fine window for six results, which a phase error with the right frequency does not, because the proportional term brings it in within a few cycles. The scratch testbench then gave 7.7, 8.0, 10.4 and 12.3 ps for starts of +70, +50, +100 and +45 ps, and 6.0, 6.1 and 3.6 ps for -70, -50 and -150 ps, and the far presets of `tb_loop` lock in 169, 171, 254 and 278 cycles (162 to 272 before). The rest of the tail (12.3 ps from +45 ps) is the integration of the linear ACQ readings themselves, which a PI with these gains cannot avoid.
 
@@ -411,7 +413,7 @@ a file, is the next step.
 
 **The loop bench's ring words came from a search the logic never makes.** The loop bench chose its ring words with `tdc_rings.choose_sets`, single toggles around 0x3def, while the logic calibrates with the count search and the search over measured sets. With the stronger rings that choice gave 0x3dff and 0x3de7 at tt (Ts 219.6 ps and Tf 211.6 ps in the bench's own ring runs), below the 220 ps at which the counters start to lose edges (TDC notes). The bench now runs the calibration windows of the transistor TDC at the corner and the logic's `ring_cal` on their counts, exactly as the tdc bench does, and warm-starts the logic with the words and the stored Ts and tres that calibration leaves (0x5ce7 and 0x5cff at tt, stored 240.12 and 7.88 ps). The first tt run of a tree with the stronger rings and the old choice was stopped at 130 ns of its closed loop to free the machine, so it gave no figure.
 
-**The tt loop hung after this round of repairs.** A clean-clone CI run of the tree with the stronger TDC rings, the calibrated ring words in the loop bench, the trim of 4.375 ps and the new start-up logic (`.ci/run`, 57 min wall, exit 2) stopped the tt closed loop at 180.7 ns with "ngspice used no CPU for 120 s (a hung co-simulation)", after 2598 CPU s in all. The calibration in the bench kept 0x5ce7 and 0x5cff (stored Ts 240.12 ps, tres 7.88 ps), as the tdc bench does. The ngspice log holds no message from the logic. The fast co-simulation hangs of the two-run form (above) look the same, and a logic assertion that stops the Verilator model is the likely cause, since the present logic carries new ones (HOLD before GAIN, filter running before the first set of terms). The rows `loop_lock_typical` and `power`, met by the previous cut, therefore give no value on this tree, and CI fails. In the same run the two-run form at slow gave a start error of 86.1 ps but no lock (`lock_error_ps` 1411.9, the settling run on the transistor TDC, which converts nothing at slow) and `tracking_ok` 0, and at fast it stopped in the calibration windows on a fine counter bit between the rails. The same closed-loop deck, run again by hand with unbuffered output up to 195 ns, stopped at the same 180.69 ns and printed the message that the CI log had lost: `pll_logic.sv:447: Assertion failed ... unsaturated count beyond the 12-count window`. The transistor TDC returned a fine count above 12 without `sat`. The tdc bench at tt had already shown such a conversion (a saturated window that ended on `detect` at a count of 13 with `sat` low), because a catch near the twelfth fast edge ends the conversion through the detector, whose output comes about 380 ps after the catching edge, before the count-9 decode and its two flops have set `sat`. The logic reads such a count as saturated (it cannot come from an unsaturated catch), but its assertion stops the Verilator model, and with it the co-simulation. Not fixed yet. The fix belongs in the TDC, a fine cap that closes at exactly 12 on the gated fast clock (listed as `tdc_fine_cap_overrun`), so that every count above 12 carries `sat`.
+**The tt loop hung after this round of repairs.** A clean-clone CI run of the tree with the stronger TDC rings, the calibrated ring words in the loop bench, the trim of 4.375 ps and the new start-up logic (`.ci/run`, 57 min wall, exit 2) stopped the tt closed loop at 180.7 ns with "ngspice used no CPU for 120 s (a hung co-simulation)", after 2598 CPU s in all. The calibration in the bench kept 0x5ce7 and 0x5cff (stored Ts 240.12 ps, tres 7.88 ps), as the tdc bench does. The ngspice log holds no message from the logic. The fast co-simulation hangs of the two-run form (above) look the same, and a logic assertion that stops the Verilator model is the likely cause, since the present logic carries new ones (HOLD before GAIN, filter running before the first set of terms). The rows `loop_lock_typical` and `power`, met by the previous cut, therefore give no value on this tree, and CI fails. In the same run the two-run form at slow gave a start error of 86.1 ps but no lock (`lock_error_ps` 1411.9, the settling run on the transistor TDC, which converts nothing at slow) and `tracking_ok` 0, and at fast it stopped in the calibration windows on a fine counter bit between the rails. The same closed-loop deck, run again by hand with unbuffered output up to 195 ns, stopped at the same 180.69 ns and printed the message that the CI log had lost: `pll_logic.sv:447: Assertion failed ... unsaturated count beyond the 12-count window`. The transistor TDC returned a fine count above 12 without `sat`. The tdc bench at tt had already shown such a conversion (a saturated window that ended on `detect` at a count of 13 with `sat` low), because a catch near the twelfth fast edge ends the conversion through the detector, whose output comes about 380 ps after the catching edge, before the count-9 decode and its two flops have set `sat`. The logic reads such a count as saturated (it cannot come from an unsaturated catch), but its assertion stops the Verilator model, and with it the co-simulation. The fix belongs in the TDC, a fine cap that closes at exactly 12, and it is now made by a thermometer on the fast ring's own clock (note on the fine cap under TDC counters and control).
 
 ## Model
 
