@@ -128,7 +128,7 @@ show the case is not built, and the case stands in ``signoff/pending``.
      - major
      - Rings near 240 ps at ss and at most about 1.2 ns from the twelfth fast edge to ``done``,
        with 0.5 ns kept for extraction.
-     - The tdc bench prints the split. At tt a saturated window takes 4.76 ns, 1.18 ns of it after
+     - The tdc bench prints the split. At tt a saturated window takes 4.76 ns, 0.94 ns of it after
        the twelfth fine clock edge. The slow corner converts nothing yet (listed).
    * - DR-14
      - With the integrator frozen outside +-45 ps, acquisition's proportional term reaches at most
@@ -208,7 +208,7 @@ show the case is not built, and the case stands in ``signoff/pending``.
      - The bench runs calibration windows of the transistor TDC at the corner and sample, and the
        logic's own ``ring_cal`` in Icarus on their counts, and converts with the words it keeps.
        The loop bench takes its ring words from the same calibration.
-     - Bench ``tdc``: words 0x5ce7 and 0x5cff at tt (7.76 ps), 0x7ef6 and 0x7efe at slow (6.06 ps
+     - Bench ``tdc``: words 0x5ce7 and 0x5cff at tt (8.34 ps), 0x7ef6 and 0x7efe at slow (6.06 ps
        in its window). At fast a window leaves a fine counter bit between the rails (listed).
    * - F-2
      - Calibration took sets of consecutive sorted buffers. On the transistor rings the increments
@@ -223,7 +223,7 @@ show the case is not built, and the case stands in ``signoff/pending``.
        fail.
      - major
      - The trim is one value found from the tt bench and stored as the reset value of the offset
-       trim register (4.375 ps), and the bench reads it from the logic and holds it at every
+       trim register (-3.25 ps), and the bench reads it from the logic and holds it at every
        corner and sample.
      - Bench ``tdc`` prints the raw offset and the residual. The cause of the raw offset is not
        reduced (listed).
@@ -237,10 +237,12 @@ show the case is not built, and the case stands in ``signoff/pending``.
        between the rails after ``done``.
      - major
      - The bench exits non-zero when any TDC output lies more than 10 % of the supply from a rail
-       200 ps after ``done``. A synchronous cap at exactly 12 is not built (a Johnson counter from
-       the control's flops missed edges).
-     - Bench ``tdc`` at every corner. The overrun and the mid-rail bit after a calibration window
-       at fast are listed.
+       200 ps after ``done``. The cap is a thermometer of eleven set-only flops on a clock of its
+       own from the fast ring. ``sat`` is taken on the 12th gated edge, and a close flop on the
+       ring's 12th edge shuts the fine gate before the 13th.
+     - Bench ``tdc`` at tt: every saturated conversion reads 12 with ``sat``, which rises 109 ps
+       after the 12th edge. A scratch harness of the control at the three corners never counted
+       past 12. The mid-rail bit after a calibration window at fast is listed.
    * - F-6
      - An off band switch sees about 1.65 V from drain to gate at tt.
      - major

@@ -59,10 +59,10 @@ layout. No layout is drawn yet, so no figure comes from an extracted layout.
 | highest frequency of any code | 4.453 / 4.376 / 4.510 GHz | at most 5.0 GHz | tt / slow / fast | schematic | bench `dco` |
 | largest voltage between two terminals of a DCO device | 1.649 / 1.550 / 1.726 V | kit: 1.65 V | tt / slow / fast | schematic | bench `dco` (`device_v_max`) |
 | divide-by-2 least input at 4 GHz, and DCO swing over that curve | 0.336 / 0.400 / 0.336 V, at least 5.07 / 3.27 / 5.77 times | swing at least 2 times | tt / slow / fast | schematic | `make divider-sensitivity` |
-| TDC calibration, words and step in the chosen window | 0x5ce7 / 0x5cff, Ts 239.3 ps, 7.76 ps | | tt | schematic | bench `tdc` (`make tdc`) |
-| TDC fine step, Start-Stop sweep with the calibrated words | 7.76 ps | 5 to 10 ps | tt | schematic | bench `tdc` |
-| TDC conversion, saturated window | 4.76 ns, 1.18 ns of it after the twelfth fine clock edge | at most 6 ns | tt | schematic | bench `tdc` |
-| TDC decoded interval less applied, at the lock point | +4.13 ps raw, -0.24 ps after the 4.375 ps trim | offset row: +-10 ps after the trim | tt | schematic | bench `tdc` |
+| TDC calibration, words and step in the chosen window | 0x5ce7 / 0x5cff, Ts 239.3 ps, 7.74 ps | | tt | schematic | bench `tdc` (`make tdc`) |
+| TDC fine step, Start-Stop sweep with the calibrated words | 8.34 ps | 5 to 10 ps | tt | schematic | bench `tdc` |
+| TDC conversion, saturated window | 4.76 ns, 0.94 ns of it after the twelfth fine clock edge | at most 6 ns | tt | schematic | bench `tdc` |
+| TDC decoded interval less applied, at the lock point | -3.28 ps raw, -0.03 ps after the -3.25 ps trim | offset row: +-10 ps after the trim | tt | schematic | bench `tdc` |
 | TDC at slow and fast | calibrates at slow but converts nothing; stops in calibration at fast | | slow / fast | schematic | bench `tdc` |
 | TDC fine step in the mismatch samples | 7.81, 7.73 and 7.61 ps in samples 4, 6 and 8; samples 1, 2, 3, 5 and 7 fail | 5 to 10 ps in every sample | tt, 8 samples | schematic | bench `tdc` in CI |
 | model: lock from band search, worst of 8 start phases | 3.21 us | at most 3 us | tt | model | bench `model` (`make model`) |

@@ -303,7 +303,7 @@ The TDC level contains `tdc_core`, two `tdc_counter` instances (coarse on `coars
 | done | out | toggles when a result is valid |
 | vdd, vss | supply | |
 
-At tt the logic's calibration, run on window counts of the transistor rings, keeps the words 0x5ce7 and 0x5cff (10 and 12 buffers, Ts 239.3 ps, Tf 231.5 ps), and the TDC converts with a fine step of 7.76 ps and a saturated conversion that ends 4.76 ns after Start (`signoff sim signoff/pll.toml tdc --corner tt`, schematic). A rising catch still starts at a fine count of 3 or 4, because `detect` comes later than one fast period after the catching edge, and the decoded interval sits about 4.1 to 4.4 ps above the applied one, which the logic's offset trim of 4.375 ps takes out. At slow the TDC calibrates but converts nothing, because the Start flop sets after an early Stop, and at fast a calibration window leaves a fine counter bit between the rails (both listed).
+At tt the logic's calibration, run on window counts of the transistor rings, keeps the words 0x5ce7 and 0x5cff (10 and 12 buffers, Ts 239.3 ps, Tf 231.5 ps), and the TDC converts with a fine step of 8.34 ps and a saturated conversion that ends 4.76 ns after Start (`benches/tdc_bench.py --corner tt`, schematic). A rising catch starts at a fine count of 4, because `detect` comes later than one fast period after the catching edge, and the decoded interval sits about 3.3 ps below the applied one, which the logic's offset trim of -3.25 ps takes out. At slow the TDC calibrates but converts nothing, because the Start flop sets after an early Stop, and at fast a calibration window leaves a fine counter bit between the rails (both listed).
 
 ## pll_analog
 
