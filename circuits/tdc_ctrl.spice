@@ -299,11 +299,34 @@ XMNR_FO run_fast run_f_b vss vss sg13_lv_nmos w=2.4u l=0.13u
 XMPE_4A e_4_p run_p vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 XMPE_4B e_4_p stopped vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 XMPE_4C end_b cal_end e_4_p vdd sg13_lv_pmos w=0.6u l=0.13u
+XMPE_4D end_b ce8 e_4_p vdd sg13_lv_pmos w=0.6u l=0.13u
 XMNE_4A end_b run_p e_4_n vss sg13_lv_nmos w=0.3u l=0.13u
 XMNE_4B e_4_n stopped vss vss sg13_lv_nmos w=0.3u l=0.13u
-XMNE_4C end_b cal_end vss vss sg13_lv_nmos w=0.15u l=0.13u
+XMNE_4C end_b cal_end e_4_c vss sg13_lv_nmos w=0.3u l=0.13u $ window end, delayed on its rising edge only
+XMNE_4D e_4_c ce8 vss vss sg13_lv_nmos w=0.3u l=0.13u
 XMPE_5 finish end_b vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 XMNE_5 finish end_b vss vss sg13_lv_nmos w=0.15u l=0.13u
+
+* window end delay
+* A window's counts can carry through nine bits, about 90 ps a bit at fast, which the done delay
+* alone does not cover, so the end of a window waits a further eight long-channel stages. The
+* delay acts on the rising edge only, so the clear still lets go as the next window opens.
+XMPCE1 ce1 cal_end vdd vdd sg13_lv_pmos w=0.3u l=0.5u $ long channel for delay
+XMNCE1 ce1 cal_end vss vss sg13_lv_nmos w=0.15u l=0.5u
+XMPCE2 ce2 ce1 vdd vdd sg13_lv_pmos w=0.3u l=0.5u
+XMNCE2 ce2 ce1 vss vss sg13_lv_nmos w=0.15u l=0.5u
+XMPCE3 ce3 ce2 vdd vdd sg13_lv_pmos w=0.3u l=0.5u
+XMNCE3 ce3 ce2 vss vss sg13_lv_nmos w=0.15u l=0.5u
+XMPCE4 ce4 ce3 vdd vdd sg13_lv_pmos w=0.3u l=0.5u
+XMNCE4 ce4 ce3 vss vss sg13_lv_nmos w=0.15u l=0.5u
+XMPCE5 ce5 ce4 vdd vdd sg13_lv_pmos w=0.3u l=0.5u
+XMNCE5 ce5 ce4 vss vss sg13_lv_nmos w=0.15u l=0.5u
+XMPCE6 ce6 ce5 vdd vdd sg13_lv_pmos w=0.3u l=0.5u
+XMNCE6 ce6 ce5 vss vss sg13_lv_nmos w=0.15u l=0.5u
+XMPCE7 ce7 ce6 vdd vdd sg13_lv_pmos w=0.3u l=0.5u
+XMNCE7 ce7 ce6 vss vss sg13_lv_nmos w=0.15u l=0.5u
+XMPCE8 ce8 ce7 vdd vdd sg13_lv_pmos w=0.3u l=0.5u
+XMNCE8 ce8 ce7 vss vss sg13_lv_nmos w=0.15u l=0.5u
 
 * coarse close delay
 * The rings reach their first rising edge a little more than one period after start, and the
