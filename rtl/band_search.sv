@@ -3,12 +3,16 @@
 // lagging divided clock means the DCO is still too slow. The search then
 // measures the one band of the final neighbouring pair that it has not tried and
 // ends on whichever of the two drifts less a cycle, so the residue is at most
-// about half a band step.
+// about half a band step. A step across the reference wrap is wrong by (k - 1)
+// times the reference period while the stored Ts is off from the ring's by a
+// factor k, so the largest step of a window is left out when it is large and
+// against the rest.
 module band_search
   import pll_pkg::*;
 #(
   parameter int unsigned SettleCycles = 2,
-  parameter int unsigned DriftCycles  = 8
+  parameter int unsigned DriftCycles  = 8,
+  parameter int unsigned WrapLimit    = 400 * 16
 ) (
   input  logic                         clk,
   input  logic                         rst_n,
@@ -43,6 +47,11 @@ module band_search
   logic signed [20:0]           pair_drift_q;
   logic [3:0]                   pair_span_q;
   logic [20:0]                  drift_magnitude, pair_magnitude;
+  logic signed [ErrorWidth:0]   largest_q, largest_next;
+  logic [3:0]                   largest_cycles_q, largest_cycles_next, step_cycles;
+  logic [3:0]                   steps_q;
+  logic                         larger, against, drop_largest;
+  logic signed [20:0]           drift_others;
 
   // Drift of one cycle, wrapped to one reference period
   always_comb begin
@@ -59,9 +68,32 @@ module band_search
   assign reading     = state_q == Measure && error_valid;
   assign drift_next  = reading && have_last_q ? drift_q + 21'(step_wrapped) : drift_q;
   assign decide      = state_q == Measure && cycle_q == 6'(DriftCycles);
-  assign drift_final = drift_next;
-  assign keep        = drift_final > 0;
-  assign span        = (reading ? 4'(cycle_q) : last_cycle_q) - first_cycle_q;
+
+  // Largest step of the window
+  // At the fast corner the reset Ts is about 1.37 times the ring's, so a step
+  // across the wrap is about 3 ns off and outweighs a drift of up to 370 ps a
+  // cycle. It is dropped when it exceeds WrapLimit against the sign of the other
+  // steps and the window has at least three steps. A drift near zero keeps every
+  // step, so the nearer band of the final pair is judged as before.
+  assign step_cycles = 4'(cycle_q) - last_cycle_q;
+  assign larger      = (step_wrapped < 0 ? -step_wrapped : step_wrapped)
+                     > (largest_q < 0 ? -largest_q : largest_q);
+  always_comb begin
+    largest_next        = largest_q;
+    largest_cycles_next = largest_cycles_q;
+    if (reading && have_last_q && (steps_q == '0 || larger)) begin
+      largest_next        = step_wrapped;
+      largest_cycles_next = step_cycles;
+    end
+  end
+  assign drift_others = drift_next - 21'(largest_next);
+  assign against      = largest_next < 0 ? drift_others > 0 : drift_others < 0;
+  assign drop_largest = steps_q + 4'(reading && have_last_q) >= 4'd3 && against
+                      && (largest_next < 0 ? -largest_next : largest_next) > (ErrorWidth+1)'(WrapLimit);
+  assign drift_final  = drop_largest ? drift_others : drift_next;
+  assign keep         = drift_final > 0;
+  assign span         = (reading ? 4'(cycle_q) : last_cycle_q) - first_cycle_q
+                      - (drop_largest ? largest_cycles_next : 4'd0);
 
   // Nearer band of the pair: the smaller drift a cycle, compared crosswise
   assign drift_magnitude = drift_final < 0 ? 21'(-drift_final) : 21'(drift_final);
@@ -100,6 +132,9 @@ module band_search
       pair_band_q  <= '0;
       pair_drift_q <= '0;
       pair_span_q  <= '0;
+      largest_q        <= '0;
+      largest_cycles_q <= '0;
+      steps_q          <= '0;
     end else if (abort) begin
       state_q   <= Idle;
       cycle_q   <= '0;
@@ -122,12 +157,18 @@ module band_search
           cycle_q     <= cycle_q + 6'd1;
           have_last_q <= 1'b0;
           drift_q     <= '0;
+          largest_q        <= '0;
+          largest_cycles_q <= '0;
+          steps_q          <= '0;
           if (cycle_q == 6'(SettleCycles - 1)) cycle_q <= '0;
         end
 
         Measure: begin
           cycle_q <= cycle_q + 6'd1;
           drift_q <= drift_next;
+          largest_q        <= largest_next;
+          largest_cycles_q <= largest_cycles_next;
+          if (reading && have_last_q && steps_q != 4'd15) steps_q <= steps_q + 4'd1;
           if (reading) begin
             last_error_q <= error;
             last_cycle_q <= 4'(cycle_q);
