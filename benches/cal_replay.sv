@@ -1,7 +1,8 @@
-// Ring calibration replayed on window counts measured on the transistor rings.
-// Each window looks up the counts of its enable words in the table given by
-// +table=FILE and stops with a "need" line when they are not there yet, so the
-// TDC bench can simulate that pair and run the replay again.
+// Ring calibration replayed on the transistor rings' periods and first-edge latencies.
+// Each window looks up its enable words in the table given by +table=FILE, counts
+// the rising edges that a window of its own length holds, and stops with a "need"
+// line when the words are not there yet, so the TDC bench can simulate that pair
+// and run the replay again.
 `timescale 1ns / 1ps
 module cal_replay;
   import pll_pkg::*;
@@ -59,14 +60,21 @@ module cal_replay;
     .step        (step)
   );
 
-  // Count table, keyed by both enable words
+  // Ring table in fs, keyed by both enable words
   localparam int Entries = 256;
   logic [14:0] table_slow [Entries];
   logic [14:0] table_fast [Entries];
-  int          slow_counts [Entries];
-  int          fast_counts [Entries];
+  int          slow_periods [Entries], slow_latencies [Entries];
+  int          fast_periods [Entries], fast_latencies [Entries];
   int          entries = 0;
   int          windows = 0;
+  realtime     window_start;
+
+  // Rising edges in a window, the first one latency after it opens
+  function automatic int edges_in(input int window_fs, input int period_fs, input int latency_fs);
+    if (window_fs < latency_fs) return 0;
+    return (window_fs - latency_fs) / period_fs + 1;
+  endfunction
 
   function automatic int lookup(input logic [14:0] slow_word, input logic [14:0] fast_word);
     for (int index = 0; index < entries; index++) begin
@@ -78,7 +86,7 @@ module cal_replay;
   initial begin
     string path;
     int     handle, found;
-    integer slow_count, fast_count;
+    integer slow_period, slow_latency, fast_period, fast_latency;
     bit [14:0] slow_word, fast_word;
     if (!$value$plusargs("table=%s", path)) begin
       $display("ERROR no +table=FILE");
@@ -92,17 +100,21 @@ module cal_replay;
       $fatal(1);
     end
     while (!$feof(handle)) begin
-      found = $fscanf(handle, "%h %h %d %d\n", slow_word, fast_word, slow_count, fast_count);
-      if (found == 4 && $isunknown({slow_word, fast_word, slow_count, fast_count})) begin
+      found = $fscanf(handle, "%h %h %d %d %d %d\n", slow_word, fast_word,
+                      slow_period, slow_latency, fast_period, fast_latency);
+      if (found == 6 && ($isunknown({slow_word, fast_word, slow_period, slow_latency, fast_period, fast_latency})
+                         || slow_period <= 0 || fast_period <= 0 || slow_latency < 0 || fast_latency < 0)) begin
         $display("ERROR garbled line in %s", path);
         $fatal(1);
-      end else if (found == 4 && entries < Entries) begin
-        table_slow[entries]  = slow_word;
-        table_fast[entries]  = fast_word;
-        slow_counts[entries] = slow_count;
-        fast_counts[entries] = fast_count;
+      end else if (found == 6 && entries < Entries) begin
+        table_slow[entries]     = slow_word;
+        table_fast[entries]     = fast_word;
+        slow_periods[entries]   = slow_period;
+        slow_latencies[entries] = slow_latency;
+        fast_periods[entries]   = fast_period;
+        fast_latencies[entries] = fast_latency;
         entries++;
-      end else if (found == 4) begin
+      end else if (found == 6) begin
         $display("ERROR more than %0d entries in %s", Entries, path);
         $fatal(1);
       end else if (found > 0) begin
@@ -116,8 +128,11 @@ module cal_replay;
   end
 
   // The counts land after the window closes, as the TDC reports them
+  always @(posedge tdc_mode) window_start = $realtime;
+
   always @(negedge tdc_mode) begin
-    int entry;
+    int     entry, slow_edges, fast_edges;
+    int     window_fs;
     if (rst_n) begin
       windows++;
       entry = lookup(en_slow, en_fast);
@@ -127,9 +142,16 @@ module cal_replay;
         else $display("need %h %h toggles of %h %h", en_slow, en_fast, dut.slow_base_q, dut.fast_base_q);
         $finish;
       end
+      window_fs  = int'(($realtime - window_start) * 1.0e6);
+      slow_edges = edges_in(window_fs, slow_periods[entry], slow_latencies[entry]);
+      fast_edges = edges_in(window_fs, fast_periods[entry], fast_latencies[entry]);
+      if (slow_edges >= 1023 || fast_edges >= 1023) begin
+        $display("ERROR %0d and %0d edges in a window overflow the 10-bit counters", slow_edges, fast_edges);
+        $fatal(1);
+      end
       #0.6;
-      coarse     = 10'(slow_counts[entry]);
-      fine_count = 10'(fast_counts[entry]);
+      coarse     = 10'(slow_edges);
+      fine_count = 10'(fast_edges);
       #0.1;
       done = ~done;
     end

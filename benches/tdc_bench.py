@@ -30,7 +30,8 @@ WINDOW = 4.5e-9
 RAMP = 0.2e-9
 
 START_OHMS = 50
-CAL_WINDOW = 64e-9
+LONGEST_WINDOW = 128e-9
+FEMTO = 1e-15
 SEGMENT = 3.4e-9
 SEGMENT_GAP = 4.0e-9
 SKIPPED_EDGES = 3
@@ -203,8 +204,8 @@ def window_batch(corner, pairs, name):
     return results
 
 
-def window_counts(found, window=CAL_WINDOW):
-    """Rising edges that a window of the logic's length counts, from the period and first edge."""
+def window_counts(found, window):
+    """Rising edges that a window of the given length counts, from the period and first edge."""
     counts = []
     for ring in ("slow", "fast"):
         period, latency = found[ring]["period"], found[ring]["latency"]
@@ -216,6 +217,13 @@ def window_counts(found, window=CAL_WINDOW):
             raise BenchError(f"{ring} ring gives {count} counts in a window, outside the 10-bit counter")
         counts.append(count)
     return counts
+
+
+def ring_times(found):
+    """Each ring's period and first-edge latency in fs, as the replay's table holds them. The
+    rings must fit the counters over the logic's longest window."""
+    window_counts(found, LONGEST_WINDOW)
+    return [round(found[ring][key] / FEMTO) for ring in ("slow", "fast") for key in ("period", "latency")]
 
 
 def logic_defaults(source=LOGIC):
@@ -287,9 +295,9 @@ def parse_replay(text):
 
 
 def replay(image, table, defaults, folder):
-    path = Path(folder) / "window_counts.txt"
-    path.write_text("".join(f"{slow:04x} {fast:04x} {counts[0]} {counts[1]}\n"
-                            for (slow, fast), counts in sorted(table.items())))
+    path = Path(folder) / "ring_table.txt"
+    path.write_text("".join(f"{slow:04x} {fast:04x} {' '.join(str(value) for value in times)}\n"
+                            for (slow, fast), times in sorted(table.items())))
     ran = subprocess.run(["vvp", "-n", str(image), f"+table={path}", f"+slow_default={defaults[0]:04x}",
                           f"+fast_default={defaults[1]:04x}"], capture_output=True, text=True, cwd=folder)
     if ran.returncode != 0:
@@ -330,9 +338,10 @@ def calibrate(corner, jobs=MAX_JOBS):
             for group, found in zip(groups, pool.map(lambda job: window_batch(corner, *job), zip(groups, names))):
                 for pair, result in zip(group, found):
                     runs[pair] = result
-                    table[pair] = window_counts(result)
+                    table[pair] = ring_times(result)
                     print(f"window {pair[0]:04x} {pair[1]:04x}: Ts {result['slow']['period'] * 1e12:.2f} ps, "
-                          f"Tf {result['fast']['period'] * 1e12:.2f} ps, counts {table[pair][0]} {table[pair][1]}")
+                          f"Tf {result['fast']['period'] * 1e12:.2f} ps, first edges "
+                          f"{result['slow']['latency'] * 1e12:.1f} and {result['fast']['latency'] * 1e12:.1f} ps")
     else:
         raise BenchError(f"calibration did not end within {MAX_ROUNDS} rounds of window runs")
     if answer["fail"]:

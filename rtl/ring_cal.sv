@@ -1,19 +1,21 @@
-// Ring calibration. Both rings are counted over 8-cycle windows. The first windows
-// set the enabled count, switching one buffer on or off in both rings at a time
-// until the slow ring runs as near the target period as the count allows. Then
-// 15 windows each toggle one buffer in both rings around that base, so every
-// ring has 16 measured candidate sets, and a search over all pairs picks the
-// slow and fast sets whose measured difference lies nearest the target step,
-// skipping any set that leaves a stage without a buffer. When no pair comes
-// within the tolerance, the enabled counts move once in opposite directions and
-// the toggle windows run again; a second miss raises fail with the closest pair
-// kept. The chosen sets are counted once more for Ts and tres, and the beat
+// Ring calibration. Both rings are counted over short windows of WindowCycles
+// cycles. The first windows set the enabled count, switching one buffer on or
+// off in both rings at a time until the slow ring runs as near the target period
+// as the count allows. Then 15 windows each toggle one buffer in both rings
+// around that base, so every ring has 16 measured candidate sets, and a search
+// over all pairs picks the slow and fast sets whose measured difference lies
+// nearest the target step, skipping any set that leaves a stage without a
+// buffer. When no pair comes within the tolerance, the enabled counts move once
+// in opposite directions and the toggle windows run again; a second miss raises
+// fail with the closest pair kept. The chosen sets are counted once more over a
+// long window of FinalCycles cycles for the stored Ts and tres, and the beat
 // check state takes its result from a fixed internal source that returns the
 // count-based step unchanged, because the TDC has no coincidence output yet.
 module ring_cal
   import pll_pkg::*;
 #(
-  parameter int unsigned WindowCycles  = 8,
+  parameter int unsigned WindowCycles  = 4,
+  parameter int unsigned FinalCycles   = 16,
   parameter int unsigned TargetStep    = 120,
   parameter int unsigned StepTolerance = 40,
   parameter int unsigned TargetPeriod  = 3840,
@@ -40,9 +42,15 @@ module ring_cal
   output logic [StepWidth-1:0]   step
 );
 
-  // Window length in 1/16 ps, doubled for the half-count rounding
+  // Window lengths in 1/16 ps, doubled for the half-count rounding
   localparam int unsigned DoubleWindow = 2 * WindowCycles * 8000 * 16;
-  localparam int unsigned DividendWidth = 21;
+  localparam int unsigned DoubleFinal  = 2 * FinalCycles * 8000 * 16;
+  localparam int unsigned DividendWidth = 22;
+  // Quotient bits above the 16th are zero for any period below 4 ns, so the
+  // dividers skip them and finish in 4 cycles, inside the 5 cycles of a short
+  // window. A count too small for that is held at the largest period.
+  localparam int unsigned QuotientWidth = 16;
+  localparam int unsigned SkippedBits   = DividendWidth - QuotientWidth;
   localparam int unsigned Buffers = 15;
   localparam int unsigned Candidates = Buffers + 1;
   localparam int unsigned MissWidth = TimeWidth + 2;
@@ -94,6 +102,8 @@ module ring_cal
   // Period dividers
   logic                     divide_start;
   logic [4:0]               divide_window_q;
+  logic [DividendWidth-1:0] dividend;
+  logic                     slow_overflow_q, fast_overflow_q;
   logic                     slow_divider_valid, fast_divider_valid;
   logic                     slow_divider_busy, fast_divider_busy;
   logic [DividendWidth-1:0] slow_quotient, fast_quotient;
@@ -102,12 +112,13 @@ module ring_cal
   seq_divider #(
     .DividendWidth(DividendWidth),
     .DivisorWidth (11),
-    .Steps        (3)
+    .Steps        (4),
+    .LeadingZeros (SkippedBits)
   ) u_slow_divider (
     .clk     (clk),
     .rst_n   (rst_n),
     .start   (divide_start),
-    .dividend(DividendWidth'(DoubleWindow)),
+    .dividend(dividend),
     .divisor ({slow_count, 1'b1}),
     .busy    (slow_divider_busy),
     .valid   (slow_divider_valid),
@@ -117,20 +128,25 @@ module ring_cal
   seq_divider #(
     .DividendWidth(DividendWidth),
     .DivisorWidth (11),
-    .Steps        (3)
+    .Steps        (4),
+    .LeadingZeros (SkippedBits)
   ) u_fast_divider (
     .clk     (clk),
     .rst_n   (rst_n),
     .start   (divide_start),
-    .dividend(DividendWidth'(DoubleWindow)),
+    .dividend(dividend),
     .divisor ({fast_count, 1'b1}),
     .busy    (fast_divider_busy),
     .valid   (fast_divider_valid),
     .quotient(fast_quotient)
   );
 
-  assign slow_measured = slow_quotient > DividendWidth'(PeriodMax) ? PeriodMax : slow_quotient[TimeWidth-1:0];
-  assign fast_measured = fast_quotient > DividendWidth'(PeriodMax) ? PeriodMax : fast_quotient[TimeWidth-1:0];
+  assign dividend = expect_window_q == FinalWindow ? DividendWidth'(DoubleFinal) : DividendWidth'(DoubleWindow);
+
+  assign slow_measured = slow_overflow_q || slow_quotient > DividendWidth'(PeriodMax)
+                       ? PeriodMax : slow_quotient[TimeWidth-1:0];
+  assign fast_measured = fast_overflow_q || fast_quotient > DividendWidth'(PeriodMax)
+                       ? PeriodMax : fast_quotient[TimeWidth-1:0];
 
   // Candidate sets
   // Candidate 0 is the base and candidate k the base with buffer k-1 toggled.
@@ -228,6 +244,9 @@ module ring_cal
     end
   end
 
+  logic [3:0] window_last;
+
+  assign window_last  = final_q ? 4'(FinalCycles - 1) : 4'(WindowCycles - 1);
   assign tdc_mode     = state_q == Count;
   assign tdc_rearm    = state_q == Rearm;
   assign result_taken = expect_q && (result_valid || expect_age_q == 2'd3);
@@ -253,7 +272,7 @@ module ring_cal
     case (state_q)
       Idle:   if (start) state_d = Rearm;
       Rearm:  state_d = Count;
-      Count:  if (cycle_q == 4'(WindowCycles - 1)) state_d = Gap;
+      Count:  if (cycle_q == window_last) state_d = Gap;
       Gap: begin
         if (sizing_q) begin
           state_d = SizeWait;
@@ -305,6 +324,8 @@ module ring_cal
       expect_age_q    <= '0;
       expect_window_q <= '0;
       divide_window_q <= '0;
+      slow_overflow_q <= 1'b0;
+      fast_overflow_q <= 1'b0;
       slow_chosen_q   <= '0;
       fast_chosen_q   <= '0;
       slow_base_q     <= '0;
@@ -342,7 +363,7 @@ module ring_cal
 
         Count: begin
           cycle_q <= cycle_q + 4'd1;
-          if (cycle_q == 4'(WindowCycles - 1)) cycle_q <= '0;
+          if (cycle_q == window_last) cycle_q <= '0;
         end
 
         Gap: begin
@@ -442,6 +463,8 @@ module ring_cal
       if (result_taken) begin
         pending_q       <= 1'b1;
         divide_window_q <= expect_window_q;
+        slow_overflow_q <= {1'b0, slow_count, 1'b1} <= 12'(dividend >> QuotientWidth);
+        fast_overflow_q <= {1'b0, fast_count, 1'b1} <= 12'(dividend >> QuotientWidth);
         if (!result_valid) timeout_q <= 1'b1;
       end else if (slow_divider_valid) begin
         pending_q <= 1'b0;

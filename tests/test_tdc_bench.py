@@ -23,21 +23,35 @@ def ring(period, latency):
 
 def test_window_counts_known_answer():
     found = {"slow": ring(250 * PS, 100 * PS), "fast": ring(200 * PS, 50 * PS)}
-    assert tdc_bench.window_counts(found) == [256, 320]
+    assert tdc_bench.window_counts(found, 64e-9) == [256, 320]
+    assert tdc_bench.window_counts(found, 32e-9) == [128, 160]
 
 
 def test_window_counts_keep_the_ring_order_and_scale():
     found = {"slow": ring(200 * PS, 50 * PS), "fast": ring(500 * PS, 100 * PS)}
-    assert tdc_bench.window_counts(found) == [320, 128]
+    assert tdc_bench.window_counts(found, 64e-9) == [320, 128]
 
 
 def test_window_counts_reject_bad_rings():
     with pytest.raises(tdc_bench.BenchError, match="not a ring"):
-        tdc_bench.window_counts({"slow": ring(0.0, 0.0), "fast": ring(200 * PS, 0.0)})
+        tdc_bench.window_counts({"slow": ring(0.0, 0.0), "fast": ring(200 * PS, 0.0)}, 64e-9)
     with pytest.raises(tdc_bench.BenchError, match="not a ring"):
-        tdc_bench.window_counts({"slow": ring(250 * PS, -1 * PS), "fast": ring(200 * PS, 0.0)})
+        tdc_bench.window_counts({"slow": ring(250 * PS, -1 * PS), "fast": ring(200 * PS, 0.0)}, 64e-9)
     with pytest.raises(tdc_bench.BenchError, match="10-bit"):
-        tdc_bench.window_counts({"slow": ring(250 * PS, 0.0), "fast": ring(60 * PS, 0.0)})
+        tdc_bench.window_counts({"slow": ring(250 * PS, 0.0), "fast": ring(60 * PS, 0.0)}, 64e-9)
+
+
+def test_ring_times_in_femtoseconds_slow_ring_first():
+    found = {"slow": ring(250 * PS, 100 * PS), "fast": ring(200 * PS, 50 * PS)}
+    assert tdc_bench.ring_times(found) == [250000, 100000, 200000, 50000]
+    found = {"slow": ring(200 * PS, 50 * PS), "fast": ring(250 * PS, 100 * PS)}
+    assert tdc_bench.ring_times(found) == [200000, 50000, 250000, 100000]
+
+
+def test_ring_times_reject_a_ring_that_overflows_the_longest_window():
+    # 120 ps fits 64 ns (534 edges) but not the 128 ns final window (1067 edges)
+    with pytest.raises(tdc_bench.BenchError, match="10-bit"):
+        tdc_bench.ring_times({"slow": ring(250 * PS, 0.0), "fast": ring(120 * PS, 0.0)})
 
 
 # replay output
@@ -91,15 +105,18 @@ def test_replay_asks_for_the_defaults_then_a_count_step(tmp_path):
     image = tdc_bench.build_replay(tmp_path)
     defaults = (0x1CE7, 0x1CEF)
     assert tdc_bench.replay(image, {}, defaults, tmp_path) == {"need": defaults, "phase": "count"}
-    # 300 counts in 64 ns is a 213 ps ring, faster than 240 ps, so a buffer goes off in both rings
-    answer = tdc_bench.replay(image, {defaults: [300, 310]}, defaults, tmp_path)
+    # a 213 ps ring is faster than 240 ps, so a buffer goes off in both rings
+    answer = tdc_bench.replay(image, {defaults: [213000, 90000, 206000, 90000]}, defaults, tmp_path)
     assert answer["phase"] == "count"
     slow, fast = answer["need"]
     assert bin(slow).count("1") == 8 and bin(fast).count("1") == 9
     assert slow ^ defaults[0] == fast ^ defaults[1]
-    # 200 counts is a 320 ps ring, so a buffer comes on instead
-    answer = tdc_bench.replay(image, {defaults: [200, 210]}, defaults, tmp_path)
+    # a 320 ps ring is slower, so a buffer comes on instead
+    answer = tdc_bench.replay(image, {defaults: [320000, 90000, 305000, 90000]}, defaults, tmp_path)
     assert bin(answer["need"][0]).count("1") == 10
+    # a ring with no period is a garbled table, never a count
+    with pytest.raises(tdc_bench.BenchError, match="exited"):
+        tdc_bench.replay(image, {defaults: [0, 90000, 206000, 90000]}, defaults, tmp_path)
 
 
 # outputs between the rails

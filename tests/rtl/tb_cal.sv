@@ -187,10 +187,10 @@ module tb_cal;
                         $countones(dut.slow_base_q)));
         check(slow_true - fast_true >= 5.0 && slow_true - fast_true <= 10.0,
               $sformatf("Ts %0.0f chosen step %0.2f ps", period, slow_true - fast_true));
-        // A single 64 ns count resolves each period to T^2/2W, and the divider
+        // The final 128 ns count resolves each period to T^2/2W, and the divider
         // truncates to 1/16 ps, so the stored values are held to that bound here.
         // The 0.5 ps limit needs the beat check.
-        resolution = slow_true * slow_true / (2.0 * 64000.0) + 1.0 / 16.0;
+        resolution = slow_true * slow_true / (2.0 * 128000.0) + 1.0 / 16.0;
         check($abs(slow_stored - slow_true) <= resolution,
               $sformatf("Ts %0.0f stored Ts off by %0.2f ps, count resolution %0.2f ps",
                         period, slow_stored - slow_true, resolution));
@@ -198,7 +198,7 @@ module tb_cal;
           $display("UNMET Ts %0.0f stored Ts off by %0.2f ps, beyond 0.5 ps (count-based, no beat check)",
                    period, slow_stored - slow_true);
         end
-        resolution = (slow_true * slow_true + fast_true * fast_true) / (2.0 * 64000.0) + 1.0 / 8.0;
+        resolution = (slow_true * slow_true + fast_true * fast_true) / (2.0 * 128000.0) + 1.0 / 8.0;
         check($abs(step_stored - (slow_true - fast_true)) <= resolution,
               $sformatf("Ts %0.0f stored tres off by %0.2f ps, count resolution %0.2f ps",
                         period, step_stored - (slow_true - fast_true), resolution));
