@@ -1,7 +1,7 @@
-// Ring calibration. Both rings are counted over short windows of WindowCycles
-// cycles. The first windows set the enabled count, switching one buffer on or
-// off in both rings at a time until the slow ring runs as near the target period
-// as the count allows. Then 15 windows each toggle one buffer in both rings
+// Ring calibration. The first windows, SizeCycles long, set the enabled count,
+// switching one buffer on or off in both rings at a time until the slow ring
+// runs as near the target period as the count allows. Then 15 windows of
+// WindowCycles cycles each toggle one buffer in both rings
 // around that base, so every ring has 16 measured candidate sets, and a search
 // over all pairs picks the slow and fast sets whose measured difference lies
 // nearest the target step, skipping any set that leaves a stage without a
@@ -14,6 +14,7 @@
 module ring_cal
   import pll_pkg::*;
 #(
+  parameter int unsigned SizeCycles    = 2,
   parameter int unsigned WindowCycles  = 4,
   parameter int unsigned FinalCycles   = 16,
   parameter int unsigned TargetStep    = 120,
@@ -43,6 +44,7 @@ module ring_cal
 );
 
   // Window lengths in 1/16 ps, doubled for the half-count rounding
+  localparam int unsigned DoubleSize   = 2 * SizeCycles * 8000 * 16;
   localparam int unsigned DoubleWindow = 2 * WindowCycles * 8000 * 16;
   localparam int unsigned DoubleFinal  = 2 * FinalCycles * 8000 * 16;
   localparam int unsigned DividendWidth = 22;
@@ -65,6 +67,7 @@ module ring_cal
     Gap,
     SizeWait,
     SizeStep,
+    SizeDecide,
     Drain,
     Search,
     Check,
@@ -141,7 +144,9 @@ module ring_cal
     .quotient(fast_quotient)
   );
 
-  assign dividend = expect_window_q == FinalWindow ? DividendWidth'(DoubleFinal) : DividendWidth'(DoubleWindow);
+  assign dividend = expect_window_q == FinalWindow ? DividendWidth'(DoubleFinal)
+                  : expect_window_q == SizeWindow  ? DividendWidth'(DoubleSize)
+                  : DividendWidth'(DoubleWindow);
 
   assign slow_measured = slow_overflow_q || slow_quotient > DividendWidth'(PeriodMax)
                        ? PeriodMax : slow_quotient[TimeWidth-1:0];
@@ -180,7 +185,11 @@ module ring_cal
   endfunction
 
   // The search stops where the slow period crosses the target and keeps the
-  // nearer of the last two sets.
+  // nearer of the last two sets. Each step is decided from the count as soon as
+  // it lands, and only the crossing waits for the divided periods.
+  logic [9:0]           size_count_q;
+  logic [22:0]          size_product;
+  logic                 size_exact;
   logic [TimeWidth-1:0] size_period_q, size_previous_q;
   logic [14:0]          slow_previous_q, fast_previous_q;
   logic                 size_moved_q, size_adding_q;
@@ -190,9 +199,11 @@ module ring_cal
 
   assign slow_enabled      = 4'($countones(slow_base_q));
   assign fast_enabled      = 4'($countones(fast_base_q));
-  assign too_slow          = size_period_q > TimeWidth'(TargetPeriod);
-  assign size_distance     = too_slow ? size_period_q - TimeWidth'(TargetPeriod)
-                                      : TimeWidth'(TargetPeriod) - size_period_q;
+  assign size_product      = 23'({size_count_q, 1'b1}) * 23'(TargetPeriod);
+  assign too_slow          = size_product < 23'(DoubleSize);
+  assign size_exact        = size_product == 23'(DoubleSize);
+  assign size_distance     = size_period_q > TimeWidth'(TargetPeriod) ? size_period_q - TimeWidth'(TargetPeriod)
+                                                                      : TimeWidth'(TargetPeriod) - size_period_q;
   assign previous_distance = size_previous_q > TimeWidth'(TargetPeriod)
                            ? size_previous_q - TimeWidth'(TargetPeriod)
                            : TimeWidth'(TargetPeriod) - size_previous_q;
@@ -246,7 +257,7 @@ module ring_cal
 
   logic [3:0] window_last;
 
-  assign window_last  = final_q ? 4'(FinalCycles - 1) : 4'(WindowCycles - 1);
+  assign window_last  = final_q ? 4'(FinalCycles - 1) : sizing_q ? 4'(SizeCycles - 1) : 4'(WindowCycles - 1);
   assign tdc_mode     = state_q == Count;
   assign tdc_rearm    = state_q == Rearm;
   assign result_taken = expect_q && (result_valid || expect_age_q == 2'd3);
@@ -282,8 +293,15 @@ module ring_cal
           state_d = Count;
         end
       end
-      SizeWait: if (drained) state_d = SizeStep;
-      SizeStep: state_d = Count;
+      SizeWait:   if (!expect_q) state_d = SizeStep;
+      SizeStep: begin
+        if (size_crossed) begin
+          state_d = SizeDecide;
+        end else begin
+          state_d = Count;
+        end
+      end
+      SizeDecide: if (drained) state_d = Count;
       Drain: begin
         if (drained && final_q) begin
           state_d = Beat;
@@ -315,6 +333,7 @@ module ring_cal
       sizing_q        <= 1'b0;
       size_moved_q    <= 1'b0;
       size_adding_q   <= 1'b0;
+      size_count_q    <= '0;
       size_period_q   <= '0;
       size_previous_q <= '0;
       slow_previous_q <= '0;
@@ -371,28 +390,36 @@ module ring_cal
           if (!final_q && !sizing_q && window_q != 5'd15) window_q <= window_q + 5'd1;
         end
 
+        // A crossing is settled in SizeDecide
         SizeStep: begin
-          if (size_crossed || size_distance == '0) begin
-            if (size_crossed && previous_nearer) begin
+          if (!size_crossed) begin
+            if (size_exact) begin
+              sizing_q <= 1'b0;
+            end else if (too_slow ? can_add : can_remove) begin
+              slow_previous_q <= slow_base_q;
+              fast_previous_q <= fast_base_q;
+              size_moved_q    <= 1'b1;
+              size_adding_q   <= too_slow;
+              // Both rings switch the same position.
+              if (too_slow) begin
+                slow_base_q <= one_on(slow_base_q);
+                fast_base_q <= fast_base_q | (one_on(slow_base_q) ^ slow_base_q);
+              end else begin
+                slow_base_q <= one_off(slow_base_q);
+                fast_base_q <= fast_base_q & ~(one_off(slow_base_q) ^ slow_base_q);
+              end
+            end else begin
+              sizing_q <= 1'b0;
+            end
+          end
+        end
+
+        SizeDecide: begin
+          if (drained) begin
+            if (previous_nearer) begin
               slow_base_q <= slow_previous_q;
               fast_base_q <= fast_previous_q;
             end
-            sizing_q <= 1'b0;
-          end else if (too_slow ? can_add : can_remove) begin
-            slow_previous_q <= slow_base_q;
-            fast_previous_q <= fast_base_q;
-            size_previous_q <= size_period_q;
-            size_moved_q    <= 1'b1;
-            size_adding_q   <= too_slow;
-            // Both rings switch the same position.
-            if (too_slow) begin
-              slow_base_q <= one_on(slow_base_q);
-              fast_base_q <= fast_base_q | (one_on(slow_base_q) ^ slow_base_q);
-            end else begin
-              slow_base_q <= one_off(slow_base_q);
-              fast_base_q <= fast_base_q & ~(one_off(slow_base_q) ^ slow_base_q);
-            end
-          end else begin
             sizing_q <= 1'b0;
           end
         end
@@ -462,6 +489,7 @@ module ring_cal
 
       if (result_taken) begin
         pending_q       <= 1'b1;
+        if (expect_window_q == SizeWindow) size_count_q <= slow_count;
         divide_window_q <= expect_window_q;
         slow_overflow_q <= {1'b0, slow_count, 1'b1} <= 12'(dividend >> QuotientWidth);
         fast_overflow_q <= {1'b0, fast_count, 1'b1} <= 12'(dividend >> QuotientWidth);
@@ -473,7 +501,8 @@ module ring_cal
       // Periods as they arrive
       if (slow_divider_valid) begin
         if (divide_window_q == SizeWindow) begin
-          size_period_q <= slow_measured;
+          size_previous_q <= size_period_q;
+          size_period_q   <= slow_measured;
         end else if (divide_window_q == FinalWindow) begin
           slow_period_q <= slow_measured;
           step_q <= slow_measured > fast_measured ? StepWidth'(slow_measured - fast_measured) : '0;
