@@ -1,0 +1,98 @@
+// Band search against a divided clock that drifts by band, read through a TDC
+// whose stored Ts is off from the ring's.
+`timescale 1ns / 1ps
+module tb_band;
+  import pll_pkg::*;
+
+  logic                         clk = 1'b0;
+  logic                         rst_n = 1'b1;
+  logic                         start = 1'b0;
+  logic signed [ErrorWidth-1:0] error = '0;
+  logic                         error_valid = 1'b0;
+  logic [5:0]                   band;
+  logic                         done;
+
+  int passed = 0;
+  int failed = 0;
+
+  always #4 clk = ~clk;
+
+  band_search dut (
+    .clk        (clk),
+    .rst_n      (rst_n),
+    .start      (start),
+    .abort      (1'b0),
+    .error      (error),
+    .error_valid(error_valid),
+    .band       (band),
+    .done       (done)
+  );
+
+  function automatic void check(input bit condition, input string what);
+    if (condition) begin
+      passed++;
+    end else begin
+      failed++;
+      $display("FAIL %s", what);
+    end
+  endfunction
+
+  // Divided clock and TDC
+  // Stop moves by DriftPerBand ps a cycle for each band below the right one,
+  // which lies between bands 31 and 32, nearer 31. The TDC reads Stop minus
+  // Start times ratio, the reset Ts over the ring's, less the lock offset, and
+  // the result reaches the logic two cycles later.
+  localparam real DriftPerBand = 30.0;
+  localparam real RightBand    = 31.3;
+  localparam real LockOffset   = 289.0;
+
+  real stop_ps, ratio;
+  real readings [3];
+
+  function automatic real wrap(input real value, input real span);
+    return value - span * $floor(value / span + 0.5);
+  endfunction
+
+  always @(posedge clk) begin
+    stop_ps = stop_ps + DriftPerBand * (RightBand - real'(band));
+    stop_ps = stop_ps - 8000.0 * $floor(stop_ps / 8000.0);
+    readings[2] = readings[1];
+    readings[1] = readings[0];
+    readings[0] = wrap(ratio * stop_ps - LockOffset, 8000.0);
+    error <= ErrorWidth'($rtoi(16.0 * readings[2]));
+    error_valid <= 1'b1;
+  end
+
+  // Cases: Ts ratio at the fast, typical and slow corners, 16 start phases each
+  localparam int Ratios = 3;
+  real ratios [Ratios] = '{1.37, 1.0, 0.69};
+  int  cycles;
+
+  initial begin
+    #1 rst_n = 1'b0;
+    #20 rst_n = 1'b1;
+    for (int index = 0; index < Ratios; index++) begin
+      for (int phase = 0; phase < 16; phase++) begin
+        ratio   = ratios[index];
+        stop_ps = 8000.0 * (real'(phase) + 0.37) / 16.0;
+        @(posedge clk);
+        start = 1'b1;
+        @(posedge clk);
+        start = 1'b0;
+        cycles = 0;
+        while (!done && cycles < 200) begin
+          @(posedge clk);
+          cycles++;
+        end
+        check(done && band == 6'd31, $sformatf("Ts ratio %0.2f, start %0.0f ps: band %0d after %0d cycles",
+                                                 ratios[index], 8000.0 * (real'(phase) + 0.37) / 16.0,
+                                                 band, cycles));
+        repeat (4) @(posedge clk);
+      end
+    end
+    $display("%0d passed, %0d failed", passed, failed);
+    if (failed != 0) $fatal(1);
+    $finish;
+  end
+
+endmodule
