@@ -1,19 +1,22 @@
-// Ring calibration. Both rings are counted over 8-cycle windows. The first windows
-// set the enabled count, switching one buffer on or off in both rings at a time
-// until the slow ring runs as near the target period as the count allows. Then
-// 15 windows each toggle one buffer in both rings around that base, so every
-// ring has 16 measured candidate sets, and a search over all pairs picks the
-// slow and fast sets whose measured difference lies nearest the target step,
-// skipping any set that leaves a stage without a buffer. When no pair comes
-// within the tolerance, the enabled counts move once in opposite directions and
-// the toggle windows run again; a second miss raises fail with the closest pair
-// kept. The chosen sets are counted once more for Ts and tres, and the beat
+// Ring calibration. The first windows, SizeCycles long, set the enabled count,
+// switching one buffer on or off in both rings at a time until the slow ring
+// runs as near the target period as the count allows. Then 15 windows of
+// WindowCycles cycles each toggle one buffer in both rings
+// around that base, so every ring has 16 measured candidate sets, and a search
+// over all pairs picks the slow and fast sets whose measured difference lies
+// nearest the target step, skipping any set that leaves a stage without a
+// buffer. When no pair comes within the tolerance, the enabled counts move once
+// in opposite directions and the toggle windows run again; a second miss raises
+// fail with the closest pair kept. The chosen sets are counted once more over a
+// long window of FinalCycles cycles for the stored Ts and tres, and the beat
 // check state takes its result from a fixed internal source that returns the
 // count-based step unchanged, because the TDC has no coincidence output yet.
 module ring_cal
   import pll_pkg::*;
 #(
-  parameter int unsigned WindowCycles  = 8,
+  parameter int unsigned SizeCycles    = 2,
+  parameter int unsigned WindowCycles  = 4,
+  parameter int unsigned FinalCycles   = 16,
   parameter int unsigned TargetStep    = 120,
   parameter int unsigned StepTolerance = 40,
   parameter int unsigned TargetPeriod  = 3840,
@@ -40,9 +43,16 @@ module ring_cal
   output logic [StepWidth-1:0]   step
 );
 
-  // Window length in 1/16 ps, doubled for the half-count rounding
+  // Window lengths in 1/16 ps, doubled for the half-count rounding
+  localparam int unsigned DoubleSize   = 2 * SizeCycles * 8000 * 16;
   localparam int unsigned DoubleWindow = 2 * WindowCycles * 8000 * 16;
-  localparam int unsigned DividendWidth = 21;
+  localparam int unsigned DoubleFinal  = 2 * FinalCycles * 8000 * 16;
+  localparam int unsigned DividendWidth = 22;
+  // Quotient bits above the 16th are zero for any period below 4 ns, so the
+  // dividers skip them and finish in 4 cycles, inside the 5 cycles of a short
+  // window. A count too small for that is held at the largest period.
+  localparam int unsigned QuotientWidth = 16;
+  localparam int unsigned SkippedBits   = DividendWidth - QuotientWidth;
   localparam int unsigned Buffers = 15;
   localparam int unsigned Candidates = Buffers + 1;
   localparam int unsigned MissWidth = TimeWidth + 2;
@@ -57,6 +67,7 @@ module ring_cal
     Gap,
     SizeWait,
     SizeStep,
+    SizeDecide,
     Drain,
     Search,
     Check,
@@ -94,6 +105,8 @@ module ring_cal
   // Period dividers
   logic                     divide_start;
   logic [4:0]               divide_window_q;
+  logic [DividendWidth-1:0] dividend;
+  logic                     slow_overflow_q, fast_overflow_q;
   logic                     slow_divider_valid, fast_divider_valid;
   logic                     slow_divider_busy, fast_divider_busy;
   logic [DividendWidth-1:0] slow_quotient, fast_quotient;
@@ -102,12 +115,13 @@ module ring_cal
   seq_divider #(
     .DividendWidth(DividendWidth),
     .DivisorWidth (11),
-    .Steps        (3)
+    .Steps        (4),
+    .LeadingZeros (SkippedBits)
   ) u_slow_divider (
     .clk     (clk),
     .rst_n   (rst_n),
     .start   (divide_start),
-    .dividend(DividendWidth'(DoubleWindow)),
+    .dividend(dividend),
     .divisor ({slow_count, 1'b1}),
     .busy    (slow_divider_busy),
     .valid   (slow_divider_valid),
@@ -117,20 +131,27 @@ module ring_cal
   seq_divider #(
     .DividendWidth(DividendWidth),
     .DivisorWidth (11),
-    .Steps        (3)
+    .Steps        (4),
+    .LeadingZeros (SkippedBits)
   ) u_fast_divider (
     .clk     (clk),
     .rst_n   (rst_n),
     .start   (divide_start),
-    .dividend(DividendWidth'(DoubleWindow)),
+    .dividend(dividend),
     .divisor ({fast_count, 1'b1}),
     .busy    (fast_divider_busy),
     .valid   (fast_divider_valid),
     .quotient(fast_quotient)
   );
 
-  assign slow_measured = slow_quotient > DividendWidth'(PeriodMax) ? PeriodMax : slow_quotient[TimeWidth-1:0];
-  assign fast_measured = fast_quotient > DividendWidth'(PeriodMax) ? PeriodMax : fast_quotient[TimeWidth-1:0];
+  assign dividend = expect_window_q == FinalWindow ? DividendWidth'(DoubleFinal)
+                  : expect_window_q == SizeWindow  ? DividendWidth'(DoubleSize)
+                  : DividendWidth'(DoubleWindow);
+
+  assign slow_measured = slow_overflow_q || slow_quotient > DividendWidth'(PeriodMax)
+                       ? PeriodMax : slow_quotient[TimeWidth-1:0];
+  assign fast_measured = fast_overflow_q || fast_quotient > DividendWidth'(PeriodMax)
+                       ? PeriodMax : fast_quotient[TimeWidth-1:0];
 
   // Candidate sets
   // Candidate 0 is the base and candidate k the base with buffer k-1 toggled.
@@ -164,7 +185,11 @@ module ring_cal
   endfunction
 
   // The search stops where the slow period crosses the target and keeps the
-  // nearer of the last two sets.
+  // nearer of the last two sets. Each step is decided from the count as soon as
+  // it lands, and only the crossing waits for the divided periods.
+  logic [9:0]           size_count_q;
+  logic [22:0]          size_product;
+  logic                 size_exact;
   logic [TimeWidth-1:0] size_period_q, size_previous_q;
   logic [14:0]          slow_previous_q, fast_previous_q;
   logic                 size_moved_q, size_adding_q;
@@ -174,9 +199,11 @@ module ring_cal
 
   assign slow_enabled      = 4'($countones(slow_base_q));
   assign fast_enabled      = 4'($countones(fast_base_q));
-  assign too_slow          = size_period_q > TimeWidth'(TargetPeriod);
-  assign size_distance     = too_slow ? size_period_q - TimeWidth'(TargetPeriod)
-                                      : TimeWidth'(TargetPeriod) - size_period_q;
+  assign size_product      = 23'({size_count_q, 1'b1}) * 23'(TargetPeriod);
+  assign too_slow          = size_product < 23'(DoubleSize);
+  assign size_exact        = size_product == 23'(DoubleSize);
+  assign size_distance     = size_period_q > TimeWidth'(TargetPeriod) ? size_period_q - TimeWidth'(TargetPeriod)
+                                                                      : TimeWidth'(TargetPeriod) - size_period_q;
   assign previous_distance = size_previous_q > TimeWidth'(TargetPeriod)
                            ? size_previous_q - TimeWidth'(TargetPeriod)
                            : TimeWidth'(TargetPeriod) - size_previous_q;
@@ -228,6 +255,9 @@ module ring_cal
     end
   end
 
+  logic [3:0] window_last;
+
+  assign window_last  = final_q ? 4'(FinalCycles - 1) : sizing_q ? 4'(SizeCycles - 1) : 4'(WindowCycles - 1);
   assign tdc_mode     = state_q == Count;
   assign tdc_rearm    = state_q == Rearm;
   assign result_taken = expect_q && (result_valid || expect_age_q == 2'd3);
@@ -253,7 +283,7 @@ module ring_cal
     case (state_q)
       Idle:   if (start) state_d = Rearm;
       Rearm:  state_d = Count;
-      Count:  if (cycle_q == 4'(WindowCycles - 1)) state_d = Gap;
+      Count:  if (cycle_q == window_last) state_d = Gap;
       Gap: begin
         if (sizing_q) begin
           state_d = SizeWait;
@@ -263,8 +293,15 @@ module ring_cal
           state_d = Count;
         end
       end
-      SizeWait: if (drained) state_d = SizeStep;
-      SizeStep: state_d = Count;
+      SizeWait:   if (!expect_q) state_d = SizeStep;
+      SizeStep: begin
+        if (size_crossed) begin
+          state_d = SizeDecide;
+        end else begin
+          state_d = Count;
+        end
+      end
+      SizeDecide: if (drained) state_d = Count;
       Drain: begin
         if (drained && final_q) begin
           state_d = Beat;
@@ -296,6 +333,7 @@ module ring_cal
       sizing_q        <= 1'b0;
       size_moved_q    <= 1'b0;
       size_adding_q   <= 1'b0;
+      size_count_q    <= '0;
       size_period_q   <= '0;
       size_previous_q <= '0;
       slow_previous_q <= '0;
@@ -305,6 +343,8 @@ module ring_cal
       expect_age_q    <= '0;
       expect_window_q <= '0;
       divide_window_q <= '0;
+      slow_overflow_q <= 1'b0;
+      fast_overflow_q <= 1'b0;
       slow_chosen_q   <= '0;
       fast_chosen_q   <= '0;
       slow_base_q     <= '0;
@@ -342,7 +382,7 @@ module ring_cal
 
         Count: begin
           cycle_q <= cycle_q + 4'd1;
-          if (cycle_q == 4'(WindowCycles - 1)) cycle_q <= '0;
+          if (cycle_q == window_last) cycle_q <= '0;
         end
 
         Gap: begin
@@ -350,28 +390,36 @@ module ring_cal
           if (!final_q && !sizing_q && window_q != 5'd15) window_q <= window_q + 5'd1;
         end
 
+        // A crossing is settled in SizeDecide
         SizeStep: begin
-          if (size_crossed || size_distance == '0) begin
-            if (size_crossed && previous_nearer) begin
+          if (!size_crossed) begin
+            if (size_exact) begin
+              sizing_q <= 1'b0;
+            end else if (too_slow ? can_add : can_remove) begin
+              slow_previous_q <= slow_base_q;
+              fast_previous_q <= fast_base_q;
+              size_moved_q    <= 1'b1;
+              size_adding_q   <= too_slow;
+              // Both rings switch the same position.
+              if (too_slow) begin
+                slow_base_q <= one_on(slow_base_q);
+                fast_base_q <= fast_base_q | (one_on(slow_base_q) ^ slow_base_q);
+              end else begin
+                slow_base_q <= one_off(slow_base_q);
+                fast_base_q <= fast_base_q & ~(one_off(slow_base_q) ^ slow_base_q);
+              end
+            end else begin
+              sizing_q <= 1'b0;
+            end
+          end
+        end
+
+        SizeDecide: begin
+          if (drained) begin
+            if (previous_nearer) begin
               slow_base_q <= slow_previous_q;
               fast_base_q <= fast_previous_q;
             end
-            sizing_q <= 1'b0;
-          end else if (too_slow ? can_add : can_remove) begin
-            slow_previous_q <= slow_base_q;
-            fast_previous_q <= fast_base_q;
-            size_previous_q <= size_period_q;
-            size_moved_q    <= 1'b1;
-            size_adding_q   <= too_slow;
-            // Both rings switch the same position.
-            if (too_slow) begin
-              slow_base_q <= one_on(slow_base_q);
-              fast_base_q <= fast_base_q | (one_on(slow_base_q) ^ slow_base_q);
-            end else begin
-              slow_base_q <= one_off(slow_base_q);
-              fast_base_q <= fast_base_q & ~(one_off(slow_base_q) ^ slow_base_q);
-            end
-          end else begin
             sizing_q <= 1'b0;
           end
         end
@@ -441,7 +489,10 @@ module ring_cal
 
       if (result_taken) begin
         pending_q       <= 1'b1;
+        if (expect_window_q == SizeWindow) size_count_q <= slow_count;
         divide_window_q <= expect_window_q;
+        slow_overflow_q <= {1'b0, slow_count, 1'b1} <= 12'(dividend >> QuotientWidth);
+        fast_overflow_q <= {1'b0, fast_count, 1'b1} <= 12'(dividend >> QuotientWidth);
         if (!result_valid) timeout_q <= 1'b1;
       end else if (slow_divider_valid) begin
         pending_q <= 1'b0;
@@ -450,7 +501,8 @@ module ring_cal
       // Periods as they arrive
       if (slow_divider_valid) begin
         if (divide_window_q == SizeWindow) begin
-          size_period_q <= slow_measured;
+          size_previous_q <= size_period_q;
+          size_period_q   <= slow_measured;
         end else if (divide_window_q == FinalWindow) begin
           slow_period_q <= slow_measured;
           step_q <= slow_measured > fast_measured ? StepWidth'(slow_measured - fast_measured) : '0;
