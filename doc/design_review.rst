@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before any design work by reviewers who had no part in it. They worked
 concrete cases through the plan by reading and arithmetic, and each finding below came with its
 failing case. A second reading of the plan and the specification added the cases R2-1 to R2-5,
-also found by reading alone. The cases F-1 to F-8 came from runs of the first cut rather than
+also found by reading alone. The cases F-1 to F-11 came from runs of the first cut and the rounds after it rather than
 from reading, and are kept in the same table. The table gives each case, how serious it is, what we changed, and
 the test or run that covers it today. "Not covered yet" means exactly that: the part that would
 show the case is not built, and the case stands in ``signoff/pending``.
@@ -82,9 +82,9 @@ show the case is not built, and the case stands in ``signoff/pending``.
      - Ten-bit counters with every window below 1024, and the chosen step checked against the
        rings' beat.
      - RTL test ``tb_cal`` (ring periods of 180, 240, 254 and 330 ps and the old default sets at
-       174.6 and 345.6 ps, stored Ts and tres held to the count resolution, with five cases 0.54 to
-       0.80 ps off printed as misses of 0.5 ps, and a case whose ranges do not overlap). Logic-bench
-       case ``cal_fail``. The beat check on transistors: not covered yet.
+       174.6 and 345.6 ps, stored Ts and tres within 0.24 ps from the 128 ns final window, held to
+       its count resolution, and a case whose ranges do not overlap). Logic-bench case
+       ``cal_fail``. The beat check on transistors: not covered yet.
    * - DR-8
      - Running fits, model and a long transistor loop in series overran CI's time.
      - major
@@ -265,3 +265,27 @@ show the case is not built, and the case stands in ``signoff/pending``.
      - A scratch Yosys and OpenSTA run gives 16.3 ns at the slow library and 6.96 ns at the fast
        one. The look-ups save only about 2 ns, and the integrator's sign and clamp chain must
        leave the loop path. Open (listed).
+   * - F-9
+     - At fast the reset Ts is 1.37 times the ring's, so a drift window that crosses the
+       reference wrap sums a step about 2.4 ns off, and band search dropped a bit it should keep
+       (band 23 instead of 31 in two of eight model phases).
+     - critical
+     - The largest step of a window is left out when it is above 400 ps against the rest.
+     - RTL test ``tb_band`` (48 cases at Ts ratios 1.37, 1.0 and 0.69). Bench ``model`` at fast,
+       all eight phases on band 31.
+   * - F-10
+     - Sixteen 8-cycle toggle windows and a division wait after each count window made
+       calibration 1.9 us at tt, and lock 3.21 us.
+     - major
+     - 2-cycle count windows decided from the count, 4-cycle toggle windows, one 16-cycle window
+       for the stored Ts and tres, 4-cycle dividers.
+     - Bench ``model`` at tt and fast (2.548 and 2.582 us). Logic-bench case ``cold_start``. RTL
+       test ``tb_cal``. The coarser ranking of pairs is listed.
+   * - F-11
+     - The tt closed loop on transistors stopped on the logic's assertion, because the TDC
+       returned a fine count of 13 without ``sat`` (a catch near the 12th edge ended on
+       ``detect`` before the count-9 decode closed the cap).
+     - critical
+     - The fine cap is a thermometer on its own clock from the fast ring (F-5), and a window's
+       done waits for the counters' carry.
+     - Bench ``tdc`` at tt and bench ``loop`` at tt.

@@ -38,8 +38,8 @@ at 180.7 ns of its closed loop in a clean-clone CI run, when the TDC returned a 
 without `sat` and a logic assertion stopped the co-simulation. The tt lock row is therefore not met by
 this tree and CI fails on it (design notes, Closed loop). The
 design notes give the five recorded attempts at that row and what each changed. The model meets
-relock, bandwidth and phase margin at tt but not yet lock time (3.21 us against 3 us), and gives no
-figures at slow and fast yet. The noise estimate, the flow, the TDC at slow and fast, the 8-bit fine bank
+lock time (2.548 us at tt, 2.582 us at fast, against 3 us), relock, bandwidth and phase margin at tt and fast,
+and gives no figures at slow yet. The noise estimate, the flow, the TDC at slow and fast, the 8-bit fine bank
 and the TDC layout are still open. Every open item is listed in `signoff/pending`, which CI prints.
 
 ![Lock transient at tt](doc/img/lock_tt.png)
@@ -65,12 +65,12 @@ layout. No layout is drawn yet, so no figure comes from an extracted layout.
 | TDC decoded interval less applied, at the lock point | -3.28 ps raw, -0.03 ps after the -3.25 ps trim | offset row: +-10 ps after the trim | tt | schematic | bench `tdc` |
 | TDC at slow and fast | calibrates at slow but converts nothing; stops in calibration at fast | | slow / fast | schematic | bench `tdc` |
 | TDC fine step in the mismatch samples | 7.81, 7.73 and 7.61 ps in samples 4, 6 and 8; samples 1, 2, 3, 5 and 7 fail | 5 to 10 ps in every sample | tt, 8 samples | schematic | bench `tdc` in CI |
-| model: lock from band search, worst of 8 start phases | 3.21 us | at most 3 us | tt | model | bench `model` (`make model`) |
-| model: relock after a 2 us loss, worst of 8 return phases | 376 ns | at most 800 ns | tt | model | bench `model` |
-| model: bandwidth and phase margin at the calibrated TDC gain | 2.85 MHz, 61.6 deg | 2.1 to 3.9 MHz, at least 50 deg | tt | model | bench `model` |
-| model: reference spur | -34.1 dBc | stretch: at most -45 dBc | tt | model | bench `model` |
-| model at slow and fast | no figures: the block fits stop on the TDC at slow, and two of eight phases never lock at fast | | slow / fast | model | bench `model` |
-| logic bench: failed checks, cases, unknown outputs after reset | 1, 19, 0 | 0, at least 6, 0 | | model and RTL | bench `logic` (`make logic`) |
+| model: lock from band search, worst of 8 start phases | 2.548 us, 2.582 us | at most 3 us | tt, fast | model | bench `model` (`make model`) |
+| model: relock after a 2 us loss, worst of 8 return phases | 376 ns, 384 ns | at most 800 ns | tt, fast | model | bench `model` |
+| model: bandwidth and phase margin at the calibrated TDC gain | 3.35 MHz, 61.6 deg at tt; 2.89 MHz, 61.6 deg at fast | 2.1 to 3.9 MHz, at least 50 deg | tt, fast | model | bench `model` |
+| model: reference spur | -33.7 dBc, -31.1 dBc | stretch: at most -45 dBc | tt, fast | model | bench `model` |
+| model at slow | no figures: the block fits stop on the transistor TDC | | slow | model | bench `model` |
+| logic bench: failed checks, cases, unknown outputs after reset | 0, 19, 0 | 0, at least 6, 0 | | model and RTL | bench `logic` (`make logic`) |
 | divided clock period, and with a swallow | 8.000 ns, 8.500 ns | 8.0, 8.5 ns | tt / slow / fast | schematic | `make divider CORNER=...` |
 | output buffer duty cycle, 4 GHz into 100 fF | 50.2 / 51.1 / 50.3 % | 45 to 55 % | tt / slow / fast | schematic | `make divider` |
 | DCO core and its bias branch | 2.3 to 2.4 mW | | tt | schematic | bench `dco` |

@@ -197,7 +197,7 @@ well above the 0.6 V that note asks for.
 
 **Registers kept their unknown state when reset was held from time zero.** With `rst_n` low from time zero and `sclk` idle, the serial-clocked registers never saw a reset edge in Icarus and the warm-start bit read unknown. Every testbench now starts `rst_n` high and drops it after time zero. A co-simulation wrapper must do the same, because an asynchronous reset that is asserted from the first instant gives no event.
 
-**Stored tres misses 0.5 ps at Ts = 330 ps.** The calibration testbench (`tests/rtl/tb_cal.sv`) stores Ts within 0.15 ps at 180, 240, 254 and 330 ps, but tres is off by 1.08 ps at 330 ps against the 0.5 ps limit. A single 64 ns count resolves each ring's period only to T^2/2W (0.85 ps at 330 ps), and the step is the difference of two such periods. The beat measurement that would reach 0.5 ps needs a coincidence output from the TDC that does not exist yet, so the testbench holds the step to the count resolution and prints the unmet 0.5 ps case. Not fixed yet.
+**Stored tres misses 0.5 ps at Ts = 330 ps.** The calibration testbench (`tests/rtl/tb_cal.sv`) stores Ts within 0.15 ps at 180, 240, 254 and 330 ps, but tres is off by 1.08 ps at 330 ps against the 0.5 ps limit. A single 64 ns count resolves each ring's period only to T^2/2W (0.85 ps at 330 ps), and the step is the difference of two such periods. The beat measurement that would reach 0.5 ps needs a coincidence output from the TDC that does not exist yet, so the testbench holds the step to the count resolution and prints the unmet 0.5 ps case. Not fixed yet. The 128 ns final window of the shorter calibration (note on calibration length below) replaces these figures.
 
 **Gain step measured the old code.** In the cold-start testbench (`tests/rtl/tb_cold.sv`) the first fine gain measurement returned a preset of code 96 and 0.54 ps per code, against 87 and 0.70 ps in the model DCO. The code reaches the fine bank two edges after the measurement loads it (load pulse, then the filter register), so the first drift difference of each phase still belonged to the previous code. The settle time is now two cycles, and the measurement gives code 85 and 0.78 ps per code, which brings ACQ down from 500 ns to 120 ns and the cold lock from 3.79 us to 3.26 us.
 
@@ -291,6 +291,20 @@ locks 2.90 us after the band search began (`tb_cold`: 3.07 us from reset, preset
 **Loop path still 2.5 cycles long at the slow library.** With the terms as precomputed products, a Yosys map of `rtl/` (read_slang, flattened, abc on the kit's slow library at 1.08 V and 125 C) followed by OpenROAD buffering and sizing with Metal2 wire loads and no placement gave 16.3 ns from `u_capture.result_q` to `u_filter.integrator_q` against 6.4 ns (slack -10.15 ns), and 6.96 ns at the fast library (slack -0.65 ns, worst of all paths -1.08 ns). These were scratch scripts, not the stock flow. Replacing both multiplies of the filter with small look-ups (a timing experiment with wrong arithmetic) saved only about 2 ns, because the rest of the path is the decode (level check, near count, wrap compare), the six-term sum, the sign step chosen from that sum's sign, the integrator add and its clamp, all in series. A split that keeps the two-cycle latency would apply each integral step one cycle later and add the registered step into the fine code's sum, which takes the sign and clamp chain off the loop path. That changes the loop and needs its own review, so it is not built, and the loop path stays open (listed). GAIN's drift scaling and the new ALIGN and band comparisons grew the cell area by 8.4 %.
 
 **The behavioural loop's figure was misquoted.** `make loop-beh` gives 13.0 ps over the held cycles (19.1 ps at the largest held error after the step, 42 settling cycles) on the code of the last landing and on the present logic alike, and the two cycle tables are the same line for line. The 5.3 ps quoted before came from an earlier run and is withdrawn. The run had also stopped at once with "no Start edge" from a folder whose path holds a capital letter, because ngspice lowers the case of `sim_args`, and the bench now names the Icarus image relative to the run folder.
+
+**Calibration took 1.9 us of a 3 us lock.** The model bench gave lock 3.21 us at tt from band search (worst of 8 phases), and the logic bench's cold start 3.29 us, because the count search and 16 toggle windows of 8 cycles each, with a division wait after every count window, made CAL about 1.9 us long at tt (2.19 us at fast in the quick model). The toggle windows only rank candidate sets, so they now count 4 cycles (each candidate period to T^2/2W = 0.9 ps at 240 ps), and the chosen pair is counted once over 16 cycles for the stored Ts and tres (0.23 ps). The count search needs only the sign of the period error, so it counts 2 cycles and decides each step from the count itself, and only the final crossing waits for the divided periods. The dividers skip quotient bits that are zero for any ring below 4 ns and finish in 4 cycles. CAL is now 1.18 us at tt and 1.25 us at fast in the quick model. Lock from band search is 2.548 us at tt and 2.582 us at fast (quick model, worst of 8 phases), and the logic bench's cold start locks 2.53 us after band search begins, with no failed check in 19 cases.
+
+**The stored step now meets 0.5 ps in tb_cal.** With the final pair counted over 128 ns, every case of `tests/rtl/tb_cal.sv` stores Ts within 0.23 ps and tres within 0.24 ps, so the five UNMET lines of 0.54 to 0.80 ps are gone. The testbench now holds both to the 128 ns count resolution. The chosen steps are 6.90 to 8.68 ps, all inside 5 to 10 ps, and calibration takes 148 to 162 cycles (1.18 to 1.30 us) against 158 to 197 with 4-cycle count windows and up to 400 before.
+
+**Shorter toggle windows can choose a step near the edge of 5 to 10 ps.** The calibration replay was run by hand on ring periods from the model bench's own ring fits (transistors, schematic) with a first-edge latency of 550 ps in every window (554 ps was measured at tt, the fast figure is an assumption), through `tdc_bench.replay` (`build/runs/replay_fit_tt`, `replay_fit_fast`). At tt both the new calibration and the previous one choose 0x5ce7/0x5cff (true tres 7.93 ps, stored 8.19 ps now and 7.81 ps before). At fast the count search ends on 0x18c6 (231.9 ps, 6 buffers, the floor) in both, but from the 4-cycle toggle windows the new search picks 0x10c6/0x10ce (Ts 283.4 ps, true tres 5.20 ps, stored 5.56 ps), where the 8-cycle windows picked 0x18c4/0x18cc (Ts 238.6 ps, 6.66 ps, stored 7.00 ps). A 32 ns window resolves each candidate to T^2/2W, 1.25 ps at 283 ps, so a pair's estimated step can be 2.5 ps off while the stored step, from the 128 ns window, stays within 0.4 ps. The chosen step still lies inside 5 to 10 ps in every case run here (tb_cal 6.90 to 8.68 ps, the model at tt and fast 7.93 and 8.37 ps), but with little room at fast in this replay. The latency also biases the stored Ts high by about (L - T/2) T / W, 0.7 ps at 128 ns here (1.4 ps with the old 64 ns window). Not fixed. A fix that keeps the lock time is to count the two or three best pairs of the search once each over 16 cycles and keep the one nearest 7.5 ps (about 0.27 us more at most), or to search again around a chosen step that the final window puts outside 6 to 9 ps.
+
+**Band search ended on band 23 at fast.** In two of eight cold-start phases of the model at fast (quick model, phases 4 and 5) the search dropped bit 3 at band 24 and ended on band 23, GAIN then read 0.51 ps a code, and the loop never locked. During BAND the decode still uses the reset Ts of 240 ps while the reset ring set runs at about 175 ps at fast, so the decoded interval spans 1.37 reference periods. When the divided clock crosses the reference wrap inside a drift window, that one step is off by (k - 1) x 8 ns, about -2.4 ns here, and it outweighed seven steps of +240 ps. The search now leaves the largest step of a window out when it exceeds 400 ps against the sign of the others. All eight phases at fast end on band 31 and lock (quick model). The new RTL testbench `tests/rtl/tb_band.sv` reads a drifting clock through ratios of 1.37, 1.0 and 0.69 from 16 start phases each. The previous search failed 5 of its 48 cases (bands 23, 24, 24, 28 and 30 at 1.37), the new one passes all 48.
+
+**A symmetric trim of each drift window was tried and taken back.** Leaving out both the highest and the lowest step of every window (and the farther one of a three-step window) also removed the fast corner's wrap step, but it threw away the catch-up steps of a quantised reading. In `tests/rtl/tb_cold.sv` band 29 read steps of 15, 15, 75 and 15 ps, and trimmed to 30 ps it looked as near as band 30, so the search ended on 29 against the nearer 30. The rule that drops only a step above 400 ps against the rest keeps `tb_cold` on band 30.
+
+**Skipping saturated readings in band search was tried and taken back.** In the tt phase that ends on the farther band (below), the band-37 window read -184 ps four cycles running while the true error moved from -190 to -96 ps, which looks like a saturated zone. Band search was given the logic's `error_saturated` and skipped those readings, as GAIN does. In the quick model at tt (`build/runs/quick_tt_v4`) four of eight phases then never locked, ending on bands 32, 24, 30 and 1, because a step over several skipped cycles can pass half a reference period and wrap the wrong way, and near the right band a window can hold almost no unsaturated reading. The change was not committed.
+
+**One tt phase now ends on the farther band of its pair.** At tt, phase 5 of the quick model ends on band 37 (fine 91 at lock) where the other seven phases end on 38 (fine 48). Its band-37 window crosses the reference wrap with the reset Ts about 0.92 of the ring's, the wrap step of +680 ps is left out, but the readings next to it (Stop a few ps after Start) are off as well, and the remaining drift has the wrong sign. The previous search kept band 37 by the sign of the whole sum and then chose 38. Lock is not affected (2.479 us), but the residue is a full band step instead of half of one, which matters for the temperature-drift case (`band_drift_row`). Not fixed. A search that skips the readings of the two cycles around a wrap, or a count search run before BAND so that the decode uses a Ts within a buffer step of the ring's, would remove the cause.
 
 ## Co-simulation
 
