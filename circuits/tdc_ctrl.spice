@@ -342,10 +342,10 @@ XMPDC2 dc2 dc1 vdd vdd sg13_lv_pmos w=0.3u l=0.3u $ long channel for delay
 XMNDC2 dc2 dc1 vss vss sg13_lv_nmos w=0.15u l=0.3u
 XMPDC3 dc3 dc2 vdd vdd sg13_lv_pmos w=0.3u l=0.3u
 XMNDC3 dc3 dc2 vss vss sg13_lv_nmos w=0.15u l=0.3u
-XMPDC4 dc4 dc3 vdd vdd sg13_lv_pmos w=0.3u l=0.3u $ two more since the rings start faster
-XMNDC4 dc4 dc3 vss vss sg13_lv_nmos w=0.15u l=0.3u
-XMPDC5 dc5 dc4 vdd vdd sg13_lv_pmos w=0.3u l=0.3u
-XMNDC5 dc5 dc4 vss vss sg13_lv_nmos w=0.15u l=0.3u
+XMPDC4 dc4 dc3 vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ at 0.3 um length this pair counted the next slow edge 70 ps past lock
+XMNDC4 dc4 dc3 vss vss sg13_lv_nmos w=0.15u l=0.13u
+XMPDC5 dc5 dc4 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+XMNDC5 dc5 dc4 vss vss sg13_lv_nmos w=0.15u l=0.13u
 
 * coarse count enable and edge detector arm
 XMPG_CA g_c_p run_s vdd vdd sg13_lv_pmos w=0.6u l=0.13u

@@ -275,7 +275,7 @@ The control is built from TSPC flops, latches and gates with inverter delay line
 |---|---|---|
 | flop stage 2 NMOS | 0.6 to 0.8 um, against 0.4 to 0.5 um in stage 3 | the internal node falls before the output can droop |
 | flop keepers | 0.15 um / 0.5 um | weak, hold the state between conversions |
-| coarse close delay | four inverters, two at 0.3 um length | delay past the fast ring's reference point |
+| coarse close delay | six inverters, two at 0.3 um length | closes after the first slow edge near Ts, before the next one for a Stop up to about 150 ps past the lock point |
 | done and re-arm delays | four inverters each, long devices at 0.5 um | let the counts and flags settle before `done`, then wait before the clear |
 | ring output buffers | 0.8/0.4 um, then 1.6/0.8 um | balanced, to keep the ring duty cycle |
 | thermometer clock | 0.6/0.3 to 4.0/2.0 um, four stages from the fast ring | eleven flops, about 16 um of gate, kept off the gate and the counter; a 0.6/0.3 um dummy on the slow ring matches its load |
