@@ -429,6 +429,10 @@ a file, is the next step.
 
 **The tt loop hung after this round of repairs.** A clean-clone CI run of the tree with the stronger TDC rings, the calibrated ring words in the loop bench, the trim of 4.375 ps and the new start-up logic (`.ci/run`, 57 min wall, exit 2) stopped the tt closed loop at 180.7 ns with "ngspice used no CPU for 120 s (a hung co-simulation)", after 2598 CPU s in all. The calibration in the bench kept 0x5ce7 and 0x5cff (stored Ts 240.12 ps, tres 7.88 ps), as the tdc bench does. The ngspice log holds no message from the logic. The fast co-simulation hangs of the two-run form (above) look the same, and a logic assertion that stops the Verilator model is the likely cause, since the present logic carries new ones (HOLD before GAIN, filter running before the first set of terms). The rows `loop_lock_typical` and `power`, met by the previous cut, therefore give no value on this tree, and CI fails. In the same run the two-run form at slow gave a start error of 86.1 ps but no lock (`lock_error_ps` 1411.9, the settling run on the transistor TDC, which converts nothing at slow) and `tracking_ok` 0, and at fast it stopped in the calibration windows on a fine counter bit between the rails. The same closed-loop deck, run again by hand with unbuffered output up to 195 ns, stopped at the same 180.69 ns and printed the message that the CI log had lost: `pll_logic.sv:447: Assertion failed ... unsaturated count beyond the 12-count window`. The transistor TDC returned a fine count above 12 without `sat`. The tdc bench at tt had already shown such a conversion (a saturated window that ended on `detect` at a count of 13 with `sat` low), because a catch near the twelfth fast edge ends the conversion through the detector, whose output comes about 380 ps after the catching edge, before the count-9 decode and its two flops have set `sat`. The logic reads such a count as saturated (it cannot come from an unsaturated catch), but its assertion stops the Verilator model, and with it the co-simulation. The fix belongs in the TDC, a fine cap that closes at exactly 12, and it is now made by a thermometer on the fast ring's own clock (note on the fine cap under TDC counters and control).
 
+**With the cap at 12 the tt loop ran through but swallowed on a misread start.** The same bench on the tree with the thermometer cap and the trim of -3.25 ps (`signoff sim signoff/pll.toml loop --corner tt`, 5733 CPU s, schematic) no longer stopped, and it drew 16.4 mW, but it missed the lock row at 1446.4 ps. It started 70.1 ps from the lock point, and in ALIGN the logic read +299 to +336 ps, so ALIGN issued its run of 15 swallows for a reading above +270 ps and moved the phase by a whole reference period less 500 ps. ACQ then pulled in from -450 ps without a wrong step and reached +5 to +10 ps at 505 ns, too late for the 16 held cycles before the 20 ps step. A sweep of the TDC alone at tt over one slow period (the conversions of `benches/tdc_bench.py` with Stop 240 to 516 ps after Start in 12 ps steps, scratch runs) showed the misread. From 360 to 420 ps, 70 to 130 ps past the lock point, the coarse count read 2 instead of 1 on a saturated rising catch or a falling catch near its edge, which the decode's drop rule leaves alone below a residue of Ts/4, so those conversions decoded 225 to 253 ps high. The six-inverter coarse close (note on the missed first slow edge above) lets the slow ring's next rising edge in when Stop comes less than about 120 ps before it, and the level latch also records the tail of the pulse before the close, so the level cannot tell the two apart. The previous landing's loop started at the same +70 ps without a swallow.
+
+**Coarse close delay shortened by its added pair.** With the two added inverters of the coarse close at minimum length (0.13 um instead of 0.3 um), the same sweep read coarse 1 from 240 to 444 ps, and the whole range from 50 ps below to 150 ps past the lock point decoded within 46 ps except two conversions: a falling catch at fine 8 (408 ps) that the drop rule now takes one count too far (-226 ps), and a spurious rising catch at fine 2 (384 ps, -129 ps). The points around the lock point decoded as before (-5.5 to -13.8 ps at 276 to 300 ps in 12 ps steps, against -5.5 to -13.8 ps with the long pair). The loop's start at +70 ps now falls in a region that reads right. The misreads from 117 ps past the lock point are listed (`tdc_far_zone`), and a level latch that records only a rising edge after the close, with the drop rule made to match, is the fix that remains.
+
 ## Model
 
 The first model runs below used the logic before the changes to ALIGN, band search and GAIN recorded under Logic, and the ring calibration before the count search and the search over measured sets recorded under TDC rings.
