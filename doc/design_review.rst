@@ -242,7 +242,8 @@ show the case is not built, and the case stands in ``signoff/pending``.
        ring's 12th edge shuts the fine gate before the 13th.
      - Bench ``tdc`` at tt: every saturated conversion reads 12 with ``sat``, which rises 109 ps
        after the 12th edge. A scratch harness of the control at the three corners never counted
-       past 12. The mid-rail bit after a calibration window at fast is listed.
+       past 12. The mid-rail bit after a calibration window at fast was a carry still rippling at
+       ``done``, and a window's end now waits for it.
    * - F-6
      - An off band switch sees about 1.65 V from drain to gate at tt.
      - major

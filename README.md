@@ -61,10 +61,10 @@ layout. No layout is drawn yet, so no figure comes from an extracted layout.
 | divide-by-2 least input at 4 GHz, and DCO swing over that curve | 0.336 / 0.400 / 0.336 V, at least 5.07 / 3.27 / 5.77 times | swing at least 2 times | tt / slow / fast | schematic | `make divider-sensitivity` |
 | TDC calibration, words and step in the chosen window | 0x5ce7 / 0x5cff, Ts 239.3 ps, 7.74 ps | | tt | schematic | bench `tdc` (`make tdc`) |
 | TDC fine step, Start-Stop sweep with the calibrated words | 8.34 ps | 5 to 10 ps | tt | schematic | bench `tdc` |
-| TDC conversion, saturated window | 4.76 ns, 0.94 ns of it after the twelfth fine clock edge | at most 6 ns | tt | schematic | bench `tdc` |
-| TDC decoded interval less applied, at the lock point | -3.28 ps raw, -0.03 ps after the -3.25 ps trim | offset row: +-10 ps after the trim | tt | schematic | bench `tdc` |
-| TDC at slow and fast | calibrates at slow but converts nothing; stops in calibration at fast | | slow / fast | schematic | bench `tdc` |
-| TDC fine step in the mismatch samples | 7.81, 7.73 and 7.61 ps in samples 4, 6 and 8; samples 1, 2, 3, 5 and 7 fail | 5 to 10 ps in every sample | tt, 8 samples | schematic | bench `tdc` in CI |
+| TDC conversion, saturated window | 4.78 ns, 0.96 ns of it after the twelfth fine clock edge | at most 6 ns | tt | schematic | bench `tdc` |
+| TDC decoded interval less applied, at the lock point | -3.29 ps raw, -0.04 ps after the -3.25 ps trim | offset row: +-10 ps after the trim | tt | schematic | bench `tdc` |
+| TDC at slow and fast | slow stops in a calibration window; fast calibrates (0x18c4 / 0x18cc, 6.29 ps) and its sweep stops on the high point | | slow / fast | schematic | bench `tdc` in CI |
+| TDC fine step in the mismatch samples | 8.60, 7.01, 6.97 and 6.95 ps in samples 1, 6, 7 and 8; samples 2, 3, 4 and 5 fail | 5 to 10 ps in every sample | tt, 8 samples | schematic | bench `tdc` in CI |
 | model: lock from band search, worst of 8 start phases | 2.548 us, 2.582 us | at most 3 us | tt, fast | model | bench `model` (`make model`) |
 | model: relock after a 2 us loss, worst of 8 return phases | 376 ns, 384 ns | at most 800 ns | tt, fast | model | bench `model` |
 | model: bandwidth and phase margin at the calibrated TDC gain | 3.35 MHz, 61.6 deg at tt; 2.89 MHz, 61.6 deg at fast | 2.1 to 3.9 MHz, at least 50 deg | tt, fast | model | bench `model` |

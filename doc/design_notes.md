@@ -176,6 +176,8 @@ well above the 0.6 V that note asks for.
 
 **A calibration window at fast still left a fine bit between the rails.** At the fast corner the count search went from 0x1ce7 (182.9 ps) down to the floor of 6 buffers, 0x18c6 and 0x18ce (235.5 and 230.8 ps), and in the toggle windows the pair 0x19c6 and 0x19ce left the fine count at 14.50 for 15 fast edges at done (`benches/tdc_bench.py --corner fast --jobs 1`, `build/runs/tdc/fast5`). The delayed ring stop that cured the same fault at slow is six long-channel inverters. A copy of the tree with twelve (`build/runs/tdc/fast6`, run from a scratch copy, not committed) left 14.60 for 15 edges in the same window, so the ring stop is not the cause at fast, and no run has found the cause yet. Not fixed, so the fast corner gives no figures.
 
+**The fast window's mid-level bit was a carry still rippling at done.** A probe of the failing window at fast (the batch `005_18c4_18cc` of `benches/tdc_bench.py --corner fast`, pair 0x18e6/0x18ee, rerun by hand with the counter nodes saved) showed a full last fine clock pulse and a count going from 15 to 16, with bits 0 to 3 falling one after another about 90 ps apart and bit 4 still rising when the bench sampled 100 ps after `done`. The window's `done` came 0.68 ns after the window end, and a carry through the upper bits, which only a window's count of 200 to 350 makes, takes longer. The end of a window now waits eight more long-channel stages on its rising edge only, so the clear still lets go as the next window opens. The same batch then settled every count by 100 ps after `done`, which came 1.5 ns after each window end, and in the clean-clone CI run of this tree the fast corner calibrated (0x18c4/0x18cc, window step 6.29 ps) and reached its Start-Stop sweep for the first time.
+
 **Attempts at the TDC rows at slow, fast and the mismatch samples.**
 
 - `fine_step` at slow. Attempt 1 (`build/runs/tdc/slow2`): calibration from windows whose words switched under running rings chose 0x5ef7 and 0x3eff, 4.85 ps measured in its own window, and the sweep lost its conversions (no done toggle). Attempt 2 (`build/runs/tdc/slow5`): windows from rest chose 0x7ef6 and 0x7efe at 6.06 ps in the window (inside 5 to 10 ps), but the sweep again lost its conversions because Stop reaches the Stop flop before `run_s` is set. Attempt 3 (scratch conversions at slow): wider Start and Stop flop outputs and run gates made `run_s` later, and a wider flop third stage stopped the Start flop, both taken back. Best figure: 6.06 ps from the calibration window, none from the sweep.
