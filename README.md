@@ -27,20 +27,19 @@ whose difference is nearest 7.5 ps.
 This is the first cut with its first round of repairs. Every block is a hand-written transistor subcircuit
 on the kit's sg13_lv devices, cap_cmim and rppd, and the logic is real SystemVerilog co-simulated with
 ngspice through `d_cosim` and Verilator. The DCO meets its range and overlap rows at all three corners. The
-TDC calibrates itself on the transistor rings with the logic's own calibration and converts at the typical
-corner, but not yet at slow and fast. A real-number model of the DCO, dividers and TDC around the real
-logic (`model/`) is fitted at each corner by the `model` bench, and the logic has a self-checking bench
-around it (`logic`). The loop locks at tt on behavioural blocks (`make loop-beh`). With every analog block on transistors
-the previous cut locked at tt (bench `loop`, plotted below): it pulled in from +70 ps without overshoot,
-held -8 to -9 ps, and returned from the 20 ps reference step (9.07 ps against 20 ps). On the present
-tree, with the stronger TDC rings, the calibrated ring words and the new start-up logic, that run stopped
-at 180.7 ns of its closed loop in a clean-clone CI run, when the TDC returned a fine count above 12
-without `sat` and a logic assertion stopped the co-simulation. The tt lock row is therefore not met by
-this tree and CI fails on it (design notes, Closed loop). The
-design notes give the five recorded attempts at that row and what each changed. The model meets
-lock time (2.548 us at tt, 2.582 us at fast, against 3 us), relock, bandwidth and phase margin at tt and fast,
-and gives no figures at slow yet. The noise estimate, the flow, the TDC at slow and fast, the 8-bit fine bank
-and the TDC layout are still open. Every open item is listed in `signoff/pending`, which CI prints.
+TDC calibrates itself on the transistor rings with the logic's own calibration at tt and fast, and converts
+at tt; its fine cap stops a saturated count at exactly 12. A real-number model of the DCO, dividers and TDC
+around the real logic (`model/`) is fitted at each corner by the `model` bench, and the logic has a
+self-checking bench around it (`logic`, no failed check in 19 cases). The model meets lock time (2.548 us at
+tt, 2.582 us at fast, against 3 us), relock, bandwidth and phase margin at tt and fast, and gives no figures
+at slow yet. The loop locks at tt on behavioural blocks (`make loop-beh`). With every analog block on
+transistors the previous cut locked at tt (bench `loop`, plotted below): it pulled in from +70 ps without
+overshoot, held -8 to -9 ps, and returned from the 20 ps reference step (9.07 ps against 20 ps).
+On this tree, with the fine cap at exactly 12, the trim found again and the shorter coarse close, the
+same bench in a clean-clone CI run started 69.7 ps off, settled in 9 cycles, held 11.31 ps against 20 ps
+with `tracking_ok` 1, and drew 16.3 mW (schematic). The design notes (Closed loop) give every recorded attempt at that row. The noise estimate, the
+flow, the TDC at slow, the 8-bit fine bank and the TDC layout are still open. Every open item is listed in
+`signoff/pending`, which CI prints.
 
 ![Lock transient at tt](doc/img/lock_tt.png)
 

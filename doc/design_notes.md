@@ -433,7 +433,7 @@ a file, is the next step.
 
 **With the cap at 12 the tt loop ran through but swallowed on a misread start.** The same bench on the tree with the thermometer cap and the trim of -3.25 ps (`signoff sim signoff/pll.toml loop --corner tt`, 5733 CPU s, schematic) no longer stopped, and it drew 16.4 mW, but it missed the lock row at 1446.4 ps. It started 70.1 ps from the lock point, and in ALIGN the logic read +299 to +336 ps, so ALIGN issued its run of 15 swallows for a reading above +270 ps and moved the phase by a whole reference period less 500 ps. ACQ then pulled in from -450 ps without a wrong step and reached +5 to +10 ps at 505 ns, too late for the 16 held cycles before the 20 ps step. A sweep of the TDC alone at tt over one slow period (the conversions of `benches/tdc_bench.py` with Stop 240 to 516 ps after Start in 12 ps steps, scratch runs) showed the misread. From 360 to 420 ps, 70 to 130 ps past the lock point, the coarse count read 2 instead of 1 on a saturated rising catch or a falling catch near its edge, which the decode's drop rule leaves alone below a residue of Ts/4, so those conversions decoded 225 to 253 ps high. The six-inverter coarse close (note on the missed first slow edge above) lets the slow ring's next rising edge in when Stop comes less than about 120 ps before it, and the level latch also records the tail of the pulse before the close, so the level cannot tell the two apart. The previous landing's loop started at the same +70 ps without a swallow.
 
-**Coarse close delay shortened by its added pair.** With the two added inverters of the coarse close at minimum length (0.13 um instead of 0.3 um), the same sweep read coarse 1 from 240 to 444 ps, and the whole range from 50 ps below to 150 ps past the lock point decoded within 46 ps except two conversions: a falling catch at fine 8 (408 ps) that the drop rule now takes one count too far (-226 ps), and a spurious rising catch at fine 2 (384 ps, -129 ps). The points around the lock point decoded as before (-5.5 to -13.8 ps at 276 to 300 ps in 12 ps steps, against -5.5 to -13.8 ps with the long pair). The loop's start at +70 ps now falls in a region that reads right. The misreads from 117 ps past the lock point are listed (`tdc_far_zone`), and a level latch that records only a rising edge after the close, with the drop rule made to match, is the fix that remains.
+**Coarse close delay shortened by its added pair.** With the two added inverters of the coarse close at minimum length (0.13 um instead of 0.3 um), the same sweep read coarse 1 from 240 to 444 ps, and the whole range from 50 ps below to 150 ps past the lock point decoded within 46 ps except two conversions: a falling catch at fine 8 (408 ps) that the drop rule now takes one count too far (-226 ps), and a spurious rising catch at fine 2 (384 ps, -129 ps). The points around the lock point decoded as before (-5.5 to -13.8 ps at 276 to 300 ps in 12 ps steps, against -5.5 to -13.8 ps with the long pair). The loop's start at +70 ps now falls in a region that reads right. The misreads from 117 ps past the lock point are listed (`tdc_far_zone`), and a level latch that records only a rising edge after the close, with the drop rule made to match, is the fix that remains. The tt closed loop on this tree (bench `loop` in a clean-clone CI run, 5449 CPU s, schematic) then started 69.7 ps off without a swallow, settled in 9 cycles, held 11.31 ps over the 16 cycles before the step against 20 ps, read the step with `tracking_ok` 1, and drew 16.3 mW. The two-run form at fast in the same run met the lock row at 5.24 ps from 86.0 ps, but its tracking run on transistors alone gave `tracking_ok` 0, and at slow it stopped in its calibration windows.
 
 ## Model
 
