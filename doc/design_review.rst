@@ -4,10 +4,12 @@ Design review
 The plan was reviewed before any design work by reviewers who had no part in it. They worked
 concrete cases through the plan by reading and arithmetic, and each finding below came with its
 failing case. A second reading of the plan and the specification added the cases R2-1 to R2-5,
-also found by reading alone. The cases F-1 to F-11 came from runs of the first cut and the rounds after it rather than
-from reading, and are kept in the same table. The table gives each case, how serious it is, what we changed, and
-the test or run that covers it today. "Not covered yet" means exactly that: the part that would
-show the case is not built, and the case stands in ``signoff/pending``.
+also found by reading alone. The cases DR-16 to DR-20 came from a reading of the plan as revised
+after the second cut, with the loop figures recomputed on a discrete-time loop model, and DR-21
+from a Yosys map of the logic onto the kit's library. The cases F-1 to F-11 came from runs of the
+first cut and the rounds after it rather than from reading, and are kept in the same table. The
+table gives each case, how serious it is, the fix, and the test or run that covers it today. "Not
+covered yet" means exactly that: no test or run of the project shows the case today.
 
 .. list-table::
    :header-rows: 1
@@ -156,6 +158,75 @@ show the case is not built, and the case stands in ``signoff/pending``.
      - RTL test ``tb_loop`` and logic-bench case ``gear_rebuild``: a trim written in TRACK changes
        the terms in use in one committed step, with the phase checked every cycle (within 5.1 ps
        of the new lock point on the model).
+   * - DR-16
+     - Before lock, a Stop 3.0 ns after Start at slow ends the conversion near 6.9 ns, and a
+       1.5 ns clear ends at 8.4 ns, after the next Start at 8.0 ns. That Start is lost, the next
+       Stop comes with no Start, and the readings alternate. About 70 % of the Stop phases over
+       one reference period lose the next Start, and BAND, GAIN, ALIGN and relock all meet them.
+     - critical
+     - Every Start gives exactly one reading. A Stop with no armed Start is ignored, and a
+       conversion with no Stop by a time-out from Start (about 6 ns at slow, from a replica of
+       the same stages) ends saturated with its coarse count, which wraps to a negative error of
+       the right sign. The clear must end before the next Start at every Stop phase, including
+       a Stop 8.5 ns after a swallow.
+     - Not covered yet. The tdc bench checks one ``done`` and cleared counts before the next
+       Start only for its nine Stops around the lock point.
+   * - DR-17
+     - If a Stop before Start gave a reading, every ``div_clk`` edge of a 2 us reference loss
+       would toggle ``done``. The loss detector on ``done`` would never fire, HOLD would never
+       start, and the integrator would walk 29 to 58 codes on saturated readings, so relock
+       would need at least 1.3 us against 0.8 us.
+     - critical
+     - A Stop with no armed Start gives no reading (DR-16), so no reference means no ``done``
+       and the loss detector keeps working.
+     - Bench ``model``: relock over 8 return phases after the 2 us loss at tt and fast, with a
+       TDC model that takes no Stop without an armed Start. Slow gives no figure. The transistor
+       TDC with Stops and no Start: not covered yet.
+   * - DR-18
+     - If the loop path forces a third latency cycle, the present gains keep the margin
+       (55.6 degrees at tt, 54.5 at +20 % fine gain), but the -3 dB point reaches 4.37 MHz at
+       +20 % and the 3.9 MHz limit at about +10 %, and acquisition falls to about 45 degrees at
+       +20 %.
+     - major
+     - With a third latency cycle the gains drop to 0.85 of their values (2.14 to 3.47 MHz,
+       55 to 56 degrees over +-20 %) and the acquisition gear to 1.5 (51.5 degrees at +20 %).
+       The model bench checks the -3 dB point and the margin at +-20 % in either form.
+     - Bench ``model`` logs the -3 dB point with the fine gain forced 20 % high and low, in the
+       two-cycle form at tt and fast. The margin at +-20 % and the three-cycle form: not covered
+       yet.
+   * - DR-19
+     - A step run started beside the settling run cannot start in lock. A preset 1 code off
+       adds 8 ps by cycle 19 of its window, 40 % of the 20 ps step, and the first tt transistor
+       loop's preset was 34 codes off. The split also saves less than it seems (settling about
+       47 CPU minutes, wall time about 58).
+     - major
+     - The tt loop stays one transient, and CI's wall time stays near 75 minutes. Only
+       simulated time that decides nothing is cut.
+     - Bench ``loop`` at tt runs settling, the 16 held cycles, the step and 24 cycles in one
+       transient, and each bench's ``cpu_s`` is printed in the CI log. ``model_error_pct``
+       from the step inside that transient: not covered yet.
+   * - DR-20
+     - A margin of one fast period against a ring edge cannot be met, because the next fast edge
+       comes exactly one period after the catching one. Nor can the coarse close clear both the
+       slow edge 45 ps before Stop and the one 195 ps after it by that much, so a race table held
+       to it would fail everywhere or be waived.
+     - major
+     - Races against a ring edge need a quarter of a fast period. The coarse-close race is
+       replaced by a sweep check that the coarse count and the slow level are taken by the same
+       Stop and agree after the decode's correction. The Start-armed race is held against three
+       quarters of Ts, since the linear range begins at Ts.
+     - Not covered yet. The tdc bench prints no race table, and its sweep is nine Stops from 7
+       steps below to 6.5 steps above the lock point.
+   * - DR-21
+     - A Yosys map of ``rtl/`` onto the kit's library holds 2314 flops. At about 0.032 pJ a
+       cycle on each flop's clock pin (typical library) the flops draw about 9 mW at 125 MHz
+       and the clock tree about 2 mW more, against the 3 mW logic row, before any data toggle.
+     - major
+     - Clocks gated with the kit's integrated clock gate on every register that changes only
+       in BAND, CAL, GAIN or a table rebuild, and power estimated from the switching activity
+       of a locked run.
+     - Not covered yet. The flow bench that would give ``power_mw`` from the routed netlist
+       with the activity of the logic bench's TRACK cycles is not built.
    * - R2-1
      - A sign-based band search can leave up to one band step, and the coil's loss drift over
        temperature adds about 12 MHz, so a loop locked at one temperature extreme can run out of
