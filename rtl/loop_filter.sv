@@ -1,12 +1,13 @@
 // PI loop filter for the DCO fine bank, fed with the TDC counts. The error
 // times a gain is formed in one multiply-accumulate from the counts and the
-// gain-weighted terms of the error, which keeps the path from the captured
-// result to the fine code inside one cycle. The integrator holds codes with 12
+// gain-weighted terms of the error. The integrator holds codes with 12
 // fractional bits clamped to the fine range, and the fine code is the rounded
-// integrator plus (Kp + Ki) times the error, so a positive error (divided clock
-// late) raises the code and with it the frequency. Outside the fine window the
-// integrator only takes the sign of the error, one Ki step of a 6 tres error,
-// once the error has stayed outside for six results.
+// integrator plus Kp times the error, so a positive error (divided clock late)
+// raises the code and with it the frequency. The integral step of a result is
+// registered and reaches the integrator on the next edge, so the sign step, the
+// clamp and the choice between them stay off the path to the fine code. Outside
+// the fine window the integrator only takes the sign of the error, one Ki step
+// of a 6 tres error, once the error has stayed outside for six results.
 module loop_filter
   import pll_pkg::*;
 (
@@ -36,8 +37,8 @@ module loop_filter
 
   logic signed [SumWidth-1:0] fine_step, integral_step, sign_step, integral_used;
   logic signed [SumWidth-1:0] integrator_sum, fine_sum, fine_rounded;
-  logic [18:0]                integrator_next;
-  logic [18:0]                integrator_q, integrator_d;
+  logic signed [SumWidth-1:0] step_q, step_d;
+  logic [18:0]                integrator_q, integrator_now, integrator_d;
   logic [6:0]                 fine_q, fine_d;
 
   // Gain times error, from the counts
@@ -93,31 +94,34 @@ module loop_filter
                                                       : sign_step;
 
   // Integrator, clamped to the fine range
-  assign integrator_sum = $signed({17'd0, integrator_q}) + integral_used;
+  // It takes the step registered from the previous result, whether or not the
+  // filter still runs, so a step is never lost when the loop enters HOLD.
+  assign integrator_sum = $signed({17'd0, integrator_q}) + step_q;
 
   always_comb begin
     if (integrator_sum < 0) begin
-      integrator_next = '0;
+      integrator_now = '0;
     end else if (integrator_sum > SumWidth'(IntegerMax)) begin
-      integrator_next = 19'(IntegerMax);
+      integrator_now = 19'(IntegerMax);
     end else begin
-      integrator_next = 19'(integrator_sum);
+      integrator_now = 19'(integrator_sum);
     end
   end
 
+  assign integrator_d = preset ? {preset_code, 12'd0} : integrator_now;
+
   // Fine code
-  assign fine_sum     = run ? $signed({17'd0, integrator_q}) + fine_step : $signed({17'd0, integrator_q});
+  assign fine_sum     = run ? $signed({17'd0, integrator_now}) + fine_step : $signed({17'd0, integrator_now});
   assign fine_rounded = (fine_sum + SumWidth'(HalfCode)) >>> FracBits;
 
   always_comb begin
-    integrator_d = integrator_q;
-    fine_d       = fine_q;
+    fine_d = fine_q;
+    step_d = '0;
     if (preset) begin
-      integrator_d = {preset_code, 12'd0};
-      fine_d       = preset_code;
+      fine_d = preset_code;
     end else if (!run || error_valid) begin
       if (run) begin
-        integrator_d = integrator_next;
+        step_d = integral_used;
       end
       if (fine_rounded < 0) begin
         fine_d = '0;
@@ -132,9 +136,11 @@ module loop_filter
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       integrator_q <= '0;
+      step_q       <= '0;
       fine_q       <= '0;
     end else begin
       integrator_q <= integrator_d;
+      step_q       <= step_d;
       fine_q       <= fine_d;
     end
   end

@@ -111,7 +111,7 @@ module loop_terms
 
   logic [16:0] fine_gain, integral_gain;
 
-  assign fine_gain     = 17'(kp_q) + 17'(ki_q);
+  assign fine_gain     = 17'(kp_q);
   assign integral_gain = 17'(ki_q);
   assign complete      = cycle_q >= 4'(ProductCycles) && cycle_q >= 4'(NearCycles)
                          && (wrap_shadow_q != 7'(MaxWrap) || cycle_q >= 4'(WrapCycles));

@@ -251,6 +251,7 @@ module tb_logic
     int  waited;
     real worst_ps;
     logic [6:0] held;
+    int  moved;
     first_lock(locked);
     wait_cycles(LockCycles);
     ref_on = 1'b0;
@@ -261,7 +262,10 @@ module tb_logic
     ref_on = 1'b1;
     wait_lock(400, waited);
     check(lock === 1'b1, $sformatf("relock %0d cycles after a return with the DCO %0d codes off", waited, codes));
-    check($abs(int'(fine) - int'(held) - codes) <= 4,
+    // Icarus takes $abs of an int expression as unsigned, so a move one code
+    // short of the drift read as 2^32 - 1. The bounds are compared directly.
+    moved = int'(fine) - int'(held) - codes;
+    check(moved >= -4 && moved <= 4,
           $sformatf("fine code moves from %0d to %0d", held, fine));
     worst_phase(LockCycles, 0.0, worst_ps);
     check(worst_ps < 20.0, $sformatf("phase within 20 ps after relock, worst %0.1f ps", worst_ps));

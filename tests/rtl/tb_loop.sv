@@ -70,6 +70,8 @@ module tb_loop;
 
   logic [6:0] fine_before [3];
   logic [6:0] fine_after [3];
+  logic [18:0] integrator_before;
+  int          integral_move;
   int         cycles;
 
   // Reset falls after time zero so the serial-clocked registers see it
@@ -180,6 +182,7 @@ module tb_loop;
     fine_before[0] = nominal.fine;
     fine_before[1] = coarse_step.fine;
     fine_before[2] = steep_dco.fine;
+    integrator_before = nominal.dut.u_filter.integrator_q;
     @(negedge div_clk);
     nominal.set_dt(nominal.lock_point() - 3.0);
     coarse_step.set_dt(coarse_step.lock_point() - 3.0);
@@ -192,11 +195,22 @@ module tb_loop;
     fine_after[2] = steep_dco.fine;
     $display("30 ps step: fine %0d -> %0d (7.5 ps step), %0d -> %0d (15 ps step), %0d -> %0d (double fine gain)",
              fine_before[0], fine_after[0], fine_before[1], fine_after[1], fine_before[2], fine_after[2]);
-    check(fine_after[0] == fine_before[0] + 7'd4, "two edges after the Stop fine moves by 0.133 code/ps");
+    check(fine_after[0] == fine_before[0] + 7'd4, "two edges after the Stop fine moves by 0.13 code/ps");
+
+    // The readings at the lock point are a few 2^-12 codes off zero, so the
+    // integrator creeps by that much a cycle.
+    integral_move = int'(nominal.dut.u_filter.integrator_q) - int'(integrator_before);
+    check(integral_move > -40 && integral_move < 40,
+          $sformatf("integrator within 40 (2^-12 code) while the proportional step lands, moved %0d", integral_move));
     check(fine_after[1] == fine_after[0], "a 15 ps step gives the same codes per ps");
     check(fine_after[2] == fine_before[2] + 7'd2, "twice the fine gain halves the codes per ps");
     `WAIT_EDGES(1)
     check(nominal.fine == fine_before[0], "fine returns after the single late Stop");
+
+    // The integral step of 30 ps (Ki 0.0033 code/ps) lands one edge later
+    integral_move = int'(nominal.dut.u_filter.integrator_q) - int'(integrator_before);
+    $display("30 ps step: integrator moves by %0d (2^-12 code) three edges after the Stop", integral_move);
+    check(integral_move > 360 && integral_move < 430, "integral step of a 30 ps error three edges after the Stop");
 
     // Codes per count double with the step
     @(negedge div_clk);
