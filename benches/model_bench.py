@@ -30,6 +30,10 @@ BAND_BITS = 6
 LOCK_PS = 20.0
 HOLD_CYCLES = 16
 LATENCY_CYCLES = 2
+# The logic adds each integral step one cycle after the proportional term
+INTEGRAL_DELAY_CYCLES = 1
+ACQUISITION_GEAR = 2.0
+GAIN_ERRORS = (1.2, 0.8)
 KP_UNIT = 2.0 ** -16
 START_PHASES = 8
 LOSS_NS = 2000.0
@@ -574,47 +578,56 @@ def bandwidth_mhz(frequencies_mhz, gains):
     return math.exp(math.log(frequency[lower]) + share * (math.log(frequency[upper]) - math.log(frequency[lower])))
 
 
-def open_loop(omega, kp, ki, kd, latency=LATENCY_CYCLES):
-    """Open-loop gain at omega (radians a reference cycle): a PI filter in codes per ps, the
-    DCO's kd ps a code a cycle integrated into phase, and `latency` cycles of delay."""
+def open_loop(omega, kp, ki, kd, latency=LATENCY_CYCLES, integral_delay=INTEGRAL_DELAY_CYCLES):
+    """Open-loop gain at omega (radians a reference cycle): a PI filter in codes per ps whose
+    integral path lags by `integral_delay` cycles, the DCO's kd ps a code a cycle integrated into
+    phase, and `latency` cycles of delay."""
     z = np.exp(1j * np.asarray(omega, dtype=float))
-    return kd * (kp + ki / (1 - 1 / z)) * z ** (-latency) / (z - 1)
+    return kd * (kp + ki * z ** (-integral_delay) / (1 - 1 / z)) * z ** (-latency) / (z - 1)
 
 
-def phase_margin_deg(kp, ki, kd, latency=LATENCY_CYCLES):
+def phase_margin_deg(kp, ki, kd, latency=LATENCY_CYCLES, integral_delay=INTEGRAL_DELAY_CYCLES):
     """Phase margin and crossover (MHz) of the discrete-time loop."""
     if kp < 0 or ki < 0 or kd <= 0:
         raise ModelError("loop gains must be positive")
     omega = np.linspace(1e-5, math.pi, 200001)
-    magnitude = np.abs(open_loop(omega, kp, ki, kd, latency))
+    magnitude = np.abs(open_loop(omega, kp, ki, kd, latency, integral_delay))
     crossing = np.nonzero((magnitude[:-1] >= 1) & (magnitude[1:] < 1))[0]
     if not len(crossing):
         raise ModelError("the open loop never crosses unity gain")
     low, high = omega[crossing[0]], omega[crossing[0] + 1]
     for _ in range(60):
         middle = (low + high) / 2
-        if abs(open_loop(middle, kp, ki, kd, latency)) >= 1:
+        if abs(open_loop(middle, kp, ki, kd, latency, integral_delay)) >= 1:
             low = middle
         else:
             high = middle
-    angle = math.degrees(cmath.phase(open_loop(low, kp, ki, kd, latency)))
+    angle = math.degrees(cmath.phase(open_loop(low, kp, ki, kd, latency, integral_delay)))
     margin = (180 + angle) % 360
     return margin, low / (2 * math.pi * REF_PERIOD_NS * 1e-3)
 
 
-def loop_bandwidth_mhz(kp, ki, kd, latency=LATENCY_CYCLES):
+def loop_bandwidth_mhz(kp, ki, kd, latency=LATENCY_CYCLES, integral_delay=INTEGRAL_DELAY_CYCLES):
     """Closed-loop -3 dB frequency of the same discrete-time loop."""
     omega = np.linspace(1e-4, math.pi, 100000)
-    gain = open_loop(omega, kp, ki, kd, latency)
+    gain = open_loop(omega, kp, ki, kd, latency, integral_delay)
     return bandwidth_mhz(omega / (2 * math.pi * REF_PERIOD_NS * 1e-3), gain / (1 + gain))
 
 
-def loop_poles(kp, ki, kd, latency=LATENCY_CYCLES):
-    """Largest closed-loop pole magnitude: roots of (z-1)^2 z^d + kd (kp (z-1) + ki z)."""
-    left = np.polymul([1.0, -2.0, 1.0], [1.0] + [0.0] * latency)
-    right = kd * np.array([kp + ki, -kp])
-    left[-2:] += right
-    return max(abs(np.roots(left)))
+def loop_poles(kp, ki, kd, latency=LATENCY_CYCLES, integral_delay=INTEGRAL_DELAY_CYCLES):
+    """Largest closed-loop pole magnitude: roots of (z-1)^2 z^(d+m) + kd (kp (z-1) z^m + ki z)
+    for a latency d and an integral delay m."""
+    left = np.polymul([1.0, -2.0, 1.0], [1.0] + [0.0] * (latency + integral_delay))
+    right = np.polyadd(kd * kp * np.array([1.0, -1.0] + [0.0] * integral_delay), kd * ki * np.array([1.0, 0.0]))
+    return max(abs(np.roots(np.polyadd(left, right))))
+
+
+def loop_gains(case, fit, scale=1.0):
+    """Kp and Ki the loop sees (the logic's gains at the true TDC step) and the DCO's gain,
+    forced by scale, in ps a code."""
+    tres = case["ts_ps"] - case["tf_ps"]
+    tdc_gain = case["step_logic_ps"] / tres if tres > 0 else 0.0
+    return case["kp"] * tdc_gain, case["ki"] * tdc_gain, fine_gain_ps(fit, case["band"]) * scale
 
 
 # ---------------------------------------------------------------- spur
@@ -827,15 +840,13 @@ def report(cases, fit, log, lock_from):
         log(f"  {error:+d} ps: {shown} ns, largest error {min(peaks):+.1f} to {max(peaks):+.1f} ps")
 
     margins = []
-    log("loop per phase: gains at the calibrated TDC gain, discrete loop with 2 cycles of latency, "
-        "and the model's closed-loop response (model):")
+    log(f"loop per phase: gains at the calibrated TDC gain, discrete loop with {LATENCY_CYCLES} cycles of "
+        f"latency and the integral {INTEGRAL_DELAY_CYCLES} cycle behind, and the model's closed-loop "
+        "response (model):")
     for index, case in enumerate(cases):
         for problem in case["problems"]:
             log(f"  phase {index}: {problem}")
-        kd = fine_gain_ps(fit, case["band"])
-        tres = case["ts_ps"] - case["tf_ps"]
-        tdc_gain = case["step_logic_ps"] / tres if tres > 0 else 0.0
-        kp, ki = case["kp"] * tdc_gain, case["ki"] * tdc_gain
+        kp, ki, kd = loop_gains(case, fit)
         case["loop"] = (kp, ki, kd)
         try:
             margin, crossover = phase_margin_deg(kp, ki, kd)
@@ -854,8 +865,9 @@ def report(cases, fit, log, lock_from):
     log(f"  response frequencies {frequencies} MHz, {MOD_AMPLITUDE_PS:g} ps modulation")
 
     kp, ki, kd = cases[0]["loop"]
-    log("pole check, largest closed-loop pole magnitude (discrete loop, latency 2 cycles, gains of phase 0):")
-    for name, factor in (("tracking", 1), ("acquisition", 2)):
+    log(f"pole check, largest closed-loop pole magnitude (discrete loop, latency {LATENCY_CYCLES} cycles, "
+        "gains of phase 0):")
+    for name, factor in (("tracking", 1), ("acquisition", ACQUISITION_GEAR)):
         shown = ", ".join(f"{loop_poles(factor * kp, factor * ki, kd * error):.4f}" for error in (0.8, 1.0, 1.2))
         log(f"  {name}: {shown} with the DCO gain x0.8, x1, x1.2")
     spurs = [case["spur"] for case in cases if "spur" in case]
@@ -868,6 +880,41 @@ def report(cases, fit, log, lock_from):
         "margins": margins,
         "spurs": [level for level, _ in spurs],
     }
+
+
+def gain_error_text(cases, fit, scale, kept):
+    """The -3 dB point and the phase margin with the DCO's fine gain forced by scale: the model's
+    measured response, and the discrete loop on each phase's GAIN-normalised gains, in tracking
+    and in acquisition."""
+    widths = [case["bandwidth_mhz"] for case in cases if "bandwidth_mhz" in case]
+    shown = f"{min(widths):.2f} to {max(widths):.2f} MHz" if widths else "not measured"
+    figures = {"tracking": [], "acquisition": []}
+    problems = []
+    for case in cases:
+        kp, ki, kd = loop_gains(case, fit, scale)
+        for name, factor in (("tracking", 1.0), ("acquisition", ACQUISITION_GEAR)):
+            try:
+                margin, _ = phase_margin_deg(factor * kp, factor * ki, kd)
+                figures[name].append((margin, loop_bandwidth_mhz(factor * kp, factor * ki, kd)))
+            except ModelError as exc:
+                problems.append(f"{name}: {exc}")
+    parts = [f"fine gain forced x{scale:g} and measured by GAIN: -3 dB {shown} over {len(widths)} of "
+             f"{len(cases)} phases (model)"]
+    for name, values in figures.items():
+        if values:
+            margins, bands = [value[0] for value in values], [value[1] for value in values]
+            parts.append(f"{name} discrete loop -3 dB {min(bands):.2f} to {max(bands):.2f} MHz, margin "
+                         f"{min(margins):.1f} to {max(margins):.1f} deg over {len(values)} phases")
+        else:
+            parts.append(f"{name} discrete loop not computed")
+    kp, ki, kd = kept
+    try:
+        margin, _ = phase_margin_deg(kp, ki, kd * scale)
+        parts.append(f"with phase 0's gains kept, {loop_bandwidth_mhz(kp, ki, kd * scale):.2f} MHz and "
+                     f"{margin:.1f} deg")
+    except ModelError as exc:
+        parts.append(f"with phase 0's gains kept: {exc}")
+    return "; ".join(parts + problems)
 
 
 def row_figures(found, count):
@@ -936,7 +983,7 @@ def main(argv=None):
 
         # Cold starts, the rows' cases
         image = compile_model(workdir)
-        results = {scale: run_cases(image, workdir, fit_path, scale, log) for scale in (1.0, 1.2, 0.8)}
+        results = {scale: run_cases(image, workdir, fit_path, scale, log) for scale in (1.0,) + GAIN_ERRORS}
         for scale, cases in results.items():
             for index, case in enumerate(cases):
                 for message in case["messages"][:5]:
@@ -944,15 +991,8 @@ def main(argv=None):
         log("== cold start through band search, calibration and GAIN, the rows' cases")
         found = report(results[1.0], fit, log, "band search")
         kp, ki, kd = results[1.0][0]["loop"]
-        for scale in (1.2, 0.8):
-            widths = [case["bandwidth_mhz"] for case in results[scale] if "bandwidth_mhz" in case]
-            shown = f"{min(widths):.2f} to {max(widths):.2f} MHz" if widths else "not measured"
-            try:
-                kept = f"{loop_bandwidth_mhz(kp, ki, kd * scale):.2f} MHz"
-            except ModelError as exc:
-                kept = str(exc)
-            log(f"fine gain forced x{scale:g} and measured by GAIN: -3 dB {shown} over {len(widths)} phases "
-                f"(model); with phase 0's gains kept, the discrete loop gives {kept}")
+        for scale in GAIN_ERRORS:
+            log(gain_error_text(results[scale], fit, scale, (kp, ki, kd)))
         figures, failed = row_figures(found, len(results[1.0]))
         messages = sum(len(case["messages"]) for cases in results.values() for case in cases)
         if messages:

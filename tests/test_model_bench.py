@@ -182,23 +182,72 @@ def test_phase_margin_of_a_known_loop():
 
 
 def test_phase_margin_falls_with_latency_and_gain():
-    base, _ = bench.phase_margin_deg(0.13, 0.0033, 0.7)
+    base, _ = bench.phase_margin_deg(0.13, 0.0033, 0.7, integral_delay=0)
     assert base == pytest.approx(61.6, abs=0.3)
-    slower, _ = bench.phase_margin_deg(0.13, 0.0033, 0.7, latency=3)
+    slower, _ = bench.phase_margin_deg(0.13, 0.0033, 0.7, latency=3, integral_delay=0)
     assert slower < base - 4
-    doubled, _ = bench.phase_margin_deg(0.26, 0.0066, 0.7)
+    doubled, _ = bench.phase_margin_deg(0.26, 0.0066, 0.7, integral_delay=0)
     assert doubled < base
 
 
+def test_integral_one_cycle_late_costs_under_half_a_degree():
+    # the plan's figures: 61.3 to 60.9 degrees and 2.96 MHz at Kp 0.10, Ki 0.0026, 0.9 ps a code
+    before, _ = bench.phase_margin_deg(0.10, 0.0026, 0.9, integral_delay=0)
+    after, _ = bench.phase_margin_deg(0.10, 0.0026, 0.9, integral_delay=1)
+    assert before == pytest.approx(61.3, abs=0.1)
+    assert after == pytest.approx(60.9, abs=0.1)
+    assert bench.loop_bandwidth_mhz(0.10, 0.0026, 0.9, integral_delay=1) == pytest.approx(2.96, abs=0.02)
+
+
+def test_three_cycle_fallback_of_the_review():
+    # three cycles, gains 0.85: 2.14 to 3.47 MHz over the fine gain 20 % either side
+    low = bench.loop_bandwidth_mhz(0.085, 0.0022, 0.72, latency=3, integral_delay=1)
+    high = bench.loop_bandwidth_mhz(0.085, 0.0022, 1.08, latency=3, integral_delay=1)
+    assert (low, high) == (pytest.approx(2.14, abs=0.02), pytest.approx(3.47, abs=0.02))
+
+
 def test_loop_bandwidth_of_the_planned_gains():
-    assert bench.loop_bandwidth_mhz(0.13, 0.0033, 0.7) == pytest.approx(3.06, abs=0.03)
+    assert bench.loop_bandwidth_mhz(0.13, 0.0033, 0.7, integral_delay=0) == pytest.approx(3.06, abs=0.03)
 
 
 def test_poles_of_a_stable_and_an_unstable_loop():
     assert bench.loop_poles(0.13, 0.0033, 0.7) < 1
     # with no latency the poles are the roots of z^2 - (2 - kp - ki) z + 1 - kp, for kd = 1
-    assert bench.loop_poles(0.5, 0.25, 1.0, latency=0) == pytest.approx(math.sqrt(0.5))
-    assert bench.loop_poles(2.5, 0.25, 1.0, latency=0) > 1
+    assert bench.loop_poles(0.5, 0.25, 1.0, latency=0, integral_delay=0) == pytest.approx(math.sqrt(0.5))
+    assert bench.loop_poles(2.5, 0.25, 1.0, latency=0, integral_delay=0) > 1
+    # and with the integral a cycle late, of z^2 - (2 - kp) z + 1 - kp + ki
+    assert bench.loop_poles(0.5, 0.25, 1.0, latency=0, integral_delay=1) == pytest.approx(math.sqrt(0.75))
+
+
+def test_poles_of_a_stable_and_an_unstable_logic_loop():
+    # the planned gains are stable with the integral a cycle late, ten times Kp is not
+    assert bench.loop_poles(0.10, 0.0026, 0.9) < 1
+    assert bench.loop_poles(1.0, 0.026, 0.9) > 1
+
+
+def _case(kp, ki, band=20):
+    return {"kp": kp, "ki": ki, "ts_ps": 240.0, "tf_ps": 232.5, "step_logic_ps": 7.5, "band": band,
+            "bandwidth_mhz": 3.0}
+
+
+def test_gain_error_text_gives_margins_over_phases(monkeypatch):
+    monkeypatch.setattr(bench, "fine_gain_ps", lambda fit, band: 0.9)
+    cases = [_case(0.10, 0.0026), _case(0.08, 0.0020)]
+    text = bench.gain_error_text(cases, {}, 1.2, (0.10, 0.0026, 0.9))
+    low, _ = bench.phase_margin_deg(0.08, 0.0020, 1.08)
+    high, _ = bench.phase_margin_deg(0.10, 0.0026, 1.08)
+    first, second = sorted((low, high))
+    assert "tracking discrete loop" in text
+    assert f"margin {first:.1f} to {second:.1f} deg over 2 phases" in text
+    swapped = bench.gain_error_text(cases[::-1], {}, 1.2, (0.10, 0.0026, 0.9))
+    assert f"margin {first:.1f} to {second:.1f} deg over 2 phases" in swapped
+
+
+def test_gain_error_text_names_a_loop_it_cannot_compute(monkeypatch):
+    monkeypatch.setattr(bench, "fine_gain_ps", lambda fit, band: -0.9)
+    text = bench.gain_error_text([_case(0.10, 0.0026)], {}, 0.8, (0.10, 0.0026, -0.9))
+    assert "tracking discrete loop not computed" in text
+    assert "loop gains must be positive" in text
 
 
 def test_phase_margin_refuses_a_wrong_sign():
