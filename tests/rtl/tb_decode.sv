@@ -1,4 +1,4 @@
-// Decode known answers, slope, saturation sign and near-coincident edges.
+// Decode known answers, slope, saturation sign, near-coincident edges, time-out readings.
 `timescale 1ns / 1ps
 module tb_decode;
   import pll_pkg::*;
@@ -19,6 +19,20 @@ module tb_decode;
 
   int passed = 0;
   int failed = 0;
+
+  // Reference-loss detector on done
+  logic clk = 1'b0;
+  logic rst_n = 1'b0;
+  logic done = 1'b0;
+  logic lost;
+
+  ref_monitor u_monitor (
+    .clk  (clk),
+    .rst_n(rst_n),
+    .done (done),
+    .rearm(1'b0),
+    .lost (lost)
+  );
 
   tdc_decode dut (
     .coarse       (coarse),
@@ -253,6 +267,107 @@ module tb_decode;
     check(error > 0, "late saturated past the falling edge stays positive");
     coarse = 10'd1; fine_count = 10'd2; rising = 1'b0; saturated = 1'b0; slow_level = 1'b1; #1;
     check(error == (18'sd2880 + 18'sd1440 + 18'sd240) - 18'sd3660, "falling catch near its own edge keeps Nc");
+
+    // Time-out readings
+    // With no Stop by the time-out (about 6 ns) the TDC ends the conversion
+    // saturated with the coarse count frozen there. Such a reading must wrap to
+    // an error below -270 ps, so that ALIGN swallows and reads again, whatever
+    // the fine count and the detector and level samples hold. The sweep prints
+    // the range of time-outs that does so around 6 ns, and 5 to 7 ns must.
+    for (int corner = 0; corner < 5; corner++) begin
+      real ts, shortest, longest, timeout;
+      int  wrong;
+      bit  in_range;
+      ts = corner == 0 ? 180.0 : corner == 1 ? 240.0 : corner == 2 ? 330.0 : corner == 3 ? 175.0 : 345.0;
+      slow_period = TimeWidth'(int'(ts * 16.0));
+      step        = 10'd120;
+      shortest    = 6000.0;
+      longest     = 6000.0;
+      in_range      = 1'b1;
+      wrong       = 0;
+      for (int tenths = 60; tenths >= 30; tenths--) begin
+        bit all_negative;
+        timeout = real'(tenths) * 100.0;
+        all_negative = 1'b1;
+        for (int sample = 0; sample < 8; sample++) begin
+          coarse     = 10'($rtoi($floor(timeout / ts)));
+          fine_count = sample[0] ? 10'd12 : 10'd0;
+          rising     = sample[1];
+          slow_level = sample[2];
+          saturated  = 1'b1;
+          #1;
+          if (!(error < -18'sd4320)) all_negative = 1'b0;
+          if (tenths >= 50 && !(error < -18'sd4320)) begin
+            wrong++;
+            if (wrong < 4) $display("Ts %0.0f time-out %0.1f ns, fine %0d edge %0d level %0d: %0.1f ps",
+                                    ts, timeout / 1000.0, fine_count, rising, slow_level, error_ps());
+          end
+        end
+        in_range = in_range && all_negative;
+        if (in_range) shortest = timeout;
+      end
+      in_range = 1'b1;
+      for (int tenths = 60; tenths <= 79; tenths++) begin
+        bit all_negative;
+        timeout = real'(tenths) * 100.0;
+        all_negative = 1'b1;
+        for (int sample = 0; sample < 8; sample++) begin
+          coarse     = 10'($rtoi($floor(timeout / ts)));
+          fine_count = sample[0] ? 10'd12 : 10'd0;
+          rising     = sample[1];
+          slow_level = sample[2];
+          saturated  = 1'b1;
+          #1;
+          if (!(error < -18'sd4320)) all_negative = 1'b0;
+          if (tenths <= 70 && !(error < -18'sd4320)) begin
+            wrong++;
+            if (wrong < 4) $display("Ts %0.0f time-out %0.1f ns, fine %0d edge %0d level %0d: %0.1f ps",
+                                    ts, timeout / 1000.0, fine_count, rising, slow_level, error_ps());
+          end
+        end
+        in_range = in_range && all_negative;
+        if (in_range) longest = timeout;
+      end
+      $display("Ts %0.0f ps: time-out readings wrap below -270 ps for a time-out from %0.1f to %0.1f ns",
+               ts, shortest / 1000.0, longest / 1000.0);
+      check(wrong == 0, $sformatf("Ts %0.0f time-out from 5 to 7 ns reads below -270 ps, %0d wrong", ts, wrong));
+    end
+
+    // A time-out reading at tt, by hand: 25 counts, saturated, falling, level high
+    slow_period = 14'd3840;
+    step        = 10'd120;
+    coarse = 10'd25; fine_count = 10'd12; rising = 1'b0; saturated = 1'b1; slow_level = 1'b1; #1;
+    check(error == 18'(24 * 3840 + 1920 + 720 + 960) - 18'sd4620 - 18'sd128000,
+          $sformatf("time-out at 6 ns, tt, decodes to %0.1f ps", error_ps()));
+    check(coarse_used == 7'd24 && fine_used == 4'd0, "time-out counts reach the filter with no fine count");
+
+    // Loss of reference: done stops because no Start arrives
+    // The monitor must fire after four quiet cycles behind its synchroniser,
+    // and time-out readings, one a Start, must keep it quiet.
+    rst_n = 1'b1;
+    repeat (12) begin
+      #4 clk = 1'b1;
+      #1 done = ~done;
+      #3 clk = 1'b0;
+    end
+    check(!lost, "no loss while done toggles once a cycle");
+    begin
+      int quiet;
+      quiet = 0;
+      while (!lost && quiet < 20) begin
+        #4 clk = 1'b1;
+        #4 clk = 1'b0;
+        quiet++;
+      end
+      $display("loss detector fires %0d cycles after the last done", quiet);
+      check(lost && quiet >= 4 && quiet <= 7, $sformatf("loss detector fires on a stopped done, after %0d cycles", quiet));
+    end
+    repeat (4) begin
+      #4 clk = 1'b1;
+      #1 done = ~done;
+      #3 clk = 1'b0;
+    end
+    check(!lost, "loss clears when done returns");
 
     $display("%0d passed, %0d failed", passed, failed);
     if (failed != 0) $fatal(1);
