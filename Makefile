@@ -3,7 +3,7 @@ PYTHON ?= python3
 CORNER ?= tt
 export TMPDIR ?= /tmp
 
-.PHONY: setup test test-python test-rtl loop loop-hybrid loop-beh dco tdc rings divider divider-sensitivity model logic sta signoff check plots clean
+.PHONY: setup test test-python test-rtl loop loop-hybrid loop-beh dco tdc rings divider divider-sensitivity model logic sta power signoff check plots clean
 
 setup:
 	bash .ci/install
@@ -52,6 +52,10 @@ logic:
 # static timing of the logic at the slow and fast libraries, 6.4 ns with a 5 % derate, no placement
 sta:
 	$(PYTHON) flow/sta.py --workdir build/sta
+
+# logic power in TRACK at the typical library, from the activity of the logic bench's locked cycles
+power:
+	$(PYTHON) flow/power.py --workdir build/power
 
 divider-sensitivity:
 	@for corner in tt slow fast; do \

@@ -12,6 +12,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl"
 SDC = ROOT / "flow" / "pll_logic.sdc"
+CELLS = ROOT / "flow" / "sg13g2_cells.sv"
 TOP = "pll_logic"
 
 LIBRARIES = {
@@ -73,7 +74,7 @@ def synthesise(workdir, kit):
     library = kit[MAP_CORNER]
     script = workdir / "synth.ys"
     script.write_text("\n".join([
-        f"read_slang {' '.join(str(path) for path in sources())} --top {TOP}",
+        f"read_slang -D SYNTHESIS {' '.join(str(path) for path in sources() + [CELLS])} --top {TOP}",
         f"hierarchy -top {TOP}",
         f"synth -top {TOP} -flatten",
         f"dfflibmap -liberty {library}",

@@ -21,7 +21,8 @@ module band_search
   input  logic signed [ErrorWidth-1:0] error,
   input  logic                         error_valid,
   output logic [5:0]                   band,
-  output logic                         done
+  output logic                         done,
+  output logic                         active
 );
 
   typedef enum logic [1:0] {
@@ -208,5 +209,6 @@ module band_search
 
   assign band = band_q;
   assign done = done_q;
+  assign active = start || abort || state_q != Idle || done_q;
 
 endmodule

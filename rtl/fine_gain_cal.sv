@@ -25,6 +25,7 @@ module fine_gain_cal
   output logic                         code_load,
   output logic [6:0]                   code,
   output logic                         done,
+  output logic                         active,
   output logic [9:0]                   fine_gain
 );
 
@@ -249,6 +250,7 @@ module fine_gain_cal
   assign code_load = code_load_q;
   assign code      = code_q;
   assign done      = state_q == Finish;
+  assign active    = start || abort || state_q != Idle || code_load_q || divide_start_q;
   assign fine_gain = fine_gain_q;
 
 `ifndef SYNTHESIS

@@ -11,7 +11,8 @@ module gain_normalizer #(
   input  logic [9:0]  fine_gain,
   output logic        ready,
   output logic [15:0] kp,
-  output logic [11:0] ki
+  output logic [11:0] ki,
+  output logic        active
 );
 
   localparam int unsigned ScaleMax = 16383;
@@ -81,6 +82,7 @@ module gain_normalizer #(
   // cycle later, to save that cycle on a warm start. The path runs from the
   // quotient register through one multiply into the loop term inputs.
   assign ready = (ready_q || divider_valid) && !divider_busy;
+  assign active = start || divider_busy || divider_valid;
   assign kp    = divider_valid ? kp_now : kp_q;
   assign ki    = divider_valid ? ki_now : ki_q;
 

@@ -34,10 +34,12 @@ module loop_filter
   localparam int signed   FracBits   = 12;
   localparam int signed   IntegerMax = 127 << FracBits;
   localparam int signed   HalfCode   = 1 << (FracBits - 1);
+  localparam int unsigned IntegralWidth = 27;
 
   logic signed [SumWidth-1:0] fine_step, integral_step, sign_step, integral_used;
   logic signed [SumWidth-1:0] integrator_sum, fine_sum, fine_rounded;
-  logic signed [SumWidth-1:0] step_q, step_d;
+  logic signed [SumWidth-1:0]  step_d;
+  logic signed [IntegralWidth-1:0] step_q;
   logic [18:0]                integrator_q, integrator_now, integrator_d;
   logic [6:0]                 fine_q, fine_d;
 
@@ -95,8 +97,11 @@ module loop_filter
 
   // Integrator, clamped to the fine range
   // It takes the step registered from the previous result, whether or not the
-  // filter still runs, so a step is never lost when the loop enters HOLD.
-  assign integrator_sum = $signed({17'd0, integrator_q}) + step_q;
+  // filter still runs, so a step is never lost when the loop enters HOLD. Every
+  // integral step stays below 2^26 for any gain and period the registers hold
+  // (63 counts of the largest Ki Ts term, doubled in ACQ), so the register keeps
+  // 27 bits of the 36-bit sum.
+  assign integrator_sum = $signed({17'd0, integrator_q}) + SumWidth'(step_q);
 
   always_comb begin
     if (integrator_sum < 0) begin
@@ -140,7 +145,7 @@ module loop_filter
       fine_q       <= '0;
     end else begin
       integrator_q <= integrator_d;
-      step_q       <= step_d;
+      step_q       <= IntegralWidth'(step_d);
       fine_q       <= fine_d;
     end
   end

@@ -6,7 +6,9 @@
 // with the near and wrap counts as soon as it is complete, three cycles after the
 // inputs settle, so a warm start finds the set ready when the bias has settled.
 // The terms hold the tracking gains and ACQ doubles the filter's sum instead, so
-// the gear shift changes no entry and the filter never adds two builds.
+// the gear shift changes no entry and the filter never adds two builds. Rounds
+// stop once a set is committed and start again when an input changes, so the
+// block's clock can stop in between.
 module loop_terms
   import pll_pkg::*;
 (
@@ -22,7 +24,8 @@ module loop_terms
   output logic [3:0]           near_count,
   output logic [6:0]           wrap_count,
   output logic [Terms-1:0][CoefWidth-1:0] fine_terms,
-  output logic [Terms-1:0][CoefWidth-1:0] integral_terms
+  output logic [Terms-1:0][CoefWidth-1:0] integral_terms,
+  output logic                 active
 );
 
   localparam int unsigned TermsPerCycle = 3;
@@ -40,7 +43,7 @@ module loop_terms
   logic [15:0]                offset_q;
   logic [15:0]                kp_q;
   logic [11:0]                ki_q;
-  logic                       changed, ready_q, built_q, complete;
+  logic                       changed, ready_q, built_q, complete, running_q;
 
   logic [Terms-1:0][CoefWidth-1:0] fine_shadow_q, integral_shadow_q;
   logic [Terms-1:0][CoefWidth-1:0] fine_terms_q, integral_terms_q;
@@ -126,6 +129,7 @@ module loop_terms
       ki_q          <= '0;
       ready_q       <= 1'b0;
       built_q       <= 1'b0;
+      running_q     <= 1'b0;
       near_q        <= 4'd8;
       near_shadow_q <= '0;
       wrap_q        <= 7'd34;
@@ -148,7 +152,9 @@ module loop_terms
       near_shadow_q <= 4'(MaxNear);
       wrap_shadow_q <= 7'(MaxWrap);
       ready_q       <= 1'b0;
-    end else if (complete) begin
+      running_q     <= 1'b1;
+    end else if (running_q && complete) begin
+      running_q        <= 1'b0;
       ready_q          <= 1'b1;
       built_q          <= 1'b1;
       near_q           <= near_shadow_q;
@@ -160,7 +166,7 @@ module loop_terms
       wrap_shadow_q    <= 7'(MaxWrap);
       near_sum_q       <= '0;
       wrap_sum_q       <= '0;
-    end else begin
+    end else if (running_q) begin
       cycle_q <= cycle_q + 4'd1;
 
       // Products
@@ -195,5 +201,6 @@ module loop_terms
   assign wrap_count     = wrap_q;
   assign fine_terms     = fine_terms_q;
   assign integral_terms = integral_terms_q;
+  assign active         = changed || running_q;
 
 endmodule

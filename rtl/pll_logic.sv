@@ -215,15 +215,29 @@ module pll_logic
   logic       band_start, band_abort, band_done;
   logic [5:0] band_trial;
 
+  // Gated clocks
+  // Band search, calibration, the gain step, the gain scaling and the loop
+  // terms hold still in TRACK, so each runs on a clock that only ticks while
+  // it is busy or being started. This takes most of the flops off div_clk.
+  logic band_active, cal_active, gain_active, gains_active, terms_active;
+  logic band_clk, cal_clk, gain_clk, gains_clk, terms_clk;
+
+  clock_gate u_band_gate  (.clk(clk), .enable(band_active),  .gated_clk(band_clk));
+  clock_gate u_cal_gate   (.clk(clk), .enable(cal_active),   .gated_clk(cal_clk));
+  clock_gate u_gain_gate  (.clk(clk), .enable(gain_active),  .gated_clk(gain_clk));
+  clock_gate u_gains_gate (.clk(clk), .enable(gains_active), .gated_clk(gains_clk));
+  clock_gate u_terms_gate (.clk(clk), .enable(terms_active), .gated_clk(terms_clk));
+
   band_search u_band_search (
-    .clk        (clk),
+    .clk        (band_clk),
     .rst_n      (rst_sync_n),
     .start      (band_start),
     .abort      (band_abort),
     .error      (error),
     .error_valid(error_valid),
     .band       (band_trial),
-    .done       (band_done)
+    .done       (band_done),
+    .active     (band_active)
   );
 
   // Ring calibration
@@ -233,7 +247,7 @@ module pll_logic
   logic [StepWidth-1:0] cal_step;
 
   ring_cal u_ring_cal (
-    .clk         (clk),
+    .clk         (cal_clk),
     .rst_n       (rst_sync_n),
     .start       (cal_start),
     .slow_default(en_slow_used),
@@ -250,7 +264,8 @@ module pll_logic
     .done        (cal_done),
     .fail        (cal_fail),
     .slow_period (cal_slow_period),
-    .step        (cal_step)
+    .step        (cal_step),
+    .active      (cal_active)
   );
 
   // Fine gain and frequency
@@ -259,7 +274,7 @@ module pll_logic
   logic [9:0] gain_found;
 
   fine_gain_cal u_fine_gain (
-    .clk             (clk),
+    .clk             (gain_clk),
     .rst_n           (rst_sync_n),
     .start           (gain_start),
     .abort           (gain_abort),
@@ -271,6 +286,7 @@ module pll_logic
     .code_load       (gain_code_load),
     .code            (gain_code),
     .done            (gain_done),
+    .active          (gain_active),
     .fine_gain       (gain_found)
   );
 
@@ -286,17 +302,18 @@ module pll_logic
     .KiNominal      (KiTrack),
     .FineGainNominal(179)
   ) u_gains (
-    .clk      (clk),
+    .clk      (gains_clk),
     .rst_n    (rst_sync_n),
     .start    (gains_start),
     .fine_gain(fine_gain_used),
     .ready    (gains_normalised),
     .kp       (kp),
-    .ki       (ki)
+    .ki       (ki),
+    .active   (gains_active)
   );
 
   loop_terms u_terms (
-    .clk           (clk),
+    .clk           (terms_clk),
     .rst_n         (rst_sync_n),
     .slow_period   (slow_period_used),
     .step          (step_used),
@@ -308,7 +325,8 @@ module pll_logic
     .near_count    (near_count),
     .wrap_count    (wrap_count),
     .fine_terms    (fine_terms),
-    .integral_terms(integral_terms)
+    .integral_terms(integral_terms),
+    .active        (terms_active)
   );
 
   assign gains_ready = gains_normalised && terms_ready;

@@ -40,7 +40,8 @@ module ring_cal
   output logic                   done,
   output logic                   fail,
   output logic [TimeWidth-1:0]   slow_period,
-  output logic [StepWidth-1:0]   step
+  output logic [StepWidth-1:0]   step,
+  output logic                   active
 );
 
   // Window lengths in 1/16 ps, doubled for the half-count rounding
@@ -517,6 +518,8 @@ module ring_cal
   assign slow_chosen = slow_chosen_q;
   assign fast_chosen = fast_chosen_q;
   assign done        = state_q == Finish;
+  // Nothing changes in Idle, so the clock can stop there
+  assign active      = start || state_q != Idle;
   assign fail        = fail_q;
   assign slow_period = slow_period_q;
   assign step        = step_q;

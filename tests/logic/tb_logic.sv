@@ -209,6 +209,27 @@ module tb_logic
     check(worst_ps < 20.0 && lock, $sformatf("phase within 20 ps for 16 cycles after lock, worst %0.1f ps", worst_ps));
   endtask
 
+  // Locked TRACK cycles dumped for the power estimate (+vcd=FILE)
+  // The dump starts once lock has been held for 16 cycles and the case ends
+  // with it, so the file holds TRACK alone.
+  localparam int ActivityCycles = 512;
+
+  task automatic case_track_activity();
+    bit    locked;
+    real   worst_ps;
+    string vcd_file;
+    if (!$value$plusargs("vcd=%s", vcd_file)) $fatal(1, "tb_logic: track_activity needs +vcd=FILE");
+    first_lock(locked);
+    wait_cycles(LockCycles);
+    check(model.dut.state == StTrack, $sformatf("TRACK before the dump, state %s", state_text(model.dut.state)));
+    $dumpfile(vcd_file);
+    $dumpvars(0, model.dut);
+    worst_phase(ActivityCycles, 0.0, worst_ps);
+    check(worst_ps < 20.0 && lock && model.dut.state == StTrack,
+          $sformatf("locked in TRACK over the %0d dumped cycles, worst %0.1f ps", ActivityCycles, worst_ps));
+    $dumpflush;
+  endtask
+
   // Rings whose ranges cannot meet: the enabled count changes once, then
   // cal_fail rises and the closest pair is kept
   task automatic case_cal_fail();
@@ -415,6 +436,7 @@ module tb_logic
     else if (case_name == "saturated_late") case_saturated(-60.0);
     else if (case_name == "saturated_early") case_saturated(60.0);
     else if (case_name == "gear_rebuild") case_gear_rebuild();
+    else if (case_name == "track_activity") case_track_activity();
     else $fatal(1, "tb_logic: unknown case %s", case_name);
 
     check(unknown_outputs == 0, $sformatf("no unknown output after reset, %0d seen", unknown_outputs));
