@@ -38,7 +38,7 @@ module loop_filter
 
   logic signed [SumWidth-1:0] fine_step, integral_step, sign_step, integral_used;
   logic signed [SumWidth-1:0] integrator_sum, fine_sum, fine_rounded;
-  logic signed [SumWidth-1:0]  step_d;
+  logic signed [SumWidth-1:0]      step_d;
   logic signed [IntegralWidth-1:0] step_q;
   logic [18:0]                integrator_q, integrator_now, integrator_d;
   logic [6:0]                 fine_q, fine_d;
@@ -99,7 +99,7 @@ module loop_filter
   // It takes the step registered from the previous result, whether or not the
   // filter still runs, so a step is never lost when the loop enters HOLD. Every
   // integral step stays below 2^26 for any gain and period the registers hold
-  // (63 counts of the largest Ki Ts term, doubled in ACQ), so the register keeps
+  // (63 counts of the largest Ki Ts term, geared up in ACQ), so the register keeps
   // 27 bits of the 36-bit sum.
   assign integrator_sum = $signed({17'd0, integrator_q}) + SumWidth'(step_q);
 
