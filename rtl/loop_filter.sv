@@ -13,7 +13,9 @@ module loop_filter
 (
   input  logic                          clk,
   input  logic                          rst_n,
-  input  logic [6:0]                    coarse,
+  input  logic [5:0]                    coarse,
+  input  logic                          coarse_up,
+  input  logic                          coarse_down,
   input  logic [3:0]                    fine_count,
   input  logic                          falling,
   input  logic                          saturated,
@@ -46,7 +48,9 @@ module loop_filter
   // Gain times error, from the counts
   function automatic logic signed [SumWidth-1:0] weighted(
       input logic [Terms-1:0][CoefWidth-1:0] terms,
-      input logic [6:0] coarse_count,
+      input logic [5:0] coarse_count,
+      input logic       up,
+      input logic       down,
       input logic [3:0] fine_steps,
       input logic       half,
       input logic       zone,
@@ -54,6 +58,8 @@ module loop_filter
       input logic       doubled);
     logic signed [SumWidth-1:0] sum;
     sum = $signed(SumWidth'(coarse_count) * SumWidth'(terms[TermCoarse]))
+        + $signed(up ? SumWidth'(terms[TermCoarse]) : '0)
+        - $signed(down ? SumWidth'(terms[TermCoarse]) : '0)
         + $signed(SumWidth'(fine_steps) * SumWidth'(terms[TermFine]))
         + $signed(half ? SumWidth'(terms[TermHalf]) : '0)
         + $signed(zone ? SumWidth'(terms[TermZone]) : '0)
@@ -62,8 +68,10 @@ module loop_filter
     return doubled ? sum <<< 1 : sum;
   endfunction
 
-  assign fine_step     = weighted(fine_terms, coarse, fine_count, falling, saturated, wrap, acquire);
-  assign integral_step = weighted(integral_terms, coarse, fine_count, falling, saturated, wrap, acquire);
+  assign fine_step     = weighted(fine_terms, coarse, coarse_up, coarse_down, fine_count, falling, saturated, wrap,
+                                  acquire);
+  assign integral_step = weighted(integral_terms, coarse, coarse_up, coarse_down, fine_count, falling, saturated,
+                                  wrap, acquire);
 
   // Sign step outside the fine window
   // A saturated or far reading says little about the size of the error, so

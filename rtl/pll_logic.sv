@@ -154,6 +154,8 @@ module pll_logic
   logic                         result_used;
   logic [6:0]                   coarse_used;
   logic [3:0]                   fine_used;
+  logic [5:0]                   coarse_raw;
+  logic                         coarse_up, coarse_down;
   logic [3:0]                   near_count;
   logic signed [ErrorWidth-1:0] error_now;
   logic                         error_valid, error_saturated;
@@ -173,6 +175,9 @@ module pll_logic
     .offset       (offset),
     .coarse_used  (coarse_used),
     .fine_used    (fine_used),
+    .coarse_raw   (coarse_raw),
+    .coarse_up    (coarse_up),
+    .coarse_down  (coarse_down),
     .error        (error_now)
   );
 
@@ -392,14 +397,24 @@ module pll_logic
   logic [6:0] filter_preset_code;
 
   assign falling            = !rising_q;
-  assign wrap               = coarse_used >= wrap_count;
+  // The wrap compare runs beside the decode's one-count correction, against
+  // limits moved by that count, rather than after it.
+  logic [7:0] wrap_up_limit, wrap_down_limit;
+
+  assign wrap_up_limit   = wrap_count == '0 ? '0 : 8'(wrap_count) - 8'd1;
+  assign wrap_down_limit = 8'(wrap_count) + 8'd1;
+  assign wrap            = coarse_up   ? 8'(coarse_raw) >= wrap_up_limit
+                         : coarse_down ? 8'(coarse_raw) >= wrap_down_limit
+                                       : 8'(coarse_raw) >= 8'(wrap_count);
   assign filter_preset      = integrator_preset || gain_code_load;
   assign filter_preset_code = gain_code_load ? gain_code : integrator_code;
 
   loop_filter u_filter (
     .clk           (clk),
     .rst_n         (rst_sync_n),
-    .coarse        (coarse_used),
+    .coarse        (coarse_raw),
+    .coarse_up     (coarse_up),
+    .coarse_down   (coarse_down),
     .fine_count    (fine_used),
     .falling       (falling),
     .saturated     (saturated_q),

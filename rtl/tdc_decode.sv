@@ -25,6 +25,9 @@ module tdc_decode
   output logic [15:0]                    offset,
   output logic [6:0]                     coarse_used,
   output logic [3:0]                     fine_used,
+  output logic [5:0]                     coarse_raw,
+  output logic                           coarse_up,
+  output logic                           coarse_down,
   output logic signed [ErrorWidth-1:0]   error
 );
 
@@ -70,11 +73,15 @@ module tdc_decode
                                  : fine_time;
 
   // Level check against the caught edge
+  assign coarse_up   = rising && !slow_level && near_caught && coarse_sat != '0;
+  assign coarse_down = !rising && slow_level && !near_caught && coarse_sat != '0;
+  assign coarse_raw  = coarse_sat;
+
   always_comb begin
     coarse_fixed = {1'b0, coarse_sat};
-    if (rising && !slow_level && near_caught && coarse_sat != '0) begin
+    if (coarse_up) begin
       coarse_fixed = coarse_fixed + 7'd1;
-    end else if (!rising && slow_level && !near_caught && coarse_sat != '0) begin
+    end else if (coarse_down) begin
       coarse_fixed = coarse_fixed - 7'd1;
     end
   end
