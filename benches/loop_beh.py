@@ -14,13 +14,13 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from cosim import bridges  # noqa: E402
-from nvpll import edges, spice  # noqa: E402
+from nvpll import edges, logic_constants, spice  # noqa: E402
 
 BEHAVIOURAL = ROOT / "benches" / "behavioural"
 REF_PERIOD = 8e-9
 SLOW_PERIOD = 240e-12
 FINE_STEP = 7.5e-12
-LOCK_POINT = SLOW_PERIOD + 6.5 * FINE_STEP  # the logic's default offset
+LOCK_POINT = SLOW_PERIOD + logic_constants.lock_half_steps() / 2 * FINE_STEP  # the logic's default offset
 LOCK_WINDOW = 20e-12
 HELD_CYCLES = 16
 STEP_CYCLES = 24

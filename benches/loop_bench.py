@@ -18,7 +18,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 from cosim import bridges  # noqa: E402
-from nvpll import edges, lockcheck, power, spice, vcd  # noqa: E402
+from nvpll import edges, lockcheck, logic_constants, power, spice, vcd  # noqa: E402
 import dco_bench  # noqa: E402
 import divider_check  # noqa: E402
 import tdc_bench  # noqa: E402
@@ -53,7 +53,7 @@ BAND_TRIES = 3
 MAY_FAIL = ("time reversal",)   # Icarus behind d_cosim, behavioural TDC only
 LATENCY = 2             # reference cycles from a Start to the fine code it moves
 DEADBAND = 8e-12        # an error under one code of proportional correction may round to none
-LOCK_HALF_STEPS = 13    # the logic's default offset, Ts + 6.5 tres
+LOCK_HALF_STEPS = logic_constants.lock_half_steps()   # the logic's default offset past Ts
 
 DEBUG_NODES = ([f"fine{bit}" for bit in range(6, -1, -1)] + [f"dbg_error{bit}" for bit in range(11, -1, -1)]
                + [f"dbg_integ{bit}" for bit in range(6, -1, -1)] + [f"dbg_state{bit}" for bit in range(3, -1, -1)])
@@ -420,6 +420,7 @@ def run(corner, behavioural_tdc=False):
     hold_from = step_index - HOLD_CYCLES - first_index
     figures = {
         "lock_error_ps": lockcheck.worst_error(series, hold_from, HOLD_CYCLES) * 1e12,
+        "lock_mean_error_ps": lockcheck.mean_error(series, hold_from, HOLD_CYCLES) * 1e12,
         "start_error_ps": abs(series[0][1]) * 1e12,
     }
     settled = lockcheck.first_locked(series, LOCK_LIMIT, HOLD_CYCLES)
@@ -675,6 +676,7 @@ def settling_run(corner, workdir, rings, fit, tdc_on_transistors):
     settled = lockcheck.first_locked(series, LOCK_LIMIT, HOLD_CYCLES)
     return {
         "lock_error_ps": lockcheck.worst_error(series, len(series) - HOLD_CYCLES, HOLD_CYCLES) * 1e12,
+        "lock_mean_error_ps": lockcheck.mean_error(series, len(series) - HOLD_CYCLES, HOLD_CYCLES) * 1e12,
         "start_error_ps": abs(series[0][1]) * 1e12,
         "settle_cycles": settled if settled is not None else -1,
         "buffer_delay_ps": delay * 1e12,
@@ -792,6 +794,7 @@ def run_two(corner, behavioural_tdc=False, jobs=2):
     log.update(settle_errors_ps=settle_series, tracking=track_rows, tracking_presets=track_presets,
                source={"lock_error_ps": "settling run (behavioural DCO and dividers fitted at this corner, "
                                         + ("transistor TDC" if not behavioural_tdc else "behavioural TDC") + ")",
+                       "lock_mean_error_ps": "settling run",
                        "start_error_ps": "settling run",
                        "tracking_ok": "tracking run (" + ("transistors alone" if not behavioural_tdc
                                                           else "transistors, behavioural TDC") + ")"})

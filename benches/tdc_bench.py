@@ -15,7 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from nvpll import edges, spice  # noqa: E402
+from nvpll import edges, logic_constants, spice  # noqa: E402
 
 CELLS = ("tdc", "tdc_core", "tdc_ring", "tdc_edge_det", "tdc_counter", "tdc_ctrl")
 CYCLE = 8e-9
@@ -23,7 +23,7 @@ FIRST_START = 1e-9
 EDGE = 30e-12
 BRIDGE_OHMS = 1000
 LOAD = "5f"
-LOCK_FINE = 6.5
+LOCK_FINE = logic_constants.lock_half_steps() / 2
 NEAR_SHARE = 0.25
 FINE_CAP = 12
 WINDOW = 4.5e-9

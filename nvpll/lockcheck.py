@@ -1,5 +1,7 @@
 """Lock criterion of the closed-loop runs."""
 
+import math
+
 
 class LockError(ValueError):
     pass
@@ -13,6 +15,19 @@ def worst_error(errors, first, count):
         raise LockError(f"cycles {first} to {first + count - 1} are not in the run "
                         f"({len(errors)} cycles)")
     return max(abs(error) for _, error in errors[first:first + count])
+
+
+def mean_error(errors, first, count):
+    """Mean signed error over count reference cycles from index first (list of (time, error))."""
+    if count < 1:
+        raise LockError("the window needs at least one cycle")
+    if first < 0 or first + count > len(errors):
+        raise LockError(f"cycles {first} to {first + count - 1} are not in the run "
+                        f"({len(errors)} cycles)")
+    held = [error for _, error in errors[first:first + count]]
+    if not all(isinstance(error, (int, float)) and math.isfinite(error) for error in held):
+        raise LockError(f"cycles {first} to {first + count - 1} hold an error that is not a finite number")
+    return sum(held) / count
 
 
 def first_locked(errors, limit, hold):

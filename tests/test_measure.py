@@ -130,6 +130,24 @@ def test_worst_error_window_must_lie_in_the_run():
         lockcheck.worst_error(errors, 0, 0)
 
 
+def test_mean_error_keeps_the_sign_over_the_held_cycles():
+    errors = [(k, value * PS) for k, value in enumerate([40.0, -10.8, -7.8, -10.2, -12.0])]
+    assert lockcheck.mean_error(errors, 1, 4) == pytest.approx(-10.2 * PS)
+    assert lockcheck.mean_error(errors, 0, 2) == pytest.approx(14.6 * PS)
+    assert lockcheck.mean_error([(0, -3.0), (1, 3.0)], 0, 2) == 0.0
+
+
+def test_mean_error_fails_on_a_bad_window_or_value():
+    errors = [(0, 1.0), (1, 2.0)]
+    with pytest.raises(lockcheck.LockError, match="not in the run"):
+        lockcheck.mean_error(errors, 1, 2)
+    with pytest.raises(lockcheck.LockError, match="at least one cycle"):
+        lockcheck.mean_error(errors, 0, 0)
+    for bad in (float("nan"), float("inf"), None, "3.0"):
+        with pytest.raises(lockcheck.LockError, match="not a finite number"):
+            lockcheck.mean_error([(0, 1.0), (1, bad)], 0, 2)
+
+
 def test_first_locked_needs_the_whole_hold():
     values = [50, 30, 10, 5, -5, 25, 10, 5, 3, -2]
     errors = list(enumerate(values))
