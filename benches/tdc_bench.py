@@ -15,6 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
+from cosim import bridges  # noqa: E402
 from nvpll import edges, logic_constants, spice  # noqa: E402
 
 CELLS = ("tdc", "tdc_core", "tdc_ring", "tdc_edge_det", "tdc_counter", "tdc_ctrl")
@@ -40,6 +41,7 @@ MAX_JOBS = 3
 MAX_ROUNDS = 24
 REPLAY = ROOT / "benches" / "cal_replay.sv"
 LOGIC = ROOT / "rtl" / "pll_logic.sv"
+ANALOG = ROOT / "circuits" / "pll_analog.spice"
 
 RESULTS = ["coarse", "fine", "slow_level", "edge", "sat", "done"]
 
@@ -67,32 +69,55 @@ def step_source(name, node, rises, high_time, vdd):
 
 
 def reference_source(rises, high_time, vdd):
-    """The reference input, 30 ps edges through 50 Ohm."""
+    """The reference input, 30 ps edges through 50 Ohm, into the loop's wire to the Start pin."""
     points = [(0.0, 0)]
     for rise in rises:
         points += [(rise, 0), (rise + EDGE, vdd), (rise + high_time, vdd), (rise + high_time + EDGE, 0)]
-    return f"Vstart start_src 0 PWL({pwl(points)})\nRstart start_src start {START_OHMS}"
+    return (f"Vstart start_src 0 PWL({pwl(points)})\nRstart start_src start {START_OHMS}\n"
+            f"Cw_ref start vss {loop_wire('Cw_ref')}")
 
 
 def divider_source(rises, high_time, vdd):
-    """div_clk as the divider's output stage gives it, a CMOS inverter pair."""
+    """div_clk as the loop gives it, the divide-by-16's output buffer into the clock wire."""
     points = [(0.0, 0)]
     for rise in rises:
         points += [(rise, 0), (rise + EDGE, vdd), (rise + high_time, vdd), (rise + high_time + EDGE, 0)]
+    # Sizes of XNo1/XPo1 and XNo2/XPo2 of div16_tspc. A 1.2/0.6 um stage without the wire gave
+    # a Stop edge of 26 ps (20 to 80 %) against 38 ps behind div16_tspc itself, and the fast
+    # ring started 5 ps sooner after the Stop pin.
     return (f"Vstop stop_in 0 PWL({pwl(points)})\n"
-            "XSP1 stop_b stop_in vdd vdd sg13_lv_pmos w=0.6u l=0.13u\n"
-            "XSN1 stop_b stop_in vss vss sg13_lv_nmos w=0.3u l=0.13u\n"
-            "XSP2 stop stop_b vdd vdd sg13_lv_pmos w=1.2u l=0.13u\n"
-            "XSN2 stop stop_b vss vss sg13_lv_nmos w=0.6u l=0.13u")
+            "XSP1 stop_b stop_in vdd vdd sg13_lv_pmos w=2u l=0.13u\n"
+            "XSN1 stop_b stop_in vss vss sg13_lv_nmos w=1u l=0.13u\n"
+            "XSP2 stop stop_b vdd vdd sg13_lv_pmos w=6u l=0.13u\n"
+            "XSN2 stop stop_b vss vss sg13_lv_nmos w=3u l=0.13u\n"
+            f"Cw_div stop vss {loop_wire('Cw_div')}")
+
+
+def loop_wire(name, source=ANALOG):
+    """A wire load of pll_analog, as its netlist gives it (10f)."""
+    try:
+        text = Path(source).read_text()
+    except OSError as exc:
+        raise BenchError(f"cannot read the loop's wire loads: {exc}") from exc
+    found = re.findall(rf"^{name}\s+\S+\s+\S+\s+(\d+(?:\.\d+)?f)\s", text + "\n", re.MULTILINE)
+    if len(found) != 1:
+        raise BenchError(f"{source} gives {len(found)} lines '{name} node node Nf', not one")
+    return found[0]
 
 
 def tdc_instance():
-    slow = " ".join(f"en_slow{bit}" for bit in range(14, -1, -1))
-    fast = " ".join(f"en_fast{bit}" for bit in range(14, -1, -1))
+    """The TDC, with its enables through the logic's drivers as in the loop."""
+    slow = " ".join(f"en_slow{bit}_pin" for bit in range(14, -1, -1))
+    fast = " ".join(f"en_fast{bit}_pin" for bit in range(14, -1, -1))
     coarse = " ".join(f"coarse{bit}" for bit in range(9, -1, -1))
     fine = " ".join(f"fine{bit}" for bit in range(9, -1, -1))
+    # The rings kick their enable gates on every edge. Behind the loop's 1 kOhm drivers the slow
+    # ring ran 0.5 ps a period slower and the fast one 0.3 ps than with ideal sources, which moved
+    # the reading by about 3 ps and changed the pair that calibration keeps at tt.
+    drivers = "\n".join(f"R{name}{bit} {name}{bit} {name}{bit}_pin {bridges.DRIVER_OHMS:g}"
+                         for name in ("en_slow", "en_fast") for bit in range(14, -1, -1))
     return (f"Xtdc start stop {slow}\n+ {fast}\n+ mode rearm {coarse} slow_level\n"
-            f"+ {fine} edge sat done vdd vss tdc")
+            f"+ {fine} edge sat done vdd vss tdc\n{drivers}")
 
 
 def code(prefix, vdd):
