@@ -1,5 +1,5 @@
-* tdc_ctrl: TSPC Start and Stop flops, latch-based ring clock gates, set-only slow-level latch on the gated clock,
-* fine cap at 12, done toggle, self-timed re-arm
+* tdc_ctrl: TSPC Start, Start-seen and Stop flops, latch-based ring clock gates, set-only slow-level latch on the
+* gated clock, fine cap at 12, time-out on a replica counter, done toggle, self-timed re-arm
 .subckt tdc_ctrl start stop mode rearm slow fast detect run_slow run_fast arm
 + coarse_clk fine_clk clr slow_level sat done vdd vss
 
@@ -15,8 +15,8 @@ XMNSD_2 start_d start_b vss vss sg13_lv_nmos w=0.4u l=0.13u
 * Start flop
 * With D tied high the TSPC flop reduces to its precharge and output stages. A weak keeper
 * holds s_s while start is low, because the flop waits up to a whole reference cycle.
-XMPS_C s_c rst_hold vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ clear cuts precharge
-XMPS_3 s_b start_d s_c vdd sg13_lv_pmos w=0.3u l=0.13u
+XMPS_C s_c rst_hold vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ precharge completes while rst_hold still falls
+XMPS_3 s_b start_d s_c vdd sg13_lv_pmos w=0.6u l=0.13u
 XMNS_C s_b rst_hold vss vss sg13_lv_nmos w=0.3u l=0.13u
 XMPS_4 s_s s_b vdd vdd sg13_lv_pmos w=0.4u l=0.13u
 XMNS_4 s_s start_d s_z vss sg13_lv_nmos w=0.5u l=0.13u $ same as Stop flop, matched start paths
@@ -25,13 +25,37 @@ XMPS_Q run_s s_s vdd vdd sg13_lv_pmos w=0.8u l=0.13u $ Stop flop, ring and gate 
 XMNS_Q run_s s_s vss vss sg13_lv_nmos w=0.4u l=0.13u
 XMPS_K s_s run_s vdd vdd sg13_lv_pmos w=0.15u l=0.5u $ weak keeper
 XMNS_K s_s run_s vss vss sg13_lv_nmos w=0.15u l=0.5u
+XMPS_D run_s_dummy run_s vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ the Stop flop's old D load, keeps the Start path
+XMNS_D run_s_dummy run_s vss vss sg13_lv_nmos w=0.15u l=0.13u
+XMPS_E s_s_dummy s_s vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ matches the clear gate on p_s
+XMNS_E s_s_dummy s_s vss vss sg13_lv_nmos w=0.15u l=0.13u
+XMNS_T s_s vss vss vss sg13_lv_nmos w=0.3u l=0.13u $ off, matches the time-out device on p_s
 
-* Stop flop, samples the Start flop
-XMPP_1 p_x run_s vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+* Start-seen flop
+* The Stop flop takes its D from this copy of the Start flop, clocked by the pin itself and
+* lightly loaded, so a Stop that comes before run_s is accepted. run_s rose 327 ps after the
+* Start pin at slow, behind a Stop 293 ps after it.
+* Its precharge has no clear device in series, so it is ready as soon as re-arm lets go. The
+* clear pulls n_s up directly and discharges n_b only while Start is high, which keeps the
+* flop edge-triggered when a clear ends inside a Start pulse.
+XMPN_3 n_b start vdd vdd sg13_lv_pmos w=1.2u l=0.13u
+XMNN_C n_b rst_hold n_c vss sg13_lv_nmos w=0.6u l=0.13u
+XMNN_C2 n_c start vss vss sg13_lv_nmos w=0.6u l=0.13u
+XMPN_R n_s rst_hold_b vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ clear
+XMPN_4 n_s n_b vdd vdd sg13_lv_pmos w=0.4u l=0.13u
+XMNN_4 n_s start n_z vss sg13_lv_nmos w=0.5u l=0.13u
+XMNN_5 n_z n_b vss vss sg13_lv_nmos w=0.5u l=0.13u
+XMPN_Q seen n_s vdd vdd sg13_lv_pmos w=0.4u l=0.13u
+XMNN_Q seen n_s vss vss sg13_lv_nmos w=0.2u l=0.13u
+XMPN_K n_s seen vdd vdd sg13_lv_pmos w=0.15u l=0.5u $ weak keeper
+XMNN_K n_s seen vss vss sg13_lv_nmos w=0.15u l=0.5u
+
+* Stop flop, samples the Start-seen flop
+XMPP_1 p_x seen vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 XMPP_2 p_a stop p_x vdd sg13_lv_pmos w=0.3u l=0.13u
-XMNP_1 p_a run_s vss vss sg13_lv_nmos w=0.15u l=0.13u
-XMPP_C p_c rst_hold vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-XMPP_3 p_b stop p_c vdd sg13_lv_pmos w=0.3u l=0.13u
+XMNP_1 p_a seen vss vss sg13_lv_nmos w=0.15u l=0.13u
+XMPP_C p_c rst_hold vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ as the Start flop
+XMPP_3 p_b stop p_c vdd sg13_lv_pmos w=0.6u l=0.13u
 XMNP_2 p_b p_a p_y vss sg13_lv_nmos w=0.8u l=0.13u $ b falls before s can droop
 XMNP_3 p_y stop vss vss sg13_lv_nmos w=0.8u l=0.13u
 XMNP_C p_b rst_hold vss vss sg13_lv_nmos w=0.3u l=0.13u
@@ -42,6 +66,9 @@ XMPP_Q run_p p_s vdd vdd sg13_lv_pmos w=0.8u l=0.13u
 XMNP_Q run_p p_s vss vss sg13_lv_nmos w=0.4u l=0.13u
 XMPP_K p_s run_p vdd vdd sg13_lv_pmos w=0.15u l=0.5u $ weak keeper
 XMNP_K p_s run_p vss vss sg13_lv_nmos w=0.15u l=0.5u
+XMNP_T p_s timeout p_t1 vss sg13_lv_nmos w=0.3u l=0.13u $ time-out sets the flop once the fine gate is shut, small on p_s
+XMNP_T2 p_t1 stopped p_t2 vss sg13_lv_nmos w=0.6u l=0.13u
+XMNP_T3 p_t2 rst_hold_b vss vss sg13_lv_nmos w=0.6u l=0.13u
 
 * calibration window latch
 XMPW_1A w_1_p clr vdd vdd sg13_lv_pmos w=0.6u l=0.13u
@@ -457,29 +484,68 @@ XMNT_Q done t_s vss vss sg13_lv_nmos w=0.3u l=0.13u
 XMPT_K t_s done vdd vdd sg13_lv_pmos w=0.15u l=0.5u $ weak keeper, done held between conversions
 XMNT_K t_s done vss vss sg13_lv_nmos w=0.15u l=0.5u
 
+* time-out
+* A replica of the coarse counter counts the slow ring's falling edges from Start. When its
+* bit 4 rises, 16 edges and a four-bit carry later, the time-out sets sat and then the Stop
+* flop, so a conversion without a Stop ends as saturated with its coarse count frozen. The
+* count and its carry track the rings and counters over corners. A decode of 17 missed its
+* count at tt, because the carry into bit 4 outlasts a slow period.
+XMPM_1 tm_b slow_d vdd vdd sg13_lv_pmos w=1.2u l=0.13u $ also matches the thermometer clock's second stage
+XMNM_1 tm_b slow_d vss vss sg13_lv_nmos w=0.6u l=0.13u
+XMPM_2 tm_clk tm_b vdd vdd sg13_lv_pmos w=2.4u l=0.13u $ as the coarse clock driver
+XMNM_2 tm_clk tm_b vss vss sg13_lv_nmos w=1.6u l=0.13u
+XMPM_C tm_clr rst_hold_b vdd vdd sg13_lv_pmos w=1.2u l=0.13u $ ten clear gates, held through calibration
+XMNM_C tm_clr rst_hold_b vss vss sg13_lv_nmos w=0.6u l=0.13u
+Xtimer tm_clk tm_clr tm9 tm8 tm7 tm6 tm5 tm4 tm3 tm2 tm1 tm0 vdd vss tdc_counter
+XMPM_A timeout_b tm4 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+XMNM_A timeout_b tm4 vss vss sg13_lv_nmos w=0.3u l=0.13u
+XMPM_O timeout timeout_b vdd vdd sg13_lv_pmos w=1.2u l=0.13u
+XMNM_O timeout timeout_b vss vss sg13_lv_nmos w=0.6u l=0.13u
+XMNM_S c_s timeout m_s_n vss sg13_lv_nmos w=1.0u l=0.13u $ sets sat, which shuts the fine gate first
+XMNM_S2 m_s_n end_b m_s_m vss sg13_lv_nmos w=1.0u l=0.13u $ not once a conversion has ended
+XMNM_S3 m_s_m rst_hold_b vss vss sg13_lv_nmos w=1.0u l=0.13u
+
 * re-arm delay and clear
+* The delay holds the counts for the logic after done, and only the rise of the clear waits
+* for it. The clear lets go as soon as the flops have reset and finish has fallen, since a
+* slow release at both ends (2.26 ns at slow) reached past the next Start.
 XMPDB0 db0 dclk vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 XMNDB0 db0 dclk vss vss sg13_lv_nmos w=0.15u l=0.13u
 XMPDB1 db1 db0 vdd vdd sg13_lv_pmos w=0.3u l=0.5u $ long channel for delay
 XMNDB1 db1 db0 vss vss sg13_lv_nmos w=0.15u l=0.5u
 XMPDB2 db2 db1 vdd vdd sg13_lv_pmos w=0.3u l=0.5u
 XMNDB2 db2 db1 vss vss sg13_lv_nmos w=0.15u l=0.5u
-XMPDB3 db3 db2 vdd vdd sg13_lv_pmos w=0.3u l=0.5u
-XMNDB3 db3 db2 vss vss sg13_lv_nmos w=0.15u l=0.5u
-XMPK_1A k_1_p rearm vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-XMPK_1B clr_b db3 k_1_p vdd sg13_lv_pmos w=0.6u l=0.13u
-XMNK_1A clr_b rearm vss vss sg13_lv_nmos w=0.15u l=0.13u
-XMNK_1B clr_b db3 vss vss sg13_lv_nmos w=0.15u l=0.13u
-XMPK_2 clr clr_b vdd vdd sg13_lv_pmos w=1.2u l=0.13u $ twenty counter bits
-XMNK_2 clr clr_b vss vss sg13_lv_nmos w=0.6u l=0.13u
-XMPK_3A k_p1 rearm vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-XMPK_3B k_p2 db3 k_p1 vdd sg13_lv_pmos w=0.6u l=0.13u
-XMPK_3C rst_hold_b mode k_p2 vdd sg13_lv_pmos w=0.6u l=0.13u
-XMNK_3A rst_hold_b rearm vss vss sg13_lv_nmos w=0.15u l=0.13u
-XMNK_3B rst_hold_b db3 vss vss sg13_lv_nmos w=0.15u l=0.13u
-XMNK_3C rst_hold_b mode vss vss sg13_lv_nmos w=0.15u l=0.13u
-XMPK_4 rst_hold rst_hold_b vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-XMNK_4 rst_hold rst_hold_b vss vss sg13_lv_nmos w=0.3u l=0.13u
+XMPDB3 db3 db2 vdd vdd sg13_lv_pmos w=0.8u l=0.13u $ sharp edge into the clear gates
+XMNDB3 db3 db2 vss vss sg13_lv_nmos w=0.4u l=0.13u
+* ended is finish, cut short once the Stop flop has reset in a conversion, for the clear gates
+XMPK_Q k_q p_s vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+XMNK_Q k_q p_s vss vss sg13_lv_nmos w=0.15u l=0.13u
+XMPK_Y1 k_y_p k_q vdd vdd sg13_lv_pmos w=0.8u l=0.13u
+XMPK_Y2 k_y cal_end k_y_p vdd sg13_lv_pmos w=0.8u l=0.13u
+XMNK_Y1 k_y k_q vss vss sg13_lv_nmos w=0.3u l=0.13u
+XMNK_Y2 k_y cal_end vss vss sg13_lv_nmos w=0.3u l=0.13u
+XMPK_F1 k_f_p end_b vdd vdd sg13_lv_pmos w=1.6u l=0.13u
+XMPK_F2 ended k_y k_f_p vdd sg13_lv_pmos w=1.6u l=0.13u
+XMNK_F1 ended end_b vss vss sg13_lv_nmos w=0.4u l=0.13u
+XMNK_F2 ended k_y vss vss sg13_lv_nmos w=1.0u l=0.13u $ the release edge
+XMPK_1A k_1_p rearm vdd vdd sg13_lv_pmos w=2.4u l=0.13u $ clr_b = not (rearm or db3 and ended)
+XMPK_1B clr_b db3 k_1_p vdd sg13_lv_pmos w=2.4u l=0.13u
+XMPK_1C clr_b ended k_1_p vdd sg13_lv_pmos w=2.4u l=0.13u
+XMNK_1A clr_b rearm vss vss sg13_lv_nmos w=0.6u l=0.13u
+XMNK_1B clr_b db3 k_1_n vss sg13_lv_nmos w=1.0u l=0.13u
+XMNK_1C k_1_n ended vss vss sg13_lv_nmos w=1.0u l=0.13u
+XMPK_2 clr clr_b vdd vdd sg13_lv_pmos w=3.6u l=0.13u $ twenty counter bits
+XMNK_2 clr clr_b vss vss sg13_lv_nmos w=1.8u l=0.13u
+XMPK_3A k_p1 rearm vdd vdd sg13_lv_pmos w=2.4u l=0.13u $ rst_hold_b = not (rearm or mode or db3 and ended)
+XMPK_3C k_p2 mode k_p1 vdd sg13_lv_pmos w=2.4u l=0.13u
+XMPK_3B rst_hold_b db3 k_p2 vdd sg13_lv_pmos w=2.4u l=0.13u
+XMPK_3D rst_hold_b ended k_p2 vdd sg13_lv_pmos w=2.4u l=0.13u
+XMNK_3A rst_hold_b rearm vss vss sg13_lv_nmos w=0.6u l=0.13u
+XMNK_3B rst_hold_b db3 k_3_n vss sg13_lv_nmos w=1.0u l=0.13u
+XMNK_3D k_3_n ended vss vss sg13_lv_nmos w=1.0u l=0.13u
+XMNK_3C rst_hold_b mode vss vss sg13_lv_nmos w=0.6u l=0.13u
+XMPK_4 rst_hold rst_hold_b vdd vdd sg13_lv_pmos w=2.4u l=0.13u $ four flops, the thermometer clear and the stacks
+XMNK_4 rst_hold rst_hold_b vss vss sg13_lv_nmos w=1.2u l=0.13u
 
 * wire load, estimated
 Cw1 run_slow vss 3f $ about 20 um Metal2 to the slow ring
