@@ -27,14 +27,14 @@ XMPS_K s_s run_s vdd vdd sg13_lv_pmos w=0.15u l=0.5u $ weak keeper
 XMNS_K s_s run_s vss vss sg13_lv_nmos w=0.15u l=0.5u
 XMPS_D run_s_dummy run_s vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ the Stop flop's old D load, keeps the Start path
 XMNS_D run_s_dummy run_s vss vss sg13_lv_nmos w=0.15u l=0.13u
-XMPS_E s_s_dummy s_s vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ matches the clear gate on p_s
+XMPS_E s_s_dummy s_s vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ matches the clear inverter on p_s
 XMNS_E s_s_dummy s_s vss vss sg13_lv_nmos w=0.15u l=0.13u
 XMNS_T s_s vss vss vss sg13_lv_nmos w=0.3u l=0.13u $ off, matches the time-out device on p_s
 
 * Start-seen flop
 * The Stop flop takes its D from this copy of the Start flop, clocked by the pin itself and
-* lightly loaded, so a Stop that comes before run_s is accepted. run_s rose 327 ps after the
-* Start pin at slow, behind a Stop 293 ps after it.
+* lightly loaded, so a Stop that comes before run_s is accepted. run_s rises about 330 ps
+* after the Start pin at slow, later than a Stop at the lock point.
 * Its precharge has no clear device in series, so it is ready as soon as re-arm lets go. The
 * clear pulls n_s up directly and discharges n_b only while Start is high, which keeps the
 * flop edge-triggered when a clear ends inside a Start pulse.
@@ -488,8 +488,8 @@ XMNT_K t_s done vss vss sg13_lv_nmos w=0.15u l=0.5u
 * A replica of the coarse counter counts the slow ring's falling edges from Start. When its
 * bit 4 rises, 16 edges and a four-bit carry later, the time-out sets sat and then the Stop
 * flop, so a conversion without a Stop ends as saturated with its coarse count frozen. The
-* count and its carry track the rings and counters over corners. A decode of 17 missed its
-* count at tt, because the carry into bit 4 outlasts a slow period.
+* count and its carry track the rings and counters over corners. Bit 4 is used alone, because
+* the carry into it outlasts a slow period and a decode with bit 0 would miss its count.
 XMPM_1 tm_b slow_d vdd vdd sg13_lv_pmos w=1.2u l=0.13u $ also matches the thermometer clock's second stage
 XMNM_1 tm_b slow_d vss vss sg13_lv_nmos w=0.6u l=0.13u
 XMPM_2 tm_clk tm_b vdd vdd sg13_lv_pmos w=2.4u l=0.13u $ as the coarse clock driver
@@ -507,8 +507,9 @@ XMNM_S3 m_s_m rst_hold_b vss vss sg13_lv_nmos w=1.0u l=0.13u
 
 * re-arm delay and clear
 * The delay holds the counts for the logic after done, and only the rise of the clear waits
-* for it. The clear lets go as soon as the flops have reset and finish has fallen, since a
-* slow release at both ends (2.26 ns at slow) reached past the next Start.
+* for it. The clear lets go as soon as the Stop flop has reset and finish has fallen, so it
+* ends well ahead of the next Start. clr_b clears the slow level latch, so the delay keeps
+* two long-channel stages to hold the outputs 200 ps past done.
 XMPDB0 db0 dclk vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 XMNDB0 db0 dclk vss vss sg13_lv_nmos w=0.15u l=0.13u
 XMPDB1 db1 db0 vdd vdd sg13_lv_pmos w=0.3u l=0.5u $ long channel for delay
