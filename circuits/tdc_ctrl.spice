@@ -285,7 +285,7 @@ XMPR_SB r_s_p slow_go vdd vdd sg13_lv_pmos w=0.8u l=0.13u
 XMPR_SC run_s_b mode_d r_s_p vdd sg13_lv_pmos w=0.8u l=0.13u
 XMNR_SA run_s_b run_s r_s_n vss sg13_lv_nmos w=0.6u l=0.13u
 XMNR_SB r_s_n slow_go vss vss sg13_lv_nmos w=0.6u l=0.13u
-XMNR_SC run_s_b mode_d vss vss sg13_lv_nmos w=0.15u l=0.13u
+XMNR_SC run_s_b mode_d vss vss sg13_lv_nmos w=0.6u l=0.13u $ ring start in a window as sharp as in a conversion
 XMPR_SO run_slow run_s_b vdd vdd sg13_lv_pmos w=4.8u l=0.13u $ ring start gate, footer and delay, ~18 um of gate
 XMNR_SO run_slow run_s_b vss vss sg13_lv_nmos w=2.4u l=0.13u
 XMPR_FA r_f_p run_p vdd vdd sg13_lv_pmos w=0.8u l=0.13u
@@ -293,7 +293,7 @@ XMPR_FB r_f_p go vdd vdd sg13_lv_pmos w=0.8u l=0.13u
 XMPR_FC run_f_b mode_d r_f_p vdd sg13_lv_pmos w=0.8u l=0.13u
 XMNR_FA run_f_b run_p r_f_n vss sg13_lv_nmos w=0.6u l=0.13u
 XMNR_FB r_f_n go vss vss sg13_lv_nmos w=0.6u l=0.13u
-XMNR_FC run_f_b mode_d vss vss sg13_lv_nmos w=0.15u l=0.13u
+XMNR_FC run_f_b mode_d vss vss sg13_lv_nmos w=0.6u l=0.13u
 XMPR_FO run_fast run_f_b vdd vdd sg13_lv_pmos w=4.8u l=0.13u $ same as slow, matched
 XMNR_FO run_fast run_f_b vss vss sg13_lv_nmos w=2.4u l=0.13u
 XMPE_4A e_4_p run_p vdd vdd sg13_lv_pmos w=0.6u l=0.13u
