@@ -1,5 +1,5 @@
 * tdc_ctrl: TSPC Start and Stop flops, latch-based ring clock gates, set-only slow-level latch on the gated clock,
-* fine cap at 12, done toggle, self-timed re-arm
+* fine cap at 12, done delay on a replica of the counters' carry, done toggle, self-timed re-arm
 .subckt tdc_ctrl start stop mode rearm slow fast detect run_slow run_fast arm
 + coarse_clk fine_clk clr slow_level sat done vdd vss
 
@@ -299,34 +299,11 @@ XMNR_FO run_fast run_f_b vss vss sg13_lv_nmos w=2.4u l=0.13u
 XMPE_4A e_4_p run_p vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 XMPE_4B e_4_p stopped vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 XMPE_4C end_b cal_end e_4_p vdd sg13_lv_pmos w=0.6u l=0.13u
-XMPE_4D end_b ce8 e_4_p vdd sg13_lv_pmos w=0.6u l=0.13u
 XMNE_4A end_b run_p e_4_n vss sg13_lv_nmos w=0.3u l=0.13u
 XMNE_4B e_4_n stopped vss vss sg13_lv_nmos w=0.3u l=0.13u
-XMNE_4C end_b cal_end e_4_c vss sg13_lv_nmos w=0.3u l=0.13u $ window end, delayed on its rising edge only
-XMNE_4D e_4_c ce8 vss vss sg13_lv_nmos w=0.3u l=0.13u
+XMNE_4C end_b cal_end vss vss sg13_lv_nmos w=0.3u l=0.13u $ window end
 XMPE_5 finish end_b vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 XMNE_5 finish end_b vss vss sg13_lv_nmos w=0.15u l=0.13u
-
-* window end delay
-* A window's counts can carry through nine bits, about 90 ps a bit at fast, which the done delay
-* alone does not cover, so the end of a window waits a further eight long-channel stages. The
-* delay acts on the rising edge only, so the clear still lets go as the next window opens.
-XMPCE1 ce1 cal_end vdd vdd sg13_lv_pmos w=0.3u l=0.5u $ long channel for delay
-XMNCE1 ce1 cal_end vss vss sg13_lv_nmos w=0.15u l=0.5u
-XMPCE2 ce2 ce1 vdd vdd sg13_lv_pmos w=0.3u l=0.5u
-XMNCE2 ce2 ce1 vss vss sg13_lv_nmos w=0.15u l=0.5u
-XMPCE3 ce3 ce2 vdd vdd sg13_lv_pmos w=0.3u l=0.5u
-XMNCE3 ce3 ce2 vss vss sg13_lv_nmos w=0.15u l=0.5u
-XMPCE4 ce4 ce3 vdd vdd sg13_lv_pmos w=0.3u l=0.5u
-XMNCE4 ce4 ce3 vss vss sg13_lv_nmos w=0.15u l=0.5u
-XMPCE5 ce5 ce4 vdd vdd sg13_lv_pmos w=0.3u l=0.5u
-XMNCE5 ce5 ce4 vss vss sg13_lv_nmos w=0.15u l=0.5u
-XMPCE6 ce6 ce5 vdd vdd sg13_lv_pmos w=0.3u l=0.5u
-XMNCE6 ce6 ce5 vss vss sg13_lv_nmos w=0.15u l=0.5u
-XMPCE7 ce7 ce6 vdd vdd sg13_lv_pmos w=0.3u l=0.5u
-XMNCE7 ce7 ce6 vss vss sg13_lv_nmos w=0.15u l=0.5u
-XMPCE8 ce8 ce7 vdd vdd sg13_lv_pmos w=0.3u l=0.5u
-XMNCE8 ce8 ce7 vss vss sg13_lv_nmos w=0.15u l=0.5u
 
 * coarse close delay
 * The rings reach their first rising edge a little more than one period after start, and the
@@ -420,25 +397,167 @@ XMNL_Q slow_level lv_b vss vss sg13_lv_nmos w=0.3u l=0.13u
 XMPL_K lv_b slow_level vdd vdd sg13_lv_pmos w=0.15u l=0.5u $ weak keeper
 XMNL_K lv_b slow_level vss vss sg13_lv_nmos w=0.15u l=0.5u
 
-* done delay, rising edge only
-* The delay lets the fine count and the flags settle before done toggles. A count of 8 once
-* settled 160 ps after a four-stage delay, so the chain has six.
-XMPDA0 da0 finish vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-XMNDA0 da0 finish vss vss sg13_lv_nmos w=0.15u l=0.13u
-XMPDA1 da1 da0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-XMNDA1 da1 da0 vss vss sg13_lv_nmos w=0.15u l=0.13u
-XMPDA2 da2 da1 vdd vdd sg13_lv_pmos w=0.3u l=0.5u $ long channel for delay
-XMNDA2 da2 da1 vss vss sg13_lv_nmos w=0.15u l=0.5u
-XMPDA3 da3 da2 vdd vdd sg13_lv_pmos w=0.3u l=0.5u
-XMNDA3 da3 da2 vss vss sg13_lv_nmos w=0.15u l=0.5u
-XMPDA4 da4 da3 vdd vdd sg13_lv_pmos w=0.3u l=0.5u $ count 8 ripples through four bits
-XMNDA4 da4 da3 vss vss sg13_lv_nmos w=0.15u l=0.5u
-XMPDA5 da5 da4 vdd vdd sg13_lv_pmos w=0.3u l=0.5u
-XMNDA5 da5 da4 vss vss sg13_lv_nmos w=0.15u l=0.5u
+* done delay, a replica of the counters' carry
+* A chain of the counter's own TSPC stages, cleared with the counters, ripples once when finish
+* rises, each stage clocked by the previous one's output, so done tracks the counters' carry over
+* corners and samples. A counter's carry is each bit falling to 0, and a replica stage rising
+* from its cleared 0 passes the same two device stages. A conversion waits five stages, which
+* covers a coarse count up to 31 and the fine count's carries. A calibration window waits all
+* ten, because its counts carry through nine bits. The chain stays at its end until the clear.
+XMPR1_0 rx0 rs0 vdd vdd sg13_lv_pmos w=1.0u l=0.13u $ bit 0 of the counter
+XMPR2_0 ra0 finish rx0 vdd sg13_lv_pmos w=1.6u l=0.13u
+XMNR1_0 ra0 rs0 vss vss sg13_lv_nmos w=0.3u l=0.13u
+XMPRC_0 rc0 clr vdd vdd sg13_lv_pmos w=1.6u l=0.13u
+XMPR3_0 rb0 finish rc0 vdd sg13_lv_pmos w=1.6u l=0.13u
+XMNR2_0 rb0 ra0 ry0 vss sg13_lv_nmos w=0.8u l=0.13u
+XMNR3_0 ry0 finish vss vss sg13_lv_nmos w=0.8u l=0.13u
+XMNRC_0 rb0 clr vss vss sg13_lv_nmos w=0.3u l=0.13u
+XMPR4_0 rs0 rb0 vdd vdd sg13_lv_pmos w=1.6u l=0.13u
+XMNR4_0 rs0 finish rz0 vss sg13_lv_nmos w=1.0u l=0.13u
+XMNR5_0 rz0 rb0 vss vss sg13_lv_nmos w=1.0u l=0.13u
+XMPRO_0 r0 rs0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+XMNRO_0 r0 rs0 vss vss sg13_lv_nmos w=0.3u l=0.13u
+XMPR1_1 rx1 rs1 vdd vdd sg13_lv_pmos w=0.4u l=0.13u $ the upper bits
+XMPR2_1 ra1 r0 rx1 vdd sg13_lv_pmos w=0.4u l=0.13u
+XMNR1_1 ra1 rs1 vss vss sg13_lv_nmos w=0.2u l=0.13u
+XMPRC_1 rc1 clr vdd vdd sg13_lv_pmos w=0.4u l=0.13u
+XMPR3_1 rb1 r0 rc1 vdd sg13_lv_pmos w=0.4u l=0.13u
+XMNR2_1 rb1 ra1 ry1 vss sg13_lv_nmos w=0.3u l=0.13u
+XMNR3_1 ry1 r0 vss vss sg13_lv_nmos w=0.3u l=0.13u
+XMNRC_1 rb1 clr vss vss sg13_lv_nmos w=0.2u l=0.13u
+XMPR4_1 rs1 rb1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+XMNR4_1 rs1 r0 rz1 vss sg13_lv_nmos w=0.4u l=0.13u
+XMNR5_1 rz1 rb1 vss vss sg13_lv_nmos w=0.4u l=0.13u
+XMPRO_1 r1 rs1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+XMNRO_1 r1 rs1 vss vss sg13_lv_nmos w=0.3u l=0.13u
+XMPR1_2 rx2 rs2 vdd vdd sg13_lv_pmos w=0.4u l=0.13u
+XMPR2_2 ra2 r1 rx2 vdd sg13_lv_pmos w=0.4u l=0.13u
+XMNR1_2 ra2 rs2 vss vss sg13_lv_nmos w=0.2u l=0.13u
+XMPRC_2 rc2 clr vdd vdd sg13_lv_pmos w=0.4u l=0.13u
+XMPR3_2 rb2 r1 rc2 vdd sg13_lv_pmos w=0.4u l=0.13u
+XMNR2_2 rb2 ra2 ry2 vss sg13_lv_nmos w=0.3u l=0.13u
+XMNR3_2 ry2 r1 vss vss sg13_lv_nmos w=0.3u l=0.13u
+XMNRC_2 rb2 clr vss vss sg13_lv_nmos w=0.2u l=0.13u
+XMPR4_2 rs2 rb2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+XMNR4_2 rs2 r1 rz2 vss sg13_lv_nmos w=0.4u l=0.13u
+XMNR5_2 rz2 rb2 vss vss sg13_lv_nmos w=0.4u l=0.13u
+XMPRO_2 r2 rs2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+XMNRO_2 r2 rs2 vss vss sg13_lv_nmos w=0.3u l=0.13u
+XMPR1_3 rx3 rs3 vdd vdd sg13_lv_pmos w=0.4u l=0.13u
+XMPR2_3 ra3 r2 rx3 vdd sg13_lv_pmos w=0.4u l=0.13u
+XMNR1_3 ra3 rs3 vss vss sg13_lv_nmos w=0.2u l=0.13u
+XMPRC_3 rc3 clr vdd vdd sg13_lv_pmos w=0.4u l=0.13u
+XMPR3_3 rb3 r2 rc3 vdd sg13_lv_pmos w=0.4u l=0.13u
+XMNR2_3 rb3 ra3 ry3 vss sg13_lv_nmos w=0.3u l=0.13u
+XMNR3_3 ry3 r2 vss vss sg13_lv_nmos w=0.3u l=0.13u
+XMNRC_3 rb3 clr vss vss sg13_lv_nmos w=0.2u l=0.13u
+XMPR4_3 rs3 rb3 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+XMNR4_3 rs3 r2 rz3 vss sg13_lv_nmos w=0.4u l=0.13u
+XMNR5_3 rz3 rb3 vss vss sg13_lv_nmos w=0.4u l=0.13u
+XMPRO_3 r3 rs3 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+XMNRO_3 r3 rs3 vss vss sg13_lv_nmos w=0.3u l=0.13u
+XMPR1_4 rx4 rs4 vdd vdd sg13_lv_pmos w=0.4u l=0.13u
+XMPR2_4 ra4 r3 rx4 vdd sg13_lv_pmos w=0.4u l=0.13u
+XMNR1_4 ra4 rs4 vss vss sg13_lv_nmos w=0.2u l=0.13u
+XMPRC_4 rc4 clr vdd vdd sg13_lv_pmos w=0.4u l=0.13u
+XMPR3_4 rb4 r3 rc4 vdd sg13_lv_pmos w=0.4u l=0.13u
+XMNR2_4 rb4 ra4 ry4 vss sg13_lv_nmos w=0.3u l=0.13u
+XMNR3_4 ry4 r3 vss vss sg13_lv_nmos w=0.3u l=0.13u
+XMNRC_4 rb4 clr vss vss sg13_lv_nmos w=0.2u l=0.13u
+XMPR4_4 rs4 rb4 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+XMNR4_4 rs4 r3 rz4 vss sg13_lv_nmos w=0.4u l=0.13u
+XMNR5_4 rz4 rb4 vss vss sg13_lv_nmos w=0.4u l=0.13u
+XMPRO_4 r4 rs4 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+XMNRO_4 r4 rs4 vss vss sg13_lv_nmos w=0.3u l=0.13u
+XMPR1_5 rx5 rs5 vdd vdd sg13_lv_pmos w=0.4u l=0.13u
+XMPR2_5 ra5 r4 rx5 vdd sg13_lv_pmos w=0.4u l=0.13u
+XMNR1_5 ra5 rs5 vss vss sg13_lv_nmos w=0.2u l=0.13u
+XMPRC_5 rc5 clr vdd vdd sg13_lv_pmos w=0.4u l=0.13u
+XMPR3_5 rb5 r4 rc5 vdd sg13_lv_pmos w=0.4u l=0.13u
+XMNR2_5 rb5 ra5 ry5 vss sg13_lv_nmos w=0.3u l=0.13u
+XMNR3_5 ry5 r4 vss vss sg13_lv_nmos w=0.3u l=0.13u
+XMNRC_5 rb5 clr vss vss sg13_lv_nmos w=0.2u l=0.13u
+XMPR4_5 rs5 rb5 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+XMNR4_5 rs5 r4 rz5 vss sg13_lv_nmos w=0.4u l=0.13u
+XMNR5_5 rz5 rb5 vss vss sg13_lv_nmos w=0.4u l=0.13u
+XMPRO_5 r5 rs5 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+XMNRO_5 r5 rs5 vss vss sg13_lv_nmos w=0.3u l=0.13u
+XMPR1_6 rx6 rs6 vdd vdd sg13_lv_pmos w=0.4u l=0.13u
+XMPR2_6 ra6 r5 rx6 vdd sg13_lv_pmos w=0.4u l=0.13u
+XMNR1_6 ra6 rs6 vss vss sg13_lv_nmos w=0.2u l=0.13u
+XMPRC_6 rc6 clr vdd vdd sg13_lv_pmos w=0.4u l=0.13u
+XMPR3_6 rb6 r5 rc6 vdd sg13_lv_pmos w=0.4u l=0.13u
+XMNR2_6 rb6 ra6 ry6 vss sg13_lv_nmos w=0.3u l=0.13u
+XMNR3_6 ry6 r5 vss vss sg13_lv_nmos w=0.3u l=0.13u
+XMNRC_6 rb6 clr vss vss sg13_lv_nmos w=0.2u l=0.13u
+XMPR4_6 rs6 rb6 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+XMNR4_6 rs6 r5 rz6 vss sg13_lv_nmos w=0.4u l=0.13u
+XMNR5_6 rz6 rb6 vss vss sg13_lv_nmos w=0.4u l=0.13u
+XMPRO_6 r6 rs6 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+XMNRO_6 r6 rs6 vss vss sg13_lv_nmos w=0.3u l=0.13u
+XMPR1_7 rx7 rs7 vdd vdd sg13_lv_pmos w=0.4u l=0.13u
+XMPR2_7 ra7 r6 rx7 vdd sg13_lv_pmos w=0.4u l=0.13u
+XMNR1_7 ra7 rs7 vss vss sg13_lv_nmos w=0.2u l=0.13u
+XMPRC_7 rc7 clr vdd vdd sg13_lv_pmos w=0.4u l=0.13u
+XMPR3_7 rb7 r6 rc7 vdd sg13_lv_pmos w=0.4u l=0.13u
+XMNR2_7 rb7 ra7 ry7 vss sg13_lv_nmos w=0.3u l=0.13u
+XMNR3_7 ry7 r6 vss vss sg13_lv_nmos w=0.3u l=0.13u
+XMNRC_7 rb7 clr vss vss sg13_lv_nmos w=0.2u l=0.13u
+XMPR4_7 rs7 rb7 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+XMNR4_7 rs7 r6 rz7 vss sg13_lv_nmos w=0.4u l=0.13u
+XMNR5_7 rz7 rb7 vss vss sg13_lv_nmos w=0.4u l=0.13u
+XMPRO_7 r7 rs7 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+XMNRO_7 r7 rs7 vss vss sg13_lv_nmos w=0.3u l=0.13u
+XMPR1_8 rx8 rs8 vdd vdd sg13_lv_pmos w=0.4u l=0.13u
+XMPR2_8 ra8 r7 rx8 vdd sg13_lv_pmos w=0.4u l=0.13u
+XMNR1_8 ra8 rs8 vss vss sg13_lv_nmos w=0.2u l=0.13u
+XMPRC_8 rc8 clr vdd vdd sg13_lv_pmos w=0.4u l=0.13u
+XMPR3_8 rb8 r7 rc8 vdd sg13_lv_pmos w=0.4u l=0.13u
+XMNR2_8 rb8 ra8 ry8 vss sg13_lv_nmos w=0.3u l=0.13u
+XMNR3_8 ry8 r7 vss vss sg13_lv_nmos w=0.3u l=0.13u
+XMNRC_8 rb8 clr vss vss sg13_lv_nmos w=0.2u l=0.13u
+XMPR4_8 rs8 rb8 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+XMNR4_8 rs8 r7 rz8 vss sg13_lv_nmos w=0.4u l=0.13u
+XMNR5_8 rz8 rb8 vss vss sg13_lv_nmos w=0.4u l=0.13u
+XMPRO_8 r8 rs8 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+XMNRO_8 r8 rs8 vss vss sg13_lv_nmos w=0.3u l=0.13u
+XMPR1_9 rx9 rs9 vdd vdd sg13_lv_pmos w=0.4u l=0.13u
+XMPR2_9 ra9 r8 rx9 vdd sg13_lv_pmos w=0.4u l=0.13u
+XMNR1_9 ra9 rs9 vss vss sg13_lv_nmos w=0.2u l=0.13u
+XMPRC_9 rc9 clr vdd vdd sg13_lv_pmos w=0.4u l=0.13u
+XMPR3_9 rb9 r8 rc9 vdd sg13_lv_pmos w=0.4u l=0.13u
+XMNR2_9 rb9 ra9 ry9 vss sg13_lv_nmos w=0.3u l=0.13u
+XMNR3_9 ry9 r8 vss vss sg13_lv_nmos w=0.3u l=0.13u
+XMNRC_9 rb9 clr vss vss sg13_lv_nmos w=0.2u l=0.13u
+XMPR4_9 rs9 rb9 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+XMNR4_9 rs9 r8 rz9 vss sg13_lv_nmos w=0.4u l=0.13u
+XMNR5_9 rz9 rb9 vss vss sg13_lv_nmos w=0.4u l=0.13u
+XMPRO_9 r9 rs9 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+XMNRO_9 r9 rs9 vss vss sg13_lv_nmos w=0.3u l=0.13u
+XMPDS_1 d_s_p win vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ tap: five stages in a conversion, ten in a window
+XMPDS_2 d_s_p r9 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+XMPDS_3 dsel_b win_b d_s_p vdd sg13_lv_pmos w=0.6u l=0.13u
+XMPDS_4 dsel_b r4 d_s_p vdd sg13_lv_pmos w=0.6u l=0.13u
+XMNDS_1 dsel_b win d_s_n vss sg13_lv_nmos w=0.3u l=0.13u
+XMNDS_2 d_s_n r9 vss vss sg13_lv_nmos w=0.3u l=0.13u
+XMNDS_3 dsel_b win_b d_s_m vss sg13_lv_nmos w=0.3u l=0.13u
+XMNDS_4 d_s_m r4 vss vss sg13_lv_nmos w=0.3u l=0.13u
+XMPDS_O dsel dsel_b vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+XMNDS_O dsel dsel_b vss vss sg13_lv_nmos w=0.15u l=0.13u
+Cwr0 rs0 vss 1f $ wire loads as in the counter
+Cwr1 rs1 vss 1f
+Cwr2 rs2 vss 1f
+Cwr3 rs3 vss 1f
+Cwr4 rs4 vss 1f
+Cwr5 rs5 vss 1f
+Cwr6 rs6 vss 1f
+Cwr7 rs7 vss 1f
+Cwr8 rs8 vss 1f
+Cwr9 rs9 vss 1f
 XMPDA_NA dclk_b finish vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-XMPDA_NB dclk_b da5 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+XMPDA_NB dclk_b dsel vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 XMNDA_NA dclk_b finish da_n_n vss sg13_lv_nmos w=0.3u l=0.13u
-XMNDA_NB da_n_n da5 vss vss sg13_lv_nmos w=0.3u l=0.13u
+XMNDA_NB da_n_n dsel vss vss sg13_lv_nmos w=0.3u l=0.13u
 XMPDA_O dclk dclk_b vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 XMNDA_O dclk dclk_b vss vss sg13_lv_nmos w=0.3u l=0.13u
 
