@@ -209,6 +209,27 @@ module tb_logic
     check(worst_ps < 20.0 && lock, $sformatf("phase within 20 ps for 16 cycles after lock, worst %0.1f ps", worst_ps));
   endtask
 
+  // Locked TRACK cycles dumped for the power estimate (+vcd=FILE)
+  // The dump starts once lock has been held for 16 cycles and the case ends
+  // with it, so the file holds TRACK alone.
+  localparam int ActivityCycles = 512;
+
+  task automatic case_track_activity();
+    bit    locked;
+    real   worst_ps;
+    string vcd_file;
+    if (!$value$plusargs("vcd=%s", vcd_file)) $fatal(1, "tb_logic: track_activity needs +vcd=FILE");
+    first_lock(locked);
+    wait_cycles(LockCycles);
+    check(model.dut.state == StTrack, $sformatf("TRACK before the dump, state %s", state_text(model.dut.state)));
+    $dumpfile(vcd_file);
+    $dumpvars(0, model.dut);
+    worst_phase(ActivityCycles, 0.0, worst_ps);
+    check(worst_ps < 20.0 && lock && model.dut.state == StTrack,
+          $sformatf("locked in TRACK over the %0d dumped cycles, worst %0.1f ps", ActivityCycles, worst_ps));
+    $dumpflush;
+  endtask
+
   // Rings whose ranges cannot meet: the enabled count changes once, then
   // cal_fail rises and the closest pair is kept
   task automatic case_cal_fail();
@@ -251,6 +272,7 @@ module tb_logic
     int  waited;
     real worst_ps;
     logic [6:0] held;
+    int  moved;
     first_lock(locked);
     wait_cycles(LockCycles);
     ref_on = 1'b0;
@@ -261,7 +283,10 @@ module tb_logic
     ref_on = 1'b1;
     wait_lock(400, waited);
     check(lock === 1'b1, $sformatf("relock %0d cycles after a return with the DCO %0d codes off", waited, codes));
-    check($abs(int'(fine) - int'(held) - codes) <= 4,
+    // Icarus takes $abs of an int expression as unsigned, so a move one code
+    // short of the drift read as 2^32 - 1. The bounds are compared directly.
+    moved = int'(fine) - int'(held) - codes;
+    check(moved >= -4 && moved <= 4,
           $sformatf("fine code moves from %0d to %0d", held, fine));
     worst_phase(LockCycles, 0.0, worst_ps);
     check(worst_ps < 20.0, $sformatf("phase within 20 ps after relock, worst %0.1f ps", worst_ps));
@@ -411,6 +436,7 @@ module tb_logic
     else if (case_name == "saturated_late") case_saturated(-60.0);
     else if (case_name == "saturated_early") case_saturated(60.0);
     else if (case_name == "gear_rebuild") case_gear_rebuild();
+    else if (case_name == "track_activity") case_track_activity();
     else $fatal(1, "tb_logic: unknown case %s", case_name);
 
     check(unknown_outputs == 0, $sformatf("no unknown output after reset, %0d seen", unknown_outputs));
