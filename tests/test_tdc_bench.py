@@ -4,6 +4,7 @@ import shutil
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -137,3 +138,284 @@ def test_enable_steps_follow_the_words():
     assert lines["Ven1"].endswith("PWL(0.000000e+00 0.0 2.970000e-09 0.0 3.000000e-09 1.2)")
     assert lines["Ven0"].endswith("PWL(0.000000e+00 1.2 2.970000e-09 1.2 3.000000e-09 1.2)")
     assert lines["Ven14"].endswith("PWL(0.000000e+00 0.0 2.970000e-09 0.0 3.000000e-09 0.0)")
+
+
+# race margins
+
+def test_margin_shares():
+    assert tdc_bench.margin(60 * PS, 80 * PS) == pytest.approx(0.25)
+    assert tdc_bench.margin(100 * PS, 80 * PS) == pytest.approx(-0.25)
+    assert tdc_bench.margin(150 * PS, 200 * PS, share=250 * PS) == pytest.approx(0.2)
+    assert tdc_bench.margin(None, 80 * PS) == -float("inf")
+
+
+def test_race_table_keeps_the_worst_entry_in_either_order():
+    low = tdc_bench.race_entry("clear", 3e-9, 4e-9, "low")
+    high = tdc_bench.race_entry("clear", 1e-9, 4e-9, "high")
+    for entries in ([low, high], [high, low]):
+        table = tdc_bench.race_table(entries)
+        assert table["clear"]["where"] == "low"
+        assert table["start_armed"] is None
+
+
+def test_least_margin_picks_the_worst_race_and_counts_a_missing_one_as_lost():
+    entries = [tdc_bench.race_entry(name, 50 * PS, 100 * PS, name) for name in tdc_bench.RACES]
+    entries[2] = tdc_bench.race_entry(entries[2]["race"], 90 * PS, 100 * PS, "worst")
+    least, name = tdc_bench.least_margin(tdc_bench.race_table(entries))
+    assert least == pytest.approx(0.1) and name == entries[2]["race"]
+    least, name = tdc_bench.least_margin(tdc_bench.race_table(entries[1:]))
+    assert least == -float("inf") and name == entries[0]["race"]
+
+
+def test_race_table_rejects_an_unknown_race():
+    with pytest.raises(tdc_bench.BenchError, match="unknown"):
+        tdc_bench.race_table([tdc_bench.race_entry("coarse_close", 1, 2, "x")])
+
+
+def test_every_race_names_its_nets_once_in_the_probe_list():
+    found = tdc_bench.probes(*tdc_bench.RACES)
+    assert found["xtdc.xctrl.run_s"] == "v(xtdc.xctrl.run_s)"
+    assert len(found) == len({node for race in tdc_bench.RACES.values() for node in race["nodes"].values()})
+
+
+def test_a_missing_probe_is_named_with_its_race(monkeypatch, tmp_path):
+    def fail(text, folder, name):
+        raise tdc_bench.spice.SpiceError(f"{name}: Error: no such vector xtdc.xctrl.run_s; see log")
+    monkeypatch.setattr(tdc_bench.spice, "run", fail)
+    with pytest.raises(tdc_bench.BenchError, match="xtdc.xctrl.run_s of race start_armed"):
+        tdc_bench.run_deck("deck", tmp_path, "sweep")
+
+    def other(text, folder, name):
+        raise tdc_bench.spice.SpiceError("sweep: Timestep too small")
+    monkeypatch.setattr(tdc_bench.spice, "run", other)
+    with pytest.raises(tdc_bench.spice.SpiceError, match="Timestep"):
+        tdc_bench.run_deck("deck", tmp_path, "sweep")
+
+
+# waveform measurements
+
+def test_last_inside_a_band():
+    time = np.arange(10) * PS
+    low = np.zeros(10)
+    late = np.array([0, 0, 0.6, 0.6, 1.2, 1.2, 1.2, 1.2, 1.2, 1.2])
+    assert tdc_bench.last_inside(time, [low, late], 0.12, 1.08, 0, 9 * PS) == pytest.approx(4 * PS)
+    assert tdc_bench.last_inside(time, [late, low], 0.12, 1.08, 0, 9 * PS) == pytest.approx(4 * PS)
+    assert tdc_bench.last_inside(time, [low], 0.12, 1.08, 2 * PS, 9 * PS) == pytest.approx(2 * PS)
+    # still between the rails at the end
+    assert tdc_bench.last_inside(time, [late], 0.12, 1.08, 0, 3 * PS) == pytest.approx(3 * PS)
+    with pytest.raises(tdc_bench.BenchError, match="no samples"):
+        tdc_bench.last_inside(time, [low], 0.12, 1.08, 20 * PS, 30 * PS)
+
+
+def test_catch_edge_finds_the_first_changed_sample():
+    period = 200 * PS
+    rises = [100 * PS + index * period for index in range(5)]
+    time = np.arange(0, 1500) * PS
+    sample = np.where(time > 750 * PS, 1.2, 0.0)
+    # each edge is read one period after it, so the fourth edge (read at 900 ps) is the first high
+    assert tdc_bench.catch_edge(time, sample, rises, 0.6, period) == (4, rises[3])
+    assert tdc_bench.catch_edge(time, np.zeros(1500), rises, 0.6, period) is None
+
+
+def test_least_kept_period():
+    periods = [300 * PS, 250 * PS, 200 * PS, 150 * PS]
+    assert tdc_bench.least_kept_period(periods, [5, 5, 4, 5], 5) == (250 * PS, False)
+    assert tdc_bench.least_kept_period(periods, [5, 5, 5, 5], 5) == (150 * PS, True)
+    assert tdc_bench.least_kept_period(periods, [3, 5, 5, 5], 5) == (None, False)
+    with pytest.raises(tdc_bench.BenchError, match="long to short"):
+        tdc_bench.least_kept_period(list(reversed(periods)), [5] * 4, 5)
+    with pytest.raises(tdc_bench.BenchError):
+        tdc_bench.least_kept_period(periods, [5, 5], 5)
+
+
+def test_ring_shape_of_a_trapezoid():
+    period, vdd = 240 * PS, 1.2
+    shape = {"high": 0.45, "rise": 24 * PS, "fall": 30 * PS}
+    points = [(0.0, 0)] + tdc_bench.clock_points(1e-9, period, shape, 12, vdd)
+    time = np.arange(0, 4.5e-9, 0.5 * PS)
+    signal = np.interp(time, [point[0] for point in points], [point[1] for point in points])
+    found = tdc_bench.ring_shape(tdc_bench.ring_marks(time, signal, vdd), 0.5e-9, 4.2e-9)
+    assert found["high"] == pytest.approx(0.45, abs=0.01)
+    assert found["rise"] == pytest.approx(24 * PS, abs=1 * PS)
+    assert found["fall"] == pytest.approx(30 * PS, abs=1 * PS)
+    with pytest.raises(tdc_bench.BenchError, match="too few"):
+        tdc_bench.ring_shape(tdc_bench.ring_marks(time, signal, vdd), 0.5e-9, 1.5e-9)
+
+
+def test_speed_cell_brings_out_the_ring_inputs(tmp_path):
+    text = tdc_bench.speed_cell()
+    assert ".subckt tdc_speed speed_slow speed_fast start stop" in text
+    assert "Xctrl start stop mode rearm speed_slow speed_fast detect" in text
+    garbled = tmp_path / "tdc.spice"
+    garbled.write_text(".subckt tdc start stop\nXctrl start stop mode rearm fast slow detect\n.ends\n")
+    with pytest.raises(tdc_bench.BenchError, match="Xctrl"):
+        tdc_bench.speed_cell(garbled)
+
+
+# one reading for every Start
+
+TS, TRES = 240 * PS, 8 * PS
+LOCK = TS + 6.5 * TRES
+
+
+def reading(coarse, fine, edge=1, level=1, sat=0):
+    return {"coarse": coarse, "fine": fine, "edge": edge, "slow_level": level, "sat": sat}
+
+
+def test_wrapped_error():
+    assert tdc_bench.wrapped_error(1e-9, LOCK) == pytest.approx(1e-9 - LOCK)
+    assert tdc_bench.wrapped_error(4.5e-9, LOCK) == pytest.approx(4.5e-9 - LOCK - 8e-9)
+    assert tdc_bench.wrapped_error(-1e-9, LOCK) == pytest.approx(-1e-9 - LOCK)
+    assert tdc_bench.wrapped_error(12e-9, LOCK) == pytest.approx(4e-9 - LOCK)
+
+
+def test_decode_clamps_the_coarse_count_as_the_logic_does():
+    assert tdc_bench.decode(reading(100, 5), TS, TRES) == pytest.approx(63 * TS + 5 * TRES)
+
+
+def test_judge_frame_one_reading_of_the_right_sign():
+    # 1.5 ns: coarse 6 and a rising catch read +1.2 ns
+    assert tdc_bench.judge_frame(True, 1.5e-9, [reading(6, 4)], LOCK, TS, TRES) == []
+    assert "expected positive" in tdc_bench.judge_frame(True, 1.5e-9, [reading(0, 4)], LOCK, TS, TRES)[0]
+    # 6.0 ns wraps to a negative error, and a time-out at 25 counts reads negative too
+    assert tdc_bench.judge_frame(True, 6e-9, [reading(25, 12, sat=1)], LOCK, TS, TRES) == []
+    assert tdc_bench.judge_frame(True, 4.0e-9, [reading(25, 12, sat=1)], LOCK, TS, TRES) != []
+
+
+def test_judge_frame_a_start_that_finds_the_tdc_busy_fails():
+    problems = tdc_bench.judge_frame(True, 0.5e-9, [reading(2, 6)], LOCK, TS, TRES, armed=False)
+    assert problems == ["Start missed, the TDC was not at rest"]
+    assert tdc_bench.judge_frame(True, 0.5e-9, [reading(2, 6)], LOCK, TS, TRES, armed=True) == []
+
+
+def test_judge_frame_no_stop_and_no_start():
+    assert tdc_bench.judge_frame(True, None, [reading(25, 12, sat=1)], LOCK, TS, TRES) == []
+    assert tdc_bench.judge_frame(True, None, [reading(25, 5)], LOCK, TS, TRES) == ["not saturated with no Stop"]
+    assert tdc_bench.judge_frame(True, None, [], LOCK, TS, TRES) == ["0 readings"]
+    assert tdc_bench.judge_frame(True, 1e-9, [reading(6, 4)] * 2, LOCK, TS, TRES) == ["2 readings"]
+    assert tdc_bench.judge_frame(False, None, [], LOCK, TS, TRES) == []
+    assert tdc_bench.judge_frame(False, None, [reading(6, 4)], LOCK, TS, TRES) == ["1 readings with no Start"]
+    unsettled = dict(reading(6, 4), unsettled="fine not settled after done")
+    assert tdc_bench.judge_frame(True, 1e-9, [unsettled], LOCK, TS, TRES) == ["fine not settled after done"]
+
+
+def test_case_frames_keep_the_stop_pulses_apart():
+    frames = tdc_bench.case_frames()
+    phases = [frame for frame in frames if frame[0].startswith("Stop at") and frame[0].endswith(" ns")]
+    assert len(phases) == 16
+    stops = sorted(index * 8e-9 + offset for index, frame in enumerate(frames) for offset in frame[2])
+    assert min(later - earlier for earlier, later in zip(stops, stops[1:])) > 4e-9
+    assert any(not frame[1] for frame in frames) and any(frame[1] and not frame[2] for frame in frames)
+
+
+def test_step_change():
+    coarse = [dict(reading(1, 6), delay=300 * PS), dict(reading(1, 8), delay=316 * PS)]
+    fine = [dict(reading(1, 6), delay=300.5 * PS), dict(reading(1, 9), delay=316 * PS)]
+    change, ts_change, tres_change = tdc_bench.step_change(coarse, fine, TS, TRES, TS + PS, TRES)
+    # the second reading moves by one count and the slow period's picosecond
+    assert change == pytest.approx(TRES + PS)
+    assert ts_change == pytest.approx(PS) and tres_change == pytest.approx(0)
+    with pytest.raises(tdc_bench.BenchError, match="hold"):
+        tdc_bench.step_change(coarse, fine[:1], TS, TRES, TS, TRES)
+    with pytest.raises(tdc_bench.BenchError, match="applied"):
+        tdc_bench.step_change(coarse, [dict(item, delay=item["delay"] + 5 * PS) for item in fine], TS, TRES, TS, TRES)
+
+
+def test_burst_counts():
+    assert tdc_bench.burst_counts([0.02, 5.0, 9.97, 15.1]) == [5, 5, 5]
+    assert tdc_bench.burst_counts([0.0, 5.5, 10.0]) == [-1, -1]
+    assert tdc_bench.burst_counts([0.0]) == []
+
+
+# races of one synthetic conversion
+
+def pulses(time, rises, high, vdd=1.2, slew=10 * PS):
+    points = [(0.0, 0.0)]
+    for rise in rises:
+        points += [(rise, 0.0), (rise + slew, vdd), (rise + high, vdd), (rise + high + slew, 0.0)]
+    points.append((time[-1] + 1e-9, 0.0))
+    return np.interp(time, [point[0] for point in points], [point[1] for point in points])
+
+
+def conversion_waves(close, counted=4):
+    """Start pin at 1 ns, fast ring from 1.3 ns at 230 ps, the gate at the control 80 ps behind it
+    and the fine clock 120 ps behind it for the first edges, a catch on the third edge, done at
+    3.5 ns, the clear from 3.6 to 4.6 ns."""
+    time = np.arange(0, 9e-9, 1 * PS)
+    tf = 230 * PS
+    ring = [1.3e-9 + index * tf for index in range(16)]
+    nodes = {name: node for race in tdc_bench.RACES.values() for name, node in race["nodes"].items()}
+    data = {
+        "fast": pulses(time, ring, tf / 2),
+        nodes["ring"]: pulses(time, [rise + 80 * PS for rise in ring], tf / 2),
+        nodes["gate"]: 1.2 - pulses(time, [close], 5e-9),
+        nodes["sample"]: pulses(time, [ring[2] + 150 * PS], 5e-9),
+        nodes["armed"]: pulses(time, [1.1e-9], 2.5e-9),
+        nodes["coarse_clock"]: pulses(time, [1.2e-9], 100 * PS),
+        nodes["fine_clock"]: pulses(time, [rise + 120 * PS for rise in ring[:counted]], tf / 2),
+        nodes["clear"]: pulses(time, [4.6e-9], 1.0e-9),
+        nodes["hold"]: pulses(time, [4.6e-9], 1.1e-9),
+    }
+    for bit in tdc_bench.BITS:
+        data[bit] = np.zeros_like(time)
+    data["fine2"] = pulses(time, [2.3e-9], 2.4e-9)  # settles at 2.31 ns, cleared from 4.71 ns
+    return time, data, tf
+
+
+def races(time, data, tf, saturated=False, done=4.5e-9):
+    entries = tdc_bench.conversion_races(time, data, 1.2, 1e-9, done, saturated, 8e-9, 240 * PS, tf, "x")
+    return {entry["race"]: entry for entry in entries}
+
+
+def test_conversion_races_known_answer():
+    time, data, tf = conversion_waves(close=2.15e-9)
+    table = races(time, data, tf)
+    assert table["start_armed"]["win"] == pytest.approx(105 * PS, abs=2 * PS)
+    assert table["start_armed"]["against"] == pytest.approx(180 * PS)
+    # catch on the third ring edge (1.765 ns at half supply), gate closed at 2.155 ns, next gate
+    # edge at 2.305 ns
+    assert table["catch_to_gate"]["win"] == pytest.approx(390 * PS, abs=2 * PS)
+    assert table["catch_to_gate"]["margin"] == pytest.approx(150 / 230, abs=0.01)
+    assert "cap_to_gate" not in table
+    assert table["counts_settled"]["win"] < table["counts_settled"]["against"]
+    # rst_hold below a tenth of the supply at 5.709 ns, the next Start at 8 ns
+    assert table["clear"]["against"] == pytest.approx(3.5e-9)
+    assert table["clear"]["win"] == pytest.approx(1.209e-9, abs=2 * PS)
+    assert 0 < table["clear_width"]["margin"] < 1
+
+
+def test_conversion_races_gate_closed_after_the_next_edge():
+    # the gate edge at 2.305 ns made no fine clock pulse, but the gate closed after it came
+    time, data, tf = conversion_waves(close=2.35e-9)
+    assert races(time, data, tf)["catch_to_gate"]["margin"] == pytest.approx(-50 / 230, abs=0.01)
+    # with that edge counted, the race is against the edge after it
+    time, data, tf = conversion_waves(close=2.35e-9, counted=5)
+    assert races(time, data, tf)["catch_to_gate"]["margin"] == pytest.approx(180 / 230, abs=0.01)
+
+
+def test_conversion_races_cap_against_the_thirteenth_edge():
+    # twelve pulses, the twelfth gate edge at 3.915 ns, the gate closed at 4.02 ns and the
+    # thirteenth edge at 4.145 ns
+    time, data, tf = conversion_waves(close=4.015e-9, counted=12)
+    table = races(time, data, tf, saturated=True)
+    assert table["cap_to_gate"]["win"] == pytest.approx(105 * PS, abs=2 * PS)
+    assert table["cap_to_gate"]["margin"] == pytest.approx(125 / 230, abs=0.01)
+    # a thirteenth pulse passed the gate, so the race is lost
+    time, data, tf = conversion_waves(close=4.015e-9, counted=13)
+    assert races(time, data, tf, saturated=True)["cap_to_gate"]["margin"] < 0
+
+
+def test_conversion_races_not_armed_and_not_released():
+    time, data, tf = conversion_waves(close=2.15e-9)
+    data[tdc_bench.RACES["start_armed"]["nodes"]["armed"]] = np.zeros_like(time)
+    data[tdc_bench.RACES["clear"]["nodes"]["hold"]] = pulses(time, [4.6e-9], 5e-9)
+    table = races(time, data, tf)
+    assert table["start_armed"]["margin"] == -float("inf")
+    assert table["clear"]["margin"] == -float("inf")
+
+
+def test_conversion_races_lack_a_probe():
+    time, data, tf = conversion_waves(close=2.15e-9)
+    del data[tdc_bench.RACES["clear"]["nodes"]["hold"]]
+    with pytest.raises(KeyError):
+        races(time, data, tf)
