@@ -665,7 +665,12 @@ def conversion_races(time, data, vdd, start_pin, done, saturated, next_start, ts
         else:
             caught = catch_edge(time, data[nodes["sample"]], cross(time, data["fast"], half, start_pin, close[0]),
                                 half, tf)
-            reference = caught[1] if caught is not None else None
+            if caught is not None:
+                reference = caught[1]
+            else:
+                # The margin does not depend on the reference edge, so only the printed paths do.
+                reference = passed[0]
+                gate_where += ", no sample changed one period after its edge, paths from the first counted edge"
     if reference is None:
         entries.append(race_entry(race, None, None, gate_where))
     else:

@@ -419,3 +419,11 @@ def test_conversion_races_lack_a_probe():
     del data[tdc_bench.RACES["clear"]["nodes"]["hold"]]
     with pytest.raises(KeyError):
         races(time, data, tf)
+
+
+def test_conversion_races_catch_edge_unresolved_keeps_the_margin():
+    time, data, tf = conversion_waves(close=2.15e-9)
+    data[tdc_bench.RACES["catch_to_gate"]["nodes"]["sample"]] = np.zeros_like(time)
+    entry = races(time, data, tf)["catch_to_gate"]
+    assert entry["margin"] == pytest.approx(150 / 230, abs=0.01)
+    assert "first counted edge" in entry["where"]
