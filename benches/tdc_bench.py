@@ -33,7 +33,9 @@ START_OHMS = 50
 LONGEST_WINDOW = 128e-9
 FEMTO = 1e-15
 SEGMENT = 3.4e-9
-SEGMENT_GAP = 4.0e-9
+# The logic holds mode low for one div_clk cycle between windows, so the bench does too. A 4 ns
+# gap let the clear after one window reach 1.3 ns into the next at slow.
+SEGMENT_GAP = 8.0e-9
 SKIPPED_EDGES = 3
 BATCH = 6
 MAX_JOBS = 3
@@ -323,7 +325,7 @@ def window_batch(corner, pairs, name):
                          enable_steps("en_fast", [pair[1] for pair in pairs], changes, corner.vdd)])
     columns = ["coarse", "fine", "done", "mode", "slow", "fast"] + BITS
     saves = ["coarse", "fine", "v(done)", "v(mode)", "v(xtdc.slow)", "v(xtdc.fast)"] + [f"v({bit})" for bit in BITS]
-    inner = probes("window_end", "counts_settled")
+    inner = probes("window_end", "counts_settled", "clear")
     columns += list(inner)
     saves += list(inner.values())
     text = deck(corner, None, "tdc calibration windows", "\n".join([rearm, mode, idle, enables]),
@@ -372,9 +374,20 @@ def window_batch(corner, pairs, name):
         runs = min(moments[0] for moments in stopping) - closed[index] if all(stopping) else None
         entries = [race_entry("window_end", gates, runs, label)]
         entries.append(settle_entry(time, data, marks, corner.vdd, opened[index], done[0], label))
+        if index + 1 < len(pairs):
+            entries.append(window_clear_entry(time, data, corner.vdd, done[0], opened[index + 1], label))
         found["races"] = entries
         results.append(found)
     return results
+
+
+def window_clear_entry(time, data, vdd, done, following, where):
+    """Clear race of a window: done to clr back below a tenth of the supply, against done to the
+    next window's mode edge. Mode holds rst_hold through a window, so only clr counts here."""
+    signal = data[RACES["clear"]["nodes"]["clear"]]
+    up = cross(time, signal, vdd / 2, done, done + SEGMENT_GAP)
+    down = cross(time, signal, RAIL_SHARE * vdd, up[0], done + SEGMENT_GAP, rising=False) if up else []
+    return race_entry("clear", down[0] - done if down else None, following - done, where + ", next window")
 
 
 def ring_marks(time, signal, vdd):

@@ -427,3 +427,17 @@ def test_conversion_races_catch_edge_unresolved_keeps_the_margin():
     entry = races(time, data, tf)["catch_to_gate"]
     assert entry["margin"] == pytest.approx(150 / 230, abs=0.01)
     assert "first counted edge" in entry["where"]
+
+
+def test_window_clear_entry():
+    time = np.arange(0, 20e-9, 1 * PS)
+    data = {tdc_bench.RACES["clear"]["nodes"]["clear"]: pulses(time, [3.0e-9], 2.0e-9)}
+    # done at 2 ns, clr below a tenth of the supply at 5.009 ns, next window at 10 ns
+    entry = tdc_bench.window_clear_entry(time, data, 1.2, 2e-9, 10e-9, "w")
+    assert entry["win"] == pytest.approx(3.009e-9, abs=2 * PS)
+    assert entry["margin"] == pytest.approx(1 - 3.009 / 8, abs=0.001)
+    # a clear still high when the next window opens loses
+    entry = tdc_bench.window_clear_entry(time, data, 1.2, 2e-9, 4e-9, "w")
+    assert entry["margin"] < 0
+    data = {tdc_bench.RACES["clear"]["nodes"]["clear"]: np.zeros_like(time)}
+    assert tdc_bench.window_clear_entry(time, data, 1.2, 2e-9, 10e-9, "w")["margin"] == -float("inf")
