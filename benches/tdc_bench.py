@@ -74,6 +74,10 @@ RACES = {
         "win": "mode fall to both count gates closed", "against": "mode fall to a ring run released",
         "nodes": {"coarse_gate": "xtdc.xctrl.gs_xn", "fine_gate": "xtdc.xctrl.gf_xn",
                   "slow_run": "xtdc.run_slow", "fast_run": "xtdc.run_fast", "clear": "xtdc.clr"}},
+    "window_gate": {
+        "win": "last counted fast edge to fine gate closed at a window end",
+        "against": "next fast edge at the gate, and the close after the counted pulse",
+        "nodes": {"ring": "xtdc.xctrl.fast_r", "gate": "xtdc.xctrl.gf_xn", "fine_clock": "xtdc.fine_clk"}},
     "coarse_counter_speed": {
         "win": "least slow period the coarse counter keeps", "against": "shortest slow period of calibration",
         "nodes": {"clock": "xtdc.coarse_clk"}},
@@ -120,6 +124,22 @@ def margin(win, against, share=None):
 
 def race_entry(race, win, against, where, share=None):
     return {"race": race, "win": win, "against": against, "margin": margin(win, against, share), "where": where}
+
+
+def gate_entry(race, close, ring_rises, ring_falls, counted, period, where):
+    """Fine gate close against the fast edges at the gate. The close must come after the last
+    counted pulse has ended at the gate and before the next edge, and the margin is the nearer of
+    the two as a share of a fast period. None when no pulse was counted."""
+    passed = [max((rise for rise in ring_rises if rise < pulse), default=None) for pulse in counted]
+    if close is None or not passed or None in passed:
+        return race_entry(race, None, None, where)
+    ended = [fall for fall in ring_falls if fall > passed[-1]]
+    following = [rise for rise in ring_rises if rise > passed[-1]]
+    ended = ended[0] if ended else passed[-1] + period / 2
+    following = following[0] if following else passed[-1] + period
+    entry = race_entry(race, close - passed[-1], following - passed[-1], where, share=period)
+    entry["margin"] = min(following - close, close - ended) / period
+    return entry
 
 
 def last_inside(time, signals, low, high, begin, end):
@@ -307,13 +327,14 @@ def enable_steps(prefix, words, changes, vdd):
     return "\n".join(lines)
 
 
-def window_batch(corner, pairs, name):
+def window_batch(corner, pairs, name, races=None):
     """Calibration windows for the pairs, one after another in one transient, as the logic runs
     them: mode pulses once a pair, and the words change between pulses while the rings rest.
 
     Returns, for each pair, each ring's period, from the edges after the first few of its window,
     and the latency of its first rising edge after mode rises. The counters must hold every
-    window's edges when done toggles."""
+    window's edges when done toggles. Each window's race entries go to races before its counts
+    are checked, so a window that loses a count still leaves its races."""
     folder = Path(corner.workdir) / "windows" / name
     begins = [FIRST_START + (SEGMENT + SEGMENT_GAP) * index for index in range(len(pairs))]
     ends = [begin + SEGMENT for begin in begins]
@@ -325,7 +346,7 @@ def window_batch(corner, pairs, name):
                          enable_steps("en_fast", [pair[1] for pair in pairs], changes, corner.vdd)])
     columns = ["coarse", "fine", "done", "mode", "slow", "fast"] + BITS
     saves = ["coarse", "fine", "v(done)", "v(mode)", "v(xtdc.slow)", "v(xtdc.fast)"] + [f"v({bit})" for bit in BITS]
-    inner = probes("window_end", "counts_settled", "clear")
+    inner = probes("window_end", "counts_settled", "clear", "window_gate")
     columns += list(inner)
     saves += list(inner.values())
     text = deck(corner, None, "tdc calibration windows", "\n".join([rearm, mode, idle, enables]),
@@ -353,6 +374,7 @@ def window_batch(corner, pairs, name):
         if len(done) != 1:
             raise BenchError(f"{label}: done toggled {len(done)} times after the window")
         sample = np.searchsorted(time, done[0] + 100e-12)
+        lost = []
         for ring, key in (("slow", "coarse"), ("fast", "fine")):
             rises = [moment for moment in edges.crossings(time, data[ring], half)
                      if opened[index] < moment < closed[index]]
@@ -361,7 +383,7 @@ def window_batch(corner, pairs, name):
                 raise BenchError(f"{label}: the {ring} ring gave {len(rises)} edges in the window")
             kept = data[key][sample]
             if abs(kept - len(rises)) > 1.2 or abs(kept - round(kept)) > 0.2:
-                raise BenchError(f"{label}: the {key} counter kept {kept:.2f} for {len(rises)} {ring} edges")
+                lost.append(f"{label}: the {key} counter kept {kept:.2f} for {len(rises)} {ring} edges")
             found[ring] = {"period": (steady[-1] - steady[0]) / (len(steady) - 1),
                            "latency": rises[0] - opened[index]}
             found[ring].update(ring_shape(shapes[ring], opened[index], closed[index]))
@@ -376,7 +398,17 @@ def window_batch(corner, pairs, name):
         entries.append(settle_entry(time, data, marks, corner.vdd, opened[index], done[0], label))
         if index + 1 < len(pairs):
             entries.append(window_clear_entry(time, data, corner.vdd, done[0], opened[index + 1], label))
-        found["races"] = entries
+        gate = RACES["window_gate"]["nodes"]
+        shut = within(marks[gate["gate"]][1], closed[index], done[0])
+        entries.append(gate_entry("window_gate", shut[0] if shut else None,
+                                  within(marks[gate["ring"]][0], opened[index], done[0]),
+                                  within(marks[gate["ring"]][1], opened[index], done[0]),
+                                  within(marks[gate["fine_clock"]][0], opened[index], done[0]),
+                                  found["fast"]["period"], label))
+        if races is not None:
+            races += entries
+        if lost:
+            raise BenchError("; ".join(lost))
         results.append(found)
     return results
 
@@ -572,11 +604,9 @@ def calibrate(corner, jobs=MAX_JOBS, races=None):
         groups = [batch[index::parts] for index in range(parts)]
         names = [f"{len(runs) + index:03d}_{group[0][0]:04x}_{group[0][1]:04x}" for index, group in enumerate(groups)]
         with ThreadPoolExecutor(max_workers=parts) as pool:
-            for group, found in zip(groups, pool.map(lambda job: window_batch(corner, *job), zip(groups, names))):
+            for group, found in zip(groups, pool.map(lambda job: window_batch(corner, *job, races), zip(groups, names))):
                 for pair, result in zip(group, found):
                     runs[pair] = result
-                    if races is not None:
-                        races += result["races"]
                     table[pair] = ring_times(result)
                     print(f"window {pair[0]:04x} {pair[1]:04x}: Ts {result['slow']['period'] * 1e12:.2f} ps, "
                           f"Tf {result['fast']['period'] * 1e12:.2f} ps, first edges "
@@ -687,7 +717,11 @@ def conversion_races(time, data, vdd, start_pin, done, saturated, next_start, ts
     if reference is None:
         entries.append(race_entry(race, None, None, gate_where))
     else:
-        entries.append(race_entry(race, shut - reference, against - reference, gate_where, share=tf))
+        entry = race_entry(race, shut - reference, against - reference, gate_where, share=tf)
+        ended = cross(time, data[nodes["ring"]], half, passed[-1], horizon, rising=False)
+        if ended:
+            entry["margin"] = min(entry["margin"], (shut - ended[0]) / tf)
+        entries.append(entry)
 
     entries.append(settle_entry(time, data, None, vdd, start_pin, done, where))
 

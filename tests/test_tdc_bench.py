@@ -338,16 +338,16 @@ def pulses(time, rises, high, vdd=1.2, slew=10 * PS):
 
 
 def conversion_waves(close, counted=4):
-    """Start pin at 1 ns, fast ring from 1.3 ns at 230 ps, the gate at the control 80 ps behind it
-    and the fine clock 120 ps behind it for the first edges, a catch on the third edge, done at
-    3.5 ns, the clear from 3.6 to 4.6 ns."""
+    """Start pin at 1 ns, fast ring from 1.3 ns at 230 ps, the gate's copy of it 80 ps behind with
+    pulses that end 45 ps after their edges, the fine clock 120 ps behind for the first edges, a
+    catch on the third edge, done at 4.5 ns, the clear from 4.6 to 5.6 ns."""
     time = np.arange(0, 9e-9, 1 * PS)
     tf = 230 * PS
     ring = [1.3e-9 + index * tf for index in range(16)]
     nodes = {name: node for race in tdc_bench.RACES.values() for name, node in race["nodes"].items()}
     data = {
         "fast": pulses(time, ring, tf / 2),
-        nodes["ring"]: pulses(time, [rise + 80 * PS for rise in ring], tf / 2),
+        nodes["ring"]: pulses(time, [rise + 80 * PS for rise in ring], 40 * PS),
         nodes["gate"]: 1.2 - pulses(time, [close], 5e-9),
         nodes["sample"]: pulses(time, [ring[2] + 150 * PS], 5e-9),
         nodes["armed"]: pulses(time, [1.1e-9], 2.5e-9),
@@ -372,10 +372,10 @@ def test_conversion_races_known_answer():
     table = races(time, data, tf)
     assert table["start_armed"]["win"] == pytest.approx(105 * PS, abs=2 * PS)
     assert table["start_armed"]["against"] == pytest.approx(180 * PS)
-    # catch on the third ring edge (1.765 ns at half supply), gate closed at 2.155 ns, next gate
-    # edge at 2.305 ns
+    # catch on the third ring edge (1.765 ns at half supply), last counted pulse at the gate over
+    # at 2.115 ns, gate closed at 2.155 ns, next gate edge at 2.305 ns
     assert table["catch_to_gate"]["win"] == pytest.approx(390 * PS, abs=2 * PS)
-    assert table["catch_to_gate"]["margin"] == pytest.approx(150 / 230, abs=0.01)
+    assert table["catch_to_gate"]["margin"] == pytest.approx(40 / 230, abs=0.01)
     assert "cap_to_gate" not in table
     assert table["counts_settled"]["win"] < table["counts_settled"]["against"]
     # rst_hold below a tenth of the supply at 5.709 ns, the next Start at 8 ns
@@ -388,18 +388,21 @@ def test_conversion_races_gate_closed_after_the_next_edge():
     # the gate edge at 2.305 ns made no fine clock pulse, but the gate closed after it came
     time, data, tf = conversion_waves(close=2.35e-9)
     assert races(time, data, tf)["catch_to_gate"]["margin"] == pytest.approx(-50 / 230, abs=0.01)
-    # with that edge counted, the race is against the edge after it
+    # with that edge counted, its pulse ends at 2.345 ns, 10 ps before the close
     time, data, tf = conversion_waves(close=2.35e-9, counted=5)
-    assert races(time, data, tf)["catch_to_gate"]["margin"] == pytest.approx(180 / 230, abs=0.01)
+    assert races(time, data, tf)["catch_to_gate"]["margin"] == pytest.approx(10 / 230, abs=0.01)
+    # a close inside the counted pulse cuts it short
+    time, data, tf = conversion_waves(close=2.33e-9, counted=5)
+    assert races(time, data, tf)["catch_to_gate"]["margin"] < 0
 
 
 def test_conversion_races_cap_against_the_thirteenth_edge():
-    # twelve pulses, the twelfth gate edge at 3.915 ns, the gate closed at 4.02 ns and the
-    # thirteenth edge at 4.145 ns
+    # twelve pulses, the twelfth gate edge at 3.915 ns and its pulse over at 3.955 ns, the gate
+    # closed at 4.02 ns and the thirteenth edge at 4.145 ns
     time, data, tf = conversion_waves(close=4.015e-9, counted=12)
     table = races(time, data, tf, saturated=True)
     assert table["cap_to_gate"]["win"] == pytest.approx(105 * PS, abs=2 * PS)
-    assert table["cap_to_gate"]["margin"] == pytest.approx(125 / 230, abs=0.01)
+    assert table["cap_to_gate"]["margin"] == pytest.approx(65 / 230, abs=0.01)
     # a thirteenth pulse passed the gate, so the race is lost
     time, data, tf = conversion_waves(close=4.015e-9, counted=13)
     assert races(time, data, tf, saturated=True)["cap_to_gate"]["margin"] < 0
@@ -425,7 +428,7 @@ def test_conversion_races_catch_edge_unresolved_keeps_the_margin():
     time, data, tf = conversion_waves(close=2.15e-9)
     data[tdc_bench.RACES["catch_to_gate"]["nodes"]["sample"]] = np.zeros_like(time)
     entry = races(time, data, tf)["catch_to_gate"]
-    assert entry["margin"] == pytest.approx(150 / 230, abs=0.01)
+    assert entry["margin"] == pytest.approx(40 / 230, abs=0.01)
     assert "first counted edge" in entry["where"]
 
 
@@ -441,3 +444,20 @@ def test_window_clear_entry():
     assert entry["margin"] < 0
     data = {tdc_bench.RACES["clear"]["nodes"]["clear"]: np.zeros_like(time)}
     assert tdc_bench.window_clear_entry(time, data, 1.2, 2e-9, 10e-9, "w")["margin"] == -float("inf")
+
+
+def test_gate_entry_needs_the_close_inside_the_low_phase():
+    period = 200 * PS
+    rises = [1e-9 + index * period for index in range(6)]
+    falls = [rise + 100 * PS for rise in rises]
+    counted = [rise + 80 * PS for rise in rises[:4]]
+    # last counted edge at 1.6 ns, its pulse ends at 1.7 ns, next edge at 1.8 ns
+    entry = tdc_bench.gate_entry("window_gate", 1.74e-9, rises, falls, counted, period, "w")
+    assert entry["margin"] == pytest.approx(0.2)
+    assert entry["win"] == pytest.approx(140 * PS) and entry["against"] == pytest.approx(period)
+    entry = tdc_bench.gate_entry("window_gate", 1.78e-9, rises, falls, counted, period, "w")
+    assert entry["margin"] == pytest.approx(0.1)
+    # a close inside the counted pulse cuts it short
+    assert tdc_bench.gate_entry("window_gate", 1.65e-9, rises, falls, counted, period, "w")["margin"] < 0
+    assert tdc_bench.gate_entry("window_gate", None, rises, falls, counted, period, "w")["margin"] == -float("inf")
+    assert tdc_bench.gate_entry("window_gate", 1.74e-9, rises, falls, [], period, "w")["margin"] == -float("inf")
