@@ -55,8 +55,8 @@ MAX_COARSE = 63
 # that renames a net is made here alone.
 RACES = {
     "start_armed": {
-        "win": "Start pin to run_s", "against": "three quarters of Ts",
-        "nodes": {"armed": "xtdc.xctrl.run_s"}},
+        "win": "Start pin to seen", "against": "three quarters of Ts",
+        "nodes": {"armed": "xtdc.xctrl.seen"}},
     "catch_to_gate": {
         "win": "catching fast edge to fine gate closed", "against": "next fast edge at the gate",
         "nodes": {"ring": "xtdc.xctrl.fast_r", "gate": "xtdc.xctrl.gf_xn", "sample": "xtdc.xcore.xdet.mb"}},
@@ -1113,7 +1113,10 @@ def counter_speed(corner, words, shortest, max_step=MAX_STEP, name="tdc_counter_
         for slot, factor in zip(slots, SPEED_FACTORS):
             points += clock_points(slot, factor * period, shortest[ring], SPEED_EDGES, corner.vdd)
         sources.append(f"Vspeed_{ring} speed_{ring} 0 PWL({pwl(points)})")
-    instance = re.sub(r"\btdc$", "tdc_speed", tdc_instance().replace("Xtdc ", "Xtdc speed_slow speed_fast ", 1))
+    instance, named = re.subn(r"\btdc$", "tdc_speed", tdc_instance().replace("Xtdc ", "Xtdc speed_slow speed_fast ", 1),
+                              count=1, flags=re.MULTILINE)
+    if named != 1:
+        raise BenchError("the TDC instance line names no subcircuit tdc at its end")
     inner = probes("coarse_counter_speed", "fine_counter_speed")
     text = deck(corner, words, "tdc counter speed", "\n".join(sources), window_end + 0.5e-9,
                 (f"{name}.dat", ["coarse", "fine"] + list(inner.values())), max_step=max_step,

@@ -174,15 +174,15 @@ def test_race_table_rejects_an_unknown_race():
 
 def test_every_race_names_its_nets_once_in_the_probe_list():
     found = tdc_bench.probes(*tdc_bench.RACES)
-    assert found["xtdc.xctrl.run_s"] == "v(xtdc.xctrl.run_s)"
+    assert found["xtdc.xctrl.seen"] == "v(xtdc.xctrl.seen)"
     assert len(found) == len({node for race in tdc_bench.RACES.values() for node in race["nodes"].values()})
 
 
 def test_a_missing_probe_is_named_with_its_race(monkeypatch, tmp_path):
     def fail(text, folder, name):
-        raise tdc_bench.spice.SpiceError(f"{name}: Error: no such vector xtdc.xctrl.run_s; see log")
+        raise tdc_bench.spice.SpiceError(f"{name}: Error: no such vector xtdc.xctrl.seen; see log")
     monkeypatch.setattr(tdc_bench.spice, "run", fail)
-    with pytest.raises(tdc_bench.BenchError, match="xtdc.xctrl.run_s of race start_armed"):
+    with pytest.raises(tdc_bench.BenchError, match="xtdc.xctrl.seen of race start_armed"):
         tdc_bench.run_deck("deck", tmp_path, "sweep")
 
     def other(text, folder, name):
