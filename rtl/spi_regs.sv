@@ -16,7 +16,7 @@ module spi_regs
   parameter logic [9:0]  StepReset         = 10'd120,
   parameter logic [9:0]  FineGainReset     = 10'd179,
   parameter logic [15:0] OffsetReset       = 16'd4680,
-  parameter logic signed [15:0] OffsetTrimReset = -16'sd52
+  parameter logic signed [15:0] OffsetTrimReset = -16'sd67
 ) (
   input  logic                 rst_n,
   input  logic                 sclk,
