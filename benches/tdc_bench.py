@@ -773,6 +773,14 @@ def conversion_races(time, data, vdd, start_pin, done, saturated, next_start, ts
     return entries
 
 
+def pin_marks(data, half):
+    """Every done toggle, and the rising Start and Stop edges at the TDC's pins."""
+    time = data["time"]
+    toggles = sorted(edges.crossings(time, data["done"], half) +
+                     edges.crossings(time, data["done"], half, rising=False))
+    return toggles, edges.crossings(time, data["start"], half), edges.crossings(time, data["stop"], half)
+
+
 def conversions(corner, words, delays, lags, max_step=CONVERSION_STEP, name="tdc_sweep"):
     """The Start-Stop sweep, back to back every reference period in one transient. Returns the
     readings, both ring periods, the largest step on a slow edge and the race entries."""
@@ -798,10 +806,7 @@ def conversions(corner, words, delays, lags, max_step=CONVERSION_STEP, name="tdc
     data = read(corner, name, columns)
     time = data["time"]
     half = corner.vdd / 2
-    toggles = sorted(edges.crossings(time, data["done"], half) +
-                     edges.crossings(time, data["done"], half, rising=False))
-    start_pins = edges.crossings(time, data["start"], half)
-    stop_pins = edges.crossings(time, data["stop"], half)
+    toggles, start_pins, stop_pins = pin_marks(data, half)
     marks = {key: edges.crossings(time, data[key], half) for key in ("run_slow", "run_fast", "fine_clk", "sat")}
     results = []
     for start in starts:
@@ -1003,10 +1008,7 @@ def reading_cases(corner, words, lags, cal, max_step=CONVERSION_STEP, name="tdc_
     data = read(corner, name, columns)
     time = data["time"]
     half = corner.vdd / 2
-    toggles = sorted(edges.crossings(time, data["done"], half) +
-                     edges.crossings(time, data["done"], half, rising=False))
-    start_pins = edges.crossings(time, data["start"], half)
-    stop_pins = edges.crossings(time, data["stop"], half)
+    toggles, start_pins, stop_pins = pin_marks(data, half)
     ts, tres = cal["ts_stored"], cal["tres_stored"]
     tf = ts - tres
     lock = ts + LOCK_FINE * tres + offset_trim()
