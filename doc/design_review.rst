@@ -169,8 +169,10 @@ covered yet" means exactly that: no test or run of the project shows the case to
        the same stages) ends saturated with its coarse count, which wraps to a negative error of
        the right sign. The clear must end before the next Start at every Stop phase, including
        a Stop 8.5 ns after a swallow.
-     - Not covered yet. The tdc bench checks one ``done`` and cleared counts before the next
-       Start only for its nine Stops around the lock point.
+     - Bench ``tdc`` at every corner and sample: 24 back-to-back frames (a Stop every 500 ps
+       across one reference period, a Stop 8.5 ns after Start, no Stop, a Stop before Start),
+       each to give one reading of the right sign and a correct conversion after it. RTL test
+       ``tb_decode`` (time-out readings wrap below -270 ps).
    * - DR-17
      - If a Stop before Start gave a reading, every ``div_clk`` edge of a 2 us reference loss
        would toggle ``done``. The loss detector on ``done`` would never fire, HOLD would never
@@ -179,9 +181,10 @@ covered yet" means exactly that: no test or run of the project shows the case to
      - critical
      - A Stop with no armed Start gives no reading (DR-16), so no reference means no ``done``
        and the loss detector keeps working.
-     - Bench ``model``: relock over 8 return phases after the 2 us loss at tt and fast, with a
-       TDC model that takes no Stop without an armed Start. Slow gives no figure. The transistor
-       TDC with Stops and no Start: not covered yet.
+     - Bench ``model``: relock over 8 return phases after the 2 us loss, with a TDC model that
+       takes no Stop without an armed Start. Bench ``tdc``: frames with Stops and no Start, which
+       must give no ``done``. RTL test ``tb_decode`` (the loss detector fires when ``done``
+       stops).
    * - DR-18
      - If the loop path forces a third latency cycle, the present gains keep the margin
        (55.6 degrees at tt, 54.5 at +20 % fine gain), but the -3 dB point reaches 4.37 MHz at
@@ -191,9 +194,9 @@ covered yet" means exactly that: no test or run of the project shows the case to
      - With a third latency cycle the gains drop to 0.85 of their values (2.14 to 3.47 MHz,
        55 to 56 degrees over +-20 %) and the acquisition gear to 1.5 (51.5 degrees at +20 %).
        The model bench checks the -3 dB point and the margin at +-20 % in either form.
-     - Bench ``model`` logs the -3 dB point with the fine gain forced 20 % high and low, in the
-       two-cycle form at tt and fast. The margin at +-20 % and the three-cycle form: not covered
-       yet.
+     - Bench ``model`` logs the -3 dB point and the margin, in tracking and acquisition, with the
+       fine gain forced 20 % high and low, in the two-cycle form. The three-cycle form is not
+       built, because it gained no timing (design notes, Logic).
    * - DR-19
      - A step run started beside the settling run cannot start in lock. A preset 1 code off
        adds 8 ps by cycle 19 of its window, 40 % of the 20 ps step, and the first tt transistor
@@ -215,8 +218,9 @@ covered yet" means exactly that: no test or run of the project shows the case to
        replaced by a sweep check that the coarse count and the slow level are taken by the same
        Stop and agree after the decode's correction. The Start-armed race is held against three
        quarters of Ts, since the linear range begins at Ts.
-     - Not covered yet. The tdc bench prints no race table, and its sweep is nine Stops from 7
-       steps below to 6.5 steps above the lock point.
+     - Bench ``tdc``: the race table at every corner and sample, with ``race_margin_pct`` held
+       to 25 % by the project's row ``race_margin``. The sweep check that the coarse count and
+       the slow level agree through the slow edges nearest the lock point: not covered yet.
    * - DR-21
      - A Yosys map of ``rtl/`` onto the kit's library holds 2314 flops. At about 0.032 pJ a
        cycle on each flop's clock pin (typical library) the flops draw about 9 mW at 125 MHz
@@ -225,8 +229,9 @@ covered yet" means exactly that: no test or run of the project shows the case to
      - Clocks gated with the kit's integrated clock gate on every register that changes only
        in BAND, CAL, GAIN or a table rebuild, and power estimated from the switching activity
        of a locked run.
-     - Not covered yet. The flow bench that would give ``power_mw`` from the routed netlist
-       with the activity of the logic bench's TRACK cycles is not built.
+     - ``make power``: OpenSTA on the Yosys map at the typical library with the activity of 512
+       TRACK cycles of the logic bench (2.12 mW, no clock tree). The flow bench's ``power_mw``
+       from the routed netlist: not covered yet.
    * - R2-1
      - A sign-based band search can leave up to one band step, and the coil's loss drift over
        temperature adds about 12 MHz, so a loop locked at one temperature extreme can run out of

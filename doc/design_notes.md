@@ -241,9 +241,83 @@ one left 14.50 for 15 (`build/runs/tdc/fast5`), and as much with a ring stop twi
 carry still rippled. The window end now waits for it, and the fast corner calibrated in a clean-clone CI run.
 
 **Stop before the Start flop at slow.** With slow's words (0x7ef6, 0x7efe) a Stop 293 ps after Start gave no
-`done` (`build/runs/tdc/slow5`), because `run_s` rose 327 ps after the Start pin (scratch conversion) and the
-slow ring ran on. Wider flop outputs made `run_s` later (472 ps) and a wider third stage stopped the flop, so
-both were taken back. Not fixed.
+`done` (`build/runs/tdc/slow5`), because `run_s` rose 327 ps after the Start pin and the slow ring ran on. The
+Stop flop now samples a light Start-seen flop clocked by the Start pin, whose precharge has no clear device in
+series (a series clear device left it low after a late re-arm at slow). In a scratch harness of the whole TDC a
+Stop was accepted 61, 86 and 46 ps after the Start pin at tt, slow and fast, against three quarters of Ts
+(about 180 to 225 ps).
+
+**Every Start gives one reading.** Without a time-out a late or missing Stop let the slow ring run on, the
+Start after it was missed and a later Stop ended the old conversion (tdc bench cases at tt, 17 of 24 frames
+failed before the time-out). A `tdc_counter` clocked by the slow ring, held clear with the control, now ends
+a conversion at its bit 4 (16 slow edges and the carry: 5.13, 6.59 and 4.83 ns at tt, slow and fast in the
+harness) as saturated with the coarse count frozen. A first decode of 17 fired at 19 edges, because the carry
+into bit 4 outlasts a slow period. With it every frame of the bench's cases passes at tt (tdc bench, tt).
+
+**Time-out after the end set `sat`.** At slow the timer's carry can finish after a lock-point conversion has
+ended, and a fine 11 read as saturated (scratch harness). The `sat` stack now includes `end_b`.
+
+**Clear reached past the next Start at slow.** The clear lasted 2.26 ns at slow. It now releases from its own
+copy of `finish`, with wider clear drivers and a re-arm delay of two long-channel stages: 0.52 ns at tt and
+0.36 ns at fast in the harness. One long-channel stage cleared the slow level inside the bench's settle window
+(tt bench), so it went back to two. At slow the sat path and done delay still take about 2.4 ns, and the clear
+of a lock-point conversion lets go about 8.1 ns after its Start, against the 7.8 ns the quarter margin needs.
+
+**Window runts from a slow ring start.** In a calibration window the rings started through the 0.15 um
+`mode_d` NMOS of the run gates, a 200 ps ramp, and the first ring pulse left a fine bit at mid level (16.53
+for 16 edges at 0x7fff, 192 ps, scratch window run at tt). That NMOS is 0.6 um in both gates, and 0x7fff then
+kept 15 for 15 fine clock edges.
+
+**Done on a replica of the carry.** The long-channel done and window-end delays held at one corner and not at
+the next. Ten TSPC stages at the counter's sizes, cleared with the counters and rippled by `finish`, now give
+done after five stages in a conversion and ten in a window: 1.51, 2.15 and 1.10 ns after a window end at tt,
+slow and fast (scratch window runs). A 255 to 256 carry at fast had bit 8 at 98.5 % of the rail at done. The
+tt bench grew by 54 ps of conversion and 31 % of CPU.
+
+**Windows 4 ns apart cleared the next one.** At slow a window kept 8 coarse counts for 10 slow edges
+(`tdc_slow_window_count`), because the clear of the window before stayed high 1.3 ns into it. The logic holds
+mode low for a whole `div_clk` cycle, so the bench now leaves 8 ns between windows and races each clear against
+the next window (48.8 % at slow, tdc bench).
+
+**A 10 ps step moved the sweep.** Halving the largest step from 10 ps moved Ts by 0.89 ps and turned one Stop
+near a slow edge from a saturated reading into fine 2 (tdc bench at tt, step check). The conversions now run
+at 5 ps, about 48 steps a ring cycle, and halving that again moved no decoded error by more than 0.22 ps
+(`build/runs/E_tt5_step`, 413 CPU s). The windows stay at 10 ps. The tt fine step read 7.74 ps at 5 ps
+against 8.34 ps at 10 ps on the same circuit.
+
+**The fine gate closes on a tie with the next fast edge.** `detect` reaches the fine gate about 2.4 fast
+periods after the catching edge, which lands on an edge at tt: the gate's enable crossed half supply 47 ps
+after the next edge (catch_to_gate -20 %), and at a window end 80 ps after it (tdc bench race table, tt). At
+fast the count goes in pairs (3, 3, 5, 5, 7), because `detect` lands either side of the close threshold. A
+catch flop on `th_clk`, on a delayed `fast_r` and on `fast_r` itself sampled with 46 to 71 ps of margin, but
+the gate latch takes 120 to 150 ps from the flop to `gf_xn`, so each left the close within 14 ps of the next
+edge or cut a clock edge, and all three were taken back (scratch conversions). A faster gate latch alone
+still let one more edge through at some phases. Open (`tdc_fine_lead`).
+
+**The first fast pulse is a runt on the fine clock.** The ring's first pulse reaches `fine_clk` at 0.52 to
+0.56 V in every tt sweep conversion, so the ripple count starts at the second ring edge, while the thermometer
+sees the first (tdc bench at tt). Open.
+
+**The fine clock chain narrows a short ring high phase.** In mismatch sample 2 the fast ring's high phase is
+99 ps against 108 ps nominal, and the buffer, NAND and driver chain turn it into a 38 ps clock pulse that
+reaches 0.76 V, so the fine counter kept 1 for 14 edges at 223 ps (scratch window run). Six skews of the chain
+and a one-shot gate were tried: a skew that keeps sample 2's high-light words breaks the high-heavy words
+(12 to 15 enabled), and the one-shot stopped after two or three pulses. All were taken back. Open
+(`tdc_counter_speed`).
+
+**The high point at fast sits half a count from the cap.** At fast a Stop at lock + 6.5 tres (324 ps) read 11
+without `sat`. The cap itself is right (12 with `sat` 80 to 84 ps after the twelfth edge), but the lock point
+reads about 6 at tt and fast, so lock + 6.5 tres lands near 12.5 counts and the catch's pairing decides the
+side (scratch conversions at fast). Open (`tdc_high_point_short`).
+
+**The loop read the TDC 4 to 6 ps higher than the bench.** The tt loop held at a mean of -10.2 ps while the
+bench's residual was -0.04 ps. The divider's output buffer and wire on Stop read +5 ps, the logic's 1 kOhm
+enable drivers -3 ps, and supply ripple (0.6 mV), output loads and the capture on `done` nothing (scratch
+sweeps and the tracking run at tt). The loop then pulls in from above and parks in the bin below the lock
+point, which decodes at -8.4 ps, the proportional term's rounding edge. The bench now drives Start and Stop
+and the enables as the loop does, and the trim was found again from it (-4.19 ps, tdc bench at tt). With the
+drivers the calibration at tt once kept 0x5ce5/0x5cee (6.0 ps) in place of 0x5ce7/0x5cff, so that choice is
+marginal.
 
 **Attempts at the TDC rows at slow, fast and the mismatch samples.** Every run is the tdc bench.
 
@@ -255,8 +329,13 @@ both were taken back. Not fixed.
 | `fine_step` fast | window end waits for the carry | 0x18c4/0x18cc, 6.29 ps in its window, sweep reached | clean-clone CI run |
 | `fine_step_mismatch` | samples 1 and 2 | sample 1 7.74 ps in its window but a falling catch 34 ps high, sample 2 kept 3 for 13 fast edges, samples 3 to 8 not run | signoff run, sample 2 in `build/signoff/pll.sim.tdc/spec/tdc/tt_sample_2` |
 
-`conversion` at slow has no figure. The tt split scaled by the slow ring puts it near 6 ns before extraction,
-an estimate and not a run.
+| `fine_step` slow | Start-seen flop, time-out, short clear (an earlier sizing) | calibrated, then the first conversion's `done` came 6.92 ns after Start and its count was not cleared before the next | scratch tdc bench at slow |
+| `fine_step` fast | replica done, ring start in windows | 0x18c4/0x18cc calibrated, the high point read fine 11 without `sat` | scratch tdc bench at fast, twice |
+| `fine_step_mismatch` | fine clock chain skews (six) | sample 2 kept every edge with one, but nominal high-heavy words lost up to 12 of 16 | scratch window runs |
+
+`conversion` at slow has no figure from the bench yet. In the harness a lock-point conversion at slow ends
+about 6.8 ns after Start (1.2 ns from the twelfth fine edge to `finish`, 1.2 ns from `finish` to `done`),
+over the 6 ns limit. The schematic at tt converts in 4.97 ns (tdc bench at tt).
 
 ## Logic
 
@@ -297,17 +376,42 @@ outside for six results. "Scratch" is an Icarus testbench around `tests/rtl/pll_
 | 4 | no integral step on linear ACQ readings | 12.1 ps, but ACQ is no longer a PI | scratch |
 | 5 (kept) | sign steps after six results outside | 7.7 ps, 12.3 ps at worst from +45 ps, far presets in 169 to 278 cycles | scratch, `tb_loop` |
 
-**Loop path far beyond one cycle.** Scratch Yosys, OpenROAD (no placement) and OpenSTA runs at the slow library
-(1.08 V, 125 C) against the 6.4 ns cycle gave the figures below. The path left is the decode, the six-term sum,
-the sign step, the integrator add and its clamp. An integral step one cycle later would take the sign and
-clamp off the path, which changes the loop and is not built. Open.
+**Loop path far beyond one cycle.** Yosys, OpenROAD (buffering with no placement) and OpenSTA at the slow
+library (1.08 V, 125 C) and the fast one against the 6.4 ns cycle with a 5 % derate (`make sta`) gave the
+figures below. The integrator now adds the integral step registered from the previous result, so the sign
+step and the clamp are off the path, and the decode's one-count correction enters the product sum as one
+more term. What is left is the decode, the six-term sum with 7-bit and 4-bit multiplies, the rounding and the
+clamp of the fine code. Open (`loop_path_timing`).
 
-| form | slow library |
-|---|---|
-| first cut, chained multiplies | 13.0 ns decode, 12.6 ns filter |
-| one multiply-accumulate | 13.7 ns (slack -7.3 ns) |
-| precomputed products | 16.3 ns (slack -10.15 ns), 6.96 ns at the fast library |
-| multiplies as look-ups (timing only) | about 2 ns less |
+| form | slow library | fast library |
+|---|---|---|
+| first cut, chained multiplies | 13.0 ns decode, 12.6 ns filter | |
+| one multiply-accumulate | 13.7 ns (slack -7.3 ns) | |
+| precomputed products | 16.3 ns (slack -10.15 ns) | 6.96 ns |
+| integral step one cycle late | 21.4 ns (slack -15.3 ns) | 9.17 ns |
+| and the correction as a sum term (kept) | 16.4 ns (slack -10.2 ns) | 6.95 ns (slack -0.63 ns) |
+| third latency cycle, gains 0.85, acquisition gear 1.5 | 16.7 ns | 7.14 ns |
+| one carry chain for the fine code | 18.6 ns | 7.90 ns |
+
+The third cycle gains nothing, because its 1.5 gear needs an adder after the sum where the factor of two was
+a shift, and it costs five degrees (56.1 against 61.2 deg, model bench at tt) and pulls in slower (a preset 60
+codes low locked at cycle 416 against `tb_loop`'s 400), so it is not built. The worst path of the whole logic
+is in `ring_cal` (77.0 ns at slow, about 815 failing endpoints), whose candidate search needs pipelining. Hold
+is +0.277 ns at slow and +0.118 ns at fast. The reset net (fanout 2189) is left unbuffered with no placement,
+so its recovery check reads -27 ns at slow.
+
+**Logic power.** A map held 2349 flops, and with every clock free-running the typical library gave 38.9 mW in
+TRACK, most of it the loop terms rebuilt every four cycles (`make power`, activity of 512 TRACK cycles of the
+logic bench). Band search, calibration, the gain step, the gain scaling and the loop terms are now behind the
+kit's `sg13g2_slgcp_1`, and the loop terms stop once a set is committed: 2331 flops, 1916 of them (82 %) on
+gated clocks, and 2.12 mW (1.69 mW in flops), without the clock tree or wires (about 0.12 mW more for the
+`div_clk` load). OpenSTA's `read_vcd` matched only the 79 port bits of the flattened netlist, so the script
+sets each register's activity on its driving pin. `tests/rtl/tb_gate.sv` checks that a gated flop takes the
+value an ungated flop held before the same edge, in Icarus and in Verilator.
+
+**Icarus took `$abs` of an int argument as unsigned.** After the loop-path change the logic bench's
+25-code HOLD drift cases failed on a move one code short of the drift, inside their 4-code bound, because
+`$abs(-1)` read as 2^32 - 1. The bound is compared on a signed int, with the same meaning.
 
 **Loop terms late after a warm start.** In `benches/loop_beh.py` ALIGN held +56 ps for 13 cycles, because the
 stored Ts and tres reached the sequencer after BIAS and the terms needed a 16-cycle round. The stored set now
@@ -445,9 +549,13 @@ minutes.
 | 6 | off plates from a divided rail | 37.4 ps, `tracking_ok` 0 | `build/runs/loop_voff/tt`, 4067 CPU s |
 | 7 | stronger rings, calibrated words | hung at 180.7 ns on a fine count above 12 without `sat` | clean-clone CI run, 2598 CPU s |
 | 8 | thermometer cap, trim -3.25 ps | 1446.4 ps, ALIGN swallowed on a misread start | `signoff sim signoff/pll.toml loop --corner tt`, 5733 CPU s |
-| 9 (kept) | coarse close pair at minimum length | 11.31 ps, `tracking_ok` 1, 16.3 mW | clean-clone CI run, 5449 CPU s |
+| 9 | coarse close pair at minimum length | 11.31 ps, `tracking_ok` 1, 16.3 mW | clean-clone CI run, 5449 CPU s |
+| 10 | integral step one cycle late, lock point read from the logic | 9.44 ps, `tracking_ok` 1, held mean -8.21 ps, 16.3 mW | `build/runs/V_loop_tt`, 2226 CPU s |
+| 11 | and clock gates, the correction as a sum term, enables behind 1 kOhm in calibration | 19.67 ps, `tracking_ok` 0, held mean -8.64 ps; calibration kept 0x5ce5/0x5cee (6.0 ps) and the -3.25 ps trim no longer fitted (+3.75 ps in the loop) | `build/runs/V2_loop_tt`, 2541 CPU s |
 
-In attempt 1 the logic read the saturated -56 ps for 18 cycles, and in 3 the overshoot was the PI's answer to
+In attempt 11 the pull-in began at cycle 11 and overshot to -19.7 ps inside the held window, and after the
+step the logic read -61 ps for three cycles at -24.5 ps, the short linear range below the lock point of a 6 ps
+step. In attempt 1 the logic read the saturated -56 ps for 18 cycles, and in 3 the overshoot was the PI's answer to
 phase and frequency errors of opposite sign. Attempt 4's tail was the integrator's wind-up, and attempt 8
 read +299 to +336 ps in ALIGN, where the coarse count read 2.
 
