@@ -24,22 +24,27 @@ whose difference is nearest 7.5 ps.
 
 ## Status
 
-This is the first cut with its first round of repairs. Every block is a hand-written transistor subcircuit
-on the kit's sg13_lv devices, cap_cmim and rppd, and the logic is real SystemVerilog co-simulated with
-ngspice through `d_cosim` and Verilator. The DCO meets its range and overlap rows at all three corners. The
-TDC calibrates itself on the transistor rings with the logic's own calibration at tt and fast, and converts
-at tt; its fine cap stops a saturated count at exactly 12. A real-number model of the DCO, dividers and TDC
-around the real logic (`model/`) is fitted at each corner by the `model` bench, and the logic has a
-self-checking bench around it (`logic`, no failed check in 19 cases). The model meets lock time (2.548 us at
-tt, 2.582 us at fast, against 3 us), relock, bandwidth and phase margin at tt and fast, and gives no figures
-at slow yet. The loop locks at tt on behavioural blocks (`make loop-beh`). With every analog block on
-transistors the previous cut locked at tt (bench `loop`, plotted below): it pulled in from +70 ps without
-overshoot, held -8 to -9 ps, and returned from the 20 ps reference step (9.07 ps against 20 ps).
-On this tree, with the fine cap at exactly 12, the trim found again and the shorter coarse close, the
-same bench in a clean-clone CI run started 69.7 ps off, settled in 9 cycles, held 11.31 ps against 20 ps
-with `tracking_ok` 1, and drew 16.3 mW (schematic). The design notes (Closed loop) give every recorded attempt at that row. The noise estimate, the
-flow, the TDC at slow, the 8-bit fine bank and the TDC layout are still open. Every open item is listed in
-`signoff/pending`, which CI prints.
+This is the second round of repairs to the first cut. Every block is a hand-written transistor subcircuit on
+the kit's sg13_lv devices, cap_cmim and rppd, and the logic is real SystemVerilog co-simulated with ngspice
+through `d_cosim` and Verilator. No layout is drawn yet.
+
+The DCO meets its range and overlap rows at all three corners. The TDC calibrates itself on the transistor
+rings with the logic's own calibration at tt, slow and fast. Its control now has a Start-seen flop, so a Stop
+soon after Start is accepted at every corner, a time-out from a counter clocked by the slow ring, so every
+Start gives exactly one reading, and a done delay built from the counters' own stages. At tt and fast every
+one of the bench's one-reading cases passes (a Stop every 500 ps over a reference period, a Stop after a
+swallow, no Stop, Stops with no Start). At slow the conversion still ends too late and every other Start is
+lost. The tdc bench prints a table of the control's races with the margin of each. The catch that closes the
+fine gate and the counters' speed are still short of the quarter margin, and the fast corner misreads its
+high point.
+
+The model, fitted at each corner by the `model` bench, now gives figures at slow too. Relock, bandwidth and
+phase margin are met at all three corners, and lock time is met at tt and fast but not at slow. The logic's
+integral step now lags the proportional one by a cycle and its slowly changing registers sit behind clock
+gates, which brings the estimated logic power in TRACK to about 2.1 mW. Its loop path does not yet close at
+the slow library. The closed loop on transistors locks at tt, and its two-run form locks at slow and fast.
+The noise estimate, the stock flow, the 8-bit fine bank, the faults and the TDC layout are still open. Every
+open item is listed in `signoff/pending`, which CI prints.
 
 ![Lock transient at tt](doc/img/lock_tt.png)
 
