@@ -67,10 +67,13 @@ divider-sensitivity:
 	  $(foreach corner,tt slow fast,--corner $(corner) $(SENSITIVITY_RUNS)/$(corner)/sensitivity.csv $(SENSITIVITY_RUNS)/dco_$(corner)/dco_bands.csv)
 
 # every configuration in signoff/, whole; the open rows are printed first
+# All 21 bench runs start together. With one run a core the tt loop, the longest single run, would
+# wait behind the tdc runs (about 35 CPU minutes each) and CI would pass 100 minutes.
+SIGNOFF_CORES ?= 24
 signoff:
 	@echo "== signoff/pending"; cat signoff/pending
 	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
-	  echo "== signoff run $$config"; signoff run $$config || exit 1; \
+	  echo "== signoff run $$config"; signoff run -j $(SIGNOFF_CORES) $$config || exit 1; \
 	  $(PYTHON) benches/cpu_report.py $$config || exit 1; \
 	done
 
