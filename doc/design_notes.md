@@ -570,6 +570,8 @@ a tracking run of the whole transistor deck starts in lock and checks ten cycles
 | tt | settling run with the transistor TDC and a DCO model not from the bench's fits, build/runs/settle_tt_transistors | 1.80 ps from +85.6 ps |
 | fast | clean-clone CI run of attempt 9 | 5.24 ps from 86.0 ps, `tracking_ok` 0 |
 | slow | clean-clone CI run of attempt 9 | stopped in its calibration windows |
+| slow | Start-seen flop, time-out, replica done, windows 8 ns apart, `build/runs/K_loop_slow`, 2747 CPU s | 6.51 ps from 85.4 ps, held mean +0.20 ps, `tracking_ok` 1 |
+| fast | the same tree, `build/runs/K_loop_fast`, 3168 CPU s | 4.17 ps from 86.2 ps, held mean -0.81 ps, `tracking_ok` 0 (tracking run started 15.9 ps off) |
 
 **Preset edges did not pair at fast.** The two preset runs' divided edges lay 4.63 ns apart, since the
 divide-by-16 woke in different states. A third preset run at the chosen code gives the tracking run its edges.
@@ -603,3 +605,10 @@ windows read conversion results. It now changes the counts 10 ps before `done`.
 **Transistor TDC raised sat after one count at slow.** The model bench's full-window conversion of the
 transistor TDC returned 1 with `sat` at slow, so the model's slow done delay (3777 ps) comes from a conversion
 that ended early, as the bench's log says.
+
+**Lock at slow takes 4.85 us in half the phases.** With the transistor TDC now converting at slow, the model
+bench's fits run there for the first time: relock 440 ns, bandwidth 2.46 MHz and margin 60.8 deg are met, but
+lock takes 4.39 to 4.85 us in four of eight cold-start phases against 3 us (model bench at slow, 224 CPU s).
+In those phases GAIN read 0.699 ps a code against the model's 0.66, and calibration kept rings near 305 to
+316 ps, above the 240 ps the plan aims at, because the ring buffers cannot reach it at slow with 14 enabled.
+Open, first recorded attempt at the slow lock row.
