@@ -552,6 +552,8 @@ minutes.
 | 9 | coarse close pair at minimum length | 11.31 ps, `tracking_ok` 1, 16.3 mW | clean-clone CI run, 5449 CPU s |
 | 10 | integral step one cycle late, lock point read from the logic | 9.44 ps, `tracking_ok` 1, held mean -8.21 ps, 16.3 mW | `build/runs/V_loop_tt`, 2226 CPU s |
 | 11 | and clock gates, the correction as a sum term, enables behind 1 kOhm in calibration | 19.67 ps, `tracking_ok` 0, held mean -8.64 ps; calibration kept 0x5ce5/0x5cee (6.0 ps) and the -3.25 ps trim no longer fitted (+3.75 ps in the loop) | `build/runs/V2_loop_tt`, 2541 CPU s |
+| 12 | Start-seen flop, time-out, replica done, windows 8 ns apart, ideal enables, trim -3.25 ps | 8.23 ps, `tracking_ok` 0 (two readings of -61 ps at -27 ps), held mean -7.00 ps | `build/runs/K2_loop_tt`, 3195 CPU s |
+| 13 (kept) | the same with the bench's loop drive and the trim found again (-4.19 ps) | 8.93 ps, `tracking_ok` 1, held mean -5.63 ps, 16.4 mW | `build/runs/K_loop_tt`, 3541 CPU s |
 
 In attempt 11 the pull-in began at cycle 11 and overshot to -19.7 ps inside the held window, and after the
 step the logic read -61 ps for three cycles at -24.5 ps, the short linear range below the lock point of a 6 ps
