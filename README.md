@@ -115,6 +115,7 @@ at one corner runs with `signoff sim signoff/pll.toml BENCH --corner tt`.
 | `rtl/` | the logic, synthesisable SystemVerilog |
 | `model/` | the real-number model of DCO, dividers and TDC around the logic |
 | `cosim/` | the Verilator wrapper and bridge generator for `d_cosim` |
+| `flow/` | static timing of the logic at the kit's slow and fast libraries (`make sta`) and its power in TRACK (`make power`), on a Yosys map with no placement |
 | `benches/` | the DCO, TDC and closed-loop benches, block checks, plots |
 | `nvpll/` | the measurement code the benches share (edges, phase error, power, lock criterion, ngspice runs) |
 | `tests/` | known-answer tests of the measurements, RTL testbenches, the logic bench's testbench, test cases |
