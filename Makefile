@@ -67,8 +67,8 @@ divider-sensitivity:
 	  $(foreach corner,tt slow fast,--corner $(corner) $(SENSITIVITY_RUNS)/$(corner)/sensitivity.csv $(SENSITIVITY_RUNS)/dco_$(corner)/dco_bands.csv)
 
 # every configuration in signoff/, whole; the open rows are printed first
-# All 21 bench runs start together. With one run a core the tt loop, the longest single run, would
-# wait behind the tdc runs (about 35 CPU minutes each) and CI would pass 100 minutes.
+# All 21 bench runs start together, the tdc runs at a lower priority. With one run a core the tt loop,
+# the longest single run, would wait behind the tdc runs (about 35 CPU minutes each).
 SIGNOFF_CORES ?= 24
 signoff:
 	@echo "== signoff/pending"; cat signoff/pending

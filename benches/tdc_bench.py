@@ -1226,6 +1226,9 @@ def main(argv):
         print(f"tdc_bench: {exc}", file=sys.stderr)
         return 2
 
+    # Sign-off starts every bench run at once. The tdc runs yield the CPU to the others, so the tt
+    # loop, the longest single run, is not held back behind eleven of them.
+    os.nice(10)
     begin = spice.cpu_seconds()
     failures, entries, found = [], [], {}
     try:
