@@ -41,8 +41,8 @@ high point.
 The model, fitted at each corner by the `model` bench, now gives figures at slow too. Relock, bandwidth and
 phase margin are met at all three corners, and lock time is met at tt and fast but not at slow. The logic's
 integral step now lags the proportional one by a cycle and its slowly changing registers sit behind clock
-gates, which brings the estimated logic power in TRACK to about 2.1 mW. Its loop path does not yet close at
-the slow library. The closed loop on transistors locks at tt, and its two-run form locks at slow and fast.
+gates, which brings the estimated logic power in TRACK to about 2.1 mW (`make power`, design notes, Logic). Its
+loop path does not yet close at the slow library. The closed loop on transistors locks at tt, and its two-run form locks at slow and fast.
 The noise estimate, the stock flow, the 8-bit fine bank, the faults and the TDC layout are still open. Every
 open item is listed in `signoff/pending`, which CI prints.
 
@@ -52,40 +52,37 @@ open item is listed in `signoff/pending`, which CI prints.
 
 ## Results
 
-Every figure names the run that made it and whether it comes from the model, the schematic or an extracted
-layout. No layout is drawn yet, so no figure comes from an extracted layout.
+No layout is drawn yet, so every transistor figure comes from the schematic. The DCO, model and logic figures
+come from the clean-clone CI run of this round (`signoff run signoff/pll.toml`, started from commit 1312d80,
+whose benches and circuits are those of this tree). That run's TDC and loop benches had not finished when
+this page was written, so their figures come from runs of the same bench scripts on the same circuits and
+logic, named in the last column (`build/runs/...` folders of a work tree, not committed).
 
 | figure | value | limit | corner | source | run |
 |---|---|---|---|---|---|
-| lowest frequency the banks reach | 3.523 / 3.361 / 3.638 GHz | at most 3.90 GHz | tt / slow / fast | schematic | bench `dco` (`make dco CORNER=...`) |
-| highest frequency the banks reach | 4.453 / 4.376 / 4.510 GHz | at least 4.10 GHz | tt / slow / fast | schematic | bench `dco` |
-| smallest overlap of adjacent bands | 27.2 / 22.5 / 33.0 MHz | at least 1 MHz | tt / slow / fast | schematic | bench `dco` |
-| highest frequency of any code | 4.453 / 4.376 / 4.510 GHz | at most 5.0 GHz | tt / slow / fast | schematic | bench `dco` |
-| largest voltage between two terminals of a DCO device | 1.649 / 1.550 / 1.726 V | kit: 1.65 V | tt / slow / fast | schematic | bench `dco` (`device_v_max`) |
-| divide-by-2 least input at 4 GHz, and DCO swing over that curve | 0.336 / 0.400 / 0.336 V, at least 5.07 / 3.27 / 5.77 times | swing at least 2 times | tt / slow / fast | schematic | `make divider-sensitivity` |
-| TDC calibration, words and step in the chosen window | 0x5ce7 / 0x5cff, Ts 239.3 ps, 7.74 ps | | tt | schematic | bench `tdc` (`make tdc`) |
-| TDC fine step, Start-Stop sweep with the calibrated words | 8.34 ps | 5 to 10 ps | tt | schematic | bench `tdc` |
-| TDC conversion, saturated window | 4.78 ns, 0.96 ns of it after the twelfth fine clock edge | at most 6 ns | tt | schematic | bench `tdc` |
-| TDC decoded interval less applied, at the lock point | -3.29 ps raw, -0.04 ps after the -3.25 ps trim | offset row: +-10 ps after the trim | tt | schematic | bench `tdc` |
-| TDC at slow and fast | slow stops in a calibration window; fast calibrates (0x18c4 / 0x18cc, 6.29 ps) and its sweep stops on the high point | | slow / fast | schematic | bench `tdc` in CI |
-| TDC fine step in the mismatch samples | 8.60, 7.01, 6.97 and 6.95 ps in samples 1, 6, 7 and 8; samples 2, 3, 4 and 5 fail | 5 to 10 ps in every sample | tt, 8 samples | schematic | bench `tdc` in CI |
-| model: lock from band search, worst of 8 start phases | 2.548 us, 2.582 us | at most 3 us | tt, fast | model | bench `model` (`make model`) |
-| model: relock after a 2 us loss, worst of 8 return phases | 376 ns, 384 ns | at most 800 ns | tt, fast | model | bench `model` |
-| model: bandwidth and phase margin at the calibrated TDC gain | 3.35 MHz, 61.6 deg at tt; 2.89 MHz, 61.6 deg at fast | 2.1 to 3.9 MHz, at least 50 deg | tt, fast | model | bench `model` |
-| model: reference spur | -33.7 dBc, -31.1 dBc | stretch: at most -45 dBc | tt, fast | model | bench `model` |
-| model at slow | no figures: the block fits stop on the transistor TDC | | slow | model | bench `model` |
-| logic bench: failed checks, cases, unknown outputs after reset | 0, 19, 0 | 0, at least 6, 0 | | model and RTL | bench `logic` (`make logic`) |
-| divided clock period, and with a swallow | 8.000 ns, 8.500 ns | 8.0, 8.5 ns | tt / slow / fast | schematic | `make divider CORNER=...` |
-| output buffer duty cycle, 4 GHz into 100 fF | 50.2 / 51.1 / 50.3 % | 45 to 55 % | tt / slow / fast | schematic | `make divider` |
-| DCO core and its bias branch | 2.3 to 2.4 mW | | tt | schematic | bench `dco` |
-| divide-by-2, 2 GHz buffer, divide-by-16, bias, output buffer | 4.13, 2.62, 0.35, 0.26, 4.55 mW | | tt | schematic | `make divider` |
-| closed loop on behavioural blocks, error over the last 16 cycles | 13.0 ps | at most 20 ps | tt | behavioural DCO, dividers and TDC (not the fitted model) | `make loop-beh` |
-| closed loop, largest error over the 16 held cycles | 9.07 ps on the previous cut; no figure on this tree (hung at 180.7 ns) | at most 20 ps | tt | schematic | bench `loop` (`make loop`), 3941 CPU s in the previous cut's CI run |
-| closed loop, error at the first reference edge, previous cut | 69.6 ps | at least 40 ps | tt | schematic | bench `loop` |
-| closed loop, counts and corrections after the step, previous cut | `tracking_ok` = 1 | 1 | tt | schematic | bench `loop` |
-| supply power of the analog blocks, in the held cycles, previous cut | 16.2 mW | at most 42 mW | tt | schematic | bench `loop` |
-| closed loop with a behavioural TDC, largest error over the held cycles | 17.3 ps | (at most 20 ps on transistors) | tt | schematic, behavioural TDC | `benches/loop_bench.py --tdc behavioural` with 10 settling cycles |
-| RTL testbenches | 1870 checks, 0 failed, five listed misses in `tb_cal` | | | RTL | `make test-rtl` |
+| lowest frequency the banks reach | 3.523 / 3.361 / 3.638 GHz | at most 3.90 GHz | tt / slow / fast | schematic | CI, bench `dco` |
+| highest frequency the banks reach | 4.453 / 4.376 / 4.510 GHz | at least 4.10 GHz | tt / slow / fast | schematic | CI, bench `dco` |
+| smallest overlap of adjacent bands | 27.2 / 22.5 / 33.0 MHz | at least 1 MHz | tt / slow / fast | schematic | CI, bench `dco` |
+| highest frequency of any code | 4.453 / 4.376 / 4.510 GHz | at most 5.0 GHz | tt / slow / fast | schematic | CI, bench `dco` |
+| largest voltage between two terminals of a DCO device | 1.649 / 1.550 / 1.726 V | kit: 1.65 V | tt / slow / fast | schematic | CI, bench `dco` (`device_v_max`) |
+| model: lock from band search, worst of 8 start phases | 2.556 / 4.849 / 2.582 us | at most 3 us | tt / slow / fast | model | CI, bench `model` |
+| model: relock after a 2 us loss, worst of 8 return phases | 384 / 440 / 384 ns | at most 800 ns | tt / slow / fast | model | CI, bench `model` |
+| model: bandwidth at the calibrated TDC gain | 3.28 / 2.46 / 2.80 MHz | 2.1 to 3.9 MHz | tt / slow / fast | model | CI, bench `model` |
+| model: phase margin | 61.2 / 60.8 / 61.3 deg | at least 50 deg | tt / slow / fast | model | CI, bench `model` |
+| model: reference spur | -31.9 / -39.3 / -30.8 dBc | stretch: at most -45 dBc | tt / slow / fast | model | CI, bench `model` |
+| logic bench: failed checks, cases, unknown outputs after reset | 0, 19, 0 | 0, at least 6, 0 | | model and RTL | CI, bench `logic` |
+| TDC calibration, chosen words and step in their window | 0x5ce7 / 0x5cff, 7.90 ps; 0x7ed7 / 0x7edf, 4.97 ps; 0x1cc6 / 0x18ee, 7.42 ps | | tt / slow / fast | schematic | `tdc_bench.py`, `K_tdc_tt`, `K_tdc_slow`, `K_tdc_fast` |
+| TDC fine step, Start-Stop sweep | 8.79 ps at tt; slow and fast stop before a figure (lost Starts at slow, the high point at fast) | 5 to 10 ps | tt / slow / fast | schematic | as above |
+| TDC conversion, saturated count at the sweep's high point | 4.97 ns at tt | at most 6 ns | tt | schematic | `K_tdc_tt` |
+| TDC offset at the lock point after the -4.19 ps trim | -0.94 ps | stretch: +-10 ps | tt | schematic | `K_tdc_tt` |
+| TDC one-reading cases (24 frames) | every frame passes at tt and fast; at slow every other Start is lost | each one reading of the right sign | tt / slow / fast | schematic | as above |
+| TDC least race margin | catch_to_gate -9.3 % at tt, 7.3 % at fast; counts_settled -12.8 % at slow | at least 25 % | tt / slow / fast | schematic | as above |
+| closed loop, largest error over the 16 held cycles | 8.93 / 6.51 / 4.17 ps | at most 20 ps | tt / slow / fast | schematic at tt; slow and fast from the settling run | `loop_bench.py`, `K_loop_tt`, `K_loop_slow`, `K_loop_fast` |
+| closed loop, mean error over the 16 held cycles | -5.63 / +0.20 / -0.81 ps | | tt / slow / fast | as above | as above |
+| closed loop, error at the first reference edge | 67.5 / 85.4 / 86.2 ps | at least 40 ps | tt / slow / fast | as above | as above |
+| closed loop, counts and corrections after the step (tt) or in lock | `tracking_ok` 1 / 1 / 0 | 1 | tt / slow / fast | schematic (slow and fast: the tracking run on transistors alone) | as above |
+| supply power of the analog blocks, locked | 16.43 mW | at most 42 mW | tt | schematic | `K_loop_tt` |
+| CPU time of the tt loop | 3541 s | | tt | | `K_loop_tt` |
 
 ## Getting started
 
