@@ -18,3 +18,10 @@ their terminal nodes.
 `divider_sensitivity.csv` and `dco_bands_short.csv` follow the form of the divide-by-2
 sensitivity table and the DCO bench's band table, with round numbers whose swing ratios are worked out
 in the tests.
+
+`power_track.vcd`, `power_unfinished.vcd` and `power_garbled.vcd` have no generator. They follow the form of
+the logic bench's VCD for the activity reader of `flow/power.py`: a few registers toggling over two cycles,
+a dump whose definitions never end, and one with a variable line that cannot be parsed.
+`power_report.log` and `power_no_total.log` are short OpenSTA power reports, with and without the total
+line, and `sta_slow.log`, `sta_no_loop.log`, `sta_garbled.log` and `sta_stat.txt` are short timing reports
+and a Yosys cell count for the readers of `flow/sta.py`. None has a generator.
