@@ -5,6 +5,7 @@ import os
 import re
 import subprocess
 import sys
+import threading
 import time
 import tomllib
 from pathlib import Path
@@ -103,10 +104,15 @@ class Corner:
 
 
 def write_spiceinit(folder):
+    # Runs of one bench share a folder and start side by side, so the file is replaced whole: an
+    # ngspice that read it half written once started without the kit's models.
     kit = pdk_root()
     lines = ["set num_threads=1", "set ngbehavior=hsa"]
     lines += [f"osdi '{kit / 'osdi' / name}'" for name in OSDI]
-    (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
+    target = Path(folder) / ".spiceinit"
+    partial = target.with_name(f".spiceinit.{os.getpid()}.{threading.get_ident()}")
+    partial.write_text("\n".join(lines) + "\n")
+    os.replace(partial, target)
 
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")

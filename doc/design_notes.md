@@ -279,6 +279,11 @@ tt bench grew by 54 ps of conversion and 31 % of CPU.
 mode low for a whole `div_clk` cycle, so the bench now leaves 8 ns between windows and races each clear against
 the next window (48.8 % at slow, tdc bench).
 
+**A sweep started without the kit's models.** In the clean-clone CI run of this round the sweep at slow and
+in mismatch samples 1, 5 and 8 stopped on "Unknown model type psp103va" (tdc bench, `tdc_sweep.log`). The bench
+runs its sweep, cases and speed run side by side in one folder, and each run rewrote `.spiceinit` while another
+ngspice read it. The file is now written aside and renamed into place. Not rerun in CI before this note.
+
 **A 10 ps step moved the sweep.** Halving the largest step from 10 ps moved Ts by 0.89 ps and turned one Stop
 near a slow edge from a saturated reading into fine 2 (tdc bench at tt, step check). The conversions now run
 at 5 ps, about 48 steps a ring cycle, and halving that again moved no decoded error by more than 0.22 ps
