@@ -54,9 +54,10 @@ open item is listed in `signoff/pending`, which CI prints.
 
 No layout is drawn yet, so every transistor figure comes from the schematic. The DCO, model and logic figures
 come from the clean-clone CI run of this round (`signoff run signoff/pll.toml`, started from commit 1312d80,
-whose benches and circuits are those of this tree). That run's TDC and loop benches had not finished when
-this page was written, so their figures come from runs of the same bench scripts on the same circuits and
-logic, named in the last column (`build/runs/...` folders of a work tree, not committed).
+whose benches, circuits and logic are those of this tree), as do the TDC rows marked CI. The tt loop of that
+run had not finished when this page was written, so the tt loop figures come from a run of the same bench
+script on the same circuits and logic, named in the last column (`build/runs/...` folders of a work tree, not
+committed), as do the TDC calibration and one-reading rows.
 
 | figure | value | limit | corner | source | run |
 |---|---|---|---|---|---|
@@ -72,12 +73,13 @@ logic, named in the last column (`build/runs/...` folders of a work tree, not co
 | model: reference spur | -31.9 / -39.3 / -30.8 dBc | stretch: at most -45 dBc | tt / slow / fast | model | CI, bench `model` |
 | logic bench: failed checks, cases, unknown outputs after reset | 0, 19, 0 | 0, at least 6, 0 | | model and RTL | CI, bench `logic` |
 | TDC calibration, chosen words and step in their window | 0x5ce7 / 0x5cff, 7.90 ps; 0x7ed7 / 0x7edf, 4.97 ps; 0x1cc6 / 0x18ee, 7.42 ps | | tt / slow / fast | schematic | `tdc_bench.py`, `K_tdc_tt`, `K_tdc_slow`, `K_tdc_fast` |
-| TDC fine step, Start-Stop sweep | 8.79 ps at tt; slow and fast stop before a figure (lost Starts at slow, the high point at fast) | 5 to 10 ps | tt / slow / fast | schematic | as above |
-| TDC conversion, saturated count at the sweep's high point | 4.97 ns at tt | at most 6 ns | tt | schematic | `K_tdc_tt` |
-| TDC offset at the lock point after the -4.19 ps trim | -0.94 ps | stretch: +-10 ps | tt | schematic | `K_tdc_tt` |
-| TDC one-reading cases (24 frames) | every frame passes at tt and fast; at slow every other Start is lost | each one reading of the right sign | tt / slow / fast | schematic | as above |
-| TDC least race margin | catch_to_gate -9.3 % at tt, 7.3 % at fast; counts_settled -12.8 % at slow | at least 25 % | tt / slow / fast | schematic | as above |
-| closed loop, largest error over the 16 held cycles | 8.93 / 6.51 / 4.17 ps | at most 20 ps | tt / slow / fast | schematic at tt; slow and fast from the settling run | `loop_bench.py`, `K_loop_tt`, `K_loop_slow`, `K_loop_fast` |
+| TDC fine step, Start-Stop sweep | 8.79 ps at tt; slow and fast give no figure (lost Starts at slow, the high point at fast) | 5 to 10 ps | tt / slow / fast | schematic | CI, bench `tdc` |
+| TDC conversion, saturated count at the sweep's high point | 4.97 ns | at most 6 ns | tt | schematic | CI, bench `tdc` |
+| TDC offset at the lock point after the -4.19 ps trim | +0.00 ps (raw -4.19 ps) | stretch: +-10 ps | tt | schematic | CI, bench `tdc` |
+| TDC fine step in the mismatch samples | 7.10 and 7.31 ps in samples 6 and 7; the other six give no figure | 5 to 10 ps in every sample | tt, 8 samples | schematic | CI, bench `tdc` |
+| TDC one-reading cases (24 frames) | every frame passes at tt and fast; at slow every other Start is lost | each one reading of the right sign | tt / slow / fast | schematic | `K_tdc_tt`, `K_tdc_fast`, `K_tdc_slow` |
+| TDC race margins | start_armed 61.6 %, catch_to_gate -9.3 % at tt; catch_to_gate 7.3 % at fast; counts_settled -12.8 % at slow | at least 25 % | tt / slow / fast | schematic | CI, bench `tdc` |
+| closed loop, largest error over the 16 held cycles | 8.93 / 6.51 / 4.17 ps | at most 20 ps | tt / slow / fast | schematic at tt; slow and fast from the settling run | `loop_bench.py`, `K_loop_tt`; slow and fast also in CI, bench `loop` (the same figures) |
 | closed loop, mean error over the 16 held cycles | -5.63 / +0.20 / -0.81 ps | | tt / slow / fast | as above | as above |
 | closed loop, error at the first reference edge | 67.5 / 85.4 / 86.2 ps | at least 40 ps | tt / slow / fast | as above | as above |
 | closed loop, counts and corrections after the step (tt) or in lock | `tracking_ok` 1 / 1 / 0 | 1 | tt / slow / fast | schematic (slow and fast: the tracking run on transistors alone) | as above |
