@@ -54,10 +54,11 @@ open item is listed in `signoff/pending`, which CI prints.
 
 No layout is drawn yet, so every transistor figure comes from the schematic. The DCO, model and logic figures
 come from the clean-clone CI run of this round (`signoff run signoff/pll.toml`, started from commit 1312d80,
-whose benches, circuits and logic are those of this tree), as do the TDC rows marked CI. The tt loop of that
-run had not finished when this page was written, so the tt loop figures come from a run of the same bench
-script on the same circuits and logic, named in the last column (`build/runs/...` folders of a work tree, not
-committed), as do the TDC calibration and one-reading rows.
+whose benches, circuits and logic are those of this tree; 84 minutes of wall time, SIGNOFF OPEN with every
+miss on the pending list), as do the loop rows and the TDC rows marked CI. The tdc bench exits 1 at every
+corner on a lost race, so signoff takes no value from it, and the TDC figures below are the ones it printed
+before it exited. The TDC calibration and one-reading rows come from runs of the same bench script on the same
+circuits, named in the last column (`build/runs/...` folders of a work tree, not committed).
 
 | figure | value | limit | corner | source | run |
 |---|---|---|---|---|---|
@@ -79,12 +80,12 @@ committed), as do the TDC calibration and one-reading rows.
 | TDC fine step in the mismatch samples | 7.10 and 7.31 ps in samples 6 and 7; the other six give no figure | 5 to 10 ps in every sample | tt, 8 samples | schematic | CI, bench `tdc` |
 | TDC one-reading cases (24 frames) | every frame passes at tt and fast; at slow every other Start is lost | each one reading of the right sign | tt / slow / fast | schematic | `K_tdc_tt`, `K_tdc_fast`, `K_tdc_slow` |
 | TDC race margins | start_armed 61.6 %, catch_to_gate -9.3 % at tt; catch_to_gate 7.3 % at fast; counts_settled -12.8 % at slow | at least 25 % | tt / slow / fast | schematic | CI, bench `tdc` |
-| closed loop, largest error over the 16 held cycles | 8.93 / 6.51 / 4.17 ps | at most 20 ps | tt / slow / fast | schematic at tt; slow and fast from the settling run | `loop_bench.py`, `K_loop_tt`; slow and fast also in CI, bench `loop` (the same figures) |
+| closed loop, largest error over the 16 held cycles | 8.93 / 6.51 / 4.17 ps | at most 20 ps | tt / slow / fast | schematic at tt; slow and fast from the settling run | CI, bench `loop` |
 | closed loop, mean error over the 16 held cycles | -5.63 / +0.20 / -0.81 ps | | tt / slow / fast | as above | as above |
 | closed loop, error at the first reference edge | 67.5 / 85.4 / 86.2 ps | at least 40 ps | tt / slow / fast | as above | as above |
 | closed loop, counts and corrections after the step (tt) or in lock | `tracking_ok` 1 / 1 / 0 | 1 | tt / slow / fast | schematic (slow and fast: the tracking run on transistors alone) | as above |
-| supply power of the analog blocks, locked | 16.43 mW | at most 42 mW | tt | schematic | `K_loop_tt` |
-| CPU time of the tt loop | 3541 s | | tt | | `K_loop_tt` |
+| supply power of the analog blocks, locked | 16.43 mW | at most 42 mW | tt | schematic | CI, bench `loop` |
+| CPU time of the tt loop, and CI's wall time | 3956 s, 5060 s | | tt | | CI, `cpu_report.py` |
 
 ## Getting started
 
