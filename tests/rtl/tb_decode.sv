@@ -95,6 +95,29 @@ module tb_decode;
   real sum_x, sum_y, sum_xx, sum_xy, slope, x, y, worst, ts, tres;
   int  points;
 
+  // Every fine count and detector and level sample of a time-out reading at one
+  // time-out; counts a reading that is not below -270 ps where it must be.
+  task automatic time_out_wraps(input real ts, input real timeout, input bit must, inout int wrong,
+                                     output bit all_negative);
+    all_negative = 1'b1;
+    for (int sample = 0; sample < 8; sample++) begin
+      coarse     = 10'($rtoi($floor(timeout / ts)));
+      fine_count = sample[0] ? 10'd12 : 10'd0;
+      rising     = sample[1];
+      slow_level = sample[2];
+      saturated  = 1'b1;
+      #1;
+      if (!(error < -18'sd4320)) begin
+        all_negative = 1'b0;
+        if (must) begin
+          wrong++;
+          if (wrong < 4) $display("Ts %0.0f time-out %0.1f ns, fine %0d edge %0d level %0d: %0.1f ps",
+                                  ts, timeout / 1000.0, fine_count, rising, slow_level, error_ps());
+        end
+      end
+    end
+  endtask
+
   initial begin
     offset_manual = 1'b0;
     offset_value  = '0;
@@ -275,9 +298,9 @@ module tb_decode;
     // the fine count and the detector and level samples hold. The sweep prints
     // the range of time-outs that does so around 6 ns, and 5 to 7 ns must.
     for (int corner = 0; corner < 5; corner++) begin
-      real ts, shortest, longest, timeout;
+      real ts, shortest, longest;
       int  wrong;
-      bit  in_range;
+      bit  in_range, all_negative;
       ts = corner == 0 ? 180.0 : corner == 1 ? 240.0 : corner == 2 ? 330.0 : corner == 3 ? 175.0 : 345.0;
       slow_period = TimeWidth'(int'(ts * 16.0));
       step        = 10'd120;
@@ -286,47 +309,15 @@ module tb_decode;
       in_range      = 1'b1;
       wrong       = 0;
       for (int tenths = 60; tenths >= 30; tenths--) begin
-        bit all_negative;
-        timeout = real'(tenths) * 100.0;
-        all_negative = 1'b1;
-        for (int sample = 0; sample < 8; sample++) begin
-          coarse     = 10'($rtoi($floor(timeout / ts)));
-          fine_count = sample[0] ? 10'd12 : 10'd0;
-          rising     = sample[1];
-          slow_level = sample[2];
-          saturated  = 1'b1;
-          #1;
-          if (!(error < -18'sd4320)) all_negative = 1'b0;
-          if (tenths >= 50 && !(error < -18'sd4320)) begin
-            wrong++;
-            if (wrong < 4) $display("Ts %0.0f time-out %0.1f ns, fine %0d edge %0d level %0d: %0.1f ps",
-                                    ts, timeout / 1000.0, fine_count, rising, slow_level, error_ps());
-          end
-        end
+        time_out_wraps(ts, real'(tenths) * 100.0, tenths >= 50, wrong, all_negative);
         in_range = in_range && all_negative;
-        if (in_range) shortest = timeout;
+        if (in_range) shortest = real'(tenths) * 100.0;
       end
       in_range = 1'b1;
       for (int tenths = 60; tenths <= 79; tenths++) begin
-        bit all_negative;
-        timeout = real'(tenths) * 100.0;
-        all_negative = 1'b1;
-        for (int sample = 0; sample < 8; sample++) begin
-          coarse     = 10'($rtoi($floor(timeout / ts)));
-          fine_count = sample[0] ? 10'd12 : 10'd0;
-          rising     = sample[1];
-          slow_level = sample[2];
-          saturated  = 1'b1;
-          #1;
-          if (!(error < -18'sd4320)) all_negative = 1'b0;
-          if (tenths <= 70 && !(error < -18'sd4320)) begin
-            wrong++;
-            if (wrong < 4) $display("Ts %0.0f time-out %0.1f ns, fine %0d edge %0d level %0d: %0.1f ps",
-                                    ts, timeout / 1000.0, fine_count, rising, slow_level, error_ps());
-          end
-        end
+        time_out_wraps(ts, real'(tenths) * 100.0, tenths <= 70, wrong, all_negative);
         in_range = in_range && all_negative;
-        if (in_range) longest = timeout;
+        if (in_range) longest = real'(tenths) * 100.0;
       end
       $display("Ts %0.0f ps: time-out readings wrap below -270 ps for a time-out from %0.1f to %0.1f ns",
                ts, shortest / 1000.0, longest / 1000.0);
