@@ -3,7 +3,7 @@ PYTHON ?= python3
 CORNER ?= tt
 export TMPDIR ?= /tmp
 
-.PHONY: setup test test-python test-rtl loop loop-hybrid loop-beh dco tdc rings divider divider-sensitivity model logic sta power signoff check plots clean
+.PHONY: setup test test-python test-rtl loop loop-hybrid loop-beh dco tdc rings divider divider-sensitivity crossings model logic sta power signoff check plots clean
 
 setup:
 	bash .ci/install
@@ -39,6 +39,10 @@ rings:
 
 divider:
 	$(PYTHON) benches/divider_check.py --corner $(CORNER)
+
+# each block's shortest bench at the corners between the signed ones, two ngspice runs at a time
+crossings:
+	$(PYTHON) benches/crossings.py --jobs 2 --workdir build/crossings
 
 # divide-by-2 sensitivity from 3 to 5 GHz against the DCO swing, at the three corners
 SENSITIVITY_RUNS = build/runs/divider_sensitivity

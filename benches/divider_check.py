@@ -35,10 +35,10 @@ Rtn tns tn 50
 Vpd pds 0 0
 Rpd pds pd 1k
 Xbias pd ibias_dco ibias_div ibias_buf vdd_bias 0 bias
-XMdco ibias_dco ibias_dco 0 0 sg13_lv_nmos w=4u l=0.5u
-
+XMdco {dco_diode} {dco_diode} 0 0 sg13_lv_nmos w=4u l=0.5u
+{sense}
 * feedback divider
-Xdiv2 tp tn d2p d2n ibias_div vdd_div2 0 div2_cml
+Xdiv2 tp tn d2p d2n {div_bias} vdd_div2 0 div2_cml
 Xbuf2g d2p d2n clk2g clk2gb vdd_cml2cmos 0 cml2cmos
 Xdiv16 clk2g swallow div_clk vdd_div16 0 div16_tspc
 Cclk2g clk2g 0 8f
@@ -67,12 +67,19 @@ Ikick 0 d2p pulse(0 50u 3n 10p 10p 200p 1)
 set num_threads=1
 option method=trap
 run
-wrdata divider_check.txt v(div_clk) v(swallow) v(clk_out) v(clk2g) i(vbias) i(vdiv2) i(vcml2cmos) i(vdiv16) i(voutbuf)
+wrdata divider_check.txt v(div_clk) v(swallow) v(clk_out) v(clk2g) i(vbias) i(vdiv2) i(vcml2cmos) i(vdiv16) i(voutbuf){sense_vectors}
 .endc
 .end
 """
 
 COLUMNS = ["div_clk", "swallow", "clk_out", "clk2g"] + [f"i_{name}" for name in SUPPLIES]
+SENSE_COLUMNS = COLUMNS + ["i_bias_dco", "i_bias_div"]
+
+# With --bias, zero-volt sources in the two bias outputs measure their currents. They are left
+# out otherwise, so the loop and model benches that share this deck run it unchanged.
+SENSE = """Vsense_dco ibias_dco ibias_dco_diode 0
+Vsense_div ibias_div ibias_div_in 0
+"""
 
 
 def parse():
@@ -82,6 +89,7 @@ def parse():
     parser.add_argument("--vcm", type=float, default=0.6, help="tank common mode in V")
     parser.add_argument("--vpp", type=float, default=0.8, help="tank swing, differential peak-to-peak, in V")
     parser.add_argument("--workdir", help="run folder")
+    parser.add_argument("--bias", action="store_true", help="also measure the bias output currents")
     args = parser.parse_args()
     if not 1e9 <= args.frequency <= 6e9:
         parser.error("--frequency must lie between 1 and 6 GHz")
@@ -101,6 +109,13 @@ def deck(corner, args):
         "request_off": f"{REQUEST + window:g}", "request_end": f"{REQUEST + window + 10e-12:g}",
         "step": f"{STEP:g}", "stop": f"{STOP:g}",
     }
+    sense = getattr(args, "bias", False)
+    values.update({
+        "dco_diode": "ibias_dco_diode" if sense else "ibias_dco",
+        "div_bias": "ibias_div_in" if sense else "ibias_div",
+        "sense": SENSE if sense else "",
+        "sense_vectors": " i(vsense_dco) i(vsense_div)" if sense else "",
+    })
     return "* divider_check\n" + corner.header + corner.cells(*CELLS) + BENCH.format(**values)
 
 
@@ -148,6 +163,9 @@ def figures(corner, data):
     start, end = rises[0], rises[stretched]
     for name in SUPPLIES:
         result[f"p_{name}_mw"] = -corner.vdd * mean_over(time, data[f"i_{name}"], start, end) * 1e3
+    if "i_bias_dco" in data:
+        for name in ("dco", "div"):
+            result[f"ibias_{name}_ua"] = mean_over(time, data[f"i_bias_{name}"], start, end) * 1e6
 
     # Output buffer duty cycle, whole cycles only.
     out_rises = [edge for edge in edges.crossings(time, data["clk_out"], half) if edge > SETTLE]
@@ -174,7 +192,7 @@ def main():
         return 2
     try:
         _, _, cpu = spice.run(deck(corner, args), corner.workdir, "divider_check")
-        data = spice.read_wrdata(Path(corner.workdir) / "divider_check.txt", COLUMNS)
+        data = spice.read_wrdata(Path(corner.workdir) / "divider_check.txt", SENSE_COLUMNS if args.bias else COLUMNS)
         result = figures(corner, data)
     except (spice.SpiceError, edges.EdgeError, OSError) as exc:
         print(f"divider_check: {exc}", file=sys.stderr)

@@ -164,6 +164,73 @@ def characterise(corner, workdir, jobs=MAX_JOBS, default_word=DEFAULT_WORD):
     }
 
 
+# Enabled-count search of the logic's ring_cal: both rings start from the SPI reset words and
+# gain or lose one buffer at a time, the stages in turn, between 6 and 14 enabled in either ring.
+SLOW_RESET = 0x1CE7
+FAST_RESET = 0x1CEF
+MIN_ENABLED = 6
+MAX_ENABLED = 14
+TARGET_PERIOD = 240e-12
+
+
+def size_position(index):
+    return (index % 3) * 5 + index // 3
+
+
+def one_off(word):
+    for index in range(BITS):
+        if word >> size_position(index) & 1:
+            return word & ~(1 << size_position(index))
+    return word
+
+
+def one_on(word):
+    for index in reversed(range(BITS)):
+        if not word >> size_position(index) & 1:
+            return word | 1 << size_position(index)
+    return word
+
+
+def sizing_words(slow=SLOW_RESET, fast=FAST_RESET):
+    """Slow-ring words the enabled-count search can reach, fewest buffers first."""
+    words = [slow]
+    down_slow, down_fast = slow, fast
+    while min(bin(down_slow).count("1"), bin(down_fast).count("1")) > MIN_ENABLED:
+        down_slow, down_fast = one_off(down_slow), one_off(down_fast)
+        words.insert(0, down_slow)
+    up_slow, up_fast = slow, fast
+    while max(bin(up_slow).count("1"), bin(up_fast).count("1")) < MAX_ENABLED and one_on(up_slow) != up_slow:
+        up_slow, up_fast = one_on(up_slow), one_on(up_fast)
+        words.append(up_slow)
+    return words
+
+
+def sizing(corner, workdir, jobs=MAX_JOBS):
+    """Ring period at every enabled count the search reaches, then the pair search around the
+    word nearest the target period."""
+    corner = as_corner(corner, workdir)
+    workdir = Path(workdir)
+    words = sizing_words()
+    with ThreadPoolExecutor(max_workers=max(1, min(int(jobs), MAX_JOBS))) as pool:
+        periods = list(pool.map(lambda word: ring_run(corner, word, workdir / "sizing")[0], words))
+    with open(workdir / "tdc_ring_sizing.csv", "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["word", "enabled", "period_ps"])
+        for word, period in zip(words, periods):
+            writer.writerow([f"{word:#06x}", bin(word).count("1"), f"{period * 1e12:.3f}"])
+    base = min(range(len(words)), key=lambda index: abs(periods[index] - TARGET_PERIOD))
+    figures = {
+        "sizing_t_min_ps": min(periods) * 1e12,
+        "sizing_t_max_ps": max(periods) * 1e12,
+        "sizing_words": len(words),
+        "base_word": words[base],
+        "base_enabled": bin(words[base]).count("1"),
+        "t_base_ps": periods[base] * 1e12,
+    }
+    figures.update(characterise(corner, workdir, jobs, default_word=words[base]))
+    return figures
+
+
 def detector_deck(corner, slow_word, fast_word, delay, stop_at):
     slow_bits = " ".join("vdd" if slow_word >> bit & 1 else "0" for bit in range(BITS - 1, -1, -1))
     fast_bits = " ".join("vdd" if fast_word >> bit & 1 else "0" for bit in range(BITS - 1, -1, -1))
@@ -241,6 +308,9 @@ def main(argv=None):
     parser.add_argument("--workdir", help="run folder (default: the corner's)")
     parser.add_argument("--detector", action="store_true",
                         help="also run the edge detector on two rings for a rising and a falling catch")
+    parser.add_argument("--sizing", action="store_true",
+                        help="run every enabled count the calibration reaches, then the pair search around "
+                             "the count nearest 240 ps")
     parser.add_argument("--jobs", type=int, default=MAX_JOBS, help=f"parallel ngspice runs, 1 to {MAX_JOBS}")
     args = parser.parse_args(argv)
     if not 1 <= args.jobs <= MAX_JOBS:
@@ -251,7 +321,10 @@ def main(argv=None):
         else:
             corner = as_corner(args.corner, args.workdir)
         cpu_start = spice.cpu_seconds()
-        figures = characterise(corner, args.workdir or corner.workdir, args.jobs)
+        if args.sizing:
+            figures = sizing(corner, args.workdir or corner.workdir, args.jobs)
+        else:
+            figures = characterise(corner, args.workdir or corner.workdir, args.jobs)
         if args.detector:
             figures.update(detector_checks(corner, args.workdir or corner.workdir, figures))
         figures["cpu_s"] = spice.cpu_seconds() - cpu_start

@@ -40,7 +40,11 @@ def corner_header(name):
     table = corners()
     if name not in table:
         raise SpiceError(f"unknown corner '{name}' (have {', '.join(table)})")
-    corner = table[name]
+    return header_of(name, table[name])
+
+
+def header_of(name, corner):
+    """Model lines for a corner given as a table like those of pll.limits.toml."""
     models = pdk_root() / "models"
     process = corner["process"]
     res = corner.get("res", "typ")
