@@ -45,6 +45,10 @@ FREQUENCY_TOLERANCE = 0.01
 BIAS_UA = (25.0, 75.0)
 LV_LIMIT_V = 1.65
 DCO_SWING_V = 0.6
+
+# The divider bench takes at most 2.0 V pp, so a larger DCO swing drives it at 2.0 V, as the loop
+# bench does. The drive is printed beside the results.
+DRIVE_MAX_V = 2.0
 TS_WINDOW_PS = (180.0, 330.0)
 
 
@@ -73,6 +77,8 @@ def checks():
     rows.append(("dco", "dco", "swing_min_v", DCO_SWING_V, None, "least swing the divider takes"))
 
     period = DIVIDE / TANK_HZ * 1e9
+    rows.append(("div2_cml, div16_tspc", "divider", "drive_vpp_v", DCO_SWING_V, DRIVE_MAX_V,
+                 "tank drive, the DCO's least swing"))
     swallowed = (DIVIDE + SWALLOW_CYCLES) / TANK_HZ * 1e9
     rows += [
         ("div2_cml, div16_tspc", "divider", "div_period_ns", period - DIVIDE_TOLERANCE_NS,
@@ -249,8 +255,9 @@ def run_crossing(name, corner, workdir, jobs):
         try:
             swing, mode = dco_swing(folder / "dco" / "dco_bands.csv")
             figures["dco"]["swing_min_v"], figures["dco"]["common_mode_v"] = swing, mode
+            drive = min(swing, DRIVE_MAX_V)
             divider = ["benches/divider_check.py", "--bias", "--frequency", f"{TANK_HZ:g}",
-                       "--vpp", f"{min(max(swing, 0.1), 2.0):.3f}", "--vcm", f"{min(max(mode, 0.2), 1.1):.3f}"]
+                       "--vpp", f"{drive:.3f}", "--vcm", f"{min(max(mode, 0.2), 1.1):.3f}"]
         except CrossingError as error:
             failures["divider"] = f"divider not run: no DCO swing ({error})"
     else:
@@ -258,6 +265,8 @@ def run_crossing(name, corner, workdir, jobs):
 
     if divider:
         attempt("divider", divider)
+        if "divider" in figures:
+            figures["divider"]["drive_vpp_v"] = drive
     attempt("rings", ["benches/tdc_rings.py", "--sizing", "--jobs", str(min(jobs, tdc_rings.MAX_JOBS))])
     return figures, failures, cpu
 

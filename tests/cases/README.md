@@ -25,3 +25,7 @@ a dump whose definitions never end, and one with a variable line that cannot be 
 `power_report.log` and `power_no_total.log` are short OpenSTA power reports, with and without the total
 line, and `sta_slow.log`, `sta_no_loop.log`, `sta_garbled.log` and `sta_stat.txt` are short timing reports
 and a Yosys cell count for the readers of `flow/sta.py`. None has a generator.
+
+`crossing_dco.out` is the figure output of a DCO bench run at the ss_cold crossing, and `crossing_garbled.out`
+and `crossing_no_figure.out` are the same output with a letter in a number and with a bench message among
+the figures, for the reader of `benches/crossings.py`. None has a generator.
