@@ -20,9 +20,8 @@ from nvpll import spice  # noqa: E402
 CONFIG = ROOT / "signoff" / "pll.toml"
 LIMITS = ROOT / "signoff" / "pll.limits.toml"
 
-# The mixed corners keep the voltage and temperature of the signed corner they start from. The two
-# device crossings keep typical passives and coil, because the passives' own spread is taken by the
-# last two, which swap only the passive corner of the fast and slow corners.
+# The two device crossings keep typical passives and coil, because the passives' own spread is taken
+# by the last two, which are the fast and slow corners with only the passive corner swapped.
 CROSSINGS = {
     "ss_cold": {"process": "ss", "vdd": 1.14, "temp": -40,
                 "params": {"coil_l_factor": 1.0, "coil_r_factor": 1.0}},
@@ -45,11 +44,12 @@ FREQUENCY_TOLERANCE = 0.01
 BIAS_UA = (25.0, 75.0)
 LV_LIMIT_V = 1.65
 DCO_SWING_V = 0.6
+TS_WINDOW_PS = (180.0, 330.0)
 
 # The divider bench takes at most 2.0 V pp, so a larger DCO swing drives it at 2.0 V, as the loop
-# bench does. The drive is printed beside the results.
+# bench does. The drive is printed beside the results. The tank's common mode is held to the bench's
+# 0.2 to 1.1 V, which matters little because the divide-by-2 is AC-coupled.
 DRIVE_MAX_V = 2.0
-TS_WINDOW_PS = (180.0, 330.0)
 
 
 class CrossingError(RuntimeError):
@@ -77,10 +77,10 @@ def checks():
     rows.append(("dco", "dco", "swing_min_v", DCO_SWING_V, None, "least swing the divider takes"))
 
     period = DIVIDE / TANK_HZ * 1e9
-    rows.append(("div2_cml, div16_tspc", "divider", "drive_vpp_v", DCO_SWING_V, DRIVE_MAX_V,
-                 "tank drive, the DCO's least swing"))
     swallowed = (DIVIDE + SWALLOW_CYCLES) / TANK_HZ * 1e9
     rows += [
+        ("div2_cml, div16_tspc", "divider", "drive_vpp_v", DCO_SWING_V, DRIVE_MAX_V,
+         "tank drive, the DCO's least swing"),
         ("div2_cml, div16_tspc", "divider", "div_period_ns", period - DIVIDE_TOLERANCE_NS,
          period + DIVIDE_TOLERANCE_NS, "divides by 32 at the DCO's swing"),
         ("div2_cml, div16_tspc", "divider", "swallow_period_ns", swallowed - DIVIDE_TOLERANCE_NS,
@@ -105,7 +105,7 @@ def checks():
 # ---------------------------------------------------------------- reading
 
 def parse_figures(text, source="bench output"):
-    """Figures a bench printed as `name = value`. A line with '=' that is not a figure is an error."""
+    """Figures a bench printed as `name = value`, one a line. Any other line is an error."""
     figures = {}
     for number, line in enumerate(text.splitlines(), 1):
         if not line.strip():
@@ -115,14 +115,14 @@ def parse_figures(text, source="bench output"):
         if not sign or not name or not name.replace("_", "").isalnum():
             raise CrossingError(f"{source}:{number}: not a figure: {line.strip()!r}")
         try:
-            number_value = float(value)
+            figure = float(value)
         except ValueError:
             raise CrossingError(f"{source}:{number}: {name} is not a number: {value.strip()!r}") from None
-        if not math.isfinite(number_value):
+        if not math.isfinite(figure):
             raise CrossingError(f"{source}:{number}: {name} is not finite")
         if name in figures:
             raise CrossingError(f"{source}:{number}: {name} is given twice")
-        figures[name] = number_value
+        figures[name] = figure
     if not figures:
         raise CrossingError(f"{source}: no figures")
     return figures
