@@ -92,6 +92,19 @@ that divides (divider output and 2 GHz clock at exactly half the input, every pe
 bands is 5.07, 3.28 and 5.77 times the curve against 2 (`make divider-sensitivity` steps with `--jobs 1`,
 build/runs/divider_sensitivity/CORNER, plot doc/img/divider_sensitivity.png). The 0.4 Vpp case above stays open.
 
+## Crossings
+
+**Band switch stress at the ff_wcs crossing.** With ff devices and wcs passives the off band switch
+`xdco.xband.xs5` saw 1.725 V at band 63, fine 127, against the kit's 1.65 V (`make crossings`,
+`build/crossings/ff_wcs/dco`). The cause is the fast corner's: the off plates sit at vdd while the tank
+swings about 2.1 V pp. With the bias block's own 37.8 uA in place of the bench's 50 uA it is still 1.694 V.
+Open (`dco_band_switch_stress`).
+
+**Bias current follows temperature.** The bias block gives 37.0 to 37.7 uA at ss_cold and ff_wcs and 69 to
+70.5 uA at ff_hot, against 48.8 to 56.3 uA at the signed corners (`make crossings`). The DCO bench feeds an
+ideal 50 uA. Scratch DCO decks fed with the block's current moved the frequency by about 1 % and the swing by
+0.2 to 0.3 V, and no row failed. A DCO bench fed by the bias block would cover it.
+
 ## TDC rings and edge detector
 
 **Ring at twice minimum length ran at 680 ps.** With every device at 0.26 um the ring ran at 680 ps at tt
