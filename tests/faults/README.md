@@ -1,0 +1,31 @@
+# Planted faults
+
+Each patch here is a slip a designer could make, planted by `signoff run` in a copy of the project and never
+applied to the product. The `[[fault]]` entries in `signoff/pll.toml` name the row that must fail once the
+patch is in. Signoff reruns that row at every corner, so every fault is aimed at a short bench.
+
+| patch | slip | bench | row that catches it |
+|---|---|---|---|
+| `fine_bit6_half_group.patch` | the tn half of the fine bank's bit-6 group has 32 units instead of 64 | `model` | `bandwidth` |
+| `band_bit5_wide_unit.patch` | both capacitors of the band bank's bit-5 group are entered with w=4.71u instead of 4.17u | `dco` | `band_overlap` |
+| `lock_count_not_cleared.patch` | the lock detector's inside count is not cleared by a result outside the window | `logic` | `logic_failures` |
+
+The fine-bank slip leaves bit 6 with about two thirds of its step (15.0 MHz against 22.1 MHz at band 37 and
+tt). The model bench carries the fitted bit weights into the model, and GAIN, which compares codes 32 and
+96, reads a gain that does not hold at the codes the loop tracks on. At tt it read 0.47 to 0.49 ps a code in
+six of the eight start phases and 0.70 in the other two, against 0.58 for the fitted bank over its whole
+range, so the normaliser sets the wrong loop gains and the bandwidth leaves its 2.1 to 3.9 MHz at every
+corner.
+
+The band-bank slip keeps the band code monotonic but widens the step from band 31 to band 32 to 75.8 MHz at
+tt, against a fine span of 40.3 MHz, so a gap of 35.5 MHz opens between the two bands. At slow both bands
+lie below the 3.90 to 4.10 GHz that the row judges, so only tt and fast catch it.
+
+The logic slip makes the lock detector count every result inside the 20 ps window since it was last enabled,
+instead of 16 in a row. The first lock still comes, but once the count has reached 16 it stays there, so
+after an unlock in TRACK the lock flag never returns. The logic bench's `bias_power_down` case catches it.
+
+## Figures
+
+| fault | row | corner | clean | planted | run |
+|---|---|---|---|---|---|
