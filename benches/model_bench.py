@@ -42,6 +42,10 @@ MOD_PERIODS = (160, 96, 64, 52, 46, 42, 38, 34, 30, 26, 22, 18)
 MOD_SETTLE = 2
 MOD_MEASURE = 4
 ACQUISITION_PS = (50, -50, 100, -100, 150, -150)
+# Fine code presets off the lock code for the warm pull-in cases
+PRESET_OFFSETS = (15, -15, 60, -60)
+PRESET_CYCLES = 1250
+FINE_WINDOW_PS = 45.0
 SPUR_CYCLES = 512
 
 
@@ -463,7 +467,8 @@ def measure_tdc_timing(corner, workdir, ring_fit, log):
 
 RECORD_FIELDS = ("time_ns", "ref", "ref_ns", "dt_ps", "error_ps", "state", "band", "fine",
                  "swallow", "lock", "cal_fail", "dco_ghz")
-STATE_BIAS, STATE_BAND = 0, 1
+STATE_BIAS, STATE_BAND, STATE_ACQ, STATE_TRACK = 0, 1, 5, 6
+STATE_NAMES = {0: "BIAS", 1: "BAND", 2: "CAL", 3: "GAIN", 4: "ALIGN", 5: "ACQ", 6: "TRACK", 7: "HOLD"}
 
 
 def read_record(path):
@@ -801,6 +806,129 @@ def warm_registers(fit):
             (6, round(16 * tres)), (7, round(256 * fine_gain_ps(fit, band)))]
 
 
+def lock_codes(fit, target=TARGET_GHZ):
+    """Fine code nearest the target in every band whose fine range spans it, by band."""
+    codes = {}
+    for band in range(64):
+        if not dco_model_ghz(fit, band, 0) <= target <= dco_model_ghz(fit, band, FINE_TOP):
+            continue
+        codes[band] = min(range(FINE_TOP + 1), key=lambda fine: abs(dco_model_ghz(fit, band, fine) - target))
+    return codes
+
+
+def preset_band(fit, offset):
+    """Band and lock code for a preset `offset` codes off: the band whose lock code lies nearest
+    mid-range among those that leave room for the preset."""
+    codes = lock_codes(fit)
+    room = {band: code for band, code in codes.items() if 0 <= code + offset <= FINE_TOP}
+    if not room:
+        shown = ", ".join(f"band {band} code {code}" for band, code in codes.items()) or "no band"
+        raise ModelError(f"no band leaves room for a preset {offset:+d} codes off its lock code ({shown})")
+    band = min(room, key=lambda band: (abs(room[band] - (FINE_TOP + 1) // 2), band))
+    return band, room[band]
+
+
+def preset_registers(fit, offset):
+    """Warm-start writes with the fine code preset `offset` codes off the lock code, and the
+    band and lock code used."""
+    band, code = preset_band(fit, offset)
+    registers = dict(warm_registers(fit))
+    registers.update({1: band, 2: code + offset, 7: round(256 * fine_gain_ps(fit, band))})
+    return sorted(registers.items()), band, code
+
+
+def preset_plan_text(start_ns, registers, cycles=PRESET_CYCLES):
+    """Reference plan of a preset case: the warm-start writes, then steady edges."""
+    lines = ["spi 0 1"] + [f"spi {address} {value}" for address, value in registers] + ["spi 0 2"]
+    lines += [f"idle {start_ns:.6f}", "mark start", f"run {cycles}", "mark finish", "end"]
+    return "\n".join(lines) + "\n"
+
+
+def preset_figures(record, start_ns, end_ns):
+    """Pull-in of a preset case: lock time from start_ns, the times ACQ and TRACK begin, the
+    fine code at ACQ entry and at the end, and the ACQ cycles outside the fine window. Lock
+    and the state times are None when the record never shows them."""
+    rows = reference_rows(record, start_ns, end_ns)
+    if len(rows) < HOLD_CYCLES:
+        raise ModelError(f"{len(rows)} reference cycles between {start_ns:.1f} and {end_ns:.1f} ns")
+    time, error, state = record["time_ns"][rows], record["error_ps"][rows], record["state"][rows]
+    found = {"lock_ns": settle_time_ns(time, error, start_ns)}
+    for name, value in (("acq", STATE_ACQ), ("track", STATE_TRACK)):
+        entered = np.nonzero(state == value)[0]
+        found[f"{name}_ns"] = float(time[entered[0]] - start_ns) if len(entered) else None
+    acquiring = np.nonzero(state == STATE_ACQ)[0]
+    found["fine_acq"] = int(record["fine"][rows][acquiring[0]]) if len(acquiring) else None
+    found["fine_end"] = int(record["fine"][rows][-1])
+    found["outside_cycles"] = int(np.count_nonzero(np.abs(error[acquiring]) > FINE_WINDOW_PS))
+    found["largest_ps"] = float(error[np.argmax(np.abs(error))])
+    found["state_end"] = int(state[-1])
+    return found
+
+
+def run_presets(image, workdir, fit_path, fit):
+    """The preset cases, each at every start phase, in the bench's own pool."""
+    jobs = [(offset, index, start) for offset in PRESET_OFFSETS
+            for index, start in enumerate(phases(START_PHASES))]
+    settings = {offset: preset_registers(fit, offset) for offset in PRESET_OFFSETS}
+
+    def one(job):
+        offset, index, start = job
+        registers, band, code = settings[offset]
+        folder = Path(workdir) / f"model_preset{offset:+d}_phase{index}"
+        record, marks, _, messages = run_model(image, folder, fit_path, preset_plan_text(start, registers))
+        found = preset_figures(record, marks["start"], marks["finish"])
+        found.update(band=band, code=code, preset=code + offset, messages=messages)
+        return found
+
+    with ThreadPoolExecutor(max_workers=JOBS) as pool:
+        found = list(pool.map(one, jobs))
+    return {offset: [case for job, case in zip(jobs, found) if job[0] == offset] for offset in PRESET_OFFSETS}
+
+
+def spread(values, scale=1e-3, unit="us"):
+    present = [value * scale for value in values if value is not None]
+    if not present:
+        return "none"
+    text = f"{min(present):.3f} to {max(present):.3f} {unit}"
+    missing = len(values) - len(present)
+    return text + (f", none in {missing}" if missing else "")
+
+
+def report_presets(cases, log):
+    """Log the preset cases by offset; return the worst lock time and a reason for each case
+    that failed."""
+    log(f"warm start with the fine code preset off the lock code, {START_PHASES} start phases, "
+        f"{PRESET_CYCLES} reference cycles each, |error| < 20 ps held 16 cycles (model):")
+    failed = []
+    for offset, runs in cases.items():
+        first = runs[0]
+        locks = [run["lock_ns"] for run in runs]
+        shown = ", ".join("none" if lock is None else f"{lock / 1e3:.3f}" for lock in locks)
+        log(f"  preset {offset:+d} codes (band {first['band']}, lock code {first['code']}, preset "
+            f"{first['preset']}): lock {shown} us; ACQ from {spread([run['acq_ns'] for run in runs])}, "
+            f"TRACK from {spread([run['track_ns'] for run in runs])}, "
+            f"{min(run['outside_cycles'] for run in runs)} to {max(run['outside_cycles'] for run in runs)} "
+            f"ACQ cycles outside +-{FINE_WINDOW_PS:g} ps, codes at the end "
+            f"{min(run['fine_end'] for run in runs)} to {max(run['fine_end'] for run in runs)}")
+        for index, run in enumerate(runs):
+            for message in run["messages"][:5]:
+                log(f"  model, preset {offset:+d}, phase {index}: {message}")
+        stuck = [index for index, run in enumerate(runs) if run["lock_ns"] is None]
+        if stuck:
+            states = sorted({STATE_NAMES.get(runs[index]["state_end"], str(runs[index]["state_end"]))
+                             for index in stuck})
+            log(f"  preset {offset:+d} codes: phases {', '.join(map(str, stuck))} never held lock and end in "
+                f"{', '.join(states)}")
+            failed.append(f"preset_lock_us: the preset {offset:+d} codes off never held lock in {len(stuck)} "
+                          f"of {len(runs)} start phases ({PRESET_CYCLES} cycles, ending in {', '.join(states)})")
+        messages = sum(len(run["messages"]) for run in runs)
+        if messages:
+            failed.append(f"preset {offset:+d}: {messages} assertion messages in the model runs")
+    if failed:
+        return None, failed
+    return worst(run["lock_ns"] for runs in cases.values() for run in runs) / 1e3, failed
+
+
 def run_cases(image, workdir, fit_path, scale, log, registers=None):
     cases = list(enumerate(zip(phases(START_PHASES), phases(START_PHASES))))
     extra = [f"+fine_gain_scale={scale}"] if scale != 1.0 else []
@@ -1008,6 +1136,17 @@ def main(argv=None):
             for message in case["messages"][:5]:
                 log(f"  model, warm, phase {index}: {message}")
         report(warm, fit, log, "the warm start")
+
+        # Presets off the lock code
+        # A preset case that cannot run fails the bench but leaves the rows' figures printed.
+        try:
+            preset_lock, preset_failed = report_presets(run_presets(image, workdir, fit_path, fit), log)
+        except ModelError as exc:
+            log(f"preset cases: {exc}")
+            preset_lock, preset_failed = None, [f"preset_lock_us: {exc}"]
+        if preset_lock is not None:
+            figures["preset_lock_us"] = preset_lock
+        failed += preset_failed
         figures["cpu_s"] = spice.cpu_seconds()
     except (ModelError, spice.SpiceError, edges.EdgeError, OSError) as exc:
         print(f"model_bench: {exc}", file=sys.stderr)

@@ -491,3 +491,105 @@ def test_warm_registers_pick_the_code_nearest_the_target():
     found = bench.dco_model_ghz(fit, registers[1], registers[2])
     assert found == pytest.approx(bench.TARGET_GHZ, abs=0.002)
     assert registers[5] == round(16 * bench.ring_model_ps(fit, bench.choose_sets(fit)[0]))
+
+
+# presets off the lock code
+
+def banded_fit(weight=4e-6):
+    """Fine codes linear in 1/f^2 and a band worth exactly 43 codes, so the target lies at band
+    10 code 48, band 9 code 91 and band 11 code 5."""
+    fit = flat_fit()
+    fit["dco_x0"] = bench.TARGET_GHZ ** -2 + weight * (43 * 10 + 48)
+    fit.update({f"dco_band_bit{bit}": 43 * weight * 2 ** bit for bit in range(6)})
+    fit.update({f"dco_fine_bit{bit}": weight * 2 ** bit for bit in range(7)})
+    return fit
+
+
+def test_lock_codes_of_the_bands_that_span_the_target():
+    assert bench.lock_codes(banded_fit()) == {9: 91, 10: 48, 11: 5}
+
+
+def test_preset_band_leaves_room_for_either_sign():
+    fit = banded_fit()
+    assert bench.preset_band(fit, 15) == (10, 48)
+    assert bench.preset_band(fit, -15) == (10, 48)
+    assert bench.preset_band(fit, 60) == (10, 48)
+    assert bench.preset_band(fit, -60) == (9, 91)
+    with pytest.raises(bench.ModelError):
+        bench.preset_band(fit, -100)
+
+
+def test_preset_registers_and_plan():
+    fit = banded_fit()
+    registers, band, code = bench.preset_registers(fit, -60)
+    written = dict(registers)
+    assert (band, code) == (9, 91)
+    assert written[1] == 9 and written[2] == 31
+    assert written[7] == round(256 * bench.fine_gain_ps(fit, 9))
+    plan = bench.preset_plan_text(1.5, registers, 40).splitlines()
+    assert plan[0] == "spi 0 1" and "spi 2 31" in plan and plan[len(registers) + 1] == "spi 0 2"
+    assert plan[-4:] == ["mark start", "run 40", "mark finish", "end"]
+
+
+def preset_record(count=60, start=100.0):
+    """ALIGN for 10 cycles, ACQ for 20 with its first 10 outside the fine window, then TRACK."""
+    index = np.arange(count)
+    return {
+        "time_ns": start + bench.REF_PERIOD_NS * (index + 1),
+        "ref": np.ones(count),
+        "error_ps": np.where(index < 10, 300.0, np.where(index < 20, -60.0, 5.0)),
+        "state": np.where(index < 10, 4.0, np.where(index < 30, 5.0, 6.0)),
+        "fine": np.where(index < 10, 108.0, np.maximum(48.0, 108.0 - 6.0 * (index - 9))),
+    }
+
+
+def test_preset_figures_known_answer():
+    found = bench.preset_figures(preset_record(), 100.0, 1000.0)
+    # held cycles are rows 20 to 35, and row 35 closes 36 cycles after the start
+    assert found["lock_ns"] == pytest.approx(36 * bench.REF_PERIOD_NS)
+    assert found["acq_ns"] == pytest.approx(11 * bench.REF_PERIOD_NS)
+    assert found["track_ns"] == pytest.approx(31 * bench.REF_PERIOD_NS)
+    assert (found["fine_acq"], found["fine_end"]) == (102, 48)
+    assert found["outside_cycles"] == 10
+    assert found["largest_ps"] == pytest.approx(300.0)
+    assert found["state_end"] == bench.STATE_TRACK
+
+
+def test_preset_figures_of_a_case_stuck_in_alignment():
+    record = preset_record()
+    record["state"][:] = 4.0
+    record["error_ps"][:] = 300.0
+    found = bench.preset_figures(record, 100.0, 1000.0)
+    assert found["lock_ns"] is None and found["acq_ns"] is None and found["track_ns"] is None
+    assert found["fine_acq"] is None and found["outside_cycles"] == 0
+
+
+def test_preset_figures_refuse_a_short_or_garbled_record():
+    with pytest.raises(bench.ModelError):
+        bench.preset_figures(preset_record(count=12), 100.0, 1000.0)
+    record = preset_record()
+    record["error_ps"][40] = float("nan")
+    with pytest.raises(bench.ModelError):
+        bench.preset_figures(record, 100.0, 1000.0)
+
+
+def preset_run(lock_ns, state=bench.STATE_TRACK):
+    return {"lock_ns": lock_ns, "acq_ns": 100.0, "track_ns": 500.0, "outside_cycles": 20, "fine_end": 48,
+            "band": 38, "code": 48, "preset": 63, "messages": [], "state_end": state}
+
+
+def test_report_presets_takes_the_worst_in_both_orders():
+    one = {15: [preset_run(1100.0)], -15: [preset_run(2400.0)]}
+    other = {15: [preset_run(2400.0)], -15: [preset_run(1100.0)]}
+    for cases in (one, other):
+        worst, failed = bench.report_presets(cases, lambda text: None)
+        assert worst == pytest.approx(2.4) and failed == []
+
+
+def test_report_presets_fails_a_case_that_never_locks():
+    lines = []
+    cases = {15: [preset_run(1100.0)], -60: [preset_run(None, state=4), preset_run(900.0)]}
+    worst, failed = bench.report_presets(cases, lines.append)
+    assert worst is None
+    assert len(failed) == 1 and "-60" in failed[0] and "ALIGN" in failed[0]
+    assert any("never held lock" in line for line in lines)
