@@ -905,8 +905,8 @@ def report_presets(cases, log):
         locks = [run["lock_ns"] for run in runs]
         shown = ", ".join("none" if lock is None else f"{lock / 1e3:.3f}" for lock in locks)
         log(f"  preset {offset:+d} codes (band {first['band']}, lock code {first['code']}, preset "
-            f"{first['preset']}): lock {shown} us; ACQ from {spread([run['acq_ns'] for run in runs])}, "
-            f"TRACK from {spread([run['track_ns'] for run in runs])}, "
+            f"{first['preset']}): lock {shown} us; ACQ entered at {spread([run['acq_ns'] for run in runs])}, "
+            f"TRACK at {spread([run['track_ns'] for run in runs])}, "
             f"{min(run['outside_cycles'] for run in runs)} to {max(run['outside_cycles'] for run in runs)} "
             f"ACQ cycles outside +-{FINE_WINDOW_PS:g} ps, codes at the end "
             f"{min(run['fine_end'] for run in runs)} to {max(run['fine_end'] for run in runs)}")
