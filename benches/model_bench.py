@@ -895,8 +895,9 @@ def spread(values, scale=1e-3, unit="us"):
 
 
 def report_presets(cases, log):
-    """Log the preset cases by offset; return the worst lock time and a reason for each case
-    that failed."""
+    """Log the preset cases by offset; return the worst lock time (None unless every run held
+    lock), the number of runs that never held lock, and a reason for each case that could not be
+    judged."""
     log(f"warm start with the fine code preset off the lock code, {START_PHASES} start phases, "
         f"{PRESET_CYCLES} reference cycles each, |error| < 20 ps held 16 cycles (model):")
     failed = []
@@ -919,14 +920,13 @@ def report_presets(cases, log):
                              for index in stuck})
             log(f"  preset {offset:+d} codes: phases {', '.join(map(str, stuck))} never held lock and end in "
                 f"{', '.join(states)}")
-            failed.append(f"preset_lock_us: the preset {offset:+d} codes off never held lock in {len(stuck)} "
-                          f"of {len(runs)} start phases ({PRESET_CYCLES} cycles, ending in {', '.join(states)})")
         messages = sum(len(run["messages"]) for run in runs)
         if messages:
             failed.append(f"preset {offset:+d}: {messages} assertion messages in the model runs")
-    if failed:
-        return None, failed
-    return worst(run["lock_ns"] for runs in cases.values() for run in runs) / 1e3, failed
+    unlocked = sum(run["lock_ns"] is None for runs in cases.values() for run in runs)
+    if failed or unlocked:
+        return None, unlocked, failed
+    return worst(run["lock_ns"] for runs in cases.values() for run in runs) / 1e3, unlocked, failed
 
 
 def run_cases(image, workdir, fit_path, scale, log, registers=None):
@@ -1138,14 +1138,18 @@ def main(argv=None):
         report(warm, fit, log, "the warm start")
 
         # Presets off the lock code
-        # A preset case that cannot run fails the bench but leaves the rows' figures printed.
+        # A preset case that cannot run fails the bench but leaves the rows' figures printed. A run
+        # that never holds lock is counted, and the row preset_pull_in judges the count.
         try:
-            preset_lock, preset_failed = report_presets(run_presets(image, workdir, fit_path, fit), log)
+            preset_lock, unlocked, preset_failed = report_presets(
+                run_presets(image, workdir, fit_path, fit), log)
         except ModelError as exc:
             log(f"preset cases: {exc}")
-            preset_lock, preset_failed = None, [f"preset_lock_us: {exc}"]
+            preset_lock, unlocked, preset_failed = None, None, [f"preset cases: {exc}"]
         if preset_lock is not None:
             figures["preset_lock_us"] = preset_lock
+        if unlocked is not None and not preset_failed:
+            figures["preset_unlocked"] = unlocked
         failed += preset_failed
         figures["cpu_s"] = spice.cpu_seconds()
     except (ModelError, spice.SpiceError, edges.EdgeError, OSError) as exc:

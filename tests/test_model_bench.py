@@ -582,14 +582,20 @@ def test_report_presets_takes_the_worst_in_both_orders():
     one = {15: [preset_run(1100.0)], -15: [preset_run(2400.0)]}
     other = {15: [preset_run(2400.0)], -15: [preset_run(1100.0)]}
     for cases in (one, other):
-        worst, failed = bench.report_presets(cases, lambda text: None)
-        assert worst == pytest.approx(2.4) and failed == []
+        worst, unlocked, failed = bench.report_presets(cases, lambda text: None)
+        assert worst == pytest.approx(2.4) and unlocked == 0 and failed == []
 
 
-def test_report_presets_fails_a_case_that_never_locks():
+def test_report_presets_counts_a_case_that_never_locks():
     lines = []
     cases = {15: [preset_run(1100.0)], -60: [preset_run(None, state=4), preset_run(900.0)]}
-    worst, failed = bench.report_presets(cases, lines.append)
-    assert worst is None
-    assert len(failed) == 1 and "-60" in failed[0] and "ALIGN" in failed[0]
-    assert any("never held lock" in line for line in lines)
+    worst, unlocked, failed = bench.report_presets(cases, lines.append)
+    assert worst is None and unlocked == 1 and failed == []
+    assert any("-60" in line and "never held lock" in line and "ALIGN" in line for line in lines)
+
+
+def test_report_presets_fails_on_assertion_messages():
+    run = preset_run(900.0)
+    run["messages"] = ["fine code out of range"]
+    worst, unlocked, failed = bench.report_presets({15: [run]}, lambda text: None)
+    assert worst is None and len(failed) == 1 and "assertion" in failed[0]
