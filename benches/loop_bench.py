@@ -7,6 +7,7 @@ import argparse
 import concurrent.futures
 import copy
 import json
+import math
 import shutil
 import subprocess
 import sys
@@ -21,6 +22,7 @@ from cosim import bridges  # noqa: E402
 from nvpll import edges, lockcheck, logic_constants, power, spice, vcd  # noqa: E402
 import dco_bench  # noqa: E402
 import divider_check  # noqa: E402
+import model_bench  # noqa: E402
 import tdc_bench  # noqa: E402
 import tdc_rings  # noqa: E402
 
@@ -61,6 +63,14 @@ DEBUG_NODES = ([f"fine{bit}" for bit in range(6, -1, -1)] + [f"dbg_error{bit}" f
 
 class BenchError(RuntimeError):
     pass
+
+
+class ModelMatchError(BenchError):
+    """The model comparison failed after the transistor figures were found."""
+
+    def __init__(self, message, figures):
+        super().__init__(message)
+        self.figures = figures
 
 
 def bus(name, width):
@@ -287,7 +297,11 @@ def main(argv=None):
     parser.add_argument("--form", choices=("whole", "two-run"),
                         help="whole transistor loop (default at tt) or the two-run form (default elsewhere)")
     parser.add_argument("--jobs", type=int, choices=(1, 2), default=2,
-                        help="ngspice processes at once in the two-run form (default 2)")
+                        help="ngspice processes at once in the two-run form, and the model fit beside "
+                             "the whole loop's transient when 2 (default 2)")
+    parser.add_argument("--compare-only", action="store_true",
+                        help="by hand only: fit and run the model against the whole loop already in "
+                             "--workdir, without running the transistors again")
     args = parser.parse_args(argv)
     if args.settle_ns is not None:
         settle_window(args.settle_ns * 1e-9)
@@ -298,10 +312,18 @@ def main(argv=None):
         corner = spice.Corner(args.corner, workdir=args.workdir
                               or ROOT / "build" / "runs" / "loop" / (args.corner or "tt"))
         form = args.form or ("whole" if corner.name == "tt" else "two-run")
-        if form == "whole":
-            figures = run(corner, behavioural_tdc=args.tdc == "behavioural")
+        if args.compare_only:
+            if corner.by_signoff:
+                raise BenchError("--compare-only is for runs by hand; under signoff the loop runs whole")
+            figures = compare_saved(corner, args.jobs)
+        elif form == "whole":
+            figures = run(corner, behavioural_tdc=args.tdc == "behavioural", jobs=args.jobs)
         else:
             figures = run_two(corner, behavioural_tdc=args.tdc == "behavioural", jobs=args.jobs)
+    except ModelMatchError as exc:
+        spice.say(exc.figures)
+        print(f"loop_bench: {exc}", file=sys.stderr)
+        return 1
     except (BenchError, spice.SpiceError, tdc_rings.BenchError, tdc_bench.BenchError,
             bridges.BridgeError, edges.EdgeError, lockcheck.LockError, power.PowerError,
             vcd.VcdError) as exc:
@@ -336,7 +358,7 @@ def tracking_check(signals, cycles, tres_ps):
     return counts_right and signs_right, offset, rows
 
 
-def run(corner, behavioural_tdc=False):
+def run(corner, behavioural_tdc=False, jobs=2):
     workdir = Path(corner.workdir)
     log = {"tdc": "behavioural" if behavioural_tdc else "transistors"}
 
@@ -402,8 +424,15 @@ def run(corner, behavioural_tdc=False):
     text = deck(corner, "nectar-vernier closed loop on transistors", drive,
                 ref_edges, stop, saves, digital=debug, tdc_image=tdc_image)
     stage_tdc_model(tdc_image, workdir / "closed_loop")
-    spice.run(text, workdir / "closed_loop", "closed_loop", timeout=7200,
-              may_fail=MAY_FAIL if tdc_image else ())
+
+    # The model's block fits take the second job while the transient runs.
+    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
+        fitting = pool.submit(fit_model, corner, workdir / "model", 1) if jobs > 1 else None
+        spice.run(text, workdir / "closed_loop", "closed_loop", timeout=7200,
+                  may_fail=MAY_FAIL if tdc_image else ())
+        model_setup = None
+        if fitting is not None:
+            model_setup = fitting.exception() or fitting.result()
 
     # phase error per reference edge
     data = spice.read_wrdata(workdir / "closed_loop" / "waves.dat", ["ref", "div", "idd", "vdd"])
@@ -448,10 +477,189 @@ def run(corner, behavioural_tdc=False):
     figures["power_mw"] = power.average_power(data["time"], data["vdd"], data["idd"], begin, end) * 1e3
     log["errors_ps"] = [(index, error * 1e12) for index, error in series]
     log["step_index"] = step_index
+    log["step_edge_ns"] = ref_edges[step_index] * 1e9
     log["source"] = "schematic" if log["tdc"] == "transistors" else "schematic, behavioural TDC"
     (workdir / "loop_log.json").write_text(json.dumps(log, indent=1))
+
+    # model beside the transistors on the same step
+    try:
+        if model_setup is None:
+            model_setup = fit_model(corner, workdir / "model", jobs)
+        elif isinstance(model_setup, Exception):
+            raise model_setup
+        log["model"] = compare_model(model_setup, workdir / "model", log, signals)
+        figures["model_error_pct"] = log["model"]["model_error_pct"]
+    except (BenchError, model_bench.ModelError, spice.SpiceError, vcd.VcdError, OSError) as exc:
+        figures["cpu_s"] = spice.cpu_seconds()
+        raise ModelMatchError(f"model comparison: {exc}", figures) from exc
+    finally:
+        (workdir / "loop_log.json").write_text(json.dumps(log, indent=1))
     figures["cpu_s"] = spice.cpu_seconds()
     return figures
+
+
+# Model beside the transistors
+
+MODEL_LOCK_CYCLES = 400     # warm start through BIAS, ALIGN and ACQ, then well into TRACK
+MODEL_START_NS = 2.96       # any phase; the loop pulls in long before the held cycles
+TRIM_PER_PS = 16
+STATE_TRACK = 6
+
+
+def fit_model(corner, folder, jobs):
+    """Block fits at this corner by the model bench's own benches, and the model image."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    lines = []
+    model_bench.JOBS = jobs
+    fit, _ = model_bench.measure_dco(corner, folder, lines.append)
+    ring_fit, _ = model_bench.measure_rings(corner, folder, lines.append)
+    fit.update(ring_fit)
+    fit.update(model_bench.measure_tdc_timing(corner, folder, ring_fit, lines.append))
+    fit.update(model_bench.measure_divider(corner, folder, lines.append))
+    fit_path = folder / "model_fit.txt"
+    model_bench.write_fit(fit_path, fit)
+    (folder / "fit.log").write_text("\n".join(lines) + "\n")
+    return fit_path, model_bench.compile_model(folder)
+
+
+def step_match_pct(transistor_ps, model_ps, cycles=AFTER_STEP_CYCLES):
+    """Difference of the phase error summed over the cycles after the step, as a share of the
+    transistor sum, in %, with both sums in ps."""
+    for name, series in (("transistor", transistor_ps), ("model", model_ps)):
+        if series is None or len(series) != cycles:
+            raise BenchError(f"the {name} run gives {0 if series is None else len(series)} errors "
+                             f"after the step, not {cycles}")
+        if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in series):
+            raise BenchError(f"the {name} run has an error after the step that is not a number")
+    transistor_sum, model_sum = math.fsum(transistor_ps), math.fsum(model_ps)
+    if abs(transistor_sum) < 1e-3:
+        raise BenchError("the transistor errors after the step sum to zero, so no share can be formed")
+    return 100 * abs(model_sum - transistor_sum) / abs(transistor_sum), transistor_sum, model_sum
+
+
+def transistor_state(signals, moment):
+    """Fine code, integrator code and state of the logic at a moment of the transistor run."""
+    found = {name: vcd.word_at(signals, bus(f"dl_{node}", width), moment)
+             for name, node, width in (("fine", "fine", 7), ("integrator", "dbg_integ", 7),
+                                       ("state", "dbg_state", 4))}
+    unknown = [name for name, value in found.items() if value is None]
+    if unknown:
+        raise BenchError(f"the logic's {', '.join(unknown)} is unknown before the step")
+    return found
+
+
+def model_plan(registers, integrator=None):
+    """Warm start with the registers, lock, the held cycles, then the step and the cycles after."""
+    lines = ["spi 0 1"] + [f"spi {address} {value}" for address, value in registers] + ["spi 0 2"]
+    lines += [f"idle {MODEL_START_NS}", f"run {MODEL_LOCK_CYCLES}", "mark hold", f"run {HOLD_CYCLES}"]
+    if integrator is not None:
+        lines.append(f"integrator {integrator}")
+    lines += ["mark step", f"step {REF_STEP * 1e12:g}", f"run {AFTER_STEP_CYCLES + 2}", "mark finish", "end"]
+    return "\n".join(lines) + "\n"
+
+
+def model_step_run(image, folder, fit_path, registers, integrator=None):
+    """One model run; the phase errors of the held cycles and of the cycles after the step, in ps."""
+    try:
+        record, marks, _, messages = model_bench.run_model(image, folder, fit_path, model_plan(registers, integrator))
+    except model_bench.ModelError as exc:
+        logged = Path(folder) / "model.log"
+        first = [line for line in logged.read_text().splitlines() if line.startswith(("FATAL", "ERROR"))][:1] \
+            if logged.is_file() else []
+        raise BenchError(f"{exc}{': ' + first[0] if first else ''}") from exc
+    if messages:
+        raise BenchError(f"the model run in {folder} reported {len(messages)} assertion messages, "
+                         f"the first: {messages[0]}")
+    held = model_bench.reference_rows(record, marks["hold"], marks["step"])
+    after = model_bench.reference_rows(record, marks["step"], marks["finish"])[:AFTER_STEP_CYCLES]
+    if len(held) != HOLD_CYCLES or len(after) != AFTER_STEP_CYCLES:
+        raise BenchError(f"the model run in {folder} closed {len(held)} held cycles and {len(after)} after "
+                         f"the step, not {HOLD_CYCLES} and {AFTER_STEP_CYCLES}")
+    if any(record["state"][held] != STATE_TRACK):
+        raise BenchError(f"the model in {folder} was not in TRACK over the held cycles")
+    return [float(value) for value in record["error_ps"][held]], [float(value) for value in record["error_ps"][after]]
+
+
+def compare_model(setup, folder, log, signals):
+    """The model in the transistor loop's state before the step, the same step, and the share
+    by which its summed phase error after the step differs from the transistors'.
+
+    The model starts warm with the transistor run's band, ring words, stored Ts and tres, fine
+    gain and, at the step, its integrator. The model's TDC has no static offset, so its trim is
+    set to give the transistor run's mean error over the held cycles, found from a first run
+    with the trim at zero."""
+    fit_path, image = setup
+    folder = Path(folder)
+    rings, step_index = log["rings"], log["step_index"]
+    errors = dict((index, error) for index, error in log["errors_ps"])
+    state = transistor_state(signals, log["step_edge_ns"] * 1e-9)
+    held_tt = [errors[index] for index in range(step_index - HOLD_CYCLES, step_index)]
+    after_tt = [errors.get(index) for index in range(step_index, step_index + AFTER_STEP_CYCLES)]
+    if None in after_tt:
+        raise BenchError("the transistor run lacks errors after the step")
+    held_mean = math.fsum(held_tt) / HOLD_CYCLES
+    gain_word = round(log["fine_gain_mhz"] * 1e6 / TARGET_HZ * REF_PERIOD * 1e12 * 256)
+    registers = [(1, log["band"]), (2, state["integrator"]), (3, rings["en_slow_word"]),
+                 (4, rings["en_fast_word"]), (5, sixteenth(rings["ts_ps"])), (6, sixteenth(rings["tres_ps"])),
+                 (7, gain_word)]
+
+    untrimmed, _ = model_step_run(image, folder / "trim_zero", fit_path, registers + [(9, 0)])
+    trim = round(TRIM_PER_PS * (held_mean - math.fsum(untrimmed) / HOLD_CYCLES))
+    trimmed = registers + [(9, trim & 0xFFFF)]
+    held_model, after_model = model_step_run(image, folder / "step", fit_path, trimmed, state["integrator"])
+    share, tt_sum, model_sum = step_match_pct(after_tt, after_model)
+    _, own_after = model_step_run(image, folder / "own_lock", fit_path, trimmed)
+    own_share, _, own_sum = step_match_pct(after_tt, own_after)
+
+    result = {
+        "model_error_pct": share, "transistor_sum_ps": tt_sum, "model_sum_ps": model_sum,
+        "transistor_state": state, "registers": trimmed, "trim": trim,
+        "held_mean_ps": {"transistors": held_mean, "model": math.fsum(held_model) / HOLD_CYCLES},
+        "after_step_ps": {"transistors": after_tt, "model": after_model},
+        "own_lock": {"model_error_pct": own_share, "model_sum_ps": own_sum, "after_step_ps": own_after},
+        "source": "model fitted at this corner against the schematic loop of this run",
+    }
+    for line in (
+            f"model_error_pct {share:.2f} %: phase error summed over the {AFTER_STEP_CYCLES} cycles after the "
+            f"{REF_STEP * 1e12:g} ps step, transistors {tt_sum:.1f} ps, model {model_sum:.1f} ps (model "
+            "fitted at this corner, schematic loop)",
+            f"model started at band {log['band']}, integrator {state['integrator']} (transistor fine "
+            f"{state['fine']}, state {state['state']}), trim {trim}, held mean {held_mean:+.2f} ps on "
+            f"transistors and {result['held_mean_ps']['model']:+.2f} ps in the model",
+            f"model left at its own lock integrator: sum {own_sum:.1f} ps, {own_share:.2f} %"):
+        print(f"loop_bench: {line}", file=sys.stderr)
+    (folder / "compare.json").write_text(json.dumps(result, indent=1))
+    return result
+
+
+def compare_saved(corner, jobs):
+    """The model comparison against a whole loop run already in the corner's run folder."""
+    workdir = Path(corner.workdir)
+    log_path = workdir / "loop_log.json"
+    if not log_path.is_file():
+        raise BenchError(f"no loop log {log_path}; run the whole loop there first")
+    try:
+        log = json.loads(log_path.read_text())
+    except json.JSONDecodeError as exc:
+        raise BenchError(f"{log_path} is not JSON: {exc}") from exc
+    missing = [key for key in ("rings", "band", "fine_gain_mhz", "errors_ps", "step_index") if key not in log]
+    if missing:
+        raise BenchError(f"{log_path} lacks {', '.join(missing)}")
+    if "step_edge_ns" not in log:
+        data = spice.read_wrdata(workdir / "closed_loop" / "waves.dat", ["ref", "div", "idd", "vdd"])
+        starts = edges.crossings(data["time"], data["ref"], corner.vdd / 2)
+        if len(starts) <= log["step_index"]:
+            raise BenchError(f"the saved run shows {len(starts)} reference edges, not {log['step_index'] + 1}")
+        log["step_edge_ns"] = starts[log["step_index"]] * 1e9
+    signals = vcd.read(workdir / "closed_loop" / "logic.vcd")
+    try:
+        setup = fit_model(corner, workdir / "model", jobs)
+        log["model"] = compare_model(setup, workdir / "model", log, signals)
+    except model_bench.ModelError as exc:
+        raise BenchError(f"model comparison: {exc}") from exc
+    (workdir / "loop_log_compare.json").write_text(json.dumps(log, indent=1))
+    return {"model_error_pct": log["model"]["model_error_pct"], "cpu_s": spice.cpu_seconds()}
 
 
 

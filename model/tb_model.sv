@@ -38,6 +38,7 @@ module tb_model;
   // step PS        move every later edge by PS
   // mod P A N      N edges, each moved by A sin(2 pi k / P) ps more
   // spi ADDR DATA  one register write at 50 MHz, decimal address and data
+  // integrator C   set the loop filter's integrator to code C between div_clk edges
   // mark LABEL     print the time under LABEL
   // end            stop the run
   realtime next_edge = 0.0;
@@ -93,6 +94,12 @@ module tb_model;
         if ($fscanf(plan, "%d %d", count, period) != 2) $fatal(1, "tb_model: spi needs an address and data");
         spi_write(count, period);
         next_edge = $realtime;
+      end else if (word == "integrator") begin
+        // The loop bench starts a step run in the transistor loop's state this way. The
+        // pending integral step is kept, as it would be in the loop being copied.
+        if ($fscanf(plan, "%d", count) != 1 || count < 0 || count > 127)
+          $fatal(1, "tb_model: integrator needs a code from 0 to 127");
+        model.dut.u_filter.integrator_q = 19'(count) << 12;
       end else if (word == "mark") begin
         if ($fscanf(plan, "%s", label) != 1) $fatal(1, "tb_model: mark needs a label");
         $display("mark %s %0.6f", label, next_edge + offset_ns);

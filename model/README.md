@@ -66,7 +66,22 @@ model bench counts every such line and fails when there is one.
 ## Reference plan
 
 `tb_model.sv` reads the words `idle NS`, `run N`, `step PS`, `mod P A N` (N edges moved by
-A sin(2 pi k / P) ps), `spi ADDR DATA` (one register write), `mark LABEL` and `end`, and prints
-the logic's gains and calibration at the end. The model writes one record line for each `div_clk`
+A sin(2 pi k / P) ps), `spi ADDR DATA` (one register write), `integrator C` (the loop filter's
+integrator set to code C between two `div_clk` edges), `mark LABEL` and `end`, and prints the
+logic's gains and calibration at the end. The model writes one record line for each `div_clk`
 edge with `+model_record=FILE`: time, whether a reference edge came, its time, Stop minus Start,
 phase error, state, band, fine, swallow, lock, `cal_fail` and the DCO frequency.
+
+## Against the transistor loop
+
+The loop bench (`benches/loop_bench.py`, whole form) fits the model at its corner with the model
+bench's own block benches, on its second job while the transistor transient runs. It then warm
+starts the model with the transistor run's band, ring words, stored Ts and tres and fine gain,
+runs it to lock and through 16 held cycles, sets the integrator to the transistor run's code
+before the step, and applies the same 20 ps step. Because the model's TDC has no static offset,
+the trim (register 9) is chosen so that the model's mean error over the held cycles matches the
+transistor run's, from a first run with the trim at zero. `model_error_pct` is the difference of
+the phase error summed over the 24 cycles after the step, as a share of the transistor sum. Both
+sums, both series and the start state are written to `model/compare.json` in the run folder, and
+a third run with the model left at its own lock integrator is logged beside them, which shows how
+much of the difference comes from the DCO fit's code for 4.0 GHz.
