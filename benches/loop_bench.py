@@ -489,7 +489,7 @@ def run(corner, behavioural_tdc=False, jobs=2):
             raise model_setup
         log["model"] = compare_model(model_setup, workdir / "model", log, signals)
         figures["model_error_pct"] = log["model"]["model_error_pct"]
-    except (BenchError, model_bench.ModelError, spice.SpiceError, vcd.VcdError, OSError) as exc:
+    except (BenchError, model_bench.ModelError, spice.SpiceError, edges.EdgeError, vcd.VcdError, OSError) as exc:
         figures["cpu_s"] = spice.cpu_seconds()
         raise ModelMatchError(f"model comparison: {exc}", figures) from exc
     finally:
