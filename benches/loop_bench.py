@@ -503,6 +503,7 @@ def run(corner, behavioural_tdc=False, jobs=2):
 MODEL_LOCK_CYCLES = 400     # warm start through BIAS, ALIGN and ACQ, then well into TRACK
 MODEL_START_NS = 2.96       # any phase; the loop pulls in long before the held cycles
 TRIM_PER_PS = 16
+TRIM_SEARCH = range(-16, 17, 4)
 STATE_TRACK = 6
 
 
@@ -588,7 +589,7 @@ def compare_model(setup, folder, log, signals):
     The model starts warm with the transistor run's band, ring words, stored Ts and tres, fine
     gain and, at the step, its integrator. The model's TDC has no static offset, so its trim is
     set to give the transistor run's mean error over the held cycles, found from a first run
-    with the trim at zero."""
+    with the trim at zero and a few trims around it."""
     fit_path, image = setup
     folder = Path(folder)
     rings, step_index = log["rings"], log["step_index"]
@@ -604,17 +605,25 @@ def compare_model(setup, folder, log, signals):
                  (4, rings["en_fast_word"]), (5, sixteenth(rings["ts_ps"])), (6, sixteenth(rings["tres_ps"])),
                  (7, gain_word)]
 
+    # The held mean moves with the trim in whole TDC bins, not smoothly, so a few trims around
+    # the first estimate are run and the one nearest the transistor run's held mean is kept.
     untrimmed, _ = model_step_run(image, folder / "trim_zero", fit_path, registers + [(9, 0)])
-    trim = round(TRIM_PER_PS * (held_mean - math.fsum(untrimmed) / HOLD_CYCLES))
+    guess = round(TRIM_PER_PS * (held_mean - math.fsum(untrimmed) / HOLD_CYCLES))
+    tried = {}
+    for trim in (guess + delta for delta in TRIM_SEARCH):
+        held, after = model_step_run(image, folder / f"trim_{trim}", fit_path, registers + [(9, trim & 0xFFFF)])
+        tried[trim] = (math.fsum(held) / HOLD_CYCLES, after)
+    trim = min(tried, key=lambda value: (abs(tried[value][0] - held_mean), abs(value - guess)))
     trimmed = registers + [(9, trim & 0xFFFF)]
     held_model, after_model = model_step_run(image, folder / "step", fit_path, trimmed, state["integrator"])
     share, tt_sum, model_sum = step_match_pct(after_tt, after_model)
-    _, own_after = model_step_run(image, folder / "own_lock", fit_path, trimmed)
+    own_after = tried[trim][1]
     own_share, _, own_sum = step_match_pct(after_tt, own_after)
 
     result = {
         "model_error_pct": share, "transistor_sum_ps": tt_sum, "model_sum_ps": model_sum,
         "transistor_state": state, "registers": trimmed, "trim": trim,
+        "trims_tried": {str(value): held for value, (held, _) in tried.items()},
         "held_mean_ps": {"transistors": held_mean, "model": math.fsum(held_model) / HOLD_CYCLES},
         "after_step_ps": {"transistors": after_tt, "model": after_model},
         "own_lock": {"model_error_pct": own_share, "model_sum_ps": own_sum, "after_step_ps": own_after},
