@@ -561,7 +561,8 @@ def model_plan(registers, integrator=None):
 
 
 def model_step_run(image, folder, fit_path, registers, integrator=None):
-    """One model run; the phase errors of the held cycles and of the cycles after the step, in ps."""
+    """One model run: the phase errors of the held cycles and of the cycles after the step in
+    ps, and the fine code over the last held cycle."""
     try:
         record, marks, _, messages = model_bench.run_model(image, folder, fit_path, model_plan(registers, integrator))
     except model_bench.ModelError as exc:
@@ -579,64 +580,71 @@ def model_step_run(image, folder, fit_path, registers, integrator=None):
                          f"the step, not {HOLD_CYCLES} and {AFTER_STEP_CYCLES}")
     if any(record["state"][held] != STATE_TRACK):
         raise BenchError(f"the model in {folder} was not in TRACK over the held cycles")
-    return [float(value) for value in record["error_ps"][held]], [float(value) for value in record["error_ps"][after]]
+    return {"held": [float(value) for value in record["error_ps"][held]],
+            "after": [float(value) for value in record["error_ps"][after]],
+            "fine": int(record["fine"][held[-1]])}
 
 
 def compare_model(setup, folder, log, signals):
     """The model in the transistor loop's state before the step, the same step, and the share
     by which its summed phase error after the step differs from the transistors'.
 
-    The model starts warm with the transistor run's band, ring words, stored Ts and tres, fine
-    gain and, at the step, its integrator. The model's TDC has no static offset, so its trim is
-    set to give the transistor run's mean error over the held cycles, found from a first run
-    with the trim at zero and a few trims around it."""
+    The model starts warm with the transistor run's band, fine code, ring words, stored Ts and
+    tres and fine gain, and locks. Its integrator is left where its own lock puts it: the
+    standalone DCO that the model is fitted to reaches 4.0 GHz some codes away from the DCO in
+    place, so the transistor run's integrator code would start the model off frequency. A run
+    with that code set before the step is logged beside it. The model's TDC has no static
+    offset, so its trim is set to give the transistor run's mean error over the held cycles."""
     fit_path, image = setup
     folder = Path(folder)
     rings, step_index = log["rings"], log["step_index"]
     errors = dict((index, error) for index, error in log["errors_ps"])
     state = transistor_state(signals, log["step_edge_ns"] * 1e-9)
-    held_tt = [errors[index] for index in range(step_index - HOLD_CYCLES, step_index)]
+    held_tt = [errors.get(index) for index in range(step_index - HOLD_CYCLES, step_index)]
     after_tt = [errors.get(index) for index in range(step_index, step_index + AFTER_STEP_CYCLES)]
-    if None in after_tt:
-        raise BenchError("the transistor run lacks errors after the step")
+    if None in held_tt or None in after_tt:
+        raise BenchError("the transistor run lacks errors of the held cycles or after the step")
     held_mean = math.fsum(held_tt) / HOLD_CYCLES
     gain_word = round(log["fine_gain_mhz"] * 1e6 / TARGET_HZ * REF_PERIOD * 1e12 * 256)
-    registers = [(1, log["band"]), (2, state["integrator"]), (3, rings["en_slow_word"]),
+    registers = [(1, log["band"]), (2, state["fine"]), (3, rings["en_slow_word"]),
                  (4, rings["en_fast_word"]), (5, sixteenth(rings["ts_ps"])), (6, sixteenth(rings["tres_ps"])),
                  (7, gain_word)]
 
     # The held mean moves with the trim in whole TDC bins, not smoothly, so a few trims around
     # the first estimate are run and the one nearest the transistor run's held mean is kept.
-    untrimmed, _ = model_step_run(image, folder / "trim_zero", fit_path, registers + [(9, 0)])
-    guess = round(TRIM_PER_PS * (held_mean - math.fsum(untrimmed) / HOLD_CYCLES))
+    untrimmed = model_step_run(image, folder / "trim_zero", fit_path, registers + [(9, 0)])
+    guess = round(TRIM_PER_PS * (held_mean - math.fsum(untrimmed["held"]) / HOLD_CYCLES))
     tried = {}
     for trim in (guess + delta for delta in TRIM_SEARCH):
-        held, after = model_step_run(image, folder / f"trim_{trim}", fit_path, registers + [(9, trim & 0xFFFF)])
-        tried[trim] = (math.fsum(held) / HOLD_CYCLES, after)
-    trim = min(tried, key=lambda value: (abs(tried[value][0] - held_mean), abs(value - guess)))
+        tried[trim] = model_step_run(image, folder / f"trim_{trim}", fit_path, registers + [(9, trim & 0xFFFF)])
+    mean = {trim: math.fsum(found["held"]) / HOLD_CYCLES for trim, found in tried.items()}
+    trim = min(tried, key=lambda value: (abs(mean[value] - held_mean), abs(value - guess)))
     trimmed = registers + [(9, trim & 0xFFFF)]
-    held_model, after_model = model_step_run(image, folder / "step", fit_path, trimmed, state["integrator"])
-    share, tt_sum, model_sum = step_match_pct(after_tt, after_model)
-    own_after = tried[trim][1]
-    own_share, _, own_sum = step_match_pct(after_tt, own_after)
+    model = tried[trim]
+    share, tt_sum, model_sum = step_match_pct(after_tt, model["after"])
+    forced = model_step_run(image, folder / "transistor_integrator", fit_path, trimmed, state["integrator"])
+    forced_share, _, forced_sum = step_match_pct(after_tt, forced["after"])
 
     result = {
         "model_error_pct": share, "transistor_sum_ps": tt_sum, "model_sum_ps": model_sum,
-        "transistor_state": state, "registers": trimmed, "trim": trim,
-        "trims_tried": {str(value): held for value, (held, _) in tried.items()},
-        "held_mean_ps": {"transistors": held_mean, "model": math.fsum(held_model) / HOLD_CYCLES},
-        "after_step_ps": {"transistors": after_tt, "model": after_model},
-        "own_lock": {"model_error_pct": own_share, "model_sum_ps": own_sum, "after_step_ps": own_after},
+        "transistor_state": state, "model_fine": model["fine"], "registers": trimmed, "trim": trim,
+        "held_mean_ps": {"transistors": held_mean, "model": mean[trim],
+                         "model_by_trim": {str(value): held for value, held in mean.items()}},
+        "held_ps": {"transistors": held_tt, "model": model["held"]},
+        "after_step_ps": {"transistors": after_tt, "model": model["after"]},
+        "transistor_integrator": {"model_error_pct": forced_share, "model_sum_ps": forced_sum,
+                                  "after_step_ps": forced["after"]},
         "source": "model fitted at this corner against the schematic loop of this run",
     }
     for line in (
             f"model_error_pct {share:.2f} %: phase error summed over the {AFTER_STEP_CYCLES} cycles after the "
             f"{REF_STEP * 1e12:g} ps step, transistors {tt_sum:.1f} ps, model {model_sum:.1f} ps (model "
             "fitted at this corner, schematic loop)",
-            f"model started at band {log['band']}, integrator {state['integrator']} (transistor fine "
-            f"{state['fine']}, state {state['state']}), trim {trim}, held mean {held_mean:+.2f} ps on "
-            f"transistors and {result['held_mean_ps']['model']:+.2f} ps in the model",
-            f"model left at its own lock integrator: sum {own_sum:.1f} ps, {own_share:.2f} %"):
+            f"model warm started at band {log['band']} and fine {state['fine']}, locked at fine {model['fine']} "
+            f"(transistors: integrator {state['integrator']}, state {state['state']}), trim {trim}, held mean "
+            f"{held_mean:+.2f} ps on transistors and {mean[trim]:+.2f} ps in the model",
+            f"model with the transistor run's integrator {state['integrator']} set before the step: sum "
+            f"{forced_sum:.1f} ps, {forced_share:.2f} %"):
         print(f"loop_bench: {line}", file=sys.stderr)
     (folder / "compare.json").write_text(json.dumps(result, indent=1))
     return result

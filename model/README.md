@@ -76,12 +76,16 @@ phase error, state, band, fine, swallow, lock, `cal_fail` and the DCO frequency.
 
 The loop bench (`benches/loop_bench.py`, whole form) fits the model at its corner with the model
 bench's own block benches, on its second job while the transistor transient runs. It then warm
-starts the model with the transistor run's band, ring words, stored Ts and tres and fine gain,
-runs it to lock and through 16 held cycles, sets the integrator to the transistor run's code
-before the step, and applies the same 20 ps step. Because the model's TDC has no static offset,
-the trim (register 9) is chosen so that the model's mean error over the held cycles matches the
-transistor run's, from a first run with the trim at zero. `model_error_pct` is the difference of
-the phase error summed over the 24 cycles after the step, as a share of the transistor sum. Both
-sums, both series and the start state are written to `model/compare.json` in the run folder, and
-a third run with the model left at its own lock integrator is logged beside them, which shows how
-much of the difference comes from the DCO fit's code for 4.0 GHz.
+starts the model with the transistor run's band, fine code, ring words, stored Ts and tres and
+fine gain, runs it to lock and through 16 held cycles, and applies the same 20 ps step.
+`model_error_pct` is the difference of the phase error summed over the 24 cycles after the step,
+as a share of the transistor sum.
+
+Two parts of the transistor run's state are not copied as they stand. The model's TDC has no
+static offset, so the trim (register 9) is chosen so that the model's mean error over the held
+cycles comes nearest the transistor run's, from a run with the trim at zero and nine trims around
+the first estimate. The integrator is left where the model's own lock puts it, because the
+standalone DCO that the model is fitted to reaches 4.0 GHz several codes below the DCO in place
+(fine 48 against 57 at band 38 at tt). A run with the transistor run's integrator code set before
+the step (plan word `integrator`) is logged beside it and shows what that offset alone does. Both
+sums, the series and the start state are written to `model/compare.json` in the run folder.
