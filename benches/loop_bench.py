@@ -321,7 +321,7 @@ def main(argv=None):
         else:
             figures = run_two(corner, behavioural_tdc=args.tdc == "behavioural", jobs=args.jobs)
     except ModelMatchError as exc:
-        spice.say(exc.figures)
+        spice.say(exc.figures, sys.stdout)
         print(f"loop_bench: {exc}", file=sys.stderr)
         return 1
     except (BenchError, spice.SpiceError, tdc_rings.BenchError, tdc_bench.BenchError,

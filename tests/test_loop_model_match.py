@@ -140,12 +140,12 @@ def test_saved_run_must_be_there(tmp_path):
         loop_bench.compare_saved(corner, 1)
 
 
-def test_failed_comparison_prints_the_transistor_figures_and_fails(monkeypatch, capfd, tmp_path):
+def test_failed_comparison_prints_the_transistor_figures_and_fails(monkeypatch, capsys, tmp_path):
     def failing(corner, behavioural_tdc=False, jobs=2):
         raise loop_bench.ModelMatchError("model comparison: no fit", {"lock_error_ps": 12.5, "cpu_s": 3.0})
     monkeypatch.setattr(loop_bench, "run", failing)
     assert loop_bench.main(["--corner", "tt", "--workdir", str(tmp_path)]) == 1
-    printed = capfd.readouterr()
+    printed = capsys.readouterr()
     assert "lock_error_ps = 12.5" in printed.out
     assert "model_error_pct" not in printed.out
     assert "model comparison: no fit" in printed.err
