@@ -66,7 +66,27 @@ model bench counts every such line and fails when there is one.
 ## Reference plan
 
 `tb_model.sv` reads the words `idle NS`, `run N`, `step PS`, `mod P A N` (N edges moved by
-A sin(2 pi k / P) ps), `spi ADDR DATA` (one register write), `mark LABEL` and `end`, and prints
-the logic's gains and calibration at the end. The model writes one record line for each `div_clk`
+A sin(2 pi k / P) ps), `spi ADDR DATA` (one register write), `integrator C` (the loop filter's
+integrator set to code C between two `div_clk` edges), `mark LABEL` and `end`, and prints the
+logic's gains and calibration at the end. The model writes one record line for each `div_clk`
 edge with `+model_record=FILE`: time, whether a reference edge came, its time, Stop minus Start,
 phase error, state, band, fine, swallow, lock, `cal_fail` and the DCO frequency.
+
+## Against the transistor loop
+
+The loop bench (`benches/loop_bench.py`, whole form) fits the model at its corner with the model
+bench's own block benches, on its second job while the transistor transient runs. It then warm
+starts the model with the transistor run's band, fine code, ring words, stored Ts and tres and
+fine gain, runs it to lock and through 16 held cycles, and applies the same 20 ps step.
+`model_error_pct` is the difference of the phase error summed over the 24 cycles after the step,
+as a share of the transistor sum.
+
+Two parts of the transistor run's state are not copied as they stand. The model's TDC has no static
+offset, so the trim (register 9) is chosen so that the model's mean error over the held cycles comes
+nearest the transistor run's, from a run with the trim at zero and nine trims around the first
+estimate. The integrator is left where the model's own lock puts it, because the standalone DCO that
+the model is fitted to reaches 4.0 GHz several codes below the DCO in place (at tt the model locked
+at fine 47 of band 38 where the transistor loop held 55 to 56). A run with the transistor run's
+integrator code set before the step (plan word `integrator`) is logged beside it and shows what that
+offset alone does. Both sums, the series and the start state are written to `model/compare.json` in
+the run folder.
