@@ -451,6 +451,12 @@ window is wider than half a swallow, so no reading near its edge calls for one t
 | 2 (kept) | all swallows from one reading | +300 ps in 15 swallows and 19 cycles to ACQ | `tb_loop` |
 | 2 | reference lost mid-run | swallows ran into HOLD, now cleared at the loss | `tb_loop` |
 
+**ALIGN never ends 60 codes below lock.** A warm start with the fine code 60 below the lock code never left
+ALIGN in any of 8 start phases at tt, slow or fast (model bench, preset cases). The DCO runs about 21 MHz slow,
+so the phase gains about 41 ps a cycle, each reading calls for 14 or 15 swallows, and the drift over the series
+and the three skipped results lands the phase past +270 ps again. At tt -25 codes aligned in 8 of 8 phases,
+-35 in 2 and -45 in none. Open (row `preset_pull_in`): the series' drift is not yet counted into the swallows.
+
 **Band search.** Each trial sums the drift inside an 8-cycle window, the largest step is left out when it is
 more than 400 ps against the others, and the search ends on the nearer band of its final pair. At fast the
 reset Ts is 1.37 times the ring's, so a window across the reference wrap sums a step about 2.4 ns off.
@@ -625,6 +631,13 @@ windows read conversion results. It now changes the counts 10 ps before `done`.
 **Transistor TDC raised sat after one count at slow.** The model bench's full-window conversion of the
 transistor TDC returned 1 with `sat` at slow, so the model's slow done delay (3777 ps) comes from a conversion
 that ended early, as the bench's log says.
+
+**The model beside the transistor loop.** Started at the transistor loop's integrator code, the model ran
+about 3 MHz off and summed -1018.8 ps after the 20 ps step against -265.8 ps on transistors, because the
+standalone DCO bench reaches 4.0 GHz about 8 codes below the DCO in place. The model therefore locks on its
+own integrator, and its trim is the one of nine around a first estimate whose held mean comes nearest the
+transistors' (-21 gave -5.17 ps against -5.63 ps; the held mean moves by TDC bins, not smoothly). The row then
+read 18.2 % (loop bench `--compare-only` on the saved tt run `build/runs/D_loop_tt`, 255 CPU s).
 
 **Lock at slow takes 4.85 us in half the phases.** With the transistor TDC now converting at slow, the model
 bench's fits run there for the first time: relock 440 ns, bandwidth 2.46 MHz and margin 60.8 deg are met, but
