@@ -474,11 +474,13 @@ module pll_logic
 
 `ifndef SYNTHESIS
   // Conversion results stay inside the fine window, and the TDC's cap stops a
-  // saturated count at 12.
+  // saturated count at 12. A time-out reading is saturated with no fine count,
+  // because its Stop never started the fast ring.
   always @(posedge clk) begin
     if (result_valid && state != StCal) begin
       assert (saturated_q || fine_count_q <= 10'd12) else $error("unsaturated count beyond the 12-count window");
-      assert (!saturated_q || fine_count_q >= 10'd12) else $error("saturated result below 12 counts");
+      assert (!saturated_q || fine_count_q >= 10'd12 || fine_count_q == 10'd0)
+        else $error("saturated result below 12 counts that is not a time-out");
     end
     // A rebuild during TRACK (a new offset) keeps the committed terms in use
     if (filter_run) begin

@@ -267,6 +267,11 @@ a conversion at its bit 4 (16 slow edges and the carry: 5.13, 6.59 and 4.83 ns a
 harness) as saturated with the coarse count frozen. A first decode of 17 fired at 19 edges, because the carry
 into bit 4 outlasts a slow period. With it every frame of the bench's cases passes at tt (tdc bench, tt).
 
+**A time-out reading tripped the logic's assertion.** The logic asserted that a saturated result holds at
+least 12 fine counts, but a time-out reading is saturated with fine 0, because its Stop never started the
+fast ring (found by reading `rtl/pll_logic.sv` against the time-out). The assertion now allows fine 0 with
+`sat`. RTL testbenches and the logic bench pass.
+
 **Time-out after the end set `sat`.** At slow the timer's carry can finish after a lock-point conversion has
 ended, and a fine 11 read as saturated (scratch harness). The `sat` stack now includes `end_b`.
 
