@@ -29,8 +29,8 @@ XMPS_R s_s vdd vdd vdd sg13_lv_pmos w=1.0u l=0.13u $ off, matches the Stop flop'
 XMNS_K s_s run_s vss vss sg13_lv_nmos w=0.15u l=0.5u
 XMPS_D run_s_dummy run_s vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ the Stop flop's old D load, keeps the Start path
 XMNS_D run_s_dummy run_s vss vss sg13_lv_nmos w=0.15u l=0.13u
-XMPS_E s_s_dummy s_s vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ matches the ended gate on p_s
-XMNS_E s_s_dummy s_s vss vss sg13_lv_nmos w=1.0u l=0.13u
+XMPS_E s_s_dummy s_s vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ matches the clear inverter on p_s
+XMNS_E s_s_dummy s_s vss vss sg13_lv_nmos w=0.15u l=0.13u
 XMNS_T s_s vss vss vss sg13_lv_nmos w=0.6u l=0.13u $ off, matches the time-out device on p_s
 
 * Start-seen flop
@@ -647,17 +647,17 @@ XMPDB2 db2 db1 vdd vdd sg13_lv_pmos w=0.3u l=0.4u
 XMNDB2 db2 db1 vss vss sg13_lv_nmos w=0.15u l=0.4u
 XMPDB3 db3 db2 vdd vdd sg13_lv_pmos w=0.8u l=0.13u $ sharp edge into the clear gates
 XMNDB3 db3 db2 vss vss sg13_lv_nmos w=0.4u l=0.13u
-* ended is finish, cut short once the Stop flop has reset outside a window end
-* ended = not (end_b or p_s and (win_b or mode)), one gate from p_s, because the clear lets go on
-* its fall. win_b or mode is cal_end inverted.
+* ended is finish, cut short once the Stop flop has reset in a conversion, for the clear gates
+XMPK_Q k_q p_s vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+XMNK_Q k_q p_s vss vss sg13_lv_nmos w=0.15u l=0.13u
+XMPK_Y1 k_y_p k_q vdd vdd sg13_lv_pmos w=0.8u l=0.13u
+XMPK_Y2 k_y cal_end k_y_p vdd sg13_lv_pmos w=0.8u l=0.13u
+XMNK_Y1 k_y k_q vss vss sg13_lv_nmos w=0.3u l=0.13u
+XMNK_Y2 k_y cal_end vss vss sg13_lv_nmos w=0.3u l=0.13u
 XMPK_F1 k_f_p end_b vdd vdd sg13_lv_pmos w=1.6u l=0.13u
-XMPK_F2 ended p_s k_f_p vdd sg13_lv_pmos w=0.6u l=0.13u $ small on p_s, the rise is not timed
-XMPK_F3 k_f_q win_b k_f_p vdd sg13_lv_pmos w=0.6u l=0.13u
-XMPK_F4 ended mode k_f_q vdd sg13_lv_pmos w=0.6u l=0.13u
+XMPK_F2 ended k_y k_f_p vdd sg13_lv_pmos w=1.6u l=0.13u
 XMNK_F1 ended end_b vss vss sg13_lv_nmos w=0.4u l=0.13u
-XMNK_F2 ended p_s k_f_n vss sg13_lv_nmos w=1.0u l=0.13u $ the release edge
-XMNK_F3 k_f_n win_b vss vss sg13_lv_nmos w=1.2u l=0.13u
-XMNK_F4 k_f_n mode vss vss sg13_lv_nmos w=1.2u l=0.13u
+XMNK_F2 ended k_y vss vss sg13_lv_nmos w=1.0u l=0.13u $ the release edge
 XMPK_1A k_1_p rearm vdd vdd sg13_lv_pmos w=2.4u l=0.13u $ clr_b = not (rearm or db3 and ended)
 XMPK_1B clr_b db3 k_1_p vdd sg13_lv_pmos w=2.4u l=0.13u
 XMPK_1C clr_b ended k_1_p vdd sg13_lv_pmos w=2.4u l=0.13u
