@@ -278,8 +278,28 @@ ended, and a fine 11 read as saturated (scratch harness). The `sat` stack now in
 **Clear reached past the next Start at slow.** The clear lasted 2.26 ns at slow. It now releases from its own
 copy of `finish`, with wider clear drivers and a re-arm delay of two long-channel stages: 0.52 ns at tt and
 0.36 ns at fast in the harness. One long-channel stage cleared the slow level inside the bench's settle window
-(tt bench), so it went back to two. At slow the sat path and done delay still take about 2.4 ns, and the clear
-of a lock-point conversion lets go about 8.1 ns after its Start, against the 7.8 ns the quarter margin needs.
+(tt bench), so it went back to two. A saturated conversion now ends on `sat` itself instead of waiting about
+240 ps for `go` and `stopped`, with a wider `end_b` stack and `finish` driver, a direct reset on the Stop
+flop, and the done tap at four replica stages. At slow the twelfth counted edge to `finish` fell from 0.82 to
+0.26 ns in the harness, and a saturated conversion ends 6.45 ns after Start (`build/runs/A_slow3`).
+
+**The time-out cannot count fewer slow edges.** A reading with no Stop must freeze a coarse count at or past
+the decode's wrap count, 18 at tt (Ts 239 ps) and 14 at slow (Ts 318 ps). A count of slow edges scales with
+Ts, so one that keeps tt wrapped fires 6.3 to 6.9 ns after Start at slow, and the clear then passes the next
+Start (scratch harness, a count-15 latch). Start's falling edge would fit every corner but ties the TDC to the
+reference's duty cycle, which is not specified. Not built, so at slow every other Start is still lost.
+
+**Wait flops on the timer clock did not clear.** Set-only flops that counted two more timer edges stayed set
+while the timer clock rested high, held the time-out through the short clear and set `sat` again, which gave
+two readings at tt (scratch harness). Taken back. A live reset device on the Start flop fought a Start 40 ps
+after the clear (`run_s` 0.42 ns late), so the Start flop carries an off device of the same size for matching.
+
+**A short coarse clock pulse at the window end at slow.** In the 0x7ed7/0x7edf window the coarse gate closed
+5 ps after a coarse clock edge began to rise, the clock reached only 1.05 V for 110 ps, bit 0 hung near 1.0 V
+and bit 1 toggled 1.5 ns later, turning 9 into 11 (counts_settled -28 %, `build/runs/A_slow1`). A one-gate
+`ended` on `mode` moved the close onto that edge and broke calibration, so the two-gate form stays. A close
+taken from a flop on the slow ring's falling edge would give the enable half a period before the next rise.
+Open. The same pulse stops the slow sweep at its high point ("coarse not settled after done").
 
 **Window runts from a slow ring start.** In a calibration window the rings started through the 0.15 um
 `mode_d` NMOS of the run gates, a 200 ps ramp, and the first ring pulse left a fine bit at mid level (16.53
@@ -356,9 +376,34 @@ marginal.
 | `fine_step` fast | replica done, ring start in windows | 0x18c4/0x18cc calibrated, the high point read fine 11 without `sat` | scratch tdc bench at fast, twice |
 | `fine_step_mismatch` | fine clock chain skews (six) | sample 2 kept every edge with one, but nominal high-heavy words lost up to 12 of 16 | scratch window runs |
 
-`conversion` at slow has no figure from the bench yet. In the harness a lock-point conversion at slow ends
-about 6.8 ns after Start (1.2 ns from the twelfth fine edge to `finish`, 1.2 ns from `finish` to `done`),
-over the 6 ns limit. The schematic at tt converts in 4.97 ns (tdc bench at tt).
+`conversion` at slow has no figure from the bench yet, because the sweep stops first.
+
+| row | attempt | what it gave | run |
+|---|---|---|---|
+| `conversion` slow | Start-seen flop, time-out, replica done (five stages) | lock-point conversion ends about 6.8 ns after Start (1.2 ns twelfth edge to `finish`, 1.2 ns to `done`) | scratch harness |
+| `conversion` slow | saturated conversion ends on `sat`, done tap at four stages, direct Stop flop reset | saturated conversion 6.45 ns after Start, twelfth edge to `done` about 1.2 ns, every sweep Start gives one reading; the sweep stops on a coarse bit at the high point | `build/runs/A_slow3`, 2587 CPU s |
+| `conversion` slow | time-out from a count-15 latch, and two wait flops | fired 1 ns sooner at slow but froze coarse near 18 at tt, the wrap count; the wait flops set `sat` twice | scratch harness |
+
+**The fine gate closes on a tie, and a clean close exposes the first-pulse runt.** The gate latch shuts `gf_xn`
+about 119 ps after the `fast_r` fall, in a 121 ps low phase at tt (scratch sweep). A catch flop on `th_2`
+and an NMOS-stack latch clocked by `th_3` that pulls `gf_xn` low directly made `catch_to_gate` positive at
+every rising catch at tt (5.3 to 15.6 %), but a 13th pulse then passed at the cap and the raw offset moved
+from -4.19 to -1.51 ps (tdc bench at tt, stopped before its cases). Where the gate shut cleanly before the
+13th edge, the saturated Stop read 11, because the ripple counter misses the ring's first pulse and the old
+latch read 12 only through the leak at the tie. Not merged. At fast the ring is high 103 of 203 ps, so a
+close scored against the nearer ring edge can lead by 24.6 % at most.
+
+| row | attempt | what it gave | run |
+|---|---|---|---|
+| `race_margin` tt | catch flop on `th_clk` into the latch | `cf_s` idled at 0.47 V, catch_to_gate -8.8 % | scratch sweep |
+| `race_margin` tt | catch flop on `fast_r`, wider latch | 13.8 to 21.4 %, but the cap read 11 or passed a 13th pulse | scratch sweep |
+| `race_margin` tt | NMOS-stack latch, clocks from `fast_r` | 17.3 to 35.3 %, fast 21.2 to 23.4 %, but the added load on `fast_r` lost the first window pulses and calibration stopped | `build/runs/B_tt1` |
+| `race_margin` tt | the same with the clocks from the thermometer chain | 5.3 to 15.6 %, calibrated, a 13th pulse at the cap, raw offset -1.51 ps | `build/runs/B_tt2` |
+
+**Dynamic nodes as latch inputs half-closed the gate.** The cap flop's `h_s` stalls at 0.41 V and a catch flop's
+`cf_s` sagged to 0.3 V at each rising edge, so `gf_x` stopped at 0.75 V and `fine_clk` carried 0.6 V runts
+(scratch sweeps at tt). Weak keepers on those nodes delayed the close past the next edge. A latch stack cut off
+during the clear is needed as well, or `sat` lets go too late and the next Stop reads fine 0.
 
 ## Logic
 
