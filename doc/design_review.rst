@@ -149,8 +149,8 @@ covered yet" means exactly that: no test or run of the project shows the case to
        1.3 codes and locks (9.07 ps over the held cycles in CI). GAIN from unsaturated readings:
        ``tb_cold`` (preset 44 against a matching 44) and the logic bench's cold start. Bench
        ``model``: warm starts with presets 15 and 60 codes off, both signs, 8 start phases each,
-       judged by the project's row ``preset_pull_in``. Presets +15, -15 and +60 lock within 2.72 us
-       at every corner, and -60 never leaves ALIGN (listed).
+       judged by the project's row ``preset_pull_in``. Every preset locks, within 3.10 us at
+       every corner, once ALIGN counts a run's leftover drift into the next run.
    * - DR-15
      - Product tables rebuilt one entry a cycle at the gear shift put the proportional term 31 to
        37 codes off and trip loss of lock.

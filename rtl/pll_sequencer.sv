@@ -114,10 +114,36 @@ module pll_sequencer
   localparam int signed SwallowStep = 500 * 16;
   localparam int signed AlignBias   = 9 * SwallowStep;
 
+  // Drift over a run of swallows
+  // Far off frequency the phase moves by tens of ps a cycle, so a run of 14 or
+  // 15 swallows lands far outside the window and the next run does the same.
+  // The first reading after each run gives the move that the run did not make,
+  // and the next run counts it in. A reading that the drift alone will carry
+  // into the window calls for no swallow, and ALIGN waits for the next one.
+  localparam int signed PeriodSpan = 16 * SwallowStep;
+
+  logic signed [ErrorWidth-1:0] align_base_q, align_drift_q, drift_now, aimed;
+  logic signed [ErrorWidth-1:0] swallows_error;
+  logic                         align_check_q;
+
+  function automatic logic signed [ErrorWidth-1:0] wrap_error(input logic signed [ErrorWidth+1:0] value);
+    if (value >= (ErrorWidth+2)'(PeriodSpan / 2)) return ErrorWidth'(value - (ErrorWidth+2)'(PeriodSpan));
+    if (value < -(ErrorWidth+2)'(PeriodSpan / 2)) return ErrorWidth'(value + (ErrorWidth+2)'(PeriodSpan));
+    return ErrorWidth'(value);
+  endfunction
+
+  assign drift_now = align_check_q
+                     ? wrap_error({{2{error[ErrorWidth-1]}}, error} - {{2{align_base_q[ErrorWidth-1]}}, align_base_q})
+                     : align_drift_q;
+  assign aimed     = wrap_error({{2{error[ErrorWidth-1]}}, error} + {{2{drift_now[ErrorWidth-1]}}, drift_now});
+
   logic signed [ErrorWidth+1:0] swallow_distance;
 
   assign swallow_distance = (ErrorWidth+2)'(AlignBias) - (ErrorWidth+2)'(AlignWindow)
-                            - {{2{error[ErrorWidth-1]}}, error};
+                            - {{2{aimed[ErrorWidth-1]}}, aimed};
+  // where the run of swallows would land without the drift
+  assign swallows_error = wrap_error({{2{error[ErrorWidth-1]}}, error}
+                                     + (ErrorWidth+2)'(swallows_needed) * (ErrorWidth+2)'(SwallowStep));
 
   always_comb begin
     swallows_needed = '0;
@@ -173,6 +199,9 @@ module pll_sequencer
       skip_q          <= '0;
       swallows_left_q <= '0;
       swallow_q       <= 1'b0;
+      align_base_q    <= '0;
+      align_drift_q   <= '0;
+      align_check_q   <= 1'b0;
       settled_q     <= '0;
       band_q        <= '0;
       en_slow_q     <= '0;
@@ -187,6 +216,11 @@ module pll_sequencer
     end else begin
       state_q       <= state_d;
       swallow_q     <= 1'b0;
+      // A drift estimate holds for one stay in ALIGN only
+      if (state_q != StAlign || ref_lost) begin
+        align_drift_q <= '0;
+        align_check_q <= 1'b0;
+      end
       gains_start_q <= state_q == StGain && gain_done;
 
       case (state_q)
@@ -253,10 +287,16 @@ module pll_sequencer
             skip_q          <= 2'(AlignSkip);
           end else if (skip_q != '0) begin
             if (error_valid) skip_q <= skip_q - 2'd1;
-          end else if (error_valid && !aligned) begin
+          end else if (error_valid && !aligned && swallows_needed != '0) begin
             swallow_q       <= 1'b1;
             swallows_left_q <= swallows_needed - 4'd1;
             skip_q          <= 2'(AlignSkip);
+            align_base_q    <= swallows_error;
+            align_drift_q   <= drift_now;
+            align_check_q   <= 1'b1;
+          end else if (error_valid) begin
+            align_drift_q   <= drift_now;
+            align_check_q   <= 1'b0;
           end
           settled_q    <= '0;
         end

@@ -501,11 +501,20 @@ window is wider than half a swallow, so no reading near its edge calls for one t
 | 2 (kept) | all swallows from one reading | +300 ps in 15 swallows and 19 cycles to ACQ | `tb_loop` |
 | 2 | reference lost mid-run | swallows ran into HOLD, now cleared at the loss | `tb_loop` |
 
-**ALIGN never ends 60 codes below lock.** A warm start with the fine code 60 below the lock code never left
+**ALIGN never ended 60 codes below lock.** A warm start with the fine code 60 below the lock code never left
 ALIGN in any of 8 start phases at tt, slow or fast (model bench, preset cases). The DCO runs about 21 MHz slow,
-so the phase gains about 41 ps a cycle, each reading calls for 14 or 15 swallows, and the drift over the series
-and the three skipped results lands the phase past +270 ps again. At tt -25 codes aligned in 8 of 8 phases,
--35 in 2 and -45 in none. Open (row `preset_pull_in`): the series' drift is not yet counted into the swallows.
+so the phase gains about 41 ps a cycle, each reading calls for 14 or 15 swallows, and the drift over the run
+and the three skipped results lands the phase past +270 ps again. The first reading after a run now gives the
+move that the run did not make, the next run counts it in, and a reading that the drift alone will carry into
+the window calls for no swallow. Every preset case then locks, within 2.34, 2.62 and 3.10 us at tt, slow and
+fast, and lock, relock, bandwidth and margin are unchanged (model bench with the block fits of the runs
+above, `build/runs/M_model_*_align`, 76 to 87 CPU s each).
+
+| attempt | what changed | what it gave | run |
+|---|---|---|---|
+| 1 | none | -60 never leaves ALIGN; -25, -35, -45 align in 8, 2 and 0 of 8 phases at tt | model bench at tt |
+| 2 | the run's leftover drift counted into the next run | -60 locks in 8 of 8, but +60 stays in ALIGN in 4 of 8: a drift estimate inside the window asked for zero swallows, which the 4-bit count took as sixteen | `build/runs/M_model_tt_align` |
+| 3 (kept) | and no swallow when the drift alone will bring the reading in | all 32 runs lock at every corner | `build/runs/M_model_*_align` |
 
 **Band search.** Each trial sums the drift inside an 8-cycle window, the largest step is left out when it is
 more than 400 ps against the others, and the search ends on the nearer band of its final pair. At fast the
