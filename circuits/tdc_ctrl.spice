@@ -25,13 +25,12 @@ XMNS_5 s_z s_b vss vss sg13_lv_nmos w=0.5u l=0.13u
 XMPS_Q run_s s_s vdd vdd sg13_lv_pmos w=0.8u l=0.13u $ Stop flop, ring and gate logic
 XMNS_Q run_s s_s vss vss sg13_lv_nmos w=0.4u l=0.13u
 XMPS_K s_s run_s vdd vdd sg13_lv_pmos w=0.15u l=0.5u $ weak keeper
-XMPS_R s_s vdd vdd vdd sg13_lv_pmos w=1.0u l=0.13u $ off, matches the Stop flop's reset device
 XMNS_K s_s run_s vss vss sg13_lv_nmos w=0.15u l=0.5u
 XMPS_D run_s_dummy run_s vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ the Stop flop's old D load, keeps the Start path
 XMNS_D run_s_dummy run_s vss vss sg13_lv_nmos w=0.15u l=0.13u
 XMPS_E s_s_dummy s_s vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ matches the clear inverter on p_s
 XMNS_E s_s_dummy s_s vss vss sg13_lv_nmos w=0.15u l=0.13u
-XMNS_T s_s vss vss vss sg13_lv_nmos w=0.6u l=0.13u $ off, matches the time-out device on p_s
+XMNS_T s_s vss vss vss sg13_lv_nmos w=0.3u l=0.13u $ off, matches the time-out device on p_s
 
 * Start-seen flop
 * The Stop flop takes its D from this copy of the Start flop, clocked by the pin itself and
@@ -67,13 +66,10 @@ XMNP_5 p_z p_b vss vss sg13_lv_nmos w=0.5u l=0.13u
 XMPP_Q run_p p_s vdd vdd sg13_lv_pmos w=0.8u l=0.13u
 XMNP_Q run_p p_s vss vss sg13_lv_nmos w=0.4u l=0.13u
 XMPP_K p_s run_p vdd vdd sg13_lv_pmos w=0.15u l=0.5u $ weak keeper
-XMPP_R p_s rst_hold_b vdd vdd sg13_lv_pmos w=1.0u l=0.13u $ direct reset, so the clear lets go sooner
-* The Start flop has no such device, because a clear that lets go just before Start would
-* fight its evaluation.
 XMNP_K p_s run_p vss vss sg13_lv_nmos w=0.15u l=0.5u
-XMNP_T p_s timeout p_t1 vss sg13_lv_nmos w=0.6u l=0.13u $ time-out sets the flop once the fine gate is shut
-XMNP_T2 p_t1 stopped p_t2 vss sg13_lv_nmos w=1.0u l=0.13u
-XMNP_T3 p_t2 rst_hold_b vss vss sg13_lv_nmos w=1.0u l=0.13u
+XMNP_T p_s timeout p_t1 vss sg13_lv_nmos w=0.3u l=0.13u $ time-out sets the flop once the fine gate is shut, small on p_s
+XMNP_T2 p_t1 stopped p_t2 vss sg13_lv_nmos w=0.6u l=0.13u
+XMNP_T3 p_t2 rst_hold_b vss vss sg13_lv_nmos w=0.6u l=0.13u
 
 * calibration window latch
 XMPW_1A w_1_p clr vdd vdd sg13_lv_pmos w=0.6u l=0.13u
@@ -328,17 +324,14 @@ XMNR_FB r_f_n go vss vss sg13_lv_nmos w=0.6u l=0.13u
 XMNR_FC run_f_b mode_d vss vss sg13_lv_nmos w=0.6u l=0.13u
 XMPR_FO run_fast run_f_b vdd vdd sg13_lv_pmos w=4.8u l=0.13u $ same as slow, matched
 XMNR_FO run_fast run_f_b vss vss sg13_lv_nmos w=2.4u l=0.13u
-* A saturated conversion ends on sat itself, which comes about 240 ps before stopped at slow.
 XMPE_4A e_4_p run_p vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-XMPE_4B e_4_q stopped vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-XMPE_4D e_4_p sat e_4_q vdd sg13_lv_pmos w=0.6u l=0.13u
+XMPE_4B e_4_p stopped vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 XMPE_4C end_b cal_end e_4_p vdd sg13_lv_pmos w=0.6u l=0.13u
-XMNE_4A end_b run_p e_4_n vss sg13_lv_nmos w=1.0u l=0.13u $ end_b drives the finish driver and the clear gates
-XMNE_4B e_4_n stopped vss vss sg13_lv_nmos w=0.6u l=0.13u
-XMNE_4D e_4_n sat vss vss sg13_lv_nmos w=0.8u l=0.13u
+XMNE_4A end_b run_p e_4_n vss sg13_lv_nmos w=0.3u l=0.13u
+XMNE_4B e_4_n stopped vss vss sg13_lv_nmos w=0.3u l=0.13u
 XMNE_4C end_b cal_end vss vss sg13_lv_nmos w=0.3u l=0.13u $ window end
-XMPE_5 finish end_b vdd vdd sg13_lv_pmos w=1.2u l=0.13u $ about 6 um of replica clock
-XMNE_5 finish end_b vss vss sg13_lv_nmos w=0.6u l=0.13u
+XMPE_5 finish end_b vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+XMNE_5 finish end_b vss vss sg13_lv_nmos w=0.15u l=0.13u
 
 * coarse close delay
 * The rings reach their first rising edge a little more than one period after start, and the
@@ -436,11 +429,9 @@ XMNL_K lv_b slow_level vss vss sg13_lv_nmos w=0.15u l=0.5u
 * A chain of the counter's own TSPC stages, cleared with the counters, ripples once when finish
 * rises, each stage clocked by the previous one's output, so done tracks the counters' carry over
 * corners and samples. A counter's carry is each bit falling to 0, and a replica stage rising
-* from its cleared 0 passes the same two device stages. A conversion waits four stages, which
-* covers the fine count's carries up to 11, because the coarse count closes well before finish.
-* After a time-out the coarse count closes near finish, and the no-Stop cases' counts_settled
-* race checks that carry. A calibration window waits all ten, because its counts carry through
-* nine bits. The chain stays at its end until the clear.
+* from its cleared 0 passes the same two device stages. A conversion waits five stages, which
+* covers a coarse count up to 31 and the fine count's carries. A calibration window waits all
+* ten, because its counts carry through nine bits. The chain stays at its end until the clear.
 XMPR1_0 rx0 rs0 vdd vdd sg13_lv_pmos w=1.0u l=0.13u $ bit 0 of the counter
 XMPR2_0 ra0 finish rx0 vdd sg13_lv_pmos w=1.6u l=0.13u
 XMNR1_0 ra0 rs0 vss vss sg13_lv_nmos w=0.3u l=0.13u
@@ -571,16 +562,16 @@ XMNR4_9 rs9 r8 rz9 vss sg13_lv_nmos w=0.4u l=0.13u
 XMNR5_9 rz9 rb9 vss vss sg13_lv_nmos w=0.4u l=0.13u
 XMPRO_9 r9 rs9 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 XMNRO_9 r9 rs9 vss vss sg13_lv_nmos w=0.3u l=0.13u
-XMPDS_1 d_s_p win vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ tap: four stages in a conversion, ten in a window
+XMPDS_1 d_s_p win vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ tap: five stages in a conversion, ten in a window
 XMPDS_2 d_s_p r9 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 XMPDS_3 dsel_b win_b d_s_p vdd sg13_lv_pmos w=0.6u l=0.13u
-XMPDS_4 dsel_b r3 d_s_p vdd sg13_lv_pmos w=0.6u l=0.13u
-XMNDS_1 dsel_b win d_s_n vss sg13_lv_nmos w=0.6u l=0.13u
-XMNDS_2 d_s_n r9 vss vss sg13_lv_nmos w=0.6u l=0.13u
-XMNDS_3 dsel_b win_b d_s_m vss sg13_lv_nmos w=0.6u l=0.13u
-XMNDS_4 d_s_m r3 vss vss sg13_lv_nmos w=0.6u l=0.13u
-XMPDS_O dsel dsel_b vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-XMNDS_O dsel dsel_b vss vss sg13_lv_nmos w=0.3u l=0.13u
+XMPDS_4 dsel_b r4 d_s_p vdd sg13_lv_pmos w=0.6u l=0.13u
+XMNDS_1 dsel_b win d_s_n vss sg13_lv_nmos w=0.3u l=0.13u
+XMNDS_2 d_s_n r9 vss vss sg13_lv_nmos w=0.3u l=0.13u
+XMNDS_3 dsel_b win_b d_s_m vss sg13_lv_nmos w=0.3u l=0.13u
+XMNDS_4 d_s_m r4 vss vss sg13_lv_nmos w=0.3u l=0.13u
+XMPDS_O dsel dsel_b vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+XMNDS_O dsel dsel_b vss vss sg13_lv_nmos w=0.15u l=0.13u
 Cwr0 rs0 vss 1f $ wire loads as in the counter
 Cwr1 rs1 vss 1f
 Cwr2 rs2 vss 1f
@@ -593,23 +584,23 @@ Cwr8 rs8 vss 1f
 Cwr9 rs9 vss 1f
 XMPDA_NA dclk_b finish vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 XMPDA_NB dclk_b dsel vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-XMNDA_NA dclk_b finish da_n_n vss sg13_lv_nmos w=0.6u l=0.13u
-XMNDA_NB da_n_n dsel vss vss sg13_lv_nmos w=0.6u l=0.13u $ dsel arrives last
-XMPDA_O dclk dclk_b vdd vdd sg13_lv_pmos w=1.2u l=0.13u
-XMNDA_O dclk dclk_b vss vss sg13_lv_nmos w=0.6u l=0.13u
+XMNDA_NA dclk_b finish da_n_n vss sg13_lv_nmos w=0.3u l=0.13u
+XMNDA_NB da_n_n dsel vss vss sg13_lv_nmos w=0.3u l=0.13u
+XMPDA_O dclk dclk_b vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+XMNDA_O dclk dclk_b vss vss sg13_lv_nmos w=0.3u l=0.13u
 
 * done toggle
 XMPT_1 t_x t_s vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 XMPT_2 t_a dclk t_x vdd sg13_lv_pmos w=0.3u l=0.13u
 XMNT_1 t_a t_s vss vss sg13_lv_nmos w=0.15u l=0.13u
 XMPT_3 t_b dclk vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-XMNT_2 t_b t_a t_y vss sg13_lv_nmos w=0.6u l=0.13u
-XMNT_3 t_y dclk vss vss sg13_lv_nmos w=0.6u l=0.13u
-XMPT_4 t_s t_b vdd vdd sg13_lv_pmos w=0.8u l=0.13u
-XMNT_4 t_s dclk t_z vss sg13_lv_nmos w=0.6u l=0.13u
-XMNT_5 t_z t_b vss vss sg13_lv_nmos w=0.6u l=0.13u
-XMPT_Q done t_s vdd vdd sg13_lv_pmos w=1.2u l=0.13u $ drives the port
-XMNT_Q done t_s vss vss sg13_lv_nmos w=0.6u l=0.13u
+XMNT_2 t_b t_a t_y vss sg13_lv_nmos w=0.3u l=0.13u
+XMNT_3 t_y dclk vss vss sg13_lv_nmos w=0.3u l=0.13u
+XMPT_4 t_s t_b vdd vdd sg13_lv_pmos w=0.4u l=0.13u
+XMNT_4 t_s dclk t_z vss sg13_lv_nmos w=0.3u l=0.13u
+XMNT_5 t_z t_b vss vss sg13_lv_nmos w=0.3u l=0.13u
+XMPT_Q done t_s vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ drives the port
+XMNT_Q done t_s vss vss sg13_lv_nmos w=0.3u l=0.13u
 XMPT_K t_s done vdd vdd sg13_lv_pmos w=0.15u l=0.5u $ weak keeper, done held between conversions
 XMNT_K t_s done vss vss sg13_lv_nmos w=0.15u l=0.5u
 
@@ -641,10 +632,10 @@ XMNM_S3 m_s_m rst_hold_b vss vss sg13_lv_nmos w=1.0u l=0.13u
 * two long-channel stages to hold the outputs 200 ps past done.
 XMPDB0 db0 dclk vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 XMNDB0 db0 dclk vss vss sg13_lv_nmos w=0.15u l=0.13u
-XMPDB1 db1 db0 vdd vdd sg13_lv_pmos w=0.3u l=0.4u $ long channel for delay
-XMNDB1 db1 db0 vss vss sg13_lv_nmos w=0.15u l=0.4u
-XMPDB2 db2 db1 vdd vdd sg13_lv_pmos w=0.3u l=0.4u
-XMNDB2 db2 db1 vss vss sg13_lv_nmos w=0.15u l=0.4u
+XMPDB1 db1 db0 vdd vdd sg13_lv_pmos w=0.3u l=0.5u $ long channel for delay
+XMNDB1 db1 db0 vss vss sg13_lv_nmos w=0.15u l=0.5u
+XMPDB2 db2 db1 vdd vdd sg13_lv_pmos w=0.3u l=0.5u
+XMNDB2 db2 db1 vss vss sg13_lv_nmos w=0.15u l=0.5u
 XMPDB3 db3 db2 vdd vdd sg13_lv_pmos w=0.8u l=0.13u $ sharp edge into the clear gates
 XMNDB3 db3 db2 vss vss sg13_lv_nmos w=0.4u l=0.13u
 * ended is finish, cut short once the Stop flop has reset in a conversion, for the clear gates
