@@ -278,10 +278,12 @@ ended, and a fine 11 read as saturated (scratch harness). The `sat` stack now in
 **Clear reached past the next Start at slow.** The clear lasted 2.26 ns at slow. It now releases from its own
 copy of `finish`, with wider clear drivers and a re-arm delay of two long-channel stages: 0.52 ns at tt and
 0.36 ns at fast in the harness. One long-channel stage cleared the slow level inside the bench's settle window
-(tt bench), so it went back to two. A saturated conversion now ends on `sat` itself instead of waiting about
-240 ps for `go` and `stopped`, with a wider `end_b` stack and `finish` driver, a direct reset on the Stop
-flop, and the done tap at four replica stages. At slow the twelfth counted edge to `finish` fell from 0.82 to
-0.26 ns in the harness, and a saturated conversion ends 6.45 ns after Start (`build/runs/A_slow3`).
+(tt bench), so it went back to two. A saturated conversion that ends on `sat` itself instead of waiting about
+240 ps for `go` and `stopped` (wider `end_b` stack and `finish` driver, a direct reset on the Stop flop, the
+done tap at four replica stages) ended 6.45 ns after Start at slow (`build/runs/A_slow3`) and brought the
+model's slow lock from 4.85 to 3.79 us, but at tt the sweep then followed the Stop with slope 1.28 and the
+loop held at a mean of -11.6 ps with `tracking_ok` 0 (`build/runs/M_tt_A`, `build/runs/N_loop_tt`, 3680
+CPU s). It was taken back, so at slow the clear of a saturated conversion still lets go past the next Start.
 
 **The time-out cannot count fewer slow edges.** A reading with no Stop must freeze a coarse count at or past
 the decode's wrap count, 18 at tt (Ts 239 ps) and 14 at slow (Ts 318 ps). A count of slow edges scales with
@@ -381,7 +383,7 @@ marginal.
 | row | attempt | what it gave | run |
 |---|---|---|---|
 | `conversion` slow | Start-seen flop, time-out, replica done (five stages) | lock-point conversion ends about 6.8 ns after Start (1.2 ns twelfth edge to `finish`, 1.2 ns to `done`) | scratch harness |
-| `conversion` slow | saturated conversion ends on `sat`, done tap at four stages, direct Stop flop reset | saturated conversion 6.45 ns after Start, twelfth edge to `done` about 1.2 ns, every sweep Start gives one reading; the sweep stops on a coarse bit at the high point | `build/runs/A_slow3`, 2587 CPU s |
+| `conversion` slow | saturated conversion ends on `sat`, done tap at four stages, direct Stop flop reset | saturated conversion 6.45 ns after Start, twelfth edge to `done` about 1.2 ns, every sweep Start gives one reading; the sweep stops on a coarse bit at the high point; at tt slope 1.28 and the loop's held mean -11.6 ps, so taken back | `build/runs/A_slow3`, `M_tt_A`, `N_loop_tt` |
 | `conversion` slow | time-out from a count-15 latch, and two wait flops | fired 1 ns sooner at slow but froze coarse near 18 at tt, the wrap count; the wait flops set `sat` twice | scratch harness |
 
 **The fine gate closes on a tie, and a clean close exposes the first-pulse runt.** The gate latch shuts `gf_xn`
