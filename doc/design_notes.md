@@ -294,7 +294,7 @@ reference's duty cycle, which is not specified. Not built, so at slow every othe
 **Wait flops on the timer clock did not clear.** Set-only flops that counted two more timer edges stayed set
 while the timer clock rested high, held the time-out through the short clear and set `sat` again, which gave
 two readings at tt (scratch harness). Taken back. A live reset device on the Start flop fought a Start 40 ps
-after the clear (`run_s` 0.42 ns late), so the Start flop carries an off device of the same size for matching.
+after the clear (`run_s` 0.42 ns late), so that form gave the Start flop only an off device of the same size.
 
 **A short coarse clock pulse at the window end at slow.** In the 0x7ed7/0x7edf window the coarse gate closed
 5 ps after a coarse clock edge began to rise, the clock reached only 1.05 V for 110 ps, bit 0 hung near 1.0 V
