@@ -24,27 +24,27 @@ whose difference is nearest 7.5 ps.
 
 ## Status
 
-This is the second round of repairs to the first cut. Every block is a hand-written transistor subcircuit on
+This is the third round of repairs to the first cut. Every block is a hand-written transistor subcircuit on
 the kit's sg13_lv devices, cap_cmim and rppd, and the logic is real SystemVerilog co-simulated with ngspice
 through `d_cosim` and Verilator. No layout is drawn yet.
 
-The DCO meets its range and overlap rows at all three corners. The TDC calibrates itself on the transistor
-rings with the logic's own calibration at tt, slow and fast. Its control now has a Start-seen flop, so a Stop
-soon after Start is accepted at every corner, a time-out from a counter clocked by the slow ring, so every
-Start gives exactly one reading, and a done delay built from the counters' own stages. At tt and fast every
-one of the bench's one-reading cases passes (a Stop every 500 ps over a reference period, a Stop after a
-swallow, no Stop, Stops with no Start). At slow the conversion still ends too late and every other Start is
-lost. The tdc bench prints a table of the control's races with the margin of each. The catch that closes the
-fine gate and the counters' speed are still short of the quarter margin, and the fast corner misreads its
-high point.
+The DCO meets its range and overlap rows at all three corners and at four crossings between them (`make
+crossings`, see `doc/crossings.md`), where an off band switch still sees more than the kit's 1.65 V at fast and
+at ff_wcs. The TDC calibrates itself on the transistor rings with the logic's own calibration at tt, slow and
+fast. Its control has a Start-seen flop, a time-out from a counter on the slow ring and a done delay built
+from the counters' own stages, so every one of the bench's one-reading cases passes at tt and fast. At slow
+the time-out, which must count enough slow edges to wrap at tt, fires too late, and every other Start is
+lost. The race table shows the catch that closes the fine gate, the cap and the counters' speed short of the
+quarter margin.
 
-The model, fitted at each corner by the `model` bench, now gives figures at slow too. Relock, bandwidth and
-phase margin are met at all three corners, and lock time is met at tt and fast but not at slow. The logic's
-integral step now lags the proportional one by a cycle and its slowly changing registers sit behind clock
-gates, which brings the estimated logic power in TRACK to about 2.1 mW (`make power`, design notes, Logic). Its
-loop path does not yet close at the slow library. The closed loop on transistors locks at tt, and its two-run form locks at slow and fast.
-The noise estimate, the stock flow, the 8-bit fine bank, the faults and the TDC layout are still open. Every
-open item is listed in `signoff/pending`, which CI prints.
+The model, fitted at each corner by the `model` bench, meets relock, bandwidth and phase margin at all three
+corners, and lock time at tt and fast but not at slow. Warm starts with the fine code 15 and 60 codes off the
+lock code, both signs, now lock at every corner, since ALIGN counts the drift that a run of swallows leaves
+into the next run. The loop bench runs the model beside the transistors on the 20 ps step. Three planted
+faults (a fine-bank unit, a band-bank unit and a lock-detector slip, `tests/faults/`) are each caught by
+sign-off. The closed loop on transistors locks at tt, and its two-run form locks at slow and fast. The noise
+estimate, the stock flow, the 8-bit fine bank and the TDC layout are still open. Every open item is listed
+in `signoff/pending`, which CI prints.
 
 ![Lock transient at tt](doc/img/lock_tt.png)
 
@@ -52,13 +52,12 @@ open item is listed in `signoff/pending`, which CI prints.
 
 ## Results
 
-No layout is drawn yet, so every transistor figure comes from the schematic. The DCO, model and logic figures
-come from the clean-clone CI run of this round (`signoff run signoff/pll.toml`, started from commit 1312d80,
-whose benches, circuits and logic are those of this tree; 84 minutes of wall time, SIGNOFF OPEN with every
-miss on the pending list), as do the loop rows and the TDC rows marked CI. The tdc bench exits 1 at every
-corner on a lost race, so signoff takes no value from it, and the TDC figures below are the ones it printed
-before it exited. The TDC calibration and one-reading rows come from runs of the same bench script on the same
-circuits, named in the last column (`build/runs/...` folders of a work tree, not committed).
+No layout is drawn yet, so every transistor figure comes from the schematic. The figures marked CI come from
+the clean-clone CI run of this round (`signoff run signoff/pll.toml`, started from commit ff45eb0; 5055 s of
+wall time, SIGNOFF OPEN with every miss on the pending list, faults 3 of 3 caught). The tree differs from it
+only in ALIGN's drift count and in text, so the preset row below comes from model-bench runs by hand on this
+tree with the block fits of the same circuits. The tdc bench exits 1 at every corner on a lost race, so signoff
+takes no value from it, and the TDC figures below are the ones it printed before it exited.
 
 | figure | value | limit | corner | source | run |
 |---|---|---|---|---|---|
@@ -77,15 +76,17 @@ circuits, named in the last column (`build/runs/...` folders of a work tree, not
 | TDC fine step, Start-Stop sweep | 8.79 ps at tt; slow and fast give no figure (lost Starts at slow, the high point at fast) | 5 to 10 ps | tt / slow / fast | schematic | CI, bench `tdc` |
 | TDC conversion, saturated count at the sweep's high point | 4.97 ns | at most 6 ns | tt | schematic | CI, bench `tdc` |
 | TDC offset at the lock point after the -4.19 ps trim | +0.00 ps (raw -4.19 ps) | stretch: +-10 ps | tt | schematic | CI, bench `tdc` |
-| TDC fine step in the mismatch samples | 7.10 and 7.31 ps in samples 6 and 7; the other six give no figure | 5 to 10 ps in every sample | tt, 8 samples | schematic | CI, bench `tdc` |
+| TDC fine step in the mismatch samples | 7.63, 7.10, 7.31 and 6.63 ps in samples 5 to 8; samples 1 to 4 give no figure | 5 to 10 ps in every sample | tt, 8 samples | schematic | CI, bench `tdc` |
 | TDC one-reading cases (24 frames) | every frame passes at tt and fast; at slow every other Start is lost | each one reading of the right sign | tt / slow / fast | schematic | `K_tdc_tt`, `K_tdc_fast`, `K_tdc_slow` |
 | TDC race margins | start_armed 61.6 %, catch_to_gate -9.3 % at tt; catch_to_gate 7.3 % at fast; counts_settled -12.8 % at slow | at least 25 % | tt / slow / fast | schematic | CI, bench `tdc` |
 | closed loop, largest error over the 16 held cycles | 8.93 / 6.51 / 4.17 ps | at most 20 ps | tt / slow / fast | schematic at tt; slow and fast from the settling run | CI, bench `loop` |
 | closed loop, mean error over the 16 held cycles | -5.63 / +0.20 / -0.81 ps | | tt / slow / fast | as above | as above |
 | closed loop, error at the first reference edge | 67.5 / 85.4 / 86.2 ps | at least 40 ps | tt / slow / fast | as above | as above |
 | closed loop, counts and corrections after the step (tt) or in lock | `tracking_ok` 1 / 1 / 0 | 1 | tt / slow / fast | schematic (slow and fast: the tracking run on transistors alone) | as above |
+| model against transistors after the 20 ps step | 18.23 % (transistors -265.8 ps, model -217.4 ps) | at most 20 % | tt (slow and fast give no figure) | model and schematic | CI, bench `loop` |
+| model: warm starts 15 and 60 codes off lock, both signs, 8 phases, runs never locked | 0 / 0 / 0 (worst lock 2.34 / 2.62 / 3.10 us) | 0 | tt / slow / fast | model | `model_bench.py --fit`, `build/runs/M_model_*_align` |
 | supply power of the analog blocks, locked | 16.43 mW | at most 42 mW | tt | schematic | CI, bench `loop` |
-| CPU time of the tt loop, and CI's wall time | 3956 s, 5060 s | | tt | | CI, `cpu_report.py` |
+| CPU time of the tt loop, and CI's wall time | 4288 s, 5055 s | | tt | | CI, `cpu_report.py` |
 
 ## Getting started
 
