@@ -518,6 +518,10 @@ above, `build/runs/M_model_*_align`, 76 to 87 CPU s each).
 | 2 | the run's leftover drift counted into the next run | -60 locks in 8 of 8, but +60 stays in ALIGN in 4 of 8: a drift estimate inside the window asked for zero swallows, which the 4-bit count took as sixteen | `build/runs/M_model_tt_align` |
 | 3 (kept) | and no swallow when the drift alone will bring the reading in | all 32 runs lock at every corner | `build/runs/M_model_*_align` |
 
+A reading of the change found one hazard, not seen in any run: while ALIGN waits on the stored estimate it does
+not measure the drift again, so a noisy estimate against a still phase could hold it outside the window. Open
+(`align_wait_hazard`).
+
 **Band search.** Each trial sums the drift inside an 8-cycle window, the largest step is left out when it is
 more than 400 ps against the others, and the search ends on the nearer band of its final pair. At fast the
 reset Ts is 1.37 times the ring's, so a window across the reference wrap sums a step about 2.4 ns off.
