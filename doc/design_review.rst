@@ -172,9 +172,12 @@ covered yet" means exactly that: no test or run of the project shows the case to
        the right sign. The clear must end before the next Start at every Stop phase, including
        a Stop 8.5 ns after a swallow.
      - Bench ``tdc`` at every corner and sample: 24 back-to-back frames (a Stop every 500 ps
-       across one reference period, a Stop 8.5 ns after Start, no Stop, a Stop before Start),
-       each to give one reading of the right sign and a correct conversion after it. RTL test
-       ``tb_decode`` (time-out readings wrap below -270 ps).
+       across one reference period, a Stop 8.5 ns after Start, no Stop, Stops with no Start),
+       each to give one reading of the right sign and a correct conversion after it, and the
+       race table's ``clear`` race against the next Start. At tt every frame passes. At slow
+       every other Start is still lost, because a lock-point conversion ends about 6.8 ns after
+       Start and its clear lets go past the next Start (listed). RTL test ``tb_decode`` (time-out
+       readings from 5 to 7 ns wrap below -270 ps).
    * - DR-17
      - If a Stop before Start gave a reading, every ``div_clk`` edge of a 2 us reference loss
        would toggle ``done``. The loss detector on ``done`` would never fire, HOLD would never
@@ -183,10 +186,11 @@ covered yet" means exactly that: no test or run of the project shows the case to
      - critical
      - A Stop with no armed Start gives no reading (DR-16), so no reference means no ``done``
        and the loss detector keeps working.
-     - Bench ``model``: relock over 8 return phases after the 2 us loss, with a TDC model that
-       takes no Stop without an armed Start. Bench ``tdc``: frames with Stops and no Start, which
-       must give no ``done``. RTL test ``tb_decode`` (the loss detector fires when ``done``
-       stops).
+     - Bench ``model``: relock over 8 return phases after the 2 us loss at every corner
+       (row ``relock_time``), with a TDC model that starts a conversion only when a reference
+       edge has armed it. Bench ``tdc``: frames with Stops and no Start, which must give no
+       ``done``, pass at tt. RTL test ``tb_decode`` (the loss detector fires 4 to 7 cycles after
+       ``done`` stops and clears when it returns).
    * - DR-18
      - If the loop path forces a third latency cycle, the present gains keep the margin
        (55.6 degrees at tt, 54.5 at +20 % fine gain), but the -3 dB point reaches 4.37 MHz at
@@ -197,8 +201,10 @@ covered yet" means exactly that: no test or run of the project shows the case to
        55 to 56 degrees over +-20 %) and the acquisition gear to 1.5 (51.5 degrees at +20 %).
        The model bench checks the -3 dB point and the margin at +-20 % in either form.
      - Bench ``model`` logs the -3 dB point and the margin, in tracking and acquisition, with the
-       fine gain forced 20 % high and low, in the two-cycle form. The three-cycle form is not
-       built, because it gained no timing (design notes, Logic).
+       fine gain forced 20 % high and low, in the two-cycle form. No row holds these logged
+       figures, so a -3 dB point past 3.9 MHz at +20 % would not fail sign-off: not covered
+       yet as a check. The three-cycle form is not built, because it gained no timing (design
+       notes, Logic).
    * - DR-19
      - A step run started beside the settling run cannot start in lock. A preset 1 code off
        adds 8 ps by cycle 19 of its window, 40 % of the 20 ps step, and the first tt transistor
@@ -208,8 +214,10 @@ covered yet" means exactly that: no test or run of the project shows the case to
      - The tt loop stays one transient, and CI's wall time stays near 75 minutes. Only
        simulated time that decides nothing is cut.
      - Bench ``loop`` at tt runs settling, the 16 held cycles, the step and 24 cycles in one
-       transient, and each bench's ``cpu_s`` is printed in the CI log. ``model_error_pct``
-       from the step inside that transient: not covered yet.
+       transient, and each bench's ``cpu_s`` is printed in the CI log. ``model_error_pct`` from
+       the step inside that transient read 18.2 % only from the bench's ``--compare-only`` on a
+       saved tt run (``build/runs/D_loop_tt``). The whole bench with the model beside it has not
+       run, and slow and fast print no ``model_error_pct``: not covered yet.
    * - DR-20
      - A margin of one fast period against a ring edge cannot be met, because the next fast edge
        comes exactly one period after the catching one. Nor can the coarse close clear both the
@@ -221,8 +229,10 @@ covered yet" means exactly that: no test or run of the project shows the case to
        Stop and agree after the decode's correction. The Start-armed race is held against three
        quarters of Ts, since the linear range begins at Ts.
      - Bench ``tdc``: the race table at every corner and sample, with ``race_margin_pct`` held
-       to 25 % by the project's row ``race_margin``. The sweep check that the coarse count and
-       the slow level agree through the slow edges nearest the lock point: not covered yet.
+       to 25 % by the project's row ``race_margin``. The row fails today at every corner
+       (``catch_to_gate`` -9.3 % at tt and 7.3 % at fast, ``counts_settled`` -12.8 % at slow,
+       listed). The sweep check that the coarse count and the slow level agree through the slow
+       edges nearest the lock point: not covered yet.
    * - DR-21
      - A Yosys map of ``rtl/`` onto the kit's library holds 2314 flops. At about 0.032 pJ a
        cycle on each flop's clock pin (typical library) the flops draw about 9 mW at 125 MHz
@@ -231,9 +241,11 @@ covered yet" means exactly that: no test or run of the project shows the case to
      - Clocks gated with the kit's integrated clock gate on every register that changes only
        in BAND, CAL, GAIN or a table rebuild, and power estimated from the switching activity
        of a locked run.
-     - ``make power``: OpenSTA on the Yosys map at the typical library with the activity of 512
-       TRACK cycles of the logic bench (2.12 mW, no clock tree). The flow bench's ``power_mw``
-       from the routed netlist: not covered yet.
+     - ``make power``: OpenSTA on the unplaced Yosys map at the typical library with the
+       activity of 512 TRACK cycles of the logic bench (2.12 mW, no clock tree or wires).
+       RTL test ``tb_gate`` checks a gated flop against an ungated one. The flow bench's
+       ``power_mw`` from the routed netlist (row ``logic_power``): not covered yet, as the flow
+       bench is not built.
    * - R2-1
      - A sign-based band search can leave up to one band step, and the coil's loss drift over
        temperature adds about 12 MHz, so a loop locked at one temperature extreme can run out of

@@ -1,206 +1,187 @@
 # Design notes
 
-These are the failures met while building the blocks and the loop, with what showed each one, its cause and
-its fix, and the recorded attempts at the sign-off rows. No layout is drawn yet, so every figure from a
-transistor-level run comes from the schematic. Figures from the RTL testbenches, the behavioural loop, the
-logic bench and the model bench come from models. A hybrid run has the DCO, dividers and bias on transistors
-and a behavioural TDC.
+These notes keep the failures met while building the blocks and the loop, and the recorded attempts at the
+sign-off rows. No layout is drawn yet, so every transistor-level figure comes from the schematic. Figures from
+the RTL testbenches, the behavioural loop, the logic bench and the model bench come from models. A hybrid run
+has the DCO, dividers and bias on transistors and a behavioural TDC.
 
 ## DCO
 
-**Tail current did not flow.** The first core (PMOS 48 um, NMOS 16 um, mirror 1:75) drew 1.76 mA at tt instead
-of 3.75 mA (scratch transient of the DCO). With lv thresholds near 0.45 V two pairs and a tail barely fit in
-1.2 V, and the swing's low peak pushes the tail into triode. The mirror is now 1:40 (2 mA), the tail stays at
-0.22 V or more (tt, band 36), and the DCO draws 1.84 to 1.98 mA plus 50 uA, 2.3 to 2.4 mW against 4.5 mW.
+The core has a 240 um PMOS and a 64 um NMOS pair over a tail mirrored 1:40 (2 mA), and draws 1.84 to 1.98 mA
+plus 50 uA (2.3 to 2.4 mW against 4.5 mW). Fine units of 0.85 by 0.13 um give 44.5 MHz (0.35 MHz each), and the
+off band plates sit at vdd through the band bits.
 
-**Weak start at slow.** With 96 um PMOS and 16 um NMOS pairs the slow corner swung 0.36 V in band 0 and 0.7 V
-near 4 GHz (`benches/dco_bench.py --corner slow`). The NMOS pair sets the small-signal gain. Band 0 grew with
-a time constant of about 11 ns at 240/32 um, and a 64 um NMOS pair cut it to about 2 ns. With 240 and 64 um
-pairs slow now swings 0.78 V in band 0 and 1.36 to 1.53 V in the bands that meet 3.90 to 4.10 GHz.
+**Tail current did not flow.** The first core (PMOS 48 um, NMOS 16 um, mirror 1:75) drew 1.76 mA at tt against
+3.75 mA (scratch transient), because with lv thresholds near 0.45 V two pairs and a tail barely fit in 1.2 V. At
+1:40 the tail keeps 0.22 V or more (tt, band 36).
 
-**Tank swing above the dividers' input range.** At tt the tank swings 1.74 to 1.86 V differential in the bands
-that meet 3.90 to 4.10 GHz (1.57 to 2.01 V over all bands, run not recorded), against the 1.2 V of the
-interface. The core is supply-limited near 2 V and cannot be trimmed much by current without losing slow, so
-the dividers must take about 2.0 V differential (each node 0.25 to 1.25 V) or attenuate.
+**Weak start at slow.** With 96 um PMOS and 16 um NMOS pairs slow swung 0.36 V in band 0 and 0.7 V near 4 GHz
+(`benches/dco_bench.py --corner slow`). The NMOS pair sets the gain, and band 0 grew with a time constant of
+about 11 ns at 240/32 um against about 2 ns with 64 um. Slow now swings 0.78 V in band 0 and 1.36 to 1.53 V in
+the bands that meet 3.90 to 4.10 GHz.
 
-**Initial kick detuned the band bank.** A start from `.ic` left the off band units' switch nodes near 1.02 V
-instead of 1.2 V (scratch transient of the DCO), relaxing through 21 kOhm over tens of ns. The bench starts
-from the operating point with a 50 ps, 2 mA charge pulse, which keeps them at 1.22 V.
+**Tank swing above the dividers' range.** At tt those bands swing 1.74 to 1.86 V differential (1.57 to 2.01 V
+over all bands, run not recorded) against the interface's 1.2 V. The core is supply-limited near 2 V, so the
+dividers must take about 2.0 V differential (each node 0.25 to 1.25 V) or attenuate.
 
-**Trap reads the frequency low.** Trap lengthens a resonator's period by a share that grows with the square
-of the step. At band 32 it gave 3.9499 GHz at a 5 ps step and 3.9547 GHz at 1 ps (scratch transient of the
-DCO). The bench keeps 5 ps and reads about 5 MHz low, far below the 23 MHz smallest band overlap.
+**Bench start and step.** A start from `.ic` left the off units' switch nodes near 1.02 V instead of 1.2 V,
+relaxing through 21 kOhm over tens of ns, so the bench starts from the operating point with a 50 ps, 2 mA charge
+pulse (1.22 V). Trap gave band 32 at 3.9499 GHz at a 5 ps step and 3.9547 GHz at 1 ps (scratch transients), so
+the bench's 5 ps reads about 5 MHz low, far below the 23 MHz smallest band overlap.
 
 **Fine range short.** Units of 0.5 by 0.13 um gave about 29 MHz at 4 GHz against 45 MHz (run not recorded),
-because the MOS capacitor swings through its threshold over the cycle. Units of 0.85 by 0.13 um give 44.5 MHz
-(0.35 MHz each).
+because the MOS capacitor swings through its threshold.
 
-**Off band switch over the oxide limit.** The DCO bench's `device_v_max` read 1.649 V at tt, 1.550 V at slow
-and 1.726 V at fast, each on an off band switch at band 63, fine 127 (`benches/dco_bench.py --corner CORNER
---jobs 2`). The SG13G2 Process Specification (sections 2.1 and 2.2) allows a VGS of 1.65 V at 125 C on thin
-oxide, and drain to gate and drain to bulk are held to it, so fast is 76 mV over. Not fixed.
+**Off band switch over the oxide limit.** `device_v_max` reads 1.649, 1.550 and 1.726 V at tt, slow and fast at
+band 63, fine 127 (`benches/dco_bench.py --corner CORNER --jobs 2`). The SG13G2 Process Specification (sections
+2.1 and 2.2) allows a VGS of 1.65 V at 125 C on thin oxide, and drain to gate and drain to bulk are held to it,
+so fast is 76 mV over. Open. The divided rail of attempt 2 was taken back, because the loop deck starts from
+rest and its 38 kOhm had to charge the plates, so the DCO crept (build/scratch/creep).
 
-| attempt | what changed | what it gave | run |
+| attempt | off plates | what it gave | run |
 |---|---|---|---|
-| 1 (kept) | off plates at vdd through the band bits | 1.649, 1.550 and 1.726 V | build/runs/dco_stress/CORNER |
-| 2 | off plates from a 0.8 vdd rppd divider (about 5 uA, 600 fF) | 1.409, 1.322 and 1.470 V, but the tt loop missed (Closed loop) | build/runs/dco_voff/CORNER |
-
-The divided rail failed because the loop deck starts from rest and the rail's 38 kOhm had to charge the plates.
-From rest (band 38, fine 78, tt, build/scratch/creep) the DCO crept 0.96 MHz from 80 to 120 ns with that rail,
-0.33 MHz with one ten times stiffer and 0.074 MHz with the plates on the band bits.
+| 1 (kept) | at vdd through the band bits | 1.649, 1.550 and 1.726 V | build/runs/dco_stress/CORNER |
+| 2 | from a 0.8 vdd rppd divider (about 5 uA, 600 fF) | 1.409, 1.322 and 1.470 V, but the tt loop missed | build/runs/dco_voff/CORNER |
 
 ## Dividers, output buffer and bias
 
-**Divide-by-2 did not divide, then was deaf to small swings.** All three forms below are tt figures. The first
-failed in a scratch testbench of `div2_cml` alone (0.6 V common mode, 4 GHz), and no run is recorded for the
-others. The kept form self-oscillates near 3.9 GHz with no input.
+`div2_cml` has no tail and self-oscillates near 3.9 GHz with no input. `cml2cmos` AC-couples and self-biases its
+second inverter. `div16_tspc` is a four-stage ripple retimed on the first stage's 1 GHz output, and its swallow
+window, decoded from two flops on clk behind d5, lengthens the period in which `swallow` is high (8.5 ns,
+standalone bench).
+
+**Divide-by-2.** At tt, attempt 1 in a scratch testbench of `div2_cml` alone (0.6 V common mode, 4 GHz), no run
+recorded for the others.
 
 | attempt | what changed | what it gave |
 |---|---|---|
-| 1 | NMOS tail under the stack | no division at 0.8 Vpp, the clock pair in triode (three devices do not fit) |
+| 1 | NMOS tail under the stack | no division at 0.8 Vpp, clock pair in triode (three devices do not fit) |
 | 2 | no tail, clock pairs mirror the ibias diode, 330 Ohm loads | divides 3.5 to 5 GHz at 0.8 Vpp, fails at 0.4 Vpp (latch gain near one) |
 | 3 (kept) | 450 Ohm loads, 24 um sense and 20 um latch pairs | divides 0.4 to 1.2 Vpp from 3.5 to 5 GHz at 3.0 to 3.9 mA |
 
 **Output buffer duty cycle.** Gate delays are a large part of the 125 ps half period, and on a slow die
-DC-coupled inverters do not reach the rails and pass on their threshold offsets, so sizing alone cannot hold
-the duty cycle of `cml2cmos`.
+DC-coupled inverters miss the rails and pass on their offsets.
 
 | attempt | what changed | what it gave | run |
 |---|---|---|---|
 | 1 | self-biased inverter, then two inverters | never at the rails into 100 fF, 56 to 58 % | scratch testbench at tt |
-| 2 | chain at fan-out two | 49.5 % at tt (4.8 mW), 42.9 % at slow | scratch testbench at tt, `benches/divider_check.py --corner slow` |
+| 2 | chain at fan-out two | 49.5 % at tt (4.8 mW), 42.9 % at slow | scratch at tt, `benches/divider_check.py --corner slow` |
 | 3 (kept) | second inverter AC-coupled and self-biased, cross-coupled pair removed | 49.5 to 50.5 % at tt, slow and fast | the standalone bench |
 
-**Swallow window of the divide-by-16.** The four-stage ripple of `div16_tspc` took 454 ps at tt against the
-500 ps clock, and swallow had no effect (scratch testbench). The output is retimed on the first stage's 1 GHz
-output. At slow the window decoded from d5 opened 50 ps before its sampling edge (7.998 ns,
-`benches/divider_check.py --corner slow`). Decoded from two flops on clk behind d5 it gives 8.5 ns (standalone
-bench).
+**Swallow window.** The ripple took 454 ps at tt against the 500 ps clock and swallow had no effect (scratch
+testbench). At slow a window decoded from d5 opened 50 ps before its sampling edge (7.998 ns,
+`benches/divider_check.py --corner slow`).
 
-**Divider set-up in simulation.** `div16_tspc` has no DC operating point (NaN on every node), so the benches
-start from rest with a 1 ns supply ramp and `uic`. A symmetric `div2_cml` stayed balanced until about 17 ns,
-so the bench injects a 50 uA, 200 ps kick at 3 ns. The first full divider check had a 2 GHz clock only after
-17 ns, and a 5 uA start-up pull-up, a stronger switch and 150 fF bring the bias up within 4 ns.
+**Set-up in simulation.** `div16_tspc` has no DC operating point (NaN on every node), so the benches start from
+rest with a 1 ns supply ramp and `uic`. A symmetric `div2_cml` stayed balanced until about 17 ns, so it gets a
+50 uA, 200 ps kick at 3 ns. The first full check had a 2 GHz clock only after 17 ns, and a 5 uA start-up
+pull-up, a stronger switch and 150 fF bring the bias up within 4 ns.
 
 **Feedback chain fails at 0.4 Vpp at slow.** `benches/divider_check.py --corner slow --vpp 0.4` gave 3 `div_clk`
-edges after 20 ns and a 2 GHz clock with stray edges. 4 GHz feedthrough is suspected, not confirmed. The chain
-passes at 0.6 Vpp (slow) and 0.4 Vpp (tt). Not fixed, so the DCO must give at least 0.6 Vpp at slow.
+edges after 20 ns and a 2 GHz clock with stray edges (4 GHz feedthrough suspected, not confirmed). It passes at
+0.6 Vpp (slow) and 0.4 Vpp (tt), so the DCO must give at least 0.6 Vpp at slow. Open.
 
-**Divide-by-2 sensitivity against the DCO swing.** `benches/divider_sensitivity.py` bisects the least input
-that divides (divider output and 2 GHz clock at exactly half the input, every period within 2 %) at 3 to
-5 GHz. At 4 GHz it is 0.336 V (tt), 0.400 V (slow) and 0.336 V (fast). The smallest DCO swing in the window
-bands is 5.07, 3.28 and 5.77 times the curve against 2 (`make divider-sensitivity` steps with `--jobs 1`,
-build/runs/divider_sensitivity/CORNER, plot doc/img/divider_sensitivity.png). The 0.4 Vpp case above stays open.
+**Sensitivity against the DCO swing.** `benches/divider_sensitivity.py` bisects the least input that divides
+(outputs at exactly half the input, every period within 2 %) from 3 to 5 GHz. At 4 GHz it is 0.336 V (tt), 0.400
+V (slow) and 0.336 V (fast), and the smallest DCO swing in the window bands is 5.07, 3.28 and 5.77 times it
+against 2 (`make divider-sensitivity` steps with `--jobs 1`, build/runs/divider_sensitivity/CORNER,
+doc/img/divider_sensitivity.png).
 
 ## Crossings
 
-**Band switch stress at the ff_wcs crossing.** With ff devices and wcs passives the off band switch
-`xdco.xband.xs5` saw 1.725 V at band 63, fine 127, against the kit's 1.65 V (`make crossings`,
-`build/crossings/ff_wcs/dco`). The cause is the fast corner's: the off plates sit at vdd while the tank
-swings about 2.1 V pp. With the bias block's own 37.8 uA in place of the bench's 50 uA it is still 1.694 V.
-Open (`dco_band_switch_stress`).
+**Band switch stress at ff_wcs.** The off band switch `xdco.xband.xs5` saw 1.725 V at band 63, fine 127, against
+the kit's 1.65 V (`make crossings`, `build/crossings/ff_wcs/dco`), with the off plates at vdd and a tank swing
+of about 2.1 V pp. On the bias block's 37.8 uA instead of 50 uA it is 1.694 V. Open (`dco_band_switch_stress`).
 
-**Bias current follows temperature.** The bias block gives 37.0 to 37.7 uA at ss_cold and ff_wcs and 69 to
-70.5 uA at ff_hot, against 48.8 to 56.3 uA at the signed corners (`make crossings`). The DCO bench feeds an
-ideal 50 uA. Scratch DCO decks fed with the block's current moved the frequency by about 1 % and the swing by
-0.2 to 0.3 V, and no row failed. A DCO bench fed by the bias block would cover it.
+**Bias current follows temperature.** The bias block gives 37.0 to 37.7 uA at ss_cold and ff_wcs and 69 to 70.5
+uA at ff_hot, against 48.8 to 56.3 uA at the signed corners (`make crossings`), where the DCO bench feeds an
+ideal 50 uA. Scratch DCO decks on the block's current moved the frequency by about 1 % and the swing by 0.2 to
+0.3 V, and no row failed. A DCO bench fed by the bias block would cover it.
 
 ## TDC rings and edge detector
 
-**Ring at twice minimum length ran at 680 ps.** With every device at 0.26 um the ring ran at 680 ps at tt
-(scratch run of the ring alone). Every ring device is now at minimum length, accepting more flicker noise,
-with enable devices six times the input pair, and the reset-default set ran at 241 ps.
+Each ring has 15 buffers in three stages of different buffer width (0.4, 0.3 and 0.5 um inputs), every device at
+minimum length. The output passes one NAND3 and one inverter, and q is a four-inverter delay of start. The edge
+detector is one TSPC flop clocked by the buffered fast output with the buffered slow output as data, feeding
+set-only latches (high seen, low seen, first high), each input through one identical inverter (3.6 um a ring).
+The tdc bench runs each calibration window of the whole `tdc` at its corner and sample and replays
+`rtl/ring_cal.sv` on the counts in Icarus (`benches/cal_replay.sv`).
 
-**First ring edge late and first period short.** The output through four gates gave the first edge about
-490 ps after start (scratch run of the ring alone), and it now passes one NAND3 and one inverter. A latch
-for q made the first period 215 ps against 244 ps, and q is now a four-inverter delay of start, which puts
-the first period within 2.5 ps of the steady one.
+**Ring speed and first period.** At 0.26 um the ring ran at 680 ps at tt, and at minimum length, enable devices
+six times the input pair, the reset-default set ran at 241 ps. Four output gates put the first edge about 490 ps
+after start, and a latch for q made the first period 215 ps against 244 ps. The four-inverter q brings it within
+2.5 ps of the steady one (scratch runs of the ring alone). Wire capacitors of 0.3, 1 and 2 fF left two stages'
+buffer increments at 20.9 and 21.0 ps (run not recorded), hence the widths.
 
-**Wire loads did not make the stages unequal.** Wire capacitors of 0.3, 1 and 2 fF left two stages' buffer
-increments at 20.9 and 21.0 ps (run not recorded). The stages differ in buffer width instead (0.4, 0.3 and 0.5
-um inputs).
-
-**Edge detector.** A flop that must feed another within one fast cycle does not work at 4.2 GHz here. The
-kept sampler is one TSPC flop clocked by the buffered fast output with the buffered slow output as data,
-feeding set-only latches (high seen, low seen, first high).
+**Edge detector.** A flop that must feed another within one fast cycle does not work at 4.2 GHz here. Clocked
+straight from `fast`, the sampler's 12 um of gate left the ring swinging 0.27 to 1.22 V (scratch run of
+`tdc_core`).
 
 | form | what it gave | run |
 |---|---|---|
 | shift register of static flops | missed edges, clock to output 130 to 145 ps against a 115 ps high phase | scratch run of the detector |
-| latch with a set window | window opened 80 ps after the fast edge, after the latch had reopened (hold phase about 55 ps) | scratch run of `tdc_core` |
+| latch with a set window | window opened 80 ps after the fast edge, after the latch reopened (hold phase about 55 ps) | scratch run of `tdc_core` |
 | master-slave sampler | catch 60 to 90 ps late, 30 ps dependence on the slow edge's direction, master at 0.96 V in the whole TDC, `detect` low | scratch runs of `tdc_core` at tt, debug deck of the TDC |
 | TSPC flop (kept) | `detect` one gate delay after the catching edge | debug deck of the TDC |
 
-**Detector loaded the fast ring.** Clocked straight from `fast`, the sampler put 12 um of gate on the ring,
-which swung only 0.27 to 1.22 V (scratch run of `tdc_core`). Both inputs pass one identical inverter inside
-the detector (3.6 um a ring).
-
-**Sampler aperture hid half of the slow high phase.** A sweep of the TSPC sampler (scratch) read high only for
-a slow edge 20 to 60 ps before the fast edge, so rising catches near the window's top read as falling
-(`benches/tdc_bench.py --corner tt`). A 1.6 um pull-up pair, a 0.15 um pull-down and a 2.0 um evaluate stack
-widen it to 85 ps, and the high phase then looks about 130 ps, near the Ts/2 the decode assumes.
+**Sampler aperture hid half of the slow high phase.** A scratch sweep read high only for a slow edge 20 to 60 ps
+before the fast edge, so rising catches near the window's top read as falling (`benches/tdc_bench.py --corner
+tt`). A 1.6 um pull-up pair, a 0.15 um pull-down and a 2.0 um evaluate stack widen it to 85 ps, and the high
+phase looks about 130 ps, near the Ts/2 the decode assumes.
 
 **Default set outside 180 to 330 ps.** The old default (0x3DEF) ran at 174.6 ps at fast and 345.6 ps at slow
-(`benches/tdc_rings.py`). Calibration now sets the enabled count first, one buffer on or off in both rings at
-a time, stopping where the slow ring crosses 240 ps, at 14 enabled or at 6 (a floor of 3 let `tb_cal` go to
-3 and 4 buffers).
+(`benches/tdc_rings.py`). Calibration first turns one buffer on or off in both rings at a time until the slow
+ring crosses 240 ps, stopping at 14 enabled or at 6 (a floor of 3 let `tb_cal` go to 3 and 4 buffers).
 
-**Rings short of 240 ps at slow.** All 15 buffers gave 298.7 ps at slow (scratch runs of
-`tdc_rings.ring_run`). The ring is self-loaded, so every device 1.6 times wider gave only 286.9 ps. Enable
-devices four times wider give 259.8 ps with 15 and 268.4 ps with 14, so slow stops at 14 near 270 ps. Smaller
-output gates were 3 % faster but cut the high phase until the fine counter stopped at 1, and were taken back.
+**Rings short of 240 ps at slow.** All 15 buffers gave 298.7 ps (scratch runs of `tdc_rings.ring_run`), and the
+ring is self-loaded, so devices 1.6 times wider gave only 286.9 ps. Enable devices four times wider give 259.8
+ps with 15 and 268.4 ps with 14, so slow stops at 14 near 270 ps. Smaller output gates cut the high phase until
+the fine counter stopped at 1, and were taken back.
 
-**Calibration chose sets with an empty stage.** The first bench run with the count search chose 0x7fe0, which
-has no stage-1 buffer and does not oscillate (`build/runs/tdc/tt4`). The increments group by stage (+5.7,
-+33 and +12.2 ps around 0x5ce7), so short sets of consecutive sorted buffers miss a stage. Calibration keeps
-the base and its 15 single toggles of each ring as measured candidates, searches all 256 pairs and skips sets
-with an empty stage. The six calibrating cases of `tb_cal` choose 7.04 to 7.95 ps.
-
-**The tdc bench calibrates with the logic's own selection.** The bench runs each calibration window of the
-whole `tdc` at its corner and sample and replays `rtl/ring_cal.sv` on the counts in Icarus
-(`benches/cal_replay.sv`), so a mismatch sample draws the same devices for calibration and conversion.
+**Calibration chose sets with an empty stage.** The first count search chose 0x7fe0, with no stage-1 buffer,
+which does not oscillate (`build/runs/tdc/tt4`), because the increments group by stage (+5.7, +33 and +12.2 ps
+around 0x5ce7). Calibration now keeps the base and its 15 single toggles of each ring as measured candidates,
+searches all 256 pairs and skips sets with an empty stage. The six calibrating cases of `tb_cal` choose 7.04 to
+7.95 ps.
 
 ## TDC counters and control
 
-**Counter clocks lost the ring's short phase.** The TSPC counters precharge in the gated clock's low phase, so
-the restorers between ring and gate must suit the ring's duty cycle. The balanced form counted 1 coarse and 8
-fine at the lock delay (debug deck of the TDC). An earlier test with ideal clock sources had hidden the ring at
-rest, and only runs of the real `tdc_core` give figures.
+The counters are TSPC ripple counters behind balanced restorers, and stage 2 of every D flop is stronger than
+stage 3. The fine cap is a thermometer of eleven set-only flops on its own clock chain from the fast ring. Start
+reaches the slow ring through a skewed inverter pair, and the Stop flop samples a Start-seen flop clocked by the
+Start pin. A `tdc_counter` on the slow ring ends a conversion with no Stop at its bit 4 as saturated, so every
+Start gives one reading. The clear releases from its own copy of `finish`, and `done` comes from a replica of
+the counter's carry. Conversions run at a 5 ps step and windows at 10 ps.
+
+**Counter clocks lost the ring's short phase.** Only runs of the real `tdc_core` count, since a test with ideal
+clock sources had hidden the ring at rest. `benches/tdc_bench.py --corner tt` stopped with "conversion at 65.0
+ns gave 0 done toggles" (342 CPU s), from the later ring's restorers, the master-slave sampler and the aperture.
+The cap flops set `sat` at a fine count of 3 (debug deck), as stage 3 discharged s before b fell.
 
 | form | what it gave | run |
 |---|---|---|
 | NAND and inverter gate | coarse 8 for 18 slow edges | `tdc_periods` deck, first cut |
 | two skewed restorers | 18 and 19 for 18 and 19 edges, first ring pulse missed | `tdc_periods` deck, debug decks |
 | same restorers, later ring (110 ps high) | 40 ps pulse, no count | debug deck of the TDC |
-| balanced restorers (kept) | every gated edge counted | debug deck of the TDC |
+| balanced restorers (kept) | every gated edge counted, 1 coarse and 8 fine at the lock delay | debug deck of the TDC |
 
-The later ring's restorers, the master-slave sampler and the sampler's aperture were the causes found after
-`benches/tdc_bench.py --corner tt` stopped with "conversion at 65.0 ns gave 0 done toggles" (342 CPU s).
-
-**TSPC D flops glitched at the clock edge.** The cap flops set `sat` at a fine count of 3 (debug deck), because
-stage 3 discharged s before the evaluated b had fallen. Stage 2 of every D flop is now stronger than stage 3.
-
-**Fine cap past 12.** A ripple counter bit takes about 130 ps at tt, so a cap decoded from the count let it
-reach 17 (debug deck) and read 13 without `sat` near the 12th edge, which later hung the tt loop. The cap is
-now a thermometer of eleven set-only flops on a clock of its own from the fast ring. Attempts 2 to 5 ran in a
-scratch harness of `tdc_ctrl` and the fine counter with ideal sources, `detect` swept over edges 9 to 13, and
-attempt 4 also in the tdc bench at tt.
+**Fine cap past 12.** A ripple bit takes about 130 ps at tt, so a cap decoded from the count let it reach 17
+(debug deck) and read 13 without `sat`, which later hung the tt loop. Attempts 2 to 5 ran in a scratch harness
+of `tdc_ctrl` with ideal sources, `detect` over edges 9 to 13. With the kept cap (`build/runs/tdc/tt_cap`, 1035
+CPU s) `sat` rose 109 ps after the 12th edge, saturated conversions read 12, the twelfth edge to `done` fell
+from 1.18 to 0.94 ns and the raw offset moved from +4.13 to -3.28 ps.
 
 | attempt | what changed | what it gave |
 |---|---|---|
 | 1 | Johnson counter on the gated fast clock | still 17 with `sat` (flops stepped on some edges only), `build/runs/tdc/tt3` |
 | 2 | thermometer on the gated fine clock | precharge 0.72 V in the 100 ps low phase, 18 passed |
 | 3 | `sat` node into the gate latch | 13, the gated clock lags the ring buffer by 90 ps |
-| 4 | thermometer clock from the ring buffer | `sat` at 6 at slow, and with a wider ring buffer the harness passed but a tdc bench window kept 11 for 13 edges |
+| 4 | thermometer clock from the ring buffer | `sat` at 6 at slow; with a wider ring buffer the harness passed but a tdc bench window kept 11 for 13 edges |
 | 5 (kept) | own four-stage chain from the fast ring, dummy load on the slow ring | never past 12 at 231, 180 and 300 ps, gate closed before the 13th edge |
 
-In the tdc bench at tt (`build/runs/tdc/tt_cap`, 1035 CPU s) `sat` rose 109 ps after the 12th edge, every
-saturated conversion read 12, the twelfth edge to `done` fell from 1.18 to 0.94 ns, and the raw offset at lock
-moved from +4.13 to -3.28 ps, since a rising catch now reads one count lower.
-
-**Start reached the slow ring early.** Start drives the slow ring directly while Stop passes its flop and the
-fast ring gate, so the lock delay read fine 10 instead of 6 at the pins. A pair of inverters adds about 50 ps
-whatever its width. All runs are `benches/tdc_bench.py --corner tt`.
+**Start reached the slow ring early.** Start drove the slow ring directly while Stop passes its flop and the
+fast ring gate, so the lock delay read fine 10 instead of 6. A pair adds about 50 ps whatever its width
+(`benches/tdc_bench.py --corner tt`).
 
 | attempt | what changed | what it gave |
 |---|---|---|
@@ -209,13 +190,7 @@ whatever its width. All runs are `benches/tdc_bench.py --corner tt`.
 | 3 (kept) | both stages skewed, 0.6/1.2 and 2.4/0.4 um | rising catches fine 5 to 11 for 286 to 336 ps, decode within 3.8 ps, mean 10.8 ps high (237 CPU s) |
 | 4 | stronger skew | lock error about 18 ps, taken back |
 
-**The fine count runs ahead.** `detect` comes about 380 ps after the catching edge, longer than Tf, so a rising
-catch read 4 to 12 at tt, never 0 to 3, and decoded 10.7 ps high (scratch sweep, before the thermometer cap).
-The offset is trimmed (Logic) and the lock point is Ts + 6.5 tres, about 29 ps of linear reading either side.
-Not fixed. A detector that settles within one fast period would give back counts 0 to 3.
-
-**Coarse count and its close.** The coarse count closes a set delay after Stop and must hold exactly the slow
-edges before it. The kept close is six inverters, the added pair at minimum length.
+**Coarse count and its close.** The coarse count must hold exactly the slow edges before Stop.
 
 | attempt | what changed | what it gave | run |
 |---|---|---|---|
@@ -225,207 +200,173 @@ edges before it. The kept close is six inverters, the added pair at minimum leng
 | 4 | six inverters | coarse 1 from 274 to 340 ps, but coarse 2 from 360 to 420 ps, 225 to 253 ps high | `build/runs/tdc/tt6`, scratch sweep 240 to 516 ps |
 | 5 (kept) | added pair at L 0.13 um | coarse 1 from 240 to 444 ps, within 46 ps except 384 ps (-129 ps) and 408 ps (-226 ps) | the same scratch sweep |
 
-**Slow level read apart from the coarse gate.** Stops 250 to 272 ps after Start read coarse 1 with level 0,
-which decodes one slow period high (scratch sweep at tt), because the level flop sampled the ring apart from
-the gate. A set-only latch cleared with the counters now records a coarse pulse while the close is requested,
-and 247.6 to 280.6 ps decode to 243 ps. It also records a pulse's tail before the close, which gives the two
-misreads above. An edge-triggered level with a matching drop rule is not built.
+**Slow level read apart from the coarse gate.** Stops 250 to 272 ps after Start read coarse 1 with level 0, a
+slow period high (scratch sweep at tt). A set-only latch cleared with the counters records a coarse pulse while
+the close is requested, and 247.6 to 280.6 ps decode to 243 ps. It also records a pulse's tail before the close,
+giving the two misreads above. Open.
 
-**`done` before the count had settled.** At a fine count of 8 the count went from 5.65 at `done` to 7.99 160 ps
-later (`benches/tdc_bench.py --corner tt`). Two more long-channel stages in the done delay fixed it (scratch
-rerun) and add about 150 ps. A late catch at 353 ps in the same bench left the fine code at 2.31 after `done`,
-likely a runt on the fine clock. Not fixed.
+**The fine count runs ahead.** `detect` comes about 380 ps after the catching edge, more than Tf, so a rising
+catch read 4 to 12 at tt, never 0 to 3, and decoded 10.7 ps high (scratch sweep, before the thermometer cap).
+The offset is trimmed (Logic), and the lock point Ts + 6.5 tres leaves about 29 ps of linear reading either
+side. Open.
 
-**Transient cost.** The whole `tdc` (about 765 transistors) costs about 30 CPU s a conversion at a 10 ps step
-and five times that at 2 ps, so the sweep has nine conversions, and a 1 ps sweep over two periods would take
-about four CPU hours.
+**`done` before the count had settled.** A count of 8 went from 5.65 at `done` to 7.99 160 ps later
+(`benches/tdc_bench.py --corner tt`), and two more long-channel done stages (about 150 ps) fixed it (scratch
+rerun). A late catch at 353 ps left the fine code at 2.31 after `done`, likely a runt on the fine clock. Open.
 
-**Counters lose edges of fast rings.** At tt the fine counter kept 1 for 12 edges at Tf about 225 ps (window
-runs of the tdc bench), because the gated clock's high phase no longer reaches the rail, so Ts has a floor near
-220 ps at tt. At slow a window at Tf about 270 ps kept 8 for 10 (`build/runs/tdc/slow4`), and a 4.0/2.6 um fine
-clock driver kept every edge (scratch window run).
+**Transient cost and step.** The whole `tdc` (about 765 transistors) costs about 30 CPU s a conversion at a 10
+ps step and five times that at 2 ps, so the sweep has nine conversions (a 1 ps sweep over two periods: about
+four CPU hours). Halving 10 ps moved Ts by 0.89 ps and one Stop near a slow edge from saturated to fine 2 (tdc
+bench at tt). At 5 ps, about 48 steps a ring cycle, halving again moved no decoded error by more than 0.22 ps
+(`build/runs/E_tt5_step`, 413 CPU s), and the tt fine step read 7.74 ps against 8.34 ps at 10 ps.
 
-**Windows must run from rest.** Windows batched with the words switched under running rings read up to 4 ps low
-(`build/runs/tdc/slow2`). The bench runs each window as the logic does, with the words changed at rest.
+**Counters lose edges of fast rings.** At tt the fine counter kept 1 for 12 edges at Tf about 225 ps (tdc bench
+windows), as the gated clock's high phase misses the rail, so Ts has a floor near 220 ps at tt. At slow a window
+at Tf about 270 ps kept 8 for 10 (`build/runs/tdc/slow4`), and a 4.0/2.6 um fine clock driver kept every edge
+(scratch window run).
 
-**Calibration windows ended inside a pulse or a carry.** At slow a window left 7.50 for 7 fast edges
-(`build/runs/tdc/slow1`), so the fine gate closes on `cal_end` and the rings stop on a delayed mode. At fast
-one left 14.50 for 15 (`build/runs/tdc/fast5`), and as much with a ring stop twice as long (fast6), because a
-carry still rippled. The window end now waits for it, and the fast corner calibrated in a clean-clone CI run.
+**Calibration windows.** Windows batched under running rings read up to 4 ps low (`build/runs/tdc/slow2`), so
+each runs from rest. At slow a window left 7.50 for 7 fast edges (`build/runs/tdc/slow1`), so the fine gate
+closes on `cal_end` and the rings stop on a delayed mode. At fast one left 14.50 for 15 (`build/runs/tdc/fast5`,
+fast6 with a ring stop twice as long) while a carry rippled, so the end waits for it. Rings started through the
+0.15 um `mode_d` NMOS of the run gates (a 200 ps ramp) left a fine bit at mid level (16.53 for 16 edges at
+0x7fff, 192 ps, scratch window run at tt), and at 0.6 um 0x7fff kept 15 for 15.
 
-**Stop before the Start flop at slow.** With slow's words (0x7ef6, 0x7efe) a Stop 293 ps after Start gave no
-`done` (`build/runs/tdc/slow5`), because `run_s` rose 327 ps after the Start pin and the slow ring ran on. The
-Stop flop now samples a light Start-seen flop clocked by the Start pin, whose precharge has no clear device in
-series (a series clear device left it low after a late re-arm at slow). In a scratch harness of the whole TDC a
-Stop was accepted 61, 86 and 46 ps after the Start pin at tt, slow and fast, against three quarters of Ts
-(about 180 to 225 ps).
-
-**Every Start gives one reading.** Without a time-out a late or missing Stop let the slow ring run on, the
-Start after it was missed and a later Stop ended the old conversion (tdc bench cases at tt, 17 of 24 frames
-failed before the time-out). A `tdc_counter` clocked by the slow ring, held clear with the control, now ends
-a conversion at its bit 4 (16 slow edges and the carry: 5.13, 6.59 and 4.83 ns at tt, slow and fast in the
-harness) as saturated with the coarse count frozen. A first decode of 17 fired at 19 edges, because the carry
-into bit 4 outlasts a slow period. With it every frame of the bench's cases passes at tt (tdc bench, tt).
-
-**A time-out reading tripped the logic's assertion.** The logic asserted that a saturated result holds at
-least 12 fine counts, but a time-out reading is saturated with fine 0, because its Stop never started the
-fast ring (found by reading `rtl/pll_logic.sv` against the time-out). The assertion now allows fine 0 with
-`sat`. RTL testbenches and the logic bench pass.
-
-**Time-out after the end set `sat`.** At slow the timer's carry can finish after a lock-point conversion has
-ended, and a fine 11 read as saturated (scratch harness). The `sat` stack now includes `end_b`.
-
-**Clear reached past the next Start at slow.** The clear lasted 2.26 ns at slow. It now releases from its own
-copy of `finish`, with wider clear drivers and a re-arm delay of two long-channel stages: 0.52 ns at tt and
-0.36 ns at fast in the harness. One long-channel stage cleared the slow level inside the bench's settle window
-(tt bench), so it went back to two. A saturated conversion that ends on `sat` itself instead of waiting about
-240 ps for `go` and `stopped` (wider `end_b` stack and `finish` driver, a direct reset on the Stop flop, the
-done tap at four replica stages) ended 6.45 ns after Start at slow (`build/runs/A_slow3`) and brought the
-model's slow lock from 4.85 to 3.79 us, but at tt the sweep then followed the Stop with slope 1.28 and the
-loop held at a mean of -11.6 ps with `tracking_ok` 0 (`build/runs/M_tt_A`, `build/runs/N_loop_tt`, 3680
-CPU s). It was taken back, so at slow the clear of a saturated conversion still lets go past the next Start.
-
-**The time-out cannot count fewer slow edges.** A reading with no Stop must freeze a coarse count at or past
-the decode's wrap count, 18 at tt (Ts 239 ps) and 14 at slow (Ts 318 ps). A count of slow edges scales with
-Ts, so one that keeps tt wrapped fires 6.3 to 6.9 ns after Start at slow, and the clear then passes the next
-Start (scratch harness, a count-15 latch). Start's falling edge would fit every corner but ties the TDC to the
-reference's duty cycle, which is not specified. Not built, so at slow every other Start is still lost.
-
-**Wait flops on the timer clock did not clear.** Set-only flops that counted two more timer edges stayed set
-while the timer clock rested high, held the time-out through the short clear and set `sat` again, which gave
-two readings at tt (scratch harness). Taken back. A live reset device on the Start flop fought a Start 40 ps
-after the clear (`run_s` 0.42 ns late), so that form gave the Start flop only an off device of the same size.
-
-**A short coarse clock pulse at the window end at slow.** In the 0x7ed7/0x7edf window the coarse gate closed
-5 ps after a coarse clock edge began to rise, the clock reached only 1.05 V for 110 ps, bit 0 hung near 1.0 V
-and bit 1 toggled 1.5 ns later, turning 9 into 11 (counts_settled -28 %, `build/runs/A_slow1`). A one-gate
-`ended` on `mode` moved the close onto that edge and broke calibration, so the two-gate form stays. A close
-taken from a flop on the slow ring's falling edge would give the enable half a period before the next rise.
-Open. The same pulse stops the slow sweep at its high point ("coarse not settled after done").
-
-**Window runts from a slow ring start.** In a calibration window the rings started through the 0.15 um
-`mode_d` NMOS of the run gates, a 200 ps ramp, and the first ring pulse left a fine bit at mid level (16.53
-for 16 edges at 0x7fff, 192 ps, scratch window run at tt). That NMOS is 0.6 um in both gates, and 0x7fff then
-kept 15 for 15 fine clock edges.
-
-**Done on a replica of the carry.** The long-channel done and window-end delays held at one corner and not at
-the next. Ten TSPC stages at the counter's sizes, cleared with the counters and rippled by `finish`, now give
-done after five stages in a conversion and ten in a window: 1.51, 2.15 and 1.10 ns after a window end at tt,
-slow and fast (scratch window runs). A 255 to 256 carry at fast had bit 8 at 98.5 % of the rail at done. The
-tt bench grew by 54 ps of conversion and 31 % of CPU.
+**Done on a replica of the carry.** Long-channel done and window-end delays held at one corner only. Ten TSPC
+stages at the counter's sizes, cleared with the counters and rippled by `finish`, give done after five stages in
+a conversion and ten in a window, 1.51, 2.15 and 1.10 ns after a window end at tt, slow and fast (scratch window
+runs). A 255 to 256 carry at fast had bit 8 at 98.5 % of the rail at done. The tt bench grew by 54 ps of
+conversion and 31 % of CPU.
 
 **Windows 4 ns apart cleared the next one.** At slow a window kept 8 coarse counts for 10 slow edges
-(`tdc_slow_window_count`), because the clear of the window before stayed high 1.3 ns into it. The logic holds
-mode low for a whole `div_clk` cycle, so the bench now leaves 8 ns between windows and races each clear against
-the next window (48.8 % at slow, tdc bench).
+(`tdc_slow_window_count`), as the clear before stayed high 1.3 ns into it. The logic holds mode low for a whole
+`div_clk` cycle, so the bench leaves 8 ns between windows and races each clear against the next (48.8 % at
+slow).
 
-**A sweep started without the kit's models.** In the clean-clone CI run of this round the sweep at slow and
-in mismatch samples 1, 5 and 8 stopped on "Unknown model type psp103va" (tdc bench, `tdc_sweep.log`). The bench
-runs its sweep, cases and speed run side by side in one folder, and each run rewrote `.spiceinit` while another
-ngspice read it. The file is now written aside and renamed into place. Not rerun in CI before this note.
+**Stop before the Start flop at slow.** With 0x7ef6/0x7efe a Stop 293 ps after Start gave no `done`
+(`build/runs/tdc/slow5`), as `run_s` rose 327 ps after the Start pin. With the Start-seen flop a Stop is
+accepted 61, 86 and 46 ps after the Start pin at tt, slow and fast (scratch harness), against three quarters of
+Ts (about 180 to 225 ps). Its precharge has no series clear device, since one left it low after a late re-arm at
+slow.
 
-**A 10 ps step moved the sweep.** Halving the largest step from 10 ps moved Ts by 0.89 ps and turned one Stop
-near a slow edge from a saturated reading into fine 2 (tdc bench at tt, step check). The conversions now run
-at 5 ps, about 48 steps a ring cycle, and halving that again moved no decoded error by more than 0.22 ps
-(`build/runs/E_tt5_step`, 413 CPU s). The windows stay at 10 ps. The tt fine step read 7.74 ps at 5 ps
-against 8.34 ps at 10 ps on the same circuit.
+**Every Start gives one reading.** Without a time-out a late or missing Stop let the slow ring run on and 17 of
+24 frames failed (tdc bench cases at tt). The time-out counts 16 slow edges and the carry, 5.13, 6.59 and 4.83
+ns at tt, slow and fast (harness), with the coarse count frozen, and every frame passes at tt. A first decode of
+17 fired at 19 edges, as the carry into bit 4 outlasts a slow period. A time-out reading has fine 0 with `sat`,
+which the logic's assertion now allows (found by reading `rtl/pll_logic.sv`). The timer's carry could end after
+a lock-point conversion at slow and read a fine 11 as saturated (scratch harness), so `end_b` is in the `sat`
+stack.
 
-**The fine gate closes on a tie with the next fast edge.** `detect` reaches the fine gate about 2.4 fast
-periods after the catching edge, which lands on an edge at tt: the gate's enable crossed half supply 47 ps
-after the next edge (catch_to_gate -20 %), and at a window end 80 ps after it (tdc bench race table, tt). At
-fast the count goes in pairs (3, 3, 5, 5, 7), because `detect` lands either side of the close threshold. A
-catch flop on `th_clk`, on a delayed `fast_r` and on `fast_r` itself sampled with 46 to 71 ps of margin, but
-the gate latch takes 120 to 150 ps from the flop to `gf_xn`, so each left the close within 14 ps of the next
-edge or cut a clock edge, and all three were taken back (scratch conversions). A faster gate latch alone
-still let one more edge through at some phases. Open (`tdc_fine_lead`).
+**Clear reached past the next Start at slow.** The clear lasted 2.26 ns at slow. Wider drivers and a re-arm
+delay of two long-channel stages give 0.52 ns at tt and 0.36 ns at fast (harness). One stage cleared the slow
+level inside the bench's settle window (tt bench). A live reset device on the Start flop fought a Start 40 ps
+after the clear (`run_s` 0.42 ns late), so it has an off device of the same size.
 
-**The first fast pulse is a runt on the fine clock.** The ring's first pulse reaches `fine_clk` at 0.52 to
-0.56 V in every tt sweep conversion, so the ripple count starts at the second ring edge, while the thermometer
-sees the first (tdc bench at tt). Open.
+**The time-out cannot count fewer slow edges.** A reading with no Stop must freeze a coarse count at or past the
+wrap count, 18 at tt (Ts 239 ps) and 14 at slow (Ts 318 ps), so a count that keeps tt wrapped fires 6.3 to 6.9
+ns after Start at slow and the clear passes the next Start (scratch harness, a count-15 latch). Start's falling
+edge would fit but ties the TDC to the reference's duty cycle, which is not specified. Open, so at slow every
+other Start is lost, and a saturated conversion ended on `sat` was taken back (`conversion` below).
 
-**The fine clock chain narrows a short ring high phase.** In mismatch sample 2 the fast ring's high phase is
-99 ps against 108 ps nominal, and the buffer, NAND and driver chain turn it into a 38 ps clock pulse that
-reaches 0.76 V, so the fine counter kept 1 for 14 edges at 223 ps (scratch window run). Six skews of the chain
-and a one-shot gate were tried: a skew that keeps sample 2's high-light words breaks the high-heavy words
-(12 to 15 enabled), and the one-shot stopped after two or three pulses. All were taken back. Open
-(`tdc_counter_speed`).
+**A short coarse clock pulse at the window end at slow.** In the 0x7ed7/0x7edf window the coarse gate closed 5
+ps after a coarse clock edge began to rise, the clock reached only 1.05 V for 110 ps, bit 0 hung near 1.0 V and
+bit 1 toggled 1.5 ns later, turning 9 into 11 (counts_settled -28 %, `build/runs/A_slow1`). A one-gate `ended`
+on `mode` broke calibration. The same pulse stops the slow sweep at its high point ("coarse not settled after
+done"). Open.
 
-**The high point at fast sits half a count from the cap.** At fast a Stop at lock + 6.5 tres (324 ps) read 11
-without `sat`. The cap itself is right (12 with `sat` 80 to 84 ps after the twelfth edge), but the lock point
-reads about 6 at tt and fast, so lock + 6.5 tres lands near 12.5 counts and the catch's pairing decides the
-side (scratch conversions at fast). Open (`tdc_high_point_short`).
+**A sweep started without the kit's models.** In this round's clean-clone CI run the sweep at slow and in
+mismatch samples 1, 5 and 8 stopped on "Unknown model type psp103va" (tdc bench, `tdc_sweep.log`), as runs
+sharing a folder rewrote `.spiceinit` while another ngspice read it. It is now written aside and renamed, not
+rerun in CI since.
 
-**The loop read the TDC 4 to 6 ps higher than the bench.** The tt loop held at a mean of -10.2 ps while the
-bench's residual was -0.04 ps. The divider's output buffer and wire on Stop read +5 ps, the logic's 1 kOhm
-enable drivers -3 ps, and supply ripple (0.6 mV), output loads and the capture on `done` nothing (scratch
-sweeps and the tracking run at tt). The loop then pulls in from above and parks in the bin below the lock
-point, which decodes at -8.4 ps, the proportional term's rounding edge. The bench now drives Start and Stop
-and the enables as the loop does, and the trim was found again from it (-4.19 ps, tdc bench at tt). With the
-drivers the calibration at tt once kept 0x5ce5/0x5cee (6.0 ps) in place of 0x5ce7/0x5cff, so that choice is
-marginal.
+**The fine gate closes on a tie with the next fast edge.** `detect` reaches the gate about 2.4 fast periods
+after the catching edge, and the latch shuts `gf_xn` about 119 ps after the `fast_r` fall in a 121 ps low phase
+(scratch sweep). At tt the enable crossed half supply 47 ps after the next edge (catch_to_gate -20 %), 80 ps
+after it at a window end (tdc bench race table). At fast the count goes in pairs (3, 3, 5, 5, 7). Catch flops on
+`th_clk`, a delayed `fast_r` and `fast_r` were taken back, because the latch takes 120 to 150 ps to `gf_xn` and
+each left the close near the next edge or cut a clock edge (scratch conversions). A clean close read the
+saturated Stop as 11, because the ripple counter misses the first pulse. At fast the ring is high 103 of 203 ps,
+so a close against the nearer ring edge leads by 24.6 % at most. Open (`tdc_fine_lead`). The `race_margin`
+attempts are at tt.
 
-**Attempts at the TDC rows at slow, fast and the mismatch samples.** Every run is the tdc bench.
+| attempt | what it gave | run |
+|---|---|---|
+| catch flop on `th_clk` into the latch | `cf_s` idled at 0.47 V, catch_to_gate -8.8 % | scratch sweep |
+| catch flop on `fast_r`, wider latch | 13.8 to 21.4 %, but the cap read 11 or passed a 13th pulse | scratch sweep |
+| NMOS-stack latch, clocks from `fast_r` | 17.3 to 35.3 %, fast 21.2 to 23.4 %, but the load on `fast_r` lost the first window pulses and calibration stopped | `build/runs/B_tt1` |
+| catch flop on `th_2`, latch on `th_3` from the thermometer chain | 5.3 to 15.6 % at every rising catch, calibrated, a 13th pulse at the cap, raw offset moved from -4.19 to -1.51 ps, stopped before its cases | `build/runs/B_tt2` |
+
+**Dynamic nodes as latch inputs half-closed the gate.** The cap flop's `h_s` stalls at 0.41 V and a catch flop's
+`cf_s` sagged to 0.3 V at each rising edge, so `gf_x` stopped at 0.75 V and `fine_clk` carried 0.6 V runts
+(scratch sweeps at tt). Weak keepers delayed the close past the next edge. A latch stack cut off during the
+clear is needed too, or `sat` lets go late and the next Stop reads fine 0.
+
+**The first fast pulse is a runt on the fine clock.** It reaches `fine_clk` at 0.52 to 0.56 V in every tt sweep
+conversion, so the ripple count starts at the second ring edge and the thermometer at the first. Open.
+
+**The fine clock chain narrows a short ring high phase.** In mismatch sample 2 the fast ring is high 99 ps
+against 108 ps nominal, the chain makes a 38 ps pulse reaching 0.76 V, and the fine counter kept 1 for 14 edges
+at 223 ps (scratch window run). A skew that keeps sample 2's words breaks the high-heavy words (12 to 15
+enabled), and a one-shot gate stopped after two or three pulses. Open (`tdc_counter_speed`).
+
+**The high point at fast sits half a count from the cap.** A Stop at lock + 6.5 tres (324 ps) read 11 without
+`sat`, though the cap gives 12 with `sat` 80 to 84 ps after the twelfth edge. The lock point reads about 6 at tt
+and fast, so lock + 6.5 tres lands near 12.5 counts (scratch conversions at fast). Open
+(`tdc_high_point_short`).
+
+**The loop read the TDC 4 to 6 ps higher than the bench.** The tt loop held at a mean of -10.2 ps against the
+bench's residual of -0.04 ps. The divider's output buffer and wire on Stop read +5 ps and the logic's 1 kOhm
+enable drivers -3 ps, while supply ripple (0.6 mV), output loads and the capture on `done` gave nothing (scratch
+sweeps and the tracking run at tt). The loop parks in the bin below the lock point, which decodes at -8.4 ps.
+The bench now drives the TDC as the loop does, and the trim was found again (-4.19 ps, tdc bench at tt). With
+the drivers the tt calibration once kept 0x5ce5/0x5cee (6.0 ps) in place of 0x5ce7/0x5cff, a marginal choice.
+
+**Attempts at the TDC rows at slow, fast and the mismatch samples.** Every run is the tdc bench. `conversion` at
+slow has no bench figure yet, because the sweep stops first.
 
 | row | attempt | what it gave | run |
 |---|---|---|---|
 | `fine_step` slow | batched windows | 0x5ef7/0x3eff, 4.85 ps in its window, no `done` in the sweep | `build/runs/tdc/slow2` |
 | `fine_step` slow | windows from rest | 0x7ef6/0x7efe, 6.06 ps in its window, no `done` | `build/runs/tdc/slow5` |
+| `fine_step` slow | Start-seen flop, time-out, short clear (an earlier sizing) | calibrated, then the first `done` came 6.92 ns after Start, its count not cleared before the next | scratch, at slow |
 | `fine_step` fast | first run, and ring stop twice as long | a fine bit at mid level after a window | `build/runs/tdc/fast5`, fast6 |
 | `fine_step` fast | window end waits for the carry | 0x18c4/0x18cc, 6.29 ps in its window, sweep reached | clean-clone CI run |
+| `fine_step` fast | replica done, ring start in windows | 0x18c4/0x18cc calibrated, high point read fine 11 without `sat` | scratch, at fast, twice |
 | `fine_step_mismatch` | samples 1 and 2 | sample 1 7.74 ps in its window but a falling catch 34 ps high, sample 2 kept 3 for 13 fast edges, samples 3 to 8 not run | signoff run, sample 2 in `build/signoff/pll.sim.tdc/spec/tdc/tt_sample_2` |
-
-| `fine_step` slow | Start-seen flop, time-out, short clear (an earlier sizing) | calibrated, then the first conversion's `done` came 6.92 ns after Start and its count was not cleared before the next | scratch tdc bench at slow |
-| `fine_step` fast | replica done, ring start in windows | 0x18c4/0x18cc calibrated, the high point read fine 11 without `sat` | scratch tdc bench at fast, twice |
 | `fine_step_mismatch` | fine clock chain skews (six) | sample 2 kept every edge with one, but nominal high-heavy words lost up to 12 of 16 | scratch window runs |
-
-`conversion` at slow has no figure from the bench yet, because the sweep stops first.
-
-| row | attempt | what it gave | run |
-|---|---|---|---|
 | `conversion` slow | Start-seen flop, time-out, replica done (five stages) | lock-point conversion ends about 6.8 ns after Start (1.2 ns twelfth edge to `finish`, 1.2 ns to `done`) | scratch harness |
-| `conversion` slow | saturated conversion ends on `sat`, done tap at four stages, direct Stop flop reset | saturated conversion 6.45 ns after Start, twelfth edge to `done` about 1.2 ns, every sweep Start gives one reading; the sweep stops on a coarse bit at the high point; at tt slope 1.28 and the loop's held mean -11.6 ps, so taken back | `build/runs/A_slow3`, `M_tt_A`, `N_loop_tt` |
+| `conversion` slow | saturated conversion ends on `sat`, done tap at four stages, direct Stop flop reset | 6.45 ns after Start, every sweep Start one reading, model slow lock 4.85 to 3.79 us, but at tt slope 1.28 and the loop's held mean -11.6 ps (`tracking_ok` 0), taken back | `build/runs/A_slow3`, `build/runs/M_tt_A`, `build/runs/N_loop_tt` (3680 CPU s) |
 | `conversion` slow | time-out from a count-15 latch, and two wait flops | fired 1 ns sooner at slow but froze coarse near 18 at tt, the wrap count; the wait flops set `sat` twice | scratch harness |
-
-**The fine gate closes on a tie, and a clean close exposes the first-pulse runt.** The gate latch shuts `gf_xn`
-about 119 ps after the `fast_r` fall, in a 121 ps low phase at tt (scratch sweep). A catch flop on `th_2`
-and an NMOS-stack latch clocked by `th_3` that pulls `gf_xn` low directly made `catch_to_gate` positive at
-every rising catch at tt (5.3 to 15.6 %), but a 13th pulse then passed at the cap and the raw offset moved
-from -4.19 to -1.51 ps (tdc bench at tt, stopped before its cases). Where the gate shut cleanly before the
-13th edge, the saturated Stop read 11, because the ripple counter misses the ring's first pulse and the old
-latch read 12 only through the leak at the tie. Not merged. At fast the ring is high 103 of 203 ps, so a
-close scored against the nearer ring edge can lead by 24.6 % at most.
-
-| row | attempt | what it gave | run |
-|---|---|---|---|
-| `race_margin` tt | catch flop on `th_clk` into the latch | `cf_s` idled at 0.47 V, catch_to_gate -8.8 % | scratch sweep |
-| `race_margin` tt | catch flop on `fast_r`, wider latch | 13.8 to 21.4 %, but the cap read 11 or passed a 13th pulse | scratch sweep |
-| `race_margin` tt | NMOS-stack latch, clocks from `fast_r` | 17.3 to 35.3 %, fast 21.2 to 23.4 %, but the added load on `fast_r` lost the first window pulses and calibration stopped | `build/runs/B_tt1` |
-| `race_margin` tt | the same with the clocks from the thermometer chain | 5.3 to 15.6 %, calibrated, a 13th pulse at the cap, raw offset -1.51 ps | `build/runs/B_tt2` |
-
-**Dynamic nodes as latch inputs half-closed the gate.** The cap flop's `h_s` stalls at 0.41 V and a catch flop's
-`cf_s` sagged to 0.3 V at each rising edge, so `gf_x` stopped at 0.75 V and `fine_clk` carried 0.6 V runts
-(scratch sweeps at tt). Weak keepers on those nodes delayed the close past the next edge. A latch stack cut off
-during the clear is needed as well, or `sat` lets go too late and the next Stop reads fine 0.
 
 ## Logic
 
-**Decode slips.** Each was found by `tests/rtl/tb_decode.sv` or `tb_loop`. A Stop before the ring's first edge
-read as a missed edge, and the loop settled with Stop 50 ps after Start (Ts 330 ps), so the Nc + 1 correction
-needs a raw count above zero. A saturated falling catch read positive 26 to 30 ps before lock (Ts 254 ps, tres
-5 ps), so a saturated result is always far from its edge, and `tb_decode` sweeps the sign over a whole period.
+**Decode and testbench slips.** A Stop before the ring's first edge read as a missed edge and the loop settled
+with Stop 50 ps after Start (Ts 330 ps), so the Nc + 1 correction needs a raw count above zero. A saturated
+falling catch read positive 26 to 30 ps before lock (Ts 254 ps, tres 5 ps), so a saturated result is always far
+from its edge (both found by `tests/rtl/tb_decode.sv` or `tb_loop`). The gain divider divided by the reset fine
+gain (16 codes instead of 4 for 30 ps in `tb_loop`) and now starts a cycle later. Icarus 13 read an enum compare
+in a port connection as constant, so the lock detector's enable is a named assignment. A reset asserted from
+time zero gives no event, so testbenches drop `rst_n` after it. Icarus took `$abs` of an int as unsigned
+(`$abs(-1)` as 2^32 - 1), so the 25-code HOLD drift cases failed one code short, inside their 4-code bound,
+which is now compared on a signed int.
 
-**Testbench and simulator slips.** The gain divider divided by the reset fine gain (16 codes instead of 4 for
-30 ps in `tb_loop`) and now starts a cycle later. Icarus 13 read an enum compare in a port connection as
-constant, so the lock detector's enable is a named assignment. A reset asserted from time zero gives no event,
-so testbenches drop `rst_n` after time zero.
+**Offset trim.** The TDC's static offset shows as a phase error, so a signed trim (0x09, 1/16 ps) is added to Ts
++ 6.5 tres, found once at tt, kept at every corner and cleared in the behavioural loops and RTL testbenches. A
+trim that is not a whole step makes the dither about lock asymmetric (-6.9 and +0.7 ps either side at tt). Runs
+are `benches/tdc_bench.py --corner tt`.
 
-**Gain step measured the old code.** In `tb_cold` GAIN gave code 96 and 0.54 ps a code against 87 and 0.70 ps,
-because a code reaches the fine bank two edges after GAIN loads it. With two settle cycles it gives 85 and
-0.78 ps, and the cold lock falls from 3.79 to 3.26 us.
+| reset value | raw offset it trims |
+|---|---|
+| 172 (10.75 ps) | first cut, residual -3.8 ps |
+| 70 (4.375 ps) | 4.13 to 4.38 ps with the stronger rings |
+| -52 (-3.25 ps) | -3.28 ps with the thermometer cap |
+| -4.19 ps (kept) | found again with the bench driving the TDC as the loop does |
 
-**GAIN read the gain wrong when results skip cycles.** With Stop more than about 2.8 ns after the reference
-edge the TDC converts every other cycle (Model). GAIN now takes each drift between the first and last
-unsaturated readings of a 16-cycle window at codes 32 either side and scales it by the cycles between them.
+**GAIN.** In `tb_cold` GAIN gave code 96 and 0.54 ps a code against 87 and 0.70 ps, as a code reaches the fine
+bank two edges after GAIN loads it. Two settle cycles give 85 and 0.78 ps, and cold lock falls from 3.79 to 3.26
+us. With Stop more than about 2.8 ns after the reference edge the TDC converts every other cycle (Model), so
+GAIN takes each drift between the first and last unsaturated readings of a 16-cycle window at codes 32 either
+side and scales it by the cycles between them.
 
 | attempt | what changed | what it gave | run |
 |---|---|---|---|
@@ -433,10 +374,10 @@ unsaturated readings of a 16-cycle window at codes 32 either side and scales it 
 | 2 | unsaturated readings at least 8 cycles apart | stored gain kept, code 64 against a matching 44 | `tb_cold` |
 | 3 (kept) | at least 4 cycles apart | 0.688 ps a code, preset 44 | `tb_cold` |
 
-**Integrator outside the fine window.** A reading outside the window is often saturated and gives only its
-sign. The integrator moves by one Ki step of a six-count error with the error's sign once the error has stayed
-outside for six results. "Scratch" is an Icarus testbench around `tests/rtl/pll_harness.sv` (ideal TDC, start
-+70 ps), giving the largest error over the 16 held cycles.
+**Integrator outside the fine window.** A reading there is often saturated, so the integrator moves by one Ki
+step of a six-count error with the error's sign once the error has stayed outside for six results. "Scratch" is
+an Icarus testbench around `tests/rtl/pll_harness.sv` (ideal TDC, start +70 ps), giving the largest error over
+the 16 held cycles.
 
 | attempt | what changed | what it gave | run |
 |---|---|---|---|
@@ -446,12 +387,11 @@ outside for six results. "Scratch" is an Icarus testbench around `tests/rtl/pll_
 | 4 | no integral step on linear ACQ readings | 12.1 ps, but ACQ is no longer a PI | scratch |
 | 5 (kept) | sign steps after six results outside | 7.7 ps, 12.3 ps at worst from +45 ps, far presets in 169 to 278 cycles | scratch, `tb_loop` |
 
-**Loop path far beyond one cycle.** Yosys, OpenROAD (buffering with no placement) and OpenSTA at the slow
-library (1.08 V, 125 C) and the fast one against the 6.4 ns cycle with a 5 % derate (`make sta`) gave the
-figures below. The integrator now adds the integral step registered from the previous result, so the sign
-step and the clamp are off the path, and the decode's one-count correction enters the product sum as one
-more term. What is left is the decode, the six-term sum with 7-bit and 4-bit multiplies, the rounding and the
-clamp of the fine code. Open (`loop_path_timing`).
+**Loop path far beyond one cycle.** Figures are from Yosys, OpenROAD (buffering, no placement) and OpenSTA at
+the slow library (1.08 V, 125 C) and the fast one, against the 6.4 ns cycle with a 5 % derate (`make sta`). The
+integral step is registered from the previous result and the decode's one-count correction is a term of the
+product sum. Left are the decode, the six-term sum with 7-bit and 4-bit multiplies, the rounding and the clamp.
+Open (`loop_path_timing`).
 
 | form | slow library | fast library |
 |---|---|---|
@@ -463,68 +403,52 @@ clamp of the fine code. Open (`loop_path_timing`).
 | third latency cycle, gains 0.85, acquisition gear 1.5 | 16.7 ns | 7.14 ns |
 | one carry chain for the fine code | 18.6 ns | 7.90 ns |
 
-The third cycle gains nothing, because its 1.5 gear needs an adder after the sum where the factor of two was
-a shift, and it costs five degrees (56.1 against 61.2 deg, model bench at tt) and pulls in slower (a preset 60
-codes low locked at cycle 416 against `tb_loop`'s 400), so it is not built. The worst path of the whole logic
-is in `ring_cal` (77.0 ns at slow, about 815 failing endpoints), whose candidate search needs pipelining. Hold
-is +0.277 ns at slow and +0.118 ns at fast. The reset net (fanout 2189) is left unbuffered with no placement,
-so its recovery check reads -27 ns at slow.
+The third cycle's 1.5 gear needs an adder where two was a shift, costs five degrees (56.1 against 61.2 deg,
+model bench at tt) and pulls in slower (a preset 60 codes low locked at cycle 416 against `tb_loop`'s 400), so
+it is not built. The worst path is in `ring_cal` (77.0 ns at slow, about 815 failing endpoints). Hold is +0.277
+ns at slow and +0.118 ns at fast. The reset net (fanout 2189) is unbuffered, so its recovery reads -27 ns at
+slow.
 
-**Logic power.** A map held 2349 flops, and with every clock free-running the typical library gave 38.9 mW in
-TRACK, most of it the loop terms rebuilt every four cycles (`make power`, activity of 512 TRACK cycles of the
-logic bench). Band search, calibration, the gain step, the gain scaling and the loop terms are now behind the
-kit's `sg13g2_slgcp_1`, and the loop terms stop once a set is committed: 2331 flops, 1916 of them (82 %) on
-gated clocks, and 2.12 mW (1.69 mW in flops), without the clock tree or wires (about 0.12 mW more for the
-`div_clk` load). OpenSTA's `read_vcd` matched only the 79 port bits of the flattened netlist, so the script
-sets each register's activity on its driving pin. `tests/rtl/tb_gate.sv` checks that a gated flop takes the
-value an ungated flop held before the same edge, in Icarus and in Verilator.
+**Logic power.** With every clock free-running a map of 2349 flops gave 38.9 mW in TRACK at the typical library,
+mostly loop terms rebuilt every four cycles (`make power`, 512 TRACK cycles of the logic bench). Band search,
+calibration, the gain step and scaling and the loop terms are now behind the kit's `sg13g2_slgcp_1`, and the
+terms stop once a set is committed: 2331 flops, 1916 (82 %) gated, 2.12 mW (1.69 mW in flops) without clock tree
+or wires (about 0.12 mW more for the `div_clk` load). OpenSTA's `read_vcd` matched only the 79 port bits of the
+flattened netlist, so the script sets each register's activity on its driving pin. `tests/rtl/tb_gate.sv` checks
+gated flops against ungated ones in Icarus and Verilator.
 
-**Icarus took `$abs` of an int argument as unsigned.** After the loop-path change the logic bench's
-25-code HOLD drift cases failed on a move one code short of the drift, inside their 4-code bound, because
-`$abs(-1)` read as 2^32 - 1. The bound is compared on a signed int, with the same meaning.
+**Warm start and swallows.** In `benches/loop_beh.py` ALIGN held +56 ps for 13 cycles, as the stored Ts and tres
+reached the sequencer after BIAS and the terms needed a 16-cycle round. The stored set now passes through during
+BIAS and the terms take three cycles. With the re-arm held through BIAS the monitor saw a loss, so it clears its
+count during the re-arm, and `tb_loop` checks that no warm start visits HOLD. With the two-cycle latency a
+swallow leaves three stale results, and a `tb_loop` monitor flagged a swallow at -97 ps with a skip of two, so
+the skip is three valid results.
 
-**Loop terms late after a warm start.** In `benches/loop_beh.py` ALIGN held +56 ps for 13 cycles, because the
-stored Ts and tres reached the sequencer after BIAS and the terms needed a 16-cycle round. The stored set now
-passes through during BIAS and the terms take three cycles, so `tb_loop` has the gains on the first ALIGN cycle.
-
-**Spurious HOLD at the end of BIAS.** With the re-arm held through BIAS no `done` toggled and the monitor saw a
-loss. The monitor clears its count during the re-arm, and `tb_loop` checks that no warm start visits HOLD.
-
-**Stale results after a swallow.** With the two-cycle latency a swallow leaves three stale results, and a
-monitor in `tb_loop` flagged a swallow at -97 ps with a skip of two. The skip is three valid results.
-
-**ALIGN.** A swallow moves the error by +500 ps only. ALIGN works out from one reading the least number of
-swallows that brings the error inside +-270 ps, gives them on consecutive cycles and skips three results. The
-window is wider than half a swallow, so no reading near its edge calls for one too many.
+**ALIGN.** A swallow moves the error by +500 ps. ALIGN works out from one reading the least number of swallows
+that brings the error inside +-270 ps, gives them on consecutive cycles and skips three results. A warm start 60
+codes below lock first never left ALIGN in 8 start phases at tt, slow or fast (model bench): the DCO ran about
+21 MHz slow, the phase gained about 41 ps a cycle, each reading called for 14 or 15 swallows and the drift
+landed it past +270 ps again. The next run now counts in the move the last one did not make, and a reading the
+drift alone will carry into the window calls for no swallow. Every preset case then locks, within 2.34, 2.62 and
+3.10 us at tt, slow and fast, with lock, relock, bandwidth and margin unchanged (model bench with the block fits
+of the runs above, `build/runs/M_model_*_align`, 76 to 87 CPU s each). A reading of the change found a hazard no
+run has shown: ALIGN does not measure the drift again while it waits, so a noisy estimate against a still phase
+could hold it outside the window. Open (`align_wait_hazard`).
 
 | attempt | what changed | what it gave | run |
 |---|---|---|---|
 | 1 | one swallow, then three results | up to 48 cycles (384 ns) against 0.12 us, relock 1024 ns at tt | `benches/loop_beh.py`, model bench |
 | 2 (kept) | all swallows from one reading | +300 ps in 15 swallows and 19 cycles to ACQ | `tb_loop` |
 | 2 | reference lost mid-run | swallows ran into HOLD, now cleared at the loss | `tb_loop` |
+| -60, 1 | none | -60 never leaves ALIGN; -25, -35, -45 align in 8, 2 and 0 of 8 phases at tt | model bench at tt |
+| -60, 2 | the run's leftover drift counted into the next run | -60 locks in 8 of 8, but +60 stays in ALIGN in 4 of 8: a drift estimate inside the window asked for zero swallows, which the 4-bit count took as sixteen | `build/runs/M_model_tt_align` |
+| -60, 3 (kept) | and no swallow when the drift alone will bring the reading in | all 32 runs lock at every corner | `build/runs/M_model_*_align` |
 
-**ALIGN never ended 60 codes below lock.** A warm start with the fine code 60 below the lock code never left
-ALIGN in any of 8 start phases at tt, slow or fast (model bench, preset cases). The DCO runs about 21 MHz slow,
-so the phase gains about 41 ps a cycle, each reading calls for 14 or 15 swallows, and the drift over the run
-and the three skipped results lands the phase past +270 ps again. The first reading after a run now gives the
-move that the run did not make, the next run counts it in, and a reading that the drift alone will carry into
-the window calls for no swallow. Every preset case then locks, within 2.34, 2.62 and 3.10 us at tt, slow and
-fast, and lock, relock, bandwidth and margin are unchanged (model bench with the block fits of the runs
-above, `build/runs/M_model_*_align`, 76 to 87 CPU s each).
-
-| attempt | what changed | what it gave | run |
-|---|---|---|---|
-| 1 | none | -60 never leaves ALIGN; -25, -35, -45 align in 8, 2 and 0 of 8 phases at tt | model bench at tt |
-| 2 | the run's leftover drift counted into the next run | -60 locks in 8 of 8, but +60 stays in ALIGN in 4 of 8: a drift estimate inside the window asked for zero swallows, which the 4-bit count took as sixteen | `build/runs/M_model_tt_align` |
-| 3 (kept) | and no swallow when the drift alone will bring the reading in | all 32 runs lock at every corner | `build/runs/M_model_*_align` |
-
-A reading of the change found one hazard, not seen in any run: while ALIGN waits on the stored estimate it does
-not measure the drift again, so a noisy estimate against a still phase could hold it outside the window. Open
-(`align_wait_hazard`).
-
-**Band search.** Each trial sums the drift inside an 8-cycle window, the largest step is left out when it is
-more than 400 ps against the others, and the search ends on the nearer band of its final pair. At fast the
-reset Ts is 1.37 times the ring's, so a window across the reference wrap sums a step about 2.4 ns off.
+**Band search.** Each trial sums the drift inside an 8-cycle window, leaves out the largest step when it is more
+than 400 ps against the others, and ends on the nearer band of its final pair. At fast the reset Ts is 1.37
+times the ring's, so a window across the reference wrap sums a step about 2.4 ns off. One tt phase still ends on
+the farther band (band 37, fine 91, quick model) and locks in 2.479 us, but a full band step is left, which the
+temperature-drift case needs smaller. Open.
 
 | attempt | what changed | what it gave | run |
 |---|---|---|---|
@@ -536,82 +460,61 @@ reset Ts is 1.37 times the ring's, so a window across the reference wrap sums a 
 | 6 | highest and lowest step left out | ended on 29 against the nearer 30, taken back | `tb_cold` |
 | 7 | saturated readings skipped | 4 of 8 tt phases never locked | quick model, `build/runs/quick_tt_v4` |
 
-One tt phase still ends on the farther band (band 37, fine 91, quick model) and locks in 2.479 us, but the
-residue is a full band step, which the temperature-drift case needs smaller. Not fixed.
-
 **Start-up with a late or lost reference.** BIAS waits for four results with no loss, a loss in BAND or GAIN
-restarts band search with the integrator at the stored code (GAIN's low code had moved it to band 33 instead
-of 32), and HOLD is entered only from ALIGN, ACQ and TRACK. In the logic bench a late reference kept BIAS
-waiting 400 cycles and every loss started a second search with no HOLD.
+restarts band search with the integrator at the stored code (GAIN's low code had moved it to band 33 instead of
+32), and HOLD is entered only from ALIGN, ACQ and TRACK. In the logic bench a late reference kept BIAS waiting
+400 cycles and every loss started a second search with no HOLD.
 
-**Offset trim.** The loop locks where the decoded interval meets the offset, so the TDC's static offset shows
-as a phase error. A signed trim (0x09, 1/16 ps) is added to Ts + 6.5 tres, found once at tt and kept at every
-corner. The behavioural loops and RTL testbenches clear it. A trim that is not a whole step makes the dither
-about lock asymmetric (-6.9 and +0.7 ps either side at tt). The runs are `benches/tdc_bench.py --corner tt`.
+**A rebuild in TRACK tripped the filter's check.** It asked for `gains_ready`, which falls while the shadow copy
+is rebuilt, and now asks for the first complete set. A 3 ps trim in TRACK changed the terms in one step, the
+phase within 5.1 ps of the new lock point (`gear_rebuild`, logic bench).
 
-| reset value | raw offset it trims |
-|---|---|
-| 172 (10.75 ps) | first cut, residual -3.8 ps |
-| 70 (4.375 ps) | 4.13 to 4.38 ps with the stronger rings |
-| -52 (-3.25 ps, kept) | -3.28 ps with the thermometer cap |
-
-**A rebuild in TRACK tripped the filter's check.** The check asked for `gains_ready`, which falls while the
-shadow copy is rebuilt, and now asks for the first complete set. A 3 ps trim in TRACK changed the terms in
-one step, with the phase within 5.1 ps of the new lock point (`gear_rebuild`, logic bench).
-
-**Calibration took 1.9 us of a 3 us lock.** Sixteen 8-cycle toggle windows and a division wait after each count
-gave a 3.21 us lock (model bench at tt). The count search decides from 2-cycle counts, toggle windows count 4
-cycles, only the chosen pair is counted over 128 ns, and the dividers take 4 cycles. Lock from band search is
-2.548 us at tt (quick model), and `tb_cal` stores Ts and tres within 0.24 ps.
-
-**Short toggle windows can pick a step near 5 ps.** A 32 ns window resolves a candidate to 1.25 ps at 283 ps. A
-replay on the model bench's ring fits (`build/runs/replay_fit_fast`) picked a pair of 5.20 ps at fast where
-8-cycle windows picked 6.66 ps. Not fixed. Counting the best two or three pairs over 16 cycles is a fix that
-keeps the lock time.
+**Calibration time and resolution.** Sixteen 8-cycle toggle windows and a division wait after each count gave a
+3.21 us lock, 1.9 us of it calibration (model bench at tt). The count search now decides from 2-cycle counts,
+toggle windows count 4 cycles, only the chosen pair is counted over 128 ns, and the dividers take 4 cycles. Lock
+from band search is 2.548 us at tt (quick model), and `tb_cal` stores Ts and tres within 0.24 ps. A 32 ns window
+resolves a candidate to 1.25 ps at 283 ps, and a replay on the model bench's ring fits
+(`build/runs/replay_fit_fast`) picked a pair of 5.20 ps at fast where 8-cycle windows picked 6.66 ps. Open.
+Counting the best two or three pairs over 16 cycles would keep the lock time.
 
 ## Co-simulation
 
-**Outputs above 32 bits are lost in d_cosim.** The vlnggen shim builds masks as `1 << i` on a 32-bit int, so the
-wrapper splits the 50 outputs into `out_control` (20) and `out_enables` (30).
+**d_cosim and vlnggen.** Outputs above 32 bits were lost, because the vlnggen shim builds masks as `1 << i` on a
+32-bit int, so the wrapper splits the 50 outputs into `out_control` (20) and `out_enables` (30). vlnggen needs a
+`.v` file, and a parameter list broke its unquoted shell command, so `cosim/build.sh` passes every option
+through a Verilator `-f` file. Two d_cosim instances crashed ngspice after "Duplicate value 1 in
+cm_irreversible()", so the Icarus one has `irreversible=2`. Verilator waits on its own mutex inside an
+assertion's `$error`, and the first CI loop on transistors used no CPU after 18 minutes, so the ngspice runner
+stops any run idle for two minutes.
 
-**vlnggen needs a `.v` file and plain options.** A parameter list broke its unquoted shell command, so
-`cosim/build.sh` passes every option through a Verilator `-f` file.
+**Icarus model.** `band - 32` unsigned gave band 0 an enormous rate and `div_clk` toggled without end, so the
+frequency is computed in real arithmetic. Icarus reports time reversals of up to 5.4 ps, as ngspice cuts back
+steps, and the bench counts them. The model took `swallow` on the next rising `div_clk`, so each swallow was
+followed by a second (no lock in 150 cycles, `benches/loop_beh.py`), and it now follows `div16_tspc`.
 
-**Two d_cosim instances crashed ngspice** after "Duplicate value 1 in cm_irreversible()". The Icarus instance
-has `irreversible=2`.
+**Behavioural loop at tt.** `make loop-beh` gives 13.0 ps over the held cycles on the present logic. A preset 4
+codes low leaves a PI tail at 6 to 17 ps for about Kp/Ki, 40 cycles.
 
-**An unsigned subtraction hung the Icarus model.** `band - 32` gave band 0 an enormous rate, and `div_clk`
-toggled without end at one time point. The frequency is computed in real arithmetic.
-
-**Icarus reports time reversals of a few ps** (5.4 ps at most), because ngspice cuts back steps. Start and Stop
-are made inside Icarus, so only code changes can be late, and the bench counts the reversals.
-
-**The divider model lengthened the wrong period.** The model took `swallow` on the next rising `div_clk`, so
-each swallow was followed by a second one (no lock in 150 cycles, `benches/loop_beh.py`). `div16_tspc`
-lengthens the period in which `swallow` is high (8.5 ns), and the model and the logic's skip count follow it.
-
-**Behavioural loop at tt.** `make loop-beh` gives 13.0 ps over the held cycles on the present logic. A 5.3 ps
-figure quoted earlier came from an earlier run and is withdrawn. A preset 4 codes low leaves a PI tail at 6
-to 17 ps for about Kp/Ki, 40 cycles.
-
-**`edge` is a Verilog keyword.** `pll_logic` declares `\edge `, and every testbench connects it as `.\edge
-(...)`.
-
-**ngspice lowers the case of `sim_args`.** A run from a folder with a capital letter could not open its Icarus
-image, so the benches copy the image into each run folder and name it from there.
+**Names.** `edge` is a Verilog keyword, so `pll_logic` declares `\edge ` and every testbench connects `.\edge
+(...)`. ngspice lowers the case of `sim_args`, so the benches copy the Icarus image into each run folder.
 
 ## Closed loop
 
-**The transistor loop deck costs about 6 CPU s a ns.** A 30 ns open-loop run of `pll_analog` at tt (about 950
-transistors) ran at 5.8 s/ns at its tail with a 10 ps step and KLU. The bench keeps BIAS short and runs a fixed
-schedule of settling, 16 held cycles, the 20 ps step and 24 cycles.
+The tt loop bench runs the whole transistor deck as one transient: a short BIAS, settling, 16 held cycles, the
+20 ps step and 24 cycles. Its presets come from two runs of the deck held in reset at two fine codes, and the
+reference is placed by interpolating their divided-clock edges. Away from tt it measures rings, band, fine gain
+and divider at the corner, a settling run puts a behavioural DCO and dividers beside the transistor TDC and the
+logic, and a tracking run of the whole transistor deck starts in lock and checks ten cycles (`tracking_ok`).
 
-**XSPICE devices halved the time step.** ngspice sets the truncation tolerance to 1 in any deck with an XSPICE
-device and ignores `.options trtol`. The loop bench sets `xtrtol=7`, and the DCO then reads 0.29 % lower at
-band 38, fine 49 (run not recorded), which the presets take along. The TDC bench keeps `trtol=1`.
+**Cost and step.** A 30 ns open-loop run of `pll_analog` at tt (about 950 transistors) ran at 5.8 s/ns at its
+tail with a 10 ps step and KLU, about 6 CPU s a ns. ngspice sets the truncation tolerance to 1 in any deck with
+an XSPICE device and ignores `.options trtol`, so the loop bench sets `xtrtol=7`, and the DCO then reads 0.29 %
+lower at band 38, fine 49 (run not recorded). The TDC bench keeps `trtol=1`.
 
-**Presets and reference placement.** The loop bench takes its presets from the closed-loop deck itself, two
-runs held in reset at two fine codes, and places the reference by interpolating their divided-clock edges.
+**Presets and ring words.** At fast the two preset runs' divided edges lay 4.63 ns apart, as the divide-by-16
+woke in different states, so a third preset run gives the tracking run its edges. The ring words first came from
+another search (0x3dff and 0x3de7 at tt, below the 220 ps where the counters lose edges) and now from the
+calibration windows and `ring_cal`.
 
 | attempt | what it gave | cause |
 |---|---|---|
@@ -620,12 +523,12 @@ runs held in reset at two fine codes, and places the reference by interpolating 
 | frequency read 12 to 20 ns | preset about 13 codes low (second hybrid run) | the DCO still crept |
 | in-place run on transistors | fine 56 where about 24 was needed (`--settle-ns 80`) | other time steps without an XSPICE device |
 
-**A failed assertion hangs d_cosim.** Verilator waits on its own mutex inside an assertion's `$error`, and the
-first CI loop on transistors used no CPU after 18 minutes. The ngspice runner stops any run idle for two
-minutes.
-
-**Attempts at the tt lock row.** The row asks for 20 ps over the 16 held cycles. Runs are
-`benches/loop_bench.py --corner tt` unless named.
+**Attempts at the tt lock row.** The row asks for 20 ps over the 16 held cycles. Runs are `benches/loop_bench.py
+--corner tt` unless named, and CI is a clean-clone CI run. In attempt 1 the logic read the saturated -56 ps for
+18 cycles, in 3 the PI answered phase and frequency errors of opposite sign, 4's tail was the integrator's
+wind-up, and 8 read +299 to +336 ps in ALIGN with coarse 2. In 11 the pull-in began at cycle 11 and overshot to
+-19.7 ps in the held window, and after the step the logic read -61 ps for three cycles at -24.5 ps, the short
+linear range below the lock point of a 6 ps step.
 
 | attempt | what changed | what it gave | run |
 |---|---|---|---|
@@ -634,79 +537,59 @@ minutes.
 | 3 | all transistors, presets from the same deck | 29.6 ps, +200 ps misread after the step | 4049 CPU s |
 | 4 | level latch, trim, lock at Ts + 6.5 tres | 22.1 ps, `tracking_ok` 0 | 4272 CPU s |
 | 5 | sign steps wait six results | 28.6 ps, held cycles still in the pull-in | 4436 CPU s |
-| 5 | 14 settling cycles | 9.07 ps, `tracking_ok` 1, 16.2 mW | clean-clone CI run, 3941 CPU s |
+| 5 | 14 settling cycles | 9.07 ps, `tracking_ok` 1, 16.2 mW | CI, 3941 CPU s |
 | 6 | off plates from a divided rail | 37.4 ps, `tracking_ok` 0 | `build/runs/loop_voff/tt`, 4067 CPU s |
-| 7 | stronger rings, calibrated words | hung at 180.7 ns on a fine count above 12 without `sat` | clean-clone CI run, 2598 CPU s |
+| 7 | stronger rings, calibrated words | hung at 180.7 ns on a fine count above 12 without `sat` | CI, 2598 CPU s |
 | 8 | thermometer cap, trim -3.25 ps | 1446.4 ps, ALIGN swallowed on a misread start | `signoff sim signoff/pll.toml loop --corner tt`, 5733 CPU s |
-| 9 | coarse close pair at minimum length | 11.31 ps, `tracking_ok` 1, 16.3 mW | clean-clone CI run, 5449 CPU s |
+| 9 | coarse close pair at minimum length | 11.31 ps, `tracking_ok` 1, 16.3 mW | CI, 5449 CPU s |
 | 10 | integral step one cycle late, lock point read from the logic | 9.44 ps, `tracking_ok` 1, held mean -8.21 ps, 16.3 mW | `build/runs/V_loop_tt`, 2226 CPU s |
-| 11 | and clock gates, the correction as a sum term, enables behind 1 kOhm in calibration | 19.67 ps, `tracking_ok` 0, held mean -8.64 ps; calibration kept 0x5ce5/0x5cee (6.0 ps) and the -3.25 ps trim no longer fitted (+3.75 ps in the loop) | `build/runs/V2_loop_tt`, 2541 CPU s |
+| 11 | and clock gates, the correction as a sum term, enables behind 1 kOhm in calibration | 19.67 ps, `tracking_ok` 0, held mean -8.64 ps; calibration kept 0x5ce5/0x5cee (6.0 ps), and the -3.25 ps trim no longer fitted (+3.75 ps in the loop) | `build/runs/V2_loop_tt`, 2541 CPU s |
 | 12 | Start-seen flop, time-out, replica done, windows 8 ns apart, ideal enables, trim -3.25 ps | 8.23 ps, `tracking_ok` 0 (two readings of -61 ps at -27 ps), held mean -7.00 ps | `build/runs/K2_loop_tt`, 3195 CPU s |
 | 13 (kept) | the same with the bench's loop drive and the trim found again (-4.19 ps) | 8.93 ps, `tracking_ok` 1, held mean -5.63 ps, 16.4 mW | `build/runs/K_loop_tt`, 3541 CPU s |
 
-In attempt 11 the pull-in began at cycle 11 and overshot to -19.7 ps inside the held window, and after the
-step the logic read -61 ps for three cycles at -24.5 ps, the short linear range below the lock point of a 6 ps
-step. In attempt 1 the logic read the saturated -56 ps for 18 cycles, and in 3 the overshoot was the PI's answer to
-phase and frequency errors of opposite sign. Attempt 4's tail was the integrator's wind-up, and attempt 8
-read +299 to +336 ps in ALIGN, where the coarse count read 2.
-
-**Two-run form at slow and fast.** Away from tt the loop bench measures rings, band, fine gain and divider at
-the corner. A settling run puts a behavioural DCO and dividers beside the transistor TDC and the logic, and
-a tracking run of the whole transistor deck starts in lock and checks ten cycles (`tracking_ok`).
+**Two-run form at slow and fast.**
 
 | corner | run | what it gave |
 |---|---|---|
 | slow | `--tdc behavioural`, build/runs/loop_two/slow_beh, 506 CPU s | 12.9 ps, `tracking_ok` 0 (the stand-in's edges are placed to a 10 ps step) |
 | fast | build/runs/loop_two/fast, 1140 CPU s | settling run hung at 56 ns with no message |
 | tt | settling run with the transistor TDC and a DCO model not from the bench's fits, build/runs/settle_tt_transistors | 1.80 ps from +85.6 ps |
-| fast | clean-clone CI run of attempt 9 | 5.24 ps from 86.0 ps, `tracking_ok` 0 |
-| slow | clean-clone CI run of attempt 9 | stopped in its calibration windows |
+| fast | CI run of attempt 9 | 5.24 ps from 86.0 ps, `tracking_ok` 0 |
+| slow | CI run of attempt 9 | stopped in its calibration windows |
 | slow | Start-seen flop, time-out, replica done, windows 8 ns apart, `build/runs/K_loop_slow`, 2747 CPU s | 6.51 ps from 85.4 ps, held mean +0.20 ps, `tracking_ok` 1 |
 | fast | the same tree, `build/runs/K_loop_fast`, 3168 CPU s | 4.17 ps from 86.2 ps, held mean -0.81 ps, `tracking_ok` 0 (tracking run started 15.9 ps off) |
 
-**Preset edges did not pair at fast.** The two preset runs' divided edges lay 4.63 ns apart, since the
-divide-by-16 woke in different states. A third preset run at the chosen code gives the tracking run its edges.
-
-**The loop bench's ring words came from another search** (0x3dff and 0x3de7 at tt, below the 220 ps where the
-counters lose edges). It now runs the calibration windows and `ring_cal` as the tdc bench does.
-
 ## Model
 
-The first model runs used the logic before the changes to ALIGN, band search and GAIN, and the ring calibration
-before the search over measured sets.
-
 **Calibration on the fitted rings left a stage empty.** The model at tt ended in `cal_fail` in all eight phases
-with 0x3FE0 and 0x7FC1 (`signoff sim signoff/pll.toml model --corner tt`), because the rings are far from the
+with 0x3FE0 and 0x7FC1 (`signoff sim signoff/pll.toml model --corner tt`), as the rings are far from the
 additive rings of the RTL testbenches. Calibration now searches measured sets (TDC rings).
 
-**GAIN read twice the fine gain.** In the model bench's cold runs at fast phase 0 had 28 results in 58 cycles,
-because with Stop more than about 2.8 ns after the reference the conversion and clear are not over by the next
-edge. Bandwidth fell to 1.5 MHz at fast and 1.0 MHz at slow. GAIN now scales by the cycles between readings.
+**GAIN read twice the fine gain, and relock was slow.** In the cold runs at fast phase 0 had 28 results in 58
+cycles, as with Stop more than about 2.8 ns after the reference the conversion and clear are not over by the
+next edge. Bandwidth fell to 1.5 MHz at fast and 1.0 MHz at slow, and GAIN now scales by the cycles between
+readings. Relock after the 2 us loss took up to 1.2 us (1208 ns at slow against 800 ns) with one swallow every
+four cycles, and ALIGN now takes all its swallows from one reading.
 
-**Relock took up to 1.2 us** after the 2 us loss (model bench, 1208 ns at slow against 800 ns), with one swallow
-every four cycles. ALIGN now takes all its swallows from one reading (Logic).
+**The tracking loop hunts over three codes.** Locked at tt (warm start) the fine code cycles 47, 48, 49 over
+about 20 reference cycles, a line of -31 to -32 dBc near 5 MHz (warm runs -30.5 to -43.0 dBc) against the -45
+dBc stretch limit. Open.
 
-**The tracking loop hunts over three codes.** Locked at tt (model bench, warm start) the fine code cycles 47,
-48, 49 over about 20 reference cycles, a line of -31 to -32 dBc near 5 MHz (warm runs -30.5 to -43.0 dBc)
-against the -45 dBc stretch limit. Not fixed.
+**Counts and done.** The model changed the counts and toggled `done` in one time step, so windows read
+conversion results, and it now changes the counts 10 ps before `done`. Its full-window conversion of the
+transistor TDC returned 1 with `sat` at slow, so the slow done delay (3777 ps) comes from a conversion that
+ended early, as the bench's log says.
 
-**Counts read from the wrong conversion.** The model changed the counts and toggled `done` in one time step, so
-windows read conversion results. It now changes the counts 10 ps before `done`.
+**The model beside the transistor loop.** Started at the transistor loop's integrator code, the model ran about
+3 MHz off and summed -1018.8 ps after the 20 ps step against -265.8 ps on transistors, because the standalone
+DCO bench reaches 4.0 GHz about 8 codes below the DCO in place. The model therefore locks on its own integrator,
+with the trim of nine around a first estimate whose held mean comes nearest the transistors' (-21 gave -5.17 ps
+against -5.63 ps, moving by TDC bins). The row then read 18.2 % (loop bench `--compare-only` on the saved tt run
+`build/runs/D_loop_tt`, 255 CPU s).
 
-**Transistor TDC raised sat after one count at slow.** The model bench's full-window conversion of the
-transistor TDC returned 1 with `sat` at slow, so the model's slow done delay (3777 ps) comes from a conversion
-that ended early, as the bench's log says.
-
-**The model beside the transistor loop.** Started at the transistor loop's integrator code, the model ran
-about 3 MHz off and summed -1018.8 ps after the 20 ps step against -265.8 ps on transistors, because the
-standalone DCO bench reaches 4.0 GHz about 8 codes below the DCO in place. The model therefore locks on its
-own integrator, and its trim is the one of nine around a first estimate whose held mean comes nearest the
-transistors' (-21 gave -5.17 ps against -5.63 ps; the held mean moves by TDC bins, not smoothly). The row then
-read 18.2 % (loop bench `--compare-only` on the saved tt run `build/runs/D_loop_tt`, 255 CPU s).
-
-**Lock at slow takes 4.85 us in half the phases.** With the transistor TDC now converting at slow, the model
-bench's fits run there for the first time: relock 440 ns, bandwidth 2.46 MHz and margin 60.8 deg are met, but
-lock takes 4.39 to 4.85 us in four of eight cold-start phases against 3 us (model bench at slow, 224 CPU s).
-In those phases GAIN read 0.699 ps a code against the model's 0.66, and calibration kept rings near 305 to
-316 ps, above the 240 ps the plan aims at, because the ring buffers cannot reach it at slow with 14 enabled.
-Open, first recorded attempt at the slow lock row.
+**Lock at slow takes 4.85 us in half the phases.** With the transistor TDC converting at slow the fits run there
+for the first time. Relock 440 ns, bandwidth 2.46 MHz and margin 60.8 deg are met, but lock takes 4.39 to 4.85
+us in four of eight cold-start phases against 3 us (model bench at slow, 224 CPU s). In those phases GAIN read
+0.699 ps a code against the model's 0.66, and calibration kept rings near 305 to 316 ps, above the 240 ps aimed
+at, which the ring buffers cannot reach at slow with 14 enabled. Open, first recorded attempt at the slow lock
+row.
