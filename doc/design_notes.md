@@ -12,8 +12,8 @@ plus 50 uA (2.3 to 2.4 mW against 4.5 mW). Fine units of 0.85 by 0.13 um give 44
 off band plates sit at vdd through the band bits.
 
 **Tail current did not flow.** The first core (PMOS 48 um, NMOS 16 um, mirror 1:75) drew 1.76 mA at tt against
-3.75 mA (scratch transient), because with lv thresholds near 0.45 V two pairs and a tail barely fit in 1.2 V. At
-1:40 the tail keeps 0.22 V or more (tt, band 36).
+3.75 mA (scratch transient), because with lv thresholds near 0.45 V two pairs and a tail barely fit in 1.2 V and
+the swing's low peak pushed the tail into triode. At 1:40 the tail keeps 0.22 V or more (tt, band 36).
 
 **Weak start at slow.** With 96 um PMOS and 16 um NMOS pairs slow swung 0.36 V in band 0 and 0.7 V near 4 GHz
 (`benches/dco_bench.py --corner slow`). The NMOS pair sets the gain, and band 0 grew with a time constant of
@@ -225,12 +225,17 @@ windows), as the gated clock's high phase misses the rail, so Ts has a floor nea
 at Tf about 270 ps kept 8 for 10 (`build/runs/tdc/slow4`), and a 4.0/2.6 um fine clock driver kept every edge
 (scratch window run).
 
-**Calibration windows.** Windows batched under running rings read up to 4 ps low (`build/runs/tdc/slow2`), so
-each runs from rest. At slow a window left 7.50 for 7 fast edges (`build/runs/tdc/slow1`), so the fine gate
-closes on `cal_end` and the rings stop on a delayed mode. At fast one left 14.50 for 15 (`build/runs/tdc/fast5`,
-fast6 with a ring stop twice as long) while a carry rippled, so the end waits for it. Rings started through the
-0.15 um `mode_d` NMOS of the run gates (a 200 ps ramp) left a fine bit at mid level (16.53 for 16 edges at
-0x7fff, 192 ps, scratch window run at tt), and at 0.6 um 0x7fff kept 15 for 15.
+**Windows must run from rest.** Windows batched under running rings read up to 4 ps low
+(`build/runs/tdc/slow2`), so each runs from rest.
+
+**Windows ended inside a pulse or a carry.** At slow a window left 7.50 for 7 fast edges
+(`build/runs/tdc/slow1`), so the fine gate closes on `cal_end` and the rings stop on a delayed mode. At fast one
+left 14.50 for 15 (`build/runs/tdc/fast5`, and fast6 with a ring stop twice as long) while a carry rippled, so
+the window end waits for it.
+
+**Window runts from a slow ring start.** Rings started through the 0.15 um `mode_d` NMOS of the run gates (a 200
+ps ramp) left a fine bit at mid level (16.53 for 16 edges at 0x7fff, 192 ps, scratch window run at tt). At 0.6
+um 0x7fff kept 15 for 15.
 
 **Done on a replica of the carry.** Long-channel done and window-end delays held at one corner only. Ten TSPC
 stages at the counter's sizes, cleared with the counters and rippled by `finish`, give done after five stages in
@@ -249,13 +254,14 @@ accepted 61, 86 and 46 ps after the Start pin at tt, slow and fast (scratch harn
 Ts (about 180 to 225 ps). Its precharge has no series clear device, since one left it low after a late re-arm at
 slow.
 
-**Every Start gives one reading.** Without a time-out a late or missing Stop let the slow ring run on and 17 of
+**Every Start gives one reading.** Without a time-out a late or missing Stop let the slow ring run on, and 17 of
 24 frames failed (tdc bench cases at tt). The time-out counts 16 slow edges and the carry, 5.13, 6.59 and 4.83
-ns at tt, slow and fast (harness), with the coarse count frozen, and every frame passes at tt. A first decode of
-17 fired at 19 edges, as the carry into bit 4 outlasts a slow period. A time-out reading has fine 0 with `sat`,
-which the logic's assertion now allows (found by reading `rtl/pll_logic.sv`). The timer's carry could end after
-a lock-point conversion at slow and read a fine 11 as saturated (scratch harness), so `end_b` is in the `sat`
-stack.
+ns at tt, slow and fast (harness), and every frame passes at tt. A first decode of 17 fired at 19 edges, as the
+carry into bit 4 outlasts a slow period.
+
+**Time-out readings and `sat`.** A time-out reading has fine 0 with `sat`, which the logic's assertion now
+allows (found by reading `rtl/pll_logic.sv`). The timer's carry could end after a lock-point conversion at slow
+and read a fine 11 as saturated (scratch harness), so `end_b` is in the `sat` stack.
 
 **Clear reached past the next Start at slow.** The clear lasted 2.26 ns at slow. Wider drivers and a re-arm
 delay of two long-channel stages give 0.52 ns at tt and 0.36 ns at fast (harness). One stage cleared the slow
@@ -282,11 +288,13 @@ rerun in CI since.
 **The fine gate closes on a tie with the next fast edge.** `detect` reaches the gate about 2.4 fast periods
 after the catching edge, and the latch shuts `gf_xn` about 119 ps after the `fast_r` fall in a 121 ps low phase
 (scratch sweep). At tt the enable crossed half supply 47 ps after the next edge (catch_to_gate -20 %), 80 ps
-after it at a window end (tdc bench race table). At fast the count goes in pairs (3, 3, 5, 5, 7). Catch flops on
-`th_clk`, a delayed `fast_r` and `fast_r` were taken back, because the latch takes 120 to 150 ps to `gf_xn` and
-each left the close near the next edge or cut a clock edge (scratch conversions). A clean close read the
-saturated Stop as 11, because the ripple counter misses the first pulse. At fast the ring is high 103 of 203 ps,
-so a close against the nearer ring edge leads by 24.6 % at most. Open (`tdc_fine_lead`). The `race_margin`
+after it at a window end (tdc bench race table). At fast the count goes in pairs (3, 3, 5, 5, 7). Open
+(`tdc_fine_lead`).
+
+**Catch flops did not fix the close.** Catch flops on `th_clk`, a delayed `fast_r` and `fast_r` left the close
+near the next edge or cut a clock edge, because the latch takes 120 to 150 ps to `gf_xn` (scratch conversions).
+A clean close read the saturated Stop as 11, because the ripple counter misses the first pulse. At fast the ring
+is high 103 of 203 ps, so a close against the nearer ring edge leads by 24.6 % at most. These `race_margin`
 attempts are at tt.
 
 | attempt | what it gave | run |
@@ -318,8 +326,10 @@ and fast, so lock + 6.5 tres lands near 12.5 counts (scratch conversions at fast
 bench's residual of -0.04 ps. The divider's output buffer and wire on Stop read +5 ps and the logic's 1 kOhm
 enable drivers -3 ps, while supply ripple (0.6 mV), output loads and the capture on `done` gave nothing (scratch
 sweeps and the tracking run at tt). The loop parks in the bin below the lock point, which decodes at -8.4 ps.
-The bench now drives the TDC as the loop does, and the trim was found again (-4.19 ps, tdc bench at tt). With
-the drivers the tt calibration once kept 0x5ce5/0x5cee (6.0 ps) in place of 0x5ce7/0x5cff, a marginal choice.
+The bench now drives the TDC as the loop does, and the trim was found again (-4.19 ps, tdc bench at tt).
+
+With those drivers the tt calibration once kept 0x5ce5/0x5cee (6.0 ps) in place of 0x5ce7/0x5cff, so that choice
+is marginal.
 
 **Attempts at the TDC rows at slow, fast and the mismatch samples.** Every run is the tdc bench. `conversion` at
 slow has no bench figure yet, because the sweep stops first.
@@ -340,15 +350,18 @@ slow has no bench figure yet, because the sweep stops first.
 
 ## Logic
 
-**Decode and testbench slips.** A Stop before the ring's first edge read as a missed edge and the loop settled
-with Stop 50 ps after Start (Ts 330 ps), so the Nc + 1 correction needs a raw count above zero. A saturated
-falling catch read positive 26 to 30 ps before lock (Ts 254 ps, tres 5 ps), so a saturated result is always far
-from its edge (both found by `tests/rtl/tb_decode.sv` or `tb_loop`). The gain divider divided by the reset fine
-gain (16 codes instead of 4 for 30 ps in `tb_loop`) and now starts a cycle later. Icarus 13 read an enum compare
-in a port connection as constant, so the lock detector's enable is a named assignment. A reset asserted from
-time zero gives no event, so testbenches drop `rst_n` after it. Icarus took `$abs` of an int as unsigned
-(`$abs(-1)` as 2^32 - 1), so the 25-code HOLD drift cases failed one code short, inside their 4-code bound,
-which is now compared on a signed int.
+**Decode slips.** A Stop before the ring's first edge read as a missed edge and the loop settled with Stop 50 ps
+after Start (Ts 330 ps), so the Nc + 1 correction needs a raw count above zero. A saturated falling catch read
+positive 26 to 30 ps before lock (Ts 254 ps, tres 5 ps), so a saturated result is always far from its edge. Both
+were found by `tests/rtl/tb_decode.sv` or `tb_loop`.
+
+**Testbench and simulator slips.** The gain divider divided by the reset fine gain (16 codes instead of 4 for 30
+ps in `tb_loop`) and now starts a cycle later. Icarus 13 read an enum compare in a port connection as constant,
+so the lock detector's enable is a named assignment. A reset asserted from time zero gives no event, so
+testbenches drop `rst_n` after it.
+
+**Icarus took `$abs` of an int as unsigned** (`$abs(-1)` as 2^32 - 1), so the logic bench's 25-code HOLD drift
+cases failed on a move one code short, inside their 4-code bound, which is now compared on a signed int.
 
 **Offset trim.** The TDC's static offset shows as a phase error, so a signed trim (0x09, 1/16 ps) is added to Ts
 + 6.5 tres, found once at tt, kept at every corner and cleared in the behavioural loops and RTL testbenches. A
@@ -413,27 +426,36 @@ slow.
 mostly loop terms rebuilt every four cycles (`make power`, 512 TRACK cycles of the logic bench). Band search,
 calibration, the gain step and scaling and the loop terms are now behind the kit's `sg13g2_slgcp_1`, and the
 terms stop once a set is committed: 2331 flops, 1916 (82 %) gated, 2.12 mW (1.69 mW in flops) without clock tree
-or wires (about 0.12 mW more for the `div_clk` load). OpenSTA's `read_vcd` matched only the 79 port bits of the
-flattened netlist, so the script sets each register's activity on its driving pin. `tests/rtl/tb_gate.sv` checks
-gated flops against ungated ones in Icarus and Verilator.
+or wires (about 0.12 mW more for the `div_clk` load).
 
-**Warm start and swallows.** In `benches/loop_beh.py` ALIGN held +56 ps for 13 cycles, as the stored Ts and tres
-reached the sequencer after BIAS and the terms needed a 16-cycle round. The stored set now passes through during
-BIAS and the terms take three cycles. With the re-arm held through BIAS the monitor saw a loss, so it clears its
-count during the re-arm, and `tb_loop` checks that no warm start visits HOLD. With the two-cycle latency a
-swallow leaves three stale results, and a `tb_loop` monitor flagged a swallow at -97 ps with a skip of two, so
-the skip is three valid results.
+**Activity on a flattened netlist.** OpenSTA's `read_vcd` matched only the 79 port bits, so the script sets each
+register's activity on its driving pin. `tests/rtl/tb_gate.sv` checks gated flops against ungated ones in Icarus
+and Verilator.
 
-**ALIGN.** A swallow moves the error by +500 ps. ALIGN works out from one reading the least number of swallows
-that brings the error inside +-270 ps, gives them on consecutive cycles and skips three results. A warm start 60
-codes below lock first never left ALIGN in 8 start phases at tt, slow or fast (model bench): the DCO ran about
-21 MHz slow, the phase gained about 41 ps a cycle, each reading called for 14 or 15 swallows and the drift
-landed it past +270 ps again. The next run now counts in the move the last one did not make, and a reading the
-drift alone will carry into the window calls for no swallow. Every preset case then locks, within 2.34, 2.62 and
-3.10 us at tt, slow and fast, with lock, relock, bandwidth and margin unchanged (model bench with the block fits
-of the runs above, `build/runs/M_model_*_align`, 76 to 87 CPU s each). A reading of the change found a hazard no
-run has shown: ALIGN does not measure the drift again while it waits, so a noisy estimate against a still phase
-could hold it outside the window. Open (`align_wait_hazard`).
+**Loop terms late after a warm start.** In `benches/loop_beh.py` ALIGN held +56 ps for 13 cycles, as the stored
+Ts and tres reached the sequencer after BIAS and the terms needed a 16-cycle round. The stored set now passes
+through during BIAS and the terms take three cycles.
+
+**Spurious HOLD at the end of BIAS.** With the re-arm held through BIAS the monitor saw a loss, so it clears its
+count during the re-arm, and `tb_loop` checks that no warm start visits HOLD.
+
+**Stale results after a swallow.** With the two-cycle latency a swallow leaves three stale results, and a
+`tb_loop` monitor flagged a swallow at -97 ps with a skip of two, so the skip is three valid results.
+
+**ALIGN.** A swallow moves the error by +500 ps only. ALIGN works out from one reading the least number of
+swallows that brings the error inside +-270 ps, gives them on consecutive cycles and skips three results. The
+table below also holds the attempts at a warm start 60 codes below lock (rows marked -60).
+
+**ALIGN never ended 60 codes below lock.** A warm start 60 codes below lock never left ALIGN in 8 start phases
+at tt, slow or fast (model bench). The DCO ran about 21 MHz slow, so the phase gained about 41 ps a cycle, each
+reading called for 14 or 15 swallows and the drift landed it past +270 ps again. The next run now counts in the
+move the last one did not make, and a reading the drift alone will carry into the window calls for no swallow.
+Every preset case then locks, within 2.34, 2.62 and 3.10 us at tt, slow and fast, with lock, relock, bandwidth
+and margin unchanged (`build/runs/M_model_*_align`, 76 to 87 CPU s each).
+
+**A stale drift estimate could hold ALIGN.** A reading of the change found a hazard no run has shown. ALIGN does
+not measure the drift again while it waits, so a noisy estimate against a still phase could hold it outside the
+window. Open (`align_wait_hazard`).
 
 | attempt | what changed | what it gave | run |
 |---|---|---|---|
@@ -469,23 +491,30 @@ restarts band search with the integrator at the stored code (GAIN's low code had
 is rebuilt, and now asks for the first complete set. A 3 ps trim in TRACK changed the terms in one step, the
 phase within 5.1 ps of the new lock point (`gear_rebuild`, logic bench).
 
-**Calibration time and resolution.** Sixteen 8-cycle toggle windows and a division wait after each count gave a
-3.21 us lock, 1.9 us of it calibration (model bench at tt). The count search now decides from 2-cycle counts,
-toggle windows count 4 cycles, only the chosen pair is counted over 128 ns, and the dividers take 4 cycles. Lock
-from band search is 2.548 us at tt (quick model), and `tb_cal` stores Ts and tres within 0.24 ps. A 32 ns window
-resolves a candidate to 1.25 ps at 283 ps, and a replay on the model bench's ring fits
-(`build/runs/replay_fit_fast`) picked a pair of 5.20 ps at fast where 8-cycle windows picked 6.66 ps. Open.
-Counting the best two or three pairs over 16 cycles would keep the lock time.
+**Calibration took 1.9 us of a 3 us lock.** Sixteen 8-cycle toggle windows and a division wait after each count
+gave a 3.21 us lock (model bench at tt). The count search now decides from 2-cycle counts, toggle windows count
+4 cycles, only the chosen pair is counted over 128 ns, and the dividers take 4 cycles. Lock from band search is
+2.548 us at tt (quick model), and `tb_cal` stores Ts and tres within 0.24 ps.
+
+**Short toggle windows can pick a step near 5 ps.** A 32 ns window resolves a candidate to 1.25 ps at 283 ps,
+and a replay on the model bench's ring fits (`build/runs/replay_fit_fast`) picked a pair of 5.20 ps at fast
+where 8-cycle windows picked 6.66 ps. Open. Counting the best two or three pairs over 16 cycles would keep the
+lock time.
 
 ## Co-simulation
 
-**d_cosim and vlnggen.** Outputs above 32 bits were lost, because the vlnggen shim builds masks as `1 << i` on a
-32-bit int, so the wrapper splits the 50 outputs into `out_control` (20) and `out_enables` (30). vlnggen needs a
-`.v` file, and a parameter list broke its unquoted shell command, so `cosim/build.sh` passes every option
-through a Verilator `-f` file. Two d_cosim instances crashed ngspice after "Duplicate value 1 in
-cm_irreversible()", so the Icarus one has `irreversible=2`. Verilator waits on its own mutex inside an
-assertion's `$error`, and the first CI loop on transistors used no CPU after 18 minutes, so the ngspice runner
-stops any run idle for two minutes.
+**Outputs above 32 bits are lost in d_cosim.** The vlnggen shim builds masks as `1 << i` on a 32-bit int, so the
+wrapper splits the 50 outputs into `out_control` (20) and `out_enables` (30).
+
+**vlnggen needs a `.v` file and plain options.** A parameter list broke its unquoted shell command, so
+`cosim/build.sh` passes every option through a Verilator `-f` file.
+
+**Two d_cosim instances crashed ngspice** after "Duplicate value 1 in cm_irreversible()", so the Icarus one has
+`irreversible=2`.
+
+**A failed assertion hangs d_cosim.** Verilator waits on its own mutex inside an assertion's `$error`, and the
+first CI loop on transistors used no CPU after 18 minutes, so the ngspice runner stops any run idle for two
+minutes.
 
 **Icarus model.** `band - 32` unsigned gave band 0 an enormous rate and `div_clk` toggled without end, so the
 frequency is computed in real arithmetic. Icarus reports time reversals of up to 5.4 ps, as ngspice cuts back
