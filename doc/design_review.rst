@@ -122,16 +122,17 @@ covered yet" means exactly that: no test or run of the project shows the case to
      - Stronger ring buffers, and a count search that stops at 14 of 15.
      - The enable devices are four times wider and all 15 buffers give about 260 to 270 ps at
        slow, still short of 240 ps. The count search stops at 14 of 15 and the tdc bench at slow
-       calibrates to 6.06 ps in its window (words 0x7ef6 and 0x7efe, Ts 297 ps), but its sweep
-       converts nothing yet (listed).
+       calibrates to 4.97 ps in its window (words 0x7ed7 and 0x7edf in the clean-clone CI run of
+       ff45eb0), but every other Start of its sweep is lost (listed).
    * - DR-13
      - The row is the coarse count plus the whole 12-count window: 4.8 ns at tt and 6.4 to 6.5 ns
        at ss with the rings at 300 ps, before extraction.
      - major
      - Rings near 240 ps at ss and at most about 1.2 ns from the twelfth fast edge to ``done``,
        with 0.5 ns kept for extraction.
-     - The tdc bench prints the split. At tt a saturated window takes 4.76 ns, 0.94 ns of it after
-       the twelfth fine clock edge. The slow corner converts nothing yet (listed).
+     - The tdc bench prints the split. At tt a saturated conversion takes 4.97 ns (clean-clone CI run of
+       ff45eb0). At slow a lock-point conversion ends about 6.8 ns after Start in a scratch
+       harness, and the bench stops before it (listed).
    * - DR-14
      - With the integrator frozen outside +-45 ps, acquisition's proportional term reaches at most
        about 12 codes, so a preset further off never ends ACQ. GAIN readings in a saturated zone
@@ -215,9 +216,8 @@ covered yet" means exactly that: no test or run of the project shows the case to
        simulated time that decides nothing is cut.
      - Bench ``loop`` at tt runs settling, the 16 held cycles, the step and 24 cycles in one
        transient, and each bench's ``cpu_s`` is printed in the CI log. ``model_error_pct`` from
-       the step inside that transient read 18.2 % only from the bench's ``--compare-only`` on a
-       saved tt run (``build/runs/D_loop_tt``). The whole bench with the model beside it has not
-       run, and slow and fast print no ``model_error_pct``: not covered yet.
+       the step inside that transient read 18.23 % at tt in the clean-clone CI run of ff45eb0.
+       Slow and fast, in the two-run form, print no ``model_error_pct``: not covered yet there.
    * - DR-20
      - A margin of one fast period against a ring edge cannot be met, because the next fast edge
        comes exactly one period after the catching one. Nor can the coarse close clear both the
@@ -298,8 +298,9 @@ covered yet" means exactly that: no test or run of the project shows the case to
      - The bench runs calibration windows of the transistor TDC at the corner and sample, and the
        logic's own ``ring_cal`` in Icarus on their counts, and converts with the words it keeps.
        The loop bench takes its ring words from the same calibration.
-     - Bench ``tdc``: words 0x5ce7 and 0x5cff at tt (8.34 ps), 0x7ef6 and 0x7efe at slow (6.06 ps
-       in its window). At fast a window leaves a fine counter bit between the rails (listed).
+     - Bench ``tdc``: words 0x5ce7 and 0x5cff at tt (8.79 ps), 0x7ed7 and 0x7edf at slow (4.97 ps
+       in its window), 0x1cc6 and 0x18ee at fast (7.42 ps in its window), clean-clone CI run of
+       ff45eb0. Slow and fast give no sweep figure yet (listed).
    * - F-2
      - Calibration took sets of consecutive sorted buffers. On the transistor rings the increments
        group by stage, so a short set left a stage empty (0x7fe0 at tt) and the ring stopped.
@@ -313,7 +314,7 @@ covered yet" means exactly that: no test or run of the project shows the case to
        fail.
      - major
      - The trim is one value found from the tt bench and stored as the reset value of the offset
-       trim register (-3.25 ps), and the bench reads it from the logic and holds it at every
+       trim register (-4.19 ps, found again on the bench that drives the TDC as the loop does), and the bench reads it from the logic and holds it at every
        corner and sample.
      - Bench ``tdc`` prints the raw offset and the residual. The cause of the raw offset is not
        reduced (listed).
@@ -348,14 +349,13 @@ covered yet" means exactly that: no test or run of the project shows the case to
      - major
      - The divider's sensitivity curve is plotted at the three corners against the DCO swing.
      - ``make divider-sensitivity``: 0.336, 0.400 and 0.336 V least input at 4 GHz, and the DCO
-       swing is at least 3.27 times the curve (slow) against the 2 required.
+       swing is at least 3.28 times the curve (slow) against the 2 required.
    * - F-8
      - The loop path took 13.7 ns at the kit's slow library against a 6.4 ns cycle.
      - major
      - Products computed in the background and a look-up in the loop path.
-     - A scratch Yosys and OpenSTA run gives 16.3 ns at the slow library and 6.96 ns at the fast
-       one. The look-ups save only about 2 ns, and the integrator's sign and clamp chain must
-       leave the loop path. Open (listed).
+     - ``make sta`` on this tree gives 15.5 ns at the slow library and 6.65 ns at the fast one,
+       with the integral step already one cycle late. Open (listed).
    * - F-9
      - At fast the reset Ts is 1.37 times the ring's, so a drift window that crosses the
        reference wrap sums a step about 2.4 ns off, and band search dropped a bit it should keep

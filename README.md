@@ -33,8 +33,8 @@ crossings`, see `doc/crossings.md`), where an off band switch still sees more th
 at ff_wcs. The TDC calibrates itself on the transistor rings with the logic's own calibration at tt, slow and
 fast. Its control has a Start-seen flop, a time-out from a counter on the slow ring and a done delay built
 from the counters' own stages, so every one of the bench's one-reading cases passes at tt and fast. At slow
-the time-out, which must count enough slow edges to wrap at tt, fires too late, and every other Start is
-lost. The race table shows the catch that closes the fine gate, the cap and the counters' speed short of the
+the sat path and the done delay take about 2.4 ns after the twelfth fine edge, so a lock-point conversion ends
+about 6.8 ns after Start, its clear lets go past the next Start, and every other Start is lost. The race table shows the catch that closes the fine gate, the cap and the counters' speed short of the
 quarter margin.
 
 The model, fitted at each corner by the `model` bench, meets relock, bandwidth and phase margin at all three

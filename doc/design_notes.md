@@ -418,7 +418,7 @@ Open (`loop_path_timing`).
 
 The third cycle's 1.5 gear needs an adder where two was a shift, costs five degrees (56.1 against 61.2 deg,
 model bench at tt) and pulls in slower (a preset 60 codes low locked at cycle 416 against `tb_loop`'s 400), so
-it is not built. The worst path is in `ring_cal` (77.0 ns at slow, about 815 failing endpoints). Hold is +0.277
+it is not built. The worst path is in `ring_cal` (77.0 ns at slow, about 815 failing endpoints, and about 70 ns on the map with the drift-aware ALIGN, where the loop path is 15.5 ns at slow and 6.65 ns at fast). Hold is +0.277
 ns at slow and +0.118 ns at fast. The reset net (fanout 2189) is unbuffered, so its recovery reads -27 ns at
 slow.
 
@@ -614,7 +614,7 @@ ended early, as the bench's log says.
 DCO bench reaches 4.0 GHz about 8 codes below the DCO in place. The model therefore locks on its own integrator,
 with the trim of nine around a first estimate whose held mean comes nearest the transistors' (-21 gave -5.17 ps
 against -5.63 ps, moving by TDC bins). The row then read 18.2 % (loop bench `--compare-only` on the saved tt run
-`build/runs/D_loop_tt`, 255 CPU s).
+`build/runs/D_loop_tt`, 255 CPU s), and 18.23 % from the whole bench in the clean-clone CI run of ff45eb0.
 
 **Lock at slow takes 4.85 us in half the phases.** With the transistor TDC converting at slow the fits run there
 for the first time. Relock 440 ns, bandwidth 2.46 MHz and margin 60.8 deg are met, but lock takes 4.39 to 4.85
