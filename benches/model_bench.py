@@ -3,6 +3,7 @@
 
 import argparse
 import cmath
+import copy
 import math
 import os
 import subprocess
@@ -1045,6 +1046,274 @@ def gain_error_text(cases, fit, scale, kept):
     return "; ".join(parts + problems)
 
 
+# ---------------------------------------------------------------- temperature drift
+
+# The DCO is measured at both ends of the temperature range at this corner's process and supply,
+# and the cases lock at one end and ramp to the other. TRACK never changes band, so the fine bank
+# alone must carry the band search's residue plus the drift. The temperature moves linearly in
+# time, and the DCO follows it piecewise linearly through the fit's own temperature, because its
+# drift is far from linear (about two thirds of it lies below 27 C at tt).
+DRIFT_CORNER = "tt"
+DRIFT_TEMPS_C = (-40.0, 125.0)
+DRIFT_ENDS = ("cold", "hot")
+DRIFT_LOCK_CYCLES = 1000
+# 50 us is about a thousand loop time constants (3 MHz), so the loop follows the ramp as it would
+# a die that warms over milliseconds. The range is what the cases test, not the rate.
+DRIFT_RAMP_CYCLES = 6250
+DRIFT_HOLD_CYCLES = 250
+DRIFT_GAIN_SCALES = (1.0, 0.8)
+# The forced residue sits this share of half a band step on the drift's side, clear of the edge
+# where the search's choice between the final pair turns on the TDC's quantisation.
+DRIFT_RESIDUE_SHARE = 0.9
+DRIFT_BAND_REACH = 2
+DRIFT_START_PHASE = 0
+
+
+def drift_corner(corner, temp):
+    """The bench's corner moved to the drift points' process, supply and temperature. The cells
+    stay those of the corner, so under signoff they are signoff's netlist."""
+    table = spice.corners()[DRIFT_CORNER]
+    moved = copy.copy(corner)
+    moved.name = f"{DRIFT_CORNER}_{temp:+.0f}C"
+    moved.header = spice.header_of(moved.name, dict(table, temp=temp))
+    moved.vdd = float(table["vdd"])
+    moved.temp = temp
+    return moved
+
+
+def drift_points(band):
+    """(key, band, fine) of the points measured at each temperature end."""
+    middle = (FINE_TOP + 1) // 2
+    return [("fine0", band, 0), ("finetop", band, FINE_TOP), ("finemid", band, middle),
+            ("below", band - DRIFT_BAND_REACH, middle), ("above", band + DRIFT_BAND_REACH, middle)]
+
+
+def measure_drift(corner, workdir, band, log):
+    """The DCO at a few codes at both temperature ends, as fit keys."""
+    import dco_bench
+    if not DRIFT_BAND_REACH <= band <= 63 - DRIFT_BAND_REACH:
+        raise ModelError(f"band {band} leaves no room for the drift checks {DRIFT_BAND_REACH} bands either side")
+    points = [(point_band, fine) for _, point_band, fine in drift_points(band)]
+
+    def one(temp):
+        return dco_bench.run_points(drift_corner(corner, temp), points, workdir, f"dco_drift_{temp:+.0f}C")
+
+    with ThreadPoolExecutor(max_workers=JOBS) as pool:
+        found = list(pool.map(one, DRIFT_TEMPS_C))
+    fit = {"drift_band": band, "drift_fit_temp_c": corner.temp}
+    for end, temp, rows in zip(DRIFT_ENDS, DRIFT_TEMPS_C, found):
+        fit[f"drift_{end}_temp_c"] = temp
+        for key, point_band, fine in drift_points(band):
+            fit[f"drift_{end}_{key}_ghz"] = rows[(point_band, fine)]["f_ghz"]
+    log(f"DCO at {DRIFT_TEMPS_C[0]:g} and {DRIFT_TEMPS_C[1]:g} C, {DRIFT_CORNER} process and supply: band {band} at "
+        f"fine 0, {(FINE_TOP + 1) // 2} and {FINE_TOP}, bands {band - DRIFT_BAND_REACH} and "
+        f"{band + DRIFT_BAND_REACH} at fine {(FINE_TOP + 1) // 2} (transistors, dco_bench deck)")
+    return fit
+
+
+def drift_ends(fit):
+    """Each temperature end as (temp, shift of 1/f^2 in ns^2, fine factor), from the drift keys of a
+    fit, with the model against the check points in MHz. Missing or garbled keys stop the bench."""
+    def value(key):
+        if key not in fit:
+            raise ModelError(f"the fit has no figure {key} for the temperature ramp")
+        number = fit[key]
+        if not math.isfinite(number):
+            raise ModelError(f"figure {key} of the temperature ramp is not a number")
+        return number
+
+    for key in ["dco_x0"] + [f"dco_band_bit{bit}" for bit in range(BAND_BITS)] \
+            + [f"dco_fine_bit{bit}" for bit in range(FINE_BITS)]:
+        value(key)
+    band = value("drift_band")
+    if band != int(band) or not DRIFT_BAND_REACH <= band <= 63 - DRIFT_BAND_REACH:
+        raise ModelError(f"drift_band {band:g} is not a band with room for the checks either side")
+    band = int(band)
+    base = dco_model_ghz(fit, band, 0) ** -2
+    span = base - dco_model_ghz(fit, band, FINE_TOP) ** -2
+    ends = {}
+    for end in DRIFT_ENDS:
+        temp = value(f"drift_{end}_temp_c")
+        if not -60.0 <= temp <= 160.0:
+            raise ModelError(f"drift_{end}_temp_c {temp:g} is not a temperature the kit covers")
+        measured = {}
+        for key, point_band, fine in drift_points(band):
+            frequency = value(f"drift_{end}_{key}_ghz")
+            if not 2.0 < frequency < 6.0:
+                raise ModelError(f"drift_{end}_{key}_ghz {frequency:g} is not a DCO frequency in GHz")
+            measured[(point_band, fine)] = frequency
+        low, high = measured[(band, 0)], measured[(band, FINE_TOP)]
+        if not high > low:
+            raise ModelError(f"at {temp:g} C band {band} runs no faster at fine {FINE_TOP} ({high:.5f} GHz) "
+                             f"than at fine 0 ({low:.5f} GHz)")
+        shift = low ** -2 - base
+        factor = (low ** -2 - high ** -2) / span
+        if not 0.5 < factor < 1.5:
+            raise ModelError(f"at {temp:g} C the fine range is {factor:.3f} of the fit's, not a temperature's change")
+        moved = drift_fit(fit, shift, factor)
+        checks = {point: 1e3 * (dco_model_ghz(moved, *point) - frequency) for point, frequency in measured.items()}
+        ends[end] = {"temp": temp, "shift": shift, "factor": factor, "measured": measured, "checks": checks}
+    middle = value("drift_fit_temp_c")
+    if not ends["cold"]["temp"] < middle < ends["hot"]["temp"]:
+        raise ModelError(f"the fit's temperature {middle:g} C does not lie between the cold end "
+                         f"{ends['cold']['temp']:g} C and the hot end {ends['hot']['temp']:g} C")
+    ends["fit"] = {"temp": middle, "shift": 0.0, "factor": 1.0, "measured": {}, "checks": {}}
+    return band, ends
+
+
+def drift_fit(fit, shift, factor=1.0, scale=1.0):
+    """The fit with 1/f^2 moved by shift and the fine bank scaled, as the model does it."""
+    moved = dict(fit)
+    moved["dco_x0"] = fit["dco_x0"] + shift
+    for bit in range(FINE_BITS):
+        moved[f"dco_fine_bit{bit}"] = fit[f"dco_fine_bit{bit}"] * factor * scale
+    return moved
+
+
+def nearest_band(fit, target=TARGET_GHZ):
+    """The band whose mid-range code lies nearest the target, as the search's final pair decides."""
+    middle = (FINE_TOP + 1) // 2
+    return min(range(64), key=lambda band: abs(dco_model_ghz(fit, band, middle) - target))
+
+
+def forced_shift(fit, direction, target=TARGET_GHZ, share=DRIFT_RESIDUE_SHARE):
+    """Extra shift of 1/f^2 that puts the target `share` of half a band step from the nearest band's
+    mid-range code on the side the code will move to. A rising code needs the band below the target."""
+    middle = (FINE_TOP + 1) // 2
+    band = min(62, max(1, nearest_band(fit, target)))
+    half_step = (dco_model_ghz(fit, band + 1, middle) - dco_model_ghz(fit, band - 1, middle)) / 4
+    wanted = target - direction * share * half_step
+    return wanted ** -2 - dco_model_ghz(fit, band, middle) ** -2
+
+
+def drift_cases(fit, ends, band):
+    """Every ramp case: both directions, the natural and the forced residue, each fine gain."""
+    middle = (FINE_TOP + 1) // 2
+    cold = ends["cold"]["measured"][(band, middle)]
+    hot = ends["hot"]["measured"][(band, middle)]
+    # A set bit raises the frequency, so a DCO that slows as it warms needs a rising code.
+    warming = 1 if hot < cold else -1
+    cases = []
+    for first, last in (("cold", "hot"), ("hot", "cold")):
+        direction = warming if first == "cold" else -warming
+        for residue in ("natural", "forced"):
+            for scale in DRIFT_GAIN_SCALES:
+                start, stop = ends[first], ends[last]
+                extra = 0.0
+                if residue == "forced":
+                    extra = forced_shift(drift_fit(fit, start["shift"], start["factor"], scale), direction)
+                moved = drift_fit(fit, start["shift"] + extra, start["factor"], scale)
+                chosen = nearest_band(moved)
+                between = ends["fit"]
+                first_leg = round(DRIFT_RAMP_CYCLES * abs(between["temp"] - start["temp"])
+                                  / abs(stop["temp"] - start["temp"]))
+                cases.append({
+                    "name": f"{first}_to_{last}_{residue}_gain{scale:g}",
+                    "first": first, "last": last, "residue": residue, "scale": scale,
+                    "direction": direction,
+                    "start": (start["shift"] + extra, start["factor"]),
+                    "legs": [(between["shift"] + extra, between["factor"], first_leg),
+                             (stop["shift"] + extra, stop["factor"], DRIFT_RAMP_CYCLES - first_leg)],
+                    "temps": (start["temp"], stop["temp"]),
+                    "band": chosen,
+                    "residue_mhz": 1e3 * (TARGET_GHZ - dco_model_ghz(moved, chosen, middle)),
+                })
+    return cases
+
+
+def drift_plan_text(start_ns, case):
+    lines = [f"drift {case['start'][0]:.10e} {case['start'][1]:.10f}", f"idle {start_ns:.6f}", "mark start",
+             f"run {DRIFT_LOCK_CYCLES}", "mark ramp"]
+    lines += [f"ramp {shift:.10e} {factor:.10f} {cycles}" for shift, factor, cycles in case["legs"]]
+    lines += ["mark hold", f"run {DRIFT_HOLD_CYCLES}", "mark finish", "end"]
+    return "\n".join(lines) + "\n"
+
+
+def drift_figures(record, marks, direction, temps):
+    """What one ramp case did from the start of its ramp: lock held, the fine code's clamp, the least
+    room left on the side the code moves to, and the temperature where each first went wrong."""
+    time = record["time_ns"]
+    before = np.nonzero(time < marks["ramp"])[0]
+    after = np.nonzero((time >= marks["ramp"]) & (time < marks["finish"]))[0]
+    if not len(before) or not len(after):
+        raise ModelError("the record does not reach both sides of the ramp's start")
+    fine, lock = record["fine"][after], record["lock"][after]
+    ramp_ns = marks["hold"] - marks["ramp"]
+
+    def temp_at(index):
+        share = min(1.0, (time[after][index] - marks["ramp"]) / ramp_ns)
+        return temps[0] + share * (temps[1] - temps[0])
+
+    found = {
+        "locked": bool(record["lock"][before[-1]] > 0.5),
+        "band_ramp": int(record["band"][before[-1]]),
+        "fine_ramp": int(record["fine"][before[-1]]),
+        "band_changes": int(np.count_nonzero(np.diff(record["band"][after]))),
+        "fine_end": int(fine[-1]),
+        "headroom": int(np.min(FINE_TOP - fine if direction > 0 else fine)),
+    }
+    lost = np.nonzero(lock < 0.5)[0]
+    found["lost_c"] = temp_at(lost[0]) if len(lost) else None
+    clamped = np.nonzero((fine <= 0) | (fine >= FINE_TOP))[0]
+    found["clamp_c"] = temp_at(clamped[0]) if len(clamped) else None
+    rows = reference_rows(record, marks["ramp"], marks["finish"])
+    found["largest_ps"] = float(np.max(np.abs(record["error_ps"][rows]))) if len(rows) else None
+    found["failed"] = not found["locked"] or found["lost_c"] is not None or found["clamp_c"] is not None
+    return found
+
+
+def run_drift(image, workdir, fit_path, cases):
+    start = phases(START_PHASES)[DRIFT_START_PHASE]
+
+    def one(case):
+        folder = Path(workdir) / f"model_drift_{case['name']}"
+        extra = [f"+fine_gain_scale={case['scale']}"] if case["scale"] != 1.0 else []
+        record, marks, _, messages = run_model(image, folder, fit_path, drift_plan_text(start, case), extra)
+        found = drift_figures(record, marks, case["direction"], case["temps"])
+        found["messages"] = messages
+        return found
+
+    with ThreadPoolExecutor(max_workers=JOBS) as pool:
+        return list(pool.map(one, cases))
+
+
+def report_drift(fit, band, ends, cases, results, log):
+    """Log the DCO's ends and every ramp case; return the count of cases that lose lock or clamp,
+    the least headroom, the drift at mid-range in MHz, and a reason for each case that could not be
+    judged."""
+    middle = (FINE_TOP + 1) // 2
+    for end in DRIFT_ENDS:
+        figures = ends[end]
+        shown = ", ".join(f"band {point[0]} fine {point[1]} {frequency:.5f} GHz "
+                          f"(model {figures['checks'][point]:+.2f} MHz)"
+                          for point, frequency in figures["measured"].items())
+        log(f"  {figures['temp']:g} C: {shown}; 1/f^2 moved {figures['shift']:+.4e} ns^2, "
+            f"fine range x{figures['factor']:.4f}")
+    drift = 1e3 * (ends["hot"]["measured"][(band, middle)] - ends["cold"]["measured"][(band, middle)])
+    unit = 1e3 * (dco_model_ghz(fit, band, FINE_TOP) - dco_model_ghz(fit, band, 0)) / FINE_TOP
+    log(f"  band {band} fine {middle} moves {drift:+.2f} MHz from {DRIFT_TEMPS_C[0]:g} to {DRIFT_TEMPS_C[1]:g} C; "
+        f"the fine bank holds {FINE_TOP} codes of {unit:.3f} MHz ({FINE_TOP * unit:.1f} MHz) at the fit's temperature")
+    log(f"temperature ramp: cold start at one end, {DRIFT_LOCK_CYCLES} reference cycles, then a "
+        f"{DRIFT_RAMP_CYCLES * REF_PERIOD_NS / 1e3:g} us linear ramp to the other end and {DRIFT_HOLD_CYCLES} cycles "
+        f"there, the DCO piecewise linear through {ends['fit']['temp']:g} C; start phase {DRIFT_START_PHASE}; "
+        f"forced residue {DRIFT_RESIDUE_SHARE:g} of half a band step on the drift's side (model):")
+    failed = []
+    for case, found in zip(cases, results):
+        lost = "held" if found["lost_c"] is None else f"lost at {found['lost_c']:.0f} C"
+        clamp = "no clamp" if found["clamp_c"] is None else f"clamped at {found['clamp_c']:.0f} C"
+        largest = "none" if found["largest_ps"] is None else f"{found['largest_ps']:.1f} ps"
+        log(f"  {case['name']}: search residue {case['residue_mhz']:+.2f} MHz at band {case['band']} (fit), "
+            f"{'locked' if found['locked'] else 'NOT locked'} at band {found['band_ramp']} fine {found['fine_ramp']} "
+            f"before the ramp, fine {found['fine_end']} at the end, least headroom {found['headroom']} codes, lock "
+            f"{lost}, {clamp}, largest |error| {largest}, band changes {found['band_changes']}")
+        for message in found["messages"][:5]:
+            log(f"  model, {case['name']}: {message}")
+        if found["messages"]:
+            failed.append(f"drift {case['name']}: {len(found['messages'])} assertion messages in the model run")
+    unlocked = sum(found["failed"] for found in results)
+    return unlocked, min(found["headroom"] for found in results), drift, failed
+
+
 def row_figures(found, count):
     """The rows' figures from the cold cases, and a reason for each that cannot be given."""
     figures, failed = {}, []
@@ -1100,13 +1369,16 @@ def main(argv=None):
             fit = read_fit(args.fit)
             log(f"fit read from {args.fit}, not simulated in this run")
         else:
-            fit, _ = measure_dco(corner, workdir, log)
+            fit, base_band = measure_dco(corner, workdir, log)
+            if corner.name == DRIFT_CORNER:
+                fit.update(measure_drift(corner, workdir, base_band, log))
             ring_fit, _ = measure_rings(corner, workdir, log)
             fit.update(ring_fit)
             fit.update(measure_tdc_timing(corner, workdir, ring_fit, log))
             fit.update(measure_divider(corner, workdir, log))
         fit_path = workdir / "model_fit.txt"
         write_fit(fit_path, fit)
+        drift = drift_ends(fit) if corner.name == DRIFT_CORNER else None
         log(f"fit written to {fit_path}, CPU so far {spice.cpu_seconds():.0f} s")
 
         # Cold starts, the rows' cases
@@ -1151,6 +1423,27 @@ def main(argv=None):
         if unlocked is not None and not preset_failed:
             figures["preset_unlocked"] = unlocked
         failed += preset_failed
+
+        # Temperature ramp
+        # Like the presets, a ramp case that cannot run fails the bench and leaves the other figures.
+        if drift is None:
+            log(f"temperature ramp cases: run at {DRIFT_CORNER} only")
+        else:
+            band, ends = drift
+            before = spice.cpu_seconds()
+            try:
+                cases = drift_cases(fit, ends, band)
+                unlocked, headroom, drift_mhz, drift_failed = report_drift(
+                    fit, band, ends, cases, run_drift(image, workdir, fit_path, cases), log)
+            except ModelError as exc:
+                log(f"temperature ramp cases: {exc}")
+                unlocked, drift_failed = None, [f"temperature ramp cases: {exc}"]
+            log(f"temperature ramp cases took {spice.cpu_seconds() - before:.0f} s of CPU")
+            if unlocked is not None and not drift_failed:
+                figures["drift_unlocked"] = unlocked
+                figures["drift_headroom_codes"] = headroom
+                figures["dco_drift_mhz"] = drift_mhz
+            failed += drift_failed
         figures["cpu_s"] = spice.cpu_seconds()
     except (ModelError, spice.SpiceError, edges.EdgeError, OSError) as exc:
         print(f"model_bench: {exc}", file=sys.stderr)

@@ -140,13 +140,18 @@ module pll_model
   // DCO
   // The tank capacitance is linear in the code bits, so 1/f^2 (ns^2) is too.
   // A set bit removes capacitance and raises the frequency.
+  // A temperature away from the fit's moves 1/f^2 at every code by drift_x0 and
+  // scales the fine bank by drift_fine_factor. The testbench sets both.
+  real drift_x0 = 0.0;
+  real drift_fine_factor = 1.0;
+
   function automatic real dco_ghz(input logic [5:0] band_code, input logic [6:0] fine_code);
     real x;
-    x = dco_x0;
+    x = dco_x0 + drift_x0;
     for (int bit_index = 0; bit_index < 6; bit_index++)
       if (band_code[bit_index]) x -= dco_band_bit[bit_index];
     for (int bit_index = 0; bit_index < 7; bit_index++)
-      if (fine_code[bit_index]) x -= dco_fine_bit[bit_index];
+      if (fine_code[bit_index]) x -= drift_fine_factor * dco_fine_bit[bit_index];
     assert (x > 0.0) else $fatal(1, "pll_model: band %0d fine %0d lies outside the fit", band_code, fine_code);
     return 1.0 / $sqrt(x);
   endfunction

@@ -39,6 +39,8 @@ module tb_model;
   // mod P A N      N edges, each moved by A sin(2 pi k / P) ps more
   // spi ADDR DATA  one register write at 50 MHz, decimal address and data
   // integrator C   set the loop filter's integrator to code C between div_clk edges
+  // drift X F      move the DCO's 1/f^2 by X ns^2 and scale its fine bank by F
+  // ramp X F N     N edges while the drift moves linearly to X and F
   // mark LABEL     print the time under LABEL
   // end            stop the run
   realtime next_edge = 0.0;
@@ -71,7 +73,7 @@ module tb_model;
   initial begin
     string plan_path, word, label;
     int    plan, fields, count, period;
-    real   value, amplitude;
+    real   value, amplitude, ramp_from_x0, ramp_from_factor;
     if (!$value$plusargs("ref_plan=%s", plan_path)) $fatal(1, "tb_model: no +ref_plan=FILE");
     plan = $fopen(plan_path, "r");
     if (plan == 0) $fatal(1, "tb_model: cannot open %s", plan_path);
@@ -100,6 +102,21 @@ module tb_model;
         if ($fscanf(plan, "%d", count) != 1 || count < 0 || count > 127)
           $fatal(1, "tb_model: integrator needs a code from 0 to 127");
         model.dut.u_filter.integrator_q = 19'(count) << 12;
+      end else if (word == "drift") begin
+        if ($fscanf(plan, "%f %f", value, amplitude) != 2 || amplitude <= 0.0)
+          $fatal(1, "tb_model: drift needs a shift and a positive fine factor");
+        model.drift_x0          = value;
+        model.drift_fine_factor = amplitude;
+      end else if (word == "ramp") begin
+        if ($fscanf(plan, "%f %f %d", value, amplitude, count) != 3 || amplitude <= 0.0 || count < 1)
+          $fatal(1, "tb_model: ramp needs a shift, a positive fine factor and a count");
+        ramp_from_x0     = model.drift_x0;
+        ramp_from_factor = model.drift_fine_factor;
+        for (int k = 1; k <= count; k++) begin
+          model.drift_x0          = ramp_from_x0 + (value - ramp_from_x0) * k / count;
+          model.drift_fine_factor = ramp_from_factor + (amplitude - ramp_from_factor) * k / count;
+          edge_at(0.0);
+        end
       end else if (word == "mark") begin
         if ($fscanf(plan, "%s", label) != 1) $fatal(1, "tb_model: mark needs a label");
         $display("mark %s %0.6f", label, next_edge + offset_ns);

@@ -14,6 +14,16 @@ value at band 0 and fine 0, and b_k and f_k the drop that each set bit gives,
 
     1/f^2 = x0 - sum(b_k * band[k]) - sum(f_k * fine[k])        (f in GHz)
 
+Away from the fit's temperature, the testbench moves 1/f^2 at every code by X and scales the fine
+terms by F (`drift_x0` and `drift_fine_factor` in the model, 0 and 1 at the fit's temperature):
+
+    1/f^2 = x0 + X - sum(b_k * band[k]) - F * sum(f_k * fine[k])
+
+The model bench takes X and F at -40 and 125 C from the transistor DCO at fine 0 and at the top
+code of the band search's band, so the model meets both points at each end. At tt it comes within
+0.11 MHz of the same band at mid-range and within 1.44 MHz of the bands two away
+(`build/runs/C_model_tt`, schematic).
+
 Each `div_clk` period is worked out at its rising edge from the codes before (f_old) and after
 (f_new) the logic's update. The divided clock follows its DCO edge by the divider delay D, so
 the first D of the new period still runs at the old frequency:
@@ -54,6 +64,12 @@ One `key value` pair a line. A missing file or key stops the run at time zero.
 | `divider_delay_ps` | ps | D |
 | `tdc_done_delay_ps` | ps | after the twelfth fast period of a full-window conversion to `done` |
 | `tdc_clear_delay_ps` | ps | after `done` until the next Start is taken |
+| `drift_band`, `drift_fit_temp_c` | -, C | band of the temperature points, and the fit's own temperature |
+| `drift_cold_temp_c`, `drift_hot_temp_c` | C | temperature ends |
+| `drift_cold_fine0_ghz` and the like | GHz | DCO at each end: the band at fine 0 (`fine0`), at the top code (`finetop`) and mid-range (`finemid`), and two bands either side at mid-range (`below`, `above`) |
+
+The `drift_` keys are written at tt only, where the temperature ramp runs, and the model itself
+never reads them.
 
 ## Assertions
 
@@ -67,7 +83,9 @@ model bench counts every such line and fails when there is one.
 
 `tb_model.sv` reads the words `idle NS`, `run N`, `step PS`, `mod P A N` (N edges moved by
 A sin(2 pi k / P) ps), `spi ADDR DATA` (one register write), `integrator C` (the loop filter's
-integrator set to code C between two `div_clk` edges), `mark LABEL` and `end`, and prints the
+integrator set to code C between two `div_clk` edges), `drift X F` (the temperature terms above, set
+at once), `ramp X F N` (N edges while X and F move linearly to the values given), `mark LABEL` and
+`end`, and prints the
 logic's gains and calibration at the end. The model writes one record line for each `div_clk`
 edge with `+model_record=FILE`: time, whether a reference edge came, its time, Stop minus Start,
 phase error, state, band, fine, swallow, lock, `cal_fail` and the DCO frequency.
@@ -90,3 +108,24 @@ at fine 47 of band 38 where the transistor loop held 55 to 56). A run with the t
 integrator code set before the step (plan word `integrator`) is logged beside it and shows what that
 offset alone does. Both sums, the series and the start state are written to `model/compare.json` in
 the run folder.
+
+## Temperature ramp
+
+TRACK never changes band, so from wherever the loop locked the fine bank must hold the band
+search's residue plus the DCO's drift over temperature. At tt the model bench measures the DCO at
+-40 and 125 C and runs eight cases. Each starts from reset at one end (`drift`), runs 1000
+reference cycles, ramps to the other end over 6250 cycles (50 us) and stays there for 250.
+Temperature is linear in time, and X and F pass through 0 and 1 at the fit's 27 C on the way,
+because nearly two thirds of the drift lies below 27 C (band 38 at mid-range moves 24.9 MHz from
+-40 to 27 C and 14.8 MHz from 27 to 125 C, `build/runs/C_model_tt`, schematic). The ramp is about a
+thousand loop time constants long, so the loop follows it as it would a die that warms over
+milliseconds. What is tested is the range.
+
+The cases run both directions, with the band search's own residue and with the whole DCO moved so
+that the residue lies 0.9 of half a band step on the side the code will move to, and with the fine
+gain as fitted and 20 % low. A case fails when it is not locked at the start of the ramp, when
+`lock` falls, or when the fine code reaches either end of its range. The bench prints the count of
+failed cases (`drift_unlocked`), the least room left on the drift's side (`drift_headroom_codes`) and
+the drift of the band at mid-range (`dco_drift_mhz`). With the 7-bit bank of 0.348 MHz all eight
+cases clamp, between -12 and 50 C, and lose lock a few degrees later (`build/runs/C_model_tt`,
+model).

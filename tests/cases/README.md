@@ -12,8 +12,8 @@ bench, with nominal figures and no generator (the second with rings whose ranges
 `logic_*.log` files are short testbench outputs without a generator for the known-answer tests of that bench's reader.
 
 The `model_*` files have no generator and serve the model bench's tests: a short model record with a
-reference cycle missing, the same record with a letter in a number and with a short row, and a
-fit file with a line of three fields.
+reference cycle missing, the same record with a letter in a number and with a short row, a
+fit file with a line of three fields, and the DCO temperature figures of a fit with a letter in a number.
 
 `stress_netlist.spice` is a two-level netlist made up for the DCO bench's walk of the MOS devices and
 their terminal nodes.
