@@ -1293,7 +1293,7 @@ def report_drift(fit, band, ends, cases, results, log):
     unit = 1e3 * (dco_model_ghz(fit, band, FINE_TOP) - dco_model_ghz(fit, band, 0)) / FINE_TOP
     log(f"  band {band} fine {middle} moves {drift:+.2f} MHz from {DRIFT_TEMPS_C[0]:g} to {DRIFT_TEMPS_C[1]:g} C; "
         f"the fine bank holds {FINE_TOP} codes of {unit:.3f} MHz ({FINE_TOP * unit:.1f} MHz) at the fit's temperature")
-    log(f"temperature ramp: cold start at one end, {DRIFT_LOCK_CYCLES} reference cycles, then a "
+    log(f"temperature ramp: start from reset at one end, {DRIFT_LOCK_CYCLES} reference cycles, then a "
         f"{DRIFT_RAMP_CYCLES * REF_PERIOD_NS / 1e3:g} us linear ramp to the other end and {DRIFT_HOLD_CYCLES} cycles "
         f"there, the DCO piecewise linear through {ends['fit']['temp']:g} C; start phase {DRIFT_START_PHASE}; "
         f"forced residue {DRIFT_RESIDUE_SHARE:g} of half a band step on the drift's side (model):")
