@@ -119,7 +119,8 @@ Temperature is linear in time, and X and F pass through 0 and 1 at the fit's 27 
 because nearly two thirds of the drift lies below 27 C (band 38 at mid-range moves 24.9 MHz from
 -40 to 27 C and 14.8 MHz from 27 to 125 C, `build/runs/C_model_tt`, schematic). The ramp is about a
 thousand loop time constants long, so the loop follows it as it would a die that warms over
-milliseconds. What is tested is the range.
+milliseconds. What is tested is the range. Only the DCO moves with temperature, and the rings, the
+divider delay and the TDC timing keep the fit's 27 C figures.
 
 The cases run both directions, with the band search's own residue and with the whole DCO moved so
 that the residue lies 0.9 of half a band step on the side the code will move to, and with the fine
