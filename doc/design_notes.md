@@ -622,3 +622,19 @@ us in four of eight cold-start phases against 3 us (model bench at slow, 224 CPU
 0.699 ps a code against the model's 0.66, and calibration kept rings near 305 to 316 ps, above the 240 ps aimed
 at, which the ring buffers cannot reach at slow with 14 enabled. Open, first recorded attempt at the slow lock
 row.
+**The DCO's temperature drift is far from linear.** At tt, band 38 at fine 64 moves 24.9 MHz from -40 to 27 C
+and 14.8 MHz from 27 to 125 C (39.7 MHz in all), and the fine range is 0.937 and 1.081 of its 27 C value at the
+two ends. The model's ramp therefore passes through the fit's 27 C rather than along a line between the ends
+(`build/runs/C_model_tt`, DCO on transistors).
+
+**The 7-bit bank cannot hold the drift.** All eight ramp cases (both directions, the search's own residue or
+0.9 of half a band step on the drift's side, fine gain nominal or 20 % low) clamp the fine code between -12 and
+50 C and lose lock a few degrees later, because 127 codes of 0.348 MHz give about +-22 MHz around the band
+search's code against 39.7 MHz of drift and up to 7 MHz of residue (`build/runs/C_model_tt`, model). A
+calculation on the same fit, not a model run, leaves the two forced-residue cases at a 20 % low gain short by 1
+and 22 codes with 255 codes of 0.45 MHz, as the bank below the lock code loses 13 % of its range from 125 to
+-40 C.
+
+| row | attempt | what changed | what it gave | run |
+|---|---|---|---|---|
+| `band_drift` | 1 | none (7-bit bank, 0.348 MHz) | 8 of 8 ramp cases clamp, -12 to 50 C, headroom 0 codes | `build/runs/C_model_tt` |
