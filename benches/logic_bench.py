@@ -41,6 +41,7 @@ CASES = [
     ("saturated_late", True, NOMINAL_FIT),
     ("saturated_early", True, NOMINAL_FIT),
     ("gear_rebuild", True, NOMINAL_FIT),
+    ("align_wait_still", True, NOMINAL_FIT),
 ]
 
 

@@ -16,7 +16,9 @@ module pll_sequencer
   parameter int unsigned AlignWindow  = 270 * 16,
   parameter int unsigned FineWindow   = 45 * 16,
   parameter int unsigned SettleWindow = 40 * 16,
-  parameter int unsigned SettleCycles = 8
+  parameter int unsigned SettleCycles = 8,
+  parameter int unsigned WaitCycles   = 32,
+  parameter int unsigned WaitStep     = 12 * 16
 ) (
   input  logic                         clk,
   input  logic                         rst_n,
@@ -122,9 +124,22 @@ module pll_sequencer
   // into the window calls for no swallow, and ALIGN waits for the next one.
   localparam int signed PeriodSpan = 16 * SwallowStep;
 
+  // Bound on a wait
+  // The estimate is not measured again while ALIGN waits, so a phase that has
+  // stopped moving would hold ALIGN outside the window for good. We drop the
+  // estimate when a reading has not moved WaitStep toward the window since the
+  // one before, or when the wait has lasted WaitCycles, and the next reading
+  // is then aimed without drift. A wait that the drift justifies lasts no
+  // longer than the run that measured it (15 swallows and the skipped results).
+  localparam int unsigned                  WaitWidth = $clog2(WaitCycles);
+  localparam logic signed [ErrorWidth-1:0] WaitLeast = ErrorWidth'(WaitStep);
+
   logic signed [ErrorWidth-1:0] align_base_q, align_drift_q, drift_now, aimed;
   logic signed [ErrorWidth-1:0] swallows_error;
   logic                         align_check_q;
+  logic signed [ErrorWidth-1:0] wait_last_q, wait_move;
+  logic                         waiting_q, wait_over;
+  logic [WaitWidth-1:0]         wait_count_q;
 
   function automatic logic signed [ErrorWidth-1:0] wrap_error(input logic signed [ErrorWidth+1:0] value);
     if (value >= (ErrorWidth+2)'(PeriodSpan / 2)) return ErrorWidth'(value - (ErrorWidth+2)'(PeriodSpan));
@@ -144,6 +159,13 @@ module pll_sequencer
   // where the run of swallows would land without the drift
   assign swallows_error = wrap_error({{2{error[ErrorWidth-1]}}, error}
                                      + (ErrorWidth+2)'(swallows_needed) * (ErrorWidth+2)'(SwallowStep));
+
+  assign wait_move = align_drift_q < 0
+                     ? wrap_error({{2{wait_last_q[ErrorWidth-1]}}, wait_last_q} - {{2{error[ErrorWidth-1]}}, error})
+                     : wrap_error({{2{error[ErrorWidth-1]}}, error} - {{2{wait_last_q[ErrorWidth-1]}}, wait_last_q});
+  assign wait_over = waiting_q
+                     && (wait_count_q == WaitWidth'(WaitCycles - 1)
+                         || (error_valid && wait_move < WaitLeast));
 
   always_comb begin
     swallows_needed = '0;
@@ -202,6 +224,9 @@ module pll_sequencer
       align_base_q    <= '0;
       align_drift_q   <= '0;
       align_check_q   <= 1'b0;
+      wait_last_q     <= '0;
+      waiting_q       <= 1'b0;
+      wait_count_q    <= '0;
       settled_q     <= '0;
       band_q        <= '0;
       en_slow_q     <= '0;
@@ -220,7 +245,9 @@ module pll_sequencer
       if (state_q != StAlign || ref_lost) begin
         align_drift_q <= '0;
         align_check_q <= 1'b0;
+        waiting_q     <= 1'b0;
       end
+      wait_count_q <= waiting_q ? wait_count_q + 1'b1 : '0;
       gains_start_q <= state_q == StGain && gain_done;
 
       case (state_q)
@@ -294,9 +321,16 @@ module pll_sequencer
             align_base_q    <= swallows_error;
             align_drift_q   <= drift_now;
             align_check_q   <= 1'b1;
+            waiting_q       <= 1'b0;
+          end else if (wait_over) begin
+            align_drift_q   <= '0;
+            align_check_q   <= 1'b0;
+            waiting_q       <= 1'b0;
           end else if (error_valid) begin
             align_drift_q   <= drift_now;
             align_check_q   <= 1'b0;
+            wait_last_q     <= error;
+            waiting_q       <= !aligned;
           end
           settled_q    <= '0;
         end

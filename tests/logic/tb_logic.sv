@@ -56,8 +56,10 @@ module tb_logic
   // Reference
   // Edges fall on a grid of 8 ns from ref_start_ns, moved by ref_shift_ns. While
   // ref_on is low no edge is made, and the grid runs on underneath.
+  // ref_ramp_ps moves every edge that much earlier than the one before.
   real ref_start_ns = 40.0;
   real ref_shift_ns = 0.0;
+  real ref_ramp_ps = 0.0;
   bit  ref_on = 1'b1;
 
   initial begin
@@ -69,6 +71,7 @@ module tb_logic
       #(RefPeriodNs / 2.0);
       ref_clk = 1'b0;
       next_ns += RefPeriodNs;
+      ref_shift_ns -= ref_ramp_ps / 1000.0;
       while (next_ns + ref_shift_ns <= $realtime) next_ns += RefPeriodNs;
     end
   end
@@ -105,7 +108,15 @@ module tb_logic
   realtime    band_search_ns = -1.0;
   bit         second_attempt = 1'b0;
 
+  // A reading that ALIGN leaves without a swallow while outside its window,
+  // taken before the edge acts on it
+  localparam real AlignWindowPs = 270.0;
+  bit align_waiting = 1'b0;
+
   always @(posedge div_clk) begin
+    align_waiting = model.dut.state == StAlign && model.dut.u_sequencer.error_valid
+                    && !model.dut.u_sequencer.aligned && model.dut.u_sequencer.swallows_needed == '0
+                    && model.dut.u_sequencer.swallows_left_q == '0 && model.dut.u_sequencer.skip_q == '0;
     #0.01;
     cycle++;
     phase_ps = model.phase_error_ps;
@@ -410,6 +421,93 @@ module tb_logic
           $sformatf("lock holds and the phase stays within 20 ps of the new lock point, worst %0.1f ps", worst_ps));
   endtask
 
+  // ALIGN waiting on a drift estimate that no longer holds
+  // The reference returns from a loss with a ramp of 40 ps a period, so the
+  // first run of swallows measures a drift of several hundred ps. When the
+  // second run starts, the ramp stops and the reference is moved so that the
+  // phase after the run lies outside the window, while that phase plus the
+  // drift measured over the run lies inside it. The phase then does not move,
+  // and ALIGN must still reach the window within its bound.
+  localparam real AlignRampPs    = 40.0;
+  localparam real AlignAimPs     = 240.0;
+  localparam int  AlignWaitBound = 80;
+
+  function automatic real wrapped_ps(input real value_ps);
+    while (value_ps >= 4000.0) value_ps -= 8000.0;
+    while (value_ps < -4000.0) value_ps += 8000.0;
+    return value_ps;
+  endfunction
+
+  task automatic case_align_wait(input real return_ns);
+    bit    locked, reached;
+    int    waited, runs, swallows, waits, outside, grid;
+    real   base_ps, drift_ps, target_ps, edge_shift_ns, move_ps, worst_ps;
+    logic  swallow_before;
+    first_lock(locked);
+    wait_cycles(LockCycles);
+    ref_on = 1'b0;
+    wait_state(StHold, 8, reached);
+    #(2000.0 - 8.0 * 8.0);
+    ref_shift_ns += return_ns;
+    ref_ramp_ps = AlignRampPs;
+    ref_on = 1'b1;
+
+    // first edge of the second run
+    runs = 0;
+    waited = 0;
+    swallow_before = 1'b0;
+    while (runs < 2 && waited < 400) begin
+      wait_cycles(1);
+      waited++;
+      if (model.swallow && !swallow_before) runs++;
+      swallow_before = model.swallow;
+    end
+    base_ps  = real'($signed(model.dut.u_sequencer.align_base_q)) / 16.0;
+    drift_ps = real'($signed(model.dut.u_sequencer.align_drift_q)) / 16.0;
+    swallows = 1 + int'(model.dut.u_sequencer.swallows_left_q);
+    target_ps = (base_ps - AlignAimPs) / 2.0;
+    check(runs == 2 && target_ps < -(AlignWindowPs + 25.0),
+          $sformatf("second run aimed with a drift of %0.1f ps, no-drift landing %0.1f ps, still phase %0.1f ps",
+                    drift_ps, base_ps, target_ps));
+
+    // Ramp stopped, the DCO set to 4 GHz exactly and the grid moved so the
+    // phase lands on the target
+    // The held fine code is not exactly the lock code, and its slow drift would
+    // bring the phase into the window by itself after a few hundred cycles. The
+    // reference edge already scheduled keeps its time and falls inside the run.
+    model.dco_x0 += 1.0 / 16.0 - 1.0 / (model.dco_now_ghz * model.dco_now_ghz);
+    grid = int'($floor((model.ref_time - ref_start_ns - ref_shift_ns) / RefPeriodNs + 0.5));
+    edge_shift_ns = model.ref_time - ref_start_ns - grid * RefPeriodNs;
+    move_ps = wrapped_ps(phase_ps + 500.0 * swallows - target_ps);
+    ref_ramp_ps = 0.0;
+    ref_shift_ns = edge_shift_ns + move_ps / 1000.0;
+    note($sformatf("run of %0d swallows from %0.1f ps, ramp stopped, phase moved to %0.1f ps", swallows,
+                   phase_ps, target_ps));
+
+    // ALIGN must reach the window with the phase still
+    waited  = 0;
+    waits   = 0;
+    outside = 0;
+    while (model.dut.state == StAlign && waited < AlignWaitBound) begin
+      wait_cycles(1);
+      waited++;
+      if (align_waiting) begin
+        waits++;
+        if ($abs(phase_ps) > AlignWindowPs) outside++;
+      end
+    end
+    check(waits > 0 && outside > 0,
+          $sformatf("ALIGN waits on its estimate with the phase outside the window, %0d waiting readings, %0d outside",
+                    waits, outside));
+    check(model.dut.state == StAcq || model.dut.state == StTrack,
+          $sformatf("ALIGN reaches the window within %0d cycles of the phase stopping, %0d cycles, state %s, phase %0.1f ps",
+                    AlignWaitBound, waited, state_text(model.dut.state), phase_ps));
+    wait_lock(400, waited);
+    check(lock === 1'b1, $sformatf("locks %0d cycles later", waited));
+    worst_phase(LockCycles, 0.0, worst_ps);
+    check(worst_ps < 20.0, $sformatf("phase within 20 ps after lock, worst %0.1f ps", worst_ps));
+  endtask
+
   initial begin
     if (!$value$plusargs("case=%s", case_name)) $fatal(1, "tb_logic: no +case=NAME");
     if (case_name == "late_reference") ref_on = 1'b0;
@@ -436,6 +534,7 @@ module tb_logic
     else if (case_name == "saturated_late") case_saturated(-60.0);
     else if (case_name == "saturated_early") case_saturated(60.0);
     else if (case_name == "gear_rebuild") case_gear_rebuild();
+    else if (case_name == "align_wait_still") case_align_wait(-2.0);
     else if (case_name == "track_activity") case_track_activity();
     else $fatal(1, "tb_logic: unknown case %s", case_name);
 
