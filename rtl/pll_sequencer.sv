@@ -138,7 +138,7 @@ module pll_sequencer
   logic signed [ErrorWidth-1:0] swallows_error;
   logic                         align_check_q;
   logic signed [ErrorWidth-1:0] wait_last_q, wait_move;
-  logic                         waiting_q, wait_over;
+  logic                         waiting_q, wait_stall, wait_over;
   logic [WaitWidth-1:0]         wait_count_q;
 
   function automatic logic signed [ErrorWidth-1:0] wrap_error(input logic signed [ErrorWidth+1:0] value);
@@ -160,12 +160,12 @@ module pll_sequencer
   assign swallows_error = wrap_error({{2{error[ErrorWidth-1]}}, error}
                                      + (ErrorWidth+2)'(swallows_needed) * (ErrorWidth+2)'(SwallowStep));
 
-  assign wait_move = align_drift_q < 0
-                     ? wrap_error({{2{wait_last_q[ErrorWidth-1]}}, wait_last_q} - {{2{error[ErrorWidth-1]}}, error})
-                     : wrap_error({{2{error[ErrorWidth-1]}}, error} - {{2{wait_last_q[ErrorWidth-1]}}, wait_last_q});
-  assign wait_over = waiting_q
-                     && (wait_count_q == WaitWidth'(WaitCycles - 1)
-                         || (error_valid && wait_move < WaitLeast));
+  // A move across the +-4 ns wrap is not unwrapped, and the cycle count still
+  // bounds such a wait.
+  assign wait_move  = error - wait_last_q;
+  assign wait_stall = align_drift_q < 0 ? wait_move > -WaitLeast : wait_move < WaitLeast;
+  assign wait_over  = waiting_q
+                      && (wait_count_q == WaitWidth'(WaitCycles - 1) || (error_valid && wait_stall));
 
   always_comb begin
     swallows_needed = '0;
