@@ -137,7 +137,7 @@ module pll_sequencer
   logic signed [ErrorWidth-1:0] align_base_q, align_drift_q, drift_now, aimed;
   logic signed [ErrorWidth-1:0] swallows_error;
   logic                         align_check_q;
-  logic signed [ErrorWidth-1:0] wait_last_q, wait_move;
+  logic signed [ErrorWidth-1:0] wait_move;
   logic                         waiting_q, wait_stall, wait_over;
   logic [WaitWidth-1:0]         wait_count_q;
 
@@ -160,9 +160,10 @@ module pll_sequencer
   assign swallows_error = wrap_error({{2{error[ErrorWidth-1]}}, error}
                                      + (ErrorWidth+2)'(swallows_needed) * (ErrorWidth+2)'(SwallowStep));
 
-  // A move across the +-4 ns wrap is not unwrapped, and the cycle count still
-  // bounds such a wait.
-  assign wait_move  = error - wait_last_q;
+  // The landing of a run is needed only at its first reading, so a wait keeps
+  // its last reading in the same register. A move across the +-4 ns wrap is
+  // not unwrapped, and the cycle count still bounds such a wait.
+  assign wait_move  = error - align_base_q;
   assign wait_stall = align_drift_q < 0 ? wait_move > -WaitLeast : wait_move < WaitLeast;
   assign wait_over  = waiting_q
                       && (wait_count_q == WaitWidth'(WaitCycles - 1) || (error_valid && wait_stall));
@@ -224,7 +225,6 @@ module pll_sequencer
       align_base_q    <= '0;
       align_drift_q   <= '0;
       align_check_q   <= 1'b0;
-      wait_last_q     <= '0;
       waiting_q       <= 1'b0;
       wait_count_q    <= '0;
       settled_q     <= '0;
@@ -329,7 +329,7 @@ module pll_sequencer
           end else if (error_valid) begin
             align_drift_q   <= drift_now;
             align_check_q   <= 1'b0;
-            wait_last_q     <= error;
+            align_base_q    <= error;
             waiting_q       <= !aligned;
           end
           settled_q    <= '0;

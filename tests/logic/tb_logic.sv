@@ -466,7 +466,7 @@ module tb_logic
     drift_ps = real'($signed(model.dut.u_sequencer.align_drift_q)) / 16.0;
     swallows = 1 + int'(model.dut.u_sequencer.swallows_left_q);
     target_ps = (base_ps - AlignAimPs) / 2.0;
-    check(runs == 2 && target_ps < -(AlignWindowPs + 25.0),
+    check(runs == 2 && drift_ps > AlignWindowPs && target_ps < -(AlignWindowPs + 25.0),
           $sformatf("second run aimed with a drift of %0.1f ps, no-drift landing %0.1f ps, still phase %0.1f ps",
                     drift_ps, base_ps, target_ps));
 
