@@ -453,9 +453,12 @@ move the last one did not make, and a reading the drift alone will carry into th
 Every preset case then locks, within 2.34, 2.62 and 3.10 us at tt, slow and fast, with lock, relock, bandwidth
 and margin unchanged (`build/runs/M_model_*_align`, 76 to 87 CPU s each).
 
-**A stale drift estimate could hold ALIGN.** A reading of the change found a hazard no run has shown. ALIGN does
-not measure the drift again while it waits, so a noisy estimate against a still phase could hold it outside the
-window. Open (`align_wait_hazard`).
+**ALIGN's wait on a stale drift estimate.** ALIGN did not measure the drift again while it waited, so a phase
+that stopped after the estimate was taken held it outside the window. In the logic bench case `align_wait_still`
+(run lands at -397 ps with an estimate of 648 ps) the old sequencer waited 31 readings and never left ALIGN
+(`build/runs/A_logic_oldseq`). A wait now drops the estimate when a reading moves less than 12 ps toward the
+window, or after 32 cycles, and the next reading is aimed without drift. The case reaches ACQ in 30 cycles
+(`build/runs/A_logic`), and `tb_align` adds a still, a creeping (13 ps a cycle) and a steady phase.
 
 | attempt | what changed | what it gave | run |
 |---|---|---|---|
@@ -464,7 +467,8 @@ window. Open (`align_wait_hazard`).
 | 2 | reference lost mid-run | swallows ran into HOLD, now cleared at the loss | `tb_loop` |
 | -60, 1 | none | -60 never leaves ALIGN; -25, -35, -45 align in 8, 2 and 0 of 8 phases at tt | model bench at tt |
 | -60, 2 | the run's leftover drift counted into the next run | -60 locks in 8 of 8, but +60 stays in ALIGN in 4 of 8: a drift estimate inside the window asked for zero swallows, which the 4-bit count took as sixteen | `build/runs/M_model_tt_align` |
-| -60, 3 (kept) | and no swallow when the drift alone will bring the reading in | all 32 runs lock at every corner | `build/runs/M_model_*_align` |
+| -60, 3 | and no swallow when the drift alone will bring the reading in | all 32 runs lock at every corner | `build/runs/M_model_*_align` |
+| still phase, 4 (kept) | a wait drops the estimate after a reading that moves less than 12 ps toward the window, or after 32 cycles | a still phase outside the window reaches ACQ in 30 cycles against never; model figures unchanged at every corner, the 11 waits of its runs at most 6 cycles, none dropped | logic bench `align_wait_still`, `tb_align`, `build/runs/A_model_*_final` |
 
 **Band search.** Each trial sums the drift inside an 8-cycle window, leaves out the largest step when it is more
 than 400 ps against the others, and ends on the nearer band of its final pair. At fast the reset Ts is 1.37
