@@ -25,22 +25,22 @@ LOCK_WINDOW = 20e-12
 HELD_CYCLES = 16
 STEP_CYCLES = 24
 
-BEH_INPUTS = [("band", 6), ("fine", 7), ("swallow", 1), ("bias_pd", 1), ("tdc_mode", 1), ("tdc_rearm", 1)]
+BEH_INPUTS = [("band", 6), ("fine", 8), ("swallow", 1), ("bias_pd", 1), ("tdc_mode", 1), ("tdc_rearm", 1)]
 BEH_OUTPUTS = [("ref", 1), ("div_clk", 1), ("coarse", 10), ("slow_level", 1), ("fine_count", 10),
                ("edge", 1), ("sat", 1), ("done", 1)]
 TDC_OUTPUTS = BEH_OUTPUTS[2:]
 REVERSAL = re.compile(r"time reversal \(([-+0-9.eE]+)->([-+0-9.eE]+)\)")
-PROBES = ["ref", "div_clk", "lock", "swallow", "tdc_mode", "tdc_rearm"] + bridges.nodes([("fine", 7)])
+PROBES = ["ref", "div_clk", "lock", "swallow", "tdc_mode", "tdc_rearm"] + bridges.nodes([("fine", 8)])
 
 # The warm start keeps BIAS short and goes straight to ALIGN with band, integrator, Ts and tres
-# preset. The integrator starts four codes (1.4 MHz) below the DCO's lock code of 64.
+# preset. The integrator starts three codes (1.35 MHz) below the DCO's lock code of 128.
 WARM_START = {
     "WarmStartReset": "1'b1",
     "BandReset": "6'd32",
-    "FineReset": "7'd60",
+    "FineReset": "8'd125",
     "SlowPeriodReset": "14'd3840",
     "StepReset": "10'd120",
-    "FineGainReset": "10'd179",
+    "FineGainReset": "10'd230",
     "BiasCycles": "8",
     "OffsetTrimReset": "16'sd0",   # the behavioural TDC has no static offset
 }
@@ -116,7 +116,7 @@ def analyse(corner, data_file):
     cycles = []
     for start, error in edges.phase_errors(starts, stops, LOCK_POINT):
         error = (error + REF_PERIOD / 2) % REF_PERIOD - REF_PERIOD / 2
-        code = sum(1 << bit for bit in range(7) if numpy.interp(start, waves["time"], waves[f"fine{bit}"]) > level)
+        code = sum(1 << bit for bit in range(8) if numpy.interp(start, waves["time"], waves[f"fine{bit}"]) > level)
         cycles.append({
             "start": start,
             "error": error,
@@ -155,7 +155,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--workdir", default=str(ROOT / "build" / "loop_beh"))
     parser.add_argument("--center-mhz", type=float, default=4000.0,
-                        help="DCO frequency at fine code 64 of the preset band")
+                        help="DCO frequency at fine code 128 of the preset band")
     parser.add_argument("--first-edge-ps", type=float, default=1703.0,
                         help="first divided-clock edge after time zero; the default starts 0.5 ns early")
     parser.add_argument("--ref-first-ps", type=float, default=2000.0)

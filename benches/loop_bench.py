@@ -48,8 +48,12 @@ BIAS_CYCLES = 4
 # and the band switches settle (flat within 0.05 MHz from 48 ns on at tt), so presets are read
 # at 80 ns and the reset is released then.
 RELEASE = 80e-9
+FINE_BITS = 8
+FINE_MID = 128
+FINE_TOP = 255
+PRESET_RANGE = (32, 223)   # presets kept an eighth of the bank from either end
 CODE_SPAN = 32          # fine codes between the two preset runs
-FINE_GAIN_GUESS = 0.35e6
+FINE_GAIN_GUESS = 0.45e6
 BAND_STEP_GUESS = 15e6
 BAND_TRIES = 3
 MAY_FAIL = ("time reversal",)   # Icarus behind d_cosim, behavioural TDC only
@@ -57,8 +61,8 @@ LATENCY = 2             # reference cycles from a Start to the fine code it move
 DEADBAND = 8e-12        # an error under one code of proportional correction may round to none
 LOCK_HALF_STEPS = logic_constants.lock_half_steps()   # the logic's default offset past Ts
 
-DEBUG_NODES = ([f"fine{bit}" for bit in range(6, -1, -1)] + [f"dbg_error{bit}" for bit in range(11, -1, -1)]
-               + [f"dbg_integ{bit}" for bit in range(6, -1, -1)] + [f"dbg_state{bit}" for bit in range(3, -1, -1)])
+DEBUG_NODES = ([f"fine{bit}" for bit in range(FINE_BITS - 1, -1, -1)] + [f"dbg_error{bit}" for bit in range(11, -1, -1)]
+               + [f"dbg_integ{bit}" for bit in range(FINE_BITS - 1, -1, -1)] + [f"dbg_state{bit}" for bit in range(3, -1, -1)])
 
 
 class BenchError(RuntimeError):
@@ -77,7 +81,7 @@ def bus(name, width):
     return [f"{name}{bit}" for bit in range(width - 1, -1, -1)]
 
 
-PORTS = (["ref", "bias_pd"] + bus("band", 6) + bus("fine", 7) + ["swallow"] + bus("en_slow", 15)
+PORTS = (["ref", "bias_pd"] + bus("band", 6) + bus("fine", FINE_BITS) + ["swallow"] + bus("en_slow", 15)
          + bus("en_fast", 15) + ["tdc_mode", "tdc_rearm"] + bus("coarse", 10) + ["slow_level"]
          + bus("fine_count", 10) + ["edge", "sat", "done", "div_clk", "clk_out", "clk_outb", "vdd", "0"])
 
@@ -99,7 +103,7 @@ def analog_blocks(vdd, tdc_image=None):
     """The PLL's analog blocks: pll_analog, or every block but the TDC beside a behavioural TDC."""
     if tdc_image is None:
         return f"X1 {' '.join(PORTS)} pll_analog"
-    dco = " ".join(["x1.tp", "x1.tn"] + bus("band", 6) + bus("fine", 7))
+    dco = " ".join(["x1.tp", "x1.tn"] + bus("band", 6) + bus("fine", FINE_BITS))
     tdc_in = ["ref", "div_clk", "tdc_mode", "tdc_rearm"]
     tdc_out = bus("coarse", 10) + ["slow_level"] + bus("fine_count", 10) + ["edge", "sat", "done"]
     lines = [
@@ -189,7 +193,7 @@ def build_logic(corner, folder, band, fine_code, rings, slope, untrimmed=False):
     """The logic with the run's presets, built from source; returns its d_cosim lines. The
     offset trim belongs to the transistor TDC, so a run with the behavioural one clears it."""
     presets = [
-        "WarmStartReset=1'b1", f"BandReset=6'd{band}", f"FineReset=7'd{fine_code}",
+        "WarmStartReset=1'b1", f"BandReset=6'd{band}", f"FineReset=8'd{fine_code}",
         f"EnSlowReset=15'd{rings['en_slow_word']}", f"EnFastReset=15'd{rings['en_fast_word']}",
         f"SlowPeriodReset=14'd{sixteenth(rings['ts_ps'])}", f"StepReset=10'd{sixteenth(rings['tres_ps'])}",
         f"FineGainReset=10'd{round(slope / TARGET_HZ * REF_PERIOD * 1e12 * 256)}",
@@ -264,12 +268,12 @@ def choose_band(corner, workdir):
     low, high = 0, 63
     while high - low > 1:
         middle = (low + high) // 2
-        if dco_bench.measure_frequency(corner, middle, 64, workdir) < TARGET_HZ:
+        if dco_bench.measure_frequency(corner, middle, FINE_MID, workdir) < TARGET_HZ:
             low = middle
         else:
             high = middle
-    below = dco_bench.measure_frequency(corner, low, 64, workdir)
-    above = dco_bench.measure_frequency(corner, high, 64, workdir)
+    below = dco_bench.measure_frequency(corner, low, FINE_MID, workdir)
+    above = dco_bench.measure_frequency(corner, high, FINE_MID, workdir)
     return (low, below) if abs(below - TARGET_HZ) <= abs(above - TARGET_HZ) else (high, above)
 
 
@@ -341,8 +345,8 @@ def tracking_check(signals, cycles, tres_ps):
     measured, logic_errors, corrections, rows = [], [], [], []
     for index, real, moment in cycles:
         error_word = vcd.word_at(signals, [f"dl_dbg_error{bit}" for bit in range(11, -1, -1)], moment)
-        integ = vcd.word_at(signals, [f"dl_dbg_integ{bit}" for bit in range(6, -1, -1)], moment)
-        fine = vcd.word_at(signals, [f"dl_fine{bit}" for bit in range(6, -1, -1)], moment)
+        integ = vcd.word_at(signals, [f"dl_dbg_integ{bit}" for bit in range(FINE_BITS - 1, -1, -1)], moment)
+        fine = vcd.word_at(signals, [f"dl_fine{bit}" for bit in range(FINE_BITS - 1, -1, -1)], moment)
         if None in (error_word, integ, fine):
             raise BenchError(f"the logic's outputs are unknown after reference edge {index}")
         logic_error = (error_word - 4096 if error_word >= 2048 else error_word) * 1e-12
@@ -376,9 +380,9 @@ def run(corner, behavioural_tdc=False, jobs=2):
     # band and fine presets: the DCO alone, then in place, moving the band until the fine
     # code for 4.0 GHz lies well inside the fine range
     band, f_mid = choose_band(corner, workdir / "dco")
-    code_a = min(max(round(64 + (TARGET_HZ - f_mid) / FINE_GAIN_GUESS), 16), 111)
+    code_a = min(max(round(FINE_MID + (TARGET_HZ - f_mid) / FINE_GAIN_GUESS), PRESET_RANGE[0]), PRESET_RANGE[1])
     for attempt in range(BAND_TRIES):
-        code_b = code_a + CODE_SPAN if code_a < 64 else code_a - CODE_SPAN
+        code_b = code_a + CODE_SPAN if code_a < FINE_MID else code_a - CODE_SPAN
         (f_a, edges_a), (f_b, edges_b) = preset_runs(corner, workdir / f"preset_{attempt}", band,
                                                      (code_a, code_b), rings, tdc_image)
         slope = (f_b - f_a) / (code_b - code_a)
@@ -387,10 +391,10 @@ def run(corner, behavioural_tdc=False, jobs=2):
         preset = code_a + (TARGET_HZ - f_a) / slope
         log.setdefault("preset_runs", []).append(
             {"band": band, "code_a": code_a, "f_a_hz": f_a, "code_b": code_b, "f_b_hz": f_b})
-        if 16 <= preset <= 111:
+        if PRESET_RANGE[0] <= preset <= PRESET_RANGE[1]:
             break
-        band = min(max(band + round((TARGET_HZ - f_a - slope * (64 - code_a)) / BAND_STEP_GUESS), 0), 63)
-        code_a = 64
+        band = min(max(band + round((TARGET_HZ - f_a - slope * (FINE_MID - code_a)) / BAND_STEP_GUESS), 0), 63)
+        code_a = FINE_MID
     else:
         raise BenchError(f"no band put 4.0 GHz inside the fine range in {BAND_TRIES} tries")
     fine_code = round(preset)
@@ -542,7 +546,7 @@ def step_match_pct(transistor_ps, model_ps, cycles=AFTER_STEP_CYCLES):
 def transistor_state(signals, moment):
     """Fine code, integrator code and state of the logic at a moment of the transistor run."""
     found = {name: vcd.word_at(signals, bus(f"dl_{node}", width), moment)
-             for name, node, width in (("fine", "fine", 7), ("integrator", "dbg_integ", 7),
+             for name, node, width in (("fine", "fine", FINE_BITS), ("integrator", "dbg_integ", FINE_BITS),
                                        ("state", "dbg_state", 4))}
     unknown = [name for name, value in found.items() if value is None]
     if unknown:
@@ -686,9 +690,9 @@ TDC_LEAVES = ("tdc_ring", "tdc_edge_det", "tdc_counter", "tdc_ctrl")
 TDC_LEVELS = ("tdc_core", "tdc")
 TDC_PORTS = (["ref", "div_clk"] + bus("en_slow", 15) + bus("en_fast", 15) + ["tdc_mode", "tdc_rearm"]
              + bus("coarse", 10) + ["slow_level"] + bus("fine_count", 10) + ["edge", "sat", "done", "vdd", "0"])
-MODEL_INPUTS = bus("band", 6) + bus("fine", 7) + ["swallow", "bias_pd"]
+MODEL_INPUTS = bus("band", 6) + bus("fine", FINE_BITS) + ["swallow", "bias_pd"]
 TDC_RESULTS = bus("coarse", 10) + ["slow_level"] + bus("fine_count", 10) + ["edge", "sat", "done"]
-FIT_CODES = (32, 96)
+FIT_CODES = (64, 192)
 SETTLE_RELEASE = 16e-9      # the behavioural DCO has no start-up creep
 TRACK_START_ERROR = 15e-12  # inside the lock window, above the deadband, so every sign counts
 TRACK_RELEASE = 48e-9       # the creep is within 0.05 MHz from 48 ns at tt
@@ -705,10 +709,10 @@ def fit_blocks(corner, workdir, jobs):
     slope = (high["f_ghz"] - low["f_ghz"]) * 1e9 / (FIT_CODES[1] - FIT_CODES[0])
     if slope <= 0:
         raise BenchError(f"fine gain {slope / 1e6:.3f} MHz per code is not positive")
-    center = low["f_ghz"] * 1e9 + slope * (64 - FIT_CODES[0])
-    preset = round(64 + (TARGET_HZ - center) / slope)
-    if not 16 <= preset <= 111:
-        raise BenchError(f"band {band} puts 4.0 GHz at fine code {preset}, outside 16 to 111")
+    center = low["f_ghz"] * 1e9 + slope * (FINE_MID - FIT_CODES[0])
+    preset = round(FINE_MID + (TARGET_HZ - center) / slope)
+    if not PRESET_RANGE[0] <= preset <= PRESET_RANGE[1]:
+        raise BenchError(f"band {band} puts 4.0 GHz at fine code {preset}, outside {PRESET_RANGE[0]} to {PRESET_RANGE[1]}")
     swing = min(low["swing_diff_pp_v"], high["swing_diff_pp_v"])
     vcm = (low["common_mode_v"] + high["common_mode_v"]) / 2
     divider = fit_divider(corner, workdir / "divider", center, swing, vcm)
@@ -874,7 +878,7 @@ def settling_run(corner, workdir, rings, fit, tdc_on_transistors):
                          untrimmed=not tdc_on_transistors)
              + logic_inputs(corner, SETTLE_RELEASE))
 
-    divided = DIVIDE / (fit["center_hz"] + fit["fine_gain_hz"] * (fit["preset"] - 64))
+    divided = DIVIDE / (fit["center_hz"] + fit["fine_gain_hz"] * (fit["preset"] - FINE_MID))
     lock_point = (sixteenth(ts_ps) + LOCK_HALF_STEPS * sixteenth(tres_ps) // 2) / 16 * 1e-12
     delay = buffer_delay(corner, folder / "buffer", tdc_on_transistors)
     first_ref = reference_after(first_edge + delay, divided, SETTLE_RELEASE, START_ERROR, lock_point)
@@ -913,7 +917,7 @@ def tracking_presets(corner, workdir, rings, fit, tdc_image, jobs):
     global RELEASE
     RELEASE = TRACK_RELEASE
     code_a = fit["preset"]
-    code_b = code_a + CODE_SPAN if code_a < 64 else code_a - CODE_SPAN
+    code_b = code_a + CODE_SPAN if code_a < FINE_MID else code_a - CODE_SPAN
     if jobs > 1:
         (f_a, edges_a), (f_b, edges_b) = preset_runs(corner, workdir / "presets", fit["band"], (code_a, code_b),
                                                      rings, tdc_image)
@@ -932,7 +936,7 @@ def tracking_run(corner, workdir, rings, fit, tdc_image, presets):
     if slope <= 0:
         raise BenchError(f"fine gain in place {slope / 1e6:.3f} MHz per code is not positive")
     fine_code = round(code_a + (TARGET_HZ - f_a) / slope)
-    if not 0 <= fine_code <= 127:
+    if not 0 <= fine_code <= FINE_TOP:
         raise BenchError(f"4.0 GHz needs fine code {fine_code} in place at band {band}")
     folder = workdir / "track"
     drive = (build_logic(corner, folder / "logic", band, fine_code, rings, slope, untrimmed=tdc_image is not None)

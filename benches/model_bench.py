@@ -22,8 +22,9 @@ JOBS = 2
 REF_PERIOD_NS = 8.0
 MODULUS = 32
 TARGET_GHZ = 4.0
-FINE_TOP = 127
-FINE_BITS = 7
+FINE_TOP = 255
+FINE_MID = 128
+FINE_BITS = 8
 BAND_BITS = 6
 
 # Loop figures
@@ -94,7 +95,7 @@ def band_estimate(f_low, f_high, target=TARGET_GHZ):
     """Band whose 1/f^2 lies nearest the target's on the line through bands 0 and 63."""
     x_low, x_high, x_target = f_low ** -2, f_high ** -2, target ** -2
     if not x_high < x_target < x_low:
-        raise ModelError(f"{target} GHz lies outside bands 0 to 63 ({f_low:.3f} to {f_high:.3f} GHz at fine 64)")
+        raise ModelError(f"{target} GHz lies outside bands 0 to 63 ({f_low:.3f} to {f_high:.3f} GHz at fine {FINE_MID})")
     return min(63, max(0, round(63 * (x_low - x_target) / (x_low - x_high))))
 
 
@@ -129,20 +130,20 @@ def dco_model_ghz(fit, band, fine):
 
 
 def measure_dco(corner, workdir, log):
-    ends = dco_points(corner, [(0, 64), (63, 64)], workdir, "dco_ends")
-    base_band = band_estimate(ends[(0, 64)], ends[(63, 64)])
+    ends = dco_points(corner, [(0, FINE_MID), (63, FINE_MID)], workdir, "dco_ends")
+    base_band = band_estimate(ends[(0, FINE_MID)], ends[(63, FINE_MID)])
     points = [(base_band, 0)]
     points += [(base_band ^ (1 << bit), 0) for bit in range(BAND_BITS)]
     points += [(base_band, 1 << bit) for bit in range(FINE_BITS)]
-    checks = [(base_band, 64), (base_band, FINE_TOP)]
-    checks += [(band, 64) for band in (base_band - 1, base_band + 1) if 0 <= band <= 63]
+    checks = [(base_band, FINE_MID), (base_band, FINE_TOP)]
+    checks += [(band, FINE_MID) for band in (base_band - 1, base_band + 1) if 0 <= band <= 63]
     measured = dict(ends)
     measured.update(dco_points(corner, points + checks, workdir, "dco_bits"))
     fit = fit_dco(measured, base_band)
 
     log(f"DCO: bit toggles around band {base_band}, fine 0, and checks at bands 0, "
         f"{base_band - 1} to {base_band + 1} and 63 (transistors, dco_bench deck)")
-    for point in [(0, 64), (63, 64)] + checks:
+    for point in [(0, FINE_MID), (63, FINE_MID)] + checks:
         model = dco_model_ghz(fit, *point)
         log(f"  band {point[0]:2d} fine {point[1]:3d}: measured {measured[point]:.5f} GHz, "
             f"model {model:.5f} GHz, {1e3 * (model - measured[point]):+.2f} MHz")
@@ -795,7 +796,7 @@ def warm_registers(fit):
     best = None
     for band in range(64):
         for fine in range(FINE_TOP + 1):
-            key = (round(abs(dco_model_ghz(fit, band, fine) - TARGET_GHZ), 4), abs(fine - 64))
+            key = (round(abs(dco_model_ghz(fit, band, fine) - TARGET_GHZ), 4), abs(fine - FINE_MID))
             if best is None or key < best[0]:
                 best = (key, band, fine)
     _, band, fine = best

@@ -8,11 +8,11 @@ LOGIC_INPUTS = [
     ("fine_count", 10), ("edge", 1), ("sat", 1), ("sclk", 1), ("cs_n", 1), ("sdi", 1),
 ]
 CONTROL_OUTPUTS = [
-    ("band", 6), ("fine", 7), ("swallow", 1), ("tdc_mode", 1), ("tdc_rearm", 1),
+    ("band", 6), ("fine", 8), ("swallow", 1), ("tdc_mode", 1), ("tdc_rearm", 1),
     ("bias_pd", 1), ("lock", 1), ("cal_fail", 1), ("sdo", 1),
 ]
 ENABLE_OUTPUTS = [("en_slow", 15), ("en_fast", 15)]
-DEBUG_OUTPUTS = [("dbg_error", 12), ("dbg_integ", 7), ("dbg_state", 4)]
+DEBUG_OUTPUTS = [("dbg_error", 12), ("dbg_integ", 8), ("dbg_state", 4)]
 VECTORS = {"in_bits": LOGIC_INPUTS, "out_control": CONTROL_OUTPUTS, "out_enables": ENABLE_OUTPUTS,
            "out_debug": DEBUG_OUTPUTS}
 # Vectors that stay digital: their dl_ nodes get no driver into the analog deck

@@ -3,7 +3,7 @@
 // vlnggen orders the ports by their C++ type, so the bits go in as one vector. The outputs take
 // two vectors because the d_cosim shim builds its bit masks from a 32-bit int, and bits 32 and
 // up of a wider vector never reach ngspice. Reset values can be overridden at build time through
-// PLL_LOGIC_PRESETS, a parameter list such as #(.FineReset(7'd60)).
+// PLL_LOGIC_PRESETS, a parameter list such as #(.FineReset(8'd120)).
 //
 // out_debug is read from inside the core and registered on the div_clk edge that updates fine, so
 // each cycle's word belongs to that cycle's fine code. It is bench-only and drives no analog node.
@@ -14,13 +14,13 @@
 
 module pll_logic_cosim (
   input  logic [28:0] in_bits,
-  output logic [19:0] out_control,
+  output logic [20:0] out_control,
   output logic [29:0] out_enables,
-  output logic [22:0] out_debug
+  output logic [23:0] out_debug
 );
 
   logic [5:0]  band;
-  logic [6:0]  fine;
+  logic [7:0]  fine;
   logic        swallow;
   logic [14:0] en_slow;
   logic [14:0] en_fast;
@@ -65,7 +65,7 @@ module pll_logic_cosim (
   logic signed [17:0] error_ps;
   logic        [19:0] integrator_rounded;
   logic signed [11:0] debug_error;
-  logic        [6:0]  debug_integrator;
+  logic        [7:0]  debug_integrator;
   logic        [3:0]  debug_state;
 
   assign error_ps           = (core.error_now + 18'sd8) >>> 4;
@@ -76,7 +76,7 @@ module pll_logic_cosim (
       debug_error <= error_ps > 18'(ErrorLimit) ? 12'(ErrorLimit)
                    : error_ps < -18'(ErrorLimit) ? -12'(ErrorLimit) : 12'(error_ps);
     end
-    debug_integrator <= integrator_rounded > 20'd127 ? 7'd127 : 7'(integrator_rounded);
+    debug_integrator <= integrator_rounded > 20'd255 ? 8'd255 : 8'(integrator_rounded);
     debug_state      <= {1'b0, core.u_sequencer.state_d};
   end
 

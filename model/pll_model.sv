@@ -22,7 +22,7 @@ module pll_model
   output logic        sdo,
   output logic        div_clk,
   output logic [5:0]  band,
-  output logic [6:0]  fine,
+  output logic [7:0]  fine,
   output logic        lock,
   output logic        cal_fail
 );
@@ -35,7 +35,7 @@ module pll_model
   // Fitted figures
   real dco_x0;
   real dco_band_bit [6];
-  real dco_fine_bit [7];
+  real dco_fine_bit [8];
   real slow_stage [3][5];
   real fast_stage [3][5];
   real slow_buffer [15];
@@ -78,7 +78,7 @@ module pll_model
     dco_x0 = fit_value("dco_x0");
     for (int bit_index = 0; bit_index < 6; bit_index++)
       dco_band_bit[bit_index] = fit_value($sformatf("dco_band_bit%0d", bit_index));
-    for (int bit_index = 0; bit_index < 7; bit_index++)
+    for (int bit_index = 0; bit_index < 8; bit_index++)
       dco_fine_bit[bit_index] = fine_gain_scale * fit_value($sformatf("dco_fine_bit%0d", bit_index));
     for (int stage = 0; stage < 3; stage++) begin
       for (int count = 1; count <= 5; count++) begin
@@ -140,12 +140,12 @@ module pll_model
   // DCO
   // The tank capacitance is linear in the code bits, so 1/f^2 (ns^2) is too.
   // A set bit removes capacitance and raises the frequency.
-  function automatic real dco_ghz(input logic [5:0] band_code, input logic [6:0] fine_code);
+  function automatic real dco_ghz(input logic [5:0] band_code, input logic [7:0] fine_code);
     real x;
     x = dco_x0;
     for (int bit_index = 0; bit_index < 6; bit_index++)
       if (band_code[bit_index]) x -= dco_band_bit[bit_index];
-    for (int bit_index = 0; bit_index < 7; bit_index++)
+    for (int bit_index = 0; bit_index < 8; bit_index++)
       if (fine_code[bit_index]) x -= dco_fine_bit[bit_index];
     assert (x > 0.0) else $fatal(1, "pll_model: band %0d fine %0d lies outside the fit", band_code, fine_code);
     return 1.0 / $sqrt(x);
@@ -155,8 +155,8 @@ module pll_model
 
   initial begin
     #0;
-    dco_low_ghz  = dco_ghz(6'd0, 7'd0);
-    dco_high_ghz = dco_ghz(6'd63, 7'd127);
+    dco_low_ghz  = dco_ghz(6'd0, 8'd0);
+    dco_high_ghz = dco_ghz(6'd63, 8'd255);
   end
 
   // Feedback divider

@@ -11,7 +11,7 @@ module tb_model;
   logic sdi     = 1'b0;
   logic div_clk, sdo, lock, cal_fail;
   logic [5:0] band;
-  logic [6:0] fine;
+  logic [7:0] fine;
 
   pll_model model (
     .ref_clk (ref_clk),
@@ -97,9 +97,9 @@ module tb_model;
       end else if (word == "integrator") begin
         // The loop bench starts a step run in the transistor loop's state this way. The
         // pending integral step is kept, as it would be in the loop being copied.
-        if ($fscanf(plan, "%d", count) != 1 || count < 0 || count > 127)
-          $fatal(1, "tb_model: integrator needs a code from 0 to 127");
-        model.dut.u_filter.integrator_q = 19'(count) << 12;
+        if ($fscanf(plan, "%d", count) != 1 || count < 0 || count > 255)
+          $fatal(1, "tb_model: integrator needs a code from 0 to 255");
+        model.dut.u_filter.integrator_q = 20'(count) << 12;
       end else if (word == "mark") begin
         if ($fscanf(plan, "%s", label) != 1) $fatal(1, "tb_model: mark needs a label");
         $display("mark %s %0.6f", label, next_edge + offset_ns);

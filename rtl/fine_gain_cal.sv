@@ -21,9 +21,9 @@ module fine_gain_cal
   input  logic                         error_valid,
   input  logic                         error_saturated,
   input  logic [9:0]                   fine_gain_stored,
-  input  logic [6:0]                   code_stored,
+  input  logic [7:0]                   code_stored,
   output logic                         code_load,
-  output logic [6:0]                   code,
+  output logic [7:0]                   code,
   output logic                         done,
   output logic                         active,
   output logic [9:0]                   fine_gain
@@ -56,7 +56,7 @@ module fine_gain_cal
   logic signed [ErrorWidth:0]   step_wrapped;
   logic                         reading, window_end, usable_q;
   logic                         code_load_q, divide_start_q;
-  logic [6:0]                   code_q, low_code_q, low_code_start;
+  logic [7:0]                   code_q, low_code_q, low_code_start;
   logic [9:0]                   fine_gain_q;
 
   logic signed [DriftWidth-1:0] drift_next, drift_scaled, span;
@@ -71,9 +71,9 @@ module fine_gain_cal
   logic signed [9:0]            code_zero;
 
   // Low code half a span below the band search's code, kept inside the bank
-  assign low_code_start = code_stored < 7'(HalfSpan)       ? 7'd0
-                        : code_stored > 7'(127 - HalfSpan) ? 7'(127 - CodeSpan)
-                        : code_stored - 7'(HalfSpan);
+  assign low_code_start = code_stored < 8'(HalfSpan)       ? 8'd0
+                        : code_stored > 8'(255 - HalfSpan) ? 8'(255 - CodeSpan)
+                        : code_stored - 8'(HalfSpan);
 
   // Drift since the last unsaturated reading, wrapped to one reference period
   always_comb begin
@@ -137,8 +137,8 @@ module fine_gain_cal
   );
 
   assign code_offset = offset_over || quotient > 28'd200 ? 10'sd200 : $signed({2'b00, quotient[7:0]});
-  assign code_zero   = low_drift_q < 0 ? $signed({3'd0, low_code_q}) - code_offset
-                                       : $signed({3'd0, low_code_q}) + code_offset;
+  assign code_zero   = low_drift_q < 0 ? $signed({2'd0, low_code_q}) - code_offset
+                                       : $signed({2'd0, low_code_q}) + code_offset;
 
   always_comb begin
     state_d = state_q;
@@ -222,7 +222,7 @@ module fine_gain_cal
             if (!high_q) begin
               low_drift_q <= drift_scaled;
               high_q      <= 1'b1;
-              code_q      <= low_code_q + 7'(CodeSpan);
+              code_q      <= low_code_q + 8'(CodeSpan);
               code_load_q <= 1'b1;
             end
           end
@@ -234,7 +234,7 @@ module fine_gain_cal
             code_load_q <= 1'b1;
             if (usable_q && span > DriftWidth'(CodeSpan * WindowCycles / 16)) begin
               fine_gain_q <= (span >>> 6) > 1023 ? 10'd1023 : 10'(span >>> 6);
-              code_q      <= code_zero < 0 ? 7'd0 : code_zero > 127 ? 7'd127 : 7'(code_zero);
+              code_q      <= code_zero < 0 ? 8'd0 : code_zero > 255 ? 8'd255 : 8'(code_zero);
             end else begin
               fine_gain_q <= fine_gain_stored;
               code_q      <= code_stored;

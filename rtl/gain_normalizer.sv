@@ -1,9 +1,9 @@
 // Loop gains scaled to the measured DCO fine gain. The phase error is already
 // in ps of the calibrated TDC, so only the fine gain needs a correction.
 module gain_normalizer #(
-  parameter int unsigned KpNominal       = 8520,
-  parameter int unsigned KiNominal       = 216,
-  parameter int unsigned FineGainNominal = 179
+  parameter int unsigned KpNominal       = 6631,
+  parameter int unsigned KiNominal       = 168,
+  parameter int unsigned FineGainNominal = 230
 ) (
   input  logic        clk,
   input  logic        rst_n,

@@ -27,14 +27,14 @@ module loop_filter
   input  logic                          acquire,
   input  logic                          sign_only,
   input  logic                          preset,
-  input  logic [6:0]                    preset_code,
-  output logic [6:0]                    fine,
-  output logic [18:0]                   integrator
+  input  logic [7:0]                    preset_code,
+  output logic [7:0]                    fine,
+  output logic [19:0]                   integrator
 );
 
   localparam int unsigned SumWidth   = 36;
   localparam int signed   FracBits   = 12;
-  localparam int signed   IntegerMax = 127 << FracBits;
+  localparam int signed   IntegerMax = 255 << FracBits;
   localparam int signed   HalfCode   = 1 << (FracBits - 1);
   localparam int unsigned IntegralWidth = 27;
 
@@ -42,8 +42,8 @@ module loop_filter
   logic signed [SumWidth-1:0] integrator_sum, fine_sum, fine_rounded;
   logic signed [SumWidth-1:0]      step_d;
   logic signed [IntegralWidth-1:0] step_q;
-  logic [18:0]                integrator_q, integrator_now, integrator_d;
-  logic [6:0]                 fine_q, fine_d;
+  logic [19:0]                integrator_q, integrator_now, integrator_d;
+  logic [7:0]                 fine_q, fine_d;
 
   // Gain times error, from the counts
   function automatic logic signed [SumWidth-1:0] weighted(
@@ -109,22 +109,22 @@ module loop_filter
   // integral step stays below 2^26 for any gain and period the registers hold
   // (63 counts of the largest Ki Ts term, geared up in ACQ), so the register keeps
   // 27 bits of the 36-bit sum.
-  assign integrator_sum = $signed({17'd0, integrator_q}) + SumWidth'(step_q);
+  assign integrator_sum = $signed({16'd0, integrator_q}) + SumWidth'(step_q);
 
   always_comb begin
     if (integrator_sum < 0) begin
       integrator_now = '0;
     end else if (integrator_sum > SumWidth'(IntegerMax)) begin
-      integrator_now = 19'(IntegerMax);
+      integrator_now = 20'(IntegerMax);
     end else begin
-      integrator_now = 19'(integrator_sum);
+      integrator_now = 20'(integrator_sum);
     end
   end
 
   assign integrator_d = preset ? {preset_code, 12'd0} : integrator_now;
 
   // Fine code
-  assign fine_sum     = run ? $signed({17'd0, integrator_now}) + fine_step : $signed({17'd0, integrator_now});
+  assign fine_sum     = run ? $signed({16'd0, integrator_now}) + fine_step : $signed({16'd0, integrator_now});
   assign fine_rounded = (fine_sum + SumWidth'(HalfCode)) >>> FracBits;
 
   always_comb begin
@@ -138,10 +138,10 @@ module loop_filter
       end
       if (fine_rounded < 0) begin
         fine_d = '0;
-      end else if (fine_rounded > SumWidth'(127)) begin
-        fine_d = 7'd127;
+      end else if (fine_rounded > SumWidth'(255)) begin
+        fine_d = 8'd255;
       end else begin
-        fine_d = 7'(fine_rounded);
+        fine_d = 8'(fine_rounded);
       end
     end
   end
@@ -165,7 +165,7 @@ module loop_filter
   always @(posedge clk) begin
     // the integrator is unknown until the first reset
     if (!$isunknown(integrator_q)) begin
-      assert (integrator_q <= 19'(IntegerMax)) else $error("integrator beyond the fine range");
+      assert (integrator_q <= 20'(IntegerMax)) else $error("integrator beyond the fine range");
     end
   end
 `endif

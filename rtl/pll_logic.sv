@@ -6,18 +6,18 @@ module pll_logic
   parameter logic        WarmStartReset    = 1'b0,
   parameter logic        OffsetManualReset = 1'b0,
   parameter logic [5:0]  BandReset         = 6'd32,
-  parameter logic [6:0]  FineReset         = 7'd64,
+  parameter logic [7:0]  FineReset         = 8'd128,
   parameter logic [14:0] EnSlowReset       = 15'h1CE7,
   parameter logic [14:0] EnFastReset       = 15'h1CEF,
   parameter logic [13:0] SlowPeriodReset   = 14'd3840,
   parameter logic [9:0]  StepReset         = 10'd120,
-  parameter logic [9:0]  FineGainReset     = 10'd179,
+  parameter logic [9:0]  FineGainReset     = 10'd230,
   parameter logic [15:0] OffsetReset       = 16'd4680,
   parameter logic signed [15:0] OffsetTrimReset = -16'sd67,  // static offset of the TDC at tt, -4.19 ps
   parameter int unsigned BiasCycles        = 64,
   parameter int unsigned AlignSkip         = 3,
-  parameter int unsigned KpTrack           = 8520,
-  parameter int unsigned KiTrack           = 216
+  parameter int unsigned KpTrack           = 6631,
+  parameter int unsigned KiTrack           = 168
 ) (
   input  logic        div_clk,
   input  logic        rst_n,
@@ -31,7 +31,7 @@ module pll_logic
   input  logic        cs_n,
   input  logic        sdi,
   output logic [5:0]  band,
-  output logic [6:0]  fine,
+  output logic [7:0]  fine,
   output logic        swallow,
   output logic [14:0] en_slow,
   output logic [14:0] en_fast,
@@ -63,7 +63,7 @@ module pll_logic
   // Registers
   logic                 warm_start, offset_manual;
   logic [5:0]           band_stored;
-  logic [6:0]           fine_stored;
+  logic [7:0]           fine_stored;
   logic [14:0]          en_slow_stored, en_fast_stored;
   logic [TimeWidth-1:0] slow_period_stored;
   logic [StepWidth-1:0] step_stored;
@@ -72,9 +72,9 @@ module pll_logic
   logic signed [15:0]   offset_trim;
 
   pll_state_e           state;
-  // The three lowest integrator bits are not read back
+  // The four lowest integrator bits are not read back
   // verilator lint_off UNUSEDSIGNAL
-  logic [18:0]          integrator;
+  logic [19:0]          integrator;
   // verilator lint_on UNUSEDSIGNAL
   logic signed [ErrorWidth-1:0] error;
   logic [15:0]          offset;
@@ -125,7 +125,7 @@ module pll_logic
     .slow_period_used(slow_period_used),
     .step_used       (step_used),
     .offset_used     (offset),
-    .integrator_used (integrator[18:3]),
+    .integrator_used (integrator[19:4]),
     .error_used      (error[ErrorWidth-1:2])
   );
 
@@ -275,7 +275,7 @@ module pll_logic
 
   // Fine gain and frequency
   logic       gain_start, gain_abort, gain_done, gain_code_load;
-  logic [6:0] gain_code;
+  logic [7:0] gain_code;
   logic [9:0] gain_found;
 
   fine_gain_cal u_fine_gain (
@@ -305,7 +305,7 @@ module pll_logic
   gain_normalizer #(
     .KpNominal      (KpTrack),
     .KiNominal      (KiTrack),
-    .FineGainNominal(179)
+    .FineGainNominal(230)
   ) u_gains (
     .clk      (gains_clk),
     .rst_n    (rst_sync_n),
@@ -339,7 +339,7 @@ module pll_logic
   // Sequencer
   logic       integrator_preset, filter_run, filter_acquire, filter_sign_only;
   logic       seq_rearm;
-  logic [6:0] integrator_code;
+  logic [7:0] integrator_code;
 
   pll_sequencer #(
     .BiasCycles(BiasCycles),
@@ -391,10 +391,10 @@ module pll_logic
   );
 
   // Loop filter
-  logic [6:0] filter_fine;
+  logic [7:0] filter_fine;
 
   logic       falling, wrap, filter_preset;
-  logic [6:0] filter_preset_code;
+  logic [7:0] filter_preset_code;
 
   assign falling            = !rising_q;
   // The wrap compare runs beside the decode's one-count correction, against

@@ -23,7 +23,7 @@ module pll_sequencer
 
   input  logic                         warm_start,
   input  logic [5:0]                   band_stored,
-  input  logic [6:0]                   fine_stored,
+  input  logic [7:0]                   fine_stored,
   input  logic [14:0]                  en_slow_stored,
   input  logic [14:0]                  en_fast_stored,
   input  logic [TimeWidth-1:0]         slow_period_stored,
@@ -62,7 +62,7 @@ module pll_sequencer
   output logic [StepWidth-1:0]         step,
   output logic [9:0]                   fine_gain,
   output logic                         integrator_preset,
-  output logic [6:0]                   integrator_code,
+  output logic [7:0]                   integrator_code,
   output logic                         filter_run,
   output logic                         filter_acquire,
   output logic                         filter_sign_only,

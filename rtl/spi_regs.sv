@@ -9,12 +9,12 @@ module spi_regs
   parameter logic        WarmStartReset    = 1'b0,
   parameter logic        OffsetManualReset = 1'b0,
   parameter logic [5:0]  BandReset         = 6'd32,
-  parameter logic [6:0]  FineReset         = 7'd64,
+  parameter logic [7:0]  FineReset         = 8'd128,
   parameter logic [14:0] EnSlowReset       = 15'h1CE7,
   parameter logic [14:0] EnFastReset       = 15'h1CEF,
   parameter logic [13:0] SlowPeriodReset   = 14'd3840,
   parameter logic [9:0]  StepReset         = 10'd120,
-  parameter logic [9:0]  FineGainReset     = 10'd179,
+  parameter logic [9:0]  FineGainReset     = 10'd230,
   parameter logic [15:0] OffsetReset       = 16'd4680,
   parameter logic signed [15:0] OffsetTrimReset = -16'sd67
 ) (
@@ -28,7 +28,7 @@ module spi_regs
   output logic                 warm_start,
   output logic                 offset_manual,
   output logic [5:0]           band,
-  output logic [6:0]           fine,
+  output logic [7:0]           fine,
   output logic [14:0]          en_slow,
   output logic [14:0]          en_fast,
   output logic [TimeWidth-1:0] slow_period,
@@ -41,7 +41,7 @@ module spi_regs
   input  logic                 cal_fail,
   input  pll_state_e           state,
   input  logic [5:0]           band_used,
-  input  logic [6:0]           fine_used,
+  input  logic [7:0]           fine_used,
   input  logic [14:0]          en_slow_used,
   input  logic [14:0]          en_fast_used,
   input  logic [TimeWidth-1:0] slow_period_used,
@@ -83,7 +83,7 @@ module spi_regs
 
   logic        bias_pd_q, warm_start_q, offset_manual_q;
   logic [5:0]  band_q;
-  logic [6:0]  fine_q;
+  logic [7:0]  fine_q;
   logic [14:0] en_slow_q, en_fast_q;
   logic [TimeWidth-1:0] slow_period_q;
   logic [StepWidth-1:0] step_q;
@@ -143,7 +143,7 @@ module spi_regs
       case (address)
         AddrControl:    {offset_manual_q, warm_start_q, bias_pd_q} <= word[2:0];
         AddrBand:       band_q        <= word[5:0];
-        AddrFine:       fine_q        <= word[6:0];
+        AddrFine:       fine_q        <= word[7:0];
         AddrEnSlow:     en_slow_q     <= word[14:0];
         AddrEnFast:     en_fast_q     <= word[14:0];
         AddrSlowPeriod: slow_period_q <= word[TimeWidth-1:0];
@@ -163,7 +163,7 @@ module spi_regs
     case (address)
       AddrControl:    read_data = {13'd0, offset_manual_q, warm_start_q, bias_pd_q};
       AddrBand:       read_data = {10'd0, band_q};
-      AddrFine:       read_data = {9'd0, fine_q};
+      AddrFine:       read_data = {8'd0, fine_q};
       AddrEnSlow:     read_data = {1'b0, en_slow_q};
       AddrEnFast:     read_data = {1'b0, en_fast_q};
       AddrSlowPeriod: read_data = 16'(slow_period_q);
@@ -172,7 +172,7 @@ module spi_regs
       AddrOffset:     read_data = offset_q;
       AddrOffsetTrim: read_data = offset_trim_q;
       AddrStatus:     read_data = {9'd0, state, 2'd0, cal_fail, lock};
-      AddrCodes:      read_data = {1'b0, fine_used, 2'd0, band_used};
+      AddrCodes:      read_data = {fine_used, 2'd0, band_used};
       AddrEnSlowUsed: read_data = {1'b0, en_slow_used};
       AddrEnFastUsed: read_data = {1'b0, en_fast_used};
       AddrPeriodUsed: read_data = 16'(slow_period_used);

@@ -292,7 +292,7 @@ def test_spur_refuses_short_or_garbled_records():
 
 def test_dco_fit_reproduces_its_points():
     weights_band = [4.7e-4 * 2 ** bit for bit in range(6)]
-    weights_fine = [1.1e-5 * 2 ** bit * (1.02 if bit == 6 else 1.0) for bit in range(7)]
+    weights_fine = [1.1e-5 * 2 ** bit * (1.02 if bit == 7 else 1.0) for bit in range(8)]
     x0 = 0.0815
 
     def frequency(band, fine):
@@ -301,9 +301,9 @@ def test_dco_fit_reproduces_its_points():
         return x ** -0.5
 
     base = 38
-    points = [(base, 0)] + [(base ^ (1 << bit), 0) for bit in range(6)] + [(base, 1 << bit) for bit in range(7)]
+    points = [(base, 0)] + [(base ^ (1 << bit), 0) for bit in range(6)] + [(base, 1 << bit) for bit in range(8)]
     fit = bench.fit_dco({point: frequency(*point) for point in points}, base)
-    for band, fine in [(0, 0), (63, 127), (37, 64), (38, 63), (39, 5)]:
+    for band, fine in [(0, 0), (63, 255), (37, 128), (38, 127), (39, 5)]:
         assert bench.dco_model_ghz(fit, band, fine) == pytest.approx(frequency(band, fine), rel=1e-12)
 
 
@@ -311,7 +311,7 @@ def test_dco_fit_refuses_a_bit_that_lowers_the_frequency():
     measured = {(38, 0): 4.0}
     measured.update({(38 ^ (1 << bit), 0): 4.0 + (0.015 if not 38 >> bit & 1 else -0.015) * 2 ** bit
                      for bit in range(6)})
-    measured.update({(38, 1 << bit): 4.0 + 0.00035 * 2 ** bit for bit in range(7)})
+    measured.update({(38, 1 << bit): 4.0 + 0.00045 * 2 ** bit for bit in range(8)})
     measured[(38, 4)] = 3.999
     with pytest.raises(bench.ModelError):
         bench.fit_dco(measured, 38)
@@ -426,7 +426,7 @@ def flat_fit(frequency_ghz=4.0):
     logic's reset sets (three buffers a stage, one more in stage 1 of the fast ring)."""
     fit = {"dco_x0": frequency_ghz ** -2}
     fit.update({f"dco_band_bit{bit}": 0.0 for bit in range(6)})
-    fit.update({f"dco_fine_bit{bit}": 0.0 for bit in range(7)})
+    fit.update({f"dco_fine_bit{bit}": 0.0 for bit in range(8)})
     for ring in ("slow", "fast"):
         for stage in range(1, 4):
             for count in range(1, 6):
@@ -486,7 +486,7 @@ def test_choose_sets_nearest_step_then_nearest_centre():
 def test_warm_registers_pick_the_code_nearest_the_target():
     fit = flat_fit()
     fit["dco_x0"] = 3.9 ** -2
-    fit.update({f"dco_fine_bit{bit}": 2 ** bit * 4e-5 for bit in range(7)})
+    fit.update({f"dco_fine_bit{bit}": 2 ** bit * 4e-5 for bit in range(8)})
     registers = dict(bench.warm_registers(fit))
     found = bench.dco_model_ghz(fit, registers[1], registers[2])
     assert found == pytest.approx(bench.TARGET_GHZ, abs=0.002)
@@ -496,38 +496,40 @@ def test_warm_registers_pick_the_code_nearest_the_target():
 # presets off the lock code
 
 def banded_fit(weight=4e-6):
-    """Fine codes linear in 1/f^2 and a band worth exactly 43 codes, so the target lies at band
-    10 code 48, band 9 code 91 and band 11 code 5."""
+    """Fine codes linear in 1/f^2 and a band worth exactly 86 codes, so the target lies at band
+    10 code 48, band 9 code 134 and band 8 code 220."""
     fit = flat_fit()
-    fit["dco_x0"] = bench.TARGET_GHZ ** -2 + weight * (43 * 10 + 48)
-    fit.update({f"dco_band_bit{bit}": 43 * weight * 2 ** bit for bit in range(6)})
-    fit.update({f"dco_fine_bit{bit}": weight * 2 ** bit for bit in range(7)})
+    fit["dco_x0"] = bench.TARGET_GHZ ** -2 + weight * (86 * 10 + 48)
+    fit.update({f"dco_band_bit{bit}": 86 * weight * 2 ** bit for bit in range(6)})
+    fit.update({f"dco_fine_bit{bit}": weight * 2 ** bit for bit in range(8)})
     return fit
 
 
 def test_lock_codes_of_the_bands_that_span_the_target():
-    assert bench.lock_codes(banded_fit()) == {9: 91, 10: 48, 11: 5}
+    assert bench.lock_codes(banded_fit()) == {8: 220, 9: 134, 10: 48}
 
 
 def test_preset_band_leaves_room_for_either_sign():
     fit = banded_fit()
-    assert bench.preset_band(fit, 15) == (10, 48)
-    assert bench.preset_band(fit, -15) == (10, 48)
-    assert bench.preset_band(fit, 60) == (10, 48)
-    assert bench.preset_band(fit, -60) == (9, 91)
+    assert bench.preset_band(fit, 15) == (9, 134)
+    assert bench.preset_band(fit, -15) == (9, 134)
+    assert bench.preset_band(fit, 60) == (9, 134)
+    assert bench.preset_band(fit, -60) == (9, 134)
+    assert bench.preset_band(fit, 130) == (10, 48)
+    assert bench.preset_band(fit, -140) == (8, 220)
     with pytest.raises(bench.ModelError):
-        bench.preset_band(fit, -100)
+        bench.preset_band(fit, -230)
 
 
 def test_preset_registers_and_plan():
     fit = banded_fit()
-    registers, band, code = bench.preset_registers(fit, -60)
+    registers, band, code = bench.preset_registers(fit, -140)
     written = dict(registers)
-    assert (band, code) == (9, 91)
-    assert written[1] == 9 and written[2] == 31
-    assert written[7] == round(256 * bench.fine_gain_ps(fit, 9))
+    assert (band, code) == (8, 220)
+    assert written[1] == 8 and written[2] == 80
+    assert written[7] == round(256 * bench.fine_gain_ps(fit, 8))
     plan = bench.preset_plan_text(1.5, registers, 40).splitlines()
-    assert plan[0] == "spi 0 1" and "spi 2 31" in plan and plan[len(registers) + 1] == "spi 0 2"
+    assert plan[0] == "spi 0 1" and "spi 2 80" in plan and plan[len(registers) + 1] == "spi 0 2"
     assert plan[-4:] == ["mark start", "run 40", "mark finish", "end"]
 
 

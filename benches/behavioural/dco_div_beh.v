@@ -5,14 +5,14 @@ module dco_div_beh #(
   parameter real CENTER_MHZ = 4000.0,
   parameter integer CENTER_BAND = 32,
   parameter real BAND_STEP_MHZ = 15.0,
-  parameter real FINE_STEP_MHZ = 0.35,
+  parameter real FINE_STEP_MHZ = 0.45,
   parameter real FIRST_EDGE_PS = 1000.0,
-  parameter integer FIRST_FINE = 64,
+  parameter integer FIRST_FINE = 128,
   parameter real SWALLOW_CYCLES = 1.0,
   parameter real CODES_FROM_PS = 0.0
 ) (
   input wire [5:0] band,
-  input wire [6:0] fine,
+  input wire [7:0] fine,
   input wire swallow,
   input wire power_down,
   output reg div_clk
@@ -26,12 +26,12 @@ module dco_div_beh #(
 
   function real input_rate;
     input [5:0] band_code;
-    input [6:0] fine_code;
+    input [7:0] fine_code;
     input off;
     real dco_mhz;
     begin
       dco_mhz = CENTER_MHZ + (1.0 * band_code - CENTER_BAND) * BAND_STEP_MHZ
-                + (1.0 * fine_code - 64.0) * FINE_STEP_MHZ;
+                + (1.0 * fine_code - 128.0) * FINE_STEP_MHZ;
       input_rate = off ? 0.0 : dco_mhz * 0.5e-6;
     end
   endfunction
@@ -40,7 +40,7 @@ module dco_div_beh #(
     div_clk = 1'b0;
     phase = 0.0;
     phase_time = 0.0;
-    rate = input_rate(CENTER_BAND, FIRST_FINE[6:0], 1'b0);
+    rate = input_rate(CENTER_BAND, FIRST_FINE[7:0], 1'b0);
     next_toggle = rate * FIRST_EDGE_PS;
   end
 

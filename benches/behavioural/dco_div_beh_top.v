@@ -6,13 +6,13 @@ module dco_div_beh_top #(
   parameter real CENTER_MHZ = 4000.0,
   parameter integer CENTER_BAND = 32,
   parameter real BAND_STEP_MHZ = 15.0,
-  parameter real FINE_STEP_MHZ = 0.35,
+  parameter real FINE_STEP_MHZ = 0.45,
   parameter real FIRST_EDGE_PS = 1000.0,
-  parameter integer FIRST_FINE = 64,
+  parameter integer FIRST_FINE = 128,
   parameter real SWALLOW_CYCLES = 1.0,
   parameter real CODES_FROM_PS = 0.0
 ) (
-  input wire [14:0] in_bits,
+  input wire [15:0] in_bits,
   output wire [0:0] out_bits
 );
 
@@ -26,8 +26,8 @@ module dco_div_beh_top #(
     .SWALLOW_CYCLES(SWALLOW_CYCLES),
     .CODES_FROM_PS(CODES_FROM_PS)
   ) dco (
-    .band(in_bits[14:9]),
-    .fine(in_bits[8:2]),
+    .band(in_bits[15:10]),
+    .fine(in_bits[9:2]),
     .swallow(in_bits[1]),
     .power_down(in_bits[0]),
     .div_clk(out_bits[0])

@@ -15,12 +15,12 @@ module loop_beh_top #(
   parameter real SLOW_PERIOD = 240.0,
   parameter real FINE_STEP = 7.5
 ) (
-  input wire [16:0] in_bits,
+  input wire [17:0] in_bits,
   output wire [25:0] out_bits
 );
 
-  wire [5:0] band = in_bits[16:11];
-  wire [6:0] fine = in_bits[10:4];
+  wire [5:0] band = in_bits[17:12];
+  wire [7:0] fine = in_bits[11:4];
   wire swallow = in_bits[3];
   wire bias_pd = in_bits[2];
   wire tdc_mode = in_bits[1];

@@ -5,20 +5,20 @@
 module settle_beh_top #(
   parameter real CENTER_MHZ = 4000.0,
   parameter integer CENTER_BAND = 32,
-  parameter real FINE_STEP_MHZ = 0.35,
+  parameter real FINE_STEP_MHZ = 0.45,
   parameter real FIRST_EDGE_PS = 1000.0,
-  parameter integer FIRST_FINE = 64,
+  parameter integer FIRST_FINE = 128,
   parameter real SWALLOW_CYCLES = 1.0,
   parameter real CODES_FROM_PS = 0.0,
   parameter real SLOW_PERIOD = 240.0,
   parameter real FINE_STEP = 7.5
 ) (
-  input wire [18:0] in_bits,
+  input wire [19:0] in_bits,
   output wire [24:0] out_bits
 );
 
-  wire reference = in_bits[18];
-  wire stop = in_bits[17];
+  wire reference = in_bits[19];
+  wire stop = in_bits[18];
   wire div_clk;
   wire [9:0] coarse;
   wire slow_level;
@@ -38,8 +38,8 @@ module settle_beh_top #(
     .SWALLOW_CYCLES(SWALLOW_CYCLES),
     .CODES_FROM_PS(CODES_FROM_PS)
   ) dco (
-    .band(in_bits[16:11]),
-    .fine(in_bits[10:4]),
+    .band(in_bits[17:12]),
+    .fine(in_bits[11:4]),
     .swallow(in_bits[3]),
     .power_down(in_bits[2]),
     .div_clk(div_clk)

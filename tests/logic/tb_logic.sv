@@ -16,7 +16,7 @@ module tb_logic
   logic sdi     = 1'b0;
   logic sdo, div_clk, lock, cal_fail;
   logic [5:0] band;
-  logic [6:0] fine;
+  logic [7:0] fine;
 
   pll_model #(
     .WarmStartReset(WarmStart)
@@ -271,7 +271,7 @@ module tb_logic
     bit  locked, reached;
     int  waited;
     real worst_ps;
-    logic [6:0] held;
+    logic [7:0] held;
     int  moved;
     first_lock(locked);
     wait_cycles(LockCycles);
@@ -349,7 +349,7 @@ module tb_logic
   task automatic case_saturated(input real step_ps);
     bit   locked, saturated, right, wrong;
     int   waited;
-    logic [6:0] start_code;
+    logic [7:0] start_code;
     first_lock(locked);
     wait_cycles(LockCycles);
     start_code = fine;
@@ -362,7 +362,7 @@ module tb_logic
       wait_cycles(1);
       if (model.dut.error_valid && model.dut.error_saturated) saturated = 1'b1;
       if (step_ps > 0.0 ? fine < start_code : fine > start_code) right = 1'b1;
-      if (step_ps > 0.0 ? fine > start_code + 7'd1 : fine + 7'd1 < start_code) wrong = 1'b1;
+      if (step_ps > 0.0 ? fine > start_code + 8'd1 : fine + 8'd1 < start_code) wrong = 1'b1;
     end
     check(saturated, $sformatf("a reading after the %+0.0f ps step is saturated", step_ps));
     check(right && !wrong, $sformatf("fine code moves only the right way after a %+0.0f ps step, from %0d", step_ps, start_code));

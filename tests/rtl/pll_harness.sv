@@ -3,9 +3,9 @@
 module pll_harness #(
   parameter real         SlowPeriodPs = 240.0,
   parameter real         StepPs       = 7.5,
-  parameter real         DcoGainPs    = 0.7,
-  parameter logic [9:0]  FineGainCode = 10'd179,
-  parameter logic [6:0]  FineStart    = 7'd64,
+  parameter real         DcoGainPs    = 0.9,
+  parameter logic [9:0]  FineGainCode = 10'd230,
+  parameter logic [7:0]  FineStart    = 8'd128,
   parameter int unsigned AlignSkip    = 3,
   parameter bit          OffsetOnBin  = 1'b0
 ) (
@@ -18,7 +18,7 @@ module pll_harness #(
   logic        done, slow_level, rising, saturated;
   logic [9:0]  coarse, fine_count;
   logic [5:0]  band;
-  logic [6:0]  fine;
+  logic [7:0]  fine;
   logic        swallow, tdc_mode, tdc_rearm, bias_pd, lock, cal_fail, sdo;
   logic [14:0] en_slow, en_fast;
 
@@ -66,7 +66,7 @@ module pll_harness #(
   // TDC. A fine code above the matching code shortens the period, and a swallow
   // lengthens the period in which it is high by 500 ps.
   real dt = 1000.0;
-  real matching_code = 64.0;
+  real matching_code = 128.0;
   bit  closed_loop = 1'b0;
   bit  reference_on = 1'b1;
 

@@ -12,7 +12,7 @@ module tb_cold;
   logic [9:0]  coarse = '0, fine_count = '0;
   logic        slow_level = 1'b0, rising = 1'b0, saturated = 1'b0;
   logic [5:0]  band;
-  logic [6:0]  fine;
+  logic [7:0]  fine;
   logic        swallow, tdc_mode, tdc_rearm, bias_pd, lock, cal_fail, sdo;
   logic [14:0] en_slow, en_fast;
 
@@ -91,11 +91,11 @@ module tb_cold;
   end
 
   // DCO and divide-by-32
-  // A band step is 15 MHz and a fine code 0.35 MHz, and 4.0 GHz lies between
+  // A band step is 15 MHz and a fine code 0.45 MHz, and 4.0 GHz lies between
   // bands 29 (8 MHz low) and 30 (7 MHz high), so the search must end on 30 with a
-  // matching code of 44. A swallow lengthens the period in which it is high by 500 ps.
+  // matching code of 112. A swallow lengthens the period in which it is high by 500 ps.
   function automatic real dco_mhz();
-    return 3557.0 + 15.0 * real'(band) + 0.35 * (real'(fine) - 64.0);
+    return 3557.0 + 15.0 * real'(band) + 0.45 * (real'(fine) - 128.0);
   endfunction
 
   realtime last_rise = 0.0;
@@ -199,8 +199,8 @@ module tb_cold;
     check(band == 6'd30, $sformatf("band search ends on the nearer band 30, got %0d", band));
     check(!cal_fail, "calibration passes");
     $display("measured fine gain %0.3f ps per code, integrator preset %0d", real'(dut.fine_gain_used) / 256.0, dut.u_fine_gain.code);
-    check($abs(real'(dut.fine_gain_used) / 256.0 - 0.7) < 0.14, "fine gain measured within 20 %");
-    check(dut.u_fine_gain.code >= 7'd40 && dut.u_fine_gain.code <= 7'd48, "integrator preset within 4 codes of the matching code");
+    check($abs(real'(dut.fine_gain_used) / 256.0 - 0.9) < 0.18, "fine gain measured within 20 %");
+    check(dut.u_fine_gain.code >= 8'd108 && dut.u_fine_gain.code <= 8'd116, "integrator preset within 4 codes of the matching code");
     repeat (16) @(posedge div_clk);
     #1;
     $display("phase error %0.1f ps, 16 cycles after lock", phase_error);

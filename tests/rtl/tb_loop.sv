@@ -15,24 +15,24 @@ module tb_loop;
   // inside the Nf = 7 bin reads zero and the fine code stays put.
   pll_harness #(.StepPs(7.5), .OffsetOnBin(1'b1))       nominal (.div_clk(div_clk), .rst_n(rst_n));
   pll_harness #(.StepPs(15.0), .OffsetOnBin(1'b1))      coarse_step (.div_clk(div_clk), .rst_n(rst_n));
-  pll_harness #(.FineGainCode(10'd358), .DcoGainPs(1.4), .OffsetOnBin(1'b1))
+  pll_harness #(.FineGainCode(10'd460), .DcoGainPs(1.8), .OffsetOnBin(1'b1))
                                                         steep_dco (.div_clk(div_clk), .rst_n(rst_n));
-  pll_harness #(.FineStart(7'd64))                      closed (.div_clk(div_clk), .rst_n(rst_n));
-  pll_harness #(.FineStart(7'd100), .SlowPeriodPs(330.0), .StepPs(9.0)) closed_slow (.div_clk(div_clk), .rst_n(rst_n));
+  pll_harness #(.FineStart(8'd128))                     closed (.div_clk(div_clk), .rst_n(rst_n));
+  pll_harness #(.FineStart(8'd156), .SlowPeriodPs(330.0), .StepPs(9.0)) closed_slow (.div_clk(div_clk), .rst_n(rst_n));
 
-  // Presets 34 and 60 codes off, both signs, started in the saturated zone
+  // Presets 26 and 47 codes off, both signs, started in the saturated zone
   // The integrator takes only the error's sign until the phase is inside the
   // fine window, so these pull in on the sign steps and the proportional term.
   localparam int FarCases = 4;
-  real FarCodes [FarCases] = '{98.0, 30.0, 124.0, 4.0};
-  pll_harness #(.FineStart(7'd64)) far_0 (.div_clk(div_clk), .rst_n(rst_n));
-  pll_harness #(.FineStart(7'd64)) far_1 (.div_clk(div_clk), .rst_n(rst_n));
-  pll_harness #(.FineStart(7'd64)) far_2 (.div_clk(div_clk), .rst_n(rst_n));
-  pll_harness #(.FineStart(7'd64)) far_3 (.div_clk(div_clk), .rst_n(rst_n));
+  real FarCodes [FarCases] = '{154.0, 102.0, 175.0, 81.0};
+  pll_harness #(.FineStart(8'd128)) far_0 (.div_clk(div_clk), .rst_n(rst_n));
+  pll_harness #(.FineStart(8'd128)) far_1 (.div_clk(div_clk), .rst_n(rst_n));
+  pll_harness #(.FineStart(8'd128)) far_2 (.div_clk(div_clk), .rst_n(rst_n));
+  pll_harness #(.FineStart(8'd128)) far_3 (.div_clk(div_clk), .rst_n(rst_n));
   int far_lock [FarCases] = '{-1, -1, -1, -1};
 
   // ALIGN from just outside its window, the longest case: 15 swallows
-  pll_harness #(.FineStart(7'd64)) align_far (.div_clk(div_clk), .rst_n(rst_n));
+  pll_harness #(.FineStart(8'd128)) align_far (.div_clk(div_clk), .rst_n(rst_n));
   int align_far_start = -1;
   int align_far_end = -1;
   int align_far_swallows = 0;
@@ -40,12 +40,12 @@ module tb_loop;
   bit align_far_last = 1'b0;
 
   // The reference lost in the middle of a run of swallows
-  pll_harness #(.FineStart(7'd64)) align_lost (.div_clk(div_clk), .rst_n(rst_n));
+  pll_harness #(.FineStart(8'd128)) align_lost (.div_clk(div_clk), .rst_n(rst_n));
   int align_lost_swallows = 0;
   int align_lost_in_hold = 0;
 
   // Gear shift and a rebuild of the loop terms during TRACK, phase checked every cycle
-  pll_harness #(.FineStart(7'd64)) rebuild (.div_clk(div_clk), .rst_n(rst_n));
+  pll_harness #(.FineStart(8'd128)) rebuild (.div_clk(div_clk), .rst_n(rst_n));
   real rebuild_trim_ps = 0.0;
   real rebuild_phase;
   real rebuild_worst = 0.0;
@@ -68,9 +68,9 @@ module tb_loop;
   // Wait for some div_clk edges, then sample just after the last one
   `define WAIT_EDGES(count) begin repeat (count) @(posedge div_clk); #0.5; end
 
-  logic [6:0] fine_before [3];
-  logic [6:0] fine_after [3];
-  logic [18:0] integrator_before;
+  logic [7:0] fine_before [3];
+  logic [7:0] fine_after [3];
+  logic [19:0] integrator_before;
   int          integral_move;
   int         cycles;
 
@@ -145,9 +145,9 @@ module tb_loop;
     coarse_step.set_dt(coarse_step.lock_point() - 3.0);
     steep_dco.set_dt(steep_dco.lock_point() - 3.0);
     closed.set_dt(3000.0);
-    closed.set_loop(1'b1, 71.3);
+    closed.set_loop(1'b1, 133.7);
     closed_slow.set_dt(6500.0);
-    closed_slow.set_loop(1'b1, 88.6);
+    closed_slow.set_loop(1'b1, 147.1);
     far_0.set_dt(far_0.lock_point() + 60.0);
     far_0.set_loop(1'b1, FarCodes[0]);
     far_1.set_dt(far_1.lock_point() - 60.0);
@@ -158,16 +158,16 @@ module tb_loop;
     far_3.set_loop(1'b1, FarCodes[3]);
     align_far.set_dt(align_far.lock_point() + 300.0);
     align_lost.set_dt(align_lost.lock_point() + 300.0);
-    align_lost.set_loop(1'b1, 64.0);
-    align_far.set_loop(1'b1, 64.0);
+    align_lost.set_loop(1'b1, 128.0);
+    align_far.set_loop(1'b1, 128.0);
     rebuild.set_dt(rebuild.lock_point() + 120.0);
-    rebuild.set_loop(1'b1, 66.0);
+    rebuild.set_loop(1'b1, 129.6);
 
     `WAIT_EDGES(2)
     rst_n = 1'b1;
     `WAIT_EDGES(120)
     check(nominal.dut.state == StTrack, $sformatf("open loop reaches tracking, state %0d", nominal.dut.state));
-    check(nominal.fine == 7'd64, $sformatf("fine holds at the preset, %0d", nominal.fine));
+    check(nominal.fine == 8'd128, $sformatf("fine holds at the preset, %0d", nominal.fine));
     $display("warm start: alignment at cycle %0d, acquisition at cycle %0d", bias_end, acq_start);
     check(ready_at_align, "loop terms and gains ready when bias ends");
     check(acq_start >= 0 && acq_start - bias_end <= 2, "acquisition within two cycles of the end of bias");
@@ -195,7 +195,7 @@ module tb_loop;
     fine_after[2] = steep_dco.fine;
     $display("30 ps step: fine %0d -> %0d (7.5 ps step), %0d -> %0d (15 ps step), %0d -> %0d (double fine gain)",
              fine_before[0], fine_after[0], fine_before[1], fine_after[1], fine_before[2], fine_after[2]);
-    check(fine_after[0] == fine_before[0] + 7'd4, "two edges after the Stop fine moves by 0.13 code/ps");
+    check(fine_after[0] == fine_before[0] + 8'd3, "two edges after the Stop fine moves by 0.10 code/ps");
 
     // The readings at the lock point are a few 2^-12 codes off zero, so the
     // integrator creeps by that much a cycle.
@@ -203,14 +203,18 @@ module tb_loop;
     check(integral_move > -40 && integral_move < 40,
           $sformatf("integrator within 40 (2^-12 code) while the proportional step lands, moved %0d", integral_move));
     check(fine_after[1] == fine_after[0], "a 15 ps step gives the same codes per ps");
-    check(fine_after[2] == fine_before[2] + 7'd2, "twice the fine gain halves the codes per ps");
+    // Half of 3.0 codes lands on 1 or 2 with the integrator's fraction, so the
+    // halved gain itself is checked as well.
+    check((fine_after[2] == fine_before[2] + 8'd1 || fine_after[2] == fine_before[2] + 8'd2)
+          && $abs(2 * int'(steep_dco.dut.kp) - int'(nominal.dut.kp)) <= 2,
+          $sformatf("twice the fine gain halves the codes per ps, Kp %0d against %0d", steep_dco.dut.kp, nominal.dut.kp));
     `WAIT_EDGES(1)
     check(nominal.fine == fine_before[0], "fine returns after the single late Stop");
 
-    // The integral step of 30 ps (Ki 0.0033 code/ps) lands one edge later
+    // The integral step of 30 ps (Ki 0.0026 code/ps) lands one edge later
     integral_move = int'(nominal.dut.u_filter.integrator_q) - int'(integrator_before);
     $display("30 ps step: integrator moves by %0d (2^-12 code) three edges after the Stop", integral_move);
-    check(integral_move > 360 && integral_move < 430, "integral step of a 30 ps error three edges after the Stop");
+    check(integral_move > 280 && integral_move < 350, "integral step of a 30 ps error three edges after the Stop");
 
     // Codes per count double with the step
     @(negedge div_clk);
@@ -220,9 +224,9 @@ module tb_loop;
     nominal.set_dt(nominal.lock_point() - 3.0);
     coarse_step.set_dt(coarse_step.lock_point() - 3.0);
     `WAIT_EDGES(2)
-    check(nominal.fine != 7'd64 && coarse_step.fine - 7'd64 == 2 * (nominal.fine - 7'd64),
+    check(nominal.fine != 8'd128 && coarse_step.fine - 8'd128 == 2 * (nominal.fine - 8'd128),
           $sformatf("four counts give %0d codes at 7.5 ps and %0d at 15 ps",
-                    nominal.fine - 7'd64, coarse_step.fine - 7'd64));
+                    nominal.fine - 8'd128, coarse_step.fine - 8'd128));
 
     // Lock is lost after four cycles beyond 40 ps, not three
     `WAIT_EDGES(20)
@@ -235,7 +239,7 @@ module tb_loop;
     check(!nominal.lock, "lock drops after four errors beyond 40 ps");
     nominal.set_dt(nominal.lock_point() - 3.0);
 
-    // Closed loop from a 3 ns phase error and a 41 code frequency error
+    // Closed loop from a 3 ns phase error and a 6 code frequency error
     cycles = 0;
     while (!closed.lock && cycles < 400) begin
       @(posedge div_clk);
@@ -243,7 +247,7 @@ module tb_loop;
     end
     $display("closed loop: lock after %0d cycles, fine %0d, dt %0.1f ps against %0.1f ps",
              cycles, closed.fine, closed.dt, closed.lock_point());
-    check(closed.lock, "closed loop locks from 3 ns and 7 codes");
+    check(closed.lock, "closed loop locks from 3 ns and 6 codes");
     $display("closed loop: %0d swallows, %0d inside the window", swallows, swallows_inside);
     check(swallows > 0 && swallows_inside == 0, "no second swallow on a stale error");
     check($abs(closed.dt - closed.lock_point()) < 20.0, "locked phase within 20 ps");
@@ -255,7 +259,7 @@ module tb_loop;
     end
     $display("closed loop, Ts 330 ps: lock %0d, fine %0d, dt %0.1f ps against %0.1f ps",
              closed_slow.lock, closed_slow.fine, closed_slow.dt, closed_slow.lock_point());
-    check(closed_slow.lock, "closed loop locks with Ts 330 ps from 6.1 ns and 11 codes");
+    check(closed_slow.lock, "closed loop locks with Ts 330 ps from 6.1 ns and 9 codes");
 
     $display("ALIGN from +300 ps: %0d swallows in %0d run, %0d cycles", align_far_swallows, align_far_runs,
              align_far_end - align_far_start);
@@ -291,9 +295,9 @@ module tb_loop;
     while (cycle_count < 400 && (far_lock[0] < 0 || far_lock[1] < 0 || far_lock[2] < 0 || far_lock[3] < 0))
       @(posedge div_clk);
     for (int index = 0; index < FarCases; index++) begin
-      $display("preset %0.0f codes off: lock at cycle %0d", FarCodes[index] - 64.0, far_lock[index]);
+      $display("preset %0.0f codes off: lock at cycle %0d", FarCodes[index] - 128.0, far_lock[index]);
       check(far_lock[index] > 0 && far_lock[index] < 400,
-            $sformatf("preset %0.0f codes off locks within 400 cycles", FarCodes[index] - 64.0));
+            $sformatf("preset %0.0f codes off locks within 400 cycles", FarCodes[index] - 128.0));
     end
 
     // Reference loss and relock

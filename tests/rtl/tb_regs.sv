@@ -8,7 +8,7 @@ module tb_regs;
   logic        rst_n = 1'b1;
   logic        sclk = 1'b0, cs_n = 1'b1, sdi = 1'b0;
   logic [5:0]  band;
-  logic [6:0]  fine;
+  logic [7:0]  fine;
   logic        swallow, tdc_mode, tdc_rearm, bias_pd, lock, cal_fail, sdo;
   logic [14:0] en_slow, en_fast;
 

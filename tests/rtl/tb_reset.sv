@@ -9,7 +9,7 @@ module tb_reset;
   logic        slow_level = 1'b0, rising = 1'b0, saturated = 1'b0;
   logic        sclk = 1'b0, cs_n = 1'b1, sdi = 1'b0;
   logic [5:0]  band;
-  logic [6:0]  fine;
+  logic [7:0]  fine;
   logic        swallow, tdc_mode, tdc_rearm, bias_pd, lock, cal_fail, sdo;
   logic [14:0] en_slow, en_fast;
 
@@ -76,7 +76,7 @@ module tb_reset;
   end
 
   function automatic void check_defaults();
-    if (bias_pd == 1'b0 && band == 6'd32 && fine == 7'd64 && !swallow && !lock && !cal_fail && tdc_rearm) begin
+    if (bias_pd == 1'b0 && band == 6'd32 && fine == 8'd128 && !swallow && !lock && !cal_fail && tdc_rearm) begin
       passed++;
     end else begin
       failed++;

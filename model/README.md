@@ -47,7 +47,7 @@ One `key value` pair a line. A missing file or key stops the run at time zero.
 |---|---|---|
 | `dco_x0` | ns^2 | 1/f^2 at band 0, fine 0 |
 | `dco_band_bit0` to `dco_band_bit5` | ns^2 | b_k |
-| `dco_fine_bit0` to `dco_fine_bit6` | ns^2 | f_k |
+| `dco_fine_bit0` to `dco_fine_bit7` | ns^2 | f_k |
 | `slow_stage1_on1` to `slow_stage3_on5`, `fast_...` | ps | d_k(n) of each ring |
 | `slow_stage_coupling`, `fast_stage_coupling` | 1/ps | c |
 | `slow_buffer0_ps` to `slow_buffer14_ps`, `fast_...` | ps | e_i |
