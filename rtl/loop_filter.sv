@@ -39,7 +39,7 @@ module loop_filter
   localparam int unsigned IntegralWidth = 27;
 
   logic signed [SumWidth-1:0] fine_step, integral_step, sign_step, integral_used;
-  logic signed [SumWidth-1:0] integrator_sum, fine_sum, fine_rounded;
+  logic signed [SumWidth-1:0] integrator_sum, integrator_half, fine_sum, fine_rounded;
   logic signed [SumWidth-1:0]      step_d;
   logic signed [IntegralWidth-1:0] step_q;
   logic [19:0]                integrator_q, integrator_now, integrator_d;
@@ -124,8 +124,11 @@ module loop_filter
   assign integrator_d = preset ? {preset_code, 12'd0} : integrator_now;
 
   // Fine code
-  assign fine_sum     = run ? $signed({16'd0, integrator_now}) + fine_step : $signed({16'd0, integrator_now});
-  assign fine_rounded = (fine_sum + SumWidth'(HalfCode)) >>> FracBits;
+  // The rounding half code is added to the integrator before the proportional
+  // step, so the loop path from the counts holds one adder fewer.
+  assign integrator_half = $signed({16'd0, integrator_now}) + SumWidth'(HalfCode);
+  assign fine_sum        = run ? integrator_half + fine_step : integrator_half;
+  assign fine_rounded    = fine_sum >>> FracBits;
 
   always_comb begin
     fine_d = fine_q;
