@@ -58,7 +58,7 @@ BAND_STEP_GUESS = 15e6
 BAND_TRIES = 3
 MAY_FAIL = ("time reversal",)   # Icarus behind d_cosim, behavioural TDC only
 LATENCY = 2             # reference cycles from a Start to the fine code it moves
-DEADBAND = 8e-12        # an error under one code of proportional correction may round to none
+DEADBAND = 10e-12       # an error under one code of proportional correction may round to none
 LOCK_HALF_STEPS = logic_constants.lock_half_steps()   # the logic's default offset past Ts
 
 DEBUG_NODES = ([f"fine{bit}" for bit in range(FINE_BITS - 1, -1, -1)] + [f"dbg_error{bit}" for bit in range(11, -1, -1)]
