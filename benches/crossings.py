@@ -137,7 +137,7 @@ def dco_swing(path):
     swings, modes = [], []
     with open(path, newline="") as handle:
         reader = csv.DictReader(handle)
-        wanted = {"band", "meets_window", "swing_diff_pp_v", "swing_fine127_v", "common_mode_v"}
+        wanted = {"band", "meets_window", "swing_diff_pp_v", "swing_fine255_v", "common_mode_v"}
         if reader.fieldnames is None or not wanted <= set(reader.fieldnames):
             raise CrossingError(f"{path}: not a DCO band table")
         for number, row in enumerate(reader, 2):
@@ -145,8 +145,8 @@ def dco_swing(path):
                 if int(row["meets_window"]) != 1:
                     continue
                 swings.append(float(row["swing_diff_pp_v"]))
-                if row["swing_fine127_v"]:
-                    swings.append(float(row["swing_fine127_v"]))
+                if row["swing_fine255_v"]:
+                    swings.append(float(row["swing_fine255_v"]))
                 modes.append(float(row["common_mode_v"]))
             except (TypeError, ValueError):
                 raise CrossingError(f"{path}:{number}: a field is missing or not a number") from None

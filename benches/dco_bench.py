@@ -16,10 +16,11 @@ from nvpll import spice  # noqa: E402
 
 CELLS = ("coil", "dco_core", "dco_band_bank", "dco_fine_bank")
 WINDOW_GHZ = (3.90, 4.10)
-FINE_TOP = 127
+FINE_BITS = 8
+FINE_TOP = 2 ** FINE_BITS - 1
 WORKERS = 4
 
-# Bands that start this far below the window are run at fine code 127 as well.
+# Bands that start this far below the window are run at fine code 255 as well.
 NEAR_GHZ = 0.06
 
 # Trap at 5 ps is 50 steps a cycle at 4 GHz. It reads about 0.12 % low (5 MHz at
@@ -36,8 +37,8 @@ MEASURE_FROM_NS = 3.0
 # and the junctions see a drain-to-gate or drain-to-bulk voltage just as they see VGS.
 LV_LIMIT_V = 1.65
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
-TOP_PORTS = ["tp", "tn"] + [f"band{k}" for k in range(5, -1, -1)] + [f"fine{k}" for k in range(6, -1, -1)] \
-    + ["ibias", "vdd", "0"]
+TOP_PORTS = ["tp", "tn"] + [f"band{k}" for k in range(5, -1, -1)] \
+    + [f"fine{k}" for k in range(FINE_BITS - 1, -1, -1)] + ["ibias", "vdd", "0"]
 
 # Inputs of the CML divide-by-2 and the output cml2cmos, per tank node, from a small-signal
 # run of those blocks at 4 GHz
@@ -143,7 +144,7 @@ def deck_text(corner, points, nodes=()):
     for k in range(5, -1, -1):
         bits.append(f"Vband{k} band{k}_drv 0 dc 0")
         bits.append(f"Rband{k} band{k}_drv band{k} 1k")
-    for k in range(6, -1, -1):
+    for k in range(FINE_BITS - 1, -1, -1):
         bits.append(f"Vfine{k} fine{k}_drv 0 dc 0")
         bits.append(f"Rfine{k} fine{k}_drv fine{k} 1k")
 
@@ -151,7 +152,7 @@ def deck_text(corner, points, nodes=()):
     for band, fine in points:
         for k in range(6):
             runs.append(f"alter vband{k} dc={corner.vdd * ((band >> k) & 1):g}")
-        for k in range(7):
+        for k in range(FINE_BITS):
             runs.append(f"alter vfine{k} dc={corner.vdd * ((fine >> k) & 1):g}")
         runs.append(f"tran {STEP} {STOP_NS}n {MEASURE_FROM_NS}n {STEP}")
         runs.append("let vd = v(tp) - v(tn)")
@@ -264,7 +265,7 @@ def measure_frequency(corner, band, fine, workdir):
     """Frequency in Hz of the transistor DCO at one band and fine code."""
     if isinstance(corner, str):
         corner = spice.Corner(corner, workdir=workdir)
-    if not (0 <= band < 64 and 0 <= fine < 128):
+    if not (0 <= band < 64 and 0 <= fine <= FINE_TOP):
         raise ValueError(f"band {band} or fine {fine} out of range")
     folder = Path(workdir) / f"dco_b{band:02d}_f{fine:03d}"
     spice.run(deck_text(corner, [(band, fine)]), folder, "dco_point")
@@ -275,11 +276,11 @@ def meets_window(low, high):
     return high >= WINDOW_GHZ[0] and low <= WINDOW_GHZ[1]
 
 
-# Every band is run at fine code 0, which also checks the band order. Fine code 127 is run
+# Every band is run at fine code 0, which also checks the band order. Fine code 255 is run
 # for every band that meets 3.90-4.10 GHz, for the band just below the lowest of them and
 # for band 63 (or for every band with --full). A set bit only removes capacitance from the
 # tank, so band 0 at fine code 0 is the lowest frequency of any code and band 63 at fine
-# code 127 the highest.
+# code 255 the highest.
 def tuning(corner, workdir, full=False, jobs=WORKERS):
     workdir = Path(workdir)
     devices = mos_terminals(corner.cells(*CELLS) + "\n" + (spice.ROOT / "circuits" / "dco.spice").read_text(),
@@ -299,8 +300,8 @@ def tuning(corner, workdir, full=False, jobs=WORKERS):
         if not near:
             raise spice.SpiceError("no band starts near 3.90-4.10 GHz at fine code 0")
         wanted = set(near) | {min(near) - 1, 63} - {-1}
-    results.update(run_points(corner, [(band, FINE_TOP) for band in sorted(wanted)], workdir, "fine127", jobs,
-                              devices))
+    results.update(run_points(corner, [(band, FINE_TOP) for band in sorted(wanted)], workdir, f"fine{FINE_TOP}",
+                              jobs, devices))
 
     # Walk down until a band below the window is known to miss it.
     while True:
@@ -311,8 +312,8 @@ def tuning(corner, workdir, full=False, jobs=WORKERS):
         lowest = min(meeting)
         if lowest == 0 or lowest - 1 in top:
             break
-        results.update(run_points(corner, [(lowest - 1, FINE_TOP)], workdir, f"fine127_{lowest - 1}", jobs,
-                                  devices))
+        results.update(run_points(corner, [(lowest - 1, FINE_TOP)], workdir, f"fine{FINE_TOP}_{lowest - 1}",
+                                  jobs, devices))
 
     overlaps = {}
     for band in range(63):
@@ -331,15 +332,23 @@ def tuning(corner, workdir, full=False, jobs=WORKERS):
     print(f"dco_bench: largest terminal voltage {worst['stress_v']:.3f} V on {worst['stress_device']} "
           f"at band {worst['band']} fine {worst['fine']}, against {LV_LIMIT_V} V", file=sys.stderr)
     write_table(workdir / "dco_bands.csv", results, bottom, top, overlaps, meeting)
+
+    spans = {band: (top[band] - bottom[band]) * 1e3 for band in meeting}
+    least = min(spans, key=spans.get)
+    middle = min(meeting, key=lambda band: abs(bottom[band] + top[band] - sum(WINDOW_GHZ)))
+    print(f"dco_bench: fine range {spans[middle]:.1f} MHz ({spans[middle] / FINE_TOP:.3f} MHz a code) at band "
+          f"{middle}, least {spans[least]:.1f} MHz ({spans[least] / FINE_TOP:.3f} MHz a code) at band {least}, "
+          f"over the bands that meet {WINDOW_GHZ[0]:.2f}-{WINDOW_GHZ[1]:.2f} GHz", file=sys.stderr)
     return figures
 
 
 def write_table(path, results, bottom, top, overlaps, meeting):
     with open(path, "w", newline="") as handle:
         table = csv.writer(handle)
-        table.writerow(["band", "f_fine0_ghz", "f_fine127_ghz", "fine_span_mhz", "step_to_next_mhz",
+        table.writerow(["band", "f_fine0_ghz", f"f_fine{FINE_TOP}_ghz", "fine_span_mhz", "step_to_next_mhz",
                         "overlap_with_next_mhz", "meets_window", "swing_diff_pp_v", "common_mode_v",
-                        "idd_ma", "swing_fine127_v", "device_v_max_fine0", "device_v_max_fine127"])
+                        "idd_ma", f"swing_fine{FINE_TOP}_v", "device_v_max_fine0",
+                        f"device_v_max_fine{FINE_TOP}"])
         for band in range(64):
             row = results[(band, 0)]
             high = top.get(band)

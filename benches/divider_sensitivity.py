@@ -145,7 +145,7 @@ def swing_ratio(curve, dco_table):
     worst = None
     for row in rows:
         for fine, f_key, v_key in ((0, "f_fine0_ghz", "swing_diff_pp_v"),
-                                   (127, "f_fine127_ghz", "swing_fine127_v")):
+                                   (255, "f_fine255_ghz", "swing_fine255_v")):
             try:
                 frequency, swing = float(row[f_key]), float(row[v_key])
             except (KeyError, TypeError, ValueError) as exc:

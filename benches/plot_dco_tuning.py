@@ -35,7 +35,7 @@ def main():
 
     band = [int(row["band"]) for row in rows]
     low = [number(row["f_fine0_ghz"]) for row in rows]
-    high = [number(row["f_fine127_ghz"]) for row in rows]
+    high = [number(row["f_fine255_ghz"]) for row in rows]
     span = [number(row["fine_span_mhz"]) for row in rows]
     step = [number(row["step_to_next_mhz"]) for row in rows]
 
@@ -45,7 +45,7 @@ def main():
     # tuning curves
     upper.axhspan(3.90, 4.10, color="0.9", label="3.90-4.10 GHz")
     upper.plot(band, low, ".-", markersize=3, linewidth=0.8, label="fine code 0")
-    upper.plot(band, high, ".-", markersize=3, linewidth=0.8, label="fine code 127")
+    upper.plot(band, high, ".-", markersize=3, linewidth=0.8, label="fine code 255")
     upper.set_ylabel("frequency (GHz)")
     upper.set_title(args.title, fontsize=10)
     upper.grid(linewidth=0.3)

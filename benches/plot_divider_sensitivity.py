@@ -31,7 +31,7 @@ def window_swings(path):
         for row in csv.DictReader(handle):
             if row.get("meets_window") == "1":
                 points.append((float(row["f_fine0_ghz"]), float(row["swing_diff_pp_v"])))
-                points.append((float(row["f_fine127_ghz"]), float(row["swing_fine127_v"])))
+                points.append((float(row["f_fine255_ghz"]), float(row["swing_fine255_v"])))
     if not points:
         raise spice.SpiceError(f"{path}: no band meets 3.90-4.10 GHz")
     return points

@@ -3,8 +3,8 @@
 
 * fixed capacitor
 * Two capacitors face opposite ways, so each tank node sees the same plate parasitics.
-XCF1 tp tn cap_cmim w=12.4u l=12.4u $ sets the top band near 4.5 GHz
-XCF2 tn tp cap_cmim w=12.4u l=12.4u
+XCF1 tp tn cap_cmim w=11.4u l=11.4u $ top band near 4.4 GHz at tt with the 8-bit fine bank
+XCF2 tn tp cap_cmim w=11.4u l=11.4u
 
 * A low bit turns its switch on and adds the unit. A high bit turns it off and biases both
 * plates at vdd through the resistors, which reverse-biases the junctions and cuts the off

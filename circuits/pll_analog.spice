@@ -1,6 +1,6 @@
 * pll_analog: every analog block of the PLL, wired as in the block diagram
-.subckt pll_analog ref pd band5 band4 band3 band2 band1 band0 fine6 fine5 fine4 fine3 fine2 fine1
-+ fine0 swallow en_slow14 en_slow13 en_slow12 en_slow11 en_slow10 en_slow9 en_slow8 en_slow7
+.subckt pll_analog ref pd band5 band4 band3 band2 band1 band0 fine7 fine6 fine5 fine4 fine3 fine2
++ fine1 fine0 swallow en_slow14 en_slow13 en_slow12 en_slow11 en_slow10 en_slow9 en_slow8 en_slow7
 + en_slow6 en_slow5 en_slow4 en_slow3 en_slow2 en_slow1 en_slow0 en_fast14 en_fast13 en_fast12
 + en_fast11 en_fast10 en_fast9 en_fast8 en_fast7 en_fast6 en_fast5 en_fast4 en_fast3 en_fast2
 + en_fast1 en_fast0 tdc_mode tdc_rearm coarse9 coarse8 coarse7 coarse6 coarse5 coarse4 coarse3
@@ -12,7 +12,7 @@
 Xbias pd ibias_dco ibias_div ibias_buf vdd vss bias
 
 * oscillator
-Xdco tp tn band5 band4 band3 band2 band1 band0 fine6 fine5 fine4 fine3 fine2 fine1 fine0 ibias_dco
+Xdco tp tn band5 band4 band3 band2 band1 band0 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 ibias_dco
 + vdd vss dco
 
 * feedback divider

@@ -64,7 +64,7 @@ def test_swing_ratio_takes_the_worst_band_and_end(tmp_path):
     curve = sensitivity.read_curve(CASES / "divider_sensitivity.csv")
     # at 4.0 GHz the curve reads 0.30 V, at 3.95 GHz 0.29 V and at 4.1 GHz 0.32 V
     ratio, band, fine = sensitivity.swing_ratio(curve, CASES / "dco_bands_short.csv")
-    assert (band, fine) == (31, 127)
+    assert (band, fine) == (31, 255)
     assert ratio == pytest.approx(0.70 / 0.32, rel=1e-6)
 
 
@@ -73,7 +73,7 @@ def test_swing_ratio_in_the_other_row_order(tmp_path):
     swapped = write(tmp_path / "swapped.csv", "\n".join([lines[0]] + lines[:0:-1]) + "\n")
     curve = sensitivity.read_curve(CASES / "divider_sensitivity.csv")
     ratio, band, fine = sensitivity.swing_ratio(curve, swapped)
-    assert (band, fine) == (31, 127)
+    assert (band, fine) == (31, 255)
     assert ratio == pytest.approx(0.70 / 0.32, rel=1e-6)
 
 
@@ -90,7 +90,7 @@ def test_garbled_tables_fail(tmp_path):
     with pytest.raises(spice.SpiceError, match="not a sensitivity table"):
         sensitivity.read_curve(garbled)
     curve = sensitivity.read_curve(CASES / "divider_sensitivity.csv")
-    short = write(tmp_path / "bands.csv", "band,f_fine0_ghz,f_fine127_ghz,meets_window,swing_diff_pp_v\n"
+    short = write(tmp_path / "bands.csv", "band,f_fine0_ghz,f_fine255_ghz,meets_window,swing_diff_pp_v\n"
                                           "30,3.95,4.0,1,1.8\n")
     with pytest.raises(spice.SpiceError, match="lacks"):
         sensitivity.swing_ratio(curve, short)
