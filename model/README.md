@@ -85,8 +85,9 @@ Two parts of the transistor run's state are not copied as they stand. The model'
 offset, so the trim (register 9) is chosen so that the model's mean error over the held cycles comes
 nearest the transistor run's, from a run with the trim at zero and nine trims around the first
 estimate. The integrator is left where the model's own lock puts it, because the standalone DCO that
-the model is fitted to reaches 4.0 GHz several codes below the DCO in place (at tt the model locked
-at fine 47 of band 38 where the transistor loop held 55 to 56). A run with the transistor run's
+the model is fitted to reaches 4.0 GHz several codes below the DCO in place (with the first cut's
+7-bit bank at tt the model locked at fine 47 of band 38 where the transistor loop held 55 to 56). A
+run with the transistor run's
 integrator code set before the step (plan word `integrator`) is logged beside it and shows what that
 offset alone does. Both sums, the series and the start state are written to `model/compare.json` in
 the run folder.
