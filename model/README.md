@@ -87,7 +87,6 @@ nearest the transistor run's, from a run with the trim at zero and nine trims ar
 estimate. The integrator is left where the model's own lock puts it, because the standalone DCO that
 the model is fitted to reaches 4.0 GHz several codes below the DCO in place (with the first cut's
 7-bit bank at tt the model locked at fine 47 of band 38 where the transistor loop held 55 to 56). A
-run with the transistor run's
-integrator code set before the step (plan word `integrator`) is logged beside it and shows what that
+run with the transistor run's integrator code set before the step (plan word `integrator`) is logged beside it and shows what that
 offset alone does. Both sums, the series and the start state are written to `model/compare.json` in
 the run folder.
