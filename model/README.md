@@ -57,7 +57,7 @@ One `key value` pair a line. A missing file or key stops the run at time zero.
 |---|---|---|
 | `dco_x0` | ns^2 | 1/f^2 at band 0, fine 0 |
 | `dco_band_bit0` to `dco_band_bit5` | ns^2 | b_k |
-| `dco_fine_bit0` to `dco_fine_bit6` | ns^2 | f_k |
+| `dco_fine_bit0` to `dco_fine_bit7` | ns^2 | f_k |
 | `slow_stage1_on1` to `slow_stage3_on5`, `fast_...` | ps | d_k(n) of each ring |
 | `slow_stage_coupling`, `fast_stage_coupling` | 1/ps | c |
 | `slow_buffer0_ps` to `slow_buffer14_ps`, `fast_...` | ps | e_i |
@@ -103,9 +103,9 @@ Two parts of the transistor run's state are not copied as they stand. The model'
 offset, so the trim (register 9) is chosen so that the model's mean error over the held cycles comes
 nearest the transistor run's, from a run with the trim at zero and nine trims around the first
 estimate. The integrator is left where the model's own lock puts it, because the standalone DCO that
-the model is fitted to reaches 4.0 GHz several codes below the DCO in place (at tt the model locked
-at fine 47 of band 38 where the transistor loop held 55 to 56). A run with the transistor run's
-integrator code set before the step (plan word `integrator`) is logged beside it and shows what that
+the model is fitted to reaches 4.0 GHz several codes below the DCO in place (with the first cut's
+7-bit bank at tt the model locked at fine 47 of band 38 where the transistor loop held 55 to 56). A
+run with the transistor run's integrator code set before the step (plan word `integrator`) is logged beside it and shows what that
 offset alone does. Both sums, the series and the start state are written to `model/compare.json` in
 the run folder.
 
