@@ -429,7 +429,6 @@ module tb_logic
   // drift measured over the run lies inside it. The phase then does not move,
   // and ALIGN must still reach the window within its bound.
   localparam real AlignRampPs    = 40.0;
-  localparam real AlignAimPs     = 240.0;
   localparam int  AlignWaitBound = 80;
 
   function automatic real wrapped_ps(input real value_ps);
@@ -441,7 +440,8 @@ module tb_logic
   task automatic case_align_wait(input real return_ns);
     bit    locked, reached;
     int    waited, runs, swallows, waits, outside, grid;
-    real   base_ps, drift_ps, target_ps, edge_shift_ns, move_ps, worst_ps;
+    real   base_ps, drift_ps, swallow_ps, lowest_ps, highest_ps, target_ps;
+    real   edge_shift_ns, move_ps, worst_ps;
     logic  swallow_before;
     first_lock(locked);
     wait_cycles(LockCycles);
@@ -465,7 +465,17 @@ module tb_logic
     base_ps  = real'($signed(model.dut.u_sequencer.align_base_q)) / 16.0;
     drift_ps = real'($signed(model.dut.u_sequencer.align_drift_q)) / 16.0;
     swallows = 1 + int'(model.dut.u_sequencer.swallows_left_q);
-    target_ps = (base_ps - AlignAimPs) / 2.0;
+    // Still phase in the middle of the hazard
+    // With the run aimed at a no-drift landing B, a still reading R lies outside
+    // the window for R < -W, and ALIGN waits while R plus its drift R - B calls
+    // for no swallow, which holds from -W up to a swallow step less W. The middle
+    // of that span of R leaves the most room for the TDC's quantization, which
+    // is coarsest where the fine count saturates and counts twice in 2R - B.
+    swallow_ps = real'(model.dut.u_sequencer.SwallowStep) / 16.0;
+    lowest_ps  = (base_ps - AlignWindowPs) / 2.0;
+    highest_ps = (base_ps + swallow_ps - AlignWindowPs) / 2.0;
+    if (highest_ps > -AlignWindowPs) highest_ps = -AlignWindowPs;
+    target_ps = (lowest_ps + highest_ps) / 2.0;
     check(runs == 2 && drift_ps > AlignWindowPs && target_ps < -(AlignWindowPs + 25.0),
           $sformatf("second run aimed with a drift of %0.1f ps, no-drift landing %0.1f ps, still phase %0.1f ps",
                     drift_ps, base_ps, target_ps));
@@ -478,7 +488,7 @@ module tb_logic
     model.dco_x0 += 1.0 / 16.0 - 1.0 / (model.dco_now_ghz * model.dco_now_ghz);
     grid = int'($floor((model.ref_time - ref_start_ns - ref_shift_ns) / RefPeriodNs + 0.5));
     edge_shift_ns = model.ref_time - ref_start_ns - grid * RefPeriodNs;
-    move_ps = wrapped_ps(phase_ps + 500.0 * swallows - target_ps);
+    move_ps = wrapped_ps(phase_ps + swallow_ps * swallows - target_ps);
     ref_ramp_ps = 0.0;
     ref_shift_ns = edge_shift_ns + move_ps / 1000.0;
     note($sformatf("run of %0d swallows from %0.1f ps, ramp stopped, phase moved to %0.1f ps", swallows,
