@@ -8,8 +8,9 @@ has the DCO, dividers and bias on transistors and a behavioural TDC.
 ## DCO
 
 The core has a 240 um PMOS and a 64 um NMOS pair over a tail mirrored 1:40 (2 mA), and draws 1.84 to 1.98 mA
-plus 50 uA (2.3 to 2.4 mW against 4.5 mW). Fine units of 0.85 by 0.13 um give 44.5 MHz (0.35 MHz each), and the
-off band plates sit at vdd through the band bits.
+plus 50 uA (2.3 to 2.4 mW against 4.5 mW). 255 fine units of 1.11 by 0.13 um in eight binary groups give 115.1 MHz at tt
+(0.451 MHz each near 4.0 GHz, `build/runs/B1_dco_tt_cf114`), the fixed tank capacitor is 11.4 um square, and
+the off band plates sit at vdd through the band bits.
 
 **Tail current did not flow.** The first core (PMOS 48 um, NMOS 16 um, mirror 1:75) drew 1.76 mA at tt against
 3.75 mA (scratch transient), because with lv thresholds near 0.45 V two pairs and a tail barely fit in 1.2 V and
@@ -29,11 +30,23 @@ relaxing through 21 kOhm over tens of ns, so the bench starts from the operating
 pulse (1.22 V). Trap gave band 32 at 3.9499 GHz at a 5 ps step and 3.9547 GHz at 1 ps (scratch transients), so
 the bench's 5 ps reads about 5 MHz low, far below the 23 MHz smallest band overlap.
 
+**Fine bank of 8 bits.** The 7-bit bank (0.85 um units, 44.5 MHz) could not hold the DCO's drift over
+temperature. Units of 1.09 um gave 0.439 MHz a code (`build/runs/B1_dco_tt_w109`) and 1.11 um gives 0.451, 0.431
+and 0.495 MHz at tt, slow and fast, at least 101 MHz over every band that meets the window. The added bank pulled
+the top band to 4.271 GHz at tt and 4.199 GHz at slow, and the fixed capacitor went from 12.4 to 11.4 um
+(4.393, 4.331 and 4.431 GHz, `build/runs/B1_dco_*_cf114`). Bit 7 is about 1.7 units larger than bits 0 to 6
+together at tt.
+
+**Fine unit spreads past the plan.** Near 4.0 GHz the unit is 0.342 MHz a code at ss_cold and 0.525 at ff_wcs,
+so ss_cold keeps 79.0 MHz at its lowest window band against 92 MHz, because the gate swings through the
+threshold and the switched share of the oxide follows threshold and temperature (`build/runs/B1_crossings`).
+Open (`fine_unit_spread`).
+
 **Fine range short.** Units of 0.5 by 0.13 um gave about 29 MHz at 4 GHz against 45 MHz (run not recorded),
 because the MOS capacitor swings through its threshold.
 
-**Off band switch over the oxide limit.** `device_v_max` reads 1.649, 1.550 and 1.726 V at tt, slow and fast at
-band 63, fine 127 (`benches/dco_bench.py --corner CORNER --jobs 2`). The SG13G2 Process Specification (sections
+**Off band switch over the oxide limit.** `device_v_max` read 1.649, 1.550 and 1.726 V at tt, slow and fast at
+band 63, fine 127 on the 7-bit bank, and 1.647, 1.548 and 1.720 V on the 8-bit bank (`build/runs/B1_dco_*_cf114`) (`benches/dco_bench.py --corner CORNER --jobs 2`). The SG13G2 Process Specification (sections
 2.1 and 2.2) allows a VGS of 1.65 V at 125 C on thin oxide, and drain to gate and drain to bulk are held to it,
 so fast is 76 mV over. Open. The divided rail of attempt 2 was taken back, because the loop deck starts from
 rest and its 38 kOhm had to charge the plates, so the DCO crept (build/scratch/creep).
@@ -404,7 +417,9 @@ the 16 held cycles.
 the slow library (1.08 V, 125 C) and the fast one, against the 6.4 ns cycle with a 5 % derate (`make sta`). The
 integral step is registered from the previous result and the decode's one-count correction is a term of the
 product sum. Left are the decode, the six-term sum with 7-bit and 4-bit multiplies, the rounding and the clamp.
-Open (`loop_path_timing`).
+Changes to ALIGN alone, which the path does not cross, moved it between 16.3 and 18.5 ns at slow, so
+figures within about 2 ns of each other are map noise (`build/runs/A_sta_*`). The rows below the table's
+seventh come from `build/runs/A_sta_new3`, `B2_sta_after` and `B2_sta_round`. Open (`loop_path_timing`).
 
 | form | slow library | fast library |
 |---|---|---|
@@ -415,6 +430,9 @@ Open (`loop_path_timing`).
 | and the correction as a sum term (kept) | 16.4 ns (slack -10.2 ns) | 6.95 ns (slack -0.63 ns) |
 | third latency cycle, gains 0.85, acquisition gear 1.5 | 16.7 ns | 7.14 ns |
 | one carry chain for the fine code | 18.6 ns | 7.90 ns |
+| 7-bit word with the bounded ALIGN wait (map only) | 18.1 ns | 7.82 ns |
+| 8-bit word, widened only | 16.45 ns | 7.08 ns |
+| 8-bit word, rounding half code added to the integrator ahead of the proportional step (kept) | 14.64 ns (slack -8.44 ns) | 6.19 ns (slack +0.13 ns) |
 
 The third cycle's 1.5 gear needs an adder where two was a shift, costs five degrees (56.1 against 61.2 deg,
 model bench at tt) and pulls in slower (a preset 60 codes low locked at cycle 416 against `tb_loop`'s 400), so
@@ -455,10 +473,16 @@ and margin unchanged (`build/runs/M_model_*_align`, 76 to 87 CPU s each).
 
 **ALIGN's wait on a stale drift estimate.** ALIGN did not measure the drift again while it waited, so a phase
 that stopped after the estimate was taken held it outside the window. In the logic bench case `align_wait_still`
-(run lands at -397 ps with an estimate of 648 ps) the old sequencer waited 31 readings and never left ALIGN
+(run lands at -397 ps with an estimate of 648 ps on the 7-bit word, -326 ps and 670 ps on the 8-bit word) the old sequencer waited 31 readings and never left ALIGN
 (`build/runs/A_logic_oldseq`). A wait now drops the estimate when a reading moves less than 12 ps toward the
 window, or after 32 cycles, and the next reading is aimed without drift. The case reaches ACQ in 30 cycles
-(`build/runs/A_logic`), and `tb_align` adds a still, a creeping (13 ps a cycle) and a steady phase.
+(`build/runs/A_logic`; on the 8-bit word `build/runs/A2_unbounded_logic` and `A2_bounded_case`), and `tb_align` adds a still, a creeping (13 ps a cycle) and a steady phase.
+
+**The still-phase case lost its hazard at 8 bits.** `align_wait_still` put the still phase at a fixed 240 ps aim,
+and at -366 ps the saturated count read 18 ps low, an error that counts twice in the reading plus its drift
+(-273.8 ps, one swallow, no wait). The set-up now puts the phase midway in the span where a reading lies outside
+the window but its drifted value calls for no swallow, from the window and the swallow step
+(`build/runs/A2_before`, `A2_bounded_case`).
 
 | attempt | what changed | what it gave | run |
 |---|---|---|---|
@@ -469,6 +493,7 @@ window, or after 32 cycles, and the next reading is aimed without drift. The cas
 | -60, 2 | the run's leftover drift counted into the next run | -60 locks in 8 of 8, but +60 stays in ALIGN in 4 of 8: a drift estimate inside the window asked for zero swallows, which the 4-bit count took as sixteen | `build/runs/M_model_tt_align` |
 | -60, 3 | and no swallow when the drift alone will bring the reading in | all 32 runs lock at every corner | `build/runs/M_model_*_align` |
 | still phase, 4 (kept) | a wait drops the estimate after a reading that moves less than 12 ps toward the window, or after 32 cycles | a still phase outside the window reaches ACQ in 30 cycles against never; model figures unchanged at every corner, the 11 waits of its runs at most 6 cycles, none dropped | logic bench `align_wait_still`, `tb_align`, `build/runs/A_model_*_final` |
+| still phase, 4 (case set-up) | still phase midway in the hazard span, from the window and the swallow step | hazard built again at 8 bits: 2 waits and ACQ in 30 cycles; without the bound 31 waits and no exit from ALIGN | `build/runs/A2_bounded_case`, `A2_unbounded_logic` |
 
 **Band search.** Each trial sums the drift inside an 8-cycle window, leaves out the largest step when it is more
 than 400 ps against the others, and ends on the nearer band of its final pair. At fast the reset Ts is 1.37
