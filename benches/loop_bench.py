@@ -405,10 +405,16 @@ def run(corner, behavioural_tdc=False, jobs=2):
     # preset runs' deck at another fine code, so its divided clock lies between theirs.
     drive = (build_logic(corner, workdir / "logic", band, fine_code, rings, slope, untrimmed=behavioural_tdc)
              + logic_inputs(corner, RELEASE))
-    f_preset = f_a + slope * (fine_code - code_a)
+    # The divided clock's start-up depends on the fine code in ways a line through two codes
+    # misses (1.29 ns apart at 75 ns for codes 105 and 137 at tt, against 0.27 ns from their
+    # frequencies), so the edge comes from one more run at the preset code itself.
+    if fine_code in (code_a, code_b):
+        f_preset, preset_edges = (f_a, edges_a) if fine_code == code_a else (f_b, edges_b)
+    else:
+        [(f_preset, preset_edges)] = preset_runs(corner, workdir / "preset_code", band, (fine_code,),
+                                                 rings, tdc_image)
     divided = DIVIDE / f_preset
-    stop_edge = edges.edge_at_code(edges_a, edges_b, code_a, code_b, fine_code,
-                                   RELEASE - REF_PERIOD / 2, REF_PERIOD / 4)
+    stop_edge = min(preset_edges, key=lambda moment: abs(moment - (RELEASE - REF_PERIOD / 2)))
     log.update(preset_div_period_ns=divided * 1e9, preset_edge_ns=stop_edge * 1e9)
 
     # reference: the first edge lands START_ERROR after the lock point

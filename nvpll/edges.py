@@ -67,28 +67,3 @@ def periods(edge_times):
     if len(edge_times) < 2:
         raise EdgeError("a period needs at least two edges")
     return [later - earlier for earlier, later in zip(edge_times, edge_times[1:])]
-
-
-def edge_at_code(edges_a, edges_b, code_a, code_b, code, near, pair_limit):
-    """Time of the edge nearest `near` in a run at `code`, from two runs at code_a and code_b.
-
-    The runs are the same deck but for one code, so the k-th edge moves smoothly with the
-    frequency the code sets, and the edge at a third code is found by linear interpolation
-    between the paired edges. The two edges nearest `near` must lie within pair_limit of
-    each other."""
-    if code_a == code_b:
-        raise EdgeError("the two runs have the same code")
-    if not edges_a or not edges_b:
-        raise EdgeError("a run has no edge")
-    for name, edges in (("first", edges_a), ("second", edges_b)):
-        for index in range(1, len(edges)):
-            if not edges[index] > edges[index - 1]:
-                raise EdgeError(f"edges of the {name} run are not in time order at edge {index}")
-    first = min(edges_a, key=lambda moment: abs(moment - near))
-    second = min(edges_b, key=lambda moment: abs(moment - near))
-    if abs(second - first) > pair_limit:
-        raise EdgeError(f"the runs' edges near {near:.4g} lie {abs(second - first):.3g} apart, "
-                        f"more than {pair_limit:.3g}")
-    if edges_a.index(first) != edges_b.index(second):
-        raise EdgeError("the edges paired near the given time are not the same edge of each run")
-    return first + (code - code_a) / (code_b - code_a) * (second - first)

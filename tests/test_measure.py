@@ -238,36 +238,6 @@ def test_a_run_that_ends_is_not_stopped():
     assert spice._watch(quick, timeout=30) is None
 
 
-# Edge of a third code from two preset runs
-def test_edge_at_code_known_answer():
-    first = [8.0e-9, 16.0e-9, 24.0e-9]
-    second = [8.1e-9, 16.2e-9, 24.3e-9]
-    assert edges.edge_at_code(first, second, 40, 72, 48, 23e-9, 1e-9) == pytest.approx(24.075e-9, abs=1e-15)
-    assert edges.edge_at_code(first, second, 40, 72, 40, 16.5e-9, 1e-9) == pytest.approx(16.0e-9, abs=1e-15)
-
-
-def test_edge_at_code_runs_in_either_order():
-    first = [8.0e-9, 16.0e-9, 24.0e-9]
-    second = [8.1e-9, 16.2e-9, 24.3e-9]
-    one = edges.edge_at_code(first, second, 40, 72, 60, 24e-9, 1e-9)
-    other = edges.edge_at_code(second, first, 72, 40, 60, 24e-9, 1e-9)
-    assert one == pytest.approx(other, abs=1e-15)
-    assert one == pytest.approx(24.1875e-9, abs=1e-15)
-
-
-def test_edge_at_code_rejects_unpaired_and_bad_runs():
-    with pytest.raises(edges.EdgeError):
-        edges.edge_at_code([8e-9, 16e-9], [12e-9, 20e-9], 40, 72, 50, 16e-9, 1e-9)
-    with pytest.raises(edges.EdgeError):
-        edges.edge_at_code([8e-9, 16e-9], [8e-9, 16e-9], 40, 40, 50, 16e-9, 1e-9)
-    with pytest.raises(edges.EdgeError):
-        edges.edge_at_code([], [8e-9], 40, 72, 50, 8e-9, 1e-9)
-    with pytest.raises(edges.EdgeError):
-        edges.edge_at_code([16e-9, 8e-9], [8e-9, 16e-9], 40, 72, 50, 8e-9, 1e-9)
-    with pytest.raises(edges.EdgeError):
-        edges.edge_at_code([0.5e-9, 8e-9, 16e-9], [8e-9, 16e-9], 40, 72, 50, 16e-9, 1e-9)
-
-
 def test_offset_trim_read_from_the_logic(tmp_path):
     sys.path.insert(0, str(ROOT / "benches"))
     import tdc_bench
