@@ -45,7 +45,7 @@ The band bank is a fixed MIM capacitor plus six binary-weighted differential uni
 
 | device | size | reason |
 |---|---|---|
-| fixed capacitor | two 12.4 um squares, facing opposite ways | sets the top band near 4.5 GHz, and each tank node sees the same plate parasitics |
+| fixed capacitor | two 11.4 um squares, facing opposite ways | sets the top band near 4.4 GHz at tt beside the 8-bit fine bank, and each tank node sees the same plate parasitics |
 | unit capacitor | 4.17 um square | 27 fF a unit, about 15 MHz at 4 GHz |
 | unit switch | 8 um / 0.13 um, 2 fingers | unit Q of about 40 at 4 GHz |
 | bias resistors | rppd 0.5 um by 40 um | about 21 kOhm, a light load on the tank |
@@ -53,15 +53,15 @@ The band bank is a fixed MIM capacitor plus six binary-weighted differential uni
 
 ### dco_fine_bank
 
-The fine bank holds 127 unit MOS capacitors in seven binary groups. Each unit is an NMOS with its gate on a tank node and its source and drain on the code bit, so a high bit depletes the channel and removes capacitance, and a higher code gives a higher frequency. The two halves of a group draw opposite currents from the bit line, so the logic driver sees little of the tank.
+The fine bank holds 255 unit MOS capacitors in eight binary groups. Each unit is an NMOS with its gate on a tank node and its source and drain on the code bit, so a high bit depletes the channel and removes capacitance, and a higher code gives a higher frequency. The two halves of a group draw opposite currents from the bit line, so the logic driver sees little of the tank.
 
 | port | direction | function |
 |---|---|---|
 | tp, tn | inout | tank nodes |
-| fine6 ... fine0 | in | fine code, MSB first, higher code gives higher frequency |
+| fine7 ... fine0 | in | fine code, MSB first, higher code gives higher frequency |
 | vdd, vss | supply | |
 
-The unit is 0.85 um by 0.13 um, sized for 0.35 MHz a unit at 4 GHz. A smaller first unit gave too little range, because the MOS capacitor swings through its threshold over the cycle and only part of its oxide capacitance follows the code.
+The unit is 1.11 um by 0.13 um, sized for 0.45 MHz a unit near 4.0 GHz at tt, so the bank spans about 115 MHz there. That range holds the DCO's drift at a fixed code over temperature plus half a band step in either direction, because tracking never changes the band. The MOS capacitor swings through its threshold over the cycle, and only part of its oxide capacitance follows the code, so the unit moves with process and temperature. The dco bench gives 0.451, 0.431 and 0.495 MHz a code near 4.0 GHz at tt, slow and fast, and the crossings 0.342 MHz at ss_cold and 0.525 MHz at ff_wcs (schematic). The bank's added capacitance lowered every band, and the fixed capacitor was made smaller to bring the top band back up.
 
 ### dco
 
@@ -71,7 +71,7 @@ The DCO level contains `coil`, `dco_core`, `dco_band_bank` and `dco_fine_bank` o
 |---|---|---|
 | tp, tn | out | tank nodes, to the divide-by-2 and the output buffer |
 | band5 ... band0 | in | band code |
-| fine6 ... fine0 | in | fine code |
+| fine7 ... fine0 | in | fine code |
 | ibias | in | 50 uA reference from `bias` |
 | vdd, vss | supply | |
 
@@ -314,7 +314,7 @@ The analog top contains `bias`, `dco`, the feedback divider (`div2_cml`, one `cm
 | ref | in | 125 MHz reference |
 | pd | in | bias power-down |
 | band5 ... band0 | in | DCO band code |
-| fine6 ... fine0 | in | DCO fine code |
+| fine7 ... fine0 | in | DCO fine code |
 | swallow | in | divider swallow request |
 | en_slow14 ... en_slow0, en_fast14 ... en_fast0 | in | ring enables |
 | tdc_mode, tdc_rearm | in | TDC mode and re-arm |
