@@ -1,7 +1,7 @@
 # nectar-vernier
 
 nectar-vernier is a 4.0 GHz all-digital LC PLL for the forwarded clock of an 8 Gb/s die-to-die lane, on
-IHP SG13G2 with 1.2 V CMOS devices only. An LC DCO with a 6-bit band bank and a 127-unit fine bank runs at
+IHP SG13G2 with 1.2 V CMOS devices only. An LC DCO with a 6-bit band bank and a 255-unit fine bank runs at
 the output frequency. A CML divide-by-2 and a TSPC divide-by-16 (N = 32) give the 125 MHz divided clock,
 which is both the TDC's Stop and the logic clock. A cyclic Vernier TDC measures the time from each
 reference edge to the next divided-clock edge with two matched tristate rings, and the SystemVerilog logic
@@ -10,7 +10,7 @@ measures each ring buffer's incremental period by counting ring cycles and picks
 whose difference is nearest 7.5 ps.
 
 ```
- ref 125 MHz --> Start +--------------+ coarse, fine, edge, +---------------+ fine[6:0]  +--------------+ 4.0 GHz
+ ref 125 MHz --> Start +--------------+ coarse, fine, edge, +---------------+ fine[7:0]  +--------------+ 4.0 GHz
                        | cyclic       | sat, done           | logic (SV)    |----------->| LC DCO       |--+--> cml2cmos --> clk_out
                 +----->| Vernier TDC  |-------------------->| sequencer, PI | band[5:0]  | band + fine  |  |
                 | Stop +--------------+<--------------------| calibration,  |----------->| banks, coil  |  |
