@@ -111,9 +111,12 @@ covered yet" means exactly that: no test or run of the project shows the case to
      - critical
      - Fine units of about 0.45 MHz over 8 bits (about 115 MHz), and band search ending on the
        nearer of two neighbouring bands.
-     - Band search keeps the nearer band (``tb_cold``). The fine bank is still 7 bits of about
-       0.35 MHz, and the model case that locks at one temperature end and ramps to the other is
-       not built yet.
+     - Band search keeps the nearer band (``tb_cold``). The fine bank is 8 bits of about 0.45 MHz
+       (0.451, 0.431 and 0.495 MHz a code near 4.0 GHz at tt, slow and fast, and 115.1 MHz over
+       the bank at tt, from the DCO bench on the schematic, ``build/runs/B1_dco_*_cf114``). The
+       model bench builds the cases that lock at one temperature end and ramp to the other, and
+       the project row ``band_drift`` judges them. The row's figure on the 8-bit bank is in
+       ``signoff/pending``.
    * - DR-12
      - At ss the default set runs at 345.6 ps and all 15 buffers give 300 ps, so a count rule
        aiming at 240 ps enables every buffer and the rings can only match or differ by a whole
@@ -253,12 +256,13 @@ covered yet" means exactly that: no test or run of the project shows the case to
      - major
      - Band search keeps the nearer band of its final neighbouring pair, and the fine bank must
        cover that residue plus the drift over temperature and supply.
-     - The DCO alone at tt, band 36 and fine code 64 (``dco_bench.measure_frequency`` with the
-       temperature changed) ran at 3.952 GHz at -40 C, 3.977 GHz at 27 C and 3.991 GHz at 125 C,
-       so the drift is 39 MHz and upward, worse than the case assumed and close to the whole fine
-       bank (44.5 MHz). ``tb_cold`` shows the nearer band kept (band 30, 7 MHz from 4.0 GHz,
-       against band 29, 8 MHz away). The case holds and stays open: the row that locks at one temperature and
-       checks the range at the other is not built yet.
+     - The DCO alone at tt on the 7-bit fine bank, band 36 and fine code 64
+       (``dco_bench.measure_frequency`` with the temperature changed) ran at 3.952 GHz at -40 C,
+       3.977 GHz at 27 C and 3.991 GHz at 125 C, so the drift is 39 MHz and upward, worse than the
+       case assumed and close to the whole range of that bank (44.5 MHz). ``tb_cold`` shows the
+       nearer band kept (band 30, 7 MHz from 4.0 GHz, against band 29, 8 MHz away). The case holds
+       and stays open: the model bench's temperature ramp cases and the project row ``band_drift``
+       cover it, and the row's figure on the 8-bit bank is in ``signoff/pending``.
    * - R2-2
      - With zero error in the middle of a TDC bin and an integer fine code, the locked phase
        wanders across the whole bin in a slow limit cycle of about 2 ps rms.
