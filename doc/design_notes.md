@@ -676,3 +676,4 @@ and 22 codes with 255 codes of 0.45 MHz, as the bank below the lock code loses 1
 | row | attempt | what changed | what it gave | run |
 |---|---|---|---|---|
 | `band_drift` | 1 | none (7-bit bank, 0.348 MHz) | 8 of 8 ramp cases clamp, -12 to 50 C, headroom 0 codes | `build/runs/C_model_tt` |
+| `band_drift` | 2 (kept) | 8-bit bank, 0.451 MHz a code at tt | all 8 ramp cases hold lock without a clamp, least headroom 9 codes (125 to -40 C, forced residue, gain 0.8), largest error 14.0 ps | `build/runs/L_model_tt` |
