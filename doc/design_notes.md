@@ -668,10 +668,11 @@ two ends. The model's ramp therefore passes through the fit's 27 C rather than a
 **The 7-bit bank cannot hold the drift.** All eight ramp cases (both directions, the search's own residue or
 0.9 of half a band step on the drift's side, fine gain nominal or 20 % low) clamp the fine code between -12 and
 50 C and lose lock a few degrees later, because 127 codes of 0.348 MHz give about +-22 MHz around the band
-search's code against 39.7 MHz of drift and up to 7 MHz of residue (`build/runs/C_model_tt`, model). A
-calculation on the same fit, not a model run, leaves the two forced-residue cases at a 20 % low gain short by 1
-and 22 codes with 255 codes of 0.45 MHz, as the bank below the lock code loses 13 % of its range from 125 to
--40 C.
+search's code against 39.7 MHz of drift and up to 7 MHz of residue (`build/runs/C_model_tt`, model). On the
+8-bit bank every case holds (least headroom 9 codes, 125 to -40 C with the forced residue and a 20 % low gain),
+where a calculation on the 7-bit fit had left two cases short, because the DCO drifts 35.1 MHz at the 8-bit
+bank's band against 39.7 MHz at band 38 (`build/runs/L_model_tt`). The case with least room is the cold end,
+where the fine bank loses 6 % of its range.
 
 | row | attempt | what changed | what it gave | run |
 |---|---|---|---|---|
