@@ -670,7 +670,7 @@ two ends. The model's ramp therefore passes through the fit's 27 C rather than a
 50 C and lose lock a few degrees later, because 127 codes of 0.348 MHz give about +-22 MHz around the band
 search's code against 39.7 MHz of drift and up to 7 MHz of residue (`build/runs/C_model_tt`, model). On the
 8-bit bank every case holds (least headroom 9 codes, 125 to -40 C with the forced residue and a 20 % low gain),
-where a calculation on the 7-bit fit had left two cases short, because the DCO drifts 35.1 MHz at the 8-bit
+where a calculation on the 7-bit fit had left two cases short. The DCO drifts 35.1 MHz at the 8-bit
 bank's band against 39.7 MHz at band 38 (`build/runs/L_model_tt`).
 
 | row | attempt | what changed | what it gave | run |
