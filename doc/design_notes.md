@@ -659,7 +659,8 @@ for the first time. Relock 440 ns, bandwidth 2.46 MHz and margin 60.8 deg are me
 us in four of eight cold-start phases against 3 us (model bench at slow, 224 CPU s). In those phases GAIN read
 0.699 ps a code against the model's 0.66, and calibration kept rings near 305 to 316 ps, above the 240 ps aimed
 at, which the ring buffers cannot reach at slow with 14 enabled. Open, first recorded attempt at the slow lock
-row.
+row. On the 8-bit bank the slow lock takes 3.618 us and relock 432 ns, with bandwidth 3.42 MHz and margin
+61.1 deg (`build/runs/L_model_slow`, 235 CPU s).
 **The DCO's temperature drift is far from linear.** At tt, band 38 at fine 64 moves 24.9 MHz from -40 to 27 C
 and 14.8 MHz from 27 to 125 C (39.7 MHz in all), and the fine range is 0.937 and 1.081 of its 27 C value at the
 two ends. The model's ramp therefore passes through the fit's 27 C rather than along a line between the ends
