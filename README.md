@@ -40,10 +40,12 @@ quarter margin.
 The model, fitted at each corner by the `model` bench, meets relock, bandwidth and phase margin at all three
 corners, and lock time at tt and fast but not at slow. Warm starts with the fine code 15 and 60 codes off the
 lock code, both signs, now lock at every corner, since ALIGN counts the drift that a run of swallows leaves
-into the next run. The loop bench runs the model beside the transistors on the 20 ps step. Three planted
-faults (a fine-bank unit, a band-bank unit and a lock-detector slip, `tests/faults/`) are each caught by
+into the next run, and a wait on a stale drift estimate is bounded. The fine bank has 8 bits of about 0.45 MHz,
+and the model holds lock with the band fixed through a temperature ramp from -40 to 125 C and back in all eight
+cases of the `band_drift` row. The loop bench runs the model beside the transistors on the 20 ps step. Three planted
+faults (a fine-bank group, a band-bank group and a lock-detector slip, `tests/faults/`) are each caught by
 sign-off. The closed loop on transistors locks at tt, and its two-run form locks at slow and fast. The noise
-estimate, the stock flow, the 8-bit fine bank and the TDC layout are still open. Every open item is listed
+estimate, the stock flow, the TDC's beat check and the TDC layout are still open. Every open item is listed
 in `signoff/pending`, which CI prints.
 
 ![Lock transient at tt](doc/img/lock_tt.png)
