@@ -618,6 +618,8 @@ linear range below the lock point of a 6 ps step.
 | fast | the same tree, `build/runs/K_loop_fast`, 3168 CPU s | 4.17 ps from 86.2 ps, held mean -0.81 ps, `tracking_ok` 0 (tracking run started 15.9 ps off) |
 | slow | tracking run started at the lock point with the 20 ps step and the model beside it, release 48 ns, `build/runs/E_loop_slow` (branch not merged), 3486 CPU s | 6.51 ps from 85.4 ps; tracking run drifted to -15 ps, where the TDC read -78 ps for four cycles, `tracking_ok` 0; no `model_error_pct`, the model warm-started at fine 95 stayed in ACQ |
 | fast | the same, `build/runs/E_loop_fast` (not merged), 4069 CPU s | 4.17 ps from 86.2 ps; tracking run drifted to +24 ps, `tracking_ok` 0; `model_error_pct` 43.4 % with the transistors at +24.2 ps before the step |
+| slow | 8-bit fine bank, `build/runs/L_loop_slow`, 2976 CPU s | 5.49 ps from 85.4 ps, held mean +2.09 ps; tracking run from +14.0 ps drifted to -14.7 ps, where the TDC read -78 ps for four cycles, `tracking_ok` 0 |
+| fast | 8-bit fine bank, `build/runs/L_loop_fast`, 3347 CPU s | 2.36 ps from 86.2 ps, held mean -0.07 ps, `tracking_ok` 1 |
 
 **The DCO's creep outlasts the tracking run's 48 ns release.** The fast tracking run's 15 ps start is the bench's
 own aim (`TRACK_START_ERROR`), and the rest is drift. Held in reset, the DCO moves 1.7 MHz at fast and 0.7 MHz at
