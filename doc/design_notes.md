@@ -603,7 +603,19 @@ linear range below the lock point of a 6 ps step.
 | 10 | integral step one cycle late, lock point read from the logic | 9.44 ps, `tracking_ok` 1, held mean -8.21 ps, 16.3 mW | `build/runs/V_loop_tt`, 2226 CPU s |
 | 11 | and clock gates, the correction as a sum term, enables behind 1 kOhm in calibration | 19.67 ps, `tracking_ok` 0, held mean -8.64 ps; calibration kept 0x5ce5/0x5cee (6.0 ps), and the -3.25 ps trim no longer fitted (+3.75 ps in the loop) | `build/runs/V2_loop_tt`, 2541 CPU s |
 | 12 | Start-seen flop, time-out, replica done, windows 8 ns apart, ideal enables, trim -3.25 ps | 8.23 ps, `tracking_ok` 0 (two readings of -61 ps at -27 ps), held mean -7.00 ps | `build/runs/K2_loop_tt`, 3195 CPU s |
-| 13 (kept) | the same with the bench's loop drive and the trim found again (-4.19 ps) | 8.93 ps, `tracking_ok` 1, held mean -5.63 ps, 16.4 mW | `build/runs/K_loop_tt`, 3541 CPU s |
+| 13 | the same with the bench's loop drive and the trim found again (-4.19 ps) | 8.93 ps, `tracking_ok` 1, held mean -5.63 ps, 16.4 mW | `build/runs/K_loop_tt`, 3541 CPU s |
+| 14 | 8-bit fine bank and word | hung at 180.5 ns: the first reading was +301 ps, ALIGN swallowed the long way round and a Stop near the time-out gave `sat` below 12 counts, which stops the logic's assertion | `build/runs/B2_loop_tt`, 1856 CPU s |
+| 15 (kept) | the reference placed from a run at the preset code itself | 8.44 ps, `tracking_ok` 1, held mean -4.57 ps, 16.5 mW, `model_error_pct` 33.96 % | `build/runs/L_loop_tt`, 3962 CPU s |
+
+**The divided clock's start-up is not linear in the fine code.** On the 8-bit bank the first reading of the tt
+loop was +301 ps against the +70 ps aimed at. The bench placed the reference by a line through the divided-clock
+edges of the preset runs at codes 105 and 137, whose edges lay 1.29 ns apart at 75 ns against 0.27 ns from
+their frequencies, and the loop's code of 144 landed 223 ps from the line. The bench now runs the preset deck
+once more at the preset code and takes the edge from it (`build/runs/B2_loop_tt`, `L_loop_tt`).
+
+**The model's step response moved on the 8-bit bank.** The model beside the tt loop summed -318.6 ps after the
+step against -237.8 ps on transistors (33.96 %), where the 7-bit bank gave -217.4 against -265.8 ps (18.23 %),
+while the held means agree within 1.7 ps (`build/runs/L_loop_tt`). Cause not found. Open (`model_match`).
 
 **Two-run form at slow and fast.**
 
