@@ -55,25 +55,27 @@ in `signoff/pending`, which CI prints.
 ## Results
 
 No layout is drawn yet, so every transistor figure comes from the schematic. The figures marked CI come from
-the clean-clone CI run of this round (`signoff run signoff/pll.toml`, started from commit ff45eb0; 5055 s of
-wall time, SIGNOFF OPEN with every miss on the pending list, faults 3 of 3 caught). The tree differs from it
-only in ALIGN's drift count and in text, so the preset row below comes from model-bench runs by hand on this
-tree with the block fits of the same circuits. The tdc bench exits 1 at every corner on a lost race, so signoff
-takes no value from it, and the TDC figures below are the ones it printed before it exited.
+the clean-clone CI run of this round (`signoff run signoff/pll.toml`, started from commit 3c8b338; 4140 s of
+wall time). That run ended in SIGNOFF FAIL on its fault check alone, because two planted circuit slips no
+longer failed a row with a value on the 8-bit fine bank. Both were re-aimed afterwards and checked by `signoff
+sim` of their benches on fault copies (`tests/faults/README.md`), and this tree differs from 3c8b338 only in
+those two patches, their entries and text. The tdc bench exits 1 at every corner on a lost race, so signoff
+takes no value from it, and the TDC figures below are the ones it printed before it exited, the same in this
+run as in the run of ff45eb0 before it, since no TDC circuit changed.
 
 | figure | value | limit | corner | source | run |
 |---|---|---|---|---|---|
-| lowest frequency the banks reach | 3.523 / 3.361 / 3.638 GHz | at most 3.90 GHz | tt / slow / fast | schematic | CI, bench `dco` |
-| highest frequency the banks reach | 4.453 / 4.376 / 4.510 GHz | at least 4.10 GHz | tt / slow / fast | schematic | CI, bench `dco` |
-| smallest overlap of adjacent bands | 27.2 / 22.5 / 33.0 MHz | at least 1 MHz | tt / slow / fast | schematic | CI, bench `dco` |
-| highest frequency of any code | 4.453 / 4.376 / 4.510 GHz | at most 5.0 GHz | tt / slow / fast | schematic | CI, bench `dco` |
-| largest voltage between two terminals of a DCO device | 1.649 / 1.550 / 1.726 V | kit: 1.65 V | tt / slow / fast | schematic | CI, bench `dco` (`device_v_max`) |
-| model: lock from band search, worst of 8 start phases | 2.556 / 4.849 / 2.582 us | at most 3 us | tt / slow / fast | model | CI, bench `model` |
-| model: relock after a 2 us loss, worst of 8 return phases | 384 / 440 / 384 ns | at most 800 ns | tt / slow / fast | model | CI, bench `model` |
-| model: bandwidth at the calibrated TDC gain | 3.28 / 2.46 / 2.80 MHz | 2.1 to 3.9 MHz | tt / slow / fast | model | CI, bench `model` |
-| model: phase margin | 61.2 / 60.8 / 61.3 deg | at least 50 deg | tt / slow / fast | model | CI, bench `model` |
-| model: reference spur | -31.9 / -39.3 / -30.8 dBc | stretch: at most -45 dBc | tt / slow / fast | model | CI, bench `model` |
-| logic bench: failed checks, cases, unknown outputs after reset | 0, 19, 0 | 0, at least 6, 0 | | model and RTL | CI, bench `logic` |
+| lowest frequency the banks reach | 3.440 / 3.293 / 3.537 GHz | at most 3.90 GHz | tt / slow / fast | schematic | CI, bench `dco` |
+| highest frequency the banks reach | 4.393 / 4.331 / 4.431 GHz | at least 4.10 GHz | tt / slow / fast | schematic | CI, bench `dco` |
+| smallest overlap of adjacent bands | 92.1 / 83.6 / 103.3 MHz | at least 1 MHz | tt / slow / fast | schematic | CI, bench `dco` |
+| highest frequency of any code | 4.393 / 4.331 / 4.431 GHz | at most 5.0 GHz | tt / slow / fast | schematic | CI, bench `dco` |
+| largest voltage between two terminals of a DCO device | 1.647 / 1.548 / 1.720 V | kit: 1.65 V | tt / slow / fast | schematic | CI, bench `dco` (`device_v_max`) |
+| model: lock from band search, worst of 8 start phases | 2.525 / 3.618 / 2.558 us | at most 3 us | tt / slow / fast | model | CI, bench `model` |
+| model: relock after a 2 us loss, worst of 8 return phases | 376 / 432 / 368 ns | at most 800 ns | tt / slow / fast | model | CI, bench `model` |
+| model: bandwidth at the calibrated TDC gain | 3.42 / 3.42 / 2.78 MHz | 2.1 to 3.9 MHz | tt / slow / fast | model | CI, bench `model` |
+| model: phase margin | 61.3 / 61.1 / 61.2 deg | at least 50 deg | tt / slow / fast | model | CI, bench `model` |
+| model: reference spur | -28.5 / -35.4 / -27.6 dBc | stretch: at most -45 dBc | tt / slow / fast | model | CI, bench `model` |
+| logic bench: failed checks, cases, unknown outputs after reset | 0, 20, 0 | 0, at least 6, 0 | | model and RTL | CI, bench `logic` |
 | TDC calibration, chosen words and step in their window | 0x5ce7 / 0x5cff, 7.90 ps; 0x7ed7 / 0x7edf, 4.97 ps; 0x1cc6 / 0x18ee, 7.42 ps | | tt / slow / fast | schematic | `tdc_bench.py`, `K_tdc_tt`, `K_tdc_slow`, `K_tdc_fast` |
 | TDC fine step, Start-Stop sweep | 8.79 ps at tt; slow and fast give no figure (lost Starts at slow, the high point at fast) | 5 to 10 ps | tt / slow / fast | schematic | CI, bench `tdc` |
 | TDC conversion, saturated count at the sweep's high point | 4.97 ns | at most 6 ns | tt | schematic | CI, bench `tdc` |
@@ -81,14 +83,15 @@ takes no value from it, and the TDC figures below are the ones it printed before
 | TDC fine step in the mismatch samples | 7.63, 7.10, 7.31 and 6.63 ps in samples 5 to 8; samples 1 to 4 give no figure | 5 to 10 ps in every sample | tt, 8 samples | schematic | CI, bench `tdc` |
 | TDC one-reading cases (24 frames) | every frame passes at tt and fast; at slow every other Start is lost | each one reading of the right sign | tt / slow / fast | schematic | `K_tdc_tt`, `K_tdc_fast`, `K_tdc_slow` |
 | TDC race margins | start_armed 61.6 %, catch_to_gate -9.3 % at tt; catch_to_gate 7.3 % at fast; counts_settled -12.8 % at slow | at least 25 % | tt / slow / fast | schematic | CI, bench `tdc` |
-| closed loop, largest error over the 16 held cycles | 8.93 / 6.51 / 4.17 ps | at most 20 ps | tt / slow / fast | schematic at tt; slow and fast from the settling run | CI, bench `loop` |
-| closed loop, mean error over the 16 held cycles | -5.63 / +0.20 / -0.81 ps | | tt / slow / fast | as above | as above |
-| closed loop, error at the first reference edge | 67.5 / 85.4 / 86.2 ps | at least 40 ps | tt / slow / fast | as above | as above |
-| closed loop, counts and corrections after the step (tt) or in lock | `tracking_ok` 1 / 1 / 0 | 1 | tt / slow / fast | schematic (slow and fast: the tracking run on transistors alone) | as above |
-| model against transistors after the 20 ps step | 18.23 % (transistors -265.8 ps, model -217.4 ps) | at most 20 % | tt (slow and fast give no figure) | model and schematic | CI, bench `loop` |
-| model: warm starts 15 and 60 codes off lock, both signs, 8 phases, runs never locked | 0 / 0 / 0 (worst lock 2.34 / 2.62 / 3.10 us) | 0 | tt / slow / fast | model | `model_bench.py --fit`, `build/runs/M_model_*_align` |
-| supply power of the analog blocks, locked | 16.43 mW | at most 42 mW | tt | schematic | CI, bench `loop` |
-| CPU time of the tt loop, and CI's wall time | 4288 s, 5055 s | | tt | | CI, `cpu_report.py` |
+| closed loop, largest error over the 16 held cycles | 8.44 / 5.49 / 2.36 ps | at most 20 ps | tt / slow / fast | schematic at tt; slow and fast from the settling run | CI, bench `loop` |
+| closed loop, mean error over the 16 held cycles | -4.57 / +2.09 / -0.07 ps | | tt / slow / fast | as above | as above |
+| closed loop, error at the first reference edge | 68.9 / 85.4 / 86.2 ps | at least 40 ps | tt / slow / fast | as above | as above |
+| closed loop, counts and corrections after the step (tt) or in lock | `tracking_ok` 1 / 0 / 1 | 1 | tt / slow / fast | schematic (slow and fast: the tracking run on transistors alone) | as above |
+| model against transistors after the 20 ps step | 33.96 % (transistors -237.8 ps, model -318.6 ps) | at most 20 % | tt (slow and fast give no figure) | model and schematic | CI, bench `loop` |
+| model: warm starts 15 and 60 codes off lock, both signs, 8 phases, runs never locked | 0 / 0 / 0 (worst lock 4.12 / 3.14 / 3.66 us) | 0 | tt / slow / fast | model | CI, bench `model` |
+| model: temperature ramp -40 to 125 C and back with the band fixed, 8 cases, runs that clamp or lose lock | 0 (least headroom 9 codes, DCO drift 35.1 MHz at a fixed code) | 0 | tt | model, DCO on transistors | CI, bench `model` |
+| supply power of the analog blocks, locked | 16.48 mW | at most 42 mW | tt | schematic | CI, bench `loop` |
+| CPU time of the tt loop, and CI's wall time | 3909 s, 4140 s | | tt | | CI, `cpu_report.py` |
 
 ## Getting started
 

@@ -42,6 +42,12 @@ so ss_cold keeps 79.0 MHz at its lowest window band against 92 MHz, because the 
 threshold and the switched share of the oxide follows threshold and temperature (`build/runs/B1_crossings`).
 Open (`fine_unit_spread`).
 
+**Planted slips on the 8-bit bank.** The clean-clone CI run of 3c8b338 caught neither circuit fault: half of
+bit 6's group stopped the model bench (two start phases never locked), and a doubled bit-5 band group stopped
+band 0 oscillating at slow, so each row gave no value instead of a failing one. The fine slip is now bit 7's
+unit at 1.01u (one ramp case unlocks at tt) and the band slip a 4.71u square unit (-9.8 MHz overlap at fast)
+(`signoff sim` of the model and dco benches on fault copies).
+
 **Fine range short.** Units of 0.5 by 0.13 um gave about 29 MHz at 4 GHz against 45 MHz (run not recorded),
 because the MOS capacitor swings through its threshold.
 
