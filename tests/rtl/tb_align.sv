@@ -65,14 +65,7 @@ module tb_align;
     .tdc_rearm         ()
   );
 
-  function automatic void check(input bit condition, input string what);
-    if (condition) begin
-      passed++;
-    end else begin
-      failed++;
-      $display("FAIL %s", what);
-    end
-  endfunction
+  `include "check.svh"
 
   function automatic real wrapped_ps(input real value_ps);
     while (value_ps >= 4000.0) value_ps -= 8000.0;

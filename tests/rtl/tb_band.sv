@@ -28,14 +28,7 @@ module tb_band;
     .done       (done)
   );
 
-  function automatic void check(input bit condition, input string what);
-    if (condition) begin
-      passed++;
-    end else begin
-      failed++;
-      $display("FAIL %s", what);
-    end
-  endfunction
+  `include "check.svh"
 
   // Divided clock and TDC
   // Stop moves by DriftPerBand ps a cycle for each band below the right one,

@@ -59,14 +59,7 @@ module tb_cal;
     .step        (step)
   );
 
-  function automatic void check(input bit condition, input string what);
-    if (condition) begin
-      passed++;
-    end else begin
-      failed++;
-      $display("FAIL %s", what);
-    end
-  endfunction
+  `include "check.svh"
 
   // Ring model: period = base + sum of the enabled buffers' increments
   real slow_base, fast_base;

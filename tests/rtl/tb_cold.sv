@@ -48,14 +48,7 @@ module tb_cold;
     .sdo       (sdo)
   );
 
-  function automatic void check(input bit condition, input string what);
-    if (condition) begin
-      passed++;
-    end else begin
-      failed++;
-      $display("FAIL %s", what);
-    end
-  endfunction
+  `include "check.svh"
 
   // Rings: period = base + sum of enabled buffer increments, in ps
   real slow_base, fast_base;

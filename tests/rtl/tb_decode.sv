@@ -60,14 +60,7 @@ module tb_decode;
     end
   end
 
-  function automatic void check(input bit condition, input string what);
-    if (condition) begin
-      passed++;
-    end else begin
-      failed++;
-      $display("FAIL %s", what);
-    end
-  endfunction
+  `include "check.svh"
 
   function automatic real error_ps();
     return real'(error) / 16.0;

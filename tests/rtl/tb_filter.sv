@@ -41,14 +41,7 @@ module tb_filter;
     .integrator    (integrator)
   );
 
-  function automatic void check(input bit condition, input string what);
-    if (condition) begin
-      passed++;
-    end else begin
-      failed++;
-      $display("FAIL %s", what);
-    end
-  endfunction
+  `include "check.svh"
 
   `define WAIT_EDGES(count) begin repeat (count) @(posedge clk); #0.5; end
 

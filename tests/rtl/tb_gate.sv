@@ -25,14 +25,7 @@ module tb_gate;
 
   always_ff @(posedge clk) if (enable) enable_count_q <= enable_count_q + 8'd1;
 
-  function automatic void check(input bit condition, input string what);
-    if (condition) begin
-      passed++;
-    end else begin
-      failed++;
-      $display("FAIL %s", what);
-    end
-  endfunction
+  `include "check.svh"
 
   logic [7:0] expected = '0;
 

@@ -56,14 +56,7 @@ module tb_loop;
   logic [Terms-1:0][CoefWidth-1:0] rebuild_terms_before;
 
 
-  function automatic void check(input bit condition, input string what);
-    if (condition) begin
-      passed++;
-    end else begin
-      failed++;
-      $display("FAIL %s", what);
-    end
-  endfunction
+  `include "check.svh"
 
   // Wait for some div_clk edges, then sample just after the last one
   `define WAIT_EDGES(count) begin repeat (count) @(posedge div_clk); #0.5; end

@@ -45,14 +45,7 @@ module tb_regs;
     .sdo       (sdo)
   );
 
-  function automatic void check(input bit condition, input string what);
-    if (condition) begin
-      passed++;
-    end else begin
-      failed++;
-      $display("FAIL %s", what);
-    end
-  endfunction
+  `include "check.svh"
 
   // Serial master, 24-bit frames at 20 MHz, sdo sampled on rising sclk
   logic        frame_go = 1'b0;
