@@ -402,7 +402,7 @@ def run(corner, behavioural_tdc=False, jobs=2):
 
     # The divider starts from whatever state the supply ramp leaves, so the reference is placed
     # against the divided clock of this very deck. Up to the release the closed-loop run is the
-    # preset runs' deck at another fine code, so its divided clock lies between theirs.
+    # preset runs' deck at the preset code.
     drive = (build_logic(corner, workdir / "logic", band, fine_code, rings, slope, untrimmed=behavioural_tdc)
              + logic_inputs(corner, RELEASE))
     # The divided clock's start-up depends on the fine code in ways a line through two codes
