@@ -107,6 +107,15 @@ class Corner:
                                                 for name in levels)
 
 
+# Sign-off starts every bench run at once. The whole tt loop is the longest chain of runs, so the
+# other benches lower their own priority and leave it a core: the tdc runs most, the rest a little.
+PRIORITY_STEPS = {"tdc": 10, "loop_two_run": 5, "model": 5, "dco": 5}
+
+
+def yield_to_tt_loop(bench):
+    os.nice(PRIORITY_STEPS[bench])
+
+
 def write_spiceinit(folder):
     # Runs of one bench share a folder and start side by side, so the file is replaced whole: an
     # ngspice that read it half written once started without the kit's models.
@@ -137,7 +146,7 @@ def run(deck_text, folder, name, timeout=3600, may_fail=()):
         proc = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=output,
                                 stderr=subprocess.STDOUT, text=True)
         stalled = _watch(proc, timeout)
-    cpu = _child_cpu()
+    cpu = proc.cpu_seconds
     text = log.read_text(errors="replace")
     if stalled:
         raise SpiceError(f"{name}: {stalled}; see {log}")
@@ -170,10 +179,11 @@ def _process_cpu(pid):
 
 
 def _watch(proc, timeout):
-    """Wait for a run; return why it was stopped, or None when it ended by itself."""
+    """Wait for a run; return why it was stopped, or None when it ended by itself. The run's own
+    CPU time is left in proc.cpu_seconds, read when it is reaped, so runs side by side don't mix."""
     began = time.monotonic()
     last_cpu, last_change = -1.0, began
-    while proc.poll() is None:
+    while not _reaped(proc, os.WNOHANG):
         time.sleep(2)
         now = time.monotonic()
         used = _process_cpu(proc.pid)
@@ -186,20 +196,19 @@ def _watch(proc, timeout):
             reason = f"ngspice used no CPU for {STALL_SECONDS} s (a hung co-simulation)"
         if reason:
             proc.kill()
-            proc.wait()
+            _reaped(proc, 0)
             return reason
     return None
 
 
-_cpu_seen = [0.0]
-
-
-def _child_cpu():
-    usage = os.times()
-    total = usage.children_user + usage.children_system
-    step = total - _cpu_seen[0]
-    _cpu_seen[0] = total
-    return step
+def _reaped(proc, flags):
+    """Reap the run if it has ended, keeping its exit code and CPU time."""
+    pid, status, usage = os.wait4(proc.pid, flags)
+    if pid == 0:
+        return False
+    proc.returncode = os.waitstatus_to_exitcode(status)
+    proc.cpu_seconds = usage.ru_utime + usage.ru_stime
+    return True
 
 
 def cpu_seconds():

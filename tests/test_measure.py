@@ -236,6 +236,17 @@ def test_a_run_that_ends_is_not_stopped():
     import subprocess
     quick = subprocess.Popen(["true"])
     assert spice._watch(quick, timeout=30) is None
+    assert quick.returncode == 0
+
+
+def test_a_run_keeps_its_own_cpu_time_and_exit_code():
+    import subprocess
+    busy = subprocess.Popen([sys.executable, "-c", "import time\nend = time.process_time() + 0.5\n"
+                             "while time.process_time() < end: pass\nraise SystemExit(3)"])
+    idle = subprocess.Popen(["sleep", "1"])
+    assert spice._watch(busy, timeout=30) is None and spice._watch(idle, timeout=30) is None
+    assert busy.returncode == 3 and idle.returncode == 0
+    assert 0.4 < busy.cpu_seconds < 2 and idle.cpu_seconds < 0.2
 
 
 def test_offset_trim_read_from_the_logic(tmp_path):
