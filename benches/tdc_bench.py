@@ -6,6 +6,7 @@ import os
 import re
 import subprocess
 import sys
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -89,6 +90,14 @@ RACES = {
 }
 RACE_SHARE = 0.25
 
+# A mismatch sample's row takes the fine step alone, so a sample runs the calibration and the
+# sweep's unsaturated conversions, and its race table holds the races those transients show.
+SAMPLE_PLAN = ("calibration and the seven unsaturated sweep points run; the saturated ends of the sweep "
+               "(conversion time, cap_to_gate), the one-reading cases and the counter speed run are left to "
+               "tt, slow and fast, since the sampled row takes the fine step alone")
+SAMPLE_RACES = ("start_armed", "catch_to_gate", "counts_settled", "clear", "clear_width", "window_end",
+                "window_gate")
+
 
 class BenchError(RuntimeError):
     pass
@@ -99,10 +108,18 @@ def probes(*names):
     return {node: f"v({node})" for name in names for node in RACES[name]["nodes"].values()}
 
 
+# CPU seconds of the ngspice runs, by deck name, for the bench's log
+RUN_CPU = {}
+RUN_CPU_LOCK = threading.Lock()
+
+
 def run_deck(text, folder, name):
     """spice.run, with a probe the netlist lacks named by its race."""
     try:
-        return spice.run(text, folder, name)
+        answer = spice.run(text, folder, name)
+        with RUN_CPU_LOCK:
+            RUN_CPU[name] = RUN_CPU.get(name, 0.0) + answer[2]
+        return answer
     except spice.SpiceError as exc:
         missing = re.search(r"no such vector ([^\s;]+)", str(exc), re.IGNORECASE)
         if missing is None:
@@ -189,10 +206,10 @@ def least_kept_period(periods, kept, edges_each):
     return least, True
 
 
-def race_table(entries):
-    """The worst entry of each race, in the order of RACES; a race with none is None."""
+def race_table(entries, names=tuple(RACES)):
+    """The worst entry of each named race, in the order of RACES; a race with none is None."""
     table = {}
-    for name in RACES:
+    for name in [race for race in RACES if race in names]:
         mine = [entry for entry in entries if entry["race"] == name]
         table[name] = min(mine, key=lambda entry: entry["margin"]) if mine else None
     unknown = {entry["race"] for entry in entries} - set(RACES)
@@ -651,13 +668,17 @@ def calibrate(corner, jobs=MAX_JOBS, races=None):
     return answer
 
 
-def sweep_delays(ts, tres):
-    """Stop delays through the rising-catch window around the lock point, with one saturated
-    conversion on each side. The rising catch gives counts 4 to 12 at tt, and with the offset
-    trimmed the lock point sits in the middle of them. A conversion costs about 25 CPU seconds,
-    so the 1 ps sweep is left to longer runs."""
+SWEEP_STEPS = (-3.5, -2, -1, 0, 1, 2, 3.5)
+SATURATED_STEPS = (-7, 6.5)
+
+
+def sweep_delays(ts, tres, saturated_ends=True):
+    """Stop delays through the rising-catch window around the lock point, and one saturated
+    conversion on each side unless left out. The rising catch gives counts 4 to 12 at tt, and with
+    the offset trimmed the lock point sits in the middle of them. A conversion costs about 25 CPU
+    seconds, so the 1 ps sweep is left to longer runs."""
     lock = ts + LOCK_FINE * tres
-    steps = (-7, -3.5, -2, -1, 0, 1, 2, 3.5, 6.5)
+    steps = sorted(SWEEP_STEPS + (SATURATED_STEPS if saturated_ends else ()))
     return lock, [lock + tres * step for step in steps]
 
 
@@ -669,7 +690,7 @@ def pin_lags(corner, words, delay=300e-12):
     stop = divider_source([FIRST_START + delay], CYCLE / 2, corner.vdd)
     text = deck(corner, words, "tdc Start and Stop pins", "\n".join([rearm, start, stop, "Vmode mode 0 0"]),
                 FIRST_START + delay + 0.5e-9, (f"{name}.dat", ["v(start)", "v(stop)"]))
-    spice.run(text, corner.workdir, name)
+    run_deck(text, corner.workdir, name)
     data = read(corner, name, ["start", "stop"])
     half = corner.vdd / 2
     lags = []
@@ -1151,7 +1172,10 @@ def offset_trim(source=ROOT / "rtl" / "pll_logic.sv"):
     return value / 16 * 1e-12
 
 
-def figures(results, ts, tres, lock):
+def figures(results, ts, tres, lock, saturated_ends=True):
+    """Fine step, offset and error spread from the unsaturated conversions, and with the
+    saturated ends, their checks and the conversion time. Also returns the saturated conversion
+    that was timed, or None without the ends."""
     valid = [item for item in results if not item["sat"] and item["fine"] < FINE_CAP]
     if len(valid) < 5:
         raise BenchError(f"only {len(valid)} unsaturated conversions")
@@ -1177,6 +1201,15 @@ def figures(results, ts, tres, lock):
         raise BenchError("no unsaturated conversion within a step of the lock point")
     raw = float(np.mean(error[near]))
     offset = raw - offset_trim()
+    found = {
+        "fine_step_ps": fine_step * 1e12,
+        "offset_ps": offset * 1e12,
+        "raw_offset_ps": raw * 1e12,
+        "error_spread_ps": spread * 1e12,
+        "sweep_slope": slope,
+    }
+    if not saturated_ends:
+        return found, None
 
     high = [item for item in results if item["delay"] > lock + 6 * tres]
     low = [item for item in results if item["delay"] < lock - 6 * tres]
@@ -1190,15 +1223,8 @@ def figures(results, ts, tres, lock):
     if not high:
         raise BenchError("no saturated conversion just past the lock point")
     slowest = min(high, key=lambda item: item["delay"])
-    conversion = slowest["conversion"]
-    return {
-        "fine_step_ps": fine_step * 1e12,
-        "conversion_ns": conversion * 1e9,
-        "offset_ps": offset * 1e12,
-        "raw_offset_ps": raw * 1e12,
-        "error_spread_ps": spread * 1e12,
-        "sweep_slope": slope,
-    }, slowest
+    found["conversion_ns"] = slowest["conversion"] * 1e9
+    return found, slowest
 
 
 def main(argv):
@@ -1226,10 +1252,11 @@ def main(argv):
         print(f"tdc_bench: {exc}", file=sys.stderr)
         return 2
 
-    # Sign-off starts every bench run at once. The tdc runs yield the CPU to the others, so the tt
-    # loop, the longest single run, is not held back behind eleven of them.
-    os.nice(10)
+    spice.yield_to_tt_loop("tdc")
     begin = spice.cpu_seconds()
+    sample = corner.seed is not None
+    if sample:
+        print(f"mismatch sample, seed {corner.seed}: " + SAMPLE_PLAN)
     failures, entries, found = [], [], {}
     try:
         cal = calibrate(corner, args.jobs, entries)
@@ -1245,11 +1272,12 @@ def main(argv):
             for ring in ("slow", "fast")))
         lags = pin_lags(corner, words)
         print(f"source to pin: Start {lags[0] * 1e12:.1f} ps, Stop {lags[1] * 1e12:.1f} ps")
-        lock, delays = sweep_delays(cal["ts_window"], cal["ts_window"] - cal["tf_window"])
+        lock, delays = sweep_delays(cal["ts_window"], cal["ts_window"] - cal["tf_window"], not sample)
 
-        jobs = {"sweep": lambda: conversions(corner, words, delays, lags),
-                "cases": lambda: reading_cases(corner, words, lags, cal),
-                "speed": lambda: counter_speed(corner, words, cal["shortest"])}
+        jobs = {"sweep": lambda: conversions(corner, words, delays, lags)}
+        if not sample:
+            jobs["cases"] = lambda: reading_cases(corner, words, lags, cal)
+            jobs["speed"] = lambda: counter_speed(corner, words, cal["shortest"])
         if args.step_check:
             jobs["half_step"] = lambda: conversions(corner, words, delays, lags, CONVERSION_STEP / 2,
                                                     "tdc_sweep_half_step")
@@ -1265,7 +1293,7 @@ def main(argv):
         if "sweep" in answers:
             results, ts, tf, step, sweep_races = answers["sweep"]
             entries += sweep_races
-            found = sweep_figures(corner, results, ts, tf, step, failures)
+            found = sweep_figures(corner, results, ts, tf, step, failures, not sample)
             if "half_step" in answers and found:
                 compare_steps(answers["sweep"], answers["half_step"], failures)
         if "cases" in answers:
@@ -1279,13 +1307,14 @@ def main(argv):
         failures.append(str(exc))
 
     if entries:
-        table = race_table(entries)
+        table = race_table(entries, SAMPLE_RACES if sample else tuple(RACES))
         print_races(table)
         least, name = least_margin(table)
         if np.isfinite(least):
             found["race_margin_pct"] = least * 100
         if least < 0:
             failures.append(f"race {name} lost" if table[name] is not None else f"race {name} not measured")
+    print("CPU of the ngspice runs: " + ", ".join(f"{name} {seconds:.0f} s" for name, seconds in sorted(RUN_CPU.items())))
     found["cpu_s"] = spice.cpu_seconds() - begin
     spice.say(found)
     for failure in failures:
@@ -1293,7 +1322,7 @@ def main(argv):
     return 1 if failures else 0
 
 
-def sweep_figures(corner, results, ts, tf, step, failures):
+def sweep_figures(corner, results, ts, tf, step, failures, saturated_ends=True):
     """Print the sweep and return its figures, or record why there are none."""
     tres = ts - tf
     if not 0 < tres < ts / 8:
@@ -1310,10 +1339,14 @@ def sweep_figures(corner, results, ts, tf, step, failures):
               f"{(decoded - item['delay']) * 1e12:8.1f} {item['conversion'] * 1e9:13.3f}")
     print(f"largest step on a slow edge {step * 1e12:.2f} ps")
     try:
-        found, slowest = figures(results, ts, tres, lock)
+        found, slowest = figures(results, ts, tres, lock, saturated_ends)
     except BenchError as exc:
         failures.append(str(exc))
         return {}
+    print(f"offset at the lock point {found['raw_offset_ps']:.2f} ps, trim {offset_trim() * 1e12:.2f} ps, "
+          f"residual {found['offset_ps']:.2f} ps")
+    if slowest is None:
+        return found
     split = slowest["split"]
     labels = (("start_path", "Start pin to slow ring start"), ("stop_path", "Stop pin to fast ring start"),
               ("twelve_edges", "fast ring start to the twelfth fine clock edge"),
@@ -1322,8 +1355,6 @@ def sweep_figures(corner, results, ts, tf, step, failures):
     print(f"conversion of {slowest['conversion'] * 1e9:.3f} ns at Stop {slowest['delay'] * 1e12:.1f} ps: " +
           ", ".join(f"{text} {split[key] * 1e12:.0f} ps" if key in split else f"{text} not seen"
                     for key, text in labels))
-    print(f"offset at the lock point {found['raw_offset_ps']:.2f} ps, trim {offset_trim() * 1e12:.2f} ps, "
-          f"residual {found['offset_ps']:.2f} ps")
     return found
 
 

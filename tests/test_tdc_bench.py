@@ -461,3 +461,57 @@ def test_gate_entry_needs_the_close_inside_the_low_phase():
     assert tdc_bench.gate_entry("window_gate", 1.65e-9, rises, falls, counted, period, "w")["margin"] < 0
     assert tdc_bench.gate_entry("window_gate", None, rises, falls, counted, period, "w")["margin"] == -float("inf")
     assert tdc_bench.gate_entry("window_gate", 1.74e-9, rises, falls, [], period, "w")["margin"] == -float("inf")
+
+
+# a mismatch sample's shorter run
+
+def sweep_readings(steps):
+    """Readings of a TDC with no offset at the given Stop delays, in steps from the lock point."""
+    found = []
+    for step in steps:
+        delay = LOCK + step * TRES
+        if step < -6:
+            item = dict(reading(0, 12, edge=0, level=0, sat=1))
+        elif step > 6:
+            item = dict(reading(1, 12, sat=1))
+        else:
+            item = dict(reading(1, int(np.floor((delay - TS) / TRES))))
+        found.append(dict(item, delay=delay, conversion=4.5e-9 + step * 1e-12, split={}))
+    return found
+
+
+def test_a_sample_sweeps_the_unsaturated_points_alone():
+    lock, whole = tdc_bench.sweep_delays(TS, TRES)
+    _, sample = tdc_bench.sweep_delays(TS, TRES, saturated_ends=False)
+    assert lock == pytest.approx(LOCK)
+    assert len(whole) == 9 and len(sample) == 7
+    assert sample == whole[1:-1]
+    assert all(abs(delay - lock) < 6 * TRES for delay in sample)
+
+
+def test_fine_step_from_the_unsaturated_points_alone():
+    _, delays = tdc_bench.sweep_delays(TS, TRES, saturated_ends=False)
+    steps = [(delay - LOCK) / TRES for delay in delays]
+    found, slowest = tdc_bench.figures(sweep_readings(steps), TS, TRES, LOCK, saturated_ends=False)
+    assert slowest is None and "conversion_ns" not in found
+    assert 7 < found["fine_step_ps"] < 9
+    with pytest.raises(tdc_bench.BenchError, match="no saturated conversion"):
+        tdc_bench.figures(sweep_readings(steps), TS, TRES, LOCK)
+
+
+def test_the_corner_sweep_times_its_saturated_high_point():
+    _, delays = tdc_bench.sweep_delays(TS, TRES)
+    steps = [(delay - LOCK) / TRES for delay in delays]
+    found, slowest = tdc_bench.figures(sweep_readings(steps), TS, TRES, LOCK)
+    assert slowest["delay"] == pytest.approx(LOCK + 6.5 * TRES)
+    assert found["conversion_ns"] == pytest.approx(4.5065)
+    sample, _ = tdc_bench.figures(sweep_readings(steps), TS, TRES, LOCK, saturated_ends=False)
+    assert sample["fine_step_ps"] == pytest.approx(found["fine_step_ps"])
+
+
+def test_a_sample_race_table_holds_its_own_races():
+    entries = [tdc_bench.race_entry(name, 50 * PS, 100 * PS, name) for name in tdc_bench.SAMPLE_RACES]
+    table = tdc_bench.race_table(entries, tdc_bench.SAMPLE_RACES)
+    assert list(table) == [name for name in tdc_bench.RACES if name in tdc_bench.SAMPLE_RACES]
+    assert tdc_bench.least_margin(table) == (pytest.approx(0.5), tdc_bench.SAMPLE_RACES[0])
+    assert tdc_bench.least_margin(tdc_bench.race_table(entries))[0] == -float("inf")
