@@ -58,6 +58,7 @@ BAND_STEP_GUESS = 15e6
 BAND_TRIES = 3
 MAY_FAIL = ("time reversal",)   # Icarus behind d_cosim, behavioural TDC only
 LATENCY = 2             # reference cycles from a Start to the fine code it moves
+RUN_TAIL = 3e-9         # after the last reference edge a run reads: its Stop, and the logic a ns later
 DEADBAND = 10e-12       # an error under one code of proportional correction may round to none
 LOCK_HALF_STEPS = logic_constants.lock_half_steps()   # the logic's default offset past Ts
 
@@ -316,6 +317,8 @@ def main(argv=None):
         corner = spice.Corner(args.corner, workdir=args.workdir
                               or ROOT / "build" / "runs" / "loop" / (args.corner or "tt"))
         form = args.form or ("whole" if corner.name == "tt" else "two-run")
+        if form == "two-run":
+            spice.yield_to_tt_loop("loop_two_run")
         if args.compare_only:
             if corner.by_signoff:
                 raise BenchError("--compare-only is for runs by hand; under signoff the loop runs whole")
@@ -366,20 +369,22 @@ def run(corner, behavioural_tdc=False, jobs=2):
     workdir = Path(corner.workdir)
     log = {"tdc": "behavioural" if behavioural_tdc else "transistors"}
 
-    # ring sets and calibrated step
-    if behavioural_tdc:
-        rings = {"ts_ps": 240.0, "tres_ps": 7.5, "en_slow_word": tdc_rings.DEFAULT_WORD,
-                 "en_fast_word": tdc_rings.DEFAULT_WORD}
-        tdc_image = build_tdc_model(workdir / "tdc_model", 240.0, 7.5)
-    else:
-        rings = measure_ring_sets(corner, workdir)
-        tdc_image = None
+    # ring sets and calibrated step, with the band search on the DCO alone beside them
+    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
+        banding = pool.submit(choose_band, corner, workdir / "dco")
+        if behavioural_tdc:
+            rings = {"ts_ps": 240.0, "tres_ps": 7.5, "en_slow_word": tdc_rings.DEFAULT_WORD,
+                     "en_fast_word": tdc_rings.DEFAULT_WORD}
+            tdc_image = build_tdc_model(workdir / "tdc_model", 240.0, 7.5)
+        else:
+            rings = measure_ring_sets(corner, workdir, tdc_bench.MAX_JOBS if jobs > 1 else 1)
+            tdc_image = None
+        band, f_mid = banding.result()
     ts_ps, tres_ps = rings["ts_ps"], rings["tres_ps"]
     log["rings"] = rings
 
     # band and fine presets: the DCO alone, then in place, moving the band until the fine
     # code for 4.0 GHz lies well inside the fine range
-    band, f_mid = choose_band(corner, workdir / "dco")
     code_a = min(max(round(FINE_MID + (TARGET_HZ - f_mid) / FINE_GAIN_GUESS), PRESET_RANGE[0]), PRESET_RANGE[1])
     for attempt in range(BAND_TRIES):
         code_b = code_a + CODE_SPAN if code_a < FINE_MID else code_a - CODE_SPAN
@@ -427,7 +432,7 @@ def run(corner, behavioural_tdc=False, jobs=2):
     last_index = step_index + AFTER_STEP_CYCLES
     ref_edges = [first_ref + k * REF_PERIOD + (REF_STEP if k >= step_index else 0.0)
                  for k in range(last_index + 2)]
-    stop = ref_edges[last_index] + 4e-9
+    stop = ref_edges[last_index - 1] + RUN_TAIL
 
     saves = ["v(ref)", "v(div_clk)", "i(vdd)", "v(vdd)"]
     debug = "eprvcd " + " ".join(f"dl_{node}" for node in DEBUG_NODES) + " > logic.vcd"
@@ -514,6 +519,7 @@ MODEL_LOCK_CYCLES = 400     # warm start through BIAS, ALIGN and ACQ, then well 
 MODEL_START_NS = 2.96       # any phase; the loop pulls in long before the held cycles
 TRIM_PER_PS = 16
 TRIM_SEARCH = range(-16, 17, 4)
+MODEL_JOBS = 3              # trim runs at once, after the transistor run has freed its cores
 STATE_TRACK = 6
 
 
@@ -624,9 +630,11 @@ def compare_model(setup, folder, log, signals):
     # the first estimate are run and the one nearest the transistor run's held mean is kept.
     untrimmed = model_step_run(image, folder / "trim_zero", fit_path, registers + [(9, 0)])
     guess = round(TRIM_PER_PS * (held_mean - math.fsum(untrimmed["held"]) / HOLD_CYCLES))
-    tried = {}
-    for trim in (guess + delta for delta in TRIM_SEARCH):
-        tried[trim] = model_step_run(image, folder / f"trim_{trim}", fit_path, registers + [(9, trim & 0xFFFF)])
+    trims = [guess + delta for delta in TRIM_SEARCH]
+    with concurrent.futures.ThreadPoolExecutor(max_workers=MODEL_JOBS) as pool:
+        found = pool.map(lambda value: model_step_run(image, folder / f"trim_{value}", fit_path,
+                                                      registers + [(9, value & 0xFFFF)]), trims)
+        tried = dict(zip(trims, found))
     mean = {trim: math.fsum(found["held"]) / HOLD_CYCLES for trim, found in tried.items()}
     trim = min(tried, key=lambda value: (abs(mean[value] - held_mean), abs(value - guess)))
     trimmed = registers + [(9, trim & 0xFFFF)]
@@ -890,7 +898,7 @@ def settling_run(corner, workdir, rings, fit, tdc_on_transistors):
     first_ref = reference_after(first_edge + delay, divided, SETTLE_RELEASE, START_ERROR, lock_point)
     last_index = BIAS_CYCLES + SETTLE_CYCLES + HOLD_CYCLES
     ref_edges = [first_ref + k * REF_PERIOD for k in range(last_index + 2)]
-    stop = ref_edges[last_index] + 4e-9
+    stop = ref_edges[last_index - 1] + RUN_TAIL
 
     saves = ["v(ref)", "v(div_clk)"]
     text = settle_deck(corner, drive, ref_edges, stop, saves, settle_blocks(corner, image, tdc_on_transistors),
@@ -956,7 +964,8 @@ def tracking_run(corner, workdir, rings, fit, tdc_image, presets):
     first_ref = reference_after(stop_edge, divided, RELEASE, TRACK_START_ERROR, lock_point)
     last_index = BIAS_CYCLES + ALIGN_CYCLES + TRACK_CHECK_CYCLES + LATENCY + 1
     ref_edges = [first_ref + k * REF_PERIOD for k in range(last_index + 2)]
-    stop = ref_edges[last_index] + 4e-9
+    # The last result checked is read a nanosecond after the Stop LATENCY cycles behind its edge.
+    stop = ref_edges[last_index - 2] + RUN_TAIL
 
     saves = ["v(ref)", "v(div_clk)", "i(vdd)", "v(vdd)"]
     debug = "eprvcd " + " ".join(f"dl_{node}" for node in DEBUG_NODES) + " > logic.vcd"
