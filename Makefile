@@ -71,8 +71,9 @@ divider-sensitivity:
 	  $(foreach corner,tt slow fast,--corner $(corner) $(SENSITIVITY_RUNS)/$(corner)/sensitivity.csv $(SENSITIVITY_RUNS)/dco_$(corner)/dco_bands.csv)
 
 # every configuration in signoff/, whole; the open rows are printed first
-# All 21 bench runs start together, the tdc runs at a lower priority. With one run a core the tt loop,
-# the longest single run, would wait behind the tdc runs (about 35 CPU minutes each).
+# All 21 bench runs start together, and every one but the whole tt loop lowers its own priority (the
+# tdc runs most), so the tt loop, the longest chain of runs, keeps a core. With one run a core it would
+# wait behind the others.
 SIGNOFF_CORES ?= 24
 signoff:
 	@echo "== signoff/pending"; cat signoff/pending

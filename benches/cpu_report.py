@@ -22,11 +22,18 @@ def main(argv):
         print(f"cpu_report: no bench log under {spec}", file=sys.stderr)
         return 1
     print(f"CPU time of each bench run ({name}):")
+    totals, unreported = {}, set()
     for log in logs:
         bench, where = log.parent.parent.name, log.parent.name
         found = FIGURE.findall(log.read_text(errors="replace"))
         value = f"{float(found[-1]):8.1f} s" if found else "not reported (the run stopped early)"
         print(f"  {bench:8s} {where:12s} {value}")
+        totals[bench] = totals.get(bench, 0.0) + (float(found[-1]) if found else 0.0)
+        if not found:
+            unreported.add(bench)
+    print("CPU minutes by bench: " + ", ".join(
+        f"{bench} {seconds / 60:.1f}" + (" and more, a run reported none" if bench in unreported else "")
+        for bench, seconds in totals.items()) + f"; in all {sum(totals.values()) / 60:.1f}")
     return 0
 
 

@@ -384,6 +384,7 @@ def main():
         if args.corner is not None and args.corner not in spice.corners():
             parser.error(f"unknown corner '{args.corner}' (have {', '.join(spice.corners())})")
         corner = spice.Corner(args.corner, workdir=args.workdir)
+        spice.yield_to_tt_loop("dco")
         figures = tuning(corner, corner.workdir, full=args.full, jobs=args.jobs)
     except (spice.SpiceError, OSError) as error:
         print(f"dco_bench: {error}", file=sys.stderr)

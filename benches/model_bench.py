@@ -1359,6 +1359,7 @@ def main(argv=None):
         if args.corner is not None and args.corner not in spice.corners():
             parser.error(f"unknown corner '{args.corner}' (have {', '.join(spice.corners())})")
         corner = spice.Corner(args.corner, workdir=args.workdir)
+        spice.yield_to_tt_loop("model")
         workdir = Path(args.workdir or corner.workdir)
         workdir.mkdir(parents=True, exist_ok=True)
         log(f"model bench at {corner.name}, {corner.vdd:g} V, {corner.temp:g} C")
