@@ -58,7 +58,9 @@ BAND_STEP_GUESS = 15e6
 BAND_TRIES = 3
 MAY_FAIL = ("time reversal",)   # Icarus behind d_cosim, behavioural TDC only
 LATENCY = 2             # reference cycles from a Start to the fine code it moves
-RUN_TAIL = 3e-9         # after the last reference edge a run reads: its Stop, and the logic a ns later
+# After the last reference edge a run reads, a run lasts for that edge's whole high pulse, which the
+# reference source leaves out otherwise, and so also for its Stop and the logic a nanosecond later.
+RUN_TAIL = REF_PERIOD / 2 + 0.5e-9
 DEADBAND = 10e-12       # an error under one code of proportional correction may round to none
 LOCK_HALF_STEPS = logic_constants.lock_half_steps()   # the logic's default offset past Ts
 
@@ -85,6 +87,11 @@ def bus(name, width):
 PORTS = (["ref", "bias_pd"] + bus("band", 6) + bus("fine", FINE_BITS) + ["swallow"] + bus("en_slow", 15)
          + bus("en_fast", 15) + ["tdc_mode", "tdc_rearm"] + bus("coarse", 10) + ["slow_level"]
          + bus("fine_count", 10) + ["edge", "sat", "done", "div_clk", "clk_out", "clk_outb", "vdd", "0"])
+
+
+def run_end(last_edge):
+    """End of a run whose last reference edge read is last_edge."""
+    return last_edge + RUN_TAIL
 
 
 def reference(edges_at, vdd, stop):
@@ -432,7 +439,7 @@ def run(corner, behavioural_tdc=False, jobs=2):
     last_index = step_index + AFTER_STEP_CYCLES
     ref_edges = [first_ref + k * REF_PERIOD + (REF_STEP if k >= step_index else 0.0)
                  for k in range(last_index + 2)]
-    stop = ref_edges[last_index - 1] + RUN_TAIL
+    stop = run_end(ref_edges[last_index - 1])
 
     saves = ["v(ref)", "v(div_clk)", "i(vdd)", "v(vdd)"]
     debug = "eprvcd " + " ".join(f"dl_{node}" for node in DEBUG_NODES) + " > logic.vcd"
@@ -898,7 +905,7 @@ def settling_run(corner, workdir, rings, fit, tdc_on_transistors):
     first_ref = reference_after(first_edge + delay, divided, SETTLE_RELEASE, START_ERROR, lock_point)
     last_index = BIAS_CYCLES + SETTLE_CYCLES + HOLD_CYCLES
     ref_edges = [first_ref + k * REF_PERIOD for k in range(last_index + 2)]
-    stop = ref_edges[last_index - 1] + RUN_TAIL
+    stop = run_end(ref_edges[last_index - 1])
 
     saves = ["v(ref)", "v(div_clk)"]
     text = settle_deck(corner, drive, ref_edges, stop, saves, settle_blocks(corner, image, tdc_on_transistors),
@@ -965,7 +972,7 @@ def tracking_run(corner, workdir, rings, fit, tdc_image, presets):
     last_index = BIAS_CYCLES + ALIGN_CYCLES + TRACK_CHECK_CYCLES + LATENCY + 1
     ref_edges = [first_ref + k * REF_PERIOD for k in range(last_index + 2)]
     # The last result checked is read a nanosecond after the Stop LATENCY cycles behind its edge.
-    stop = ref_edges[last_index - 2] + RUN_TAIL
+    stop = run_end(ref_edges[last_index - 2])
 
     saves = ["v(ref)", "v(div_clk)", "i(vdd)", "v(vdd)"]
     debug = "eprvcd " + " ".join(f"dl_{node}" for node in DEBUG_NODES) + " > logic.vcd"

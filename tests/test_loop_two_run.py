@@ -38,3 +38,15 @@ def test_settle_blocks_name_every_logic_input():
     assert "Xtdc" not in text
     text = loop_bench.settle_blocks(Corner(), Path("model.vvp"), tdc_on_transistors=True)
     assert "Xtdc ref div_clk en_slow14" in text
+
+
+def test_a_run_holds_the_whole_pulse_of_its_last_reference_edge():
+    edges = [90 * NS + index * loop_bench.REF_PERIOD for index in range(60)]
+    for last in (19, 33, 57):
+        text = loop_bench.reference(edges, 1.2, loop_bench.run_end(edges[last]))
+        fields = text[text.index("pwl(") + 4:text.index(")")].split()
+        points = [(float(time.rstrip("p")) * PS, float(level)) for time, level in zip(fields[::2], fields[1::2])]
+        rises = [(before[0] + after[0]) / 2 for before, after in zip(points, points[1:])
+                 if before[1] == 0 and after[1] > 0]
+        assert len(rises) == last + 1
+        assert rises[-1] == pytest.approx(edges[last])
