@@ -91,12 +91,14 @@ RACES = {
 RACE_SHARE = 0.25
 
 # A mismatch sample's row takes the fine step alone, so a sample runs the calibration and the
-# sweep's unsaturated conversions, and its race table holds the races those transients show.
-SAMPLE_PLAN = ("calibration and the seven unsaturated sweep points run; the saturated ends of the sweep "
-               "(conversion time, cap_to_gate), the one-reading cases and the counter speed run are left to "
-               "tt, slow and fast, since the sampled row takes the fine step alone")
-SAMPLE_RACES = ("start_armed", "catch_to_gate", "counts_settled", "clear", "clear_width", "window_end",
-                "window_gate")
+# sweep up to its last unsaturated point, and its race table holds the races those transients show.
+# The sweep keeps its saturated first conversion: each conversion follows the one before it, and
+# without it the samples' fine steps moved by up to 1.6 ps.
+SAMPLE_PLAN = ("calibration and the sweep up to its last unsaturated point run; the sweep's saturated high "
+               "point (conversion time), the one-reading cases and the counter speed run are left to tt, slow "
+               "and fast, since the sampled row takes the fine step alone")
+SAMPLE_RACES = ("start_armed", "catch_to_gate", "cap_to_gate", "counts_settled", "clear", "clear_width",
+                "window_end", "window_gate")
 
 
 class BenchError(RuntimeError):
@@ -668,17 +670,17 @@ def calibrate(corner, jobs=MAX_JOBS, races=None):
     return answer
 
 
-SWEEP_STEPS = (-3.5, -2, -1, 0, 1, 2, 3.5)
-SATURATED_STEPS = (-7, 6.5)
+SWEEP_STEPS = (-7, -3.5, -2, -1, 0, 1, 2, 3.5)
+HIGH_STEP = 6.5
 
 
-def sweep_delays(ts, tres, saturated_ends=True):
-    """Stop delays through the rising-catch window around the lock point, and one saturated
-    conversion on each side unless left out. The rising catch gives counts 4 to 12 at tt, and with
-    the offset trimmed the lock point sits in the middle of them. A conversion costs about 25 CPU
-    seconds, so the 1 ps sweep is left to longer runs."""
+def sweep_delays(ts, tres, high_end=True):
+    """Stop delays through the rising-catch window around the lock point, with one saturated
+    conversion on each side, the high one last and left out on request. The rising catch gives
+    counts 4 to 12 at tt, and with the offset trimmed the lock point sits in the middle of them. A
+    conversion costs about 25 CPU seconds, so the 1 ps sweep is left to longer runs."""
     lock = ts + LOCK_FINE * tres
-    steps = sorted(SWEEP_STEPS + (SATURATED_STEPS if saturated_ends else ()))
+    steps = SWEEP_STEPS + ((HIGH_STEP,) if high_end else ())
     return lock, [lock + tres * step for step in steps]
 
 
@@ -1172,10 +1174,10 @@ def offset_trim(source=ROOT / "rtl" / "pll_logic.sv"):
     return value / 16 * 1e-12
 
 
-def figures(results, ts, tres, lock, saturated_ends=True):
-    """Fine step, offset and error spread from the unsaturated conversions, and with the
-    saturated ends, their checks and the conversion time. Also returns the saturated conversion
-    that was timed, or None without the ends."""
+def figures(results, ts, tres, lock, high_end=True):
+    """Fine step, offset and error spread from the unsaturated conversions, the check of the
+    saturated ends, and with the high end, the conversion time. Also returns the saturated
+    conversion that was timed, or None without the high end."""
     valid = [item for item in results if not item["sat"] and item["fine"] < FINE_CAP]
     if len(valid) < 5:
         raise BenchError(f"only {len(valid)} unsaturated conversions")
@@ -1208,8 +1210,6 @@ def figures(results, ts, tres, lock, saturated_ends=True):
         "error_spread_ps": spread * 1e12,
         "sweep_slope": slope,
     }
-    if not saturated_ends:
-        return found, None
 
     high = [item for item in results if item["delay"] > lock + 6 * tres]
     low = [item for item in results if item["delay"] < lock - 6 * tres]
@@ -1220,6 +1220,8 @@ def figures(results, ts, tres, lock, saturated_ends=True):
             if not (item["sat"] or item["fine"] >= FINE_CAP) or item["edge"] != sign:
                 raise BenchError(f"Stop delay {item['delay'] * 1e12:.1f} ps gave sat {item['sat']} fine "
                                  f"{item['fine']} edge {item['edge']}, expected a saturated count with edge {sign}")
+    if not high_end:
+        return found, None
     if not high:
         raise BenchError("no saturated conversion just past the lock point")
     slowest = min(high, key=lambda item: item["delay"])
@@ -1322,7 +1324,7 @@ def main(argv):
     return 1 if failures else 0
 
 
-def sweep_figures(corner, results, ts, tf, step, failures, saturated_ends=True):
+def sweep_figures(corner, results, ts, tf, step, failures, high_end=True):
     """Print the sweep and return its figures, or record why there are none."""
     tres = ts - tf
     if not 0 < tres < ts / 8:
@@ -1339,7 +1341,7 @@ def sweep_figures(corner, results, ts, tf, step, failures, saturated_ends=True):
               f"{(decoded - item['delay']) * 1e12:8.1f} {item['conversion'] * 1e9:13.3f}")
     print(f"largest step on a slow edge {step * 1e12:.2f} ps")
     try:
-        found, slowest = figures(results, ts, tres, lock, saturated_ends)
+        found, slowest = figures(results, ts, tres, lock, high_end)
     except BenchError as exc:
         failures.append(str(exc))
         return {}

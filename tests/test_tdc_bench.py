@@ -480,23 +480,28 @@ def sweep_readings(steps):
     return found
 
 
-def test_a_sample_sweeps_the_unsaturated_points_alone():
+def test_a_sample_sweeps_the_same_conversions_up_to_the_high_point():
     lock, whole = tdc_bench.sweep_delays(TS, TRES)
-    _, sample = tdc_bench.sweep_delays(TS, TRES, saturated_ends=False)
+    _, sample = tdc_bench.sweep_delays(TS, TRES, high_end=False)
     assert lock == pytest.approx(LOCK)
-    assert len(whole) == 9 and len(sample) == 7
-    assert sample == whole[1:-1]
-    assert all(abs(delay - lock) < 6 * TRES for delay in sample)
+    assert len(whole) == 9 and sample == whole[:-1]
+    assert whole == sorted(whole) and whole[0] < lock - 6 * TRES and whole[-1] > lock + 6 * TRES
+    assert all(abs(delay - lock) < 6 * TRES for delay in sample[1:])
 
 
-def test_fine_step_from_the_unsaturated_points_alone():
-    _, delays = tdc_bench.sweep_delays(TS, TRES, saturated_ends=False)
+def test_fine_step_without_the_high_point():
+    _, delays = tdc_bench.sweep_delays(TS, TRES, high_end=False)
     steps = [(delay - LOCK) / TRES for delay in delays]
-    found, slowest = tdc_bench.figures(sweep_readings(steps), TS, TRES, LOCK, saturated_ends=False)
+    found, slowest = tdc_bench.figures(sweep_readings(steps), TS, TRES, LOCK, high_end=False)
     assert slowest is None and "conversion_ns" not in found
     assert 7 < found["fine_step_ps"] < 9
     with pytest.raises(tdc_bench.BenchError, match="no saturated conversion"):
         tdc_bench.figures(sweep_readings(steps), TS, TRES, LOCK)
+    # the low end is still checked
+    wrong = sweep_readings(steps)
+    wrong[0] = dict(wrong[0], edge=1)
+    with pytest.raises(tdc_bench.BenchError, match="expected a saturated count"):
+        tdc_bench.figures(wrong, TS, TRES, LOCK, high_end=False)
 
 
 def test_the_corner_sweep_times_its_saturated_high_point():
@@ -505,7 +510,7 @@ def test_the_corner_sweep_times_its_saturated_high_point():
     found, slowest = tdc_bench.figures(sweep_readings(steps), TS, TRES, LOCK)
     assert slowest["delay"] == pytest.approx(LOCK + 6.5 * TRES)
     assert found["conversion_ns"] == pytest.approx(4.5065)
-    sample, _ = tdc_bench.figures(sweep_readings(steps), TS, TRES, LOCK, saturated_ends=False)
+    sample, _ = tdc_bench.figures(sweep_readings(steps[:-1]), TS, TRES, LOCK, high_end=False)
     assert sample["fine_step_ps"] == pytest.approx(found["fine_step_ps"])
 
 
