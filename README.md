@@ -55,13 +55,11 @@ in `signoff/pending`, which CI prints.
 ## Results
 
 No layout is drawn yet, so every transistor figure comes from the schematic. The figures marked CI come from
-the clean-clone CI run of this round (`signoff run signoff/pll.toml`, started from commit 3c8b338; 4140 s of
-wall time). That run ended in SIGNOFF FAIL on its fault check alone, because two planted circuit slips no
-longer failed a row with a value on the 8-bit fine bank. Both were re-aimed afterwards and checked by `signoff
-sim` of their benches on fault copies (`tests/faults/README.md`), and this tree differs from 3c8b338 only in
-those two patches, their entries and text. The tdc bench exits 1 at every corner on a lost race, so signoff
-takes no value from it, and the TDC figures below are the ones it printed before it exited, the same in this
-run as in the run of ff45eb0 before it, since no TDC circuit changed.
+the clean-clone CI run of this round (`.ci/run` on commit b3f9615 with an empty HOME, 3393 s of wall time),
+which ended in SIGNOFF OPEN with every miss on the pending list and the three planted faults caught. The tdc
+bench exits 1 at every corner and sample on a lost race, so signoff takes no value from it, and the TDC figures
+below are the ones it printed before it exited. A mismatch sample now runs the calibration and the sweep up to
+its last unsaturated point alone (see CI time below), and its fine step is measured as before.
 
 | figure | value | limit | corner | source | run |
 |---|---|---|---|---|---|
@@ -80,7 +78,7 @@ run as in the run of ff45eb0 before it, since no TDC circuit changed.
 | TDC fine step, Start-Stop sweep | 8.79 ps at tt; slow and fast give no figure (lost Starts at slow, the high point at fast) | 5 to 10 ps | tt / slow / fast | schematic | CI, bench `tdc` |
 | TDC conversion, saturated count at the sweep's high point | 4.97 ns | at most 6 ns | tt | schematic | CI, bench `tdc` |
 | TDC offset at the lock point after the -4.19 ps trim | +0.00 ps (raw -4.19 ps) | stretch: +-10 ps | tt | schematic | CI, bench `tdc` |
-| TDC fine step in the mismatch samples | 7.63, 7.10, 7.31 and 6.63 ps in samples 5 to 8; samples 1 to 4 give no figure | 5 to 10 ps in every sample | tt, 8 samples | schematic | CI, bench `tdc` |
+| TDC fine step in the mismatch samples | 7.04, 8.67, 7.63, 7.10, 7.31 and 6.63 ps in samples 1, 3 and 5 to 8; samples 2 and 4 lose fine counts in a calibration window and give no figure | 5 to 10 ps in every sample | tt, 8 samples | schematic | CI, bench `tdc` |
 | TDC one-reading cases (24 frames) | every frame passes at tt and fast; at slow every other Start is lost | each one reading of the right sign | tt / slow / fast | schematic | `K_tdc_tt`, `K_tdc_fast`, `K_tdc_slow` |
 | TDC race margins | start_armed 61.6 %, catch_to_gate -9.3 % at tt; catch_to_gate 7.3 % at fast; counts_settled -12.8 % at slow | at least 25 % | tt / slow / fast | schematic | CI, bench `tdc` |
 | closed loop, largest error over the 16 held cycles | 8.44 / 5.49 / 2.36 ps | at most 20 ps | tt / slow / fast | schematic at tt; slow and fast from the settling run | CI, bench `loop` |
@@ -91,7 +89,7 @@ run as in the run of ff45eb0 before it, since no TDC circuit changed.
 | model: warm starts 15 and 60 codes off lock, both signs, 8 phases, runs never locked | 0 / 0 / 0 (worst lock 4.12 / 3.14 / 3.66 us) | 0 | tt / slow / fast | model | CI, bench `model` |
 | model: temperature ramp -40 to 125 C and back with the band fixed, 8 cases, runs that clamp or lose lock | 0 (least headroom 9 codes, DCO drift 35.1 MHz at a fixed code) | 0 | tt | model, DCO on transistors | CI, bench `model` |
 | supply power of the analog blocks, locked | 16.48 mW | at most 42 mW | tt | schematic | CI, bench `loop` |
-| CPU time of the tt loop, and CI's wall time | 3909 s, 4140 s | | tt | | CI, `cpu_report.py` |
+| CPU time of the tt loop, and CI's wall time | 3622 s, 3393 s | | tt | | CI, `cpu_report.py` |
 
 ## Getting started
 
@@ -112,6 +110,31 @@ The project needs the `signoff` command, which judges the benches against the sp
 `signoff/pll.limits.toml`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed is on the pending list, `signoff/pending`, with its reason. While designing, one bench
 at one corner runs with `signoff sim signoff/pll.toml BENCH --corner tt`.
+
+### CI time
+
+CI runs `make check` on 8 cores: the tests, then one `signoff run` that starts every bench at every corner and
+sample at once. The whole tt loop is the longest chain of runs (calibration, band search, preset runs, the
+closed-loop transient, then the model beside it), so every other bench lowers its own priority and the tt loop
+keeps a core. A run of `.ci/run` past 120 minutes does not land, and the target is at most 60 minutes before the
+TDC layout lands, so that the layout, the flow and the noise bench fit under about 90. The table comes from the
+clean-clone run of b3f9615 (the `cpu_report.py` lines of its log, and the run folders' times).
+
+| bench | runs | CPU minutes | ended, minutes into the sign-off |
+|---|---|---|---|
+| `tdc` | tt, slow, fast (35 to 37 each); 8 mismatch samples (15.3 to 15.6 each, 1.2 in the two that stop in calibration) | 204.7 | 53.2 |
+| `loop` | tt whole (60.4); slow and fast in the two-run form (44.6 and 51.8) | 156.8 | 49.4 |
+| `model` | tt, slow, fast | 13.0 | 5.6 |
+| `dco` | tt, slow, fast | 3.5 | 1.2 |
+| `logic` | one | 0.04 | 0.1 |
+| faults | three planted faults, their rows run again | not reported | 3 minutes after the benches |
+| in all | | 378.0 | wall time of `.ci/run` 3393 s |
+
+The benches used 378 of the 448 CPU minutes that 8 cores give in 56 minutes, against about 607 in the run of
+6572d97 (4554 s). Up to the 90-minute mark 8 cores give about 720 CPU minutes, which leaves about 340 CPU minutes
+and 33 minutes of wall time for the extracted core in the tdc and loop benches, the core bench at three corners,
+its DRC and LVS, the stock flow of the logic and the noise bench. The tt loop alone takes about 50 minutes of
+wall time, and the tdc runs at tt and fast end a few minutes after it.
 
 ## Repository
 

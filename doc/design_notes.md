@@ -698,3 +698,45 @@ bank's band against 39.7 MHz at band 38 (`build/runs/L_model_tt`).
 |---|---|---|---|---|
 | `band_drift` | 1 | none (7-bit bank, 0.348 MHz) | 8 of 8 ramp cases clamp, -12 to 50 C, headroom 0 codes | `build/runs/C_model_tt` |
 | `band_drift` | 2 (kept) | 8-bit bank, 0.451 MHz a code at tt | all 8 ramp cases hold lock without a clamp, least headroom 9 codes (125 to -40 C, forced residue, gain 0.8), largest error 14.0 ps | `build/runs/L_model_tt` |
+
+## CI time
+
+CI runs every bench at every corner and sample in one `signoff run` on 8 cores, and a run of `.ci/run` past
+120 minutes does not land. The clean-clone run of 6572d97 took 4554 s of wall time and about 607 CPU minutes of
+bench runs, 450 of them in the eleven tdc runs and 174 in the loop (`benches/cpu_report.py` in its log).
+
+**The mismatch samples ran the whole TDC bench.** Each sample ran the one-reading cases, the counter speed run
+and the whole sweep, about 42 CPU minutes a sample, though its row takes the fine step alone. By hand at tt the
+whole bench took 1848 CPU s: cases 888, windows 476, sweep 291, counter speed 181 (`signoff sim signoff/pll.toml
+tdc --corner tt --samples 2`, `build/signoff/A_tdc`). A sample now runs the calibration and the sweep up to its
+last unsaturated point, and its race table holds the races of those transients. In the clean-clone CI run of
+b3f9615 the six samples that reach their sweep took 15.3 to 15.6 CPU minutes each, 95 for all eight against
+about 255 before, beside 35 to 37 for the whole bench at tt, slow and fast.
+
+**A shorter sweep moved the samples' fine steps.** The first sample sweep also left out the saturated first
+conversion, and in a clean-clone CI run samples 5, 6 and 8 read 6.85, 8.69 and 7.20 ps against 7.63, 7.10 and
+6.63 ps before (sample 7 read 7.31 ps in both). The sweep's conversions follow one another in one transient,
+so the first one changes the counts after it. The sample sweep now keeps it and leaves out only the high point,
+which comes last. In the CI run of b3f9615 samples 5 to 8 read 7.63, 7.10, 7.31 and 6.63 ps again, and samples
+1 and 3, which stopped before at their high point or their one-reading cases, print 7.04 and 8.67 ps.
+
+**Runs went on past the last edge they read.** The tt loop ran 12 ns past the last reference edge that a figure
+reads, and the two-run form's tracking and settling runs 20 and 12 ns. A first cut to 3 ns after that edge
+lost the edge itself, because the reference source leaves out a pulse that does not fit whole, and every loop
+run of that clean-clone CI run stopped on "no Stop was found for reference edge" (57 at tt, 33 in the settling
+runs). Runs now end 4.5 ns after the edge, 7.5 ns sooner at tt and 15.5 ns sooner in the tracking run, about 30
+and 60 CPU s at the 3.8 CPU s a ns that the tt closed loop took in TRACK in that run.
+
+**The tt loop waited on work that needs none of its results.** The band search on the DCO alone waited for the
+calibration windows, and the model's nine trim runs went one after another after the transient. The band search
+now runs beside the calibration, whose toggle windows take three runs at once as in the tdc bench, and the trim
+runs go three at a time. In the CI run of b3f9615 calibration and band search took about 4.7 minutes, the
+closed-loop transient started 15 minutes in, and the whole tt loop took 49.4 minutes and 60.4 CPU minutes.
+
+**The tt loop shared its core.** Sign-off starts all 21 bench runs at once, and only the tdc runs lowered their
+priority. Every bench but the whole tt loop now does (tdc 10, the model, the DCO and the two-run loops 5), and in
+CI the tt closed loop kept 99 % of a core while the load stood at 20 to 30.
+
+**The tdc corners ended last.** In the CI run of b3f9615 the tt loop ended 49.4 minutes into the sign-off and
+the tdc runs at tt and fast 53.2 minutes in, because their one-reading cases (15 to 17 CPU minutes each) run at
+the same low priority as the eight samples. The run took 3393 s of wall time against the 60-minute target.
