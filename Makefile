@@ -3,7 +3,7 @@ PYTHON ?= python3
 CORNER ?= tt
 export TMPDIR ?= /tmp
 
-.PHONY: setup test test-python test-rtl loop loop-hybrid loop-beh dco tdc rings divider divider-sensitivity crossings model logic sta power signoff check plots clean
+.PHONY: setup test test-python test-rtl layout layout-plot core loop loop-hybrid loop-beh dco tdc rings divider divider-sensitivity crossings model logic sta power signoff check plots clean
 
 setup:
 	bash .ci/install
@@ -15,6 +15,22 @@ test-python:
 
 test-rtl:
 	bash tests/rtl/run.sh
+
+# the TDC core drawn by its Magic script; Magic carries on past a Tcl error, so the GDS is the test
+MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+layout:
+	@mkdir -p build
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/tdc_core.tcl </dev/null >build/layout.log 2>&1 || true
+	@grep -E "^(tdc_|Error)" build/layout.log || true
+	@test -s build/layout/tdc_core.gds || { echo "layout: no build/layout/tdc_core.gds, see build/layout.log"; exit 1; }
+
+# the layout picture in doc/img
+layout-plot: layout
+	klayout -zz -r layout/plot_layout.py -rd gds=build/layout/tdc_core.gds -rd png=doc/img/tdc_core_layout.png
+
+# the drawn core's own bench at one corner, on its extraction
+core: layout
+	signoff sim signoff/tdc_core.toml core --corner $(CORNER) --out build/signoff/core_$(CORNER)
 
 # closed loop on transistors at one corner, logic in d_cosim
 loop:
@@ -83,7 +99,7 @@ signoff:
 	done
 
 # the README's test command
-check: test signoff
+check: test layout signoff
 
 plots:
 	$(PYTHON) benches/dco_bench.py --corner tt --full --workdir build/runs/dco_full/tt

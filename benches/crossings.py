@@ -192,23 +192,31 @@ def limit_text(low, high):
 
 # ---------------------------------------------------------------- running
 
-def leaf_cells(path=CONFIG):
+def cell_schematics(path=CONFIG):
+    """The schematic files of each library cell: its [[cell]] entry's own, or the library's."""
     with open(path, "rb") as handle:
-        return tomllib.load(handle)["library"]["cells"]
+        config = tomllib.load(handle)
+    own = {entry["name"]: entry["schematic"] for entry in config.get("cell", []) if "schematic" in entry}
+    files = {}
+    for cell in config["library"]["cells"]:
+        given = own.get(cell, config["library"]["schematic"])
+        files[cell] = [ROOT / name.replace("{cell}", cell) for name in ([given] if isinstance(given, str) else given)]
+    return files
 
 
 def prepare(name, corner, folder):
-    """Header and netlist files of one crossing, in the form signoff hands a bench."""
+    """Header and netlist files of one crossing, in the form signoff hands a bench run with
+    --schematic."""
     folder.mkdir(parents=True, exist_ok=True)
     header = folder / "header.spice"
     header.write_text(spice.header_of(name, corner))
     netlist = folder / "netlist.spice"
     texts = []
-    for cell in leaf_cells():
-        source = ROOT / "circuits" / f"{cell}.spice"
-        if not source.is_file():
-            raise CrossingError(f"no schematic {source}")
-        texts.append(source.read_text())
+    for sources in cell_schematics().values():
+        for source in sources:
+            if not source.is_file():
+                raise CrossingError(f"no schematic {source}")
+            texts.append(source.read_text())
     netlist.write_text("\n".join(texts))
     return header, netlist
 

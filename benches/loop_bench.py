@@ -27,8 +27,8 @@ import tdc_bench  # noqa: E402
 import tdc_rings  # noqa: E402
 
 LEAVES = ("coil", "dco_core", "dco_band_bank", "dco_fine_bank", "div2_cml", "cml2cmos",
-          "div16_tspc", "bias", "tdc_ring", "tdc_edge_det", "tdc_counter", "tdc_ctrl")
-LEVELS = ("tdc_core", "tdc", "dco", "pll_analog")
+          "div16_tspc", "bias", "tdc_core", "tdc_counter", "tdc_ctrl")
+LEVELS = ("tdc", "dco", "pll_analog")
 
 REF_PERIOD = 8e-9
 TARGET_HZ = 4.0e9
@@ -707,8 +707,8 @@ def compare_saved(corner, jobs):
 
 # Two-run form at slow and fast
 
-TDC_LEAVES = ("tdc_ring", "tdc_edge_det", "tdc_counter", "tdc_ctrl")
-TDC_LEVELS = ("tdc_core", "tdc")
+TDC_LEAVES = ("tdc_core", "tdc_counter", "tdc_ctrl")
+TDC_LEVELS = ("tdc",)
 TDC_PORTS = (["ref", "div_clk"] + bus("en_slow", 15) + bus("en_fast", 15) + ["tdc_mode", "tdc_rearm"]
              + bus("coarse", 10) + ["slow_level"] + bus("fine_count", 10) + ["edge", "sat", "done", "vdd", "0"])
 MODEL_INPUTS = bus("band", 6) + bus("fine", FINE_BITS) + ["swallow", "bias_pd"]

@@ -18,6 +18,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 from nvpll import edges, spice  # noqa: E402
+import tdc_rings  # noqa: E402
 
 JOBS = 2
 REF_PERIOD_NS = 8.0
@@ -221,35 +222,19 @@ def ring_model_ps(fit, counts, ring="slow"):
 
 
 RING_STOP_NS = 7.0
-RING_LOAD = "15f"
 
 
 def ring_deck(corner, word):
-    """One free-running tdc_ring, started from rest, long enough for a single buffer a stage at
-    the slow corner."""
-    enables = " ".join("vdd" if word >> bit & 1 else "0" for bit in range(14, -1, -1))
-    return "\n".join([
-        f"* tdc_ring period, enables {word:#06x}",
-        corner.header,
-        corner.cells("tdc_ring"),
-        "Vdd vdd 0 {vdd}",
-        "Vstart start 0 PWL(0 0 100p 0 130p {vdd})",
-        f"XRING start {enables} osc vdd 0 tdc_ring",
-        f"Cload osc 0 {RING_LOAD} $ detector input, control and counter gates, about 20 um of Metal2",
-        ".option method=trap",
-        f".tran 2p {RING_STOP_NS}n 0 2p",
-        ".meas tran edge_a when v(osc)={vdd/2} rise=2",
-        ".meas tran edge_b when v(osc)={vdd/2} rise=6",
-        ".end",
-        "",
-    ])
+    """The slow ring of tdc_core running free from rest, long enough for a single buffer a stage
+    at the slow corner."""
+    return tdc_rings.ring_deck(corner, word, "slow", RING_STOP_NS * 1e-9)
 
 
 def ring_period_ps(corner, word, workdir):
     figures, _, _ = spice.run(ring_deck(corner, word), Path(workdir) / f"ring_{word:04x}", "ring")
     if "edge_a" not in figures or "edge_b" not in figures:
         raise ModelError(f"ring {word:#06x}: no edge times in the log")
-    period = (figures["edge_b"] - figures["edge_a"]) / 4 * 1e12
+    period = (figures["edge_b"] - figures["edge_a"]) / (tdc_rings.LAST_EDGE - tdc_rings.FIRST_EDGE) * 1e12
     if not 50 < period < 1500:
         raise ModelError(f"ring {word:#06x}: {period:.1f} ps is not a ring period")
     return period
@@ -275,8 +260,8 @@ def measure_rings(corner, workdir, log):
         raise ModelError(f"three buffers a stage at the upper positions run {moved:+.2f} ps from the lower "
                          "ones, so a table by count alone does not hold")
     log("rings: every stage at 1 to 5 buffers with the others at 3, the coupling from (2,2,2), (4,4,4), "
-        "(5,5,5), checks at (1,5,2) and (5,2,4) (transistors, one ring with 15 fF on its output); both rings are the same "
-        "subcircuit, so one table serves both")
+        "(5,5,5), checks at (1,5,2) and (5,2,4) (transistors, the slow ring of tdc_core with the fast one at rest); "
+        "one table serves both rings")
     log(f"  (3,3,3) on the upper positions runs {moved:+.3f} ps from the lower ones, so the buffer terms are 0")
     for stage in range(3):
         log(f"  stage {stage + 1} delay, 1 to 5 buffers: "
@@ -324,7 +309,7 @@ def measure_divider(corner, workdir, log):
 
 # ---------------------------------------------------------------- TDC timing
 
-TDC_CELLS = ("tdc_ring", "tdc_edge_det", "tdc_counter", "tdc_ctrl", "tdc_core", "tdc")
+TDC_CELLS = ("tdc_core", "tdc_counter", "tdc_ctrl", "tdc")
 TDC_START_NS = 1.0
 TDC_EDGE_PS = 30
 # The Stop driver's two inverters delay Stop by about this much at tt; the source leads by it

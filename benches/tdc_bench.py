@@ -19,7 +19,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 from cosim import bridges  # noqa: E402
 from nvpll import edges, logic_constants, spice  # noqa: E402
 
-CELLS = ("tdc", "tdc_core", "tdc_ring", "tdc_edge_det", "tdc_counter", "tdc_ctrl")
+CELLS = ("tdc", "tdc_core", "tdc_counter", "tdc_ctrl")
 CYCLE = 8e-9
 FIRST_START = 1e-9
 EDGE = 30e-12
@@ -53,7 +53,8 @@ CONVERSION_STEP = 5e-12
 MAX_COARSE = 63
 
 # Races of the control, each with the inner nets the bench probes for it. A circuit change
-# that renames a net is made here alone.
+# that renames a net is made here alone. Nets inside the core are named as in its schematic, and
+# probes() gives the flat name when signoff's core is extracted.
 RACES = {
     "start_armed": {
         "win": "Start pin to seen", "against": "three quarters of Ts",
@@ -105,9 +106,9 @@ class BenchError(RuntimeError):
     pass
 
 
-def probes(*names):
+def probes(*names, netlist=""):
     """Save vectors of the named races' inner nets, keyed by net, each net once."""
-    return {node: f"v({node})" for name in names for node in RACES[name]["nodes"].values()}
+    return {node: f"v({spice.core_net(node, netlist)})" for name in names for node in RACES[name]["nodes"].values()}
 
 
 # CPU seconds of the ngspice runs, by deck name, for the bench's log
@@ -127,7 +128,8 @@ def run_deck(text, folder, name):
         if missing is None:
             raise
         node = missing.group(1).lower()
-        owners = [race for race, entry in RACES.items() if node in entry["nodes"].values()]
+        owners = [race for race, entry in RACES.items()
+                  if node in [spice.core_net(probe, text) for probe in entry["nodes"].values()]]
         raise BenchError(f"probe {node} of race {', '.join(owners) or 'none'} is not in the netlist; "
                          "update RACES in benches/tdc_bench.py") from exc
 
@@ -390,7 +392,7 @@ def window_batch(corner, pairs, name, races=None):
                          enable_steps("en_fast", [pair[1] for pair in pairs], changes, corner.vdd)])
     columns = ["coarse", "fine", "done", "mode", "slow", "fast"] + BITS
     saves = ["coarse", "fine", "v(done)", "v(mode)", "v(xtdc.slow)", "v(xtdc.fast)"] + [f"v({bit})" for bit in BITS]
-    inner = probes("window_end", "counts_settled", "clear", "window_gate")
+    inner = probes("window_end", "counts_settled", "clear", "window_gate", netlist=corner.netlist)
     columns += list(inner)
     saves += list(inner.values())
     text = deck(corner, None, "tdc calibration windows", "\n".join([rearm, mode, idle, enables]),
@@ -820,7 +822,7 @@ def conversions(corner, words, delays, lags, max_step=CONVERSION_STEP, name="tdc
     columns += bits + ["run_slow", "run_fast", "fine_clk"]
     saves += [f"v({bit})" for bit in bits] + ["v(xtdc.run_slow)", "v(xtdc.run_fast)", "v(xtdc.fine_clk)"]
     outputs = bits + ["slow_level", "edge", "sat"]
-    inner = probes(*CONVERSION_RACES)
+    inner = probes(*CONVERSION_RACES, netlist=corner.netlist)
     columns += list(inner)
     saves += list(inner.values())
     text = deck(corner, words, "tdc Start-Stop sweep", "\n".join([rearm, start, stop, mode]),
@@ -1022,7 +1024,7 @@ def reading_cases(corner, words, lags, cal, max_step=CONVERSION_STEP, name="tdc_
     columns = ["coarse", "fine", "slow_level", "edge", "sat", "done", "slow", "fast", "start", "stop"] + BITS
     saves = ["coarse", "fine", "v(slow_level)", "v(edge)", "v(sat)", "v(done)", "v(xtdc.slow)",
              "v(xtdc.fast)", "v(start)", "v(stop)"] + [f"v({bit})" for bit in BITS]
-    inner = probes(*CONVERSION_RACES)
+    inner = probes(*CONVERSION_RACES, netlist=corner.netlist)
     columns += list(inner)
     saves += list(inner.values())
     text = deck(corner, words, "tdc one-reading cases", "\n".join(sources), begins[-1] + CYCLE,
@@ -1142,7 +1144,7 @@ def counter_speed(corner, words, shortest, max_step=MAX_STEP, name="tdc_counter_
                               count=1, flags=re.MULTILINE)
     if named != 1:
         raise BenchError("the TDC instance line names no subcircuit tdc at its end")
-    inner = probes("coarse_counter_speed", "fine_counter_speed")
+    inner = probes("coarse_counter_speed", "fine_counter_speed", netlist=corner.netlist)
     text = deck(corner, words, "tdc counter speed", "\n".join(sources), window_end + 0.5e-9,
                 (f"{name}.dat", ["coarse", "fine"] + list(inner.values())), max_step=max_step,
                 instance=instance, extra=speed_cell())

@@ -18,8 +18,10 @@ BITS = 15
 TARGET_STEP = 7.5e-12
 MAX_JOBS = 3
 
-# The osc output carries the detector input (~5 fF), the control and counter gates and ~20 um of Metal2.
-RING_LOAD = "15f"
+# Outside the core each ring output carries the control's inputs (4.2 fF at tt) and the tdc's
+# 1 fF of wire. The detector's inputs and the core's own wires are inside the core.
+CORE_LOAD = "5f"
+RINGS = ("slow", "fast")
 START_AT = 100e-12
 STOP_AT = 3.2e-9
 FIRST_EDGE = 2
@@ -47,46 +49,58 @@ def check_word(word):
     return word
 
 
-def ring_deck(corner, word):
-    enables = " ".join("vdd" if word >> bit & 1 else "0" for bit in range(BITS - 1, -1, -1))
+def enable_nodes(word):
+    return " ".join("vdd" if word >> bit & 1 else "0" for bit in range(BITS - 1, -1, -1))
+
+
+def ring_deck(corner, word, ring="slow", stop_at=STOP_AT):
+    """One ring of tdc_core running free from rest. The other ring holds the same word with its
+    start low, and the detector is held cleared, so the running ring sees the loads of the TDC."""
+    if ring not in RINGS:
+        raise BenchError(f"no {ring} ring in tdc_core (have {', '.join(RINGS)})")
+    starts = {name: "start" if name == ring else "0" for name in RINGS}
     bench = f"""
 Vdd vdd 0 {{vdd}}
 Vstart start 0 PWL(0 0 {START_AT * 1e12:g}p 0 {START_AT * 1e12 + 30:g}p {{vdd}})
-XRING start {enables} osc vdd 0 tdc_ring
-Cload osc 0 {RING_LOAD}
+XCORE {starts["slow"]} {starts["fast"]} {enable_nodes(word)} {enable_nodes(word)} 0 slow fast detect edge vdd 0 tdc_core
+Cslow slow 0 {CORE_LOAD}
+Cfast fast 0 {CORE_LOAD}
+Cdetect detect 0 5f
+Cedge edge 0 5f
 
 .option method=trap
-.tran 2p {STOP_AT * 1e9:g}n 0 2p
-.meas tran edge_first when v(osc)={{vdd/2}} rise=1
-.meas tran edge_a when v(osc)={{vdd/2}} rise={FIRST_EDGE}
-.meas tran edge_b when v(osc)={{vdd/2}} rise={LAST_EDGE}
+.tran 2p {stop_at * 1e9:g}n 0 2p
+.meas tran edge_first when v({ring})={{vdd/2}} rise=1
+.meas tran edge_a when v({ring})={{vdd/2}} rise={FIRST_EDGE}
+.meas tran edge_b when v({ring})={{vdd/2}} rise={LAST_EDGE}
 .end
 """
-    return f"tdc_ring period, enables {word:#06x}\n" + corner.header + corner.cells("tdc_ring") + bench
+    return f"tdc_core {ring} ring period, enables {word:#06x}\n" + corner.header + corner.cells("tdc_core") + bench
 
 
-def ring_run(corner, word, workdir):
-    """Period and start latency of one ring, in seconds."""
+def ring_run(corner, word, workdir, ring="slow"):
+    """Period and start latency of one ring of the core, in seconds."""
     corner = as_corner(corner, workdir)
     word = check_word(word)
-    folder = Path(workdir) / f"ring_{word:04x}"
+    folder = Path(workdir) / (f"ring_{word:04x}" if ring == "slow" else f"{ring}_ring_{word:04x}")
+    label = f"{ring} ring {word:#06x} at {corner.name}"
     try:
-        figures, _, _ = spice.run(ring_deck(corner, word), folder, "ring")
+        figures, _, _ = spice.run(ring_deck(corner, word, ring), folder, "ring")
     except spice.SpiceError as exc:
-        raise BenchError(f"ring {word:#06x} at {corner.name}: {exc}") from exc
+        raise BenchError(f"{label}: {exc}") from exc
     for key in ("edge_first", "edge_a", "edge_b"):
         if key not in figures:
-            raise BenchError(f"ring {word:#06x} at {corner.name}: no '{key}' in the log")
+            raise BenchError(f"{label}: no '{key}' in the log")
     period = (figures["edge_b"] - figures["edge_a"]) / (LAST_EDGE - FIRST_EDGE)
     latency = figures["edge_first"] - (START_AT + 15e-12)
     if not 50e-12 < period < 1e-9:
-        raise BenchError(f"ring {word:#06x} at {corner.name}: period {period * 1e12:.1f} ps is not a ring period")
+        raise BenchError(f"{label}: period {period * 1e12:.1f} ps is not a ring period")
     return period, latency
 
 
-def ring_period(corner, enable_word, workdir):
-    """Period of one tdc_ring with the given enable word (bit i = en_i), in seconds."""
-    return ring_run(corner, enable_word, workdir)[0]
+def ring_period(corner, enable_word, workdir, ring="slow"):
+    """Period of one ring of the core with the given enable word (bit i = en_i), in seconds."""
+    return ring_run(corner, enable_word, workdir, ring)[0]
 
 
 def candidate_sets(default_word, increments):
@@ -145,9 +159,11 @@ def characterise(corner, workdir, jobs=MAX_JOBS, default_word=DEFAULT_WORD):
         writer.writeheader()
         writer.writerows(rows)
 
+    # The increments come from the slow ring and serve both. The chosen words run in their own rings.
     slow_word, fast_word, predicted = choose_sets(default_word, increments)
     with ThreadPoolExecutor(max_workers=min(jobs, 2)) as pool:
-        chosen = list(pool.map(lambda word: ring_run(corner, word, workdir / "chosen"), [slow_word, fast_word]))
+        chosen = list(pool.map(lambda pair: ring_run(corner, pair[0], workdir / "chosen", pair[1]),
+                               [(slow_word, "slow"), (fast_word, "fast")]))
     (ts, latency_slow), (tf, latency_fast) = chosen
     return {
         "t_default_ps": period_default * 1e12,
@@ -232,8 +248,6 @@ def sizing(corner, workdir, jobs=MAX_JOBS):
 
 
 def detector_deck(corner, slow_word, fast_word, delay, stop_at):
-    slow_bits = " ".join("vdd" if slow_word >> bit & 1 else "0" for bit in range(BITS - 1, -1, -1))
-    fast_bits = " ".join("vdd" if fast_word >> bit & 1 else "0" for bit in range(BITS - 1, -1, -1))
     begin = START_AT * 1e12
     late = begin + delay * 1e12
     bench = f"""
@@ -241,9 +255,9 @@ Vdd vdd 0 {{vdd}}
 Vslow start_slow 0 PWL(0 0 {begin:g}p 0 {begin + 30:g}p {{vdd}})
 Vfast start_fast 0 PWL(0 0 {late:g}p 0 {late + 30:g}p {{vdd}})
 Varm arm 0 PWL(0 0 {late:g}p 0 {late + 30:g}p {{vdd}})
-XCORE start_slow start_fast {slow_bits} {fast_bits} arm slow fast detect edge vdd 0 tdc_core
-Cslow slow 0 4f
-Cfast fast 0 4f
+XCORE start_slow start_fast {enable_nodes(slow_word)} {enable_nodes(fast_word)} arm slow fast detect edge vdd 0 tdc_core
+Cslow slow 0 {CORE_LOAD}
+Cfast fast 0 {CORE_LOAD}
 Cdetect detect 0 5f
 Cedge edge 0 5f
 
@@ -256,7 +270,7 @@ wrdata detector.dat v(slow) v(fast) v(detect) v(edge)
 .end
 """
     return (f"tdc_core detector check, delay {delay * 1e12:.1f} ps\n" + corner.header
-            + corner.cells("tdc_ring", "tdc_edge_det", "tdc_core") + bench)
+            + corner.cells("tdc_core") + bench)
 
 
 def detector_case(corner, slow_word, fast_word, delay, workdir, cycles=16):

@@ -5,9 +5,4 @@
 XSLOW start_slow es14 es13 es12 es11 es10 es9 es8 es7 es6 es5 es4 es3 es2 es1 es0 slow vdd vss tdc_ring
 XFAST start_fast ef14 ef13 ef12 ef11 ef10 ef9 ef8 ef7 ef6 ef5 ef4 ef3 ef2 ef1 ef0 fast vdd vss tdc_ring
 XDET slow fast arm detect edge vdd vss tdc_edge_det
-
-* wiring
-* Both osc wires are drawn alike so the detector sees no skew between the rings.
-Cw1 slow vss 2f $ ~15 um Metal2 ring to detector
-Cw2 fast vss 2f $ ~15 um Metal2 ring to detector
 .ends tdc_core

@@ -7,13 +7,10 @@ XIP1 fb fast vdd vdd sg13_lv_pmos w=2.4u l=0.13u $ drives the latch clocks, ~6 f
 XIN1 fb fast vss vss sg13_lv_nmos w=1.2u l=0.13u
 XIP2 sbuf slow vdd vdd sg13_lv_pmos w=2.4u l=0.13u $ same as fast
 XIN2 sbuf slow vss vss sg13_lv_nmos w=1.2u l=0.13u
-Cw1 fb vss 1f $ ~8 um Metal2
-Cw2 sbuf vss 1f $ ~8 um Metal2
 
 * clocks
 XCP1 fr fb vdd vdd sg13_lv_pmos w=2.4u l=0.13u $ second clock phase
 XCN1 fr fb vss vss sg13_lv_nmos w=1.2u l=0.13u
-Cw3 fr vss 1f $ ~8 um Metal2
 
 * sampler
 * A TSPC flop on the rising fast edge with the buffered slow level as data, so the sample is taken
@@ -96,6 +93,4 @@ XO1N detect hib vss vss sg13_lv_nmos w=0.45u l=0.13u
 XO2N detect lob vss vss sg13_lv_nmos w=0.45u l=0.13u
 XO3P edge firstb vdd vdd sg13_lv_pmos w=1.2u l=0.13u
 XO3N edge firstb vss vss sg13_lv_nmos w=0.6u l=0.13u
-Cw4 detect vss 3f $ ~25 um Metal2 to the control
-Cw5 edge vss 3f $ ~25 um Metal2 to the control
 .ends tdc_edge_det

@@ -110,11 +110,6 @@ XT14P2 n3 n2 tp14 vdd sg13_lv_pmos w=0.75u l=0.13u
 XT14N2 n3 n2 tn14 vss sg13_lv_nmos w=0.5u l=0.13u
 XT14N1 tn14 en14 vss vss sg13_lv_nmos w=12u l=0.13u
 
-* wiring
-Cw1 n1 vss 0.3f $ ~3 um Metal1 across stage 1
-Cw2 n2 vss 0.3f $ ~3 um Metal1 across stage 2
-Cw3 n3 vss 0.5f $ ~5 um Metal1 back to the start gate
-
 * output gate
 * osc is n1 gated by q, a copy of start delayed past the first fall of n1 and well ahead of its first
 * rise. The ring therefore rests with osc low and gives its first rising edge one period after start,

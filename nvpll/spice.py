@@ -94,12 +94,24 @@ class Corner:
     def cells(self, *names):
         """Subcircuit text for the named blocks and levels.
 
-        Under signoff the leaves come from its netlist, and a level above them (tdc_core, tdc,
-        dco, pll_analog), which signoff does not list, from circuits/."""
+        A drawn cell brings the leaves it holds. Under signoff the cells come from its netlist, and a
+        level above them (tdc, dco, pll_analog), which signoff does not list, from circuits/."""
+        wanted = list(dict.fromkeys(names))
+        for name in names:
+            if name in DRAWN:
+                wanted += [leaf for leaf in inner_cells(name) if leaf not in wanted]
         if not self.by_signoff:
-            return "\n".join((ROOT / "circuits" / f"{cell}.spice").read_text() for cell in names)
+            return "\n".join((ROOT / "circuits" / f"{cell}.spice").read_text() for cell in wanted)
         given = set(re.findall(r"^\.subckt\s+(\S+)", self.netlist, re.IGNORECASE | re.MULTILINE))
-        levels = [name for name in names if name not in given]
+
+        # An extracted drawn cell is flat, so its leaves exist only inside it. The schematic run
+        # refuses them too, so that a bench fails before the layout is there rather than after.
+        inside = {leaf: cell for cell in DRAWN if cell in given for leaf in inner_cells(cell)}
+        alone = [name for name in names if name in inside]
+        if alone:
+            raise SpiceError(f"{alone[0]} is drawn inside {inside[alone[0]]} and is not available alone "
+                             f"under signoff; instantiate {inside[alone[0]]}")
+        levels = [name for name in wanted if name not in given and name not in inside]
         for name in levels:
             if not (ROOT / "circuits" / f"{name}.spice").is_file():
                 raise SpiceError(f"no block {name} in signoff's netlist or in circuits/")
@@ -107,9 +119,52 @@ class Corner:
                                                 for name in levels)
 
 
+# Cells drawn as one block. signoff gives each as one flat extracted subcircuit, with none of the
+# subcircuits its schematic instantiates.
+DRAWN = ("tdc_core",)
+CORE_INSTANCE = "xcore"
+
+
+def instances(text):
+    """Subcircuit names of the X lines of a netlist text, continuation lines joined."""
+    joined = re.sub(r"\n\+", " ", text)
+    names = []
+    for line in joined.splitlines():
+        fields = line.split("$")[0].split()
+        if fields and fields[0][0] in "xX":
+            nodes = [field for field in fields[1:] if "=" not in field]
+            if nodes:
+                names.append(nodes[-1].lower())
+    return names
+
+
+def inner_cells(cell):
+    """Blocks of circuits/ that the schematic of a cell instantiates."""
+    source = ROOT / "circuits" / f"{cell}.spice"
+    if not source.is_file():
+        raise SpiceError(f"no schematic {source}")
+    found = [name for name in instances(source.read_text()) if (ROOT / "circuits" / f"{name}.spice").is_file()]
+    return list(dict.fromkeys(found))
+
+
+def core_net(path, netlist):
+    """A probe of a net inside tdc_core (instance xcore) as ngspice names it with this netlist.
+
+    The schematic core holds tdc_ring instances, and its nets keep their dotted paths. The
+    extracted core is flat and joins the path below the core with underscores, so
+    xtdc.xcore.xdet.mb becomes xtdc.xcore.xdet_mb there."""
+    path = path.lower()
+    parts = path.split(".")
+    body = re.search(r"^\.subckt\s+tdc_core\s(.*?)^\.ends", netlist, re.IGNORECASE | re.MULTILINE | re.DOTALL)
+    if body is None or "tdc_ring" in instances(body.group(1)) or CORE_INSTANCE not in parts[:-1]:
+        return path
+    below = parts.index(CORE_INSTANCE) + 1
+    return ".".join(parts[:below] + ["_".join(parts[below:])])
+
+
 # Sign-off starts every bench run at once. The whole tt loop is the longest chain of runs, so the
 # other benches lower their own priority and leave it a core: the tdc runs most, the rest a little.
-PRIORITY_STEPS = {"tdc": 10, "loop_two_run": 5, "model": 5, "dco": 5}
+PRIORITY_STEPS = {"tdc": 10, "loop_two_run": 5, "model": 5, "dco": 5, "core": 10}
 
 
 def yield_to_tt_loop(bench):

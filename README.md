@@ -26,7 +26,10 @@ whose difference is nearest 7.5 ps.
 
 This is the third round of repairs to the first cut. Every block is a hand-written transistor subcircuit on
 the kit's sg13_lv devices, cap_cmim and rppd, and the logic is real SystemVerilog co-simulated with ngspice
-through `d_cosim` and Verilator. No layout is drawn yet.
+through `d_cosim` and Verilator. The TDC core (both rings and the edge detector) is drawn in Magic from the
+kit's device generators, with clean DRC and a matching LVS, but its extracted rings run at about 0.47 of the
+schematic's speed and cannot reach the period window that calibration needs. The rings are to be resized
+with the TDC's new back end, and until then the PLL's benches simulate the schematic core.
 
 The DCO meets its range and overlap rows at all three corners and at four crossings between them (`make
 crossings`, see `doc/crossings.md`), where an off band switch still sees more than the kit's 1.65 V at fast and
@@ -45,16 +48,20 @@ and the model holds lock with the band fixed through a temperature ramp from -40
 cases of the `band_drift` row. The loop bench runs the model beside the transistors on the 20 ps step. Three planted
 faults (a fine-bank group, a band-bank group and a lock-detector slip, `tests/faults/`) are each caught by
 sign-off. The closed loop on transistors locks at tt, and its two-run form locks at slow and fast. The noise
-estimate, the stock flow, the TDC's beat check and the TDC layout are still open. Every open item is listed
+estimate, the stock flow, the TDC's beat check and the extracted core in the loop are still open. Every open item is listed
 in `signoff/pending`, which CI prints.
 
 ![Lock transient at tt](doc/img/lock_tt.png)
 
 ![DCO tuning at tt](doc/img/dco_tuning.png)
 
+![TDC core layout: slow ring (upside down), edge detector, fast ring](doc/img/tdc_core_layout.png)
+
 ## Results
 
-No layout is drawn yet, so every transistor figure comes from the schematic. The figures marked CI come from
+Every transistor figure of the PLL's rows comes from the schematic, with the TDC core as its schematic without
+estimated wire loads. The drawn core's own rows (DRC, LVS, area) come from its layout, and its fine step from
+its extraction. The figures marked CI come from
 the clean-clone CI run of this round (`.ci/run` on commit b3f9615 with an empty HOME, 3393 s of wall time),
 which ended in SIGNOFF OPEN with every miss on the pending list and the three planted faults caught. The tdc
 bench exits 1 at every corner and sample on a lost race, so signoff takes no value from it, and the TDC figures
@@ -89,6 +96,9 @@ its last unsaturated point alone (see CI time below), and its fine step is measu
 | model: warm starts 15 and 60 codes off lock, both signs, 8 phases, runs never locked | 0 / 0 / 0 (worst lock 4.12 / 3.14 / 3.66 us) | 0 | tt / slow / fast | model | CI, bench `model` |
 | model: temperature ramp -40 to 125 C and back with the band fixed, 8 cases, runs that clamp or lose lock | 0 (least headroom 9 codes, DCO drift 35.1 MHz at a fixed code) | 0 | tt | model, DCO on transistors | CI, bench `model` |
 | supply power of the analog blocks, locked | 16.48 mW | at most 42 mW | tt | schematic | CI, bench `loop` |
+| TDC core layout: DRC errors, LVS, area | 0, match, 8335 um2 (62.6 by 133.1 um) | 0, match | | layout | `signoff run signoff/tdc_core.toml` |
+| TDC core: ring period with every buffer enabled | 396 / 572 ps extracted, 187 / 264 ps schematic | window 180 to 330 ps | tt / slow | extracted layout and schematic | scratch runs of the core alone, `signoff extract` |
+| TDC core: fine step of the calibrated rings from one Start | no figure at tt and slow on the extraction (the first calibration window gives too few edges), 6.79 ps at fast (Ts 327.1 ps); 7.81 / 4.94 / 7.25 ps on the schematic | 5 to 10 ps | tt / slow / fast | extracted layout; schematic | bench `core`, `signoff sim ... --schematic` |
 | CPU time of the tt loop, and CI's wall time | 3622 s, 3393 s | | tt | | CI, `cpu_report.py` |
 
 ## Getting started
@@ -102,12 +112,15 @@ make setup check     # installs, runs the tests, then signoff on every configura
 ```
 
 `make check` is the test command that CI runs (`.ci/run`). It runs the measurement tests (pytest), the RTL
-testbenches (Icarus) and then `signoff run` on every configuration in `signoff/`.
+testbenches (Icarus), draws the TDC core (`make layout`, into `build/layout/`) and then `signoff run` on every
+configuration in `signoff/`. `make layout-plot` redraws the layout picture in `doc/img/`, and `make core
+CORNER=tt` runs the drawn core's own bench on its extraction.
 
 ## Sign-off
 
 The project needs the `signoff` command, which judges the benches against the specification's rows in
-`signoff/pll.limits.toml`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that
+`signoff/pll.limits.toml`, and the drawn TDC core (`signoff/tdc_core.toml`, kind analog) against its DRC,
+LVS and fine-step row in `signoff/tdc_core.limits.toml`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed is on the pending list, `signoff/pending`, with its reason. While designing, one bench
 at one corner runs with `signoff sim signoff/pll.toml BENCH --corner tt`.
 
@@ -148,5 +161,6 @@ wall time, and the tdc runs at tt and fast end a few minutes after it.
 | `benches/` | the DCO, TDC and closed-loop benches, block checks, plots |
 | `nvpll/` | the measurement code the benches share (edges, phase error, power, lock criterion, ngspice runs) |
 | `tests/` | known-answer tests of the measurements, RTL testbenches, the logic bench's testbench, test cases |
-| `signoff/` | the sign-off configuration, the specification's rows and the pending list |
+| `layout/` | the TDC core's Magic script and the script of its picture |
+| `signoff/` | the sign-off configurations, the specification's rows and the pending list |
 | `doc/` | design notes, block descriptions, the design review table, plots |

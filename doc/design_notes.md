@@ -163,6 +163,56 @@ around 0x5ce7). Calibration now keeps the base and its 15 single toggles of each
 searches all 256 pairs and skips sets with an empty stage. The six calibrating cases of `tb_cal` choose 7.04 to
 7.95 ps.
 
+## TDC core layout
+
+`layout/tdc_core.tcl` draws the core in Magic from the kit's MOS generator. A block is a stack of device rows
+with a channel between rows. Sources and drains leave on Metal2 into the channel on one side of their row, gates
+into the other, a channel runs one Metal3 track a net, and a net in several channels is joined on Metal4. In a
+ring the input devices and the start and output gates share the two middle rows, the enable devices the rows
+either side and the enable inverters the outer rows. DRC is clean and LVS matches (`signoff run
+signoff/tdc_core.toml`), 62.6 by 133.1 um.
+
+**Matching.** The ring is one cell placed twice, the slow copy upside down above the detector and the fast one
+below it, so both rings and their output wires are mirror images, on the same layers with the same
+neighbours. The detector is shifted so that its two inputs lie the same distance either side of the rings'
+output line. Inside the detector the two inputs differ: the extraction gives 15.4 fF on `slow` and 14.5 fF on
+`fast`. Each stage keeps its own device widths, so the extraction adds to each stage's own load.
+
+**Extracted rings at 0.47 of the schematic.** The ring nodes carry 21 to 33 fF of wiring, about twice the
+devices' own load: without the wiring capacitors the extracted ring runs at 139.6 ps at tt with every buffer
+enabled, against 187 ps on the schematic and 396 ps with them (scratch runs of the core alone, `make layout`,
+`signoff extract`). With every buffer enabled it runs at 572 ps at slow against 264 ps, so no enabled count
+reaches the 180 to 330 ps window at those corners, and the core bench stops in its first calibration window.
+At fast the extracted rings calibrate on 0x7ed7 and 0x7edf, 12 and 13 enabled, at 327.1 ps with a 6.79 ps step
+(`signoff run signoff/tdc_core.toml`), against 7 and 8 enabled on the schematic.
+
+| attempt | change | ring at tt, 15 enabled |
+|---|---|---|
+| 1 | rows of 0.6 um gaps, enable inverters at the end of the input rows | 405.9 ps (0.46) |
+| 2 | 0.32 um gaps, the output gate and delay chain beside the start gate | 399.5 ps (0.47) |
+| 3 | enable inverters in rows of their own, a net split across a channel only where two lines block each other | 395.6 ps (0.47) |
+
+Wiring is two thirds of each node's load, so placement alone cannot bring the ring back: the devices must be
+resized for their wiring, which the plan leaves to the TDC back end, drawn on this core. Until then the pll
+benches simulate the schematic core (pending `tdc_core_in_loop`).
+
+**Calibration against the extraction.** On the schematic the core bench (`signoff sim signoff/tdc_core.toml core
+--schematic`) gives these incremental periods at tt around 0x5ce7 (slow) and 0x5cef (fast), and calibration
+chooses 0x5ce7 and 0x5cff, 7.81 ps. On the extraction at tt it stops in the reset-default window, so the
+extracted column cannot be given yet.
+
+Each entry is the buffer's state in the base set and the period change when it alone is toggled.
+
+| buffers | stage | slow ring | fast ring |
+|---|---|---|---|
+| 0, 1, 2 | 1 | on, +5.69 ps | on, +4.36 ps |
+| 3 | 1 | off, -4.33 ps | on, +4.36 ps |
+| 4 | 1 | off, -4.34 ps | off, -3.44 ps |
+| 5, 6, 7 | 2 | on, +34.60 ps | on, +34.35 ps |
+| 8, 9 | 2 | off, -18.37 ps | off, -18.27 ps |
+| 10, 11, 12, 14 | 3 | on, +16.96 ps | on, +16.91 ps |
+| 13 | 3 | off, -10.40 ps | off, -10.40 ps |
+
 ## TDC counters and control
 
 The counters are TSPC ripple counters behind balanced restorers, and stage 2 of every D flop is stronger than

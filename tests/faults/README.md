@@ -1,7 +1,7 @@
 # Planted faults
 
 Each patch here is a slip a designer could make, planted by `signoff run` in a copy of the project and never
-applied to the product. The `[[fault]]` entries in `signoff/pll.toml` name the row that must fail once the
+applied to the product. The `[[fault]]` entries in `signoff/pll.toml` and `signoff/tdc_core.toml` name the row that must fail once the
 patch is in. Signoff reruns that row at every corner, so every fault is aimed at a short bench.
 
 | patch | slip | bench | row that catches it |
@@ -9,6 +9,7 @@ patch is in. Signoff reruns that row at every corner, so every fault is aimed at
 | `fine_bit7_unit_typo.patch` | both halves of the fine bank's bit-7 group are entered with w=1.01u instead of 1.11u | `model` | `band_drift` |
 | `band_bit5_transposed_unit.patch` | both capacitors of the band bank's bit-5 group are entered as 4.71u squares instead of 4.17u | `dco` | `band_overlap` |
 | `lock_count_not_cleared.patch` | the lock detector's inside count is not cleared by a result outside the window | `logic` | `logic_failures` |
+| `layout_ties_missing.patch` | the rails of the TDC core are drawn without their well and substrate ties | `make layout` | `drc` of `signoff/tdc_core.toml` |
 
 The fine-bank slip leaves bit 7, half of the bank, about 9 % short in width. The model bench carries the
 fitted bit weights into the model, so the whole fine range shrinks there as on transistors, and one of the eight
@@ -38,3 +39,8 @@ after an unlock in TRACK the lock flag never returns. The logic bench's `bias_po
 | `lock_count_not_cleared` | `logic_failures` | none (logic bench) | 0 | 1 | logic bench under signoff, clean tree and fault copy |
 
 Every figure is from the schematic or the model, since no block is drawn yet.
+
+The layout slip leaves every well and the substrate of the core without a tie, which the kit's latch-up rule
+(LU.b, an N+ diffusion in the p-well at most 20 um from a p-well tie) catches on every NMOS device. A first
+slip, straps that stop short of their rail, left sources open, and Magic's extraction for LVS of that layout
+ran on for minutes without an end, so it was replaced.
