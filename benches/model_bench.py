@@ -169,32 +169,49 @@ def ring_word(counts):
     return word
 
 
-# Three buffers a stage at the upper positions, against (3, 3, 3) at the lower ones. The
-# buffers of a stage are the same devices, so the period must not move.
+# Three buffers a stage at the upper positions, against (3, 3, 3) at the lower ones. The buffers
+# of a stage are the same devices, but in the drawn core each sits at its own place on the
+# stage's wires, so the model carries a term for each position, and this word checks them.
 HIGH_POSITIONS = 0b111001110011100
 POSITION_TOLERANCE_PS = 0.5
+ALL_ON = (1 << 15) - 1
 
 
-def fit_rings(periods, checks=()):
+def position_terms(without):
+    """Each buffer's own term in ps, zero in the mean of its stage, from the periods of the
+    all-on ring with that one buffer off, keyed by position."""
+    terms = {}
+    for stage in range(3):
+        positions = range(5 * stage, 5 * stage + 5)
+        mean = sum(without[position] for position in positions) / 5
+        for position in positions:
+            terms[position] = mean - without[position]
+    return terms
+
+
+def fit_rings(periods, checks=(), terms=None):
     """Stage delays in ps, each a function of its enabled count, and the coupling of
     neighbouring stages, from periods keyed by counts.
 
     The period is the sum of the three stage delays plus coupling times the sum of the products
     of neighbouring stages' shifts from three buffers. Each stage's table comes from the sets
     that change only that stage's count from (3, 3, 3), which the coupling leaves alone, and the
-    coupling is a least-squares fit through the check sets."""
+    coupling is a least-squares fit through the check sets. Position terms, where given, are
+    taken out of the tables, which were measured on the lowest positions."""
+    terms = terms or {position: 0.0 for position in range(15)}
     middle = periods[(3, 3, 3)]
     fit = {}
     for stage in range(3):
         for count in range(1, 6):
             counts = [3, 3, 3]
             counts[stage] = count
-            delay = middle / 3 + periods[tuple(counts)] - middle
+            own = sum(terms[5 * stage + position] for position in range(count))
+            delay = middle / 3 + periods[tuple(counts)] - middle - own
             for ring in ("slow", "fast"):
                 fit[f"{ring}_stage{stage + 1}_on{count}"] = delay
     for position in range(15):
         for ring in ("slow", "fast"):
-            fit[f"{ring}_buffer{position}_ps"] = 0.0
+            fit[f"{ring}_buffer{position}_ps"] = terms[position]
     for ring in ("slow", "fast"):
         fit[f"{ring}_stage_coupling"] = 0.0
     products, misses = [], []
@@ -214,24 +231,33 @@ def stage_products(fit, counts, ring="slow"):
     return shift[0] * shift[1] + shift[1] * shift[2] + shift[2] * shift[0]
 
 
-def ring_model_ps(fit, counts, ring="slow"):
-    word = ring_word(counts)
+def word_counts(word):
+    counts = tuple(bin(word >> (5 * stage) & 0b11111).count("1") for stage in range(3))
+    if not all(1 <= count <= 5 for count in counts):
+        raise ModelError(f"ring word {word:#06x} leaves a stage with {min(counts)} or {max(counts)} buffers")
+    return counts
+
+
+def ring_model_ps(fit, counts, ring="slow", word=None):
+    word = ring_word(counts) if word is None else word
     own = sum(fit[f"{ring}_buffer{position}_ps"] for position in range(15) if word >> position & 1)
     stages = sum(fit[f"{ring}_stage{stage + 1}_on{count}"] for stage, count in enumerate(counts))
     return own + stages + fit[f"{ring}_stage_coupling"] * stage_products(fit, counts, ring)
 
 
 RING_STOP_NS = 7.0
+# the all-on ring with one buffer off runs near its shortest period at every corner
+FAST_RING_STOP_NS = 3.5
 
 
-def ring_deck(corner, word):
-    """The slow ring of tdc_core running free from rest, long enough for a single buffer a stage
-    at the slow corner."""
-    return tdc_rings.ring_deck(corner, word, "slow", RING_STOP_NS * 1e-9)
+def ring_deck(corner, word, stop_ns=RING_STOP_NS):
+    """The slow ring of tdc_core running free from rest, by default long enough for a single
+    buffer a stage at the slow corner."""
+    return tdc_rings.ring_deck(corner, word, "slow", stop_ns * 1e-9)
 
 
-def ring_period_ps(corner, word, workdir):
-    figures, _, _ = spice.run(ring_deck(corner, word), Path(workdir) / f"ring_{word:04x}", "ring")
+def ring_period_ps(corner, word, workdir, stop_ns=RING_STOP_NS):
+    figures, _, _ = spice.run(ring_deck(corner, word, stop_ns), Path(workdir) / f"ring_{word:04x}", "ring")
     if "edge_a" not in figures or "edge_b" not in figures:
         raise ModelError(f"ring {word:#06x}: no edge times in the log")
     period = (figures["edge_b"] - figures["edge_a"]) / (tdc_rings.LAST_EDGE - tdc_rings.FIRST_EDGE) * 1e12
@@ -250,19 +276,25 @@ def measure_rings(corner, workdir, log):
     coupled = [(2, 2, 2), (4, 4, 4), (5, 5, 5)]
     checks = [(1, 5, 2), (5, 2, 4)]
     order = sorted(sets) + coupled + checks
-    words = [ring_word(counts) for counts in order] + [HIGH_POSITIONS]
+    singles = [ALL_ON & ~(1 << position) for position in range(15)]
+    words = [ring_word(counts) for counts in order] + singles + [HIGH_POSITIONS]
     with ThreadPoolExecutor(max_workers=JOBS) as pool:
-        found = list(pool.map(lambda word: ring_period_ps(corner, word, workdir), words))
+        found = list(pool.map(lambda word: ring_period_ps(
+            corner, word, workdir, FAST_RING_STOP_NS if word in singles else RING_STOP_NS), words))
     periods = dict(zip(order, found))
-    fit = fit_rings(periods, coupled)
-    moved = found[-1] - periods[(3, 3, 3)]
-    if abs(moved) > POSITION_TOLERANCE_PS:
-        raise ModelError(f"three buffers a stage at the upper positions run {moved:+.2f} ps from the lower "
-                         "ones, so a table by count alone does not hold")
+    terms = position_terms(dict(enumerate(found[len(order):len(order) + 15])))
+    fit = fit_rings(periods, coupled, terms)
+    high = found[-1]
+    predicted = ring_model_ps(fit, word_counts(HIGH_POSITIONS), word=HIGH_POSITIONS)
+    if abs(high - predicted) > POSITION_TOLERANCE_PS:
+        raise ModelError(f"three buffers a stage at the upper positions run {high:.2f} ps against "
+                         f"{predicted:.2f} ps from the position terms, so the ring table does not hold")
     log("rings: every stage at 1 to 5 buffers with the others at 3, the coupling from (2,2,2), (4,4,4), "
-        "(5,5,5), checks at (1,5,2) and (5,2,4) (transistors, the slow ring of tdc_core with the fast one at rest); "
-        "one table serves both rings")
-    log(f"  (3,3,3) on the upper positions runs {moved:+.3f} ps from the lower ones, so the buffer terms are 0")
+        "(5,5,5), checks at (1,5,2) and (5,2,4), and each buffer's own term from the all-on ring with that "
+        "buffer off (transistors, the slow ring of tdc_core with the fast one at rest); one table serves both rings")
+    log("  position terms: " + ", ".join(f"{terms[position]:+.2f}" for position in range(15)) + " ps")
+    log(f"  (3,3,3) on the upper positions: measured {high:.2f} ps, model {predicted:.2f} ps, "
+        f"{high - periods[(3, 3, 3)]:+.3f} ps from the lower positions")
     for stage in range(3):
         log(f"  stage {stage + 1} delay, 1 to 5 buffers: "
             + ", ".join(f"{fit[f'slow_stage{stage + 1}_on{count}']:.2f}" for count in range(1, 6)) + " ps")

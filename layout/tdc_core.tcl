@@ -74,16 +74,25 @@ proc read_devices {file subckt} {
 proc read_shape {file} {
     set fh [open $file]
     set layer ""
-    set shape [dict create sd {} gate {} diff {} all {}]
+    set shape [dict create sd {} gate {} diff {} channel {} all {}]
+    # Magic writes a cell in whole lambda (no magscale line) when it can, and in half lambda,
+    # the internal unit here, otherwise
+    set scale 2
     while {[gets $fh line] >= 0} {
+        if {[regexp {^magscale (\d+) (\d+)} $line -> numerator denominator]} {
+            set scale [expr {2 * $numerator / $denominator}]
+            continue
+        }
         if {[regexp {^<< (\S+) >>} $line -> layer]} { continue }
         if {![regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x0 y0 x1 y1]} { continue }
         if {$layer eq "checkpaint"} { continue }
+        foreach v {x0 y0 x1 y1} { set $v [expr {[set $v] * $scale}] }
         dict lappend shape all [list $x0 $y0 $x1 $y1]
         switch -- $layer {
             ndiffc - pdiffc { dict lappend shape sd [list $x0 $y0 $x1 $y1] }
             polycont { dict lappend shape gate [list $x0 $y0 $x1 $y1] }
             ndiff - pdiff { dict lappend shape diff [list $x0 $y0 $x1 $y1] }
+            nmos - pmos { dict lappend shape channel [list $x0 $y0 $x1 $y1] }
         }
     }
     close $fh
@@ -102,7 +111,8 @@ proc prepare_devices {keys} {
     foreach key $keys {
         if {[dict exists $generated $key]} { continue }
         lassign $key model w l nf top
-        set bottom [expr {1 - $top}]
+        set bottom [expr {$top < 0 ? 0 : 1 - $top}]
+        set top [expr {max($top, 0)}]
         box $x 0 $x 0
         set inst "device[dict size $generated]"
         magic::gencell sg13g2::$model $inst w $w l $l nf $nf guard 0 topc $top botc $bottom \
@@ -133,9 +143,9 @@ proc bounds {rects} {
 
 # Places the device with its left edge at x and its source-drain side diffusion edge at edge.
 # sd is "up" or "down": the side its sources and drains leave by; the gate contact is on the other.
-proc place_device {cell inst model w l nf x edge sd} {
+proc place_device {cell inst model w l nf x edge sd {top ""}} {
     global generated
-    set top [expr {$sd eq "up" ? 0 : 1}]
+    if {$top eq ""} { set top [expr {$sd eq "up" ? 0 : 1}] }
     lassign [dict get $generated [list $model $w $l $nf $top]] def shape
     box $x -40000 $x -40000
     getcell $def
@@ -156,7 +166,12 @@ proc place_device {cell inst model w l nf x edge sd} {
         lassign $r a b c d
         lappend gates [list [expr {($a + $c) / 2 + $dx}] [expr {($b + $d) / 2 + $dy}]]
     }
-    return [dict create use $use contacts $contacts gates $gates \
+    set channel {}
+    foreach r [lsort -integer -index 0 [dict get $shape channel]] {
+        lassign $r a b c d
+        lappend channel [list [expr {($a + $c) / 2 + $dx}] [expr {$b + $dy}] [expr {$d + $dy}]]
+    }
+    return [dict create use $use contacts $contacts gates $gates channel $channel \
                 right [expr {$bx1 + $dx}] low [expr {$by0 + $dy}] high [expr {$by1 + $dy}]]
 }
 
@@ -230,6 +245,28 @@ proc stack_at {x y} {
     }
 }
 
+proc device_width {devices name model height top} {
+    global generated
+    set w [dict get $devices $name w]
+    set nf [dict get $::finger_count $name]
+    set key [list $model [expr {double($w) / $nf}] [dict get $devices $name l] $nf $top]
+    lassign [bounds [dict get [lindex [dict get $generated $key] 1] all]] bx0 by0 bx1 by1
+    return [expr {$bx1 - $bx0}]
+}
+
+# from a device's left edge to the middle of its gates
+proc gate_offset {devices name model height top} {
+    global generated
+    set w [dict get $devices $name w]
+    set nf [dict get $::finger_count $name]
+    set key [list $model [expr {double($w) / $nf}] [dict get $devices $name l] $nf $top]
+    set shape [lindex [dict get $generated $key] 1]
+    lassign [bounds [dict get $shape all]] bx0
+    set sum 0
+    foreach r [dict get $shape channel] { incr sum [expr {([lindex $r 0] + [lindex $r 2]) / 2}] }
+    return [expr {$sum / [llength [dict get $shape channel]] - $bx0}]
+}
+
 # --------------------------------------------------------------------------------------------
 # a block: rows of devices and the channels between them
 #
@@ -238,47 +275,101 @@ proc stack_at {x y} {
 # ports: {net side} each, side top or bottom where the net's Metal4 line meets the block's edge,
 # or inside where it is only labelled.
 
-proc build_block {cell devices rows ports} {
-    global M2_W M3_W M4_W TRACK LANE VIA VIA_EXT LINE_GAP DEV_GAP RAIL_W RAIL_GAP CHAN_MARGIN
+proc build_block {cell devices rows ports critical} {
+    global M2_W M3_W M4_W TRACK LANE VIA VIA_EXT LINE_GAP DEV_GAP RAIL_W RAIL_GAP CHAN_MARGIN generated
 
     set nrows [llength $rows]
+
+    # fingers: enough for the row's height, and as many as the device it shares its gate with
+    set ::finger_count [dict create]
+    foreach row $rows {
+        lassign $row type sd height names
+        foreach name $names {
+            dict set ::finger_count $name [expr {int(ceil([dict get $devices $name w] / $height - 1e-6))}]
+        }
+    }
+    for {set r 0} {$r < $nrows} {incr r} {
+        if {![dict exists [lindex [lindex $rows $r] 4] bridge]} { continue }
+        foreach lower [lindex [lindex $rows $r] 3] upper [lindex [lindex $rows [expr {$r + 1}]] 3] {
+            set nf [expr {max([dict get $::finger_count $lower], [dict get $::finger_count $upper])}]
+            dict set ::finger_count $lower $nf
+            dict set ::finger_count $upper $nf
+        }
+    }
 
     # devices, at a trial height with every sd edge at 0
     set keys {}
     foreach row $rows {
-        lassign $row type sd height names
+        lassign $row type sd height names options
         set model [expr {$type eq "n" ? "sg13_lv_nmos" : "sg13_lv_pmos"}]
+        set top [expr {$sd eq "up" ? 0 : 1}]
+        if {[dict exists $options bridge] || [dict exists $options bridged]} { set top -1 }
         foreach name $names {
             set dev [dict get $devices $name]
             set w [dict get $dev w]
-            set nf [expr {int(ceil($w / $height - 1e-6))}]
-            lappend keys [list $model [expr {double($w) / $nf}] [dict get $dev l] $nf [expr {$sd eq "up" ? 0 : 1}]]
+            set nf [dict get $::finger_count $name]
+            lappend keys [list $model [expr {double($w) / $nf}] [dict get $dev l] $nf $top]
         }
     }
     prepare_devices $keys
     load $cell -silent
     select top cell
     edit
+    # columns of a bridged pair of rows: each as wide as the wider of its two devices
+    set centers [dict create]
+    for {set r 0} {$r < [llength $rows]} {incr r} {
+        set options [lindex [lindex $rows $r] 4]
+        if {![dict exists $options bridge]} { continue }
+        set pitch [u [dict get $options pitch]]
+        set widths {}
+        foreach lower [lindex [lindex $rows $r] 3] upper [lindex [lindex $rows [expr {$r + 1}]] 3] {
+            set wide 0
+            foreach name [list $lower $upper] row [list [lindex $rows $r] [lindex $rows [expr {$r + 1}]]] {
+                lassign $row type - height
+                set model [expr {$type eq "n" ? "sg13_lv_nmos" : "sg13_lv_pmos"}]
+                set wide [expr {max($wide, [device_width $devices $name $model $height -1])}]
+            }
+            lappend widths [expr {max($pitch, $wide + $DEV_GAP)}]
+        }
+        set list {}
+        set at 0
+        foreach w $widths {
+            lappend list [expr {$at + ($w / 2) / 2 * 2}]
+            set at [expr {$at + $w}]
+        }
+        dict set centers $r $list
+        dict set centers [expr {$r + 1}] $list
+    }
+
     set placed {}
     set width 0
     set r 0
     foreach row $rows {
-        lassign $row type sd height names
+        lassign $row type sd height names options
         set model [expr {$type eq "n" ? "sg13_lv_nmos" : "sg13_lv_pmos"}]
         set supply [expr {$type eq "n" ? "vss" : "vdd"}]
+        set top [expr {$sd eq "up" ? 0 : 1}]
+        if {[dict exists $options bridge] || [dict exists $options bridged]} { set top -1 }
+        set pitch [expr {[dict exists $options pitch] ? [u [dict get $options pitch]] : 0}]
         set x 0
+        set column 0
         foreach name $names {
             set dev [dict get $devices $name]
             if {[dict get $dev model] ne $model} { error "$name is not a $type device" }
             if {[dict get $dev b] ne $supply} { error "$name: body [dict get $dev b] is not $supply" }
             set w [dict get $dev w]
-            set nf [expr {int(ceil($w / $height - 1e-6))}]
+            set nf [dict get $::finger_count $name]
             set finger [expr {double($w) / $nf}]
             if {abs(round($finger * 200) - $finger * 200) > 1e-6} {
                 error "$name: $w um does not split into $nf fingers on the grid"
             }
-            set shape [place_device $cell "${cell}_$name" $model $finger [dict get $dev l] $nf $x 0 $sd]
+            if {$pitch > 0} {
+                # centred in its column, so that a column's two gates line up
+                set x [expr {[lindex [dict get $centers $r] $column] - [gate_offset $devices $name $model $height $top]}]
+            }
+            set shape [place_device $cell "${cell}_$name" $model $finger [dict get $dev l] $nf $x 0 $sd $top]
             set x [expr {[dict get $shape right] + $DEV_GAP}]
+            incr column
             lappend placed [list $r $name $dev $shape $nf]
         }
         set width [expr {max($width, $x - $DEV_GAP)}]
@@ -290,9 +381,11 @@ proc build_block {cell devices rows ports} {
     # terminals: straps to a rail, and Metal2 lines into a channel
     set straps {}
     set lines {}
+    set bridges {}
     foreach item $placed {
         lassign $item r name dev shape nf
-        lassign [lindex $rows $r] type sd
+        lassign [lindex $rows $r] type sd height names options
+        set inner [expr {[dict exists $options inner] ? [dict get $options inner] : {}}]
         set supply [expr {$type eq "n" ? "vss" : "vdd"}]
         set sd_channel [expr {$sd eq "up" ? $r + 1 : $r}]
         set gate_channel [expr {$sd eq "up" ? $r : $r + 1}]
@@ -304,6 +397,11 @@ proc build_block {cell devices rows ports} {
         # the source on a supply takes the even contacts, which are the outer ones
         set even $s
         set odd $d
+        # a net that leaves by the gate side keeps off the last contact, beside which the gate's
+        # contact sits
+        if {$d in $inner && $s ni $inner} {
+            lassign [expr {$nf % 2 ? [list $d $s] : [list $s $d]}] even odd
+        }
         if {$d eq $supply && $s eq $supply} { error "$name has both ends on $supply" }
         set k 0
         foreach contact [dict get $shape contacts] {
@@ -311,10 +409,44 @@ proc build_block {cell devices rows ports} {
             set net [expr {$k % 2 == 0 ? $even : $odd}]
             if {$net eq $supply} {
                 lappend straps [list $r $cx $cy0 $cy1]
+            } elseif {$net in $inner} {
+                lappend lines [list $net $gate_channel $cx $from_gate $r $cy0 $cy1 sd]
             } else {
                 lappend lines [list $net $sd_channel $cx $from_sd $r $cy0 $cy1 sd]
             }
             incr k
+        }
+        if {[dict exists $options bridged]} { continue }
+        if {[dict exists $options bridge]} {
+            # one poly line joins this gate to the gate of the device above it, with one
+            # contact beside it on the source side
+            set above ""
+            set column [lsearch -exact $names $name]
+            set partner [lindex [lindex [lindex $rows [expr {$r + 1}]] 3] $column]
+            foreach other $placed {
+                if {[lindex $other 0] == $r + 1 && [lindex $other 1] eq $partner} { set above $other }
+            }
+            if {$above eq ""} { error "$cell: $name has no device above it to share its gate" }
+            lassign $above - - pdev pshape
+            if {[dict get $pdev g] ne [dict get $dev g]} { error "$cell: $name and $partner have different gates" }
+            set fingers [dict get $shape channel]
+            if {[llength $fingers] != [llength [dict get $pshape channel]]} {
+                error "$cell: $name and $partner have different finger counts"
+            }
+            set top 0
+            foreach finger $fingers pfinger [dict get $pshape channel] {
+                lassign $finger gx - ny1
+                lassign $pfinger px py0
+                if {$gx != $px} { error "$cell: the gates of $name and $partner are not in line" }
+                lappend bridges [list $r $gx $ny1 $py0]
+                set top [expr {max($top, $ny1)}]
+            }
+            # a poly bar across the fingers, with the contact past the last one
+            set first [lindex [lindex $fingers 0] 0]
+            set cy [expr {$top + 70}]
+            lappend lines [list [dict get $dev g] $gate_channel [expr {$gx + 60}] $from_gate $r $cy \
+                               [expr {$first - 13}] bridge]
+            continue
         }
         set gates [dict get $shape gates]
         lassign [lindex $gates [expr {[llength $gates] / 2}]] gx gy
@@ -435,18 +567,35 @@ proc build_block {cell devices rows ports} {
                 if {abs($xa - $xb) < $LINE_GAP} { dict lappend below $net_b $net_a }
             }
         }
-        set left [lsort [dict keys $span]]
+        # Ring nodes take the tracks nearest the rows they come from: those entered from below
+        # first, those from above last, so their lines are short.
+        set froms [dict create]
+        foreach line $lines {
+            if {[lindex $line 1] == $c} { dict set froms [lindex $line 8] [lindex $line 3] 1 }
+        }
+        set phases {{} {} {}}
+        foreach net [lsort [dict keys $span]] {
+            set phase 1
+            if {[lindex [split $net /] 0] in $critical} {
+                set sides_in [dict keys [dict get $froms $net]]
+                if {$sides_in eq "below"} { set phase 0 }
+                if {$sides_in eq "above"} { set phase 2 }
+            }
+            lset phases $phase [linsert [lindex $phases $phase] end $net]
+        }
         set done {}
         set t 0
+        foreach left $phases {
         while {[llength $left] > 0} {
             set on_track {}
             set ready {}
             foreach net $left {
                 set ok 1
                 foreach pred [dict get $below $net] { if {$pred ni $done} { set ok 0 } }
-                if {$ok} { lappend ready [list $net {*}[dict get $span $net]] }
+                set rank [expr {[lindex [split $net /] 0] in $critical ? 0 : 1}]
+                if {$ok} { lappend ready [list $net {*}[dict get $span $net] $rank] }
             }
-            foreach item [lsort -integer -index 1 $ready] {
+            foreach item [lsort -integer -index 3 [lsort -integer -index 1 $ready]] {
                 lassign $item net lo hi
                 set fits 1
                 foreach other $on_track {
@@ -456,13 +605,18 @@ proc build_block {cell devices rows ports} {
                 if {$fits} { lappend on_track $item }
             }
             if {[llength $on_track] == 0} {
+                # split the other nets first, and a ring node only if nothing else is left
                 set added 0
-                foreach net $left {
-                    set base [lindex [split $net /] 0]
-                    if {[dict size [dict get $sides "$c $base"]] == 2 && ![dict exists $split_set "$c $base"]} {
-                        dict set split_set "$c $base" 1
-                        set added 1
+                foreach pass {other critical} {
+                    foreach net $left {
+                        set base [lindex [split $net /] 0]
+                        if {($base in $critical) != ($pass eq "critical")} { continue }
+                        if {[dict size [dict get $sides "$c $base"]] == 2 && ![dict exists $split_set "$c $base"]} {
+                            dict set split_set "$c $base" 1
+                            set added 1
+                        }
                     }
+                    if {$added} { break }
                 }
                 if {!$added} { error "$cell channel $c: lines cross in a cycle among $left" }
                 set cycle 1
@@ -475,6 +629,8 @@ proc build_block {cell devices rows ports} {
                 set left [lsearch -all -inline -not -exact $left $net]
             }
             incr t
+        }
+        if {$cycle} { break }
         }
         if {$cycle} { break }
         lappend ntracks $t
@@ -549,6 +705,14 @@ proc build_block {cell devices rows ports} {
         }
     }
 
+    # poly from each bridged gate to the gate above it
+    foreach bridge $bridges {
+        lassign $bridge r gx ny1 py0
+        set half [expr {[dict get [lindex [lindex $rows $r] 4] bridge] / 2}]
+        rect poly [expr {$gx - $half}] [expr {$ny1 + [lindex $edges $r]}] \
+            [expr {$gx + $half}] [expr {$py0 + [lindex $edges [expr {$r + 1}]]}]
+    }
+
     # straps from supply contacts to their rail
     foreach strap $straps {
         lassign $strap r cx cy0 cy1
@@ -570,6 +734,13 @@ proc build_block {cell devices rows ports} {
         if {$kind eq "sd"} {
             set vy [expr {$from eq "below" ? $y1 + $dy : $y0 + $dy}]
             sd_via_at $x $vy [expr {$from eq "below" ? "up" : "down"}]
+        } elseif {$kind eq "bridge"} {
+            set vy [expr {$y0 + $dy}]
+            rect poly $y1 [expr {$vy - 30}] [expr {$x + 30}] [expr {$vy + 30}]
+            rect polycont [expr {$x - 16}] [expr {$vy - 16}] [expr {$x + 16}] [expr {$vy + 16}]
+            rect metal1 [expr {$x - 31}] [expr {$vy - 31}] [expr {$x + 31}] [expr {$vy + 31}]
+            rect via1 [expr {$x - 20}] [expr {$vy - 20}] [expr {$x + 20}] [expr {$vy + 20}]
+            rect metal2 [expr {$x - 20}] [expr {$vy - 29}] [expr {$x + 20}] [expr {$vy + 29}]
         } else {
             # the gate's via sits a little out from its contact, clear of the drain and source vias
             set gy [expr {$y0 + $dy}]
@@ -670,11 +841,14 @@ proc names {pattern} {
     return $list
 }
 
+set ring_inner {n1 n2 n3 d1 d2 d3 q y osc}
 set ring_rows [list \
     [list n down 2.4 [names XE@N]] \
     [list n up 2.4 [list XS3N {*}[names XT@N1]]] \
-    [list n down 2.4 [list XD4N XD3N XD2N XD1N XB1N XN3N XN2N XN1N XS1N XS2N {*}[names XT@N2]]] \
-    [list p up 3.6 [list XD4P XD3P XD2P XD1P XB1P XN3P XN2P XN1P XS1P XS2P {*}[names XT@P2]]] \
+    [list n down 2.4 [list XD4N XD3N XD2N XD1N XB1N XN3N XN2N XN1N XS2N XS1N {*}[names XT@N2]] \
+        [list pitch 1.1 bridge 26 inner $ring_inner]] \
+    [list p up 3.6 [list XD4P XD3P XD2P XD1P XB1P XN3P XN2P XN1P XS1P XS2P {*}[names XT@P2]] \
+        [list pitch 1.1 bridged 1 inner $ring_inner]] \
     [list p down 3.6 [names XT@P1]] \
     [list p up 3.6 [names XE@P]]]
 set ring_ports [list {start bottom} {osc top}]
@@ -689,8 +863,8 @@ dict for {name dev} $det {
 set det_rows [list [list n down 2.0 $det_n] [list p up 2.4 $det_p]]
 set det_ports {{slow top} {fast bottom} {arm inside} {detect inside} {edge inside}}
 
-set ring_info [build_block tdc_ring $ring $ring_rows $ring_ports]
-set det_info [build_block tdc_edge_det $det $det_rows $det_ports]
+set ring_info [build_block tdc_ring $ring $ring_rows $ring_ports {n1 n2 n3 y osc}]
+set det_info [build_block tdc_edge_det $det $det_rows $det_ports {slow fast sbuf fb fr sa sb mb}]
 puts "tdc_ring: [dict get $ring_info width] x [dict get $ring_info height], tracks [dict get $ring_info tracks], lanes [dict get $ring_info lanes]"
 puts "tdc_edge_det: [dict get $det_info width] x [dict get $det_info height], tracks [dict get $det_info tracks], lanes [dict get $det_info lanes]"
 

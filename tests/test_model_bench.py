@@ -601,3 +601,30 @@ def test_report_presets_fails_on_assertion_messages():
     run["messages"] = ["fine code out of range"]
     worst, unlocked, failed = bench.report_presets({15: [run]}, lambda text: None)
     assert worst is None and len(failed) == 1 and "assertion" in failed[0]
+
+
+def test_position_terms_are_zero_mean_in_each_stage_and_keep_the_measured_tables():
+    without = {position: 250.0 + 0.1 * position + (0.3 if position % 5 == 4 else 0.0) for position in range(15)}
+    terms = bench.position_terms(without)
+    for stage in range(3):
+        assert abs(sum(terms[5 * stage + position] for position in range(5))) < 1e-9
+    assert terms[4] < terms[0]
+    periods = {}
+    for stage in range(3):
+        for count in range(1, 6):
+            counts = [3, 3, 3]
+            counts[stage] = count
+            periods[tuple(counts)] = 240.0 + 10.0 * (3 - count) * (stage + 1)
+    for counts in [(2, 2, 2), (4, 4, 4), (5, 5, 5)]:
+        periods[counts] = 240.0
+    fit = bench.fit_rings(periods, [], terms)
+    for counts, period in periods.items():
+        if sorted(set(counts)) != [3] and list(counts).count(3) < 2:
+            continue
+        assert abs(bench.ring_model_ps(fit, counts) - period) < 1e-9
+
+
+def test_word_counts_refuses_an_empty_stage():
+    assert bench.word_counts(bench.HIGH_POSITIONS) == (3, 3, 3)
+    with pytest.raises(bench.ModelError):
+        bench.word_counts(0b111110000011111)

@@ -168,50 +168,70 @@ searches all 256 pairs and skips sets with an empty stage. The six calibrating c
 `layout/tdc_core.tcl` draws the core in Magic from the kit's MOS generator. A block is a stack of device rows
 with a channel between rows. Sources and drains leave on Metal2 into the channel on one side of their row, gates
 into the other, a channel runs one Metal3 track a net, and a net in several channels is joined on Metal4. In a
-ring the input devices and the start and output gates share the two middle rows, the enable devices the rows
-either side and the enable inverters the outer rows. DRC is clean and LVS matches (`signoff run
-signoff/tdc_core.toml`), 62.6 by 133.1 um.
+ring the input devices and the start and output gates share the two middle rows, column by column, the
+enable devices the rows either side and the enable inverters the outer rows. DRC is clean and LVS matches
+(`signoff run signoff/tdc_core.toml`).
 
 **Matching.** The ring is one cell placed twice, the slow copy upside down above the detector and the fast one
 below it, so both rings and their output wires are mirror images, on the same layers with the same
 neighbours. The detector is shifted so that its two inputs lie the same distance either side of the rings'
-output line. Inside the detector the two inputs differ: the extraction gives 15.4 fF on `slow` and 14.5 fF on
-`fast`. Each stage keeps its own device widths, so the extraction adds to each stage's own load.
+output line. Inside the detector the two inputs differ (15.8 and 14.8 fF on `slow` and `fast` in attempt 4).
+Each stage keeps its own device widths, so the extraction adds to each stage's own load.
 
-**Extracted rings at 0.47 of the schematic.** The ring nodes carry 21 to 33 fF of wiring, about twice the
-devices' own load: without the wiring capacitors the extracted ring runs at 139.6 ps at tt with every buffer
-enabled, against 187 ps on the schematic and 396 ps with them (scratch runs of the core alone, `make layout`,
-`signoff extract`). With every buffer enabled it runs at 572 ps at slow against 264 ps, so no enabled count
-reaches the 180 to 330 ps window at those corners, and the core bench stops in its first calibration window.
-At fast the extracted rings calibrate on 0x7ed7 and 0x7edf, 12 and 13 enabled, at 327.1 ps with a 6.79 ps step
-(`signoff run signoff/tdc_core.toml`), against 7 and 8 enabled on the schematic.
+**Extracted rings at 0.47 of the schematic.** With the first cut's sizes the ring nodes carried 20 to 33 fF of
+wiring, about twice the devices' own load. The extracted ring ran at 396 ps at tt with every buffer enabled,
+against 187 ps on the schematic and 139.6 ps on the extraction with its wiring capacitors taken out, and at
+572 ps at slow against 264 ps, so no enabled count reached the 180 to 330 ps window at tt or slow (scratch runs
+of the core alone on `signoff extract`).
 
 | attempt | change | ring at tt, 15 enabled |
 |---|---|---|
-| 1 | rows of 0.6 um gaps, enable inverters at the end of the input rows | 405.9 ps (0.46) |
+| 1 | rows of 0.6 um gaps, enable inverters at the end of the input rows | 405.9 ps (0.46 of the schematic) |
 | 2 | 0.32 um gaps, the output gate and delay chain beside the start gate | 399.5 ps (0.47) |
 | 3 | enable inverters in rows of their own, a net split across a channel only where two lines block each other | 395.6 ps (0.47) |
+| 4 | input and start gate devices in columns, each column's two gates joined by poly, ring-node drains into the channel between them | 390.5 ps (0.48); 7.6 fF now lies between ring nodes, and as capacitance to ground it gives 332.8 ps |
+| 5 | attempt 4 with every device of the start gate and the stages three times wider | 199.6 ps (0.89 of the resized schematic, 176.7 ps) |
 
-Wiring is two thirds of each node's load, so placement alone cannot bring the ring back: the devices must be
-resized for their wiring, which the plan leaves to the TDC back end, drawn on this core. Until then the pll
-benches simulate the schematic core (pending `tdc_core_in_loop`).
+Attempt 4 cut each ring node's wiring by a quarter but moved the period little, because much of what is left
+couples one ring node to the next, which switches the other way. Wider devices were the remaining lever.
+At three times the width the extracted ring runs at 272.3, 388.4 and 192.2 ps with the reset-default set
+(0x1ce7) at tt, slow and fast, and at 211.7, 302.7 and 150.4 ps with 14 enabled (0x7eff), so calibration finds
+its period inside the window at every corner. The rings' supply current grows about three times.
 
-**Calibration against the extraction.** On the schematic the core bench (`signoff sim signoff/tdc_core.toml core
---schematic`) gives these incremental periods at tt around 0x5ce7 (slow) and 0x5cef (fast), and calibration
-chooses 0x5ce7 and 0x5cff, 7.81 ps. On the extraction at tt it stops in the reset-default window, so the
-extracted column cannot be given yet.
+**Output stage for the drawn wire.** With the stages three times wider, the output NAND3 and inverter still had
+their first sizes, and the ring output swung only 0.09 to 1.02 V on its 15 fF of drawn wire at tt, so the
+coarse counter kept 7 of 11 slow edges in the tdc bench's second calibration window (`signoff sim
+signoff/pll.toml tdc --corner tt`). The NAND3 is twice and the inverter 2.5 times wider, and the output swings
+from rail to rail with a high phase of about half the period.
 
-Each entry is the buffer's state in the base set and the period change when it alone is toggled.
+**Calibration against the extraction.** The core bench (`signoff run signoff/tdc_core.toml`, and `signoff sim
+signoff/tdc_core.toml core --corner tt --schematic`) gives these incremental periods at tt, around each case's
+own base. The extraction adds a step of up to 1 ps across the positions of a stage (stage 3: +17.73 to +18.71
+ps), which the schematic does not have, and lowers stages 2 and 3 against stage 1. Calibration chooses 0x1ce7
+and 0x1cff (9 and 11 enabled, 6.95 ps) on the schematic and 0x5ea7 and 0x5aef (10 and 11 enabled,
+6.25 ps) on the extraction, inside 5 to 10 ps in both. At slow and fast the extraction gives 5.41 and 6.58 ps.
 
-| buffers | stage | slow ring | fast ring |
+| buffer | stage | schematic, slow / fast ring (base 0x1ce7 / 0x1cef) | extraction, slow / fast ring (base 0x5ee7 / 0x5eef) |
 |---|---|---|---|
-| 0, 1, 2 | 1 | on, +5.69 ps | on, +4.36 ps |
-| 3 | 1 | off, -4.33 ps | on, +4.36 ps |
-| 4 | 1 | off, -4.34 ps | off, -3.44 ps |
-| 5, 6, 7 | 2 | on, +34.60 ps | on, +34.35 ps |
-| 8, 9 | 2 | off, -18.37 ps | off, -18.27 ps |
-| 10, 11, 12, 14 | 3 | on, +16.96 ps | on, +16.91 ps |
-| 13 | 3 | off, -10.40 ps | off, -10.40 ps |
+| 0 | 1 | on +4.75 / on +4.06 | on +6.10 / on +4.76 |
+| 1 | 1 | on +4.75 / on +4.06 | on +6.10 / on +4.75 |
+| 2 | 1 | on +4.75 / on +4.06 | on +6.13 / on +4.76 |
+| 3 | 1 | off -4.02 / on +3.93 | off -4.95 / on +4.72 |
+| 4 | 1 | off -4.04 / off -3.07 | off -4.75 / off -3.80 |
+| 5 | 2 | on +33.76 / on +33.72 | on +20.40 / on +20.15 |
+| 6 | 2 | on +33.71 / on +33.73 | on +20.62 / on +20.40 |
+| 7 | 2 | on +33.71 / on +33.66 | on +20.83 / on +20.65 |
+| 8 | 2 | off -18.20 / off -17.92 | off -12.65 / off -12.63 |
+| 9 | 2 | off -18.20 / off -17.92 | on +20.77 / on +20.55 |
+| 10 | 3 | on +28.43 / on +28.32 | on +17.73 / on +17.50 |
+| 11 | 3 | on +28.32 / on +28.75 | on +18.22 / on +18.03 |
+| 12 | 3 | on +28.32 / on +28.75 | on +18.63 / on +18.45 |
+| 13 | 3 | off -15.94 / off -15.99 | off -11.83 / off -11.82 |
+| 14 | 3 | off -16.28 / off -16.02 | on +18.71 / on +18.52 |
+
+Each entry is the buffer's state in the base and the period change, in ps, when it alone is toggled. The model
+bench now fits a term for each position from the all-on ring with one buffer off, since a table by count alone
+missed the upper positions by 0.61 ps on the extraction.
 
 ## TDC counters and control
 
