@@ -27,9 +27,11 @@ whose difference is nearest 7.5 ps.
 This is the third round of repairs to the first cut. Every block is a hand-written transistor subcircuit on
 the kit's sg13_lv devices, cap_cmim and rppd, and the logic is real SystemVerilog co-simulated with ngspice
 through `d_cosim` and Verilator. The TDC core (both rings and the edge detector) is drawn in Magic from the
-kit's device generators, with clean DRC and a matching LVS, but its extracted rings run at about 0.47 of the
-schematic's speed and cannot reach the period window that calibration needs. The rings are to be resized
-with the TDC's new back end, and until then the PLL's benches simulate the schematic core.
+kit's device generators, with clean DRC and a matching LVS. Its wiring is about twice the rings' own device
+load, so the extracted rings run at about half the schematic's speed and miss the period window that
+calibration needs at tt and slow. Rings three times wider reach it, but they lose the first output edge in
+the whole TDC, so the resize waits for the TDC's new back end and the PLL's benches still simulate the
+schematic core.
 
 The DCO meets its range and overlap rows at all three corners and at four crossings between them (`make
 crossings`, see `doc/crossings.md`), where an off band switch still sees more than the kit's 1.65 V at fast and

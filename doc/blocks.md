@@ -186,16 +186,13 @@ The ring has three inverting stages, each made of five tristate inverters in par
 | device | size | reason |
 |---|---|---|
 | every ring device | 0.13 um length | at twice the length the ring ran near 700 ps, so we accept the extra flicker noise |
-| stage 1 input pair | 1.2 um NMOS, 1.8 um PMOS | 1.5:1 for equal edges |
-| stage 2 input pair | 1.05 um NMOS, 1.5 um PMOS | narrow, the slowest stage on purpose |
-| stage 3 input pair | 1.5 um NMOS, 2.25 um PMOS | drives stage 1 and the start gate |
+| stage 1 input pair | 0.4 um NMOS, 0.6 um PMOS | 1.5:1 for equal edges |
+| stage 2 input pair | 0.35 um NMOS, 0.5 um PMOS | narrow, the slowest stage on purpose |
+| stage 3 input pair | 0.5 um NMOS, 0.75 um PMOS | drives stage 1 and the start gate |
 | enable pairs | 24 times the input device | their gates are static and their junctions sit inside the stack |
-| start gate | 9.3 um PMOS, 7.2 um NMOS | strong, keeps the stage-1 buffer step small |
-| stage 1 footer | 36 um | carries five stage-1 pull-downs |
-| output NAND3 and inverter | 2.2/1/1 um PMOS and 2/4/4 um NMOS; 5/2.5 um | drive the detector, control and counters through about 15 fF of drawn wire at full swing |
-
-The start gate and the stages are three times the width the schematic alone needed, because in the drawn core
-the wiring is about twice the devices' own load (see the design notes, TDC core layout).
+| start gate | 3.1 um PMOS, 2.4 um NMOS | strong, keeps the stage-1 buffer step small |
+| stage 1 footer | 12 um | carries five stage-1 pull-downs |
+| output inverter | 2.0/1.0 um | drives the counters, control and detector |
 
 With the default enable word 0x3DEF the ring runs at 174.6 ps at the fast corner and 345.6 ps at the slow corner (`benches/tdc_rings.py`, schematic), outside the 180 to 330 ps window, so the calibration must change the number of enabled buffers at the corners.
 

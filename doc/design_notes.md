@@ -193,10 +193,21 @@ of the core alone on `signoff extract`).
 | 5 | attempt 4 with every device of the start gate and the stages three times wider | 199.6 ps (0.89 of the resized schematic, 176.7 ps) |
 
 Attempt 4 cut each ring node's wiring by a quarter but moved the period little, because much of what is left
-couples one ring node to the next, which switches the other way. Wider devices were the remaining lever.
-At three times the width the extracted ring runs at 272.3, 388.4 and 192.2 ps with the reset-default set
-(0x1ce7) at tt, slow and fast, and at 211.7, 302.7 and 150.4 ps with 14 enabled (0x7eff), so calibration finds
-its period inside the window at every corner. The rings' supply current grows about three times.
+couples one ring node to the next, which switches the other way, and it is the drawing kept. Wider devices
+were the remaining lever. At three times the width the extracted ring runs at 272.3, 388.4 and 192.2 ps with
+the reset-default set (0x1ce7) at tt, slow and fast, and at 211.7, 302.7 and 150.4 ps with 14 enabled
+(0x7eff), so calibration finds its period inside the window at every corner, and the core bench gives
+6.25, 5.41 and 6.58 ps (`signoff run signoff/tdc_core.toml` on that drawing).
+
+**The resized ring lost its first edge in the TDC.** On the extraction of the resized ring the delayed start
+copy q rises 293 ps after start at tt, after n1's first rise at 166 ps, because the four minimum inverters
+that make it carry their drawn wires, so the first osc pulse is gated away and the first edge comes at 495 ps
+(scratch runs of the core alone). A calibration window of the tdc bench at slow then holds 6 edges, too few
+to measure, and the model bench at slow stopped with the counters not released after done (clean-clone CI run
+of e2890be, stopped by hand). The resize and the pll benches on the extraction were taken back, and q's chain
+is to be sized with the back end. With the first three inverters of the chain four times wider, q rises 155,
+224 and 111 ps after start at tt, slow and fast, 11 to 35 ps before n1's first rise, and the first edge comes
+one period after start again (scratch runs of the core alone).
 
 **Output stage for the drawn wire.** With the stages three times wider, the output NAND3 and inverter still had
 their first sizes, and the ring output swung only 0.09 to 1.02 V on its 15 fF of drawn wire at tt, so the
