@@ -209,15 +209,16 @@ is to be sized with the back end. With the first three inverters of the chain fo
 224 and 111 ps after start at tt, slow and fast, 11 to 35 ps before n1's first rise, and the first edge comes
 one period after start again (scratch runs of the core alone).
 
-**Output stage for the drawn wire.** With the stages three times wider, the output NAND3 and inverter still had
-their first sizes, and the ring output swung only 0.09 to 1.02 V on its 15 fF of drawn wire at tt, so the
-coarse counter kept 7 of 11 slow edges in the tdc bench's second calibration window (`signoff sim
-signoff/pll.toml tdc --corner tt`). The NAND3 is twice and the inverter 2.5 times wider, and the output swings
-from rail to rail with a high phase of about half the period.
+**Output stage for the drawn wire.** With the stages three times wider and the output NAND3 and inverter at
+their first sizes, the ring output swung only 0.09 to 1.02 V on its 15 fF of drawn wire at tt, and the coarse
+counter kept 7 of 11 slow edges in a calibration window (`signoff sim signoff/pll.toml tdc --corner tt`). A
+NAND3 twice and an inverter 2.5 times wider gave a rail-to-rail output with a high phase of half the period,
+and they went back with the resize.
 
-**Calibration against the extraction.** The core bench (`signoff run signoff/tdc_core.toml`, and `signoff sim
-signoff/tdc_core.toml core --corner tt --schematic`) gives these incremental periods at tt, around each case's
-own base. The extraction adds a step of up to 1 ps across the positions of a stage (stage 3: +17.73 to +18.71
+**Calibration against the extraction.** The extraction of the drawing kept cannot calibrate at tt, so the
+table comes from attempt 5, the rings three times wider, where both the schematic and the extraction do.
+The core bench (`signoff run signoff/tdc_core.toml`, and `signoff sim signoff/tdc_core.toml core --corner tt
+--schematic`) gives these incremental periods at tt, around each case's own base. The extraction adds a step of up to 1 ps across the positions of a stage (stage 3: +17.73 to +18.71
 ps), which the schematic does not have, and lowers stages 2 and 3 against stage 1. Calibration chooses 0x1ce7
 and 0x1cff (9 and 11 enabled, 6.95 ps) on the schematic and 0x5ea7 and 0x5aef (10 and 11 enabled,
 6.25 ps) on the extraction, inside 5 to 10 ps in both. At slow and fast the extraction gives 5.41 and 6.58 ps.
@@ -241,8 +242,8 @@ and 0x1cff (9 and 11 enabled, 6.95 ps) on the schematic and 0x5ea7 and 0x5aef (1
 | 14 | 3 | off -16.28 / off -16.02 | on +18.71 / on +18.52 |
 
 Each entry is the buffer's state in the base and the period change, in ps, when it alone is toggled. The model
-bench now fits a term for each position from the all-on ring with one buffer off, since a table by count alone
-missed the upper positions by 0.61 ps on the extraction.
+bench now fits a term for each position from the all-on ring with one buffer off, since on that extraction a
+table by count alone missed the upper positions by 0.61 ps.
 
 ## TDC counters and control
 
