@@ -64,8 +64,8 @@ in `signoff/pending`, which CI prints.
 Every transistor figure of the PLL's rows comes from the schematic, with the TDC core as its schematic without
 estimated wire loads. The drawn core's own rows (DRC, LVS, area) come from its layout, and its fine step from
 its extraction. The figures marked CI come from
-the clean-clone CI run of this round (`.ci/run` on commit b3f9615 with an empty HOME, 3393 s of wall time),
-which ended in SIGNOFF OPEN with every miss on the pending list and the three planted faults caught. The tdc
+the clean-clone CI run of this round (`.ci/run` on commit 9da23ba with an empty HOME), which ended in SIGNOFF
+OPEN with every miss on the pending list and the planted faults caught. The tdc
 bench exits 1 at every corner and sample on a lost race, so signoff takes no value from it, and the TDC figures
 below are the ones it printed before it exited. A mismatch sample now runs the calibration and the sweep up to
 its last unsaturated point alone (see CI time below), and its fine step is measured as before.
@@ -77,27 +77,27 @@ its last unsaturated point alone (see CI time below), and its fine step is measu
 | smallest overlap of adjacent bands | 92.1 / 83.6 / 103.3 MHz | at least 1 MHz | tt / slow / fast | schematic | CI, bench `dco` |
 | highest frequency of any code | 4.393 / 4.331 / 4.431 GHz | at most 5.0 GHz | tt / slow / fast | schematic | CI, bench `dco` |
 | largest voltage between two terminals of a DCO device | 1.647 / 1.548 / 1.720 V | kit: 1.65 V | tt / slow / fast | schematic | CI, bench `dco` (`device_v_max`) |
-| model: lock from band search, worst of 8 start phases | 2.525 / 3.618 / 2.558 us | at most 3 us | tt / slow / fast | model | CI, bench `model` |
-| model: relock after a 2 us loss, worst of 8 return phases | 376 / 432 / 368 ns | at most 800 ns | tt / slow / fast | model | CI, bench `model` |
-| model: bandwidth at the calibrated TDC gain | 3.42 / 3.42 / 2.78 MHz | 2.1 to 3.9 MHz | tt / slow / fast | model | CI, bench `model` |
-| model: phase margin | 61.3 / 61.1 / 61.2 deg | at least 50 deg | tt / slow / fast | model | CI, bench `model` |
-| model: reference spur | -28.5 / -35.4 / -27.6 dBc | stretch: at most -45 dBc | tt / slow / fast | model | CI, bench `model` |
+| model: lock from band search, worst of 8 start phases | 2.517 / 4.414 / 2.599 us | at most 3 us | tt / slow / fast | model | CI, bench `model` |
+| model: relock after a 2 us loss, worst of 8 return phases | 384 / 392 / 376 ns | at most 800 ns | tt / slow / fast | model | CI, bench `model` |
+| model: bandwidth at the calibrated TDC gain | 3.43 / 2.81 / 2.79 MHz | 2.1 to 3.9 MHz | tt / slow / fast | model | CI, bench `model` |
+| model: phase margin | 61.3 / 61.3 / 61.2 deg | at least 50 deg | tt / slow / fast | model | CI, bench `model` |
+| model: reference spur | -27.9 / -33.8 / -27.6 dBc | stretch: at most -45 dBc | tt / slow / fast | model | CI, bench `model` |
 | logic bench: failed checks, cases, unknown outputs after reset | 0, 20, 0 | 0, at least 6, 0 | | model and RTL | CI, bench `logic` |
 | TDC calibration, chosen words and step in their window | 0x5ce7 / 0x5cff, 7.90 ps; 0x7ed7 / 0x7edf, 4.97 ps; 0x1cc6 / 0x18ee, 7.42 ps | | tt / slow / fast | schematic | `tdc_bench.py`, `K_tdc_tt`, `K_tdc_slow`, `K_tdc_fast` |
 | TDC fine step, Start-Stop sweep | 8.79 ps at tt; slow and fast give no figure (lost Starts at slow, the high point at fast) | 5 to 10 ps | tt / slow / fast | schematic | CI, bench `tdc` |
 | TDC conversion, saturated count at the sweep's high point | 4.97 ns | at most 6 ns | tt | schematic | CI, bench `tdc` |
 | TDC offset at the lock point after the -4.19 ps trim | +0.00 ps (raw -4.19 ps) | stretch: +-10 ps | tt | schematic | CI, bench `tdc` |
-| TDC fine step in the mismatch samples | 7.04, 8.67, 7.63, 7.10, 7.31 and 6.63 ps in samples 1, 3 and 5 to 8; samples 2 and 4 lose fine counts in a calibration window and give no figure | 5 to 10 ps in every sample | tt, 8 samples | schematic | CI, bench `tdc` |
+| TDC fine step in the mismatch samples | 6.11, 6.80, 6.97, 5.65 and 7.09 ps in samples 1 and 5 to 8; samples 2, 3 and 4 stop before their sweep and give no figure | 5 to 10 ps in every sample | tt, 8 samples | schematic | CI, bench `tdc` |
 | TDC one-reading cases (24 frames) | every frame passes at tt and fast; at slow every other Start is lost | each one reading of the right sign | tt / slow / fast | schematic | `K_tdc_tt`, `K_tdc_fast`, `K_tdc_slow` |
 | TDC race margins | start_armed 61.6 %, catch_to_gate -9.3 % at tt; catch_to_gate 7.3 % at fast; counts_settled -12.8 % at slow | at least 25 % | tt / slow / fast | schematic | CI, bench `tdc` |
-| closed loop, largest error over the 16 held cycles | 8.44 / 5.49 / 2.36 ps | at most 20 ps | tt / slow / fast | schematic at tt; slow and fast from the settling run | CI, bench `loop` |
-| closed loop, mean error over the 16 held cycles | -4.57 / +2.09 / -0.07 ps | | tt / slow / fast | as above | as above |
-| closed loop, error at the first reference edge | 68.9 / 85.4 / 86.2 ps | at least 40 ps | tt / slow / fast | as above | as above |
-| closed loop, counts and corrections after the step (tt) or in lock | `tracking_ok` 1 / 0 / 1 | 1 | tt / slow / fast | schematic (slow and fast: the tracking run on transistors alone) | as above |
-| model against transistors after the 20 ps step | 33.96 % (transistors -237.8 ps, model -318.6 ps) | at most 20 % | tt (slow and fast give no figure) | model and schematic | CI, bench `loop` |
-| model: warm starts 15 and 60 codes off lock, both signs, 8 phases, runs never locked | 0 / 0 / 0 (worst lock 4.12 / 3.14 / 3.66 us) | 0 | tt / slow / fast | model | CI, bench `model` |
+| closed loop, largest error over the 16 held cycles | 4.98 / 20.92 / 2.18 ps | at most 20 ps | tt / slow / fast | schematic at tt; slow and fast from the settling run | CI, bench `loop` |
+| closed loop, mean error over the 16 held cycles | -2.02 / +5.57 / +1.83 ps | | tt / slow / fast | as above | as above |
+| closed loop, error at the first reference edge | 69.5 / 85.7 / 86.2 ps | at least 40 ps | tt / slow / fast | as above | as above |
+| closed loop, counts and corrections after the step (tt) or in lock | `tracking_ok` 0 / 0 / 0 | 1 | tt / slow / fast | schematic (slow and fast: the tracking run on transistors alone) | as above |
+| model against transistors after the 20 ps step | 30.45 % | at most 20 % | tt (slow and fast give no figure) | model and schematic | CI, bench `loop` |
+| model: warm starts 15 and 60 codes off lock, both signs, 8 phases, runs never locked | 0 / 0 / 0 (worst lock 3.31 / 2.96 / 3.77 us) | 0 | tt / slow / fast | model | CI, bench `model` |
 | model: temperature ramp -40 to 125 C and back with the band fixed, 8 cases, runs that clamp or lose lock | 0 (least headroom 9 codes, DCO drift 35.1 MHz at a fixed code) | 0 | tt | model, DCO on transistors | CI, bench `model` |
-| supply power of the analog blocks, locked | 16.48 mW | at most 42 mW | tt | schematic | CI, bench `loop` |
+| supply power of the analog blocks, locked | 16.44 mW | at most 42 mW | tt | schematic | CI, bench `loop` |
 | TDC core layout: DRC errors, LVS, area | 0, match, 8335 um2 (62.6 by 133.1 um) | 0, match | | layout | `signoff run signoff/tdc_core.toml` |
 | TDC core: ring period with every buffer enabled | 396 / 572 ps extracted, 187 / 264 ps schematic | window 180 to 330 ps | tt / slow | extracted layout and schematic | scratch runs of the core alone, `signoff extract` |
 | TDC core: fine step of the calibrated rings from one Start | no figure at tt and slow on the extraction (the first calibration window gives too few edges), 6.79 ps at fast (Ts 327.1 ps); 7.81 / 4.94 / 7.25 ps on the schematic | 5 to 10 ps | tt / slow / fast | extracted layout; schematic | bench `core`, `signoff sim ... --schematic` |
