@@ -26,13 +26,9 @@ set generated [dict create]
 proc u {microns} { return [expr {int(round($microns * 200.0))}] }
 
 # rules used below, in internal units
-set M2_W     40 ;# Metal2 line, the via's own width
-set M3_W     48
-set M4_W     48
 set TRACK    100 ;# Metal3 track pitch
 set LANE     100 ;# Metal4 lane pitch
 set VIA      40
-set VIA_EXT  10 ;# metal past a via at a line's end
 set LINE_GAP 92 ;# two Metal2 lines from opposite sides closer than this need ordered tracks
 set DEV_GAP  64 ;# between device boxes in a row
 set RAIL_W   120
@@ -276,7 +272,7 @@ proc gate_offset {devices name model height top} {
 # or inside where it is only labelled.
 
 proc build_block {cell devices rows ports critical} {
-    global M2_W M3_W M4_W TRACK LANE VIA VIA_EXT LINE_GAP DEV_GAP RAIL_W RAIL_GAP CHAN_MARGIN generated
+    global TRACK LANE VIA LINE_GAP DEV_GAP RAIL_W RAIL_GAP CHAN_MARGIN generated
 
     set nrows [llength $rows]
 
