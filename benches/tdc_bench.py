@@ -672,8 +672,8 @@ def calibrate(corner, jobs=MAX_JOBS, races=None):
     return answer
 
 
-SWEEP_STEPS = (-7, -3.5, -2, -1, 0, 1, 2, 3.5)
-HIGH_STEP = 6.5
+SWEEP_STEPS = (-6.5, -3, -1.5, -0.5, 0.5, 1.5, 2.5, 4)
+HIGH_STEP = 7
 
 
 def sweep_delays(ts, tres, high_end=True):
@@ -917,7 +917,9 @@ def edge_steps(time, signal, vdd):
 
 
 def decode(result, ts, tres):
-    """Interval from the counts by the rule of rtl/tdc_decode.sv, in seconds."""
+    """Interval from the counts by the rule of rtl/tdc_decode.sv, in seconds. A count's bin
+    ends at its own step, so the interval is read half a step back, from the bin's middle,
+    which the logic takes in its offset."""
     near_count = int(np.ceil(NEAR_SHARE * ts / tres - 1e-9))
     rising = result["edge"] == 1
     saturated = result["sat"] == 1 or result["fine"] >= FINE_CAP
@@ -931,7 +933,7 @@ def decode(result, ts, tres):
     residue = fine * tres
     if saturated:
         residue = max(6 * tres + ts / 4, residue)
-    return coarse * ts + (0 if rising else ts / 2) + residue
+    return coarse * ts + (0 if rising else ts / 2) + residue - tres / 2
 
 
 def wrapped_error(interval, lock):

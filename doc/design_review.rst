@@ -26,9 +26,10 @@ covered yet" means exactly that: no test or run of the project shows the case to
        at Nf = 10, a result 150 ps off and a negative slope around the lock point.
      - critical
      - Decode ``Nc*Ts + Nf*tres`` for a rising catch and ``+ Ts/2`` for a falling one. Lock with
-       Stop 6.5 steps after a slow rising edge, with the TDC's static offset trimmed.
-     - RTL test ``tb_decode`` (slope +1 within 5 % over two slow periods, Nf = 7 at the lock
-       delay, Start and Stop swapped). TDC bench Start-Stop sweep on transistors at tt.
+       Stop 6 steps after a slow rising edge, on the boundary between counts 6 and 7, with the
+       TDC's static offset trimmed.
+     - RTL test ``tb_decode`` (slope +1 within 5 % over two slow periods, counts 6 and 7 either
+       side of the lock point, Start and Stop swapped). TDC bench Start-Stop sweep on transistors at tt.
    * - DR-2
      - With the fine window capped at 12 counts, errors just outside the window on either side both
        read as a saturated count, so one side is pushed the wrong way.
@@ -267,9 +268,10 @@ covered yet" means exactly that: no test or run of the project shows the case to
      - With zero error in the middle of a TDC bin and an integer fine code, the locked phase
        wanders across the whole bin in a slow limit cycle of about 2 ps rms.
      - major
-     - Zero error sits on a code boundary (the default offset is Ts + 6.5 tres), so the error is
-       never read as zero and the code dithers by one step.
-     - RTL test ``tb_decode`` (the default offset, and one count early reads -tres/2). The
+     - Zero error sits on a code boundary (the lock point is Ts + 6 tres and each count is read
+       from its bin's middle), so the error is never read as zero and the code dithers by one step.
+     - RTL test ``tb_decode`` (counts 6 and 7 read -tres/2 and +tres/2, and the error turns
+       positive within 0.1 ps of the lock point at five ring settings). The
        quantised-model wander in the jitter budget: not covered yet.
    * - R2-3
      - A reference that starts after reset leads the sequencer through band search without data

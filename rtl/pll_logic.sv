@@ -13,7 +13,7 @@ module pll_logic
   parameter logic [9:0]  StepReset         = 10'd120,
   parameter logic [9:0]  FineGainReset     = 10'd230,
   parameter logic [15:0] OffsetReset       = 16'd4680,
-  parameter logic signed [15:0] OffsetTrimReset = -16'sd67,  // static offset of the TDC at tt, -4.19 ps
+  parameter logic signed [15:0] OffsetTrimReset = -16'sd136, // static offset of the TDC at tt, -8.5 ps
   parameter int unsigned BiasCycles        = 64,
   parameter int unsigned AlignSkip         = 3,
   parameter int unsigned KpTrack           = 6631,

@@ -20,8 +20,9 @@ package pll_pkg;
 
   localparam int signed RefPeriod = 8000 * 16;
 
-  // Default lock point Ts + 6.5 tres, in half fine steps past Ts
-  localparam int unsigned LockHalfSteps = 13;
+  // Default lock point Ts + 6 tres, in half fine steps past Ts, on the step
+  // boundary between fine counts 6 and 7
+  localparam int unsigned LockHalfSteps = 12;
 
   // Loop coefficients, each a gain times one term of the phase error, in 2^-12 code
   localparam int unsigned CoefWidth = 26;

@@ -44,15 +44,16 @@ module tdc_decode
   logic [15:0]                lock_offset;
   logic signed [17:0]         trimmed;
 
-  // Default lock point Ts + 6.5 tres, trimmed
-  // The lock point sits half a step inside the Nf = 7 bin, so the error never
-  // decodes to zero in lock and the fine code dithers by one step instead of
-  // wandering across the whole bin. The trim takes out the TDC's static offset,
-  // about 1.4 steps at tt, which puts the lock in the middle of the 4 to 12
-  // counts that the transistor TDC's rising catch gives. A manual offset gets
-  // no trim. The sum stays below 2^16 for any Ts and tres the registers hold,
-  // so only the floor is clamped.
-  assign lock_offset = 16'(slow_period) + 16'((LockHalfSteps * step) >> 1);
+  // Default lock point, trimmed
+  // A rising catch at count n puts the residue between (n-1) tres and n tres, so the
+  // offset takes half a step more than the lock point and the error is read
+  // from the middle of each count's bin. The lock point then sits on the
+  // boundary between two counts, the error near it is +-tres/2 and never zero,
+  // and the fine code moves on every reading instead of resting anywhere in a
+  // bin. The trim takes out the TDC's static offset, measured the same way. A
+  // manual offset gets neither. The sum stays below 2^16 for any Ts and tres
+  // the registers hold, so only the floor is clamped.
+  assign lock_offset = 16'(slow_period) + 16'(((LockHalfSteps + 1) * step) >> 1);
   assign trimmed     = $signed({2'b00, lock_offset}) + $signed({{2{offset_trim[15]}}, offset_trim});
 
   assign offset = offset_manual ? offset_value

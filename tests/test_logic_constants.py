@@ -21,16 +21,16 @@ def package(tmp_path, line):
 
 
 def test_known_value_from_the_package():
-    assert logic_constants.lock_half_steps() == 13
+    assert logic_constants.lock_half_steps() == 12
 
 
 def test_benches_share_the_package_value():
     import loop_beh
     import loop_bench
     import tdc_bench
-    assert loop_bench.LOCK_HALF_STEPS == 13
-    assert tdc_bench.LOCK_FINE == 6.5
-    assert loop_beh.LOCK_POINT == pytest.approx(240 * PS + 6.5 * 7.5 * PS)
+    assert loop_bench.LOCK_HALF_STEPS == 12
+    assert tdc_bench.LOCK_FINE == 6.0
+    assert loop_beh.LOCK_POINT == pytest.approx(240 * PS + 6.0 * 7.5 * PS)
 
 
 def test_other_values_and_forms(tmp_path):

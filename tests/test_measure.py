@@ -252,10 +252,10 @@ def test_a_run_keeps_its_own_cpu_time_and_exit_code():
 def test_offset_trim_read_from_the_logic(tmp_path):
     sys.path.insert(0, str(ROOT / "benches"))
     import tdc_bench
-    assert tdc_bench.offset_trim() == pytest.approx(-3.25 * PS)
+    assert tdc_bench.offset_trim() == pytest.approx(-8.5 * PS, abs=1e-16)
     source = tmp_path / "logic.sv"
     source.write_text("  parameter logic signed [15:0] OffsetTrimReset = -16'sd37,\n")
-    assert tdc_bench.offset_trim(source) == pytest.approx(-2.3125 * PS)
+    assert tdc_bench.offset_trim(source) == pytest.approx(-2.3125 * PS, abs=1e-16)
     source.write_text("  parameter logic signed [15:0] OffsetTrim = 16'sd37,\n")
     with pytest.raises(tdc_bench.BenchError, match="no OffsetTrimReset"):
         tdc_bench.offset_trim(source)

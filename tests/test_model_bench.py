@@ -450,8 +450,8 @@ def test_model_known_periods_and_error(model_image, tmp_path):
     rows = bench.reference_rows(record, 0.0, 300.0)
     periods = np.diff(record["time_ns"][rows])
     assert periods == pytest.approx(8.0, abs=1e-6)
-    # error = Stop minus Start less Ts + 6.5 tres = 255 + 32.5 ps
-    assert record["error_ps"][rows] == pytest.approx(record["dt_ps"][rows] - 287.5, abs=1e-3)
+    # error = Stop minus Start less Ts + 6 tres = 255 + 30 ps
+    assert record["error_ps"][rows] == pytest.approx(record["dt_ps"][rows] - 285.0, abs=1e-3)
     assert record["dco_ghz"][rows] == pytest.approx(4.0)
 
 

@@ -255,7 +255,7 @@ def test_speed_cell_brings_out_the_ring_inputs(tmp_path):
 # one reading for every Start
 
 TS, TRES = 240 * PS, 8 * PS
-LOCK = TS + 6.5 * TRES
+LOCK = TS + 6 * TRES
 
 
 def reading(coarse, fine, edge=1, level=1, sat=0):
@@ -270,7 +270,7 @@ def test_wrapped_error():
 
 
 def test_decode_clamps_the_coarse_count_as_the_logic_does():
-    assert tdc_bench.decode(reading(100, 5), TS, TRES) == pytest.approx(63 * TS + 5 * TRES)
+    assert tdc_bench.decode(reading(100, 5), TS, TRES) == pytest.approx(63 * TS + 4.5 * TRES)
 
 
 def test_judge_frame_one_reading_of_the_right_sign():
@@ -475,7 +475,7 @@ def sweep_readings(steps):
         elif step > 6:
             item = dict(reading(1, 12, sat=1))
         else:
-            item = dict(reading(1, int(np.floor((delay - TS) / TRES))))
+            item = dict(reading(1, int(np.floor((delay - TS) / TRES)) + 1))
         found.append(dict(item, delay=delay, conversion=4.5e-9 + step * 1e-12, split={}))
     return found
 
@@ -508,8 +508,10 @@ def test_the_corner_sweep_times_its_saturated_high_point():
     _, delays = tdc_bench.sweep_delays(TS, TRES)
     steps = [(delay - LOCK) / TRES for delay in delays]
     found, slowest = tdc_bench.figures(sweep_readings(steps), TS, TRES, LOCK)
-    assert slowest["delay"] == pytest.approx(LOCK + 6.5 * TRES)
-    assert found["conversion_ns"] == pytest.approx(4.5065)
+    assert slowest["delay"] == pytest.approx(LOCK + 7 * TRES)
+    # read from the middle of each count's bin, a TDC with no skew has no offset
+    assert found["raw_offset_ps"] == pytest.approx(0.0, abs=1e-6)
+    assert found["conversion_ns"] == pytest.approx(4.507)
     sample, _ = tdc_bench.figures(sweep_readings(steps[:-1]), TS, TRES, LOCK, high_end=False)
     assert sample["fine_step_ps"] == pytest.approx(found["fine_step_ps"])
 

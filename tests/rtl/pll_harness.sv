@@ -94,7 +94,7 @@ module pll_harness #(
   endtask
 
   function automatic real lock_point();
-    return OffsetOnBin ? SlowPeriodPs + 7.0 * StepPs : SlowPeriodPs + 6.5 * StepPs;
+    return OffsetOnBin ? SlowPeriodPs + 7.0 * StepPs : SlowPeriodPs + 0.5 * pll_pkg::LockHalfSteps * StepPs;
   endfunction
 
   initial begin

@@ -121,10 +121,10 @@ module tb_decode;
     step        = 10'd120;
     coarse = 10'd1; fine_count = 10'd7; rising = 1'b1; saturated = 1'b0; slow_level = 1'b1;
     #1;
-    check(offset == 16'd4620, $sformatf("default offset is Ts + 6.5 tres, %0d", offset));
-    check(error == 18'sd60, $sformatf("lock point error %0d", error));
+    check(offset == 16'd4620, $sformatf("default offset is the lock point Ts + 6 tres and half a step, %0d", offset));
+    check(error == 18'sd60, $sformatf("count 7, just past the lock point, reads +tres/2, %0d", error));
     fine_count = 10'd6; #1;
-    check(error == -18'sd60, $sformatf("one count early reads -tres/2, %0d", error));
+    check(error == -18'sd60, $sformatf("count 6, just before it, reads -tres/2, %0d", error));
     fine_count = 10'd12; #1;
     check(error == 18'sd660, "rising catch, 5 counts late");
     coarse = 10'd0; fine_count = 10'd11; rising = 1'b0; slow_level = 1'b0; #1;
@@ -153,11 +153,33 @@ module tb_decode;
     check(offset == 16'd55799, $sformatf("largest Ts, tres and trim give %0d", offset));
     slow_period = 14'd3840; step = 10'd120; offset_trim = '0;
 
-    // Lock point is Nc = 1, Nf = 7
-    `MEASURE(288.5, 240.0, 7.5, 0.0)
+    // Lock point on the boundary between counts 6 and 7
+    `MEASURE(284.5, 240.0, 7.5, 0.0)
+    check(result.coarse == 1 && result.fine_count == 6 && result.rising && !result.saturated,
+          $sformatf("just before the lock point counts %0d %0d", result.coarse, result.fine_count));
+    check(decoded == -3.75, $sformatf("just before the lock point error %0.2f ps", decoded));
+    `MEASURE(285.5, 240.0, 7.5, 0.0)
     check(result.coarse == 1 && result.fine_count == 7 && result.rising && !result.saturated,
-          $sformatf("lock point counts %0d %0d", result.coarse, result.fine_count));
-    check($abs(decoded) < 7.5, $sformatf("lock point error %0.2f ps", decoded));
+          $sformatf("just past the lock point counts %0d %0d", result.coarse, result.fine_count));
+    check(decoded == 3.75, $sformatf("just past the lock point error %0.2f ps", decoded));
+
+    // Where the error changes sign, against the lock point
+    for (int corner = 0; corner < 5; corner++) begin
+      real flip, previous;
+      ts = sweep_ts[corner];
+      tres = sweep_step[corner];
+      lock_point = ts + 0.5 * LockHalfSteps * tres;
+      flip = -1.0;
+      previous = -1.0;
+      for (real dt = lock_point - 2.0 * tres; dt < lock_point + 2.0 * tres; dt += 0.05) begin
+        `MEASURE(dt, ts, tres, 0.0)
+        if (previous < 0.0 && decoded > 0.0) flip = dt;
+        previous = decoded;
+      end
+      $display("Ts %0.1f ps tres %0.1f ps: error turns positive at %0.2f ps, lock point %0.2f ps",
+               ts, tres, flip, lock_point);
+      check($abs(flip - lock_point) <= 0.1, $sformatf("Ts %0.1f error turns at %0.2f ps", ts, flip));
+    end
 
     // Stop early and late, and Start and Stop swapped
     `MEASURE(300.0 - 100.0, 240.0, 7.5, 0.0)
@@ -174,7 +196,7 @@ module tb_decode;
       ts = sweep_ts[corner];
       tres = sweep_step[corner];
       sum_x = 0; sum_y = 0; sum_xx = 0; sum_xy = 0; points = 0; worst = 0;
-      lock_point = ts + 6.5 * tres;
+      lock_point = ts + 0.5 * LockHalfSteps * tres;
       for (real dt = ts - 20.0; dt < 3.0 * ts - 20.0; dt += 1.0) begin
         `MEASURE(dt, ts, tres, 0.0)
         truth = dt - lock_point;
@@ -183,7 +205,7 @@ module tb_decode;
           y = decoded;
           sum_x += x; sum_y += y; sum_xx += x * x; sum_xy += x * y;
           points++;
-          if ($abs(y - x - tres / 2.0) > worst) worst = $abs(y - x - tres / 2.0);
+          if ($abs(y - x) > worst) worst = $abs(y - x);
         end else begin
           check((decoded > 0) == (truth > 0), $sformatf("Ts %0.1f dt %0.1f saturated sign", ts, dt));
         end
@@ -218,7 +240,7 @@ module tb_decode;
     for (int corner = 0; corner < 2; corner++) begin
       real ts;
       ts = corner == 0 ? 180.0 : 240.0;
-      lock_point = ts + 48.75;
+      lock_point = ts + 45.0;
       for (int skew_index = 0; skew_index < 7; skew_index++) begin
         real skew;
         skew = skew_index == 0 ? -10.0 : skew_index == 6 ? 10.0 : -3.0 + 1.5 * real'(skew_index - 1);
@@ -233,7 +255,7 @@ module tb_decode;
             `MEASURE(dt, ts, 7.5, skew)
             truth = dt - lock_point;
             if (!result.saturated) begin
-              check($abs(decoded - truth - 3.75) <= 4.0,
+              check($abs(decoded - truth) <= 4.0,
                     $sformatf("Ts %0.0f dt %0.1f skew %0.1f Nc %0d level %0d edge %0d Nf %0d: %0.1f ps against %0.1f ps",
                               ts, dt, skew, result.coarse, result.slow_level, result.rising,
                               result.fine_count, decoded, truth));
@@ -252,7 +274,7 @@ module tb_decode;
       real ts, wrapped_truth;
       int  wrong;
       ts = corner == 0 ? 180.0 : corner == 1 ? 240.0 : 330.0;
-      lock_point = ts + 48.75;
+      lock_point = ts + 45.0;
       wrong = 0;
       for (real dt = 0.5; dt < 8000.0; dt += 2.0) begin
         `MEASURE(dt, ts, 7.5, 0.0)
@@ -262,7 +284,7 @@ module tb_decode;
           wrong++;
           if (wrong < 4) $display("Ts %0.0f dt %0.1f: %0.1f ps against %0.1f ps", ts, dt, decoded, wrapped_truth);
         end
-        if (!result.saturated && $abs(wrapped_truth) < 3990.0 && (decoded < wrapped_truth || decoded > wrapped_truth + 7.5)) begin
+        if (!result.saturated && $abs(wrapped_truth) < 3990.0 && (decoded < wrapped_truth - 3.75 || decoded > wrapped_truth + 3.75)) begin
           wrong++;
           if (wrong < 4) $display("Ts %0.0f dt %0.1f: %0.1f ps against %0.1f ps", ts, dt, decoded, wrapped_truth);
         end

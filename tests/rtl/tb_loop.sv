@@ -11,7 +11,7 @@ module tb_loop;
 
   always #4 div_clk = ~div_clk;
 
-  // The open-loop instances program the offset onto a bin edge, so a Stop
+  // The open-loop instances program a manual offset of Ts + 7 tres, so a Stop
   // inside the Nf = 7 bin reads zero and the fine code stays put.
   pll_harness #(.StepPs(7.5), .OffsetOnBin(1'b1))       nominal (.div_clk(div_clk), .rst_n(rst_n));
   pll_harness #(.StepPs(15.0), .OffsetOnBin(1'b1))      coarse_step (.div_clk(div_clk), .rst_n(rst_n));

@@ -95,15 +95,15 @@ module tb_regs;
 
     // Offset trim, signed
     `FRAME(1'b0, 7'h09, '0)
-    check(value == 16'hFFBD, $sformatf("offset trim reset value reads %h", value));
+    check(value == 16'hFF78, $sformatf("offset trim reset value reads %h", value));
     `FRAME(1'b0, 7'h16, '0)
     offset_at_reset = value;
     `FRAME(1'b1, 7'h09, 16'hFF60)
     `FRAME(1'b0, 7'h09, '0)
     check(value == 16'hFF60, $sformatf("offset trim written and read back %h", value));
     `FRAME(1'b0, 7'h16, '0)
-    check(value == offset_at_reset - 16'd93,
-          $sformatf("offset in use moves from %0d to %0d as the trim goes from -4.19 to -10 ps",
+    check(value == offset_at_reset - 16'd24,
+          $sformatf("offset in use moves from %0d to %0d as the trim goes from -8.5 to -10 ps",
                     offset_at_reset, value));
     check(dut.u_terms.offset_q == value, "loop terms take the trimmed offset");
     state_seen = dut.state;

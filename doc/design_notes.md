@@ -308,7 +308,7 @@ giving the two misreads above. Open.
 
 **The fine count runs ahead.** `detect` comes about 380 ps after the catching edge, more than Tf, so a rising
 catch read 4 to 12 at tt, never 0 to 3, and decoded 10.7 ps high (scratch sweep, before the thermometer cap).
-The offset is trimmed (Logic), and the lock point Ts + 6.5 tres leaves about 29 ps of linear reading either
+The offset is trimmed (Logic), and the lock point (then Ts + 6.5 tres) left about 29 ps of linear reading either
 side. Open.
 
 **`done` before the count had settled.** A count of 8 went from 5.65 at `done` to 7.99 160 ps later
@@ -418,7 +418,7 @@ against 108 ps nominal, the chain makes a 38 ps pulse reaching 0.76 V, and the f
 at 223 ps (scratch window run). A skew that keeps sample 2's words breaks the high-heavy words (12 to 15
 enabled), and a one-shot gate stopped after two or three pulses. Open (`tdc_counter_speed`).
 
-**The high point at fast sits half a count from the cap.** A Stop at lock + 6.5 tres (324 ps) read 11 without
+**The high point at fast sits half a count from the cap.** A Stop at Ts + 13 tres (324 ps) read 11 without
 `sat`, though the cap gives 12 with `sat` 80 to 84 ps after the twelfth edge. The lock point reads about 6 at tt
 and fast, so lock + 6.5 tres lands near 12.5 counts (scratch conversions at fast). Open
 (`tdc_high_point_short`).
@@ -464,10 +464,19 @@ testbenches drop `rst_n` after it.
 **Icarus took `$abs` of an int as unsigned** (`$abs(-1)` as 2^32 - 1), so the logic bench's 25-code HOLD drift
 cases failed on a move one code short, inside their 4-code bound, which is now compared on a signed int.
 
-**Offset trim.** The TDC's static offset shows as a phase error, so a signed trim (0x09, 1/16 ps) is added to Ts
-+ 6.5 tres, found once at tt, kept at every corner and cleared in the behavioural loops and RTL testbenches. A
+**Offset trim.** The TDC's static offset shows as a phase error, so a signed trim (0x09, 1/16 ps) is added to the
+offset, found once at tt, kept at every corner and cleared in the behavioural loops and RTL testbenches. A
 trim that is not a whole step makes the dither about lock asymmetric (-6.9 and +0.7 ps either side at tt). Runs
 are `benches/tdc_bench.py --corner tt`.
+
+**Lock point on a step boundary.** A rising catch at count n means the residue lies between (n-1) and n tres
+(`tb_decode` sweeps it), so with the lock point named Ts + 6.5 tres the error flipped sign at Ts + 6 tres and
+the loop held half a step below its own lock point: -2.75 to -3.21 ps in the model at tt over its 8 phases
+(clean-clone CI run of 9da23ba, records of the nominal-gain runs). The lock point is now Ts + 6 tres
+(`LockHalfSteps` 12), the offset adds half a step so that a count is read from its bin's middle, and the
+logic's arithmetic is unchanged. On the same fit the model holds -0.30 to +0.16 ps (`build/runs/model_tt` of
+the bench with `--fit`, model). The tdc bench reads its sweep the same way, its points keep their delays, and
+the trim becomes -8.5 ps: the raw offset of that run, -4.54 ps at tt, less half of its 7.91 ps stored step.
 
 | reset value | raw offset it trims |
 |---|---|

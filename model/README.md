@@ -47,7 +47,8 @@ ring rises at k Ts after Start, the fast ring samples it at Stop + m Tf, the fin
 at 12 with `sat`, and the result lands, and `done` toggles, at Stop + Nf Tf plus the done delay.
 A calibration window counts floor(window / T) edges of each ring. The model's TDC has no static
 offset, so the model runs the logic with its offset trim at zero, and the phase error it reports
-is the Stop-minus-Start time less Ts + 6.5 tres of the enabled sets, wrapped to +-4 ns.
+is the Stop-minus-Start time less the lock point, Ts + 6 tres of the enabled sets (`LockHalfSteps`
+in `rtl/pll_pkg.sv`), wrapped to +-4 ns.
 
 ## Fit file
 
