@@ -2,7 +2,7 @@
 # Runs every RTL testbench in Icarus and fails if any of them fails.
 set -u
 root=$(cd "$(dirname "$0")/../.." && pwd)
-build=${RTL_BUILD:-${TMPDIR:-/tmp}/nectar-vernier-rtl}
+build=${RTL_BUILD:-$root/build/rtl}
 mkdir -p "$build"
 rtl="$root/rtl/pll_pkg.sv $(ls "$root"/rtl/*.sv | grep -v pll_pkg.sv)"
 status=0
