@@ -12,6 +12,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from cosim import bridges  # noqa: E402
 from nvpll import spice  # noqa: E402
 
 CELLS = ("coil", "dco_core", "dco_band_bank", "dco_fine_bank")
@@ -39,6 +40,21 @@ LV_LIMIT_V = 1.65
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 TOP_PORTS = ["tp", "tn"] + [f"band{k}" for k in range(5, -1, -1)] \
     + [f"fine{k}" for k in range(FINE_BITS - 1, -1, -1)] + ["ibias", "vdd", "0"]
+
+# Fine steps at mid-range, each read against a run held at its end code to take out the DCO's
+# own drift. 127 to 128 toggles every bit. The step waits 10 ns, because at slow a run at 127
+# and one at 128 still move apart by 80 kHz between 5 and 10 ns.
+FINE_STEPS = ((127, 128), (129, 128))
+STEP_AT_NS = 10.0
+STEP_STOP_NS = 20.0
+STEP_FROM_NS = 8.0
+STEP_WINDOW_NS = 1.0
+
+# Settled means every later cycle within a tenth of the band's mean code of the held run, for
+# at least the run's last 2 ns. A tenth of a code held over a whole reference cycle moves the
+# divided edge by under 0.1 ps, against 0.9 ps for a code.
+SETTLE_SHARE = 0.1
+SETTLED_NS = 2.0
 
 # Inputs of the CML divide-by-2 and the output cml2cmos, per tank node, from a small-signal
 # run of those blocks at 4 GHz
@@ -140,13 +156,8 @@ def stress_nodes(devices):
 
 def deck_text(corner, points, nodes=()):
     """One deck that runs every (band, fine) point in turn and writes its waveform."""
-    bits = []
-    for k in range(5, -1, -1):
-        bits.append(f"Vband{k} band{k}_drv 0 dc 0")
-        bits.append(f"Rband{k} band{k}_drv band{k} 1k")
-    for k in range(FINE_BITS - 1, -1, -1):
-        bits.append(f"Vfine{k} fine{k}_drv 0 dc 0")
-        bits.append(f"Rfine{k} fine{k}_drv fine{k} 1k")
+    band_sources = [f"Vband{k} band{k}_drv 0 dc 0" for k in range(5, -1, -1)]
+    fine_sources = [f"Vfine{k} fine{k}_drv 0 dc 0" for k in range(FINE_BITS - 1, -1, -1)]
 
     runs = []
     for band, fine in points:
@@ -163,8 +174,19 @@ def deck_text(corner, points, nodes=()):
             runs.append(f"wrdata {stress_name(band, fine)} {' '.join(f'v({name})' for name in nodes)}")
         runs.append("destroy all")
 
-    return "\n".join([
-        "* dco tuning points",
+    return "\n".join(["* dco tuning points", *fixture(corner, band_sources, fine_sources),
+                      ".control", *runs, ".endc", ".end", ""])
+
+
+def fixture(corner, band_sources, fine_sources):
+    """The DCO with its loads and start-up kick, and a 1 kOhm driver after each code bit's source
+    (MSB first), for any deck of this bench."""
+    bits = []
+    for k, source in zip(range(5, -1, -1), band_sources):
+        bits += [source, f"Rband{k} band{k}_drv band{k} 1k"]
+    for k, source in zip(range(FINE_BITS - 1, -1, -1), fine_sources):
+        bits += [source, f"Rfine{k} fine{k}_drv fine{k} 1k"]
+    return [
         corner.header,
         corner.cells(*CELLS),
         f".include {spice.ROOT / 'circuits' / 'dco.spice'}",
@@ -185,12 +207,7 @@ def deck_text(corner, points, nodes=()):
         "Ikick tn tp pulse(0 2m 0 10p 10p 40p)",
         ".options method=trap",
         "",
-        ".control",
-        *runs,
-        ".endc",
-        ".end",
-        "",
-    ])
+    ]
 
 
 def wave_name(band, fine):
@@ -259,6 +276,137 @@ def run_points(corner, points, workdir, name, jobs=1, devices=None):
             for row in rows:
                 results[(row["band"], row["fine"])] = row
     return results
+
+
+def step_deck_text(corner, band, before, after):
+    """The DCO at one band with its fine code stepped from `before` to `after` at STEP_AT_NS,
+    each bit driven as the logic's bridge drives it."""
+    edge = bridges.EDGE
+    at = STEP_AT_NS * 1e-9
+    band_sources = [f"Vband{k} band{k}_drv 0 dc {corner.vdd * ((band >> k) & 1):g}" for k in range(5, -1, -1)]
+    fine_sources = []
+    for k in range(FINE_BITS - 1, -1, -1):
+        low, high = (corner.vdd * ((code >> k) & 1) for code in (before, after))
+        fine_sources.append(f"Vfine{k} fine{k}_drv 0 pwl(0 {low:g} {at - edge / 2:g} {low:g} "
+                            f"{at + edge / 2:g} {high:g})")
+    return "\n".join([
+        f"* dco fine step {before} to {after}, band {band}",
+        *fixture(corner, band_sources, fine_sources),
+        ".control",
+        f"tran {STEP} {STEP_STOP_NS}n {STEP_FROM_NS}n {STEP}",
+        "let vd = v(tp) - v(tn)",
+        f"wrdata {step_name(before, after)} vd",
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def step_name(before, after):
+    return f"step_f{before:03d}_f{after:03d}.data"
+
+
+def rising_crossings(time, wave):
+    """Rising zero crossings, each from a cubic through the four samples around it.
+
+    A straight line between samples reads periods with up to 90 kHz of scatter at fast, because
+    the clipped tank wave bends near zero and the time step varies. The cubic holds it under 10 kHz."""
+    time = np.asarray(time, dtype=float)
+    wave = np.asarray(wave, dtype=float)
+    found = []
+    for index in np.where((wave[:-1] < 0) & (wave[1:] >= 0))[0]:
+        if index < 1 or index + 2 >= len(wave):
+            continue
+        line = time[index] - wave[index] * (time[index + 1] - time[index]) / (wave[index + 1] - wave[index])
+        scale = time[index + 1] - time[index]
+        offsets = (time[index - 1:index + 3] - line) / scale
+        roots = np.roots(np.polyfit(offsets, wave[index - 1:index + 3], 3))
+        low, high = (time[index] - line) / scale - 1e-6, (time[index + 1] - line) / scale + 1e-6
+        inside = [root.real for root in roots if abs(root.imag) < 1e-6 and low <= root.real <= high]
+        if not inside:
+            raise spice.SpiceError(f"no root of the cubic between the samples at {time[index]:.6e} s")
+        found.append(line + min(inside, key=abs) * scale)
+    return np.array(found)
+
+
+def cycle_frequencies(crossings):
+    """(middle time, frequency) of every cycle between successive crossings."""
+    return (crossings[1:] + crossings[:-1]) / 2, 1 / np.diff(crossings)
+
+
+def step_offsets(stepped, held, label, at=STEP_AT_NS * 1e-9):
+    """(start, end, frequency offset in Hz) of every cycle of the stepped run that the held run
+    spans, against the held run's frequency at the cycle's middle."""
+    stepped_edges = rising_crossings(*stepped)
+    held_edges = rising_crossings(*held)
+    for name, edges in (("stepped", stepped_edges), ("held", held_edges)):
+        if len(edges) < 2 or edges[0] > at - STEP_WINDOW_NS * 1e-9 or edges[-1] < at + SETTLED_NS * 1e-9:
+            raise spice.SpiceError(f"{label}: the {name} run has too few crossings ({len(edges)}) to cover "
+                                   f"{STEP_WINDOW_NS:g} ns before the code edge and {SETTLED_NS:g} ns after it")
+    middles, frequency = cycle_frequencies(stepped_edges)
+    inside = (middles >= held_edges[1]) & (middles <= held_edges[-2])
+    offset = frequency[inside] - np.interp(middles[inside], *cycle_frequencies(held_edges))
+    return stepped_edges[:-1][inside], stepped_edges[1:][inside], offset
+
+
+def step_settling(stepped, held, before, after, code_hz, at=STEP_AT_NS * 1e-9):
+    """Size and settling of one fine step, from the tank waves (time, vd) of the stepped run and
+    of the run held at `after`. Returns (step in Hz, settling time in s after the code edge, scatter in Hz)."""
+    label = f"fine {before} to {after}"
+    band = SETTLE_SHARE * code_hz
+    starts, ends, offset = step_offsets(stepped, held, label, at)
+
+    window = (starts >= at - STEP_WINDOW_NS * 1e-9) & (ends <= at)
+    if window.sum() < 3:
+        raise spice.SpiceError(f"{label}: {window.sum()} whole cycles in the {STEP_WINDOW_NS:g} ns before "
+                               f"the code edge, too few to size the step")
+    step = -float(np.mean(offset[window]))
+    scatter = float(np.std(offset[window]))
+    if scatter > band / 3 or abs(step) <= 3 * scatter:
+        raise spice.SpiceError(f"{label}: the step ({step / 1e3:+.1f} kHz, scatter {scatter / 1e3:.1f} kHz) "
+                               f"is not resolved against a settling band of {band / 1e3:.1f} kHz")
+    if np.sign(step) != np.sign(after - before):
+        raise spice.SpiceError(f"{label}: the frequency moves {step / 1e3:+.1f} kHz, against the code's "
+                               f"direction (runs swapped or the code order broken)")
+
+    after_edge = ends > at
+    outside = np.where(after_edge & (np.abs(offset) > band))[0]
+    settled = ends[outside[-1]] if len(outside) else ends[after_edge][0]
+    if ends[-1] - settled < SETTLED_NS * 1e-9:
+        raise spice.SpiceError(f"{label}: the frequency is not within {band / 1e3:.1f} kHz of the held run "
+                               f"for {SETTLED_NS:g} ns before the run ends ({(ends[-1] - at) * 1e9:.1f} ns "
+                               f"after the code edge), so it does not settle inside the run")
+    return step, float(settled - at), scatter
+
+
+def fine_steps(corner, band, code_hz, workdir, jobs=1):
+    """Settling of every fine step in FINE_STEPS at one band, against a tenth of `code_hz`.
+    Returns the rows (before, after, step Hz, settling s, scatter Hz) and the runs' CPU seconds,
+    and writes every cycle's offset to fine_steps.csv."""
+    workdir = Path(workdir)
+    held_codes = sorted({after for _, after in FINE_STEPS})
+    runs = [(code, code) for code in held_codes] + list(FINE_STEPS)
+
+    def one(run):
+        folder = workdir / f"fine_step_{run[0]:03d}_{run[1]:03d}"
+        _, _, cpu = spice.run(step_deck_text(corner, band, *run), folder, "fine_step")
+        data = spice.read_wrdata(folder / step_name(*run), ["vd"])
+        return run, (data["time"], data["vd"]), cpu
+
+    with ThreadPoolExecutor(max_workers=min(jobs, len(runs))) as pool:
+        done = list(pool.map(one, runs))
+    waves = {run: wave for run, wave, _ in done}
+    rows = []
+    with open(workdir / "fine_steps.csv", "w", newline="") as handle:
+        table = csv.writer(handle)
+        table.writerow(["before", "after", "cycle_end_after_edge_ns", "offset_khz"])
+        for before, after in FINE_STEPS:
+            stepped, held = waves[(before, after)], waves[(after, after)]
+            rows.append((before, after, *step_settling(stepped, held, before, after, code_hz)))
+            _, ends, offset = step_offsets(stepped, held, f"fine {before} to {after}")
+            for end, value in zip(ends, offset):
+                table.writerow([before, after, f"{(end - STEP_AT_NS * 1e-9) * 1e9:.4f}", f"{value / 1e3:.2f}"])
+    return rows, sum(cpu for _, _, cpu in done)
 
 
 def measure_frequency(corner, band, fine, workdir):
@@ -339,6 +487,16 @@ def tuning(corner, workdir, full=False, jobs=WORKERS):
     print(f"dco_bench: fine range {spans[middle]:.1f} MHz ({spans[middle] / FINE_TOP:.3f} MHz a code) at band "
           f"{middle}, least {spans[least]:.1f} MHz ({spans[least] / FINE_TOP:.3f} MHz a code) at band {least}, "
           f"over the bands that meet {WINDOW_GHZ[0]:.2f}-{WINDOW_GHZ[1]:.2f} GHz", file=sys.stderr)
+
+    code_hz = spans[middle] * 1e6 / FINE_TOP
+    steps, cpu = fine_steps(corner, middle, code_hz, workdir / "fine_steps", jobs)
+    for before, after, step, settle, scatter in steps:
+        print(f"dco_bench: fine {before} to {after} at band {middle} moves {step / 1e3:+.1f} kHz and settles "
+              f"within {SETTLE_SHARE * code_hz / 1e3:.1f} kHz {settle * 1e9:.2f} ns after the code edge "
+              f"(scatter {scatter / 1e3:.1f} kHz before it)", file=sys.stderr)
+    print(f"dco_bench: the fine step runs took {cpu:.1f} s of CPU", file=sys.stderr)
+    figures["fine_settle_ns"] = max(row[3] for row in steps) * 1e9
+    figures["fine_step_khz"] = max(abs(row[2]) for row in steps) / 1e3
     return figures
 
 

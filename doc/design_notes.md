@@ -62,6 +62,35 @@ rest and its 38 kOhm had to charge the plates, so the DCO crept (build/scratch/c
 | 1 (kept) | at vdd through the band bits | 1.649, 1.550 and 1.726 V | build/runs/dco_stress/CORNER |
 | 2 | from a 0.8 vdd rppd divider (about 5 uA, 600 fF) | 1.409, 1.322 and 1.470 V, but the tt loop missed | build/runs/dco_voff/CORNER |
 
+**Fine step settling.** The logic's sigma-delta will move the fine code at every `div_clk` edge, so the dco
+bench steps the code at the band nearest 4.0 GHz from 127 to 128 (every bit toggles) and from 129 to 128 (bit 0
+alone). Each bit gets a 30 ps edge from 0 to vdd through 1 kOhm, as the loop bench's bridge drives it. The step
+comes 10 ns after the start, because at slow a run at 127 and one at 128 still move apart by 80 kHz between 5
+and 10 ns. Each cycle's frequency, from the tank's zero crossings, is read against a run held at 128 from the
+start, which takes out the DCO's own drift of several MHz. We call a step settled once every later cycle stays
+within a tenth of the band's mean code. A tenth of a code held for a whole 8 ns reference cycle moves the divided
+edge by about 0.09 ps, against 0.9 ps for a code. The bench prints the worst settling (`fine_settle_ns`) and the
+largest step (`fine_step_khz`), and it fails when a step is not resolved or has not settled 8 ns after its edge.
+The three step runs take 7.1 to 7.6 CPU s a corner. Every figure below is from the schematic, in the runs
+`signoff sim signoff/pll.toml dco --corner CORNER --out build/signoff/dco_CORNER`, whose `fine_steps.csv` gives
+`doc/img/dco_fine_steps.png` through `benches/plot_fine_steps.py`.
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| band | 43 | 49 | 38 |
+| step, 127 to 128 | +235.2 kHz | +319.8 kHz | +412.3 kHz |
+| step, 129 to 128 | -454.0 kHz | -442.0 kHz | -475.1 kHz |
+| settling band, a tenth of the mean code | 45.1 kHz | 43.1 kHz | 49.5 kHz |
+| settling, 127 to 128 | 5.47 ns | 4.20 ns | 6.48 ns |
+| settling, 129 to 128 | 0.72 ns | 0.21 ns | 0.96 ns |
+
+**The carry step settles late.** From 127 to 128 the DCO needs 4.2 to 6.5 ns (table above) of the 8 ns cycle.
+The frequency jumps 4 to 10 MHz for one to three cycles, overshoots by up to 0.7 MHz and decays over about 1.5 ns.
+The bit drivers set much of it, because the units' tank current moves the bit lines (fine7 settles 16 mV above
+vdd through 1 kOhm at tt, `build/scratch/tt`). With 100 and 10 Ohm drivers the carry step settled in 1.72 and
+1.97 ns at tt and 1.46 and 0.45 ns at fast, and its size moved to 439 and 830 kHz at tt (scratch runs,
+`build/scratch/drv_CORNER_OHMS`). Open.
+
 ## Dividers, output buffer and bias
 
 `div2_cml` has no tail and self-oscillates near 3.9 GHz with no input. `cml2cmos` AC-couples and self-biases its

@@ -15,6 +15,10 @@ The `model_*` files have no generator and serve the model bench's tests: a short
 reference cycle missing, the same record with a letter in a number and with a short row, a
 fit file with a line of three fields, and the DCO temperature figures of a fit with a letter in a number.
 
+`fine_step.wrdata` also comes from `make_cases.py`. It holds three made-up tank waves for the DCO bench's fine
+step reader: one at 4 GHz drifting up 0.5 MHz a ns, and two copies of it that run 450 kHz low until 1.5 ns and
+then return over 0.4 ns and over 3 ns.
+
 `stress_netlist.spice` is a two-level netlist made up for the DCO bench's walk of the MOS devices and
 their terminal nodes.
 
