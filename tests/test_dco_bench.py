@@ -81,7 +81,7 @@ def test_fine_step_reads_the_step_and_its_settling_through_a_common_drift():
     assert scatter < 2e3
     # 450 kHz decaying over 0.4 ns falls to 45 kHz 0.92 ns after the edge, and the last cycle
     # outside the band ends up to one period later
-    assert 0.9e-9 < settle < 1.5e-9
+    assert 0.9e-9 < settle < 1.2e-9
 
 
 def test_fine_step_that_does_not_settle_in_the_run_fails():
