@@ -71,9 +71,10 @@ start, which takes out the DCO's own drift of several MHz. We call a step settle
 within a tenth of the band's mean code. A tenth of a code held for a whole 8 ns reference cycle moves the divided
 edge by about 0.09 ps, against 0.9 ps for a code. The bench prints the worst settling (`fine_settle_ns`) and the
 largest step (`fine_step_khz`), and it fails when a step is not resolved or has not settled 8 ns after its edge.
-The three step runs take 7.1 to 7.6 CPU s a corner. Every figure below is from the schematic, in the runs
-`signoff sim signoff/pll.toml dco --corner CORNER --out build/signoff/dco_CORNER`, whose `fine_steps.csv` gives
-`doc/img/dco_fine_steps.png` through `benches/plot_fine_steps.py`.
+The three step runs took 7.1 to 11.7 CPU s a corner, as the machine's load varied, against 62 to 87 s for the
+whole bench. Every figure below is from the schematic, in the runs `signoff sim signoff/pll.toml dco --corner
+CORNER --out build/signoff/dco_CORNER`, whose `fine_steps.csv` gives `doc/img/dco_fine_steps.png` through
+`benches/plot_fine_steps.py`.
 
 | figure | tt | slow | fast |
 |---|---|---|---|
