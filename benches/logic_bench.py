@@ -42,6 +42,10 @@ CASES = [
     ("saturated_early", True, NOMINAL_FIT),
     ("gear_rebuild", True, NOMINAL_FIT),
     ("align_wait_still", True, NOMINAL_FIT),
+    ("modulator_top", True, NOMINAL_FIT),
+    ("modulator_bottom", True, NOMINAL_FIT),
+    ("hold_modulated", True, NOMINAL_FIT),
+    ("gear_modulator", True, NOMINAL_FIT),
 ]
 
 

@@ -683,6 +683,41 @@ def spur_dbc(output_ps, carrier_ghz):
     return 20 * math.log10(radians / 2), offset
 
 
+def wander(output_ps, fine_codes):
+    """Rms of the output's time displacement once a reference cycle about its mean, with the
+    least and largest fine code of the same cycles. A slow drift is kept, since it is wander too."""
+    output_ps = np.asarray(output_ps, dtype=float)
+    fine_codes = np.asarray(fine_codes, dtype=float)
+    if output_ps.ndim != 1 or output_ps.shape != fine_codes.shape:
+        raise ModelError("the wander needs equal one-dimensional records of output and fine code")
+    if len(output_ps) < 64:
+        raise ModelError("the wander needs 64 or more cycles")
+    if not np.all(np.isfinite(output_ps)) or not np.all(np.isfinite(fine_codes)):
+        raise ModelError("the wander needs a finite record")
+    return float(np.std(output_ps)), int(fine_codes.min()), int(fine_codes.max())
+
+
+def report_wander(results, log):
+    """Worst locked wander over the start phases and the forced fine gains, each phase logged."""
+    log(f"locked wander, rms of the output's displacement over {SPUR_CYCLES} locked cycles, and the fine "
+        "codes over them (model):")
+    values, failed = [], []
+    for scale, cases in results.items():
+        shown = []
+        for index, case in enumerate(cases):
+            if "wander" not in case:
+                shown.append(f"phase {index} none")
+                failed.append(f"wander_ps: phase {index} at fine gain x{scale:g} gave no wander")
+                continue
+            rms, low, high = case["wander"]
+            values.append(rms)
+            shown.append(f"phase {index} {rms:.2f} ps, fine {low} to {high}")
+        log(f"  fine gain x{scale:g}: " + "; ".join(shown))
+    if failed:
+        return None, failed
+    return worst(values), []
+
+
 # ---------------------------------------------------------------- model runs
 
 def compile_model(workdir):
@@ -764,6 +799,7 @@ def case_figures(record, marks, logic, carrier_ghz, cold=True):
     found["quiet_error_ps"] = float(np.max(np.abs(record["error_ps"][rows])))
     if found["quiet_error_ps"] < 2 * LOCK_PS:
         found["spur"] = spur_dbc(record["dt_ps"][rows], carrier_ghz)
+        found["wander"] = wander(record["dt_ps"][rows], record["fine"][rows])
     else:
         found["problems"].append(f"not locked before the spur record ({found['quiet_error_ps']:.0f} ps)")
 
@@ -1413,6 +1449,10 @@ def main(argv=None):
         for scale in GAIN_ERRORS:
             log(gain_error_text(results[scale], fit, scale, (kp, ki, kd)))
         figures, failed = row_figures(found, len(results[1.0]))
+        wander_ps, wander_failed = report_wander(results, log)
+        if wander_ps is not None:
+            figures["wander_ps"] = wander_ps
+        failed += wander_failed
         messages = sum(len(case["messages"]) for cases in results.values() for case in cases)
         if messages:
             failed.append(f"{messages} assertion messages in the model runs")

@@ -63,20 +63,28 @@ module pll_logic_cosim (
   localparam int signed ErrorLimit = 2047;
 
   logic signed [17:0] error_ps;
-  logic        [19:0] integrator_rounded;
+  logic        [20:0] integral_sum;
+  logic        [7:0]  integral_code;
   logic signed [11:0] debug_error;
   logic        [7:0]  debug_integrator;
   logic        [3:0]  debug_state;
 
   assign error_ps           = (core.error_now + 18'sd8) >>> 4;
-  assign integrator_rounded = (20'(core.u_filter.integrator_d) + 20'd2048) >> 12;
+
+  // Integral share of the code
+  // The modulator's sum without the proportional term, so fine less this word
+  // is the proportional term's share of the code in the same cycle.
+  assign integral_sum  = 21'(core.u_filter.integrator_now) + 21'(core.u_filter.residue_q[12:1])
+                       + 21'(core.u_filter.dither_carry);
+  assign integral_code = core.u_filter.preset ? core.u_filter.preset_code
+                       : integral_sum[20] ? 8'd255 : integral_sum[19:12];
 
   always_ff @(posedge in_bits[28]) begin
     if (core.result_used) begin
       debug_error <= error_ps > 18'(ErrorLimit) ? 12'(ErrorLimit)
                    : error_ps < -18'(ErrorLimit) ? -12'(ErrorLimit) : 12'(error_ps);
     end
-    debug_integrator <= integrator_rounded > 20'd255 ? 8'd255 : 8'(integrator_rounded);
+    debug_integrator <= integral_code;
     debug_state      <= {1'b0, core.u_sequencer.state_d};
   end
 

@@ -23,7 +23,7 @@ MAP_CORNER = "slow"
 PERIOD_NS = 6.4
 
 # Registers that end the loop path, by the nets their outputs drive
-LOOP_ENDS = ["filter_fine*", "u_filter.step_q*", "filter_counts_q*"]
+LOOP_ENDS = ["filter_fine*", "u_filter.step_q*", "u_filter.residue_q*", "filter_counts_q*"]
 
 FIGURE = re.compile(r"^figure (\w+) (\S+)$")
 PATH = re.compile(r"^path (\w+) slack (\S+) arrival (\S+) from (\S+) to (\S+)$")

@@ -1,13 +1,10 @@
-// PI loop filter for the DCO fine bank, fed with the TDC counts. The error
-// times a gain is formed in one multiply-accumulate from the counts and the
-// gain-weighted terms of the error. The integrator holds codes with 12
-// fractional bits clamped to the fine range, and the fine code is the rounded
-// integrator plus Kp times the error, so a positive error (divided clock late)
-// raises the code and with it the frequency. The integral step of a result is
-// registered and reaches the integrator on the next edge, so the sign step, the
-// clamp and the choice between them stay off the path to the fine code. Outside
-// the fine window the integrator only takes the sign of the error, one Ki step
-// of a 6 tres error, once the error has stayed outside for six results.
+// PI loop filter for the DCO fine bank, fed with the TDC counts. The integrator
+// holds codes with 12 fractional bits, clamped to the fine range, and a positive
+// error (divided clock late) raises the code. A first-order sigma-delta turns the
+// integrator plus Kp times the error into the 8-bit code every cycle, so the DCO
+// follows the fractional code on average instead of wandering between two codes.
+// The integral step of a result reaches the integrator one edge later, which
+// keeps the sign step and its clamp off the path to the fine code.
 module loop_filter
   import pll_pkg::*;
 (
@@ -32,18 +29,23 @@ module loop_filter
   output logic [19:0]                   integrator
 );
 
-  localparam int unsigned SumWidth   = 36;
-  localparam int signed   FracBits   = 12;
-  localparam int signed   IntegerMax = 255 << FracBits;
-  localparam int signed   HalfCode   = 1 << (FracBits - 1);
+  localparam int unsigned SumWidth      = 36;
+  localparam int signed   FracBits      = 12;
+  localparam int signed   IntegerMax    = 255 << FracBits;
   localparam int unsigned IntegralWidth = 27;
+  localparam logic [15:0] DitherSeed    = 16'hACE1;
 
   logic signed [SumWidth-1:0] fine_step, integral_step, sign_step, integral_used;
-  logic signed [SumWidth-1:0] integrator_sum, integrator_half, fine_sum, fine_rounded;
+  logic signed [SumWidth-1:0]      integrator_sum;
   logic signed [SumWidth-1:0]      step_d;
   logic signed [IntegralWidth-1:0] step_q;
   logic [19:0]                integrator_q, integrator_now, integrator_d;
-  logic [7:0]                 fine_q, fine_d;
+  logic [7:0]                 fine_q, fine_d, fine_modulated;
+
+  logic signed [SumWidth-1:0] proportional, modulator_sum;
+  logic [FracBits:0]          residue_q, residue_d;
+  logic [15:0]                dither_q;
+  logic                       dither_carry;
 
   // Gain times error, from the counts
   function automatic logic signed [SumWidth-1:0] weighted(
@@ -123,29 +125,40 @@ module loop_filter
 
   assign integrator_d = preset ? {preset_code, 12'd0} : integrator_now;
 
-  // Fine code
-  // The rounding half code is added to the integrator before the proportional
-  // step, so the loop path from the counts holds one adder fewer.
-  assign integrator_half = $signed({16'd0, integrator_now}) + SumWidth'(HalfCode);
-  assign fine_sum        = run ? integrator_half + fine_step : integrator_half;
-  assign fine_rounded    = fine_sum >>> FracBits;
+  // Sigma-delta modulator
+  // The proportional term is not saturated ahead of the sum, because that puts
+  // a second carry chain on the loop path, and past 256 codes either way the
+  // clamp gives the same end code. The residue keeps one bit below its 12
+  // fractional bits, where the dither bit is added, so that half adder only
+  // sets a carry in. A cycle without a result still sees the last result's
+  // counts and so keeps the last proportional term.
+  assign proportional  = run ? fine_step : '0;
+  assign dither_carry  = residue_q[0] & dither_q[0];
+  assign modulator_sum = $signed({16'd0, integrator_now}) + proportional
+                       + $signed({24'd0, residue_q[FracBits:1]}) + $signed({35'd0, dither_carry});
 
   always_comb begin
-    fine_d = fine_q;
-    step_d = '0;
-    if (preset) begin
-      fine_d = preset_code;
-    end else if (!run || error_valid) begin
-      if (run) begin
-        step_d = integral_used;
-      end
-      if (fine_rounded < 0) begin
-        fine_d = '0;
-      end else if (fine_rounded > SumWidth'(255)) begin
-        fine_d = 8'd255;
-      end else begin
-        fine_d = 8'(fine_rounded);
-      end
+    if (modulator_sum < 0) begin
+      fine_modulated = 8'd0;
+    end else if (modulator_sum >= SumWidth'(256 << FracBits)) begin
+      fine_modulated = 8'd255;
+    end else begin
+      fine_modulated = modulator_sum[FracBits+7:FracBits];
+    end
+  end
+
+  // A preset clears the residue, so an integer code set by the band search or
+  // GAIN stays exact. The dither alone needs 8192 cycles to carry one code.
+  assign fine_d    = preset ? preset_code : fine_modulated;
+  assign residue_d = preset ? '0 : {modulator_sum[FracBits-1:0], residue_q[0] ^ dither_q[0]};
+  assign step_d    = !preset && run && error_valid ? integral_used : '0;
+
+  // Dither, x^16 + x^14 + x^13 + x^11 + 1 from a fixed seed
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      dither_q <= DitherSeed;
+    end else begin
+      dither_q <= {dither_q[0] ^ dither_q[2] ^ dither_q[3] ^ dither_q[5], dither_q[15:1]};
     end
   end
 
@@ -154,10 +167,12 @@ module loop_filter
       integrator_q <= '0;
       step_q       <= '0;
       fine_q       <= '0;
+      residue_q    <= '0;
     end else begin
       integrator_q <= integrator_d;
       step_q       <= IntegralWidth'(step_d);
       fine_q       <= fine_d;
+      residue_q    <= residue_d;
     end
   end
 

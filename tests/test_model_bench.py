@@ -288,6 +288,45 @@ def test_spur_refuses_short_or_garbled_records():
         bench.spur_dbc(record, 4.0)
 
 
+# locked wander
+
+def test_wander_of_a_known_displacement():
+    k = np.arange(512)
+    output = 350.0 + 0.8 * np.sin(2 * math.pi * k / 9.0)
+    fine = 136 + (k % 3)
+    rms, low, high = bench.wander(output, fine)
+    assert rms == pytest.approx(0.8 / math.sqrt(2), rel=0.01)
+    assert (low, high) == (136, 138)
+
+
+def test_wander_keeps_a_slow_drift():
+    k = np.arange(512)
+    rms, _, _ = bench.wander(0.01 * k, np.full(512, 120))
+    assert rms == pytest.approx(0.01 * 512 / math.sqrt(12), rel=0.01)
+
+
+def test_wander_refuses_short_unequal_or_garbled_records():
+    with pytest.raises(bench.ModelError):
+        bench.wander(np.zeros(32), np.zeros(32))
+    with pytest.raises(bench.ModelError):
+        bench.wander(np.zeros(128), np.zeros(127))
+    record = np.zeros(128)
+    record[5] = float("nan")
+    with pytest.raises(bench.ModelError):
+        bench.wander(record, np.zeros(128))
+
+
+def test_wander_report_names_a_phase_without_a_figure():
+    lines = []
+    cases = {1.0: [{"wander": (0.5, 136, 138)}, {}], 0.8: [{"wander": (0.7, 128, 130)}, {"wander": (0.6, 128, 129)}]}
+    value, failed = bench.report_wander(cases, lines.append)
+    assert value is None
+    assert failed == ["wander_ps: phase 1 at fine gain x1 gave no wander"]
+    del cases[1.0][1]
+    value, failed = bench.report_wander(cases, lines.append)
+    assert value == pytest.approx(0.7) and not failed
+
+
 # block fits
 
 def test_dco_fit_reproduces_its_points():

@@ -518,6 +518,216 @@ module tb_logic
     check(worst_ps < 20.0, $sformatf("phase within 20 ps after lock, worst %0.1f ps", worst_ps));
   endtask
 
+  // Fine-code modulator
+  // The DCO is moved so that the code the loop needs lies where a case wants
+  // it, even beyond either end. Its 1/f^2 is linear in the code bits, so a
+  // fractional code is interpolated between its two neighbours, and beyond the
+  // ends the step of the last code is carried on.
+  function automatic real code_x(input real code);
+    int  low;
+    real x_low, x_high;
+    low    = code < 0.0 ? 0 : code >= 255.0 ? 254 : int'($floor(code));
+    x_low  = 1.0 / (model.dco_ghz(band, 8'(low)) ** 2);
+    x_high = 1.0 / (model.dco_ghz(band, 8'(low + 1)) ** 2);
+    return x_low + (code - real'(low)) * (x_high - x_low);
+  endfunction
+
+  // Moves the needed code to target over count edges, a step at each edge
+  task automatic ramp_needed_code(input real target, input int count);
+    real step;
+    step = (1.0 / 16.0 - code_x(target)) / real'(count);
+    repeat (count) begin
+      @(posedge div_clk);
+      model.dco_x0 += step;
+    end
+    #0.02;
+  endtask
+
+  // Locked with the needed code near one end: the loop holds and the mean
+  // code over the cycles matches it
+  task automatic modulated_near_end(input real target, input int cycles);
+    int  waited, low, high, outside;
+    real sum_codes, worst_ps;
+    ramp_needed_code(target, 1500);
+    settle_within(400, waited);
+    check(waited <= 400, $sformatf("locked again with the needed code at %0.1f, %0d cycles after the ramp", target,
+                                   waited));
+    sum_codes = 0.0;
+    low       = 255;
+    high      = 0;
+    outside   = 0;
+    worst_ps  = 0.0;
+    repeat (cycles) begin
+      wait_cycles(1);
+      sum_codes += real'(fine);
+      if (int'(fine) < low) low = int'(fine);
+      if (int'(fine) > high) high = int'(fine);
+      if ($abs(phase_ps) > worst_ps) worst_ps = $abs(phase_ps);
+    end
+    check(worst_ps < 20.0 && lock === 1'b1,
+          $sformatf("lock holds at a needed code of %0.1f, worst %0.1f ps", target, worst_ps));
+    check($abs(sum_codes / real'(cycles) - target) < 0.1,
+          $sformatf("mean code %0.3f over %0d cycles against %0.1f, codes %0d to %0d", sum_codes / real'(cycles),
+                    cycles, target, low, high));
+    check(high - low <= 3 && (target < 128.0 ? low <= 1 : high >= 254),
+          $sformatf("codes %0d to %0d around %0.1f", low, high, target));
+  endtask
+
+  // Needed code beyond the end: the code and the integrator stay at the end on
+  // every cycle while the modulator's residue keeps moving
+  task automatic modulated_clamp(input real target, input logic [7:0] end_code, input int cycles);
+    int          off_end, integrator_off, residue_moves;
+    logic [12:0] residue_before;
+    real         phase_start;
+    ramp_needed_code(target, 100);
+    wait_cycles(64);
+    off_end        = 0;
+    integrator_off = 0;
+    residue_moves  = 0;
+    phase_start    = phase_ps;
+    residue_before = model.dut.u_filter.residue_q;
+    repeat (cycles) begin
+      wait_cycles(1);
+      if (fine != end_code) off_end++;
+      if (model.dut.u_filter.integrator_q != 20'(end_code) << 12) integrator_off++;
+      if (model.dut.u_filter.residue_q != residue_before) residue_moves++;
+      residue_before = model.dut.u_filter.residue_q;
+    end
+    check(off_end == 0 && integrator_off == 0,
+          $sformatf("needed code %0.1f: fine at %0d on every one of %0d cycles (%0d off), integrator %0d cycles off",
+                    target, end_code, cycles, off_end, integrator_off));
+    check(residue_moves > cycles / 2, $sformatf("the modulator keeps running at the clamp, residue moved in %0d cycles",
+                                                residue_moves));
+    check(end_code == 8'd255 ? phase_ps > phase_start : phase_ps < phase_start,
+          $sformatf("the phase runs away the way the clamp holds it, %0.1f to %0.1f ps", phase_start, phase_ps));
+  endtask
+
+  task automatic case_modulator_top();
+    bit locked;
+    first_lock(locked);
+    wait_cycles(LockCycles);
+    modulated_near_end(254.6, 256);
+    modulated_clamp(256.0, 8'd255, 128);
+  endtask
+
+  task automatic case_modulator_bottom();
+    bit locked;
+    first_lock(locked);
+    wait_cycles(LockCycles);
+    modulated_near_end(0.4, 256);
+    modulated_clamp(-1.0, 8'd0, 128);
+  endtask
+
+  // HOLD with the modulator running on the held integrator
+  // The needed code is set half-way between two codes first. The mean code
+  // over HOLD is the integrator's, so the phase moves by the integrator's own
+  // error only, where a rounded code would move it by half a code a cycle,
+  // 114 ps over 2 us at 0.91 ps a code.
+  localparam int  HoldCycles = 200;
+  localparam real HoldNeeded = 130.5;
+
+  task automatic case_hold_modulated();
+    bit         locked, reached;
+    int         waited, low, high, other;
+    longint     sum_codes;
+    logic [19:0] held;
+    real        phase_before, phase_after, rounded_ps, worst_ps;
+    first_lock(locked);
+    wait_cycles(LockCycles);
+    ramp_needed_code(HoldNeeded, 300);
+    settle_within(400, waited);
+    check(waited <= 400, $sformatf("locked with the needed code at %0.1f, %0d cycles after the ramp", HoldNeeded,
+                                   waited));
+    wait_cycles(4 * LockCycles);
+    phase_before = 0.0;
+    repeat (LockCycles) begin
+      wait_cycles(1);
+      phase_before += phase_ps / real'(LockCycles);
+    end
+    ref_on = 1'b0;
+    wait_state(StHold, 8, reached);
+    wait_cycles(2);
+    held      = model.dut.u_filter.integrator_q;
+    sum_codes = 0;
+    low       = 255;
+    high      = 0;
+    other     = 0;
+    repeat (HoldCycles) begin
+      wait_cycles(1);
+      sum_codes += longint'(fine);
+      if (int'(fine) < low) low = int'(fine);
+      if (int'(fine) > high) high = int'(fine);
+      if (model.dut.u_filter.integrator_q != held) other++;
+    end
+    check(reached && other == 0, $sformatf("HOLD keeps the integrator at %0.4f codes", real'(held) / 4096.0));
+    check(low == int'(held >> 12) && high == low + 1,
+          $sformatf("HOLD codes %0d to %0d around %0.4f, the modulator running", low, high, real'(held) / 4096.0));
+    check(sum_codes * 4096 - longint'(HoldCycles) * longint'(held) <= 4096 + HoldCycles
+          && longint'(HoldCycles) * longint'(held) - sum_codes * 4096 <= 4096 + HoldCycles,
+          $sformatf("HOLD mean code %0.4f against the integrator's %0.4f", real'(sum_codes) / real'(HoldCycles),
+                    real'(held) / 4096.0));
+
+    // Phase on return, at the same grid
+    #(2000.0 - 8.0 * (8.0 + 2.0 + HoldCycles));
+    ref_on = 1'b1;
+    @(posedge ref_clk);
+    wait_cycles(1);
+    phase_after = phase_ps;
+    // a code higher than needed makes the divided clock early, a negative error
+    rounded_ps  = (real'((held + 20'd2048) >> 12) - real'(held) / 4096.0)
+                  * 8000.0 * model.dco_fine_bit[0] * (model.dco_now_ghz ** 2) / 2.0 * 250.0;
+    check($abs(phase_after - phase_before) < 20.0,
+          $sformatf("phase moved %+0.1f ps over 2 us of HOLD (%+0.1f ps with the code rounded)",
+                    phase_after - phase_before, -rounded_ps));
+    wait_lock(100, waited);
+    check(lock === 1'b1 && waited * 8 <= 800, $sformatf("relock %0d cycles after the return", waited));
+    worst_phase(LockCycles, 0.0, worst_ps);
+    check(worst_ps < 20.0, $sformatf("phase within 20 ps after relock, worst %0.1f ps", worst_ps));
+  endtask
+
+  // Through the gear shift, the code against the filter's own input each cycle
+  // Read between edges, the integrator plus the proportional term is what the
+  // next edge modulates. Each code must be its floor or one above, and the
+  // codes must sum to the inputs within one code plus the dither's half LSB a
+  // cycle, so the shift neither loses nor adds charge in the modulator.
+  task automatic case_gear_modulator();
+    bit     reached;
+    int     cycles, after_shift, off_floor, waited;
+    longint input_now, input_sum, code_sum, floor_code;
+    real    worst_ps;
+    wait_state(StAcq, 1000, reached);
+    check(reached, "warm start reaches ACQ");
+    cycles      = 0;
+    after_shift = -1;
+    off_floor   = 0;
+    input_sum   = 0;
+    code_sum    = 0;
+    worst_ps    = 0.0;
+    while (after_shift < 64 && cycles < 400) begin
+      input_now = longint'(model.dut.u_filter.integrator_now) + longint'(model.dut.u_filter.proportional);
+      wait_cycles(1);
+      cycles++;
+      if (after_shift >= 0) after_shift++;
+      else if (model.dut.state == StTrack) after_shift = 0;
+      floor_code = input_now >>> 12;
+      if (floor_code < 0) floor_code = -1;
+      if (floor_code > 255) floor_code = 255;
+      if (!(longint'(fine) == floor_code || longint'(fine) == floor_code + 1)) off_floor++;
+      input_sum += input_now;
+      code_sum  += longint'(fine) * 4096;
+      if (after_shift >= 0 && after_shift < LockCycles && $abs(phase_ps) > worst_ps) worst_ps = $abs(phase_ps);
+    end
+    check(after_shift == 64, $sformatf("ACQ hands over to TRACK, %0d cycles followed", cycles));
+    check(off_floor == 0, $sformatf("every code is its input's floor or one above, %0d off over %0d cycles",
+                                    off_floor, cycles));
+    check(code_sum - input_sum <= 4096 + cycles && input_sum - code_sum <= 4096 + cycles,
+          $sformatf("codes sum to the inputs within a code, %0.3f codes apart over %0d cycles",
+                    real'(code_sum - input_sum) / 4096.0, cycles));
+    check(worst_ps < 40.0, $sformatf("phase within 40 ps through the gear shift, worst %0.1f ps", worst_ps));
+    wait_lock(200, waited);
+    check(lock === 1'b1, "locks in TRACK");
+  endtask
+
   initial begin
     if (!$value$plusargs("case=%s", case_name)) $fatal(1, "tb_logic: no +case=NAME");
     if (case_name == "late_reference") ref_on = 1'b0;
@@ -545,6 +755,10 @@ module tb_logic
     else if (case_name == "saturated_early") case_saturated(60.0);
     else if (case_name == "gear_rebuild") case_gear_rebuild();
     else if (case_name == "align_wait_still") case_align_wait(-2.0);
+    else if (case_name == "modulator_top") case_modulator_top();
+    else if (case_name == "modulator_bottom") case_modulator_bottom();
+    else if (case_name == "hold_modulated") case_hold_modulated();
+    else if (case_name == "gear_modulator") case_gear_modulator();
     else if (case_name == "track_activity") case_track_activity();
     else $fatal(1, "tb_logic: unknown case %s", case_name);
 

@@ -64,7 +64,7 @@ module tb_loop;
   logic [7:0] fine_before [3];
   logic [7:0] fine_after [3];
   logic [19:0] integrator_before;
-  int          integral_move;
+  int          integral_move, proportional_gap;
   int         cycles;
 
   // Reset falls after time zero so the serial-clocked registers see it
@@ -196,11 +196,16 @@ module tb_loop;
     check(integral_move > -40 && integral_move < 40,
           $sformatf("integrator within 40 (2^-12 code) while the proportional step lands, moved %0d", integral_move));
     check(fine_after[1] == fine_after[0], "a 15 ps step gives the same codes per ps");
-    // Half of 3.0 codes lands on 1 or 2 with the integrator's fraction, so the
-    // halved gain itself is checked as well.
-    check((fine_after[2] == fine_before[2] + 8'd1 || fine_after[2] == fine_before[2] + 8'd2)
+    // Half of 3.0 codes lands on 1 or 2, and the modulator's carry can move
+    // either code by one more, so the halved gain and the proportional terms
+    // themselves are checked as well.
+    check(fine_after[2] >= fine_before[2] + 8'd1 && fine_after[2] <= fine_before[2] + 8'd3
           && $abs(2 * int'(steep_dco.dut.kp) - int'(nominal.dut.kp)) <= 2,
           $sformatf("twice the fine gain halves the codes per ps, Kp %0d against %0d", steep_dco.dut.kp, nominal.dut.kp));
+    proportional_gap = 2 * int'(steep_dco.dut.u_filter.proportional) - int'(nominal.dut.u_filter.proportional);
+    check(proportional_gap >= -16 && proportional_gap <= 16,
+          $sformatf("the proportional term halves with twice the fine gain, %0d against %0d (2^-12 code)",
+                    steep_dco.dut.u_filter.proportional, nominal.dut.u_filter.proportional));
     `WAIT_EDGES(1)
     check(nominal.fine == fine_before[0], "fine returns after the single late Stop");
 

@@ -618,6 +618,58 @@ and a replay on the model bench's ring fits (`build/runs/replay_fit_fast`) picke
 where 8-cycle windows picked 6.66 ps. Open. Counting the best two or three pairs over 16 cycles would keep the
 lock time.
 
+**Fine code through a sigma-delta.** Each cycle the filter adds the integrator (8 integer and 12 fractional
+bits), the proportional term and the residue in one sum, clamps the integer part to 0 to 255 and keeps the 12
+fractional bits as the next residue. The residue has one more bit below them, where a bit of a 16-bit LFSR with
+a fixed seed is added to break idle tones. The modulator runs in every state. BAND and GAIN still see exactly the integer codes they set, because every preset clears the residue and
+the dither alone needs 8192 cycles to carry one code. ALIGN and HOLD run it on the integrator with no
+proportional term, so the DCO keeps the integrator's fractional frequency on average, where a rounded code
+could drift by half a code a cycle (114 ps over 2 us). In the logic bench case `hold_modulated` the phase
+moves 5.1 ps over 2 us of HOLD with the integrator at 130.49, against 109.7 ps for the rounded code
+(`build/runs/logic_sd`, model). A cycle without a result keeps the last proportional term, as the old filter
+kept its code. The co-simulation's `dbg_integ` is now the same sum without the proportional term, so `fine`
+less `dbg_integ` is still the proportional share of the code that the loop bench's sign check reads.
+
+**Integer fine codes wandered across a TDC step.** The model bench, by hand with the fits of the last clean CI
+run, put the locked wander (rms of the output's displacement over 512 locked cycles, worst over 8 start phases
+and the fine gain forced 0.8, 1 and 1.2) at 2.43, 1.22 and 2.51 ps at tt, slow and fast, with the fine code on
+three values. A 0.91 ps code against a 7.9 ps step lets the phase drift across most of a step before a reading
+changes. The sigma-delta was the first attempt and meets 1.0 ps at every corner. The figures below are from the
+model, `build/runs/model_before_*` against `build/runs/model_sd1_*`.
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| `wander_ps`, integer codes | 2.43 | 1.22 | 2.51 |
+| `wander_ps`, sigma-delta | 0.64 | 0.55 | 0.98 |
+| `spur_dbc` | -27.9 to -42.8 | -33.8 to -45.3 | -27.6 to -40.7 |
+| `bandwidth_mhz` | 3.43 to 3.38 | 2.81 to none (7 of 8 phases) | 2.79 to 2.84 |
+| `lock_us` | 2.517 to 2.517 | 4.414 to 4.438 | 2.599 to 2.599 |
+
+**The slow bandwidth lost a phase to the TDC's low edge.** With the sigma-delta, cold phase 3 at slow has no
+-3 dB point, because its response stays near 0 dB from 3.29 MHz up. The 20 ps modulation there takes the error
+to -28.3 ps, and a Stop 4 ps after a slow edge, less than one 4.97 ps step, reads saturated and decodes to
+about -80 ps (`tdc_low_misread`). The same misread showed before from 4.17 MHz up in several phases, above
+their -3 dB points. The modulated loop follows the discrete loop more closely (3.13 MHz for that phase), so its
+error near 3 MHz is a little larger. Open. The fix belongs to the decode of a Stop less than a step after a slow
+edge (`build/runs/model_sd1_slow`, model).
+
+**The saturated proportional term lengthened the loop path.** With the proportional term saturated at 256
+codes either way ahead of a 22-bit modulator add, the loop path took 20.93 ns at the slow library, because the
+saturation waits for the whole product sum and the add brings a second carry chain. Past 256 codes the clamp
+gives the same end code anyway, so the kept form adds the unsaturated term in the product sum's own 36-bit
+width and clamps that. The 22-bit add waits for gain digits that arrive in carry-save form. Figures are from
+`make sta` (Yosys map, no placement, 6.4 ns with the 5 % derate).
+
+| attempt | loop path, slow | fast | cells, flops | run |
+|---|---|---|---|---|
+| rounded code, before | 15.91 ns (slack -9.71 ns) | slack -0.44 ns | 37,033, 2380 | `flow/sta.py` on 3bdac60 |
+| 1, saturated term and a 22-bit add | 20.93 ns (slack -14.74 ns) | slack -2.55 ns | 37,251, 2430 | `build/runs/sta_sd1.out` |
+| 2 (kept), one 36-bit sum | 16.15 ns (slack -9.95 ns) | slack -0.58 ns | 37,234, 2409 | `build/sta` |
+
+**A `tb_loop` check read one cycle's code.** Its steep-DCO case expected a 1.5-code proportional step to land
+on one or two codes, and the modulator's carry gave three (127 to 130). The check now takes one to three codes
+and compares the two proportional terms directly, within 16 LSB.
+
 ## Co-simulation
 
 **Outputs above 32 bits are lost in d_cosim.** The vlnggen shim builds masks as `1 << i` on a 32-bit int, so the
