@@ -635,15 +635,15 @@ run, put the locked wander (rms of the output's displacement over 512 locked cyc
 and the fine gain forced 0.8, 1 and 1.2) at 2.43, 1.22 and 2.51 ps at tt, slow and fast, with the fine code on
 three values. A 0.91 ps code against a 7.9 ps step lets the phase drift across most of a step before a reading
 changes. The sigma-delta was the first attempt and meets 1.0 ps at every corner. The figures below are from the
-model, `build/runs/model_before_*` against `build/runs/model_sd1_*`.
+model, `build/runs/model_before_*` against `build/runs/model_sd_final_*`.
 
 | figure | tt | slow | fast |
 |---|---|---|---|
 | `wander_ps`, integer codes | 2.43 | 1.22 | 2.51 |
 | `wander_ps`, sigma-delta | 0.64 | 0.55 | 0.98 |
-| `spur_dbc` | -27.9 to -42.8 | -33.8 to -45.3 | -27.6 to -40.7 |
+| `spur_dbc` | -27.9 to -42.8 | -33.8 to -44.9 | -27.6 to -40.7 |
 | `bandwidth_mhz` | 3.43 to 3.38 | 2.81 to none (7 of 8 phases) | 2.79 to 2.84 |
-| `lock_us` | 2.517 to 2.517 | 4.414 to 4.438 | 2.599 to 2.599 |
+| `lock_us` | 2.517 to 2.517 | 4.414 to 4.422 | 2.599 to 2.599 |
 
 **The slow bandwidth lost a phase to the TDC's low edge.** With the sigma-delta, cold phase 3 at slow has no
 -3 dB point, because its response stays near 0 dB from 3.29 MHz up. The 20 ps modulation there takes the error
@@ -651,7 +651,7 @@ to -28.3 ps, and a Stop 4 ps after a slow edge, less than one 4.97 ps step, read
 about -80 ps (`tdc_low_misread`). The same misread showed before from 4.17 MHz up in several phases, above
 their -3 dB points. The modulated loop follows the discrete loop more closely (3.13 MHz for that phase), so its
 error near 3 MHz is a little larger. Open. The fix belongs to the decode of a Stop less than a step after a slow
-edge (`build/runs/model_sd1_slow`, model).
+edge (`build/runs/model_sd_final_slow`, model).
 
 **The saturated proportional term lengthened the loop path.** With the proportional term saturated at 256
 codes either way ahead of a 22-bit modulator add, the loop path took 20.93 ns at the slow library, because the
