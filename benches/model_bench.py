@@ -38,6 +38,8 @@ INTEGRAL_DELAY_CYCLES = 1
 ACQUISITION_GEAR = 2.0
 GAIN_ERRORS = (1.2, 0.8)
 KP_UNIT = 2.0 ** -16
+# Cold starts run 32 start phases; warm starts, presets and the ramp keep 8
+COLD_PHASES = 32
 START_PHASES = 8
 LOSS_NS = 2000.0
 MOD_AMPLITUDE_PS = 20.0
@@ -548,6 +550,23 @@ def band_search_start(record):
     return record["time_ns"][entered[0] - 1]
 
 
+def state_times_ns(record, start_ns, end_ns):
+    """Time spent in each logic state between start_ns and end_ns, each div_clk period
+    counted in the state recorded at the edge that opens it."""
+    time = record["time_ns"]
+    rows = np.nonzero((time >= start_ns) & (time < end_ns))[0]
+    if not len(rows):
+        raise ModelError(f"no record rows between {start_ns:.1f} and {end_ns:.1f} ns")
+    ends = np.append(time[rows[1:]], end_ns)
+    spent = {}
+    for state, begin, finish in zip(record["state"][rows], time[rows], ends):
+        name = STATE_NAMES.get(int(state))
+        if name is None:
+            raise ModelError(f"unknown state {state:g} in the record")
+        spent[name] = spent.get(name, 0.0) + finish - begin
+    return spent
+
+
 def worst(values):
     """The largest of the values; every one must be a number."""
     values = list(values)
@@ -757,6 +776,8 @@ def case_figures(record, marks, logic, carrier_ghz, cold=True):
     start = band_search_start(record) if cold else marks["start"]
     rows = reference_rows(record, start, marks["loss"])
     found["lock_ns"] = settle_time_ns(record["time_ns"][rows], record["error_ps"][rows], start)
+    if found["lock_ns"] is not None:
+        found["state_ns"] = state_times_ns(record, start, start + found["lock_ns"])
     rows = reference_rows(record, marks["return"], first_mod)
     found["relock_ns"] = settle_time_ns(record["time_ns"][rows], record["error_ps"][rows], marks["return"])
 
@@ -948,8 +969,8 @@ def report_presets(cases, log):
     return worst(run["lock_ns"] for runs in cases.values() for run in runs) / 1e3, unlocked, failed
 
 
-def run_cases(image, workdir, fit_path, scale, log, registers=None):
-    cases = list(enumerate(zip(phases(START_PHASES), phases(START_PHASES))))
+def run_cases(image, workdir, fit_path, scale, log, registers=None, count=COLD_PHASES):
+    cases = list(enumerate(zip(phases(count), phases(count))))
     extra = [f"+fine_gain_scale={scale}"] if scale != 1.0 else []
     name = "warm" if registers else f"gain{scale:g}"
 
@@ -979,6 +1000,19 @@ def report(cases, fit, log, lock_from):
             f"Ts {case['ts_ps']:.2f} ps, tres {case['ts_ps'] - case['tf_ps']:.2f} ps "
             f"(logic {case['step_logic_ps']:.2f}), fine gain {case['fine_gain_logic']:.3f} ps a code "
             f"(model {fine_gain_ps(fit, case['band']):.3f}); return +{case['return_ns']:.2f} ns, relock {relock}")
+    timed = [(case["lock_ns"], index) for index, case in enumerate(cases) if case["lock_ns"] is not None]
+    if timed:
+        lock, index = max(timed)
+        log(f"  worst lock {lock / 1e3:.3f} us in phase {index} of {len(cases)} "
+            f"(start {cases[index]['start_ns']:.2f} ns), {len(cases) - len(timed)} phases never locked")
+    log(f"time in each state from {lock_from} to lock (model):")
+    order = [STATE_NAMES[state] for state in sorted(STATE_NAMES)]
+    for index, case in enumerate(cases):
+        if "state_ns" not in case:
+            log(f"  phase {index}: never locked")
+            continue
+        spent = ", ".join(f"{name} {case['state_ns'][name] / 1e3:.3f}" for name in order if name in case["state_ns"])
+        log(f"  phase {index}: {spent} us")
     log("acquisition from a reference step in lock, time to 16 held cycles and largest error (model):")
     for error in ACQUISITION_PS:
         times = [case["acquisition"][error][0] for case in cases]
@@ -1407,7 +1441,8 @@ def main(argv=None):
             for index, case in enumerate(cases):
                 for message in case["messages"][:5]:
                     log(f"  model, fine gain x{scale:g}, phase {index}: {message}")
-        log("== cold start through band search, calibration and GAIN, the rows' cases")
+        log("== cold start through band search, calibration and GAIN, the rows' cases, "
+            f"{COLD_PHASES} start phases")
         found = report(results[1.0], fit, log, "band search")
         kp, ki, kd = results[1.0][0]["loop"]
         for scale in GAIN_ERRORS:
@@ -1420,9 +1455,9 @@ def main(argv=None):
         # Warm starts, for the loop alone
         registers = warm_registers(fit)
         log("== warm start with band, code, ring sets, Ts, tres and fine gain written from the fit "
-            f"(registers {registers}); this bypasses band search, calibration and GAIN, so none of "
-            "its figures is a row's figure")
-        warm = run_cases(image, workdir, fit_path, 1.0, log, registers)
+            f"(registers {registers}), {START_PHASES} start phases to save CPU time; this bypasses band "
+            "search, calibration and GAIN, so none of its figures is a row's figure")
+        warm = run_cases(image, workdir, fit_path, 1.0, log, registers, START_PHASES)
         for index, case in enumerate(warm):
             for message in case["messages"][:5]:
                 log(f"  model, warm, phase {index}: {message}")

@@ -57,7 +57,7 @@ covered yet" means exactly that: no test or run of the project shows the case to
        and the measured fine gain.
      - RTL test ``tb_loop`` (latency exactly two cycles, gains scale with tres). Bench
        ``model``: bandwidth from the model's response to a 20 ps phase modulation of the
-       reference, worst of 8 start phases, and again with the fine gain forced 20 % high and low.
+       reference, worst of 32 start phases, and again with the fine gain forced 20 % high and low.
    * - DR-5
      - A fourfold acquisition gear has a closed-loop pole outside the unit circle with the loop's
        latency, so acquisition never settles.
@@ -76,7 +76,7 @@ covered yet" means exactly that: no test or run of the project shows the case to
        reference, and a start at +300 ps that takes 15 swallows on consecutive cycles and reaches
        ACQ after 19 cycles, with the window now +-270 ps). Logic-bench relock cases with the
        reference back after 2 us at 0, +-0.5, +-2 and +-3.9 ns (320 to 480 ns). Bench ``model``:
-       lock over 8 start phases and relock over 8 return phases at every corner.
+       lock over 32 start phases and relock over 32 return phases at every corner.
    * - DR-7
      - Nine-bit counters wrap over a 16-cycle window, and a 64 ns count resolves a step only to
        +-0.9 to +-3.3 ps.
@@ -86,7 +86,8 @@ covered yet" means exactly that: no test or run of the project shows the case to
      - RTL test ``tb_cal`` (ring periods of 180, 240, 254 and 330 ps and the old default sets at
        174.6 and 345.6 ps, stored Ts and tres within 0.24 ps from the 128 ns final window, held to
        its count resolution, and a case whose ranges do not overlap). Logic-bench case
-       ``cal_fail``. The beat check on transistors: not covered yet.
+       ``cal_fail``. The beat check was dropped after the third cut (the plan, section
+       Calibration without the beat check), so the chosen step rests on the 128 ns count.
    * - DR-8
      - Running fits, model and a long transistor loop in series overran CI's time.
      - major
@@ -190,7 +191,7 @@ covered yet" means exactly that: no test or run of the project shows the case to
      - critical
      - A Stop with no armed Start gives no reading (DR-16), so no reference means no ``done``
        and the loss detector keeps working.
-     - Bench ``model``: relock over 8 return phases after the 2 us loss at every corner
+     - Bench ``model``: relock over 32 return phases after the 2 us loss at every corner
        (row ``relock_time``), with a TDC model that starts a conversion only when a reference
        edge has armed it. Bench ``tdc``: frames with Stops and no Start, which must give no
        ``done``, pass at tt. RTL test ``tb_decode`` (the loss detector fires 4 to 7 cycles after

@@ -1,17 +1,18 @@
 // DCO fine gain and frequency from the phase drift at two fine codes, 32 codes
 // either side of the code that band search ran at. Each drift is taken between
-// the first and the last unsaturated reading of a 16-cycle window and scaled to
-// the whole window, because a saturated reading only gives the middle of its
-// zone. The difference of the two drifts gives the gain in ps per code per
-// cycle, and the code where the drift would vanish becomes the integrator
-// preset. A window with too few cycles between unsaturated readings, or a
-// drift that does not fall as the code rises, keeps the stored gain and code.
+// the first and the last unsaturated reading of a window of at least 16 cycles
+// and scaled to 16, because a saturated reading only gives the middle of its
+// zone. The difference of the drifts gives the gain in ps per code per cycle,
+// and the code where the drift would vanish becomes the integrator preset. A
+// window whose readings never span MinSpan cycles, or a drift that does not
+// fall as the code rises, keeps the stored gain and code.
 module fine_gain_cal
   import pll_pkg::*;
 #(
   parameter int unsigned SettleCycles = 3,
-  parameter int unsigned WindowCycles = 16,
-  parameter int unsigned MinSpan      = 4
+  parameter int unsigned WindowCycles  = 16,
+  parameter int unsigned LongestWindow = 32,
+  parameter int unsigned MinSpan       = 4
 ) (
   input  logic                         clk,
   input  logic                         rst_n,
@@ -85,20 +86,29 @@ module fine_gain_cal
     end
   end
 
+  // Longer windows
+  // At the slow corner the unsaturated readings cover only 12 tres of each
+  // half slow period, about 60 of 155 ps. A drift near 13 ps a cycle then gives
+  // one run of four unsaturated readings in 16 cycles, three cycles apart, and
+  // the next run comes about 12 cycles later. Such a window runs on until the
+  // next run instead of falling back to the stored gain and code, which left
+  // ACQ 17 codes from the lock code.
   assign reading         = state_q == Measure && error_valid && !error_saturated;
-  assign window_end      = state_q == Measure && cycle_q == 5'(WindowCycles - 1);
   assign drift_next      = reading && have_first_q ? drift_q + DriftWidth'(step_wrapped) : drift_q;
   assign last_cycle_next = reading ? cycle_q : last_cycle_q;
   assign cycles_between  = reading && !have_first_q ? '0 : last_cycle_next - first_cycle_q;
   assign usable_now      = (have_first_q || reading) && cycles_between >= 5'(MinSpan);
+  assign window_end      = state_q == Measure
+                           && (cycle_q == 5'(LongestWindow - 1)
+                               || (cycle_q >= 5'(WindowCycles - 1) && usable_now));
 
-  // Drift scaled to the whole window, WindowCycles / cycles_between from a table
+  // Drift scaled to WindowCycles cycles, WindowCycles / cycles_between from a table
   logic [RecipBits+2:0]                   reciprocal;
   logic signed [DriftWidth+RecipBits+3:0] drift_product;
 
   always_comb begin
     reciprocal = '0;
-    for (int cycles = MinSpan; cycles < WindowCycles; cycles++) begin
+    for (int cycles = MinSpan; cycles < LongestWindow; cycles++) begin
       if (cycles_between == 5'(cycles)) begin
         reciprocal = (RecipBits+3)'(((WindowCycles << RecipBits) + cycles / 2) / cycles);
       end
@@ -260,6 +270,8 @@ module fine_gain_cal
 
   initial assert (WindowCycles * CodeSpan == 1024)
     else $fatal(1, "the gain scaling assumes 16 cycles and 64 codes");
+  initial assert (LongestWindow <= 32 && LongestWindow >= WindowCycles)
+    else $fatal(1, "a window must fit the 5-bit cycle count");
 `endif
 
 endmodule

@@ -1,16 +1,10 @@
-// Ring calibration. The first windows, SizeCycles long, set the enabled count,
-// switching one buffer on or off in both rings at a time until the slow ring
-// runs as near the target period as the count allows. Then 15 windows of
-// WindowCycles cycles each toggle one buffer in both rings
-// around that base, so every ring has 16 measured candidate sets, and a search
-// over all pairs picks the slow and fast sets whose measured difference lies
-// nearest the target step, skipping any set that leaves a stage without a
-// buffer. When no pair comes within the tolerance, the enabled counts move once
-// in opposite directions and the toggle windows run again; a second miss raises
-// fail with the closest pair kept. The chosen sets are counted once more over a
-// long window of FinalCycles cycles for the stored Ts and tres, and the beat
-// check state takes its result from a fixed internal source that returns the
-// count-based step unchanged, because the TDC has no coincidence output yet.
+// Ring calibration. Short windows first set the enabled count so that the slow
+// ring runs near the target period, then 15 windows toggle one buffer in both
+// rings, and a running best keeps the slow and fast candidates whose difference
+// lies nearest the target step, skipping sets that leave a stage without a
+// buffer. A miss beyond the tolerance moves the counts once and runs the toggles
+// again, a second miss raises fail, and the chosen sets are then counted over
+// FinalCycles cycles for the stored Ts and tres.
 module ring_cal
   import pll_pkg::*;
 #(
@@ -70,10 +64,8 @@ module ring_cal
     SizeStep,
     SizeDecide,
     Drain,
-    Search,
     Check,
     Build,
-    Beat,
     Finish
   } cal_state_e;
 
@@ -97,8 +89,6 @@ module ring_cal
   logic        attempt_q;
   logic        fail_q, timeout_q;
 
-  logic signed [MissWidth-1:0] best_miss_q;
-  logic [3:0]                  best_slow_q, best_fast_q;
 
   logic [TimeWidth-1:0]        slow_period_q;
   logic [StepWidth-1:0]        step_q;
@@ -214,33 +204,210 @@ module ring_cal
                           && one_on(slow_base_q) != slow_base_q;
   assign can_remove        = slow_enabled > 4'(MinEnabled) && fast_enabled > 4'(MinEnabled);
 
-  // Pair search
-  // One slow candidate a cycle against all 16 fast candidates at once.
-  logic signed [MissWidth-1:0] row_miss [Candidates];
-  logic signed [MissWidth-1:0] row_best_miss;
-  logic [3:0]                  row_best_fast;
-  logic                        row_found;
+  // Running best
+  // Each candidate k that lands is paired with those before it, its slow set
+  // against fast sets 0 to k and its fast set against slow sets 0 to k-1, eight
+  // pairs a cycle in four parts. A part passes five register stages (operands,
+  // misses, three halvings) before it meets the best, so the best is complete
+  // nine edges after the last candidate lands. The halvings keep the left lane
+  // on a tie and the best then compares slow and fast index, which keeps the
+  // pair that a search in index order would.
+  localparam int unsigned Lanes = 8;
+  localparam int unsigned SizeWidth = MissWidth - 1;
 
-  function automatic logic signed [MissWidth-1:0] magnitude(input logic signed [MissWidth-1:0] value);
-    return value < 0 ? -value : value;
+  typedef struct packed {
+    logic                 valid;
+    logic [SizeWidth-1:0] size;
+    logic                 negative;
+    logic [2:0]           lane;
+  } lane_t;
+
+  typedef struct packed {
+    logic                 valid;
+    logic [SizeWidth-1:0] size;
+    logic [3:0]           slow_index;
+    logic [3:0]           fast_index;
+    logic                 negative;
+  } pair_t;
+
+  function automatic lane_t left_unless_nearer(input lane_t left, input lane_t right);
+    if (right.valid && (!left.valid || right.size < left.size)) return right;
+    return left;
   endfunction
 
-  always_comb begin
-    row_found     = 1'b0;
-    row_best_miss = '0;
-    row_best_fast = '0;
-    for (int index = 0; index < Candidates; index++) begin
-      row_miss[index] = $signed({2'b00, slow_candidate_q[cycle_q]}) - $signed({2'b00, fast_candidate_q[index]})
-                      - MissWidth'(TargetStep);
-      if (complete(candidate(fast_base_q, 4'(index)))
-          && (!row_found || magnitude(row_miss[index]) < magnitude(row_best_miss))) begin
-        row_found     = 1'b1;
-        row_best_miss = row_miss[index];
-        row_best_fast = 4'(index);
-      end
+  logic [TimeWidth-1:0] new_slow_q, new_fast_q;
+  logic [3:0]           scan_index_q;
+  logic [1:0]           scan_part_q;
+  logic                 scanning_q, landed;
+
+  assign landed = slow_divider_valid && divide_window_q < FinalWindow;
+
+  // Parts of the candidate that landed last
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      scan_index_q <= '0;
+      scan_part_q  <= '0;
+      scanning_q   <= 1'b0;
+    end else if (landed) begin
+      scan_index_q <= divide_window_q[3:0];
+      scan_part_q  <= '0;
+      scanning_q   <= 1'b1;
+    end else if (scanning_q) begin
+      scan_part_q <= scan_part_q + 2'd1;
+      if (scan_part_q == 2'd3) scanning_q <= 1'b0;
     end
-    if (!complete(candidate(slow_base_q, cycle_q))) row_found = 1'b0;
   end
+
+  // The pipeline's data registers have no reset, because a stage's full flag
+  // qualifies its data and the reset net already reaches every flop.
+  always_ff @(posedge clk) begin
+    if (landed) begin
+      new_slow_q <= slow_measured;
+      new_fast_q <= fast_measured;
+    end
+  end
+
+  // Operands
+  logic [TimeWidth-1:0] operand_q [Lanes];
+  logic [TimeWidth-1:0] scalar_q;
+  logic [Lanes-1:0]     operand_valid;
+  logic [Lanes-1:0]     operand_valid_q;
+  logic [3:0]           operand_index_q;
+  logic [1:0]           operand_part_q;
+  logic                 operands_full_q;
+
+  always_comb begin
+    for (int lane = 0; lane < Lanes; lane++) begin
+      logic [3:0] other;
+      other = 4'(lane) + (scan_part_q[0] ? 4'd8 : 4'd0);
+      operand_valid[lane] = scan_part_q[1]
+                          ? other < scan_index_q && complete(candidate(slow_base_q, other))
+                            && complete(candidate(fast_base_q, scan_index_q))
+                          : other <= scan_index_q && complete(candidate(slow_base_q, scan_index_q))
+                            && complete(candidate(fast_base_q, other));
+    end
+  end
+
+  always_ff @(posedge clk) begin
+    if (scanning_q) begin
+      for (int lane = 0; lane < Lanes; lane++) begin
+        case (scan_part_q)
+          2'd0:    operand_q[lane] <= fast_candidate_q[lane];
+          2'd1:    operand_q[lane] <= fast_candidate_q[lane + 8];
+          2'd2:    operand_q[lane] <= slow_candidate_q[lane];
+          default: operand_q[lane] <= slow_candidate_q[lane + 8];
+        endcase
+      end
+      scalar_q        <= scan_part_q[1] ? new_fast_q : new_slow_q;
+      operand_valid_q <= operand_valid;
+      operand_index_q <= scan_index_q;
+      operand_part_q  <= scan_part_q;
+    end
+  end
+
+  // Misses
+  // A row's miss is new slow - fast - target and a column's slow - new fast -
+  // target, so one sum of operand - scalar and a signed target serves both,
+  // with the row's sign turned round.
+  logic signed [MissWidth-1:0] sum_q [Lanes];
+  logic [Lanes-1:0]            sum_valid_q;
+  logic [3:0]                  sum_index_q;
+  logic [1:0]                  sum_part_q;
+  logic                        sums_full_q;
+
+  always_ff @(posedge clk) begin
+    if (operands_full_q) begin
+      for (int lane = 0; lane < Lanes; lane++) begin
+        sum_q[lane] <= $signed({2'b00, operand_q[lane]}) - $signed({2'b00, scalar_q})
+                       + (operand_part_q[1] ? -MissWidth'(TargetStep) : MissWidth'(TargetStep));
+      end
+      sum_valid_q <= operand_valid_q;
+      sum_index_q <= operand_index_q;
+      sum_part_q  <= operand_part_q;
+    end
+  end
+
+  // Eight lanes to one, one compare a stage
+  lane_t sum_lane [Lanes];
+  lane_t half_q [Lanes/2];
+  lane_t quarter_q [Lanes/4];
+  lane_t part_q;
+  logic [3:0] half_index_q, quarter_index_q, part_index_q;
+  logic [1:0] half_part_q, quarter_part_q, part_part_q;
+  logic       halves_full_q, quarters_full_q, part_full_q;
+
+  always_comb begin
+    for (int lane = 0; lane < Lanes; lane++) begin
+      sum_lane[lane] = {sum_valid_q[lane], SizeWidth'(sum_q[lane] < 0 ? -sum_q[lane] : sum_q[lane]),
+                        sum_part_q[1] ? sum_q[lane] < 0 : sum_q[lane] > 0, 3'(lane)};
+    end
+  end
+
+  always_ff @(posedge clk) begin
+    if (sums_full_q) begin
+      for (int half = 0; half < Lanes / 2; half++) begin
+        half_q[half] <= left_unless_nearer(sum_lane[2 * half], sum_lane[2 * half + 1]);
+      end
+      half_index_q <= sum_index_q;
+      half_part_q  <= sum_part_q;
+    end
+    if (halves_full_q) begin
+      for (int quarter = 0; quarter < Lanes / 4; quarter++) begin
+        quarter_q[quarter] <= left_unless_nearer(half_q[2 * quarter], half_q[2 * quarter + 1]);
+      end
+      quarter_index_q <= half_index_q;
+      quarter_part_q  <= half_part_q;
+    end
+    if (quarters_full_q) begin
+      part_q       <= left_unless_nearer(quarter_q[0], quarter_q[1]);
+      part_index_q <= quarter_index_q;
+      part_part_q  <= quarter_part_q;
+    end
+  end
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      operands_full_q <= 1'b0;
+      sums_full_q     <= 1'b0;
+      halves_full_q   <= 1'b0;
+      quarters_full_q <= 1'b0;
+      part_full_q     <= 1'b0;
+    end else begin
+      operands_full_q <= scanning_q;
+      sums_full_q     <= operands_full_q;
+      halves_full_q   <= sums_full_q;
+      quarters_full_q <= halves_full_q;
+      part_full_q     <= quarters_full_q;
+    end
+  end
+
+  // Best of the round
+  pair_t part_pair, best_q;
+  logic [3:0] part_other;
+
+  assign part_other = 4'(part_q.lane) + (part_part_q[0] ? 4'd8 : 4'd0);
+  assign part_pair  = {part_q.valid, part_q.size,
+                       part_part_q[1] ? part_other : part_index_q,
+                       part_part_q[1] ? part_index_q : part_other,
+                       part_q.negative};
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      best_q <= '0;
+    end else if (landed && divide_window_q == 5'd0) begin
+      // the first candidate of a round clears the round before
+      best_q.valid <= 1'b0;
+    end else if (part_full_q && part_pair.valid
+                 && (!best_q.valid || {part_pair.size, part_pair.slow_index, part_pair.fast_index}
+                                      < {best_q.size, best_q.slow_index, best_q.fast_index})) begin
+      best_q <= part_pair;
+    end
+  end
+
+  logic searched;
+
+  assign searched = !scanning_q && !operands_full_q && !sums_full_q && !halves_full_q
+                    && !quarters_full_q && !part_full_q;
 
   // Window schedule
   always_comb begin
@@ -264,20 +431,11 @@ module ring_cal
   assign result_taken = expect_q && (result_valid || expect_age_q == 2'd3);
   assign divide_start = result_taken;
 
-  // Beat check source
-  // The TDC cannot report ring coincidences yet, so this source hands back the
-  // count-based step and the beat check accepts it as it stands.
-  logic                 beat_ready;
-  logic [StepWidth-1:0] beat_step;
-
-  assign beat_ready = 1'b1;
-  assign beat_step  = step_q;
-
   // Sequence
   logic drained, best_near;
 
   assign drained   = !expect_q && !pending_q;
-  assign best_near = magnitude(best_miss_q) <= MissWidth'(StepTolerance);
+  assign best_near = best_q.valid && best_q.size <= (MissWidth-1)'(StepTolerance);
 
   always_comb begin
     state_d = state_q;
@@ -305,12 +463,11 @@ module ring_cal
       SizeDecide: if (drained) state_d = Count;
       Drain: begin
         if (drained && final_q) begin
-          state_d = Beat;
-        end else if (drained) begin
-          state_d = Search;
+          state_d = Finish;
+        end else if (drained && searched) begin
+          state_d = Check;
         end
       end
-      Search: if (cycle_q == 4'(Candidates - 1)) state_d = Check;
       Check: begin
         if (best_near || attempt_q) begin
           state_d = Build;
@@ -319,7 +476,6 @@ module ring_cal
         end
       end
       Build:  state_d = Count;
-      Beat:   if (beat_ready) state_d = Finish;
       Finish: state_d = Idle;
       default: state_d = Idle;
     endcase
@@ -353,9 +509,6 @@ module ring_cal
       attempt_q       <= 1'b0;
       fail_q          <= 1'b0;
       timeout_q       <= 1'b0;
-      best_miss_q     <= '0;
-      best_slow_q     <= '0;
-      best_fast_q     <= '0;
       slow_period_q   <= '0;
       step_q          <= '0;
       for (int index = 0; index < Candidates; index++) begin
@@ -425,19 +578,7 @@ module ring_cal
           end
         end
 
-        Drain: begin
-          cycle_q     <= '0;
-          best_miss_q <= {1'b0, {(MissWidth - 1){1'b1}}};
-        end
-
-        Search: begin
-          cycle_q <= cycle_q + 4'd1;
-          if (row_found && magnitude(row_best_miss) < magnitude(best_miss_q)) begin
-            best_miss_q <= row_best_miss;
-            best_slow_q <= cycle_q;
-            best_fast_q <= row_best_fast;
-          end
-        end
+        Drain: cycle_q <= '0;
 
         Check: begin
           cycle_q  <= '0;
@@ -449,7 +590,7 @@ module ring_cal
               // A step too small makes the slow ring slower and the fast ring
               // faster, a step too large the other way round.
               attempt_q <= 1'b1;
-              if (best_miss_q < 0) begin
+              if (best_q.negative) begin
                 if ($countones(slow_base_q) > MinEnabled) slow_base_q <= one_off(slow_base_q);
                 if ($countones(fast_base_q) < MaxEnabled) fast_base_q <= one_on(fast_base_q);
               end else begin
@@ -461,14 +602,10 @@ module ring_cal
         end
 
         Build: begin
-          slow_chosen_q <= candidate(slow_base_q, best_slow_q);
-          fast_chosen_q <= candidate(fast_base_q, best_fast_q);
+          slow_chosen_q <= candidate(slow_base_q, best_q.slow_index);
+          fast_chosen_q <= candidate(fast_base_q, best_q.fast_index);
           final_q       <= 1'b1;
           cycle_q       <= '0;
-        end
-
-        Beat: begin
-          if (beat_ready) step_q <= beat_step;
         end
 
         Finish: begin
@@ -542,6 +679,9 @@ module ring_cal
     end
     if (state_q == Build) begin
       assert (best_near || attempt_q) else $error("built a pair outside the tolerance on the first try");
+    end
+    if (landed) begin
+      assert (!scanning_q) else $error("candidate landed before the last one was paired");
     end
   end
 `endif

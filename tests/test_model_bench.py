@@ -545,6 +545,25 @@ def preset_record(count=60, start=100.0):
     }
 
 
+def test_state_times_known_answer():
+    record = preset_record()
+    # rows at 108, 116, ... ns open 10 periods of ALIGN, 20 of ACQ and TRACK up to 400 ns
+    spent = bench.state_times_ns(record, 100.0, 400.0)
+    assert spent["ALIGN"] == pytest.approx(10 * bench.REF_PERIOD_NS)
+    assert spent["ACQ"] == pytest.approx(20 * bench.REF_PERIOD_NS)
+    assert spent["TRACK"] == pytest.approx(400.0 - record["time_ns"][30])
+    assert sum(spent.values()) == pytest.approx(400.0 - record["time_ns"][0])
+
+
+def test_state_times_refuse_an_empty_span_or_an_unknown_state():
+    record = preset_record()
+    with pytest.raises(bench.ModelError):
+        bench.state_times_ns(record, 2000.0, 3000.0)
+    record["state"][5] = 9.0
+    with pytest.raises(bench.ModelError):
+        bench.state_times_ns(record, 100.0, 400.0)
+
+
 def test_preset_figures_known_answer():
     found = bench.preset_figures(preset_record(), 100.0, 1000.0)
     # held cycles are rows 20 to 35, and row 35 closes 36 cycles after the start

@@ -7,7 +7,7 @@ mkdir -p "$build"
 rtl="$root/rtl/pll_pkg.sv $(ls "$root"/rtl/*.sv | grep -v pll_pkg.sv)"
 status=0
 
-for bench in tb_decode tb_loop tb_cal tb_band tb_cold tb_regs tb_reset tb_gate tb_align tb_filter; do
+for bench in tb_decode tb_loop tb_cal tb_gain tb_band tb_cold tb_regs tb_reset tb_gate tb_align tb_filter; do
   extra=""
   [ "$bench" = tb_loop ] && extra="$root/tests/rtl/pll_harness.sv"
   if ! iverilog -g2012 -I"$root/tests/rtl" -s "$bench" -o "$build/$bench.vvp" \

@@ -136,6 +136,37 @@ module tb_cal;
   int  cycles;
   bit  expect_fail;
 
+  // Nearest pair over every candidate of the last round, slow rows in order
+  function automatic bit complete_set(input logic [14:0] set);
+    return |set[4:0] && |set[9:5] && |set[14:10];
+  endfunction
+
+  function automatic logic [14:0] toggled(input logic [14:0] base, input int index);
+    return index == 0 ? base : base ^ (15'd1 << (index - 1));
+  endfunction
+
+  task automatic nearest_pair(output int slow_index, output int fast_index);
+    int best, miss;
+    best = -1;
+    slow_index = 0;
+    fast_index = 0;
+    for (int slow = 0; slow < 16; slow++) begin
+      if (!complete_set(toggled(dut.slow_base_q, slow))) continue;
+      for (int fast = 0; fast < 16; fast++) begin
+        if (!complete_set(toggled(dut.fast_base_q, fast))) continue;
+        miss = int'(dut.slow_candidate_q[slow]) - int'(dut.fast_candidate_q[fast]) - 120;
+        if (miss < 0) miss = -miss;
+        if (best < 0 || miss < best) begin
+          best = miss;
+          slow_index = slow;
+          fast_index = fast;
+        end
+      end
+    end
+  endtask
+
+  int reference_slow, reference_fast;
+
   initial begin
     #1 rst_n = 1'b0;
     #20 rst_n = 1'b1;
@@ -165,6 +196,11 @@ module tb_cal;
                slow_true - fast_true, step_stored, fail);
       check(cycles < 1000, $sformatf("Ts %0.0f calibration ends", period));
       check(fail == expect_fail, $sformatf("Ts %0.0f cal_fail %0d", period, fail));
+      nearest_pair(reference_slow, reference_fast);
+      check(slow_chosen == toggled(dut.slow_base_q, reference_slow)
+            && fast_chosen == toggled(dut.fast_base_q, reference_fast),
+            $sformatf("Ts %0.0f running best is the nearest pair, slow %0d fast %0d of the search", period,
+                      reference_slow, reference_fast));
       if (!expect_fail) begin
         check($countones(slow_chosen) > 0 && $countones(fast_chosen) > 0, "sets are not empty");
         check($countones(slow_chosen) <= 14 && $countones(fast_chosen) <= 14,
@@ -182,13 +218,15 @@ module tb_cal;
               $sformatf("Ts %0.0f chosen step %0.2f ps", period, slow_true - fast_true));
         // The final 128 ns count resolves each period to T^2/2W, and the divider
         // truncates to 1/16 ps, so the stored values are held to that bound here.
-        // The 0.5 ps limit needs the beat check.
+        // Calibration has no finer measure of tres, so a miss of 0.5 ps is only
+        // reported. GAIN measures the fine gain in TDC counts, which takes most
+        // of the stored step's error out of the loop gain.
         resolution = slow_true * slow_true / (2.0 * 128000.0) + 1.0 / 16.0;
         check($abs(slow_stored - slow_true) <= resolution,
               $sformatf("Ts %0.0f stored Ts off by %0.2f ps, count resolution %0.2f ps",
                         period, slow_stored - slow_true, resolution));
         if ($abs(slow_stored - slow_true) > 0.5) begin
-          $display("UNMET Ts %0.0f stored Ts off by %0.2f ps, beyond 0.5 ps (count-based, no beat check)",
+          $display("UNMET Ts %0.0f stored Ts off by %0.2f ps, beyond 0.5 ps (count-based)",
                    period, slow_stored - slow_true);
         end
         resolution = (slow_true * slow_true + fast_true * fast_true) / (2.0 * 128000.0) + 1.0 / 8.0;
@@ -196,7 +234,7 @@ module tb_cal;
               $sformatf("Ts %0.0f stored tres off by %0.2f ps, count resolution %0.2f ps",
                         period, step_stored - (slow_true - fast_true), resolution));
         if ($abs(step_stored - (slow_true - fast_true)) > 0.5) begin
-          $display("UNMET Ts %0.0f stored tres off by %0.2f ps, beyond 0.5 ps (count-based, no beat check)",
+          $display("UNMET Ts %0.0f stored tres off by %0.2f ps, beyond 0.5 ps (count-based)",
                    period, step_stored - (slow_true - fast_true));
         end
       end

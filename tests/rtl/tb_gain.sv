@@ -1,0 +1,128 @@
+// GAIN against an ideal TDC and a DCO of constant fine gain, over start phases.
+`timescale 1ns / 1ps
+module tb_gain;
+  import pll_pkg::*;
+
+  `include "tdc_model.svh"
+
+  logic clk = 1'b0;
+  logic rst_n = 1'b1;
+  logic start = 1'b0;
+  logic signed [ErrorWidth-1:0] error = '0;
+  logic error_valid = 1'b0;
+  logic error_saturated = 1'b0;
+  logic code_load, done, active;
+  logic [7:0] code;
+  logic [9:0] fine_gain;
+
+  int passed = 0;
+  int failed = 0;
+
+  always #4 clk = ~clk;
+
+  fine_gain_cal dut (
+    .clk             (clk),
+    .rst_n           (rst_n),
+    .start           (start),
+    .abort           (1'b0),
+    .error           (error),
+    .error_valid     (error_valid),
+    .error_saturated (error_saturated),
+    .fine_gain_stored(10'd230),
+    .code_stored     (8'd128),
+    .code_load       (code_load),
+    .code            (code),
+    .done            (done),
+    .active          (active),
+    .fine_gain       (fine_gain)
+  );
+
+  `include "check.svh"
+
+  // Loop around GAIN
+  // The fine bank takes a loaded code on the next edge, and each reading
+  // reaches GAIN two edges after the Stop it measures, as in the logic. The
+  // reading is the caught edge plus the fine count in tres, so an unsaturated
+  // one is exact to a step.
+  real ts, tres, gain_ps, lock_code, stop_ps;
+  logic [7:0] bank_code = 8'd128;
+  logic signed [ErrorWidth-1:0] reading_q [2];
+  logic saturated_q [2];
+
+  function automatic real decoded_ps(input real dt);
+    tdc_result_t result;
+    real edge_ps;
+    result  = tdc_convert(dt, ts, tres, 0.0);
+    edge_ps = dt - (dt - ts / 2.0 * $floor(dt / (ts / 2.0)));
+    return edge_ps + result.fine_count * tres;
+  endfunction
+
+  always @(posedge clk) begin
+    tdc_result_t result;
+    if (code_load) bank_code <= code;
+    stop_ps = stop_ps + gain_ps * (lock_code - real'(bank_code));
+    result = tdc_convert(stop_ps, ts, tres, 0.0);
+    reading_q[0]    <= ErrorWidth'($rtoi(16.0 * (decoded_ps(stop_ps) - 4000.0)));
+    saturated_q[0]  <= result.saturated;
+    reading_q[1]    <= reading_q[0];
+    saturated_q[1]  <= saturated_q[0];
+    error           <= reading_q[1];
+    error_saturated <= saturated_q[1];
+    error_valid     <= 1'b1;
+  end
+
+  // Cases: ring period, step, fine gain and lock code at the slow corner, where
+  // the low code drifts 13 ps a cycle, and at tt
+  localparam int Cases = 3;
+  localparam int Phases = 32;
+  real cases_ts [Cases] = '{310.3, 310.3, 239.6};
+  real cases_tres [Cases] = '{4.97, 4.97, 5.82};
+  real cases_gain [Cases] = '{0.864, 0.864, 0.909};
+  real cases_lock [Cases] = '{111.0, 150.0, 137.0};
+
+  int fallbacks, cycles;
+  real measured, worst_gain, worst_code;
+
+  initial begin
+    #1 rst_n = 1'b0;
+    #20 rst_n = 1'b1;
+    for (int index = 0; index < Cases; index++) begin
+      ts         = cases_ts[index];
+      tres       = cases_tres[index];
+      gain_ps    = cases_gain[index];
+      lock_code  = cases_lock[index];
+      fallbacks  = 0;
+      worst_gain = 0.0;
+      worst_code = 0.0;
+      for (int phase = 0; phase < Phases; phase++) begin
+        @(negedge clk);
+        stop_ps   = 3600.0 + ts * phase / Phases;
+        bank_code = 8'd128;
+        start     = 1'b1;
+        @(negedge clk);
+        start  = 1'b0;
+        cycles = 0;
+        while (!done && cycles < 200) begin
+          @(negedge clk);
+          cycles++;
+        end
+        @(negedge clk);
+        measured = real'(fine_gain) / 256.0;
+        if (fine_gain == 10'd230 && code == 8'd128) fallbacks++;
+        if ($abs(measured / gain_ps - 1.0) > worst_gain) worst_gain = $abs(measured / gain_ps - 1.0);
+        if ($abs(real'(code) - lock_code) > worst_code) worst_code = $abs(real'(code) - lock_code);
+        check(cycles < 200, $sformatf("Ts %0.1f lock code %0.0f phase %0d: GAIN ends", ts, lock_code, phase));
+      end
+      $display("Ts %0.1f ps, lock code %0.0f: %0d of %0d phases kept the stored gain, gain within %0.1f %%, code within %0.0f",
+               ts, lock_code, fallbacks, Phases, 100.0 * worst_gain, worst_code);
+      check(fallbacks == 0, $sformatf("Ts %0.1f lock code %0.0f: no phase keeps the stored gain", ts, lock_code));
+      check(worst_gain < 0.05, $sformatf("Ts %0.1f lock code %0.0f: gain within 5 %%", ts, lock_code));
+      check(worst_code <= 2.0, $sformatf("Ts %0.1f lock code %0.0f: preset within 2 codes", ts, lock_code));
+    end
+
+    $display("%0d passed, %0d failed", passed, failed);
+    if (failed != 0) $fatal(1);
+    $finish;
+  end
+
+endmodule

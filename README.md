@@ -50,7 +50,7 @@ and the model holds lock with the band fixed through a temperature ramp from -40
 cases of the `band_drift` row. The loop bench runs the model beside the transistors on the 20 ps step. Three planted
 faults (a fine-bank group, a band-bank group and a lock-detector slip, `tests/faults/`) are each caught by
 sign-off. The closed loop on transistors locks at tt, and its two-run form locks at slow and fast. The noise
-estimate, the stock flow, the TDC's beat check and the extracted core in the loop are still open. Every open item is listed
+estimate, the stock flow and the extracted core in the loop are still open. Every open item is listed
 in `signoff/pending`, which CI prints.
 
 ![Lock transient at tt](doc/img/lock_tt.png)

@@ -618,6 +618,21 @@ and a replay on the model bench's ring fits (`build/runs/replay_fit_fast`) picke
 where 8-cycle windows picked 6.66 ps. Open. Counting the best two or three pairs over 16 cycles would keep the
 lock time.
 
+**The beat check is dropped.** Calibration still had a Beat state that took the count-based step as it stood,
+because the TDC has no coincidence path, and the new back end would need a free-running mode with an 11-bit
+count for one. GAIN measures the fine gain in TDC counts, so an error in the stored tres largely cancels in the
+loop gain. The state is gone and tres is the step of the 128 ns count. With the fine gain forced 20 % either
+side, the -3 dB point stays within 2.20 to 3.63 MHz over 32 cold phases at every corner (`build/runs/after_*`,
+model).
+
+**Calibration's search was one 62.7 ns path.** `make sta` put the worst setup path at the slow library through
+the search of one slow candidate against all 16 fast ones (`build/sta_before`), which also took 16 cycles after
+the last window. A running best now pairs each candidate as it lands, eight pairs a cycle through five register
+stages, with ties on the lowest slow and then fast index as before. Its stages take at most 5.59 ns at the slow
+library, and calibration's worst path is now its period dividers at 15.47 ns (`build/sta`). Calibration is 8
+cycles shorter, and the chosen sets, bands, Ts and tres are those of the previous logic in `tb_cal` and in 32
+cold phases of the model at every corner (`build/runs/head32_*` against `build/runs/after_*`).
+
 ## Co-simulation
 
 **Outputs above 32 bits are lost in d_cosim.** The vlnggen shim builds masks as `1 << i` on a 32-bit int, so the
@@ -763,6 +778,23 @@ us in four of eight cold-start phases against 3 us (model bench at slow, 224 CPU
 at, which the ring buffers cannot reach at slow with 14 enabled. Open, first recorded attempt at the slow lock
 row. On the 8-bit bank the slow lock takes 3.618 us and relock 432 ns, with bandwidth 3.42 MHz and margin
 61.1 deg (`build/runs/L_model_slow`, 235 CPU s).
+**GAIN fell back to the stored gain in three slow phases.** On the last CI run's fits, cold lock at slow took
+4.28 to 4.41 us in phases 0, 2 and 5 of 8 and at most 2.67 us in the others (`build/runs/before_slow`, model).
+There GAIN kept the reset gain of 0.898 ps a code and preset code 128 against a lock code of 111, and ACQ spent
+1.2 us walking the integrator by sign steps while the proportional term held the phase 80 ps out. The low code
+drifts only 13 ps a cycle at slow, so its 16-cycle window held one run of four unsaturated readings, three cycles
+apart. A window now runs on until its readings span four cycles, up to 32, and `tb_gain` covers the case.
+
+| row | attempt | what changed | what it gave | run |
+|---|---|---|---|---|
+| `lock_time` | 1 | GAIN windows run on to 32 cycles | slow 2.544 to 2.686 us over 8 phases | `build/runs/gainfix_slow` |
+| `lock_time` | 2 (kept) | and the running best in calibration, no Beat state, 32 cold phases | worst of 32: 2.654 us slow (phase 9), 2.469 tt, 2.569 fast | `build/runs/after_slow`, `_tt`, `_fast` |
+
+The previous logic gives 4.864, 2.572 and 2.662 us over the same 32 phases (`build/runs/head32_*`). Some states
+still run over their budgets in the Logic section of the plan: BAND takes 0.63 us at every corner against 0.5,
+CAL 1.23 us at slow and 1.19 at fast against 1.15, GAIN up to 0.41 against 0.3, and ALIGN up to 0.22 against
+0.16 (`build/runs/after_*`, model).
+
 **The DCO's temperature drift is far from linear.** At tt, band 38 at fine 64 moves 24.9 MHz from -40 to 27 C
 and 14.8 MHz from 27 to 125 C (39.7 MHz in all), and the fine range is 0.937 and 1.081 of its 27 C value at the
 two ends. The model's ramp therefore passes through the fit's 27 C rather than along a line between the ends
