@@ -924,8 +924,11 @@ def decode(result, ts, tres):
     rising = result["edge"] == 1
     saturated = result["sat"] == 1 or result["fine"] >= FINE_CAP
     fine = FINE_CAP if saturated else result["fine"]
-    near = not saturated and fine < near_count
     coarse = min(result["coarse"], MAX_COARSE)
+    # a Stop within a step after the first rising edge reads every sample low
+    if saturated and not rising and result["slow_level"] and coarse == 1:
+        rising, saturated, fine = True, False, 1
+    near = not saturated and fine < near_count
     if rising and not result["slow_level"] and near and coarse:
         coarse += 1
     elif not rising and result["slow_level"] and not near and coarse:

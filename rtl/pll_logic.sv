@@ -154,6 +154,7 @@ module pll_logic
   logic                         result_used;
   logic [6:0]                   coarse_used;
   logic [3:0]                   fine_used;
+  logic                         rising_used, saturated_used;
   logic [5:0]                   coarse_raw;
   logic                         coarse_up, coarse_down;
   logic [3:0]                   near_count;
@@ -175,6 +176,8 @@ module pll_logic
     .offset       (offset),
     .coarse_used  (coarse_used),
     .fine_used    (fine_used),
+    .rising_used  (rising_used),
+    .saturated_used(saturated_used),
     .coarse_raw   (coarse_raw),
     .coarse_up    (coarse_up),
     .coarse_down  (coarse_down),
@@ -195,7 +198,7 @@ module pll_logic
       // late calibration count), so it is flagged like a saturated reading.
       if (result_used) begin
         error           <= error_now;
-        error_saturated <= saturated_q || fine_count_q > 10'd12;
+        error_saturated <= (saturated_q || fine_count_q > 10'd12) && !(rising_used && !rising_q);
       end
       error_valid <= result_used;
     end
@@ -396,7 +399,7 @@ module pll_logic
   logic       falling, wrap, filter_preset;
   logic [7:0] filter_preset_code;
 
-  assign falling            = !rising_q;
+  assign falling            = !rising_used;
   // The wrap compare runs beside the decode's one-count correction, against
   // limits moved by that count, rather than after it.
   logic [7:0] wrap_up_limit, wrap_down_limit;
@@ -417,7 +420,7 @@ module pll_logic
     .coarse_down   (coarse_down),
     .fine_count    (fine_used),
     .falling       (falling),
-    .saturated     (saturated_q),
+    .saturated     (saturated_used),
     .wrap          (wrap),
     .fine_terms    (fine_terms),
     .integral_terms(integral_terms),

@@ -25,6 +25,8 @@ module tdc_decode
   output logic [15:0]                    offset,
   output logic [6:0]                     coarse_used,
   output logic [3:0]                     fine_used,
+  output logic                           rising_used,
+  output logic                           saturated_used,
   output logic [5:0]                     coarse_raw,
   output logic                           coarse_up,
   output logic                           coarse_down,
@@ -38,7 +40,8 @@ module tdc_decode
   logic [3:0]                 fine_sat;
   logic [6:0]                 coarse_fixed;
   logic [TimeWidth-1:0]       fine_time, quarter, zone_middle, residue;
-  logic                       near_caught;
+  logic                       near_caught, just_past, rising_seen, saturated_seen;
+  logic [3:0]                 fine_seen;
   logic [IntervalWidth-1:0]   coarse_time, interval;
   logic signed [22:0]         difference, wrapped;
   logic [15:0]                lock_offset;
@@ -64,18 +67,32 @@ module tdc_decode
   assign coarse_sat = coarse > 10'(MaxCoarse) ? 6'(MaxCoarse) : coarse[5:0];
   assign fine_sat   = (saturated || fine_count > 10'(FineCap)) ? 4'(FineCap) : fine_count[3:0];
 
+  // Stop within a step after a rising edge
+  // The detector's first sample already lies past the edge, so every sample is
+  // low and the reading looks like a saturated falling catch. Only the level
+  // tells it apart, because a real one ends the slow ring's low half, and the
+  // reading is taken as a rising catch at count 1. Taken as a falling catch one
+  // count down it decoded about Ts/4 early (-80 ps at slow). This holds for the
+  // first slow edge only, which the lock point follows, because a time-out
+  // reading has the same fields at its own coarse count.
+  assign just_past      = (saturated || fine_count > 10'(FineCap)) && !rising && slow_level
+                          && coarse_sat == 6'd1;
+  assign rising_seen    = rising || just_past;
+  assign saturated_seen = saturated && !just_past;
+  assign fine_seen      = just_past ? 4'd1 : fine_sat;
+
   // Residue after the caught edge
-  assign fine_time   = TimeWidth'(fine_sat * step);
+  assign fine_time   = TimeWidth'(fine_seen * step);
   assign quarter     = slow_period >> 2;
   // near_count is the first count whose residue reaches Ts/4
-  assign near_caught = !saturated && fine_sat < near_count;
+  assign near_caught = !saturated_seen && fine_seen < near_count;
   assign zone_middle = TimeWidth'(6 * step) + quarter;
-  assign residue     = saturated ? (zone_middle > fine_time ? zone_middle : fine_time)
-                                 : fine_time;
+  assign residue     = saturated_seen ? (zone_middle > fine_time ? zone_middle : fine_time)
+                                      : fine_time;
 
   // Level check against the caught edge
-  assign coarse_up   = rising && !slow_level && near_caught && coarse_sat != '0;
-  assign coarse_down = !rising && slow_level && !near_caught && coarse_sat != '0;
+  assign coarse_up   = rising_seen && !slow_level && near_caught && coarse_sat != '0;
+  assign coarse_down = !rising_seen && slow_level && !near_caught && coarse_sat != '0;
   assign coarse_raw  = coarse_sat;
 
   always_comb begin
@@ -88,9 +105,11 @@ module tdc_decode
   end
 
   assign coarse_used = coarse_fixed;
-  assign fine_used   = saturated ? '0 : fine_sat;
+  assign fine_used      = saturated_seen ? '0 : fine_seen;
+  assign rising_used    = rising_seen;
+  assign saturated_used = saturated_seen;
   assign coarse_time = IntervalWidth'(coarse_fixed * slow_period);
-  assign interval    = coarse_time + IntervalWidth'(rising ? '0 : {1'b0, slow_period[TimeWidth-1:1]})
+  assign interval    = coarse_time + IntervalWidth'(rising_seen ? '0 : {1'b0, slow_period[TimeWidth-1:1]})
                      + IntervalWidth'(residue);
 
   // Error wrapped to one reference period

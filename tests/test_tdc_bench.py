@@ -269,6 +269,12 @@ def test_wrapped_error():
     assert tdc_bench.wrapped_error(12e-9, LOCK) == pytest.approx(4e-9 - LOCK)
 
 
+def test_decode_reads_a_stop_just_past_the_first_edge_as_count_1():
+    assert tdc_bench.decode(reading(1, 12, edge=0, level=1, sat=1), TS, TRES) == pytest.approx(TS + 0.5 * TRES)
+    # at a later edge the same fields are a time-out's, one count down
+    assert tdc_bench.decode(reading(25, 12, edge=0, level=1, sat=1), TS, TRES) < 25 * TS
+
+
 def test_decode_clamps_the_coarse_count_as_the_logic_does():
     assert tdc_bench.decode(reading(100, 5), TS, TRES) == pytest.approx(63 * TS + 4.5 * TRES)
 

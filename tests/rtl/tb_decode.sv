@@ -181,6 +181,22 @@ module tb_decode;
       check($abs(flip - lock_point) <= 0.1, $sformatf("Ts %0.1f error turns at %0.2f ps", ts, flip));
     end
 
+    // Stop within a step after the first rising edge, every sample low
+    for (int corner = 0; corner < 5; corner++) begin
+      ts = sweep_ts[corner];
+      tres = sweep_step[corner];
+      lock_point = ts + 0.5 * LockHalfSteps * tres;
+      for (real past = 0.25; past < tres; past += 0.5) begin
+        `MEASURE(ts + past, ts, tres, 0.0)
+        check(result.saturated && !result.rising && result.slow_level,
+              $sformatf("Ts %0.1f, %0.2f ps past the edge, reads sat %0d edge %0d level %0d", ts, past,
+                        result.saturated, result.rising, result.slow_level));
+        check($abs(decoded - (past - 0.5 * LockHalfSteps * tres)) <= tres / 2.0 + 0.1,
+              $sformatf("Ts %0.1f, %0.2f ps past the edge, decodes %0.1f ps against %0.1f ps", ts, past,
+                        decoded, past - 0.5 * LockHalfSteps * tres));
+      end
+    end
+
     // Stop early and late, and Start and Stop swapped
     `MEASURE(300.0 - 100.0, 240.0, 7.5, 0.0)
     check(decoded >= -88.75 && decoded <= -81.25, $sformatf("Stop 100 ps early gives %0.1f ps", decoded));

@@ -684,13 +684,15 @@ model, `build/runs/model_before_*` against `build/runs/model_sd_final_*`.
 | `bandwidth_mhz` | 3.43 to 3.38 | 2.81 to none (7 of 8 phases) | 2.79 to 2.84 |
 | `lock_us` | 2.517 to 2.517 | 4.414 to 4.422 | 2.599 to 2.599 |
 
-**The slow bandwidth lost a phase to the TDC's low edge.** With the sigma-delta, cold phase 3 at slow has no
--3 dB point, because its response stays near 0 dB from 3.29 MHz up. The 20 ps modulation there takes the error
-to -28.3 ps, and a Stop 4 ps after a slow edge, less than one 4.97 ps step, reads saturated and decodes to
-about -80 ps (`tdc_low_misread`). The same misread showed before from 4.17 MHz up in several phases, above
-their -3 dB points. The modulated loop follows the discrete loop more closely (3.13 MHz for that phase), so its
-error near 3 MHz is a little larger. Open. The fix belongs to the decode of a Stop less than a step after a slow
-edge (`build/runs/model_sd_final_slow`, model).
+**The slow bandwidth lost a phase to the TDC's low edge.** With the sigma-delta, cold phase 3 at slow had no
+-3 dB point, because the 20 ps modulation at 3.29 MHz took the error to -28.3 ps. A Stop less than one 4.97 ps
+step after the first slow edge leaves every sample low, so it read as a saturated falling catch, lost a count
+and decoded to about -80 ps. With 32 phases the same reading held one phase's relock in a three-cycle limit
+cycle in ACQ for 2.6 us (-25, +3 and +31 ps, `build/runs/model_m1_slow`, model). Such a reading has a high
+level, which a real falling catch never has, so the decode now takes it as a rising catch at count 1, at the
+first slow edge only, because a time-out reading has the same fields at its own coarse count. Slow then gives
+3.19 MHz and 432 ns over 32 phases (`build/runs/model_dec_slow`, model), and `tb_decode` sweeps the case at
+five ring settings.
 
 **The saturated proportional term lengthened the loop path.** With the proportional term saturated at 256
 codes either way ahead of a 22-bit modulator add, the loop path took 20.93 ns at the slow library, because the
