@@ -314,9 +314,14 @@ def main(argv=None):
     parser.add_argument("--compare-only", action="store_true",
                         help="by hand only: fit and run the model against the whole loop already in "
                              "--workdir, without running the transistors again")
+    parser.add_argument("--reuse-fit", action="store_true",
+                        help="by hand only, with --compare-only: take the fit file already in --workdir's "
+                             "model folder instead of fitting the blocks again")
     args = parser.parse_args(argv)
     if args.settle_ns is not None:
         settle_window(args.settle_ns * 1e-9)
+    if args.reuse_fit and not args.compare_only:
+        parser.error("--reuse-fit goes with --compare-only")
 
     try:
         if args.corner is None and not spice.os.environ.get("SIGNOFF_HEADER"):
@@ -329,7 +334,7 @@ def main(argv=None):
         if args.compare_only:
             if corner.by_signoff:
                 raise BenchError("--compare-only is for runs by hand; under signoff the loop runs whole")
-            figures = compare_saved(corner, args.jobs)
+            figures = compare_saved(corner, args.jobs, reuse_fit=args.reuse_fit)
         elif form == "whole":
             figures = run(corner, behavioural_tdc=args.tdc == "behavioural", jobs=args.jobs)
         else:
@@ -509,7 +514,7 @@ def run(corner, behavioural_tdc=False, jobs=2):
             model_setup = fit_model(corner, workdir / "model", jobs)
         elif isinstance(model_setup, Exception):
             raise model_setup
-        log["model"] = compare_model(model_setup, workdir / "model", log, signals)
+        log["model"] = compare_model(model_setup, workdir / "model", log, signals, jobs)
         figures["model_error_pct"] = log["model"]["model_error_pct"]
     except (BenchError, model_bench.ModelError, spice.SpiceError, edges.EdgeError, vcd.VcdError, OSError) as exc:
         figures["cpu_s"] = spice.cpu_seconds()
@@ -525,7 +530,7 @@ def run(corner, behavioural_tdc=False, jobs=2):
 MODEL_LOCK_CYCLES = 400     # warm start through BIAS, ALIGN and ACQ, then well into TRACK
 MODEL_START_NS = 2.96       # any phase; the loop pulls in long before the held cycles
 TRIM_PER_PS = 16
-TRIM_SEARCH = range(-16, 17, 4)
+PHASES = 32                 # trims over one TDC step at which the model takes the step
 MODEL_JOBS = 3              # trim runs at once, after the transistor run has freed its cores
 STATE_TRACK = 6
 
@@ -608,16 +613,66 @@ def model_step_run(image, folder, fit_path, registers, integrator=None):
             "fine": int(record["fine"][held[-1]])}
 
 
-def compare_model(setup, folder, log, signals):
+def phase_trims(centre, step_sixteenths, count=PHASES):
+    """Trims, in sixteenths of a ps, spread evenly over one TDC step around centre."""
+    if count < 2 or step_sixteenths < count:
+        raise BenchError(f"{count} phases cannot be spread over a step of {step_sixteenths} sixteenths of a ps")
+    return [centre + round((index + 0.5 - count / 2) * step_sixteenths / count) for index in range(count)]
+
+
+def phase_average(runs, held_mean_ps, cycles=AFTER_STEP_CYCLES):
+    """Mean step response of the model runs, each taken from its own held mean and the whole
+    placed on the transistor run's held mean."""
+    if not runs:
+        raise BenchError("no model runs to average")
+    responses = []
+    for run in runs:
+        held, after = run.get("held"), run.get("after")
+        if not held or after is None or len(after) != cycles:
+            raise BenchError(f"a model run gives {0 if after is None else len(after)} errors after the step, "
+                             f"not {cycles}, or no held cycles")
+        values = list(held) + list(after)
+        if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in values):
+            raise BenchError("a model run has an error that is not a number")
+        own = math.fsum(held) / len(held)
+        responses.append([value - own for value in after])
+    return [held_mean_ps + math.fsum(column) / len(runs) for column in zip(*responses)]
+
+
+def model_fine_gain(fit_path, band, codes):
+    """Fine gain of the model's DCO in Hz a code, from a line through two codes of a band, as
+    the preset runs take it from the DCO in place."""
+    low, high = sorted(codes)
+    if low == high:
+        raise BenchError(f"the fine gain needs two codes, not {low} twice")
+    fit = model_bench.read_fit(fit_path)
+    try:
+        span = model_bench.dco_model_ghz(fit, band, high) - model_bench.dco_model_ghz(fit, band, low)
+    except KeyError as exc:
+        raise BenchError(f"the fit {fit_path} has no {exc.args[0]}") from exc
+    slope = span * 1e9 / (high - low)
+    if not slope > 0:
+        raise BenchError(f"the model's fine gain {slope / 1e6:.3f} MHz a code at band {band} is not positive")
+    return slope
+
+
+def compare_model(setup, folder, log, signals, jobs=2):
     """The model in the transistor loop's state before the step, the same step, and the share
     by which its summed phase error after the step differs from the transistors'.
 
-    The model starts warm with the transistor run's band, fine code, ring words, stored Ts and
-    tres and fine gain, and locks. Its integrator is left where its own lock puts it: the
-    standalone DCO that the model is fitted to reaches 4.0 GHz some codes away from the DCO in
-    place, so the transistor run's integrator code would start the model off frequency. A run
-    with that code set before the step is logged beside it. The model's TDC has no static
-    offset, so its trim is set to give the transistor run's mean error over the held cycles."""
+    The model starts warm with the transistor run's band, fine code, ring words and stored Ts and
+    tres, and locks. The logic scales its loop gains by the fine gain register, so the model's
+    logic gets the gain of the model's own DCO, taken through the two codes of the preset runs
+    as the transistor run's register was taken from the DCO in place. The integrator is left
+    where the model's own lock puts it, because the standalone DCO that the model is fitted to
+    reaches 4.0 GHz some codes away from the DCO in place. A run with the transistor run's
+    integrator code set before the step is logged beside it.
+
+    The model's TDC reads without noise, so its response to one step depends on where the
+    stepped error falls between two bin edges, a fraction of a ps that nothing in either run
+    sets. The step is therefore taken at PHASES trims spread over one TDC step, each response
+    from its own held mean, and the mean response is placed on the transistor run's held mean,
+    which stands for the transistor TDC's static offset."""
     fit_path, image = setup
     folder = Path(folder)
     rings, step_index = log["rings"], log["step_index"]
@@ -628,55 +683,75 @@ def compare_model(setup, folder, log, signals):
     if None in held_tt or None in after_tt:
         raise BenchError("the transistor run lacks errors of the held cycles or after the step")
     held_mean = math.fsum(held_tt) / HOLD_CYCLES
-    gain_word = round(log["fine_gain_mhz"] * 1e6 / TARGET_HZ * REF_PERIOD * 1e12 * 256)
+    presets = log.get("preset_runs")
+    if not presets or not {"code_a", "code_b"} <= set(presets[-1]):
+        raise BenchError("the transistor run logs no preset codes to take the model's fine gain at")
+    fine_gain = model_fine_gain(fit_path, log["band"], (presets[-1]["code_a"], presets[-1]["code_b"]))
+    gain_word = round(fine_gain / TARGET_HZ * REF_PERIOD * 1e12 * 256)
+    step_word = sixteenth(rings["tres_ps"])
     registers = [(1, log["band"]), (2, state["fine"]), (3, rings["en_slow_word"]),
-                 (4, rings["en_fast_word"]), (5, sixteenth(rings["ts_ps"])), (6, sixteenth(rings["tres_ps"])),
+                 (4, rings["en_fast_word"]), (5, sixteenth(rings["ts_ps"])), (6, step_word),
                  (7, gain_word)]
 
-    # The held mean moves with the trim in whole TDC bins, not smoothly, so a few trims around
-    # the first estimate are run and the one nearest the transistor run's held mean is kept.
+    # The trims centre on the one that should hold the transistor run's mean error, so the
+    # model's readings fall in the same bins of the decode as the transistors'.
     untrimmed = model_step_run(image, folder / "trim_zero", fit_path, registers + [(9, 0)])
-    guess = round(TRIM_PER_PS * (held_mean - math.fsum(untrimmed["held"]) / HOLD_CYCLES))
-    trims = [guess + delta for delta in TRIM_SEARCH]
-    with concurrent.futures.ThreadPoolExecutor(max_workers=MODEL_JOBS) as pool:
+    centre = round(TRIM_PER_PS * (held_mean - math.fsum(untrimmed["held"]) / HOLD_CYCLES))
+    trims = phase_trims(centre, step_word, PHASES)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=MODEL_JOBS if jobs > 1 else 1) as pool:
         found = pool.map(lambda value: model_step_run(image, folder / f"trim_{value}", fit_path,
                                                       registers + [(9, value & 0xFFFF)]), trims)
         tried = dict(zip(trims, found))
-    mean = {trim: math.fsum(found["held"]) / HOLD_CYCLES for trim, found in tried.items()}
-    trim = min(tried, key=lambda value: (abs(mean[value] - held_mean), abs(value - guess)))
-    trimmed = registers + [(9, trim & 0xFFFF)]
-    model = tried[trim]
-    share, tt_sum, model_sum = step_match_pct(after_tt, model["after"])
-    forced = model_step_run(image, folder / "transistor_integrator", fit_path, trimmed, state["integrator"])
-    forced_share, _, forced_sum = step_match_pct(after_tt, forced["after"])
+    runs = [tried[trim] for trim in trims]
+    model_after = phase_average(runs, held_mean)
+    share, tt_sum, model_sum = step_match_pct(after_tt, model_after)
+
+    nearest = min(trims, key=lambda value: abs(value - centre))
+    forced = model_step_run(image, folder / "transistor_integrator", fit_path,
+                            registers + [(9, nearest & 0xFFFF)], state["integrator"])
+    forced_share, _, forced_sum = step_match_pct(after_tt, phase_average([forced], held_mean))
+    phases = [{"trim": trim, "held_mean_ps": math.fsum(tried[trim]["held"]) / HOLD_CYCLES,
+               "sum_ps": math.fsum(tried[trim]["after"]), "fine": tried[trim]["fine"],
+               "held_ps": tried[trim]["held"], "after_step_ps": tried[trim]["after"]} for trim in trims]
+    for phase in phases:
+        phase["response_sum_ps"] = phase["sum_ps"] - AFTER_STEP_CYCLES * phase["held_mean_ps"]
+    placed = [AFTER_STEP_CYCLES * held_mean + phase["response_sum_ps"] for phase in phases]
+    held_model = math.fsum(phase["held_mean_ps"] for phase in phases) / len(phases)
 
     result = {
         "model_error_pct": share, "transistor_sum_ps": tt_sum, "model_sum_ps": model_sum,
-        "transistor_state": state, "model_fine": model["fine"], "registers": trimmed, "trim": trim,
-        "held_mean_ps": {"transistors": held_mean, "model": mean[trim],
-                         "model_by_trim": {str(value): held for value, held in mean.items()}},
-        "held_ps": {"transistors": held_tt, "model": model["held"]},
-        "after_step_ps": {"transistors": after_tt, "model": model["after"]},
-        "transistor_integrator": {"model_error_pct": forced_share, "model_sum_ps": forced_sum,
-                                  "after_step_ps": forced["after"]},
+        "transistor_state": state, "registers": registers, "trim_centre": centre, "trims": trims,
+        "fine_gain_mhz": {"model": fine_gain / 1e6, "transistors": log["fine_gain_mhz"]},
+        "phases": phases, "placed_sum_ps": {"least": min(placed), "greatest": max(placed)},
+        "held_mean_ps": {"transistors": held_mean, "model_phases": held_model},
+        "held_ps": {"transistors": held_tt},
+        "after_step_ps": {"transistors": after_tt, "model": model_after},
+        "transistor_integrator": {"trim": nearest, "model_error_pct": forced_share, "model_sum_ps": forced_sum,
+                                  "after_step_ps": forced["after"], "held_ps": forced["held"]},
         "source": "model fitted at this corner against the schematic loop of this run",
     }
+    fines = sorted({phase["fine"] for phase in phases})
     for line in (
             f"model_error_pct {share:.2f} %: phase error summed over the {AFTER_STEP_CYCLES} cycles after the "
-            f"{REF_STEP * 1e12:g} ps step, transistors {tt_sum:.1f} ps, model {model_sum:.1f} ps (model "
+            f"{REF_STEP * 1e12:g} ps step, transistors {tt_sum:.1f} ps, model {model_sum:.1f} ps, the mean of "
+            f"{len(trims)} trims over one TDC step placed on the transistors' held mean {held_mean:+.2f} ps (model "
             "fitted at this corner, schematic loop)",
-            f"model warm started at band {log['band']} and fine {state['fine']}, locked at fine {model['fine']} "
-            f"(transistors: integrator {state['integrator']}, state {state['state']}), trim {trim}, held mean "
-            f"{held_mean:+.2f} ps on transistors and {mean[trim]:+.2f} ps in the model",
-            f"model with the transistor run's integrator {state['integrator']} set before the step: sum "
-            f"{forced_sum:.1f} ps, {forced_share:.2f} %"):
+            f"model trims {trims[0]} to {trims[-1]} around {centre}: sums {min(placed):.1f} to {max(placed):.1f} ps "
+            f"when placed alone, held means {min(p['held_mean_ps'] for p in phases):+.2f} to "
+            f"{max(p['held_mean_ps'] for p in phases):+.2f} ps, locked at fine {fines[0]} to {fines[-1]}; "
+            f"warm started at band {log['band']} and fine {state['fine']} (transistors: integrator "
+            f"{state['integrator']}, state {state['state']}), fine gain {fine_gain / 1e6:.4f} MHz a code "
+            f"against {log['fine_gain_mhz']:.4f} in place",
+            f"model with the transistor run's integrator {state['integrator']} set before the step, trim {nearest}: "
+            f"sum {forced_sum:.1f} ps placed, {forced_share:.2f} %"):
         print(f"loop_bench: {line}", file=sys.stderr)
     (folder / "compare.json").write_text(json.dumps(result, indent=1))
     return result
 
 
-def compare_saved(corner, jobs):
-    """The model comparison against a whole loop run already in the corner's run folder."""
+def compare_saved(corner, jobs, reuse_fit=False):
+    """The model comparison against a whole loop run already in the corner's run folder, with
+    the blocks fitted again or, with reuse_fit, from the fit file the run left."""
     workdir = Path(corner.workdir)
     log_path = workdir / "loop_log.json"
     if not log_path.is_file():
@@ -685,7 +760,8 @@ def compare_saved(corner, jobs):
         log = json.loads(log_path.read_text())
     except json.JSONDecodeError as exc:
         raise BenchError(f"{log_path} is not JSON: {exc}") from exc
-    missing = [key for key in ("rings", "band", "fine_gain_mhz", "errors_ps", "step_index") if key not in log]
+    missing = [key for key in ("rings", "band", "fine_gain_mhz", "preset_runs", "errors_ps", "step_index")
+               if key not in log]
     if missing:
         raise BenchError(f"{log_path} lacks {', '.join(missing)}")
     if "step_edge_ns" not in log:
@@ -696,8 +772,14 @@ def compare_saved(corner, jobs):
         log["step_edge_ns"] = starts[log["step_index"]] * 1e9
     signals = vcd.read(workdir / "closed_loop" / "logic.vcd")
     try:
-        setup = fit_model(corner, workdir / "model", jobs)
-        log["model"] = compare_model(setup, workdir / "model", log, signals)
+        if reuse_fit:
+            fit_path = workdir / "model" / "model_fit.txt"
+            if not fit_path.is_file():
+                raise BenchError(f"no fit file {fit_path} to reuse")
+            setup = fit_path, model_bench.compile_model(workdir / "model")
+        else:
+            setup = fit_model(corner, workdir / "model", jobs)
+        log["model"] = compare_model(setup, workdir / "model", log, signals, jobs)
     except model_bench.ModelError as exc:
         raise BenchError(f"model comparison: {exc}") from exc
     (workdir / "loop_log_compare.json").write_text(json.dumps(log, indent=1))

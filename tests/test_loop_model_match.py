@@ -60,6 +60,60 @@ def test_share_refuses_a_zero_transistor_sum():
         loop_bench.step_match_pct([5.0, -5.0] * 12, [1.0] * 24)
 
 
+# phases of the TDC step and their mean
+
+def test_trims_spread_over_one_step():
+    assert loop_bench.phase_trims(0, 128, 4) == [-48, -16, 16, 48]
+    trims = loop_bench.phase_trims(64, 122, 32)
+    assert len(set(trims)) == 32
+    assert trims[-1] - trims[0] == pytest.approx(122 * 31 / 32, abs=1)
+    assert sum(trims) / 32 == pytest.approx(64, abs=0.5)
+
+
+@pytest.mark.parametrize("count, step", [(1, 122), (32, 20)])
+def test_trims_refuse_a_step_they_cannot_spread_over(count, step):
+    with pytest.raises(loop_bench.BenchError, match="phases"):
+        loop_bench.phase_trims(0, step, count)
+
+
+def test_phase_mean_takes_each_run_from_its_own_held_mean():
+    runs = [{"held": [-3.0] * 16, "after": [-23.0] * 23 + [-3.0]},
+            {"held": [1.0, 3.0] * 8, "after": [-16.0] * 23 + [2.0]}]
+    placed = loop_bench.phase_average(runs, -2.0)
+    assert placed == pytest.approx([-21.0] * 23 + [-2.0])
+
+
+@pytest.mark.parametrize("runs", [
+    [],
+    [{"held": [-3.0] * 16, "after": [-23.0] * 23}],
+    [{"held": [], "after": [-23.0] * 24}],
+    [{"held": [-3.0] * 15 + [math.nan], "after": [-23.0] * 24}],
+    [{"held": [-3.0] * 16, "after": [-23.0] * 23 + ["x"]}],
+])
+def test_phase_mean_refuses_a_short_or_garbled_run(runs):
+    with pytest.raises(loop_bench.BenchError):
+        loop_bench.phase_average(runs, -2.0)
+
+
+# the model's own fine gain
+
+def test_fine_gain_known_answer(tmp_path):
+    fit = tmp_path / "line.fit"
+    # 4.000 GHz at fine 0 and 4.001 GHz at fine 1, so 1 MHz a code
+    fit.write_text(f"dco_x0 {1 / 16:.15g}\ndco_fine_bit0 {1 / 16 - 1 / 4.001 ** 2:.15g}\n")
+    assert loop_bench.model_fine_gain(fit, 0, (1, 0)) == pytest.approx(1e6, rel=1e-9)
+    assert loop_bench.model_fine_gain(fit, 0, (0, 1)) == pytest.approx(1e6, rel=1e-9)
+
+
+def test_fine_gain_refuses_one_code_or_a_missing_bit(tmp_path):
+    fit = tmp_path / "short.fit"
+    fit.write_text("dco_x0 0.0625\n")
+    with pytest.raises(loop_bench.BenchError, match="two codes"):
+        loop_bench.model_fine_gain(fit, 0, (3, 3))
+    with pytest.raises(loop_bench.BenchError, match="dco_fine_bit0"):
+        loop_bench.model_fine_gain(fit, 0, (1, 0))
+
+
 # transistor state before the step
 
 def test_state_known_answer():
@@ -102,7 +156,8 @@ def model(tmp_path_factory):
 def saved_log(after_ps):
     errors = [(index, -3.0) for index in range(38)] + [(38 + index, error) for index, error in enumerate(after_ps)]
     return {"rings": {"en_slow_word": 0x1CE7, "en_fast_word": 0x1CEF, "ts_ps": 240.0, "tres_ps": 7.5},
-            "band": 32, "fine_gain_mhz": 0.35, "errors_ps": errors, "step_index": 38, "step_edge_ns": 2.0}
+            "band": 32, "fine_gain_mhz": 0.35, "errors_ps": errors, "step_index": 38, "step_edge_ns": 2.0,
+            "preset_runs": [{"band": 32, "code_a": 130, "code_b": 98}]}
 
 
 def test_model_against_its_own_response_agrees(model, monkeypatch):
@@ -115,7 +170,26 @@ def test_model_against_its_own_response_agrees(model, monkeypatch):
     again = loop_bench.compare_model((fit, image), folder / "again",
                                      saved_log(first["after_step_ps"]["model"]), None)
     assert again["model_error_pct"] == pytest.approx(0.0, abs=1e-9)
-    assert json.loads((folder / "again" / "compare.json").read_text())["trim"] == first["trim"]
+    saved = json.loads((folder / "again" / "compare.json").read_text())
+    assert saved["trims"] == first["trims"]
+    assert len(saved["phases"]) == loop_bench.PHASES
+
+
+def test_model_logic_gets_the_model_dco_gain(model, monkeypatch):
+    folder, fit, image = model
+    monkeypatch.setattr(loop_bench, "transistor_state",
+                        lambda signals, moment: {"fine": 66, "integrator": 66, "state": 6})
+    monkeypatch.setattr(loop_bench, "PHASES", 2)
+    found = {}
+    for copied in (0.35, 0.55):
+        log = saved_log([-20.0] * 24)
+        log["fine_gain_mhz"] = copied
+        found[copied] = loop_bench.compare_model((fit, image), folder / f"gain_{copied}", log, None)
+    words = {copied: dict(result["registers"])[7] for copied, result in found.items()}
+    # the nominal fit gives about 0.45 MHz a code, a word of about 230 (MHz times 512 at 4 GHz and 8 ns)
+    assert words[0.35] == words[0.55]
+    assert 0.44 <= words[0.35] / 512 <= 0.46
+    assert found[0.35]["fine_gain_mhz"]["model"] == pytest.approx(words[0.35] / 512, abs=0.001)
 
 
 def test_model_run_with_a_bad_fit_fails(model, monkeypatch):
@@ -138,6 +212,29 @@ def test_saved_run_must_be_there(tmp_path):
     (tmp_path / "loop_log.json").write_text(json.dumps({"band": 32}))
     with pytest.raises(loop_bench.BenchError, match="lacks"):
         loop_bench.compare_saved(corner, 1)
+
+
+def test_comparison_refuses_a_log_without_preset_codes(model, monkeypatch):
+    folder, fit, image = model
+    monkeypatch.setattr(loop_bench, "transistor_state",
+                        lambda signals, moment: {"fine": 66, "integrator": 66, "state": 6})
+    log = saved_log([-20.0] * 24)
+    log["preset_runs"] = [{"band": 32}]
+    with pytest.raises(loop_bench.BenchError, match="preset codes"):
+        loop_bench.compare_model((fit, image), folder / "no_codes", log, None)
+
+
+def test_saved_run_without_its_fit_cannot_reuse_it(tmp_path):
+    (tmp_path / "closed_loop").mkdir()
+    shutil.copyfile(CASES / "loop_state.vcd", tmp_path / "closed_loop" / "logic.vcd")
+    (tmp_path / "loop_log.json").write_text(json.dumps(saved_log([-20.0] * 24)))
+    with pytest.raises(loop_bench.BenchError, match="no fit file"):
+        loop_bench.compare_saved(spice.Corner("tt", workdir=tmp_path), 1, reuse_fit=True)
+
+
+def test_reuse_fit_needs_compare_only(tmp_path):
+    with pytest.raises(SystemExit):
+        loop_bench.main(["--corner", "tt", "--workdir", str(tmp_path), "--reuse-fit"])
 
 
 def test_failed_comparison_prints_the_transistor_figures_and_fails(monkeypatch, capsys, tmp_path):

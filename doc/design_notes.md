@@ -701,9 +701,30 @@ edges of the preset runs at codes 105 and 137, whose edges lay 1.29 ns apart at 
 their frequencies, and the loop's code of 144 landed 223 ps from the line. The bench now runs the preset deck
 once more at the preset code and takes the edge from it (`build/runs/B2_loop_tt`, `L_loop_tt`).
 
-**The model's step response moved on the 8-bit bank.** The model beside the tt loop summed -318.6 ps after the
-step against -237.8 ps on transistors (33.96 %), where the 7-bit bank gave -217.4 against -265.8 ps (18.23 %),
-while the held means agree within 1.7 ps (`build/runs/L_loop_tt`). Cause not found. Open (`model_match`).
+**The model's step response moved on the 8-bit bank.** The model summed -318.6 against -237.8 ps on transistors
+(33.96 %, clean-clone CI run of b3f9615) and -132.7 against -190.7 ps (30.45 %, CI run of 9da23ba), against 18.23 %
+on the 7-bit bank. Cycle by cycle the logic answered alike in both (the fine code moves two results after the
+step, with the same proportional and integral steps), but the model's TDC reads without noise, so its sum hangs
+on where the stepped error falls between bin edges. In the run of 9da23ba six trims 0.25 ps apart held -3.1 to
+-3.4 ps and summed -266.8 to -132.7 ps, while the transistor TDC read both 0 and -7 ps between -4.4 and -0.1
+ps. The model's logic also held the DCO in place's fine gain (0.4765 MHz a code) against its own DCO's 0.441, so
+its loop ran 8 % slow. The comparison now gives the model's logic its own DCO's gain and averages the step over 32
+trims spread across one TDC step, each response taken from its own held mean and the mean placed on the
+transistors' held mean. Runs are `--compare-only --reuse-fit` on copies of the two CI runs, and scratch runs in
+`build/cmp` on the same saved fits, model against schematic.
+
+| attempt | what changed | 9da23ba | b3f9615 | run |
+|---|---|---|---|---|
+| 1 | one trim, the one whose held mean comes nearest | 30.45 % | 33.96 % | the CI runs, and `build/cmp/old4_copied`, `old1_copied` |
+| 2 | the model's own fine gain, one trim | 25.83 % | 36.19 % | `build/cmp/old4_own`, `old1_own` |
+| 3 | the copied gain, the mean of 32 trims | 8.28 % | 15.28 % | `build/cmp/re_9da23ba`, `re_b3f9615` |
+| 4 (kept) | the model's own gain and the mean of 32 trims | 5.91 % | 7.15 % | `build/runs/M_cmp_9da23ba`, `M_cmp_b3f9615`, and 5.91 % with the blocks fitted again (`M_cmp_9da23ba_refit`, 454 CPU s) |
+
+With 16 or 64 trims, or the warm start moved to 1.1 or 5.3 ns, the kept form gave 4.42 to 9.05 % and 5.28 to
+9.41 % (`build/cmp/robust`). Alone, the 32 responses of the run of 9da23ba sum -276.5 to -59.4 ps once placed, so
+one step on a TDC without noise is not a measure of the model. The model's DCO moved onto the preset runs' line in
+place gave 4.46 and 3.35 % (`build/cmp/ip4_scale`, `ip1_scale`) and was not kept, because it fits the model's DCO
+to the transistor deck.
 
 **Two-run form at slow and fast.**
 

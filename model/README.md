@@ -94,20 +94,39 @@ phase error, state, band, fine, swallow, lock, `cal_fail` and the DCO frequency.
 
 The loop bench (`benches/loop_bench.py`, whole form) fits the model at its corner with the model
 bench's own block benches, on its second job while the transistor transient runs. It then warm
-starts the model with the transistor run's band, fine code, ring words, stored Ts and tres and
-fine gain, runs it to lock and through 16 held cycles, and applies the same 20 ps step.
+starts the model with the transistor run's band, fine code, ring words and stored Ts and tres,
+runs it to lock and through 16 held cycles, and applies the same 20 ps step.
 `model_error_pct` is the difference of the phase error summed over the 24 cycles after the step,
 as a share of the transistor sum.
 
-Two parts of the transistor run's state are not copied as they stand. The model's TDC has no static
-offset, so the trim (register 9) is chosen so that the model's mean error over the held cycles comes
-nearest the transistor run's, from a run with the trim at zero and nine trims around the first
-estimate. The integrator is left where the model's own lock puts it, because the standalone DCO that
-the model is fitted to reaches 4.0 GHz several codes below the DCO in place (with the first cut's
-7-bit bank at tt the model locked at fine 47 of band 38 where the transistor loop held 55 to 56). A
-run with the transistor run's integrator code set before the step (plan word `integrator`) is logged beside it and shows what that
-offset alone does. Both sums, the series and the start state are written to `model/compare.json` in
-the run folder.
+Three parts of the transistor run's state are not copied as they stand.
+
+- The fine gain register. The logic scales its loop gains by it, so the model's logic gets the
+  gain of the model's own DCO, taken through the two fine codes of the preset runs as the
+  transistor run's register is taken from the DCO in place. At tt the model's DCO gives 0.441
+  MHz a code there against 0.4765 MHz on the schematic in place, so the copied register ran the
+  model's loop 8 % slow (`build/runs/M_cmp_9da23ba`).
+- The integrator. It is left where the model's own lock puts it, because the standalone DCO that
+  the model is fitted to reaches 4.0 GHz several codes below the DCO in place (fine 136 to 138
+  against the schematic loop's 144 at tt, same run). A run with the transistor run's integrator
+  code set before the step (plan word `integrator`) is logged beside it and shows what that
+  offset alone does.
+- The TDC's static offset. The model's TDC has none, and it reads without noise, so its response
+  to one step depends on where the stepped error falls between two bin edges. With the held
+  error within 0.35 ps, six trims 0.25 ps apart moved the model's sum from -267 to -133 ps at tt
+  (trim runs 48 to 68 of the clean-clone CI run of 9da23ba). The model therefore takes the step
+  at 32 trims spread evenly over one TDC step, centred on the trim that should hold the
+  transistor run's mean error over the held cycles. Each response is taken from its own held
+  mean, and the mean of the 32 is placed on the transistor run's held mean.
+
+The transistor TDC reads the same error up to a bin apart from one cycle to the next, so its one
+step already averages over part of a bin. The comparison needs no steady fine code, so it also
+holds when the fine code dithers every cycle. The sums, the mean series, each
+trim's held mean and sum, and the start state are written to `model/compare.json` in the run
+folder. `--compare-only` reruns the comparison by hand against a whole loop already in
+`--workdir`, and `--reuse-fit` with it takes the fit file that run left instead of fitting the
+blocks again (`build/runs/M_cmp_9da23ba`, a copy of the clean-clone CI run of 9da23ba, gives
+5.91 % with it, model against schematic).
 
 ## Temperature ramp
 
