@@ -6,7 +6,8 @@ concrete cases through the plan by reading and arithmetic, and each finding belo
 failing case. A second reading of the plan and the specification added the cases R2-1 to R2-5,
 also found by reading alone. The cases DR-16 to DR-20 came from a reading of the plan as revised
 after the second cut, with the loop figures recomputed on a discrete-time loop model, and DR-21
-from a Yosys map of the logic onto the kit's library. The cases F-1 to F-11 came from runs of the
+from a Yosys map of the logic onto the kit's library. The cases DR-22 to DR-26 came from a reading of the
+plan as revised after the third cut, and DR-27 from the model bench's locked records. The cases F-1 to F-11 came from runs of the
 first cut and the rounds after it rather than from reading, and are kept in the same table. The
 table gives each case, how serious it is, the fix, and the test or run that covers it today. "Not
 covered yet" means exactly that: no test or run of the project shows the case today.
@@ -251,6 +252,69 @@ covered yet" means exactly that: no test or run of the project shows the case to
        RTL test ``tb_gate`` checks a gated flop against an ungated one. The flow bench's
        ``power_mw`` from the routed netlist (row ``logic_power``): not covered yet, as the flow
        bench is not built.
+   * - DR-22
+     - With a full 12-period window and a 6.1 ns time-out, only Stops 0.24 to 2.18 ns after Start
+       give complete readings. GAIN started with Stop at 3.5 ns reads coarse counts only and
+       measures the fine gain 27 % low, and a time-out ``done`` set by Start can change at the
+       ``div_clk`` edge that samples it.
+     - critical
+     - GAIN and BAND's last two bits use complete readings only, after ALIGN puts Stop 0.5 to
+       1.9 ns after Start. A time-out ends without ``done``, and the logic counts references from
+       a synchronised Start toggle.
+     - Not covered yet: it belongs to the TDC's new back end, which is not built.
+   * - DR-23
+     - Three coarse counters on rising edges, chosen as the node that changed longest before,
+       leave 32 to 57 ps after Stop at (2,2,2) and 65 ps at (5,5,1), against a quarter of Tf.
+     - major
+     - Counters on both edges of all three slow nodes, gated by the Stop edge that takes
+       ``phase``, and selected from ``phase`` alone.
+     - Not covered yet: it belongs to the TDC's new back end.
+   * - DR-24
+     - Lock at slow took 3.62 us in one of eight start phases, and 4.28 to 4.41 us in three of
+       eight on the 8-bit bank, against 3 us. The cause was GAIN giving up and keeping its stored
+       gain and code 17 codes off the lock code, because at slow the drift of its low code gave
+       too few unsaturated readings in a 16-cycle window.
+     - critical
+     - A GAIN window runs on until its unsaturated readings span four cycles, up to 32 cycles.
+       The beat check is dropped (DR-26), and ring calibration keeps a running best as its
+       windows land, so its search adds no cycles.
+     - RTL test ``tb_gain`` (32 start phases at three ring settings, gain within 2.3 %, code
+       within one). Bench ``model`` at every corner over 32 cold start phases, with the time in
+       each state and the worst phase logged (``lock_us``). RTL test ``tb_cal`` checks the running
+       best against a full search.
+   * - DR-25
+     - The loop path is 16.1 ns at the slow library before placement, and one more register
+       still leaves stages of at least 8 ns. Four cycles of latency leave half a degree above
+       the 50 degree row.
+     - major
+     - The record's decode moves into the capture path, the loop path is built as stages of at
+       most 5.7 ns, and at most three cycles of latency are built.
+     - ``make sta`` (the loop path at the slow library, listed). Not covered yet otherwise: it
+       belongs to the logic's signed-digit gains.
+   * - DR-26
+     - The beat check has no path in the new back end, and 16 beats counted in a 10-bit counter
+       wrap at 320 ps and 5.0 ps, storing tres about 20 times too large.
+     - major
+     - The beat check is dropped. GAIN measures the fine gain in TDC counts, so an error in the
+       stored tres largely cancels in the loop gain.
+     - Bench ``model``: the -3 dB point with the fine gain forced 20 % high and low over 32 cold
+       start phases at every corner. RTL test ``tb_cal`` runs without the Beat state.
+   * - DR-27
+     - The locked output wandered 5.2 to 5.8 ps peak to peak, 2.0 to 2.3 ps rms, in the model at
+       tt, with the fine code on three values, because integer codes of about 0.91 ps a cycle
+       meet a 7.9 ps TDC step. The loop also held half a step below its lock point, because a
+       count n means a residue between (n-1) and n steps.
+     - critical
+     - A first-order sigma-delta with an LFSR dither bit carries the integrator's 12 fractional
+       bits and the proportional term into the fine code every cycle. The lock point is Ts + 6
+       tres, on the boundary between counts 6 and 7, and each count is read from its bin's
+       middle.
+     - Bench ``model``: ``wander_ps`` at every corner, judged by the project's row
+       ``quantised_wander``. RTL tests ``tb_filter`` (the modulator's mean over 4096 cycles within
+       one part in 4096, the clamps) and ``tb_decode`` (where the error changes sign). Logic-bench
+       cases ``modulator_top``, ``modulator_bottom``, ``hold_modulated`` and ``gear_modulator``.
+       The tt transistor loop's held mean is printed by bench ``loop``. The noise bench's
+       quantisation term: not covered yet, as the noise bench is not built.
    * - R2-1
      - A sign-based band search can leave up to one band step, and the coil's loss drift over
        temperature adds about 12 MHz, so a loop locked at one temperature extreme can run out of
