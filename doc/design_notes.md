@@ -722,7 +722,12 @@ transistors' held mean. Runs are `--compare-only --reuse-fit` on copies of the t
 
 With 16 or 64 trims, or the warm start moved to 1.1 or 5.3 ns, the kept form gave 4.42 to 9.05 % and 5.28 to
 9.41 % (`build/cmp/robust`). Alone, the 32 responses of the run of 9da23ba sum -276.5 to -59.4 ps once placed, so
-one step on a TDC without noise is not a measure of the model. The model's DCO moved onto the preset runs' line in
+one step on a TDC without noise is not a measure of the model. The 7-bit tree of ff45eb0, run again on
+transistors (`benches/loop_bench.py --corner tt --jobs 1`, 3404 CPU s), gave its 18.23 % again, and the kept form
+gives 16.54 % on it (13.80 to 14.91 % with 16 or 64 trims, `build/runs/M_cmp7_ff45eb0`, `build/cmp/seven_16`,
+`seven_64`). The model recovers slower in all three runs, because the transistor TDC reads one code over about
+1.5 steps below the lock point (-8 ps from -13.8 to -2.3 ps on the 7-bit tree, -15 ps from -18.7 to -6.8 ps on
+9da23ba), which the model's even bins do not follow. Open, as a fidelity limit of the model's TDC. The model's DCO moved onto the preset runs' line in
 place gave 4.46 and 3.35 % (`build/cmp/ip4_scale`, `ip1_scale`) and was not kept, because it fits the model's DCO
 to the transistor deck.
 
