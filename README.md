@@ -5,7 +5,8 @@ IHP SG13G2 with 1.2 V CMOS devices only. An LC DCO with a 6-bit band bank and a 
 the output frequency. A CML divide-by-2 and a TSPC divide-by-16 (N = 32) give the 125 MHz divided clock,
 which is both the TDC's Stop and the logic clock. A cyclic Vernier TDC measures the time from each
 reference edge to the next divided-clock edge with two matched tristate rings, and the SystemVerilog logic
-decodes it, subtracts the lock offset, filters it with a PI filter and writes the fine bank. Calibration
+decodes it, subtracts the lock offset, filters it with a PI filter and writes the fine bank through a
+first-order sigma-delta. Calibration
 measures each ring buffer's incremental period by counting ring cycles and picks the slow and fast sets
 whose difference is nearest 7.5 ps.
 
@@ -42,16 +43,20 @@ the sat path and the done delay take about 2.4 ns after the twelfth fine edge, s
 about 6.8 ns after Start, its clear lets go past the next Start, and every other Start is lost. The race table shows the catch that closes the fine gate, the cap and the counters' speed short of the
 quarter margin.
 
-The model, fitted at each corner by the `model` bench, meets relock, bandwidth and phase margin at all three
-corners, and lock time at tt and fast but not at slow. Warm starts with the fine code 15 and 60 codes off the
-lock code, both signs, now lock at every corner, since ALIGN counts the drift that a run of swallows leaves
-into the next run, and a wait on a stale drift estimate is bounded. The fine bank has 8 bits of about 0.45 MHz,
-and the model holds lock with the band fixed through a temperature ramp from -40 to 125 C and back in all eight
-cases of the `band_drift` row. The loop bench runs the model beside the transistors on the 20 ps step. Three planted
-faults (a fine-bank group, a band-bank group and a lock-detector slip, `tests/faults/`) are each caught by
-sign-off. The closed loop on transistors locks at tt, and its two-run form locks at slow and fast. The noise
-estimate, the stock flow and the extracted core in the loop are still open. Every open item is listed
-in `signoff/pending`, which CI prints.
+The model, fitted at each corner by the `model` bench, meets lock time, relock, bandwidth and phase margin at all
+three corners over 32 cold start phases. A GAIN window that saw too few unsaturated readings at slow used to keep
+the stored gain and cost 1.8 us of lock, and it now runs on until its readings span four cycles. The fine code
+goes through a first-order sigma-delta with a dither bit, which brings the locked wander from 1.2 to 2.5 ps rms
+down to 0.55 to 0.73 ps, and the lock point sits on the step boundary between fine counts 6 and 7, so the model
+holds within 0.25 ps of it. Warm starts with the fine code 15 and 60 codes off the lock code, both signs, lock at
+every corner, and the model holds lock with the band fixed through a temperature ramp from -40 to 125 C and back
+in all eight cases of the `band_drift` row. The loop bench runs the model beside the transistors on the 20 ps
+step, averaged over 32 trims across one TDC step, and they agree within 11 % at tt. Three planted faults (a
+fine-bank group, a band-bank group and a lock-detector slip, `tests/faults/`) are each caught by sign-off. The
+closed loop on transistors locks and tracks at tt, its two-run form locks at slow and fast, and the tracking check
+fails at slow. A fine-code step that toggles every bit settles 4.2 to 6.5 ns after its edge through the bridge's
+1 kOhm bit drivers, most of a reference cycle. The noise estimate, the stock flow and the extracted core in the
+loop are still open. Every open item is listed in `signoff/pending`, which CI prints.
 
 ![Lock transient at tt](doc/img/lock_tt.png)
 
@@ -77,27 +82,29 @@ its last unsaturated point alone (see CI time below), and its fine step is measu
 | smallest overlap of adjacent bands | 92.1 / 83.6 / 103.3 MHz | at least 1 MHz | tt / slow / fast | schematic | CI, bench `dco` |
 | highest frequency of any code | 4.393 / 4.331 / 4.431 GHz | at most 5.0 GHz | tt / slow / fast | schematic | CI, bench `dco` |
 | largest voltage between two terminals of a DCO device | 1.647 / 1.548 / 1.720 V | kit: 1.65 V | tt / slow / fast | schematic | CI, bench `dco` (`device_v_max`) |
-| model: lock from band search, worst of 8 start phases | 2.517 / 4.414 / 2.599 us | at most 3 us | tt / slow / fast | model | CI, bench `model` |
-| model: relock after a 2 us loss, worst of 8 return phases | 384 / 392 / 376 ns | at most 800 ns | tt / slow / fast | model | CI, bench `model` |
-| model: bandwidth at the calibrated TDC gain | 3.43 / 2.81 / 2.79 MHz | 2.1 to 3.9 MHz | tt / slow / fast | model | CI, bench `model` |
-| model: phase margin | 61.3 / 61.3 / 61.2 deg | at least 50 deg | tt / slow / fast | model | CI, bench `model` |
-| model: reference spur | -27.9 / -33.8 / -27.6 dBc | stretch: at most -45 dBc | tt / slow / fast | model | CI, bench `model` |
-| logic bench: failed checks, cases, unknown outputs after reset | 0, 20, 0 | 0, at least 6, 0 | | model and RTL | CI, bench `logic` |
+| model: lock from band search, worst of 32 start phases | 2.469 / 2.639 / 2.577 us | at most 3 us | tt / slow / fast | model | CI, bench `model` |
+| model: relock after a 2 us loss, worst of 32 return phases | 384 / 432 / 392 ns | at most 800 ns | tt / slow / fast | model | CI, bench `model` |
+| model: bandwidth at the calibrated TDC gain | 3.42 / 3.19 / 2.84 MHz | 2.1 to 3.9 MHz | tt / slow / fast | model | CI, bench `model` |
+| model: phase margin | 61.3 / 61.2 / 61.2 deg | at least 50 deg | tt / slow / fast | model | CI, bench `model` |
+| model: reference spur | -42.1 / -44.7 / -41.0 dBc | stretch: at most -45 dBc | tt / slow / fast | model | CI, bench `model` |
+| model: locked wander, rms over 512 cycles, worst of 32 phases and the fine gain x0.8, x1, x1.2 | 0.69 / 0.55 / 0.73 ps | project row: at most 1.0 ps | tt / slow / fast | model | CI, bench `model` |
+| logic bench: failed checks, cases, unknown outputs after reset | 0, 24, 0 | 0, at least 6, 0 | | model and RTL | CI, bench `logic` |
 | TDC calibration, chosen words and step in their window | 0x5ce7 / 0x5cff, 7.90 ps; 0x7ed7 / 0x7edf, 4.97 ps; 0x1cc6 / 0x18ee, 7.42 ps | | tt / slow / fast | schematic | `tdc_bench.py`, `K_tdc_tt`, `K_tdc_slow`, `K_tdc_fast` |
-| TDC fine step, Start-Stop sweep | 8.79 ps at tt; slow and fast give no figure (lost Starts at slow, the high point at fast) | 5 to 10 ps | tt / slow / fast | schematic | CI, bench `tdc` |
-| TDC conversion, saturated count at the sweep's high point | 4.97 ns | at most 6 ns | tt | schematic | CI, bench `tdc` |
-| TDC offset at the lock point after the -4.19 ps trim | +0.00 ps (raw -4.19 ps) | stretch: +-10 ps | tt | schematic | CI, bench `tdc` |
+| TDC fine step, Start-Stop sweep | 8.66 ps at tt; slow and fast give no figure (lost Starts at slow, the high point at fast) | 5 to 10 ps | tt / slow / fast | schematic | CI, bench `tdc` |
+| TDC conversion, saturated count at the sweep's high point | 5.06 ns | at most 6 ns | tt | schematic | CI, bench `tdc` |
+| TDC offset at the lock point after the -8.5 ps trim, each count read from its bin's middle | +0.00 / -2.93 ps (raw -8.50 / -11.43 ps) | stretch: +-10 ps | tt / fast | schematic | CI, bench `tdc` |
 | TDC fine step in the mismatch samples | 6.11, 6.80, 6.97, 5.65 and 7.09 ps in samples 1 and 5 to 8; samples 2, 3 and 4 stop before their sweep and give no figure | 5 to 10 ps in every sample | tt, 8 samples | schematic | CI, bench `tdc` |
 | TDC one-reading cases (24 frames) | every frame passes at tt and fast; at slow every other Start is lost | each one reading of the right sign | tt / slow / fast | schematic | `K_tdc_tt`, `K_tdc_fast`, `K_tdc_slow` |
 | TDC race margins | start_armed 61.6 %, catch_to_gate -9.3 % at tt; catch_to_gate 7.3 % at fast; counts_settled -12.8 % at slow | at least 25 % | tt / slow / fast | schematic | CI, bench `tdc` |
-| closed loop, largest error over the 16 held cycles | 4.98 / 20.92 / 2.18 ps | at most 20 ps | tt / slow / fast | schematic at tt; slow and fast from the settling run | CI, bench `loop` |
-| closed loop, mean error over the 16 held cycles | -2.02 / +5.57 / +1.83 ps | | tt / slow / fast | as above | as above |
-| closed loop, error at the first reference edge | 69.5 / 85.7 / 86.2 ps | at least 40 ps | tt / slow / fast | as above | as above |
-| closed loop, counts and corrections after the step (tt) or in lock | `tracking_ok` 0 / 0 / 0 | 1 | tt / slow / fast | schematic (slow and fast: the tracking run on transistors alone) | as above |
-| model against transistors after the 20 ps step | 30.45 % | at most 20 % | tt (slow and fast give no figure) | model and schematic | CI, bench `loop` |
-| model: warm starts 15 and 60 codes off lock, both signs, 8 phases, runs never locked | 0 / 0 / 0 (worst lock 3.31 / 2.96 / 3.77 us) | 0 | tt / slow / fast | model | CI, bench `model` |
+| closed loop, largest error over the 16 held cycles | 7.23 / 10.25 / 1.65 ps | at most 20 ps | tt / slow / fast | schematic at tt; slow and fast from the settling run | CI, bench `loop` |
+| closed loop, mean error over the 16 held cycles | -5.99 / -3.98 / +0.02 ps | | tt / slow / fast | as above | as above |
+| closed loop, error at the first reference edge | 69.3 / 84.9 / 86.1 ps | at least 40 ps | tt / slow / fast | as above | as above |
+| closed loop, counts and corrections after the step (tt) or in lock | `tracking_ok` 1 / 0 / 1 | 1 | tt / slow / fast | schematic (slow and fast: the tracking run on transistors alone) | as above |
+| model against transistors after the 20 ps step, mean of 32 model trims over one TDC step | 11.12 % | at most 20 % | tt (slow and fast give no figure) | model and schematic | CI, bench `loop` |
+| model: warm starts 15 and 60 codes off lock, both signs, 8 phases, runs never locked | 0 / 0 / 0 (worst lock 3.29 / 3.00 / 3.70 us) | 0 | tt / slow / fast | model | CI, bench `model` |
 | model: temperature ramp -40 to 125 C and back with the band fixed, 8 cases, runs that clamp or lose lock | 0 (least headroom 9 codes, DCO drift 35.1 MHz at a fixed code) | 0 | tt | model, DCO on transistors | CI, bench `model` |
-| supply power of the analog blocks, locked | 16.44 mW | at most 42 mW | tt | schematic | CI, bench `loop` |
+| supply power of the analog blocks, locked | 16.41 mW | at most 42 mW | tt | schematic | CI, bench `loop` |
+| DCO settling after a fine-code step, 127 to 128 (every bit) and 129 to 128 | 5.47 / 4.20 / 6.48 ns and 0.72 / 0.21 / 0.96 ns, within a tenth of a code | well inside the 8 ns reference cycle | tt / slow / fast | schematic | CI, bench `dco` |
 | TDC core layout: DRC errors, LVS, area | 0, match, 8335 um2 (62.6 by 133.1 um) | 0, match | | layout | `signoff run signoff/tdc_core.toml` |
 | TDC core: ring period with every buffer enabled | 396 / 572 ps extracted, 187 / 264 ps schematic | window 180 to 330 ps | tt / slow | extracted layout and schematic | scratch runs of the core alone, `signoff extract` |
 | TDC core: fine step of the calibrated rings from one Start | no figure at tt and slow on the extraction (the first calibration window gives too few edges), 6.79 ps at fast (Ts 327.1 ps); 7.81 / 4.94 / 7.25 ps on the schematic | 5 to 10 ps | tt / slow / fast | extracted layout; schematic | bench `core`, `signoff sim ... --schematic` |
