@@ -69,7 +69,7 @@ loop are still open. Every open item is listed in `signoff/pending`, which CI pr
 Every transistor figure of the PLL's rows comes from the schematic, with the TDC core as its schematic without
 estimated wire loads. The drawn core's own rows (DRC, LVS, area) come from its layout, and its fine step from
 its extraction. The figures marked CI come from
-the clean-clone CI run of this round (`.ci/run` on commit 9da23ba with an empty HOME), which ended in SIGNOFF
+the clean-clone CI run of this round (`.ci/run` on commit 324275e with an empty HOME), which ended in SIGNOFF
 OPEN with every miss on the pending list and the planted faults caught. The tdc
 bench exits 1 at every corner and sample on a lost race, so signoff takes no value from it, and the TDC figures
 below are the ones it printed before it exited. A mismatch sample now runs the calibration and the sweep up to
@@ -108,7 +108,7 @@ its last unsaturated point alone (see CI time below), and its fine step is measu
 | TDC core layout: DRC errors, LVS, area | 0, match, 8335 um2 (62.6 by 133.1 um) | 0, match | | layout | `signoff run signoff/tdc_core.toml` |
 | TDC core: ring period with every buffer enabled | 396 / 572 ps extracted, 187 / 264 ps schematic | window 180 to 330 ps | tt / slow | extracted layout and schematic | scratch runs of the core alone, `signoff extract` |
 | TDC core: fine step of the calibrated rings from one Start | no figure at tt and slow on the extraction (the first calibration window gives too few edges), 6.79 ps at fast (Ts 327.1 ps); 7.81 / 4.94 / 7.25 ps on the schematic | 5 to 10 ps | tt / slow / fast | extracted layout; schematic | bench `core`, `signoff sim ... --schematic` |
-| CPU time of the tt loop, and CI's wall time | 3622 s, 3393 s | | tt | | CI, `cpu_report.py` |
+| CPU time of the tt loop, and CI's wall time | 3323 s, 3608 s | | tt | | CI, `cpu_report.py` |
 
 ## Getting started
 
@@ -140,23 +140,23 @@ sample at once. The whole tt loop is the longest chain of runs (calibration, ban
 closed-loop transient, then the model beside it), so every other bench lowers its own priority and the tt loop
 keeps a core. A run of `.ci/run` past 120 minutes does not land, and the target is at most 60 minutes before the
 TDC layout lands, so that the layout, the flow and the noise bench fit under about 90. The table comes from the
-clean-clone run of b3f9615 (the `cpu_report.py` lines of its log, and the run folders' times).
+clean-clone run of 324275e (the `cpu_report.py` lines of its log, and the run folders' times).
 
 | bench | runs | CPU minutes | ended, minutes into the sign-off |
 |---|---|---|---|
-| `tdc` | tt, slow, fast (35 to 37 each); 8 mismatch samples (15.3 to 15.6 each, 1.2 in the two that stop in calibration) | 204.7 | 53.2 |
-| `loop` | tt whole (60.4); slow and fast in the two-run form (44.6 and 51.8) | 156.8 | 49.4 |
-| `model` | tt, slow, fast | 13.0 | 5.6 |
-| `dco` | tt, slow, fast | 3.5 | 1.2 |
-| `logic` | one | 0.04 | 0.1 |
-| faults | three planted faults, their rows run again | not reported | 3 minutes after the benches |
-| in all | | 378.0 | wall time of `.ci/run` 3393 s |
+| `tdc` | tt, slow, fast (29 to 32 each); 8 mismatch samples (7.8 to 13.2 each, 1.2 in sample 2, which stops in its first calibration windows) | 177.4 | 49.5 |
+| `loop` | tt whole (55.4); slow and fast in the two-run form (38.0 and 42.5) | 135.8 | 41.7 |
+| `model` | tt, slow, fast, 32 cold start phases each | 31.4 | 13.1 |
+| `dco` | tt, slow, fast, with the fine-code steps | 3.5 | 1.3 |
+| `logic` | one, 24 cases | 0.1 | 0.1 |
+| faults | three planted faults, their rows run again | not reported | 55.7 |
+| `core` (tdc_core.toml) | tt, slow, fast on the extraction; tt and slow stop early | 6.6 and more | after the PLL's sign-off |
+| in all | | 354.8 | wall time of `.ci/run` 3608 s |
 
-The benches used 378 of the 448 CPU minutes that 8 cores give in 56 minutes, against about 607 in the run of
-6572d97 (4554 s). Up to the 90-minute mark 8 cores give about 720 CPU minutes, which leaves about 340 CPU minutes
-and 33 minutes of wall time for the extracted core in the tdc and loop benches, the core bench at three corners,
-its DRC and LVS, the stock flow of the logic and the noise bench. The tt loop alone takes about 50 minutes of
-wall time, and the tdc runs at tt and fast end a few minutes after it.
+The PLL's benches used 348 CPU minutes and the drawn core's bench at least 6.6 more, against 448 that 8 cores
+give in 56 minutes. Up to the 90-minute mark 8 cores give about 720 CPU minutes, which leaves room for the
+extracted core in the tdc and loop benches, the stock flow of the logic and the noise bench. The tt loop alone
+takes about 42 minutes of wall time, and the tdc runs end a few minutes after it.
 
 ## Repository
 

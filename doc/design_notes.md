@@ -844,8 +844,8 @@ step boundary and the trim at -8.5 ps, the tt loop locks and tracks (`tracking_o
 cycles, model match 11.12 %), but holds at a mean of -5.99 ps, more than a quarter of its 7.91 ps stored step,
 where the model holds within 0.25 ps at every corner. The transistor TDC keeps one reading over about 1.5 steps
 below the lock point (see the model match above), and the trim comes from a sweep with one point a step, so it
-cannot centre that bin. Attempt 1 of the held mean, on the schematic (signoff run of pll.toml on a559c67 by hand,
-`build/signoff/pll/spec/loop/tt`). Open (`loop_held_offset`). At slow and fast the settling runs hold -3.98 and
+cannot centre that bin. Attempt 1 of the held mean, on the schematic (clean-clone CI run of 324275e, bench `loop` at
+tt). Open (`loop_held_offset`). At slow and fast the settling runs hold -3.98 and
 +0.02 ps, and the largest held error at slow fell from 20.92 to 10.25 ps.
 
 **Two-run form at slow and fast.**
