@@ -45,17 +45,16 @@ quarter margin.
 
 The model, fitted at each corner by the `model` bench, meets lock time, relock, bandwidth and phase margin at all
 three corners over 32 cold start phases. A GAIN window that saw too few unsaturated readings at slow used to keep
-the stored gain and cost 1.8 us of lock, and it now runs on until its readings span four cycles. The fine code
-goes through a first-order sigma-delta with a dither bit, which brings the locked wander from 1.2 to 2.5 ps rms
-down to 0.55 to 0.73 ps, and the lock point sits on the step boundary between fine counts 6 and 7, so the model
-holds within 0.25 ps of it. Warm starts with the fine code 15 and 60 codes off the lock code, both signs, lock at
+the stored gain, and it now runs on until its readings span four cycles. The fine code goes through a first-order
+sigma-delta with a dither bit, which keeps the locked wander under the 1.0 ps row at every corner (results table),
+and the lock point sits on the step boundary between fine counts 6 and 7. Warm starts with the fine code 15 and 60 codes off the lock code, both signs, lock at
 every corner, and the model holds lock with the band fixed through a temperature ramp from -40 to 125 C and back
 in all eight cases of the `band_drift` row. The loop bench runs the model beside the transistors on the 20 ps
-step, averaged over 32 trims across one TDC step, and they agree within 11 % at tt. Three planted faults (a
+step, averaged over 32 trims across one TDC step, and they meet the 20 % row at tt. Three planted faults (a
 fine-bank group, a band-bank group and a lock-detector slip, `tests/faults/`) are each caught by sign-off. The
 closed loop on transistors locks and tracks at tt, its two-run form locks at slow and fast, and the tracking check
-fails at slow. A fine-code step that toggles every bit settles 4.2 to 6.5 ns after its edge through the bridge's
-1 kOhm bit drivers, most of a reference cycle. The noise estimate, the stock flow and the extracted core in the
+fails at slow. A fine-code step that toggles every bit settles in most of a reference cycle through the
+bridge's 1 kOhm bit drivers (results table). The noise estimate, the stock flow and the extracted core in the
 loop are still open. Every open item is listed in `signoff/pending`, which CI prints.
 
 ![Lock transient at tt](doc/img/lock_tt.png)
