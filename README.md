@@ -30,14 +30,16 @@ the kit's sg13_lv devices, cap_cmim and rppd, and the logic is real SystemVerilo
 through `d_cosim` and Verilator. The TDC core (both rings and the edge detector) is drawn in Magic from the
 kit's device generators, with clean DRC and a matching LVS. Its wiring is about twice the rings' own device
 load, so the extracted rings run at about half the schematic's speed and miss the period window that
-calibration needs at tt and slow. Rings three times wider reach it, but they lose the first output edge in
-the whole TDC, so the resize waits for the TDC's new back end and the PLL's benches still simulate the
-schematic core.
+calibration needs at tt and slow. With its extraction in the whole TDC, conversions at tt and slow run past
+the next reference edge, so Starts are lost, and readings near the lock point at tt come out saturated or a
+slow period off. Rings three times wider reach the window, but they lose the first output edge in the whole
+TDC, so the resize waits for the TDC's new back end and the PLL's benches still simulate the schematic core.
+The TDC, model and loop figures below hold for the schematic core only.
 
 The DCO meets its range and overlap rows at all three corners and at four crossings between them (`make
 crossings`, see `doc/crossings.md`), where an off band switch still sees more than the kit's 1.65 V at fast and
 at ff_wcs. The TDC calibrates itself on the transistor rings with the logic's own calibration at tt, slow and
-fast. Its control has a Start-seen flop, a time-out from a counter on the slow ring and a done delay built
+fast, on the schematic core. Its control has a Start-seen flop, a time-out from a counter on the slow ring and a done delay built
 from the counters' own stages, so every one of the bench's one-reading cases passes at tt and fast. At slow
 the sat path and the done delay take about 2.4 ns after the twelfth fine edge, so a lock-point conversion ends
 about 6.8 ns after Start, its clear lets go past the next Start, and every other Start is lost. The race table shows the catch that closes the fine gate, the cap and the counters' speed short of the
@@ -106,7 +108,7 @@ its last unsaturated point alone (see CI time below), and its fine step is measu
 | DCO settling after a fine-code step, 127 to 128 (every bit) and 129 to 128 | 5.47 / 4.20 / 6.48 ns and 0.72 / 0.21 / 0.96 ns, within a tenth of a code | well inside the 8 ns reference cycle | tt / slow / fast | schematic | CI, bench `dco` |
 | TDC core layout: DRC errors, LVS, area | 0, match, 8335 um2 (62.6 by 133.1 um) | 0, match | | layout | `signoff run signoff/tdc_core.toml` |
 | TDC core: ring period with every buffer enabled | 396 / 572 ps extracted, 187 / 264 ps schematic | window 180 to 330 ps | tt / slow | extracted layout and schematic | scratch runs of the core alone, `signoff extract` |
-| TDC core: fine step of the calibrated rings from one Start | no figure at tt and slow on the extraction (the first calibration window gives too few edges), 6.79 ps at fast (Ts 327.1 ps); 7.81 / 4.94 / 7.25 ps on the schematic | 5 to 10 ps | tt / slow / fast | extracted layout; schematic | bench `core`, `signoff sim ... --schematic` |
+| TDC core: fine step of the calibrated rings from one Start | fails at tt and slow on the extraction (the first calibration window gives too few edges), 6.79 ps at fast (Ts 327.1 ps); 7.81 / 4.94 / 7.25 ps on the schematic | 5 to 10 ps | tt / slow / fast | extracted layout; schematic | bench `core`, `signoff sim ... --schematic` |
 | CPU time of the tt loop, and CI's wall time | 3323 s, 3608 s | | tt | | CI, `cpu_report.py` |
 
 ## Getting started

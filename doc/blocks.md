@@ -252,7 +252,7 @@ The counter is a ten-bit ripple of TSPC toggle stages. The third-stage node `s` 
 
 ### tdc_ctrl
 
-The control is built from TSPC flops, latches and gates with inverter delay lines. A Start flop (D tied high, weak keeper, because it may wait a whole reference cycle) and a Stop flop that samples it start and stop the rings. A latch-based clock gate on each restored ring output forms `coarse_clk` and `fine_clk`, and it only passes a closing enable while the ring output is low, so a pulse in progress is finished. The coarse count closes four inverter delays after Stop, so it always closes late and never early. A set-only latch, cleared with the counters, records a `coarse_clk` pulse while the close is requested, so `slow_level` says whether the count holds a rising edge from the close on, exactly as the gate decided. The fine cap is a thermometer of eleven set-only TSPC flops on a clock taken from the fast ring through its own tapered buffer. The `sat` flop takes the eleventh on the 12th gated fine clock edge, and a close flop takes it on the ring buffer's 12th edge, about 90 ps sooner than the gated clock, and shuts the fine gate before the 13th edge. A count above 12 therefore cannot occur, and `sat` is high exactly when the 12th edge was counted. The ripple counter is not decoded, because its upper bits settle about two fast periods after the edge. When `detect` or `sat` ends the conversion, both rings stop, a six-stage delay line lets the counts settle, `done` toggles, and a second delay line clears the counters and flops for the next Start. `rearm` high forces that clear, and `mode` high opens a calibration window in which both rings run and both counters count. Each ring output passes two balanced inverters (0.8/0.4 and 1.6/0.8 um) before the clock gates, and Start passes a skewed inverter pair (0.6/1.2 and 2.4/0.4 um) ahead of its flop to match the Stop path. At tt the control converts back to back every 8 ns (`benches/tdc_bench.py --corner tt`).
+The control is built from TSPC flops, latches and gates with inverter delay lines. A Start flop (D tied high, weak keeper, because it may wait a whole reference cycle) and a Stop flop that samples it start and stop the rings. A latch-based clock gate on each restored ring output forms `coarse_clk` and `fine_clk`, and it only passes a closing enable while the ring output is low, so a pulse in progress is finished. The coarse count closes four inverter delays after Stop, so it always closes late and never early. A set-only latch, cleared with the counters, records a `coarse_clk` pulse while the close is requested, so `slow_level` says whether the count holds a rising edge from the close on, exactly as the gate decided. The fine cap is a thermometer of eleven set-only TSPC flops on a clock taken from the fast ring through its own tapered buffer. The `sat` flop takes the eleventh on the 12th gated fine clock edge, and a close flop takes it on the ring buffer's 12th edge, about 90 ps sooner than the gated clock, and shuts the fine gate before the 13th edge. A count above 12 therefore cannot occur, and `sat` is high exactly when the 12th edge was counted. The ripple counter is not decoded, because its upper bits settle about two fast periods after the edge. When `detect` or `sat` ends the conversion, both rings stop, a six-stage delay line lets the counts settle, `done` toggles, and a second delay line clears the counters and flops for the next Start. `rearm` high forces that clear, and `mode` high opens a calibration window in which both rings run and both counters count. Each ring output passes two balanced inverters (0.8/0.4 and 1.6/0.8 um) before the clock gates, and Start passes a skewed inverter pair (0.6/1.2 and 2.4/0.4 um) ahead of its flop to match the Stop path. At tt the control converts back to back every 8 ns on the schematic core (`benches/tdc_bench.py --corner tt`).
 
 | port | direction | function |
 |---|---|---|

@@ -275,6 +275,13 @@ Each entry is the buffer's state in the base and the period change, in ps, when 
 bench now fits a term for each position from the all-on ring with one buffer off, since on that extraction a
 table by count alone missed the upper positions by 0.61 ps.
 
+**The drawn core fails in the TDC, not only in the ring window.** With the drawn core's extraction in the
+whole TDC, driven and loaded as in `pll_analog`, conversions at tt with the reset-default words and at slow run
+past the next reference edge, so Starts are lost, and at tt with 14- and 15-buffer words Stops near the lock
+point read saturated or a slow period off, so the decoded phase is not monotonic. A Stop late in the period
+times out with `done` well after it. The TDC, model and loop figures therefore hold for the schematic core
+only, and the core stays out of the loop (`tdc_core_in_loop`). Not run again in this round.
+
 ## TDC counters and control
 
 The counters are TSPC ripple counters behind balanced restorers, and stage 2 of every D flop is stronger than
