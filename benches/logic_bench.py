@@ -19,6 +19,7 @@ TESTBENCH = ROOT / "tests" / "logic" / "tb_logic.sv"
 RESET_TEST = ROOT / "tests" / "rtl" / "tb_reset.sv"
 NOMINAL_FIT = ROOT / "tests" / "cases" / "logic_model.fit"
 CAL_FAIL_FIT = ROOT / "tests" / "cases" / "logic_model_cal_fail.fit"
+SHORT_TIMEOUT_FIT = ROOT / "tests" / "cases" / "logic_model_short_timeout.fit"
 
 # name, warm start, fit file
 CASES = [
@@ -46,6 +47,8 @@ CASES = [
     ("modulator_bottom", True, NOMINAL_FIT),
     ("hold_modulated", True, NOMINAL_FIT),
     ("gear_modulator", True, NOMINAL_FIT),
+    ("align_timeout", True, NOMINAL_FIT),
+    ("cal_timeout", False, SHORT_TIMEOUT_FIT),
 ]
 
 

@@ -388,6 +388,7 @@ def tdc_deck(corner, slow_word, fast_word, stop_ns, end_ns):
     fine = " ".join(f"fine{bit}" for bit in range(9, -1, -1))
     loads = [f"C{name}{bit} {name}{bit} 0 5f" for name in ("coarse", "fine") for bit in range(10)]
     fine_code = "+".join(f"v(fine{bit})*{2 ** bit}" for bit in range(10))
+    coarse_code = "+".join(f"v(coarse{bit})*{2 ** bit}" for bit in range(10))
     return "\n".join([
         "* tdc conversion timing, one conversion at the lock point",
         corner.header,
@@ -417,7 +418,8 @@ def tdc_deck(corner, slow_word, fast_word, stop_ns, end_ns):
         ".control",
         "run",
         f"let fine = ({fine_code})/{vdd}",
-        "wrdata tdc_timing.dat v(start) v(stop) v(done) v(xtdc.clr) fine v(sat)",
+        f"let coarse = ({coarse_code})/{vdd}",
+        "wrdata tdc_timing.dat v(start) v(stop) v(done) v(xtdc.clr) fine v(sat) coarse v(edge) v(slow_level)",
         ".endc",
         ".end",
         "",
@@ -459,17 +461,73 @@ def tdc_timing_figures(data, vdd, tf_ps):
     }
 
 
+TDC_COLUMNS = ["start", "stop", "done", "clr", "fine", "sat", "coarse", "edge", "slow_level"]
+# The time-out counter fires on this falling edge of the slow ring after Start, and the rest of
+# the time-out is a delay, so the model scales the time-out with the enabled set.
+TIMEOUT_EDGES = 16
+TIMEOUT_END_NS = 12.0
+
+
+def tdc_timeout_figures(data, vdd, ts_ps):
+    """A conversion with no Stop: the time-out (the rise of sat) after Start, done after it, the
+    frozen coarse count and the detector and level outputs, and the clear after done. The
+    time-out is written as a delay after the slow ring's TIMEOUT_EDGES-th falling edge, and the
+    frozen count as a delay from the time-out to the coarse close that puts the measured count
+    in the middle of its bin."""
+    half = vdd / 2
+    time = data["time"]
+    start = edges.crossings(time, data["start"], half)
+    if not start:
+        raise ModelError("the time-out deck shows no Start edge")
+    if [edge for edge in edges.crossings(time, data["stop"], half) if edge > start[0]]:
+        raise ModelError("the time-out deck has a Stop edge after Start")
+    sat = [edge for edge in edges.crossings(time, data["sat"], half) if edge > start[0]]
+    if not sat:
+        raise ModelError("sat did not rise with no Stop, so the TDC has no time-out")
+    toggles = sorted(edge for edge in edges.crossings(time, data["done"], half)
+                     + edges.crossings(time, data["done"], half, rising=False) if edge > sat[0])
+    if not toggles:
+        raise ModelError("done did not toggle after the time-out")
+    done = toggles[0]
+    index = int(np.searchsorted(time, done + 160e-12))
+    if index >= len(time):
+        raise ModelError("the time-out deck ends before the count could be read")
+    reading = {key: data[key][index] for key in ("coarse", "fine", "sat", "edge", "slow_level")}
+    for key in ("coarse", "fine"):
+        if abs(reading[key] - round(reading[key])) > 0.2:
+            raise ModelError(f"{key} count {reading[key]:.2f} not settled after the time-out's done")
+    if round(reading["fine"]) != 0 or reading["sat"] < half:
+        raise ModelError(f"the time-out reading has fine {reading['fine']:.0f} and sat {reading['sat']:.2f} V, "
+                         "not fine 0 with sat")
+    clears = [edge for edge in edges.crossings(time, data["clr"], half, rising=False) if edge > done]
+    if not clears:
+        raise ModelError("the counters were not released after the time-out's done")
+    timeout_ps = (sat[0] - start[0]) * 1e12
+    coarse = int(round(reading["coarse"]))
+    return {
+        "tdc_timeout_delay_ps": timeout_ps - (TIMEOUT_EDGES + 0.5) * ts_ps,
+        "tdc_timeout_close_ps": (coarse + 0.5) * ts_ps - timeout_ps,
+        "tdc_timeout_done_ps": (done - sat[0]) * 1e12,
+        "tdc_timeout_edge": float(reading["edge"] > half),
+        "tdc_timeout_level": float(reading["slow_level"] > half),
+        "timeout_ns": timeout_ps * 1e-3,
+        "timeout_coarse": coarse,
+        "tdc_timeout_clear_ps": (clears[0] - done) * 1e12,
+    }
+
+
 def measure_tdc_timing(corner, workdir, ring_fit, log):
     """One conversion that runs the whole 12-count window: both rings get the same set, so the
     fast ring never gains on the slow one, and Stop falls a quarter period after a slow rising
-    edge, far from either edge."""
-    slow, _ = choose_sets(ring_fit)
+    edge, far from either edge. Then one conversion with no Stop, at the sets the model chooses,
+    for the time-out."""
+    slow, fast = choose_sets(ring_fit)
     ts = ring_model_ps(ring_fit, slow, "slow")
     stop_ns = TDC_START_NS + 1.25 * ts * 1e-3 - STOP_DRIVER_NS
     folder = Path(workdir) / "tdc_timing"
     word = ring_word(slow)
     spice.run(tdc_deck(corner, word, word, stop_ns, stop_ns + 8.0), folder, "tdc_timing")
-    data = spice.read_wrdata(folder / "tdc_timing.dat", ["start", "stop", "done", "clr", "fine", "sat"])
+    data = spice.read_wrdata(folder / "tdc_timing.dat", TDC_COLUMNS)
     data = {key: np.array(value) for key, value in data.items()}
     found = tdc_timing_figures(data, corner.vdd, ts)
     log(f"TDC: both rings at {slow} (Ts {ts:.1f} ps), Stop a quarter period after a slow rising edge: "
@@ -481,7 +539,21 @@ def measure_tdc_timing(corner, workdir, ring_fit, log):
     if found["fine_count"] < 12:
         log(f"  the TDC raised sat after {found['fine_count']} fast periods, so this done delay comes from a "
             "conversion that ended early, not from a full window")
-    return {key: found[key] for key in ("tdc_done_delay_ps", "tdc_clear_delay_ps")}
+    folder = Path(workdir) / "tdc_timeout"
+    end_ns = TDC_START_NS + TIMEOUT_END_NS
+    spice.run(tdc_deck(corner, word, ring_word(fast), end_ns + 1.0, end_ns), folder, "tdc_timing")
+    data = spice.read_wrdata(folder / "tdc_timing.dat", TDC_COLUMNS)
+    data = {key: np.array(value) for key, value in data.items()}
+    timeout = tdc_timeout_figures(data, corner.vdd, ts)
+    log(f"TDC time-out: {slow} and {fast} (Ts {ts:.1f} ps), no Stop: sat {timeout['timeout_ns']:.3f} ns after Start "
+        f"({timeout['tdc_timeout_delay_ps']:.0f} ps after the slow ring's falling edge {TIMEOUT_EDGES}), done "
+        f"{timeout['tdc_timeout_done_ps']:.0f} ps after sat, coarse {timeout['timeout_coarse']} frozen, fine 0, "
+        f"edge {timeout['tdc_timeout_edge']:.0f}, level {timeout['tdc_timeout_level']:.0f}, counters released "
+        f"{timeout['tdc_timeout_clear_ps']:.0f} ps after done (transistors, tdc level)")
+    figures = {key: found[key] for key in ("tdc_done_delay_ps", "tdc_clear_delay_ps")}
+    figures.update({key: timeout[key] for key in ("tdc_timeout_delay_ps", "tdc_timeout_close_ps", "tdc_timeout_done_ps",
+                                                  "tdc_timeout_clear_ps", "tdc_timeout_edge", "tdc_timeout_level")})
+    return figures
 
 
 # ---------------------------------------------------------------- model record
@@ -1019,6 +1091,7 @@ def run_cases(image, workdir, fit_path, scale, log, registers=None, count=COLD_P
         found["start_ns"], found["return_ns"] = start, back
         found["ts_ps"], found["tf_ps"] = float(logic["ts_ps"]), float(logic["tf_ps"])
         found["sets"] = (int(logic["en_slow"]), int(logic["en_fast"]))
+        found["timeouts"] = int(logic["timeouts"])
         return found
 
     with ThreadPoolExecutor(max_workers=JOBS) as pool:
@@ -1491,6 +1564,11 @@ def main(argv=None):
         messages = sum(len(case["messages"]) for cases in results.values() for case in cases)
         if messages:
             failed.append(f"{messages} assertion messages in the model runs")
+        # The model's rings always overlap, so no cold start may raise cal_fail
+        runs = [case for cases in results.values() for case in cases]
+        figures["cal_fail_phases"] = sum(case["cal_fail"] for case in runs)
+        log(f"cold starts raising cal_fail: {figures['cal_fail_phases']} of {len(runs)}; TDC time-out readings "
+            f"per run {min(case['timeouts'] for case in runs)} to {max(case['timeouts'] for case in runs)} (model)")
 
         # Warm starts, for the loop alone
         registers = warm_registers(fit)

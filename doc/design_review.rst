@@ -7,7 +7,7 @@ failing case. A second reading of the plan and the specification added the cases
 also found by reading alone. The cases DR-16 to DR-20 came from a reading of the plan as revised
 after the second cut, with the loop figures recomputed on a discrete-time loop model, and DR-21
 from a Yosys map of the logic onto the kit's library. The cases DR-22 to DR-26 came from a reading of the
-plan as revised after the third cut, and DR-27 from the model bench's locked records. The cases F-1 to F-11 came from runs of the
+plan as revised after the third cut, and DR-27 from the model bench's locked records. The cases F-1 to F-12 came from runs of the
 first cut and the rounds after it rather than from reading, and are kept in the same table. The
 table gives each case, how serious it is, the fix, and the test or run that covers it today. "Not
 covered yet" means exactly that: no test or run of the project shows the case today.
@@ -451,3 +451,8 @@ covered yet" means exactly that: no test or run of the project shows the case to
      - The fine cap is a thermometer on its own clock from the fast ring (F-5), and a window's
        done waits for the counters' carry.
      - Bench ``tdc`` at tt and bench ``loop`` at tt.
+   * - F-12
+     - Modelled TDC time-outs acted as phases in BAND and ALIGN and hid CAL's window results.
+     - critical
+     - Time-outs are flagged, never measured, and swallowed past; capture keeps the earlier result.
+     - Bench ``model``, cases ``align_timeout``, ``cal_timeout``, RTL tests.

@@ -30,6 +30,7 @@ module pll_model
   localparam int unsigned Modulus      = 32;
   localparam int unsigned SwallowCycles = 2;
   localparam int unsigned FineCap      = 12;
+  localparam int unsigned TimeoutEdges = 16;
   localparam real         WrapPs       = 4000.0;
 
   // Fitted figures
@@ -44,6 +45,8 @@ module pll_model
   real divider_delay_ns;
   real done_delay_ns;
   real clear_delay_ns;
+  real timeout_delay_ns, timeout_close_ns, timeout_done_ns, timeout_clear_ns;
+  logic timeout_edge, timeout_level;
   real fine_gain_scale = 1.0;
 
   string fit_path;
@@ -95,9 +98,17 @@ module pll_model
     divider_delay_ns = fit_value("divider_delay_ps") / 1000.0;
     done_delay_ns    = fit_value("tdc_done_delay_ps") / 1000.0;
     clear_delay_ns   = fit_value("tdc_clear_delay_ps") / 1000.0;
+    timeout_delay_ns = fit_value("tdc_timeout_delay_ps") / 1000.0;
+    timeout_close_ns = fit_value("tdc_timeout_close_ps") / 1000.0;
+    timeout_done_ns  = fit_value("tdc_timeout_done_ps") / 1000.0;
+    timeout_clear_ns = fit_value("tdc_timeout_clear_ps") / 1000.0;
+    timeout_edge     = fit_value("tdc_timeout_edge") != 0.0;
+    timeout_level    = fit_value("tdc_timeout_level") != 0.0;
     assert (dco_x0 > 0.0) else $fatal(1, "pll_model: dco_x0 must be positive");
     assert (divider_delay_ns >= 0.0 && divider_delay_ns < 4.0)
       else $fatal(1, "pll_model: divider delay %0.1f ps out of range", divider_delay_ns * 1000.0);
+    assert (timeout_done_ns > 0.0 && timeout_clear_ns > 0.0)
+      else $fatal(1, "pll_model: the time-out's done and clear must come after it");
   end
 
   // Logic
@@ -271,16 +282,47 @@ module pll_model
   // counters clear clear_delay after done, and only then is the TDC idle again.
   // tdc_mode high runs both rings freely and counts them until it falls.
   realtime start_time, idle_from = 0.0, window_start, done_due = 0.0;
-  logic    armed = 1'b0, converting = 1'b0;
+  logic    armed = 1'b0, converting = 1'b0, stopped = 1'b0;
   int      generation = 0;
+  int      timeouts = 0;
   real     conversion_ns;
 
   always @(posedge ref_clk) begin
     if (!armed && !converting && !tdc_mode && tdc_rearm !== 1'b1 && $realtime >= idle_from) begin
       armed      = 1'b1;
       start_time = $realtime;
+      generation++;
+      fork
+        time_out(generation, ring_period_ns(1'b0, en_slow));
+      join_none
     end
   end
+
+  // Time-out
+  // With no Stop by the time-out the conversion ends saturated, with no fine
+  // count and its coarse count frozen where the coarse gate closes. The time-out
+  // comes a fitted delay after the slow ring's TimeoutEdges-th falling edge, and
+  // done and the clear follow it by their own fitted delays. A Stop after the
+  // time-out is ignored.
+  task automatic time_out(input int ticket, input real slow_ns);
+    real        timeout_ns, finish_ns;
+    logic [9:0] frozen;
+    timeout_ns = (TimeoutEdges + 0.5) * slow_ns + timeout_delay_ns;
+    #(timeout_ns);
+    if (ticket != generation || !armed) return;
+    armed      = 1'b0;
+    converting = 1'b1;
+    stopped    = 1'b0;
+    frozen     = 10'($rtoi($floor((timeout_ns + timeout_close_ns) / slow_ns)));
+    finish_ns  = $realtime + timeout_done_ns;
+    done_due   = finish_ns;
+    idle_from  = finish_ns + timeout_clear_ns;
+    timeouts++;
+    generation++;
+    fork
+      deliver(generation, timeout_done_ns, {frozen, 10'd0, timeout_edge, 1'b1, timeout_level}, 1'b1);
+    join_none
+  endtask
 
   always @(posedge tdc_rearm) begin
     armed = 1'b0;
@@ -309,7 +351,7 @@ module pll_model
     logic       rising_next, saturated_next, level_next;
     real        dt_ns, finish_ns;
     realtime    stop_time;
-    if (converting) begin
+    if (converting && stopped) begin
       assert ($realtime >= done_due) else
         $error("conversion not done %0.3f ns before the div_clk edge that takes it", done_due - $realtime);
     end
@@ -318,6 +360,7 @@ module pll_model
     if (armed && !tdc_mode) begin
       armed      = 1'b0;
       converting = 1'b1;
+      stopped    = 1'b1;
       ts_ns = ring_period_ns(1'b0, en_slow);
       tf_ns = ring_period_ns(1'b1, en_fast);
       assert (tf_ns < ts_ns) else $error("fast ring %0.2f ps is not faster than slow ring %0.2f ps", tf_ns * 1000.0, ts_ns * 1000.0);

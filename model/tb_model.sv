@@ -125,10 +125,10 @@ module tb_model;
       end
     end
     // The loop gains and calibration are read inside the logic, for the bench's loop figures.
-    $display("logic kp %0d ki %0d fine_gain %0d slow_period %0d step %0d state %0d lock %0d cal_fail %0d ts_ps %0.3f tf_ps %0.3f en_slow %0d en_fast %0d",
+    $display("logic kp %0d ki %0d fine_gain %0d slow_period %0d step %0d state %0d lock %0d cal_fail %0d ts_ps %0.3f tf_ps %0.3f en_slow %0d en_fast %0d timeouts %0d",
              model.dut.kp, model.dut.ki, model.dut.fine_gain_used, model.dut.slow_period_used,
              model.dut.step_used, model.dut.state, lock, cal_fail, 1000.0 * model.ts_ns, 1000.0 * model.tf_ns,
-             model.dut.en_slow, model.dut.en_fast);
+             model.dut.en_slow, model.dut.en_fast, model.timeouts);
     $display("end %0.6f", $realtime);
     $finish;
   end

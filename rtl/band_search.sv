@@ -6,12 +6,16 @@
 // about half a band step. A step across the reference wrap is wrong by (k - 1)
 // times the reference period while the stored Ts is off from the ring's by a
 // factor k, so the largest step of a window is left out when it is large and
-// against the rest.
+// against the rest. A time-out reading gives no phase, so no step spans one.
+// A window with no step by its end runs on until it has one, and one still
+// without a step at LongestCycles, its phase parked in the time-out zone, asks
+// the sequencer to place the phase and runs again.
 module band_search
   import pll_pkg::*;
 #(
   parameter int unsigned SettleCycles = 2,
   parameter int unsigned DriftCycles  = 8,
+  parameter int unsigned LongestCycles = 28,
   parameter int unsigned WrapLimit    = 400 * 16
 ) (
   input  logic                         clk,
@@ -20,6 +24,9 @@ module band_search
   input  logic                         abort,
   input  logic signed [ErrorWidth-1:0] error,
   input  logic                         error_valid,
+  input  logic                         error_timeout,
+  input  logic                         placing,
+  output logic                         place,
   output logic [5:0]                   band,
   output logic                         done,
   output logic                         active
@@ -36,20 +43,20 @@ module band_search
   logic [5:0]                   band_q, trial_bit_q;
   logic [5:0]                   cycle_q;
   logic                         have_last_q;
-  logic [3:0]                   first_cycle_q, last_cycle_q, span;
+  logic [5:0]                   last_cycle_q, covered_q, span;
   logic signed [ErrorWidth-1:0] last_error_q;
   logic signed [20:0]           drift_q;
   logic signed [ErrorWidth:0]   step_wrapped;
   logic                         done_q;
   logic signed [20:0]           drift_next, drift_final;
-  logic                         reading, decide, keep, nearer;
+  logic                         reading, decide, keep, nearer, starved;
   logic                         compare_q;
   logic [5:0]                   pair_band_q;
   logic signed [20:0]           pair_drift_q;
-  logic [3:0]                   pair_span_q;
+  logic [5:0]                   pair_span_q;
   logic [20:0]                  drift_magnitude, pair_magnitude;
   logic signed [ErrorWidth:0]   largest_q, largest_next;
-  logic [3:0]                   largest_cycles_q, largest_cycles_next, step_cycles;
+  logic [5:0]                   largest_cycles_q, largest_cycles_next, step_cycles;
   logic [3:0]                   steps_q;
   logic                         larger, against, drop_largest;
   logic signed [20:0]           drift_others;
@@ -66,9 +73,17 @@ module band_search
 
   // A Stop ahead of Start gives a result only every other cycle, so the window
   // is counted in cycles and the drift is summed over the readings inside it.
-  assign reading     = state_q == Measure && error_valid;
+  assign reading     = state_q == Measure && error_valid && !error_timeout;
   assign drift_next  = reading && have_last_q ? drift_q + 21'(step_wrapped) : drift_q;
-  assign decide      = state_q == Measure && cycle_q == 6'(DriftCycles);
+  // A window ends at DriftCycles with a step, or at LongestCycles without one,
+  // when it asks for a placement
+  logic window_over, placed_q;
+
+  assign starved     = steps_q == '0 && !(reading && have_last_q);
+  assign window_over = state_q == Measure && cycle_q >= 6'(DriftCycles)
+                       && (!starved || cycle_q == 6'(LongestCycles - 1));
+  assign decide      = window_over;
+  assign place       = window_over && starved;
 
   // Largest step of the window
   // At the fast corner the reset Ts is about 1.37 times the ring's, so a step
@@ -76,7 +91,7 @@ module band_search
   // cycle. It is dropped when it exceeds WrapLimit against the sign of the other
   // steps and the window has at least three steps. A drift near zero keeps every
   // step, so the nearer band of the final pair is judged as before.
-  assign step_cycles = 4'(cycle_q) - last_cycle_q;
+  assign step_cycles = cycle_q - last_cycle_q;
   assign larger      = (step_wrapped < 0 ? -step_wrapped : step_wrapped)
                      > (largest_q < 0 ? -largest_q : largest_q);
   always_comb begin
@@ -93,8 +108,9 @@ module band_search
                       && (largest_next < 0 ? -largest_next : largest_next) > (ErrorWidth+1)'(WrapLimit);
   assign drift_final  = drop_largest ? drift_others : drift_next;
   assign keep         = drift_final > 0;
-  assign span         = (reading ? 4'(cycle_q) : last_cycle_q) - first_cycle_q
-                      - (drop_largest ? largest_cycles_next : 4'd0);
+  // cycles covered by the steps summed
+  assign span         = covered_q + (reading && have_last_q ? step_cycles : 6'd0)
+                      - (drop_largest ? largest_cycles_next : 6'd0);
 
   // Nearer band of the pair: the smaller drift a cycle, compared crosswise
   assign drift_magnitude = drift_final < 0 ? 21'(-drift_final) : 21'(drift_final);
@@ -105,9 +121,12 @@ module band_search
     state_d = state_q;
     case (state_q)
       Idle:    if (start) state_d = Settle;
-      Settle:  if (cycle_q == 6'(SettleCycles - 1)) state_d = Measure;
+      // after a placement the readings are fresh once it ends
+      Settle:  if ((cycle_q == 6'(SettleCycles - 1) || placed_q) && !placing) state_d = Measure;
       Measure: begin
-        if (decide && (compare_q || (trial_bit_q[0] && keep && band_q == 6'd63))) begin
+        if (decide && starved) begin
+          state_d = Settle;
+        end else if (decide && (compare_q || (trial_bit_q[0] && keep && band_q == 6'd63))) begin
           state_d = Idle;
         end else if (decide) begin
           state_d = Settle;
@@ -124,8 +143,9 @@ module band_search
       trial_bit_q  <= '0;
       cycle_q      <= '0;
       have_last_q  <= 1'b0;
-      first_cycle_q <= '0;
+      placed_q     <= 1'b0;
       last_cycle_q  <= '0;
+      covered_q     <= '0;
       last_error_q <= '0;
       drift_q      <= '0;
       done_q       <= 1'b0;
@@ -144,6 +164,11 @@ module band_search
     end else begin
       state_q <= state_d;
       done_q  <= 1'b0;
+      if (place) begin
+        placed_q <= 1'b1;
+      end else if (state_q == Measure) begin
+        placed_q <= 1'b0;
+      end
       case (state_q)
         Idle: begin
           if (start) begin
@@ -155,12 +180,13 @@ module band_search
         end
 
         Settle: begin
-          cycle_q     <= cycle_q + 6'd1;
+          cycle_q     <= placing ? '0 : cycle_q + 6'd1;
           have_last_q <= 1'b0;
           drift_q     <= '0;
           largest_q        <= '0;
           largest_cycles_q <= '0;
           steps_q          <= '0;
+          covered_q        <= '0;
           if (cycle_q == 6'(SettleCycles - 1)) cycle_q <= '0;
         end
 
@@ -170,17 +196,21 @@ module band_search
           largest_q        <= largest_next;
           largest_cycles_q <= largest_cycles_next;
           if (reading && have_last_q && steps_q != 4'd15) steps_q <= steps_q + 4'd1;
+          if (reading && have_last_q) covered_q <= covered_q + step_cycles;
           if (reading) begin
             last_error_q <= error;
-            last_cycle_q <= 4'(cycle_q);
+            last_cycle_q <= cycle_q;
             have_last_q  <= 1'b1;
-            if (!have_last_q) first_cycle_q <= 4'(cycle_q);
+          end else if (error_valid && error_timeout) begin
+            have_last_q  <= 1'b0;
           end
 
           // The trial bit stays when the divided clock keeps falling behind
           // After the last bit the other band of the final pair is measured: the
           // one above a kept band, or the one below a dropped trial.
-          if (decide) begin
+          if (decide && starved) begin
+            cycle_q <= '0;
+          end else if (decide) begin
             cycle_q <= '0;
             if (compare_q) begin
               band_q <= nearer ? band_q : pair_band_q;

@@ -5,7 +5,9 @@
 // zone. The difference of the drifts gives the gain in ps per code per cycle,
 // and the code where the drift would vanish becomes the integrator preset. A
 // window whose readings never span MinSpan cycles, or a drift that does not
-// fall as the code rises, keeps the stored gain and code.
+// fall as the code rises, keeps the stored gain and code. A time-out reading
+// before the window is usable means the phase has reached the TDC's time-out
+// zone, so the sequencer places it again and the window restarts.
 module fine_gain_cal
   import pll_pkg::*;
 #(
@@ -21,6 +23,9 @@ module fine_gain_cal
   input  logic signed [ErrorWidth-1:0] error,
   input  logic                         error_valid,
   input  logic                         error_saturated,
+  input  logic                         error_timeout,
+  input  logic                         placing,
+  output logic                         place,
   input  logic [9:0]                   fine_gain_stored,
   input  logic [7:0]                   code_stored,
   output logic                         code_load,
@@ -55,7 +60,7 @@ module fine_gain_cal
   logic signed [ErrorWidth-1:0] last_error_q;
   logic signed [DriftWidth-1:0] drift_q, low_drift_q;
   logic signed [ErrorWidth:0]   step_wrapped;
-  logic                         reading, window_end, usable_q;
+  logic                         reading, window_end, usable_q, restart, placed_q;
   logic                         code_load_q, divide_start_q;
   logic [7:0]                   code_q, low_code_q, low_code_start;
   logic [9:0]                   fine_gain_q;
@@ -98,9 +103,11 @@ module fine_gain_cal
   assign last_cycle_next = reading ? cycle_q : last_cycle_q;
   assign cycles_between  = reading && !have_first_q ? '0 : last_cycle_next - first_cycle_q;
   assign usable_now      = (have_first_q || reading) && cycles_between >= 5'(MinSpan);
-  assign window_end      = state_q == Measure
+  assign restart         = state_q == Measure && error_valid && error_timeout && !usable_now;
+  assign window_end      = state_q == Measure && !restart
                            && (cycle_q == 5'(LongestWindow - 1)
                                || (cycle_q >= 5'(WindowCycles - 1) && usable_now));
+  assign place           = restart;
 
   // Drift scaled to WindowCycles cycles, WindowCycles / cycles_between from a table
   logic [RecipBits+2:0]                   reciprocal;
@@ -154,9 +161,12 @@ module fine_gain_cal
     state_d = state_q;
     case (state_q)
       Idle:    if (start) state_d = Settle;
-      Settle:  if (cycle_q == 5'(SettleCycles - 1)) state_d = Measure;
+      // after a placement the readings are fresh once it ends
+      Settle:  if ((cycle_q == 5'(SettleCycles - 1) || placed_q) && !placing) state_d = Measure;
       Measure: begin
-        if (window_end && high_q) begin
+        if (restart) begin
+          state_d = Settle;
+        end else if (window_end && high_q) begin
           state_d = Divide;
         end else if (window_end) begin
           state_d = Settle;
@@ -185,6 +195,7 @@ module fine_gain_cal
       code_q         <= '0;
       low_code_q     <= '0;
       fine_gain_q    <= '0;
+      placed_q       <= 1'b0;
     end else if (abort) begin
       state_q        <= Idle;
       cycle_q        <= '0;
@@ -194,6 +205,11 @@ module fine_gain_cal
       state_q        <= state_d;
       code_load_q    <= 1'b0;
       divide_start_q <= window_end && high_q;
+      if (restart) begin
+        placed_q <= 1'b1;
+      end else if (state_q == Measure) begin
+        placed_q <= 1'b0;
+      end
       case (state_q)
         Idle: begin
           cycle_q <= '0;
@@ -207,7 +223,7 @@ module fine_gain_cal
         end
 
         Settle: begin
-          cycle_q      <= cycle_q + 5'd1;
+          cycle_q      <= placing ? '0 : cycle_q + 5'd1;
           have_first_q <= 1'b0;
           drift_q      <= '0;
           if (cycle_q == 5'(SettleCycles - 1)) cycle_q <= '0;
@@ -215,7 +231,7 @@ module fine_gain_cal
 
         // Readings inside the window, saturated ones skipped
         Measure: begin
-          cycle_q <= cycle_q + 5'd1;
+          cycle_q <= restart ? '0 : cycle_q + 5'd1;
           if (reading) begin
             last_error_q <= error;
             last_cycle_q <= cycle_q;

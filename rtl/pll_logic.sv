@@ -159,7 +159,7 @@ module pll_logic
   logic                         coarse_up, coarse_down;
   logic [3:0]                   near_count;
   logic signed [ErrorWidth-1:0] error_now;
-  logic                         error_valid, error_saturated;
+  logic                         error_valid, error_saturated, error_timeout;
 
   tdc_decode u_decode (
     .coarse       (coarse_q),
@@ -192,6 +192,7 @@ module pll_logic
     if (!rst_sync_n) begin
       error           <= '0;
       error_saturated <= 1'b0;
+      error_timeout   <= 1'b0;
       error_valid     <= 1'b0;
     end else begin
       // A count past the cap without sat cannot come from a conversion (it is a
@@ -199,6 +200,8 @@ module pll_logic
       if (result_used) begin
         error           <= error_now;
         error_saturated <= (saturated_q || fine_count_q > 10'd12) && !(rising_used && !rising_q);
+        // A time-out reading is saturated with no fine count, because its Stop never started the fast ring
+        error_timeout   <= saturated_q && fine_count_q == '0;
       end
       error_valid <= result_used;
     end
@@ -222,6 +225,7 @@ module pll_logic
   // Band search
   logic       band_start, band_abort, band_done;
   logic [5:0] band_trial;
+  logic       placing, band_place, gain_place;
 
   // Gated clocks
   // Band search, calibration, the gain step, the gain scaling and the loop
@@ -243,6 +247,9 @@ module pll_logic
     .abort      (band_abort),
     .error      (error),
     .error_valid(error_valid),
+    .error_timeout(error_timeout),
+    .placing    (placing),
+    .place      (band_place),
     .band       (band_trial),
     .done       (band_done),
     .active     (band_active)
@@ -289,6 +296,9 @@ module pll_logic
     .error           (error),
     .error_valid     (error_valid),
     .error_saturated (error_saturated),
+    .error_timeout   (error_timeout),
+    .placing         (placing),
+    .place           (gain_place),
     .fine_gain_stored(fine_gain_used),
     .code_stored     (fine_stored),
     .code_load       (gain_code_load),
@@ -360,7 +370,10 @@ module pll_logic
     .fine_gain_stored  (fine_gain_stored),
     .error             (error),
     .error_valid       (error_valid),
+    .error_timeout     (error_timeout),
     .ref_lost          (ref_lost),
+    .place_request     (band_place || gain_place),
+    .placing           (placing),
     .band_start        (band_start),
     .band_done         (band_done),
     .band_abort        (band_abort),
@@ -406,9 +419,11 @@ module pll_logic
 
   assign wrap_up_limit   = wrap_count == '0 ? '0 : 8'(wrap_count) - 8'd1;
   assign wrap_down_limit = 8'(wrap_count) + 8'd1;
-  assign wrap            = coarse_up   ? 8'(coarse_raw) >= wrap_up_limit
-                         : coarse_down ? 8'(coarse_raw) >= wrap_down_limit
-                                       : 8'(coarse_raw) >= 8'(wrap_count);
+  // A time-out reading is always wrapped, as in the decode
+  assign wrap            = (saturated_q && fine_count_q == '0)
+                         || (coarse_up   ? 8'(coarse_raw) >= wrap_up_limit
+                           : coarse_down ? 8'(coarse_raw) >= wrap_down_limit
+                                         : 8'(coarse_raw) >= 8'(wrap_count));
   assign filter_preset      = integrator_preset || gain_code_load;
   assign filter_preset_code = gain_code_load ? gain_code : integrator_code;
 

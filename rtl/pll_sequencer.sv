@@ -3,7 +3,8 @@
 // tracking, and a warm start loads band, enable sets, Ts, tres, fine gain and
 // integrator from the registers and goes from bias settling straight to
 // alignment. Alignment issues every swallow that one reading calls for on
-// consecutive cycles. A cold start leaves BIAS only once done toggles regularly,
+// consecutive cycles. Band search and the gain step can ask for the phase to
+// be placed clear of the TDC's time-out zone, by the same swallows. A cold start leaves BIAS only once done toggles regularly,
 // and a reference lost during BAND or GAIN (or found missing when CAL hands over
 // to GAIN) starts the band search again. A lost reference after GAIN parks the
 // loop in HOLD with the fine code held at the integrator, and alignment starts
@@ -34,7 +35,11 @@ module pll_sequencer
 
   input  logic signed [ErrorWidth-1:0] error,
   input  logic                         error_valid,
+  input  logic                         error_timeout,
   input  logic                         ref_lost,
+
+  input  logic                         place_request,
+  output logic                         placing,
 
   output logic                         band_start,
   input  logic                         band_done,
@@ -99,7 +104,7 @@ module pll_sequencer
   assign magnitude   = abs_error(error);
   assign bias_over   = bias_count_q == 7'(BiasCycles - 1);
   assign bias_first  = bias_count_q == '0;
-  assign aligned     = error_valid && magnitude <= ErrorWidth'(AlignWindow);
+  assign aligned     = error_valid && !error_timeout && magnitude <= ErrorWidth'(AlignWindow);
   assign settled_now = error_valid && magnitude < ErrorWidth'(SettleWindow)
                        && settled_q == 4'(SettleCycles - 1);
 
@@ -151,6 +156,18 @@ module pll_sequencer
                      ? wrap_error({{2{error[ErrorWidth-1]}}, error} - {{2{align_base_q[ErrorWidth-1]}}, align_base_q})
                      : align_drift_q;
   assign aimed     = wrap_error({{2{error[ErrorWidth-1]}}, error} + {{2{drift_now[ErrorWidth-1]}}, drift_now});
+
+  // Placement clear of the time-out zone
+  // A Stop later than the TDC's time-out (about 4.3 to 6.5 ns after Start)
+  // gives no phase, and the zone spans up to about 4 ns below the lock point.
+  // While the readings are time-outs, runs of PlaceSwallows (half a reference
+  // period) move the phase past it, and the first measured reading ends the
+  // placement. The engine then measures its window again from there, so the
+  // landing needs no aim, and a drift that takes the phase back into the zone
+  // only brings another placement.
+  localparam int unsigned PlaceSwallows = 8;
+
+  logic placing_q;
 
   logic signed [ErrorWidth+1:0] swallow_distance;
 
@@ -238,6 +255,7 @@ module pll_sequencer
       band_running_q  <= 1'b0;
       gain_complete_q <= 1'b0;
       results_q       <= '0;
+      placing_q       <= 1'b0;
     end else begin
       state_q       <= state_d;
       swallow_q     <= 1'b0;
@@ -314,6 +332,16 @@ module pll_sequencer
             skip_q          <= 2'(AlignSkip);
           end else if (skip_q != '0) begin
             if (error_valid) skip_q <= skip_q - 2'd1;
+          end else if (error_valid && error_timeout) begin
+            // A time-out reading only says that Stop came later than the
+            // time-out, somewhere in the zone below the lock point, so it is
+            // no phase to aim from or to measure drift by. One swallow moves
+            // the phase up by less than the window, and the first measured
+            // reading then lies within a swallow above the zone.
+            swallow_q       <= 1'b1;
+            skip_q          <= 2'(AlignSkip);
+            align_check_q   <= 1'b0;
+            waiting_q       <= 1'b0;
           end else if (error_valid && !aligned && swallows_needed != '0) begin
             swallow_q       <= 1'b1;
             swallows_left_q <= swallows_needed - 4'd1;
@@ -348,6 +376,31 @@ module pll_sequencer
 
         default: ;
       endcase
+
+      // Placement, during BAND and GAIN only
+      if ((state_q != StBand && state_q != StGain) || state_d != state_q || ref_lost) begin
+        placing_q <= 1'b0;
+        if (state_q != StAlign) begin
+          swallows_left_q <= '0;
+          skip_q          <= '0;
+        end
+      end else if (placing_q) begin
+        if (swallows_left_q != '0) begin
+          swallow_q       <= 1'b1;
+          swallows_left_q <= swallows_left_q - 4'd1;
+          skip_q          <= 2'(AlignSkip);
+        end else if (skip_q != '0) begin
+          if (error_valid) skip_q <= skip_q - 2'd1;
+        end else if (error_valid && error_timeout) begin
+          swallow_q       <= 1'b1;
+          swallows_left_q <= 4'(PlaceSwallows - 1);
+          skip_q          <= 2'(AlignSkip);
+        end else if (error_valid) begin
+          placing_q <= 1'b0;
+        end
+      end else if (place_request) begin
+        placing_q <= 1'b1;
+      end
     end
   end
 
@@ -384,6 +437,7 @@ module pll_sequencer
   assign step        = state_q == StBias ? step_stored : step_q;
   assign fine_gain   = state_q == StBias ? fine_gain_stored : fine_gain_q;
   assign swallow     = swallow_q;
+  assign placing     = placing_q || place_request;
   // The TDC is released a few cycles before the bias has settled so that the
   // first result is through the capture and error registers when alignment
   // starts. Those early results drive nothing but the error register.
@@ -397,7 +451,8 @@ module pll_sequencer
       assert (gain_complete_q) else $error("HOLD before the gain step has completed");
     end
     if (swallow_q) begin
-      assert (state_q == StAlign && skip_q == 2'(AlignSkip)) else $error("swallow outside alignment");
+      assert ((state_q == StAlign || placing_q) && skip_q == 2'(AlignSkip))
+        else $error("swallow outside alignment and placement");
     end
   end
 `endif

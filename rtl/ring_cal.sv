@@ -428,7 +428,10 @@ module ring_cal
   assign window_last  = final_q ? 4'(FinalCycles - 1) : sizing_q ? 4'(SizeCycles - 1) : 4'(WindowCycles - 1);
   assign tdc_mode     = state_q == Count;
   assign tdc_rearm    = state_q == Rearm;
-  assign result_taken = expect_q && (result_valid || expect_age_q == 2'd3);
+  // A window's done comes a few ns after its end, so its result is valid in
+  // the first cycle after the gap and in no other. A result later than that
+  // comes from a conversion of a reference edge and is not taken.
+  assign result_taken = expect_q && ((result_valid && expect_age_q == '0) || expect_age_q == 2'd3);
   assign divide_start = result_taken;
 
   // Sequence

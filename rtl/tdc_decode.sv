@@ -7,7 +7,7 @@
 // rising catch with a low level, a residue under Ts/4 and a nonzero count, since a
 // zero count with a low level is only the ring at rest before its first edge. A
 // saturated result sits in the middle of its zone, so it keeps the sign of the
-// detector's first sample.
+// detector's first sample. A time-out reading always decodes negative.
 module tdc_decode
   import pll_pkg::*;
 (
@@ -113,6 +113,12 @@ module tdc_decode
                      + IntervalWidth'(residue);
 
   // Error wrapped to one reference period
+  // A time-out reading, saturated with no fine count, had its Stop more than
+  // the time-out after Start. At fast the time-out freezes the coarse count
+  // below the wrap, so the reading is wrapped here whatever its count.
+  logic timed_out;
+
+  assign timed_out  = saturated && fine_count == '0;
   assign difference = $signed({2'b00, interval}) - $signed({7'd0, offset});
 
   always_comb begin
@@ -121,6 +127,10 @@ module tdc_decode
       wrapped = wrapped - 23'(RefPeriod);
     end else if (wrapped < -23'(HalfRefPeriod)) begin
       wrapped = wrapped + 23'(RefPeriod);
+    end
+    if (timed_out && wrapped >= 0) begin
+      wrapped = wrapped - 23'(RefPeriod);
+      if (wrapped < -23'(HalfRefPeriod)) wrapped = -23'(HalfRefPeriod);
     end
     if (wrapped >= 23'(HalfRefPeriod)) begin
       wrapped = 23'(HalfRefPeriod - 1);

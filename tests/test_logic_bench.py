@@ -82,6 +82,6 @@ def test_missing_fit_file_fails(tmp_path):
 
 
 def test_committed_fit_files_read():
-    for name in ("logic_model.fit", "logic_model_cal_fail.fit"):
+    for name in ("logic_model.fit", "logic_model_cal_fail.fit", "logic_model_short_timeout.fit"):
         text = logic_bench.read_fit(CASES / name)
-        assert "dco_x0" in text and "#" not in text
+        assert "dco_x0" in text and "tdc_timeout_delay_ps" in text and "#" not in text

@@ -458,6 +458,49 @@ def test_tdc_timing_refuses_a_missing_done_or_clear():
         bench.tdc_timing_figures(tdc_waves(done_at=2.5e-9), 1.2, 250.0)
 
 
+def timeout_waves(sat_at=6.0e-9, coarse=21, fine=0, stop_at=None):
+    """No Stop; sat rises at the time-out, done toggles 1.4 ns later, the clear 0.9 ns after that."""
+    time = np.arange(0, 13e-9, 5e-12)
+
+    def step(at, level=1.2):
+        return np.where(time >= at, level, 0.0)
+
+    done_at = sat_at + 1.4e-9 if sat_at else None
+    return {
+        "time": time,
+        "start": step(1.0e-9),
+        "stop": step(stop_at) if stop_at else np.zeros_like(time),
+        "done": step(done_at) if done_at else np.zeros_like(time),
+        "clr": step(done_at + 0.3e-9) - step(done_at + 0.9e-9) if done_at else np.zeros_like(time),
+        "fine": np.where(time >= 2e-9, float(fine), 0.0),
+        "sat": step(sat_at) if sat_at else np.zeros_like(time),
+        "coarse": np.where(time >= 2e-9, float(coarse), 0.0),
+        "edge": np.zeros_like(time),
+        "slow_level": step(3e-9),
+    }
+
+
+def test_tdc_timeout_known_answer():
+    found = bench.tdc_timeout_figures(timeout_waves(), 1.2, 240.0)
+    # sat 5 ns after Start: 16.5 slow periods of 240 ps are 3.96 ns
+    assert found["tdc_timeout_delay_ps"] == pytest.approx(5000 - 16.5 * 240, abs=6)
+    # 21 counts put the coarse close at 21.5 periods, 160 ps after the time-out
+    assert found["tdc_timeout_close_ps"] == pytest.approx(21.5 * 240 - 5000, abs=6)
+    assert found["tdc_timeout_done_ps"] == pytest.approx(1400, abs=6)
+    assert found["tdc_timeout_clear_ps"] == pytest.approx(900, abs=6)
+    assert (found["tdc_timeout_edge"], found["tdc_timeout_level"]) == (0.0, 1.0)
+    assert found["timeout_coarse"] == 21
+
+
+def test_tdc_timeout_refuses_a_missing_time_out_a_stop_or_a_fine_count():
+    with pytest.raises(bench.ModelError, match="no time-out"):
+        bench.tdc_timeout_figures(timeout_waves(sat_at=None), 1.2, 240.0)
+    with pytest.raises(bench.ModelError, match="Stop edge"):
+        bench.tdc_timeout_figures(timeout_waves(stop_at=4e-9), 1.2, 240.0)
+    with pytest.raises(bench.ModelError, match="not fine 0"):
+        bench.tdc_timeout_figures(timeout_waves(fine=5), 1.2, 240.0)
+
+
 # the model itself
 
 def flat_fit(frequency_ghz=4.0):
@@ -473,6 +516,8 @@ def flat_fit(frequency_ghz=4.0):
         fit.update({f"{ring}_buffer{position}_ps": 0.0 for position in range(15)})
         fit[f"{ring}_stage_coupling"] = 0.0
     fit.update({"divider_delay_ps": 400.0, "tdc_done_delay_ps": 1500.0, "tdc_clear_delay_ps": 1000.0})
+    fit.update({"tdc_timeout_delay_ps": 1000.0, "tdc_timeout_close_ps": 0.0, "tdc_timeout_done_ps": 1000.0,
+                "tdc_timeout_clear_ps": 900.0, "tdc_timeout_edge": 0.0, "tdc_timeout_level": 1.0})
     return fit
 
 

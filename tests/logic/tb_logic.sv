@@ -427,7 +427,11 @@ module tb_logic
   // second run starts, the ramp stops and the reference is moved so that the
   // phase after the run lies outside the window, while that phase plus the
   // drift measured over the run lies inside it. The phase then does not move,
-  // and ALIGN must still reach the window within its bound.
+  // and ALIGN must still reach the window within its bound. That phase lies
+  // below the lock point by more than Ts + 6 tres, so Stop comes ahead of Start
+  // and every reading is a time-out, which gives no phase to wait on: ALIGN
+  // must step out of the zone instead of waiting. The wait itself is checked on
+  // measured readings by the RTL test of ALIGN.
   localparam real AlignRampPs    = 40.0;
   localparam int  AlignWaitBound = 80;
 
@@ -439,7 +443,7 @@ module tb_logic
 
   task automatic case_align_wait(input real return_ns);
     bit    locked, reached;
-    int    waited, runs, swallows, waits, outside, grid;
+    int    waited, runs, swallows, waits, outside, grid, timeouts;
     real   base_ps, drift_ps, swallow_ps, lowest_ps, highest_ps, target_ps;
     real   edge_shift_ns, move_ps, worst_ps;
     logic  swallow_before;
@@ -498,17 +502,19 @@ module tb_logic
     waited  = 0;
     waits   = 0;
     outside = 0;
+    timeouts = 0;
     while (model.dut.state == StAlign && waited < AlignWaitBound) begin
       wait_cycles(1);
       waited++;
+      if (model.dut.u_sequencer.error_valid && model.dut.u_sequencer.error_timeout) timeouts++;
       if (align_waiting) begin
         waits++;
         if ($abs(phase_ps) > AlignWindowPs) outside++;
       end
     end
-    check(waits > 0 && outside > 0,
-          $sformatf("ALIGN waits on its estimate with the phase outside the window, %0d waiting readings, %0d outside",
-                    waits, outside));
+    check(timeouts > 0 && waits == 0,
+          $sformatf("the still phase reads as %0d time-outs, and ALIGN waits on none (%0d waiting readings, %0d outside)",
+                    timeouts, waits, outside));
     check(model.dut.state == StAcq || model.dut.state == StTrack,
           $sformatf("ALIGN reaches the window within %0d cycles of the phase stopping, %0d cycles, state %s, phase %0.1f ps",
                     AlignWaitBound, waited, state_text(model.dut.state), phase_ps));
@@ -519,6 +525,90 @@ module tb_logic
   endtask
 
   // Fine-code modulator
+  // Time-out readings
+  // One that ALIGN acts on (no run or skip in progress) must start no run of
+  // several swallows and leave the drift estimate unchecked and as it was. In
+  // CAL the cycles with two done toggles are counted, and a result that ring
+  // calibration takes must be valid and not a time-out's.
+  int align_timeouts = 0, align_timeout_runs = 0, align_timeout_drifts = 0;
+  int cal_double_toggles = 0, cal_bad_takes = 0, cal_toggles = 0;
+
+  always @(posedge div_clk) begin
+    logic signed [17:0] drift_before;
+    bit                 acted;
+    acted = model.dut.state == StAlign && model.dut.u_sequencer.error_valid
+            && model.dut.u_sequencer.error_timeout && model.dut.u_sequencer.skip_q == '0
+            && model.dut.u_sequencer.swallows_left_q == '0 && !model.dut.ref_lost;
+    drift_before = model.dut.u_sequencer.align_drift_q;
+    if (model.dut.state == StCal) begin
+      if (cal_toggles >= 2) cal_double_toggles++;
+      if (model.dut.u_ring_cal.result_taken
+          && (!model.dut.result_valid || model.dut.fine_count_q == '0)) cal_bad_takes++;
+    end
+    cal_toggles = 0;
+    if (acted) begin
+      #0.01;
+      align_timeouts++;
+      if (model.dut.u_sequencer.swallows_left_q != '0) align_timeout_runs++;
+      if (model.dut.u_sequencer.align_drift_q != drift_before || model.dut.u_sequencer.align_check_q)
+        align_timeout_drifts++;
+    end
+  end
+
+  always @(model.done) cal_toggles++;
+
+  // Reference back 2 ns late, in the time-out zone
+  task automatic case_align_timeout();
+    bit  locked, reached;
+    int  waited;
+    real worst_ps;
+    first_lock(locked);
+    wait_cycles(LockCycles);
+    ref_on = 1'b0;
+    wait_state(StHold, 8, reached);
+    #(2000.0 - 8.0 * 8.0);
+    align_timeouts = 0;
+    ref_shift_ns += 2.0;
+    ref_on = 1'b1;
+    wait_lock(100, waited);
+    check(align_timeouts > 0, $sformatf("ALIGN acts on %0d time-out readings", align_timeouts));
+    check(align_timeout_runs == 0 && align_timeout_drifts == 0,
+          $sformatf("%0d runs of swallows and %0d drift estimates from time-out readings", align_timeout_runs,
+                    align_timeout_drifts));
+    check(lock === 1'b1 && waited * 8 <= 800, $sformatf("relock %0d cycles after the return", waited));
+    worst_phase(LockCycles, 0.0, worst_ps);
+    check(worst_ps < 20.0, $sformatf("phase within 20 ps after relock, worst %0.1f ps", worst_ps));
+  endtask
+
+  // Time-outs beside CAL's window results
+  // With the short time-out of this case's fit a conversion started by a
+  // reference edge 2.3 ns after a div_clk edge times out before the next one.
+  // When CAL starts, the DCO is set to 4 GHz at its code and the reference
+  // moved there, so that conversion lands beside every window's result.
+  localparam real CalReferenceNs = 2.3;
+
+  task automatic case_cal_timeout();
+    bit  locked, reached;
+    int  grid, waited;
+    real worst_ps, edge_ns;
+    wait_state(StCal, 1000, reached);
+    check(reached, "cold start reaches CAL");
+    model.dco_x0 += 1.0 / 16.0 - 1.0 / (model.dco_now_ghz * model.dco_now_ghz);
+    @(posedge div_clk);
+    edge_ns = $realtime;
+    grid = int'($floor((edge_ns - ref_start_ns - ref_shift_ns) / RefPeriodNs)) + 2;
+    ref_shift_ns = edge_ns + 2.0 * RefPeriodNs + CalReferenceNs - ref_start_ns - grid * RefPeriodNs;
+    wait_state(StGain, 400, reached);
+    check(reached && cal_double_toggles > 0,
+          $sformatf("CAL ends with %0d cycles of two done toggles", cal_double_toggles));
+    check(cal_bad_takes == 0, $sformatf("%0d window results taken that were missing or a time-out's", cal_bad_takes));
+    check(!cal_fail, "calibration passes");
+    wait_lock(500, waited);
+    check(lock === 1'b1, $sformatf("locks %0d cycles after CAL", waited));
+    worst_phase(LockCycles, 0.0, worst_ps);
+    check(worst_ps < 20.0, $sformatf("phase within 20 ps after lock, worst %0.1f ps", worst_ps));
+  endtask
+
   // The DCO is moved so that the code the loop needs lies where a case wants
   // it, even beyond either end. Its 1/f^2 is linear in the code bits, so a
   // fractional code is interpolated between its two neighbours, and beyond the
@@ -760,6 +850,8 @@ module tb_logic
     else if (case_name == "hold_modulated") case_hold_modulated();
     else if (case_name == "gear_modulator") case_gear_modulator();
     else if (case_name == "track_activity") case_track_activity();
+    else if (case_name == "align_timeout") case_align_timeout();
+    else if (case_name == "cal_timeout") case_cal_timeout();
     else $fatal(1, "tb_logic: unknown case %s", case_name);
 
     check(unknown_outputs == 0, $sformatf("no unknown output after reset, %0d seen", unknown_outputs));

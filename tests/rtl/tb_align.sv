@@ -1,4 +1,5 @@
-// ALIGN's wait on its drift estimate, with the sequencer alone and a phase that the bench moves.
+// ALIGN's wait on its drift estimate and its time-out readings, with the sequencer alone and a phase
+// that the bench moves.
 `timescale 1ns / 1ps
 module tb_align;
   import pll_pkg::*;
@@ -10,6 +11,7 @@ module tb_align;
   logic                         rst_n = 1'b1;
   logic signed [ErrorWidth-1:0] error = '0;
   logic                         error_valid = 1'b0;
+  logic                         error_timeout = 1'b0;
   logic                         ref_lost = 1'b0;
   pll_state_e                   state;
   logic                         swallow;
@@ -32,6 +34,7 @@ module tb_align;
     .fine_gain_stored  ('0),
     .error             (error),
     .error_valid       (error_valid),
+    .error_timeout     (error_timeout),
     .ref_lost          (ref_lost),
     .band_start        (),
     .band_done         (1'b0),
@@ -76,16 +79,47 @@ module tb_align;
   // Phase and its readings
   // The phase moves from the start of ALIGN. A swallow high during a cycle
   // adds 500 ps at the next edge, and a reading on every edge gives the phase
-  // of two edges before.
+  // of two edges before. A phase in the time-out zone, a Stop more than 5.13 ns
+  // after Start with the lock point 290 ps after it, reads as a time-out, one
+  // fixed error whatever the phase.
+  localparam real ZoneLowPs     = 5130.0 - 290.0 - 8000.0;
+  localparam real ZoneHighPs    = -290.0;
+  localparam real TimeoutReadPs = -3200.0;
+
   real phase_ps = 0.0;
   real drift_ps = 0.0;
   real reading_ps = 0.0;
+  bit  zone_on = 1'b0;
+
+  function automatic bit in_zone(input real value_ps);
+    return zone_on && value_ps >= ZoneLowPs && value_ps < ZoneHighPs;
+  endfunction
 
   always @(posedge clk) begin
     if (state == StAlign) phase_ps <= wrapped_ps(phase_ps + drift_ps + (swallow ? 500.0 : 0.0));
-    reading_ps  <= phase_ps;
-    error       <= ErrorWidth'($rtoi(reading_ps * 16.0));
-    error_valid <= state == StAlign;
+    reading_ps    <= phase_ps;
+    error         <= ErrorWidth'($rtoi((in_zone(reading_ps) ? TimeoutReadPs : reading_ps) * 16.0));
+    error_timeout <= in_zone(reading_ps);
+    error_valid   <= state == StAlign;
+  end
+
+  // Time-out readings in ALIGN
+  // One that ALIGN acts on must start no run of several swallows and leave the
+  // drift estimate as it was.
+  int timeout_readings = 0, timeout_runs = 0, timeout_drift_changes = 0;
+
+  always @(posedge clk) begin
+    logic signed [ErrorWidth-1:0] drift_before;
+    bit                           acted;
+    acted        = state == StAlign && error_valid && error_timeout && dut.skip_q == '0
+                   && dut.swallows_left_q == '0 && !ref_lost;
+    drift_before = dut.align_drift_q;
+    if (acted) begin
+      #1;
+      timeout_readings++;
+      if (dut.swallows_left_q != '0) timeout_runs++;
+      if (dut.align_drift_q != drift_before || dut.align_check_q) timeout_drift_changes++;
+    end
   end
 
   // A reading that ALIGN leaves without a swallow while outside its window
@@ -119,6 +153,7 @@ module tb_align;
     rst_n = 1'b0;
     phase_ps = start_ps;
     drift_ps = ramp_ps;
+    zone_on = 1'b0;
     #20 rst_n = 1'b1;
     runs = 0;
     cycles = 0;
@@ -151,6 +186,34 @@ module tb_align;
                                     name, limit, align_cycles, phase_ps));
   endtask
 
+  // ALIGN started with the time-out zone in place: the phase from start_ps,
+  // drifting by ramp_ps a cycle. Gives the cycles ALIGN took.
+  task automatic zone_case(input string name, input real start_ps, input real ramp_ps, input int limit,
+                           output int align_cycles);
+    rst_n = 1'b0;
+    phase_ps = start_ps;
+    drift_ps = ramp_ps;
+    zone_on = 1'b1;
+    timeout_readings = 0;
+    timeout_runs = 0;
+    timeout_drift_changes = 0;
+    #20 rst_n = 1'b1;
+    wait (state == StAlign);
+    align_cycles = 0;
+    while (state == StAlign && align_cycles < limit) begin
+      @(posedge clk);
+      #1;
+      align_cycles++;
+    end
+    check(state == StAcq, $sformatf("%s: ALIGN reaches the window within %0d cycles, %0d, phase %0.1f ps",
+                                    name, limit, align_cycles, phase_ps));
+    check(timeout_readings > 0, $sformatf("%s: ALIGN acted on %0d time-out readings", name, timeout_readings));
+    check(timeout_runs == 0 && timeout_drift_changes == 0,
+          $sformatf("%s: %0d runs of swallows and %0d drift estimates from time-out readings", name,
+                    timeout_runs, timeout_drift_changes));
+    zone_on = 1'b0;
+  endtask
+
   int longest, cycles;
 
   initial begin
@@ -166,6 +229,15 @@ module tb_align;
 
     // steady drift: runs of swallows aimed with the estimate, as before
     align_case("steady", 2000.0, 40.0, 40.0, 1'b0, 0.0, 64, longest, cycles);
+
+    // the phase at the bottom of the time-out zone, still: about five swallows,
+    // each followed by its three skipped readings
+    zone_case("zone bottom", ZoneLowPs + 50.0, 0.0, 40, cycles);
+    check(phase_ps > -WindowPs && phase_ps < WindowPs,
+          $sformatf("zone bottom: lands at %0.1f ps, inside the window", phase_ps));
+
+    // a run from +2 ns whose drift carries it into the zone
+    zone_case("run into the zone", 2000.0, -60.0, 120, cycles);
 
     $display("%0d passed, %0d failed", passed, failed);
     $finish;

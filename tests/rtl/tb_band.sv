@@ -1,5 +1,5 @@
 // Band search against a divided clock that drifts by band, read through a TDC
-// whose stored Ts is off from the ring's.
+// whose stored Ts is off from the ring's, without and with the TDC's time-out.
 `timescale 1ns / 1ps
 module tb_band;
   import pll_pkg::*;
@@ -9,6 +9,9 @@ module tb_band;
   logic                         start = 1'b0;
   logic signed [ErrorWidth-1:0] error = '0;
   logic                         error_valid = 1'b0;
+  logic                         error_timeout = 1'b0;
+  logic                         placing = 1'b0;
+  logic                         place;
   logic [5:0]                   band;
   logic                         done;
 
@@ -24,6 +27,9 @@ module tb_band;
     .abort      (1'b0),
     .error      (error),
     .error_valid(error_valid),
+    .error_timeout(error_timeout),
+    .placing    (placing),
+    .place      (place),
     .band       (band),
     .done       (done)
   );
@@ -39,8 +45,21 @@ module tb_band;
   localparam real RightBand    = 31.3;
   localparam real LockOffset   = 289.0;
 
+  // With the time-out on, a Stop more than TimeoutPs after Start reads as one
+  // fixed error with error_timeout. A placement asked for takes PlaceCycles
+  // cycles with placing high and leaves Stop 2 ns after Start three cycles
+  // before it ends, as the sequencer's swallows and its wait for a measured
+  // reading would.
+  localparam real TimeoutPs     = 5130.0;
+  localparam real TimeoutReadPs = -3200.0;
+  localparam int  PlaceCycles   = 12;
+  localparam real PlacedPs      = 2000.0;
+
   real stop_ps, ratio;
   real readings [3];
+  bit  timed_out [3];
+  bit  zone_on = 1'b0;
+  int  placements = 0, place_left = 0;
 
   function automatic real wrap(input real value, input real span);
     return value - span * $floor(value / span + 0.5);
@@ -49,11 +68,24 @@ module tb_band;
   always @(posedge clk) begin
     stop_ps = stop_ps + DriftPerBand * (RightBand - real'(band));
     stop_ps = stop_ps - 8000.0 * $floor(stop_ps / 8000.0);
-    readings[2] = readings[1];
-    readings[1] = readings[0];
-    readings[0] = wrap(ratio * stop_ps - LockOffset, 8000.0);
-    error <= ErrorWidth'($rtoi(16.0 * readings[2]));
-    error_valid <= 1'b1;
+    if (place) begin
+      placements++;
+      place_left = PlaceCycles;
+    end
+    if (place_left > 0) begin
+      place_left--;
+      if (place_left == 3) stop_ps = PlacedPs;
+    end
+    placing <= place_left > 0;
+    readings[2]  = readings[1];
+    readings[1]  = readings[0];
+    timed_out[2] = timed_out[1];
+    timed_out[1] = timed_out[0];
+    timed_out[0] = zone_on && stop_ps > TimeoutPs;
+    readings[0]  = timed_out[0] ? TimeoutReadPs : wrap(ratio * stop_ps - LockOffset, 8000.0);
+    error         <= ErrorWidth'($rtoi(16.0 * readings[2]));
+    error_timeout <= timed_out[2];
+    error_valid   <= 1'b1;
   end
 
   // Cases: Ts ratio at the fast, typical and slow corners, 16 start phases each
@@ -61,9 +93,7 @@ module tb_band;
   real ratios [Ratios] = '{1.37, 1.0, 0.69};
   int  cycles;
 
-  initial begin
-    #1 rst_n = 1'b0;
-    #20 rst_n = 1'b1;
+  task automatic search_all(input string zone_name, input int limit);
     for (int index = 0; index < Ratios; index++) begin
       for (int phase = 0; phase < 16; phase++) begin
         ratio   = ratios[index];
@@ -73,16 +103,29 @@ module tb_band;
         @(posedge clk);
         start = 1'b0;
         cycles = 0;
-        while (!done && cycles < 200) begin
+        while (!done && cycles < limit) begin
           @(posedge clk);
           cycles++;
         end
-        check(done && band == 6'd31, $sformatf("Ts ratio %0.2f, start %0.0f ps: band %0d after %0d cycles",
-                                                 ratios[index], 8000.0 * (real'(phase) + 0.37) / 16.0,
+        check(done && band == 6'd31, $sformatf("%sTs ratio %0.2f, start %0.0f ps: band %0d after %0d cycles",
+                                                 zone_name, ratios[index], 8000.0 * (real'(phase) + 0.37) / 16.0,
                                                  band, cycles));
         repeat (4) @(posedge clk);
       end
     end
+  endtask
+
+  initial begin
+    #1 rst_n = 1'b0;
+    #20 rst_n = 1'b1;
+    search_all("", 200);
+
+    // A window whose phase sits in the time-out zone asks for a placement
+    // and runs again, each costing a window and the placement.
+    zone_on = 1'b1;
+    search_all("time-out zone, ", 400);
+    $display("time-out zone: %0d placements over %0d searches", placements, 16 * Ratios);
+    check(placements > 0, $sformatf("time-out zone: %0d placements asked for", placements));
     $display("%0d passed, %0d failed", passed, failed);
     if (failed != 0) $fatal(1);
     $finish;

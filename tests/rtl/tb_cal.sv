@@ -1,4 +1,5 @@
-// Ring calibration against behavioural rings with per-buffer periods.
+// Ring calibration against behavioural rings with per-buffer periods, also with conversions of
+// reference edges that time out between its windows.
 `timescale 1ns / 1ps
 module tb_cal;
   import pll_pkg::*;
@@ -106,6 +107,10 @@ module tb_cal;
     return int'($floor((window_ps - first) / period)) + 1;
   endfunction
 
+  // The TDC takes a new Start ClearNs after a done
+  localparam real ClearNs = 0.6;
+  realtime idle_from = 0.0;
+
   always @(posedge tdc_mode) window_start = $realtime;
 
   always @(negedge tdc_mode) begin
@@ -120,7 +125,62 @@ module tb_cal;
       fine_count = 10'(fast_edges);
       #0.1;
       done = ~done;
+      idle_from = $realtime + ClearNs;
     end
+  end
+
+  // Conversions between windows
+  // With strays on, a reference edge ref_phase_ns after each clock edge
+  // starts a conversion whenever the mode and the re-arm are low and the TDC
+  // has cleared. No Stop is given, so it times out StrayTimeoutNs after Start
+  // with coarse 22 and fine 0, unless a window or a re-arm takes the TDC first.
+  localparam real StrayTimeoutNs = 4.9;
+
+  bit      strays_on = 1'b0;
+  real     ref_phase_ns = 2.0;
+  int      stray_ticket = 0;
+  int      strays = 0, merged = 0, taken_late = 0, taken_stray = 0;
+
+  task automatic stray(input int ticket);
+    #(StrayTimeoutNs - 0.1);
+    if (ticket != stray_ticket) return;
+    coarse     = 10'd22;
+    fine_count = 10'd0;
+    #0.1;
+    done = ~done;
+    strays++;
+    idle_from = $realtime + ClearNs;
+  endtask
+
+  always @(posedge clk) begin
+    if (strays_on) begin
+      #(ref_phase_ns);
+      if (!tdc_mode && !tdc_rearm && $realtime >= idle_from) begin
+        stray_ticket++;
+        idle_from = $realtime + 100.0;
+        fork
+          stray(stray_ticket);
+        join_none
+      end
+    end
+  end
+
+  always @(posedge tdc_mode or posedge tdc_rearm) begin
+    stray_ticket++;
+    idle_from = 0.0;
+  end
+
+  // Two done toggles between the same two clock edges, and what calibration takes
+  logic done_at_edge = 1'b0;
+  int   toggles_since_edge = 0;
+
+  always @(done) toggles_since_edge++;
+
+  always @(posedge clk) begin
+    if (toggles_since_edge >= 2) merged++;
+    toggles_since_edge = 0;
+    if (dut.result_taken && !result_valid) taken_late++;
+    if (dut.result_taken && fine_count_q == '0) taken_stray++;
   end
 
 
@@ -167,13 +227,14 @@ module tb_cal;
 
   int reference_slow, reference_fast;
 
-  initial begin
-    #1 rst_n = 1'b0;
-    #20 rst_n = 1'b1;
+  // Each case's seed and result, for the same case again with time-outs
+  int unsigned  case_seed [Cases];
+  logic [14:0]  case_slow [Cases], case_fast [Cases];
+  logic [TimeWidth-1:0] case_period [Cases];
+  logic [StepWidth-1:0] case_step [Cases];
 
-    // The last case has the fast ring far slower than the slow ring, so no set
-    // pair reaches the step at any enabled count.
-    for (int index = 0; index < Cases; index++) begin
+  task automatic calibrate(input int index);
+      case_seed[index] = seed;
       period      = cases_period[index];
       expect_fail = cases_fail[index];
       build_rings(period, cases_shift[index]);
@@ -195,6 +256,10 @@ module tb_cal;
                period, cycles, slow_chosen, fast_chosen, slow_true, slow_stored,
                slow_true - fast_true, step_stored, fail);
       check(cycles < 1000, $sformatf("Ts %0.0f calibration ends", period));
+      case_slow[index]   = slow_chosen;
+      case_fast[index]   = fast_chosen;
+      case_period[index] = slow_period;
+      case_step[index]   = step;
       check(fail == expect_fail, $sformatf("Ts %0.0f cal_fail %0d", period, fail));
       nearest_pair(reference_slow, reference_fast);
       check(slow_chosen == toggled(dut.slow_base_q, reference_slow)
@@ -238,7 +303,53 @@ module tb_cal;
                    period, step_stored - (slow_true - fast_true));
         end
       end
+  endtask
+
+  initial begin
+    #1 rst_n = 1'b0;
+    #20 rst_n = 1'b1;
+
+    // The last case has the fast ring far slower than the slow ring, so no set
+    // pair reaches the step at any enabled count.
+    for (int index = 0; index < Cases; index++) calibrate(index);
+
+    // Time-out conversions between windows at the typical and the fast default
+    // sets, with the same rings and window counts as before: 2 ns after the
+    // edge one lands in the gap beside the window's own result, 4.5 ns after
+    // it lands in the cycle after the gap. The result must not change.
+    strays_on = 1'b1;
+    foreach (cases_period[index]) begin
+      logic [14:0]          slow_before, fast_before;
+      logic [TimeWidth-1:0] period_before;
+      logic [StepWidth-1:0] step_before;
+      if (index != 0 && index != 4) continue;
+      slow_before   = case_slow[index];
+      fast_before   = case_fast[index];
+      period_before = case_period[index];
+      step_before   = case_step[index];
+      for (int phase = 0; phase < 2; phase++) begin
+        ref_phase_ns = phase == 0 ? 2.0 : 4.5;
+        strays = 0;
+        merged = 0;
+        taken_late = 0;
+        taken_stray = 0;
+        seed = case_seed[index];
+        calibrate(index);
+        check(slow_chosen == slow_before && fast_chosen == fast_before && slow_period == period_before
+              && step == step_before,
+              $sformatf("Ts %0.0f reference at %0.1f ns: sets %h %h, Ts %0d, tres %0d as without time-outs",
+                        period, ref_phase_ns, slow_chosen, fast_chosen, slow_period, step));
+        $display("Ts %0.0f ps, reference %0.1f ns after the edge: %0d time-outs, %0d cycles with two results",
+                 period, ref_phase_ns, strays, merged);
+        check(strays > 0 && (phase == 1 || merged > 0),
+              $sformatf("Ts %0.0f reference at %0.1f ns: %0d time-outs, %0d beside a window's result", period,
+                        ref_phase_ns, strays, merged));
+        check(taken_late == 0 && taken_stray == 0,
+              $sformatf("Ts %0.0f reference at %0.1f ns: %0d windows without a result, %0d time-outs taken as one",
+                        period, ref_phase_ns, taken_late, taken_stray));
+      end
     end
+    strays_on = 1'b0;
 
     $display("%0d passed, %0d failed", passed, failed);
     if (failed != 0) $fatal(1);

@@ -363,6 +363,12 @@ module tb_decode;
           $sformatf("time-out at 6 ns, tt, decodes to %0.1f ps", error_ps()));
     check(coarse_used == 7'd24 && fine_used == 4'd0, "time-out counts reach the filter with no fine count");
 
+    // A time-out reading as the fast corner's TDC gives it: Ts 200.6 ps, the
+    // count frozen at 21, below the wrap, fine 0 with sat, level low
+    slow_period = 14'd3210;
+    coarse = 10'd21; fine_count = 10'd0; rising = 1'b0; saturated = 1'b1; slow_level = 1'b0; #1;
+    check(error < -18'sd4320, $sformatf("time-out below the wrap count at fast decodes to %0.1f ps", error_ps()));
+
     // Loss of reference: done stops because no Start arrives
     // The monitor must fire after four quiet cycles behind its synchroniser,
     // and time-out readings, one a Start, must keep it quiet.

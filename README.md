@@ -45,9 +45,13 @@ the sat path and the done delay take about 2.4 ns after the twelfth fine edge, s
 about 6.8 ns after Start, its clear lets go past the next Start, and every other Start is lost. The race table shows the catch that closes the fine gate, the cap and the counters' speed short of the
 quarter margin.
 
-The model, fitted at each corner by the `model` bench, meets lock time, relock, bandwidth and phase margin at all
-three corners over 32 cold start phases. A GAIN window that saw too few unsaturated readings at slow used to keep
-the stored gain, and it now runs on until its readings span four cycles. The fine code goes through a first-order
+The model, fitted at each corner by the `model` bench, meets relock, bandwidth and phase margin at all three
+corners over 32 cold start phases, and lock time at tt and slow. Its TDC times out on a late Stop as the transistor
+TDC does, fitted from a no-Stop conversion at each corner. A time-out reading carries no phase, so the logic flags
+it: ALIGN steps one swallow on it, band search and GAIN have the sequencer swallow the phase past the time-out zone
+when a window finds no measured reading, and calibration takes a window's result only in the cycle after its gap.
+At fast the zone is 3.8 ns of the 8 ns period, and the worst of 32 cold starts locks in 3.021 us against 3 us
+(listed). Calibration raises `cal_fail` in none of the cold starts. The fine code goes through a first-order
 sigma-delta with a dither bit, which keeps the locked wander under the 1.0 ps row at every corner (results table),
 and the lock point sits on the step boundary between fine counts 6 and 7. Warm starts with the fine code 15 and 60 codes off the lock code, both signs, lock at
 every corner, and the model holds lock with the band fixed through a temperature ramp from -40 to 125 C and back

@@ -948,6 +948,40 @@ bank's band against 39.7 MHz at band 38 (`build/runs/L_model_tt`).
 | `band_drift` | 1 | none (7-bit bank, 0.348 MHz) | 8 of 8 ramp cases clamp, -12 to 50 C, headroom 0 codes | `build/runs/C_model_tt` |
 | `band_drift` | 2 (kept) | 8-bit bank, 0.451 MHz a code at tt | all 8 ramp cases hold lock without a clamp, least headroom 9 codes (125 to -40 C, forced residue, gain 0.8), largest error 14.0 ps | `build/runs/L_model_tt` |
 
+**The model had no TDC time-out.** The model's TDC converted at the next `div_clk` edge however late it came,
+where the transistor TDC ends a conversion with no Stop by its time-out (fine 0, `sat`, the coarse count
+frozen), so no bench ever gave the logic a time-out reading. The model now times out as fitted from a no-Stop
+conversion of the transistor TDC at each corner. With the committed logic it gave over 32 phases at tt / slow
+/ fast 10 / 1 / 18 cold starts that never locked in 8 us, 6 / 1 / 17 returns that never relocked, and at fast
+15 `cal_fail` and 24 assertions (`build/scratch/eval/orig`, model, fine gain x1). The causes: ALIGN aimed runs
+and measured drift from the time-out's one decoded value; band search summed steps to and between time-out
+readings, so a window parked in the zone read no drift and chose a wrong bit (band 40 for 43 at tt); GAIN found
+no unsaturated reading in the zone and kept the stored gain; in CAL a conversion of a reference edge in the gap
+timed out beside the window's result, the two `done` toggles cancelled in the capture, the window result was
+lost and calibration failed; at fast the frozen count (21) lies below the wrap count, so the loop filter took a
+time-out reading as a late Stop and drove the fine code to 255 (preset +60 case).
+
+The fix: a time-out reading is flagged with the error. ALIGN steps one swallow on it and leaves its drift
+estimate alone. Band search leaves time-out readings and the steps across them out, runs a window with no step
+on to 28 cycles, and one still without a step asks the sequencer for a placement, runs of 8 swallows until a
+measured reading, then runs again; GAIN asks for one and restarts a window that meets a time-out before it is
+usable. The capture keeps the earlier of two results in one cycle, ring calibration takes a window's result only
+in the cycle after its gap, and the decode and the filter's wrap treat every time-out reading as negative.
+
+| row | attempt | what changed | worst lock of 32, tt / slow / fast | run |
+|---|---|---|---|---|
+| `lock_time` | 3 | time-out in the model, ALIGN stepping, CAL unchanged | 6.78 / 4.59 us / 12 phases never lock | `build/runs/fault_*` |
+| `lock_time` | 4 | and capture, CAL, band search and GAIN placement, aimed at 2 ns | 10 phases never lock / 2.955 / 2.831 us | `build/runs/fix2_*` |
+| `lock_time` | 5 | placement by runs of 8 swallows, a starved window placed at 8 cycles | 3.334 / 2.891 / 3.901 us | `build/scratch/eval/parked8` |
+| `lock_time` | 6 | a starved window runs on to 20, 32 or 40 cycles before a placement | 2.829 / 2.891 / 3.637, 2.893 / 2.891 / 3.125, 2.998 / 2.891 / 3.547 us | `build/scratch/eval/cap20`, `cap32`, `cap40` |
+| `lock_time` | 7 | after a placement the engines measure at once, window cap 28 (kept) | 2.877 / 2.827 / 3.021 us | `build/runs/final_*` |
+
+Placing a window with no measured reading after 12 or 16 cycles, or runs of 7 swallows, gave 3.32 and 3.22 us
+and 3.11 us at fast (`build/scratch/eval/parked12`, `parked16`, `p7c28`). At fast BAND still takes up to 1.11 us
+against 0.63 us without the time-out, because the zone there is 3.8 ns of the 8 ns period and the band next to
+the right one parks in it. Relock is 416 / 448 / 448 ns and the bandwidth 3.42 / 3.20 / 2.84 MHz
+(`build/runs/final_*`, model).
+
 ## CI time
 
 CI runs every bench at every corner and sample in one `signoff run` on 8 cores, and a run of `.ci/run` past

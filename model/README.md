@@ -45,7 +45,22 @@ positions leaves the period unchanged.
 The TDC converts as `tests/rtl/tdc_model.svh` does, with Ts and Tf from the enabled sets. The slow
 ring rises at k Ts after Start, the fast ring samples it at Stop + m Tf, the fine count is capped
 at 12 with `sat`, and the result lands, and `done` toggles, at Stop + Nf Tf plus the done delay.
-A calibration window counts floor(window / T) edges of each ring. The model's TDC has no static
+A calibration window counts floor(window / T) edges of each ring.
+
+A conversion whose Stop has not come by the time-out ends as the transistor TDC ends it. Its counter
+fires on the slow ring's 16th falling edge after Start, so with Dt the fitted delay after that edge
+
+    Tto = 16.5 Ts + Dt
+
+and the reading is fine 0 with `sat`, coarse floor((Tto + Dc) / Ts) with Dc the fitted delay to the
+coarse close, and the detector and level bits as fitted. `done` follows the time-out by its own fitted
+delay, the TDC is idle again a fitted clear later, and a Stop in between is ignored. A window or a
+re-arm takes the TDC from a pending time-out as it does from a conversion. Such readings come whenever
+`div_clk` leads the reference by less than 8 ns less Tto, in band search, in the gaps between
+calibration windows, in GAIN and in ALIGN. The bench fits the time-out with no Stop at the sets it
+picks for the TDC timing: Tto is 4.93 / 6.52 / 4.25 ns at tt / slow / fast, with 23 / 24 / 21
+counts frozen (`build/runs/fault_*`, transistors), so the zone below the lock point is 3.1 / 1.5 /
+3.8 ns wide there. The model's TDC has no static
 offset, so the model runs the logic with its offset trim at zero, and the phase error it reports
 is the Stop-minus-Start time less the lock point, Ts + 6 tres of the enabled sets (`LockHalfSteps`
 in `rtl/pll_pkg.sv`), wrapped to +-4 ns.
@@ -65,6 +80,10 @@ One `key value` pair a line. A missing file or key stops the run at time zero.
 | `divider_delay_ps` | ps | D |
 | `tdc_done_delay_ps` | ps | after the twelfth fast period of a full-window conversion to `done` |
 | `tdc_clear_delay_ps` | ps | after `done` until the next Start is taken |
+| `tdc_timeout_delay_ps` | ps | Dt, from the slow ring's 16th falling edge after Start to `sat` with no Stop |
+| `tdc_timeout_close_ps` | ps | Dc, from the time-out to the coarse close, with the measured count in the middle of its bin |
+| `tdc_timeout_done_ps`, `tdc_timeout_clear_ps` | ps | from the time-out to `done`, and from that `done` until the next Start is taken |
+| `tdc_timeout_edge`, `tdc_timeout_level` | - | the detector and level bits of a time-out reading |
 | `drift_band`, `drift_fit_temp_c` | -, C | band of the temperature points, and the fit's own temperature |
 | `drift_cold_temp_c`, `drift_hot_temp_c` | C | temperature ends |
 | `drift_cold_fine0_ghz` and the like | GHz | DCO at each end: the band at fine 0 (`fine0`), at the top code (`finetop`) and mid-range (`finemid`), and two bands either side at mid-range (`below`, `above`) |
@@ -77,7 +96,8 @@ never reads them.
 The model stops at time zero on a bad fit, and reports, as `$error`, an unknown logic output after
 reset, a ring stage with no buffer enabled, a fast ring that is not faster than the slow one at a
 conversion, a `div_clk` period outside the fitted band, a conversion whose `done` comes after the
-`div_clk` edge that takes it, and a calibration window that overflows the 10-bit counters. The
+`div_clk` edge that takes it (a time-out, ended by Start alone, is not held to this), and a
+calibration window that overflows the 10-bit counters. The
 model bench counts every such line and fails when there is one.
 
 ## Reference plan

@@ -7,8 +7,10 @@ generated: it follows the form ngspice's `eprvcd` gives, with an unknown bit at 
 in the same form, with the integrator's top two bits unknown until 1 ns, for the model comparison's
 reader of the transistor loop's state.
 
-`logic_model.fit` and `logic_model_cal_fail.fit` are the real-number model's parameters for the logic
-bench, with nominal figures and no generator (the second with rings whose ranges never meet), and the
+`logic_model.fit`, `logic_model_cal_fail.fit` and `logic_model_short_timeout.fit` are the real-number
+model's parameters for the logic bench, with nominal figures and no generator (the second with rings whose
+ranges never meet, the third with a TDC time-out 1.25 ns shorter, so that a conversion can time out between
+two of calibration's windows beside a window's result), and the
 `logic_*.log` files are short testbench outputs without a generator for the known-answer tests of that bench's reader.
 
 The `model_*` files have no generator and serve the model bench's tests: a short model record with a
