@@ -74,7 +74,7 @@ loop are still open. Every open item is listed in `signoff/pending`, which CI pr
 Every transistor figure of the PLL's rows comes from the schematic, with the TDC core as its schematic without
 estimated wire loads. The drawn core's own rows (DRC, LVS, area) come from its layout, and its fine step from
 its extraction. The figures marked CI come from
-the clean-clone CI run of this round (`.ci/run` on commit 324275e with an empty HOME), which ended in SIGNOFF
+the clean-clone CI run of this round (`.ci/run` on commit 16b1849 with an empty HOME), which ended in SIGNOFF
 OPEN with every miss on the pending list and the planted faults caught. The tdc
 bench exits 1 at every corner and sample on a lost race, so signoff takes no value from it, and the TDC figures
 below are the ones it printed before it exited. A mismatch sample now runs the calibration and the sweep up to
@@ -87,33 +87,34 @@ its last unsaturated point alone (see CI time below), and its fine step is measu
 | smallest overlap of adjacent bands | 92.1 / 83.6 / 103.3 MHz | at least 1 MHz | tt / slow / fast | schematic | CI, bench `dco` |
 | highest frequency of any code | 4.393 / 4.331 / 4.431 GHz | at most 5.0 GHz | tt / slow / fast | schematic | CI, bench `dco` |
 | largest voltage between two terminals of a DCO device | 1.647 / 1.548 / 1.720 V | kit: 1.65 V | tt / slow / fast | schematic | CI, bench `dco` (`device_v_max`) |
-| model: lock from band search, worst of 32 start phases | 2.469 / 2.639 / 2.577 us | at most 3 us | tt / slow / fast | model | CI, bench `model` |
-| model: relock after a 2 us loss, worst of 32 return phases | 384 / 432 / 392 ns | at most 800 ns | tt / slow / fast | model | CI, bench `model` |
-| model: bandwidth at the calibrated TDC gain | 3.42 / 3.19 / 2.84 MHz | 2.1 to 3.9 MHz | tt / slow / fast | model | CI, bench `model` |
-| model: phase margin | 61.3 / 61.2 / 61.2 deg | at least 50 deg | tt / slow / fast | model | CI, bench `model` |
-| model: reference spur | -42.1 / -44.7 / -41.0 dBc | stretch: at most -45 dBc | tt / slow / fast | model | CI, bench `model` |
-| model: locked wander, rms over 512 cycles, worst of 32 phases and the fine gain x0.8, x1, x1.2 | 0.69 / 0.55 / 0.73 ps | project row: at most 1.0 ps | tt / slow / fast | model | CI, bench `model` |
-| logic bench: failed checks, cases, unknown outputs after reset | 0, 24, 0 | 0, at least 6, 0 | | model and RTL | CI, bench `logic` |
+| model: lock from band search, worst of 32 start phases | 2.877 / 2.827 / 3.021 us (fast listed) | at most 3 us | tt / slow / fast | model | CI, bench `model` |
+| model: relock after a 2 us loss, worst of 32 return phases | 416 / 448 / 448 ns | at most 800 ns | tt / slow / fast | model | CI, bench `model` |
+| model: bandwidth at the calibrated TDC gain | 3.42 / 3.20 / 2.84 MHz | 2.1 to 3.9 MHz | tt / slow / fast | model | CI, bench `model` |
+| model: phase margin | 61.3 / 61.3 / 61.2 deg | at least 50 deg | tt / slow / fast | model | CI, bench `model` |
+| model: reference spur | -42.3 / -43.9 / -40.3 dBc | stretch: at most -45 dBc | tt / slow / fast | model | CI, bench `model` |
+| model: locked wander, rms over 512 cycles, worst of 32 phases and the fine gain x0.8, x1, x1.2 | 0.70 / 0.54 / 0.72 ps | project row: at most 1.0 ps | tt / slow / fast | model | CI, bench `model` |
+| model: cold starts raising `cal_fail`, 32 phases and the fine gain x0.8, x1, x1.2 | 0 / 0 / 0 of 96 | project row: 0 | tt / slow / fast | model | CI, bench `model` |
+| logic bench: failed checks, cases, unknown outputs after reset | 0, 26, 0 | 0, at least 6, 0 | | model and RTL | CI, bench `logic` |
 | TDC calibration, chosen words and step in their window | 0x5ce7 / 0x5cff, 7.90 ps; 0x7ed7 / 0x7edf, 4.97 ps; 0x1cc6 / 0x18ee, 7.42 ps | | tt / slow / fast | schematic | `tdc_bench.py`, `K_tdc_tt`, `K_tdc_slow`, `K_tdc_fast` |
-| TDC fine step, Start-Stop sweep | 8.66 ps at tt; slow and fast give no figure (lost Starts at slow, the high point at fast) | 5 to 10 ps | tt / slow / fast | schematic | CI, bench `tdc` |
+| TDC fine step, Start-Stop sweep | 8.66 ps at tt, 7.17 ps at fast; slow gives no figure (lost Starts) | 5 to 10 ps | tt / slow / fast | schematic | CI, bench `tdc` |
 | TDC conversion, saturated count at the sweep's high point | 5.06 ns | at most 6 ns | tt | schematic | CI, bench `tdc` |
 | TDC offset at the lock point after the -8.5 ps trim, each count read from its bin's middle | +0.00 / -2.93 ps (raw -8.50 / -11.43 ps) | stretch: +-10 ps | tt / fast | schematic | CI, bench `tdc` |
 | TDC fine step in the mismatch samples | 6.11, 6.80, 6.97, 5.65 and 7.09 ps in samples 1 and 5 to 8; samples 2, 3 and 4 stop before their sweep and give no figure | 5 to 10 ps in every sample | tt, 8 samples | schematic | CI, bench `tdc` |
 | TDC one-reading cases (24 frames) | every frame passes at tt and fast; at slow every other Start is lost | each one reading of the right sign | tt / slow / fast | schematic | `K_tdc_tt`, `K_tdc_fast`, `K_tdc_slow` |
-| TDC race margins | start_armed 61.6 %, catch_to_gate -9.3 % at tt; catch_to_gate 7.3 % at fast; counts_settled -12.8 % at slow | at least 25 % | tt / slow / fast | schematic | CI, bench `tdc` |
+| TDC race margins | start_armed 60.9 %, catch_to_gate -12.7 %, window_gate -9.4 % at tt; catch_to_gate -18.9 %, window_gate -1.7 % at fast; window_gate -23.3 % at slow; cap_to_gate not closed before the thirteenth edge at tt and fast | at least 25 % | tt / slow / fast | schematic | CI, bench `tdc` |
 | closed loop, largest error over the 16 held cycles | 7.23 / 10.25 / 1.65 ps | at most 20 ps | tt / slow / fast | schematic at tt; slow and fast from the settling run | CI, bench `loop` |
 | closed loop, mean error over the 16 held cycles | -5.99 / -3.98 / +0.02 ps | | tt / slow / fast | as above | as above |
 | closed loop, error at the first reference edge | 69.3 / 84.9 / 86.1 ps | at least 40 ps | tt / slow / fast | as above | as above |
 | closed loop, counts and corrections after the step (tt) or in lock | `tracking_ok` 1 / 0 / 1 | 1 | tt / slow / fast | schematic (slow and fast: the tracking run on transistors alone) | as above |
-| model against transistors after the 20 ps step, mean of 32 model trims over one TDC step | 11.12 % | at most 20 % | tt (slow and fast give no figure) | model and schematic | CI, bench `loop` |
-| model: warm starts 15 and 60 codes off lock, both signs, 8 phases, runs never locked | 0 / 0 / 0 (worst lock 3.29 / 3.00 / 3.70 us) | 0 | tt / slow / fast | model | CI, bench `model` |
+| model against transistors after the 20 ps step, mean of 32 model trims over one TDC step | 13.84 % | at most 20 % | tt (slow and fast give no figure) | model and schematic | CI, bench `loop` |
+| model: warm starts 15 and 60 codes off lock, both signs, 8 phases, runs never locked | 0 / 0 / 0 (worst lock 3.93 / 3.02 / 5.33 us) | 0 | tt / slow / fast | model | CI, bench `model` |
 | model: temperature ramp -40 to 125 C and back with the band fixed, 8 cases, runs that clamp or lose lock | 0 (least headroom 9 codes, DCO drift 35.1 MHz at a fixed code) | 0 | tt | model, DCO on transistors | CI, bench `model` |
 | supply power of the analog blocks, locked | 16.41 mW | at most 42 mW | tt | schematic | CI, bench `loop` |
 | DCO settling after a fine-code step, 127 to 128 (every bit) and 129 to 128 | 5.47 / 4.20 / 6.48 ns and 0.72 / 0.21 / 0.96 ns, within a tenth of a code | well inside the 8 ns reference cycle | tt / slow / fast | schematic | CI, bench `dco` |
-| TDC core layout: DRC errors, LVS, area | 0, match, 8335 um2 (62.6 by 133.1 um) | 0, match | | layout | `signoff run signoff/tdc_core.toml` |
+| TDC core layout: DRC errors, LVS, area | 0, match, 8631 um2 | 0, match | | layout | `signoff run signoff/tdc_core.toml` |
 | TDC core: ring period with every buffer enabled | 396 / 572 ps extracted, 187 / 264 ps schematic | window 180 to 330 ps | tt / slow | extracted layout and schematic | scratch runs of the core alone, `signoff extract` |
 | TDC core: fine step of the calibrated rings from one Start | fails at tt and slow on the extraction (the first calibration window gives too few edges), 6.79 ps at fast (Ts 327.1 ps); 7.81 / 4.94 / 7.25 ps on the schematic | 5 to 10 ps | tt / slow / fast | extracted layout; schematic | bench `core`, `signoff sim ... --schematic` |
-| CPU time of the tt loop, and CI's wall time | 3323 s, 3608 s | | tt | | CI, `cpu_report.py` |
+| CPU time of the tt loop, and CI's wall time | 7545 s, 7588 s | | tt | | CI, `cpu_report.py` |
 
 ## Getting started
 
@@ -145,23 +146,25 @@ sample at once. The whole tt loop is the longest chain of runs (calibration, ban
 closed-loop transient, then the model beside it), so every other bench lowers its own priority and the tt loop
 keeps a core. A run of `.ci/run` past 120 minutes does not land, and the target is at most 60 minutes before the
 TDC layout lands, so that the layout, the flow and the noise bench fit under about 90. The table comes from the
-clean-clone run of 324275e (the `cpu_report.py` lines of its log, and the run folders' times).
+clean-clone run of 16b1849 (the `cpu_report.py` lines of its log, and the run folders' times).
 
 | bench | runs | CPU minutes | ended, minutes into the sign-off |
 |---|---|---|---|
-| `tdc` | tt, slow, fast (29 to 32 each); 8 mismatch samples (7.8 to 13.2 each, 1.2 in sample 2, which stops in its first calibration windows) | 177.4 | 49.5 |
-| `loop` | tt whole (55.4); slow and fast in the two-run form (38.0 and 42.5) | 135.8 | 41.7 |
-| `model` | tt, slow, fast, 32 cold start phases each | 31.4 | 13.1 |
-| `dco` | tt, slow, fast, with the fine-code steps | 3.5 | 1.3 |
-| `logic` | one, 24 cases | 0.1 | 0.1 |
-| faults | three planted faults, their rows run again | not reported | 55.7 |
-| `core` (tdc_core.toml) | tt, slow, fast on the extraction; tt and slow stop early | 6.6 and more | after the PLL's sign-off |
-| in all | | 354.8 | wall time of `.ci/run` 3608 s |
+| `tdc` | tt, slow, fast (57 to 63 each); 8 mismatch samples (14.7 to 25.9 each, 2.1 in sample 2, which stops in its first calibration windows) | 345.1 | 101.6 |
+| `loop` | tt whole (125.7); slow and fast in the two-run form (79.3 and 93.8) | 298.8 | 91.6 |
+| `model` | tt, slow, fast, 32 cold start phases each | 79.1 | 36.3 |
+| `dco` | tt, slow, fast, with the fine-code steps | 7.0 | 2.6 |
+| `logic` | one, 26 cases | 0.2 | 0.3 |
+| faults | three planted faults, their rows run again | not reported | 117 |
+| `core` (tdc_core.toml) | tt, slow, fast on the extraction; tt and slow stop early | 14.9 and more | after the PLL's sign-off |
+| in all | | 745.1 | wall time of `.ci/run` 7588 s |
 
-The PLL's benches used 348 CPU minutes and the drawn core's bench at least 6.6 more, against 448 that 8 cores
-give in 56 minutes. Up to the 90-minute mark 8 cores give about 720 CPU minutes, which leaves room for the
-extracted core in the tdc and loop benches, the stock flow of the logic and the noise bench. The tt loop alone
-takes about 42 minutes of wall time, and the tdc runs end a few minutes after it.
+That run went past the 120-minute mark. Its machine was slower than the one of the round before: the `dco`
+bench, whose circuits and code this round did not change, took 7.0 CPU minutes against 3.5, and 124 CPU s at
+tt run alone afterwards on the same machine. Every bench took about twice its CPU time of the round before, and
+the model bench about 2.5 times, as its fits add the no-Stop conversion and its cold starts the time-out
+handling. Scaled by the `dco` bench's ratio the same work comes to about 65 minutes on the machine of the
+round before, an estimate and not a run.
 
 ## Repository
 

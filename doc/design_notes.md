@@ -1023,3 +1023,8 @@ CI the tt closed loop kept 99 % of a core while the load stood at 20 to 30.
 **The tdc corners ended last.** In the CI run of b3f9615 the tt loop ended 49.4 minutes into the sign-off and
 the tdc runs at tt and fast 53.2 minutes in, because their one-reading cases (15 to 17 CPU minutes each) run at
 the same low priority as the eight samples. The run took 3393 s of wall time against the 60-minute target.
+
+**CI past 120 minutes on a slower machine.** The clean-clone CI run of 16b1849 took 7588 s, with 745 CPU minutes
+of bench runs against 355 in the run of 324275e. The `dco` bench, unchanged this round, took 7.0 CPU minutes
+against 3.5, and 124 CPU s at tt run alone afterwards, so the machine ran about half as fast; the model bench
+grew about 2.5 times, as its fits add the no-Stop conversion. Not run again on a faster machine.
