@@ -426,6 +426,19 @@ def tdc_deck(corner, slow_word, fast_word, stop_ns, end_ns):
     ])
 
 
+def first_done(time, data, after, half, event, deck):
+    """The first done toggle after a time, and the sample index 160 ps after it, where the
+    counts are read."""
+    toggles = sorted(edge for edge in edges.crossings(time, data["done"], half)
+                     + edges.crossings(time, data["done"], half, rising=False) if edge > after)
+    if not toggles:
+        raise ModelError(f"done did not toggle after {event}")
+    index = int(np.searchsorted(time, toggles[0] + 160e-12))
+    if index >= len(time):
+        raise ModelError(f"the {deck} ends before the count could be read")
+    return toggles[0], index
+
+
 def tdc_timing_figures(data, vdd, tf_ps):
     """Done delay after the last fast period the model counts (12 at most), and the clear after
     done, in ps."""
@@ -435,14 +448,7 @@ def tdc_timing_figures(data, vdd, tf_ps):
     stop = edges.crossings(time, data["stop"], half)
     if not start or not stop:
         raise ModelError("the TDC deck shows no Start or no Stop edge")
-    toggles = sorted(edge for edge in edges.crossings(time, data["done"], half)
-                     + edges.crossings(time, data["done"], half, rising=False) if edge > stop[0])
-    if not toggles:
-        raise ModelError("done did not toggle after Stop")
-    done = toggles[0]
-    index = int(np.searchsorted(time, done + 160e-12))
-    if index >= len(time):
-        raise ModelError("the TDC deck ends before the count could be read")
+    done, index = first_done(time, data, stop[0], half, "Stop", "TDC deck")
     fine = data["fine"][index]
     if abs(fine - round(fine)) > 0.2:
         raise ModelError(f"fine count {fine:.2f} not settled after done")
@@ -484,14 +490,7 @@ def tdc_timeout_figures(data, vdd, ts_ps):
     sat = [edge for edge in edges.crossings(time, data["sat"], half) if edge > start[0]]
     if not sat:
         raise ModelError("sat did not rise with no Stop, so the TDC has no time-out")
-    toggles = sorted(edge for edge in edges.crossings(time, data["done"], half)
-                     + edges.crossings(time, data["done"], half, rising=False) if edge > sat[0])
-    if not toggles:
-        raise ModelError("done did not toggle after the time-out")
-    done = toggles[0]
-    index = int(np.searchsorted(time, done + 160e-12))
-    if index >= len(time):
-        raise ModelError("the time-out deck ends before the count could be read")
+    done, index = first_done(time, data, sat[0], half, "the time-out", "time-out deck")
     reading = {key: data[key][index] for key in ("coarse", "fine", "sat", "edge", "slow_level")}
     for key in ("coarse", "fine"):
         if abs(reading[key] - round(reading[key])) > 0.2:

@@ -159,7 +159,7 @@ module pll_logic
   logic                         coarse_up, coarse_down;
   logic [3:0]                   near_count;
   logic signed [ErrorWidth-1:0] error_now;
-  logic                         error_valid, error_saturated, error_timeout;
+  logic                         error_valid, error_saturated, error_timeout, timed_out;
 
   tdc_decode u_decode (
     .coarse       (coarse_q),
@@ -181,6 +181,7 @@ module pll_logic
     .coarse_raw   (coarse_raw),
     .coarse_up    (coarse_up),
     .coarse_down  (coarse_down),
+    .timed_out    (timed_out),
     .error        (error_now)
   );
 
@@ -200,8 +201,7 @@ module pll_logic
       if (result_used) begin
         error           <= error_now;
         error_saturated <= (saturated_q || fine_count_q > 10'd12) && !(rising_used && !rising_q);
-        // A time-out reading is saturated with no fine count, because its Stop never started the fast ring
-        error_timeout   <= saturated_q && fine_count_q == '0;
+        error_timeout   <= timed_out;
       end
       error_valid <= result_used;
     end
@@ -420,7 +420,7 @@ module pll_logic
   assign wrap_up_limit   = wrap_count == '0 ? '0 : 8'(wrap_count) - 8'd1;
   assign wrap_down_limit = 8'(wrap_count) + 8'd1;
   // A time-out reading is always wrapped, as in the decode
-  assign wrap            = (saturated_q && fine_count_q == '0)
+  assign wrap            = timed_out
                          || (coarse_up   ? 8'(coarse_raw) >= wrap_up_limit
                            : coarse_down ? 8'(coarse_raw) >= wrap_down_limit
                                          : 8'(coarse_raw) >= 8'(wrap_count));

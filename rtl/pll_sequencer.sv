@@ -4,9 +4,10 @@
 // integrator from the registers and goes from bias settling straight to
 // alignment. Alignment issues every swallow that one reading calls for on
 // consecutive cycles. Band search and the gain step can ask for the phase to
-// be placed clear of the TDC's time-out zone, by the same swallows. A cold start leaves BIAS only once done toggles regularly,
-// and a reference lost during BAND or GAIN (or found missing when CAL hands over
-// to GAIN) starts the band search again. A lost reference after GAIN parks the
+// be placed clear of the TDC's time-out zone, by the same swallows. A cold
+// start leaves BIAS only once done toggles regularly, and a reference lost
+// during BAND or GAIN (or found missing when CAL hands over to GAIN) starts the
+// band search again. A lost reference after GAIN parks the
 // loop in HOLD with the fine code held at the integrator, and alignment starts
 // again when done returns.
 module pll_sequencer

@@ -30,6 +30,7 @@ module tdc_decode
   output logic [5:0]                     coarse_raw,
   output logic                           coarse_up,
   output logic                           coarse_down,
+  output logic                           timed_out,
   output logic signed [ErrorWidth-1:0]   error
 );
 
@@ -116,8 +117,6 @@ module tdc_decode
   // A time-out reading, saturated with no fine count, had its Stop more than
   // the time-out after Start. At fast the time-out freezes the coarse count
   // below the wrap, so the reading is wrapped here whatever its count.
-  logic timed_out;
-
   assign timed_out  = saturated && fine_count == '0;
   assign difference = $signed({2'b00, interval}) - $signed({7'd0, offset});
 
