@@ -87,16 +87,31 @@ divider-sensitivity:
 	  $(foreach corner,tt slow fast,--corner $(corner) $(SENSITIVITY_RUNS)/$(corner)/sensitivity.csv $(SENSITIVITY_RUNS)/dco_$(corner)/dco_bands.csv)
 
 # every configuration in signoff/, whole; the open rows are printed first
-# All 21 bench runs start together, and every one but the whole tt loop lowers its own priority (the
-# tdc runs most), so the tt loop, the longest chain of runs, keeps a core. With one run a core it would
-# wait behind the others.
+# All 21 bench runs of the PLL start together, and every one but the whole tt loop lowers its own
+# priority (nvpll/spice.py), so the tt loop, the longest chain of runs, keeps its cores and the
+# mismatch samples fill the cores last. The drawn core is signed off beside the PLL, as its short
+# runs would otherwise add their own minutes at the end; its log is printed after the PLL's.
 SIGNOFF_CORES ?= 24
+SIGNOFF_MAIN = signoff/pll.toml
+SIGNOFF_BESIDE = $(filter-out %.limits.toml $(SIGNOFF_MAIN),$(wildcard signoff/*.toml))
 signoff:
 	@echo "== signoff/pending"; cat signoff/pending
-	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
-	  echo "== signoff run $$config"; signoff run -j $(SIGNOFF_CORES) $$config || exit 1; \
-	  $(PYTHON) benches/cpu_report.py $$config || exit 1; \
-	done
+	@mkdir -p build/signoff_logs
+	@status=0; pids=""; \
+	for config in $(SIGNOFF_BESIDE); do \
+	  signoff run -j $(SIGNOFF_CORES) $$config >build/signoff_logs/$$(basename $$config .toml).log 2>&1 & \
+	  pids="$$pids $$!"; \
+	done; \
+	echo "== signoff run $(SIGNOFF_MAIN)"; \
+	signoff run -j $(SIGNOFF_CORES) $(SIGNOFF_MAIN) || status=1; \
+	$(PYTHON) benches/cpu_report.py $(SIGNOFF_MAIN) || status=1; \
+	set -- $$pids; \
+	for config in $(SIGNOFF_BESIDE); do \
+	  wait $$1 || status=1; shift; \
+	  echo "== signoff run $$config (beside $(SIGNOFF_MAIN))"; cat build/signoff_logs/$$(basename $$config .toml).log; \
+	  $(PYTHON) benches/cpu_report.py $$config || status=1; \
+	done; \
+	exit $$status
 
 # the README's test command
 check: test layout signoff

@@ -227,7 +227,8 @@ def preset_runs(corner, workdir, band, codes, rings, tdc_image=None):
     """The closed-loop deck up to the reset release, once for each of two fine codes.
 
     The logic is held in reset, so it drives the band, the enable sets and one fine code, and
-    each run is the closed-loop deck itself up to the release but for that code. Each gives the
+    each run is the closed-loop deck itself up to the release but for that code and the enable
+    sets it is given. Each gives the
     DCO frequency over the last reference period, read once the start-up creep has settled, and
     the divided clock's edges. The two runs go side by side."""
     def one(code):
@@ -381,39 +382,50 @@ def run(corner, behavioural_tdc=False, jobs=2):
     workdir = Path(corner.workdir)
     log = {"tdc": "behavioural" if behavioural_tdc else "transistors"}
 
-    # ring sets and calibrated step, with the band search on the DCO alone beside them
-    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
+    # Ring sets and calibrated step, with the band search on the DCO alone and then the preset
+    # runs beside them. The preset runs give frequencies only, so they hold the reset-default
+    # ring words. The TDC is idle in reset and its words reach the DCO through nothing but the
+    # shared supply.
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         banding = pool.submit(choose_band, corner, workdir / "dco")
         if behavioural_tdc:
             rings = {"ts_ps": 240.0, "tres_ps": 7.5, "en_slow_word": tdc_rings.DEFAULT_WORD,
                      "en_fast_word": tdc_rings.DEFAULT_WORD}
             tdc_image = build_tdc_model(workdir / "tdc_model", 240.0, 7.5)
+            calibrating, preset_rings = None, rings
         else:
-            rings = measure_ring_sets(corner, workdir, tdc_bench.MAX_JOBS if jobs > 1 else 1)
+            calibrating = pool.submit(measure_ring_sets, corner, workdir, tdc_bench.MAX_JOBS if jobs > 1 else 1)
             tdc_image = None
+            slow_default, fast_default = tdc_bench.logic_defaults()
+            preset_rings = {"ts_ps": 240.0, "tres_ps": 7.5, "en_slow_word": slow_default,
+                            "en_fast_word": fast_default}
         band, f_mid = banding.result()
+
+        # band and fine presets: the DCO alone, then in place, moving the band until the fine
+        # code for 4.0 GHz lies well inside the fine range
+        code_a = min(max(round(FINE_MID + (TARGET_HZ - f_mid) / FINE_GAIN_GUESS), PRESET_RANGE[0]),
+                     PRESET_RANGE[1])
+        for attempt in range(BAND_TRIES):
+            code_b = code_a + CODE_SPAN if code_a < FINE_MID else code_a - CODE_SPAN
+            (f_a, edges_a), (f_b, edges_b) = preset_runs(corner, workdir / f"preset_{attempt}", band,
+                                                         (code_a, code_b), preset_rings, tdc_image)
+            slope = (f_b - f_a) / (code_b - code_a)
+            if slope <= 0:
+                raise BenchError(f"fine gain {slope / 1e6:.3f} MHz per code is not positive")
+            preset = code_a + (TARGET_HZ - f_a) / slope
+            log.setdefault("preset_runs", []).append(
+                {"band": band, "code_a": code_a, "f_a_hz": f_a, "code_b": code_b, "f_b_hz": f_b})
+            if PRESET_RANGE[0] <= preset <= PRESET_RANGE[1]:
+                break
+            band = min(max(band + round((TARGET_HZ - f_a - slope * (FINE_MID - code_a)) / BAND_STEP_GUESS), 0), 63)
+            code_a = FINE_MID
+        else:
+            raise BenchError(f"no band put 4.0 GHz inside the fine range in {BAND_TRIES} tries")
+        if calibrating is not None:
+            rings = calibrating.result()
     ts_ps, tres_ps = rings["ts_ps"], rings["tres_ps"]
     log["rings"] = rings
-
-    # band and fine presets: the DCO alone, then in place, moving the band until the fine
-    # code for 4.0 GHz lies well inside the fine range
-    code_a = min(max(round(FINE_MID + (TARGET_HZ - f_mid) / FINE_GAIN_GUESS), PRESET_RANGE[0]), PRESET_RANGE[1])
-    for attempt in range(BAND_TRIES):
-        code_b = code_a + CODE_SPAN if code_a < FINE_MID else code_a - CODE_SPAN
-        (f_a, edges_a), (f_b, edges_b) = preset_runs(corner, workdir / f"preset_{attempt}", band,
-                                                     (code_a, code_b), rings, tdc_image)
-        slope = (f_b - f_a) / (code_b - code_a)
-        if slope <= 0:
-            raise BenchError(f"fine gain {slope / 1e6:.3f} MHz per code is not positive")
-        preset = code_a + (TARGET_HZ - f_a) / slope
-        log.setdefault("preset_runs", []).append(
-            {"band": band, "code_a": code_a, "f_a_hz": f_a, "code_b": code_b, "f_b_hz": f_b})
-        if PRESET_RANGE[0] <= preset <= PRESET_RANGE[1]:
-            break
-        band = min(max(band + round((TARGET_HZ - f_a - slope * (FINE_MID - code_a)) / BAND_STEP_GUESS), 0), 63)
-        code_a = FINE_MID
-    else:
-        raise BenchError(f"no band put 4.0 GHz inside the fine range in {BAND_TRIES} tries")
+    log["preset_words"] = [preset_rings["en_slow_word"], preset_rings["en_fast_word"]]
     fine_code = round(preset)
     log.update(band=band, fine_gain_mhz=slope / 1e6, preset=preset)
 
@@ -424,8 +436,9 @@ def run(corner, behavioural_tdc=False, jobs=2):
              + logic_inputs(corner, RELEASE))
     # The divided clock's start-up depends on the fine code in ways a line through two codes
     # misses (1.29 ns apart at 75 ns for codes 105 and 137 at tt, against 0.27 ns from their
-    # frequencies), so the edge comes from one more run at the preset code itself.
-    if fine_code in (code_a, code_b):
+    # frequencies), so the edge comes from one more run at the preset code itself, with the
+    # calibrated ring words of the closed-loop run.
+    if preset_rings is rings and fine_code in (code_a, code_b):
         f_preset, preset_edges = (f_a, edges_a) if fine_code == code_a else (f_b, edges_b)
     else:
         [(f_preset, preset_edges)] = preset_runs(corner, workdir / "preset_code", band, (fine_code,),

@@ -20,7 +20,10 @@ sys.path.insert(0, str(ROOT / "benches"))
 from nvpll import edges, spice  # noqa: E402
 import tdc_rings  # noqa: E402
 
-JOBS = 2
+# Runs at once in the bench's pools. The DCO points go to at most DCO_PROCESSES decks, as the
+# points of one deck share its time steps and the fit is kept to the same two decks.
+JOBS = 8
+DCO_PROCESSES = 2
 REF_PERIOD_NS = 8.0
 MODULUS = 32
 TARGET_GHZ = 4.0
@@ -91,7 +94,7 @@ def read_fit(path):
 def dco_points(corner, points, workdir, name):
     """Frequencies in GHz of the transistor DCO at (band, fine) points, two processes."""
     import dco_bench
-    found = dco_bench.run_points(corner, sorted(set(points)), workdir, name, jobs=JOBS)
+    found = dco_bench.run_points(corner, sorted(set(points)), workdir, name, jobs=min(JOBS, DCO_PROCESSES))
     return {point: row["f_ghz"] for point, row in found.items()}
 
 
@@ -553,6 +556,45 @@ def measure_tdc_timing(corner, workdir, ring_fit, log):
     figures.update({key: timeout[key] for key in ("tdc_timeout_delay_ps", "tdc_timeout_close_ps", "tdc_timeout_done_ps",
                                                   "tdc_timeout_clear_ps", "tdc_timeout_edge", "tdc_timeout_level")})
     return figures
+
+
+# ---------------------------------------------------------------- block fits
+
+def measure_blocks(corner, workdir, log):
+    """The DCO (with its drift at the drift corner), the rings and TDC timing, and the divider, as
+    fit keys. The three chains are independent and run side by side when the bench has more
+    than one job; their log lines come out in this order either way."""
+    def dco(say):
+        fit, base_band = measure_dco(corner, workdir, say)
+        if corner.name == DRIFT_CORNER:
+            fit.update(measure_drift(corner, workdir, base_band, say))
+        return fit
+
+    def rings(say):
+        ring_fit, _ = measure_rings(corner, workdir, say)
+        return {**ring_fit, **measure_tdc_timing(corner, workdir, ring_fit, say)}
+
+    def divider(say):
+        return measure_divider(corner, workdir, say)
+
+    chains = (dco, rings, divider)
+    if JOBS == 1:
+        parts = [chain(log) for chain in chains]
+    else:
+        buffers = [[] for _ in chains]
+        with ThreadPoolExecutor(max_workers=len(chains)) as pool:
+            running = [pool.submit(chain, buffer.append) for chain, buffer in zip(chains, buffers)]
+            parts = []
+            for future, buffer in zip(running, buffers):
+                try:
+                    parts.append(future.result())
+                finally:
+                    for line in buffer:
+                        log(line)
+    fit = {}
+    for part in parts:
+        fit.update(part)
+    return fit
 
 
 # ---------------------------------------------------------------- model record
@@ -1530,13 +1572,7 @@ def main(argv=None):
             fit = read_fit(args.fit)
             log(f"fit read from {args.fit}, not simulated in this run")
         else:
-            fit, base_band = measure_dco(corner, workdir, log)
-            if corner.name == DRIFT_CORNER:
-                fit.update(measure_drift(corner, workdir, base_band, log))
-            ring_fit, _ = measure_rings(corner, workdir, log)
-            fit.update(ring_fit)
-            fit.update(measure_tdc_timing(corner, workdir, ring_fit, log))
-            fit.update(measure_divider(corner, workdir, log))
+            fit = measure_blocks(corner, workdir, log)
         fit_path = workdir / "model_fit.txt"
         write_fit(fit_path, fit)
         drift = drift_ends(fit) if corner.name == DRIFT_CORNER else None

@@ -1261,9 +1261,9 @@ def main(argv):
         print(f"tdc_bench: {exc}", file=sys.stderr)
         return 2
 
-    spice.yield_to_tt_loop("tdc")
-    begin = spice.cpu_seconds()
     sample = corner.seed is not None
+    spice.yield_to_tt_loop("tdc_sample" if sample else "tdc")
+    begin = spice.cpu_seconds()
     if sample:
         print(f"mismatch sample, seed {corner.seed}: " + SAMPLE_PLAN)
     failures, entries, found = [], [], {}

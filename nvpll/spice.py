@@ -162,9 +162,12 @@ def core_net(path, netlist):
     return ".".join(parts[:below] + ["_".join(parts[below:])])
 
 
-# Sign-off starts every bench run at once. The whole tt loop is the longest chain of runs, so the
-# other benches lower their own priority and leave it a core: the tdc runs most, the rest a little.
-PRIORITY_STEPS = {"tdc": 10, "loop_two_run": 5, "model": 5, "dco": 5, "core": 10}
+# Sign-off starts every bench run at once, and the machine's cores are the limit. The whole tt
+# loop is the longest chain of runs and keeps full priority. The drawn core's bench, signed off
+# beside the PLL, comes next so that it ends well inside its time-out. Then come the other long
+# chains (the two-run loops, then the tdc corners with their long case run) ahead of the model
+# bench's many short runs, and the mismatch samples fill the cores last.
+PRIORITY_STEPS = {"core": 3, "loop_two_run": 6, "tdc": 8, "dco": 8, "model": 12, "tdc_sample": 16}
 
 
 def yield_to_tt_loop(bench):
