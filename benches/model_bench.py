@@ -92,7 +92,7 @@ def read_fit(path):
 # ---------------------------------------------------------------- DCO
 
 def dco_points(corner, points, workdir, name):
-    """Frequencies in GHz of the transistor DCO at (band, fine) points, two processes."""
+    """Frequencies in GHz of the transistor DCO at (band, fine) points, in up to two processes."""
     import dco_bench
     found = dco_bench.run_points(corner, sorted(set(points)), workdir, name, jobs=min(JOBS, DCO_PROCESSES))
     return {point: row["f_ghz"] for point, row in found.items()}

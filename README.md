@@ -114,7 +114,7 @@ its last unsaturated point alone (see CI time below), and its fine step is measu
 | TDC core layout: DRC errors, LVS, area | 0, match, 8631 um2 | 0, match | | layout | `signoff run signoff/tdc_core.toml` |
 | TDC core: ring period with every buffer enabled | 396 / 572 ps extracted, 187 / 264 ps schematic | window 180 to 330 ps | tt / slow | extracted layout and schematic | scratch runs of the core alone, `signoff extract` |
 | TDC core: fine step of the calibrated rings from one Start | fails at tt and slow on the extraction (the first calibration window gives too few edges), 6.79 ps at fast (Ts 327.1 ps); 7.81 / 4.94 / 7.25 ps on the schematic | 5 to 10 ps | tt / slow / fast | extracted layout; schematic | bench `core`, `signoff sim ... --schematic` |
-| CPU time of the tt loop, and CI's wall time | 7545 s, 7588 s | | tt | | CI, `cpu_report.py` |
+| CPU time of the tt loop, and CI's wall time | 7055 s, 6031 s | | tt | | CI of 4b89d25, `cpu_report.py` |
 
 ## Getting started
 
@@ -141,30 +141,30 @@ at one corner runs with `signoff sim signoff/pll.toml BENCH --corner tt`.
 
 ### CI time
 
-CI runs `make check` on 8 cores: the tests, then one `signoff run` that starts every bench at every corner and
-sample at once. The whole tt loop is the longest chain of runs (calibration, band search, preset runs, the
-closed-loop transient, then the model beside it), so every other bench lowers its own priority and the tt loop
-keeps a core. A run of `.ci/run` past 120 minutes does not land, and the target is at most 60 minutes before the
-TDC layout lands, so that the layout, the flow and the noise bench fit under about 90. The table comes from the
-clean-clone run of 16b1849 (the `cpu_report.py` lines of its log, and the run folders' times).
+CI runs `make check` on 8 cores: the tests, then `signoff run` on the PLL, which starts every bench at every
+corner and sample at once, with the drawn core's `signoff run` beside it. The cores are the limit, so each bench
+takes a priority by the length of its chain of runs (`nvpll/spice.py`). The whole tt loop is the longest chain
+(calibration with the two preset runs beside it, the preset-code run, the closed-loop transient, then the model
+beside it) and keeps full priority, and the mismatch samples come last. A run of `.ci/run` past 120 minutes does
+not land, and the target is at most 60 minutes. The table comes from the clean-clone run of 4b89d25 (the
+`cpu_report.py` lines of its log, and the run folders' times).
 
 | bench | runs | CPU minutes | ended, minutes into the sign-off |
 |---|---|---|---|
-| `tdc` | tt, slow, fast (57 to 63 each); 8 mismatch samples (14.7 to 25.9 each, 2.1 in sample 2, which stops in its first calibration windows) | 345.1 | 101.6 |
-| `loop` | tt whole (125.7); slow and fast in the two-run form (79.3 and 93.8) | 298.8 | 91.6 |
-| `model` | tt, slow, fast, 32 cold start phases each | 79.1 | 36.3 |
-| `dco` | tt, slow, fast, with the fine-code steps | 7.0 | 2.6 |
+| `tdc` | tt, slow, fast (56 to 62 each); 8 mismatch samples (14.5 to 24.6 each, 2.0 in sample 2, which stops in its first calibration windows) | 334.0 | 93.4 |
+| `loop` | tt whole (117.6); slow and fast in the two-run form (75.1 and 87.9) | 280.6 | 85.5 |
+| `model` | tt, slow, fast, 32 cold start phases each | 77.3 | 43.8 |
+| `dco` | tt, slow, fast, with the fine-code steps | 7.3 | 6.6 |
 | `logic` | one, 26 cases | 0.2 | 0.3 |
-| faults | three planted faults, their rows run again | not reported | 117 |
-| `core` (tdc_core.toml) | tt, slow, fast on the extraction; tt and slow stop early | 14.9 and more | after the PLL's sign-off |
-| in all | | 745.1 | wall time of `.ci/run` 7588 s |
+| faults | three planted faults, their rows run again | not reported | 99.8 |
+| `core` (tdc_core.toml) | tt, slow, fast on the extraction; tt and slow stop early | 15.6 and more | 16.3 |
+| in all | | 715.0 | wall time of `.ci/run` 6031 s |
 
-That run went past the 120-minute mark. Its machine was slower than the one of the round before: the `dco`
-bench, whose circuits and code this round did not change, took 7.0 CPU minutes against 3.5, and 124 CPU s at
-tt run alone afterwards on the same machine. Every bench took about twice its CPU time of the round before, and
-the model bench about 2.5 times, as its fits add the no-Stop conversion and its cold starts the time-out
-handling. Scaled by the `dco` bench's ratio the same work comes to about 65 minutes on the machine of the
-round before, an estimate and not a run.
+The machine of that run and of the run of 16b1849 before it runs about half as fast as the one of the rounds
+before: the `dco` bench, unchanged since, took 7.3 CPU minutes against 3.5. The run of 16b1849 took 7588 s, as
+the tt loop's preset runs waited for its calibration, the tdc corners' one-reading cases ran at the samples'
+priority and ended last, the faults ran the model bench at tt two runs at a time (919 s, against 383 s now), and
+the drawn core was signed off after the PLL (550 s).
 
 ## Repository
 
