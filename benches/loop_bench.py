@@ -228,9 +228,8 @@ def preset_runs(corner, workdir, band, codes, rings, tdc_image=None):
 
     The logic is held in reset, so it drives the band, the enable sets and one fine code, and
     each run is the closed-loop deck itself up to the release but for that code and the enable
-    sets it is given. Each gives the
-    DCO frequency over the last reference period, read once the start-up creep has settled, and
-    the divided clock's edges. The two runs go side by side."""
+    sets it is given. Each gives the DCO frequency over the last reference period, read once the
+    start-up creep has settled, and the divided clock's edges. The two runs go side by side."""
     def one(code):
         folder = Path(workdir) / f"code_{code}"
         drive = build_logic(corner, folder / "logic", band, code, rings, FINE_GAIN_GUESS,

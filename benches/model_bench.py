@@ -20,8 +20,8 @@ sys.path.insert(0, str(ROOT / "benches"))
 from nvpll import edges, spice  # noqa: E402
 import tdc_rings  # noqa: E402
 
-# Runs at once in the bench's pools. The DCO points go to at most DCO_PROCESSES decks, as the
-# points of one deck share its time steps and the fit is kept to the same two decks.
+# Runs at once in the bench's pools. The DCO points stay split over the same two decks as
+# before, each running its points in turn, so the DCO fit does not move with JOBS.
 JOBS = 8
 DCO_PROCESSES = 2
 REF_PERIOD_NS = 8.0
