@@ -194,7 +194,7 @@ The ring has three inverting stages, each made of five tristate inverters in par
 | stage 1 footer | 12 um | carries five stage-1 pull-downs |
 | output inverter | 2.0/1.0 um | drives the counters, control and detector |
 
-With the default enable word 0x3DEF the ring runs at 174.6 ps at the fast corner and 345.6 ps at the slow corner (`benches/tdc_rings.py`, schematic), outside the 180 to 330 ps window, so the calibration must change the number of enabled buffers at the corners.
+With the reset enable words 0x1CE7 and 0x1CEF (9 and 10 buffers) the tdc bench's first calibration window measures the slow ring at 356.5 ps at the slow corner and the fast ring at 177.2 ps at the fast corner (clean-clone CI run of 4b89d25, schematic core), outside the 180 to 330 ps window, so the calibration must change the number of enabled buffers at the corners.
 
 ### tdc_edge_det
 
@@ -252,7 +252,7 @@ The counter is a ten-bit ripple of TSPC toggle stages. The third-stage node `s` 
 
 ### tdc_ctrl
 
-The control is built from TSPC flops, latches and gates with inverter delay lines. A Start flop (D tied high, weak keeper, because it may wait a whole reference cycle) and a Stop flop that samples it start and stop the rings. A latch-based clock gate on each restored ring output forms `coarse_clk` and `fine_clk`, and it only passes a closing enable while the ring output is low, so a pulse in progress is finished. The coarse count closes four inverter delays after Stop, so it always closes late and never early. A set-only latch, cleared with the counters, records a `coarse_clk` pulse while the close is requested, so `slow_level` says whether the count holds a rising edge from the close on, exactly as the gate decided. The fine cap is a thermometer of eleven set-only TSPC flops on a clock taken from the fast ring through its own tapered buffer. The `sat` flop takes the eleventh on the 12th gated fine clock edge, and a close flop takes it on the ring buffer's 12th edge, about 90 ps sooner than the gated clock, and shuts the fine gate before the 13th edge. A count above 12 therefore cannot occur, and `sat` is high exactly when the 12th edge was counted. The ripple counter is not decoded, because its upper bits settle about two fast periods after the edge. When `detect` or `sat` ends the conversion, both rings stop, a six-stage delay line lets the counts settle, `done` toggles, and a second delay line clears the counters and flops for the next Start. `rearm` high forces that clear, and `mode` high opens a calibration window in which both rings run and both counters count. Each ring output passes two balanced inverters (0.8/0.4 and 1.6/0.8 um) before the clock gates, and Start passes a skewed inverter pair (0.6/1.2 and 2.4/0.4 um) ahead of its flop to match the Stop path. At tt the control converts back to back every 8 ns on the schematic core (`benches/tdc_bench.py --corner tt`).
+The control is built from TSPC flops, latches and gates with inverter delay lines. Start passes a skewed inverter pair (0.6/1.2 and 2.4/0.4 um) to a Start flop (D tied high, weak keeper, because it may wait a whole reference cycle) that starts the slow ring. A lightly loaded copy of that flop, clocked by the pin itself, is the Start-seen flop, and the Stop flop samples it, so a Stop that comes before the slow ring has started is still accepted; the Stop flop starts the fast ring. A latch-based clock gate on each restored ring output (two balanced inverters, 0.8/0.4 and 1.6/0.8 um) forms `coarse_clk` and `fine_clk`, and it only passes a closing enable while the ring output is low, so a pulse in progress is finished. The coarse count closes six inverter delays after the Stop flop, so it always closes late and never early. A set-only latch, cleared with the counters, records a `coarse_clk` pulse while the close is requested, so `slow_level` says whether the count holds a rising edge from the close on, exactly as the gate decided. The fine cap is a thermometer of eleven set-only TSPC flops on a clock taken from the fast ring through its own tapered buffer, apart from the ripple counter, whose upper bits settle about two fast periods after the edge. The `sat` flop takes the eleventh on the 12th gated fine clock edge, and a close flop takes it on the ring buffer's 12th edge, about 90 ps sooner than the gated clock, and is meant to shut the fine gate before the 13th edge, so that `sat` is high exactly when the 12th edge was counted. In the tdc bench the gate is still open at the 13th edge in one of the one-reading cases, Stop 3.0 ns after Start at tt and 0.0 ns at fast (race cap_to_gate, clean-clone CI run of 4b89d25, listed in `signoff/pending`). A time-out, a replica of the coarse counter on the slow ring's falling edges from Start, sets `sat` and then the Stop flop when its bit 4 rises, so a conversion with no Stop ends as saturated with its coarse count frozen. When `detect` or `sat` ends the conversion, both rings stop and a replica of the counters' carry chain, made of the counter's own TSPC stages, ripples before `done` toggles: five stages for a conversion, all ten for a calibration window, so `done` tracks the counters' settling over corners and samples. A four-stage delay then holds the counts about 200 ps past `done` before the clear rises, and the clear lets go as soon as the Stop flop has reset and the conversion's end has fallen. `rearm` high forces and holds that clear, and `mode` high opens a calibration window in which both rings run and both counters count; at its end the gates close and the rings run on for a few hundred ps behind a delayed copy of `mode`, so no ring stops inside a counted pulse. At tt the control converts back to back every 8 ns on the schematic core (`benches/tdc_bench.py --corner tt`).
 
 | port | direction | function |
 |---|---|---|
@@ -276,12 +276,15 @@ The control is built from TSPC flops, latches and gates with inverter delay line
 | flop stage 2 NMOS | 0.6 to 0.8 um, against 0.4 to 0.5 um in stage 3 | the internal node falls before the output can droop |
 | flop keepers | 0.15 um / 0.5 um | weak, hold the state between conversions |
 | coarse close delay | six inverters, two at 0.3 um length | closes after the first slow edge near Ts, before the next one for a Stop up to about 150 ps past the lock point |
-| done and re-arm delays | four inverters each, long devices at 0.5 um | let the counts and flags settle before `done`, then wait before the clear |
+| done delay | ten counter stages, bit 0 as the counter's bit 0, 0.2 to 0.6 um above | the replica carry settles as the counters do at every corner |
+| re-arm delay | four inverters, the middle two at 0.5 um length | hold the counts about 200 ps past `done` before the clear |
+| Start-seen flop output | 0.4/0.2 um | lightly loaded, so it sets before a Stop at the lock point |
+| time-out | a `tdc_counter` on a 1.2/0.6 and 2.4/1.6 um clock buffer, bit 4 | 16 slow edges, tracks the rings and counters over corners |
 | ring output buffers | 0.8/0.4 um, then 1.6/0.8 um | balanced, to keep the ring duty cycle |
 | thermometer clock | 0.6/0.3 to 4.0/2.0 um, four stages from the fast ring | eleven flops, about 16 um of gate, kept off the gate and the counter; a 0.6/0.3 um dummy on the slow ring matches its load |
 | thermometer flops | 0.3 um unclocked NMOS sets the first stage, 0.4 um precharge PMOS | D only rises during a conversion, so the set path needs no clock phase |
 | fine clock driver | 4.0/2.6 um | counter first stage and the `sat` flop, full swing at 270 ps |
-| clear driver | 1.2/0.6 um | twenty counter bits |
+| clear driver | 3.6/1.8 um | twenty counter bits |
 
 ### tdc
 
@@ -303,7 +306,7 @@ The TDC level contains `tdc_core`, two `tdc_counter` instances (coarse on `coars
 | done | out | toggles when a result is valid |
 | vdd, vss | supply | |
 
-At tt the logic's calibration, run on window counts of the transistor rings, keeps the words 0x5ce7 and 0x5cff (10 and 12 buffers, Ts 239.3 ps, Tf 231.5 ps), and the TDC converts with a fine step of 8.34 ps and a saturated conversion that ends 4.76 ns after Start (`benches/tdc_bench.py --corner tt`, schematic). A rising catch starts at a fine count of 4, because `detect` comes later than one fast period after the catching edge, and the decoded interval sits about 3.3 ps below the applied one, which the logic's offset trim of -3.25 ps takes out. At slow the TDC calibrates but converts nothing, because the Start flop sets after an early Stop, and at fast a calibration window leaves a fine counter bit between the rails (both listed).
+At tt the logic's calibration, run on window counts of the transistor rings, keeps the words 0x5ce7 and 0x5cff (10 and 12 buffers, window Ts 235.7 ps, Tf 228.0 ps), and the tdc bench's sweep gives a fine step of 8.66 ps and a saturated conversion that ends 5.06 ns after Start (clean-clone CI run of 4b89d25, schematic core). A rising catch starts at a fine count of 3, and the raw offset at the lock point, -8.50 ps, is taken out by the offset trim's reset value of -8.5 ps. At fast the calibration keeps 0x18c4 and 0x18cc and the fine step is 7.17 ps. The bench exits 1 at every corner: at tt and fast the fine gate is not closed before the thirteenth fast edge (race cap_to_gate), and at slow a conversion's clear lets go past the next Start, so every other Start is lost (all listed in `signoff/pending`).
 
 ## pll_analog
 
