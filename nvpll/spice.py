@@ -193,7 +193,8 @@ FATAL = re.compile(r"(^Error|error:|Fatal|fatal|Timestep too small|singular matr
 
 
 def run(deck_text, folder, name, timeout=3600, may_fail=()):
-    """Run one deck in batch mode; return (figures, log text, CPU seconds). Raise on any error."""
+    """Run one deck in batch mode; return (figures, log text, CPU seconds). Raise on any error.
+    timeout is the run's own CPU time in seconds (see _watch)."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     write_spiceinit(folder)
@@ -237,8 +238,10 @@ def _process_cpu(pid):
 
 
 def _watch(proc, timeout):
-    """Wait for a run; return why it was stopped, or None when it ended by itself. The run's own
-    CPU time is left in proc.cpu_seconds, read when it is reaped, so runs side by side don't mix."""
+    """Wait for a run; return why it was stopped, or None when it ended by itself. The limit is on
+    the run's own CPU time, not the wall clock, so a run niced behind the others in a sign-off has
+    the same budget as a run alone. The run's own CPU time is left in proc.cpu_seconds, read when
+    it is reaped, so runs side by side don't mix."""
     began = time.monotonic()
     last_cpu, last_change = -1.0, began
     while not _reaped(proc, os.WNOHANG):
@@ -248,8 +251,8 @@ def _watch(proc, timeout):
         if used is not None and used > last_cpu:
             last_cpu, last_change = used, now
         reason = None
-        if now - began > timeout:
-            reason = f"ngspice ran past {timeout} s"
+        if last_cpu > timeout:
+            reason = f"ngspice used more than {timeout} s of CPU"
         elif now - last_change > STALL_SECONDS:
             reason = f"ngspice used no CPU for {STALL_SECONDS} s (a hung co-simulation)"
         if reason:

@@ -261,3 +261,19 @@ def test_offset_trim_read_from_the_logic(tmp_path):
         tdc_bench.offset_trim(source)
     with pytest.raises(tdc_bench.BenchError, match="cannot read"):
         tdc_bench.offset_trim(tmp_path / "missing.sv")
+
+
+def test_a_run_past_its_cpu_time_is_stopped():
+    import subprocess
+    busy = subprocess.Popen([sys.executable, "-c", "while True: pass"])
+    reason = spice._watch(busy, timeout=1)
+    assert reason is not None and "of CPU" in reason
+    assert busy.poll() is not None
+
+
+def test_a_run_that_waits_is_judged_by_its_cpu_time(monkeypatch):
+    import subprocess
+    monkeypatch.setattr(spice, "STALL_SECONDS", 30)
+    waiting = subprocess.Popen(["sleep", "5"])
+    assert spice._watch(waiting, timeout=1) is None
+    assert waiting.returncode == 0

@@ -164,7 +164,10 @@ The machine of that run and of the run of 16b1849 before it runs about half as f
 before: the `dco` bench, unchanged since, took 7.3 CPU minutes against 3.5. The run of 16b1849 took 7588 s, as
 the tt loop's preset runs waited for its calibration, the tdc corners' one-reading cases ran at the samples'
 priority and ended last, the faults ran the model bench at tt two runs at a time (919 s, against 383 s now), and
-the drawn core was signed off after the PLL (550 s).
+the drawn core was signed off after the PLL (550 s). A clean-clone run of 5409c5a took 6934 s and 806.9 CPU
+minutes for the same bench runs, about 15 % more CPU than the run of 4b89d25, so the margin under 120 minutes
+depends on the machine's speed. The limit of each ngspice run is on its own CPU time, so a run niced behind the
+others has the same budget as a run alone.
 
 ## Repository
 

@@ -772,3 +772,8 @@ samples run at the lowest priority, and the core is signed off beside the PLL. T
 took 6031 s, with the same figures, the tt loop ending 78.9 minutes in and the faults taking 383 s. KLU ran the
 TDC window deck 2 to 11 % faster and the ring and DCO decks 6 to 7 % slower, so it was not taken, and `bypass=1`
 changed nothing (scratch runs of the decks of the run of 16b1849).
+
+**A wall-clock run limit stopped the tdc cases.** In the clean-clone CI run of 5409c5a (6934 s, 807 CPU minutes
+against 699 for the same runs of 4b89d25) the one-reading case decks at tt and fast, niced behind the loop, hit
+the 3600 s limit of their ngspice run after about 1750 s of CPU, so their cases and race rows were lost. The
+limit of every ngspice run is now on its own CPU time; the stall check (no CPU for 120 s) stays.
