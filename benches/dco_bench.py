@@ -251,7 +251,7 @@ def analyse(path, band, fine):
     }
 
 
-def run_points(corner, points, workdir, name, jobs=1, devices=None):
+def run_points(corner, points, workdir, name, jobs=1, devices=None, share=False):
     """Run the points in up to `jobs` ngspice processes, each in its own folder. With
     `devices`, each point also gets the largest terminal-to-terminal voltage of any of them."""
     workdir = Path(workdir)
@@ -260,7 +260,7 @@ def run_points(corner, points, workdir, name, jobs=1, devices=None):
 
     def one(index):
         folder = workdir / f"{name}_{index}"
-        spice.run(deck_text(corner, groups[index], nodes), folder, name)
+        spice.run(deck_text(corner, groups[index], nodes), folder, name, share=share)
         rows = []
         for band, fine in groups[index]:
             row = analyse(folder / wave_name(band, fine), band, fine)

@@ -349,6 +349,9 @@ def main(argv=None):
         print(f"loop_bench: {exc}", file=sys.stderr)
         print(f"cpu_s = {spice.cpu_seconds():.1f}")
         return 1
+    finally:
+        if spice.shared_summary():
+            print(spice.shared_summary())
     spice.say(figures)
     return 0
 
@@ -1120,7 +1123,7 @@ def run_two(corner, behavioural_tdc=False, jobs=2):
     began = time.time()
     workdir = Path(corner.workdir)
     log = {"form": "two-run", "tdc": "behavioural" if behavioural_tdc else "transistors"}
-    rings = measure_ring_sets(corner, workdir, jobs)
+    rings = measure_ring_sets(corner, workdir, tdc_bench.MAX_JOBS if jobs > 1 else 1)
     log["rings"] = rings
     fit = fit_blocks(corner, workdir, jobs)
     log["fit"] = fit

@@ -20,8 +20,9 @@ sys.path.insert(0, str(ROOT / "benches"))
 from nvpll import edges, spice  # noqa: E402
 import tdc_rings  # noqa: E402
 
-# Runs at once in the bench's pools. The DCO points stay split over the same two decks as
-# before, each running its points in turn, so the DCO fit does not move with JOBS.
+# Runs at once in the bench's pools. The DCO points are split over two decks whatever JOBS is,
+# each running its points in turn, so the tt loop's fit, which runs with JOBS 1, has the same
+# decks and takes the model bench's runs (spice.shared_store).
 JOBS = 8
 DCO_PROCESSES = 2
 REF_PERIOD_NS = 8.0
@@ -94,7 +95,7 @@ def read_fit(path):
 def dco_points(corner, points, workdir, name):
     """Frequencies in GHz of the transistor DCO at (band, fine) points, in up to two processes."""
     import dco_bench
-    found = dco_bench.run_points(corner, sorted(set(points)), workdir, name, jobs=min(JOBS, DCO_PROCESSES))
+    found = dco_bench.run_points(corner, sorted(set(points)), workdir, name, jobs=DCO_PROCESSES, share=True)
     return {point: row["f_ghz"] for point, row in found.items()}
 
 
@@ -262,7 +263,7 @@ def ring_deck(corner, word, stop_ns=RING_STOP_NS):
 
 
 def ring_period_ps(corner, word, workdir, stop_ns=RING_STOP_NS):
-    figures, _, _ = spice.run(ring_deck(corner, word, stop_ns), Path(workdir) / f"ring_{word:04x}", "ring")
+    figures, _, _ = spice.run(ring_deck(corner, word, stop_ns), Path(workdir) / f"ring_{word:04x}", "ring", share=True)
     if "edge_a" not in figures or "edge_b" not in figures:
         raise ModelError(f"ring {word:#06x}: no edge times in the log")
     period = (figures["edge_b"] - figures["edge_a"]) / (tdc_rings.LAST_EDGE - tdc_rings.FIRST_EDGE) * 1e12
@@ -330,7 +331,7 @@ def measure_divider(corner, workdir, log):
     import divider_check
     args = argparse.Namespace(frequency=TARGET_GHZ * 1e9, vcm=0.6, vpp=0.8)
     folder = Path(workdir) / "divider"
-    spice.run(divider_check.deck(corner, args), folder, "divider_check")
+    spice.run(divider_check.deck(corner, args), folder, "divider_check", share=True)
     data = spice.read_wrdata(folder / "divider_check.txt", divider_check.COLUMNS)
     found = divider_check.figures(corner, data)
     half = corner.vdd / 2
@@ -528,7 +529,7 @@ def measure_tdc_timing(corner, workdir, ring_fit, log):
     stop_ns = TDC_START_NS + 1.25 * ts * 1e-3 - STOP_DRIVER_NS
     folder = Path(workdir) / "tdc_timing"
     word = ring_word(slow)
-    spice.run(tdc_deck(corner, word, word, stop_ns, stop_ns + 8.0), folder, "tdc_timing")
+    spice.run(tdc_deck(corner, word, word, stop_ns, stop_ns + 8.0), folder, "tdc_timing", share=True)
     data = spice.read_wrdata(folder / "tdc_timing.dat", TDC_COLUMNS)
     data = {key: np.array(value) for key, value in data.items()}
     found = tdc_timing_figures(data, corner.vdd, ts)
@@ -543,7 +544,7 @@ def measure_tdc_timing(corner, workdir, ring_fit, log):
             "conversion that ended early, not from a full window")
     folder = Path(workdir) / "tdc_timeout"
     end_ns = TDC_START_NS + TIMEOUT_END_NS
-    spice.run(tdc_deck(corner, word, ring_word(fast), end_ns + 1.0, end_ns), folder, "tdc_timing")
+    spice.run(tdc_deck(corner, word, ring_word(fast), end_ns + 1.0, end_ns), folder, "tdc_timing", share=True)
     data = spice.read_wrdata(folder / "tdc_timing.dat", TDC_COLUMNS)
     data = {key: np.array(value) for key, value in data.items()}
     timeout = tdc_timeout_figures(data, corner.vdd, ts)
@@ -1652,6 +1653,8 @@ def main(argv=None):
                 figures["dco_drift_mhz"] = drift_mhz
             failed += drift_failed
         figures["cpu_s"] = spice.cpu_seconds()
+        if spice.shared_summary():
+            log(spice.shared_summary())
     except (ModelError, spice.SpiceError, edges.EdgeError, OSError) as exc:
         print(f"model_bench: {exc}", file=sys.stderr)
         return 1

@@ -116,10 +116,10 @@ RUN_CPU = {}
 RUN_CPU_LOCK = threading.Lock()
 
 
-def run_deck(text, folder, name):
+def run_deck(text, folder, name, share=False):
     """spice.run, with a probe the netlist lacks named by its race."""
     try:
-        answer = spice.run(text, folder, name)
+        answer = spice.run(text, folder, name, share=share)
         with RUN_CPU_LOCK:
             RUN_CPU[name] = RUN_CPU.get(name, 0.0) + answer[2]
         return answer
@@ -397,7 +397,8 @@ def window_batch(corner, pairs, name, races=None):
     saves += list(inner.values())
     text = deck(corner, None, "tdc calibration windows", "\n".join([rearm, mode, idle, enables]),
                 ends[-1] + SEGMENT_GAP, ("window.dat", saves))
-    run_deck(text, folder, "window")
+    # The loop bench calibrates with these same decks at each corner (spice.shared_store).
+    run_deck(text, folder, "window", share=True)
     data = spice.read_wrdata(folder / "window.dat", columns)
     data = {key: np.array(value) for key, value in data.items()}
     time = data["time"]
@@ -1324,6 +1325,8 @@ def main(argv):
         if least < 0:
             failures.append(f"race {name} lost" if table[name] is not None else f"race {name} not measured")
     print("CPU of the ngspice runs: " + ", ".join(f"{name} {seconds:.0f} s" for name, seconds in sorted(RUN_CPU.items())))
+    if spice.shared_summary():
+        print(spice.shared_summary())
     found["cpu_s"] = spice.cpu_seconds() - begin
     spice.say(found)
     for failure in failures:

@@ -68,7 +68,8 @@ Cfast fast 0 {CORE_LOAD}
 Cdetect detect 0 5f
 Cedge edge 0 5f
 
-.option method=trap
+* autostop ends the run at the last edge measured; the steps before it are the same
+.option method=trap autostop
 .tran 2p {stop_at * 1e9:g}n 0 2p
 .meas tran edge_first when v({ring})={{vdd/2}} rise=1
 .meas tran edge_a when v({ring})={{vdd/2}} rise={FIRST_EDGE}

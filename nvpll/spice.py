@@ -1,8 +1,12 @@
 """ngspice runs for the benches: corner header, start-up file, one run, figures."""
 
+import fcntl
+import hashlib
+import json
 import math
 import os
 import re
+import shutil
 import subprocess
 import sys
 import threading
@@ -174,15 +178,17 @@ def yield_to_tt_loop(bench):
     os.nice(PRIORITY_STEPS[bench])
 
 
+def spiceinit_lines():
+    kit = pdk_root()
+    return ["set num_threads=1", "set ngbehavior=hsa"] + [f"osdi '{kit / 'osdi' / name}'" for name in OSDI]
+
+
 def write_spiceinit(folder):
     # Runs of one bench share a folder and start side by side, so the file is replaced whole: an
     # ngspice that read it half written once started without the kit's models.
-    kit = pdk_root()
-    lines = ["set num_threads=1", "set ngbehavior=hsa"]
-    lines += [f"osdi '{kit / 'osdi' / name}'" for name in OSDI]
     target = Path(folder) / ".spiceinit"
     partial = target.with_name(f".spiceinit.{os.getpid()}.{threading.get_ident()}")
-    partial.write_text("\n".join(lines) + "\n")
+    partial.write_text("\n".join(spiceinit_lines()) + "\n")
     os.replace(partial, target)
 
 
@@ -192,18 +198,38 @@ FATAL = re.compile(r"(^Error|error:|Fatal|fatal|Timestep too small|singular matr
                    r"measure .* failed|no such vector)", re.IGNORECASE | re.MULTILINE)
 
 
-def run(deck_text, folder, name, timeout=3600, may_fail=()):
+def run(deck_text, folder, name, timeout=3600, may_fail=(), share=False):
     """Run one deck in batch mode; return (figures, log text, CPU seconds). Raise on any error.
-    timeout is the run's own CPU time in seconds (see _watch)."""
+    timeout is the run's own CPU time in seconds (see _watch). With share, a run that another
+    bench of the same sign-off has made, or is making, of the same circuit is not made twice (see
+    shared_store); the CPU seconds of a run taken from another bench are 0."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     write_spiceinit(folder)
     deck = folder / f"{name}.sp"
     deck.write_text(deck_text)
+    store = shared_store() if share else None
+    if store is None:
+        text, cpu = _simulate(folder, name, timeout, may_fail)
+    else:
+        text, cpu = _simulate_once(store, share_key(deck_text), folder, name, timeout, may_fail)
+    figures = {}
+    for line in text.splitlines():
+        found = FIGURE.match(line)
+        if found:
+            figures[found.group(1).lower()] = float(found.group(2))
+    return figures, text, cpu
+
+
+def _simulate(folder, name, timeout, may_fail, started=None):
+    """ngspice on the deck written in the folder; return (log text, CPU seconds)."""
+    deck = folder / f"{name}.sp"
     log = folder / f"{name}.log"
     with open(log, "w") as output:
         proc = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=output,
                                 stderr=subprocess.STDOUT, text=True)
+        if started is not None:
+            started(proc.pid)
         stalled = _watch(proc, timeout)
     cpu = proc.cpu_seconds
     text = log.read_text(errors="replace")
@@ -216,12 +242,169 @@ def run(deck_text, folder, name, timeout=3600, may_fail=()):
         if any(key in line for key in may_fail):
             continue
         raise SpiceError(f"{name}: {line.strip()}; see {log}")
-    figures = {}
-    for line in text.splitlines():
-        found = FIGURE.match(line)
-        if found:
-            figures[found.group(1).lower()] = float(found.group(2))
-    return figures, text, cpu
+    return text, cpu
+
+
+# Runs shared between the benches of one sign-off. The tdc and loop benches calibrate the same
+# transistor TDC at each corner with the same window decks, and the tt loop fits the model with
+# the model bench's own decks. signoff starts them side by side, so the first bench to reach a
+# deck runs it and the others wait for it and take a copy of its files. A deck is known by its
+# text without its title, comments and the subcircuits it never instantiates (each bench's
+# netlist holds its own list of cells), together with the start-up file and the contents of any
+# file outside the kit that it includes. Only a run that ended without an error is kept.
+SHARED_FOLDER = "shared_runs"
+SHARED_LOG = []
+SHARED_LOCK = threading.Lock()
+
+
+def shared_store():
+    """The folder of shared runs of the sign-off that started this bench, or None outside one.
+    signoff works in build/signoff/CONFIG/ and empties it at every run, and the planted faults'
+    runs lie under it too, so a fault's copy takes only the runs whose circuit it leaves alone."""
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder or not os.environ.get("SIGNOFF_HEADER"):
+        return None
+    for parent in Path(folder).resolve().parents:
+        if parent.parent.name == "signoff":
+            return parent / SHARED_FOLDER
+    return None
+
+
+def _blocks(lines):
+    """Top-level lines, and the subcircuits as (name, lines) in their order."""
+    top, blocks, current = [], [], None
+    for line in lines:
+        head = line.split()[0].lower() if line.split() else ""
+        if current is None and head == ".subckt":
+            current = (line.split()[1].lower(), [line])
+        elif current is not None:
+            current[1].append(line)
+            if head == ".ends":
+                blocks.append(current)
+                current = None
+        else:
+            top.append(line)
+    if current is not None:
+        raise SpiceError(f"subcircuit {current[0]} has no .ends")
+    return top, blocks
+
+
+def share_key(deck_text):
+    """A digest of what a deck simulates (see SHARED_FOLDER above)."""
+    lines = [line.rstrip() for line in deck_text.splitlines()[1:]]
+    lines = [line for line in lines if line.strip() and not line.lstrip().startswith("*")]
+    top, blocks = _blocks(lines)
+    kit = str(pdk_root().parent.parent)
+    included = []
+    for line in top:
+        fields = line.split()
+        if fields[0].lower() in (".include", ".inc", ".lib") and len(fields) > 1:
+            path = Path(fields[1].strip("'\""))
+            if not str(path).startswith(kit):
+                included.append(path)
+    bodies = {}
+    for block_name, body in blocks:
+        bodies.setdefault(block_name, []).append(body)
+    # A file of the project's own that the deck includes may instantiate any cell, so then every
+    # subcircuit is kept.
+    used, waiting = (set(bodies), []) if included else (set(), instances("\n".join(top)))
+    while waiting:
+        cell = waiting.pop()
+        if cell in used or cell not in bodies:
+            continue
+        used.add(cell)
+        for body in bodies[cell]:
+            waiting += instances("\n".join(body[1:-1]))
+    kept = list(top) + [line for block_name, body in blocks if block_name in used for line in body]
+    digest = hashlib.sha256("\n".join(kept).encode())
+    digest.update("\n".join(spiceinit_lines()).encode())
+    for path in included:
+        digest.update(hashlib.sha256(path.read_bytes() if path.is_file() else b"missing").digest())
+    return digest.hexdigest()[:32]
+
+
+def _simulate_once(store, key, folder, name, timeout, may_fail):
+    """The run of a shared deck: made here, or copied from the bench that made it."""
+    store.mkdir(parents=True, exist_ok=True)
+    entry = store / key
+    with open(store / f"{key}.lock", "a+") as lock:
+        while True:
+            try:
+                fcntl.flock(lock, fcntl.LOCK_EX | fcntl.LOCK_NB)
+                break
+            except BlockingIOError:
+                if not _lend_priority(store / f"{key}.pid"):
+                    return _simulate(folder, name, timeout, may_fail)
+                time.sleep(2)
+        try:
+            if (entry / "run.json").is_file():
+                return _replay(entry, folder, name), 0.0
+            pid_file = store / f"{key}.pid"
+            try:
+                text, cpu = _simulate(folder, name, timeout, may_fail, lambda pid: pid_file.write_text(str(pid)))
+            finally:
+                pid_file.unlink(missing_ok=True)
+            _publish(entry, folder, name, text)
+            return text, cpu
+        finally:
+            fcntl.flock(lock, fcntl.LOCK_UN)
+
+
+def _lend_priority(pid_file):
+    """A bench waiting on another's run lends it its own priority, so that the tt loop never
+    waits on a run of a bench that signoff's other runs crowd out (see PRIORITY_STEPS). Return
+    False when the run holds a lower priority that may not be raised (only root may), and the
+    waiting bench then makes the run itself."""
+    try:
+        pid = int(pid_file.read_text())
+        mine = os.getpriority(os.PRIO_PROCESS, 0)
+        if mine < os.getpriority(os.PRIO_PROCESS, pid):
+            os.setpriority(os.PRIO_PROCESS, pid, mine)
+    except PermissionError:
+        return False
+    except (OSError, ValueError):
+        pass
+    return True
+
+
+def _publish(entry, folder, name, text):
+    partial = entry.with_name(f"{entry.name}.{os.getpid()}.{threading.get_ident()}")
+    files = partial / "files"
+    files.mkdir(parents=True)
+    for path in folder.iterdir():
+        if path.is_file() and not path.name.startswith(".spiceinit") and path.name not in (f"{name}.sp", f"{name}.log"):
+            shutil.copy2(path, files / path.name)
+    (partial / "run.json").write_text(json.dumps({"origin": str(folder), "log": text}))
+    os.rename(partial, entry)
+
+
+def _replay(entry, folder, name):
+    record = json.loads((entry / "run.json").read_text())
+    for path in (entry / "files").iterdir():
+        shutil.copy2(path, folder / path.name)
+    (folder / f"{name}.log").write_text(record["log"])
+    (folder / "shared_run.txt").write_text(
+        f"This run's files are copies of the run in {record['origin']}, made by another bench of this "
+        "sign-off from a deck that differs from this folder's only in its title, comments and "
+        "subcircuits that neither instantiates.\n")
+    with SHARED_LOCK:
+        SHARED_LOG.append((str(folder), record["origin"]))
+    return record["log"]
+
+
+def shared_summary():
+    """One line on the runs this bench took from another bench, or None."""
+    with SHARED_LOCK:
+        taken = list(SHARED_LOG)
+    if not taken:
+        return None
+    benches = set()
+    for _, origin in taken:
+        parts = Path(origin).parts
+        below = len(parts) - 1 - parts[::-1].index("spec") if "spec" in parts else None
+        benches.add("/".join(parts[below + 1:below + 3]) if below is not None else origin)
+    return (f"{len(taken)} runs taken from another bench of this sign-off, which made them from the same "
+            f"circuit and sources ({', '.join(sorted(benches))}); their CPU is counted there")
 
 
 # A failed assertion in the Verilator co-simulation can leave ngspice asleep on a lock for

@@ -91,7 +91,7 @@ def test_tdc_bench_probes_follow_the_netlist():
 
 
 def test_a_missing_flat_probe_is_named_with_its_race(monkeypatch, tmp_path):
-    def fail(text, folder, name):
+    def fail(text, folder, name, share=False):
         raise spice.SpiceError(f"{name}: Error: no such vector xtdc.xcore.xdet_mb; see log")
     monkeypatch.setattr(tdc_bench.spice, "run", fail)
     with pytest.raises(tdc_bench.BenchError, match="xdet_mb of race catch_to_gate"):

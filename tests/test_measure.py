@@ -277,3 +277,122 @@ def test_a_run_that_waits_is_judged_by_its_cpu_time(monkeypatch):
     waiting = subprocess.Popen(["sleep", "5"])
     assert spice._watch(waiting, timeout=1) is None
     assert waiting.returncode == 0
+
+
+# runs shared between the benches of one sign-off
+
+SHARED_DECK = """{title}
+* {comment}
+.subckt half a b
+R1 a b {r}
+.ends half
+{unused}
+Vin in 0 1
+X1 in mid half
+R2 mid 0 1k
+.op
+.control
+run
+print v(mid)
+wrdata out.dat v(mid)
+.endc
+.end
+"""
+
+
+def shared_deck(title="one", comment="c", r="1k", unused=""):
+    return SHARED_DECK.format(title=title, comment=comment, r=r, unused=unused)
+
+
+def test_the_shared_key_ignores_title_comments_and_unused_cells():
+    unused = ".subckt other p n\nR9 p n 5k\n.ends other"
+    same = spice.share_key(shared_deck())
+    assert spice.share_key(shared_deck(title="two", comment="d", unused=unused)) == same
+    assert spice.share_key(shared_deck(r="2k")) != same
+    assert spice.share_key(shared_deck().replace("R2 mid 0 1k", "R2 mid 0 2k")) != same
+
+
+def test_the_shared_key_keeps_every_cell_when_a_project_file_is_included(tmp_path):
+    cell = tmp_path / "cell.spice"
+    cell.write_text(".subckt top a\nX1 a 0 half\n.ends top\n")
+    deck = shared_deck().replace("X1 in mid half", f".include {cell}\nX1 in mid half")
+    unused = ".subckt other p n\nR9 p n 5k\n.ends other"
+    with_other = deck.replace(".include", unused + "\n.include")
+    assert spice.share_key(with_other) != spice.share_key(deck)
+    before = spice.share_key(deck)
+    cell.write_text(".subckt top a\nX1 a 0 half\n.ends top\n* changed\n")
+    assert spice.share_key(deck) != before
+
+
+def test_a_shared_run_is_made_once_and_copied(tmp_path, monkeypatch):
+    signoff = tmp_path / "build" / "signoff" / "pll" / "spec"
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setattr(spice, "SHARED_LOG", [])
+    monkeypatch.setenv("SIGNOFF_DIR", str(signoff / "tdc" / "tt"))
+    first = spice.run(shared_deck(), signoff / "tdc" / "tt" / "a", "deck", share=True)
+    monkeypatch.setenv("SIGNOFF_DIR", str(signoff / "loop" / "tt"))
+    second = spice.run(shared_deck(title="other bench"), signoff / "loop" / "tt" / "b", "deck", share=True)
+    assert float((signoff / "tdc" / "tt" / "a" / "out.dat").read_text().split()[1]) == pytest.approx(0.5)
+    assert first[1] == second[1] and second[2] == 0.0
+    assert (signoff / "loop" / "tt" / "b" / "out.dat").read_text() == (signoff / "tdc" / "tt" / "a" / "out.dat").read_text()
+    assert "other bench" in (signoff / "loop" / "tt" / "b" / "deck.sp").read_text()
+    assert (signoff / "loop" / "tt" / "b" / "shared_run.txt").is_file()
+    assert "tdc/tt" in spice.shared_summary()
+    changed = spice.run(shared_deck(r="3k"), signoff / "loop" / "tt" / "c", "deck", share=True)
+    assert not (signoff / "loop" / "tt" / "c" / "shared_run.txt").exists()
+    assert changed[1] != first[1]
+
+
+def test_a_failed_run_is_not_kept_for_sharing(tmp_path, monkeypatch):
+    signoff = tmp_path / "build" / "signoff" / "pll" / "spec"
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(signoff / "tdc" / "tt"))
+    broken = shared_deck().replace("R2 mid 0 1k", "R2 mid 0 1k\nXbad mid 0 nosuchcell")
+    for folder in ("a", "b"):
+        with pytest.raises(spice.SpiceError):
+            spice.run(broken, signoff / "tdc" / "tt" / folder, "deck", share=True)
+    assert not (signoff / "tdc" / "tt" / "b" / "shared_run.txt").exists()
+
+
+def test_no_sharing_outside_a_signoff(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "build" / "signoff" / "pll" / "spec" / "tdc" / "tt"))
+    assert spice.shared_store() is None
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "elsewhere" / "tdc" / "tt"))
+    assert spice.shared_store() is None
+
+
+def test_a_bench_waits_for_a_shared_run_in_progress(tmp_path, monkeypatch):
+    import threading
+    signoff = tmp_path / "build" / "signoff" / "pll" / "spec"
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(signoff / "tdc" / "tt"))
+    slow = shared_deck().replace(".op", "Cmid mid 0 1u\n.tran 10n 2m 0 10n").replace("run\n", "run\nlet v_end = v(mid)[length(v(mid)) - 1]\n")
+    answers = {}
+
+    def one(folder):
+        answers[folder] = spice.run(slow, signoff / "tdc" / "tt" / folder, "deck", share=True)
+
+    threads = [threading.Thread(target=one, args=(folder,)) for folder in ("a", "b")]
+    for thread in threads:
+        thread.start()
+    for thread in threads:
+        thread.join()
+    cpus = sorted(answer[2] for answer in answers.values())
+    assert cpus[0] == 0.0 and cpus[1] > 0.0
+    assert answers["a"][1] == answers["b"][1]
+
+
+def test_a_bench_that_cannot_lend_its_priority_runs_the_deck_itself(tmp_path, monkeypatch):
+    import fcntl
+    signoff = tmp_path / "build" / "signoff" / "pll" / "spec"
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(signoff / "tdc" / "tt"))
+    monkeypatch.setattr(spice, "_lend_priority", lambda pid_file: False)
+    store = spice.shared_store()
+    store.mkdir(parents=True)
+    with open(store / f"{spice.share_key(shared_deck())}.lock", "a+") as held:
+        fcntl.flock(held, fcntl.LOCK_EX)
+        figures, text, cpu = spice.run(shared_deck(), signoff / "tdc" / "tt" / "a", "deck", share=True)
+    assert cpu > 0.0 and not (signoff / "tdc" / "tt" / "a" / "shared_run.txt").exists()

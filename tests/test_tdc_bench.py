@@ -179,13 +179,13 @@ def test_every_race_names_its_nets_once_in_the_probe_list():
 
 
 def test_a_missing_probe_is_named_with_its_race(monkeypatch, tmp_path):
-    def fail(text, folder, name):
+    def fail(text, folder, name, share=False):
         raise tdc_bench.spice.SpiceError(f"{name}: Error: no such vector xtdc.xctrl.seen; see log")
     monkeypatch.setattr(tdc_bench.spice, "run", fail)
     with pytest.raises(tdc_bench.BenchError, match="xtdc.xctrl.seen of race start_armed"):
         tdc_bench.run_deck("deck", tmp_path, "sweep")
 
-    def other(text, folder, name):
+    def other(text, folder, name, share=False):
         raise tdc_bench.spice.SpiceError("sweep: Timestep too small")
     monkeypatch.setattr(tdc_bench.spice, "run", other)
     with pytest.raises(tdc_bench.spice.SpiceError, match="Timestep"):
