@@ -89,7 +89,7 @@ divider-sensitivity:
 # every configuration in signoff/, whole; the open rows are printed first
 # All 21 bench runs of the PLL start together, and every one but the whole tt loop lowers its own
 # priority (nvpll/spice.py), so the tt loop, the longest chain of runs, keeps its cores and the
-# mismatch samples fill the cores last. The drawn core is signed off beside the PLL, as its short
+# model bench's short runs fill the cores last. The drawn core is signed off beside the PLL, as its short
 # runs would otherwise add their own minutes at the end; its log is printed after the PLL's.
 SIGNOFF_CORES ?= 24
 SIGNOFF_MAIN = signoff/pll.toml

@@ -169,9 +169,11 @@ def core_net(path, netlist):
 # Sign-off starts every bench run at once, and the machine's cores are the limit. The whole tt
 # loop is the longest chain of runs and keeps full priority. The drawn core's bench, signed off
 # beside the PLL, comes next so that it ends well inside its time-out. Then come the other long
-# chains (the two-run loops, then the tdc corners with their long case run) ahead of the model
-# bench's many short runs, and the mismatch samples fill the cores last.
-PRIORITY_STEPS = {"core": 3, "loop_two_run": 6, "tdc": 8, "dco": 8, "model": 12, "tdc_sample": 16}
+# chains: the two-run loops, the tdc corners with their long case run, and the mismatch samples,
+# each a chain of calibration rounds and a sweep, ahead of the model bench's many short runs. At
+# the samples' old place below the model bench, their last rounds and sweeps ran on a machine
+# that was otherwise idle for the last 6 minutes of the run of e429090.
+PRIORITY_STEPS = {"core": 3, "loop_two_run": 6, "tdc": 8, "dco": 8, "tdc_sample": 10, "model": 12}
 
 
 def yield_to_tt_loop(bench):

@@ -114,7 +114,7 @@ its last unsaturated point alone (see CI time below), and its fine step is measu
 | TDC core layout: DRC errors, LVS, area | 0, match, 8631 um2 | 0, match | | layout | `signoff run signoff/tdc_core.toml` |
 | TDC core: ring period with every buffer enabled | 396 / 572 ps extracted, 187 / 264 ps schematic | window 180 to 330 ps | tt / slow | extracted layout and schematic | scratch runs of the core alone, `signoff extract` |
 | TDC core: fine step of the calibrated rings from one Start | fails at tt and slow on the extraction (the first calibration window gives too few edges), 6.79 ps at fast (Ts 327.1 ps); 7.81 / 4.94 / 7.25 ps on the schematic | 5 to 10 ps | tt / slow / fast | extracted layout; schematic | bench `core`, `signoff sim ... --schematic` |
-| CPU time of the tt loop, and CI's wall time | 7055 s, 6031 s | | tt | | CI of 4b89d25, `cpu_report.py` |
+| CPU time of the tt loop, and CI's wall time | 6705 s, 6023 s | | tt | | CI of e429090, `cpu_report.py` |
 
 ## Getting started
 
@@ -145,29 +145,34 @@ CI runs `make check` on 8 cores: the tests, then `signoff run` on the PLL, which
 corner and sample at once, with the drawn core's `signoff run` beside it. The cores are the limit, so each bench
 takes a priority by the length of its chain of runs (`nvpll/spice.py`). The whole tt loop is the longest chain
 (calibration with the two preset runs beside it, the preset-code run, the closed-loop transient, then the model
-beside it) and keeps full priority, and the mismatch samples come last. A run of `.ci/run` past 120 minutes does
-not land, and the target is at most 60 minutes. The table comes from the clean-clone run of 4b89d25 (the
-`cpu_report.py` lines of its log, and the run folders' times).
+beside it) and keeps full priority, and the model bench's short runs come last. Where two benches run the same
+deck at one corner, the run is made once in a sign-off and the other bench waits for it and takes a copy of its
+files, lending the run its own priority (`shared_store` in `nvpll/spice.py`): the tdc and loop benches' calibration
+windows at each corner, and the tt loop's model fit, which is the model bench's. A deck is matched by its text
+without its title, comments and unused subcircuits, so a planted fault's run takes only the runs whose circuit it
+leaves alone. A run of `.ci/run` past 120 minutes does not land, and the target is at most 60 minutes. The table
+comes from the clean-clone run of e429090 (the `cpu_report.py` lines of its log, and the run folders' times); its
+samples still ran below the model bench.
 
 | bench | runs | CPU minutes | ended, minutes into the sign-off |
 |---|---|---|---|
-| `tdc` | tt, slow, fast (56 to 62 each); 8 mismatch samples (14.5 to 24.6 each, 2.0 in sample 2, which stops in its first calibration windows) | 334.0 | 93.4 |
-| `loop` | tt whole (117.6); slow and fast in the two-run form (75.1 and 87.9) | 280.6 | 85.5 |
-| `model` | tt, slow, fast, 32 cold start phases each | 77.3 | 43.8 |
-| `dco` | tt, slow, fast, with the fine-code steps | 7.3 | 6.6 |
+| `tdc` | tt, slow, fast (53.0, 67.4, 75.3); 8 mismatch samples (17.2 to 30.2 each, 2.4 in sample 2, which stops in its first calibration windows) | 387.0 | 96.5 |
+| `loop` | tt whole (111.7, closed-loop transient 68.6 minutes from 21.2 minutes in); slow and fast in the two-run form (72.6 and 85.4) | 269.7 | 89.9 |
+| `model` | tt, slow, fast, 32 cold start phases each | 55.2 | 35.0 |
+| `dco` | tt, slow, fast, with the fine-code steps | 7.2 | 4.6 |
 | `logic` | one, 26 cases | 0.2 | 0.3 |
-| faults | three planted faults, their rows run again | not reported | 99.8 |
-| `core` (tdc_core.toml) | tt, slow, fast on the extraction; tt and slow stop early | 15.6 and more | 16.3 |
-| in all | | 715.0 | wall time of `.ci/run` 6031 s |
+| faults | three planted faults, their rows run again (170 s) | not reported | 99.3 |
+| `core` (tdc_core.toml) | tt, slow, fast on the extraction; tt and slow stop early | 16.9 and more | 14.2 |
+| in all | | 719.3 | wall time of `.ci/run` 6023 s |
 
-The machine of that run and of the run of 16b1849 before it runs about half as fast as the one of the rounds
-before: the `dco` bench, unchanged since, took 7.3 CPU minutes against 3.5. The run of 16b1849 took 7588 s, as
-the tt loop's preset runs waited for its calibration, the tdc corners' one-reading cases ran at the samples'
-priority and ended last, the faults ran the model bench at tt two runs at a time (919 s, against 383 s now), and
-the drawn core was signed off after the PLL (550 s). A clean-clone run of 5409c5a took 6934 s and 806.9 CPU
-minutes for the same bench runs, about 15 % more CPU than the run of 4b89d25, so the margin under 120 minutes
-depends on the machine's speed. The limit of each ngspice run is on its own CPU time, so a run niced behind the
-others has the same budget as a run alone.
+A clean-clone run of d762488, on the same machine with no runs shared and the ring decks run to their full
+length, took 6883 s and 816.1 CPU minutes (spec phase 6504 s, faults 320 s), and the project's CI stopped it at
+7200 s. Every figure of the run of e429090 is the same as in that run; only the two-run loops' calibration
+windows are grouped three decks at a time, as the tdc bench's are. The spec phase is now bound twice: by the tt
+loop's chain (89.9 minutes, of which its closed loop is 68.6) and by the CPU of all its runs (719 minutes, 90 on 8
+cores), so more headroom needs both a shorter tt chain and less simulation. The
+limit of each ngspice run is on its own CPU time, so a run niced behind the others has the same budget as a run
+alone.
 
 ## Repository
 

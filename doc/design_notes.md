@@ -762,18 +762,23 @@ their one-reading cases run at the same low priority as the eight samples, and t
 60-minute target.
 
 **CI past 120 minutes on a slower machine.** The clean-clone CI run of 16b1849 took 7588 s on a machine about half
-as fast (the unchanged `dco` bench took 7.0 CPU minutes against 3.5). Its spec phase kept every core busy until
-about 80 minutes in and then waited on the tdc corners' case runs. The tt loop's two preset runs waited for its
-calibration, the faults ran the model bench at tt two runs at a time (919 s), and the drawn core was signed off
-after the PLL (550 s). The preset runs now hold the reset-default ring words and run beside the calibration (at
-tt the code-137 run read 292 Hz lower, the preset code stayed 144 and the closed-loop deck came out the same).
-The model bench runs 8 at a time with its DCO, ring and divider fits side by side (same fit and log at tt), the
-samples run at the lowest priority, and the core is signed off beside the PLL. The clean-clone CI run of 4b89d25
-took 6031 s, with the same figures, the tt loop ending 78.9 minutes in and the faults taking 383 s. KLU ran the
-TDC window deck 2 to 11 % faster and the ring and DCO decks 6 to 7 % slower, so it was not taken, and `bypass=1`
-changed nothing (scratch runs of the decks of the run of 16b1849).
+as fast (the unchanged `dco` bench: 7.0 CPU minutes against 3.5). The tt loop's preset runs waited for its
+calibration, the tdc corners' case runs ended last, the faults ran the model bench at tt two runs at a time (919 s)
+and the drawn core was signed off after the PLL (550 s). The preset runs now hold the reset-default ring words
+beside the calibration (at tt the preset code stayed 144), the model bench runs 8 at a time, the samples run last
+and the core is signed off beside the PLL: 6031 s in the run of 4b89d25, with the same figures. KLU (the TDC window
+deck 2 to 11 % faster, the ring and DCO decks 6 to 7 % slower) and `bypass=1` (no change) were not taken.
 
 **A wall-clock run limit stopped the tdc cases.** In the clean-clone CI run of 5409c5a (6934 s, 807 CPU minutes
 against 699 for the same runs of 4b89d25) the one-reading case decks at tt and fast, niced behind the loop, hit
 the 3600 s limit of their ngspice run after about 1750 s of CPU, so their cases and race rows were lost. The
 limit of every ngspice run is now on its own CPU time; the stall check (no CPU for 120 s) stays.
+
+**CI past 120 minutes again, and runs made twice.** The project's CI stopped the run of d762488 at 7200 s; a
+clean-clone run of it here took 6883 s and 816 CPU minutes with every core busy. The tdc and loop benches ran the
+same calibration windows at each corner (17 to 19 runs, 18 to 21 CPU minutes a corner), the tt loop ran the model
+bench's whole fit again (about 21 minutes), and the ring decks ran 7 ns where the last edge they read comes before
+3 ns. A run is now made once a sign-off and copied to the other bench, which lends it its priority
+(`shared_store`), and the ring decks stop at their last measured edge (`autostop`; the model fit at tt came out
+the same file, and the model bench took 982 CPU s against 1867 in `signoff sim`). The clean-clone run of e429090
+took 6023 s and 719 CPU minutes with every figure unchanged, and the faults 170 s against 320.
