@@ -168,7 +168,10 @@ samples still ran below the model bench.
 A clean-clone run of d762488, on the same machine with no runs shared and the ring decks run to their full
 length, took 6883 s and 816.1 CPU minutes (spec phase 6504 s, faults 320 s), and the project's CI stopped it at
 7200 s. Every figure of the run of e429090 is the same as in that run; only the two-run loops' calibration
-windows are grouped three decks at a time, as the tdc bench's are. The spec phase is now bound twice: by the tt
+windows are grouped three decks at a time, as the tdc bench's are. A clean-clone run of 632e462, whose samples run
+above the model bench, took 6135 s and 699.7 CPU minutes on a machine about 6 % slower (the unchanged `dco` bench
+7.7 CPU minutes against 7.2), with the same figures: its samples ended 86 minutes in, the tt loop 90.8, and the
+fast two-run loop's tracking run, started later behind the samples, ended last at 98.4. The spec phase is now bound twice: by the tt
 loop's chain (89.9 minutes, of which its closed loop is 68.6) and by the CPU of all its runs (719 minutes, 90 on 8
 cores), so more headroom needs both a shorter tt chain and less simulation. The
 limit of each ngspice run is on its own CPU time, so a run niced behind the others has the same budget as a run

@@ -781,4 +781,6 @@ bench's whole fit again (about 21 minutes), and the ring decks ran 7 ns where th
 3 ns. A run is now made once a sign-off and copied to the other bench, which lends it its priority
 (`shared_store`), and the ring decks stop at their last measured edge (`autostop`; the model fit at tt came out
 the same file, and the model bench took 982 CPU s against 1867 in `signoff sim`). The clean-clone run of e429090
-took 6023 s and 719 CPU minutes with every figure unchanged, and the faults 170 s against 320.
+took 6023 s and 719 CPU minutes with every figure unchanged, and the faults 170 s against 320. Its samples
+trailed alone for the last 6 minutes; with them above the model bench (632e462) they ended 86 minutes in, and
+the fast two-run loop's tracking run ended last (98.4 minutes, 6135 s in all on a machine about 6 % slower).
