@@ -44,6 +44,10 @@ GAIN_ERRORS = (1.2, 0.8)
 KP_UNIT = 2.0 ** -16
 # Cold starts run 32 start phases; warm starts, presets and the ramp keep 8
 COLD_PHASES = 32
+# Cold starts alone, at many start phases: the lock row takes the worst over reference phases
+# across one period, and starts that lose their way lie in windows a few ps wide
+DENSE_STARTS = 2048
+DENSE_CYCLES = 1000
 START_PHASES = 8
 LOSS_NS = 2000.0
 MOD_AMPLITUDE_PS = 20.0
@@ -1140,6 +1144,71 @@ def run_cases(image, workdir, fit_path, scale, log, registers=None, count=COLD_P
         return list(pool.map(one, cases))
 
 
+def dense_plan_text(start_ns):
+    """Reference plan of a cold start alone: steady edges from start_ns."""
+    return "\n".join([f"idle {start_ns:.6f}", "mark start", f"run {DENSE_CYCLES}", "mark finish", "end"]) + "\n"
+
+
+def dense_figures(record, marks):
+    """Lock of a cold start alone from the edge before BAND, the band it locks on and the state
+    and fine code at its end."""
+    start = band_search_start(record)
+    rows = reference_rows(record, start, marks["finish"])
+    found = {"lock_ns": settle_time_ns(record["time_ns"][rows], record["error_ps"][rows], start)}
+    found["band"] = int(record["band"][-1])
+    found["fine_end"] = int(record["fine"][-1])
+    found["state_end"] = int(record["state"][-1])
+    return found
+
+
+def run_dense(image, workdir, fit_path, count=DENSE_STARTS):
+    """Cold starts alone at `count` start phases across one reference period, in the bench's pool."""
+    starts = list(enumerate(phases(count)))
+
+    def one(item):
+        index, start = item
+        folder = Path(workdir) / f"model_dense_start{index}"
+        record, marks, logic, messages = run_model(image, folder, fit_path, dense_plan_text(start))
+        found = dense_figures(record, marks)
+        found.update(start_ns=start, cal_fail=int(logic["cal_fail"]), messages=messages)
+        return found
+
+    with ThreadPoolExecutor(max_workers=JOBS) as pool:
+        return list(pool.map(one, starts))
+
+
+def report_dense(cases, log, limit_ns=3000.0):
+    """Log the cold starts alone: the worst lock, the starts over limit_ns, and every start that
+    never locks with where it ended. Returns the lock times, None for a start that never locks."""
+    log(f"cold starts alone at {len(cases)} start phases across one reference period, "
+        f"{DENSE_CYCLES} reference cycles each, lock from the edge before BAND (model):")
+    locks = [case["lock_ns"] for case in cases]
+    timed = [(lock, index) for index, lock in enumerate(locks) if lock is not None]
+    if timed:
+        lock, index = max(timed)
+        log(f"  worst lock {lock / 1e3:.3f} us at start {cases[index]['start_ns']:.3f} ns; "
+            f"{len(timed)} of {len(cases)} lock, {sum(lock > limit_ns for lock, _ in timed)} of them after "
+            f"{limit_ns / 1e3:g} us")
+    slow = sorted(((lock, index) for lock, index in timed if lock > limit_ns), reverse=True)
+    for lock, index in slow[:12]:
+        case = cases[index]
+        log(f"  start {case['start_ns']:.3f} ns: lock {lock / 1e3:.3f} us on band {case['band']}")
+    if len(slow) > 12:
+        log(f"  and {len(slow) - 12} more starts after {limit_ns / 1e3:g} us")
+    for index, case in enumerate(cases):
+        if case["lock_ns"] is None:
+            log(f"  start {case['start_ns']:.3f} ns: never locked; ends in "
+                f"{STATE_NAMES.get(case['state_end'], str(case['state_end']))} on band {case['band']} "
+                f"at fine {case['fine_end']}")
+    bands = sorted({case["band"] for case in cases})
+    log(f"  bands at the end: {', '.join(map(str, bands))}; cal_fail in "
+        f"{sum(case['cal_fail'] for case in cases)} starts")
+    for index, case in enumerate(cases):
+        for message in case["messages"][:5]:
+            log(f"  model, start {case['start_ns']:.3f} ns: {message}")
+    return locks
+
+
 def report(cases, fit, log, lock_from):
     """Log one set of cases phase by phase; return the figures each phase gave."""
     log(f"lock from {lock_from} and relock after a 2 us loss, |error| < 20 ps held 16 cycles (model):")
@@ -1517,13 +1586,17 @@ def report_drift(fit, band, ends, cases, results, log):
     return unlocked, min(found["headroom"] for found in results), drift, failed
 
 
-def row_figures(found, count):
-    """The rows' figures from the cold cases, and a reason for each that cannot be given."""
+def row_figures(found, count, dense_locks):
+    """The rows' figures from the cold cases, and a reason for each that cannot be given. The
+    lock row takes the cold starts alone as well, and a start of either set that never holds
+    lock is counted; the lock row then has no figure."""
     figures, failed = {}, []
+    locks = found["locks"] + dense_locks
+    figures["cold_unlocked"] = locks.count(None)
     if None in found["locks"]:
         failed.append(f"lock_us: {found['locks'].count(None)} of {count} start phases never held lock")
-    else:
-        figures["lock_us"] = worst(found["locks"]) / 1e3
+    elif None not in dense_locks:
+        figures["lock_us"] = worst(locks) / 1e3
     if None in found["relocks"]:
         failed.append(f"relock_ns: {found['relocks'].count(None)} of {count} return phases never held lock")
     else:
@@ -1592,7 +1665,15 @@ def main(argv=None):
         kp, ki, kd = results[1.0][0]["loop"]
         for scale in GAIN_ERRORS:
             log(gain_error_text(results[scale], fit, scale, (kp, ki, kd)))
-        figures, failed = row_figures(found, len(results[1.0]))
+        dense = run_dense(image, workdir, fit_path)
+        dense_locks = report_dense(dense, log)
+        figures, failed = row_figures(found, len(results[1.0]), dense_locks)
+        if None in dense_locks:
+            log(f"lock_us: {dense_locks.count(None)} of {len(dense)} cold starts alone never held lock, so the "
+                "lock row has no figure")
+        messages = sum(len(case["messages"]) for case in dense)
+        if messages:
+            failed.append(f"{messages} assertion messages in the cold starts alone")
         wander_ps, wander_failed = report_wander(results, log)
         if wander_ps is not None:
             figures["wander_ps"] = wander_ps

@@ -1,6 +1,7 @@
 // Binary search of the DCO band, MSB first. Each trial bit is kept when the
-// phase error drifts later over a window of DriftCycles cycles, because a
-// lagging divided clock means the DCO is still too slow. The search then
+// phase error drifts later over a window (CoarseCycles cycles for bits 5 to 2,
+// DriftCycles for the rest), because a lagging divided clock means the DCO is
+// still too slow. The search then
 // measures the one band of the final neighbouring pair that it has not tried and
 // ends on whichever of the two drifts less a cycle, so the residue is at most
 // about half a band step. A step across the reference wrap is wrong by (k - 1)
@@ -9,12 +10,17 @@
 // against the rest. A time-out reading gives no phase, so no step spans one.
 // A window with no step by its end runs on until it has one, and one still
 // without a step at LongestCycles, its phase parked in the time-out zone, asks
-// the sequencer to place the phase and runs again.
+// the sequencer to place the phase and runs again. A saturated reading gives
+// only the middle of its zone, so a step between two in the same zone reads
+// zero while the phase moves by up to a zone: a window counts as having a step
+// only once it has one that is not such a pair.
 module band_search
   import pll_pkg::*;
 #(
   parameter int unsigned SettleCycles = 2,
   parameter int unsigned DriftCycles  = 8,
+  parameter int unsigned CoarseCycles = 4,
+  parameter int unsigned CoarseSteps  = 2,
   parameter int unsigned LongestCycles = 28,
   parameter int unsigned WrapLimit    = 400 * 16
 ) (
@@ -24,6 +30,7 @@ module band_search
   input  logic                         abort,
   input  logic signed [ErrorWidth-1:0] error,
   input  logic                         error_valid,
+  input  logic                         error_saturated,
   input  logic                         error_timeout,
   input  logic                         placing,
   output logic                         place,
@@ -59,6 +66,7 @@ module band_search
   logic [5:0]                   largest_cycles_q, largest_cycles_next, step_cycles;
   logic [3:0]                   steps_q;
   logic                         larger, against, drop_largest;
+  logic                         last_saturated_q, measured_q, measured_step;
   logic signed [20:0]           drift_others;
 
   // Drift of one cycle, wrapped to one reference period
@@ -75,12 +83,29 @@ module band_search
   // is counted in cycles and the drift is summed over the readings inside it.
   assign reading     = state_q == Measure && error_valid && !error_timeout;
   assign drift_next  = reading && have_last_q ? drift_q + 21'(step_wrapped) : drift_q;
-  // A window ends at DriftCycles with a step, or at LongestCycles without one,
-  // when it asks for a placement
-  logic window_over, placed_q;
+  // A window ends at DriftCycles (or sooner, below) with a step, or at
+  // LongestCycles without one, when it asks for a placement
+  logic       window_over, placed_q;
+  logic       coarse, clean_q, clean_step, short_over;
+  logic [3:0] steps_next;
 
-  assign starved     = steps_q == '0 && !(reading && have_last_q);
-  assign window_over = state_q == Measure && cycle_q >= 6'(DriftCycles)
+  // Windows of the upper bits
+  // Bits 5 to 2 take windows of CoarseCycles cycles, which end there once they
+  // hold two steps, or one between two unsaturated readings, and otherwise run
+  // on to DriftCycles as for the lower bits. A trial band three bands from the
+  // right one drifts by 75 to 110 ps a cycle, but one step with a saturated end
+  // was off by about 190 ps at slow and misjudged bit 2.
+  assign coarse = trial_bit_q >= 6'd4 && !compare_q;
+  assign steps_next = steps_q + 4'(reading && have_last_q);
+  assign clean_step = reading && have_last_q && !error_saturated && !last_saturated_q;
+
+  // A step is measured unless both its readings are saturated in the same zone
+  assign measured_step = reading && have_last_q
+                         && !(error_saturated && last_saturated_q && error == last_error_q);
+  assign starved     = !measured_q && !measured_step;
+  assign short_over  = coarse && cycle_q >= 6'(CoarseCycles)
+                       && (steps_next >= 4'(CoarseSteps) || clean_q || clean_step);
+  assign window_over = state_q == Measure && (cycle_q >= 6'(DriftCycles) || short_over)
                        && (!starved || cycle_q == 6'(LongestCycles - 1));
   assign decide      = window_over;
   assign place       = window_over && starved;
@@ -156,6 +181,9 @@ module band_search
       largest_q        <= '0;
       largest_cycles_q <= '0;
       steps_q          <= '0;
+      last_saturated_q <= 1'b0;
+      measured_q       <= 1'b0;
+      clean_q          <= 1'b0;
     end else if (abort) begin
       state_q   <= Idle;
       cycle_q   <= '0;
@@ -187,6 +215,8 @@ module band_search
           largest_cycles_q <= '0;
           steps_q          <= '0;
           covered_q        <= '0;
+          measured_q       <= 1'b0;
+          clean_q          <= 1'b0;
           if (cycle_q == 6'(SettleCycles - 1)) cycle_q <= '0;
         end
 
@@ -197,10 +227,13 @@ module band_search
           largest_cycles_q <= largest_cycles_next;
           if (reading && have_last_q && steps_q != 4'd15) steps_q <= steps_q + 4'd1;
           if (reading && have_last_q) covered_q <= covered_q + step_cycles;
+          if (measured_step) measured_q <= 1'b1;
+          if (clean_step) clean_q <= 1'b1;
           if (reading) begin
-            last_error_q <= error;
-            last_cycle_q <= cycle_q;
-            have_last_q  <= 1'b1;
+            last_error_q     <= error;
+            last_saturated_q <= error_saturated;
+            last_cycle_q     <= cycle_q;
+            have_last_q      <= 1'b1;
           end else if (error_valid && error_timeout) begin
             have_last_q  <= 1'b0;
           end

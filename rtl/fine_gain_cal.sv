@@ -2,19 +2,23 @@
 // either side of the code that band search ran at. Each drift is taken between
 // the first and the last unsaturated reading of a window of at least 16 cycles
 // and scaled to 16, because a saturated reading only gives the middle of its
-// zone. The difference of the drifts gives the gain in ps per code per cycle,
-// and the code where the drift would vanish becomes the integrator preset. A
-// window whose readings never span MinSpan cycles, or a drift that does not
-// fall as the code rises, keeps the stored gain and code. A time-out reading
-// before the window is usable means the phase has reached the TDC's time-out
-// zone, so the sequencer places it again and the window restarts.
+// zone. A window whose unsaturated readings never span MinSpan cycles takes its
+// drift between its first and last readings of any kind instead, when they span
+// WindowCycles. The difference of the drifts gives the gain in ps per code per
+// cycle, and the code where the drift would vanish becomes the integrator
+// preset. A window with neither span, or a drift that does not fall as the code
+// rises, keeps the stored gain and code. A time-out reading before the window
+// is usable means the phase has reached the TDC's time-out zone. It ends the
+// window when its readings of any kind span AnySpan cycles, and otherwise the
+// sequencer places the phase again and the window restarts.
 module fine_gain_cal
   import pll_pkg::*;
 #(
   parameter int unsigned SettleCycles = 3,
   parameter int unsigned WindowCycles  = 16,
   parameter int unsigned LongestWindow = 32,
-  parameter int unsigned MinSpan       = 4
+  parameter int unsigned MinSpan       = 4,
+  parameter int unsigned AnySpan       = 8
 ) (
   input  logic                         clk,
   input  logic                         rst_n,
@@ -69,6 +73,14 @@ module fine_gain_cal
   logic [4:0]                   last_cycle_next, cycles_between;
   logic                         usable_now;
 
+  // The same over every reading that is not a time-out, saturated ones too
+  logic                         any_reading, have_any_q, any_usable, timeout_now;
+  logic [4:0]                   any_first_q, any_last_cycle_q, any_between;
+  logic signed [ErrorWidth-1:0] any_last_q;
+  logic signed [ErrorWidth:0]   any_step;
+  logic signed [DriftWidth-1:0] any_drift_q, any_drift_next, drift_used;
+  logic [4:0]                   cycles_used;
+
   logic                         divider_valid, divider_busy;
   logic [27:0]                  quotient;
   logic [27:0]                  numerator;
@@ -103,11 +115,37 @@ module fine_gain_cal
   assign last_cycle_next = reading ? cycle_q : last_cycle_q;
   assign cycles_between  = reading && !have_first_q ? '0 : last_cycle_next - first_cycle_q;
   assign usable_now      = (have_first_q || reading) && cycles_between >= 5'(MinSpan);
-  assign restart         = state_q == Measure && error_valid && error_timeout && !usable_now;
+  assign timeout_now     = state_q == Measure && error_valid && error_timeout && !usable_now;
+  assign restart         = timeout_now && any_between < 5'(AnySpan);
   assign window_end      = state_q == Measure && !restart
-                           && (cycle_q == 5'(LongestWindow - 1)
+                           && (cycle_q == 5'(LongestWindow - 1) || timeout_now
                                || (cycle_q >= 5'(WindowCycles - 1) && usable_now));
   assign place           = restart;
+
+  // Coarse drift
+  // At the slow corner a drift near 78 ps a cycle moves the phase about half a
+  // slow period between two results, so every reading of a 32-cycle window can
+  // land in a saturated zone. The middles of those zones still step with the
+  // coarse count, and over WindowCycles or more their ends are each off by at
+  // most half a zone, about 3 ps a cycle. Without this the window fell back on
+  // the stored code, 56 codes from lock. At tt the low code's drift carried a
+  // window into the time-out zone again after each placement, and GAIN took
+  // 0.82 us, so a window that a time-out reading ends takes these readings over
+  // AnySpan cycles or more, with up to twice that error.
+  assign any_reading    = state_q == Measure && error_valid && !error_timeout;
+  always_comb begin
+    any_step = $signed({error[ErrorWidth-1], error}) - $signed({any_last_q[ErrorWidth-1], any_last_q});
+    if (any_step >= (ErrorWidth+1)'(HalfRefPeriod)) begin
+      any_step = any_step - (ErrorWidth+1)'(RefPeriod);
+    end else if (any_step < -(ErrorWidth+1)'(HalfRefPeriod)) begin
+      any_step = any_step + (ErrorWidth+1)'(RefPeriod);
+    end
+  end
+  assign any_drift_next = any_reading && have_any_q ? any_drift_q + DriftWidth'(any_step) : any_drift_q;
+  assign any_between    = !have_any_q ? '0 : (any_reading ? cycle_q : any_last_cycle_q) - any_first_q;
+  assign any_usable     = !usable_now && any_between >= (timeout_now ? 5'(AnySpan) : 5'(WindowCycles));
+  assign drift_used     = usable_now ? drift_next : any_drift_next;
+  assign cycles_used    = usable_now ? cycles_between : any_between;
 
   // Drift scaled to WindowCycles cycles, WindowCycles / cycles_between from a table
   logic [RecipBits+2:0]                   reciprocal;
@@ -116,13 +154,13 @@ module fine_gain_cal
   always_comb begin
     reciprocal = '0;
     for (int cycles = MinSpan; cycles < LongestWindow; cycles++) begin
-      if (cycles_between == 5'(cycles)) begin
+      if (cycles_used == 5'(cycles)) begin
         reciprocal = (RecipBits+3)'(((WindowCycles << RecipBits) + cycles / 2) / cycles);
       end
     end
   end
 
-  assign drift_product = $signed({{(RecipBits+4){drift_next[DriftWidth-1]}}, drift_next})
+  assign drift_product = $signed({{(RecipBits+4){drift_used[DriftWidth-1]}}, drift_used})
                        * $signed({1'b0, reciprocal});
   assign drift_scaled  = DriftWidth'((drift_product + (DriftWidth+RecipBits+4)'(1 << (RecipBits - 1))) >>> RecipBits);
 
@@ -196,6 +234,11 @@ module fine_gain_cal
       low_code_q     <= '0;
       fine_gain_q    <= '0;
       placed_q       <= 1'b0;
+      have_any_q     <= 1'b0;
+      any_first_q    <= '0;
+      any_last_cycle_q <= '0;
+      any_last_q     <= '0;
+      any_drift_q    <= '0;
     end else if (abort) begin
       state_q        <= Idle;
       cycle_q        <= '0;
@@ -226,6 +269,8 @@ module fine_gain_cal
           cycle_q      <= placing ? '0 : cycle_q + 5'd1;
           have_first_q <= 1'b0;
           drift_q      <= '0;
+          have_any_q   <= 1'b0;
+          any_drift_q  <= '0;
           if (cycle_q == 5'(SettleCycles - 1)) cycle_q <= '0;
         end
 
@@ -241,10 +286,19 @@ module fine_gain_cal
             end
           end
           drift_q <= drift_next;
+          any_drift_q <= any_drift_next;
+          if (any_reading) begin
+            any_last_q       <= error;
+            any_last_cycle_q <= cycle_q;
+            if (!have_any_q) begin
+              have_any_q  <= 1'b1;
+              any_first_q <= cycle_q;
+            end
+          end
           if (window_end) begin
             cycle_q <= '0;
             drift_q <= drift_scaled;
-            if (!usable_now) usable_q <= 1'b0;
+            if (!usable_now && !any_usable) usable_q <= 1'b0;
             if (!high_q) begin
               low_drift_q <= drift_scaled;
               high_q      <= 1'b1;

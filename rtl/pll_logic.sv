@@ -247,6 +247,7 @@ module pll_logic
     .abort      (band_abort),
     .error      (error),
     .error_valid(error_valid),
+    .error_saturated(error_saturated),
     .error_timeout(error_timeout),
     .placing    (placing),
     .place      (band_place),
@@ -351,6 +352,7 @@ module pll_logic
 
   // Sequencer
   logic       integrator_preset, filter_run, filter_acquire, filter_sign_only;
+  logic       fine_railed;
   logic       seq_rearm;
   logic [7:0] integrator_code;
 
@@ -370,6 +372,7 @@ module pll_logic
     .fine_gain_stored  (fine_gain_stored),
     .error             (error),
     .error_valid       (error_valid),
+    .fine_railed       (fine_railed),
     .error_timeout     (error_timeout),
     .ref_lost          (ref_lost),
     .place_request     (band_place || gain_place),
@@ -425,6 +428,8 @@ module pll_logic
                            : coarse_down ? 8'(coarse_raw) >= wrap_down_limit
                                          : 8'(coarse_raw) >= 8'(wrap_count));
   assign filter_preset      = integrator_preset || gain_code_load;
+  // Integrator at an end of the fine range, where its clamp holds it
+  assign fine_railed        = integrator == '0 || integrator == 20'(255 << 12);
   assign filter_preset_code = gain_code_load ? gain_code : integrator_code;
 
   loop_filter u_filter (

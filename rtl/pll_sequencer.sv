@@ -7,7 +7,8 @@
 // be placed clear of the TDC's time-out zone, by the same swallows. A cold
 // start leaves BIAS only once done toggles regularly, and a reference lost
 // during BAND or GAIN (or found missing when CAL hands over to GAIN) starts the
-// band search again. A lost reference after GAIN parks the
+// band search again, as does ACQ when the integrator has sat at an end of
+// the fine range for RailCycles cycles. A lost reference after GAIN parks the
 // loop in HOLD with the fine code held at the integrator, and alignment starts
 // again when done returns.
 module pll_sequencer
@@ -20,7 +21,8 @@ module pll_sequencer
   parameter int unsigned SettleWindow = 40 * 16,
   parameter int unsigned SettleCycles = 8,
   parameter int unsigned WaitCycles   = 32,
-  parameter int unsigned WaitStep     = 12 * 16
+  parameter int unsigned WaitStep     = 12 * 16,
+  parameter int unsigned RailCycles   = 64
 ) (
   input  logic                         clk,
   input  logic                         rst_n,
@@ -38,6 +40,7 @@ module pll_sequencer
   input  logic                         error_valid,
   input  logic                         error_timeout,
   input  logic                         ref_lost,
+  input  logic                         fine_railed,
 
   input  logic                         place_request,
   output logic                         placing,
@@ -101,6 +104,18 @@ module pll_sequencer
   logic                        band_running_q, gain_complete_q;
   logic [2:0]                  results_q;
   logic                        regular;
+
+  // Band that cannot reach lock
+  // A band search that ends on a band whose fine range misses the target
+  // leaves ACQ with the integrator clamped at one end for good. When the lock
+  // code lies inside the range, the phase error turns once the code is at an
+  // end and the integrator leaves the clamp, so a clamp held for RailCycles
+  // sends the loop back to band search.
+  localparam int unsigned RailWidth = $clog2(RailCycles);
+  logic [RailWidth-1:0]        rail_count_q;
+  logic                        rail_over;
+
+  assign rail_over = state_q == StAcq && fine_railed && rail_count_q == RailWidth'(RailCycles - 1);
 
   assign magnitude   = abs_error(error);
   assign bias_over   = bias_count_q == 7'(BiasCycles - 1);
@@ -223,6 +238,8 @@ module pll_sequencer
       StAcq: begin
         if (ref_lost) begin
           state_d = StHold;
+        end else if (rail_over) begin
+          state_d = StBand;
         end else if (settled_now) begin
           state_d = StTrack;
         end
@@ -257,8 +274,10 @@ module pll_sequencer
       gain_complete_q <= 1'b0;
       results_q       <= '0;
       placing_q       <= 1'b0;
+      rail_count_q    <= '0;
     end else begin
       state_q       <= state_d;
+      rail_count_q  <= state_q == StAcq && fine_railed && !rail_over ? rail_count_q + 1'b1 : '0;
       swallow_q     <= 1'b0;
       // A drift estimate holds for one stay in ALIGN only
       if (state_q != StAlign || ref_lost) begin
@@ -416,9 +435,9 @@ module pll_sequencer
   assign gain_start        = state_q == StCal && cal_done;
   assign gains_start       = gains_start_q
                              || (state_q == StBias && (bias_first || fine_gain_q != fine_gain_stored));
-  // The band search always runs at the stored fine code, also after a restart from GAIN
+  // The band search always runs at the stored fine code, also after a restart from GAIN or ACQ
   assign integrator_preset = (state_q == StBias && state_d != StBias)
-                             || (state_q == StGain && state_d == StBand);
+                             || ((state_q == StGain || state_q == StAcq) && state_d == StBand);
   assign integrator_code   = fine_stored;
 
   // Loop filter control

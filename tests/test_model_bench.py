@@ -731,3 +731,62 @@ def test_word_counts_refuses_an_empty_stage():
     assert bench.word_counts(bench.HIGH_POSITIONS) == (3, 3, 3)
     with pytest.raises(bench.ModelError):
         bench.word_counts(0b111110000011111)
+
+
+# cold starts alone
+
+def cold_record(count=60, lock_from=20, band=39):
+    """BIAS for two edges, BAND from the third, the error inside 20 ps from row lock_from on."""
+    index = np.arange(count)
+    return {
+        "time_ns": bench.REF_PERIOD_NS * (index + 1),
+        "ref": np.ones(count),
+        "error_ps": np.where(index < lock_from, 400.0, 5.0),
+        "state": np.where(index < 2, 0.0, np.where(index < lock_from, 1.0, 6.0)),
+        "band": np.full(count, float(band)),
+        "fine": np.full(count, 117.0),
+    }
+
+
+def test_dense_plan_is_a_cold_start_alone():
+    plan = bench.dense_plan_text(2.459).splitlines()
+    assert plan == ["idle 2.459000", "mark start", f"run {bench.DENSE_CYCLES}", "mark finish", "end"]
+
+
+def test_dense_figures_count_from_the_edge_before_band():
+    found = bench.dense_figures(cold_record(), {"finish": 1000.0})
+    # BAND starts at row 2, so the count starts at row 1 (16 ns); held rows 20 to 35 end at 288 ns
+    assert found["lock_ns"] == pytest.approx(36 * bench.REF_PERIOD_NS - 2 * bench.REF_PERIOD_NS)
+    assert (found["band"], found["fine_end"], found["state_end"]) == (39, 117, bench.STATE_TRACK)
+
+
+def test_dense_figures_of_a_start_that_never_locks():
+    found = bench.dense_figures(cold_record(lock_from=55), {"finish": 1000.0})
+    assert found["lock_ns"] is None
+
+
+def dense_case(start, lock, band=39, state=bench.STATE_TRACK):
+    return {"start_ns": start, "lock_ns": lock, "band": band, "fine_end": 117, "state_end": state,
+            "cal_fail": 0, "messages": []}
+
+
+def test_report_dense_names_the_worst_and_the_starts_that_never_lock():
+    lines = []
+    cases = [dense_case(0.1, 2500.0), dense_case(2.459, None, band=32, state=bench.STATE_ACQ),
+             dense_case(3.1, 3085.0)]
+    locks = bench.report_dense(cases, lines.append)
+    assert locks == [2500.0, None, 3085.0]
+    assert any("worst lock 3.085 us" in line and "2 of 3 lock, 1 of them after 3 us" in line for line in lines)
+    assert any("2.459 ns: never locked; ends in ACQ on band 32" in line for line in lines)
+
+
+def test_row_figures_take_the_worst_over_both_sets_and_count_the_unlocked():
+    found = {"locks": [2800.0, 2900.0], "relocks": [400.0, 420.0], "widths": [3.1, 3.2], "margins": [61.0, 61.2],
+             "spurs": [-42.0, -43.0]}
+    figures, failed = bench.row_figures(found, 2, [2700.0, 2950.0])
+    assert figures["lock_us"] == pytest.approx(2.95) and figures["cold_unlocked"] == 0 and failed == []
+    figures, failed = bench.row_figures(found, 2, [2700.0, None])
+    assert "lock_us" not in figures and figures["cold_unlocked"] == 1 and failed == []
+    found["locks"] = [2800.0, None]
+    figures, failed = bench.row_figures(found, 2, [2700.0, 2950.0])
+    assert "lock_us" not in figures and figures["cold_unlocked"] == 1 and len(failed) == 1

@@ -1,5 +1,5 @@
 // ALIGN's wait on its drift estimate and its time-out readings, with the sequencer alone and a phase
-// that the bench moves.
+// that the bench moves, and the return to band search from a fine code held at an end in ACQ.
 `timescale 1ns / 1ps
 module tb_align;
   import pll_pkg::*;
@@ -13,6 +13,8 @@ module tb_align;
   logic                         error_valid = 1'b0;
   logic                         error_timeout = 1'b0;
   logic                         ref_lost = 1'b0;
+  logic                         railed = 1'b0;
+  logic                         preset;
   pll_state_e                   state;
   logic                         swallow;
 
@@ -36,6 +38,7 @@ module tb_align;
     .error_valid       (error_valid),
     .error_timeout     (error_timeout),
     .ref_lost          (ref_lost),
+    .fine_railed       (railed),
     .band_start        (),
     .band_done         (1'b0),
     .band_abort        (),
@@ -59,7 +62,7 @@ module tb_align;
     .slow_period       (),
     .step              (),
     .fine_gain         (),
-    .integrator_preset (),
+    .integrator_preset (preset),
     .integrator_code   (),
     .filter_run        (),
     .filter_acquire    (),
@@ -214,7 +217,40 @@ module tb_align;
     zone_on = 1'b0;
   endtask
 
+  // The fine code at an end in ACQ
+  // From a still phase inside the window ALIGN hands over to ACQ at once, and
+  // the bench gives ACQ no readings, so it stays there. A clamp held `held`
+  // cycles, released for one and held again for `again`, gives the cycles
+  // from the first hold to band search (0 if ACQ is never left) and whether
+  // the integrator was preset on the way.
+  task automatic rail_case(input int held, input int again, output int to_band, output bit preset_seen);
+    int cycles;
+    rst_n = 1'b0;
+    phase_ps = 0.0;
+    drift_ps = 0.0;
+    zone_on = 1'b0;
+    railed = 1'b0;
+    #20 rst_n = 1'b1;
+    cycles = 0;
+    while (state != StAcq && cycles < 200) begin
+      @(negedge clk);
+      cycles++;
+    end
+    check(state == StAcq, $sformatf("rail: ACQ reached after %0d cycles", cycles));
+    to_band = 0;
+    preset_seen = 1'b0;
+    for (cycles = 1; cycles <= held + 1 + again; cycles++) begin
+      railed = cycles != held + 1;
+      @(posedge clk);
+      if (preset) preset_seen = 1'b1;
+      @(negedge clk);
+      if (state == StBand && to_band == 0) to_band = cycles;
+    end
+    railed = 1'b0;
+  endtask
+
   int longest, cycles;
+  bit preset_seen;
 
   initial begin
     // still phase: the first reading of the wait that does not move ends it
@@ -238,6 +274,15 @@ module tb_align;
 
     // a run from +2 ns whose drift carries it into the zone
     zone_case("run into the zone", 2000.0, -60.0, 120, cycles);
+
+    // the fine code clamped in ACQ for 64 cycles: back to band search, at the stored code
+    rail_case(80, 0, cycles, preset_seen);
+    check(cycles == 64 && preset_seen, $sformatf("rail held: band search after %0d cycles, preset %0d", cycles,
+                                                 preset_seen));
+    // a clamp released after 63 cycles starts its count again
+    rail_case(63, 40, cycles, preset_seen);
+    check(cycles == 0 && !preset_seen, $sformatf("rail released: band search after %0d cycles (0: never), preset %0d",
+                                                 cycles, preset_seen));
 
     $display("%0d passed, %0d failed", passed, failed);
     $finish;

@@ -1,5 +1,6 @@
 // Band search against a divided clock that drifts by band, read through a TDC
-// whose stored Ts is off from the ring's, without and with the TDC's time-out.
+// whose stored Ts is off from the ring's, without and with the TDC's time-out,
+// and one window driven reading by reading.
 `timescale 1ns / 1ps
 module tb_band;
   import pll_pkg::*;
@@ -10,6 +11,7 @@ module tb_band;
   logic signed [ErrorWidth-1:0] error = '0;
   logic                         error_valid = 1'b0;
   logic                         error_timeout = 1'b0;
+  logic                         error_saturated = 1'b0;
   logic                         placing = 1'b0;
   logic                         place;
   logic [5:0]                   band;
@@ -27,6 +29,7 @@ module tb_band;
     .abort      (1'b0),
     .error      (error),
     .error_valid(error_valid),
+    .error_saturated(error_saturated),
     .error_timeout(error_timeout),
     .placing    (placing),
     .place      (place),
@@ -59,13 +62,14 @@ module tb_band;
   real readings [3];
   bit  timed_out [3];
   bit  zone_on = 1'b0;
+  bit  directed = 1'b0;
   int  placements = 0, place_left = 0;
 
   function automatic real wrap(input real value, input real span);
     return value - span * $floor(value / span + 0.5);
   endfunction
 
-  always @(posedge clk) begin
+  always @(posedge clk) if (!directed) begin
     stop_ps = stop_ps + DriftPerBand * (RightBand - real'(band));
     stop_ps = stop_ps - 8000.0 * $floor(stop_ps / 8000.0);
     if (place) begin
@@ -115,6 +119,45 @@ module tb_band;
     end
   endtask
 
+  task automatic one_window(input bit saturated_pair);
+    int  asked, cycle;
+    bit  moved;
+    rst_n = 1'b0;
+    #20 rst_n = 1'b1;
+    placing         = 1'b0;
+    error_valid     = 1'b1;
+    error_timeout   = 1'b1;
+    error_saturated = 1'b1;
+    error           = ErrorWidth'($rtoi(16.0 * TimeoutReadPs));
+    @(negedge clk);
+    start = 1'b1;
+    @(negedge clk);
+    start = 1'b0;
+    asked = 0;
+    moved = 1'b0;
+    // two settling cycles, then the window
+    for (cycle = 0; cycle < 40; cycle++) begin
+      if (cycle == 24 || cycle == 25) begin
+        error_timeout   = 1'b0;
+        error_saturated = saturated_pair;
+        error           = ErrorWidth'($rtoi(16.0 * -63.75));
+      end else begin
+        error_timeout   = 1'b1;
+        error_saturated = 1'b1;
+        error           = ErrorWidth'($rtoi(16.0 * TimeoutReadPs));
+      end
+      @(posedge clk);
+      if (place) asked++;
+      @(negedge clk);
+      if (band != 6'b100000) moved = 1'b1;
+    end
+    if (saturated_pair) begin
+      check(asked > 0 && !moved, $sformatf("saturated pair in one zone: %0d placements asked, band %0d", asked, band));
+    end else begin
+      check(asked == 0 && moved, $sformatf("unsaturated pair: %0d placements asked, band %0d", asked, band));
+    end
+  endtask
+
   initial begin
     #1 rst_n = 1'b0;
     #20 rst_n = 1'b1;
@@ -126,6 +169,14 @@ module tb_band;
     search_all("time-out zone, ", 400);
     $display("time-out zone: %0d placements over %0d searches", placements, 16 * Ratios);
     check(placements > 0, $sformatf("time-out zone: %0d placements asked for", placements));
+
+    // One window of time-out readings with two more readings at its end: two
+    // saturated ones in the same zone give no measured drift, so the window
+    // runs to its longest and asks for a placement with bit 5 undecided; two
+    // unsaturated ones with the same values decide the bit.
+    directed = 1'b1;
+    one_window(1'b1);
+    one_window(1'b0);
     $display("%0d passed, %0d failed", passed, failed);
     if (failed != 0) $fatal(1);
     $finish;

@@ -1,5 +1,5 @@
 // GAIN against an ideal TDC and a DCO of constant fine gain, over start phases, without and with
-// the TDC's time-out.
+// the TDC's time-out, and with a result every other cycle.
 `timescale 1ns / 1ps
 module tb_gain;
   import pll_pkg::*;
@@ -69,6 +69,7 @@ module tb_gain;
   localparam real PlacedPs      = 1700.0;
 
   bit zone_on = 1'b0;
+  bit alternate = 1'b0;
   int placements = 0, place_left = 0;
 
   function automatic bit in_zone(input real dt);
@@ -109,21 +110,30 @@ module tb_gain;
     error           <= reading_q[1];
     error_saturated <= saturated_q[1];
     error_timeout   <= timed_out_q[1];
-    error_valid     <= 1'b1;
+    error_valid     <= !alternate || !error_valid;
   end
 
   // Cases: ring period, step, fine gain and lock code at the slow corner, where
   // the low code drifts 13 ps a cycle, and at tt, the last two again with the
-  // time-out zone on and every start phase 2 ns deep inside it
-  localparam int Cases = 5;
+  // time-out zone on and every start phase 2 ns deep inside it. In the last,
+  // at slow with the lock code at 72, the results come every other cycle, as
+  // for a Stop ahead of Start, and the high code moves the phase about half a
+  // slow period between two of them, so a window can hold saturated readings
+  // alone. Its drift then comes from the coarse steps, each end off by up to
+  // half a zone over 16 cycles or more, so its bounds are wider.
+  localparam int Cases = 6;
   localparam int Phases = 32;
-  real cases_ts [Cases] = '{310.3, 310.3, 239.6, 310.3, 239.6};
-  real cases_tres [Cases] = '{4.97, 4.97, 5.82, 4.97, 5.82};
-  real cases_gain [Cases] = '{0.864, 0.864, 0.909, 0.864, 0.909};
-  real cases_lock [Cases] = '{111.0, 150.0, 137.0, 150.0, 137.0};
-  bit  cases_zone [Cases] = '{1'b0, 1'b0, 1'b0, 1'b1, 1'b1};
+  real cases_ts [Cases] = '{310.3, 310.3, 239.6, 310.3, 239.6, 310.3};
+  real cases_tres [Cases] = '{4.97, 4.97, 5.82, 4.97, 5.82, 4.97};
+  real cases_gain [Cases] = '{0.864, 0.864, 0.909, 0.864, 0.909, 0.864};
+  real cases_lock [Cases] = '{111.0, 150.0, 137.0, 150.0, 137.0, 72.0};
+  bit  cases_zone [Cases] = '{1'b0, 1'b0, 1'b0, 1'b1, 1'b1, 1'b0};
+  bit  cases_alternate [Cases] = '{1'b0, 1'b0, 1'b0, 1'b0, 1'b0, 1'b1};
+  real cases_gain_bound [Cases] = '{0.05, 0.05, 0.05, 0.05, 0.05, 0.15};
+  real cases_code_bound [Cases] = '{2.0, 2.0, 2.0, 2.0, 2.0, 8.0};
 
   int fallbacks, cycles;
+  string notes;
   real measured, worst_gain, worst_code;
 
   initial begin
@@ -135,6 +145,7 @@ module tb_gain;
       gain_ps    = cases_gain[index];
       lock_code  = cases_lock[index];
       zone_on    = cases_zone[index];
+      alternate  = cases_alternate[index];
       placements = 0;
       fallbacks  = 0;
       worst_gain = 0.0;
@@ -158,14 +169,18 @@ module tb_gain;
         if ($abs(real'(code) - lock_code) > worst_code) worst_code = $abs(real'(code) - lock_code);
         check(cycles < 200, $sformatf("Ts %0.1f lock code %0.0f phase %0d: GAIN ends", ts, lock_code, phase));
       end
+      notes = zone_on ? ", time-out zone" : "";
+      if (alternate) notes = {notes, ", a result every other cycle"};
       $display("Ts %0.1f ps, lock code %0.0f%s: %0d of %0d phases kept the stored gain, gain within %0.1f %%, code within %0.0f, %0d placements",
-               ts, lock_code, zone_on ? ", time-out zone" : "", fallbacks, Phases, 100.0 * worst_gain, worst_code,
+               ts, lock_code, notes, fallbacks, Phases, 100.0 * worst_gain, worst_code,
                placements);
       if (zone_on) check(placements >= Phases, $sformatf("Ts %0.1f: %0d placements for %0d phases started in the zone",
                                                        ts, placements, Phases));
       check(fallbacks == 0, $sformatf("Ts %0.1f lock code %0.0f: no phase keeps the stored gain", ts, lock_code));
-      check(worst_gain < 0.05, $sformatf("Ts %0.1f lock code %0.0f: gain within 5 %%", ts, lock_code));
-      check(worst_code <= 2.0, $sformatf("Ts %0.1f lock code %0.0f: preset within 2 codes", ts, lock_code));
+      check(worst_gain < cases_gain_bound[index], $sformatf("Ts %0.1f lock code %0.0f: gain within %0.0f %%", ts,
+                                                            lock_code, 100.0 * cases_gain_bound[index]));
+      check(worst_code <= cases_code_bound[index], $sformatf("Ts %0.1f lock code %0.0f: preset within %0.0f codes",
+                                                             ts, lock_code, cases_code_bound[index]));
     end
 
     $display("%0d passed, %0d failed", passed, failed);
