@@ -7,7 +7,7 @@ failing case. A second reading of the plan and the specification added the cases
 also found by reading alone. The cases DR-16 to DR-20 came from a reading of the plan as revised
 after the second cut, with the loop figures recomputed on a discrete-time loop model, and DR-21
 from a Yosys map of the logic onto the kit's library. The cases DR-22 to DR-26 came from a reading of the
-plan as revised after the third cut, and DR-27 from the model bench's locked records. The cases F-1 to F-12 came from runs of the
+plan as revised after the third cut, and DR-27 from the model bench's locked records. The cases F-1 to F-13 came from runs of the
 first cut and the rounds after it rather than from reading, and are kept in the same table. The
 table gives each case, how serious it is, the fix, and the test or run that covers it today. "Not
 covered yet" means exactly that: no test or run of the project shows the case today.
@@ -456,3 +456,8 @@ covered yet" means exactly that: no test or run of the project shows the case to
      - critical
      - Time-outs are flagged, never measured, and swallowed past; capture keeps the earlier result.
      - Bench ``model``, cases ``align_timeout``, ``cal_timeout``, RTL tests.
+   * - F-13
+     - Cold starts between the 32 phases never locked (fast) or locked late.
+     - critical
+     - Same-zone saturated pairs give no step; GAIN takes coarse drift; a clamped ACQ restarts band search.
+     - Bench ``model``, 2048 cold starts; ``tb_band``, ``tb_gain``, ``tb_align``.

@@ -46,12 +46,17 @@ about 6.8 ns after Start, its clear lets go past the next Start, and every other
 quarter margin.
 
 The model, fitted at each corner by the `model` bench, meets relock, bandwidth and phase margin at all three
-corners over 32 cold start phases, and lock time at tt and slow. Its TDC times out on a late Stop as the transistor
-TDC does, fitted from a no-Stop conversion at each corner. A time-out reading carries no phase, so the logic flags
-it: ALIGN steps one swallow on it, band search and GAIN have the sequencer swallow the phase past the time-out zone
-when a window finds no measured reading, and calibration takes a window's result only in the cycle after its gap.
-At fast the zone is 3.8 ns of the 8 ns period, and the worst of 32 cold starts locks in 3.021 us against 3 us
-(listed). Calibration raises `cal_fail` in none of the cold starts. The fine code goes through a first-order
+corners over 32 cold start phases. Lock time is judged over those 32 phases and 2048 cold starts alone across one
+reference period: every start locks at every corner, tt and slow meet the row, and at fast one start of the 2048
+locks in 3.169 us against 3 us (listed), as its band search parks two windows in the TDC's time-out zone, 3.8 ns
+of the 8 ns period there. The model's TDC times out on a late Stop as the transistor TDC does, fitted from a
+no-Stop conversion at each corner. A time-out reading carries no phase, so the logic flags it: ALIGN steps one
+swallow on it, band search and GAIN have the sequencer swallow the phase past the time-out zone when a window finds
+no measured reading, and calibration takes a window's result only in the cycle after its gap. A saturated reading
+gives only the middle of its zone, so band search takes no step between two saturated readings of one zone as a
+measured drift, and GAIN takes the coarse steps of saturated readings when a window has no unsaturated span. ACQ
+goes back to band search if the fine code sits at an end of its range for 64 cycles. Calibration raises `cal_fail`
+in none of the cold starts. The fine code goes through a first-order
 sigma-delta with a dither bit, which keeps the locked wander under the 1.0 ps row at every corner (results table),
 and the lock point sits on the step boundary between fine counts 6 and 7. Warm starts with the fine code 15 and 60 codes off the lock code, both signs, lock at
 every corner, and the model holds lock with the band fixed through a temperature ramp from -40 to 125 C and back
@@ -87,12 +92,13 @@ its last unsaturated point alone (see CI time below), and its fine step is measu
 | smallest overlap of adjacent bands | 92.1 / 83.6 / 103.3 MHz | at least 1 MHz | tt / slow / fast | schematic | CI, bench `dco` |
 | highest frequency of any code | 4.393 / 4.331 / 4.431 GHz | at most 5.0 GHz | tt / slow / fast | schematic | CI, bench `dco` |
 | largest voltage between two terminals of a DCO device | 1.647 / 1.548 / 1.720 V | kit: 1.65 V | tt / slow / fast | schematic | CI, bench `dco` (`device_v_max`) |
-| model: lock from band search, worst of 32 start phases | 2.877 / 2.827 / 3.021 us (fast listed) | at most 3 us | tt / slow / fast | model | CI, bench `model` |
+| model: lock from band search, worst of 2048 cold starts alone and 32 start phases | 2.821 / 2.718 / 3.169 us (fast listed: one start of 2048) | at most 3 us | tt / slow / fast | model | CI, bench `model` |
+| model: cold starts that never lock, of the same 2080 | 0 / 0 / 0 | project row: 0 | tt / slow / fast | model | CI, bench `model` |
 | model: relock after a 2 us loss, worst of 32 return phases | 416 / 448 / 448 ns | at most 800 ns | tt / slow / fast | model | CI, bench `model` |
-| model: bandwidth at the calibrated TDC gain | 3.42 / 3.20 / 2.84 MHz | 2.1 to 3.9 MHz | tt / slow / fast | model | CI, bench `model` |
-| model: phase margin | 61.3 / 61.3 / 61.2 deg | at least 50 deg | tt / slow / fast | model | CI, bench `model` |
-| model: reference spur | -42.3 / -43.9 / -40.3 dBc | stretch: at most -45 dBc | tt / slow / fast | model | CI, bench `model` |
-| model: locked wander, rms over 512 cycles, worst of 32 phases and the fine gain x0.8, x1, x1.2 | 0.70 / 0.54 / 0.72 ps | project row: at most 1.0 ps | tt / slow / fast | model | CI, bench `model` |
+| model: bandwidth at the calibrated TDC gain | 3.42 / 2.63 / 2.84 MHz | 2.1 to 3.9 MHz | tt / slow / fast | model | CI, bench `model` |
+| model: phase margin | 61.3 / 61.0 / 61.2 deg | at least 50 deg | tt / slow / fast | model | CI, bench `model` |
+| model: reference spur | -42.8 / -44.2 / -40.2 dBc | stretch: at most -45 dBc | tt / slow / fast | model | CI, bench `model` |
+| model: locked wander, rms over 512 cycles, worst of 32 phases and the fine gain x0.8, x1, x1.2 | 0.68 / 0.54 / 0.76 ps | project row: at most 1.0 ps | tt / slow / fast | model | CI, bench `model` |
 | model: cold starts raising `cal_fail`, 32 phases and the fine gain x0.8, x1, x1.2 | 0 / 0 / 0 of 96 | project row: 0 | tt / slow / fast | model | CI, bench `model` |
 | logic bench: failed checks, cases, unknown outputs after reset | 0, 26, 0 | 0, at least 6, 0 | | model and RTL | CI, bench `logic` |
 | TDC calibration, chosen words and step in their window | 0x5ce7 / 0x5cff, 7.90 ps; 0x7ed7 / 0x7edf, 4.97 ps; 0x1cc6 / 0x18ee, 7.42 ps | | tt / slow / fast | schematic | `tdc_bench.py`, `K_tdc_tt`, `K_tdc_slow`, `K_tdc_fast` |
@@ -151,29 +157,26 @@ files, lending the run its own priority (`shared_store` in `nvpll/spice.py`): th
 windows at each corner, and the tt loop's model fit, which is the model bench's. A deck is matched by its text
 without its title, comments and unused subcircuits, so a planted fault's run takes only the runs whose circuit it
 leaves alone. A run of `.ci/run` past 120 minutes does not land, and the target is at most 60 minutes. The table
-comes from the clean-clone run of e429090 (the `cpu_report.py` lines of its log, and the run folders' times); its
-samples still ran below the model bench.
+comes from the clean-clone run of 27617ed (the `cpu_report.py` lines of its log, and the run folders' times), on a
+machine about twice as fast as that of the runs before it (the unchanged `dco` bench took 3.7 CPU minutes against
+7.2 to 7.7).
 
 | bench | runs | CPU minutes | ended, minutes into the sign-off |
 |---|---|---|---|
-| `tdc` | tt, slow, fast (53.0, 67.4, 75.3); 8 mismatch samples (17.2 to 30.2 each, 2.4 in sample 2, which stops in its first calibration windows) | 387.0 | 96.5 |
-| `loop` | tt whole (111.7, closed-loop transient 68.6 minutes from 21.2 minutes in); slow and fast in the two-run form (72.6 and 85.4) | 269.7 | 89.9 |
-| `model` | tt, slow, fast, 32 cold start phases each | 55.2 | 35.0 |
-| `dco` | tt, slow, fast, with the fine-code steps | 7.2 | 4.6 |
-| `logic` | one, 26 cases | 0.2 | 0.3 |
-| faults | three planted faults, their rows run again (170 s) | not reported | 99.3 |
-| `core` (tdc_core.toml) | tt, slow, fast on the extraction; tt and slow stop early | 16.9 and more | 14.2 |
-| in all | | 719.3 | wall time of `.ci/run` 6023 s |
+| `tdc` | tt, slow, fast (25.4, 23.9, 26.7); 8 mismatch samples (8.5 to 14.8 each, 1.2 in sample 2, which stops in its first calibration windows) | 170.9 | 50.7 |
+| `loop` | tt whole (55.1); slow and fast in the two-run form (43.3 and 49.8) | 148.2 | 52.1 |
+| `model` | tt, slow, fast, 32 cold start phases and 2048 cold starts alone each | 52.6 | 33.6 |
+| `dco` | tt, slow, fast, with the fine-code steps | 3.7 | 2.9 |
+| `logic` | one, 26 cases | 0.1 | 0.1 |
+| faults | three planted faults, their rows run again (149 s) | not reported | 54.6 |
+| `core` (tdc_core.toml) | tt, slow, fast on the extraction; tt and slow stop early | 7.4 and more | 7.3 |
+| in all | | 375.4 | wall time of `.ci/run` 3329 s |
 
-A clean-clone run of d762488, on the same machine with no runs shared and the ring decks run to their full
-length, took 6883 s and 816.1 CPU minutes (spec phase 6504 s, faults 320 s), and the project's CI stopped it at
-7200 s. Every figure of the run of e429090 is the same as in that run; only the two-run loops' calibration
-windows are grouped three decks at a time, as the tdc bench's are. A clean-clone run of 632e462, whose samples run
-above the model bench, took 6135 s and 699.7 CPU minutes on a machine about 6 % slower (the unchanged `dco` bench
-7.7 CPU minutes against 7.2), with the same figures: its samples ended 86 minutes in, the tt loop 90.8, and the
-fast two-run loop's tracking run, started later behind the samples, ended last at 98.4. The spec phase is now bound twice: by the tt
-loop's chain (89.9 minutes, of which its closed loop is 68.6) and by the CPU of all its runs (719 minutes, 90 on 8
-cores), so more headroom needs both a shorter tt chain and less simulation. The
+The 2048 cold starts alone take about 9.5 CPU minutes a corner on this machine (the model bench with its block fits
+read from a file: 793 CPU s at tt, against 221 s for the bench before them, scratch runs). Scaled to the machine
+of the runs before, whose clean-clone run of 632e462 took 6135 s and 699.7 CPU minutes, they would add about 57 CPU
+minutes, about 7 minutes on 8 cores, as its spec phase was bound both by the tt loop's chain (about 90 minutes) and
+by the CPU of all its runs; that is an estimate, not a run. The
 limit of each ngspice run is on its own CPU time, so a run niced behind the others has the same budget as a run
 alone.
 

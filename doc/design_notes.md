@@ -704,32 +704,37 @@ codes of 0.348 MHz give about +-22 MHz against 39.7 MHz of drift and up to 7 MHz
 | `band_drift` | 1 | none (7-bit bank, 0.348 MHz) | 8 of 8 ramp cases clamp, -12 to 50 C, headroom 0 codes | `build/runs/C_model_tt` |
 | `band_drift` | 2 (kept) | 8-bit bank, 0.451 MHz a code at tt | all 8 hold lock without a clamp, least headroom 9 codes, largest error 14.0 ps | `build/runs/L_model_tt` |
 
-**The model had no TDC time-out.** The model's TDC converted at the next `div_clk` edge however late, where the
-transistor TDC ends a conversion with no Stop by its time-out (fine 0, `sat`, the coarse count frozen). With the
-time-out fitted into the model, the committed logic gave over 32 phases at tt / slow / fast 10 / 1 / 18 cold starts
-that never locked in 8 us, 6 / 1 / 17 returns that never relocked, and at fast 15 `cal_fail` and 24 assertions
-(`build/scratch/eval/orig`, model). The causes were these:
+**The model had no TDC time-out.** With a time-out fitted into the model, the logic of that day gave over 32 phases
+at tt / slow / fast 10 / 1 / 18 cold starts that never locked in 8 us, and 15 `cal_fail` at fast
+(`build/scratch/eval/orig`, model): ALIGN aimed from the time-out's one value, band search summed steps to it, GAIN
+kept the stored gain, two CAL toggles in one cycle cancelled in the capture, and at fast the filter took the frozen
+count as a late Stop. Time-out readings are now flagged, left out of band search and GAIN, read as negative, and a
+window starved of measured readings ends in a placement by runs of 8 swallows.
 
-- ALIGN aimed runs and measured drift from the time-out's one decoded value.
-- Band search summed steps to and between time-out readings, and chose a wrong bit (band 40 for 43 at tt).
-- GAIN found no unsaturated reading in the zone and kept the stored gain.
-- In CAL two `done` toggles in one cycle cancelled in the capture, and calibration failed.
-- At fast the frozen count (21) lies below the wrap count, so the filter took a time-out reading as a late Stop.
+**Cold starts between the 32 phases.** Over 512 cold starts alone across one period (model), 5 at fast never locked, 4 at
+slow took over 7 us and 2 at tt over 3 us (attempt 7 below). At fast band search decided bit 5 from one step
+between two saturated readings of one zone (both -63.75 ps) and ended on band 32, which cannot reach 4 GHz. At slow
+GAIN's high-code window held saturated readings alone, as the phase moved half a slow period between results, and
+GAIN kept the stored code, 56 codes off. ACQ now also returns to band search from a fine code held at an end of its
+range (no start of the dense runs needed it). Scratch runs are `model_bench.run_dense` on `measure_blocks` fits;
+the kept figures match the model bench with `--fit`.
 
-Time-out readings are now flagged, left out of band search and GAIN, and read as negative, and a window starved of
-measured readings ends in a placement by runs of 8 swallows.
-
-| row | attempt | what changed | worst lock of 32, tt / slow / fast | run |
+| row | attempt | what changed | worst lock, tt / slow / fast | run |
 |---|---|---|---|---|
-| `lock_time` | 3 | time-out in the model, ALIGN stepping | 6.78 / 4.59 us / 12 phases never lock | `build/runs/fault_*` |
-| `lock_time` | 4 | and capture, CAL, band search and GAIN placement, aimed at 2 ns | 10 phases never lock / 2.955 / 2.831 us | `build/runs/fix2_*` |
+| `lock_time` | 3 | time-out in the model, ALIGN stepping | 6.78 / 4.59 us / 12 of 32 never lock | `build/runs/fault_*` |
+| `lock_time` | 4 | and capture, CAL, band search and GAIN placement, aimed at 2 ns | 10 never lock / 2.955 / 2.831 us | `build/runs/fix2_*` |
 | `lock_time` | 5 | placement by runs of 8 swallows, starved window placed at 8 cycles | 3.334 / 2.891 / 3.901 us | `build/scratch/eval/parked8` |
-| `lock_time` | 6 | starved window runs on to 20, 32 or 40 cycles | 2.829 / 2.891 / 3.637, 2.893 / 2.891 / 3.125, 2.998 / 2.891 / 3.547 us | `build/scratch/eval/cap20`, `cap32`, `cap40` |
-| `lock_time` | 7 (kept) | engines measure at once after a placement, window cap 28 | 2.877 / 2.827 / 3.021 us | `build/runs/final_*` |
+| `lock_time` | 6 | starved window runs on to 20, 32 or 40 cycles | best at fast 3.125 us (32) | `build/scratch/eval/cap*` |
+| `lock_time` | 7 | engines measure at once after a placement, window cap 28 | 2.877 / 2.827 / 3.021 us; 512 starts: 3.341 us / 4 and 5 never lock in 8 us | `build/runs/final_*`, scratch |
+| `lock_time` | 8 | no step from a same-zone saturated pair; GAIN's coarse drift over 16 cycles | 512 starts: 3.341 / 2.883 / 3.085 us, all lock | scratch |
+| `lock_time` | 9 | a GAIN window ended by a time-out keeps 8 or more cycles of readings | 512 starts: 2.885 / 2.842 / 3.085 us (67 over 3 us) | scratch |
+| `lock_time` | 10 (kept) | bits 5 to 2 on 4-cycle windows holding two steps or one unsaturated step | 2048 starts: 2.821 / 2.718 / 3.169 us (1 over) | scratch; CI run of 27617ed |
 
 Placement after 12 or 16 cycles, or runs of 7 swallows, gave 3.32, 3.22 and 3.11 us at fast
-(`build/scratch/eval/parked12`, `parked16`, `p7c28`). At fast BAND still takes up to 1.11 us, as the zone is 3.8 ns
-of the 8 ns period and the band next to the right one parks in it.
+(`build/scratch/eval/parked12`, `parked16`, `p7c28`). Variants of attempt 10 over 2048 starts, fast / slow: plain
+4-cycle windows 3.169 / 5.228 us (bit 2 misjudged, band 52, the ACQ clamp restarted the search), steps covering 4
+or 3 cycles 3.021 / 2.972 and 3.225 / 2.764 us; 6- and 5-cycle windows 3.013 and 3.029 us at fast over 512. Two
+steps alone left `tb_cold` on band 29 for 30, a near tie (8 against 7 MHz off).
 
 ## CI time
 
@@ -754,33 +759,26 @@ and 15.5 ns sooner in the tracking run.
 calibration, and the model's trim runs go three at a time. In the CI run of b3f9615 the whole tt loop took 49.4
 minutes and 60.4 CPU minutes.
 
-**The tt loop shared its core.** Sign-off starts all 21 bench runs at once, and every bench but the whole tt loop
-now runs at a lower priority, so in CI the tt closed loop kept 99 % of a core at a load of 20 to 30.
+**The tt loop shared its core.** Every bench but the whole tt loop now runs at a lower priority, so in CI the tt
+closed loop kept 99 % of a core at a load of 20 to 30.
 
 **The tdc corners ended last.** In the CI run of b3f9615 the tdc runs at tt and fast ended 53.2 minutes in, as
 their one-reading cases run at the same low priority as the eight samples, and the run took 3393 s against the
 60-minute target.
 
 **CI past 120 minutes on a slower machine.** The clean-clone CI run of 16b1849 took 7588 s on a machine about half
-as fast (the unchanged `dco` bench: 7.0 CPU minutes against 3.5). The tt loop's preset runs waited for its
-calibration, the tdc corners' case runs ended last, the faults ran the model bench at tt two runs at a time (919 s)
-and the drawn core was signed off after the PLL (550 s). The preset runs now hold the reset-default ring words
-beside the calibration (at tt the preset code stayed 144), the model bench runs 8 at a time, the samples run last
-and the core is signed off beside the PLL: 6031 s in the run of 4b89d25, with the same figures. KLU (the TDC window
-deck 2 to 11 % faster, the ring and DCO decks 6 to 7 % slower) and `bypass=1` (no change) were not taken.
+as fast (`dco`: 7.0 CPU minutes against 3.5): the tt loop's preset runs waited on its calibration, the faults ran
+the model bench two runs at a time and the drawn core was signed off after the PLL. These now run beside or 8 at a
+time, 6031 s in the run of 4b89d25 with the same figures. KLU and `bypass=1` were not taken.
 
 **A wall-clock run limit stopped the tdc cases.** In the clean-clone CI run of 5409c5a (6934 s, 807 CPU minutes
 against 699 for the same runs of 4b89d25) the one-reading case decks at tt and fast, niced behind the loop, hit
 the 3600 s limit of their ngspice run after about 1750 s of CPU, so their cases and race rows were lost. The
 limit of every ngspice run is now on its own CPU time; the stall check (no CPU for 120 s) stays.
 
-**CI past 120 minutes again, and runs made twice.** The project's CI stopped the run of d762488 at 7200 s; a
-clean-clone run of it here took 6883 s and 816 CPU minutes with every core busy. The tdc and loop benches ran the
-same calibration windows at each corner (17 to 19 runs, 18 to 21 CPU minutes a corner), the tt loop ran the model
-bench's whole fit again (about 21 minutes), and the ring decks ran 7 ns where the last edge they read comes before
-3 ns. A run is now made once a sign-off and copied to the other bench, which lends it its priority
-(`shared_store`), and the ring decks stop at their last measured edge (`autostop`; the model fit at tt came out
-the same file, and the model bench took 982 CPU s against 1867 in `signoff sim`). The clean-clone run of e429090
-took 6023 s and 719 CPU minutes with every figure unchanged, and the faults 170 s against 320. Its samples
-trailed alone for the last 6 minutes; with them above the model bench (632e462) they ended 86 minutes in, and
-the fast two-run loop's tracking run ended last (98.4 minutes, 6135 s in all on a machine about 6 % slower).
+**CI past 120 minutes again, and runs made twice.** The project's CI stopped the run of d762488 at 7200 s (6883 s
+and 816 CPU minutes here). The tdc and loop benches ran the same calibration windows at each corner, the tt loop
+ran the model bench's fit again, and the ring decks ran past their last edge. A run is now made once a sign-off
+and copied (`shared_store`), and ring decks stop at their last edge (`autostop`): 6023 s and 719 CPU minutes for
+e429090 with every figure unchanged, and 6135 s for 632e462, with the samples above the model bench, on a machine
+about 6 % slower.
