@@ -70,14 +70,7 @@ module band_search
   logic signed [20:0]           drift_others;
 
   // Drift of one cycle, wrapped to one reference period
-  always_comb begin
-    step_wrapped = $signed({error[ErrorWidth-1], error}) - $signed({last_error_q[ErrorWidth-1], last_error_q});
-    if (step_wrapped >= (ErrorWidth+1)'(HalfRefPeriod)) begin
-      step_wrapped = step_wrapped - (ErrorWidth+1)'(RefPeriod);
-    end else if (step_wrapped < -(ErrorWidth+1)'(HalfRefPeriod)) begin
-      step_wrapped = step_wrapped + (ErrorWidth+1)'(RefPeriod);
-    end
-  end
+  assign step_wrapped = error_step(error, last_error_q);
 
   // A Stop ahead of Start gives a result only every other cycle, so the window
   // is counted in cycles and the drift is summed over the readings inside it.

@@ -94,14 +94,7 @@ module fine_gain_cal
                         : code_stored - 8'(HalfSpan);
 
   // Drift since the last unsaturated reading, wrapped to one reference period
-  always_comb begin
-    step_wrapped = $signed({error[ErrorWidth-1], error}) - $signed({last_error_q[ErrorWidth-1], last_error_q});
-    if (step_wrapped >= (ErrorWidth+1)'(HalfRefPeriod)) begin
-      step_wrapped = step_wrapped - (ErrorWidth+1)'(RefPeriod);
-    end else if (step_wrapped < -(ErrorWidth+1)'(HalfRefPeriod)) begin
-      step_wrapped = step_wrapped + (ErrorWidth+1)'(RefPeriod);
-    end
-  end
+  assign step_wrapped = error_step(error, last_error_q);
 
   // Longer windows
   // At the slow corner the unsaturated readings cover only 12 tres of each
@@ -133,14 +126,7 @@ module fine_gain_cal
   // 0.82 us, so a window that a time-out reading ends takes these readings over
   // AnySpan cycles or more, with up to twice that error.
   assign any_reading    = state_q == Measure && error_valid && !error_timeout;
-  always_comb begin
-    any_step = $signed({error[ErrorWidth-1], error}) - $signed({any_last_q[ErrorWidth-1], any_last_q});
-    if (any_step >= (ErrorWidth+1)'(HalfRefPeriod)) begin
-      any_step = any_step - (ErrorWidth+1)'(RefPeriod);
-    end else if (any_step < -(ErrorWidth+1)'(HalfRefPeriod)) begin
-      any_step = any_step + (ErrorWidth+1)'(RefPeriod);
-    end
-  end
+  assign any_step = error_step(error, any_last_q);
   assign any_drift_next = any_reading && have_any_q ? any_drift_q + DriftWidth'(any_step) : any_drift_q;
   assign any_between    = !have_any_q ? '0 : (any_reading ? cycle_q : any_last_cycle_q) - any_first_q;
   assign any_usable     = !usable_now && any_between >= (timeout_now ? 5'(AnySpan) : 5'(WindowCycles));

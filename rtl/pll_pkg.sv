@@ -39,4 +39,17 @@ package pll_pkg;
     return value < 0 ? ErrorWidth'(-value) : ErrorWidth'(value);
   endfunction
 
+  // Change from one error to the next, wrapped to one reference period
+  function automatic logic signed [ErrorWidth:0] error_step(input logic signed [ErrorWidth-1:0] latest,
+                                                            input logic signed [ErrorWidth-1:0] previous);
+    logic signed [ErrorWidth:0] step;
+    step = $signed({latest[ErrorWidth-1], latest}) - $signed({previous[ErrorWidth-1], previous});
+    if (step >= (ErrorWidth+1)'(HalfRefPeriod)) begin
+      step = step - (ErrorWidth+1)'(RefPeriod);
+    end else if (step < -(ErrorWidth+1)'(HalfRefPeriod)) begin
+      step = step + (ErrorWidth+1)'(RefPeriod);
+    end
+    return step;
+  endfunction
+
 endpackage
