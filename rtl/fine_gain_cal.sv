@@ -119,14 +119,14 @@ module fine_gain_cal
   // At the slow corner a drift near 78 ps a cycle moves the phase about half a
   // slow period between two results, so every reading of a 32-cycle window can
   // land in a saturated zone. The middles of those zones still step with the
-  // coarse count, and over WindowCycles or more their ends are each off by at
-  // most half a zone, about 3 ps a cycle. Without this the window fell back on
-  // the stored code, 56 codes from lock. At tt the low code's drift carried a
+  // coarse count, and their ends are each off by at most half a zone, about
+  // 48 ps at slow, or 6 ps a cycle over WindowCycles. Without this the window
+  // fell back on the stored code, 56 codes from lock. At tt the low code's drift carried a
   // window into the time-out zone again after each placement, and GAIN took
   // 0.82 us, so a window that a time-out reading ends takes these readings over
   // AnySpan cycles or more, with up to twice that error.
   assign any_reading    = state_q == Measure && error_valid && !error_timeout;
-  assign any_step = error_step(error, any_last_q);
+  assign any_step       = error_step(error, any_last_q);
   assign any_drift_next = any_reading && have_any_q ? any_drift_q + DriftWidth'(any_step) : any_drift_q;
   assign any_between    = !have_any_q ? '0 : (any_reading ? cycle_q : any_last_cycle_q) - any_first_q;
   assign any_usable     = !usable_now && any_between >= (timeout_now ? 5'(AnySpan) : 5'(WindowCycles));
